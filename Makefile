@@ -1,0 +1,52 @@
+# Urmux cell library
+SHELL := /bin/bash
+PYTHON312 ?= $(shell PYENV_VERSION=3.12.1 pyenv which python3.12 2>/dev/null || command -v python3.12)
+UV ?= uv
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+CELLS := urmux_inv_1 urmux_tiehi urmux_tielo urmux_tap
+GDS := $(CELLS:%=build/gds/%.gds)
+SOURCES := $(wildcard urmux/*.py urmux/cells/*.py)
+
+export UV_PYTHON_DOWNLOADS := never
+
+.PHONY: all venv gds lef views check test signoff pending clean
+
+all: gds lef
+
+venv: $(PYTHON)
+
+$(PYTHON): pyproject.toml
+	test -n "$(PYTHON312)" || { echo "make: no python3.12 found; set PYTHON312" >&2; exit 1; }
+	$(UV) venv -q --allow-existing --python "$(PYTHON312)" $(VENV)
+	VIRTUAL_ENV=$(VENV) $(UV) pip install -q -e '.[test]'
+	VIRTUAL_ENV=$(VENV) $(UV) pip install -q --no-deps 'ihp-gdsfactory==2.0.1'
+	touch $@
+
+gds: $(GDS)
+
+build/gds/%.gds: $(SOURCES) | $(PYTHON)
+	$(PYTHON) -m urmux.library build/gds $*
+
+lef: build/lef/urmux.lef
+
+build/lef/urmux.lef: $(GDS) $(CELLS:%=cells/%.cdl) urmux/lef.py
+	$(PYTHON) -m urmux.lef --out $@ $(CELLS)
+
+# refresh the committed views from a fresh build
+views: lef
+	cp build/lef/urmux.lef lef/urmux.lef
+
+test: all
+	@began=$$SECONDS; $(PYTHON) -m pytest -q tests; echo "pytest took $$((SECONDS - began)) s"
+
+signoff: all
+	@began=$$SECONDS; signoff run signoff/urmux.toml; echo "signoff run urmux took $$((SECONDS - began)) s"
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+check: test signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+"""Urmux MUX2 cell library for IHP SG13G2"""

@@ -1,0 +1,121 @@
+"""Drawing primitives on the row template"""
+
+import klayout.db as db
+
+from urmux import template as t
+
+
+class CellDrawing:
+    """One row cell being drawn, in nanometres from its lower left corner."""
+
+    def __init__(self, name, sites, layers=None):
+        self.name = name
+        self.width = sites * t.SITE_WIDTH
+        t.sites_of(self.width)
+        self.layers = layers or t.layer_map()
+        self.layout = db.Layout()
+        self.layout.dbu = t.DBU_UM
+        self.cell = self.layout.create_cell(name)
+        self.index = {key: self.layout.layer(*number) for key, number in self.layers.items()}
+        self.pins = {}
+
+    def rect(self, layer, x0, y0, x1, y1):
+        for value in (x0, y0, x1, y1):
+            if value % t.GRID:
+                raise t.TemplateError(f"{self.name}: {layer} edge {value} nm is off the {t.GRID} nm grid")
+        if x1 <= x0 or y1 <= y0:
+            raise t.TemplateError(f"{self.name}: empty {layer} rectangle {(x0, y0, x1, y1)}")
+        self.cell.shapes(self.index[layer]).insert(db.Box(x0, y0, x1, y1))
+
+    def metal1(self, x0, y0, x1, y1):
+        t.check_metal1((x0, y0, x1, y1), self.width)
+        if y0 < t.SIGNAL_M1_BOTTOM or y1 > t.SIGNAL_M1_TOP:
+            raise t.TemplateError(f"{self.name}: Metal1 {(x0, y0, x1, y1)} is too close to a rail")
+        self.rect("metal1", x0, y0, x1, y1)
+
+    def label(self, layer, name, x, y):
+        self.cell.shapes(self.index[layer]).insert(db.Text(name, db.Trans(x, y)))
+
+    # frame every row cell
+    def frame(self, psd=True):
+        for net, box in t.rail_boxes(self.width).items():
+            self.rect("metal1", *box)
+            self.rect("metal1_pin", *box)
+            self.label("metal1_text", net, self.width // 2, (box[1] + box[3]) // 2)
+            self.pins[net] = box
+        self.rect("nwell", 0, t.NWELL_BOTTOM, self.width, t.CELL_HEIGHT + t.NWELL_OVER_TOP)
+        if psd:
+            self.rect("psd", 0, t.PSD_BOTTOM, self.width, t.CELL_HEIGHT)
+        self.rect("boundary", 0, 0, self.width, t.CELL_HEIGHT)
+
+    def pin(self, name, x0, y0, x1, y1):
+        t.check_pin(name, (x0, y0, x1, y1), self.width)
+        self.metal1(x0, y0, x1, y1)
+        self.rect("metal1_pin", x0, y0, x1, y1)
+        self.label("metal1_text", name, (x0 + x1) // 2, (y0 + y1) // 2)
+        self.pins[name] = (x0, y0, x1, y1)
+
+    # draw a diffusion rectangle of one device type
+    def activ(self, kind, x0, y0, x1, y1):
+        if kind == "n":
+            low, high, keepout = t.NMOS_BOTTOM, t.NMOS_TOP, t.NACTIV_SIDE_KEEPOUT
+        elif kind == "p":
+            low, high, keepout = t.PMOS_BOTTOM, t.PMOS_TOP, t.PACTIV_SIDE_KEEPOUT
+        else:
+            raise t.TemplateError(f"{self.name}: unknown device type {kind!r}")
+        if y0 < low or y1 > high:
+            raise t.TemplateError(f"{self.name}: {kind} diffusion {(y0, y1)} leaves its region {(low, high)}")
+        if x0 < keepout or x1 > self.width - keepout:
+            raise t.TemplateError(f"{self.name}: {kind} diffusion inside the {keepout} nm side keep-out")
+        self.rect("activ", x0, y0, x1, y1)
+
+    # draw a vertical gate over one or two diffusions
+    def gate(self, x, y0, y1, length=t.GATE_LENGTH):
+        x0, x1 = x - length // 2, x - length // 2 + length
+        if x0 < t.POLY_KEEPOUT or x1 > self.width - t.POLY_KEEPOUT:
+            raise t.TemplateError(f"{self.name}: gate at {x} inside the poly keep-out")
+        if y0 < t.POLY_KEEPOUT or y1 > t.CELL_HEIGHT - t.POLY_KEEPOUT:
+            raise t.TemplateError(f"{self.name}: gate at {x} reaches the row edge")
+        self.rect("gatpoly", x0, y0, x1, y1)
+
+    def contact_centres(self, y0, y1):
+        """Return contact centres spread evenly over [y0, y1]."""
+        room = y1 - y0
+        count = (room + t.CONT_SPACE) // (t.CONT_SIZE + t.CONT_SPACE)
+        if count < 1:
+            raise t.TemplateError(f"{self.name}: no room for a contact in {(y0, y1)}")
+        used = count * t.CONT_SIZE + (count - 1) * t.CONT_SPACE
+        start = y0 + (room - used) // 2 // t.GRID * t.GRID
+        pitch = t.CONT_SIZE + t.CONT_SPACE
+        return [start + t.CONT_SIZE // 2 + k * pitch for k in range(count)]
+
+    # draw a contact column on diffusion and its Metal1 cover
+    def diff_contacts(self, x, y0, y1, to_rail=None):
+        half = t.CONT_SIZE // 2
+        centres = self.contact_centres(y0, y1)
+        for y in centres:
+            self.rect("cont", x - half, y - half, x + half, y + half)
+        bottom = centres[0] - half - t.M1_ENDCAP_ON_CONT
+        top = centres[-1] + half + t.M1_ENDCAP_ON_CONT
+        if to_rail:
+            t.check_metal1((x - half, 0, x + half, 0), self.width)
+        if to_rail == "VSS":
+            self.rect("metal1", x - half, 0, x + half, top)
+        elif to_rail == "VDD":
+            self.rect("metal1", x - half, bottom, x + half, t.CELL_HEIGHT)
+        else:
+            self.metal1(x - half, bottom, x + half, top)
+        return bottom, top
+
+    # draw a contacted poly pad with its Metal1 cover
+    def poly_contact(self, x, y):
+        half = t.CONT_SIZE // 2
+        pad = half + t.POLY_ENCLOSES_CONT
+        self.rect("gatpoly", x - pad, y - pad, x + pad, y + pad)
+        self.rect("cont", x - half, y - half, x + half, y + half)
+        cover = half + t.M1_ENDCAP_ON_CONT
+        self.metal1(x - half, y - cover, x + half, y + cover)
+        return y - pad, y + pad
+
+    def write(self, path):
+        self.layout.write(str(path))

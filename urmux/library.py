@@ -1,0 +1,45 @@
+"""Named cells of the library"""
+
+import argparse
+import pathlib
+import sys
+
+from urmux import template as t
+from urmux.cells import inv, tap, tie
+
+FAMILIES = {"inv": inv.draw, "tie": tie.draw, "tap": tap.draw}
+
+CELLS = {
+    "urmux_inv_1": ("inv", {"wn": 0.80, "wp": 1.20}),
+    "urmux_tiehi": ("tie", {"output": "HI", "wn": 0.50, "wp": 1.00}),
+    "urmux_tielo": ("tie", {"output": "LO", "wn": 0.80, "wp": 0.50}),
+    "urmux_tap": ("tap", {"sites": 2}),
+}
+
+
+def draw(name, cells=None):
+    cells = CELLS if cells is None else cells
+    if name not in cells:
+        raise t.TemplateError(f"no cell named {name}")
+    family, params = cells[name]
+    if family not in FAMILIES:
+        raise t.TemplateError(f"{name}: unknown family {family!r}")
+    return FAMILIES[family](name, params)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Draw the library cells into GDS files.")
+    parser.add_argument("outdir", type=pathlib.Path)
+    parser.add_argument("cells", nargs="*", help="cells to draw (default: every cell)")
+    args = parser.parse_args(argv)
+    args.outdir.mkdir(parents=True, exist_ok=True)
+    for name in args.cells or CELLS:
+        drawing = draw(name)
+        path = args.outdir / f"{name}.gds"
+        drawing.write(path)
+        print(f"drew {name}: {drawing.width / 1000:.2f} um wide, {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,73 @@
+# Urmux
+
+Urmux is a library of 2:1 multiplexer cells and their companions for the IHP SG13G2 process. It
+is drawn on a tall row (4.62 um, eleven Metal1 tracks) by a Python generator and serves logic that
+is mapped from a binary decision diagram, one MUX2 cell per node. Every signal pin sits on a
+Metal2 track so that select lines and constants stay easy to reach.
+
+The library so far holds the inverter `urmux_inv_1`, the tie cells `urmux_tiehi` and
+`urmux_tielo`, and the tap and endcap cell `urmux_tap`. The template is described in
+[doc/template.md](doc/template.md). What is not built or not met yet is listed, one row each, in
+`signoff/pending`.
+
+## Set-up
+
+You need the tools listed below on your PATH and `PDK_ROOT` pointing at the folder that holds
+`ihp-sg13g2`. Then two commands do everything:
+
+```
+make          # draws the cells into build/gds and writes the views into build/
+make check    # runs the tests and the sign-off
+```
+
+`make` creates the Python environment `.venv` with uv on first use. After a change to the
+generator, `make views` copies the freshly built LEF over the committed `lef/urmux.lef`.
+
+## Sign-off
+
+The library is judged by `signoff`, the sign-off command of the machine, which must be installed
+for `make check`. It runs the kit's KLayout DRC, Magic and Netgen LVS, extraction and the view
+checks against `signoff/urmux.toml`. Only a run whose last line is `SIGNOFF PASS` is signed off.
+A run that ends `SIGNOFF OPEN` passed everything except the items in `signoff/pending`.
+
+## Tools and packages
+
+| Tool or package | Version used | Note |
+|---|---|---|
+| signoff | 1.6c | required for `make check` |
+| KLayout | 0.30.8 | kit DRC deck, run by signoff |
+| Magic | 8.3.629 | extraction for LVS, run by signoff |
+| Netgen | 1.5.321 | LVS, run by signoff |
+| ngspice | 45, with the kit's `.spiceinit` | |
+| OpenROAD | 26Q2 | tap placement probe |
+| Icarus Verilog | 13.0 | |
+| uv | 0.13 | makes the venv |
+| Python | 3.12.1 | venv made with uv |
+| gdsfactory | 9.51.0 | |
+| gplugins[sax] | 2.1.5 | |
+| pdk-schema | 0.3.0 | |
+| scikit-rf | 1.13.0 | |
+| ihp-gdsfactory | 2.0.1 | installed with `--no-deps` after the packages above; its layer table names the kit layers |
+| klayout (Python) | 0.30.12 | comes with gdsfactory |
+| networkx | 3.7 | |
+| pytest | 9.2.0 | |
+| PyYAML | 6.0.5 | |
+
+The process kit is IHP SG13G2 0.3.0 with its ngspice models. The Makefile looks for Python 3.12
+through pyenv and otherwise on PATH, and you can name it with `PYTHON312=/path/to/python3.12`.
+
+## Layout of the repository
+
+| Path | Contents |
+|---|---|
+| `urmux/template.py` | row template numbers and kit layer names |
+| `urmux/draw.py` | drawing primitives on the template |
+| `urmux/cells/` | one module per circuit family |
+| `urmux/library.py` | the named cells as family and parameters |
+| `urmux/lef.py` | LEF abstract from the drawn GDS |
+| `urmux/taps.py`, `flow/tapcell_probe.tcl` | tap placement probe in OpenROAD |
+| `cells/*.cdl` | schematics, written from the circuit |
+| `lef/urmux.lef` | committed LEF, generated |
+| `signoff/` | sign-off configuration, the locked limits copy and the pending list |
+| `tests/` | pytest tests and their inputs |
+| `doc/` | template, cells, design review, CI times |
