@@ -63,3 +63,21 @@ def test_template_taps_on_a_floorplan(tmp_path):
     print(f"{len(rows)} rows, farthest point {distance:.2f} um from a tap ({name})")
     assert len(rows) >= 10
     assert distance <= t.TAP_DISTANCE_UM
+
+
+def test_open_row_ends_are_measured():
+    # without endcaps a row end 16 um from its first tap is a 16 um point
+    distance, _ = taps.worst_distance(row("r", 40960), [tap(16000), tap(40000)], endcaps=False)
+    assert distance == pytest.approx(16.0)
+
+
+def test_wider_block_line_breaks_latch_up(tmp_path):
+    # the second review's case: a block line with -distance 30 and no endcap
+    if shutil.which("openroad") is None:
+        pytest.fail("openroad is not on PATH")
+    output = taps.run_probe(ROOT / "lef" / "urmux.lef", ROOT / "tests" / "cases" / "tap_probe.v", tmp_path,
+                            command="tapcell -distance 30 -tapcell_master urmux_tap")
+    rows, placed = taps.parse(output)
+    distance, name = taps.worst_distance(rows, placed, endcaps=False)
+    print(f"-distance 30 without endcaps: farthest point {distance:.2f} um from a tap ({name})")
+    assert distance > 20.0

@@ -35,16 +35,20 @@ def parse(text):
     return rows, taps
 
 
-def worst_distance(rows, taps):
-    """Return (distance in um, row name): the farthest any point of a row lies from a tap in it."""
+def worst_distance(rows, taps, endcaps=True):
+    """Return (distance in um, row name): the farthest any point of a row lies from a tap in it.
+
+    With endcaps, a row that does not begin and end in a tap is refused; without, its open ends
+    are measured to the nearest tap.
+    """
     worst = None
     for name, (x0, y0, x1, y1) in sorted(rows.items()):
         spans = sorted((tx0, tx1) for tx0, ty0, tx1, ty1 in taps if (ty0, ty1) == (y0, y1))
         if not spans:
             raise TapError(f"row {name} has no tap")
-        if spans[0][0] != x0 or spans[-1][1] != x1:
+        if endcaps and (spans[0][0] != x0 or spans[-1][1] != x1):
             raise TapError(f"row {name} does not end in a tap at both ends")
-        farthest = 0
+        farthest = max(spans[0][0] - x0, x1 - max(b for _, b in spans), 0)
         reach = spans[0][1]
         for a, b in spans[1:]:
             farthest = max(farthest, (a - reach) / 2)
@@ -55,8 +59,8 @@ def worst_distance(rows, taps):
     return worst
 
 
-def run_probe(lef, netlist, workdir):
-    env = dict(os.environ, URMUX_LEF=str(lef), URMUX_NETLIST=str(netlist), URMUX_TAPCELL=t.TAPCELL_COMMAND)
+def run_probe(lef, netlist, workdir, command=t.TAPCELL_COMMAND):
+    env = dict(os.environ, URMUX_LEF=str(lef), URMUX_NETLIST=str(netlist), URMUX_TAPCELL=command)
     script = pathlib.Path(__file__).resolve().parents[1] / "flow" / "tapcell_probe.tcl"
     result = subprocess.run(["openroad", "-no_init", "-exit", str(script)], cwd=workdir, env=env,
                             capture_output=True, text=True, timeout=120)

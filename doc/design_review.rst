@@ -1,0 +1,117 @@
+Design review findings
+======================
+
+The plan was reviewed before any design work. This table keeps each finding of that review with
+the test or run that now covers it. A finding marked *not yet covered* waits for the part of the
+library that it concerns, and that part has a row in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - ``tapcell -distance 30`` put the first tap of a row 29.8 um in, so a cell near the row
+       start sat more than 20 um from a substrate tie and LU.b would fail the block.
+     - high
+     - The template places taps with ``tapcell -distance 15 -tapcell_master urmux_tap
+       -endcap_master urmux_tap``, so both row ends are tied.
+     - ``tests/test_taps.py``: OpenROAD places taps with the template's line on a 12-row probe
+       floorplan, and no point of a row lies more than 14.40 um from a tap in its row. The same
+       probe with ``-distance 30`` and no endcap leaves a row start 59.52 um from its only tap.
+       The ``routed`` check and the DRC of the routability points are not yet covered (pending
+       ``urmux:routed``, ``plan:study:routability``).
+   * - 2
+     - The pass-transistor MUX2 at ss and -40 C took about 2.7 ns from A to Y, which the 125 C
+       Liberty would understate 4.7 times.
+     - high
+     - A third corner ``ss_cold`` and the ``x_restore`` rows.
+     - Not yet covered. The corner is in the locked limits, the cell is not drawn yet.
+   * - 3
+     - A kind "cells" sweep configuration demands ``routed``, ``liberty`` and ``arcs`` for every
+       variant.
+     - high
+     - The sweep is of kind "analog" with ``row = true``.
+     - Not yet covered (``plan:sweep``).
+   * - 4
+     - A fault patch to the generator leaves the copied GDS unchanged, so no fault is caught.
+     - high
+     - Every ``[[fault]]`` has a ``build`` command that regenerates the patched GDS.
+     - Not yet covered (``plan:fault:*``).
+   * - 5
+     - A block without ``urmux_inv_1`` fails ``routed`` on every landing.
+     - high
+     - The routed block grows with the library, ``bdd_central`` first.
+     - Not yet covered (``urmux:routed``).
+   * - 6
+     - Characterisation on a 7 by 7 grid with one process per point would not fit the CI budget.
+     - high
+     - A 5 by 5 grid, one ngspice process per table, and the first landing times every CI step.
+     - The CI step times of this landing are in ``doc/ci.md``. The characterisation steps are not
+       built yet (``plan:characteriser``).
+   * - 7
+     - ORFS rounds the core to whole rows, so asked and achieved utilisation differ widely.
+     - medium
+     - The study fixes rows and die and reports achieved utilisation.
+     - Not yet covered (``plan:study:routability``).
+   * - 8
+     - A 0.40 V switching point for I1 needs an 8 um NMOS that slows Y.
+     - medium
+     - Two margins of 50 mV replace the rule.
+     - Not yet covered (``plan:bench:ptl_restorer``).
+   * - 9
+     - OpenSTA could swap MUX2 styles during repair.
+     - medium
+     - One ``cell_footprint`` per family and a count of masters per style after routing.
+     - Not yet covered. Each family carries a ``footprint`` parameter in ``urmux/cells/``, but no
+       Liberty is written yet.
+   * - 10
+     - A 0.16 um pin on the first Metal2 track starts 0.16 um from the edge, inside a 0.18 um
+       keep-out.
+     - medium
+     - The keep-out is 0.09 um, half the Metal1 spacing.
+     - ``tests/test_template.py`` and ``tests/test_lef.py`` refuse a pin 0.085 um from either
+       edge and accept one at 0.09 um. The ``abutment`` check of ``signoff run
+       signoff/urmux.toml`` passes on 36 junctions of the four cells in every flip. Sweep
+       variants with end-column pins are not yet covered (``plan:sweep``).
+   * - 11
+     - The contacted poly pitch of 0.51 um is wider than the 0.48 um site.
+     - medium
+     - Gates at the contacted pitch or at GatPoly spacing, cells rounded up to whole sites.
+     - ``tests/test_template.py`` holds the 0.51 um pitch and refuses widths that are not whole
+       sites. The kit DRC passes on the four cells. The area goals of the PTL cells are not yet
+       measured (``urmux:goals:*``).
+
+Second review of the plan
+-------------------------
+
+A second review read the plan and the specification without simulating. Its cases are kept here
+where they held for the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 56
+
+   * - #
+     - Case
+     - Status
+   * - 1
+     - Mismatch of the ``ptl_swing`` level rows was sampled only at the typical corner, and the
+       restore rows not at all, although the margin is smallest at ss and -40 C.
+     - Own rows ``ptlN_*_cold_mc`` in ``signoff/urmux.toml`` sample all ten rows 30 times at
+       ``ss_cold``. They wait for the cell and its bench (``plan:case:mismatch_ss_cold``).
+   * - 2
+     - Slow NMOS with fast PMOS raises I1's switching point while the pass level stays low, so both
+       margins and the restore time are worst at a corner the plan does not run.
+     - Not built yet. The rule is in ``doc/cells.md``, and the case is
+       ``plan:case:sf_corner``.
+   * - 3
+     - The Blocks section of the plan uses ``tapcell -distance 30`` with no endcap, which is twice
+       the template's distance.
+     - Held. The tap probe with that line leaves a row start 59.52 um from its only tap (LU.a and
+       LU.b allow 20 um). The template's line is the only one the project uses
+       (``doc/template.md``), and the platform waits as ``plan:case:block_tapcell``.
