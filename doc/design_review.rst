@@ -1,8 +1,8 @@
 Design review findings
 ======================
 
-The plan was reviewed before any design work. This table keeps each finding of that review with
-the test or run that now covers it. A finding marked *not yet covered* waits for the part of the
+Three reviews of the plan, made before any design work, found the faults below. This table keeps
+each finding with the test or run that now covers it. A finding marked *not yet covered* waits for the part of the
 library that it concerns, and that part has a row in ``signoff/pending``.
 
 .. list-table::

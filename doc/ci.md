@@ -11,7 +11,7 @@ minutes on two cores.
 | tool check | 2 | |
 | venv and packages | 8 | 3 min |
 | cells and LEF | 3 | 3 min, with extraction |
-| `make check`: pytest | 6 | 2 min |
+| `make check`: pytest | 8 | 2 min |
 | `make check`: `signoff run signoff/urmux.toml` | 18 | 22 min, both configurations and faults |
 | whole run | 45 | 60 min |
 

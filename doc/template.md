@@ -15,7 +15,7 @@ flip), at the commit that added this file.
 | Cell width | a whole number of 0.48 um sites |
 | VSS rail | Metal1, 0.44 um wide, centred on y = 0 |
 | VDD rail | Metal1, 0.44 um wide, centred on y = 4.62 um |
-| Metal1 tracks | horizontal, pitch 0.42 um, offset 0.21 um; nine lie clear of the rails |
+| Metal1 tracks | horizontal, pitch 0.42 um, offset 0.21 um, nine of them clear of the rails |
 | Metal2 tracks | vertical, pitch 0.48 um, offset 0.24 um, one on each site centre |
 
 Rows are flipped in the usual way, so that neighbouring rows share a rail.
