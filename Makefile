@@ -4,7 +4,7 @@ PYTHON312 ?= $(shell PYENV_VERSION=3.12.1 pyenv which python3.12 2>/dev/null || 
 UV ?= uv
 VENV := .venv
 PYTHON := $(VENV)/bin/python
-CELLS := urmux_inv_1 urmux_tiehi urmux_tielo urmux_tap
+CELLS := urmux_inv_1 urmux_tiehi urmux_tielo urmux_tap urmux_mux2_1 urmux_mux2ptl_1
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard urmux/*.py urmux/cells/*.py)
 

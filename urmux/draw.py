@@ -117,5 +117,45 @@ class CellDrawing:
         self.metal1(x - half, y - cover, x + half, y + cover)
         return y - pad, y + pad
 
+    # draw raw shapes for hand-placed cells
+    def poly(self, x0, y0, x1, y1):
+        if x0 < t.POLY_KEEPOUT or x1 > self.width - t.POLY_KEEPOUT:
+            raise t.TemplateError(f"{self.name}: poly {(x0, y0, x1, y1)} inside the poly keep-out")
+        if y0 < t.POLY_KEEPOUT or y1 > t.CELL_HEIGHT - t.POLY_KEEPOUT:
+            raise t.TemplateError(f"{self.name}: poly {(x0, y0, x1, y1)} reaches the row edge")
+        self.rect("gatpoly", x0, y0, x1, y1)
+
+    def contact(self, x, y):
+        half = t.CONT_SIZE // 2
+        self.rect("cont", x - half, y - half, x + half, y + half)
+
+    def poly_pad(self, x, y, column=None):
+        """Draw a contacted poly pad at (x, y), joined to a column centred at column."""
+        half = t.CONT_SIZE // 2
+        pad = half + t.POLY_ENCLOSES_CONT
+        x0, x1 = x - pad, x + pad
+        if column is not None:
+            x0 = min(x0, column - t.GATE_LENGTH // 2)
+            x1 = max(x1, column + t.GATE_LENGTH // 2)
+        self.poly(x0, y - pad, x1, y + pad)
+        self.contact(x, y)
+
+    def diff_column(self, x, y0, y1):
+        """Place contacts on diffusion at x within [y0, y1] and return their Metal1 extent."""
+        half = t.CONT_SIZE // 2
+        centres = self.contact_centres(y0, y1)
+        for y in centres:
+            self.contact(x, y)
+        return centres[0] - half - t.M1_ENDCAP_ON_CONT, centres[-1] + half + t.M1_ENDCAP_ON_CONT
+
+    def rail_strap(self, x, y0, y1, rail):
+        """Tie a contact column spanning [y0, y1] to a rail with a Metal1 strap."""
+        half = t.CONT_SIZE // 2
+        t.check_metal1((x - half, 0, x + half, 0), self.width)
+        if rail == "VSS":
+            self.rect("metal1", x - half, 0, x + half, y1)
+        else:
+            self.rect("metal1", x - half, y0, x + half, t.CELL_HEIGHT)
+
     def write(self, path):
         self.layout.write(str(path))

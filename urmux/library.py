@@ -5,15 +5,17 @@ import pathlib
 import sys
 
 from urmux import template as t
-from urmux.cells import inv, tap, tie
+from urmux.cells import inv, mux2, mux2ptl, tap, tie
 
-FAMILIES = {"inv": inv.draw, "tie": tie.draw, "tap": tap.draw}
+FAMILIES = {"inv": inv.draw, "tie": tie.draw, "tap": tap.draw, "mux2": mux2.draw, "mux2ptl": mux2ptl.draw}
 
 CELLS = {
     "urmux_inv_1": ("inv", {"wn": 0.80, "wp": 1.20}),
     "urmux_tiehi": ("tie", {"output": "HI", "wn": 0.50, "wp": 1.00}),
     "urmux_tielo": ("tie", {"output": "LO", "wn": 0.80, "wp": 0.50}),
     "urmux_tap": ("tap", {"sites": 2}),
+    "urmux_mux2_1": ("mux2", {}),
+    "urmux_mux2ptl_1": ("mux2ptl", {}),
 }
 
 

@@ -13,6 +13,9 @@ def parameters(family, given, defaults):
     merged = {}
     for key, default in defaults.items():
         value = given.get(key, default)
+        if isinstance(default, dict):
+            merged[key] = parameters(f"{family}.{key}", value, default)
+            continue
         if isinstance(default, float):
             if isinstance(value, bool) or not isinstance(value, (int, float)) or value <= 0:
                 raise t.TemplateError(f"{family}: {key} must be a positive length in um, not {value!r}")

@@ -1,0 +1,150 @@
+"""Static CMOS MUX2 family"""
+
+from urmux import template as t
+from urmux.cells import parameters
+from urmux.draw import CellDrawing
+
+DEFAULTS = {
+    "fingers": 1,
+    "footprint": "urmux_mux2",
+    "wn_select": 0.50,
+    "wp_select": 0.75,
+    "wn": 0.74,
+    "wp": 0.92,
+}
+SITES = 8
+PIN_COLUMN = {"S": 1, "A": 2, "B": 5, "Y": 7}
+
+# One diffusion strip, left to right: SB | S | V | A | . | SB/S | Z | S/SB | . | B | V | Z | Y.
+# The two columns next to Z cross over: NMOS SB and PMOS S on the left, NMOS S and PMOS SB
+# on the right, so the strip needs no second diffusion.
+X_SB, X_S, X_V1, X_A, X_C2, X_Z, X_C3, X_B, X_V2, X_ZG, X_Y = (
+    465, 720, 975, 1230, 1625, 1880, 2135, 2530, 2785, 3040, 3295)
+ACTIV_X0 = X_SB - 150
+ACTIV_X1 = X_Y + 150
+HALF = t.CONT_SIZE // 2
+GATE_HALF = t.GATE_LENGTH // 2
+PAD = HALF + t.POLY_ENCLOSES_CONT
+END = t.M1_ENDCAP_ON_CONT
+SPACE = t.M1_SPACE
+# a contact pad moved sideways off its column, clear of the neighbour column
+SHIFT = 85
+# a contact 95 nm in x from Metal1 of another net needs this much in y
+CORNER = 170
+
+
+def levels(n_top, core_p_bottom, select_p_bottom, out_p_bottom):
+    """Return the heights of the routing levels in the band between the diffusions."""
+    z_low = n_top + t.POLY_CONT_TO_ACTIV + HALF
+    sb_low = z_low + HALF + SPACE + HALF
+    jog = sb_low + PAD + 180 + HALF
+    sb_high = jog + HALF + 180 + PAD
+    s_level = sb_high + HALF + CORNER + HALF + END
+    z_high = s_level + HALF + END + 160 + HALF
+    need = {
+        "output PMOS": (out_p_bottom, z_high + HALF + t.POLY_CONT_TO_ACTIV),
+        "core PMOS": (core_p_bottom, s_level + HALF + t.POLY_CONT_TO_ACTIV),
+        "select PMOS": (select_p_bottom, s_level + HALF + t.POLY_CONT_TO_ACTIV),
+    }
+    for device, (bottom, least) in need.items():
+        if bottom < least:
+            raise t.TemplateError(f"urmux_mux2: the {device} is too wide, its diffusion starts at "
+                                  f"{bottom} nm and the routing needs {least} nm")
+    return z_low, sb_low, jog, sb_high, s_level, z_high
+
+
+def draw(name, params):
+    p = parameters("mux2", params, DEFAULTS)
+    if p["fingers"] != 1:
+        raise t.TemplateError(f"{name}: the CMOS MUX2 is drawn with one output finger only so far")
+    d = CellDrawing(name, SITES)
+    d.frame()
+    n0, top = t.NMOS_BOTTOM, t.PMOS_TOP
+    # the core and the output inverter share one width, so their strip has no step by Zg
+    sel_n, core_n = n0 + p["wn_select"], n0 + p["wn"]
+    sel_p, core_p = top - p["wp_select"], top - p["wp"]
+    z_low, sb_low, jog, sb_high, s_level, z_high = levels(core_n, core_p, sel_p, core_p)
+    enc = t.ACTIV_ENCLOSES_CONT
+
+    # draw the stepped diffusion strip
+    d.activ("n", ACTIV_X0, n0, X_V1 + 150, sel_n)
+    d.activ("n", X_S + GATE_HALF + 70, n0, ACTIV_X1, core_n)
+    d.activ("p", ACTIV_X0, sel_p, X_V1 + 150, top)
+    d.activ("p", X_S + GATE_HALF + 70, core_p, ACTIV_X1, top)
+
+    # draw the gates, full height and crossed
+    low, high = n0 - t.GATE_ENDCAP, top + t.GATE_ENDCAP
+    for x in (X_S, X_A, X_B, X_ZG):
+        d.gate(x, low, high)
+    d.gate(X_C2, low, sb_low + PAD)
+    d.gate(X_C2, jog - HALF, high)
+    d.poly(X_C2 - GATE_HALF, jog - HALF, X_C3 + GATE_HALF, jog + HALF)
+    d.gate(X_C3, low, jog + HALF)
+    d.gate(X_C3, sb_high - PAD, high)
+
+    # tie the shared sources to the rails
+    for x, n_top_here, p_bottom_here in ((X_V1, sel_n, sel_p), (X_V2, core_n, core_p)):
+        _, y1 = d.diff_column(x, n0 + enc, n_top_here - enc)
+        d.rail_strap(x, 0, y1, "VSS")
+        y0, _ = d.diff_column(x, p_bottom_here + enc, top - enc)
+        d.rail_strap(x, y0, top, "VDD")
+
+    # contact the signal diffusions
+    n_lo = t.SIGNAL_M1_BOTTOM + END
+    p_hi = t.SIGNAL_M1_TOP - END
+    sb_n = d.diff_column(X_SB, max(n0 + enc, n_lo), sel_n - enc)
+    sb_p = d.diff_column(X_SB, sel_p + enc, min(top - enc, p_hi))
+    z_n = d.diff_column(X_Z, max(n0 + enc, n_lo), core_n - enc)
+    z_p = d.diff_column(X_Z, core_p + enc, min(top - enc, p_hi))
+    y_n = d.diff_column(X_Y, max(n0 + enc, n_lo), core_n - enc)
+    y_p = d.diff_column(X_Y, core_p + enc, min(top - enc, p_hi))
+
+    # route SB from the select inverter to both crossed columns
+    left = t.M1_EDGE_KEEPOUT
+    d.metal1(X_SB - HALF, sb_n[0], X_SB + HALF, sb_low + HALF)
+    d.metal1(left, sb_low - HALF, X_Z + HALF, sb_low + HALF)
+    d.metal1(left, sb_low - HALF, left + t.M1_MIN_WIDTH, sb_p[1])
+    d.metal1(left, sb_p[0], X_SB + HALF, sb_p[1])
+    d.poly_pad(X_C2, sb_low, column=X_C2)
+    d.metal1(X_Z - HALF, sb_low - HALF, X_Z + HALF, sb_high + HALF)
+    d.metal1(X_Z - HALF, sb_high - HALF, X_C3 + HALF + END, sb_high + HALF)
+    d.poly_pad(X_C3, sb_high, column=X_C3)
+
+    # route S from its pin to the select gate and the crossed column
+    d.poly_pad(X_S, s_level, column=X_S)
+    d.poly_pad(X_C2, s_level, column=X_C2)
+    d.metal1(X_S - HALF, s_level - HALF, X_C2 + HALF, s_level + HALF)
+    d.metal1(X_C2 - HALF, s_level - HALF - END, X_C2 + HALF, s_level + HALF + END)
+    s_track = t.M2_OFFSET + PIN_COLUMN["S"] * t.M2_PITCH
+    d.pin("S", s_track - HALF, sb_low + HALF + SPACE, s_track + HALF, s_level + HALF + END)
+
+    # bring A out between the SB and S routes
+    a_track = t.M2_OFFSET + PIN_COLUMN["A"] * t.M2_PITCH
+    a_y = (sb_low + s_level) // 2 // t.GRID * t.GRID
+    d.poly_pad(X_A - SHIFT, a_y, column=X_A)
+    d.metal1(X_A - SHIFT - HALF, a_y - HALF - END, X_A - SHIFT + HALF, a_y + HALF + END)
+    d.metal1(X_A - SHIFT - HALF, a_y - HALF, a_track + HALF, a_y + HALF)
+    d.pin("A", a_track - HALF, sb_low + HALF + SPACE, a_track + HALF, s_level - HALF - SPACE)
+
+    # bring B out between the two Z branches
+    b_track = t.M2_OFFSET + PIN_COLUMN["B"] * t.M2_PITCH
+    b_y = (z_low + z_high) // 2 // t.GRID * t.GRID
+    d.poly_pad(X_B + SHIFT, b_y, column=X_B)
+    d.metal1(X_B + SHIFT - HALF, b_y - HALF - END, X_B + SHIFT + HALF, b_y + HALF + END)
+    d.metal1(X_B + SHIFT - HALF, b_y - HALF, b_track + HALF, b_y + HALF)
+    d.pin("B", b_track - HALF, z_low + HALF + SPACE, b_track + HALF, z_high - HALF - SPACE)
+
+    # join Z through the output gate, low and high
+    d.metal1(X_Z - HALF, z_n[0], X_Z + HALF, z_low + HALF)
+    d.metal1(X_Z - HALF, z_low - HALF, X_ZG - SHIFT + HALF + END, z_low + HALF)
+    d.metal1(X_Z - HALF, z_high - HALF, X_Z + HALF, z_p[1])
+    d.metal1(X_Z - HALF, z_high - HALF, X_ZG - SHIFT + HALF + END, z_high + HALF)
+    for y in (z_low, z_high):
+        d.poly_pad(X_ZG - SHIFT, y, column=X_ZG)
+
+    # join the output drains into Y
+    y_track = t.M2_OFFSET + PIN_COLUMN["Y"] * t.M2_PITCH
+    d.metal1(X_Y - HALF, y_n[0], y_track + HALF, y_n[1])
+    d.metal1(X_Y - HALF, y_p[0], y_track + HALF, y_p[1])
+    d.pin("Y", y_track - HALF, y_n[0], y_track + HALF, y_p[1])
+    return d

@@ -1,0 +1,176 @@
+"""Restoring pass-transistor MUX2 family"""
+
+from urmux import template as t
+from urmux.cells import parameters
+from urmux.draw import CellDrawing
+
+DEFAULTS = {
+    "fingers": 1,
+    "footprint": "urmux_mux2ptl",
+    "pass_width": 1.45,
+    "restorer": {"wn": 1.45, "wp": 0.30, "lp": 0.26, "wk": 0.30, "lk": 0.60},
+    "wn_select": 0.50,
+    "wp_select": 0.75,
+    "wn_out": 0.80,
+    "wp_out": 1.20,
+}
+SITES = 10
+PIN_COLUMN = {"S": 1, "A": 3, "B": 5, "Y": 9}
+HALF = t.CONT_SIZE // 2
+GATE_HALF = t.GATE_LENGTH // 2
+PAD = HALF + t.POLY_ENCLOSES_CONT
+END = t.M1_ENDCAP_ON_CONT
+SPACE = t.M1_SPACE
+SHIFT = 85
+ACTIV_SPACE = 210
+GATE_TO_ACTIV = 70
+# a narrow PMOS keeps its signal contact under the Metal1 limit below the VDD rail
+NARROW_P_TOP = t.SIGNAL_M1_TOP - END + t.ACTIV_ENCLOSES_CONT
+
+# Three strips, left to right: the select inverter V | S | nS, the pass pair A | nS | X | S | B
+# with the keeper X | XB | VDD above it, and the restorer XB | X | V | XB | Y. S reaches the
+# pass gate MB by a poly jog under nS and X, and X reaches I1 by a poly jog under XB.
+X_VS, X_S, X_NS = 465, 720, 975
+X_A, X_MA, X_X, X_MB, X_B = 1600, 1855, 2110, 2365, 2620
+X_XB = 3130
+
+
+def grid(value):
+    return -(-value // t.GRID) * t.GRID
+
+
+def draw(name, params):
+    p = parameters("mux2ptl", params, DEFAULTS)
+    r = p["restorer"]
+    if p["fingers"] != 1:
+        raise t.TemplateError(f"{name}: the pass-transistor MUX2 is drawn with one output finger only so far")
+    if r["wn"] < p["wn_out"]:
+        raise t.TemplateError(f"{name}: I1's NMOS must be at least as wide as I2's")
+    d = CellDrawing(name, SITES)
+    d.frame()
+    n0, top = t.NMOS_BOTTOM, t.PMOS_TOP
+    enc = t.ACTIV_ENCLOSES_CONT
+    n_lo = t.SIGNAL_M1_BOTTOM + END
+    p_hi = t.SIGNAL_M1_TOP - END
+
+    # place the restorer strip from the keeper and I1 lengths
+    lp_half, lk_half = grid(r["lp"] // 2), grid(r["lk"] // 2)
+    x_i1 = X_XB + HALF + t.CONT_TO_GATE + lp_half
+    x_vr = x_i1 + lp_half + t.CONT_TO_GATE + HALF
+    x_i2 = x_vr + t.CONTACTED_PITCH // 2
+    x_y = x_i2 + t.CONTACTED_PITCH // 2
+    x_mk_x = X_A
+    x_mk = x_mk_x + HALF + t.CONT_TO_GATE + lk_half
+    x_mk_v = x_mk + lk_half + t.CONT_TO_GATE + HALF
+    strip_r0 = X_XB - HALF - enc
+    if x_mk_v + HALF + enc > strip_r0 - ACTIV_SPACE:
+        raise t.TemplateError(f"{name}: a keeper of {r['lk']} nm length does not fit over the pass pair")
+
+    # draw the diffusions
+    sel_n, pass_n, i1_n, out_n = n0 + p["wn_select"], n0 + p["pass_width"], n0 + r["wn"], n0 + p["wn_out"]
+    sel_p, out_p = top - p["wp_select"], top - p["wp_out"]
+    i1_p, mk_p = NARROW_P_TOP - r["wp"], NARROW_P_TOP - r["wk"]
+    if out_p > i1_p:
+        raise t.TemplateError(f"{name}: I2's PMOS must reach below I1's")
+    d.activ("n", X_VS - HALF - enc, n0, X_NS + HALF + enc, sel_n)
+    d.activ("p", X_VS - HALF - enc, sel_p, X_NS + HALF + enc, top)
+    d.activ("n", X_A - HALF - enc, n0, X_B + HALF + enc, pass_n)
+    d.activ("p", x_mk_x - HALF - enc, mk_p, x_mk_v + HALF + enc, NARROW_P_TOP)
+    d.activ("n", strip_r0, n0, x_i2 - GATE_HALF - GATE_TO_ACTIV, i1_n)
+    d.activ("n", x_vr - HALF - enc, n0, x_y + HALF + enc, out_n)
+    d.activ("p", strip_r0, i1_p, x_vr + HALF + enc, NARROW_P_TOP)
+    d.activ("p", x_i1 + lp_half + GATE_TO_ACTIV, out_p, x_y + HALF + enc, top)
+
+    # route heights in the band between the diffusions
+    a_col = d.contact_centres(max(n0 + enc, n_lo), pass_n - enc)
+    a_top = a_col[-1] + HALF + END
+    h_ns = grid(max(max(pass_n, i1_n) + t.POLY_CONT_TO_ACTIV + HALF, a_top + SPACE + HALF + END))
+    h_s = h_ns + PAD + 180 + HALF
+    h_x = h_ns + HALF + END + SPACE + HALF
+    h_xb = max(h_x + HALF + END + SPACE + HALF, h_s + HALF + 180 + PAD)
+    h_i2 = h_ns
+    if h_xb + HALF + t.POLY_CONT_TO_ACTIV > mk_p:
+        raise t.TemplateError(f"{name}: the keeper is too wide for the routing below it")
+    if h_i2 + HALF + t.POLY_CONT_TO_ACTIV > out_p:
+        raise t.TemplateError(f"{name}: I2's PMOS is too wide for the routing below it")
+
+    # draw the gates
+    low, high = n0 - t.GATE_ENDCAP, top + t.GATE_ENDCAP
+    d.gate(X_S, low, high)
+    d.gate(X_MA, low, h_ns + PAD)
+    d.gate(X_MB, low, h_s + HALF)
+    d.gate(x_i2, low, high)
+    d.gate(x_i1, low, i1_p - t.GATE_ENDCAP)
+    d.poly(x_i1 - lp_half, i1_p - t.GATE_ENDCAP, x_i1 + lp_half, NARROW_P_TOP + t.GATE_ENDCAP)
+    d.poly(x_mk - lk_half, mk_p - t.GATE_ENDCAP, x_mk + lk_half, NARROW_P_TOP + t.GATE_ENDCAP)
+
+    # tie the sources to the rails
+    for x, n_top_here, p_bottom_here, p_top_here in ((X_VS, sel_n, sel_p, top), (x_vr, out_n, i1_p, NARROW_P_TOP)):
+        _, y1 = d.diff_column(x, n0 + enc, n_top_here - enc)
+        d.rail_strap(x, 0, y1, "VSS")
+        y0, _ = d.diff_column(x, p_bottom_here + enc, p_top_here - enc)
+        d.rail_strap(x, y0, top, "VDD")
+    y0, _ = d.diff_column(x_mk_v, mk_p + enc, NARROW_P_TOP - enc)
+    d.rail_strap(x_mk_v, y0, top, "VDD")
+
+    # contact the signal diffusions
+    ns_n = d.diff_column(X_NS, max(n0 + enc, n_lo), sel_n - enc)
+    ns_p = d.diff_column(X_NS, sel_p + enc, min(top - enc, p_hi))
+    a_m1 = d.diff_column(X_A, max(n0 + enc, n_lo), pass_n - enc)
+    x_m1 = d.diff_column(X_X, max(n0 + enc, n_lo), pass_n - enc)
+    b_m1 = d.diff_column(X_B, max(n0 + enc, n_lo), pass_n - enc)
+    xb_n = d.diff_column(X_XB, max(n0 + enc, n_lo), i1_n - enc)
+    xb_p = d.diff_column(X_XB, i1_p + enc, NARROW_P_TOP - enc)
+    y_n = d.diff_column(x_y, max(n0 + enc, n_lo), out_n - enc)
+    y_p = d.diff_column(x_y, out_p + enc, min(top - enc, p_hi))
+    mk_x = d.diff_column(x_mk_x, mk_p + enc, NARROW_P_TOP - enc)
+
+    # drive the A gate MA with nS from the select inverter
+    link0, link1 = X_NS + 5, X_NS + 5 + t.M1_MIN_WIDTH
+    d.metal1(X_NS - HALF, ns_n[0], link1, ns_n[1])
+    d.metal1(X_NS - HALF, ns_p[0], link1, ns_p[1])
+    d.metal1(link0, ns_n[0], link1, ns_p[1])
+    d.metal1(link0, h_ns - HALF, X_MA - SHIFT + HALF, h_ns + HALF)
+    d.metal1(X_MA - SHIFT - HALF, h_ns - HALF - END, X_MA - SHIFT + HALF, h_ns + HALF + END)
+    d.poly_pad(X_MA - SHIFT, h_ns, column=X_MA)
+
+    # carry S under nS and X to the B gate MB
+    d.poly_pad(X_S, h_s, column=X_S)
+    d.poly(X_S, h_s - HALF, X_MB + GATE_HALF, h_s + HALF)
+    s_track = t.M2_OFFSET + PIN_COLUMN["S"] * t.M2_PITCH
+    s_tracks = t.m1_tracks_within(h_s - 2 * t.M1_PITCH, h_s + 2 * t.M1_PITCH)
+    below = [y for y in s_tracks if y <= h_s][-1]
+    d.pin("S", s_track - HALF, below - HALF, s_track + HALF, below + t.M1_PITCH + HALF)
+
+    # join X from the pass pair to the keeper and, by a jog under XB, to I1
+    x_jog = X_XB - HALF - SPACE - HALF - 10
+    d.metal1(X_X - HALF, x_m1[0], X_X + HALF, h_x + HALF)
+    d.metal1(x_mk_x - HALF, h_x - HALF, x_jog + HALF, h_x + HALF)
+    d.metal1(x_mk_x - HALF, h_x - HALF, x_mk_x + HALF, mk_x[1])
+    d.metal1(x_jog - HALF, h_x - HALF - END, x_jog + HALF, h_x + HALF + END)
+    d.poly_pad(x_jog, h_x)
+    d.poly(x_jog, h_x - HALF, x_i1 + GATE_HALF, h_x + HALF)
+
+    # join XB from I1's drains to the keeper gate and to I2
+    x_k = x_mk + lk_half - PAD
+    d.metal1(X_XB - HALF, xb_n[0], X_XB + HALF, xb_p[1])
+    d.metal1(x_k - HALF - END, h_xb - HALF, X_XB + HALF, h_xb + HALF)
+    d.poly_pad(x_k, h_xb)
+    d.poly(x_k - PAD, h_xb, x_k + PAD, mk_p - t.GATE_ENDCAP)
+    d.metal1(X_XB - HALF, h_i2 - HALF, x_i2 + HALF + END, h_i2 + HALF)
+    d.poly_pad(x_i2, h_i2, column=x_i2)
+
+    # bring out A and B at the ends of the pass pair
+    a_track = t.M2_OFFSET + PIN_COLUMN["A"] * t.M2_PITCH
+    b_track = t.M2_OFFSET + PIN_COLUMN["B"] * t.M2_PITCH
+    d.metal1(X_A - HALF, a_m1[0], a_track + HALF, a_m1[1])
+    d.metal1(X_B - HALF, b_m1[0], b_track + HALF, b_m1[1])
+    d.pin("A", a_track - HALF, a_m1[0], a_track + HALF, a_m1[1])
+    d.pin("B", b_track - HALF, b_m1[0], b_track + HALF, b_m1[1])
+
+    # join the output drains into Y
+    y_track = t.M2_OFFSET + PIN_COLUMN["Y"] * t.M2_PITCH
+    d.metal1(x_y - HALF, y_n[0], y_track + HALF, y_n[1])
+    d.metal1(x_y - HALF, y_p[0], y_track + HALF, y_p[1])
+    d.pin("Y", y_track - HALF, y_n[0], y_track + HALF, y_p[1])
+    return d
