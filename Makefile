@@ -10,7 +10,7 @@ SOURCES := $(wildcard urmux/*.py urmux/cells/*.py)
 
 export UV_PYTHON_DOWNLOADS := never
 
-.PHONY: all venv gds lef views check test signoff pending clean
+.PHONY: all venv gds lef views check test restorer signoff pending clean
 
 all: gds lef
 
@@ -40,13 +40,16 @@ views: lef
 test: all
 	@began=$$SECONDS; $(PYTHON) -m pytest -q tests; echo "pytest took $$((SECONDS - began)) s"
 
+restorer: all
+	@began=$$SECONDS; $(PYTHON) -m urmux.restorer; echo "restorer margins took $$((SECONDS - began)) s"
+
 signoff: all
 	@began=$$SECONDS; signoff run signoff/urmux.toml; echo "signoff run urmux took $$((SECONDS - began)) s"
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-check: test signoff
+check: test restorer signoff
 
 clean:
 	rm -rf build

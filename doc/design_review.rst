@@ -30,7 +30,12 @@ library that it concerns, and that part has a row in ``signoff/pending``.
        Liberty would understate 4.7 times.
      - high
      - A third corner ``ss_cold`` and the ``x_restore`` rows.
-     - Not yet covered. The corner is in the locked limits, the cell is not drawn yet.
+     - ``signoff run signoff/urmux.toml`` runs ``benches/ptl_swing.sp`` on the extracted
+       ``urmux_mux2ptl_1`` at tt, ss, ss_cold and sf_cold, each at -40, 25 and 125 C. The row
+       ``ptl1_x_restore`` is met with 1.97 ns at ss and -40 C, and the own row
+       ``ptl1_x_restore_cold_mc`` with 2.71 ns in the worst of 30 mismatch samples.
+       ``tests/test_ptl_swing.py`` reads the restore time a second way from the same waveform.
+       The ``arcs`` check at ``ss_cold`` is not yet covered (``urmux:arcs``).
    * - 3
      - A kind "cells" sweep configuration demands ``routed``, ``liberty`` and ``arcs`` for every
        variant.
@@ -41,7 +46,10 @@ library that it concerns, and that part has a row in ``signoff/pending``.
      - A fault patch to the generator leaves the copied GDS unchanged, so no fault is caught.
      - high
      - Every ``[[fault]]`` has a ``build`` command that regenerates the patched GDS.
-     - Not yet covered (``plan:fault:*``).
+     - The ``faults`` check of ``signoff run signoff/urmux.toml`` plants the three layout faults
+       of ``tests/faults/``, each rebuilt with ``make gds``, and each is caught by
+       ``lvs:urmux_mux2ptl_1``. The fourth fault, caught by ``logic``, is not yet covered
+       (``plan:fault:ptl_ab_swapped_both``).
    * - 5
      - A block without ``urmux_inv_1`` fails ``routed`` on every landing.
      - high
@@ -62,7 +70,11 @@ library that it concerns, and that part has a row in ``signoff/pending``.
      - A 0.40 V switching point for I1 needs an 8 um NMOS that slows Y.
      - medium
      - Two margins of 50 mV replace the rule.
-     - Not yet covered (``plan:bench:ptl_restorer``).
+     - ``python -m urmux.restorer`` (run by ``make check``) prints both margins at tt, ss and sf
+       from -40 to 125 C on the schematic. The smallest are 58 mV (restore, ss, -40 C) and 364 mV
+       (fight, tt, 125 C). ``tests/test_restorer.py`` refuses a margin of 49.9 mV and compares the
+       swept switching point with that of I1 tied as a self-biased inverter. The levels of X and Y
+       are held by the ``ptl1_*`` rows of ``signoff run signoff/urmux.toml``.
    * - 9
      - OpenSTA could swap MUX2 styles during repair.
      - medium
@@ -83,8 +95,10 @@ library that it concerns, and that part has a row in ``signoff/pending``.
      - medium
      - Gates at the contacted pitch or at GatPoly spacing, cells rounded up to whole sites.
      - ``tests/test_template.py`` holds the 0.51 um pitch and refuses widths that are not whole
-       sites. The kit DRC passes on the four cells. The area goals of the PTL cells are not yet
-       measured (``urmux:goals:*``).
+       sites. The kit DRC passes on all six cells. The ``goals`` check measures
+       ``urmux_mux2ptl_1.area_um2`` at 22.176 um2, 22% over its 18.144 um2 goal
+       (``urmux:goals:urmux_mux2ptl_1.area_um2``), while ``urmux_mux2_1`` takes eight sites
+       (17.741 um2).
 
 Second review of the plan
 -------------------------
@@ -102,13 +116,19 @@ where they held for the plan.
    * - 1
      - Mismatch of the ``ptl_swing`` level rows was sampled only at the typical corner, and the
        restore rows not at all, although the margin is smallest at ss and -40 C.
-     - Own rows ``ptlN_*_cold_mc`` in ``signoff/urmux.toml`` sample all ten rows 30 times at
-       ``ss_cold``. They wait for the cell and its bench (``plan:case:mismatch_ss_cold``).
+     - Held. With 30 mismatch samples at ``ss_cold``, a first sizing (I1 PMOS 0.15/0.13, keeper
+       0.30/0.60) restored X in 2.23 ns nominally but in 3.07 ns in one sample, over the 3.0 ns
+       limit. I1's PMOS was lengthened to 0.26 um and the keeper shortened to 0.30 um, and the
+       worst sample is now 2.71 ns. The own rows ``ptlN_*_cold_mc`` of ``signoff/urmux.toml``
+       keep the case.
    * - 2
      - Slow NMOS with fast PMOS raises I1's switching point while the pass level stays low, so both
        margins and the restore time are worst at a corner the plan does not run.
-     - Not built yet. The rule is in ``doc/cells.md``, and the case is
-       ``plan:case:sf_corner``.
+     - Did not hold in simulation. At sf, 1.08 V and -40 C the pass level rose more than I1's
+       switching point, so the restore margin was 73 mV against 58 mV at ss, the fight margin
+       448 mV against 447 mV, and the restore time 1.15 ns against 1.97 ns. The corner
+       ``sf_cold`` stays in ``signoff/urmux.toml`` and in the restorer bench, so every
+       ``ptl_swing`` row and both margins are still held there.
    * - 3
      - The Blocks section of the plan uses ``tapcell -distance 30`` with no endcap, which is twice
        the template's distance.

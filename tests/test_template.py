@@ -95,3 +95,18 @@ def test_every_cell_draws_on_whole_sites():
         drawing = library.draw(name)
         print(f"{name}: {t.sites_of(drawing.width)} sites")
         assert set(drawing.pins) >= {"VDD", "VSS"}
+
+
+def test_garbled_nested_parameter_refused():
+    with pytest.raises(t.TemplateError, match="mux2ptl.restorer: wn"):
+        library.draw("x", {"x": ("mux2ptl", {"restorer": {"wn": "wide"}})})
+    with pytest.raises(t.TemplateError, match="unknown parameter"):
+        library.draw("x", {"x": ("mux2ptl", {"restorer": {"wq": 1.0}})})
+    with pytest.raises(t.TemplateError, match="must be a table"):
+        library.draw("x", {"x": ("mux2ptl", {"restorer": 1.0})})
+
+
+def test_pass_width_just_past_the_nmos_region():
+    library.draw("x", {"x": ("mux2ptl", {"pass_width": 1.45})})
+    with pytest.raises(t.TemplateError, match="leaves its region"):
+        library.draw("x", {"x": ("mux2ptl", {"pass_width": 1.495})})

@@ -8,7 +8,7 @@ DEFAULTS = {
     "fingers": 1,
     "footprint": "urmux_mux2ptl",
     "pass_width": 1.45,
-    "restorer": {"wn": 1.45, "wp": 0.30, "lp": 0.26, "wk": 0.30, "lk": 0.60},
+    "restorer": {"wn": 1.45, "wp": 0.15, "lp": 0.26, "wk": 0.30, "lk": 0.30},
     "wn_select": 0.50,
     "wp_select": 0.75,
     "wn_out": 0.80,
@@ -55,8 +55,13 @@ def draw(name, params):
 
     # place the restorer strip from the keeper and I1 lengths
     lp_half, lk_half = grid(r["lp"] // 2), grid(r["lk"] // 2)
-    x_i1 = X_XB + HALF + t.CONT_TO_GATE + lp_half
-    x_vr = x_i1 + lp_half + t.CONT_TO_GATE + HALF
+    wing = t.CONT_SIZE + 2 * enc
+    dogbone = r["wp"] < wing
+    # A PMOS narrower than a contact gets wider diffusion at its contacts, which must stay
+    # clear of the gate poly, so its contacts sit farther from the gate.
+    to_gate = HALF + enc + GATE_TO_ACTIV if dogbone else HALF + t.CONT_TO_GATE
+    x_i1 = X_XB + to_gate + lp_half
+    x_vr = x_i1 + lp_half + to_gate
     x_i2 = x_vr + t.CONTACTED_PITCH // 2
     x_y = x_i2 + t.CONTACTED_PITCH // 2
     x_mk_x = X_A
@@ -78,7 +83,11 @@ def draw(name, params):
     d.activ("p", x_mk_x - HALF - enc, mk_p, x_mk_v + HALF + enc, NARROW_P_TOP)
     d.activ("n", strip_r0, n0, x_i2 - GATE_HALF - GATE_TO_ACTIV, i1_n)
     d.activ("n", x_vr - HALF - enc, n0, x_y + HALF + enc, out_n)
-    d.activ("p", strip_r0, i1_p, x_vr + HALF + enc, NARROW_P_TOP)
+    if dogbone:
+        d.activ("p", strip_r0, NARROW_P_TOP - wing, X_XB + HALF + enc, NARROW_P_TOP)
+        d.activ("p", X_XB + HALF + enc, i1_p, x_vr - HALF - enc, NARROW_P_TOP)
+    else:
+        d.activ("p", strip_r0, i1_p, x_vr + HALF + enc, NARROW_P_TOP)
     d.activ("p", x_i1 + lp_half + GATE_TO_ACTIV, out_p, x_y + HALF + enc, top)
 
     # route heights in the band between the diffusions
@@ -105,7 +114,7 @@ def draw(name, params):
     d.poly(x_mk - lk_half, mk_p - t.GATE_ENDCAP, x_mk + lk_half, NARROW_P_TOP + t.GATE_ENDCAP)
 
     # tie the sources to the rails
-    for x, n_top_here, p_bottom_here, p_top_here in ((X_VS, sel_n, sel_p, top), (x_vr, out_n, i1_p, NARROW_P_TOP)):
+    for x, n_top_here, p_bottom_here, p_top_here in ((X_VS, sel_n, sel_p, top), (x_vr, out_n, out_p, top)):
         _, y1 = d.diff_column(x, n0 + enc, n_top_here - enc)
         d.rail_strap(x, 0, y1, "VSS")
         y0, _ = d.diff_column(x, p_bottom_here + enc, p_top_here - enc)
@@ -120,7 +129,7 @@ def draw(name, params):
     x_m1 = d.diff_column(X_X, max(n0 + enc, n_lo), pass_n - enc)
     b_m1 = d.diff_column(X_B, max(n0 + enc, n_lo), pass_n - enc)
     xb_n = d.diff_column(X_XB, max(n0 + enc, n_lo), i1_n - enc)
-    xb_p = d.diff_column(X_XB, i1_p + enc, NARROW_P_TOP - enc)
+    xb_p = d.diff_column(X_XB, min(i1_p, NARROW_P_TOP - wing) + enc, NARROW_P_TOP - enc)
     y_n = d.diff_column(x_y, max(n0 + enc, n_lo), out_n - enc)
     y_p = d.diff_column(x_y, out_p + enc, min(top - enc, p_hi))
     mk_x = d.diff_column(x_mk_x, mk_p + enc, NARROW_P_TOP - enc)
@@ -152,7 +161,7 @@ def draw(name, params):
     d.poly(x_jog, h_x - HALF, x_i1 + GATE_HALF, h_x + HALF)
 
     # join XB from I1's drains to the keeper gate and to I2
-    x_k = x_mk + lk_half - PAD
+    x_k = max(x_mk + lk_half - PAD, x_mk_x + HALF + SPACE + HALF + END)
     d.metal1(X_XB - HALF, xb_n[0], X_XB + HALF, xb_p[1])
     d.metal1(x_k - HALF - END, h_xb - HALF, X_XB + HALF, h_xb + HALF)
     d.poly_pad(x_k, h_xb)

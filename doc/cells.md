@@ -1,37 +1,101 @@
 # Cells
 
 Every cell is drawn by the generator on the row template of `doc/template.md`. The schematics in
-`cells/` are written from the circuit and are what LVS compares the layout with.
+`cells/` are written from the circuit and are what LVS compares the layout with. Pins of every MUX2
+are A (selected when S is low), B (selected when S is high), S and Y.
 
 ## Drawn cells
 
-| Cell | Function | Circuit | Devices (W/L in um) | Sites | Area (um2) |
+| Cell | Function | Circuit | Sites | Width (um) | Area (um2) |
 |---|---|---|---|---|---|
-| `urmux_inv_1` | Y = !A | inverter | N 0.80/0.13, P 1.20/0.13 | 3 | 6.6528 |
-| `urmux_tiehi` | HI = 1 | diode-connected NMOS holds the gate of a PMOS pull-up | N 0.50/0.13, P 1.00/0.13 | 3 | 6.6528 |
-| `urmux_tielo` | LO = 0 | diode-connected PMOS holds the gate of an NMOS pull-down | P 0.50/0.13, N 0.80/0.13 | 3 | 6.6528 |
-| `urmux_tap` | none | N+ NWell tie to VDD, P+ substrate tie to VSS | none | 2 | 4.4352 |
+| `urmux_mux2_1` | Y = S ? B : A | static CMOS, select inverter, AOI core, output inverter, 12 devices | 8 | 3.84 | 17.741 |
+| `urmux_mux2ptl_1` | Y = S ? B : A | NMOS pass pair, restoring output stage, 9 devices | 10 | 4.80 | 22.176 |
+| `urmux_inv_1` | Y = !A | inverter | 3 | 1.44 | 6.6528 |
+| `urmux_tiehi` | HI = 1 | diode-connected NMOS holds the gate of a PMOS pull-up | 3 | 1.44 | 6.6528 |
+| `urmux_tielo` | LO = 0 | diode-connected PMOS holds the gate of an NMOS pull-down | 3 | 1.44 | 6.6528 |
+| `urmux_tap` | none | N+ NWell tie to VDD, P+ substrate tie to VSS | 2 | 0.96 | 4.4352 |
 
-The areas are the figures `CELL.area_um2` of `signoff run signoff/urmux.toml`. For comparison, the
-kit's `sg13g2_inv_1` is 1.44 um by 3.78 um (5.4432 um2). The Urmux inverter has the same width on
-the taller row.
+The areas are the figures `CELL.area_um2` of `signoff run signoff/urmux.toml` at commit 02bb1a1
+and after, which also passed drc, abutment, lvs, pex, lef and original for all six cells. The kit's
+`sg13g2_mux2_1` is 4.80 um by 3.78 um (18.144 um2). `urmux_mux2_1` is 2% smaller than it and
+`urmux_mux2ptl_1` is 22% larger, so the pass-transistor cell misses its area goal (see below).
+
+## Devices
+
+| Cell | Device | Gate | W/L (um) |
+|---|---|---|---|
+| `urmux_inv_1` | N, P | A | 0.80/0.13, 1.20/0.13 |
+| `urmux_tiehi` | diode N, pull-up P | hold | 0.50/0.13, 1.00/0.13 |
+| `urmux_tielo` | diode P, pull-down N | hold | 0.50/0.13, 0.80/0.13 |
+| `urmux_mux2_1` | select inverter N, P | S | 0.50/0.13, 0.75/0.13 |
+| `urmux_mux2_1` | core N, four in two stacks | A, SB, S, B | 0.74/0.13 |
+| `urmux_mux2_1` | core P, four in two stacks | A, S, SB, B | 0.92/0.13 |
+| `urmux_mux2_1` | output N, P | Z | 0.74/0.13, 0.92/0.13 |
+| `urmux_mux2ptl_1` | select inverter N, P | S | 0.50/0.13, 0.75/0.13 |
+| `urmux_mux2ptl_1` | pass devices MA, MB | nS, S | 1.45/0.13 |
+| `urmux_mux2ptl_1` | I1 N, P | X | 1.45/0.13, 0.15/0.26 |
+| `urmux_mux2ptl_1` | keeper MK | XB | 0.30/0.30 |
+| `urmux_mux2ptl_1` | I2 N, P | XB | 0.80/0.13, 1.20/0.13 |
 
 ## Pins
 
-| Cell | Pin | Direction | Metal2 track (x in um) |
-|---|---|---|---|
-| `urmux_inv_1` | A | input | 0.72 |
-| `urmux_inv_1` | Y | output | 1.20 |
-| `urmux_tiehi` | HI | output | 1.20 |
-| `urmux_tielo` | LO | output | 1.20 |
+| Cell | Metal2 tracks of the pins (x in um) |
+|---|---|
+| `urmux_mux2_1` | S 0.72, A 1.20, B 2.64, Y 3.60 |
+| `urmux_mux2ptl_1` | S 0.72, A 1.68, B 2.64, Y 4.56 |
+| `urmux_inv_1` | A 0.72, Y 1.20 |
+| `urmux_tiehi`, `urmux_tielo` | HI or LO 1.20 |
 
-VDD and VSS are the rails of every cell. Neither tie cell connects a gate to a rail, so a gate that
-the tie cell drives is protected by the pull-up or pull-down device.
+VDD and VSS are the rails of every cell. Neither tie cell connects a gate to a rail.
 
-## Restoring pass-transistor MUX2, rules for the drawing to come
+## Static CMOS MUX2
 
-`urmux_mux2ptl_1` is not drawn yet. Besides the restore and fight margins of the plan at tt and ss
-from -40 C to 125 C, its sizing must meet both margins at the kit's slow-NMOS, fast-PMOS corner
-(`mos_sf`) at 1.08 V and -40 C, where the pass level stays low while I1's stronger PMOS raises its
-switching point. The `ptl_swing` rows must also hold there, and their mismatch samples are taken at
-`ss_cold` as well as at the typical corner.
+The cell is one diffusion strip: SB | S | V | A | . | SB/S | Z | S/SB | . | B | V | Z | Y, where V
+is a shared rail contact and a dot an uncontacted series node. The core pulls Z down through A with
+SB or B with S, and up through A with S or B with SB, so both networks are series stacks and the
+two select columns next to Z cross over (NMOS SB and PMOS S on the left, NMOS S and PMOS SB on the
+right). S crosses under Z in poly and SB over it in Metal1. Z reaches the output gate twice, once
+from each drain, so Metal1 can pass between the two branches. This is what fits the cell into
+eight sites.
+
+## Restoring pass-transistor MUX2
+
+An inverter makes nS from S. NMOS MA (gate nS) passes A and MB (gate S) passes B onto X. I1 turns X
+into XB, the keeper MK (gate XB) pulls X to VDD once XB is low, and I2 drives Y from XB. The pass
+devices bring X only to about VDD minus a threshold, so I1 is skewed to switch low and the cell has
+two margins, both of which must be at least 50 mV.
+
+| Margin | Definition |
+|---|---|
+| Restore | I1's switching point lies below the level that the pass device alone gives X 1 ns after a step on A, with the keeper removed |
+| Fight | an `urmux_inv_1` driving A low through MA pulls X below I1's switching point while the keeper is held fully on |
+
+`python -m urmux.restorer` runs `benches/ptl_restorer.sp` on the schematic at tt, ss and, for the
+second review's slow-NMOS fast-PMOS case, sf, each at -40, 25 and 125 C. This run, at commit
+02bb1a1 with the restorer sizes of the table above, printed:
+
+| Corner | VDD (V) | T (C) | I1 switching point (V) | X at 1 ns (V) | X in the fight (V) | Restore margin (mV) | Fight margin (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.20 | -40 | 0.493 | 0.730 | 0.043 | 237 | 450 |
+| tt | 1.20 | 25 | 0.461 | 0.777 | 0.041 | 315 | 420 |
+| tt | 1.20 | 125 | 0.409 | 0.848 | 0.045 | 439 | 364 |
+| ss | 1.08 | -40 | 0.483 | 0.542 | 0.036 | 58 | 447 |
+| ss | 1.08 | 25 | 0.458 | 0.572 | 0.034 | 113 | 425 |
+| ss | 1.08 | 125 | 0.413 | 0.675 | 0.036 | 262 | 377 |
+| sf | 1.08 | -40 | 0.493 | 0.566 | 0.045 | 73 | 448 |
+| sf | 1.08 | 25 | 0.465 | 0.622 | 0.043 | 157 | 422 |
+| sf | 1.08 | 125 | 0.416 | 0.705 | 0.046 | 289 | 370 |
+
+The restore margin is smallest at ss and -40 C (58 mV). I1's PMOS is 0.15 um wide, which is
+narrower than a contact, so its diffusion widens at the contacts. I1's NMOS and the pass devices
+are 1.45 um wide, as wide as the NMOS region allows, because narrower ones left the ss, -40 C
+restore margin between 30 and 45 mV in the sizing runs. Those wide NMOS devices need three
+separate diffusion strips (pass pair, I1 with I2, select inverter), which is why the cell takes ten
+sites.
+
+The cell's area is 22.176 um2 against the goal of 18.144 um2 (the kit's `sg13g2_mux2_1`), 22%
+over. Eight sites would need the pass pair at one cell end, and then either nS or X would have to
+cross two Metal1 walls, which the drawn topology does not do. The goal stays open in
+`signoff/pending`.
+
+The swing bench `benches/ptl_swing.sp` and its results are described in `doc/ptl_swing.md`.
