@@ -5,9 +5,10 @@ is drawn on a tall row (4.62 um, eleven Metal1 tracks) by a Python generator and
 is mapped from a binary decision diagram, one MUX2 cell per node. Every signal pin sits on a
 Metal2 track so that select lines and constants stay easy to reach.
 
-The library so far holds the inverter `urmux_inv_1`, the tie cells `urmux_tiehi` and
-`urmux_tielo`, and the tap and endcap cell `urmux_tap`. The template is described in
-[doc/template.md](doc/template.md). What is not built or not met yet is listed, one row each, in
+The library so far holds the two central MUX2 cells, `urmux_mux2_1` (static CMOS) and
+`urmux_mux2ptl_1` (NMOS pass pair with a restoring output stage), the inverter `urmux_inv_1`, the
+tie cells `urmux_tiehi` and `urmux_tielo`, and the tap and endcap cell `urmux_tap`. The template is
+described in [doc/template.md](doc/template.md) and the cells in [doc/cells.md](doc/cells.md). What is not built or not met yet is listed, one row each, in
 `signoff/pending`.
 
 ## Set-up
@@ -17,7 +18,7 @@ You need the tools listed below on your PATH and `PDK_ROOT` pointing at the fold
 
 ```
 make          # draws the cells into build/gds and writes the views into build/
-make check    # runs the tests and the sign-off
+make check    # runs the tests, the restorer margins and the sign-off
 ```
 
 `make` creates the Python environment `.venv` with uv on first use. After a change to the
@@ -66,6 +67,9 @@ through pyenv and otherwise on PATH, and you can name it with `PYTHON312=/path/t
 | `urmux/library.py` | the named cells as family and parameters |
 | `urmux/lef.py` | LEF abstract from the drawn GDS |
 | `urmux/taps.py`, `flow/tapcell_probe.tcl` | tap placement probe in OpenROAD |
+| `urmux/restorer.py`, `benches/ptl_restorer.sp` | restore and fight margins of the pass-transistor MUX2 |
+| `benches/ptl_swing.sp` | swing bench that `signoff` runs for the `ptl_swing` rows |
+| `tests/faults/` | deliberate layout faults that the sign-off must catch |
 | `cells/*.cdl` | schematics, written from the circuit |
 | `lef/urmux.lef` | committed LEF, generated |
 | `signoff/` | sign-off configuration, the locked limits copy and the pending list |

@@ -15,8 +15,8 @@ are A (selected when S is low), B (selected when S is high), S and Y.
 | `urmux_tielo` | LO = 0 | diode-connected PMOS holds the gate of an NMOS pull-down | 3 | 1.44 | 6.6528 |
 | `urmux_tap` | none | N+ NWell tie to VDD, P+ substrate tie to VSS | 2 | 0.96 | 4.4352 |
 
-The areas are the figures `CELL.area_um2` of `signoff run signoff/urmux.toml` at commit 02bb1a1
-and after, which also passed drc, abutment, lvs, pex, lef and original for all six cells. The kit's
+The areas are the figures `CELL.area_um2` of `signoff run signoff/urmux.toml` at commit 7806c63,
+which also passed drc, abutment, lvs, pex, lef and original for all six cells. The kit's
 `sg13g2_mux2_1` is 4.80 um by 3.78 um (18.144 um2). `urmux_mux2_1` is 2% smaller than it and
 `urmux_mux2ptl_1` is 22% larger, so the pass-transistor cell misses its area goal (see below).
 
@@ -72,7 +72,7 @@ two margins, both of which must be at least 50 mV.
 
 `python -m urmux.restorer` runs `benches/ptl_restorer.sp` on the schematic at tt, ss and, for the
 second review's slow-NMOS fast-PMOS case, sf, each at -40, 25 and 125 C. This run, at commit
-02bb1a1 with the restorer sizes of the table above, printed:
+7806c63 with the restorer sizes of the table above, printed:
 
 | Corner | VDD (V) | T (C) | I1 switching point (V) | X at 1 ns (V) | X in the fight (V) | Restore margin (mV) | Fight margin (mV) |
 |---|---|---|---|---|---|---|---|
