@@ -1,0 +1,64 @@
+"""Pins, functions and timing arcs of the library cells"""
+
+from dataclasses import dataclass, field
+
+
+@dataclass(frozen=True)
+class Arc:
+    """A timing arc from one input to the output, with the side states that sensitise it."""
+
+    pin: str
+    output: str
+    sense: str
+    when: str = ""
+    sides: tuple = ({},)
+
+    @property
+    def key(self):
+        return f"{self.pin}_{self.output}_{self.sense}" + (f"_{self.when}" if self.when else "")
+
+
+@dataclass(frozen=True)
+class CellSpec:
+    name: str
+    inputs: tuple
+    outputs: dict
+    footprint: str
+    arcs: tuple = ()
+    logic: bool = True
+    verilog: dict = field(default_factory=dict)
+
+
+# A passes when S is low and B when S is high; the unselected input is free, so each data arc has
+# two side states. S moves Y only when A and B differ.
+MUX_ARCS = (
+    Arc("A", "Y", "positive_unate", "", ({"S": 0, "B": 0}, {"S": 0, "B": 1})),
+    Arc("B", "Y", "positive_unate", "", ({"S": 1, "A": 0}, {"S": 1, "A": 1})),
+    Arc("S", "Y", "positive_unate", "!A&B", ({"A": 0, "B": 1},)),
+    Arc("S", "Y", "negative_unate", "A&!B", ({"A": 1, "B": 0},)),
+)
+
+CELLS = {
+    "urmux_inv_1": CellSpec("urmux_inv_1", ("A",), {"Y": "!A"}, "urmux_inv",
+                            (Arc("A", "Y", "negative_unate"),), verilog={"Y": "~A"}),
+    "urmux_mux2_1": CellSpec("urmux_mux2_1", ("A", "B", "S"), {"Y": "(!S&A)|(S&B)"}, "urmux_mux2",
+                             MUX_ARCS, verilog={"Y": "S ? B : A"}),
+    "urmux_mux2ptl_1": CellSpec("urmux_mux2ptl_1", ("A", "B", "S"), {"Y": "(!S&A)|(S&B)"}, "urmux_mux2ptl",
+                                MUX_ARCS, verilog={"Y": "S ? B : A"}),
+    "urmux_tiehi": CellSpec("urmux_tiehi", (), {"HI": "1"}, "urmux_tiehi", verilog={"HI": "1'b1"}),
+    "urmux_tielo": CellSpec("urmux_tielo", (), {"LO": "0"}, "urmux_tielo", verilog={"LO": "1'b0"}),
+    "urmux_tap": CellSpec("urmux_tap", (), {}, "urmux_tap", logic=False),
+}
+
+
+def evaluate(function, state):
+    """Evaluate a Liberty function written with ! & | and parentheses on a dict of 0 and 1."""
+    text = function.replace("!", " not ").replace("&", " and ").replace("|", " or ")
+    names = {name: bool(value) for name, value in state.items()}
+    return int(eval(text, {"__builtins__": {}}, names))
+
+
+def states(inputs):
+    """Every input vector as a dict, in binary order."""
+    for number in range(2 ** len(inputs)):
+        yield {pin: (number >> (len(inputs) - 1 - i)) & 1 for i, pin in enumerate(inputs)}

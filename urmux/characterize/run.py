@@ -1,0 +1,198 @@
+"""Characterisation of the extracted cells"""
+
+import argparse
+import concurrent.futures
+import itertools
+import os
+import pathlib
+import re
+import subprocess
+import sys
+import time
+import tomllib
+
+from urmux.characterize import liberty, spice
+from urmux.characterize.cells import CELLS
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+COMMAND = "python -m urmux.characterize (make liberty)"
+CORNER_POINTS = [(spice.SLEWS[i], spice.LOADS[j]) for i in (0, -1) for j in (0, -1)]
+GRID = [(s, c) for s in spice.SLEWS for c in spice.LOADS]
+
+
+def corners(config=ROOT / "signoff/urmux.toml"):
+    """Read the corners of the sign-off configuration and the file it includes."""
+    found = {}
+    data = tomllib.loads(config.read_text())
+    files = [ROOT / data["include"], config] if "include" in data else [config]
+    for path in files:
+        for corner in tomllib.loads(path.read_text()).get("corner", []):
+            entry = found.setdefault(corner["name"], {"name": corner["name"]})
+            for key in ("process", "vdd", "temp"):
+                if key in corner:
+                    entry[key] = corner[key]
+    for name, entry in found.items():
+        if not {"process", "vdd", "temp"} <= set(entry):
+            raise ValueError(f"corner {name} lacks a process, vdd or temp")
+    return found
+
+
+def ports_of(netlist, cell):
+    match = re.search(rf"^\.subckt {cell} (.+)$", netlist.read_text(), re.M | re.I)
+    if not match:
+        raise spice.SpiceError(f"{netlist} has no subcircuit {cell}")
+    return match.group(1).split()
+
+
+def area_of(cell, lef=ROOT / "lef/urmux.lef"):
+    text = lef.read_text()
+    match = re.search(rf"^MACRO {cell}\n(?:.*\n)*?\s+SIZE (\S+) BY (\S+) ;", text, re.M)
+    if not match:
+        raise ValueError(f"{lef} has no SIZE for {cell}")
+    return float(match.group(1)) * float(match.group(2))
+
+
+def slowest(results, edge):
+    """Pick the side state whose delays at the grid corners add up longest; ties keep the first."""
+    best, best_sum = None, None
+    for side, figures in results:
+        total = sum(point[edge] for point in figures)
+        if best_sum is None or total > best_sum:
+            best, best_sum = side, total
+    return best
+
+
+class Job:
+    def __init__(self, name, deck, folder, read):
+        self.name, self.deck, self.folder, self.read = name, deck, folder, read
+
+    def __call__(self):
+        return self.read(spice.run(self.deck, self.folder))
+
+
+def run_jobs(jobs, workers):
+    results = {}
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {pool.submit(job): job for job in jobs}
+        for done, future in enumerate(concurrent.futures.as_completed(futures), 1):
+            job = futures[future]
+            results[job.name] = future.result()
+            print(f"  [{done}/{len(jobs)}] {job.name}", flush=True)
+    return results
+
+
+def table_reader(arc, points, vdd):
+    def read(text):
+        raw = spice.parse_points(text, len(points))
+        return [spice.point_figures(v, s, c, vdd, arc.sense == "positive_unate") for v, (s, c) in zip(raw, points)]
+    return read
+
+
+def characterize_corner(corner, cell_names, workdir, workers):
+    vdd = corner["vdd"]
+    base = workdir / corner["name"]
+    netlists = {name: ROOT / f"build/extracted/{name}.spice" for name in cell_names}
+    ports = {name: ports_of(netlists[name], name) for name in cell_names}
+    results = {name: {"tables": {}, "capacitance": {}, "leakage": []} for name in cell_names}
+
+    # find the slowest side state at the grid corners, with capacitance and leakage alongside
+    jobs = []
+    for name in cell_names:
+        cell = CELLS[name]
+        for arc in cell.arcs:
+            if len(arc.sides) < 2:
+                continue
+            for k, side in enumerate(arc.sides):
+                title = f"{name} {arc.key} side {k} at the grid corners, {corner['name']}"
+                deck = spice.table_deck(title, corner, netlists[name], ports[name], cell, arc, side, CORNER_POINTS)
+                jobs.append(Job((name, "side", arc.key, k), deck, base / name / f"side_{arc.key}_{k}",
+                                table_reader(arc, CORNER_POINTS, vdd)))
+        for pin in cell.inputs:
+            others = [p for p in cell.inputs if p != pin]
+            for k, levels in enumerate(itertools.product((0, 1), repeat=len(others))):
+                side = dict(zip(others, levels))
+                deck = spice.capacitance_deck(f"{name} pin {pin} capacitance", corner, netlists[name],
+                                              ports[name], cell, pin, side)
+                jobs.append(Job((name, "cap", pin, k), deck, base / name / f"cap_{pin}_{k}",
+                                lambda text: spice.parse_charge(text, vdd)))
+        if cell.inputs or cell.outputs:
+            deck, vectors = spice.leakage_deck(f"{name} leakage", corner, netlists[name], ports[name], cell)
+            jobs.append(Job((name, "leak"), deck, base / name / "leakage",
+                            lambda text, n=len(vectors): spice.parse_leakage(text, n)))
+            results[name]["vectors"] = vectors
+    print(f"{corner['name']}: {len(jobs)} side-state, capacitance and leakage runs", flush=True)
+    first = run_jobs(jobs, workers)
+
+    # run each arc's whole table at its slowest side state
+    jobs, chosen = [], {}
+    for name in cell_names:
+        cell = CELLS[name]
+        for pin in cell.inputs:
+            caps = [v for key, v in first.items() if key[:3] == (name, "cap", pin)]
+            results[name]["capacitance"][pin] = (max(c[0] for c in caps), max(c[1] for c in caps))
+        if (name, "leak") in first:
+            results[name]["leakage"] = list(zip(results[name]["vectors"], first[(name, "leak")]))
+        for arc in cell.arcs:
+            if len(arc.sides) < 2:
+                picks = {"cell_rise": arc.sides[0], "cell_fall": arc.sides[0]}
+            else:
+                probes = [(side, first[(name, "side", arc.key, k)]) for k, side in enumerate(arc.sides)]
+                picks = {edge: slowest(probes, edge) for edge in ("cell_rise", "cell_fall")}
+            chosen[(name, arc.key)] = picks
+            for side in {tuple(sorted(s.items())) for s in picks.values()}:
+                label = "_".join(f"{p}{v}" for p, v in side) or "none"
+                deck = spice.table_deck(f"{name} {arc.key} table, side {label}, {corner['name']}", corner,
+                                        netlists[name], ports[name], cell, arc, dict(side), GRID)
+                jobs.append(Job((name, "table", arc.key, side), deck, base / name / f"table_{arc.key}_{label}",
+                                table_reader(arc, GRID, vdd)))
+    print(f"{corner['name']}: {len(jobs)} table runs of {len(GRID)} points", flush=True)
+    tables = run_jobs(jobs, workers)
+
+    for (name, key), picks in chosen.items():
+        out = {}
+        for edge, kinds in (("cell_rise", ("cell_rise", "rise_transition", "rise_power")),
+                            ("cell_fall", ("cell_fall", "fall_transition", "fall_power"))):
+            points = tables[(name, "table", key, tuple(sorted(picks[edge].items())))]
+            for kind in kinds:
+                out[kind] = [[points[i * len(spice.LOADS) + j][kind] for j in range(len(spice.LOADS))]
+                             for i in range(len(spice.SLEWS))]
+        out["sides"] = {edge: picks[edge] for edge in picks}
+        results[name]["tables"][key] = out
+    return results
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Characterise the library on its extracted netlists.")
+    parser.add_argument("--corners", default="tt,ss,ss_cold")
+    parser.add_argument("--cells", default=",".join(CELLS))
+    parser.add_argument("--out", type=pathlib.Path, default=ROOT / "build/lib")
+    parser.add_argument("--workdir", type=pathlib.Path, default=ROOT / "build/characterize")
+    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    args = parser.parse_args(argv)
+    known = corners()
+    names = [n for n in args.cells.split(",") if n]
+    for name in names:
+        if name not in CELLS:
+            raise ValueError(f"no cell named {name}")
+
+    print(f"extracting {len(names)} cells with signoff extract", flush=True)
+    subprocess.run(["signoff", "extract", "signoff/urmux.toml", *names], cwd=ROOT, check=True,
+                   stdout=subprocess.DEVNULL)
+    args.out.mkdir(parents=True, exist_ok=True)
+    for corner_name in args.corners.split(","):
+        corner = known[corner_name]
+        began = time.monotonic()
+        results = characterize_corner(corner, names, args.workdir, args.workers)
+        cells = [(CELLS[n], area_of(n), results[n]) for n in names]
+        path = args.out / f"{liberty.library_name(corner)}.lib"
+        path.write_text(liberty.library(corner, cells, COMMAND))
+        print(f"{corner_name}: wrote {path} in {time.monotonic() - began:.0f} s", flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (spice.SpiceError, ValueError, subprocess.CalledProcessError) as error:
+        print(f"characterize: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,231 @@
+"""ngspice decks and their measurements for characterisation"""
+
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+
+SLEWS = (0.0186, 0.0966, 0.3294, 1.263, 2.5074)
+LOADS = (0.001, 0.0234, 0.0648, 0.18, 0.3)
+# a straight ramp whose 20% to 80% time is the table slew
+RAMP_OF_SLEW = 1 / 0.6
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+START_NS = 0.2
+SETTLE_NS = 30.0
+MAX_STEP_PS = 5
+
+
+class SpiceError(RuntimeError):
+    """An ngspice run that failed or printed something that can't be read."""
+
+
+def model_lines(corner):
+    models = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/ngspice/models"
+    process = corner["process"]
+    return [
+        f".lib {models / 'cornerMOSlv.lib'} mos_{process}",
+        f".lib {models / 'cornerMOShv.lib'} mos_{process}",
+        f".lib {models / 'cornerRES.lib'} res_typ",
+        f".lib {models / 'cornerCAP.lib'} cap_typ",
+    ]
+
+
+def header(title, corner, netlist):
+    return "\n".join([f"* {title}"] + model_lines(corner) + [
+        f".temp {corner['temp']}",
+        f".include {netlist}",
+        f"vvdd vdd 0 {corner['vdd']}",
+        "vvss vss 0 0",
+    ])
+
+
+def instance(ports, name):
+    """Connect a cell by its port order, each port to the net of its own name."""
+    return "xdut " + " ".join(port.lower() for port in ports) + f" {name}"
+
+
+def sources(inputs, levels, vdd, moving=None):
+    lines = []
+    for pin in inputs:
+        if pin == moving:
+            continue
+        lines.append(f"v{pin.lower()} {pin.lower()} 0 {vdd if levels[pin] else 0}")
+    return lines
+
+
+def windows(slew_ns):
+    ramp = round(slew_ns * RAMP_OF_SLEW, 6)
+    first = START_NS
+    second = round(first + ramp + SETTLE_NS, 6)
+    stop = round(second + ramp + SETTLE_NS, 6)
+    return ramp, first, second, stop
+
+
+def table_deck(title, corner, netlist, ports, cell, arc, side, points):
+    """One process for a list of (slew, load) points of one arc and side state, in a loop."""
+    vdd = corner["vdd"]
+    pin, out = arc.pin.lower(), arc.output.lower()
+    rises_with_input = arc.sense == "positive_unate"
+    lines = [header(title, corner, netlist)]
+    lines += sources(cell.inputs, side, vdd, moving=arc.pin)
+    lines.append(f"vin {pin} 0 pulse(0 {vdd} {START_NS}n 0.1n 0.1n 10n 100n)")
+    lines.append(instance(ports, cell.name))
+    lines.append(f"cload {out} 0 1f")
+    lines += [".control", "set num_threads=1", "option noinit"]
+    mid, low, high = 0.5 * vdd, 0.2 * vdd, 0.8 * vdd
+    edge1 = "rise" if rises_with_input else "fall"
+    edge2 = "fall" if rises_with_input else "rise"
+    for index, (slew, load) in enumerate(points):
+        ramp, first, second, stop = windows(slew)
+        width = second - first - ramp
+        lines += [
+            f"alter @vin[pulse] = [ 0 {vdd} {first}e-9 {ramp}e-9 {ramp}e-9 {width}e-9 {2 * stop}e-9 ]",
+            f"alter cload {load}e-12",
+            f"tran {MAX_STEP_PS / 2}e-12 {stop}e-9 0 {MAX_STEP_PS}e-12",
+            f"meas tran d1 trig v({pin}) val={mid} rise=1 targ v({out}) val={mid} {edge1}=1",
+            f"meas tran d2 trig v({pin}) val={mid} fall=1 targ v({out}) val={mid} {edge2}=1",
+            f"meas tran t1 trig v({out}) val={low if edge1 == 'rise' else high} {edge1}=1 "
+            f"targ v({out}) val={high if edge1 == 'rise' else low} {edge1}=1",
+            f"meas tran t2 trig v({out}) val={low if edge2 == 'rise' else high} {edge2}=1 "
+            f"targ v({out}) val={high if edge2 == 'rise' else low} {edge2}=1",
+            f"meas tran q1 integ i(vvdd) from={first - 0.1}e-9 to={second - 0.1}e-9",
+            f"meas tran q2 integ i(vvdd) from={second - 0.1}e-9 to={stop}e-9",
+            f"meas tran i1 find i(vvdd) at={second - 0.2}e-9",
+            f"meas tran i2 find i(vvdd) at={stop - 0.1}e-9",
+            f'echo "point {index} $&d1 $&d2 $&t1 $&t2 $&q1 $&q2 $&i1 $&i2"',
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+POINT = re.compile(r"^point (\d+)((?: \S+){8})\s*$")
+
+
+def parse_points(text, count):
+    """Read the point lines of a table run, refusing a missing, repeated or garbled one."""
+    rows = {}
+    for line in text.splitlines():
+        match = POINT.match(line.strip())
+        if not match:
+            if line.startswith("point "):
+                raise SpiceError(f"garbled point line: {line!r}")
+            continue
+        values = match.group(2).split()
+        if not all(re.fullmatch(NUMBER, v) for v in values):
+            raise SpiceError(f"a measurement failed or is garbled: {line!r}")
+        index = int(match.group(1))
+        if index in rows:
+            raise SpiceError(f"point {index} printed twice")
+        rows[index] = [float(v) for v in values]
+    missing = [i for i in range(count) if i not in rows]
+    if missing:
+        raise SpiceError(f"no result for points {missing}")
+    return [rows[i] for i in range(count)]
+
+
+def point_figures(values, slew, load, vdd, rises_with_input):
+    """Turn one point's raw measurements into delays, slews and internal energies."""
+    d1, d2, t1, t2, q1, q2, i1, i2 = values
+    for name, delay in (("first", d1), ("second", d2)):
+        if delay <= 0:
+            raise SpiceError(f"{name} edge gives a delay of {delay} s at slew {slew} ns, load {load} pF")
+    ramp, first, second, stop = windows(slew)
+    window1 = (second - first) * 1e-9
+    window2 = (stop - second + 0.1) * 1e-9
+    # energy from the supply, less the static current and the load's charge
+    energy1 = -vdd * (q1 - i1 * window1)
+    energy2 = -vdd * (q2 - i2 * window2)
+    load_energy = load * 1e-12 * vdd * vdd
+    if rises_with_input:
+        rise, fall = (d1, t1, energy1 - load_energy), (d2, t2, energy2)
+    else:
+        rise, fall = (d2, t2, energy2 - load_energy), (d1, t1, energy1)
+    return {
+        "cell_rise": rise[0] * 1e9, "rise_transition": rise[1] * 1e9, "rise_power": rise[2] * 1e12,
+        "cell_fall": fall[0] * 1e9, "fall_transition": fall[1] * 1e9, "fall_power": fall[2] * 1e12,
+    }
+
+
+def run(deck, folder):
+    """Run one deck in its own folder with one thread and return ngspice's output."""
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    pdk = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
+    shutil.copy(pdk / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
+    (folder / "deck.sp").write_text(deck)
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
+                            capture_output=True, text=True, timeout=3600)
+    output = result.stdout + result.stderr
+    (folder / "ngspice.out").write_text(output)
+    if result.returncode or re.search(r"^Error|simulation\(s\) aborted|no such vector", output, re.M | re.I):
+        raise SpiceError(f"ngspice failed in {folder}, see ngspice.out")
+    return output
+
+
+def capacitance_deck(title, corner, netlist, ports, cell, pin, side, slew=0.0966, load=0.001):
+    """Charge that a pin's driver delivers on a rising and a falling ramp."""
+    vdd = corner["vdd"]
+    ramp, first, second, stop = windows(slew)
+    width = second - first - ramp
+    lines = [header(title, corner, netlist)]
+    lines += sources(cell.inputs, side, vdd, moving=pin)
+    lines.append(f"vin {pin.lower()} 0 pulse(0 {vdd} {first}n {ramp}n {ramp}n {width}n {2 * stop}n)")
+    lines.append(instance(ports, cell.name))
+    for output in cell.outputs:
+        lines.append(f"cload{output.lower()} {output.lower()} 0 {load}p")
+    lines += [".control", "set num_threads=1",
+              f"tran {MAX_STEP_PS / 2}e-12 {stop}e-9 0 {MAX_STEP_PS}e-12",
+              f"meas tran qr integ i(vin) from={first - 0.1}e-9 to={second - 0.1}e-9",
+              f"meas tran qf integ i(vin) from={second - 0.1}e-9 to={stop}e-9",
+              'echo "charge $&qr $&qf"', ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def parse_charge(text, vdd):
+    """Return the rise and fall capacitance in pF from a capacitance run."""
+    match = re.search(r"^charge (\S+) (\S+)\s*$", text, re.M)
+    if not match or not all(re.fullmatch(NUMBER, v) for v in match.groups()):
+        raise SpiceError("the capacitance run printed no charge")
+    # a source that drives charge into the pin shows a negative current
+    rise, fall = (-float(match.group(1)) / vdd, float(match.group(2)) / vdd)
+    return rise * 1e12, fall * 1e12
+
+
+def leakage_deck(title, corner, netlist, ports, cell):
+    """Supply current in every input state, each from an operating point."""
+    vdd = corner["vdd"]
+    vectors = list(_states(cell.inputs))
+    lines = [header(title, corner, netlist)]
+    lines += sources(cell.inputs, vectors[0] if vectors else {}, vdd)
+    lines.append(instance(ports, cell.name))
+    lines += [".control", "set num_threads=1"]
+    for index, state in enumerate(vectors):
+        for pin in cell.inputs:
+            lines.append(f"alter v{pin.lower()} dc = {vdd if state[pin] else 0}")
+        lines += ["op", f"let lk = -i(vvdd) * {vdd}", f'echo "leak {index} $&lk"']
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines), vectors
+
+
+def parse_leakage(text, count):
+    found = {}
+    for match in re.finditer(r"^leak (\d+) (\S+)\s*$", text, re.M):
+        if not re.fullmatch(NUMBER, match.group(2)):
+            raise SpiceError(f"garbled leakage line for state {match.group(1)}")
+        found[int(match.group(1))] = float(match.group(2))
+    missing = [i for i in range(count) if i not in found]
+    if missing:
+        raise SpiceError(f"no leakage for states {missing}")
+    # leakage in pW
+    return [found[i] * 1e12 for i in range(count)]
+
+
+def _states(inputs):
+    if not inputs:
+        yield {}
+        return
+    for number in range(2 ** len(inputs)):
+        yield {pin: (number >> (len(inputs) - 1 - i)) & 1 for i, pin in enumerate(inputs)}
