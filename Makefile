@@ -10,9 +10,9 @@ SOURCES := $(wildcard urmux/*.py urmux/cells/*.py)
 
 export UV_PYTHON_DOWNLOADS := never
 
-.PHONY: all venv gds lef views check test restorer signoff pending clean
+.PHONY: all venv gds lef liberty verilog views check test restorer signoff pending clean
 
-all: gds lef
+all: gds lef liberty verilog
 
 venv: $(PYTHON)
 
@@ -33,9 +33,23 @@ lef: build/lef/urmux.lef
 build/lef/urmux.lef: $(GDS) $(CELLS:%=cells/%.cdl) urmux/lef.py
 	$(PYTHON) -m urmux.lef --out $@ $(CELLS)
 
+LIBS := urmux_typ_1p20V_25C urmux_slow_1p08V_125C urmux_slow_1p08V_m40C
+
+liberty: $(LIBS:%=build/lib/%.lib)
+
+$(LIBS:%=build/lib/%.lib) &: $(GDS) $(CELLS:%=cells/%.cdl) $(wildcard urmux/characterize/*.py) build/lef/urmux.lef
+	@began=$$SECONDS; $(PYTHON) -m urmux.characterize --out build/lib; echo "characterisation took $$((SECONDS - began)) s"
+
+verilog: build/verilog/urmux.v
+
+build/verilog/urmux.v: build/lib/urmux_typ_1p20V_25C.lib urmux/verilog.py urmux/characterize/cells.py
+	$(PYTHON) -m urmux.verilog --lib $< --out $@
+
 # refresh the committed views from a fresh build
-views: lef
+views: all
 	cp build/lef/urmux.lef lef/urmux.lef
+	cp $(LIBS:%=build/lib/%.lib) lib/
+	cp build/verilog/urmux.v verilog/urmux.v
 
 test: all
 	@began=$$SECONDS; $(PYTHON) -m pytest -q tests; echo "pytest took $$((SECONDS - began)) s"

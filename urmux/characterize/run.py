@@ -44,7 +44,7 @@ def ports_of(netlist, cell):
     return match.group(1).split()
 
 
-def area_of(cell, lef=ROOT / "lef/urmux.lef"):
+def area_of(cell, lef=ROOT / "build/lef/urmux.lef"):
     text = lef.read_text()
     match = re.search(rf"^MACRO {cell}\n(?:.*\n)*?\s+SIZE (\S+) BY (\S+) ;", text, re.M)
     if not match:

@@ -12,8 +12,10 @@ LOADS = (0.001, 0.0234, 0.0648, 0.18, 0.3)
 RAMP_OF_SLEW = 1 / 0.6
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 START_NS = 0.2
-SETTLE_NS = 30.0
-MAX_STEP_PS = 5
+# time left for the output to settle after each input ramp: a base and so much per pF of load
+SETTLE_NS = 3.0
+SETTLE_NS_PER_PF = 40.0
+QUIET_NS = 1.0
 
 
 class SpiceError(RuntimeError):
@@ -54,12 +56,18 @@ def sources(inputs, levels, vdd, moving=None):
     return lines
 
 
-def windows(slew_ns):
+def windows(slew_ns, load_pf=0.0):
     ramp = round(slew_ns * RAMP_OF_SLEW, 6)
+    settle = SETTLE_NS + SETTLE_NS_PER_PF * load_pf
     first = START_NS
-    second = round(first + ramp + SETTLE_NS, 6)
-    stop = round(second + ramp + SETTLE_NS, 6)
+    second = round(first + ramp + settle, 6)
+    stop = round(second + ramp + settle, 6)
     return ramp, first, second, stop
+
+
+def max_step_ps(slew_ns):
+    """Time step bound: fine on fast edges, looser on slow ramps, whose outputs move slower too."""
+    return min(20.0, max(2.0, slew_ns * RAMP_OF_SLEW * 1000 / 40))
 
 
 def table_deck(title, corner, netlist, ports, cell, arc, side, points):
@@ -77,12 +85,13 @@ def table_deck(title, corner, netlist, ports, cell, arc, side, points):
     edge1 = "rise" if rises_with_input else "fall"
     edge2 = "fall" if rises_with_input else "rise"
     for index, (slew, load) in enumerate(points):
-        ramp, first, second, stop = windows(slew)
-        width = second - first - ramp
+        ramp, first, second, stop = windows(slew, load)
+        width = round(second - first - ramp, 6)
+        step = max_step_ps(slew)
         lines += [
             f"alter @vin[pulse] = [ 0 {vdd} {first}e-9 {ramp}e-9 {ramp}e-9 {width}e-9 {2 * stop}e-9 ]",
             f"alter cload {load}e-12",
-            f"tran {MAX_STEP_PS / 2}e-12 {stop}e-9 0 {MAX_STEP_PS}e-12",
+            f"tran {step / 2:g}e-12 {stop}e-9 0 {step:g}e-12",
             f"meas tran d1 trig v({pin}) val={mid} rise=1 targ v({out}) val={mid} {edge1}=1",
             f"meas tran d2 trig v({pin}) val={mid} fall=1 targ v({out}) val={mid} {edge2}=1",
             f"meas tran t1 trig v({out}) val={low if edge1 == 'rise' else high} {edge1}=1 "
@@ -91,8 +100,8 @@ def table_deck(title, corner, netlist, ports, cell, arc, side, points):
             f"targ v({out}) val={high if edge2 == 'rise' else low} {edge2}=1",
             f"meas tran q1 integ i(vvdd) from={first - 0.1}e-9 to={second - 0.1}e-9",
             f"meas tran q2 integ i(vvdd) from={second - 0.1}e-9 to={stop}e-9",
-            f"meas tran i1 find i(vvdd) at={second - 0.2}e-9",
-            f"meas tran i2 find i(vvdd) at={stop - 0.1}e-9",
+            f"meas tran i1 integ i(vvdd) from={second - 0.1 - QUIET_NS:.6g}e-9 to={second - 0.1:.6g}e-9",
+            f"meas tran i2 integ i(vvdd) from={stop - QUIET_NS:.6g}e-9 to={stop}e-9",
             f'echo "point {index} $&d1 $&d2 $&t1 $&t2 $&q1 $&q2 $&i1 $&i2"',
         ]
     lines += [".endc", ".end", ""]
@@ -127,15 +136,18 @@ def parse_points(text, count):
 def point_figures(values, slew, load, vdd, rises_with_input):
     """Turn one point's raw measurements into delays, slews and internal energies."""
     d1, d2, t1, t2, q1, q2, i1, i2 = values
-    for name, delay in (("first", d1), ("second", d2)):
-        if delay <= 0:
-            raise SpiceError(f"{name} edge gives a delay of {delay} s at slew {slew} ns, load {load} pF")
-    ramp, first, second, stop = windows(slew)
+    # a slow input edge can let the output cross half VDD first, so a delay may be negative
+    for name, slew_value in (("first", t1), ("second", t2)):
+        if slew_value <= 0:
+            raise SpiceError(f"{name} edge gives an output slew of {slew_value} s at {slew} ns, {load} pF")
+    ramp, first, second, stop = windows(slew, load)
     window1 = (second - first) * 1e-9
     window2 = (stop - second + 0.1) * 1e-9
-    # energy from the supply, less the static current and the load's charge
-    energy1 = -vdd * (q1 - i1 * window1)
-    energy2 = -vdd * (q2 - i2 * window2)
+    # energy from the supply, less the static current (averaged over the quiet end of each
+    # window) and the load's charge
+    static1, static2 = i1 / (QUIET_NS * 1e-9), i2 / (QUIET_NS * 1e-9)
+    energy1 = -vdd * (q1 - static1 * window1)
+    energy2 = -vdd * (q2 - static2 * window2)
     load_energy = load * 1e-12 * vdd * vdd
     if rises_with_input:
         rise, fall = (d1, t1, energy1 - load_energy), (d2, t2, energy2)
@@ -168,8 +180,9 @@ def run(deck, folder):
 def capacitance_deck(title, corner, netlist, ports, cell, pin, side, slew=0.0966, load=0.001):
     """Charge that a pin's driver delivers on a rising and a falling ramp."""
     vdd = corner["vdd"]
-    ramp, first, second, stop = windows(slew)
-    width = second - first - ramp
+    ramp, first, second, stop = windows(slew, load)
+    width = round(second - first - ramp, 6)
+    step = max_step_ps(slew)
     lines = [header(title, corner, netlist)]
     lines += sources(cell.inputs, side, vdd, moving=pin)
     lines.append(f"vin {pin.lower()} 0 pulse(0 {vdd} {first}n {ramp}n {ramp}n {width}n {2 * stop}n)")
@@ -177,7 +190,7 @@ def capacitance_deck(title, corner, netlist, ports, cell, pin, side, slew=0.0966
     for output in cell.outputs:
         lines.append(f"cload{output.lower()} {output.lower()} 0 {load}p")
     lines += [".control", "set num_threads=1",
-              f"tran {MAX_STEP_PS / 2}e-12 {stop}e-9 0 {MAX_STEP_PS}e-12",
+              f"tran {step / 2:g}e-12 {stop}e-9 0 {step:g}e-12",
               f"meas tran qr integ i(vin) from={first - 0.1}e-9 to={second - 0.1}e-9",
               f"meas tran qf integ i(vin) from={second - 0.1}e-9 to={stop}e-9",
               'echo "charge $&qr $&qf"', ".endc", ".end", ""]

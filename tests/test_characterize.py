@@ -1,0 +1,150 @@
+"""Characteriser measurements"""
+
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+
+import numpy
+import pytest
+
+from urmux import verilog
+from urmux.characterize import run, spice
+from urmux.characterize.cells import CELLS, evaluate
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+GOOD_POINT = "point 0 1.8E-11 2.0E-11 9.3E-12 1.2E-11 5.7E-16 -4.8E-15 -4.7E-20 -3.4E-20"
+
+
+def test_points_read_in_any_order():
+    text = GOOD_POINT.replace("point 0", "point 1") + "\n" + GOOD_POINT + "\n"
+    rows = spice.parse_points(text, 2)
+    assert rows[0][0] == pytest.approx(1.8e-11)
+
+
+def test_output_that_never_crosses_half_fails():
+    # ngspice prints no value for a failed measure, and the echo keeps the literal name
+    failed = "point 0 $&d1 2.0E-11 9.3E-12 1.2E-11 5.7E-16 -4.8E-15 -4.7E-20 -3.4E-20"
+    with pytest.raises(spice.SpiceError, match="garbled"):
+        spice.parse_points(failed, 1)
+    with pytest.raises(spice.SpiceError, match="no result"):
+        spice.parse_points("d1 = failed\n", 1)
+
+
+def test_missing_and_garbled_output_fail():
+    with pytest.raises(spice.SpiceError, match="no result for points \\[1\\]"):
+        spice.parse_points(GOOD_POINT, 2)
+    with pytest.raises(spice.SpiceError, match="twice"):
+        spice.parse_points(GOOD_POINT + "\n" + GOOD_POINT, 1)
+    with pytest.raises(spice.SpiceError, match="garbled"):
+        spice.parse_points("point 0 1 2 3", 1)
+    with pytest.raises(spice.SpiceError, match="no charge"):
+        spice.parse_charge("charge 1e-15\n", 1.2)
+    with pytest.raises(spice.SpiceError, match="no leakage"):
+        spice.parse_leakage("leak 0 4e-11\n", 2)
+    with pytest.raises(spice.SpiceError, match="garbled"):
+        spice.parse_leakage("leak 0 nan\n", 1)
+
+
+def test_slower_side_state_in_either_order():
+    fast = ({"B": 0}, [{"cell_rise": 1.0, "cell_fall": 3.0}] * 4)
+    slow = ({"B": 1}, [{"cell_rise": 2.0, "cell_fall": 1.0}] * 4)
+    assert run.slowest([fast, slow], "cell_rise") == {"B": 1}
+    assert run.slowest([slow, fast], "cell_rise") == {"B": 1}
+    assert run.slowest([fast, slow], "cell_fall") == {"B": 0}
+    assert run.slowest([slow, fast], "cell_fall") == {"B": 0}
+
+
+def test_point_figures_take_the_edges_by_sense():
+    values = [1e-11, 2e-11, 3e-11, 4e-11, -1e-15, -2e-15, 0.0, 0.0]
+    inverting = spice.point_figures(values, 0.0186, 0.001, 1.2, rises_with_input=False)
+    assert inverting["cell_fall"] == pytest.approx(0.01)
+    assert inverting["cell_rise"] == pytest.approx(0.02)
+    assert inverting["rise_transition"] == pytest.approx(0.04)
+    following = spice.point_figures(values, 0.0186, 0.001, 1.2, rises_with_input=True)
+    assert following["cell_rise"] == pytest.approx(0.01)
+    # the rising output's energy leaves out the load's C V^2: 1e-15 * 1.2 - 1e-15 * 1.44 (pJ)
+    assert following["rise_power"] == pytest.approx(1.2e-3 - 1.44e-3)
+
+
+def test_functions_match_the_mux():
+    spec = CELLS["urmux_mux2ptl_1"]
+    for state in ({"A": 1, "B": 0, "S": 0}, {"A": 0, "B": 1, "S": 1}, {"A": 1, "B": 0, "S": 1}):
+        assert evaluate(spec.outputs["Y"], state) == (state["B"] if state["S"] else state["A"])
+
+
+def typical_table(kind):
+    library = verilog.parse((ROOT / "lib/urmux_typ_1p20V_25C.lib").read_text())
+    cell = next(g for g in library["groups"] if g["type"] == "cell" and g["name"] == "urmux_inv_1")
+    pin = next(g for g in cell["groups"] if g["type"] == "pin" and g["name"] == "Y")
+    timing = next(g for g in pin["groups"] if g["type"] == "timing")
+    return verilog.table_value(next(g for g in timing["groups"] if g["type"] == kind))
+
+
+def crossing(time, values, level, rising):
+    for i in range(1, len(time)):
+        a, b = values[i - 1], values[i]
+        if (a < level <= b) if rising else (a > level >= b):
+            return time[i - 1] + (level - a) * (time[i] - time[i - 1]) / (b - a)
+    raise AssertionError(f"no crossing of {level}")
+
+
+def test_inverter_delay_by_a_second_simulation(tmp_path):
+    # an own deck: PWL edges, fixed step, waveforms read in Python
+    for tool in ("ngspice", "signoff"):
+        if shutil.which(tool) is None:
+            pytest.fail(f"{tool} is not on PATH")
+    subprocess.run(["signoff", "extract", "signoff/urmux.toml", "urmux_inv_1"], cwd=ROOT, check=True,
+                   capture_output=True)
+    pdk = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
+    ramp = 0.0966e-9 / 0.6
+    deck = f"""* inverter at 0.0966 ns and 23.4 fF
+.lib {pdk / 'libs.tech/ngspice/models/cornerMOSlv.lib'} mos_tt
+.temp 25
+.include {ROOT / 'build/extracted/urmux_inv_1.spice'}
+vdd vdd 0 1.2
+vin a 0 pwl(0 0 1n 0 {1e-9 + ramp} 1.2 6n 1.2 {6e-9 + ramp} 0)
+x1 a y vdd 0 urmux_inv_1
+c1 y 0 23.4f
+.control
+tran 0.5p 11n 0 0.5p
+wrdata wave.txt v(a) v(y)
+.endc
+.end
+"""
+    (tmp_path / "deck.sp").write_text(deck)
+    shutil.copy(pdk / "libs.tech/ngspice/.spiceinit", tmp_path / ".spiceinit")
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, env=env, check=True, capture_output=True)
+    data = numpy.loadtxt(tmp_path / "wave.txt")
+    time, a, y = data[:, 0], data[:, 1], data[:, 3]
+    up = time < 5e-9
+    fall = crossing(time[up], y[up], 0.6, False) - crossing(time[up], a[up], 0.6, True)
+    down = time > 5e-9
+    rise = crossing(time[down], y[down], 0.6, True) - crossing(time[down], a[down], 0.6, False)
+    table_rise, table_fall = typical_table("cell_rise"), typical_table("cell_fall")
+    print(f"own deck: rise {rise * 1e9:.4f} ns, fall {fall * 1e9:.4f} ns; "
+          f"Liberty: rise {table_rise:.4f} ns, fall {table_fall:.4f} ns")
+    assert table_rise == pytest.approx(rise * 1e9, rel=0.02, abs=0.001)
+    assert table_fall == pytest.approx(fall * 1e9, rel=0.02, abs=0.001)
+
+
+def test_inverter_pin_capacitance_by_hand():
+    # oxide capacitance of both gates from the model's oxide thickness, plus the extracted
+    # wiring on A; depletion and overlap move the real value by some tens of percent
+    eps0, eps_ox = 8.854e-12, 3.9
+    cox_n, cox_p = eps_ox * eps0 / 2.2404e-9, eps_ox * eps0 / 1.9704e-9
+    gates = cox_n * 0.80e-6 * 0.13e-6 + cox_p * 1.20e-6 * 0.13e-6
+    netlist = (ROOT / "build/extracted/urmux_inv_1.spice")
+    if not netlist.exists():
+        subprocess.run(["signoff", "extract", "signoff/urmux.toml", "urmux_inv_1"], cwd=ROOT, check=True,
+                       capture_output=True)
+    wiring = sum(float(m.group(1)) for m in re.finditer(r"^C\w+ (?:A \S+|\S+ A) (\S+)", netlist.read_text(), re.M))
+    hand_pf = (gates + wiring) * 1e12
+    text = (ROOT / "lib/urmux_typ_1p20V_25C.lib").read_text()
+    block = text[text.index("cell (urmux_inv_1)"):]
+    measured = float(re.search(r"pin \(A\) \{[^}]*?\bcapacitance : (\S+);", block).group(1))
+    print(f"hand {hand_pf * 1000:.3f} fF (gates {gates * 1e15:.3f}, wiring {wiring * 1e15:.3f}), "
+          f"Liberty {measured * 1000:.3f} fF")
+    assert 0.7 < measured / hand_pf < 1.3
