@@ -35,7 +35,8 @@ library that it concerns, and that part has a row in ``signoff/pending``.
        ``ptl1_x_restore`` is met with 1.97 ns at ss and -40 C, and the own row
        ``ptl1_x_restore_cold_mc`` with 2.71 ns in the worst of 30 mismatch samples.
        ``tests/test_ptl_swing.py`` reads the restore time a second way from the same waveform.
-       The ``arcs`` check at ``ss_cold`` is not yet covered (``urmux:arcs``).
+       The Liberty file ``urmux_slow_1p08V_m40C.lib`` gives 1.73 ns from A to Y rising at
+       0.0966 ns and 23.4 fF, and the ``arcs`` check passes on it at ``ss_cold``.
    * - 3
      - A kind "cells" sweep configuration demands ``routed``, ``liberty`` and ``arcs`` for every
        variant.
@@ -48,8 +49,8 @@ library that it concerns, and that part has a row in ``signoff/pending``.
      - Every ``[[fault]]`` has a ``build`` command that regenerates the patched GDS.
      - The ``faults`` check of ``signoff run signoff/urmux.toml`` plants the three layout faults
        of ``tests/faults/``, each rebuilt with ``make gds``, and each is caught by
-       ``lvs:urmux_mux2ptl_1``. The fourth fault, caught by ``logic``, is not yet covered
-       (``plan:fault:ptl_ab_swapped_both``).
+       ``lvs:urmux_mux2ptl_1``. The fourth, A and B swapped in both layout and schematic, is
+       caught by ``logic:urmux_mux2ptl_1``.
    * - 5
      - A block without ``urmux_inv_1`` fails ``routed`` on every landing.
      - high
@@ -59,8 +60,9 @@ library that it concerns, and that part has a row in ``signoff/pending``.
      - Characterisation on a 7 by 7 grid with one process per point would not fit the CI budget.
      - high
      - A 5 by 5 grid, one ngspice process per table, and the first landing times every CI step.
-     - The CI step times of this landing are in ``doc/ci.md``. The characterisation steps are not
-       built yet (``plan:characteriser``).
+     - ``python -m urmux.characterize`` uses the 5 by 5 grid, picks the slower side state at the
+       four grid corners, and runs each table in one ngspice process with a pool of one worker
+       per core. ``doc/ci.md`` records its time on two cores within the whole CI run.
    * - 7
      - ORFS rounds the core to whole rows, so asked and achieved utilisation differ widely.
      - medium
@@ -79,8 +81,10 @@ library that it concerns, and that part has a row in ``signoff/pending``.
      - OpenSTA could swap MUX2 styles during repair.
      - medium
      - One ``cell_footprint`` per family and a count of masters per style after routing.
-     - Not yet covered. Each family carries a ``footprint`` parameter in ``urmux/cells/``, but no
-       Liberty is written yet.
+     - Partly covered. Each MUX2 family has its own ``cell_footprint`` in the Liberty files
+       (``urmux_mux2``, ``urmux_mux2ptl``), which the ``liberty`` check reads. The platform with
+       ``MATCH_CELL_FOOTPRINT = 1`` and the count of masters after routing are not yet covered
+       (``plan:block:bdd_central``).
    * - 10
      - A 0.16 um pin on the first Metal2 track starts 0.16 um from the edge, inside a 0.18 um
        keep-out.

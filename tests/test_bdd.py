@@ -1,0 +1,138 @@
+"""BDD-to-netlist tool"""
+
+import pathlib
+import re
+
+import pytest
+
+from urmux import cli
+from urmux.bdd import eqn, netlist, robdd, simulate
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases/bdd"
+# the hand counts of the plan's BDD table
+HAND_COUNTS = {"and2": 2, "f3_blocked": 14, "f3_interleaved": 6, "adder4": 32}
+VECTORS = {"and2": 4, "f3_blocked": 64, "f3_interleaved": 64, "adder4": 512}
+BUILT_STYLES = ("cmos", "ptl", "kit")
+
+
+def build(case, tmp_path, *extra):
+    output = tmp_path / f"{case}.v"
+    status = cli.main(["bdd", str(CASES / f"{case}.eqn"), "-o", str(output), *extra])
+    return status, output
+
+
+@pytest.mark.parametrize("case", sorted(HAND_COUNTS))
+def test_hand_counts(case, tmp_path):
+    status, output = build(case, tmp_path)
+    assert status == 0
+    report = output.with_suffix(".txt").read_text()
+    total = int(re.search(r"^total: (\d+) nodes", report, re.M).group(1))
+    print(f"{case}: {total} nodes")
+    assert total == HAND_COUNTS[case]
+
+
+def test_interleaved_order_from_the_command_line(tmp_path):
+    status, output = build("f3_blocked", tmp_path, "--order", "a1,b1,a2,b2,a3,b3")
+    assert status == 0
+    assert "total: 6 nodes" in output.with_suffix(".txt").read_text()
+
+
+def test_adder_reads_each_carry_as_a_variable(tmp_path):
+    status, output = build("adder4", tmp_path)
+    report = output.with_suffix(".txt").read_text()
+    assert "group 1: outputs s1 c2; order c1 a1 b1; 8 nodes" in report
+
+
+@pytest.mark.parametrize("text, message", [
+    ("INORDER = a;\nOUTORDER = f;\nf = a * ;\n", "bad.eqn:3: expected a signal"),
+    ("INORDER = a;\nOUTORDER = f;\nf = a $ b;\n", "bad.eqn:3: cannot read"),
+    ("INORDER = a;\nOUTORDER = f;\nf = (a;\n", "bad.eqn:3: expected \\)"),
+    ("INORDER = a;\nOUTORDER = f;\nf = a\n", "statement without a closing"),
+    ("INORDER = a;\nOUTORDER = f;\nf = a * b;\n", "b is not an input and has no equation"),
+    ("INORDER = a;\nOUTORDER = f;\nf = a;\nf = !a;\n", "f is defined twice"),
+    ("INORDER = a;\nOUTORDER = f;\nf = a * g;\ng = h;\nh = g;\n", "form a cycle"),
+    ("INORDER = a a;\nOUTORDER = f;\nf = a;\n", "names a signal twice"),
+    ("INORDER = a;\nf = a;\n", "INORDER and OUTORDER"),
+    ("INORDER = a;\nOUTORDER = f g;\nf = a;\n", "output g has no equation"),
+])
+def test_garbled_input_is_refused(text, message, tmp_path, capsys):
+    source = tmp_path / "bad.eqn"
+    source.write_text(text)
+    output = tmp_path / "out.v"
+    assert cli.main(["bdd", str(source), "-o", str(output)]) == 2
+    error = capsys.readouterr().err
+    print(error)
+    assert re.search(message, error)
+    assert not output.exists() and not output.with_suffix(".txt").exists()
+    assert list(tmp_path.iterdir()) == [source]
+
+
+@pytest.mark.parametrize("order, message", [
+    ("a1,a2,a3,b1,b2", "omits the input b3"),
+    ("a1,a2,a3,b1,b2,b3,a1", "names a1 twice"),
+    ("a1,a2,a3,b1,b2,b3,z", "names z, which is neither"),
+])
+def test_bad_order_is_refused(order, message, tmp_path, capsys):
+    status, output = build("f3_blocked", tmp_path, "--order", order)
+    assert status == 2
+    assert message in capsys.readouterr().err
+    assert not output.exists()
+
+
+def test_missing_file_is_refused(tmp_path, capsys):
+    assert cli.main(["bdd", str(tmp_path / "absent.eqn"), "-o", str(tmp_path / "x.v")]) == 2
+    assert "absent.eqn" in capsys.readouterr().err
+
+
+def test_map_refuses_other_netlists(tmp_path, capsys):
+    other = tmp_path / "other.v"
+    other.write_text("module m (a, y);\n  input a;\n  output y;\n  assign y = a;\nendmodule\n")
+    assert cli.main(["map", "--style", "cmos", str(other), "-o", str(tmp_path / "o.v")]) == 2
+    assert "no generic netlist" in capsys.readouterr().err
+    with pytest.raises(SystemExit):
+        cli.main(["map", "--style", "nokit", str(other), "-o", str(tmp_path / "o.v")])
+
+
+@pytest.mark.parametrize("case", sorted(HAND_COUNTS))
+def test_every_vector_on_every_built_style(case, tmp_path):
+    equations = eqn.read((CASES / f"{case}.eqn").read_text())
+    status, generic = build(case, tmp_path)
+    checked, wrong = simulate.run(equations, generic, tmp_path / "generic")
+    print(f"{case} generic: {checked} vectors, {wrong} mismatches")
+    assert (checked, wrong) == (VECTORS[case], 0)
+    for style in BUILT_STYLES:
+        mapped = tmp_path / f"{case}_{style}.v"
+        assert cli.main(["map", "--style", style, str(generic), "-o", str(mapped)]) == 0
+        checked, wrong = simulate.run(equations, mapped, tmp_path / style, style=style)
+        print(f"{case} {style}: {checked} vectors, {wrong} mismatches")
+        assert (checked, wrong) == (VECTORS[case], 0)
+
+
+def test_a_swapped_mux_is_caught(tmp_path):
+    equations = eqn.read((CASES / "f3_interleaved.eqn").read_text())
+    status, generic = build("f3_interleaved", tmp_path)
+    text = generic.read_text()
+    first = re.search(r"\.A\((\S+?)\), \.B\((\S+?)\)", text)
+    swapped = text[:first.start()] + f".A({first.group(2)}), .B({first.group(1)})" + text[first.end():]
+    generic.write_text(swapped)
+    checked, wrong = simulate.run(equations, generic, tmp_path / "swapped")
+    assert checked == 64 and wrong > 0
+
+
+def test_unbuilt_style_is_a_pending_row():
+    built = {style for style in netlist.STYLES if style in BUILT_STYLES}
+    pending = (ROOT / "signoff/pending").read_text()
+    for style, info in netlist.STYLES.items():
+        if style not in built:
+            assert re.search(rf"^plan:cell:{info['cell']}\s", pending, re.M), style
+            assert re.search(rf"^plan:bdd:style_{style}\s", pending, re.M), style
+
+
+def test_shared_nodes_agree_with_the_equations():
+    equations = eqn.read((CASES / "adder4.eqn").read_text())
+    for manager, roots in robdd.build_groups(equations, equations.inputs):
+        for number in range(2 ** len(manager.order)):
+            values = {v: (number >> i) & 1 for i, v in enumerate(manager.order)}
+            for name, root in roots.items():
+                assert manager.evaluate(root, values) == eqn.evaluate(equations.definitions[name], values)

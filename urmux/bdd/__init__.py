@@ -1,0 +1,1 @@
+"""BDD-to-netlist tool"""

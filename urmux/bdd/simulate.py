@@ -1,0 +1,86 @@
+"""Exhaustive Icarus simulation of a netlist against its equations"""
+
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+
+from urmux.bdd.eqn import verilog_expression
+from urmux.bdd.netlist import vname
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+PERIOD_NS = 20
+
+
+class SimulationError(RuntimeError):
+    """A simulation that could not be built, run or read."""
+
+
+def models(style):
+    """Verilog models that a mapped netlist of this style needs."""
+    if style in (None, "generic"):
+        return []
+    if style == "kit":
+        base = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
+        return [base / "sg13g2_udp.v", base / "sg13g2_stdcell.v"]
+    return [ROOT / "verilog/urmux.v"]
+
+
+def testbench(eq, module):
+    """A bench that drives every input vector and compares the outputs with the equations."""
+    n = len(eq.inputs)
+    reference = [f"module reference_{module} ({', '.join(vname(p) for p in eq.inputs + eq.outputs)});"]
+    reference += [f"  input {vname(p)};" for p in eq.inputs] + [f"  output {vname(p)};" for p in eq.outputs]
+    reference += [f"  wire {vname(p)};" for p in eq.definitions if p not in eq.outputs]
+    reference += [f"  assign {vname(p)} = {verilog_expression(e)};" for p, e in eq.definitions.items()]
+    reference.append("endmodule")
+    bench = [
+        "`timescale 1ns/1ps",
+        "module bench;",
+        f"  reg [{n - 1}:0] vector;",
+        f"  wire [{len(eq.outputs) - 1}:0] got, want;",
+        f"  integer mismatches, checked;",
+        f"  {module} dut ({', '.join(f'.{vname(p)}(vector[{n - 1 - i}])' for i, p in enumerate(eq.inputs))}, "
+        f"{', '.join(f'.{vname(p)}(got[{len(eq.outputs) - 1 - i}])' for i, p in enumerate(eq.outputs))});",
+        f"  reference_{module} golden ({', '.join(f'.{vname(p)}(vector[{n - 1 - i}])' for i, p in enumerate(eq.inputs))}, "
+        f"{', '.join(f'.{vname(p)}(want[{len(eq.outputs) - 1 - i}])' for i, p in enumerate(eq.outputs))});",
+        "  initial begin",
+        "    mismatches = 0;",
+        "    checked = 0;",
+        f"    for (vector = 0; checked < {2 ** n}; vector = vector + 1) begin",
+        f"      #{PERIOD_NS - 1};",
+        "      if (got !== want) begin",
+        "        mismatches = mismatches + 1;",
+        '        if (mismatches <= 10) $display("mismatch at %b: got %b, want %b", vector, got, want);',
+        "      end",
+        "      checked = checked + 1;",
+        "      #1;",
+        "    end",
+        '    $display("checked %0d vectors, %0d mismatches", checked, mismatches);',
+        "    $finish;",
+        "  end",
+        "endmodule",
+    ]
+    return "\n".join(reference + [""] + bench) + "\n"
+
+
+def run(eq, netlist, workdir, style=None, module=None):
+    """Return (vectors checked, mismatches) of one netlist."""
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise SimulationError(f"{tool} is not on PATH")
+    module = module or re.search(r"^module (\w+)", pathlib.Path(netlist).read_text(), re.M).group(1)
+    workdir = pathlib.Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    (workdir / "bench.v").write_text(testbench(eq, module))
+    files = [str(workdir / "bench.v"), str(netlist)] + [str(m) for m in models(style)]
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(workdir / "sim"), *files],
+                           capture_output=True, text=True)
+    if build.returncode:
+        raise SimulationError(f"iverilog failed: {build.stderr.strip()[:600]}")
+    result = subprocess.run(["vvp", "-n", str(workdir / "sim")], capture_output=True, text=True, timeout=600)
+    match = re.search(r"checked (\d+) vectors, (\d+) mismatches", result.stdout)
+    if result.returncode or not match:
+        raise SimulationError(f"the simulation printed no result: {result.stdout[-400:]} {result.stderr[-400:]}")
+    return int(match.group(1)), int(match.group(2))

@@ -8,7 +8,9 @@ Metal2 track so that select lines and constants stay easy to reach.
 The library so far holds the two central MUX2 cells, `urmux_mux2_1` (static CMOS) and
 `urmux_mux2ptl_1` (NMOS pass pair with a restoring output stage), the inverter `urmux_inv_1`, the
 tie cells `urmux_tiehi` and `urmux_tielo`, and the tap and endcap cell `urmux_tap`. The template is
-described in [doc/template.md](doc/template.md) and the cells in [doc/cells.md](doc/cells.md). What is not built or not met yet is listed, one row each, in
+described in [doc/template.md](doc/template.md) and the cells in [doc/cells.md](doc/cells.md).
+The command `urmux bdd` turns logic equations into a netlist of MUX2 cells, one per node of a
+reduced ordered BDD, and `urmux map` maps it onto a cell style ([doc/bdd.md](doc/bdd.md)). What is not built or not met yet is listed, one row each, in
 `signoff/pending`.
 
 ## Set-up
@@ -17,12 +19,13 @@ You need the tools listed below on your PATH and `PDK_ROOT` pointing at the fold
 `ihp-sg13g2`. Then two commands do everything:
 
 ```
-make          # draws the cells into build/gds and writes the views into build/
+make          # draws the cells, writes LEF, characterises Liberty and writes Verilog, all into build/
 make check    # runs the tests, the restorer margins and the sign-off
 ```
 
 `make` creates the Python environment `.venv` with uv on first use. After a change to the
-generator, `make views` copies the freshly built LEF over the committed `lef/urmux.lef`.
+generator or the schematics, `make views` copies the freshly built views over the committed
+`lef/urmux.lef`, `lib/*.lib` and `verilog/urmux.v`, which the sign-off compares with a fresh build.
 
 ## Sign-off
 
@@ -41,7 +44,7 @@ A run that ends `SIGNOFF OPEN` passed everything except the items in `signoff/pe
 | Netgen | 1.5.321 | LVS, run by signoff |
 | ngspice | 45, with the kit's `.spiceinit` | |
 | OpenROAD | 26Q2 | tap placement probe |
-| Icarus Verilog | 13.0 | |
+| Icarus Verilog | 13.0 | exhaustive simulation of the BDD netlists |
 | uv | 0.13 | makes the venv |
 | Python | 3.12.1 | venv made with uv |
 | gdsfactory | 9.51.0 | |
@@ -66,12 +69,17 @@ through pyenv and otherwise on PATH, and you can name it with `PYTHON312=/path/t
 | `urmux/cells/` | one module per circuit family |
 | `urmux/library.py` | the named cells as family and parameters |
 | `urmux/lef.py` | LEF abstract from the drawn GDS |
+| `urmux/characterize/` | ngspice decks, measurements and Liberty writer |
+| `urmux/verilog.py` | Verilog models from the typical Liberty |
+| `urmux/bdd/`, `urmux/cli.py` | equation reader, ROBDD, MUX2 netlist writer, style mapper, Icarus harness |
 | `urmux/taps.py`, `flow/tapcell_probe.tcl` | tap placement probe in OpenROAD |
 | `urmux/restorer.py`, `benches/ptl_restorer.sp` | restore and fight margins of the pass-transistor MUX2 |
 | `benches/ptl_swing.sp` | swing bench that `signoff` runs for the `ptl_swing` rows |
-| `tests/faults/` | deliberate layout faults that the sign-off must catch |
 | `cells/*.cdl` | schematics, written from the circuit |
 | `lef/urmux.lef` | committed LEF, generated |
+| `lib/*.lib` | committed Liberty at tt, ss and ss at -40 C, generated |
+| `verilog/urmux.v` | committed Verilog models, generated |
+| `benches/tap_supply.sp` | stated bench of the tap cell |
 | `signoff/` | sign-off configuration, the locked limits copy and the pending list |
-| `tests/` | pytest tests and their inputs |
-| `doc/` | template, cells, design review, CI times |
+| `tests/` | pytest tests, their inputs in `tests/cases/` and fault patches in `tests/faults/` |
+| `doc/` | template, cells, swing results, BDD tool, design review, CI times |

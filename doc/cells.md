@@ -99,3 +99,48 @@ cross two Metal1 walls, which the drawn topology does not do. The goal stays ope
 `signoff/pending`.
 
 The swing bench `benches/ptl_swing.sp` and its results are described in `doc/ptl_swing.md`.
+
+## Timing views
+
+`python -m urmux.characterize` (run by `make`) characterises every cell on the netlist that
+`signoff extract` writes, with the kit's models, at tt (1.20 V, 25 C), ss (1.08 V, 125 C) and
+ss_cold (1.08 V, -40 C). Its tables use a 5 by 5 grid of input slews (0.0186, 0.0966, 0.3294,
+1.263 and 2.5074 ns) and loads (0.001, 0.0234, 0.0648, 0.18 and 0.3 pF), all of them index points
+of the kit's own tables. Delays are taken at 50% and slews from 20% to 80%, and the input is a
+straight ramp whose 20% to 80% time is the table slew. One ngspice process runs each whole table
+in a loop. The arcs and their side states are these.
+
+| Cell | Arc | Side states tried | Liberty condition |
+|---|---|---|---|
+| `urmux_inv_1` | A to Y, negative unate | none | |
+| both MUX2 | A to Y, positive unate | S low, B low or high | |
+| both MUX2 | B to Y, positive unate | S high, A low or high | |
+| both MUX2 | S to Y, positive unate | A low, B high | `!A&B` |
+| both MUX2 | S to Y, negative unate | A high, B low | `A&!B` |
+
+Where two side states are possible, both are run at the four corners of the grid, and the one
+whose delays add up longer is used for the whole table, separately for the rising and the falling
+output. Pin capacitance is the charge that the driving ramp delivers, divided by VDD, in the worst
+state of the other inputs, so A and B of the pass-transistor MUX2 carry their selected value.
+Leakage is written for every input state, and the internal energy of each arc is the energy from
+VDD less the static current and, for a rising output, the load's CV2.
+
+The views are `lib/urmux_typ_1p20V_25C.lib`, `lib/urmux_slow_1p08V_125C.lib`,
+`lib/urmux_slow_1p08V_m40C.lib` and `verilog/urmux.v`, whose specify delays are the typical
+tables' values at 0.0966 ns and 23.4 fF. Each MUX2 family has its own `cell_footprint`
+(`urmux_mux2`, `urmux_mux2ptl`), so that a repair step can't change the style of a node.
+
+The table gives the A to Y delay at 0.0966 ns and 23.4 fF from the committed Liberty files of
+commit 42ae0c6, beside the kit's `sg13g2_mux2_1` (A0 to X) at the same point of its own Liberty.
+The kit ships no Liberty at ss, 1.08 V and -40 C.
+
+| Corner | `urmux_inv_1` rise / fall (ns) | `urmux_mux2_1` rise / fall (ns) | `urmux_mux2ptl_1` rise / fall (ns) | `sg13g2_mux2_1` rise / fall (ns) |
+|---|---|---|---|---|
+| tt, 1.20 V, 25 C | 0.112 / 0.099 | 0.178 / 0.179 | 0.231 / 0.481 | 0.183 / 0.204 |
+| ss, 1.08 V, 125 C | 0.154 / 0.138 | 0.266 / 0.272 | 0.415 / 0.810 | 0.269 / 0.302 |
+| ss, 1.08 V, -40 C | 0.156 / 0.139 | 0.268 / 0.276 | 1.727 / 0.672 | none |
+
+The pass-transistor MUX2 is slower than the static one at every corner. Its rising output waits
+for X to climb through the pass device to I1's switching point, which takes longest at ss and
+-40 C, and its falling output waits for A to pull X down against the keeper. Blocks of this style
+must therefore be timed with the worse of the two slow Liberty files.

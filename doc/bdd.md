@@ -1,0 +1,90 @@
+# BDD-to-netlist tool
+
+`urmux bdd` turns logic equations into a netlist of 2:1 multiplexers, one per node of a reduced
+ordered binary decision diagram (ROBDD), and `urmux map` maps that netlist onto one of the
+library's MUX2 styles. Every node f = x'·f0 + x·f1 becomes a MUX2 with A = f0, B = f1 and S = x.
+
+```
+urmux bdd adder.eqn -o build/bdd/adder.v                 # generic netlist and build/bdd/adder.txt
+urmux bdd f.eqn -o f.v --order a1,b1,a2,b2,a3,b3          # your own variable order
+urmux map --style ptl build/bdd/adder.v -o adder_ptl.v   # onto urmux_mux2ptl_1
+```
+
+Both commands also run as `python -m urmux bdd` and `python -m urmux map`.
+
+## Input
+
+The equations are in ABC's eqn form. `INORDER` lists the inputs and `OUTORDER` the outputs, and
+every other statement defines one signal. A statement ends with `;` and `#` starts a comment.
+
+| Operator | Meaning | Binds |
+|---|---|---|
+| `!` | not | tightest |
+| `*` | and | |
+| `^` | exclusive or | |
+| `+` | or | loosest |
+
+Parentheses group, and `0` and `1` are constants. A signal may read any other defined signal, in
+any order of definition. `urmux bdd` refuses, with a message that names the file and line and
+with exit status 2, a syntax error, an undefined signal, a signal defined twice, a cycle among
+defined signals, and an order that omits or repeats an input. It then leaves no output file
+behind.
+
+## Diagrams
+
+A defined signal that other equations read is a variable of those equations, not expanded into
+them, so a ripple-carry adder becomes one small diagram per bit chained through its carries.
+Equations that read the same set of signals share one diagram. The diagrams have no complement
+edges, so every node is exactly one MUX2.
+
+The variable order is `--order` if you give it and `INORDER` otherwise. It must name every input
+once, and may name defined signals too. A read signal that the order does not name is placed
+before the inputs, so a carry comes first in its bit.
+
+## Netlists
+
+`urmux bdd` writes a Verilog module with one `urmux_bdd_mux2` instance per node and the model of
+that generic cell at the end of the file, and a report with the node count of every diagram.
+`urmux map` replaces the generic cell and ties the constants to the tie cells of the same library.
+
+| Style | MUX2 cell | Tie cells | Transistors per MUX2 |
+|---|---|---|---|
+| `cmos` | `urmux_mux2_1` | `urmux_tiehi`, `urmux_tielo` | 12 |
+| `ptl` | `urmux_mux2ptl_1` | `urmux_tiehi`, `urmux_tielo` | 9 |
+| `tg` | `urmux_mux2tg_1` (not drawn yet) | `urmux_tiehi`, `urmux_tielo` | 10 |
+| `kit` | `sg13g2_mux2_1` | `sg13g2_tiehi`, `sg13g2_tielo` | 12 |
+
+`urmux map` prints the transistor count of the mapped netlist beside the relative ordering that
+An Efficient Physical Design of Fully-testable BDD-based Circuits reports in Table III (BCPL below
+CPL and EEPL, which are below the standard-cell MUX realisation). That ordering is printed for
+comparison only.
+
+## Node counts
+
+`tests/test_bdd.py` holds the node counts against the hand counts and simulates every case on all
+its input vectors with Icarus Verilog against the equations: the generic netlist and the `cmos`,
+`ptl` and `kit` mappings, with `verilog/urmux.v` and the kit's Verilog. The `tg` style waits for
+its cell (`plan:bdd:style_tg` in `signoff/pending`). The transistor counts are those that
+`urmux map` printed for each case.
+
+| Case (`tests/cases/bdd/`) | Order | Nodes | Hand count | Vectors | `cmos` / `ptl` / `kit` transistors |
+|---|---|---|---|---|---|
+| `and2.eqn`, f = x0·x1 | x0, x1 | 2 | 2 | 4 | 28 / 22 / 32 |
+| `f3_blocked.eqn`, F = a1b1 + a2b2 + a3b3 | a1, a2, a3, b1, b2, b3 | 14 | 2^(n+1) - 2 = 14 | 64 | 172 / 130 / 176 |
+| `f3_interleaved.eqn`, the same F | a1, b1, a2, b2, a3, b3 | 6 | 2n = 6 | 64 | 76 / 58 / 80 |
+| `adder4.eqn`, 4-bit ripple adder | c, a, b in each bit | 32 | 8 per bit | 512 | 388 / 292 / 392 |
+
+The transistor counts include one tie-high and one tie-low cell.
+
+## Benchmark
+
+`python -m urmux.bdd.benchmark` builds two larger diagrams and checks them on 200 fixed random
+vectors against the intended function. On this machine (Python 3.12.1, one core) it printed:
+
+| Function | Inputs | Diagrams | Nodes | Time (s) | Peak traced memory (MiB) |
+|---|---|---|---|---|---|
+| 32-bit ripple adder, carries as variables | 65 | 32 | 256 | 0.021 | 0.2 |
+| exactly 8 of 16 inputs true | 16 | 1 | 80 | 3.716 | 22.3 |
+
+The peak resident size of the whole process was 75.7 MiB. The symmetric function's time goes
+mostly into reading its 0.34 MB equation, which counts the ones input by input.
