@@ -5,9 +5,9 @@ import concurrent.futures
 import os
 import pathlib
 import re
-import shutil
-import subprocess
 import sys
+
+from urmux.characterize import spice
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 LIMIT_MV = 50.0
@@ -108,25 +108,16 @@ def misses(rows, limit=LIMIT_MV):
 
 def run_one(corner, temp, workdir, include):
     vdd, section = CORNERS[corner]
-    folder = workdir / f"{corner}_{temp}"
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
     pdk = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
-    shutil.copy(pdk / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
-    (folder / "dut.inc").write_text(include)
     deck = (ROOT / "benches/ptl_restorer.sp").read_text()
     models = pdk / "libs.tech/ngspice/models/cornerMOSlv.lib"
     deck = deck.replace("{models}", str(models)).replace("{section}", section)
     deck = deck.replace("{temp}", str(temp)).replace("{vdd}", f"{vdd:g}")
-    (folder / "bench.sp").write_text(deck)
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    result = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=folder, env=env,
-                            capture_output=True, text=True, timeout=600)
-    (folder / "ngspice.out").write_text(result.stdout + result.stderr)
-    if result.returncode or re.search(r"^Error|simulation\(s\) aborted", result.stdout + result.stderr, re.M):
-        raise BenchError(f"ngspice failed at {corner} {temp} C, see {folder / 'ngspice.out'}")
-    return margins(parse(result.stdout))
+    try:
+        output = spice.run(deck, workdir / f"{corner}_{temp}", extra={"dut.inc": include})
+    except spice.SpiceError as error:
+        raise BenchError(f"{corner} {temp} C: {error}") from None
+    return margins(parse(output))
 
 
 def run_all(workdir, corners=tuple(CORNERS), temperatures=TEMPERATURES, workers=None):

@@ -159,13 +159,15 @@ def point_figures(values, slew, load, vdd, rises_with_input):
     }
 
 
-def run(deck, folder):
+def run(deck, folder, extra=None):
     """Run one deck in its own folder with one thread and return ngspice's output."""
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     pdk = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
     shutil.copy(pdk / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
+    for name, text in (extra or {}).items():
+        (folder / name).write_text(text)
     (folder / "deck.sp").write_text(deck)
     env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
     result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
