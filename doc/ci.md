@@ -1,26 +1,26 @@
 # CI times
 
-`.ci/run` was run on a clean clone of commit ad0da0c, with the shared folder beside it and an empty
+`.ci/run` was run on a clean clone of commit c5520ad, with the shared folder beside it and an empty
 HOME, restricted to two cores with `taskset -c 0,1` (`nproc` gave 2). The plan's budget is 60
 minutes on two cores. The run was green and ended `SIGNOFF OPEN`.
 
 | Step | Time (s) | Budget of the plan |
 |---|---|---|
 | system packages (present, none installed) | 0 | |
-| uv in a tools venv | 8 | |
-| tool check | 3 | |
-| venv and packages | 9 | 3 min |
-| cells and LEF | 6 | 3 min, with extraction |
-| characterisation, three corners | 232 | 12 min |
-| `make check`: pytest, BDD netlists and Icarus runs included | 24 | 2 min for pytest, 2 min for BDD and Icarus |
-| `make check`: restorer margins, 9 ngspice runs | 5 | |
-| `make check`: `signoff run signoff/urmux.toml` | 422 | 22 min, both configurations and faults |
-| whole run | 709 | 60 min |
+| uv in a tools venv | 5 | |
+| tool check | 1 | |
+| venv and packages | 6 | 3 min |
+| cells and LEF | 3 | 3 min, with extraction |
+| characterisation, three corners | 134 | 12 min |
+| `make check`: pytest, BDD netlists and Icarus runs included | 12 | 2 min for pytest, 2 min for BDD and Icarus |
+| `make check`: restorer margins, 9 ngspice runs | 3 | |
+| `make check`: `signoff run signoff/urmux.toml` | 325 | 22 min, both configurations and faults |
+| whole run | 489 | 60 min |
 
-The checks of the sign-off run overlap. Its `spec` check took 392 s: it runs
+The checks of the sign-off run overlap. Its `spec` check took 302 s: it runs
 `benches/ptl_swing.sp` on the extracted cells at four corners and three temperatures, with 30
 mismatch samples at tt for the locked level rows and 30 at ss_cold for the project's own rows, and
-`benches/tap_supply.sp`. `arcs` took 92 s, `logic` 98 s and the four faults 28 s.
+`benches/tap_supply.sp`. `arcs` took 52 s, `logic` 63 s and the four faults 22 s.
 
 ## Characterisation
 
@@ -31,14 +31,14 @@ where the rising and the falling output take different side states.
 
 | Corner | Table runs | On this machine, 8 cores (s) | In CI, 2 cores (s) |
 |---|---|---|---|
-| tt | 11 | 18 | 75 |
-| ss | 12 | 21 | 79 |
-| ss_cold | 11 | 18 | 75 |
+| tt | 11 | 18 | 42 |
+| ss | 12 | 21 | 46 |
+| ss_cold | 11 | 18 | 45 |
 
 The eight-core figures come from `python -m urmux.characterize` at commit 42ae0c6, which took
 58 s of wall time and 354 s of processor time. Spread over two cores that projects to about
-180 s, and an earlier CI run at that commit took 174 s. The 232 s of the run above were measured
-while other simulations ran on the same machine.
+180 s, and the two-core run above took 134 s. An earlier CI run, at commit ad0da0c while other
+simulations ran on the same machine, took 232 s.
 
 The routed block, the routability points and the sweep configuration are not built yet, so their
 budgets are not measured.
