@@ -4,6 +4,15 @@ import klayout.db as db
 
 from urmux import template as t
 
+# shorthand for hand-placed cells
+HALF = t.CONT_SIZE // 2
+GATE_HALF = t.GATE_LENGTH // 2
+PAD = HALF + t.POLY_ENCLOSES_CONT
+END = t.M1_ENDCAP_ON_CONT
+SPACE = t.M1_SPACE
+# a contact pad moved sideways off its column, clear of the neighbour column
+SHIFT = 85
+
 
 class CellDrawing:
     """One row cell being drawn, in nanometres from its lower left corner."""

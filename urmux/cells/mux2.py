@@ -2,7 +2,7 @@
 
 from urmux import template as t
 from urmux.cells import parameters
-from urmux.draw import CellDrawing
+from urmux.draw import END, GATE_HALF, HALF, PAD, SHIFT, SPACE, CellDrawing
 
 DEFAULTS = {
     "fingers": 1,
@@ -22,13 +22,6 @@ X_SB, X_S, X_V1, X_A, X_C2, X_Z, X_C3, X_B, X_V2, X_ZG, X_Y = (
     465, 720, 975, 1230, 1625, 1880, 2135, 2530, 2785, 3040, 3295)
 ACTIV_X0 = X_SB - 150
 ACTIV_X1 = X_Y + 150
-HALF = t.CONT_SIZE // 2
-GATE_HALF = t.GATE_LENGTH // 2
-PAD = HALF + t.POLY_ENCLOSES_CONT
-END = t.M1_ENDCAP_ON_CONT
-SPACE = t.M1_SPACE
-# a contact pad moved sideways off its column, clear of the neighbour column
-SHIFT = 85
 # a contact 95 nm in x from Metal1 of another net needs this much in y
 CORNER = 170
 

@@ -2,7 +2,7 @@
 
 from urmux import template as t
 from urmux.cells import parameters
-from urmux.draw import CellDrawing
+from urmux.draw import END, GATE_HALF, HALF, PAD, SHIFT, SPACE, CellDrawing
 
 DEFAULTS = {
     "fingers": 1,
@@ -16,12 +16,6 @@ DEFAULTS = {
 }
 SITES = 10
 PIN_COLUMN = {"S": 1, "A": 3, "B": 5, "Y": 9}
-HALF = t.CONT_SIZE // 2
-GATE_HALF = t.GATE_LENGTH // 2
-PAD = HALF + t.POLY_ENCLOSES_CONT
-END = t.M1_ENDCAP_ON_CONT
-SPACE = t.M1_SPACE
-SHIFT = 85
 ACTIV_SPACE = 210
 GATE_TO_ACTIV = 70
 # a narrow PMOS keeps its signal contact under the Metal1 limit below the VDD rail
