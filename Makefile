@@ -1,7 +1,9 @@
 # Urmux cell library
 SHELL := /bin/bash
 PYTHON312 ?= $(shell PYENV_VERSION=3.12.1 pyenv which python3.12 2>/dev/null || command -v python3.12)
-UV ?= uv
+TOOLS := build/tools
+UV := $(TOOLS)/bin/uv
+UV_VERSION := 0.13.15
 VENV := .venv
 PYTHON := $(VENV)/bin/python
 CELLS := urmux_inv_1 urmux_tiehi urmux_tielo urmux_tap urmux_mux2_1 urmux_mux2ptl_1
@@ -10,13 +12,22 @@ SOURCES := $(wildcard urmux/*.py urmux/cells/*.py)
 
 export UV_PYTHON_DOWNLOADS := never
 
-.PHONY: all venv gds lef liberty verilog views check test restorer signoff pending clean
+.PHONY: all tools venv gds lef liberty verilog views check test restorer signoff pending clean
 
 all: gds lef liberty verilog
 
+tools: $(UV)
+
+# install uv into a venv of its own, so that no uv is needed on PATH
+$(UV):
+	test -n "$(PYTHON312)" || { echo "make: no python3.12 found; set PYTHON312" >&2; exit 1; }
+	"$(PYTHON312)" -m venv $(TOOLS)
+	$(TOOLS)/bin/python -m pip install -q --disable-pip-version-check 'uv==$(UV_VERSION)'
+	$(UV) --version
+
 venv: $(PYTHON)
 
-$(PYTHON): pyproject.toml
+$(PYTHON): pyproject.toml | $(UV)
 	test -n "$(PYTHON312)" || { echo "make: no python3.12 found; set PYTHON312" >&2; exit 1; }
 	$(UV) venv -q --allow-existing --python "$(PYTHON312)" $(VENV)
 	VIRTUAL_ENV=$(VENV) $(UV) pip install -q -e '.[test]'

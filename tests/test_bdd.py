@@ -136,3 +136,73 @@ def test_shared_nodes_agree_with_the_equations():
             values = {v: (number >> i) & 1 for i, v in enumerate(manager.order)}
             for name, root in roots.items():
                 assert manager.evaluate(root, values) == eqn.evaluate(equations.definitions[name], values)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("not_utf8.eqn", r"not_utf8\.eqn:4: not UTF-8 text \(byte 0xe9\)"),
+    ("nesting_3000.eqn", r"nesting_3000\.eqn:4: parentheses nested deeper than 500 levels"),
+    ("nesting_501.eqn", r"nesting_501\.eqn:4: parentheses nested deeper than 500 levels"),
+    ("empty_outorder.eqn", r"empty_outorder\.eqn:3: OUTORDER names no signal"),
+    ("output_twice.eqn", r"output_twice\.eqn:3: OUTORDER names a signal twice"),
+    ("not_ascii_name.eqn", r"not_ascii_name\.eqn:2: INORDER holds 'b.', which is no signal name"),
+])
+def test_malformed_file_is_refused(case, message, tmp_path, capsys):
+    output = tmp_path / "out.v"
+    status = cli.main(["bdd", str(CASES / case), "-o", str(output)])
+    error = capsys.readouterr().err
+    print(f"{case}: status {status}, {error.strip()}")
+    assert status == 2
+    assert len(error.strip().splitlines()) == 1 and re.search(message, error)
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("case, nodes", [
+    ("nesting_500.eqn", 1), ("long_line.eqn", 3000), ("bom.eqn", 2), ("nots_4001.eqn", 1),
+])
+def test_edge_of_the_reader_is_accepted(case, nodes, tmp_path):
+    output = tmp_path / "out.v"
+    assert cli.main(["bdd", str(CASES / case), "-o", str(output)]) == 0
+    report = output.with_suffix(".txt").read_text()
+    print(f"{case}: {report.splitlines()[-1]}")
+    assert f"total: {nodes} nodes" in report
+
+
+def test_an_odd_run_of_not_inverts():
+    equations = eqn.read((CASES / "nots_4001.eqn").read_text())
+    assert [eqn.evaluate(equations.definitions["f"], {"a": a}) for a in (0, 1)] == [1, 0]
+
+
+def test_recursion_past_the_limit_is_a_message(tmp_path, capsys, monkeypatch):
+    # with the command's own limit taken away, 500 levels of parentheses overflow the stack
+    monkeypatch.setattr(cli, "RECURSION_LIMIT", 0)
+    monkeypatch.setattr(eqn, "MAX_NESTING", 10**6)
+    output = tmp_path / "out.v"
+    status = cli.main(["bdd", str(CASES / "nesting_500.eqn"), "-o", str(output)])
+    error = capsys.readouterr().err
+    assert status == 2 and "nesting_500.eqn: nested too deeply for the reader" in error
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_unwritable_output_is_a_message(tmp_path, capsys):
+    (tmp_path / "taken.v").mkdir()
+    status = cli.main(["bdd", str(CASES / "and2.eqn"), "-o", str(tmp_path / "taken.v")])
+    error = capsys.readouterr().err
+    assert status == 2 and "taken.v" in error
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["taken.v"]
+
+
+@pytest.mark.parametrize("case, message", [
+    ("map_not_utf8.v", r"map_not_utf8\.v:8: not UTF-8 text \(byte 0xff\)"),
+    ("map_other_tool.v", r"map_other_tool\.v: no generic netlist of urmux bdd"),
+    ("map_garbled_instance.v", r"map_garbled_instance\.v:8: not a line that urmux bdd writes"),
+    ("map_truncated.v", r"map_truncated\.v: no generic netlist of urmux bdd"),
+    ("map_edited_model.v", r"map_edited_model\.v: the urmux_bdd_mux2 model differs"),
+])
+def test_map_refuses_a_malformed_netlist(case, message, tmp_path, capsys):
+    output = tmp_path / "mapped.v"
+    status = cli.main(["map", "--style", "ptl", str(CASES / case), "-o", str(output)])
+    error = capsys.readouterr().err
+    print(f"{case}: status {status}, {error.strip()}")
+    assert status == 2
+    assert len(error.strip().splitlines()) == 1 and re.search(message, error)
+    assert list(tmp_path.iterdir()) == []

@@ -8,6 +8,15 @@ class EqnError(ValueError):
     """Input that can't be read or is inconsistent, with the file and line where known."""
 
 
+def decode(data, path):
+    """Return the text of a file, refusing bytes that are not UTF-8 with the line they are on."""
+    try:
+        return data.decode("utf-8-sig")
+    except UnicodeDecodeError as error:
+        line = data.count(b"\n", 0, error.start) + 1
+        raise EqnError(f"{path}:{line}: not UTF-8 text (byte 0x{data[error.start]:02x})") from None
+
+
 @dataclass
 class Equations:
     inputs: list
@@ -27,7 +36,11 @@ class Equations:
 
 
 # expression trees: ("var", name), ("const", 0 or 1), ("not", e), ("and" | "or" | "xor", a, b)
-TOKEN = re.compile(r"\s*(?:(?P<name>[A-Za-z_][\w\[\].]*)|(?P<const>[01])\b|(?P<op>[*+!^()=;]))")
+NAME = r"[A-Za-z_][\w\[\].]*"
+TOKEN = re.compile(rf"\s*(?:(?P<name>{NAME})|(?P<const>[01])\b|(?P<op>[*+!^()=;]))", re.ASCII)
+# Each level of parentheses costs the reader four stack frames, so nesting is bounded well
+# inside the recursion limit that the command sets.
+MAX_NESTING = 500
 
 
 def tokenize(text, path, line):
@@ -48,6 +61,7 @@ class Parser:
 
     def __init__(self, tokens, path, line):
         self.tokens, self.position, self.path, self.line = tokens, 0, path, line
+        self.depth = 0
 
     def fail(self, message):
         raise EqnError(f"{self.path}:{self.line}: {message}")
@@ -62,44 +76,54 @@ class Parser:
         self.position += 1
         return token
 
-    def expression(self):
-        node = self.exclusive()
-        while self.peek()[1] == "+":
+    def chain(self, operator, kind, operand):
+        operands = [operand()]
+        while self.peek()[1] == operator:
             self.take()
-            node = ("or", node, self.exclusive())
-        return node
+            operands.append(operand())
+        return balanced(kind, operands)
+
+    def expression(self):
+        return self.chain("+", "or", self.exclusive)
 
     def exclusive(self):
-        node = self.product()
-        while self.peek()[1] == "^":
-            self.take()
-            node = ("xor", node, self.product())
-        return node
+        return self.chain("^", "xor", self.product)
 
     def product(self):
-        node = self.unary()
-        while self.peek()[1] == "*":
-            self.take()
-            node = ("and", node, self.unary())
-        return node
+        return self.chain("*", "and", self.unary)
 
     def unary(self):
-        kind, value = self.peek()
-        if value == "!":
+        # fold a run of ! by its parity, so that no run deepens the tree
+        inverted = 0
+        while self.peek()[1] == "!":
             self.take()
-            return ("not", self.unary())
+            inverted ^= 1
+        kind, value = self.peek()
         if value == "(":
             self.take()
+            self.depth += 1
+            if self.depth > MAX_NESTING:
+                self.fail(f"parentheses nested deeper than {MAX_NESTING} levels")
             node = self.expression()
             self.take(")")
-            return node
-        if kind == "name":
+            self.depth -= 1
+        elif kind == "name":
             self.take()
-            return ("var", value)
-        if kind == "const":
+            node = ("var", value)
+        elif kind == "const":
             self.take()
-            return ("const", int(value))
-        self.fail(f"expected a signal, found {value or 'the end of the equation'}")
+            node = ("const", int(value))
+        else:
+            self.fail(f"expected a signal, found {value or 'the end of the equation'}")
+        return ("not", node) if inverted else node
+
+
+def balanced(kind, operands):
+    """Join operands of one associative operator into a tree of logarithmic depth."""
+    if len(operands) == 1:
+        return operands[0]
+    middle = len(operands) // 2
+    return (kind, balanced(kind, operands[:middle]), balanced(kind, operands[middle:]))
 
 
 def variables(expression):
@@ -142,7 +166,9 @@ def read(text, path="<input>"):
             raise EqnError(f"{path}:{line}: expected NAME = EXPRESSION")
         if name in ("INORDER", "OUTORDER"):
             names = rest.split()
-            bad = [n for n in names if not re.fullmatch(r"[A-Za-z_][\w\[\].]*", n)]
+            if not names:
+                raise EqnError(f"{path}:{line}: {name} names no signal")
+            bad = [n for n in names if not re.fullmatch(NAME, n, re.ASCII)]
             if bad:
                 raise EqnError(f"{path}:{line}: {name} holds {bad[0]!r}, which is no signal name")
             if len(set(names)) != len(names):
@@ -156,7 +182,7 @@ def read(text, path="<input>"):
                     raise EqnError(f"{path}:{line}: OUTORDER given twice")
                 outputs = names
             continue
-        if not re.fullmatch(r"[A-Za-z_][\w\[\].]*", name):
+        if not re.fullmatch(NAME, name, re.ASCII):
             raise EqnError(f"{path}:{line}: {name!r} is no signal name")
         parser = Parser(tokenize(rest, path, line), path, line)
         expression = parser.expression()
@@ -189,20 +215,24 @@ def check(eq, path):
     # refuse a cycle among the defined signals
     state = {}
 
-    def visit(name, trail):
+    trail = []
+
+    def visit(name):
         if state.get(name) == "done":
             return
         if state.get(name) == "open":
             cycle = trail[trail.index(name):] + [name]
             raise EqnError(f"{path}:{eq.lines[name]}: the signals {' -> '.join(cycle)} form a cycle")
         state[name] = "open"
+        trail.append(name)
         for used in sorted(variables(eq.definitions[name])):
             if used in eq.definitions:
-                visit(used, trail + [name])
+                visit(used)
+        trail.pop()
         state[name] = "done"
 
     for name in eq.definitions:
-        visit(name, [])
+        visit(name)
 
 
 def evaluate(expression, values):

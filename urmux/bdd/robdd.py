@@ -104,15 +104,17 @@ class Manager:
 
 
 def group_order(support, order, internal):
-    """Restrict the order to a support: read signals first, in definition order, then the rest."""
+    """Restrict the order to a support: read signals first, in definition order, then the rest.
+
+    internal maps each signal that other equations read to its place in the file."""
     given = [name for name in order if name in support]
-    front = [name for name in internal if name in support and name not in given]
+    front = sorted((name for name in support if name in internal and name not in given), key=internal.get)
     return front + given
 
 
 def build_groups(eq, order):
     """Build one shared ROBDD per group of equations that read the same signals."""
-    internal = eq.internal()
+    internal = {name: i for i, name in enumerate(eq.internal())}
     groups = {}
     for name, expression in eq.definitions.items():
         support = frozenset(variables(expression))

@@ -23,7 +23,9 @@ make          # draws the cells, writes LEF, characterises Liberty and writes Ve
 make check    # runs the tests, the restorer margins and the sign-off
 ```
 
-`make` creates the Python environment `.venv` with uv on first use. After a change to the
+`make` sets up everything it needs on first use. It installs uv into `build/tools` with the
+pip of Python 3.12, so no uv is needed on your PATH, and then creates the Python environment
+`.venv` with that uv. After a change to the
 generator or the schematics, `make views` copies the freshly built views over the committed
 `lef/urmux.lef`, `lib/*.lib` and `verilog/urmux.v`, which the sign-off compares with a fresh build.
 
@@ -45,7 +47,7 @@ A run that ends `SIGNOFF OPEN` passed everything except the items in `signoff/pe
 | ngspice | 45, with the kit's `.spiceinit` | |
 | OpenROAD | 26Q2 | tap placement probe |
 | Icarus Verilog | 13.0 | exhaustive simulation of the BDD netlists |
-| uv | 0.13 | makes the venv |
+| uv | 0.13.15 | makes the venv; `make` installs it into `build/tools` |
 | Python | 3.12.1 | venv made with uv |
 | gdsfactory | 9.51.0 | |
 | gplugins[sax] | 2.1.5 | |

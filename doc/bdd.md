@@ -25,10 +25,19 @@ every other statement defines one signal. A statement ends with `;` and `#` star
 | `+` | or | loosest |
 
 Parentheses group, and `0` and `1` are constants. A signal may read any other defined signal, in
-any order of definition. `urmux bdd` refuses, with a message that names the file and line and
-with exit status 2, a syntax error, an undefined signal, a signal defined twice, a cycle among
-defined signals, and an order that omits or repeats an input. It then leaves no output file
-behind.
+any order of definition. Signal names are ASCII letters, digits, `_`, `[`, `]` and `.`, and the
+file is UTF-8 text (a byte order mark is allowed). Parentheses may nest 500 levels deep, and a
+line may be as long as you like, because a long chain of one operator is read into a balanced
+tree.
+
+`urmux bdd` refuses, with a one-line message that names the file and, where there is one, the
+line, and with exit status 2: a syntax error, bytes that are not UTF-8, deeper nesting, an
+undefined signal, a signal defined twice, a cycle among defined signals, an `INORDER` or
+`OUTORDER` that is empty or names a signal twice, and an order that omits or repeats an input.
+Input that still overflows the reader's recursion ends the same way. No output file is left
+behind in any of these cases. `urmux map` reads only netlists that `urmux bdd` wrote, line by
+line, and refuses any other file in the same way. The cases are in `tests/cases/bdd/` and
+`tests/test_bdd.py` runs each of them.
 
 ## Diagrams
 
