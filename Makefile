@@ -12,7 +12,8 @@ SOURCES := $(wildcard urmux/*.py urmux/cells/*.py)
 
 export UV_PYTHON_DOWNLOADS := never
 
-.PHONY: all tools venv gds lef liberty verilog views check test restorer signoff pending clean
+.PHONY: all tools venv gds lef liberty verilog views check test restorer signoff pending clean \
+	block-netlists block block-check central
 
 all: gds lef liberty verilog
 
@@ -71,10 +72,51 @@ restorer: all
 signoff: all
 	@began=$$SECONDS; signoff run signoff/urmux.toml; echo "signoff run urmux took $$((SECONDS - began)) s"
 
+# routed block: netlists from block.toml, ORFS on flow/platform, then the routed checks
+BLOCK := bdd_central
+BLOCK_DIR := build/block/$(BLOCK)
+BLOCK_WORK := $(BLOCK_DIR)/work
+BLOCK_RESULTS := $(BLOCK_WORK)/results/urmux/$(BLOCK)/base
+BLOCK_NETLISTS := $(BLOCK_DIR)/netlist/$(BLOCK).v
+NUM_CORES ?= $(shell nproc)
+ORFS_VARIABLES = DESIGN_CONFIG=$(abspath flow/$(BLOCK)/config.mk) PLATFORM=urmux \
+	PLATFORM_DIR=$(abspath flow/platform) WORK_HOME=$(abspath $(BLOCK_WORK)) \
+	FLOW_HOME=$(FLOW_HOME) NUM_CORES=$(NUM_CORES) BLOCK_NETLISTS=$(abspath $(BLOCK_DIR)/netlist)
+
+block-netlists: $(BLOCK_NETLISTS)
+
+$(BLOCK_NETLISTS): flow/$(BLOCK)/block.toml $(wildcard tests/cases/bdd/*.eqn urmux/bdd/*.py) urmux/cli.py urmux/block.py | $(PYTHON)
+	$(PYTHON) -m urmux.block netlists $< --out $(BLOCK_DIR)/netlist
+
+block: $(BLOCK_DIR)/6_final.gds
+
+# ORFS runs in a folder of its own, with the machine's PDK variable and this make's flags removed
+$(BLOCK_DIR)/6_final.gds: $(BLOCK_NETLISTS) $(wildcard flow/platform/* flow/$(BLOCK)/*) build/lef/urmux.lef build/lib/urmux_typ_1p20V_25C.lib $(GDS)
+	test -n "$(FLOW_HOME)" || { echo "make: FLOW_HOME is not set" >&2; exit 1; }
+	rm -rf $(BLOCK_WORK) $(BLOCK_DIR)/6_final.*
+	mkdir -p $(BLOCK_WORK)
+	@began=$$SECONDS; cd $(BLOCK_WORK) && env -u PDK -u MAKEFLAGS -u MFLAGS -u MAKEOVERRIDES -u MAKELEVEL \
+	  make -f $(FLOW_HOME)/Makefile $(ORFS_VARIABLES) $(ORFS_EXTRA) finish > flow.log 2>&1 \
+	  || { tail -40 flow.log; echo "make: ORFS failed on $(BLOCK), see $(BLOCK_WORK)/flow.log" >&2; exit 1; }; \
+	  echo "ORFS flow of $(BLOCK) took $$((SECONDS - began)) s on $(NUM_CORES) cores" | tee -a flow.log
+	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.def $(BLOCK_RESULTS)/6_final.v $(BLOCK_DIR)/
+	cp $(BLOCK_RESULTS)/6_final.gds $(BLOCK_DIR)/6_final.gds
+
+block-check: $(BLOCK_DIR)/6_final.gds
+	$(PYTHON) -m urmux.block figures flow/$(BLOCK)/block.toml --work $(BLOCK_WORK) --out $(BLOCK_DIR)/figures.md
+	$(PYTHON) -m urmux.block check flow/$(BLOCK)/block.toml --netlist $(BLOCK_DIR)/6_final.v \
+	  --lib build/lib/urmux_typ_1p20V_25C.lib --work $(BLOCK_DIR)/simulation --odb $(BLOCK_DIR)/6_final.odb
+
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-check: test restorer signoff
+# central stage: the central cells and their routed block, judged before anything else is built
+CENTRAL_CHECKS := drc,abutment,lvs,lef,original,routed
+
+central: all block-check
+	@began=$$SECONDS; signoff run signoff/urmux.toml --only $(CENTRAL_CHECKS); echo "central stage sign-off took $$((SECONDS - began)) s"
+
+check: central test restorer signoff
 
 clean:
 	rm -rf build

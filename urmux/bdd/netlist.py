@@ -1,6 +1,7 @@
 """MUX2 netlists from ROBDDs and their mapping onto cell styles"""
 
 import re
+from dataclasses import dataclass
 
 from urmux.bdd.eqn import EqnError
 
@@ -14,16 +15,20 @@ endmodule
 """
 
 # cell, pins for (low child, high child, select, output), tie-high and tie-low cells and pins,
-# and the transistors of the MUX2 cell and of one tie cell
+# the inverter and its pins, and the transistors of the MUX2 cell, of one tie cell and of the inverter
 STYLES = {
     "cmos": {"cell": "urmux_mux2_1", "pins": ("A", "B", "S", "Y"), "tiehi": ("urmux_tiehi", "HI"),
-             "tielo": ("urmux_tielo", "LO"), "transistors": 12, "tie_transistors": 2},
+             "tielo": ("urmux_tielo", "LO"), "inverter": ("urmux_inv_1", "A", "Y"),
+             "transistors": 12, "tie_transistors": 2, "inverter_transistors": 2},
     "ptl": {"cell": "urmux_mux2ptl_1", "pins": ("A", "B", "S", "Y"), "tiehi": ("urmux_tiehi", "HI"),
-            "tielo": ("urmux_tielo", "LO"), "transistors": 9, "tie_transistors": 2},
+            "tielo": ("urmux_tielo", "LO"), "inverter": ("urmux_inv_1", "A", "Y"),
+            "transistors": 9, "tie_transistors": 2, "inverter_transistors": 2},
     "tg": {"cell": "urmux_mux2tg_1", "pins": ("A", "B", "S", "Y"), "tiehi": ("urmux_tiehi", "HI"),
-           "tielo": ("urmux_tielo", "LO"), "transistors": 10, "tie_transistors": 2},
+           "tielo": ("urmux_tielo", "LO"), "inverter": ("urmux_inv_1", "A", "Y"),
+           "transistors": 10, "tie_transistors": 2, "inverter_transistors": 2},
     "kit": {"cell": "sg13g2_mux2_1", "pins": ("A0", "A1", "S", "X"), "tiehi": ("sg13g2_tiehi", "L_HI"),
-            "tielo": ("sg13g2_tielo", "L_LO"), "transistors": 12, "tie_transistors": 4},
+            "tielo": ("sg13g2_tielo", "L_LO"), "inverter": ("sg13g2_inv_1", "A", "Y"),
+            "transistors": 12, "tie_transistors": 4, "inverter_transistors": 2},
 }
 
 # relative transistor counts of the first reference paper (Table III): BCPL < CPL = EEPL < STD
@@ -78,8 +83,42 @@ DECLARATION = re.compile(r"^(module \S+ \(.*\);|  (input|output|wire) \S+( )?;)$
 ASSIGN = re.compile(r"^  assign (\S+ ?) = (\S+ ?);$")
 
 
-def map_style(text, style, source="<netlist>"):
-    """Map a generic netlist onto one style and return it with the count of MUX2 and tie cells."""
+@dataclass
+class Mapping:
+    """A mapped netlist and what it holds."""
+    text: str
+    nodes: int
+    muxes: int
+    inverters: int
+    wires: int
+    ties: int
+    transistors: int
+
+    def summary(self, style):
+        info = STYLES[style]
+        cells = [f"{self.muxes} x {info['cell']}"]
+        if self.inverters:
+            cells.append(f"{self.inverters} x {info['inverter'][0]}")
+        cells.append(f"{self.ties} tie cell{'' if self.ties == 1 else 's'}")
+        wires = f", {self.wires} wire{'s' if self.wires > 1 else ''}" if self.wires else ""
+        return (f"{style}: {self.nodes} nodes; {self.muxes + self.inverters + self.ties} cells "
+                f"({', '.join(cells)}){wires}; {self.transistors} transistors")
+
+
+def simplified(low, high):
+    """What a node with the two terminals as children becomes: "inverter", "wire", or None."""
+    if (low, high) == ("1'b1", "1'b0"):
+        return "inverter"
+    if (low, high) == ("1'b0", "1'b1"):
+        return "wire"
+    return None
+
+
+def map_style(text, style, source="<netlist>", simplify=False):
+    """Map a generic netlist onto one style.
+
+    With simplify, a node whose children are the two terminals becomes the style's inverter
+    (low child 1, high child 0) or a wire from its select (low child 0, high child 1)."""
     if style not in STYLES:
         raise EqnError(f"unknown style {style!r}; choose one of {', '.join(STYLES)}")
     info = STYLES[style]
@@ -90,37 +129,75 @@ def map_style(text, style, source="<netlist>"):
     top = text[:text.index(model)].rstrip().splitlines()
     if text[text.index(model):].strip() != GENERIC_MODEL.strip():
         raise EqnError(f"{source}: the {GENERIC} model differs from the one urmux bdd writes")
-    declarations, body, count, ties = [], [], 0, set()
-    low, high, select, output = info["pins"]
+
+    # read every line before writing, so that a wire can replace its net everywhere
+    parsed = []
     for number, line in enumerate(top[1:], 2):
         match = INSTANCE.match(line)
         if match:
-            name, a, b, s, y = match.groups()
-            pins = []
-            for pin, net in ((low, a), (high, b), (select, s), (output, y)):
-                if net in ("1'b0", "1'b1"):
-                    ties.add(net)
-                    net = "tie_lo" if net == "1'b0" else "tie_hi"
-                pins.append(f".{pin}({net})")
-            body.append(f"  {info['cell']} {name} ({', '.join(pins)});")
-            count += 1
+            parsed.append(("instance", match.groups()))
         elif DECLARATION.match(line):
-            declarations.append(line)
+            parsed.append(("declaration", line))
         elif ASSIGN.match(line):
-            target, value = ASSIGN.match(line).groups()
-            if value in ("1'b0", "1'b1"):
-                ties.add(value)
-                value = "tie_hi" if value == "1'b1" else "tie_lo"
-            body.append(f"  assign {target} = {value};")
+            parsed.append(("assign", ASSIGN.match(line).groups()))
         elif line == "endmodule":
-            body.append(line)
+            parsed.append(("end", line))
         else:
             raise EqnError(f"{source}:{number}: not a line that urmux bdd writes: {line.strip()[:60]!r}")
+    replaced = {}
+    if simplify:
+        for kind, fields in parsed:
+            if kind == "instance" and simplified(fields[1], fields[2]) == "wire":
+                replaced[fields[4]] = fields[3]
+
+    def net_of(net):
+        while net in replaced:
+            net = replaced[net]
+        return net
+
+    ties = set()
+
+    def tied(net):
+        net = net_of(net)
+        if net in ("1'b0", "1'b1"):
+            ties.add(net)
+            return "tie_lo" if net == "1'b0" else "tie_hi"
+        return net
+
+    declarations, body = [], []
+    nodes = muxes = inverters = 0
+    low, high, select, output = info["pins"]
+    inverter, inverter_in, inverter_out = info["inverter"]
+    for kind, fields in parsed:
+        if kind == "instance":
+            name, a, b, s, y = fields
+            nodes += 1
+            shape = simplified(a, b) if simplify else None
+            if shape == "wire":
+                continue
+            if shape == "inverter":
+                body.append(f"  {inverter} {name} (.{inverter_in}({tied(s)}), .{inverter_out}({y}));")
+                inverters += 1
+                continue
+            pins = [f".{pin}({tied(net)})" for pin, net in ((low, a), (high, b), (select, s), (output, y))]
+            body.append(f"  {info['cell']} {name} ({', '.join(pins)});")
+            muxes += 1
+        elif kind == "declaration":
+            wire = re.fullmatch(r"  wire (\S+ ?);", fields)
+            if not (wire and wire.group(1) in replaced):
+                declarations.append(fields)
+        elif kind == "assign":
+            target, value = fields
+            body.append(f"  assign {target} = {tied(value)};")
+        else:
+            body.append(fields)
     if not declarations or not declarations[0].startswith("module ") or body[-1:] != ["endmodule"]:
         raise EqnError(f"{source}: the netlist's module is incomplete")
     for net, (cell, pin), label in (("1'b1", info["tiehi"], "tie_hi"), ("1'b0", info["tielo"], "tie_lo")):
         if net in ties:
             declarations.append(f"  wire {label};")
             declarations.append(f"  {cell} {label}_cell (.{pin}({label}));")
-    transistors = count * info["transistors"] + len(ties) * info["tie_transistors"]
-    return "\n".join(declarations + body) + "\n", count, len(ties), transistors
+    transistors = (muxes * info["transistors"] + inverters * info["inverter_transistors"]
+                   + len(ties) * info["tie_transistors"])
+    return Mapping("\n".join(declarations + body) + "\n", nodes, muxes, inverters, len(replaced),
+                   len(ties), transistors)

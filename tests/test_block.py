@@ -1,0 +1,237 @@
+"""Routed block netlists, master counts and simulation"""
+
+import json
+import pathlib
+import re
+import shutil
+import subprocess
+
+import pytest
+
+from urmux import block
+from urmux import template as t
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases/block"
+LIBERTY = ROOT / "lib/urmux_typ_1p20V_25C.lib"
+PAIR = CASES / "f_pair.toml"
+
+
+def pair():
+    return block.load(PAIR)
+
+
+def test_central_netlists_hold_every_row_cell_with_logic(tmp_path):
+    central = block.load(ROOT / "flow/bdd_central/block.toml")
+    files = block.write_netlists(central, tmp_path)
+    print(", ".join(path.name for path in files))
+    text = "".join(path.read_text() for path in files)
+    for cell in ("urmux_inv_1", "urmux_tiehi", "urmux_tielo", "urmux_mux2_1", "urmux_mux2ptl_1"):
+        assert re.search(rf"^  {cell} ", text, re.M), cell
+    top = (tmp_path / "bdd_central.v").read_text()
+    assert len(re.findall(r"^  (input|output) ", top, re.M)) == 2 * (9 + 5) + 2 * (6 + 1)
+
+
+def test_the_routed_pair_passes(tmp_path):
+    faults = block.check(pair(), CASES / "f_pair_routed.v", LIBERTY, tmp_path)
+    assert faults == []
+
+
+def test_a_foreign_style_is_caught_where_simulation_passes(tmp_path):
+    netlist = CASES / "f_pair_wrong_style.v"
+    results = block.simulate_parts(pair(), netlist, tmp_path)
+    assert results == [("f_cmos", 64, 0), ("f_ptl", 64, 0)]
+    faults = block.check(pair(), netlist, LIBERTY, tmp_path / "check")
+    print(faults)
+    assert faults == ["part f_cmos (cmos): 1 x urmux_mux2ptl_1, a MUX2 of the style ptl"]
+
+
+def test_a_foreign_style_is_caught_in_either_part(tmp_path):
+    text = (CASES / "f_pair_routed.v").read_text()
+    swapped = text.replace(r"urmux_mux2ptl_1 \f_ptl/u0_4 ", r"urmux_mux2_1 \f_ptl/u0_4 ")
+    assert swapped != text
+    placed = block.instances(swapped)
+    faults = block.style_faults(pair(), block.count_masters(pair(), placed), block.footprints(LIBERTY))
+    assert faults == ["part f_ptl (ptl): 1 x urmux_mux2_1, a MUX2 of the style cmos"]
+
+
+def test_one_mux_outside_the_parts_fails():
+    placed = block.instances((CASES / "f_pair_routed.v").read_text())
+    counts = block.count_masters(pair(), placed + [("urmux_mux2_1", "spare_mux")])
+    faults = block.style_faults(pair(), counts, block.footprints(LIBERTY))
+    assert faults == ["the top, outside every part: 1 x urmux_mux2_1, a MUX2 of the style cmos"]
+    counts = block.count_masters(pair(), placed + [("urmux_inv_1", "spare_inverter")])
+    assert block.style_faults(pair(), counts, block.footprints(LIBERTY)) == []
+
+
+def test_a_master_without_liberty_fails():
+    placed = block.instances((CASES / "f_pair_routed.v").read_text()) + [("urmux_mux2tg_1", "f_cmos/u9")]
+    faults = block.style_faults(pair(), block.count_masters(pair(), placed), block.footprints(LIBERTY))
+    assert faults == ["f_cmos: 1 x urmux_mux2tg_1, which has no Liberty cell_footprint"]
+
+
+def test_a_style_missing_from_the_liberty_fails(tmp_path):
+    text = LIBERTY.read_text().replace('cell_footprint : "urmux_mux2ptl";', "")
+    liberty = tmp_path / "no_ptl_footprint.lib"
+    liberty.write_text(text)
+    faults = block.style_faults(pair(), block.count_masters(pair(), block.instances(
+        (CASES / "f_pair_routed.v").read_text())), block.footprints(liberty))
+    print(faults)
+    assert "f_ptl: 6 x urmux_mux2ptl_1, which has no Liberty cell_footprint" in faults
+
+
+def test_a_swapped_mux_fails_the_simulation(tmp_path):
+    text = (CASES / "f_pair_routed.v").read_text()
+    wrong = text.replace(r".A(\f_ptl/n0_3 ),", r".A(\f_ptl/n0_4 ),", 1)
+    assert wrong != text
+    netlist = tmp_path / "swapped.v"
+    netlist.write_text(wrong)
+    faults = block.check(pair(), netlist, LIBERTY, tmp_path / "check")
+    print(faults)
+    assert len(faults) == 1 and re.match(r"f_ptl: 64 of 64 vectors checked, [1-9]\d* mismatches", faults[0])
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no module"),
+    ("module m (a);\n input a;\nendmodule\n", "no instance"),
+    ("module m (a);\n input a;\n urmux_inv_1 \\u/1  (.A(a), .Y(\n", "no module"),
+    ("module m (a);\n input a;\n urmux_inv_1 (.A(a));\nendmodule\n", "not an instance"),
+])
+def test_a_garbled_netlist_fails(text, message):
+    with pytest.raises(block.BlockError, match=message):
+        block.instances(text)
+
+
+def test_a_truncated_netlist_fails(tmp_path):
+    text = (CASES / "f_pair_routed.v").read_text()
+    netlist = tmp_path / "truncated.v"
+    netlist.write_text(text[:text.index(r"urmux_mux2_1 \f_cmos/u0_3") + 40])
+    with pytest.raises(block.BlockError, match="no module"):
+        block.check(pair(), netlist, LIBERTY, tmp_path / "check")
+
+
+def test_missing_files_fail(tmp_path):
+    with pytest.raises(block.BlockError, match="absent.v"):
+        block.check(pair(), tmp_path / "absent.v", LIBERTY, tmp_path)
+    with pytest.raises(block.BlockError, match="absent.lib"):
+        block.footprints(tmp_path / "absent.lib")
+    with pytest.raises(block.BlockError, match="absent.toml"):
+        block.load(tmp_path / "absent.toml")
+    empty = tmp_path / "empty.lib"
+    empty.write_text("library (x) {\n}\n")
+    with pytest.raises(block.BlockError, match="no cell with a cell_footprint"):
+        block.footprints(empty)
+
+
+@pytest.mark.parametrize("text, message", [
+    ('name = "b"\n', "needs a name"),
+    ('name = "b"\n[[part]]\nname = "p"\nstyle = "cmos"\n', "needs name, equations and style"),
+    ('name = "b"\n[[part]]\nname = "p"\nequations = "x.eqn"\nstyle = "nmos"\n', "unknown style"),
+    ('name = "b"\n[[part]]\nname = "p q"\nequations = "x.eqn"\nstyle = "cmos"\n', "no plain Verilog name"),
+    ('name = "b"\n[[part]]\nname = "p"\nequations = "x.eqn"\nstyle = "cmos"\n'
+     '[[part]]\nname = "p"\nequations = "y.eqn"\nstyle = "ptl"\n', "same name"),
+    ('name = "b"\nextra = 1\n[[part]]\nname = "p"\nequations = "x.eqn"\nstyle = "cmos"\n', "nothing else"),
+    ('name = "b\n', "b.toml"),
+])
+def test_a_garbled_block_description_fails(text, message, tmp_path):
+    path = tmp_path / "b.toml"
+    path.write_text(text)
+    with pytest.raises(block.BlockError, match=message):
+        block.load(path)
+
+
+def fake_run(folder, iterations=(15, 5, 3, 0), components=None, elapsed=True):
+    """An ORFS run folder with the files that figures reads."""
+    logs = folder / "logs/urmux/f_pair/base"
+    results = folder / "results/urmux/f_pair/base"
+    logs.mkdir(parents=True)
+    results.mkdir(parents=True)
+    for step in block.STEPS:
+        tail = "Elapsed time: 0:01.50[h:]min:sec. CPU time: user 1 sys 0 (99%). Peak memory: 90000KB.\n"
+        (logs / f"{step}.log").write_text("Elapsed time: 0:00.20[h:]min:sec.\n" + (tail if elapsed else ""))
+    route = {f"detailedroute__route__drc_errors__iter:{i}": v for i, v in enumerate(iterations)}
+    route.update({"detailedroute__route__drc_errors": iterations[-1], "detailedroute__route__wirelength": 100,
+                  "detailedroute__antenna__violating__nets": 0})
+    (logs / "5_2_route.json").write_text(json.dumps(route))
+    (logs / "6_report.json").write_text(json.dumps({
+        "finish__design__core__area": 100.0, "finish__design__instance__area": 70.0,
+        "finish__design__instance__utilization": 0.7, "finish__design__rows": 2, "finish__design__sites": 40}))
+    rows = components or ["- a urmux_tap + FIXED ( 0 0 ) N ;", "- b urmux_mux2_1 + PLACED ( 0 0 ) N ;"]
+    (results / "6_final.def").write_text(f"COMPONENTS {len(rows)} ;\n" + "\n".join(rows) + "\nEND COMPONENTS\n")
+    (folder / "flow.log").write_text("ORFS flow of f_pair took 61 s on 2 cores\n")
+
+
+def test_figures_of_a_run(tmp_path):
+    fake_run(tmp_path)
+    rows, times = block.figures(pair(), tmp_path)
+    figures = dict(rows)
+    print(figures)
+    assert figures["detailed-route iterations"] == "4"
+    assert figures["violations after each iteration"] == "15 5 3 0"
+    assert figures["utilisation, taps included"] == "70.0%"
+    assert figures["flow wall time"] == "61 s on 2 cores"
+    assert figures["instances of urmux_tap"] == "1" and figures["instances of urmux_mux2_1"] == "1"
+    assert times["5_2_route"] == pytest.approx(1.5)
+
+
+def test_figures_refuse_a_broken_run(tmp_path):
+    fake_run(tmp_path / "no_time", elapsed=True)
+    (tmp_path / "no_time/logs/urmux/f_pair/base/5_2_route.log").write_text("crashed\n")
+    with pytest.raises(block.BlockError, match="no elapsed time"):
+        block.figures(pair(), tmp_path / "no_time")
+    fake_run(tmp_path / "short_def", components=["- a urmux_tap + FIXED ( 0 0 ) N ;"])
+    text = (tmp_path / "short_def/results/urmux/f_pair/base/6_final.def").read_text()
+    (tmp_path / "short_def/results/urmux/f_pair/base/6_final.def").write_text(text.replace("COMPONENTS 1", "COMPONENTS 2"))
+    with pytest.raises(block.BlockError, match="1 components read, 2 declared"):
+        block.figures(pair(), tmp_path / "short_def")
+    fake_run(tmp_path / "no_iteration", iterations=(0,))
+    route = tmp_path / "no_iteration/logs/urmux/f_pair/base/5_2_route.json"
+    route.write_text(json.dumps({k: v for k, v in json.loads(route.read_text()).items() if "iter" not in k}))
+    with pytest.raises(block.BlockError, match="no detailed-route iteration"):
+        block.figures(pair(), tmp_path / "no_iteration")
+    fake_run(tmp_path / "garbled_json")
+    (tmp_path / "garbled_json/logs/urmux/f_pair/base/6_report.json").write_text("{")
+    with pytest.raises(block.BlockError, match="6_report.json"):
+        block.figures(pair(), tmp_path / "garbled_json")
+    fake_run(tmp_path / "missing_metric")
+    (tmp_path / "missing_metric/logs/urmux/f_pair/base/6_report.json").write_text("{}")
+    with pytest.raises(block.BlockError, match="no metric"):
+        block.figures(pair(), tmp_path / "missing_metric")
+    fake_run(tmp_path / "no_wall")
+    (tmp_path / "no_wall/flow.log").write_text("make: error\n")
+    with pytest.raises(block.BlockError, match="no wall time"):
+        block.figures(pair(), tmp_path / "no_wall")
+
+
+def test_the_platform_places_taps_with_the_template_line():
+    lines = (ROOT / "flow/platform/tapcell.tcl").read_text().splitlines()
+    commands = [line.strip() for line in lines if line.strip() and not line.startswith("#")]
+    assert commands == [t.TAPCELL_COMMAND]
+
+
+@pytest.mark.parametrize("command, endcaps", [(t.TAPCELL_COMMAND, True),
+                                              ("tapcell -distance 30 -tapcell_master urmux_tap", False)])
+def test_tap_distance_of_a_database(command, endcaps, tmp_path):
+    if shutil.which("openroad") is None:
+        pytest.fail("openroad is not on PATH")
+    script = tmp_path / "make_db.tcl"
+    script.write_text(
+        f"read_lef $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef\n"
+        f"read_lef {ROOT / 'lef/urmux.lef'}\nread_verilog {ROOT / 'tests/cases/tap_probe.v'}\n"
+        "link_design probe\n"
+        "initialize_floorplan -site urmux_site -die_area {0 0 120 80} -core_area {10 10 110 70}\n"
+        f"{command}\nwrite_db {tmp_path / 'taps.odb'}\n")
+    subprocess.run(["openroad", "-no_init", "-exit", str(script)], cwd=tmp_path, check=True,
+                   capture_output=True, timeout=120)
+    if endcaps:
+        distance, row = block.tap_distance(tmp_path / "taps.odb")
+        print(f"{distance:.2f} um in {row}")
+        assert distance == pytest.approx(14.4)
+    else:
+        with pytest.raises(block.BlockError, match="does not end in a tap"):
+            block.tap_distance(tmp_path / "taps.odb")
+
+
+def test_a_missing_database_fails(tmp_path):
+    with pytest.raises(block.BlockError, match="no such file"):
+        block.tap_distance(tmp_path / "absent.odb")
