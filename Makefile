@@ -69,7 +69,7 @@ test: all
 restorer: all
 	@began=$$SECONDS; $(PYTHON) -m urmux.restorer; echo "restorer margins took $$((SECONDS - began)) s"
 
-signoff: all
+signoff: all block
 	@began=$$SECONDS; signoff run signoff/urmux.toml; echo "signoff run urmux took $$((SECONDS - began)) s"
 
 # routed block: netlists from block.toml, ORFS on flow/platform, then the routed checks

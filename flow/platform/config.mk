@@ -32,7 +32,6 @@ export PRE_CTS_TCL ?= $(PLATFORM_DIR)/cts_hook.tcl
 export GPL_TIMING_DRIVEN = 0
 export SKIP_CTS_REPAIR_TIMING = 1
 export SKIP_INCREMENTAL_REPAIR = 1
-export SKIP_LAST_GASP = 1
 
 # The library has no antenna diode.
 export SKIP_ANTENNA_REPAIR = 1

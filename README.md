@@ -10,17 +10,19 @@ The library so far holds the two central MUX2 cells, `urmux_mux2_1` (static CMOS
 tie cells `urmux_tiehi` and `urmux_tielo`, and the tap and endcap cell `urmux_tap`. The template is
 described in [doc/template.md](doc/template.md) and the cells in [doc/cells.md](doc/cells.md).
 The command `urmux bdd` turns logic equations into a netlist of MUX2 cells, one per node of a
-reduced ordered BDD, and `urmux map` maps it onto a cell style ([doc/bdd.md](doc/bdd.md)). What is not built or not met yet is listed, one row each, in
-`signoff/pending`.
+reduced ordered BDD, and `urmux map` maps it onto a cell style ([doc/bdd.md](doc/bdd.md)). Mapped
+netlists are placed and routed by OpenROAD-flow-scripts on the platform in `flow/platform/`, and the
+block `bdd_central` uses every row cell of the library ([doc/blocks.md](doc/blocks.md)). What is not
+built or not met yet is listed, one row each, in `signoff/pending`.
 
 ## Set-up
 
-You need the tools listed below on your PATH and `PDK_ROOT` pointing at the folder that holds
-`ihp-sg13g2`. Then two commands do everything:
+You need the tools listed below on your PATH, `PDK_ROOT` pointing at the folder that holds
+`ihp-sg13g2` and `FLOW_HOME` at the `flow` folder of OpenROAD-flow-scripts. Then two commands do everything:
 
 ```
 make          # draws the cells, writes LEF, characterises Liberty and writes Verilog, all into build/
-make check    # runs the tests, the restorer margins and the sign-off
+make check    # routes the block bdd_central, then runs the tests, the restorer margins and the sign-off
 ```
 
 `make` sets up everything it needs on first use. It installs uv into `build/tools` with the
@@ -45,7 +47,9 @@ A run that ends `SIGNOFF OPEN` passed everything except the items in `signoff/pe
 | Magic | 8.3.629 | extraction for LVS, run by signoff |
 | Netgen | 1.5.321 | LVS, run by signoff |
 | ngspice | 45, with the kit's `.spiceinit` | |
-| OpenROAD | 26Q2 | tap placement probe |
+| OpenROAD | 26Q2 | tap placement probe, and ORFS |
+| OpenROAD-flow-scripts | as installed in `FLOW_HOME` | place and route of `bdd_central` |
+| Yosys | 0.69 | run by ORFS, which reads the mapped netlist as it is |
 | Icarus Verilog | 13.0 | exhaustive simulation of the BDD netlists |
 | uv | 0.13.15 | makes the venv; `make` installs it into `build/tools` |
 | Python | 3.12.1 | venv made with uv |
@@ -75,6 +79,8 @@ through pyenv and otherwise on PATH, and you can name it with `PYTHON312=/path/t
 | `urmux/verilog.py` | Verilog models from the typical Liberty |
 | `urmux/bdd/`, `urmux/cli.py` | equation reader, ROBDD, MUX2 netlist writer, style mapper, Icarus harness |
 | `urmux/taps.py`, `flow/tapcell_probe.tcl` | tap placement probe in OpenROAD |
+| `flow/platform/` | ORFS platform `urmux` for the library ([doc/blocks.md](doc/blocks.md)) |
+| `flow/bdd_central/`, `urmux/block.py`, `flow/routed_taps.tcl` | the routed block `bdd_central`, its netlists and its checks after routing |
 | `urmux/restorer.py`, `benches/ptl_restorer.sp` | restore and fight margins of the pass-transistor MUX2 |
 | `benches/ptl_swing.sp` | swing bench that `signoff` runs for the `ptl_swing` rows |
 | `cells/*.cdl` | schematics, written from the circuit |
@@ -84,4 +90,4 @@ through pyenv and otherwise on PATH, and you can name it with `PYTHON312=/path/t
 | `benches/tap_supply.sp` | stated bench of the tap cell |
 | `signoff/` | sign-off configuration, the locked limits copy and the pending list |
 | `tests/` | pytest tests, their inputs in `tests/cases/` and fault patches in `tests/faults/` |
-| `doc/` | template, cells, swing results, BDD tool, design review, CI times |
+| `doc/` | template, cells, swing results, BDD tool, routed blocks, design review, CI times |

@@ -8,6 +8,7 @@ library's MUX2 styles. Every node f = x'·f0 + x·f1 becomes a MUX2 with A = f0,
 urmux bdd adder.eqn -o build/bdd/adder.v                 # generic netlist and build/bdd/adder.txt
 urmux bdd f.eqn -o f.v --order a1,b1,a2,b2,a3,b3          # your own variable order
 urmux map --style ptl build/bdd/adder.v -o adder_ptl.v   # onto urmux_mux2ptl_1
+urmux map --style cmos --simplify build/bdd/adder.v -o adder_cmos.v   # terminal-only nodes as inverters or wires
 ```
 
 Both commands also run as `python -m urmux bdd` and `python -m urmux map`.
@@ -63,6 +64,16 @@ that generic cell at the end of the file, and a report with the node count of ev
 | `tg` | `urmux_mux2tg_1` (not drawn yet) | `urmux_tiehi`, `urmux_tielo` | 10 |
 | `kit` | `sg13g2_mux2_1` | `sg13g2_tiehi`, `sg13g2_tielo` | 12 |
 
+`urmux map --simplify` maps a node whose children are the two terminals to something smaller
+than a MUX2. With A = 1 and B = 0 the node is Y = !S and becomes the style's inverter
+(`urmux_inv_1`, or `sg13g2_inv_1` for `kit`). With A = 0 and B = 1 it is Y = S and becomes a wire,
+so its readers take the select signal itself. The option is off by default, because the
+test methods of the library rely on one node being exactly one MUX2 cell. The command prints the
+node count of the netlist beside its cell count, for example
+`cmos: 32 nodes; 30 cells (24 x urmux_mux2_1, 4 x urmux_inv_1, 2 tie cells), 4 wires; 300 transistors`
+for `adder4.eqn`, where the four nodes of each bit that test the last input become two inverters
+and two wires.
+
 `urmux map` prints the transistor count of the mapped netlist beside the relative ordering that
 An Efficient Physical Design of Fully-testable BDD-based Circuits reports in Table III (BCPL below
 CPL and EEPL, which are below the standard-cell MUX realisation). That ordering is printed for
@@ -84,6 +95,17 @@ its cell (`plan:bdd:style_tg` in `signoff/pending`). The transistor counts are t
 | `adder4.eqn`, 4-bit ripple adder | c, a, b in each bit | 32 | 8 per bit | 512 | 388 / 292 / 392 |
 
 The transistor counts include one tie-high and one tie-low cell.
+
+The same test maps every case with `--simplify` onto `cmos`, `ptl` and `kit`, holds the counts
+below and simulates every input vector of each mapping. The case `simplify.eqn` (f = !a, g = b,
+h = a·b) holds one node of each kind.
+
+| Case | Nodes | MUX2 cells | Inverters | Tie cells | Wires |
+|---|---|---|---|---|---|
+| `and2.eqn` | 2 | 1 | 0 | 1 | 1 |
+| `f3_interleaved.eqn` | 6 | 5 | 0 | 2 | 1 |
+| `adder4.eqn` | 32 | 24 | 4 | 2 | 4 |
+| `simplify.eqn` | 4 | 1 | 1 | 1 | 2 |
 
 ## Benchmark
 
