@@ -1,6 +1,7 @@
 # Urmux platform for OpenROAD-flow-scripts
-# Pass PLATFORM = urmux and PLATFORM_DIR = this folder. The technology LEF, layer map, RC and
-# global-routing settings are the kit platform's, read where ORFS installs them.
+
+# The technology LEF, layer map, RC and global-routing settings are the kit platform's, read
+# where ORFS installs them. ORFS must be given PLATFORM = urmux and PLATFORM_DIR = this folder.
 export PROCESS = ihp-sg13g2
 KIT_PLATFORM = $(FLOW_HOME)/platforms/ihp-sg13g2
 URMUX_ROOT ?= $(abspath $(PLATFORM_DIR)/../..)
@@ -46,7 +47,8 @@ export IO_PLACER_V ?= Metal2
 export IO_PLACER_H ?= Metal3
 
 # The margin is a whole number of sites and of Metal1 tracks (42 x 0.48 and 48 x 0.42 um), and
-# wide enough that the block's pins clear the supply ring's via stacks.
+# wide enough that the block's pins clear the supply ring's via stacks. With CORE_UTILIZATION the
+# floorplan moves the core's bottom edge up to the next whole row, 23.10 um.
 export CORE_MARGIN ?= 20.16
 
 # place
@@ -57,10 +59,12 @@ export MIN_ROUTING_LAYER ?= Metal2
 export MAX_ROUTING_LAYER ?= Metal5
 export FASTROUTE_TCL = $(KIT_PLATFORM)/fastroute.tcl
 export LAYER_PARASITICS_FILE = $(KIT_PLATFORM)/setRC.tcl
-export RCX_RULES = $(KIT_PLATFORM)/IHP_rcx_patterns.rules
+export RCX_RULES = $(KIT_PLATFORM)/rcx_patterns.rules
 
 # finish
 export FILL_CONFIG = $(KIT_PLATFORM)/fill.json
+# ORFS writes its copy of the tech file to another folder, where the tech file's relative map path
+# finds nothing, so the GDS merge is given the map by its full path.
 export KLAYOUT_TECH_FILE = $(KIT_PLATFORM)/sg13g2.lyt
 export GDS_LAYER_MAP = $(KIT_PLATFORM)/sg13g2.map
 export PWR_NETS_VOLTAGES ?= VDD 1.2

@@ -1,4 +1,5 @@
 # Urmux routing tracks
+
 # Metal1 to Metal5 follow the row template: horizontal tracks on the Metal1 pitch of the 4.62 um
 # row and vertical tracks on the site centres, whatever the layer's preferred direction.
 foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
