@@ -12,7 +12,7 @@ SOURCES := $(wildcard urmux/*.py urmux/cells/*.py)
 
 export UV_PYTHON_DOWNLOADS := never
 
-.PHONY: all tools venv gds lef liberty verilog views check test restorer signoff pending clean
+.PHONY: all tools venv gds lef liberty verilog views check test pinaccess restorer signoff pending clean
 
 all: gds lef liberty verilog
 
@@ -65,6 +65,9 @@ views: all
 test: all
 	@began=$$SECONDS; $(PYTHON) -m pytest -q tests; echo "pytest took $$((SECONDS - began)) s"
 
+pinaccess: gds
+	$(PYTHON) -m urmux.pinaccess --pending signoff/pending $(CELLS)
+
 restorer: all
 	@began=$$SECONDS; $(PYTHON) -m urmux.restorer; echo "restorer margins took $$((SECONDS - began)) s"
 
@@ -74,7 +77,7 @@ signoff: all
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-check: test restorer signoff
+check: pinaccess test restorer signoff
 
 clean:
 	rm -rf build

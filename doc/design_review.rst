@@ -48,9 +48,10 @@ library that it concerns, and that part has a row in ``signoff/pending``.
      - high
      - Every ``[[fault]]`` has a ``build`` command that regenerates the patched GDS.
      - The ``faults`` check of ``signoff run signoff/urmux.toml`` plants the three layout faults
-       of ``tests/faults/``, each rebuilt with ``make gds``, and each is caught by
-       ``lvs:urmux_mux2ptl_1``. The fourth, A and B swapped in both layout and schematic, is
-       caught by ``logic:urmux_mux2ptl_1``.
+       of ``tests/faults/`` that break the netlist, each rebuilt with ``make gds``, and each is
+       caught by ``lvs:urmux_mux2ptl_1``. The fourth, A and B swapped in both layout and
+       schematic, is caught by ``logic:urmux_mux2ptl_1``. The fifth puts the nS link of
+       ``urmux_mux2ptl_1`` back beside pin S and is caught by ``make pinaccess``.
    * - 5
      - A block without ``urmux_inv_1`` fails ``routed`` on every landing.
      - high

@@ -57,6 +57,8 @@ CONT_TO_GATE = 110
 POLY_CONT_TO_ACTIV = 140
 CONTACTED_PITCH = GATE_LENGTH + CONT_SIZE + 2 * CONT_TO_GATE
 M1_MIN_WIDTH = 160
+# half the long side of the kit's Via1 Metal1 pads
+VIA1_PAD_HALF = 145
 
 # tap placement in blocks
 TAP_CELL = "urmux_tap"

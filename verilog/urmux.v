@@ -20,10 +20,10 @@ module urmux_mux2_1 (A, B, S, Y);
   output Y;
   assign Y = S ? B : A;
   specify
-    (A => Y) = (0.1775, 0.1795);
-    (B => Y) = (0.1766, 0.1824);
-    if (A == 1'b0 && B == 1'b1) (S => Y) = (0.1628, 0.1577);
-    if (A == 1'b1 && B == 1'b0) (S => Y) = (0.2100, 0.2096);
+    (A => Y) = (0.1774, 0.1793);
+    (B => Y) = (0.1765, 0.1821);
+    if (A == 1'b0 && B == 1'b1) (S => Y) = (0.1629, 0.1578);
+    if (A == 1'b1 && B == 1'b0) (S => Y) = (0.2089, 0.2085);
   endspecify
 endmodule
 `endcelldefine
@@ -36,9 +36,9 @@ module urmux_mux2ptl_1 (A, B, S, Y);
   output Y;
   assign Y = S ? B : A;
   specify
-    (A => Y) = (0.2307, 0.4813);
-    (B => Y) = (0.2450, 0.4796);
-    if (A == 1'b0 && B == 1'b1) (S => Y) = (0.3209, 0.5113);
+    (A => Y) = (0.2307, 0.4815);
+    (B => Y) = (0.2453, 0.4797);
+    if (A == 1'b0 && B == 1'b1) (S => Y) = (0.3214, 0.5117);
     if (A == 1'b1 && B == 1'b0) (S => Y) = (0.3226, 0.4641);
   endspecify
 endmodule

@@ -1,5 +1,7 @@
 """Static CMOS MUX2 family"""
 
+import math
+
 from urmux import template as t
 from urmux.cells import parameters
 from urmux.draw import END, GATE_HALF, HALF, PAD, SHIFT, SPACE, CellDrawing
@@ -65,11 +67,17 @@ def draw(name, params):
     d.activ("p", ACTIV_X0, sel_p, X_V1 + 150, top)
     d.activ("p", X_S + GATE_HALF + 70, core_p, ACTIV_X1, top)
 
+    # run SB below A's first track, so that a Via1 pad there keeps M1.b to it
+    a_first = t.m1_tracks_within(sb_low + HALF + SPACE, s_level - HALF - SPACE)[0]
+    sb_run = min(sb_low, a_first - t.VIA1_PAD_HALF - SPACE - HALF)
+    if sb_run - HALF < core_n + t.POLY_CONT_TO_ACTIV:
+        raise t.TemplateError(f"{name}: SB at {sb_run} nm leaves its contact too close to the NMOS")
+
     # draw the gates, full height and crossed
     low, high = n0 - t.GATE_ENDCAP, top + t.GATE_ENDCAP
     for x in (X_S, X_A, X_B, X_ZG):
         d.gate(x, low, high)
-    d.gate(X_C2, low, sb_low + PAD)
+    d.gate(X_C2, low, sb_run + PAD)
     d.gate(X_C2, jog - HALF, high)
     d.poly(X_C2 - GATE_HALF, jog - HALF, X_C3 + GATE_HALF, jog + HALF)
     d.gate(X_C3, low, jog + HALF)
@@ -94,12 +102,12 @@ def draw(name, params):
 
     # route SB from the select inverter to both crossed columns
     left = t.M1_EDGE_KEEPOUT
-    d.metal1(X_SB - HALF, sb_n[0], X_SB + HALF, sb_low + HALF)
-    d.metal1(left, sb_low - HALF, X_Z + HALF, sb_low + HALF)
-    d.metal1(left, sb_low - HALF, left + t.M1_MIN_WIDTH, sb_p[1])
+    d.metal1(X_SB - HALF, sb_n[0], X_SB + HALF, sb_run + HALF)
+    d.metal1(left, sb_run - HALF, X_Z + HALF, sb_run + HALF)
+    d.metal1(left, sb_run - HALF, left + t.M1_MIN_WIDTH, sb_p[1])
     d.metal1(left, sb_p[0], X_SB + HALF, sb_p[1])
-    d.poly_pad(X_C2, sb_low, column=X_C2)
-    d.metal1(X_Z - HALF, sb_low - HALF, X_Z + HALF, sb_high + HALF)
+    d.poly_pad(X_C2, sb_run, column=X_C2)
+    d.metal1(X_Z - HALF, sb_run - HALF, X_Z + HALF, sb_high + HALF)
     d.metal1(X_Z - HALF, sb_high - HALF, X_C3 + HALF + END, sb_high + HALF)
     d.poly_pad(X_C3, sb_high, column=X_C3)
 
@@ -113,7 +121,11 @@ def draw(name, params):
 
     # bring A out between the SB and S routes
     a_track = t.M2_OFFSET + PIN_COLUMN["A"] * t.M2_PITCH
-    a_y = (sb_low + s_level) // 2 // t.GRID * t.GRID
+    # The gate contact sits high enough that its cover leaves no notch above a Via1 pad on A's
+    # first track.
+    a_y = a_first + t.VIA1_PAD_HALF + SPACE + HALF + END
+    if a_y + HALF + END > s_level - HALF - SPACE:
+        raise t.TemplateError(f"{name}: the A gate contact does not fit under the S route")
     d.poly_pad(X_A - SHIFT, a_y, column=X_A)
     d.metal1(X_A - SHIFT - HALF, a_y - HALF - END, X_A - SHIFT + HALF, a_y + HALF + END)
     d.metal1(X_A - SHIFT - HALF, a_y - HALF, a_track + HALF, a_y + HALF)
@@ -128,8 +140,18 @@ def draw(name, params):
     d.pin("B", b_track - HALF, z_low + HALF + SPACE, b_track + HALF, z_high - HALF - SPACE)
 
     # join Z through the output gate, low and high
-    d.metal1(X_Z - HALF, z_n[0], X_Z + HALF, z_low + HALF)
-    d.metal1(X_Z - HALF, z_low - HALF, X_ZG - SHIFT + HALF + END, z_low + HALF)
+    # The low branch leaves the drain column at its contacts and climbs to the gate level only
+    # past the lower corner of SB, which runs close above the drain.
+    rise_dy = sb_run - HALF - (z_low + HALF)
+    need = SPACE * SPACE - rise_dy * rise_dy
+    rise_dx = math.isqrt(need - 1) + 1 if need > 0 else 0
+    rise = X_Z + HALF + -(-rise_dx // t.GRID) * t.GRID
+    if z_n[1] + SPACE > sb_run - HALF or rise + t.M1_MIN_WIDTH + SPACE > X_V2 - HALF:
+        raise t.TemplateError(f"{name}: the low Z branch does not fit between SB and the rail contact")
+    d.metal1(X_Z - HALF, z_n[0], X_Z + HALF, z_n[1])
+    d.metal1(X_Z - HALF, z_n[1] - t.M1_MIN_WIDTH, rise + t.M1_MIN_WIDTH, z_n[1])
+    d.metal1(rise, z_n[1] - t.M1_MIN_WIDTH, rise + t.M1_MIN_WIDTH, z_low + HALF)
+    d.metal1(rise, z_low - HALF, X_ZG - SHIFT + HALF + END, z_low + HALF)
     d.metal1(X_Z - HALF, z_high - HALF, X_Z + HALF, z_p[1])
     d.metal1(X_Z - HALF, z_high - HALF, X_ZG - SHIFT + HALF + END, z_high + HALF)
     for y in (z_low, z_high):

@@ -128,8 +128,10 @@ def draw(name, params):
     y_p = d.diff_column(x_y, out_p + enc, min(top - enc, p_hi))
     mk_x = d.diff_column(x_mk_x, mk_p + enc, NARROW_P_TOP - enc)
 
-    # drive the A gate MA with nS from the select inverter
-    link0, link1 = X_NS + 5, X_NS + 5 + t.M1_MIN_WIDTH
+    # drive the A gate MA with nS from the select inverter, M1.b clear of a Via1 pad on S
+    s_track = t.M2_OFFSET + PIN_COLUMN["S"] * t.M2_PITCH
+    link0 = s_track + t.VIA1_PAD_HALF + SPACE
+    link1 = link0 + t.M1_MIN_WIDTH
     d.metal1(X_NS - HALF, ns_n[0], link1, ns_n[1])
     d.metal1(X_NS - HALF, ns_p[0], link1, ns_p[1])
     d.metal1(link0, ns_n[0], link1, ns_p[1])
@@ -140,7 +142,6 @@ def draw(name, params):
     # carry S under nS and X to the B gate MB
     d.poly_pad(X_S, h_s, column=X_S)
     d.poly(X_S, h_s - HALF, X_MB + GATE_HALF, h_s + HALF)
-    s_track = t.M2_OFFSET + PIN_COLUMN["S"] * t.M2_PITCH
     s_tracks = t.m1_tracks_within(h_s - 2 * t.M1_PITCH, h_s + 2 * t.M1_PITCH)
     below = [y for y in s_tracks if y <= h_s][-1]
     d.pin("S", s_track - HALF, below - HALF, s_track + HALF, below + t.M1_PITCH + HALF)

@@ -20,7 +20,7 @@ You need the tools listed below on your PATH and `PDK_ROOT` pointing at the fold
 
 ```
 make          # draws the cells, writes LEF, characterises Liberty and writes Verilog, all into build/
-make check    # runs the tests, the restorer margins and the sign-off
+make check    # runs the pin-access probe, the tests, the restorer margins and the sign-off
 ```
 
 `make` sets up everything it needs on first use. It installs uv into `build/tools` with the
@@ -45,7 +45,7 @@ A run that ends `SIGNOFF OPEN` passed everything except the items in `signoff/pe
 | Magic | 8.3.629 | extraction for LVS, run by signoff |
 | Netgen | 1.5.321 | LVS, run by signoff |
 | ngspice | 45, with the kit's `.spiceinit` | |
-| OpenROAD | 26Q2 | tap placement probe |
+| OpenROAD | 26Q2 | tap placement probe, second count of the pin access points |
 | Icarus Verilog | 13.0 | exhaustive simulation of the BDD netlists |
 | uv | 0.13.15 | makes the venv; `make` installs it into `build/tools` |
 | Python | 3.12.1 | venv made with uv |
@@ -75,6 +75,7 @@ through pyenv and otherwise on PATH, and you can name it with `PYTHON312=/path/t
 | `urmux/verilog.py` | Verilog models from the typical Liberty |
 | `urmux/bdd/`, `urmux/cli.py` | equation reader, ROBDD, MUX2 netlist writer, style mapper, Icarus harness |
 | `urmux/taps.py`, `flow/tapcell_probe.tcl` | tap placement probe in OpenROAD |
+| `urmux/pinaccess.py`, `flow/pinaccess_probe.tcl` | Via1 access points of every pin, from the GDS and in OpenROAD (`make pinaccess`) |
 | `urmux/restorer.py`, `benches/ptl_restorer.sp` | restore and fight margins of the pass-transistor MUX2 |
 | `benches/ptl_swing.sp` | swing bench that `signoff` runs for the `ptl_swing` rows |
 | `cells/*.cdl` | schematics, written from the circuit |

@@ -48,6 +48,25 @@ which also passed drc, abutment, lvs, pex, lef and original for all six cells. T
 
 VDD and VSS are the rails of every cell. Neither tie cell connects a gate to a rail.
 
+## Pin access
+
+A router reaches a pin with a Via1 on the pin's Metal2 track. Such a via is legal where its Metal1
+pad keeps M1.b (0.18 um) to every other Metal1 of the cell, rails included, leaves no notch or
+sliver in the pin's own Metal1 and stays 0.09 um inside the cell's left and right edges. The kit's
+technology LEF offers three single-cut Via1 pads (0.21 by 0.29 um, 0.29 by 0.21 um and 0.29 by
+0.29 um). An access point is a crossing of a Metal2 track and a Metal1 track inside the pin where
+at least one of them fits. Every signal pin must have one in every orientation, and a pin with
+fewer than two is listed in `signoff/pending` as `plan:access:CELL.PIN`.
+
+`make pinaccess` (run by `make check`) counts the points of every pin from the drawn GDS in the
+orientations N, FN, FS and S, prints a table and fails when a pin has none or when the pending
+list does not match the pins with fewer than two. The track grid is symmetric about both cell
+axes, so every pin has the same count in all four orientations. `tests/test_pinaccess.py` places
+every cell in every orientation in OpenROAD, runs the detailed router's own `pin_access` and
+compares the on-track Via1 points that OpenROAD keeps with the probe's, pin by pin.
+
+PIN_ACCESS_TABLE
+
 ## Static CMOS MUX2
 
 The cell is one diffusion strip: SB | S | V | A | . | SB/S | Z | S/SB | . | B | V | Z | Y, where V
@@ -58,12 +77,23 @@ right). S crosses under Z in poly and SB over it in Metal1. Z reaches the output
 from each drain, so Metal1 can pass between the two branches. This is what fits the cell into
 eight sites.
 
+SB runs from the select inverter to the crossed columns at y = 1.405 to 1.565 um, 0.115 um lower
+than the crossing itself needs, so that a Via1 pad on the lowest Metal1 track of pin A (y = 1.89 um)
+keeps M1.b to it. The low branch of Z therefore leaves its drain column at the contacts and climbs
+to the output gate's level only 0.17 um past SB's lower corner. A's gate contact sits at
+y = 2.345 um, high enough that its Metal1 cover leaves no notch above that pad. A thus has access
+points on both of its Metal1 tracks.
+
 ## Restoring pass-transistor MUX2
 
 An inverter makes nS from S. NMOS MA (gate nS) passes A and MB (gate S) passes B onto X. I1 turns X
 into XB, the keeper MK (gate XB) pulls X to VDD once XB is low, and I2 drives Y from XB. The pass
 devices bring X only to about VDD minus a threshold, so I1 is skewed to switch low and the cell has
 two margins, both of which must be at least 50 mV.
+
+The Metal1 link that carries nS from the select inverter's drains to MA's gate contact runs at
+x = 1.045 to 1.205 um. It is 0.18 um from the right edge of a 0.29 um wide Via1 pad on the Metal2
+track of S (x = 0.72 um), so S has access points at y = 2.31 and 2.73 um with every kit pad.
 
 | Margin | Definition |
 |---|---|

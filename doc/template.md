@@ -51,6 +51,12 @@ Metal1 stays 0.18 um clear of the rails, between y = 0.40 um and 4.22 um.
 A signal pin is a Metal1 shape at least 0.16 um wide, centred on a Metal2 track, that spans at
 least two Metal1 track centres. The generator and the LEF writer both refuse any other pin.
 
+The drawn Metal1 around a pin must also leave room for a Via1 on the pin's Metal2 track. Every
+signal pin needs at least one Metal1 track centre where one of the kit's Via1 Metal1 pads (0.21 by
+0.29 um or 0.29 by 0.21 um) keeps M1.b to all other Metal1 of the cell, and the library aims at
+two. The Pin access section of the cell descriptions gives the rule in full and the points of
+every pin.
+
 ## Gate pitch
 
 The kit's contacted poly pitch is 0.51 um (GatPoly 0.13 um, Cont 0.16 um and Cont to GatPoly
