@@ -65,7 +65,27 @@ axes, so every pin has the same count in all four orientations. `tests/test_pina
 every cell in every orientation in OpenROAD, runs the detailed router's own `pin_access` and
 compares the on-track Via1 points that OpenROAD keeps with the probe's, pin by pin.
 
-PIN_ACCESS_TABLE
+The table is the output of `python -m urmux.pinaccess --markdown` on the six cells at commit
+98dac06. It lists the points of each pin in N, in um from the cell's lower left corner, and the
+count in each orientation. No pin has fewer than two, so `signoff/pending` has no access row. At
+the same commit, `tests/test_pinaccess.py` found exactly these points with OpenROAD on all 12
+signal pins in all four orientations. The earlier layout of S, kept as the fault
+`ptl_s_access_blocked`, gave S no point in the probe and `DRT-0073` in OpenROAD.
+
+| Cell | Pin | Access points in N (x, y in um) | N | FN | FS | S |
+|---|---|---|---|---|---|---|
+| `urmux_inv_1` | A | (0.72, 1.47), (0.72, 1.89), (0.72, 2.31), (0.72, 2.73) | 4 | 4 | 4 | 4 |
+| `urmux_inv_1` | Y | (1.20, 0.63), (1.20, 1.05), (1.20, 1.47), (1.20, 1.89), (1.20, 2.31), (1.20, 2.73), (1.20, 3.15), (1.20, 3.57), (1.20, 3.99) | 9 | 9 | 9 | 9 |
+| `urmux_tiehi` | HI | (1.20, 2.73), (1.20, 3.15), (1.20, 3.57), (1.20, 3.99) | 4 | 4 | 4 | 4 |
+| `urmux_tielo` | LO | (1.20, 0.63), (1.20, 1.05), (1.20, 1.47) | 3 | 3 | 3 | 3 |
+| `urmux_mux2_1` | A | (1.20, 1.89), (1.20, 2.31) | 2 | 2 | 2 | 2 |
+| `urmux_mux2_1` | B | (2.64, 2.31), (2.64, 2.73) | 2 | 2 | 2 | 2 |
+| `urmux_mux2_1` | S | (0.72, 1.89), (0.72, 2.31), (0.72, 2.73) | 3 | 3 | 3 | 3 |
+| `urmux_mux2_1` | Y | (3.60, 0.63), (3.60, 1.05), (3.60, 1.47), (3.60, 1.89), (3.60, 2.31), (3.60, 2.73), (3.60, 3.15), (3.60, 3.57), (3.60, 3.99) | 9 | 9 | 9 | 9 |
+| `urmux_mux2ptl_1` | A | (1.68, 0.63), (1.68, 1.05), (1.68, 1.47) | 3 | 3 | 3 | 3 |
+| `urmux_mux2ptl_1` | B | (2.64, 0.63), (2.64, 1.05), (2.64, 1.47) | 3 | 3 | 3 | 3 |
+| `urmux_mux2ptl_1` | S | (0.72, 2.31), (0.72, 2.73) | 2 | 2 | 2 | 2 |
+| `urmux_mux2ptl_1` | Y | (4.56, 0.63), (4.56, 1.05), (4.56, 1.47), (4.56, 1.89), (4.56, 2.31), (4.56, 2.73), (4.56, 3.15), (4.56, 3.57), (4.56, 3.99) | 9 | 9 | 9 | 9 |
 
 ## Static CMOS MUX2
 
@@ -161,14 +181,14 @@ tables' values at 0.0966 ns and 23.4 fF. Each MUX2 family has its own `cell_foot
 (`urmux_mux2`, `urmux_mux2ptl`), so that a repair step can't change the style of a node.
 
 The table gives the A to Y delay at 0.0966 ns and 23.4 fF from the committed Liberty files of
-commit 42ae0c6, beside the kit's `sg13g2_mux2_1` (A0 to X) at the same point of its own Liberty.
+commit 98dac06, beside the kit's `sg13g2_mux2_1` (A0 to X) at the same point of its own Liberty.
 The kit ships no Liberty at ss, 1.08 V and -40 C.
 
 | Corner | `urmux_inv_1` rise / fall (ns) | `urmux_mux2_1` rise / fall (ns) | `urmux_mux2ptl_1` rise / fall (ns) | `sg13g2_mux2_1` rise / fall (ns) |
 |---|---|---|---|---|
-| tt, 1.20 V, 25 C | 0.112 / 0.099 | 0.178 / 0.179 | 0.231 / 0.481 | 0.183 / 0.204 |
+| tt, 1.20 V, 25 C | 0.112 / 0.099 | 0.177 / 0.179 | 0.231 / 0.481 | 0.183 / 0.204 |
 | ss, 1.08 V, 125 C | 0.154 / 0.138 | 0.266 / 0.272 | 0.415 / 0.810 | 0.269 / 0.302 |
-| ss, 1.08 V, -40 C | 0.156 / 0.139 | 0.268 / 0.276 | 1.727 / 0.672 | none |
+| ss, 1.08 V, -40 C | 0.156 / 0.139 | 0.268 / 0.276 | 1.729 / 0.672 | none |
 
 The pass-transistor MUX2 is slower than the static one at every corner. Its rising output waits
 for X to climb through the pass device to I1's switching point, which takes longest at ss and
