@@ -6,7 +6,8 @@ UV := $(TOOLS)/bin/uv
 UV_VERSION := 0.13.15
 VENV := .venv
 PYTHON := $(VENV)/bin/python
-CELLS := urmux_inv_1 urmux_tiehi urmux_tielo urmux_tap urmux_mux2_1 urmux_mux2ptl_1
+CELLS := urmux_inv_1 urmux_tiehi urmux_tielo urmux_tap urmux_mux2_1 urmux_mux2ptl_1 \
+         urmux_fill_1 urmux_fill_2 urmux_fill_4
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard urmux/*.py urmux/cells/*.py)
 

@@ -9,7 +9,8 @@ import klayout.db as db
 
 from urmux import template as t
 
-CLASSES = {"urmux_tap": "CORE WELLTAP", "urmux_tiehi": "CORE TIEHIGH", "urmux_tielo": "CORE TIELOW"}
+CLASSES = {"urmux_tap": "CORE WELLTAP", "urmux_tiehi": "CORE TIEHIGH", "urmux_tielo": "CORE TIELOW",
+           "urmux_fill_1": "CORE SPACER", "urmux_fill_2": "CORE SPACER", "urmux_fill_4": "CORE SPACER"}
 DIRECTIONS = {"I": "INPUT", "O": "OUTPUT", "B": "INOUT"}
 SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
 

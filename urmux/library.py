@@ -5,9 +5,10 @@ import pathlib
 import sys
 
 from urmux import template as t
-from urmux.cells import inv, mux2, mux2ptl, tap, tie
+from urmux.cells import fill, inv, mux2, mux2ptl, tap, tie
 
-FAMILIES = {"inv": inv.draw, "tie": tie.draw, "tap": tap.draw, "mux2": mux2.draw, "mux2ptl": mux2ptl.draw}
+FAMILIES = {"inv": inv.draw, "tie": tie.draw, "tap": tap.draw, "mux2": mux2.draw, "mux2ptl": mux2ptl.draw,
+            "fill": fill.draw}
 
 CELLS = {
     "urmux_inv_1": ("inv", {"wn": 0.80, "wp": 1.20}),
@@ -16,6 +17,9 @@ CELLS = {
     "urmux_tap": ("tap", {"sites": 2}),
     "urmux_mux2_1": ("mux2", {}),
     "urmux_mux2ptl_1": ("mux2ptl", {}),
+    "urmux_fill_1": ("fill", {"sites": 1}),
+    "urmux_fill_2": ("fill", {"sites": 2}),
+    "urmux_fill_4": ("fill", {"sites": 4}),
 }
 
 

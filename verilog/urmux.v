@@ -62,3 +62,18 @@ endmodule
 module urmux_tap ();
 endmodule
 `endcelldefine
+
+`celldefine
+module urmux_fill_1 ();
+endmodule
+`endcelldefine
+
+`celldefine
+module urmux_fill_2 ();
+endmodule
+`endcelldefine
+
+`celldefine
+module urmux_fill_4 ();
+endmodule
+`endcelldefine

@@ -6,17 +6,22 @@ from urmux.draw import CellDrawing
 
 DEFAULTS = {"sites": 2, "footprint": "tap"}
 TIE_SIDE_KEEPOUT = 240
-NTIE_BOTTOM = 3530
-NTIE_TOP = 4510
+TIE_HEIGHT = 980
+# pSD band along the VDD edge (pSD.a) and its space to the N+ tie (pSD.d1)
+PSD_BAND = 310
+PSD_TO_NTIE = 30
+NTIE_TOP = t.CELL_HEIGHT - PSD_BAND - PSD_TO_NTIE
+NTIE_BOTTOM = NTIE_TOP - TIE_HEIGHT
 PTIE_BOTTOM = 190
-PTIE_TOP = 1170
+PTIE_TOP = PTIE_BOTTOM + TIE_HEIGHT
 PSD_OVER_TIE = 30
 
 
 def draw(name, params):
     p = parameters("tap", params, DEFAULTS)
     d = CellDrawing(name, p["sites"])
-    # The upper half carries no pSD, so the NWell tie is N+ there.
+    # The upper half carries pSD only in a band along the VDD edge, so the NWell tie below it is
+    # N+ while pSD still runs along the edge as in every row cell and meets no other at a corner.
     d.frame(psd=False)
     x0, x1 = TIE_SIDE_KEEPOUT, d.width - TIE_SIDE_KEEPOUT
     if x1 - x0 < t.CONT_SIZE + 2 * t.ACTIV_ENCLOSES_CONT:
@@ -24,7 +29,8 @@ def draw(name, params):
     x = d.width // 2
     inner = t.ACTIV_ENCLOSES_CONT
 
-    # tie the NWell to VDD
+    # tie the NWell to VDD under the pSD band
+    d.rect("psd", 0, t.CELL_HEIGHT - PSD_BAND, d.width, t.CELL_HEIGHT)
     d.rect("activ", x0, NTIE_BOTTOM, x1, NTIE_TOP)
     d.diff_contacts(x, NTIE_BOTTOM + inner, NTIE_TOP - inner, to_rail="VDD")
 

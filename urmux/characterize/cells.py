@@ -48,6 +48,9 @@ CELLS = {
     "urmux_tiehi": CellSpec("urmux_tiehi", (), {"HI": "1"}, "urmux_tiehi", verilog={"HI": "1'b1"}),
     "urmux_tielo": CellSpec("urmux_tielo", (), {"LO": "0"}, "urmux_tielo", verilog={"LO": "1'b0"}),
     "urmux_tap": CellSpec("urmux_tap", (), {}, "urmux_tap", logic=False),
+    "urmux_fill_1": CellSpec("urmux_fill_1", (), {}, "urmux_fill", logic=False),
+    "urmux_fill_2": CellSpec("urmux_fill_2", (), {}, "urmux_fill", logic=False),
+    "urmux_fill_4": CellSpec("urmux_fill_4", (), {}, "urmux_fill", logic=False),
 }
 
 

@@ -7,7 +7,8 @@ Metal2 track so that select lines and constants stay easy to reach.
 
 The library so far holds the two central MUX2 cells, `urmux_mux2_1` (static CMOS) and
 `urmux_mux2ptl_1` (NMOS pass pair with a restoring output stage), the inverter `urmux_inv_1`, the
-tie cells `urmux_tiehi` and `urmux_tielo`, and the tap and endcap cell `urmux_tap`. The template is
+tie cells `urmux_tiehi` and `urmux_tielo`, the tap and endcap cell `urmux_tap`, and the fill cells
+`urmux_fill_1`, `urmux_fill_2` and `urmux_fill_4`. The template is
 described in [doc/template.md](doc/template.md) and the cells in [doc/cells.md](doc/cells.md).
 The command `urmux bdd` turns logic equations into a netlist of MUX2 cells, one per node of a
 reduced ordered BDD, and `urmux map` maps it onto a cell style ([doc/bdd.md](doc/bdd.md)). What is not built or not met yet is listed, one row each, in
@@ -81,7 +82,7 @@ through pyenv and otherwise on PATH, and you can name it with `PYTHON312=/path/t
 | `lef/urmux.lef` | committed LEF, generated |
 | `lib/*.lib` | committed Liberty at tt, ss and ss at -40 C, generated |
 | `verilog/urmux.v` | committed Verilog models, generated |
-| `benches/tap_supply.sp` | stated bench of the tap cell |
+| `benches/tap_supply.sp`, `benches/fill_supply.sp` | stated benches of the tap and fill cells |
 | `signoff/` | sign-off configuration, the locked limits copy and the pending list |
 | `tests/` | pytest tests, their inputs in `tests/cases/` and fault patches in `tests/faults/` |
 | `doc/` | template, cells, swing results, BDD tool, design review, CI times |

@@ -13,10 +13,13 @@ are A (selected when S is low), B (selected when S is high), S and Y.
 | `urmux_inv_1` | Y = !A | inverter | 3 | 1.44 | 6.6528 |
 | `urmux_tiehi` | HI = 1 | diode-connected NMOS holds the gate of a PMOS pull-up | 3 | 1.44 | 6.6528 |
 | `urmux_tielo` | LO = 0 | diode-connected PMOS holds the gate of an NMOS pull-down | 3 | 1.44 | 6.6528 |
-| `urmux_tap` | none | N+ NWell tie to VDD, P+ substrate tie to VSS | 2 | 0.96 | 4.4352 |
+| `urmux_tap` | none | N+ NWell tie to VDD under a pSD band, P+ substrate tie to VSS | 2 | 0.96 | 4.4352 |
+| `urmux_fill_1` | none | rails, NWell and pSD, no devices | 1 | 0.48 | 2.2176 |
+| `urmux_fill_2` | none | rails, NWell and pSD, no devices | 2 | 0.96 | 4.4352 |
+| `urmux_fill_4` | none | rails, NWell and pSD, no devices | 4 | 1.92 | 8.8704 |
 
-The areas are the figures `CELL.area_um2` of `signoff run signoff/urmux.toml` at commit 7806c63,
-which also passed drc, abutment, lvs, pex, lef and original for all six cells. The kit's
+The areas are the figures `CELL.area_um2` of `signoff run signoff/urmux.toml` at commit @RUN@,
+which also passed drc, abutment, lvs, pex, lef and original for all nine cells. The kit's
 `sg13g2_mux2_1` is 4.80 um by 3.78 um (18.144 um2). `urmux_mux2_1` is 2% smaller than it and
 `urmux_mux2ptl_1` is 22% larger, so the pass-transistor cell misses its area goal (see below).
 
@@ -46,7 +49,53 @@ which also passed drc, abutment, lvs, pex, lef and original for all six cells. T
 | `urmux_inv_1` | A 0.72, Y 1.20 |
 | `urmux_tiehi`, `urmux_tielo` | HI or LO 1.20 |
 
-VDD and VSS are the rails of every cell. Neither tie cell connects a gate to a rail.
+VDD and VSS are the rails of every cell. Neither tie cell connects a gate to a rail. The tap and
+fill cells have no other pins.
+
+## Tap and fill cells
+
+The tap ties the NWell to VDD with N+ diffusion in its upper half and the substrate to VSS with
+P+ diffusion in its lower half. Every other row cell has pSD from y = 2.28 um to its top edge. The
+tap once had no pSD in its upper half at all, so where `tapcell` put two taps in rows that share
+VDD corner to corner, the pSD of the two rows met at that corner only, and the kit deck found
+pSD.a and pSD.b there. The tap now carries a full-width pSD band along its VDD edge, and its N+
+tie moved down below the band. Every cell then continues pSD along the whole VDD edge, whatever
+meets it at a corner.
+
+| Shape of `urmux_tap` (um) | Before | Now |
+|---|---|---|
+| pSD in the upper half | none | 0 to 0.96, y 4.31 to 4.62 (pSD.a 0.31) |
+| N+ tie Activ | 0.24 to 0.72, y 3.53 to 4.51 | 0.24 to 0.72, y 3.30 to 4.28 (pSD.d1 0.03 below the band) |
+| N+ tie contacts | three, y 3.60 to 4.44 | three, y 3.37 to 4.21 |
+| pSD over the P+ tie | 0.21 to 0.75, y 0.16 to 1.20 | unchanged |
+| P+ tie Activ | 0.24 to 0.72, y 0.19 to 1.17 | unchanged |
+
+A fill cell is the frame of the row template and nothing else: the rails, NWell from y = 2.10 um to
+4.93 um and pSD from y = 2.28 um to the top edge, over one, two or four sites. Its LEF class is
+CORE SPACER, and each Liberty file gives its area and its two supply pins. An empty site between
+two cells leaves a 0.48 um space between their NWells, which breaks NW.b (0.62 um), so every empty
+site of a block must be filled. The stated bench `benches/fill_supply.sp` measures the current from
+VDD to VSS through each fill cell at the corner's supply and 10% above it, and the rows
+`fill1_vdd_current` to `fill4_vdd_current_high` bound it at 1 nA at every corner at -40, 25 and
+125 C, as the rows of the tap do.
+
+Until a routed block exists, both changes were shown on GDS arrays built outside the repository
+and run through the kit deck (`run_drc.py --no_density`, KLayout 0.30.8) at commit @RUN@. The corner
+array has four rows (N, FS, N, FS) of 143 sites with 24 tap pairs meeting corner to corner, eight
+across each shared rail, in every combination of mirrored and unmirrored taps, among `urmux_inv_1`,
+`urmux_mux2_1`, `urmux_mux2ptl_1`, the tie cells and the fill cells. The probe array places cells
+where OpenROAD's `tapcell` with the template's line and `filler_placement` put them on the
+floorplan of `tests/test_taps.py`, which has one such corner. The gap array has four rows with
+seven one-site holes each, empty or filled by `urmux_fill_1`.
+
+| Array | Tap before | Tap now |
+|---|---|---|
+| corner, 24 pairs | 32 pSD.a, 32 pSD.b (two each at the 16 VDD corners, none at the 8 VSS corners) | none |
+| probe floorplan, filled | 2 pSD.a, 2 pSD.b (at x = 39.84 um on the VDD rail of rows 0 and 1) | none |
+
+| Array | Holes empty | Holes filled |
+|---|---|---|
+| gap, 28 one-site holes | 8 NW.b, 10 NW.b1, 20 LU.a | none |
 
 ## Static CMOS MUX2
 

@@ -28,8 +28,15 @@ Rows are flipped in the usual way, so that neighbouring rows share a rail.
 | pSD | full cell width, from y = 2.28 um to the top edge at 4.62 um |
 
 Two rows that share VDD therefore have one merged NWell, and rows that share VSS leave 4.20 um of
-PWell between their NWells. The tap cell is the only cell without pSD in its upper half, because
-its NWell tie is N+ diffusion there.
+PWell between their NWells. The tap cell is the only cell whose upper half is not wholly pSD.
+Its NWell tie is N+ diffusion there, so its pSD is a full-width band from y = 4.31 um to the top edge
+(pSD.a, 0.31 um), and the tie stays 0.03 um below the band (pSD.d1). Every cell therefore has pSD
+along the whole of its VDD edge, and two rows that share VDD have one unbroken pSD strip across
+the rail, whichever cells meet at a corner.
+
+Every site of a row must hold a cell. The fill cells `urmux_fill_1`, `urmux_fill_2` and
+`urmux_fill_4` carry the rails, NWell and pSD of the frame above and nothing else. An empty site
+would leave a 0.48 um NWell space, which breaks NW.b (0.62 um).
 
 ## Device regions
 
@@ -61,8 +68,9 @@ with contacts on both sides needs 0.81 um of diffusion, so even the inverter tak
 
 ## Tap placement
 
-Row cells carry no well ties. The cell `urmux_tap` (two sites) carries an N+ NWell tie to VDD and
-a P+ substrate tie to VSS and serves as both tap and endcap. Place it in a block with
+Row cells carry no well ties. The cell `urmux_tap` (two sites) carries an N+ NWell tie to VDD
+under its pSD band and a P+ substrate tie to VSS and serves as both tap and endcap. Place it in a
+block with
 
 ```
 tapcell -distance 15 -tapcell_master urmux_tap -endcap_master urmux_tap
@@ -83,5 +91,8 @@ line, with `-distance 15` and the endcap, and not a wider distance.
 | `urmux_tiehi` | 3 | 1.44 | 6.6528 |
 | `urmux_tielo` | 3 | 1.44 | 6.6528 |
 | `urmux_tap` | 2 | 0.96 | 4.4352 |
+| `urmux_fill_1` | 1 | 0.48 | 2.2176 |
+| `urmux_fill_2` | 2 | 0.96 | 4.4352 |
+| `urmux_fill_4` | 4 | 1.92 | 8.8704 |
 
 The areas are the figures `CELL.area_um2` of `signoff run signoff/urmux.toml`.
