@@ -18,7 +18,7 @@ are A (selected when S is low), B (selected when S is high), S and Y.
 | `urmux_fill_2` | none | rails, NWell and pSD, no devices | 2 | 0.96 | 4.4352 |
 | `urmux_fill_4` | none | rails, NWell and pSD, no devices | 4 | 1.92 | 8.8704 |
 
-The areas are the figures `CELL.area_um2` of `signoff run signoff/urmux.toml` at commit @RUN@,
+The areas are the figures `CELL.area_um2` of `signoff run signoff/urmux.toml` at commit 392352e,
 which also passed drc, abutment, lvs, pex, lef and original for all nine cells. The kit's
 `sg13g2_mux2_1` is 4.80 um by 3.78 um (18.144 um2). `urmux_mux2_1` is 2% smaller than it and
 `urmux_mux2ptl_1` is 22% larger, so the pass-transistor cell misses its area goal (see below).
@@ -62,7 +62,7 @@ pSD.a and pSD.b there. The tap now carries a full-width pSD band along its VDD e
 tie moved down below the band. Every cell then continues pSD along the whole VDD edge, whatever
 meets it at a corner.
 
-| Shape of `urmux_tap` (um) | Before | Now |
+| Shape of `urmux_tap` (um) | Before (commit 5406ca3) | Now (commit 392352e) |
 |---|---|---|
 | pSD in the upper half | none | 0 to 0.96, y 4.31 to 4.62 (pSD.a 0.31) |
 | N+ tie Activ | 0.24 to 0.72, y 3.53 to 4.51 | 0.24 to 0.72, y 3.30 to 4.28 (pSD.d1 0.03 below the band) |
@@ -80,17 +80,19 @@ VDD to VSS through each fill cell at the corner's supply and 10% above it, and t
 125 C, as the rows of the tap do.
 
 Until a routed block exists, both changes were shown on GDS arrays built outside the repository
-and run through the kit deck (`run_drc.py --no_density`, KLayout 0.30.8) at commit @RUN@. The corner
-array has four rows (N, FS, N, FS) of 143 sites with 24 tap pairs meeting corner to corner, eight
-across each shared rail, in every combination of mirrored and unmirrored taps, among `urmux_inv_1`,
-`urmux_mux2_1`, `urmux_mux2ptl_1`, the tie cells and the fill cells. The probe array places cells
+and run through the kit deck (`run_drc.py --no_density`, KLayout 0.30.8), once with the tap of
+commit 5406ca3 and once with the cells of commit 392352e. The corner array has four rows (N, FS,
+N, FS) of 143 sites with 24 tap pairs meeting corner to corner, eight across each of the three
+shared rails, among `urmux_inv_1`, `urmux_mux2_1`, `urmux_mux2ptl_1`, the tie cells and the fill
+cells. Each pair has one tap N or FN in an unflipped row and one FS or S in a flipped row, in all
+four combinations and on both diagonals. The probe array places cells
 where OpenROAD's `tapcell` with the template's line and `filler_placement` put them on the
 floorplan of `tests/test_taps.py`, which has one such corner. The gap array has four rows with
 seven one-site holes each, empty or filled by `urmux_fill_1`.
 
 | Array | Tap before | Tap now |
 |---|---|---|
-| corner, 24 pairs | 32 pSD.a, 32 pSD.b (two each at the 16 VDD corners, none at the 8 VSS corners) | none |
+| corner, 24 pairs | 32 pSD.a, 32 pSD.b (two of each at the 16 corners on VDD, none at the 8 on VSS) | none |
 | probe floorplan, filled | 2 pSD.a, 2 pSD.b (at x = 39.84 um on the VDD rail of rows 0 and 1) | none |
 
 | Array | Holes empty | Holes filled |
@@ -177,7 +179,9 @@ VDD less the static current and, for a rising output, the load's CV2.
 The views are `lib/urmux_typ_1p20V_25C.lib`, `lib/urmux_slow_1p08V_125C.lib`,
 `lib/urmux_slow_1p08V_m40C.lib` and `verilog/urmux.v`, whose specify delays are the typical
 tables' values at 0.0966 ns and 23.4 fF. Each MUX2 family has its own `cell_footprint`
-(`urmux_mux2`, `urmux_mux2ptl`), so that a repair step can't change the style of a node.
+(`urmux_mux2`, `urmux_mux2ptl`), so that a repair step can't change the style of a node. The tap
+and fill cells have no logic, so their Liberty cells hold the area and the two supply pins only,
+and their Verilog modules have no ports.
 
 The table gives the A to Y delay at 0.0966 ns and 23.4 fF from the committed Liberty files of
 commit 42ae0c6, beside the kit's `sg13g2_mux2_1` (A0 to X) at the same point of its own Liberty.

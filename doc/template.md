@@ -36,7 +36,10 @@ the rail, whichever cells meet at a corner.
 
 Every site of a row must hold a cell. The fill cells `urmux_fill_1`, `urmux_fill_2` and
 `urmux_fill_4` carry the rails, NWell and pSD of the frame above and nothing else. An empty site
-would leave a 0.48 um NWell space, which breaks NW.b (0.62 um).
+would leave a 0.48 um NWell space, which breaks NW.b (0.62 um). The tap's band and the fill cells
+came in at commit 392352e, whose `signoff run signoff/urmux.toml` passed drc on all nine cells and
+abutment on 171 side-by-side junctions in 17 rows. How the band was shown on taps that meet corner
+to corner is described in the section Tap and fill cells of the Cells document.
 
 ## Device regions
 
