@@ -7,7 +7,8 @@ Metal2 track so that select lines and constants stay easy to reach.
 
 The library so far holds the two central MUX2 cells, `urmux_mux2_1` (static CMOS) and
 `urmux_mux2ptl_1` (NMOS pass pair with a restoring output stage), the inverter `urmux_inv_1`, the
-tie cells `urmux_tiehi` and `urmux_tielo`, and the tap and endcap cell `urmux_tap`. The template is
+tie cells `urmux_tiehi` and `urmux_tielo`, the tap and endcap cell `urmux_tap`, and the fill cells
+`urmux_fill_1`, `urmux_fill_2` and `urmux_fill_4`. The template is
 described in [doc/template.md](doc/template.md) and the cells in [doc/cells.md](doc/cells.md).
 The command `urmux bdd` turns logic equations into a netlist of MUX2 cells, one per node of a
 reduced ordered BDD, and `urmux map` maps it onto a cell style ([doc/bdd.md](doc/bdd.md)). Mapped
@@ -22,7 +23,7 @@ You need the tools listed below on your PATH, `PDK_ROOT` pointing at the folder 
 
 ```
 make          # draws the cells, writes LEF, characterises Liberty and writes Verilog, all into build/
-make check    # routes the block bdd_central, then runs the tests, the restorer margins and the sign-off
+make check    # pin-access probe and routed block bdd_central first, then the tests, the restorer margins and the sign-off
 ```
 
 `make` sets up everything it needs on first use. It installs uv into `build/tools` with the
@@ -47,7 +48,7 @@ A run that ends `SIGNOFF OPEN` passed everything except the items in `signoff/pe
 | Magic | 8.3.629 | extraction for LVS, run by signoff |
 | Netgen | 1.5.321 | LVS, run by signoff |
 | ngspice | 45, with the kit's `.spiceinit` | |
-| OpenROAD | 26Q2 | tap placement probe, and ORFS |
+| OpenROAD | 26Q2 | tap placement probe, second count of the pin access points, and ORFS |
 | OpenROAD-flow-scripts | as installed in `FLOW_HOME` | place and route of `bdd_central` |
 | Yosys | 0.69 | run by ORFS, which reads the mapped netlist as it is |
 | Icarus Verilog | 13.0 | exhaustive simulation of the BDD netlists |
@@ -81,13 +82,14 @@ through pyenv and otherwise on PATH, and you can name it with `PYTHON312=/path/t
 | `urmux/taps.py`, `flow/tapcell_probe.tcl` | tap placement probe in OpenROAD |
 | `flow/platform/` | ORFS platform `urmux` for the library ([doc/blocks.md](doc/blocks.md)) |
 | `flow/bdd_central/`, `urmux/block.py`, `flow/routed_taps.tcl` | the routed block `bdd_central`, its netlists and its checks after routing |
+| `urmux/pinaccess.py`, `flow/pinaccess_probe.tcl` | Via1 access points of every pin, from the GDS and in OpenROAD (`make pinaccess`) |
 | `urmux/restorer.py`, `benches/ptl_restorer.sp` | restore and fight margins of the pass-transistor MUX2 |
 | `benches/ptl_swing.sp` | swing bench that `signoff` runs for the `ptl_swing` rows |
 | `cells/*.cdl` | schematics, written from the circuit |
 | `lef/urmux.lef` | committed LEF, generated |
 | `lib/*.lib` | committed Liberty at tt, ss and ss at -40 C, generated |
 | `verilog/urmux.v` | committed Verilog models, generated |
-| `benches/tap_supply.sp` | stated bench of the tap cell |
+| `benches/tap_supply.sp`, `benches/fill_supply.sp` | stated benches of the tap and fill cells |
 | `signoff/` | sign-off configuration, the locked limits copy and the pending list |
 | `tests/` | pytest tests, their inputs in `tests/cases/` and fault patches in `tests/faults/` |
 | `doc/` | template, cells, swing results, BDD tool, routed blocks, design review, CI times |

@@ -28,8 +28,18 @@ Rows are flipped in the usual way, so that neighbouring rows share a rail.
 | pSD | full cell width, from y = 2.28 um to the top edge at 4.62 um |
 
 Two rows that share VDD therefore have one merged NWell, and rows that share VSS leave 4.20 um of
-PWell between their NWells. The tap cell is the only cell without pSD in its upper half, because
-its NWell tie is N+ diffusion there.
+PWell between their NWells. The tap cell is the only cell whose upper half is not wholly pSD.
+Its NWell tie is N+ diffusion there, so its pSD is a full-width band from y = 4.31 um to the top edge
+(pSD.a, 0.31 um), and the tie stays 0.03 um below the band (pSD.d1). Every cell therefore has pSD
+along the whole of its VDD edge, and two rows that share VDD have one unbroken pSD strip across
+the rail, whichever cells meet at a corner.
+
+Every site of a row must hold a cell. The fill cells `urmux_fill_1`, `urmux_fill_2` and
+`urmux_fill_4` carry the rails, NWell and pSD of the frame above and nothing else. An empty site
+would leave a 0.48 um NWell space, which breaks NW.b (0.62 um). The tap's band and the fill cells
+came in at commit 392352e, whose `signoff run signoff/urmux.toml` passed drc on all nine cells and
+abutment on 171 side-by-side junctions in 17 rows. How the band was shown on taps that meet corner
+to corner is described in the section Tap and fill cells of the Cells document.
 
 ## Device regions
 
@@ -51,6 +61,12 @@ Metal1 stays 0.18 um clear of the rails, between y = 0.40 um and 4.22 um.
 A signal pin is a Metal1 shape at least 0.16 um wide, centred on a Metal2 track, that spans at
 least two Metal1 track centres. The generator and the LEF writer both refuse any other pin.
 
+The drawn Metal1 around a pin must also leave room for a Via1 on the pin's Metal2 track. Every
+signal pin needs at least one Metal1 track centre where one of the kit's Via1 Metal1 pads (0.21 by
+0.29 um or 0.29 by 0.21 um) keeps M1.b to all other Metal1 of the cell, and the library aims at
+two. The Pin access section of the cell descriptions gives the rule in full and the points of
+every pin.
+
 ## Gate pitch
 
 The kit's contacted poly pitch is 0.51 um (GatPoly 0.13 um, Cont 0.16 um and Cont to GatPoly
@@ -61,8 +77,9 @@ with contacts on both sides needs 0.81 um of diffusion, so even the inverter tak
 
 ## Tap placement
 
-Row cells carry no well ties. The cell `urmux_tap` (two sites) carries an N+ NWell tie to VDD and
-a P+ substrate tie to VSS and serves as both tap and endcap. Place it in a block with
+Row cells carry no well ties. The cell `urmux_tap` (two sites) carries an N+ NWell tie to VDD
+under its pSD band and a P+ substrate tie to VSS and serves as both tap and endcap. Place it in a
+block with
 
 ```
 tapcell -distance 15 -tapcell_master urmux_tap -endcap_master urmux_tap
@@ -83,5 +100,8 @@ line, with `-distance 15` and the endcap, and not a wider distance.
 | `urmux_tiehi` | 3 | 1.44 | 6.6528 |
 | `urmux_tielo` | 3 | 1.44 | 6.6528 |
 | `urmux_tap` | 2 | 0.96 | 4.4352 |
+| `urmux_fill_1` | 1 | 0.48 | 2.2176 |
+| `urmux_fill_2` | 2 | 0.96 | 4.4352 |
+| `urmux_fill_4` | 4 | 1.92 | 8.8704 |
 
 The areas are the figures `CELL.area_um2` of `signoff run signoff/urmux.toml`.
