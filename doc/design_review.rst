@@ -140,3 +140,65 @@ where they held for the plan.
      - Held. The tap probe with that line leaves a row start 59.52 um from its only tap (LU.a and
        LU.b allow 20 um). The template's line is the only one the project uses
        (``doc/template.md``), and the platform waits as ``plan:case:block_tapcell``.
+
+Review of the changed plan
+--------------------------
+
+A review of the changed plan (routed block, chains, BDD sharing, CI) found the cases below. Each
+row names the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The fill cells were planned after the central cells, but ``bdd_central`` needs fill in
+       every empty site. A one-site gap leaves 0.48 um between NWells, under NW.b (0.62 um).
+     - high
+     - ``urmux_fill_1``, ``_2`` and ``_4`` are drawn with the central cells.
+     - The fill cells pass every per-cell check of ``signoff run signoff/urmux.toml`` at commit
+       57fa08a (drc, abutment, lvs, pex, lef, logic through the stated bench
+       ``benches/fill_supply.sp``, liberty, rebuilt), and ``tests/test_fill.py`` holds the frame,
+       LEF class and Liberty of each. A gap array run once through the kit deck outside the
+       repository gave 8 NW.b, 10 NW.b1 and 20 LU.a markers with 28 one-site holes empty and none
+       with them filled by ``urmux_fill_1`` (``doc/cells.md``, Tap and fill cells). The ``routed``
+       check on ``bdd_central`` is not yet covered (``urmux:routed``).
+
+Defects found by a routing trial
+--------------------------------
+
+A trial place and route of the adder with the interleaved-order F showed three defects that no
+per-cell check sees.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Defect
+     - Fix
+     - Covered by
+   * - Pin S of ``urmux_mux2ptl_1`` had no legal access point. The nS link was 0.155 um from a
+       Via1 pad on S's track, so the detailed router stopped with DRT-0073 at every S.
+     - The nS link moved to x = 1.045 um, so the pad keeps 0.22 um (0.18 um from the wider pads).
+       ``urmux_mux2_1`` pin A got a second access point by lowering SB.
+     - ``make pinaccess`` (run by ``make check``) counts at least two Via1 access points on every
+       signal pin in every orientation. ``tests/test_pinaccess.py`` holds a pad exactly 0.18 um
+       clear and one 5 nm closer, and compares every point with OpenROAD's own ``pin_access`` in
+       every orientation. The fault ``ptl_s_access_blocked`` puts the old link back and is caught
+       by the probe in the ``faults`` check.
+   * - Taps in neighbouring rows that met corner to corner gave pSD.a and pSD.b, because the tap
+       had no pSD in its upper half.
+     - A full-width pSD band along the tap's VDD edge, with the N+ tie moved below it.
+     - ``tests/test_fill.py`` checks pSD along the VDD edge of every cell and the tie under the
+       band. A corner array (24 tap pairs in every flip) and the OpenROAD tap probe floorplan,
+       each run once through the kit deck outside the repository, gave 32 and 2 pSD.a markers
+       with the old tap and none with the new one (``doc/cells.md``, Tap and fill cells). The
+       ``routed`` check is not yet covered (``urmux:routed``).
+   * - Empty sites in the routed block gave NW.b, NW.b1 and LU.a.
+     - Fill cells, as for finding 12.
+     - As for finding 12.
