@@ -23,8 +23,12 @@ library that it concerns, and that part has a row in ``signoff/pending``.
      - ``tests/test_taps.py``: OpenROAD places taps with the template's line on a 12-row probe
        floorplan, and no point of a row lies more than 14.40 um from a tap in its row. The same
        probe with ``-distance 30`` and no endcap leaves a row start 59.52 um from its only tap.
-       The ``routed`` check and the DRC of the routability points are not yet covered (pending
-       ``urmux:routed``, ``plan:study:routability``).
+       The platform's ``flow/platform/tapcell.tcl`` holds exactly the template's line
+       (``tests/test_block.py``). In the routed ``bdd_central`` of ``make check`` (``.ci/run`` at
+       commit 0b3d08f), ``python -m urmux.block check`` measured 14.40 um from the farthest point
+       of a row to a tap in its row, and the ``routed`` check passed the kit deck, LU.a and LU.b
+       included, with no marker. The DRC of the routability points is not yet covered
+       (``plan:study:routability``).
    * - 2
      - The pass-transistor MUX2 at ss and -40 C took about 2.7 ns from A to Y, which the 125 C
        Liberty would understate 4.7 times.
@@ -56,7 +60,11 @@ library that it concerns, and that part has a row in ``signoff/pending``.
      - A block without ``urmux_inv_1`` fails ``routed`` on every landing.
      - high
      - The routed block grows with the library, ``bdd_central`` first.
-     - Not yet covered (``urmux:routed``).
+     - ``urmux map --simplify`` turns the four terminal-only nodes of the CMOS adder into
+       ``urmux_inv_1``, so ``bdd_central`` holds every row cell, fill included. The ``routed``
+       check of ``signoff run signoff/urmux.toml`` passed on it in ``.ci/run`` at commit 0b3d08f
+       (11 of 11 items: every row cell as now drawn, the kit deck with no marker, and LVS with
+       726 devices matched).
    * - 6
      - Characterisation on a 7 by 7 grid with one process per point would not fit the CI budget.
      - high
@@ -82,10 +90,14 @@ library that it concerns, and that part has a row in ``signoff/pending``.
      - OpenSTA could swap MUX2 styles during repair.
      - medium
      - One ``cell_footprint`` per family and a count of masters per style after routing.
-     - Partly covered. Each MUX2 family has its own ``cell_footprint`` in the Liberty files
-       (``urmux_mux2``, ``urmux_mux2ptl``), which the ``liberty`` check reads. The platform with
-       ``MATCH_CELL_FOOTPRINT = 1`` and the count of masters after routing are not yet covered
-       (``plan:block:bdd_central``).
+     - Each MUX2 family has its own ``cell_footprint`` in the Liberty files (``urmux_mux2``,
+       ``urmux_mux2ptl``), which the ``liberty`` check reads, and the platform sets
+       ``MATCH_CELL_FOOTPRINT = 1``. ``python -m urmux.block check`` (``make block-check``, run by
+       ``make check``) counts the masters of every part of the routed block from the Liberty
+       footprints and fails on a MUX2 of another style. ``tests/test_block.py`` runs it on
+       ``tests/cases/block/f_pair_wrong_style.v``, where one PTL MUX2 sits in the CMOS part: every
+       vector still simulates correctly and the count fails, as it does for a CMOS MUX2 in the PTL
+       part and for a MUX2 outside every part.
    * - 10
      - A 0.16 um pin on the first Metal2 track starts 0.16 um from the edge, inside a 0.18 um
        keep-out.
@@ -139,7 +151,7 @@ where they held for the plan.
        the template's distance.
      - Held. The tap probe with that line leaves a row start 59.52 um from its only tap (LU.a and
        LU.b allow 20 um). The template's line is the only one the project uses
-       (``doc/template.md``), and the platform waits as ``plan:case:block_tapcell``.
+       (``doc/template.md``), and the platform's ``tapcell.tcl`` holds exactly it (finding 1).
 
 Review of the changed plan
 --------------------------
@@ -166,8 +178,21 @@ row names the test or run that covers it.
        ``benches/fill_supply.sp``, liberty, rebuilt), and ``tests/test_fill.py`` holds the frame,
        LEF class and Liberty of each. A gap array run once through the kit deck outside the
        repository gave 8 NW.b, 10 NW.b1 and 20 LU.a markers with 28 one-site holes empty and none
-       with them filled by ``urmux_fill_1`` (``doc/cells.md``, Tap and fill cells). The ``routed``
-       check on ``bdd_central`` is not yet covered (``urmux:routed``).
+       with them filled by ``urmux_fill_1`` (``doc/cells.md``, Tap and fill cells). In
+       ``bdd_central`` (``.ci/run`` at commit 0b3d08f) ORFS filled every empty site with 28
+       ``urmux_fill_1``, 22 ``urmux_fill_2`` and 39 ``urmux_fill_4``, and the ``routed`` check
+       passed the kit deck with no marker.
+   * - 13
+     - The CI order built every other cell before the routed block and judged only once at the
+       end, so a broken central cell would be reported after everything else.
+     - high
+     - ``make check`` runs a central stage first and stops on a failure.
+     - The target ``central`` of the ``Makefile`` builds the central cells, runs the pin-access
+       probe, routes ``bdd_central`` with its checks and runs ``signoff run signoff/urmux.toml
+       --only drc,abutment,lvs,lef,original,routed``, which exits with a failure when any of them
+       fails. ``check`` runs it before pytest, the restorer margins and the whole sign-off. In
+       ``.ci/run`` at commit 0b3d08f on two cores the stage's sign-off took 65 s after an ORFS
+       flow of 74 s (CI times).
 
 Defects found by a routing trial
 --------------------------------
@@ -190,7 +215,9 @@ per-cell check sees.
        signal pin in every orientation. ``tests/test_pinaccess.py`` holds a pad exactly 0.18 um
        clear and one 5 nm closer, and compares every point with OpenROAD's own ``pin_access`` in
        every orientation. The fault ``ptl_s_access_blocked`` puts the old link back and is caught
-       by the probe in the ``faults`` check.
+       by the probe in the ``faults`` check. ORFS routed ``bdd_central``, with 38 PTL MUX2
+       instances, to no violation in four detailed-route iterations (``.ci/run`` at commit
+       0b3d08f), and the kit deck found no M1.b in it.
    * - Taps in neighbouring rows that met corner to corner gave pSD.a and pSD.b, because the tap
        had no pSD in its upper half.
      - A full-width pSD band along the tap's VDD edge, with the N+ tie moved below it.
@@ -198,7 +225,8 @@ per-cell check sees.
        band. A corner array (24 tap pairs in every flip) and the OpenROAD tap probe floorplan,
        each run once through the kit deck outside the repository, gave 32 and 2 pSD.a markers
        with the old tap and none with the new one (``doc/cells.md``, Tap and fill cells). The
-       ``routed`` check is not yet covered (``urmux:routed``).
+       ``routed`` check on ``bdd_central``, with 38 taps and endcaps in ten rows, passed the kit
+       deck with no marker (``.ci/run`` at commit 0b3d08f).
    * - Empty sites in the routed block gave NW.b, NW.b1 and LU.a.
      - Fill cells, as for finding 12.
      - As for finding 12.

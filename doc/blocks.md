@@ -58,14 +58,21 @@ to (or a MUX2 sits outside every part), runs every input vector of every part th
 netlist in Icarus Verilog against its equations, and fails when a point of a row lies more than
 15 um from a tap in its row.
 
+The kit's DRC and LVS of a routed block are run by the `routed` check of `signoff`, whose
+`[routed]` entry in `signoff/urmux.toml` names `bdd_central`. To judge your own block the same way,
+point that entry of a copy of the configuration at your `6_final.odb` and `6_final.gds` and run
+`signoff run COPY --only routed`. The check also demands that the block uses every row cell of the
+library.
+
 ## Floorplan
 
-Give the die and the core explicitly. The core's lower left corner must be a whole number of sites
-(0.48 um) and of rows (4.62 um) from the die's origin, because the floorplan snaps it there, and
-the tracks of the die must fall on the site centres and on the Metal1 tracks of the rows. A margin
-of 20.16 um (42 sites) at the sides and 23.10 um (5 rows) at the bottom and top keeps the block's
-pins clear of the supply ring's via stacks. With `CORE_UTILIZATION` instead, the platform's
-`CORE_MARGIN` of 20.16 um is used and the floorplan moves the core up to 23.10 um.
+Give the die and the core explicitly, and place the core's lower left corner a whole number of
+sites (0.48 um) and of rows (4.62 um) from the die's origin. The tracks start at the die's origin,
+so the site centres then lie on the Metal2 tracks and the Metal1 tracks of the rows on the die's.
+The floorplan moves a core whose bottom edge is not on a whole row up to the next one. A margin of
+20.16 um (42 sites) at the sides and 23.10 um (5 rows) at the bottom and top keeps the block's pins
+clear of the supply ring's via stacks. With `CORE_UTILIZATION` instead, the platform's
+`CORE_MARGIN` of 20.16 um is used and the floorplan moves the core's bottom edge up to 23.10 um.
 
 A block of about a hundred cells has only ten rows or so, so the utilisation that you ask for is
 not the one you get. Fix the rows and the core width in whole sites, and read the achieved
@@ -109,6 +116,8 @@ adder and the interleaved-order F of the BDD tool's cases, each mapped to `cmos`
 tie cells for the terminals and `--simplify` on the CMOS adder, so that every row cell of the
 library is used. `make block` maps the parts, runs ORFS in `build/block/bdd_central/work/` and
 copies `6_final.odb`, `6_final.def`, `6_final.v` and `6_final.gds` to `build/block/bdd_central/`.
+ORFS uses every core unless you give `NUM_CORES`, and `ORFS_EXTRA` passes further ORFS
+variables (`make block NUM_CORES=2 ORFS_EXTRA="DETAILED_ROUTE_END_ITERATION=10"`).
 `make block-check` writes the figures of the run to `build/block/bdd_central/figures.md` and runs
 the checks of `python -m urmux.block check` on it. `make check` routes the block in its first
 stage and runs the drawn checks of `signoff` on the central cells and the block before anything
@@ -122,3 +131,41 @@ else.
 | `f_ptl` | `f3_interleaved.eqn` | `ptl` | 6 `urmux_mux2ptl_1`, 2 tie cells |
 
 The core is 10 rows of 96 sites (46.08 by 46.20 um) in a die of 86.40 by 92.40 um.
+
+## Figures of `bdd_central`
+
+The figures below are those that `make block-check` printed in `.ci/run` on a clean clone of
+commit 0b3d08f, restricted to two cores with `taskset -c 0,1` and ORFS run with `NUM_CORES=2`,
+while other simulations loaded the same eight-core machine. The run ended `SIGNOFF OPEN`, and its
+`routed` check passed 11 of 11 items: every row cell as now drawn, the kit's KLayout deck with no
+marker, and LVS of the extracted GDS with 726 devices matched.
+
+| Figure | Value |
+|---|---|
+| ORFS flow, wall time | 74 s |
+| global route | 4.8 s |
+| detailed route | 10.1 s |
+| detailed-route iterations | 4 |
+| violations after each iteration | 17, 3, 2, 0 |
+| antenna violations (`check_antennas`) | 0 |
+| wire length | 2502 um |
+| core area | 2128.9 um2 (10 rows of 96 sites) |
+| instance area, taps included, fill excluded | 1623.3 um2 |
+| utilisation, taps included | 76.2% |
+| farthest point of a row from a tap in it | 14.40 um |
+| Icarus runs of the routed netlist | 512, 512, 64 and 64 vectors, no mismatch |
+
+| Master | Instances |
+|---|---|
+| `urmux_mux2_1` | 30 |
+| `urmux_mux2ptl_1` | 38 |
+| `urmux_inv_1` | 4 |
+| `urmux_tiehi` | 4 |
+| `urmux_tielo` | 4 |
+| `urmux_tap` | 38 (20 endcaps and 18 taps) |
+| `urmux_fill_1` | 28 |
+| `urmux_fill_2` | 22 |
+| `urmux_fill_4` | 39 |
+
+The sum of the ORFS step times was 38.3 s, of which global placement took 10.3 s. The rest of the
+wall time goes to starting OpenROAD and Yosys for each step and to the reports between them.

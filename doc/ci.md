@@ -1,26 +1,32 @@
 # CI times
 
-`.ci/run` was run on a clean clone of commit c5520ad, with the shared folder beside it and an empty
-HOME, restricted to two cores with `taskset -c 0,1` (`nproc` gave 2). The plan's budget is 60
-minutes on two cores. The run was green and ended `SIGNOFF OPEN`.
+`.ci/run` was run on a clean clone of commit 0b3d08f, with a copy of the shared folder beside it
+and an empty HOME, restricted to two cores with `taskset -c 0,1` (`nproc` gave 2). Other helpers'
+simulations ran on the same eight-core machine throughout (a load average of about 14 during the
+characterisation), so the simulation steps took several times as long as in the earlier run at
+commit c5520ad. The run was green and ended `SIGNOFF OPEN`. The budget column is the plan's, for
+two cores.
 
-| Step | Time (s) | Budget of the plan |
-|---|---|---|
-| system packages (present, none installed) | 0 | |
-| uv in a tools venv | 5 | |
-| tool check | 1 | |
-| venv and packages | 6 | 3 min |
-| cells and LEF | 3 | 3 min, with extraction |
-| characterisation, three corners | 134 | 12 min |
-| `make check`: pytest, BDD netlists and Icarus runs included | 12 | 2 min for pytest, 2 min for BDD and Icarus |
-| `make check`: restorer margins, 9 ngspice runs | 3 | |
-| `make check`: `signoff run signoff/urmux.toml` | 325 | 22 min, both configurations and faults |
-| whole run | 489 | 60 min |
+| Step | Time (s) | Budget of the plan | Earlier run, commit c5520ad (s) |
+|---|---|---|---|
+| system packages (present, none installed) | 0 | | 0 |
+| tool check | 2 | | 1 |
+| `make`: uv, venv, packages, cells and LEF | 39 | 2 min for the venv, 2 min for cells and LEF | 14 |
+| `make`: characterisation, three corners | 796 | 8 min | 134 |
+| `make check`: central stage, pin-access probe, `bdd_central` netlists and block checks | about 6 | 8 min for the whole stage | |
+| `make check`: central stage, ORFS flow of `bdd_central` (`NUM_CORES=2`) | 74 | | |
+| `make check`: central stage, `signoff run --only drc,abutment,lvs,lef,original,routed` | 65 | | |
+| `make check`: pytest, BDD netlists and Icarus runs included | 81 | 2 min for pytest, 2 min for BDD and Icarus | 12 |
+| `make check`: restorer margins, 9 ngspice runs | 15 | | 3 |
+| `make check`: `signoff run signoff/urmux.toml` | 1651 | 20 min, both configurations and faults | 325 |
+| whole run | 2729 | 60 min | 489 |
 
-The checks of the sign-off run overlap. Its `spec` check took 302 s: it runs
-`benches/ptl_swing.sp` on the extracted cells at four corners and three temperatures, with 30
-mismatch samples at tt for the locked level rows and 30 at ss_cold for the project's own rows, and
-`benches/tap_supply.sp`. `arcs` took 52 s, `logic` 63 s and the four faults 22 s.
+The central stage took about 145 s in all, within its 8 minutes. The characterisation and the
+whole sign-off run overran their rows in this run. The sign-off's `spec` check took 1562 s of its
+1651 s (302 s at commit c5520ad). It now also runs the stated bench of the three fill cells, but
+most of the difference is the load of the machine, so these two steps must be timed again on a
+machine of their own before either is made faster or moved. In the same run `arcs` took 313 s,
+`logic` 358 s, `drc` 114 s, `routed` 83 s and the five faults 87 s.
 
 ## Characterisation
 
@@ -40,5 +46,6 @@ The eight-core figures come from `python -m urmux.characterize` at commit 42ae0c
 180 s, and the two-core run above took 134 s. An earlier CI run, at commit ad0da0c while other
 simulations ran on the same machine, took 232 s.
 
-The routed block, the routability points and the sweep configuration are not built yet, so their
-budgets are not measured.
+The ORFS flow of `bdd_central` took 74 s of wall time on two cores in this run, of which 38 s were
+the steps themselves (Routed blocks, section Figures of `bdd_central`). The routability points and the
+sweep configuration are not built yet, so their budgets are not measured.
