@@ -9,7 +9,8 @@ PYTHON := $(VENV)/bin/python
 CELLS := urmux_inv_1 urmux_tiehi urmux_tielo urmux_tap urmux_mux2_1 urmux_mux2ptl_1 \
          urmux_fill_1 urmux_fill_2 urmux_fill_4
 GDS := $(CELLS:%=build/gds/%.gds)
-SOURCES := $(wildcard urmux/*.py urmux/cells/*.py)
+# the generator: a change elsewhere in urmux/ redraws no cell
+SOURCES := urmux/__init__.py urmux/template.py urmux/draw.py urmux/library.py $(wildcard urmux/cells/*.py)
 
 export UV_PYTHON_DOWNLOADS := never
 
