@@ -1,0 +1,77 @@
+* chain: urmux_inv_1 into chains of MUX2 cells, each into 10 fF
+* Each chain starts at an urmux_inv_1 whose input is a straight ramp of 100 ps from 20% to 80% of
+* VDD, so 166.667 ps from rail to rail, the slew that STA is given. B and S of every MUX2 are low,
+* so each passes A to Y. The input rises at 1 ns (every net after the inverter falls) and falls
+* at 21 ns (they rise). Net k of a chain is the output of its stage k, net 0 the inverter input.
+* Arc k runs from net k-1 to net k, 50% to 50%, and the path from net 0 to the last net.
+vvdd vdd 0 {vdd}
+vptl2 ptl2_0 0 pwl(0 0 1n 0 1.166667n {vdd} 21n {vdd} 21.166667n 0)
+vptl4 ptl4_0 0 pwl(0 0 1n 0 1.166667n {vdd} 21n {vdd} 21.166667n 0)
+vcmos2 cmos2_0 0 pwl(0 0 1n 0 1.166667n {vdd} 21n {vdd} 21.166667n 0)
+
+* ptl2: two pass-transistor MUX2
+xptl2_1 ptl2_0 ptl2_1 vdd 0 urmux_inv_1
+xptl2_2 ptl2_1 0 0 ptl2_2 vdd 0 urmux_mux2ptl_1
+xptl2_3 ptl2_2 0 0 ptl2_3 vdd 0 urmux_mux2ptl_1
+cptl2 ptl2_3 0 10f
+
+* ptl4: four pass-transistor MUX2
+xptl4_1 ptl4_0 ptl4_1 vdd 0 urmux_inv_1
+xptl4_2 ptl4_1 0 0 ptl4_2 vdd 0 urmux_mux2ptl_1
+xptl4_3 ptl4_2 0 0 ptl4_3 vdd 0 urmux_mux2ptl_1
+xptl4_4 ptl4_3 0 0 ptl4_4 vdd 0 urmux_mux2ptl_1
+xptl4_5 ptl4_4 0 0 ptl4_5 vdd 0 urmux_mux2ptl_1
+cptl4 ptl4_5 0 10f
+
+* cmos2: two static CMOS MUX2
+xcmos2_1 cmos2_0 cmos2_1 vdd 0 urmux_inv_1
+xcmos2_2 cmos2_1 0 0 cmos2_2 vdd 0 urmux_mux2_1
+xcmos2_3 cmos2_2 0 0 cmos2_3 vdd 0 urmux_mux2_1
+ccmos2 cmos2_3 0 10f
+
+.control
+set num_threads=1
+tran 1p 41n 0 2p
+let half = v(vdd)[0] / 2
+
+* measure the falling chain: input rises at 1 ns
+meas tran ptl2_fall_arc1 trig v(ptl2_0) val=$&half rise=1 td=0.5n targ v(ptl2_1) val=$&half fall=1 td=0.5n
+meas tran ptl2_fall_arc2 trig v(ptl2_1) val=$&half fall=1 td=0.5n targ v(ptl2_2) val=$&half fall=1 td=0.5n
+meas tran ptl2_fall_arc3 trig v(ptl2_2) val=$&half fall=1 td=0.5n targ v(ptl2_3) val=$&half fall=1 td=0.5n
+meas tran ptl2_fall_path trig v(ptl2_0) val=$&half rise=1 td=0.5n targ v(ptl2_3) val=$&half fall=1 td=0.5n
+meas tran ptl4_fall_arc1 trig v(ptl4_0) val=$&half rise=1 td=0.5n targ v(ptl4_1) val=$&half fall=1 td=0.5n
+meas tran ptl4_fall_arc2 trig v(ptl4_1) val=$&half fall=1 td=0.5n targ v(ptl4_2) val=$&half fall=1 td=0.5n
+meas tran ptl4_fall_arc3 trig v(ptl4_2) val=$&half fall=1 td=0.5n targ v(ptl4_3) val=$&half fall=1 td=0.5n
+meas tran ptl4_fall_arc4 trig v(ptl4_3) val=$&half fall=1 td=0.5n targ v(ptl4_4) val=$&half fall=1 td=0.5n
+meas tran ptl4_fall_arc5 trig v(ptl4_4) val=$&half fall=1 td=0.5n targ v(ptl4_5) val=$&half fall=1 td=0.5n
+meas tran ptl4_fall_path trig v(ptl4_0) val=$&half rise=1 td=0.5n targ v(ptl4_5) val=$&half fall=1 td=0.5n
+meas tran cmos2_fall_arc1 trig v(cmos2_0) val=$&half rise=1 td=0.5n targ v(cmos2_1) val=$&half fall=1 td=0.5n
+meas tran cmos2_fall_arc2 trig v(cmos2_1) val=$&half fall=1 td=0.5n targ v(cmos2_2) val=$&half fall=1 td=0.5n
+meas tran cmos2_fall_arc3 trig v(cmos2_2) val=$&half fall=1 td=0.5n targ v(cmos2_3) val=$&half fall=1 td=0.5n
+meas tran cmos2_fall_path trig v(cmos2_0) val=$&half rise=1 td=0.5n targ v(cmos2_3) val=$&half fall=1 td=0.5n
+
+* measure the rising chain: input falls at 21 ns
+meas tran ptl2_rise_arc1 trig v(ptl2_0) val=$&half fall=1 td=20.5n targ v(ptl2_1) val=$&half rise=1 td=20.5n
+meas tran ptl2_rise_arc2 trig v(ptl2_1) val=$&half rise=1 td=20.5n targ v(ptl2_2) val=$&half rise=1 td=20.5n
+meas tran ptl2_rise_arc3 trig v(ptl2_2) val=$&half rise=1 td=20.5n targ v(ptl2_3) val=$&half rise=1 td=20.5n
+meas tran ptl2_rise_path trig v(ptl2_0) val=$&half fall=1 td=20.5n targ v(ptl2_3) val=$&half rise=1 td=20.5n
+meas tran ptl4_rise_arc1 trig v(ptl4_0) val=$&half fall=1 td=20.5n targ v(ptl4_1) val=$&half rise=1 td=20.5n
+meas tran ptl4_rise_arc2 trig v(ptl4_1) val=$&half rise=1 td=20.5n targ v(ptl4_2) val=$&half rise=1 td=20.5n
+meas tran ptl4_rise_arc3 trig v(ptl4_2) val=$&half rise=1 td=20.5n targ v(ptl4_3) val=$&half rise=1 td=20.5n
+meas tran ptl4_rise_arc4 trig v(ptl4_3) val=$&half rise=1 td=20.5n targ v(ptl4_4) val=$&half rise=1 td=20.5n
+meas tran ptl4_rise_arc5 trig v(ptl4_4) val=$&half rise=1 td=20.5n targ v(ptl4_5) val=$&half rise=1 td=20.5n
+meas tran ptl4_rise_path trig v(ptl4_0) val=$&half fall=1 td=20.5n targ v(ptl4_5) val=$&half rise=1 td=20.5n
+meas tran cmos2_rise_arc1 trig v(cmos2_0) val=$&half fall=1 td=20.5n targ v(cmos2_1) val=$&half rise=1 td=20.5n
+meas tran cmos2_rise_arc2 trig v(cmos2_1) val=$&half rise=1 td=20.5n targ v(cmos2_2) val=$&half rise=1 td=20.5n
+meas tran cmos2_rise_arc3 trig v(cmos2_2) val=$&half rise=1 td=20.5n targ v(cmos2_3) val=$&half rise=1 td=20.5n
+meas tran cmos2_rise_path trig v(cmos2_0) val=$&half fall=1 td=20.5n targ v(cmos2_3) val=$&half rise=1 td=20.5n
+
+* print every delay in ps; the index ends the variable's name, so the unit can follow it, and
+* a failed measure prints an empty value because ps is cleared after each
+foreach name ptl2_fall_arc1 ptl2_fall_arc2 ptl2_fall_arc3 ptl2_fall_path ptl4_fall_arc1 ptl4_fall_arc2 ptl4_fall_arc3 ptl4_fall_arc4 ptl4_fall_arc5 ptl4_fall_path cmos2_fall_arc1 cmos2_fall_arc2 cmos2_fall_arc3 cmos2_fall_path ptl2_rise_arc1 ptl2_rise_arc2 ptl2_rise_arc3 ptl2_rise_path ptl4_rise_arc1 ptl4_rise_arc2 ptl4_rise_arc3 ptl4_rise_arc4 ptl4_rise_arc5 ptl4_rise_path cmos2_rise_arc1 cmos2_rise_arc2 cmos2_rise_arc3 cmos2_rise_path
+  let ps = $name * 1e12
+  echo $name[0]_ps = $&ps
+  unlet ps
+end
+.endc
+.end
