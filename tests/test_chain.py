@@ -186,7 +186,7 @@ def test_ptl2_delays_by_a_second_reading(tmp_path):
         times += [crossing(time, nets[k], half, edge == "rise", after) for k in (1, 2, 3)]
         for stage in (1, 2, 3):
             second = (times[stage] - times[stage - 1]) * 1e12
-            print(f"ptl2 {edge} arc {stage}: deck {printed[('ptl2', edge, stage)]:.2f} ps, waveform {second:.2f} ps")
+            print(f"ptl2 {edge} arc {stage}: deck {printed[('ptl2', edge, stage)]:.3f} ps, waveform {second:.3f} ps")
             assert printed[("ptl2", edge, stage)] == pytest.approx(second, rel=0.01, abs=0.5)
         path = (times[3] - times[0]) * 1e12
         assert printed[("ptl2", edge, "path")] == pytest.approx(path, rel=0.01, abs=0.5)

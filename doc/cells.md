@@ -144,3 +144,22 @@ The pass-transistor MUX2 is slower than the static one at every corner. Its risi
 for X to climb through the pass device to I1's switching point, which takes longest at ss and
 -40 C, and its falling output waits for A to pull X down against the keeper. Blocks of this style
 must therefore be timed with the worse of the two slow Liberty files.
+
+## Timing in a chain
+
+The own bench `chain` times an `urmux_inv_1` driving two or four MUX2 cells in series, A to Y, in
+ngspice on the extracted netlists and in OpenSTA on the corner's Liberty. The document Chain timing
+describes it and gives every arc. `signoff sim signoff/urmux.toml chain --corner CORNER` at commit
+1d30fa1 gave these errors, (STA - SPICE) / SPICE, for the pass-transistor chains (`ptl2` and
+`ptl4`) beside the static CMOS chain (`cmos2`). The arc column is the arc with the largest error in
+size, inverter arcs included, and the path column the least path error, both edges.
+
+| Corner | Pass-transistor arc (%) | Pass-transistor path (%) | CMOS arc (%) | CMOS path (%) |
+|---|---|---|---|---|
+| tt | +72.69 | -6.54 | -5.41 | -3.77 |
+| ss | +76.37 | -5.14 | -5.17 | -3.02 |
+| ss_cold | +59.49 | -2.65 | -5.33 | -3.09 |
+| sf_cold, slower slow file per arc | +85.91 | +47.17 | +33.97 | +24.84 |
+
+On its own, the static CMOS chain is within both limits at tt, ss and ss_cold. The pass-transistor chains miss
+the arc row at every corner and the path row at tt and ss, and both rows stay open.
