@@ -6,13 +6,14 @@ UV := $(TOOLS)/bin/uv
 UV_VERSION := 0.13.15
 VENV := .venv
 PYTHON := $(VENV)/bin/python
-CELLS := urmux_inv_1 urmux_tiehi urmux_tielo urmux_tap urmux_mux2_1 urmux_mux2ptl_1
+CELLS := urmux_inv_1 urmux_tiehi urmux_tielo urmux_tap urmux_mux2_1 urmux_mux2ptl_1 \
+         urmux_fill_1 urmux_fill_2 urmux_fill_4
 GDS := $(CELLS:%=build/gds/%.gds)
 SOURCES := $(wildcard urmux/*.py urmux/cells/*.py)
 
 export UV_PYTHON_DOWNLOADS := never
 
-.PHONY: all tools venv gds lef liberty verilog views check test restorer signoff pending clean
+.PHONY: all tools venv gds lef liberty verilog views check test pinaccess restorer signoff pending clean
 
 all: gds lef liberty verilog
 
@@ -65,6 +66,9 @@ views: all
 test: all
 	@began=$$SECONDS; $(PYTHON) -m pytest -q tests; echo "pytest took $$((SECONDS - began)) s"
 
+pinaccess: gds
+	$(PYTHON) -m urmux.pinaccess --pending signoff/pending $(CELLS)
+
 restorer: all
 	@began=$$SECONDS; $(PYTHON) -m urmux.restorer; echo "restorer margins took $$((SECONDS - began)) s"
 
@@ -74,7 +78,7 @@ signoff: all
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-check: test restorer signoff
+check: pinaccess test restorer signoff
 
 clean:
 	rm -rf build

@@ -7,7 +7,8 @@ Metal2 track so that select lines and constants stay easy to reach.
 
 The library so far holds the two central MUX2 cells, `urmux_mux2_1` (static CMOS) and
 `urmux_mux2ptl_1` (NMOS pass pair with a restoring output stage), the inverter `urmux_inv_1`, the
-tie cells `urmux_tiehi` and `urmux_tielo`, and the tap and endcap cell `urmux_tap`. The template is
+tie cells `urmux_tiehi` and `urmux_tielo`, the tap and endcap cell `urmux_tap`, and the fill cells
+`urmux_fill_1`, `urmux_fill_2` and `urmux_fill_4`. The template is
 described in [doc/template.md](doc/template.md) and the cells in [doc/cells.md](doc/cells.md).
 The command `urmux bdd` turns logic equations into a netlist of MUX2 cells, one per node of a
 reduced ordered BDD, and `urmux map` maps it onto a cell style ([doc/bdd.md](doc/bdd.md)). What is not built or not met yet is listed, one row each, in
@@ -20,7 +21,7 @@ You need the tools listed below on your PATH and `PDK_ROOT` pointing at the fold
 
 ```
 make          # draws the cells, writes LEF, characterises Liberty and writes Verilog, all into build/
-make check    # runs the tests, the restorer margins and the sign-off
+make check    # runs the pin-access probe, the tests, the restorer margins and the sign-off
 ```
 
 `make` sets up everything it needs on first use. It installs uv into `build/tools` with the
@@ -45,7 +46,7 @@ A run that ends `SIGNOFF OPEN` passed everything except the items in `signoff/pe
 | Magic | 8.3.629 | extraction for LVS, run by signoff |
 | Netgen | 1.5.321 | LVS, run by signoff |
 | ngspice | 45, with the kit's `.spiceinit` | |
-| OpenROAD | 26Q2 | tap placement probe |
+| OpenROAD | 26Q2 | tap placement probe, second count of the pin access points |
 | Icarus Verilog | 13.0 | exhaustive simulation of the BDD netlists |
 | uv | 0.13.15 | makes the venv; `make` installs it into `build/tools` |
 | Python | 3.12.1 | venv made with uv |
@@ -75,13 +76,14 @@ through pyenv and otherwise on PATH, and you can name it with `PYTHON312=/path/t
 | `urmux/verilog.py` | Verilog models from the typical Liberty |
 | `urmux/bdd/`, `urmux/cli.py` | equation reader, ROBDD, MUX2 netlist writer, style mapper, Icarus harness |
 | `urmux/taps.py`, `flow/tapcell_probe.tcl` | tap placement probe in OpenROAD |
+| `urmux/pinaccess.py`, `flow/pinaccess_probe.tcl` | Via1 access points of every pin, from the GDS and in OpenROAD (`make pinaccess`) |
 | `urmux/restorer.py`, `benches/ptl_restorer.sp` | restore and fight margins of the pass-transistor MUX2 |
 | `benches/ptl_swing.sp` | swing bench that `signoff` runs for the `ptl_swing` rows |
 | `cells/*.cdl` | schematics, written from the circuit |
 | `lef/urmux.lef` | committed LEF, generated |
 | `lib/*.lib` | committed Liberty at tt, ss and ss at -40 C, generated |
 | `verilog/urmux.v` | committed Verilog models, generated |
-| `benches/tap_supply.sp` | stated bench of the tap cell |
+| `benches/tap_supply.sp`, `benches/fill_supply.sp` | stated benches of the tap and fill cells |
 | `signoff/` | sign-off configuration, the locked limits copy and the pending list |
 | `tests/` | pytest tests, their inputs in `tests/cases/` and fault patches in `tests/faults/` |
 | `doc/` | template, cells, swing results, BDD tool, design review, CI times |

@@ -13,10 +13,13 @@ are A (selected when S is low), B (selected when S is high), S and Y.
 | `urmux_inv_1` | Y = !A | inverter | 3 | 1.44 | 6.6528 |
 | `urmux_tiehi` | HI = 1 | diode-connected NMOS holds the gate of a PMOS pull-up | 3 | 1.44 | 6.6528 |
 | `urmux_tielo` | LO = 0 | diode-connected PMOS holds the gate of an NMOS pull-down | 3 | 1.44 | 6.6528 |
-| `urmux_tap` | none | N+ NWell tie to VDD, P+ substrate tie to VSS | 2 | 0.96 | 4.4352 |
+| `urmux_tap` | none | N+ NWell tie to VDD under a pSD band, P+ substrate tie to VSS | 2 | 0.96 | 4.4352 |
+| `urmux_fill_1` | none | rails, NWell and pSD, no devices | 1 | 0.48 | 2.2176 |
+| `urmux_fill_2` | none | rails, NWell and pSD, no devices | 2 | 0.96 | 4.4352 |
+| `urmux_fill_4` | none | rails, NWell and pSD, no devices | 4 | 1.92 | 8.8704 |
 
-The areas are the figures `CELL.area_um2` of `signoff run signoff/urmux.toml` at commit 7806c63,
-which also passed drc, abutment, lvs, pex, lef and original for all six cells. The kit's
+The areas are the figures `CELL.area_um2` of `signoff run signoff/urmux.toml` at commit 392352e,
+which also passed drc, abutment, lvs, pex, lef and original for all nine cells. The kit's
 `sg13g2_mux2_1` is 4.80 um by 3.78 um (18.144 um2). `urmux_mux2_1` is 2% smaller than it and
 `urmux_mux2ptl_1` is 22% larger, so the pass-transistor cell misses its area goal (see below).
 
@@ -46,7 +49,94 @@ which also passed drc, abutment, lvs, pex, lef and original for all six cells. T
 | `urmux_inv_1` | A 0.72, Y 1.20 |
 | `urmux_tiehi`, `urmux_tielo` | HI or LO 1.20 |
 
-VDD and VSS are the rails of every cell. Neither tie cell connects a gate to a rail.
+VDD and VSS are the rails of every cell. Neither tie cell connects a gate to a rail. The tap and
+fill cells have no other pins.
+
+## Tap and fill cells
+
+The tap ties the NWell to VDD with N+ diffusion in its upper half and the substrate to VSS with
+P+ diffusion in its lower half. Every other row cell has pSD from y = 2.28 um to its top edge. The
+tap once had no pSD in its upper half at all, so where `tapcell` put two taps in rows that share
+VDD corner to corner, the pSD of the two rows met at that corner only, and the kit deck found
+pSD.a and pSD.b there. The tap now carries a full-width pSD band along its VDD edge, and its N+
+tie moved down below the band. Every cell then continues pSD along the whole VDD edge, whatever
+meets it at a corner.
+
+| Shape of `urmux_tap` (um) | Before (commit 5406ca3) | Now (commit 392352e) |
+|---|---|---|
+| pSD in the upper half | none | 0 to 0.96, y 4.31 to 4.62 (pSD.a 0.31) |
+| N+ tie Activ | 0.24 to 0.72, y 3.53 to 4.51 | 0.24 to 0.72, y 3.30 to 4.28 (pSD.d1 0.03 below the band) |
+| N+ tie contacts | three, y 3.60 to 4.44 | three, y 3.37 to 4.21 |
+| pSD over the P+ tie | 0.21 to 0.75, y 0.16 to 1.20 | unchanged |
+| P+ tie Activ | 0.24 to 0.72, y 0.19 to 1.17 | unchanged |
+
+A fill cell is the frame of the row template and nothing else: the rails, NWell from y = 2.10 um to
+4.93 um and pSD from y = 2.28 um to the top edge, over one, two or four sites. Its LEF class is
+CORE SPACER, and each Liberty file gives its area and its two supply pins. An empty site between
+two cells leaves a 0.48 um space between their NWells, which breaks NW.b (0.62 um), so every empty
+site of a block must be filled. The stated bench `benches/fill_supply.sp` measures the current from
+VDD to VSS through each fill cell at the corner's supply and 10% above it, and the rows
+`fill1_vdd_current` to `fill4_vdd_current_high` bound it at 1 nA at every corner at -40, 25 and
+125 C, as the rows of the tap do.
+
+Until a routed block exists, both changes were shown on GDS arrays built outside the repository
+and run through the kit deck (`run_drc.py --no_density`, KLayout 0.30.8), once with the tap of
+commit 5406ca3 and once with the cells of commit 392352e. The corner array has four rows (N, FS,
+N, FS) of 143 sites with 24 tap pairs meeting corner to corner, eight across each of the three
+shared rails, among `urmux_inv_1`, `urmux_mux2_1`, `urmux_mux2ptl_1`, the tie cells and the fill
+cells. Each pair has one tap N or FN in an unflipped row and one FS or S in a flipped row, in all
+four combinations and on both diagonals. The probe array places cells
+where OpenROAD's `tapcell` with the template's line and `filler_placement` put them on the
+floorplan of `tests/test_taps.py`, which has one such corner. The gap array has four rows with
+seven one-site holes each, empty or filled by `urmux_fill_1`.
+
+| Array | Tap before | Tap now |
+|---|---|---|
+| corner, 24 pairs | 32 pSD.a, 32 pSD.b (two of each at the 16 corners on VDD, none at the 8 on VSS) | none |
+| probe floorplan, filled | 2 pSD.a, 2 pSD.b (at x = 39.84 um on the VDD rail of rows 0 and 1) | none |
+
+| Array | Holes empty | Holes filled |
+|---|---|---|
+| gap, 28 one-site holes | 8 NW.b, 10 NW.b1, 20 LU.a | none |
+
+## Pin access
+
+A router reaches a pin with a Via1 on the pin's Metal2 track. Such a via is legal where its Metal1
+pad keeps M1.b (0.18 um) to every other Metal1 of the cell, rails included, leaves no notch or
+sliver in the pin's own Metal1 and stays 0.09 um inside the cell's left and right edges. The kit's
+technology LEF offers three single-cut Via1 pads (0.21 by 0.29 um, 0.29 by 0.21 um and 0.29 by
+0.29 um). An access point is a crossing of a Metal2 track and a Metal1 track inside the pin where
+at least one of them fits. Every signal pin must have one in every orientation, and a pin with
+fewer than two is listed in `signoff/pending` as `plan:access:CELL.PIN`.
+
+`make pinaccess` (run by `make check`) counts the points of every pin from the drawn GDS in the
+orientations N, FN, FS and S, prints a table and fails when a pin has none or when the pending
+list does not match the pins with fewer than two. The track grid is symmetric about both cell
+axes, so every pin has the same count in all four orientations. `tests/test_pinaccess.py` places
+every cell in every orientation in OpenROAD, runs the detailed router's own `pin_access` and
+compares the on-track Via1 points that OpenROAD keeps with the probe's, pin by pin.
+
+The table is the output of `python -m urmux.pinaccess --markdown` on the six cells at commit
+98dac06. It lists the points of each pin in N, in um from the cell's lower left corner, and the
+count in each orientation. No pin has fewer than two, so `signoff/pending` has no access row. At
+the same commit, `tests/test_pinaccess.py` found exactly these points with OpenROAD on all 12
+signal pins in all four orientations. The earlier layout of S, kept as the fault
+`ptl_s_access_blocked`, gave S no point in the probe and `DRT-0073` in OpenROAD.
+
+| Cell | Pin | Access points in N (x, y in um) | N | FN | FS | S |
+|---|---|---|---|---|---|---|
+| `urmux_inv_1` | A | (0.72, 1.47), (0.72, 1.89), (0.72, 2.31), (0.72, 2.73) | 4 | 4 | 4 | 4 |
+| `urmux_inv_1` | Y | (1.20, 0.63), (1.20, 1.05), (1.20, 1.47), (1.20, 1.89), (1.20, 2.31), (1.20, 2.73), (1.20, 3.15), (1.20, 3.57), (1.20, 3.99) | 9 | 9 | 9 | 9 |
+| `urmux_tiehi` | HI | (1.20, 2.73), (1.20, 3.15), (1.20, 3.57), (1.20, 3.99) | 4 | 4 | 4 | 4 |
+| `urmux_tielo` | LO | (1.20, 0.63), (1.20, 1.05), (1.20, 1.47) | 3 | 3 | 3 | 3 |
+| `urmux_mux2_1` | A | (1.20, 1.89), (1.20, 2.31) | 2 | 2 | 2 | 2 |
+| `urmux_mux2_1` | B | (2.64, 2.31), (2.64, 2.73) | 2 | 2 | 2 | 2 |
+| `urmux_mux2_1` | S | (0.72, 1.89), (0.72, 2.31), (0.72, 2.73) | 3 | 3 | 3 | 3 |
+| `urmux_mux2_1` | Y | (3.60, 0.63), (3.60, 1.05), (3.60, 1.47), (3.60, 1.89), (3.60, 2.31), (3.60, 2.73), (3.60, 3.15), (3.60, 3.57), (3.60, 3.99) | 9 | 9 | 9 | 9 |
+| `urmux_mux2ptl_1` | A | (1.68, 0.63), (1.68, 1.05), (1.68, 1.47) | 3 | 3 | 3 | 3 |
+| `urmux_mux2ptl_1` | B | (2.64, 0.63), (2.64, 1.05), (2.64, 1.47) | 3 | 3 | 3 | 3 |
+| `urmux_mux2ptl_1` | S | (0.72, 2.31), (0.72, 2.73) | 2 | 2 | 2 | 2 |
+| `urmux_mux2ptl_1` | Y | (4.56, 0.63), (4.56, 1.05), (4.56, 1.47), (4.56, 1.89), (4.56, 2.31), (4.56, 2.73), (4.56, 3.15), (4.56, 3.57), (4.56, 3.99) | 9 | 9 | 9 | 9 |
 
 ## Static CMOS MUX2
 
@@ -58,12 +148,23 @@ right). S crosses under Z in poly and SB over it in Metal1. Z reaches the output
 from each drain, so Metal1 can pass between the two branches. This is what fits the cell into
 eight sites.
 
+SB runs from the select inverter to the crossed columns at y = 1.405 to 1.565 um, 0.115 um lower
+than the crossing itself needs, so that a Via1 pad on the lowest Metal1 track of pin A (y = 1.89 um)
+keeps M1.b to it. The low branch of Z therefore leaves its drain column at the contacts and climbs
+to the output gate's level only 0.17 um past SB's lower corner. A's gate contact sits at
+y = 2.345 um, high enough that its Metal1 cover leaves no notch above that pad. A thus has access
+points on both of its Metal1 tracks.
+
 ## Restoring pass-transistor MUX2
 
 An inverter makes nS from S. NMOS MA (gate nS) passes A and MB (gate S) passes B onto X. I1 turns X
 into XB, the keeper MK (gate XB) pulls X to VDD once XB is low, and I2 drives Y from XB. The pass
 devices bring X only to about VDD minus a threshold, so I1 is skewed to switch low and the cell has
 two margins, both of which must be at least 50 mV.
+
+The Metal1 link that carries nS from the select inverter's drains to MA's gate contact runs at
+x = 1.045 to 1.205 um. It is 0.18 um from the right edge of a 0.29 um wide Via1 pad on the Metal2
+track of S (x = 0.72 um), so S has access points at y = 2.31 and 2.73 um with every kit pad.
 
 | Margin | Definition |
 |---|---|
@@ -128,17 +229,19 @@ VDD less the static current and, for a rising output, the load's CV2.
 The views are `lib/urmux_typ_1p20V_25C.lib`, `lib/urmux_slow_1p08V_125C.lib`,
 `lib/urmux_slow_1p08V_m40C.lib` and `verilog/urmux.v`, whose specify delays are the typical
 tables' values at 0.0966 ns and 23.4 fF. Each MUX2 family has its own `cell_footprint`
-(`urmux_mux2`, `urmux_mux2ptl`), so that a repair step can't change the style of a node.
+(`urmux_mux2`, `urmux_mux2ptl`), so that a repair step can't change the style of a node. The tap
+and fill cells have no logic, so their Liberty cells hold the area and the two supply pins only,
+and their Verilog modules have no ports.
 
 The table gives the A to Y delay at 0.0966 ns and 23.4 fF from the committed Liberty files of
-commit 42ae0c6, beside the kit's `sg13g2_mux2_1` (A0 to X) at the same point of its own Liberty.
+commit 98dac06, beside the kit's `sg13g2_mux2_1` (A0 to X) at the same point of its own Liberty.
 The kit ships no Liberty at ss, 1.08 V and -40 C.
 
 | Corner | `urmux_inv_1` rise / fall (ns) | `urmux_mux2_1` rise / fall (ns) | `urmux_mux2ptl_1` rise / fall (ns) | `sg13g2_mux2_1` rise / fall (ns) |
 |---|---|---|---|---|
-| tt, 1.20 V, 25 C | 0.112 / 0.099 | 0.178 / 0.179 | 0.231 / 0.481 | 0.183 / 0.204 |
+| tt, 1.20 V, 25 C | 0.112 / 0.099 | 0.177 / 0.179 | 0.231 / 0.481 | 0.183 / 0.204 |
 | ss, 1.08 V, 125 C | 0.154 / 0.138 | 0.266 / 0.272 | 0.415 / 0.810 | 0.269 / 0.302 |
-| ss, 1.08 V, -40 C | 0.156 / 0.139 | 0.268 / 0.276 | 1.727 / 0.672 | none |
+| ss, 1.08 V, -40 C | 0.156 / 0.139 | 0.268 / 0.276 | 1.729 / 0.672 | none |
 
 The pass-transistor MUX2 is slower than the static one at every corner. Its rising output waits
 for X to climb through the pass device to I1's switching point, which takes longest at ss and
