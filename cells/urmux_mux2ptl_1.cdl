@@ -10,8 +10,8 @@ MB X S B VSS sg13_lv_nmos w=1.45u l=0.13u ng=1 m=1
 * restorer I1 and keeper MK
 MN1 XB X VSS VSS sg13_lv_nmos w=1.45u l=0.13u ng=1 m=1
 MP1 XB X VDD VDD sg13_lv_pmos w=0.15u l=0.26u ng=1 m=1
-MK X XB VDD VDD sg13_lv_pmos w=0.3u l=0.3u ng=1 m=1
+MK X XB VDD VDD sg13_lv_pmos w=0.3u l=0.25u ng=1 m=1
 * output inverter I2
-MN2 Y XB VSS VSS sg13_lv_nmos w=0.8u l=0.13u ng=1 m=1
-MP2 Y XB VDD VDD sg13_lv_pmos w=1.2u l=0.13u ng=1 m=1
+MN2 Y XB VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=1 m=1
+MP2 Y XB VDD VDD sg13_lv_pmos w=1.6u l=0.13u ng=1 m=1
 .ENDS

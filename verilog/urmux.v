@@ -36,10 +36,10 @@ module urmux_mux2ptl_1 (A, B, S, Y);
   output Y;
   assign Y = S ? B : A;
   specify
-    (A => Y) = (0.2307, 0.4815);
-    (B => Y) = (0.2453, 0.4797);
-    if (A == 1'b0 && B == 1'b1) (S => Y) = (0.3214, 0.5117);
-    if (A == 1'b1 && B == 1'b0) (S => Y) = (0.3226, 0.4641);
+    (A => Y) = (0.2252, 0.4836);
+    (B => Y) = (0.2400, 0.4817);
+    if (A == 1'b0 && B == 1'b1) (S => Y) = (0.3160, 0.5137);
+    if (A == 1'b1 && B == 1'b0) (S => Y) = (0.3170, 0.4661);
   endspecify
 endmodule
 `endcelldefine

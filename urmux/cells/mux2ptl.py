@@ -8,11 +8,11 @@ DEFAULTS = {
     "fingers": 1,
     "footprint": "urmux_mux2ptl",
     "pass_width": 1.45,
-    "restorer": {"wn": 1.45, "wp": 0.15, "lp": 0.26, "wk": 0.30, "lk": 0.30},
+    "restorer": {"wn": 1.45, "wp": 0.15, "lp": 0.26, "wk": 0.30, "lk": 0.25},
     "wn_select": 0.50,
     "wp_select": 0.75,
-    "wn_out": 0.80,
-    "wp_out": 1.20,
+    "wn_out": 1.20,
+    "wp_out": 1.60,
 }
 SITES = 10
 PIN_COLUMN = {"S": 1, "A": 3, "B": 5, "Y": 9}
