@@ -32,11 +32,12 @@ library that it concerns, and that part has a row in ``signoff/pending``.
      - A third corner ``ss_cold`` and the ``x_restore`` rows.
      - ``signoff run signoff/urmux.toml`` runs ``benches/ptl_swing.sp`` on the extracted
        ``urmux_mux2ptl_1`` at tt, ss, ss_cold and sf_cold, each at -40, 25 and 125 C. The row
-       ``ptl1_x_restore`` is met with 1.97 ns at ss and -40 C, and the own row
-       ``ptl1_x_restore_cold_mc`` with 2.71 ns in the worst of 30 mismatch samples.
+       ``ptl1_x_restore`` is met with 2.05 ns at ss and -40 C, and the own row
+       ``ptl1_x_restore_cold_mc`` with 2.58 ns in the worst of 30 mismatch samples, in
+       ``signoff run -j 2 signoff/urmux.toml`` at commit d7d4689.
        ``tests/test_ptl_swing.py`` reads the restore time a second way from the same waveform.
-       The Liberty file ``urmux_slow_1p08V_m40C.lib`` gives 1.73 ns from A to Y rising at
-       0.0966 ns and 23.4 fF, and the ``arcs`` check passes on it at ``ss_cold``.
+       The Liberty file ``urmux_slow_1p08V_m40C.lib`` of that commit gives 1.80 ns from A to Y
+       rising at 0.0966 ns and 23.4 fF, and the ``arcs`` check passes on it at ``ss_cold``.
    * - 3
      - A kind "cells" sweep configuration demands ``routed``, ``liberty`` and ``arcs`` for every
        variant.
@@ -74,8 +75,8 @@ library that it concerns, and that part has a row in ``signoff/pending``.
      - medium
      - Two margins of 50 mV replace the rule.
      - ``python -m urmux.restorer`` (run by ``make check``) prints both margins at tt, ss and sf
-       from -40 to 125 C on the schematic. The smallest are 58 mV (restore, ss, -40 C) and 364 mV
-       (fight, tt, 125 C). ``tests/test_restorer.py`` refuses a margin of 49.9 mV and compares the
+       from -40 to 125 C on the schematic. The smallest are 60 mV (restore, ss, -40 C) and 356 mV
+       (fight, tt, 125 C) at commit d7d4689. ``tests/test_restorer.py`` refuses a margin of 49.9 mV and compares the
        swept switching point with that of I1 tied as a self-biased inverter. The levels of X and Y
        are held by the ``ptl1_*`` rows of ``signoff run signoff/urmux.toml``.
    * - 9
@@ -124,14 +125,17 @@ where they held for the plan.
      - Held. With 30 mismatch samples at ``ss_cold``, a first sizing (I1 PMOS 0.15/0.13, keeper
        0.30/0.60) restored X in 2.23 ns nominally but in 3.07 ns in one sample, over the 3.0 ns
        limit. I1's PMOS was lengthened to 0.26 um and the keeper shortened to 0.30 um, and the
-       worst sample is now 2.71 ns. The own rows ``ptlN_*_cold_mc`` of ``signoff/urmux.toml``
-       keep the case.
+       worst sample became 2.71 ns. With I2 and the keeper sized for the chain rows (I2
+       1.20/1.60 um, keeper 0.30/0.25 um, commit d7d4689) it is 2.58 ns. The own rows
+       ``ptlN_*_cold_mc`` of ``signoff/urmux.toml`` keep the case.
    * - 2
      - Slow NMOS with fast PMOS raises I1's switching point while the pass level stays low, so both
        margins and the restore time are worst at a corner the plan does not run.
      - Did not hold in simulation. At sf, 1.08 V and -40 C the pass level rose more than I1's
        switching point, so the restore margin was 73 mV against 58 mV at ss, the fight margin
-       448 mV against 447 mV, and the restore time 1.15 ns against 1.97 ns. The corner
+       448 mV against 447 mV, and the restore time 1.15 ns against 1.97 ns. With the sizes of
+       commit d7d4689 these are 79 mV against 60 mV, 441 mV against 442 mV, and 1.18 ns against
+       2.05 ns. The corner
        ``sf_cold`` stays in ``signoff/urmux.toml`` and in the restorer bench, so every
        ``ptl_swing`` row and both margins are still held there.
    * - 3
@@ -168,6 +172,18 @@ row names the test or run that covers it.
        repository gave 8 NW.b, 10 NW.b1 and 20 LU.a markers with 28 one-site holes empty and none
        with them filled by ``urmux_fill_1`` (``doc/cells.md``, Tap and fill cells). The ``routed``
        check on ``bdd_central`` is not yet covered (``urmux:routed``).
+   * - 14
+     - The chain rows must hold at every corner, but ``sf_cold`` has no Liberty, so the post script
+       would find no library, the figure would be missing and ``spec`` would fail.
+     - medium
+     - At ``sf_cold`` the script times each arc with the slower of the two slow Liberty files.
+     - ``signoff run -j 2 signoff/urmux.toml`` at commit d7d4689 runs the bench ``chain`` at
+       ``sf_cold`` with both slow files and prints both figures there (``chain_path_error``
+       +24.895%, met, ``chain_arc_error`` 88.405%, missed). ``tests/test_chain.py`` checks the
+       arc-by-arc pick of the slower file in both orders and fails on a missing Liberty. Both
+       slow files are slower than the transistors on every arc at ``sf_cold``, by 22% to 34% on
+       the MUX2 arcs of the static CMOS chain, so the files cover slow NMOS with fast PMOS, and
+       the arc row stays open there (``urmux:spec:chain_arc_error``, document Chain timing).
 
 Defects found by a routing trial
 --------------------------------

@@ -37,8 +37,8 @@ which also passed drc, abutment, lvs, pex, lef and original for all nine cells. 
 | `urmux_mux2ptl_1` | select inverter N, P | S | 0.50/0.13, 0.75/0.13 |
 | `urmux_mux2ptl_1` | pass devices MA, MB | nS, S | 1.45/0.13 |
 | `urmux_mux2ptl_1` | I1 N, P | X | 1.45/0.13, 0.15/0.26 |
-| `urmux_mux2ptl_1` | keeper MK | XB | 0.30/0.30 |
-| `urmux_mux2ptl_1` | I2 N, P | XB | 0.80/0.13, 1.20/0.13 |
+| `urmux_mux2ptl_1` | keeper MK | XB | 0.30/0.25 |
+| `urmux_mux2ptl_1` | I2 N, P | XB | 1.20/0.13, 1.60/0.13 |
 
 ## Pins
 
@@ -172,27 +172,35 @@ track of S (x = 0.72 um), so S has access points at y = 2.31 and 2.73 um with ev
 | Fight | an `urmux_inv_1` driving A low through MA pulls X below I1's switching point while the keeper is held fully on |
 
 `python -m urmux.restorer` runs `benches/ptl_restorer.sp` on the schematic at tt, ss and, for the
-second review's slow-NMOS fast-PMOS case, sf, each at -40, 25 and 125 C. This run, at commit
-7806c63 with the restorer sizes of the table above, printed:
+second review's slow-NMOS fast-PMOS case, sf, each at -40, 25 and 125 C. Its benches, run at commit
+d7d4689 with the sizes of the table above through the module's own functions with two workers,
+printed:
 
 | Corner | VDD (V) | T (C) | I1 switching point (V) | X at 1 ns (V) | X in the fight (V) | Restore margin (mV) | Fight margin (mV) |
 |---|---|---|---|---|---|---|---|
-| tt | 1.20 | -40 | 0.493 | 0.730 | 0.043 | 237 | 450 |
-| tt | 1.20 | 25 | 0.461 | 0.777 | 0.041 | 315 | 420 |
-| tt | 1.20 | 125 | 0.409 | 0.848 | 0.045 | 439 | 364 |
-| ss | 1.08 | -40 | 0.483 | 0.542 | 0.036 | 58 | 447 |
-| ss | 1.08 | 25 | 0.458 | 0.572 | 0.034 | 113 | 425 |
-| ss | 1.08 | 125 | 0.413 | 0.675 | 0.036 | 262 | 377 |
-| sf | 1.08 | -40 | 0.493 | 0.566 | 0.045 | 73 | 448 |
-| sf | 1.08 | 25 | 0.465 | 0.622 | 0.043 | 157 | 422 |
-| sf | 1.08 | 125 | 0.416 | 0.705 | 0.046 | 289 | 370 |
+| tt | 1.20 | -40 | 0.493 | 0.729 | 0.050 | 235 | 443 |
+| tt | 1.20 | 25 | 0.461 | 0.775 | 0.048 | 314 | 413 |
+| tt | 1.20 | 125 | 0.409 | 0.848 | 0.053 | 439 | 356 |
+| ss | 1.08 | -40 | 0.483 | 0.544 | 0.041 | 60 | 442 |
+| ss | 1.08 | 25 | 0.458 | 0.573 | 0.039 | 115 | 420 |
+| ss | 1.08 | 125 | 0.413 | 0.672 | 0.042 | 259 | 370 |
+| sf | 1.08 | -40 | 0.493 | 0.572 | 0.052 | 79 | 441 |
+| sf | 1.08 | 25 | 0.465 | 0.616 | 0.050 | 151 | 415 |
+| sf | 1.08 | 125 | 0.416 | 0.703 | 0.054 | 287 | 362 |
 
-The restore margin is smallest at ss and -40 C (58 mV). I1's PMOS is 0.15 um wide, which is
+The restore margin is smallest at ss and -40 C (60 mV). I1's PMOS is 0.15 um wide, which is
 narrower than a contact, so its diffusion widens at the contacts. I1's NMOS and the pass devices
 are 1.45 um wide, as wide as the NMOS region allows, because narrower ones left the ss, -40 C
 restore margin between 30 and 45 mV in the sizing runs. Those wide NMOS devices need three
 separate diffusion strips (pass pair, I1 with I2, select inverter), which is why the cell takes ten
 sites.
+
+I2 (1.20/0.13 um and 1.60/0.13 um) and the keeper (0.30/0.25 um) were sized for the chain rows.
+A stronger I2 brings the rising A to Y arcs closer to their tables and lets a MUX2 that drives the
+next one's A win the keeper fight sooner, but it loads XB, which slows the restore of X at ss and
+-40 C. The shorter keeper gives part of that time back. With the earlier sizes (I2 0.80/1.20 um,
+keeper 0.30/0.30 um) the worst of 30 mismatch samples restored X in 2.715 ns, and with these it
+takes 2.576 ns. The document Chain timing gives every attempt.
 
 The cell's area is 22.176 um2 against the goal of 18.144 um2 (the kit's `sg13g2_mux2_1`), 22%
 over. Eight sites would need the pass pair at one cell end, and then either nS or X would have to
@@ -234,14 +242,14 @@ and fill cells have no logic, so their Liberty cells hold the area and the two s
 and their Verilog modules have no ports.
 
 The table gives the A to Y delay at 0.0966 ns and 23.4 fF from the committed Liberty files of
-commit 98dac06, beside the kit's `sg13g2_mux2_1` (A0 to X) at the same point of its own Liberty.
+commit d7d4689, beside the kit's `sg13g2_mux2_1` (A0 to X) at the same point of its own Liberty.
 The kit ships no Liberty at ss, 1.08 V and -40 C.
 
 | Corner | `urmux_inv_1` rise / fall (ns) | `urmux_mux2_1` rise / fall (ns) | `urmux_mux2ptl_1` rise / fall (ns) | `sg13g2_mux2_1` rise / fall (ns) |
 |---|---|---|---|---|
-| tt, 1.20 V, 25 C | 0.112 / 0.099 | 0.177 / 0.179 | 0.231 / 0.481 | 0.183 / 0.204 |
-| ss, 1.08 V, 125 C | 0.154 / 0.138 | 0.266 / 0.272 | 0.415 / 0.810 | 0.269 / 0.302 |
-| ss, 1.08 V, -40 C | 0.156 / 0.139 | 0.268 / 0.276 | 1.729 / 0.672 | none |
+| tt, 1.20 V, 25 C | 0.112 / 0.099 | 0.177 / 0.179 | 0.225 / 0.484 | 0.183 / 0.204 |
+| ss, 1.08 V, 125 C | 0.154 / 0.138 | 0.266 / 0.272 | 0.408 / 0.812 | 0.269 / 0.302 |
+| ss, 1.08 V, -40 C | 0.156 / 0.139 | 0.268 / 0.276 | 1.801 / 0.675 | none |
 
 The pass-transistor MUX2 is slower than the static one at every corner. Its rising output waits
 for X to climb through the pass device to I1's switching point, which takes longest at ss and
@@ -252,17 +260,22 @@ must therefore be timed with the worse of the two slow Liberty files.
 
 The own bench `chain` times an `urmux_inv_1` driving two or four MUX2 cells in series, A to Y, in
 ngspice on the extracted netlists and in OpenSTA on the corner's Liberty. The document Chain timing
-describes it and gives every arc. `signoff sim signoff/urmux.toml chain --corner CORNER` at commit
-1d30fa1 gave these errors, (STA - SPICE) / SPICE, for the pass-transistor chains (`ptl2` and
-`ptl4`) beside the static CMOS chain (`cmos2`). The arc column is the arc with the largest error in
-size, inverter arcs included, and the path column the least path error, both edges.
+describes it, gives every arc and lists the sizes that were tried. The chain bench of
+`signoff run -j 2 signoff/urmux.toml` at commit d7d4689 gave these errors, (STA - SPICE) / SPICE,
+for the pass-transistor chains (`ptl2` and `ptl4`) beside the static CMOS chain (`cmos2`). The arc
+column is the arc with the largest error in size, inverter arcs included, and the path column the
+least path error, both edges. The pass-transistor columns at commit 1d30fa1, with I2 0.80/1.20 um
+and the keeper 0.30/0.30 um, are given for comparison.
 
-| Corner | Pass-transistor arc (%) | Pass-transistor path (%) | CMOS arc (%) | CMOS path (%) |
-|---|---|---|---|---|
-| tt | +72.69 | -6.54 | -5.41 | -3.77 |
-| ss | +76.37 | -5.14 | -5.17 | -3.02 |
-| ss_cold | +59.49 | -2.65 | -5.33 | -3.09 |
-| sf_cold, slower slow file per arc | +85.91 | +47.17 | +33.97 | +24.84 |
+| Corner | Pass-transistor arc (%) | Pass-transistor path (%) | CMOS arc (%) | CMOS path (%) | Pass-transistor arc at 1d30fa1 (%) | Pass-transistor path at 1d30fa1 (%) |
+|---|---|---|---|---|---|---|
+| tt | +78.56 | -6.16 | -5.40 | -3.75 | +72.69 | -6.54 |
+| ss | +82.97 | -4.60 | -5.18 | -3.01 | +76.37 | -5.14 |
+| ss_cold | +62.95 | -2.06 | -5.32 | -3.08 | +59.49 | -2.65 |
+| sf_cold, slower slow file per arc | +88.40 | +48.48 | +33.97 | +24.89 | +85.91 | +47.17 |
 
-On its own, the static CMOS chain is within both limits at tt, ss and ss_cold. The pass-transistor chains miss
-the arc row at every corner and the path row at tt and ss, and both rows stay open.
+On its own, the static CMOS chain is within both limits at tt, ss and ss_cold. The pass-transistor
+chains miss the arc row at every corner and the path row at tt only, and both rows stay open. The
+worst arc is the inverter's fall into A, whose Liberty capacitance is charge that mostly flows
+after A's 50% point, and the circuit cannot bring it within 15% at any size that keeps the restore
+margin.

@@ -24,28 +24,30 @@ samples at ss_cold (`ptl1_*_cold_mc`).
 
 ## Results
 
-The table gives the values of the run at commit 7806c63 without mismatch. X is restored to the
-full supply by the keeper, so its settled high level is the supply at every corner. The last column
-is the level that the pass device alone gives X 1 ns after a step on A, from
-`python -m urmux.restorer` on the schematic at the same commit. It is the internal level before
-restoring, and the restore margin is measured against it.
+The table gives the values of `signoff run -j 2 signoff/urmux.toml` at commit d7d4689 without
+mismatch. X is restored to the full supply by the keeper, so its settled high level is the supply
+at every corner. The last column is the level that the pass device alone gives X 1 ns after a step
+on A, from the restorer bench (`python -m urmux.restorer`) on the schematic at the same commit. It
+is the internal level before restoring, and the restore margin is measured against it.
 
 | Corner | VDD (V) | T (C) | X high (of VDD) | X low (of VDD) | Y high | Y low | X restore (ns) | X at 1 ns, no keeper (V) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.20 | -40 | 1.0000 | 3.3e-08 | 1.0000 | 5.8e-09 | 0.465 | 0.730 |
-| tt | 1.20 | 25 | 1.0000 | 1.3e-07 | 1.0000 | 4.4e-08 | 0.402 | 0.777 |
-| tt | 1.20 | 125 | 1.0000 | 6.7e-06 | 1.0000 | 2.8e-06 | 0.365 | 0.848 |
-| ss | 1.08 | -40 | 1.0000 | 6.2e-09 | 1.0000 | 1.0e-09 | 1.972 | 0.542 |
-| ss | 1.08 | 25 | 1.0000 | 1.6e-08 | 1.0000 | 4.3e-09 | 1.091 | 0.572 |
-| ss | 1.08 | 125 | 1.0000 | 1.3e-06 | 1.0000 | 5.9e-07 | 0.674 | 0.675 |
-| sf | 1.08 | -40 | 1.0000 | 1.8e-08 | 1.0000 | 6.4e-09 | 1.151 | 0.566 |
-| sf | 1.08 | 25 | 1.0000 | 1.9e-07 | 1.0000 | 1.4e-07 | 0.740 | 0.622 |
-| sf | 1.08 | 125 | 1.0000 | 1.0e-05 | 1.0000 | 7.9e-06 | 0.519 | 0.705 |
+| tt | 1.20 | -40 | 1.0000 | 3.3e-08 | 1.0000 | 5.9e-09 | 0.456 | 0.729 |
+| tt | 1.20 | 25 | 1.0000 | 1.3e-07 | 1.0000 | 3.8e-08 | 0.382 | 0.775 |
+| tt | 1.20 | 125 | 1.0000 | 6.7e-06 | 1.0000 | 2.3e-06 | 0.335 | 0.848 |
+| ss | 1.08 | -40 | 1.0000 | 6.2e-09 | 1.0000 | 1.0e-09 | 2.052 | 0.544 |
+| ss | 1.08 | 25 | 1.0000 | 1.6e-08 | 1.0000 | 3.8e-09 | 1.099 | 0.573 |
+| ss | 1.08 | 125 | 1.0000 | 1.3e-06 | 1.0000 | 5.0e-07 | 0.645 | 0.672 |
+| sf | 1.08 | -40 | 1.0000 | 1.8e-08 | 1.0000 | 5.4e-09 | 1.179 | 0.572 |
+| sf | 1.08 | 25 | 1.0000 | 1.9e-07 | 1.0000 | 1.2e-07 | 0.733 | 0.616 |
+| sf | 1.08 | 125 | 1.0000 | 1.1e-05 | 1.0000 | 6.5e-06 | 0.490 | 0.703 |
 
 The ss_cold corner is ss at 1.08 V, and since every row is held at all three temperatures its
 values equal those of ss. At ss, 1.08 V and -40 C, X settles at 1.0000 of VDD and restores in
-1.972 ns. With 30 mismatch samples there, the longest restore time was 2.712 ns (sample 5), within
-the 3.0 ns limit. The 1.0 ns stretch limit is missed at ss and sf from -40 to 25 C.
+2.052 ns. With 30 mismatch samples there, the longest restore time was 2.576 ns (sample 5), within
+the 3.0 ns limit. Before I2 and the keeper were sized for the chain (commit 7806c63), these were
+1.972 ns and 2.712 ns. The 1.0 ns stretch limit is missed at ss from -40 to 25 C and at sf at
+-40 C.
 
 `tests/test_ptl_swing.py` runs the bench at ss, 1.08 V and -40 C with its own models and the
 extracted netlists, writes the waveforms, and reads the restore time again by interpolating the
