@@ -15,7 +15,7 @@ SOURCES := urmux/__init__.py urmux/template.py urmux/draw.py urmux/library.py $(
 export UV_PYTHON_DOWNLOADS := never
 
 .PHONY: all tools venv gds lef liberty verilog views check test pinaccess restorer signoff pending clean \
-	block-netlists block block-check central
+	block-netlists block block-check central study-routability study-ci
 
 all: gds lef liberty verilog
 
@@ -122,7 +122,18 @@ CENTRAL_CHECKS := drc,abutment,lvs,lef,original,routed
 central: all pinaccess block-check
 	@began=$$SECONDS; signoff run signoff/urmux.toml --only $(CENTRAL_CHECKS); echo "central stage sign-off took $$((SECONDS - began)) s"
 
-check: central test restorer signoff
+# routability study: every point of flow/study/study.toml, or in CI the small netlist's point
+# nearest 70% achieved in each style, each ORFS run single-threaded
+STUDY_JOBS ?= 3
+CI_STUDY_JOBS ?= 2
+
+study-routability: all
+	@began=$$SECONDS; $(PYTHON) -m urmux.study sweep --jobs $(STUDY_JOBS); echo "routability study took $$((SECONDS - began)) s"
+
+study-ci: all
+	@began=$$SECONDS; $(PYTHON) -m urmux.study ci --jobs $(CI_STUDY_JOBS); echo "routability CI points took $$((SECONDS - began)) s"
+
+check: central study-ci test restorer signoff
 
 clean:
 	rm -rf build

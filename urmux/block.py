@@ -217,8 +217,11 @@ def wrapper(block, part, equations):
     return "\n".join(lines) + "\n"
 
 
-def simulate_parts(block, routed, workdir):
-    """Run every input vector of every part through the routed netlist; return (part, checked, wrong)."""
+def simulate_parts(block, routed, workdir, vectors=None):
+    """Run every input vector of every part through the routed netlist; return (part, checked, wrong).
+
+    Vectors, if given, maps a part's name to the only vectors that are run on it.
+    """
     routed = pathlib.Path(routed)
     try:
         text = routed.read_text()
@@ -233,7 +236,8 @@ def simulate_parts(block, routed, workdir):
         combined.write_text(text + "\n" + wrapper(block, part, equations))
         try:
             checked, wrong = simulate.run(equations[part.name], combined, folder, style=part.style,
-                                          module=f"view_{part.name}")
+                                          module=f"view_{part.name}",
+                                          vectors=vectors[part.name] if vectors else None)
         except simulate.SimulationError as error:
             raise BlockError(f"{part.name}: {error}") from None
         print(f"{part.name}: {checked} vectors, {wrong} mismatches")

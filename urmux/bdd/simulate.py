@@ -27,8 +27,11 @@ def models(style):
     return [ROOT / "verilog/urmux.v"]
 
 
-def testbench(eq, module):
-    """A bench that drives every input vector and compares the outputs with the equations."""
+def testbench(eq, module, count=None):
+    """A bench that compares the outputs with the equations on every input vector.
+
+    With a count, the bench reads that many vectors from vectors.mem beside it instead.
+    """
     n = len(eq.inputs)
     reference = [f"module reference_{module} ({', '.join(vname(p) for p in eq.inputs + eq.outputs)});"]
     reference += [f"  input {vname(p)};" for p in eq.inputs] + [f"  output {vname(p)};" for p in eq.outputs]
@@ -45,10 +48,13 @@ def testbench(eq, module):
         f"{', '.join(f'.{vname(p)}(got[{len(eq.outputs) - 1 - i}])' for i, p in enumerate(eq.outputs))});",
         f"  reference_{module} golden ({', '.join(f'.{vname(p)}(vector[{n - 1 - i}])' for i, p in enumerate(eq.inputs))}, "
         f"{', '.join(f'.{vname(p)}(want[{len(eq.outputs) - 1 - i}])' for i, p in enumerate(eq.outputs))});",
+        *([f"  reg [{n - 1}:0] listed [0:{count - 1}];"] if count else []),
         "  initial begin",
         "    mismatches = 0;",
         "    checked = 0;",
-        f"    for (vector = 0; checked < {2 ** n}; vector = vector + 1) begin",
+        *(['    $readmemb("vectors.mem", listed);'] if count else []),
+        (f"    for (vector = listed[0]; checked < {count}; vector = listed[checked]) begin" if count else
+         f"    for (vector = 0; checked < {2 ** n}; vector = vector + 1) begin"),
         f"      #{PERIOD_NS - 1};",
         "      if (got !== want) begin",
         "        mismatches = mismatches + 1;",
@@ -65,21 +71,34 @@ def testbench(eq, module):
     return "\n".join(reference + [""] + bench) + "\n"
 
 
-def run(eq, netlist, workdir, style=None, module=None):
-    """Return (vectors checked, mismatches) of one netlist."""
+def run(eq, netlist, workdir, style=None, module=None, vectors=None):
+    """Return (vectors checked, mismatches) of one netlist.
+
+    Vectors, if given, are dicts of input values, and only they are driven.
+    """
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise SimulationError(f"{tool} is not on PATH")
     module = module or re.search(r"^module (\w+)", pathlib.Path(netlist).read_text(), re.M).group(1)
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / "bench.v").write_text(testbench(eq, module))
+    if vectors is not None:
+        if not vectors:
+            raise SimulationError("an empty list of vectors")
+        rows = []
+        for values in vectors:
+            if set(values) != set(eq.inputs) or set(values.values()) - {0, 1}:
+                raise SimulationError(f"a vector that does not set every input to 0 or 1: {values}")
+            rows.append("".join(str(values[name]) for name in eq.inputs))
+        (workdir / "vectors.mem").write_text("\n".join(rows) + "\n")
+    (workdir / "bench.v").write_text(testbench(eq, module, len(vectors) if vectors else None))
     files = [str(workdir / "bench.v"), str(netlist)] + [str(m) for m in models(style)]
     build = subprocess.run(["iverilog", "-g2012", "-o", str(workdir / "sim"), *files],
                            capture_output=True, text=True)
     if build.returncode:
         raise SimulationError(f"iverilog failed: {build.stderr.strip()[:600]}")
-    result = subprocess.run(["vvp", "-n", str(workdir / "sim")], capture_output=True, text=True, timeout=600)
+    result = subprocess.run(["vvp", "-n", str(workdir / "sim")], capture_output=True, text=True, timeout=600,
+                            cwd=workdir)
     match = re.search(r"checked (\d+) vectors, (\d+) mismatches", result.stdout)
     if result.returncode or not match:
         raise SimulationError(f"the simulation printed no result: {result.stdout[-400:]} {result.stderr[-400:]}")
