@@ -30,6 +30,8 @@ SITE_UM = 0.48
 STYLES = ("cmos", "ptl", "kit")
 PENDING_PREFIX = "plan:study:"
 SPACER = "CORE_SPACER"
+# the recorded utilisation is rounded to 0.01 points, so a CI point may differ by that much
+DRIFT_PCT = 0.01
 # a hang guard only: the route is bounded by ORFS's 64 detailed-route iterations
 FLOW_LIMIT_S = 3 * 3600
 COLUMNS = ("point", "netlist", "style", "sites", "core_width_um", "core_area_um2", "cell_area_um2",
@@ -282,6 +284,12 @@ def flow_paths(study, point):
     return work, results, logs
 
 
+def flow_environment():
+    """The environment less the machine's PDK variable and the calling make's flags."""
+    return {key: value for key, value in os.environ.items()
+            if key not in ("PDK", "MAKEFLAGS", "MFLAGS", "MAKEOVERRIDES", "MAKELEVEL")}
+
+
 def run_flow(study, point):
     """Run ORFS to the end on one point, single-threaded; return (exit status, wall time in s)."""
     home = os.environ.get("FLOW_HOME")
@@ -298,9 +306,7 @@ def run_flow(study, point):
                f"PLATFORM_DIR={expand(platform.platform_dir)}", f"WORK_HOME={work}", f"FLOW_HOME={home}",
                "NUM_CORES=1", "finish"]
 
-    # keep the machine's PDK variable and the calling make's flags out of the flow
-    env = {key: value for key, value in os.environ.items()
-           if key not in ("PDK", "MAKEFLAGS", "MFLAGS", "MAKEOVERRIDES", "MAKELEVEL")}
+    env = flow_environment()
     began = time.monotonic()
     with open(work / "flow.log", "w") as log:
         try:
@@ -578,6 +584,27 @@ def nearest(records, target_pct):
     return min(measured, key=lambda r: (abs(utilisation(r) - target_pct), -utilisation(r)))
 
 
+def refinement(records):
+    """Points between each style's highest clean point and the least utilised failing point above it,
+    at every whole site, which the sweep's step skipped."""
+    found = []
+    groups = dict.fromkeys((r["netlist"], r["style"]) for r in records)
+    for netlist_name, style in groups:
+        mine = [r for r in records if (r["netlist"], r["style"]) == (netlist_name, style)]
+        best = highest_clean(mine)
+        if best is None:
+            continue
+        above = [r for r in mine if not r["clean"] and r["utilisation_pct"] not in ("", None)
+                 and utilisation(r) > utilisation(best)]
+        if not above:
+            continue
+        failing = min(above, key=utilisation)
+        done = {int(r["sites"]) for r in mine}
+        low, high = sorted((int(best["sites"]), int(failing["sites"])))
+        found += [Point(netlist_name, style, sites) for sites in range(low + 1, high) if sites not in done]
+    return found
+
+
 def commit():
     """The commit of the working tree, marked when files differ from it."""
     try:
@@ -663,37 +690,46 @@ def table(records, best=None, signoff_results=None):
 
 
 def plot(records, path, command, made_at):
-    """Violations against achieved utilisation per style, one panel per netlist."""
+    """Violations against achieved utilisation, one panel per style and netlist."""
     import matplotlib
     matplotlib.use("Agg")
     from matplotlib import pyplot
 
     names = list(dict.fromkeys(r["netlist"] for r in records))
-    figure, axes = pyplot.subplots(1, len(names), figsize=(6 * len(names), 4.2), squeeze=False)
-    markers = {"cmos": ("o", "tab:blue"), "ptl": ("s", "tab:orange"), "kit": ("^", "tab:green")}
-    for axis, name in zip(axes[0], names):
-        top = max([int(r["violations"]) for r in records if r["violations"] not in ("", None)] + [1])
-        failed_at = top * 4
-        for style in STYLES:
+    figure, axes = pyplot.subplots(len(STYLES), len(names), figsize=(6 * len(names), 2.6 * len(STYLES)),
+                                   squeeze=False)
+    colours = {"cmos": "tab:blue", "ptl": "tab:orange", "kit": "tab:green"}
+    routed_top = max([int(r["violations"]) for r in records if r["violations"] not in ("", None)] + [1])
+    band = 10 ** (len(str(routed_top)) + 1)
+    for column, name in enumerate(names):
+        span = [utilisation(r) for r in records if r["netlist"] == name and r["utilisation_pct"] not in ("", None)]
+        for row, style in enumerate(STYLES):
+            axis = axes[row][column]
             mine = sorted((r for r in records if r["netlist"] == name and r["style"] == style
                            and r["utilisation_pct"] not in ("", None)), key=utilisation)
-            marker, colour = markers[style]
             routed = [r for r in mine if r["violations"] not in ("", None)]
-            axis.plot([utilisation(r) for r in routed], [int(r["violations"]) for r in routed],
-                      marker=marker, color=colour, linestyle="-", label=f"{style}, routed")
+            clean = [r for r in routed if r["clean"]]
+            axis.plot([utilisation(r) for r in routed], [int(r["violations"]) for r in routed], marker="o",
+                      color=colours[style], linestyle="-", label="routed")
+            axis.plot([utilisation(r) for r in clean], [0] * len(clean), marker="o", color="black",
+                      markersize=3, linestyle="none", label="clean")
             unrouted = [r for r in mine if r["violations"] in ("", None)]
-            axis.plot([utilisation(r) for r in unrouted], [failed_at] * len(unrouted), marker="x",
-                      color=colour, linestyle="none", label=f"{style}, not legalised or not routed")
-        axis.set_yscale("symlog", linthresh=1)
-        axis.axhline(failed_at, color="grey", linewidth=0.5)
-        axis.axvline(70, color="grey", linestyle=":", linewidth=0.8)
-        axis.set_xlabel("achieved utilisation, taps and ties included (%)")
-        axis.set_ylabel("detailed-route violations after the last iteration")
-        axis.set_title(f"netlist {name}")
-        axis.legend(fontsize=7)
-    figure.suptitle(f"Generated by {command} at commit {made_at}", fontsize=8)
+            axis.plot([utilisation(r) for r in unrouted], [band] * len(unrouted), marker="x",
+                      color=colours[style], linestyle="none", label="not legalised or not routed")
+            axis.set_yscale("symlog", linthresh=1)
+            axis.set_yticks([0, 1, 10, band], ["0", "1", "10", "no route"])
+            axis.set_ylim(-0.5, band * 3)
+            axis.set_xlim(min(span) - 1, max(span) + 1)
+            axis.axvline(70, color="grey", linestyle=":", linewidth=0.8)
+            axis.set_title(f"{style}, netlist {name}", fontsize=9)
+            axis.set_ylabel("violations", fontsize=8)
+            if row == len(STYLES) - 1:
+                axis.set_xlabel("achieved utilisation, taps and ties included (%)", fontsize=8)
+            axis.legend(fontsize=6, loc="center left")
+    figure.suptitle(f"Detailed-route violations after the last iteration. Generated by {command} at "
+                    f"commit {made_at}", fontsize=8)
     figure.tight_layout()
-    figure.savefig(path, dpi=100, metadata={"Description": f"Generated by {command} at commit {made_at}"})
+    figure.savefig(path, dpi=90, metadata={"Description": f"Generated by {command} at commit {made_at}"})
     pyplot.close(figure)
 
 
@@ -758,6 +794,12 @@ def sweep(study, jobs, netlists=None, styles=None, routed_check=True, command="m
     print(f"routability sweep: {len(selected)} points, {jobs} at a time, commit {made_at}", flush=True)
     began = time.monotonic()
     records = run_points(study, selected, jobs)
+
+    # route every site between the highest clean point and the next failing one
+    finer = refinement(records)
+    if finer:
+        print(f"refining: {len(finer)} points between the highest clean and the next failing width", flush=True)
+        records += run_points(study, finer, jobs)
     best = {}
     for netlist in study.netlists:
         for style in STYLES:
@@ -806,7 +848,8 @@ def judge(records, recorded, listed):
     for record in records:
         name = record["point"]
         old = recorded[name]
-        if record["utilisation_pct"] == "" or abs(float(record["utilisation_pct"]) - float(old["utilisation_pct"])) > 0.01:
+        if record["utilisation_pct"] in ("", None) or old["utilisation_pct"] in ("", None) or \
+                round(abs(float(record["utilisation_pct"]) - float(old["utilisation_pct"])), 6) > DRIFT_PCT:
             faults.append(f"{name}: {record['utilisation_pct']}% achieved, the sweep recorded "
                           f"{old['utilisation_pct']}%; run make study-routability")
         if record["clean"] and name in listed:

@@ -1,0 +1,349 @@
+"""Routability study: proof, slices, measures and the choice of points"""
+
+import json
+import os
+import pathlib
+import re
+
+import pytest
+
+from urmux import block, equivalence, study
+from urmux.bdd import benchmark
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests/cases/study"
+LIBERTY = ROOT / "lib/urmux_typ_1p20V_25C.lib"
+PAIR = ROOT / "tests/cases/block/f_pair.toml"
+ROUTED = ROOT / "tests/cases/block/f_pair_routed.v"
+
+
+def pair():
+    return block.load(PAIR)
+
+
+# equivalence proof
+
+def test_the_routed_pair_is_proven_equal(tmp_path):
+    equal, output = equivalence.prove(pair(), ROUTED, LIBERTY, tmp_path, physical=["urmux_tap", "urmux_fill_1"])
+    print(output)
+    assert equal
+
+
+def test_a_wrong_netlist_fails_the_proof(tmp_path):
+    equal, output = equivalence.prove(pair(), CASES / "f_pair_wrong.v", LIBERTY, tmp_path)
+    print(output)
+    assert not equal
+    assert "f_cmos_F" in output
+
+
+def test_taps_and_fill_are_deleted_before_the_proof(tmp_path):
+    text = ROUTED.read_text().replace("endmodule", " urmux_tap TAP_1 ();\n urmux_fill_4 FILLER_1 ();\nendmodule")
+    netlist = tmp_path / "with_taps.v"
+    netlist.write_text(text)
+    equal, _ = equivalence.prove(pair(), netlist, LIBERTY, tmp_path / "proof",
+                                 physical=["urmux_tap", "urmux_fill_4"])
+    assert equal
+
+
+def test_an_undriven_output_fails(tmp_path):
+    text = ROUTED.read_text()
+    cut = re.sub(r"\.Y\(f_ptl_F\)", ".Y()", text)
+    assert cut != text
+    netlist = tmp_path / "undriven.v"
+    netlist.write_text(cut)
+    with pytest.raises(equivalence.ProofError, match="has no driver"):
+        equivalence.prove(pair(), netlist, LIBERTY, tmp_path / "proof")
+
+
+def test_a_cell_without_a_model_fails(tmp_path):
+    netlist = tmp_path / "unknown.v"
+    netlist.write_text(ROUTED.read_text().replace(r"urmux_mux2_1 \f_cmos/u0_2 ", r"urmux_mux2_9 \f_cmos/u0_2 "))
+    with pytest.raises(equivalence.ProofError, match="yosys failed"):
+        equivalence.prove(pair(), netlist, LIBERTY, tmp_path / "proof")
+
+
+def test_a_missing_or_garbled_netlist_fails(tmp_path):
+    with pytest.raises(equivalence.ProofError, match="no such file"):
+        equivalence.prove(pair(), tmp_path / "absent.v", LIBERTY, tmp_path / "proof")
+    with pytest.raises(equivalence.ProofError, match="no such file"):
+        equivalence.prove(pair(), ROUTED, tmp_path / "absent.lib", tmp_path / "proof")
+    garbled = tmp_path / "garbled.v"
+    garbled.write_text(ROUTED.read_text()[:1500])
+    with pytest.raises(equivalence.ProofError, match="yosys failed"):
+        equivalence.prove(pair(), garbled, LIBERTY, tmp_path / "proof2")
+
+
+def test_only_a_stated_equivalence_passes():
+    assert equivalence.verdict("Networks are equivalent.  Time =     0.02 sec\n") is True
+    assert equivalence.verdict("Networks are NOT EQUIVALENT.  Time =     0.00 sec\n") is False
+    for text in ("Networks are UNDECIDED.  Time = 10.00 sec\n", "Networks are undecided.\n", "",
+                 "Networks have different number of primary outputs.\n"):
+        with pytest.raises(equivalence.ProofError, match="no verdict"):
+            equivalence.verdict(text)
+
+
+# bit slices of the ripple adder
+
+def test_the_slices_reach_every_local_input_of_every_bit():
+    for bits in (4, 32):
+        vectors = study.ripple_slices(bits)
+        print(f"{bits} bits: {len(vectors)} vectors")
+        for i in range(bits):
+            seen = {(v[f"a{i}"], v[f"b{i}"], benchmark.adder_reference(f"c{i}", v)) for v in vectors}
+            assert len(seen) == 8, i
+        assert len({tuple(sorted(v.items())) for v in vectors}) == len(vectors)
+
+
+def adder_netlist(tmp_path):
+    adder = block.Block("study_adder4", [block.Part("adder", ROOT / "tests/cases/bdd/adder4.eqn", "cmos")])
+    files = block.write_netlists(adder, tmp_path / "netlist")
+    flat = tmp_path / "flat.v"
+    flat.write_text("".join(path.read_text() for path in files))
+    return adder, flat
+
+
+def test_slices_and_proof_catch_a_wrong_mux_in_the_adder(tmp_path):
+    adder, flat = adder_netlist(tmp_path)
+    vectors = study.ripple_slices(4)
+    assert block.simulate_parts(adder, flat, tmp_path / "good", {"adder": vectors}) == [("adder", len(vectors), 0)]
+    assert equivalence.prove(adder, flat, LIBERTY, tmp_path / "good_proof")[0]
+
+    # exchange A and B of one MUX2 of bit 2
+    text = flat.read_text()
+    found = re.search(r"(urmux_mux2_1 u2_3 \(\.A\()([^)]*)(\), \.B\()([^)]*)(\))", text)
+    wrong = tmp_path / "wrong.v"
+    wrong.write_text(text.replace(found.group(0), found.expand(r"\1\4\3\2\5")))
+    (_, checked, mismatches), = block.simulate_parts(adder, wrong, tmp_path / "bad", {"adder": vectors})
+    print(f"{mismatches} of {checked} slice vectors wrong")
+    assert checked == len(vectors) and mismatches > 0
+    assert not equivalence.prove(adder, wrong, LIBERTY, tmp_path / "bad_proof")[0]
+
+
+def test_a_vector_list_must_set_every_input(tmp_path):
+    adder, flat = adder_netlist(tmp_path)
+    partial = [{"c0": 1, "a0": 0}]
+    with pytest.raises(block.BlockError, match="every input"):
+        block.simulate_parts(adder, flat, tmp_path / "partial", {"adder": partial})
+    with pytest.raises(block.BlockError, match="empty"):
+        block.simulate_parts(adder, flat, tmp_path / "empty", {"adder": []})
+
+
+# measures of a flow
+
+def test_the_measure_excludes_fill_and_counts_taps_and_ties():
+    measured = study.parse_measure((CASES / "measure_small.txt").read_text())
+    print(measured)
+    assert measured["rows"] == 2
+    assert measured["core_area_um2"] == pytest.approx(9.6 * 9.24)
+    # two taps, a tie and a MUX2; the two fill cells are left out
+    assert measured["cell_area_um2"] == pytest.approx((2 * 0.96 + 1.44 + 3.84) * 4.62)
+    assert measured["masters"] == {"urmux_tap": 2, "urmux_tiehi": 1, "urmux_mux2_1": 1}
+
+
+@pytest.mark.parametrize("damage", ["garbled", "no core", "truncated", "no rows", "empty"])
+def test_a_garbled_or_missing_measure_fails(damage):
+    text = (CASES / "measure_small.txt").read_text()
+    text = {"garbled": text.replace("inst u1 urmux_mux2_1 CORE 3840 4620", "inst u1 urmux_mux2_1 CORE 3840"),
+            "no core": re.sub(r"^core .*\n", "", text, flags=re.M),
+            "truncated": text[:text.index("end")],
+            "no rows": re.sub(r"^row .*\n", "", text, flags=re.M),
+            "empty": ""}[damage]
+    with pytest.raises(study.StudyError):
+        study.parse_measure(text)
+
+
+def test_the_route_figures_come_from_the_last_iteration():
+    route = json.loads((CASES / "route_metrics.json").read_text())
+    assert study.route_figures(route) == (4, 0)
+    skipped = {k: v for k, v in route.items() if not k.endswith("iter:2")}
+    with pytest.raises(study.StudyError, match="skip"):
+        study.route_figures(skipped)
+    route["detailedroute__route__drc_errors"] = 1
+    with pytest.raises(study.StudyError, match="last iteration"):
+        study.route_figures(route)
+    with pytest.raises(study.StudyError, match="no detailed-route"):
+        study.route_figures({})
+
+
+# choice of points
+
+def record(name, percent, clean=True, sites=80):
+    return {"point": name, "netlist": "small", "style": "cmos", "sites": sites, "utilisation_pct": percent,
+            "clean": clean, "violations": 0 if clean else 3, "legalised": "yes", "iterations": 2,
+            "function": "pass", "error": "", "wall_s": 60, "core_width_um": 38.4, "density": "0.8"}
+
+
+def test_the_highest_clean_point_in_either_order():
+    low, high = record("low", 71.2), record("high", 71.3)
+    assert study.highest_clean([low, high])["point"] == "high"
+    assert study.highest_clean([high, low])["point"] == "high"
+    dirty = record("dirty", 90.0, clean=False)
+    assert study.highest_clean([dirty, low])["point"] == "low"
+    assert study.highest_clean([low, dirty])["point"] == "low"
+    assert study.highest_clean([dirty]) is None
+
+
+def test_the_nearest_point_in_either_order():
+    under, over = record("under", 69.9), record("over", 70.2)
+    assert study.nearest([under, over], 70)["point"] == "under"
+    assert study.nearest([over, under], 70)["point"] == "under"
+    near_over = record("near_over", 70.05)
+    assert study.nearest([under, near_over], 70)["point"] == "near_over"
+    assert study.nearest([near_over, under], 70)["point"] == "near_over"
+    # an exact tie goes to the higher utilisation
+    a, b = record("a", 69.5), record("b", 70.5)
+    assert study.nearest([a, b], 70)["point"] == "b"
+    assert study.nearest([b, a], 70)["point"] == "b"
+    with pytest.raises(study.StudyError):
+        study.nearest([record("none", "")], 70)
+
+
+def test_the_refinement_fills_the_sites_below_the_limit_in_either_order():
+    def point(sites, percent, clean):
+        return dict(record(f"w{sites}", percent, clean, sites), style="ptl")
+    records = [point(90, 70.0, True), point(84, 75.0, True), point(78, 80.5, False), point(72, 87.0, False)]
+    for ordered in (records, records[::-1]):
+        assert [p.sites for p in study.refinement(ordered)] == [79, 80, 81, 82, 83]
+        assert {p.style for p in study.refinement(ordered)} == {"ptl"}
+    # nothing to refine when every point is clean, none is, or the step was one site
+    assert study.refinement([point(90, 70.0, True), point(84, 75.0, True)]) == []
+    assert study.refinement([point(90, 70.0, False), point(84, 75.0, False)]) == []
+    assert study.refinement([point(84, 75.0, True), point(83, 76.0, False)]) == []
+    # a failing point below the highest clean one is not a limit
+    assert [p.sites for p in study.refinement([point(90, 70.0, False), point(84, 75.0, True),
+                                              point(81, 77.5, False)])] == [82, 83]
+
+
+def test_the_results_read_back_and_refuse_damage(tmp_path):
+    records = [record("study_small_cmos_w085", 69.8), record("study_small_cmos_w083", 71.5, clean=False, sites=83)]
+    path = tmp_path / "results.csv"
+    study.write_results(records, path, "make study-routability", "abc1234")
+    assert path.read_text().startswith("# Generated by make study-routability at commit abc1234")
+    back = study.read_results(path)
+    assert [(r["point"], r["sites"], r["clean"], float(r["utilisation_pct"])) for r in back] == \
+        [("study_small_cmos_w085", 80, True, 69.8), ("study_small_cmos_w083", 83, False, 71.5)]
+    lines = path.read_text().splitlines()
+    damaged = {"short line": "\n".join(lines[:-1] + [lines[-1].rsplit(",", 2)[0]]),
+               "bad style": path.read_text().replace(",cmos,", ",tg,"),
+               "bad number": path.read_text().replace("69.8", "sixty"),
+               "other columns": path.read_text().replace("utilisation_pct", "utilization"),
+               "no record": "\n".join(lines[:2])}
+    for name, text in damaged.items():
+        bad = tmp_path / f"{name.replace(' ', '_')}.csv"
+        bad.write_text(text)
+        with pytest.raises(study.StudyError):
+            study.read_results(bad)
+        print(f"{name}: refused")
+    with pytest.raises(study.StudyError):
+        study.read_results(tmp_path / "absent.csv")
+
+
+def test_the_ci_points_are_judged_with_the_pending_list():
+    recorded = {"p": record("p", 70.1)}
+    assert study.judge([record("p", 70.1)], recorded, {}) == ([], [])
+    # just inside and just past the allowed drift from the sweep's record
+    assert study.judge([record("p", 70.11)], recorded, {}) == ([], [])
+    faults, _ = study.judge([record("p", 70.12)], recorded, {})
+    assert len(faults) == 1 and "run make study-routability" in faults[0]
+    faults, misses = study.judge([record("p", 70.1, clean=False)], recorded, {})
+    assert len(faults) == 1 and not misses
+    faults, misses = study.judge([record("p", 70.1, clean=False)], recorded, {"p": "3 violations"})
+    assert not faults and misses == ["p: listed miss (3 violations)"]
+    faults, _ = study.judge([record("p", 70.1)], recorded, {"p": "3 violations"})
+    assert len(faults) == 1 and "remove its row" in faults[0]
+
+
+def test_the_pending_rows_of_the_study():
+    text = ("plan:study:routability   not built\n"
+            "plan:study:study_small_ptl_w093  2 violations at 71.0%\n"
+            "urmux:spec:ptl2_*  not drawn\n")
+    assert study.pending_points(text) == {"study_small_ptl_w093": "2 violations at 71.0%"}
+
+
+# the routed check of one point
+
+def items(**changes):
+    found = {f"uses/{cell}": ("pass", "as now drawn") for cell in
+             ("urmux_fill_1", "urmux_mux2_1", "urmux_tap", "urmux_tiehi", "urmux_tielo")}
+    found.update({"uses/urmux_inv_1": ("fail", "b has no instance of it"),
+                  "uses/urmux_mux2ptl_1": ("fail", "b has no instance of it"),
+                  "lvs": ("pass", "464 devices match"), "drc/KLayout": ("pass", "no violation")})
+    found.update(changes)
+    return found
+
+
+def test_the_routed_check_of_one_style_passes_on_drc_and_lvs():
+    masters = {"urmux_mux2_1": 38, "urmux_tiehi": 2, "urmux_tielo": 2}
+    passed, text = study.routed_verdict(items(), masters)
+    print(text)
+    assert passed and "urmux_inv_1, urmux_mux2ptl_1" in text
+    assert not study.routed_verdict(items(**{"drc/KLayout": ("fail", "3 markers")}), masters)[0]
+    assert not study.routed_verdict(items(lvs=("fail", "2 nets differ")), masters)[0]
+    # a cell the point holds must be found in it
+    assert not study.routed_verdict(items(**{"uses/urmux_mux2_1": ("fail", "no instance")}), masters)[0]
+    missing = items()
+    del missing["lvs"]
+    assert not study.routed_verdict(missing, masters)[0]
+
+
+def test_an_unreadable_signoff_report_fails(tmp_path):
+    with pytest.raises(study.StudyError):
+        study.routed_items(tmp_path / "absent.json")
+    report = tmp_path / "report.json"
+    report.write_text('{"checks": {"drc": {"items": []}}}')
+    with pytest.raises(study.StudyError, match="no routed check"):
+        study.routed_items(report)
+    report.write_text('{"checks": {"routed": ')
+    with pytest.raises(study.StudyError):
+        study.routed_items(report)
+
+
+# the study file
+
+def test_the_study_file_loads_and_fits_every_core_in_its_die():
+    loaded = study.load()
+    selected = study.points(loaded)
+    print(f"{len(selected)} points")
+    assert {p.style for p in selected} == set(study.STYLES)
+    for point in selected:
+        x0, y0, x1, y1 = study.core_area(loaded, point)
+        assert round((x1 - x0) / study.SITE_UM, 6) == point.sites
+
+
+def test_a_core_past_the_die_or_a_damaged_study_fails(tmp_path):
+    text = study.STUDY.read_text()
+    damaged = {"too wide": text.replace("cmos = [61, 93, 2]", "cmos = [61, 121, 60]"),
+               "unknown key": text.replace("density_addon = 0.0", "density_addon = 0.0\nspeed = 1"),
+               "bad step": text.replace("cmos = [61, 93, 2]", "cmos = [61, 93, 0]"),
+               "bad check": text.replace('check = "proof"', 'check = "hope"'),
+               "garbled": text[:200]}
+    for name, changed in damaged.items():
+        assert changed != text, name
+        path = tmp_path / "study.toml"
+        path.write_text(changed)
+        with pytest.raises(study.StudyError):
+            study.load(path)
+        print(f"{name}: refused")
+    # 120 sites still fit the small die between its margins of 20.16 um, 121 do not
+    path.write_text(text.replace("cmos = [61, 93, 2]", "cmos = [61, 120, 59]"))
+    study.load(path)
+    with pytest.raises(study.StudyError):
+        study.load(tmp_path / "absent.toml")
+
+
+def test_the_kit_flow_gets_its_written_overrides_and_no_pdk(tmp_path, monkeypatch):
+    loaded = study.load()
+    monkeypatch.setattr(study, "netlist_folder", lambda netlist, style: tmp_path)
+    (tmp_path / "a.v").write_text("module a; endmodule\n")
+    text = study.config_text(loaded, study.Point("small", "kit", 93))
+    print(text)
+    for name, value, _ in loaded.platforms["kit"].overrides:
+        assert f"export {name} = {value}\n" in text
+    assert "export PLACE_DENSITY_LB_ADDON = 0.0\n" in text
+    assert "CORE_AREA = 20.16 22.68 64.80 45.36" in text
+    urmux = study.config_text(loaded, study.Point("small", "cmos", 85))
+    assert "PDN_TCL" not in urmux and "CORE_AREA = 20.16 23.10 60.96 50.82" in urmux
+    monkeypatch.setenv("PDK", "sky130A")
+    monkeypatch.setenv("MAKEFLAGS", "-j8")
+    env = study.flow_environment()
+    assert "PDK" not in env and "MAKEFLAGS" not in env and env["PATH"] == os.environ["PATH"]

@@ -13,8 +13,10 @@ described in [doc/template.md](doc/template.md) and the cells in [doc/cells.md](
 The command `urmux bdd` turns logic equations into a netlist of MUX2 cells, one per node of a
 reduced ordered BDD, and `urmux map` maps it onto a cell style ([doc/bdd.md](doc/bdd.md)). Mapped
 netlists are placed and routed by OpenROAD-flow-scripts on the platform in `flow/platform/`, and the
-block `bdd_central` uses every row cell of the library ([doc/blocks.md](doc/blocks.md)). What is not
-built or not met yet is listed, one row each, in `signoff/pending`.
+block `bdd_central` uses every row cell of the library ([doc/blocks.md](doc/blocks.md)). A
+routability study routes the same netlists in each style beside the kit's `sg13g2_mux2_1` at a
+series of core widths ([doc/routability.md](doc/routability.md)). What is not built or not met yet is
+listed, one row each, in `signoff/pending`.
 
 ## Set-up
 
@@ -23,8 +25,11 @@ You need the tools listed below on your PATH, `PDK_ROOT` pointing at the folder 
 
 ```
 make          # draws the cells, writes LEF, characterises Liberty and writes Verilog, all into build/
-make check    # pin-access probe and routed block bdd_central first, then the tests, the restorer margins and the sign-off
+make check    # pin-access probe and routed block bdd_central first, then three routability points, the tests, the restorer margins and the sign-off
 ```
+
+The whole routability sweep is not part of `make check`. Run it with `make study-routability`
+(about an hour with three flows at a time, `STUDY_JOBS=3`).
 
 `make` sets up everything it needs on first use. It installs uv into `build/tools` with the
 pip of Python 3.12, so no uv is needed on your PATH, and then creates the Python environment
@@ -51,6 +56,7 @@ A run that ends `SIGNOFF OPEN` passed everything except the items in `signoff/pe
 | OpenROAD | 26Q2 | tap placement probe, second count of the pin access points, and ORFS |
 | OpenROAD-flow-scripts | as installed in `FLOW_HOME` | place and route of `bdd_central` |
 | Yosys | 0.69 | run by ORFS, which reads the mapped netlist as it is |
+| Yosys ABC (`yosys-abc`) | comes with Yosys 0.69 | `cec` equivalence proof of the routed 32-bit adder |
 | Icarus Verilog | 13.0 | exhaustive simulation of the BDD netlists |
 | uv | 0.13.15 | makes the venv; `make` installs it into `build/tools` |
 | Python | 3.12.1 | venv made with uv |
@@ -63,6 +69,7 @@ A run that ends `SIGNOFF OPEN` passed everything except the items in `signoff/pe
 | networkx | 3.7 | |
 | pytest | 9.2.0 | |
 | PyYAML | 6.0.5 | |
+| matplotlib | 3.11.2 | plot of the routability study |
 
 The process kit is IHP SG13G2 0.3.0 with its ngspice models. The Makefile looks for Python 3.12
 through pyenv and otherwise on PATH, and you can name it with `PYTHON312=/path/to/python3.12`.
@@ -82,6 +89,7 @@ through pyenv and otherwise on PATH, and you can name it with `PYTHON312=/path/t
 | `urmux/taps.py`, `flow/tapcell_probe.tcl` | tap placement probe in OpenROAD |
 | `flow/platform/` | ORFS platform `urmux` for the library ([doc/blocks.md](doc/blocks.md)) |
 | `flow/bdd_central/`, `urmux/block.py`, `flow/routed_taps.tcl` | the routed block `bdd_central`, its netlists and its checks after routing |
+| `flow/study/`, `urmux/study.py`, `urmux/equivalence.py` | routability study: points, kit platform overrides, measures, equivalence proof (`make study-routability`) |
 | `urmux/pinaccess.py`, `flow/pinaccess_probe.tcl` | Via1 access points of every pin, from the GDS and in OpenROAD (`make pinaccess`) |
 | `urmux/restorer.py`, `benches/ptl_restorer.sp` | restore and fight margins of the pass-transistor MUX2 |
 | `benches/ptl_swing.sp` | swing bench that `signoff` runs for the `ptl_swing` rows |
@@ -92,4 +100,4 @@ through pyenv and otherwise on PATH, and you can name it with `PYTHON312=/path/t
 | `benches/tap_supply.sp`, `benches/fill_supply.sp` | stated benches of the tap and fill cells |
 | `signoff/` | sign-off configuration, the locked limits copy and the pending list |
 | `tests/` | pytest tests, their inputs in `tests/cases/` and fault patches in `tests/faults/` |
-| `doc/` | template, cells, swing results, BDD tool, routed blocks, design review, CI times |
+| `doc/` | template, cells, swing results, BDD tool, routed blocks, routability study, design review, CI times |

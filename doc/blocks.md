@@ -58,11 +58,13 @@ to (or a MUX2 sits outside every part), runs every input vector of every part th
 netlist in Icarus Verilog against its equations, and fails when a point of a row lies more than
 15 um from a tap in its row.
 
-The kit's DRC and LVS of a routed block are run by the `routed` check of `signoff`, whose
-`[routed]` entry in `signoff/urmux.toml` names `bdd_central`. To judge your own block the same way,
-point that entry of a copy of the configuration at your `6_final.odb` and `6_final.gds` and run
-`signoff run COPY --only routed`. The check also demands that the block uses every row cell of the
-library.
+The kit's DRC and LVS of a routed block are run by the `routed` check of `signoff`. Its
+`[routed]` entry in `signoff/urmux.toml` reads `build/block/$point/6_final.odb` and `.gds`, and the
+variable `point` is `bdd_central` unless you give another. To judge your own block the same way,
+copy its `6_final.odb` and `6_final.gds` into `build/block/NAME/` and run
+`signoff run signoff/urmux.toml -D point=NAME --only routed`. The check also demands that the block
+uses every row cell of the library, so a block of one style fails the items `uses/CELL` of the cells
+that it does not hold, while its DRC and LVS are judged as separate items.
 
 ## Floorplan
 
