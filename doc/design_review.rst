@@ -27,8 +27,11 @@ library that it concerns, and that part has a row in ``signoff/pending``.
        (``tests/test_block.py``). In the routed ``bdd_central`` of ``make check`` (``.ci/run`` at
        commit 0b3d08f), ``python -m urmux.block check`` measured 14.40 um from the farthest point
        of a row to a tap in its row, and the ``routed`` check passed the kit deck, LU.a and LU.b
-       included, with no marker. The DRC of the routability points is not yet covered
-       (``plan:study:routability``).
+       included, with no marker. Every one of the 49 routed Urmux points of ``make
+       study-routability`` at commit 6dbcafc measured at most 15 um from the farthest point of a
+       row to a tap in it, and the ``routed`` check's kit deck found no marker on the highest clean
+       point of each Urmux style and netlist (Routability study, section Routed check of the
+       highest clean points). The other points were not run through the deck.
    * - 2
      - The pass-transistor MUX2 at ss and -40 C took about 2.7 ns from A to Y, which the 125 C
        Liberty would understate 4.7 times.
@@ -76,7 +79,16 @@ library that it concerns, and that part has a row in ``signoff/pending``.
      - ORFS rounds the core to whole rows, so asked and achieved utilisation differ widely.
      - medium
      - The study fixes rows and die and reports achieved utilisation.
-     - Not yet covered (``plan:study:routability``).
+     - ``make study-routability`` (``flow/study/study.toml``) fixes 6 rows and a 97.92 by 73.92 um
+       die for the small netlist and 16 rows and a 184.32 by 120.12 um die for the 32-bit adder,
+       steps the core width in whole sites, and measures the achieved utilisation in the placed
+       database, taps and ties included and fill excluded, for ``cmos``, ``ptl`` and ``kit`` alike.
+       In its run at commit 6dbcafc (118 points), the highest clean points reached 83.57%,
+       78.26% and 84.62% on the small netlist and 82.14%, 80.08% and 83.59% on the 32-bit adder
+       (``cmos``, ``ptl``, ``kit``), every legalised point routed with no violation, and
+       detailed placement (DPL-0036) set every limit (Routability study, section Results).
+       ``tests/test_study.py`` holds the measure, which counts taps and leaves fill out, and the
+       choice of the highest and the nearest point in both orders.
    * - 8
      - A 0.40 V switching point for I1 needs an 8 um NMOS that slows Y.
      - medium
@@ -190,9 +202,36 @@ row names the test or run that covers it.
      - The target ``central`` of the ``Makefile`` builds the central cells, runs the pin-access
        probe, routes ``bdd_central`` with its checks and runs ``signoff run signoff/urmux.toml
        --only drc,abutment,lvs,lef,original,routed``, which exits with a failure when any of them
-       fails. ``check`` runs it before pytest, the restorer margins and the whole sign-off. In
-       ``.ci/run`` at commit 0b3d08f on two cores the stage's sign-off took 65 s after an ORFS
-       flow of 74 s (CI times).
+       fails. ``check`` runs it before the routability points, pytest, the restorer margins and
+       the whole sign-off. In ``.ci/run`` at commit 0b3d08f on two cores the stage's sign-off took
+       65 s after an ORFS flow of 74 s (CI times).
+   * - 15
+     - The 32-bit adder of the routability study has 65 inputs, so an exhaustive simulation of its
+       routed netlist either runs out of time or is skipped.
+     - medium
+     - A combinational equivalence proof against the equations, every bit slice simulated, and an
+       undecided proof fails.
+     - ``urmux/equivalence.py`` deletes tap and fill cells, lowers the routed netlist with the
+       Liberty functions and the equations with Yosys, and proves them equal with ABC's ``cec``
+       (``yosys-abc``). Only ABC's line "Networks are equivalent" passes, and an undecided,
+       unreadable or failed proof fails. 744 vectors then drive every bit slice through all eight
+       values of its two operand bits and its carry in Icarus, the carry set through the lower
+       bits. In ``make study-routability`` at commit 6dbcafc every one of the 39 routed points of
+       the 32-bit adder was proven equal and passed the 744 vectors. ``tests/test_study.py`` fails
+       the proof on a netlist with one MUX2's inputs exchanged, on an undriven output, on a cell
+       without a model and on a missing or garbled netlist, and the slice vectors catch a wrong
+       MUX2 in the 4-bit adder. The small netlist is simulated on every input vector.
+   * - 16
+     - One routability point per style at about 150 s on eight shared cores fills a 10-minute row,
+       and two cores are slower still.
+     - medium
+     - CI runs only the small netlist, two single-threaded flows at a time, and the sweep runs in
+       ``make study-routability``.
+     - ``make check`` runs ``make study-ci``, which routes the small netlist's point nearest 70%
+       achieved in each style with ``NUM_CORES=1``, two at a time, and fails on a point that is
+       not clean unless it is listed in ``signoff/pending``. At commit 6dbcafc,
+       ``taskset -c 0,1 make study-ci`` took 133 s against the 8-minute row (CI times, section
+       Routability points). It was timed alone, not within a whole ``.ci/run``.
 
 Defects found by a routing trial
 --------------------------------

@@ -16,6 +16,7 @@ two cores.
 | `make check`: central stage, pin-access probe, `bdd_central` netlists and block checks | about 6 | 8 min for the whole stage | |
 | `make check`: central stage, ORFS flow of `bdd_central` (`NUM_CORES=2`) | 74 | | |
 | `make check`: central stage, `signoff run --only drc,abutment,lvs,lef,original,routed` | 65 | | |
+| `make check`: routability points, one per style, small netlist (`make study-ci`, see below) | not in this run | 8 min | |
 | `make check`: pytest, BDD netlists and Icarus runs included | 81 | 2 min for pytest, 2 min for BDD and Icarus | 12 |
 | `make check`: restorer margins, 9 ngspice runs | 15 | | 3 |
 | `make check`: `signoff run signoff/urmux.toml` | 1651 | 20 min, both configurations and faults | 325 |
@@ -47,5 +48,23 @@ The eight-core figures come from `python -m urmux.characterize` at commit 42ae0c
 simulations ran on the same machine, took 232 s.
 
 The ORFS flow of `bdd_central` took 74 s of wall time on two cores in this run, of which 38 s were
-the steps themselves (Routed blocks, section Figures of `bdd_central`). The routability points and the
-sweep configuration are not built yet, so their budgets are not measured.
+the steps themselves (Routed blocks, section Figures of `bdd_central`). The sweep configuration is
+not built yet, so its budget is not measured.
+
+## Routability points
+
+`make check` runs `make study-ci` after the central stage. It routes the small netlist's point
+nearest 70% achieved utilisation in each of the three styles, two single-threaded ORFS flows at a
+time, and checks the function of each (Routability study, section CI points). It was timed alone,
+not within a whole `.ci/run`, at commit 6dbcafc with the library already built, as
+`taskset -c 0,1 make study-ci` (two cores) with a load average of about 3 on the machine.
+
+| Point | Wall time of its flow and checks (s) |
+|---|---|
+| `study_small_cmos_w085` | 49 |
+| `study_small_ptl_w105` | 48 |
+| `study_small_kit_w095` | 84 |
+| whole step, netlists and checks included | 133 |
+
+The step took 133 s of its 8 minutes. In the sweep, where three flows and other work shared the
+machine, the same points took 56, 64 and 113 s.

@@ -36,7 +36,10 @@ For every point the study records:
 | function | as in the table above, on `6_final.v`, after a count of the masters that must equal the mapped netlist's and hold no MUX2 of another style. Urmux points are also measured for the farthest point of a row from a tap (15 um at most). |
 
 A point is clean when the flow ends, the detailed route has zero violations and the function check
-passes. The highest achieved utilisation of a clean point is reported per netlist and style. For the
+passes. The width lists step by 2 sites (small netlist) or 5 to 6 sites (32-bit adder). After
+them, the sweep routes every whole site between each style's highest clean point and the least
+utilised failing point above it, so the limit is found to one site. The highest achieved
+utilisation of a clean point is then reported per netlist and style. For the
 two Urmux styles, that point's GDS is then judged by `signoff`'s `routed` check with
 `signoff run signoff/urmux.toml -D point=NAME --only routed`. The kit style has no such check,
 because its block holds no Urmux cell.
@@ -76,3 +79,200 @@ single-threaded flows at a time. It fails when a point is not clean, unless the 
 `plan:study:POINT` in `signoff/pending`, and when a point's achieved utilisation differs from the
 record by more than 0.01 points, which means that the library changed and the sweep must be run
 again.
+
+## Results
+
+The figures below come from one run of `make study-routability` at commit 6dbcafc, three flows at
+a time on the shared eight-core machine, which took 3858 s for 118 points (101 of the width lists
+and 17 of the refinement at every site below each limit). The tables of every point are those the
+run printed, and `flow/study/results.csv` and the plot `doc/routability.png` were written by the
+same run.
+
+| Netlist | `cmos` (`urmux_mux2_1`) | `ptl` (`urmux_mux2ptl_1`) | `kit` (`sg13g2_mux2_1`) |
+|---|---|---|---|
+| `small` | 83.57% (71 sites) | 78.26% (92 sites) | 84.62% (78 sites) |
+| `large` | 82.14% (168 sites) | 80.08% (214 sites) | 83.59% (192 sites) |
+
+Each figure is the highest achieved utilisation, taps and ties included, of a point whose detailed
+route ended with zero violations and whose function check passed. Every style reaches more than
+70% on both netlists. The Urmux CMOS style stays 1.05 points (small) and 1.45 points (large)
+below the kit's MUX2, and the pass-transistor style 5.31 and 2.06 points below the CMOS style.
+
+Of the 118 points, 77 legalised, and every one of them routed with no violation in at most 6
+iterations and passed its function check. The other 41 stopped in detailed placement with DPL-0036,
+and no point stopped in global routing. Detailed placement (DPL-0036) set every limit. One point broke the
+order: `study_large_ptl_w216` (79.34%) did not legalise, while 215 and 214 sites (79.71% and
+80.08%) legalised and routed clean. It is listed in `signoff/pending`. Global placement ran at the
+density that ORFS computed with `PLACE_DENSITY_LB_ADDON = 0.0`, the lower bound plus 0.01, and no
+other placement setting was tried in this run.
+
+![Violations against achieved utilisation per style](routability.png)
+
+### Routed check of the highest clean points
+
+`signoff run signoff/urmux.toml -D point=NAME --only routed -v` ran on the highest clean point of
+each Urmux style and netlist in the same run. The check judges the kit's DRC and the LVS as items
+of their own, and both passed on all four points. The check then failed in each case, only on its
+demand that the block use every row cell, because a point of one style holds neither the other
+style's MUX2 nor `urmux_inv_1`. Its last line was `SIGNOFF FAIL urmux (not signed off)` with exit
+status 1 each time.
+
+| Point | `drc/KLayout` | `lvs` | Items that failed, as signoff printed them |
+|---|---|---|---|
+| `study_small_cmos_w071` | pass, no violation | pass, 464 devices match | `uses/urmux_inv_1` and `uses/urmux_mux2ptl_1`: study_small_cmos has no instance of it |
+| `study_small_ptl_w092` | pass, no violation | pass, 350 devices match | `uses/urmux_inv_1` and `uses/urmux_mux2_1`: study_small_ptl has no instance of it |
+| `study_large_cmos_w168` | pass, no violation | pass, 3076 devices match | `uses/urmux_inv_1` and `uses/urmux_mux2ptl_1`: study_large_cmos has no instance of it |
+| `study_large_ptl_w214` | pass, no violation | pass, 2308 devices match | `uses/urmux_inv_1` and `uses/urmux_mux2_1`: study_large_ptl has no instance of it |
+
+The items `uses/` of the tap, tie and fill cells and of the point's own MUX2 passed. The study
+counts a point's routed check as passed when the DRC and LVS items pass and the only failing items
+are `uses/` items of cells that the point's netlist does not hold. The kit style has no routed
+check, because its block holds no Urmux cell, and its DRC and LVS were not run.
+
+### CI points
+
+`make study-ci` chose the points below from the record of this run and routed them again. In the
+same working tree at commit 6dbcafc, with the record just written and the library already built,
+restricted to two cores (`taskset -c 0,1 make study-ci`, two flows at
+a time, each with `NUM_CORES=1`) it took 133 s against the 8-minute row of the plan, with a load
+average of about 3 on the machine. Every point achieved the same utilisation as in the sweep and
+was clean.
+
+| Style | Point | Achieved utilisation | Iterations | Violations | Wall time (s) |
+|---|---|---|---|---|---|
+| `cmos` | `study_small_cmos_w085` | 69.8% | 2 | 0 | 49 |
+| `ptl` | `study_small_ptl_w105` | 69.84% | 2 | 0 | 48 |
+| `kit` | `study_small_kit_w095` | 69.47% | 3 | 0 | 84 |
+
+## Every point
+
+The density column is the global placement density. The wall time is that of the point's whole
+ORFS run, with two other flows and other work on the machine.
+
+### Netlist `large`
+
+| Style | Sites | Core width (um) | Achieved utilisation | Legalised | Density | Iterations | Violations | Wall time (s) | Function |
+|---|---|---|---|---|---|---|---|---|---|
+| cmos | 142 | 68.16 | 96.39% | no DPL-0036 Detailed placement failed. | 0.980 |  |  | 25 | not run |
+| cmos | 147 | 70.56 | 93.11% | no DPL-0036 Detailed placement failed. | 0.940 |  |  | 25 | not run |
+| cmos | 152 | 72.96 | 90.05% | no DPL-0036 Detailed placement failed. | 0.910 |  |  | 25 | not run |
+| cmos | 157 | 75.36 | 87.34% | no DPL-0036 Detailed placement failed. | 0.880 |  |  | 27 | not run |
+| cmos | 162 | 77.76 | 85.19% | no DPL-0036 Detailed placement failed. | 0.860 |  |  | 26 | not run |
+| cmos | 167 | 80.16 | 82.63% | no DPL-0036 Detailed placement failed. | 0.830 |  |  | 27 | not run |
+| cmos | 168 | 80.64 | 82.14% | yes | 0.830 | 4 | 0 | 106 | cec proof, 744 slice vectors, pass |
+| cmos | 169 | 81.12 | 81.66% | yes | 0.820 | 4 | 0 | 104 | cec proof, 744 slice vectors, pass |
+| cmos | 170 | 81.6 | 81.18% | yes | 0.820 | 6 | 0 | 148 | cec proof, 744 slice vectors, pass |
+| cmos | 171 | 82.08 | 80.7% | yes | 0.810 | 4 | 0 | 115 | cec proof, 744 slice vectors, pass |
+| cmos | 172 | 82.56 | 80.23% | yes | 0.810 | 4 | 0 | 136 | cec proof, 744 slice vectors, pass |
+| cmos | 177 | 84.96 | 77.97% | yes | 0.780 | 4 | 0 | 140 | cec proof, 744 slice vectors, pass |
+| cmos | 182 | 87.36 | 75.82% | yes | 0.760 | 4 | 0 | 142 | cec proof, 744 slice vectors, pass |
+| cmos | 187 | 89.76 | 73.93% | yes | 0.740 | 4 | 0 | 116 | cec proof, 744 slice vectors, pass |
+| cmos | 192 | 92.16 | 72.46% | yes | 0.720 | 4 | 0 | 112 | cec proof, 744 slice vectors, pass |
+| cmos | 197 | 94.56 | 70.62% | yes | 0.700 | 4 | 0 | 122 | cec proof, 744 slice vectors, pass |
+| cmos | 202 | 96.96 | 68.87% | yes | 0.690 | 6 | 0 | 175 | cec proof, 744 slice vectors, pass |
+| cmos | 207 | 99.36 | 67.21% | yes | 0.670 | 4 | 0 | 108 | cec proof, 744 slice vectors, pass |
+| cmos | 212 | 101.76 | 65.62% | yes | 0.650 | 4 | 0 | 110 | cec proof, 744 slice vectors, pass |
+| ptl | 176 | 84.48 | 96.59% | no DPL-0036 Detailed placement failed. | 0.980 |  |  | 28 | not run |
+| ptl | 182 | 87.36 | 93.41% | no DPL-0036 Detailed placement failed. | 0.950 |  |  | 27 | not run |
+| ptl | 188 | 90.24 | 90.56% | no DPL-0036 Detailed placement failed. | 0.920 |  |  | 29 | not run |
+| ptl | 194 | 93.12 | 88.21% | no DPL-0036 Detailed placement failed. | 0.890 |  |  | 30 | not run |
+| ptl | 200 | 96.0 | 85.56% | no DPL-0036 Detailed placement failed. | 0.860 |  |  | 31 | not run |
+| ptl | 206 | 98.88 | 83.07% | no DPL-0036 Detailed placement failed. | 0.840 |  |  | 29 | not run |
+| ptl | 212 | 101.76 | 80.72% | no DPL-0036 Detailed placement failed. | 0.810 |  |  | 29 | not run |
+| ptl | 213 | 102.24 | 80.46% | no DPL-0036 Detailed placement failed. | 0.810 |  |  | 22 | not run |
+| ptl | 214 | 102.72 | 80.08% | yes | 0.810 | 4 | 0 | 113 | cec proof, 744 slice vectors, pass |
+| ptl | 215 | 103.2 | 79.71% | yes | 0.800 | 4 | 0 | 102 | cec proof, 744 slice vectors, pass |
+| ptl | 216 | 103.68 | 79.34% | no DPL-0036 Detailed placement failed. | 0.800 |  |  | 25 | not run |
+| ptl | 217 | 104.16 | 78.97% | yes | 0.790 | 4 | 0 | 112 | cec proof, 744 slice vectors, pass |
+| ptl | 218 | 104.64 | 78.61% | yes | 0.790 | 4 | 0 | 120 | cec proof, 744 slice vectors, pass |
+| ptl | 224 | 107.52 | 76.9% | yes | 0.770 | 6 | 0 | 153 | cec proof, 744 slice vectors, pass |
+| ptl | 230 | 110.4 | 74.89% | yes | 0.750 | 4 | 0 | 106 | cec proof, 744 slice vectors, pass |
+| ptl | 236 | 113.28 | 72.99% | yes | 0.730 | 4 | 0 | 120 | cec proof, 744 slice vectors, pass |
+| ptl | 242 | 116.16 | 71.18% | yes | 0.710 | 4 | 0 | 114 | cec proof, 744 slice vectors, pass |
+| ptl | 248 | 119.04 | 69.56% | yes | 0.690 | 4 | 0 | 119 | cec proof, 744 slice vectors, pass |
+| ptl | 254 | 121.92 | 68.26% | yes | 0.680 | 4 | 0 | 126 | cec proof, 744 slice vectors, pass |
+| ptl | 260 | 124.8 | 66.68% | yes | 0.660 | 4 | 0 | 125 | cec proof, 744 slice vectors, pass |
+| ptl | 266 | 127.68 | 65.18% | yes | 0.650 | 4 | 0 | 109 | cec proof, 744 slice vectors, pass |
+| kit | 166 | 79.68 | 96.69% | no DPL-0036 Detailed placement failed. | 0.980 |  |  | 33 | not run |
+| kit | 172 | 82.56 | 93.31% | no DPL-0036 Detailed placement failed. | 0.950 |  |  | 34 | not run |
+| kit | 178 | 85.44 | 90.17% | no DPL-0036 Detailed placement failed. | 0.920 |  |  | 33 | not run |
+| kit | 184 | 88.32 | 87.23% | no DPL-0036 Detailed placement failed. | 0.890 |  |  | 33 | not run |
+| kit | 190 | 91.2 | 84.47% | no DPL-0036 Detailed placement failed. | 0.860 |  |  | 33 | not run |
+| kit | 191 | 91.68 | 84.03% | no DPL-0036 Detailed placement failed. | 0.860 |  |  | 31 | not run |
+| kit | 192 | 92.16 | 83.59% | yes | 0.850 | 4 | 0 | 205 | cec proof, 744 slice vectors, pass |
+| kit | 193 | 92.64 | 83.16% | yes | 0.850 | 4 | 0 | 201 | cec proof, 744 slice vectors, pass |
+| kit | 194 | 93.12 | 82.73% | yes | 0.840 | 4 | 0 | 522 | cec proof, 744 slice vectors, pass |
+| kit | 195 | 93.6 | 82.31% | yes | 0.840 | 4 | 0 | 178 | cec proof, 744 slice vectors, pass |
+| kit | 196 | 94.08 | 81.89% | yes | 0.830 | 4 | 0 | 200 | cec proof, 744 slice vectors, pass |
+| kit | 202 | 96.96 | 79.46% | yes | 0.810 | 4 | 0 | 187 | cec proof, 744 slice vectors, pass |
+| kit | 208 | 99.84 | 77.16% | yes | 0.790 | 4 | 0 | 187 | cec proof, 744 slice vectors, pass |
+| kit | 214 | 102.72 | 75.0% | yes | 0.770 | 4 | 0 | 229 | cec proof, 744 slice vectors, pass |
+| kit | 220 | 105.6 | 72.95% | yes | 0.750 | 4 | 0 | 225 | cec proof, 744 slice vectors, pass |
+| kit | 226 | 108.48 | 71.02% | yes | 0.730 | 4 | 0 | 221 | cec proof, 744 slice vectors, pass |
+| kit | 232 | 111.36 | 69.18% | yes | 0.710 | 4 | 0 | 266 | cec proof, 744 slice vectors, pass |
+| kit | 238 | 114.24 | 67.44% | yes | 0.690 | 4 | 0 | 277 | cec proof, 744 slice vectors, pass |
+| kit | 244 | 117.12 | 65.78% | yes | 0.670 | 4 | 0 | 268 | cec proof, 744 slice vectors, pass |
+| kit | 250 | 120.0 | 64.2% | yes | 0.660 | 4 | 0 | 266 | cec proof, 744 slice vectors, pass |
+
+### Netlist `small`
+
+| Style | Sites | Core width (um) | Achieved utilisation | Legalised | Density | Iterations | Violations | Wall time (s) | Function |
+|---|---|---|---|---|---|---|---|---|---|
+| cmos | 61 | 29.28 | 95.08% | no DPL-0036 Detailed placement failed. | 0.970 |  |  | 37 | not run |
+| cmos | 63 | 30.24 | 93.12% | no DPL-0036 Detailed placement failed. | 0.950 |  |  | 37 | not run |
+| cmos | 65 | 31.2 | 91.28% | no DPL-0036 Detailed placement failed. | 0.930 |  |  | 32 | not run |
+| cmos | 67 | 32.16 | 88.56% | no DPL-0036 Detailed placement failed. | 0.900 |  |  | 32 | not run |
+| cmos | 69 | 33.12 | 85.99% | no DPL-0036 Detailed placement failed. | 0.870 |  |  | 32 | not run |
+| cmos | 70 | 33.6 | 84.76% | no DPL-0036 Detailed placement failed. | 0.860 |  |  | 23 | not run |
+| cmos | 71 | 34.08 | 83.57% | yes | 0.840 | 2 | 0 | 77 | Icarus, every vector, pass |
+| cmos | 73 | 35.04 | 81.28% | yes | 0.820 | 2 | 0 | 75 | Icarus, every vector, pass |
+| cmos | 75 | 36.0 | 79.11% | yes | 0.790 | 2 | 0 | 78 | Icarus, every vector, pass |
+| cmos | 77 | 36.96 | 77.06% | yes | 0.770 | 2 | 0 | 78 | Icarus, every vector, pass |
+| cmos | 79 | 37.92 | 75.11% | yes | 0.750 | 4 | 0 | 64 | Icarus, every vector, pass |
+| cmos | 81 | 38.88 | 73.25% | yes | 0.730 | 2 | 0 | 59 | Icarus, every vector, pass |
+| cmos | 83 | 39.84 | 71.49% | yes | 0.710 | 2 | 0 | 60 | Icarus, every vector, pass |
+| cmos | 85 | 40.8 | 69.8% | yes | 0.700 | 2 | 0 | 56 | Icarus, every vector, pass |
+| cmos | 87 | 41.76 | 68.2% | yes | 0.680 | 2 | 0 | 59 | Icarus, every vector, pass |
+| cmos | 89 | 42.72 | 66.67% | yes | 0.660 | 2 | 0 | 61 | Icarus, every vector, pass |
+| cmos | 91 | 43.68 | 65.2% | yes | 0.650 | 2 | 0 | 60 | Icarus, every vector, pass |
+| cmos | 93 | 44.64 | 64.52% | yes | 0.640 | 2 | 0 | 60 | Icarus, every vector, pass |
+| ptl | 75 | 36.0 | 96.0% | no DPL-0036 Detailed placement failed. | 0.980 |  |  | 23 | not run |
+| ptl | 77 | 36.96 | 93.51% | no DPL-0036 Detailed placement failed. | 0.950 |  |  | 25 | not run |
+| ptl | 79 | 37.92 | 91.14% | no DPL-0036 Detailed placement failed. | 0.920 |  |  | 24 | not run |
+| ptl | 81 | 38.88 | 88.89% | no DPL-0036 Detailed placement failed. | 0.900 |  |  | 22 | not run |
+| ptl | 83 | 39.84 | 86.75% | no DPL-0036 Detailed placement failed. | 0.870 |  |  | 22 | not run |
+| ptl | 85 | 40.8 | 84.71% | no DPL-0036 Detailed placement failed. | 0.850 |  |  | 22 | not run |
+| ptl | 87 | 41.76 | 82.76% | no DPL-0036 Detailed placement failed. | 0.830 |  |  | 23 | not run |
+| ptl | 89 | 42.72 | 80.9% | no DPL-0036 Detailed placement failed. | 0.810 |  |  | 21 | not run |
+| ptl | 91 | 43.68 | 79.12% | no DPL-0036 Detailed placement failed. | 0.790 |  |  | 22 | not run |
+| ptl | 92 | 44.16 | 78.26% | yes | 0.780 | 2 | 0 | 50 | Icarus, every vector, pass |
+| ptl | 93 | 44.64 | 78.14% | yes | 0.780 | 3 | 0 | 57 | Icarus, every vector, pass |
+| ptl | 95 | 45.6 | 76.49% | yes | 0.760 | 2 | 0 | 56 | Icarus, every vector, pass |
+| ptl | 97 | 46.56 | 75.6% | yes | 0.750 | 2 | 0 | 55 | Icarus, every vector, pass |
+| ptl | 99 | 47.52 | 74.07% | yes | 0.740 | 4 | 0 | 59 | Icarus, every vector, pass |
+| ptl | 101 | 48.48 | 72.61% | yes | 0.720 | 3 | 0 | 60 | Icarus, every vector, pass |
+| ptl | 103 | 49.44 | 71.2% | yes | 0.710 | 3 | 0 | 56 | Icarus, every vector, pass |
+| ptl | 105 | 50.4 | 69.84% | yes | 0.690 | 2 | 0 | 64 | Icarus, every vector, pass |
+| ptl | 107 | 51.36 | 68.54% | yes | 0.680 | 1 | 0 | 63 | Icarus, every vector, pass |
+| ptl | 109 | 52.32 | 67.28% | yes | 0.660 | 4 | 0 | 67 | Icarus, every vector, pass |
+| ptl | 111 | 53.28 | 66.07% | yes | 0.650 | 2 | 0 | 60 | Icarus, every vector, pass |
+| ptl | 113 | 54.24 | 64.9% | yes | 0.640 | 3 | 0 | 60 | Icarus, every vector, pass |
+| kit | 69 | 33.12 | 95.65% | no DPL-0036 Detailed placement failed. | 0.990 |  |  | 34 | not run |
+| kit | 71 | 34.08 | 92.96% | no DPL-0036 Detailed placement failed. | 0.960 |  |  | 31 | not run |
+| kit | 73 | 35.04 | 90.41% | no DPL-0036 Detailed placement failed. | 0.930 |  |  | 31 | not run |
+| kit | 75 | 36.0 | 88.0% | no DPL-0036 Detailed placement failed. | 0.910 |  |  | 31 | not run |
+| kit | 77 | 36.96 | 85.71% | no DPL-0036 Detailed placement failed. | 0.880 |  |  | 30 | not run |
+| kit | 78 | 37.44 | 84.62% | yes | 0.870 | 4 | 0 | 91 | Icarus, every vector, pass |
+| kit | 79 | 37.92 | 83.54% | yes | 0.860 | 4 | 0 | 114 | Icarus, every vector, pass |
+| kit | 81 | 38.88 | 81.48% | yes | 0.840 | 4 | 0 | 105 | Icarus, every vector, pass |
+| kit | 83 | 39.84 | 79.52% | yes | 0.820 | 4 | 0 | 110 | Icarus, every vector, pass |
+| kit | 85 | 40.8 | 77.65% | yes | 0.800 | 5 | 0 | 160 | Icarus, every vector, pass |
+| kit | 87 | 41.76 | 75.86% | yes | 0.780 | 4 | 0 | 110 | Icarus, every vector, pass |
+| kit | 89 | 42.72 | 74.16% | yes | 0.770 | 2 | 0 | 108 | Icarus, every vector, pass |
+| kit | 91 | 43.68 | 72.53% | yes | 0.750 | 3 | 0 | 122 | Icarus, every vector, pass |
+| kit | 93 | 44.64 | 70.97% | yes | 0.730 | 2 | 0 | 111 | Icarus, every vector, pass |
+| kit | 95 | 45.6 | 69.47% | yes | 0.720 | 3 | 0 | 113 | Icarus, every vector, pass |
+| kit | 97 | 46.56 | 68.04% | yes | 0.710 | 2 | 0 | 106 | Icarus, every vector, pass |
+| kit | 99 | 47.52 | 66.67% | yes | 0.690 | 4 | 0 | 102 | Icarus, every vector, pass |
+| kit | 101 | 48.48 | 65.35% | yes | 0.680 | 4 | 0 | 100 | Icarus, every vector, pass |
+| kit | 103 | 49.44 | 64.08% | yes | 0.660 | 4 | 0 | 91 | Icarus, every vector, pass |
