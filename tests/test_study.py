@@ -119,6 +119,14 @@ def test_slices_and_proof_catch_a_wrong_mux_in_the_adder(tmp_path):
     assert not equivalence.prove(adder, wrong, LIBERTY, tmp_path / "bad_proof")[0]
 
 
+def test_a_relative_simulation_folder_works(tmp_path, monkeypatch):
+    adder, flat = adder_netlist(tmp_path)
+    monkeypatch.chdir(tmp_path)
+    vectors = study.ripple_slices(4)
+    assert block.simulate_parts(adder, flat, "relative", {"adder": vectors}) == [("adder", len(vectors), 0)]
+    assert block.simulate_parts(adder, flat, "relative_all") == [("adder", 512, 0)]
+
+
 def test_a_vector_list_must_set_every_input(tmp_path):
     adder, flat = adder_netlist(tmp_path)
     partial = [{"c0": 1, "a0": 0}]

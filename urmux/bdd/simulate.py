@@ -80,7 +80,8 @@ def run(eq, netlist, workdir, style=None, module=None, vectors=None):
         if shutil.which(tool) is None:
             raise SimulationError(f"{tool} is not on PATH")
     module = module or re.search(r"^module (\w+)", pathlib.Path(netlist).read_text(), re.M).group(1)
-    workdir = pathlib.Path(workdir)
+    # the bench reads vectors.mem from the folder that vvp runs in
+    workdir = pathlib.Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     if vectors is not None:
         if not vectors:
