@@ -230,8 +230,9 @@ row names the test or run that covers it.
      - ``make check`` runs ``make study-ci``, which routes the small netlist's point nearest 70%
        achieved in each style with ``NUM_CORES=1``, two at a time, and fails on a point that is
        not clean unless it is listed in ``signoff/pending``. At commit 6dbcafc,
-       ``taskset -c 0,1 make study-ci`` took 133 s against the 8-minute row (CI times, section
-       Routability points). It was timed alone, not within a whole ``.ci/run``.
+       ``taskset -c 0,1 make study-ci`` took 133 s alone, and 172 s within a whole ``.ci/run`` of
+       commit 81618b8 on two cores, against the 8-minute row (CI times, section Routability
+       points).
 
 Defects found by a routing trial
 --------------------------------

@@ -16,7 +16,7 @@ two cores.
 | `make check`: central stage, pin-access probe, `bdd_central` netlists and block checks | about 6 | 8 min for the whole stage | |
 | `make check`: central stage, ORFS flow of `bdd_central` (`NUM_CORES=2`) | 74 | | |
 | `make check`: central stage, `signoff run --only drc,abutment,lvs,lef,original,routed` | 65 | | |
-| `make check`: routability points, one per style, small netlist (`make study-ci`, see below) | not in this run | 8 min | |
+| `make check`: routability points, one per style, small netlist (`make study-ci`, see below) | not in this run (172 s in the run at commit 81618b8) | 8 min | |
 | `make check`: pytest, BDD netlists and Icarus runs included | 81 | 2 min for pytest, 2 min for BDD and Icarus | 12 |
 | `make check`: restorer margins, 9 ngspice runs | 15 | | 3 |
 | `make check`: `signoff run signoff/urmux.toml` | 1651 | 20 min, both configurations and faults | 325 |
@@ -67,4 +67,9 @@ not within a whole `.ci/run`, at commit 6dbcafc with the library already built, 
 | whole step, netlists and checks included | 133 |
 
 The step took 133 s of its 8 minutes. In the sweep, where three flows and other work shared the
-machine, the same points took 56, 64 and 113 s.
+machine, the same points took 56, 64 and 113 s. Within a whole `.ci/run` on a clean clone of
+commit 81618b8, restricted to two cores with `taskset -c 0,1` and with a copy of the shared folder
+beside it, the step took 172 s (the points 63, 62 and 108 s), and pytest, now with the study's
+tests, took 85 s for 189 tests. That run was green and ended `SIGNOFF OPEN`. It took 470 s for
+`make` and 1166 s for `make check`, with other helpers' work on the same machine, and its other
+steps are not entered in the table above, which keeps the run at commit 0b3d08f.

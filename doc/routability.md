@@ -136,7 +136,8 @@ same working tree at commit 6dbcafc, with the record just written and the librar
 restricted to two cores (`taskset -c 0,1 make study-ci`, two flows at
 a time, each with `NUM_CORES=1`) it took 133 s against the 8-minute row of the plan, with a load
 average of about 3 on the machine. Every point achieved the same utilisation as in the sweep and
-was clean.
+was clean. Within a whole `.ci/run` of commit 81618b8 on two cores the step took 172 s, with the
+same three points clean (CI times, section Routability points).
 
 | Style | Point | Achieved utilisation | Iterations | Violations | Wall time (s) |
 |---|---|---|---|---|---|
