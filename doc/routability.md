@@ -124,9 +124,12 @@ status 1 each time.
 | `study_large_cmos_w168` | pass, no violation | pass, 3076 devices match | `uses/urmux_inv_1` and `uses/urmux_mux2ptl_1`: study_large_cmos has no instance of it |
 | `study_large_ptl_w214` | pass, no violation | pass, 2308 devices match | `uses/urmux_inv_1` and `uses/urmux_mux2_1`: study_large_ptl has no instance of it |
 
-The items `uses/` of the tap, tie and fill cells and of the point's own MUX2 passed. The study
-counts a point's routed check as passed when the DRC and LVS items pass and the only failing items
-are `uses/` items of cells that the point's netlist does not hold. The kit style has no routed
+The items `uses/` of the tap, tie and fill cells and of the point's own MUX2 passed. The routed
+check can't judge a block of one style without that demand, so the item stays open in
+`signoff/pending` as `plan:study:routed_points`, whose reason starts with "tool:". In its place the
+study reads the DRC and LVS items of the same report and records a point as clean in them when
+both pass and the only failing items are `uses/` items of cells that the point's netlist does not
+hold. The kit style has no routed
 check, because its block holds no Urmux cell, and its DRC and LVS were not run.
 
 ### CI points
