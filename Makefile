@@ -6,8 +6,9 @@ UV := $(TOOLS)/bin/uv
 UV_VERSION := 0.13.15
 VENV := .venv
 PYTHON := $(VENV)/bin/python
-CELLS := urmux_inv_1 urmux_tiehi urmux_tielo urmux_tap urmux_mux2_1 urmux_mux2ptl_1 \
+CENTRAL_CELLS := urmux_inv_1 urmux_tiehi urmux_tielo urmux_tap urmux_mux2_1 urmux_mux2ptl_1 \
          urmux_fill_1 urmux_fill_2 urmux_fill_4
+CELLS := $(CENTRAL_CELLS) urmux_mux2_2 urmux_inv_4 urmux_buf_2
 GDS := $(CELLS:%=build/gds/%.gds)
 # the generator: a change elsewhere in urmux/ redraws no cell
 SOURCES := urmux/__init__.py urmux/template.py urmux/draw.py urmux/library.py $(wildcard urmux/cells/*.py)
@@ -15,7 +16,7 @@ SOURCES := urmux/__init__.py urmux/template.py urmux/draw.py urmux/library.py $(
 export UV_PYTHON_DOWNLOADS := never
 
 .PHONY: all tools venv gds lef liberty verilog views check test pinaccess restorer signoff pending clean \
-	block-netlists block block-check central
+	block-netlists block block-check central central-pinaccess library-check
 
 all: gds lef liberty verilog
 
@@ -83,10 +84,17 @@ BLOCK_DIR := build/block/$(BLOCK)
 BLOCK_WORK := $(BLOCK_DIR)/work
 BLOCK_RESULTS := $(BLOCK_WORK)/results/urmux/$(BLOCK)/base
 BLOCK_NETLISTS := $(BLOCK_DIR)/netlist/$(BLOCK).v
+# The block is routed with the committed LEF and typical Liberty, which the sign-off judges, and
+# the GDS of its own cells, so that the central stage builds and characterises no other cell.
+BLOCK_CELLS := $(CENTRAL_CELLS)
+BLOCK_GDS := $(BLOCK_CELLS:%=build/gds/%.gds)
+BLOCK_LEF := lef/urmux.lef
+BLOCK_LIB := lib/urmux_typ_1p20V_25C.lib
 NUM_CORES ?= $(shell nproc)
 ORFS_VARIABLES = DESIGN_CONFIG=$(abspath flow/$(BLOCK)/config.mk) PLATFORM=urmux \
 	PLATFORM_DIR=$(abspath flow/platform) WORK_HOME=$(abspath $(BLOCK_WORK)) \
-	FLOW_HOME=$(FLOW_HOME) NUM_CORES=$(NUM_CORES) BLOCK_NETLISTS=$(abspath $(BLOCK_DIR)/netlist)
+	FLOW_HOME=$(FLOW_HOME) NUM_CORES=$(NUM_CORES) BLOCK_NETLISTS=$(abspath $(BLOCK_DIR)/netlist) \
+	SC_LEF=$(abspath $(BLOCK_LEF)) LIB_FILES=$(abspath $(BLOCK_LIB)) GDS_FILES="$(abspath $(BLOCK_GDS))"
 
 block-netlists: $(BLOCK_NETLISTS)
 
@@ -96,7 +104,7 @@ $(BLOCK_NETLISTS): flow/$(BLOCK)/block.toml $(wildcard tests/cases/bdd/*.eqn urm
 block: $(BLOCK_DIR)/6_final.gds
 
 # ORFS runs in a folder of its own, with the machine's PDK variable and this make's flags removed
-$(BLOCK_DIR)/6_final.gds: $(BLOCK_NETLISTS) $(wildcard flow/platform/* flow/$(BLOCK)/*) build/lef/urmux.lef build/lib/urmux_typ_1p20V_25C.lib $(GDS)
+$(BLOCK_DIR)/6_final.gds: $(BLOCK_NETLISTS) $(wildcard flow/platform/* flow/$(BLOCK)/*) $(BLOCK_LEF) $(BLOCK_LIB) $(BLOCK_GDS)
 	test -n "$(FLOW_HOME)" || { echo "make: FLOW_HOME is not set" >&2; exit 1; }
 	rm -rf $(BLOCK_WORK) $(BLOCK_DIR)/6_final.*
 	mkdir -p $(BLOCK_WORK)
@@ -110,19 +118,27 @@ $(BLOCK_DIR)/6_final.gds: $(BLOCK_NETLISTS) $(wildcard flow/platform/* flow/$(BL
 block-check: $(BLOCK_DIR)/6_final.gds
 	$(PYTHON) -m urmux.block figures flow/$(BLOCK)/block.toml --work $(BLOCK_WORK) --out $(BLOCK_DIR)/figures.md
 	$(PYTHON) -m urmux.block check flow/$(BLOCK)/block.toml --netlist $(BLOCK_DIR)/6_final.v \
-	  --lib build/lib/urmux_typ_1p20V_25C.lib --work $(BLOCK_DIR)/simulation --odb $(BLOCK_DIR)/6_final.odb
+	  --lib $(BLOCK_LIB) --work $(BLOCK_DIR)/simulation --odb $(BLOCK_DIR)/6_final.odb
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
-# central stage: the central cells, their pin access and their routed block, judged before
-# anything else is built
+# central stage: the central cells, their pin access and their routed block, judged by the
+# configuration that lists only them, before any other cell is built
 CENTRAL_CHECKS := drc,abutment,lvs,lef,original,routed
 
-central: all pinaccess block-check
-	@began=$$SECONDS; signoff run signoff/urmux.toml --only $(CENTRAL_CHECKS); echo "central stage sign-off took $$((SECONDS - began)) s"
+central: central-pinaccess block-check
+	@began=$$SECONDS; signoff run signoff/central.toml --only $(CENTRAL_CHECKS); echo "central stage sign-off took $$((SECONDS - began)) s"
 
-check: central test restorer signoff
+central-pinaccess: $(CENTRAL_CELLS:%=build/gds/%.gds)
+	$(PYTHON) -m urmux.pinaccess --pending signoff/pending $(CENTRAL_CELLS)
+
+# The second stage is a make of its own, so that no target of it starts before the central
+# stage has passed, even under -j.
+check: central
+	@$(MAKE) --no-print-directory library-check
+
+library-check: pinaccess test restorer signoff
 
 clean:
 	rm -rf build

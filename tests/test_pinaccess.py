@@ -129,6 +129,18 @@ def test_pending_rows_match_pins_under_two():
         pinaccess.pending_rows("plan:access:cA  no dot\n")
 
 
+def test_pending_rows_of_cells_not_counted_are_left_alone():
+    # the central stage counts the central cells only, so a row of another cell is no stale row
+    table = {("c", "A"): {"N": 1, "FN": 1}, ("c", "B"): {"N": 2, "FN": 2}}
+    rows = {("c", "A"): "", ("d", "Y"): ""}
+    assert pinaccess.pending_mismatch(table, rows, ["c"]) == ([], [])
+    assert pinaccess.pending_mismatch(table, rows, ["c", "d"]) == ([], [("d", "Y")])
+    assert pinaccess.pending_mismatch(table, rows) == ([], [("d", "Y")])
+    # a row of a counted cell's missing pin is still stale
+    assert pinaccess.pending_mismatch(table, {**rows, ("c", "Q"): ""}, ["c"]) == ([], [("c", "Q")])
+    assert pinaccess.pending_mismatch(table, {}, ["c"]) == ([("c", "A")], [])
+
+
 def run_probe(tmp_path, cells, tech=None, pending=None):
     lines = []
     status = pinaccess.run(cells, tmp_path, tmp_path, tech or pinaccess.default_tech(), pending, out=lines.append,

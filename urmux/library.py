@@ -5,10 +5,10 @@ import pathlib
 import sys
 
 from urmux import template as t
-from urmux.cells import fill, inv, mux2, mux2ptl, tap, tie
+from urmux.cells import buf, fill, inv, mux2, mux2ptl, tap, tie
 
 FAMILIES = {"inv": inv.draw, "tie": tie.draw, "tap": tap.draw, "mux2": mux2.draw, "mux2ptl": mux2ptl.draw,
-            "fill": fill.draw}
+            "fill": fill.draw, "buf": buf.draw}
 
 CELLS = {
     "urmux_inv_1": ("inv", {"wn": 0.80, "wp": 1.20}),
@@ -20,6 +20,9 @@ CELLS = {
     "urmux_fill_1": ("fill", {"sites": 1}),
     "urmux_fill_2": ("fill", {"sites": 2}),
     "urmux_fill_4": ("fill", {"sites": 4}),
+    "urmux_mux2_2": ("mux2", {"fingers": 2}),
+    "urmux_inv_4": ("inv", {"wn": 0.80, "wp": 1.20, "fingers": 4}),
+    "urmux_buf_2": ("buf", {"fingers": 2}),
 }
 
 

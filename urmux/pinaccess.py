@@ -208,11 +208,13 @@ def pending_rows(text):
     return rows
 
 
-def pending_mismatch(table, rows):
-    """Return (pins under MIN_POINTS with no row, rows of pins that have MIN_POINTS or more)."""
+def pending_mismatch(table, rows, cells=None):
+    """Return (pins under MIN_POINTS with no row, rows of pins that have MIN_POINTS or more),
+    judging only the rows of the given cells where cells are given."""
     few = {key for key, by_orient in table.items() if min(by_orient.values()) < MIN_POINTS}
+    judged = set(rows) if cells is None else {key for key in rows if key[0] in set(cells)}
     missing = sorted(few - set(rows))
-    stale = sorted(set(rows) - few)
+    stale = sorted(judged - few)
     return missing, stale
 
 
@@ -400,7 +402,7 @@ def run(cells, gds_dir, cdl_dir, tech, pending=None, out=print, table_md=False):
         path = pathlib.Path(pending)
         if not path.exists():
             raise PinAccessError(f"no pending list at {path}")
-        missing, stale = pending_mismatch(table, pending_rows(path.read_text()))
+        missing, stale = pending_mismatch(table, pending_rows(path.read_text()), list(results))
         for cell, pin in missing:
             out(f"FAIL {cell} pin {pin} has fewer than {MIN_POINTS} access points and no {PENDING_PREFIX}{cell}.{pin} row in {path}")
         for cell, pin in stale:

@@ -77,3 +77,41 @@ endmodule
 module urmux_fill_4 ();
 endmodule
 `endcelldefine
+
+`celldefine
+module urmux_mux2_2 (A, B, S, Y);
+  input A;
+  input B;
+  input S;
+  output Y;
+  assign Y = S ? B : A;
+  specify
+    (A => Y) = (0.1527, 0.1760);
+    (B => Y) = (0.1517, 0.1790);
+    if (A == 1'b0 && B == 1'b1) (S => Y) = (0.1391, 0.1547);
+    if (A == 1'b1 && B == 1'b0) (S => Y) = (0.1832, 0.2049);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module urmux_inv_4 (A, Y);
+  input A;
+  output Y;
+  assign Y = ~A;
+  specify
+    (A => Y) = (0.0606, 0.0569);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module urmux_buf_2 (A, Y);
+  input A;
+  output Y;
+  assign Y = A;
+  specify
+    (A => Y) = (0.1174, 0.1203);
+  endspecify
+endmodule
+`endcelldefine

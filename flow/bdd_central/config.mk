@@ -13,3 +13,8 @@ export SDC_FILE = $(DESIGN_DIR)/constraint.sdc
 export CORE_AREA = 20.16 23.10 66.24 69.30
 export DIE_AREA = 0 0 86.40 92.40
 export PLACE_DENSITY = 0.80
+
+# The central block holds the central cells only, so that the central stage of make check routes
+# it before any other cell is built. Port buffers would add 42 urmux_buf_2 (559 um2), which the
+# core of 2129 um2 at 76% can't take.
+export DONT_BUFFER_PORTS = 1

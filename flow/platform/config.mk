@@ -24,15 +24,11 @@ export SKIP_REPAIR_TIE_FANOUT = 1
 
 # Sizing may change a drive, never a MUX2 style.
 export MATCH_CELL_FOOTPRINT = 1
+export PRE_GLOBAL_ROUTE_TCL ?= $(PLATFORM_DIR)/grt_hook.tcl
 
-# The library has no buffer yet, so every step that inserts or removes buffers is off.
-export DONT_BUFFER_PORTS = 1
-export REMOVE_ABC_BUFFERS = 1
-export PRE_RESIZE_TCL ?= $(PLATFORM_DIR)/resize_hook.tcl
-export PRE_CTS_TCL ?= $(PLATFORM_DIR)/cts_hook.tcl
-export GPL_TIMING_DRIVEN = 0
-export SKIP_CTS_REPAIR_TIMING = 1
-export SKIP_INCREMENTAL_REPAIR = 1
+# The repair steps find the buffer in the Liberty file. Synthesis is told it here.
+export MIN_BUF_CELL_AND_PORTS = urmux_buf_2 A Y
+export ABC_DRIVER_CELL = urmux_buf_2
 
 # The library has no antenna diode.
 export SKIP_ANTENNA_REPAIR = 1

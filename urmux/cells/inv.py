@@ -17,6 +17,15 @@ DRAIN_M1_LOW = t.SIGNAL_M1_BOTTOM + t.M1_ENDCAP_ON_CONT
 DRAIN_M1_HIGH = t.SIGNAL_M1_TOP - t.M1_ENDCAP_ON_CONT
 # Metal1 corners that face each other across 95 nm in x need this much in y
 CORNER_CLEAR = 170
+# With more than one finger, A comes in on the first Metal2 track, left of the devices, and the
+# first drain column sits on the third track, where Y is pinned.
+A_TRACK = t.M2_OFFSET
+FIRST_DRAIN_X = t.M2_OFFSET + 2 * t.M2_PITCH
+GATE_BAR_Y = GATE_CONTACT_Y
+# The input pin spans the four Metal1 tracks around the gate bar, as A of urmux_inv_1 does. A
+# full-height pin coupled 0.63 fF to the inner node of the buffer, which counts twice in A's
+# capacitance.
+INPUT_PIN_LOW, INPUT_PIN_HIGH = 1235, 3015
 
 
 def single_gate_pair(d, wn, wp):
@@ -33,8 +42,8 @@ def single_gate_pair(d, wn, wp):
 
 def draw(name, params):
     p = parameters("inv", params, DEFAULTS)
-    if p["fingers"] != 1:
-        raise t.TemplateError(f"{name}: the inverter is drawn with one finger only so far")
+    if p["fingers"] > 1:
+        return draw_fingers(name, p)
     d = CellDrawing(name, SITES)
     d.frame()
     (n0, n1), (p0, p1) = single_gate_pair(d, p["wn"], p["wp"])
@@ -55,4 +64,82 @@ def draw(name, params):
     a0 = max(n_source_top, nt) + CORNER_CLEAR
     a1 = min(p_source_bottom, pb) - CORNER_CLEAR
     d.pin("A", GATE_X - t.CONT_SIZE // 2, a0, GATE_X + t.CONT_SIZE // 2, a1)
+    return d
+
+
+def sites_for(last_column):
+    """Return the sites that hold diffusion up to a contact column at last_column."""
+    right = last_column + t.CONT_SIZE // 2 + t.ACTIV_ENCLOSES_CONT + t.PACTIV_SIDE_KEEPOUT
+    return -(-right // t.SITE_WIDTH)
+
+
+def finger_strip(d, columns, wn, wp):
+    """Draw one diffusion strip of alternating source and drain columns with a gate between each."""
+    n0, n1 = t.NMOS_BOTTOM, t.NMOS_BOTTOM + wn
+    p0, p1 = t.PMOS_TOP - wp, t.PMOS_TOP
+    x0 = columns[0] - t.CONT_SIZE // 2 - t.ACTIV_ENCLOSES_CONT
+    x1 = columns[-1] + t.CONT_SIZE // 2 + t.ACTIV_ENCLOSES_CONT
+    d.activ("n", x0, n0, x1, n1)
+    d.activ("p", x0, p0, x1, p1)
+    gates = [(a + b) // 2 for a, b in zip(columns, columns[1:])]
+    for x in gates:
+        d.gate(x, n0 - t.GATE_ENDCAP, p1 + t.GATE_ENDCAP)
+    return gates
+
+
+def tie_sources(d, columns, wn, wp):
+    """Strap source columns to the rails."""
+    inner = t.ACTIV_ENCLOSES_CONT
+    for x in columns:
+        _, top = d.diff_column(x, t.NMOS_BOTTOM + inner, t.NMOS_BOTTOM + wn - inner)
+        d.rail_strap(x, 0, top, "VSS")
+        bottom, _ = d.diff_column(x, t.PMOS_TOP - wp + inner, t.PMOS_TOP - inner)
+        d.rail_strap(x, bottom, t.CELL_HEIGHT, "VDD")
+
+
+def drain_column(d, x, wn, wp):
+    """Place the contacts of a drain column and return its Metal1 extent from NMOS to PMOS."""
+    inner = t.ACTIV_ENCLOSES_CONT
+    bottom, _ = d.diff_column(x, max(t.NMOS_BOTTOM + inner, DRAIN_M1_LOW + t.M1_ENDCAP_ON_CONT),
+                              t.NMOS_BOTTOM + wn - inner)
+    _, top = d.diff_column(x, t.PMOS_TOP - wp + inner, min(t.PMOS_TOP - inner, DRAIN_M1_HIGH - t.M1_ENDCAP_ON_CONT))
+    return bottom, top
+
+
+def gate_bar(d, gates, y):
+    """Join gate columns with a poly bar between the diffusions."""
+    half = t.GATE_LENGTH // 2
+    d.poly(gates[0] - half, y - half, gates[-1] - half + t.GATE_LENGTH, y - half + t.GATE_LENGTH)
+
+
+def input_pin(d, name, x, bar_right, y):
+    """Bring a pin out on a Metal1 column, joined by poly to a gate bar."""
+    half = t.GATE_LENGTH // 2
+    d.poly_pad(x, y)
+    d.poly(x, y - half, bar_right, y - half + t.GATE_LENGTH)
+    d.pin(name, x - t.CONT_SIZE // 2, INPUT_PIN_LOW, x + t.CONT_SIZE // 2, INPUT_PIN_HIGH)
+
+
+def draw_fingers(name, p):
+    fingers = p["fingers"]
+    columns = [FIRST_DRAIN_X - t.CONTACTED_PITCH + k * t.CONTACTED_PITCH for k in range(fingers + 1)]
+    d = CellDrawing(name, sites_for(columns[-1]))
+    d.frame()
+    wn, wp = p["wn"], p["wp"]
+    gates = finger_strip(d, columns, wn, wp)
+    tie_sources(d, columns[0::2], wn, wp)
+
+    # join the drains into Y through the band between the diffusions
+    drains = columns[1::2]
+    half = t.CONT_SIZE // 2
+    extents = [drain_column(d, x, wn, wp) for x in drains]
+    for x, (low, high) in zip(drains[1:], extents[1:]):
+        d.metal1(x - half, low, x + half, high)
+    if len(drains) > 1:
+        d.metal1(drains[0] - half, GATE_BAR_Y - half, drains[-1] + half, GATE_BAR_Y + half)
+    d.pin("Y", drains[0] - half, extents[0][0], drains[0] + half, extents[0][1])
+
+    # tie the gates together and bring A out on the left
+    gate_bar(d, gates, GATE_BAR_Y)
+    input_pin(d, "A", A_TRACK, gates[0], GATE_BAR_Y)
     return d

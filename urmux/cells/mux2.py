@@ -4,6 +4,7 @@ import math
 
 from urmux import template as t
 from urmux.cells import parameters
+from urmux.cells.inv import sites_for
 from urmux.draw import END, GATE_HALF, HALF, PAD, SHIFT, SPACE, CellDrawing
 
 DEFAULTS = {
@@ -14,7 +15,6 @@ DEFAULTS = {
     "wn": 0.74,
     "wp": 0.92,
 }
-SITES = 8
 PIN_COLUMN = {"S": 1, "A": 2, "B": 5, "Y": 7}
 
 # One diffusion strip, left to right: SB | S | V | A | . | SB/S | Z | S/SB | . | B | V | Z | Y.
@@ -23,7 +23,6 @@ PIN_COLUMN = {"S": 1, "A": 2, "B": 5, "Y": 7}
 X_SB, X_S, X_V1, X_A, X_C2, X_Z, X_C3, X_B, X_V2, X_ZG, X_Y = (
     465, 720, 975, 1230, 1625, 1880, 2135, 2530, 2785, 3040, 3295)
 ACTIV_X0 = X_SB - 150
-ACTIV_X1 = X_Y + 150
 # a contact 95 nm in x from Metal1 of another net needs this much in y
 CORNER = 170
 
@@ -48,11 +47,15 @@ def levels(n_top, core_p_bottom, select_p_bottom, out_p_bottom):
     return z_low, sb_low, jog, sb_high, s_level, z_high
 
 
+def output_columns(fingers):
+    """Contact columns right of the output gate: Y, then V and Y in turn for each further finger."""
+    return [X_Y + k * t.CONTACTED_PITCH for k in range(fingers)]
+
+
 def draw(name, params):
     p = parameters("mux2", params, DEFAULTS)
-    if p["fingers"] != 1:
-        raise t.TemplateError(f"{name}: the CMOS MUX2 is drawn with one output finger only so far")
-    d = CellDrawing(name, SITES)
+    columns = output_columns(p["fingers"])
+    d = CellDrawing(name, sites_for(columns[-1]))
     d.frame()
     n0, top = t.NMOS_BOTTOM, t.PMOS_TOP
     # the core and the output inverter share one width, so their strip has no step by Zg
@@ -63,9 +66,10 @@ def draw(name, params):
 
     # draw the stepped diffusion strip
     d.activ("n", ACTIV_X0, n0, X_V1 + 150, sel_n)
-    d.activ("n", X_S + GATE_HALF + 70, n0, ACTIV_X1, core_n)
+    activ_x1 = columns[-1] + 150
+    d.activ("n", X_S + GATE_HALF + 70, n0, activ_x1, core_n)
     d.activ("p", ACTIV_X0, sel_p, X_V1 + 150, top)
-    d.activ("p", X_S + GATE_HALF + 70, core_p, ACTIV_X1, top)
+    d.activ("p", X_S + GATE_HALF + 70, core_p, activ_x1, top)
 
     # run SB below A's first track, so that a Via1 pad there keeps M1.b to it
     a_first = t.m1_tracks_within(sb_low + HALF + SPACE, s_level - HALF - SPACE)[0]
@@ -159,7 +163,56 @@ def draw(name, params):
 
     # join the output drains into Y
     y_track = t.M2_OFFSET + PIN_COLUMN["Y"] * t.M2_PITCH
-    d.metal1(X_Y - HALF, y_n[0], y_track + HALF, y_n[1])
-    d.metal1(X_Y - HALF, y_p[0], y_track + HALF, y_p[1])
-    d.pin("Y", y_track - HALF, y_n[0], y_track + HALF, y_p[1])
+    if p["fingers"] == 1:
+        d.metal1(X_Y - HALF, y_n[0], y_track + HALF, y_n[1])
+        d.metal1(X_Y - HALF, y_p[0], y_track + HALF, y_p[1])
+        d.pin("Y", y_track - HALF, y_n[0], y_track + HALF, y_p[1])
+        return d
+    more_fingers(d, name, columns, core_n, core_p, y_n, y_p, z_low)
     return d
+
+
+def more_fingers(d, name, columns, core_n, core_p, y_n, y_p, z_low):
+    """Draw the output fingers after the first and pin Y between the diffusions."""
+    n0, top = t.NMOS_BOTTOM, t.PMOS_TOP
+    enc = t.ACTIV_ENCLOSES_CONT
+    gates = [x + t.CONTACTED_PITCH // 2 for x in [X_V2] + columns[:-1]]
+    low, high = n0 - t.GATE_ENDCAP, top + t.GATE_ENDCAP
+    for x in gates[1:]:
+        d.gate(x, low, high)
+    d.poly(X_ZG, z_low - GATE_HALF, gates[-1] + GATE_HALF, z_low + GATE_HALF)
+
+    # tie the new sources to the rails
+    straps = []
+    for x in columns[1::2]:
+        _, n_top = d.diff_column(x, n0 + enc, core_n - enc)
+        d.rail_strap(x, 0, n_top, "VSS")
+        p_bottom, _ = d.diff_column(x, core_p + enc, top - enc)
+        d.rail_strap(x, p_bottom, top, "VDD")
+        straps.append((x, n_top, p_bottom))
+
+    # The drain column of the first finger passes the two Z branches at 0.13 um, so Y rises
+    # beside it, clear of their ends, and widens to its pin between the rail straps.
+    z_end = X_ZG - SHIFT + HALF + END
+    rise = z_end + SPACE
+    y_track = t.M2_OFFSET + PIN_COLUMN["Y"] * t.M2_PITCH
+    strap_x, strap_top, strap_bottom = straps[0]
+    gap = strap_x - HALF - (y_track + HALF)
+    if gap <= 0 or rise >= y_track - HALF:
+        raise t.TemplateError(f"{name}: pin Y does not fit between the output gate and the rail strap")
+    clear = math.isqrt(max(SPACE * SPACE - gap * gap, 0) - 1) + 1 if gap < SPACE else 0
+    clear = -(-clear // t.GRID) * t.GRID
+    pin_low, pin_high = strap_top + clear, strap_bottom - clear
+    d.metal1(X_Y - HALF, y_n[0], X_Y + HALF, y_n[1])
+    d.metal1(X_Y - HALF, y_p[0], X_Y + HALF, y_p[1])
+    d.metal1(rise, y_n[0], rise + t.M1_MIN_WIDTH, y_p[1])
+    d.metal1(rise, pin_low, y_track + HALF, pin_high)
+    d.pin("Y", y_track - HALF, pin_low, y_track + HALF, pin_high)
+
+    # join the drains of the further fingers between the diffusions
+    middle = (pin_low + pin_high) // 2 // t.GRID * t.GRID
+    for x in columns[2::2]:
+        bottom, _ = d.diff_column(x, max(n0 + enc, t.SIGNAL_M1_BOTTOM + END), core_n - enc)
+        _, upper = d.diff_column(x, core_p + enc, min(top - enc, t.SIGNAL_M1_TOP - END))
+        d.metal1(x - HALF, bottom, x + HALF, upper)
+        d.metal1(y_track - HALF, middle - HALF, x + HALF, middle + HALF)

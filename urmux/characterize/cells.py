@@ -51,6 +51,12 @@ CELLS = {
     "urmux_fill_1": CellSpec("urmux_fill_1", (), {}, "urmux_fill", logic=False),
     "urmux_fill_2": CellSpec("urmux_fill_2", (), {}, "urmux_fill", logic=False),
     "urmux_fill_4": CellSpec("urmux_fill_4", (), {}, "urmux_fill", logic=False),
+    "urmux_mux2_2": CellSpec("urmux_mux2_2", ("A", "B", "S"), {"Y": "(!S&A)|(S&B)"}, "urmux_mux2",
+                             MUX_ARCS, verilog={"Y": "S ? B : A"}),
+    "urmux_inv_4": CellSpec("urmux_inv_4", ("A",), {"Y": "!A"}, "urmux_inv",
+                            (Arc("A", "Y", "negative_unate"),), verilog={"Y": "~A"}),
+    "urmux_buf_2": CellSpec("urmux_buf_2", ("A",), {"Y": "A"}, "urmux_buf",
+                            (Arc("A", "Y", "positive_unate"),), verilog={"Y": "A"}),
 }
 
 

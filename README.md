@@ -8,12 +8,14 @@ Metal2 track so that select lines and constants stay easy to reach.
 The library so far holds the two central MUX2 cells, `urmux_mux2_1` (static CMOS) and
 `urmux_mux2ptl_1` (NMOS pass pair with a restoring output stage), the inverter `urmux_inv_1`, the
 tie cells `urmux_tiehi` and `urmux_tielo`, the tap and endcap cell `urmux_tap`, and the fill cells
-`urmux_fill_1`, `urmux_fill_2` and `urmux_fill_4`. The template is
+`urmux_fill_1`, `urmux_fill_2` and `urmux_fill_4`. Beside these central cells it holds the
+stronger drives `urmux_mux2_2` (static CMOS, output two fingers), `urmux_inv_4` and the buffer
+`urmux_buf_2`. The template is
 described in [doc/template.md](doc/template.md) and the cells in [doc/cells.md](doc/cells.md).
 The command `urmux bdd` turns logic equations into a netlist of MUX2 cells, one per node of a
 reduced ordered BDD, and `urmux map` maps it onto a cell style ([doc/bdd.md](doc/bdd.md)). Mapped
 netlists are placed and routed by OpenROAD-flow-scripts on the platform in `flow/platform/`, and the
-block `bdd_central` uses every row cell of the library ([doc/blocks.md](doc/blocks.md)). What is not
+block `bdd_central` uses every central row cell ([doc/blocks.md](doc/blocks.md)). What is not
 built or not met yet is listed, one row each, in `signoff/pending`.
 
 ## Set-up
@@ -23,7 +25,7 @@ You need the tools listed below on your PATH, `PDK_ROOT` pointing at the folder 
 
 ```
 make          # draws the cells, writes LEF, characterises Liberty and writes Verilog, all into build/
-make check    # pin-access probe and routed block bdd_central first, then the tests, the restorer margins and the sign-off
+make check    # central cells and their routed block bdd_central first, then the other cells, the tests, the restorer margins and the sign-off
 ```
 
 `make` sets up everything it needs on first use. It installs uv into `build/tools` with the
@@ -90,6 +92,6 @@ through pyenv and otherwise on PATH, and you can name it with `PYTHON312=/path/t
 | `lib/*.lib` | committed Liberty at tt, ss and ss at -40 C, generated |
 | `verilog/urmux.v` | committed Verilog models, generated |
 | `benches/tap_supply.sp`, `benches/fill_supply.sp` | stated benches of the tap and fill cells |
-| `signoff/` | sign-off configuration, the locked limits copy and the pending list |
+| `signoff/` | sign-off configurations (`urmux.toml` for the library, `central.toml` for the central stage), the locked limits copy and the pending list |
 | `tests/` | pytest tests, their inputs in `tests/cases/` and fault patches in `tests/faults/` |
 | `doc/` | template, cells, swing results, BDD tool, routed blocks, design review, CI times |
