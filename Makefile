@@ -53,7 +53,7 @@ LIBS := urmux_typ_1p20V_25C urmux_slow_1p08V_125C urmux_slow_1p08V_m40C
 liberty: $(LIBS:%=build/lib/%.lib)
 
 $(LIBS:%=build/lib/%.lib) &: $(GDS) $(CELLS:%=cells/%.cdl) $(wildcard urmux/characterize/*.py) build/lef/urmux.lef
-	@began=$$SECONDS; $(PYTHON) -m urmux.characterize --out build/lib; echo "characterisation took $$((SECONDS - began)) s"
+	@began=$$SECONDS; $(PYTHON) -m urmux.characterize --out build/lib; status=$$?; echo "characterisation took $$((SECONDS - began)) s"; exit $$status
 
 verilog: build/verilog/urmux.v
 
@@ -67,16 +67,16 @@ views: all
 	cp build/verilog/urmux.v verilog/urmux.v
 
 test: all
-	@began=$$SECONDS; $(PYTHON) -m pytest -q tests; echo "pytest took $$((SECONDS - began)) s"
+	@began=$$SECONDS; $(PYTHON) -m pytest -q tests; status=$$?; echo "pytest took $$((SECONDS - began)) s"; exit $$status
 
 pinaccess: gds
 	$(PYTHON) -m urmux.pinaccess --pending signoff/pending $(CELLS)
 
 restorer: all
-	@began=$$SECONDS; $(PYTHON) -m urmux.restorer; echo "restorer margins took $$((SECONDS - began)) s"
+	@began=$$SECONDS; $(PYTHON) -m urmux.restorer; status=$$?; echo "restorer margins took $$((SECONDS - began)) s"; exit $$status
 
 signoff: all block
-	@began=$$SECONDS; signoff run signoff/urmux.toml; echo "signoff run urmux took $$((SECONDS - began)) s"
+	@began=$$SECONDS; signoff run signoff/urmux.toml; status=$$?; echo "signoff run urmux took $$((SECONDS - began)) s"; exit $$status
 
 # routed block: netlists from block.toml, ORFS on flow/platform, then the routed checks
 BLOCK := bdd_central
@@ -128,7 +128,7 @@ pending:
 CENTRAL_CHECKS := drc,abutment,lvs,lef,original,routed
 
 central: central-pinaccess block-check
-	@began=$$SECONDS; signoff run signoff/central.toml --only $(CENTRAL_CHECKS); echo "central stage sign-off took $$((SECONDS - began)) s"
+	@began=$$SECONDS; signoff run signoff/central.toml --only $(CENTRAL_CHECKS); status=$$?; echo "central stage sign-off took $$((SECONDS - began)) s"; exit $$status
 
 central-pinaccess: $(CENTRAL_CELLS:%=build/gds/%.gds)
 	$(PYTHON) -m urmux.pinaccess --pending signoff/pending $(CENTRAL_CELLS)

@@ -59,10 +59,10 @@ netlist in Icarus Verilog against its equations, and fails when a point of a row
 15 um from a tap in its row.
 
 The kit's DRC and LVS of a routed block are run by the `routed` check of `signoff`, whose
-`[routed]` entry in `signoff/urmux.toml` names `bdd_central`. To judge your own block the same way,
-point that entry of a copy of the configuration at your `6_final.odb` and `6_final.gds` and run
-`signoff run COPY --only routed`. The check also demands that the block uses every row cell of the
-library.
+`[routed]` entries in `signoff/central.toml` and `signoff/urmux.toml` name `bdd_central`. To
+judge your own block the same way, point that entry of a copy of `signoff/urmux.toml` at your
+`6_final.odb` and `6_final.gds` and run `signoff run COPY --only routed`. The check also demands
+that the block uses every row cell of the library.
 
 ## Floorplan
 
@@ -93,35 +93,52 @@ utilisation, taps included, from the final report.
 | `SKIP_REPAIR_TIE_FANOUT` | 1 | each tie cell keeps the loads that `urmux map` gave it |
 | `FILL_CELLS` | `urmux_fill_1 urmux_fill_2 urmux_fill_4` | every empty site is filled, so NWell and pSD run through the row |
 | `MATCH_CELL_FOOTPRINT` | 1 | a repair may change a drive, never a MUX2 style |
-| `DONT_BUFFER_PORTS`, `GPL_TIMING_DRIVEN` | 1, 0 | no port buffers, and no buffer removal before placement |
-| `REMOVE_ABC_BUFFERS` | 1 | the floorplan step removes buffers instead of repairing timing, which stops with RSZ-0022 |
-| `SKIP_CTS_REPAIR_TIMING`, `SKIP_INCREMENTAL_REPAIR` | 1 | no timing repair, which needs a buffer |
+| `PRE_GLOBAL_ROUTE_TCL` | `grt_hook.tcl` | sets `MATCH_CELL_FOOTPRINT` again for the repairs after global routing, because ORFS erases it before that step |
+| `MIN_BUF_CELL_AND_PORTS`, `ABC_DRIVER_CELL` | `urmux_buf_2 A Y`, `urmux_buf_2` | the library's buffer |
 | `SKIP_ANTENNA_REPAIR`, `SKIP_ANTENNA_REPAIR_POST_DRT` | 1 | the library has no antenna diode; `check_antennas` still reports |
-| `PRE_RESIZE_TCL` | `resize_hook.tcl` | skips `repair_design`, which stops with RSZ-0022 and has no ORFS variable |
-| `PRE_CTS_TCL` | `cts_hook.tcl` | skips `clock_tree_synthesis` in a block without a clock, where it stops with RSZ-0110 |
 | `setRC.tcl` | sources `LAYER_PARASITICS_FILE` | the detailed-placement step reads `setRC.tcl` from the platform folder by name |
 
-The library has no buffer yet, so every step of ORFS that inserts or removes buffers is switched
-off. Where ORFS has a variable for that, the platform sets it. Where it has none, a hook stands in.
-`resize_hook.tcl` replaces the flow's `repair_design_helper` in the resize step, and
-`cts_hook.tcl` wraps `clock_tree_synthesis` so that it returns at once when the block has no
-clock. A clocked block therefore still stops in CTS, and it can't be routed on this platform until
-the library has a buffer. If you set `PRE_RESIZE_TCL` or `PRE_CTS_TCL` yourself, source the
-platform's hook from your script. Timing is not repaired or signed off on this platform.
+Every buffering and repair step of ORFS runs as the flow sets it up: the floorplan's timing
+repair, port buffering, timing-driven global placement, `repair_design` after placement and after
+global routing, and clock tree synthesis with its timing repair. They find `urmux_buf_2` in the
+Liberty file as the library's only buffer, and synthesis is told it by name. A combinational block
+has no clock, so clock tree synthesis reports that it found no clock net and goes on.
+
+Sizing stays within a Liberty `cell_footprint`, so a repair may resize `urmux_inv_1` to
+`urmux_inv_4` or `urmux_mux2_1` to `urmux_mux2_2` but never turn a MUX2 into one of another style.
+The ORFS that is installed lists `MATCH_CELL_FOOTPRINT` for the floorplan, place, CTS and route
+steps only and erases it before global routing, so its `repair_design` and `repair_timing` there
+ran without `-match_cell_footprint` in a first run. `grt_hook.tcl` sets the variable again at the
+start of that step, and the logs of every step now show the option. If you set
+`PRE_GLOBAL_ROUTE_TCL` yourself, source the platform's hook from your script. `make block-check`
+still counts the masters of each style after routing. Timing is not signed off on this platform.
+
+Port buffering puts a `urmux_buf_2` on every input and output port of the block. Give the core
+room for them (13.3 um2 each), or set `DONT_BUFFER_PORTS = 1` in your design configuration.
 
 ## The block `bdd_central`
 
 `bdd_central` is the block that the sign-off's `routed` check judges. It holds the 4-bit ripple
 adder and the interleaved-order F of the BDD tool's cases, each mapped to `cmos` and to `ptl`, with
-tie cells for the terminals and `--simplify` on the CMOS adder, so that every row cell of the
-library is used. `make block` maps the parts, runs ORFS in `build/block/bdd_central/work/` and
+tie cells for the terminals and `--simplify` on the CMOS adder, so that every central row cell
+is used. `make block` maps the parts, runs ORFS in `build/block/bdd_central/work/` and
 copies `6_final.odb`, `6_final.def`, `6_final.v` and `6_final.gds` to `build/block/bdd_central/`.
 ORFS uses every core unless you give `NUM_CORES`, and `ORFS_EXTRA` passes further ORFS
 variables (`make block NUM_CORES=2 ORFS_EXTRA="DETAILED_ROUTE_END_ITERATION=10"`).
 `make block-check` writes the figures of the run to `build/block/bdd_central/figures.md` and runs
-the checks of `python -m urmux.block check` on it. `make check` routes the block in its first
-stage and runs the drawn checks of `signoff` on the central cells and the block before anything
-else.
+the checks of `python -m urmux.block check` on it.
+
+The block holds the central cells only, so that `make check` can route and judge it in its first
+stage, before any other cell is built (see the CI guide). Its design configuration therefore sets
+`DONT_BUFFER_PORTS = 1`, and the Makefile gives ORFS the committed `lef/urmux.lef` and typical
+Liberty file and the GDS files of the central cells only. The committed LEF is what the sign-off's
+`lef` check holds true of the drawn cells, and the committed Liberty files are what its `rebuilt`
+check holds equal to a fresh characterisation, so the first stage needs no characterisation. After
+a change to a cell, run `make views` before `make block`. The configuration
+`signoff/central.toml` lists the central cells and this block, and its `routed` check demands that
+the block uses every central cell. `signoff/urmux.toml` lists every cell, so its `routed` check
+finds no `urmux_mux2_2`, `urmux_inv_4` or `urmux_buf_2` in `bdd_central`, and those three items
+stay in `signoff/pending` until `bdd_demo` is routed.
 
 | Part | Equations | Style | Cells |
 |---|---|---|---|
@@ -169,3 +186,41 @@ marker, and LVS of the extracted GDS with 726 devices matched.
 
 The sum of the ORFS step times was 38.3 s, of which global placement took 10.3 s. The rest of the
 wall time goes to starting OpenROAD and Yosys for each step and to the reports between them.
+
+## The block with the buffering and repair steps on
+
+Once `urmux_buf_2` was in the library, the platform's stand-ins for a buffer were removed: the
+hooks `resize_hook.tcl` and `cts_hook.tcl` and the settings `DONT_BUFFER_PORTS`,
+`REMOVE_ABC_BUFFERS`, `GPL_TIMING_DRIVEN`, `SKIP_CTS_REPAIR_TIMING` and `SKIP_INCREMENTAL_REPAIR`.
+`bdd_central` was routed by `make block-check NUM_CORES=2` on this eight-core machine, once on a
+clone of commit 2be2184 (the platform with the stand-ins) and once at commit COMMIT_A, one right
+after the other.
+
+| Figure | Commit 2be2184 | Commit COMMIT_A |
+|---|---|---|
+| ORFS flow, wall time on 2 cores | 65 s | 71 s |
+| sum of the step times | 26.1 s | 29.5 s |
+| clock tree synthesis step | 0.4 s (skipped by the hook) | 3.0 s |
+| global route step | 3.8 s | 4.2 s (with the repairs after it) |
+| detailed route step | 9.7 s | 9.1 s |
+| detailed-route iterations, violations after each | 4, 17 3 2 0 | 4, 17 3 2 0 |
+| wire length | 2502 um | 2502 um |
+| instance area, taps included | 1623.3 um2 | 1623.3 um2 |
+| utilisation, taps included | 76.2% | 76.2% |
+| instances | 118 and 89 fill | 118 and 89 fill |
+| Icarus runs, master count per style | pass | pass |
+
+The routed block did not change. The DEF files of the two runs hold the same components, pins and
+nets, wires included, and `6_final.v` is the same netlist. With no clock and no timing
+constraint, the floorplan's timing repair, `repair_design` after placement and after global
+routing, and `repair_timing` after clock tree synthesis and after global routing found nothing to
+repair (`repair_design` reports 110 nets checked, 0 resized, 0 buffers), and clock tree synthesis
+found no clock net. Every repair ran with `-match_cell_footprint`, and `make block-check` counted
+only MUX2 cells of each part's own style. The central stage (`signoff run signoff/central.toml
+--only drc,abutment,lvs,lef,original,routed`) passed `routed` with 11 of 11 items at commit
+COMMIT_A.
+
+Port buffering is off in `bdd_central` alone. A trial run with it on put 30 input and 12 output
+buffers (`urmux_buf_2`, 559 um2) into the block, whose instance area then came to 2182 um2 against
+a core of 2129 um2, and global placement stopped with GPL-0301 (107.7% utilisation). A block with
+port buffers also holds a cell outside the central set, which the central stage can't build.

@@ -17,9 +17,13 @@ are A (selected when S is low), B (selected when S is high), S and Y.
 | `urmux_fill_1` | none | rails, NWell and pSD, no devices | 1 | 0.48 | 2.2176 |
 | `urmux_fill_2` | none | rails, NWell and pSD, no devices | 2 | 0.96 | 4.4352 |
 | `urmux_fill_4` | none | rails, NWell and pSD, no devices | 4 | 1.92 | 8.8704 |
+| `urmux_mux2_2` | Y = S ? B : A | as `urmux_mux2_1`, output inverter two fingers, 14 devices | 9 | 4.32 | 19.958 |
+| `urmux_inv_4` | Y = !A | inverter, four fingers | 7 | 3.36 | 15.523 |
+| `urmux_buf_2` | Y = A | input inverter, output inverter two fingers | 6 | 2.88 | 13.306 |
 
 The areas are the figures `CELL.area_um2` of `signoff run signoff/urmux.toml` at commit 392352e,
-which also passed drc, abutment, lvs, pex, lef and original for all nine cells. The kit's
+which also passed drc, abutment, lvs, pex, lef and original for all nine cells, and at commit
+COMMIT_A for the last three rows. The kit's
 `sg13g2_mux2_1` is 4.80 um by 3.78 um (18.144 um2). `urmux_mux2_1` is 2% smaller than it and
 `urmux_mux2ptl_1` is 22% larger, so the pass-transistor cell misses its area goal (see below).
 
@@ -39,6 +43,10 @@ which also passed drc, abutment, lvs, pex, lef and original for all nine cells. 
 | `urmux_mux2ptl_1` | I1 N, P | X | 1.45/0.13, 0.15/0.26 |
 | `urmux_mux2ptl_1` | keeper MK | XB | 0.30/0.30 |
 | `urmux_mux2ptl_1` | I2 N, P | XB | 0.80/0.13, 1.20/0.13 |
+| `urmux_mux2_2` | as `urmux_mux2_1`, with the output N, P in two fingers | Z | 2 x 0.74/0.13, 2 x 0.92/0.13 |
+| `urmux_inv_4` | N, P in four fingers | A | 4 x 0.80/0.13, 4 x 1.20/0.13 |
+| `urmux_buf_2` | input inverter N, P | A | 0.64/0.13, 0.96/0.13 |
+| `urmux_buf_2` | output inverter N, P in two fingers | YB | 2 x 0.80/0.13, 2 x 1.20/0.13 |
 
 ## Pins
 
@@ -47,6 +55,9 @@ which also passed drc, abutment, lvs, pex, lef and original for all nine cells. 
 | `urmux_mux2_1` | S 0.72, A 1.20, B 2.64, Y 3.60 |
 | `urmux_mux2ptl_1` | S 0.72, A 1.68, B 2.64, Y 4.56 |
 | `urmux_inv_1` | A 0.72, Y 1.20 |
+| `urmux_mux2_2` | S 0.72, A 1.20, B 2.64, Y 3.60 |
+| `urmux_inv_4` | A 0.24, Y 1.20 (its Metal1 also reaches the track at 2.16) |
+| `urmux_buf_2` | A 0.24, Y 1.68 |
 | `urmux_tiehi`, `urmux_tielo` | HI or LO 1.20 |
 
 VDD and VSS are the rails of every cell. Neither tie cell connects a gate to a rail. The tap and
@@ -121,7 +132,11 @@ The table is the output of `python -m urmux.pinaccess --markdown` on the six cel
 count in each orientation. No pin has fewer than two, so `signoff/pending` has no access row. At
 the same commit, `tests/test_pinaccess.py` found exactly these points with OpenROAD on all 12
 signal pins in all four orientations. The earlier layout of S, kept as the fault
-`ptl_s_access_blocked`, gave S no point in the probe and `DRT-0073` in OpenROAD.
+`ptl_s_access_blocked`, gave S no point in the probe and `DRT-0073` in OpenROAD. The last eight
+rows, of the cells with more than one finger, are the output of the same command at commit
+COMMIT_A, where `tests/test_pinaccess.py` again found the same points with OpenROAD on all 20
+signal pins. The fewest points of a new pin are the two of A and B of `urmux_mux2_2`, which are
+drawn as in `urmux_mux2_1`.
 
 | Cell | Pin | Access points in N (x, y in um) | N | FN | FS | S |
 |---|---|---|---|---|---|---|
@@ -137,6 +152,14 @@ signal pins in all four orientations. The earlier layout of S, kept as the fault
 | `urmux_mux2ptl_1` | B | (2.64, 0.63), (2.64, 1.05), (2.64, 1.47) | 3 | 3 | 3 | 3 |
 | `urmux_mux2ptl_1` | S | (0.72, 2.31), (0.72, 2.73) | 2 | 2 | 2 | 2 |
 | `urmux_mux2ptl_1` | Y | (4.56, 0.63), (4.56, 1.05), (4.56, 1.47), (4.56, 1.89), (4.56, 2.31), (4.56, 2.73), (4.56, 3.15), (4.56, 3.57), (4.56, 3.99) | 9 | 9 | 9 | 9 |
+| `urmux_mux2_2` | A | (1.20, 1.89), (1.20, 2.31) | 2 | 2 | 2 | 2 |
+| `urmux_mux2_2` | B | (2.64, 2.31), (2.64, 2.73) | 2 | 2 | 2 | 2 |
+| `urmux_mux2_2` | S | (0.72, 1.89), (0.72, 2.31), (0.72, 2.73) | 3 | 3 | 3 | 3 |
+| `urmux_mux2_2` | Y | (3.60, 1.47), (3.60, 1.89), (3.60, 2.31), (3.60, 2.73), (3.60, 3.15) | 5 | 5 | 5 | 5 |
+| `urmux_inv_4` | A | (0.24, 1.47), (0.24, 1.89), (0.24, 2.31), (0.24, 2.73) | 4 | 4 | 4 | 4 |
+| `urmux_inv_4` | Y | (1.20, 0.63), (2.16, 0.63), (1.20, 1.05), (2.16, 1.05), (1.20, 1.47), (2.16, 1.47), (1.20, 1.89), (2.16, 1.89), (1.20, 2.31), (2.16, 2.31), (1.20, 2.73), (2.16, 2.73), (1.20, 3.15), (2.16, 3.15), (1.20, 3.57), (2.16, 3.57), (1.20, 3.99), (2.16, 3.99) | 18 | 18 | 18 | 18 |
+| `urmux_buf_2` | A | (0.24, 1.47), (0.24, 1.89), (0.24, 2.31), (0.24, 2.73) | 4 | 4 | 4 | 4 |
+| `urmux_buf_2` | Y | (1.68, 0.63), (1.68, 1.05), (1.68, 1.47), (1.68, 2.73), (1.68, 3.15), (1.68, 3.57), (1.68, 3.99) | 7 | 7 | 7 | 7 |
 
 ## Static CMOS MUX2
 
@@ -154,6 +177,43 @@ keeps M1.b to it. The low branch of Z therefore leaves its drain column at the c
 to the output gate's level only 0.17 um past SB's lower corner. A's gate contact sits at
 y = 2.345 um, high enough that its Metal1 cover leaves no notch above that pad. A thus has access
 points on both of its Metal1 tracks.
+
+## Cells with more than one finger
+
+The inverter, buffer and static CMOS MUX2 families draw their output stage in as many fingers as
+the parameter `fingers` asks. The fingers share one diffusion strip, whose contact columns take
+turns as rail sources and as drains, with a gate at the contacted pitch (0.51 um) between each
+pair. Every gate runs the full height of the cell, so each finger has an NMOS and a PMOS. A cell
+with one finger is drawn exactly as before.
+
+An inverter with more than one finger is drawn as V | Y | V | Y | V with A on the first Metal2
+track (x = 0.24 um), left of the diffusion. A poly bar at y = 2.10 um joins every gate to A's
+contact, and the drain columns are joined in Metal1 at the same height, between the diffusions,
+where the rail straps of the source columns leave room. The first drain column lies on the Metal2
+track at x = 1.20 um and is pin Y. P+ diffusion stays 0.31 um from a side edge (NW.c), so four
+fingers (five contact columns, 2.34 um of diffusion) need seven sites, where the kit's
+`sg13g2_inv_4` takes 2.88 um on its own 3.78 um row.
+
+The buffer is one strip YB | A | V | YB | Y | YB | V. The input inverter shares its source column
+with the first output finger, and its diffusion is narrower (0.64 um NMOS and 0.96 um PMOS)
+than that of the output fingers. YB leaves the input inverter's drain column in Metal1 between the
+diffusions, crosses the shared source column there and reaches the output gates through a poly
+contact beside the first of them. Y is pinned on its drain column, on the Metal2 track at
+x = 1.68 um. Six sites hold the strip, and five would need the P+ diffusion 0.05 um nearer a side
+edge. YB's drain column runs the full height of the cell 0.26 um from A's track, so a first
+drawing with a full-height pin A coupled 0.63 fF to YB, which counts twice in A's capacitance. Pin
+A therefore spans only the four Metal1 tracks around the poly bar, as A of `urmux_inv_1` does.
+That cut the coupling to 0.38 fF and A's capacitance from 4.16 to 3.50 fF at tt (0.66 fF at each
+corner).
+
+`urmux_mux2_2` is `urmux_mux2_1` with a second output finger and a rail source column right of Y,
+in nine sites (19.958 um2, the area of the kit's `sg13g2_mux2_2`). A poly bar at the height of
+Z's low branch joins the second output gate to the first. The drain column of Y passes the ends
+of Z's two branches at 0.13 um, so the Y wiring rises 0.18 um right of them (from x = 3.265 um)
+and widens between the diffusions into pin Y on the track at x = 3.60 um. The pin spans
+y = 1.145 to 3.385 um, the room that the rail straps of the new source column leave it, and has
+five access points where `urmux_mux2_1` has nine. The pins S, A and B are drawn as in
+`urmux_mux2_1`.
 
 ## Restoring pass-transistor MUX2
 
@@ -213,11 +273,12 @@ in a loop. The arcs and their side states are these.
 
 | Cell | Arc | Side states tried | Liberty condition |
 |---|---|---|---|
-| `urmux_inv_1` | A to Y, negative unate | none | |
-| both MUX2 | A to Y, positive unate | S low, B low or high | |
-| both MUX2 | B to Y, positive unate | S high, A low or high | |
-| both MUX2 | S to Y, positive unate | A low, B high | `!A&B` |
-| both MUX2 | S to Y, negative unate | A high, B low | `A&!B` |
+| `urmux_inv_1`, `urmux_inv_4` | A to Y, negative unate | none | |
+| `urmux_buf_2` | A to Y, positive unate | none | |
+| every MUX2 | A to Y, positive unate | S low, B low or high | |
+| every MUX2 | B to Y, positive unate | S high, A low or high | |
+| every MUX2 | S to Y, positive unate | A low, B high | `!A&B` |
+| every MUX2 | S to Y, negative unate | A high, B low | `A&!B` |
 
 Where two side states are possible, both are run at the four corners of the grid, and the one
 whose delays add up longer is used for the whole table, separately for the rising and the falling
@@ -229,7 +290,9 @@ VDD less the static current and, for a rising output, the load's CV2.
 The views are `lib/urmux_typ_1p20V_25C.lib`, `lib/urmux_slow_1p08V_125C.lib`,
 `lib/urmux_slow_1p08V_m40C.lib` and `verilog/urmux.v`, whose specify delays are the typical
 tables' values at 0.0966 ns and 23.4 fF. Each MUX2 family has its own `cell_footprint`
-(`urmux_mux2`, `urmux_mux2ptl`), so that a repair step can't change the style of a node. The tap
+(`urmux_mux2`, `urmux_mux2ptl`), so that a repair step can't change the style of a node. The
+inverters share `urmux_inv` and the buffer has `urmux_buf`, so a repair may resize
+`urmux_inv_1` to `urmux_inv_4` and `urmux_mux2_1` to `urmux_mux2_2`. The tap
 and fill cells have no logic, so their Liberty cells hold the area and the two supply pins only,
 and their Verilog modules have no ports.
 
@@ -247,3 +310,41 @@ The pass-transistor MUX2 is slower than the static one at every corner. Its risi
 for X to climb through the pass device to I1's switching point, which takes longest at ss and
 -40 C, and its falling output waits for A to pull X down against the keeper. Blocks of this style
 must therefore be timed with the worse of the two slow Liberty files.
+
+## Drive strengths beside the kit
+
+The table sets each new cell beside the kit cell of the same drive at the point where the
+characterisation grid meets the kit's (0.0966 ns input slew, 23.4 fF load). Delays are A to Y
+(A0 to X for `sg13g2_mux2_2`, A to X for `sg13g2_buf_2`), without a `when` condition. The input
+capacitance is each file's `capacitance` of the pin, and the leakage its `cell_leakage_power`. The
+Urmux figures come from the committed Liberty files of commit COMMIT_A, written by `make`
+(`python -m urmux.characterize`), and the kit's from `sg13g2_stdcell_typ_1p20V_25C.lib` and
+`sg13g2_stdcell_slow_1p08V_125C.lib` in `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib`. The
+kit's X2 and X4 tables have no 23.4 fF index (their loads run 1, 46.8 fF and 1, 93.6 fF), so
+their delays are interpolated linearly in load at the index slew, as a table lookup does. The kit
+ships no Liberty at ss, 1.08 V and -40 C.
+
+| Corner | Cell | Area (um2) | A to Y rise / fall (ns) | Input capacitance (fF) | Leakage (pW) |
+|---|---|---|---|---|---|
+| tt, 1.20 V, 25 C | `urmux_mux2_2` | 19.958 | 0.153 / 0.176 | A 2.95, B 3.17, S 5.82 | 212 |
+| tt, 1.20 V, 25 C | `sg13g2_mux2_2` | 19.958 | 0.166 / 0.194 | A0 2.77, A1 2.88, S 5.04 | 309 |
+| tt, 1.20 V, 25 C | `urmux_inv_4` | 15.523 | 0.061 / 0.057 | 13.09 | 196 |
+| tt, 1.20 V, 25 C | `sg13g2_inv_4` | 10.886 | 0.054 / 0.053 | 11.22 | 252 |
+| tt, 1.20 V, 25 C | `urmux_buf_2` | 13.306 | 0.117 / 0.120 | 3.50 | 165 |
+| tt, 1.20 V, 25 C | `sg13g2_buf_2` | 9.072 | 0.128 / 0.128 | 2.62 | 182 |
+| ss, 1.08 V, 125 C | `urmux_mux2_2` | 19.958 | 0.228 / 0.264 | A 2.84, B 3.06, S 5.63 | 1224 |
+| ss, 1.08 V, 125 C | `sg13g2_mux2_2` | 19.958 | 0.240 / 0.281 | A0 2.60, A1 2.70, S 4.63 | 1363 |
+| ss, 1.08 V, 125 C | `urmux_inv_4` | 15.523 | 0.079 / 0.074 | 12.57 | 1300 |
+| ss, 1.08 V, 125 C | `sg13g2_inv_4` | 10.886 | 0.075 / 0.073 | 10.55 | 1226 |
+| ss, 1.08 V, 125 C | `urmux_buf_2` | 13.306 | 0.165 / 0.170 | 3.40 | 911 |
+| ss, 1.08 V, 125 C | `sg13g2_buf_2` | 9.072 | 0.182 / 0.181 | 2.45 | 882 |
+| ss, 1.08 V, -40 C | `urmux_mux2_2` | 19.958 | 0.232 / 0.274 | A 2.80, B 3.02, S 5.65 | 8.13 |
+| ss, 1.08 V, -40 C | `urmux_inv_4` | 15.523 | 0.084 / 0.080 | 12.63 | 5.49 |
+| ss, 1.08 V, -40 C | `urmux_buf_2` | 13.306 | 0.168 / 0.175 | 3.41 | 5.82 |
+
+`urmux_mux2_2` takes the kit cell's area and is 5% to 9% faster from A, with 6% to 22% more input
+capacitance and less leakage. `urmux_inv_4` is 43% larger than `sg13g2_inv_4` and 2% to 12%
+slower into 23.4 fF, with 17% to 19% more input capacitance. Its fingers are 0.80/1.20 um against
+the kit's 0.74/1.12 um, and the side keep-out of P+ diffusion on the tall row costs it a seventh
+site. `urmux_buf_2` is 47% larger than `sg13g2_buf_2` and 6% to 9% faster, with 34% to 39% more
+input capacitance.
