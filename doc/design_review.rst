@@ -64,7 +64,11 @@ library that it concerns, and that part has a row in ``signoff/pending``.
        ``urmux_inv_1``, so ``bdd_central`` holds every row cell, fill included. The ``routed``
        check of ``signoff run signoff/urmux.toml`` passed on it in ``.ci/run`` at commit 0b3d08f
        (11 of 11 items: every row cell as now drawn, the kit deck with no marker, and LVS with
-       726 devices matched).
+       726 devices matched). Since ``urmux_mux2_2``, ``urmux_inv_4`` and ``urmux_buf_2`` exist,
+       ``bdd_central`` holds every central row cell and passes ``routed`` of
+       ``signoff/central.toml`` (11 of 11 items at commit 07304b7), while ``routed`` of
+       ``signoff/urmux.toml`` finds no instance of the three new cells, which stand in
+       ``signoff/pending`` until ``bdd_demo`` is routed.
    * - 6
      - Characterisation on a 7 by 7 grid with one process per point would not fit the CI budget.
      - high
@@ -97,7 +101,10 @@ library that it concerns, and that part has a row in ``signoff/pending``.
        footprints and fails on a MUX2 of another style. ``tests/test_block.py`` runs it on
        ``tests/cases/block/f_pair_wrong_style.v``, where one PTL MUX2 sits in the CMOS part: every
        vector still simulates correctly and the count fails, as it does for a CMOS MUX2 in the PTL
-       part and for a MUX2 outside every part.
+       part and for a MUX2 outside every part. Once the repair steps ran again (commit 07304b7),
+       the logs showed that ORFS erases ``MATCH_CELL_FOOTPRINT`` before global routing, so the
+       repairs there ran without ``-match_cell_footprint``. ``flow/platform/grt_hook.tcl`` sets it
+       again, and every repair in the logs of ``bdd_central`` now carries the option.
    * - 10
      - A 0.16 um pin on the first Metal2 track starts 0.16 um from the edge, inside a 0.18 um
        keep-out.
@@ -187,12 +194,18 @@ row names the test or run that covers it.
        end, so a broken central cell would be reported after everything else.
      - high
      - ``make check`` runs a central stage first and stops on a failure.
-     - The target ``central`` of the ``Makefile`` builds the central cells, runs the pin-access
-       probe, routes ``bdd_central`` with its checks and runs ``signoff run signoff/urmux.toml
-       --only drc,abutment,lvs,lef,original,routed``, which exits with a failure when any of them
-       fails. ``check`` runs it before pytest, the restorer margins and the whole sign-off. In
-       ``.ci/run`` at commit 0b3d08f on two cores the stage's sign-off took 65 s after an ORFS
-       flow of 74 s (CI times).
+     - The target ``central`` of the ``Makefile`` draws the central cells only, runs the
+       pin-access probe on them, routes ``bdd_central`` with the committed LEF and Liberty and
+       its checks and runs ``signoff run signoff/central.toml --only
+       drc,abutment,lvs,lef,original,routed``, a configuration that lists the central cells and
+       ``bdd_central`` alone. ``check`` starts the second stage, which builds every other cell,
+       only after it has passed. In ``.ci/run`` at commit 0b3d08f on two cores the stage's
+       sign-off took 65 s after an ORFS flow of 74 s (CI times). Until commit 4c38caa an
+       ``echo`` after each timed step hid the exit status of ``signoff run``, so the stage did not
+       stop. On a clean clone of 4c38caa with a patch that cuts the PMOS drain of
+       ``urmux_inv_1`` from Y, ``make check`` stopped after ``SIGNOFF FAIL central`` with only
+       the nine central cells drawn and nothing characterised (CI times, section Stages of
+       ``make check``). ``.ci/run`` still runs ``make`` first, which builds every cell.
 
 Defects found by a routing trial
 --------------------------------

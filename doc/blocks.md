@@ -129,16 +129,16 @@ variables (`make block NUM_CORES=2 ORFS_EXTRA="DETAILED_ROUTE_END_ITERATION=10"`
 the checks of `python -m urmux.block check` on it.
 
 The block holds the central cells only, so that `make check` can route and judge it in its first
-stage, before any other cell is built (see the CI guide). Its design configuration therefore sets
-`DONT_BUFFER_PORTS = 1`, and the Makefile gives ORFS the committed `lef/urmux.lef` and typical
-Liberty file and the GDS files of the central cells only. The committed LEF is what the sign-off's
-`lef` check holds true of the drawn cells, and the committed Liberty files are what its `rebuilt`
-check holds equal to a fresh characterisation, so the first stage needs no characterisation. After
-a change to a cell, run `make views` before `make block`. The configuration
-`signoff/central.toml` lists the central cells and this block, and its `routed` check demands that
-the block uses every central cell. `signoff/urmux.toml` lists every cell, so its `routed` check
-finds no `urmux_mux2_2`, `urmux_inv_4` or `urmux_buf_2` in `bdd_central`, and those three items
-stay in `signoff/pending` until `bdd_demo` is routed.
+stage, before any other cell is built (CI times, section Stages of `make check`). Its design
+configuration therefore sets `DONT_BUFFER_PORTS = 1`, and the Makefile gives ORFS the committed
+`lef/urmux.lef` and typical Liberty file and the GDS files of the central cells only. The
+committed LEF is what the sign-off's `lef` check holds true of the drawn cells, and the committed
+Liberty files are what its `rebuilt` check holds equal to a fresh characterisation, so the first
+stage needs no characterisation. After a change to a cell, run `make views` before `make block`.
+The configuration `signoff/central.toml` lists the central cells and this block, and its `routed`
+check demands that the block uses every central cell. `signoff/urmux.toml` lists every cell, so
+its `routed` check finds no `urmux_mux2_2`, `urmux_inv_4` or `urmux_buf_2` in `bdd_central`, and
+those three items stay in `signoff/pending` until `bdd_demo` is routed.
 
 | Part | Equations | Style | Cells |
 |---|---|---|---|
@@ -193,10 +193,10 @@ Once `urmux_buf_2` was in the library, the platform's stand-ins for a buffer wer
 hooks `resize_hook.tcl` and `cts_hook.tcl` and the settings `DONT_BUFFER_PORTS`,
 `REMOVE_ABC_BUFFERS`, `GPL_TIMING_DRIVEN`, `SKIP_CTS_REPAIR_TIMING` and `SKIP_INCREMENTAL_REPAIR`.
 `bdd_central` was routed by `make block-check NUM_CORES=2` on this eight-core machine, once on a
-clone of commit 2be2184 (the platform with the stand-ins) and once at commit COMMIT_A, one right
+clone of commit 2be2184 (the platform with the stand-ins) and once at commit 07304b7, one right
 after the other.
 
-| Figure | Commit 2be2184 | Commit COMMIT_A |
+| Figure | Commit 2be2184 | Commit 07304b7 |
 |---|---|---|
 | ORFS flow, wall time on 2 cores | 65 s | 71 s |
 | sum of the step times | 26.1 s | 29.5 s |
@@ -218,7 +218,7 @@ repair (`repair_design` reports 110 nets checked, 0 resized, 0 buffers), and clo
 found no clock net. Every repair ran with `-match_cell_footprint`, and `make block-check` counted
 only MUX2 cells of each part's own style. The central stage (`signoff run signoff/central.toml
 --only drc,abutment,lvs,lef,original,routed`) passed `routed` with 11 of 11 items at commit
-COMMIT_A.
+07304b7.
 
 Port buffering is off in `bdd_central` alone. A trial run with it on put 30 input and 12 output
 buffers (`urmux_buf_2`, 559 um2) into the block, whose instance area then came to 2182 um2 against

@@ -23,7 +23,7 @@ are A (selected when S is low), B (selected when S is high), S and Y.
 
 The areas are the figures `CELL.area_um2` of `signoff run signoff/urmux.toml` at commit 392352e,
 which also passed drc, abutment, lvs, pex, lef and original for all nine cells, and at commit
-COMMIT_A for the last three rows. The kit's
+07304b7 for the last three rows. The kit's
 `sg13g2_mux2_1` is 4.80 um by 3.78 um (18.144 um2). `urmux_mux2_1` is 2% smaller than it and
 `urmux_mux2ptl_1` is 22% larger, so the pass-transistor cell misses its area goal (see below).
 
@@ -134,7 +134,7 @@ the same commit, `tests/test_pinaccess.py` found exactly these points with OpenR
 signal pins in all four orientations. The earlier layout of S, kept as the fault
 `ptl_s_access_blocked`, gave S no point in the probe and `DRT-0073` in OpenROAD. The last eight
 rows, of the cells with more than one finger, are the output of the same command at commit
-COMMIT_A, where `tests/test_pinaccess.py` again found the same points with OpenROAD on all 20
+07304b7, where `tests/test_pinaccess.py` again found the same points with OpenROAD on all 20
 signal pins. The fewest points of a new pin are the two of A and B of `urmux_mux2_2`, which are
 drawn as in `urmux_mux2_1`.
 
@@ -317,7 +317,7 @@ The table sets each new cell beside the kit cell of the same drive at the point 
 characterisation grid meets the kit's (0.0966 ns input slew, 23.4 fF load). Delays are A to Y
 (A0 to X for `sg13g2_mux2_2`, A to X for `sg13g2_buf_2`), without a `when` condition. The input
 capacitance is each file's `capacitance` of the pin, and the leakage its `cell_leakage_power`. The
-Urmux figures come from the committed Liberty files of commit COMMIT_A, written by `make`
+Urmux figures come from the committed Liberty files of commit 07304b7, written by `make`
 (`python -m urmux.characterize`), and the kit's from `sg13g2_stdcell_typ_1p20V_25C.lib` and
 `sg13g2_stdcell_slow_1p08V_125C.lib` in `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib`. The
 kit's X2 and X4 tables have no 23.4 fF index (their loads run 1, 46.8 fF and 1, 93.6 fF), so

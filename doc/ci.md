@@ -28,6 +28,38 @@ most of the difference is the load of the machine, so these two steps must be ti
 machine of their own before either is made faster or moved. In the same run `arcs` took 313 s,
 `logic` 358 s, `drc` 114 s, `routed` 83 s and the five faults 87 s.
 
+## Stages of `make check`
+
+`make check` judges the central cells and their routed block first and stops on a failure before
+any other cell is built. Its first stage, `make central`, draws the GDS of the nine central cells
+only, runs the pin-access probe on them, routes `bdd_central` with the committed LEF and typical
+Liberty file (so that no cell is characterised) and runs
+
+```
+signoff run signoff/central.toml --only drc,abutment,lvs,lef,original,routed
+```
+
+The sign-off cannot select cells by `--only`, which picks checks, or by `[vars]`, which fills
+paths only, so the central stage has a configuration of its own. `signoff/central.toml` lists the
+central cells and `bdd_central` under the same paths as `signoff/urmux.toml`, and its `routed`
+check demands that the block uses every central cell. The Makefile's `CENTRAL_CELLS` and the
+cells routed in `bdd_central` must equal that list, which `tests/test_stages.py` holds. Only when
+the stage has passed does `make check` start its second stage as a make of its own: the
+pin-access probe of every cell, pytest, the restorer margins and `signoff run signoff/urmux.toml`,
+which build and characterise every other cell on the way.
+
+The stop was shown on a clean clone of commit 4c38caa with a patch that cuts the Metal1 joining
+the PMOS drain of `urmux_inv_1` to pin Y. `make check`, run with no `make` before it, ended the
+central stage with `SIGNOFF FAIL central` (drc, abutment, lvs, lef and routed failed, original
+passed) and exit status 2 after 3 min 27 s. `build/gds/` then held the nine central cells only,
+and no LEF, Liberty or extracted netlist had been written. Before that commit the timed steps of
+the Makefile ended with an `echo`, which hid the exit status of `signoff run`, pytest, the
+restorer margins and the characterisation, so `make check` went on after a failed sign-off.
+
+`.ci/run` runs `make` before `make check`, as the README does, and `make` builds and
+characterises every cell. In CI the central stage therefore still judges the central cells and
+`bdd_central` before any other check, but after every cell has been built.
+
 ## Characterisation
 
 Each corner runs about fifty ngspice processes, each in its own folder with one thread: 33 pin
