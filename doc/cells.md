@@ -183,8 +183,8 @@ points on both of its Metal1 tracks.
 The inverter, buffer and static CMOS MUX2 families draw their output stage in as many fingers as
 the parameter `fingers` asks. The fingers share one diffusion strip, whose contact columns take
 turns as rail sources and as drains, with a gate at the contacted pitch (0.51 um) between each
-pair. Every gate runs the full height of the cell, so each finger has an NMOS and a PMOS. A cell
-with one finger is drawn exactly as before.
+pair. Every gate runs the full height of the cell, so each finger has an NMOS and a PMOS. An
+inverter or MUX2 with one finger is drawn exactly as before.
 
 An inverter with more than one finger is drawn as V | Y | V | Y | V with A on the first Metal2
 track (x = 0.24 um), left of the diffusion. A poly bar at y = 2.10 um joins every gate to A's
