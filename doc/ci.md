@@ -28,6 +28,31 @@ most of the difference is the load of the machine, so these two steps must be ti
 machine of their own before either is made faster or moved. In the same run `arcs` took 313 s,
 `logic` 358 s, `drc` 114 s, `routed` 83 s and the five faults 87 s.
 
+## Run with the drive-strength cells
+
+`.ci/run` was run again on a clean clone of commit 4c38caa, which holds twelve cells, with a copy
+of the shared folder beside it and an empty HOME, restricted to two cores with `taskset -c 0,1`
+while other helpers' simulations loaded the machine. The run was green and ended `SIGNOFF OPEN`,
+with `routed` open on the three items of the new cells (Routed blocks, section The block
+`bdd_central`).
+
+| Step | Time (s) |
+|---|---|
+| tool check | 2 |
+| `make`: uv, venv, packages, cells and LEF | 50 |
+| `make`: characterisation, three corners, twelve cells | 791 |
+| `make check`: central stage, ORFS flow of `bdd_central` (`NUM_CORES=2`) | 73 |
+| `make check`: central stage, `signoff run signoff/central.toml --only drc,abutment,lvs,lef,original,routed` | 49 |
+| `make check`: central stage and second stage, pin-access probes, netlists and block checks | about 13 |
+| `make check`: pytest | 93 |
+| `make check`: restorer margins | 8 |
+| `make check`: `signoff run signoff/urmux.toml` | 838 |
+| whole run | 1917 |
+
+The sign-off's `spec` check took 761 s of its 838 s, and `arcs` (286 s) and `logic` (276 s) ran
+beside it. The characterisation overran its row of the plan's budget (8 min) on this loaded
+machine, and the central stage (about 130 s) and the sign-off stayed within theirs.
+
 ## Stages of `make check`
 
 `make check` judges the central cells and their routed block first and stops on a failure before
