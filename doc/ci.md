@@ -29,6 +29,63 @@ most of the difference is the load of the machine, so these two steps must be ti
 machine of their own before either is made faster or moved. In the same run `arcs` took 313 s,
 `logic` 358 s, `drc` 114 s, `routed` 83 s and the five faults 87 s.
 
+## Run with the drive-strength cells
+
+`.ci/run` was run again on a clean clone of commit 4c38caa, which holds twelve cells, with a copy
+of the shared folder beside it and an empty HOME, restricted to two cores with `taskset -c 0,1`
+while other helpers' simulations loaded the machine. The run was green and ended `SIGNOFF OPEN`,
+with `routed` open on the three items of the new cells (Routed blocks, section The block
+`bdd_central`).
+
+| Step | Time (s) |
+|---|---|
+| tool check | 2 |
+| `make`: uv, venv, packages, cells and LEF | 50 |
+| `make`: characterisation, three corners, twelve cells | 791 |
+| `make check`: central stage, ORFS flow of `bdd_central` (`NUM_CORES=2`) | 73 |
+| `make check`: central stage, `signoff run signoff/central.toml --only drc,abutment,lvs,lef,original,routed` | 49 |
+| `make check`: central stage and second stage, pin-access probes, netlists and block checks | about 13 |
+| `make check`: pytest | 93 |
+| `make check`: restorer margins | 8 |
+| `make check`: `signoff run signoff/urmux.toml` | 838 |
+| whole run | 1917 |
+
+The sign-off's `spec` check took 761 s of its 838 s, and `arcs` (286 s) and `logic` (276 s) ran
+beside it. The characterisation overran its row of the plan's budget (8 min) on this loaded
+machine, and the central stage (about 130 s) and the sign-off stayed within theirs.
+
+## Stages of `make check`
+
+`make check` judges the central cells and their routed block first and stops on a failure before
+any other cell is built. Its first stage, `make central`, draws the GDS of the nine central cells
+only, runs the pin-access probe on them, routes `bdd_central` with the committed LEF and typical
+Liberty file (so that no cell is characterised) and runs
+
+```
+signoff run signoff/central.toml --only drc,abutment,lvs,lef,original,routed
+```
+
+The sign-off cannot select cells by `--only`, which picks checks, or by `[vars]`, which fills
+paths only, so the central stage has a configuration of its own. `signoff/central.toml` lists the
+central cells and `bdd_central` under the same paths as `signoff/urmux.toml`, and its `routed`
+check demands that the block uses every central cell. The Makefile's `CENTRAL_CELLS` and the
+cells routed in `bdd_central` must equal that list, which `tests/test_stages.py` holds. Only when
+the stage has passed does `make check` start its second stage as a make of its own: the
+pin-access probe of every cell, pytest, the restorer margins and `signoff run signoff/urmux.toml`,
+which build and characterise every other cell on the way.
+
+The stop was shown on a clean clone of commit 4c38caa with a patch that cuts the Metal1 joining
+the PMOS drain of `urmux_inv_1` to pin Y. `make check`, run with no `make` before it, ended the
+central stage with `SIGNOFF FAIL central` (drc, abutment, lvs, lef and routed failed, original
+passed) and exit status 2 after 3 min 27 s. `build/gds/` then held the nine central cells only,
+and no LEF, Liberty or extracted netlist had been written. Before that commit the timed steps of
+the Makefile ended with an `echo`, which hid the exit status of `signoff run`, pytest, the
+restorer margins and the characterisation, so `make check` went on after a failed sign-off.
+
+`.ci/run` runs `make` before `make check`, as the README does, and `make` builds and
+characterises every cell. In CI the central stage therefore still judges the central cells and
+`bdd_central` before any other check, but after every cell has been built.
+
 ## Characterisation
 
 Each corner runs about fifty ngspice processes, each in its own folder with one thread: 33 pin
