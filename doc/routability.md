@@ -44,7 +44,7 @@ two Urmux styles, that point's GDS is then judged by `signoff`'s `routed` check 
 `signoff run signoff/urmux.toml -D point=NAME --only routed`. The kit style has no such check,
 because its block holds no Urmux cell.
 
-### Kit platform overrides
+### Platform overrides
 
 ORFS's `ihp-sg13g2` platform is used with these settings changed and no others. The first is needed
 by the small core. The other two keep the netlist the same as in the Urmux styles, which route the
@@ -56,6 +56,13 @@ other masters than the mapped one.
 | `PDN_TCL` | `flow/study/kit_pdn.tcl` | the kit's TopMetal1 and TopMetal2 straps, 75.6 um apart from a 13.6 um offset, stop the small core with PDN-0185 (45.6 um is too narrow). The study's grid is the kit's with the straps 20.16 um apart from a 5.04 um offset. |
 | `SKIP_REPAIR_TIE_FANOUT` | 1 | the platform puts a tie cell beside every tied pin, 29 tie cells in the small netlist instead of its 4 |
 | `DONT_BUFFER_PORTS` | 1 | the platform buffers every port, 21 `sg13g2_buf_1` in the small netlist |
+
+The Urmux platform is used with `DONT_BUFFER_PORTS = 1` and no other change. Since `urmux_buf_2`
+joined the library, the platform buffers every port (21 `urmux_buf_2`, 280 um2, in the small
+netlist), and the points were recorded on the platform before that, when it buffered no port.
+Without the override, `make study-ci` on commit 00842c5 found the CMOS point (85 sites) stopped in
+global placement with FLW-0024 and the pass-transistor point (105 sites) not legalised (DPL-0036).
+With it, the three CI points routed clean again at the recorded utilisation.
 
 `PLATFORM` and `PLATFORM_DIR` are given on the command line of every flow, and the environment
 variable `PDK` is removed from it.
