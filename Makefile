@@ -16,7 +16,7 @@ SOURCES := urmux/__init__.py urmux/template.py urmux/draw.py urmux/library.py $(
 export UV_PYTHON_DOWNLOADS := never
 
 .PHONY: all tools venv gds lef liberty verilog views check test pinaccess restorer signoff pending clean \
-	block-netlists block block-check central central-pinaccess library-check study-routability study-ci
+	block-netlists block block-check demo central central-pinaccess library-check study-routability study-ci
 
 all: gds lef liberty verilog
 
@@ -75,10 +75,11 @@ pinaccess: gds
 restorer: all
 	@began=$$SECONDS; $(PYTHON) -m urmux.restorer; status=$$?; echo "restorer margins took $$((SECONDS - began)) s"; exit $$status
 
-signoff: all block
+signoff: all demo
 	@began=$$SECONDS; signoff run signoff/urmux.toml; status=$$?; echo "signoff run urmux took $$((SECONDS - began)) s"; exit $$status
 
-# routed block: netlists from block.toml, ORFS on flow/platform, then the routed checks
+# routed block: netlists from block.toml, ORFS on flow/platform, then the routed checks. The
+# central block bdd_central is the default; make demo routes bdd_demo, which uses every row cell.
 BLOCK := bdd_central
 BLOCK_DIR := build/block/$(BLOCK)
 BLOCK_WORK := $(BLOCK_DIR)/work
@@ -86,7 +87,7 @@ BLOCK_RESULTS := $(BLOCK_WORK)/results/urmux/$(BLOCK)/base
 BLOCK_NETLISTS := $(BLOCK_DIR)/netlist/$(BLOCK).v
 # The block is routed with the committed LEF and typical Liberty, which the sign-off judges, and
 # the GDS of its own cells, so that the central stage builds and characterises no other cell.
-BLOCK_CELLS := $(CENTRAL_CELLS)
+BLOCK_CELLS := $(if $(filter bdd_central,$(BLOCK)),$(CENTRAL_CELLS),$(CELLS))
 BLOCK_GDS := $(BLOCK_CELLS:%=build/gds/%.gds)
 BLOCK_LEF := lef/urmux.lef
 BLOCK_LIB := lib/urmux_typ_1p20V_25C.lib
@@ -119,6 +120,9 @@ block-check: $(BLOCK_DIR)/6_final.gds
 	$(PYTHON) -m urmux.block figures flow/$(BLOCK)/block.toml --work $(BLOCK_WORK) --out $(BLOCK_DIR)/figures.md
 	$(PYTHON) -m urmux.block check flow/$(BLOCK)/block.toml --netlist $(BLOCK_DIR)/6_final.v \
 	  --lib $(BLOCK_LIB) --work $(BLOCK_DIR)/simulation --odb $(BLOCK_DIR)/6_final.odb
+
+demo: all
+	@$(MAKE) --no-print-directory block-check BLOCK=bdd_demo
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending

@@ -32,6 +32,20 @@ def test_central_netlists_hold_every_row_cell_with_logic(tmp_path):
     assert len(re.findall(r"^  (input|output) ", top, re.M)) == 2 * (9 + 5) + 2 * (6 + 1)
 
 
+def test_demo_netlists_hold_every_row_cell_with_logic(tmp_path):
+    demo = block.load(ROOT / "flow/bdd_demo/block.toml")
+    files = block.write_netlists(demo, tmp_path)
+    print(", ".join(path.name for path in files))
+    text = "".join(path.read_text() for path in files)
+    for cell in ("urmux_inv_1", "urmux_tiehi", "urmux_tielo", "urmux_mux2_1", "urmux_mux2ptl_1", "urmux_mux2_2",
+                 "urmux_mux2ptl_2", "urmux_inv_4", "urmux_buf_2"):
+        assert re.search(rf"^  {cell} ", text, re.M), cell
+    listed = set(re.search(r"cells = \[(.*?)\]", (ROOT / "signoff/urmux.toml").read_text(), re.S).group(1).replace('"', "").replace(",", " ").split())
+    placed_by_flow = {"urmux_tap", "urmux_fill_1", "urmux_fill_2", "urmux_fill_4"}
+    logic = set(re.findall(r"^  (urmux_\w+) ", text, re.M))
+    assert listed - placed_by_flow <= logic, sorted(listed - placed_by_flow - logic)
+
+
 def test_the_routed_pair_passes(tmp_path):
     faults = block.check(pair(), CASES / "f_pair_routed.v", LIBERTY, tmp_path)
     assert faults == []
@@ -132,6 +146,11 @@ def test_missing_files_fail(tmp_path):
      '[[part]]\nname = "p"\nequations = "y.eqn"\nstyle = "ptl"\n', "same name"),
     ('name = "b"\nextra = 1\n[[part]]\nname = "p"\nequations = "x.eqn"\nstyle = "cmos"\n', "nothing else"),
     ('name = "b\n', "b.toml"),
+    ('name = "b"\n[[part]]\nname = "p"\nequations = "x.eqn"\nstyle = "cmos"\nsimplify = 1\n', "simplify must be true or false"),
+    ('name = "b"\n[[part]]\nname = "p"\nequations = "x.eqn"\nstyle = "cmos"\nstrong_roots = "yes"\n', "strong_roots must be true"),
+    ('name = "b"\n[[part]]\nname = "p"\nequations = "x.eqn"\nstyle = "cmos"\nbuffer_selects = true\n', "buffer_selects must be a whole"),
+    ('name = "b"\n[[part]]\nname = "p"\nequations = "x.eqn"\nstyle = "cmos"\nbuffer_selects = -1\n', "buffer_selects must be a whole"),
+    ('name = "b"\n[[part]]\nname = "p"\nequations = "x.eqn"\nstyle = "cmos"\nbuffer_select = 2\n', "may set simplify"),
 ])
 def test_a_garbled_block_description_fails(text, message, tmp_path):
     path = tmp_path / "b.toml"

@@ -28,6 +28,8 @@ class Part:
     equations: pathlib.Path
     style: str
     simplify: bool = False
+    strong_roots: bool = False
+    buffer_selects: int = 0
 
     def read(self):
         try:
@@ -42,6 +44,10 @@ class Part:
 class Block:
     name: str
     parts: list
+
+
+# options of a part, passed to urmux map
+OPTIONS = {"simplify": bool, "strong_roots": bool, "buffer_selects": int}
 
 
 def load(path, root=ROOT):
@@ -59,14 +65,20 @@ def load(path, root=ROOT):
     parts = []
     for number, entry in enumerate(data["part"], 1):
         keys = set(entry)
-        if not {"name", "equations", "style"} <= keys or keys - {"name", "equations", "style", "simplify"}:
-            raise BlockError(f"{path}: part {number} needs name, equations and style (and may set simplify)")
+        if not {"name", "equations", "style"} <= keys or keys - {"name", "equations", "style", *OPTIONS}:
+            raise BlockError(f"{path}: part {number} needs name, equations and style (and may set "
+                             f"{', '.join(OPTIONS)})")
+        for option, kind in OPTIONS.items():
+            value = entry.get(option)
+            if option in entry and (type(value) is not kind or kind is int and value < 0):
+                raise BlockError(f"{path}: part {number}: {option} must be {'true or false' if kind is bool else 'a whole number'}")
         if entry["style"] not in netlist.STYLES:
             raise BlockError(f"{path}: part {entry['name']} has the unknown style {entry['style']!r}")
         if not re.fullmatch(r"[A-Za-z_]\w*", entry["name"]):
             raise BlockError(f"{path}: {entry['name']!r} is no plain Verilog name")
         parts.append(Part(entry["name"], root / entry["equations"], entry["style"],
-                          bool(entry.get("simplify", False))))
+                          entry.get("simplify", False), entry.get("strong_roots", False),
+                          entry.get("buffer_selects", 0)))
     names = [part.name for part in parts]
     if len(set(names)) != len(names):
         raise BlockError(f"{path}: two parts have the same name")
@@ -103,7 +115,10 @@ def write_netlists(block, out):
         if cli.main(["bdd", str(part.equations), "-o", str(generic), "--module", part.name]):
             raise BlockError(f"urmux bdd failed on {part.equations}")
         command = ["map", "--style", part.style, str(generic), "-o", str(mapped)]
-        if cli.main(command + (["--simplify"] if part.simplify else [])):
+        command += ["--simplify"] if part.simplify else []
+        command += ["--strong-roots"] if part.strong_roots else []
+        command += ["--buffer-selects", str(part.buffer_selects)] if part.buffer_selects else []
+        if cli.main(command):
             raise BlockError(f"urmux map failed on {generic}")
         files.append(mapped)
     top = out / f"{block.name}.v"

@@ -15,20 +15,30 @@ endmodule
 """
 
 # cell, pins for (low child, high child, select, output), tie-high and tie-low cells and pins,
-# the inverter and its pins, and the transistors of the MUX2 cell, of one tie cell and of the inverter
+# the inverter and its pins, the stronger MUX2, inverter and buffer, and the transistors of each
+# cell (device lines of its schematic). The transmission-gate style has no stronger cells yet.
 STYLES = {
     "cmos": {"cell": "urmux_mux2_1", "pins": ("A", "B", "S", "Y"), "tiehi": ("urmux_tiehi", "HI"),
              "tielo": ("urmux_tielo", "LO"), "inverter": ("urmux_inv_1", "A", "Y"),
-             "transistors": 12, "tie_transistors": 2, "inverter_transistors": 2},
+             "strong_cell": "urmux_mux2_2", "strong_inverter": ("urmux_inv_4", "A", "Y"),
+             "buffer": ("urmux_buf_2", "A", "Y"),
+             "transistors": 12, "tie_transistors": 2, "inverter_transistors": 2,
+             "strong_cell_transistors": 14, "strong_inverter_transistors": 8, "buffer_transistors": 6},
     "ptl": {"cell": "urmux_mux2ptl_1", "pins": ("A", "B", "S", "Y"), "tiehi": ("urmux_tiehi", "HI"),
             "tielo": ("urmux_tielo", "LO"), "inverter": ("urmux_inv_1", "A", "Y"),
-            "transistors": 9, "tie_transistors": 2, "inverter_transistors": 2},
+            "strong_cell": "urmux_mux2ptl_2", "strong_inverter": ("urmux_inv_4", "A", "Y"),
+            "buffer": ("urmux_buf_2", "A", "Y"),
+            "transistors": 9, "tie_transistors": 2, "inverter_transistors": 2,
+            "strong_cell_transistors": 11, "strong_inverter_transistors": 8, "buffer_transistors": 6},
     "tg": {"cell": "urmux_mux2tg_1", "pins": ("A", "B", "S", "Y"), "tiehi": ("urmux_tiehi", "HI"),
            "tielo": ("urmux_tielo", "LO"), "inverter": ("urmux_inv_1", "A", "Y"),
            "transistors": 10, "tie_transistors": 2, "inverter_transistors": 2},
     "kit": {"cell": "sg13g2_mux2_1", "pins": ("A0", "A1", "S", "X"), "tiehi": ("sg13g2_tiehi", "L_HI"),
             "tielo": ("sg13g2_tielo", "L_LO"), "inverter": ("sg13g2_inv_1", "A", "Y"),
-            "transistors": 12, "tie_transistors": 4, "inverter_transistors": 2},
+            "strong_cell": "sg13g2_mux2_2", "strong_inverter": ("sg13g2_inv_4", "A", "Y"),
+            "buffer": ("sg13g2_buf_2", "A", "X"),
+            "transistors": 12, "tie_transistors": 4, "inverter_transistors": 2,
+            "strong_cell_transistors": 12, "strong_inverter_transistors": 2, "buffer_transistors": 4},
 }
 
 # relative transistor counts of the first reference paper (Table III): BCPL < CPL = EEPL < STD
@@ -93,15 +103,27 @@ class Mapping:
     wires: int
     ties: int
     transistors: int
+    strong_muxes: int = 0
+    strong_inverters: int = 0
+    buffers: int = 0
+    select_inverters: int = 0
 
     def summary(self, style):
         info = STYLES[style]
         cells = [f"{self.muxes} x {info['cell']}"]
+        if self.strong_muxes:
+            cells.append(f"{self.strong_muxes} x {info['strong_cell']}")
         if self.inverters:
             cells.append(f"{self.inverters} x {info['inverter'][0]}")
+        if self.strong_inverters + self.select_inverters:
+            cells.append(f"{self.strong_inverters + self.select_inverters} x {info['strong_inverter'][0]}")
+        if self.buffers:
+            cells.append(f"{self.buffers} x {info['buffer'][0]}")
         cells.append(f"{self.ties} tie cell{'' if self.ties == 1 else 's'}")
+        total = (self.muxes + self.strong_muxes + self.inverters + self.strong_inverters + self.select_inverters
+                 + self.buffers + self.ties)
         wires = f", {self.wires} wire{'s' if self.wires > 1 else ''}" if self.wires else ""
-        return (f"{style}: {self.nodes} nodes; {self.muxes + self.inverters + self.ties} cells "
+        return (f"{style}: {self.nodes} nodes; {total} cells "
                 f"({', '.join(cells)}){wires}; {self.transistors} transistors")
 
 
@@ -114,14 +136,31 @@ def simplified(low, high):
     return None
 
 
-def map_style(text, style, source="<netlist>", simplify=False):
+def fresh_name(base, taken):
+    """A plain Verilog name from base that no other name of the netlist has."""
+    name = base
+    while name in taken:
+        name += "_"
+    taken.add(name)
+    return name
+
+
+def map_style(text, style, source="<netlist>", simplify=False, strong_roots=False, buffer_selects=0):
     """Map a generic netlist onto one style.
 
     With simplify, a node whose children are the two terminals becomes the style's inverter
-    (low child 1, high child 0) or a wire from its select (low child 0, high child 1)."""
+    (low child 1, high child 0) or a wire from its select (low child 0, high child 1). With
+    strong_roots, a node that drives an output is the style's stronger MUX2 or inverter. With
+    buffer_selects N, a select line of at least N MUX2 cells is driven by the style's buffer, and
+    one of at least 2N by its stronger inverter, whose cells take the inverted select with their
+    children swapped."""
     if style not in STYLES:
         raise EqnError(f"unknown style {style!r}; choose one of {', '.join(STYLES)}")
     info = STYLES[style]
+    if (strong_roots or buffer_selects) and "strong_cell" not in info:
+        raise EqnError(f"the style {style} has no stronger cells to map roots or select lines to")
+    if isinstance(buffer_selects, bool) or not isinstance(buffer_selects, int) or buffer_selects < 0:
+        raise EqnError(f"the select fanout for a buffer must be a whole number, not {buffer_selects!r}")
     lines = text.splitlines()
     model = f"module {GENERIC} "
     if not lines or not lines[0].startswith(HEADER) or model not in text:
@@ -164,24 +203,57 @@ def map_style(text, style, source="<netlist>", simplify=False):
             return "tie_lo" if net == "1'b0" else "tie_hi"
         return net
 
+    # count the MUX2 cells on each select line and find the roots
+    shapes = {fields[0]: simplified(fields[1], fields[2]) if simplify else None
+              for kind, fields in parsed if kind == "instance"}
+    fanout = {}
+    for kind, fields in parsed:
+        if kind == "instance" and shapes[fields[0]] is None:
+            select = net_of(fields[3])
+            fanout[select] = fanout.get(select, 0) + 1
+    roots = {net_of(fields[1]) for kind, fields in parsed if kind == "assign"} if strong_roots else set()
+
+    # drive the busy select lines
+    taken = set(re.findall(r"[A-Za-z_]\w*", text)) | {"tie_lo", "tie_hi", "tie_lo_cell", "tie_hi_cell"}
+    driven, drivers = {}, []
+    buffers = select_inverters = 0
+    if buffer_selects:
+        for number, (select, count) in enumerate(sorted(fanout.items(), key=lambda item: item[0])):
+            if count < buffer_selects or select in ("1'b0", "1'b1"):
+                continue
+            inverted = count >= 2 * buffer_selects
+            cell, pin_in, pin_out = info["strong_inverter"] if inverted else info["buffer"]
+            net = fresh_name(f"select{number}_{'n' if inverted else 'b'}", taken)
+            drivers.append(f"  wire {net};")
+            drivers.append(f"  {cell} {fresh_name(net + '_cell', taken)} (.{pin_in}({select}), .{pin_out}({net}));")
+            driven[select] = (net, inverted)
+            select_inverters += inverted
+            buffers += not inverted
+
     declarations, body = [], []
-    nodes = muxes = inverters = 0
+    nodes = muxes = inverters = strong_muxes = strong_inverters = 0
     low, high, select, output = info["pins"]
-    inverter, inverter_in, inverter_out = info["inverter"]
     for kind, fields in parsed:
         if kind == "instance":
             name, a, b, s, y = fields
             nodes += 1
-            shape = simplified(a, b) if simplify else None
+            shape = shapes[name]
+            strong = y in roots
             if shape == "wire":
                 continue
             if shape == "inverter":
+                inverter, inverter_in, inverter_out = info["strong_inverter" if strong else "inverter"]
                 body.append(f"  {inverter} {name} (.{inverter_in}({tied(s)}), .{inverter_out}({y}));")
-                inverters += 1
+                strong_inverters += strong
+                inverters += not strong
                 continue
-            pins = [f".{pin}({tied(net)})" for pin, net in ((low, a), (high, b), (select, s), (output, y))]
-            body.append(f"  {info['cell']} {name} ({', '.join(pins)});")
-            muxes += 1
+            net, inverted = driven.get(net_of(s), (s, False))
+            if inverted:
+                a, b = b, a
+            pins = [f".{pin}({tied(n)})" for pin, n in ((low, a), (high, b), (select, net), (output, y))]
+            body.append(f"  {info['strong_cell' if strong else 'cell']} {name} ({', '.join(pins)});")
+            strong_muxes += strong
+            muxes += not strong
         elif kind == "declaration":
             wire = re.fullmatch(r"  wire (\S+ ?);", fields)
             if not (wire and wire.group(1) in replaced):
@@ -193,11 +265,15 @@ def map_style(text, style, source="<netlist>", simplify=False):
             body.append(fields)
     if not declarations or not declarations[0].startswith("module ") or body[-1:] != ["endmodule"]:
         raise EqnError(f"{source}: the netlist's module is incomplete")
+    declarations += drivers
     for net, (cell, pin), label in (("1'b1", info["tiehi"], "tie_hi"), ("1'b0", info["tielo"], "tie_lo")):
         if net in ties:
             declarations.append(f"  wire {label};")
             declarations.append(f"  {cell} {label}_cell (.{pin}({label}));")
     transistors = (muxes * info["transistors"] + inverters * info["inverter_transistors"]
                    + len(ties) * info["tie_transistors"])
+    if "strong_cell" in info:
+        transistors += (strong_muxes * info["strong_cell_transistors"] + buffers * info["buffer_transistors"]
+                        + (strong_inverters + select_inverters) * info["strong_inverter_transistors"])
     return Mapping("\n".join(declarations + body) + "\n", nodes, muxes, inverters, len(replaced),
-                   len(ties), transistors)
+                   len(ties), transistors, strong_muxes, strong_inverters, buffers, select_inverters)

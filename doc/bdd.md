@@ -74,6 +74,26 @@ node count of the netlist beside its cell count, for example
 for `adder4.eqn`, where the four nodes of each bit that test the last input become two inverters
 and two wires.
 
+Two further options give a netlist the drives of a block. `--strong-roots` maps every node that
+drives an output to the style's stronger cell (`urmux_mux2_2`, `urmux_mux2ptl_2` or
+`sg13g2_mux2_2`, and `urmux_inv_4` or `sg13g2_inv_4` for a simplified root). `--buffer-selects N`
+drives every select line that selects at least N MUX2 cells through one driver cell. A line of
+fewer than 2N cells gets the buffer (`urmux_buf_2`, or `sg13g2_buf_2` for `kit`), and a line of 2N
+or more gets the stronger inverter (`urmux_inv_4`), which has about twice the buffer's output
+drive. The MUX2 cells on an inverted line take their children swapped (Y = nS ? A : B). The drivers
+are named `selectK_b_cell` and `selectK_n_cell` after the nets `selectK_b` and `selectK_n` that
+they drive. Inverters and wires of `--simplify` keep reading the select itself. The transmission-gate
+style has no stronger cells yet, so both options are refused for it.
+
+```
+urmux map --style cmos --simplify --strong-roots --buffer-selects 2 build/bdd/adder.v -o adder_cmos.v
+```
+
+maps `adder4.eqn` to `cmos: 32 nodes; 38 cells (16 x urmux_mux2_1, 8 x urmux_mux2_2, 4 x
+urmux_inv_1, 4 x urmux_inv_4, 4 x urmux_buf_2, 2 tie cells), 4 wires; 372 transistors`. Each a line
+selects four MUX2 cells and gets an inverter, and each carry line selects two and gets a buffer.
+The tests hold the driver counts for N from 1 to 5 and simulate every input vector of each mapping.
+
 `urmux map` prints the transistor count of the mapped netlist beside the relative ordering that
 An Efficient Physical Design of Fully-testable BDD-based Circuits reports in Table III (BCPL below
 CPL and EEPL, which are below the standard-cell MUX realisation). That ordering is printed for
