@@ -2,6 +2,7 @@
 
 import pathlib
 import re
+import subprocess
 import tomllib
 
 from urmux import library
@@ -22,6 +23,14 @@ def make_list(name):
     return cells
 
 
+def make_value(name, *assignments):
+    """A variable as make expands it, with the given assignments on the command line."""
+    result = subprocess.run(["make", "-s", "--no-print-directory", "--eval", f"urmux-show: ; @echo $({name})",
+                             "urmux-show", *assignments], cwd=ROOT, capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    return result.stdout.split()
+
+
 def configured(path):
     return tomllib.loads((ROOT / path).read_text())["library"]["cells"]
 
@@ -30,7 +39,15 @@ def test_central_stage_names_the_same_cells_everywhere():
     central = make_list("CENTRAL_CELLS")
     print(f"central cells: {' '.join(central)}")
     assert central == configured("signoff/central.toml")
-    assert make_list("BLOCK_CELLS") == central
+    assert make_value("BLOCK_CELLS") == central
+
+
+def test_demo_block_is_routed_with_every_cell():
+    cells = make_value("BLOCK_CELLS", "BLOCK=bdd_demo")
+    print(f"bdd_demo cells: {' '.join(cells)}")
+    assert cells == make_list("CELLS")
+    routed = tomllib.loads((ROOT / "signoff/urmux.toml").read_text())
+    assert routed["vars"]["point"] == "bdd_demo"
 
 
 def test_the_library_holds_the_central_cells_and_every_other():
