@@ -14,8 +14,9 @@ stronger drives `urmux_mux2_2` (static CMOS, output two fingers), `urmux_inv_4` 
 described in [doc/template.md](doc/template.md) and the cells in [doc/cells.md](doc/cells.md).
 The command `urmux bdd` turns logic equations into a netlist of MUX2 cells, one per node of a
 reduced ordered BDD, and `urmux map` maps it onto a cell style ([doc/bdd.md](doc/bdd.md)). Mapped
-netlists are placed and routed by OpenROAD-flow-scripts on the platform in `flow/platform/`, and the
-block `bdd_central` uses every central row cell ([doc/blocks.md](doc/blocks.md)). A
+netlists are placed and routed by OpenROAD-flow-scripts on the platform in `flow/platform/`. The
+block `bdd_central` uses every central row cell and the block `bdd_demo` every row cell of the
+library ([doc/blocks.md](doc/blocks.md)). A
 routability study routes the same netlists in each style beside the kit's `sg13g2_mux2_1` at a
 series of core widths ([doc/routability.md](doc/routability.md)). What is not built or not met yet is
 listed, one row each, in `signoff/pending`.
@@ -27,7 +28,7 @@ You need the tools listed below on your PATH, `PDK_ROOT` pointing at the folder 
 
 ```
 make          # draws the cells, writes LEF, characterises Liberty and writes Verilog, all into build/
-make check    # central cells and their routed block bdd_central first, then the other cells, three routability points, the tests, the restorer margins and the sign-off
+make check    # central cells and their routed block bdd_central first, then the other cells, three routability points, the tests, the restorer margins, bdd_demo and the sign-off
 ```
 
 The whole routability sweep is not part of `make check`. Run it with `make study-routability`

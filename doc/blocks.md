@@ -40,7 +40,8 @@ and fill) and `6_final.gds`, which holds the layout of every cell.
 
 A block of several mapped netlists is easier to describe in a block file, as `flow/bdd_central/`
 does. `block.toml` names the block and lists its parts, each an equation file with a style and
-optionally `simplify = true`:
+optionally the options of `urmux map` (`simplify = true`, `strong_roots = true`,
+`buffer_selects = N`):
 
 ```
 python -m urmux.block netlists flow/bdd_central/block.toml --out build/block/bdd_central/netlist
@@ -61,7 +62,7 @@ netlist in Icarus Verilog against its equations, and fails when a point of a row
 The kit's DRC and LVS of a routed block are run by the `routed` check of `signoff`. The central
 stage's `signoff/central.toml` names `bdd_central` directly, and the `[routed]` entry in
 `signoff/urmux.toml` reads `build/block/$point/6_final.odb` and `.gds`, and the
-variable `point` is `bdd_central` unless you give another. To judge your own block the same way,
+variable `point` is `bdd_demo` unless you give another. To judge your own block the same way,
 copy its `6_final.odb` and `6_final.gds` into `build/block/NAME/` and run
 `signoff run signoff/urmux.toml -D point=NAME --only routed`. The check also demands that the block
 uses every row cell of the library, so a block of one style fails the items `uses/CELL` of the cells
@@ -139,9 +140,8 @@ committed LEF is what the sign-off's `lef` check holds true of the drawn cells, 
 Liberty files are what its `rebuilt` check holds equal to a fresh characterisation, so the first
 stage needs no characterisation. After a change to a cell, run `make views` before `make block`.
 The configuration `signoff/central.toml` lists the central cells and this block, and its `routed`
-check demands that the block uses every central cell. `signoff/urmux.toml` lists every cell, so
-its `routed` check finds no `urmux_mux2_2`, `urmux_inv_4` or `urmux_buf_2` in `bdd_central`, and
-those three items stay in `signoff/pending` until `bdd_demo` is routed.
+check demands that the block uses every central cell. `signoff/urmux.toml` lists every cell and
+judges `bdd_demo` instead.
 
 | Part | Equations | Style | Cells |
 |---|---|---|---|
