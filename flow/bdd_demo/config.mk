@@ -14,5 +14,8 @@ export CORE_AREA = 20.16 23.10 82.56 78.54
 export DIE_AREA = 0 0 102.72 101.64
 export PLACE_DENSITY = 0.80
 
-# the select-line drivers that urmux map placed stay in the block
-export PRE_FLOORPLAN_TCL = $(DESIGN_DIR)/keep_drivers.tcl
+# Timing-driven global placement first removes every buffer of the netlist, the select-line
+# drivers of urmux map included. The block has no clock and no timing constraint, so it places
+# without timing. Setting the drivers dont-touch instead kept them, but global_connect then left
+# their supply pins unconnected in the database, and the routed LVS failed.
+export GPL_TIMING_DRIVEN = 0
