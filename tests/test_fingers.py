@@ -1,10 +1,14 @@
-"""Output fingers of the inverter, buffer and CMOS MUX2 families"""
+"""Output fingers of the inverter, buffer and MUX2 families"""
+
+import pathlib
 
 import klayout.db as db
 import pytest
 
 from urmux import library
 from urmux import template as t
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases/fingers"
 
 
 def draw(family, params):
@@ -64,3 +68,71 @@ def test_pins_stay_on_their_tracks_with_more_fingers():
         assert one.pins[pin] == two.pins[pin], pin
     assert (one.pins["Y"][0], one.pins["Y"][2]) == (two.pins["Y"][0], two.pins["Y"][2])
     assert draw("inv", {"fingers": 4}).pins["A"][0] == t.M2_OFFSET - t.CONT_SIZE // 2
+
+
+
+def outline(polygon):
+    """Write a polygon's hull and holes as x,y points."""
+    rings = [polygon.each_point_hull()] + [polygon.each_point_hole(h) for h in range(polygon.holes())]
+    return " | ".join(";".join(f"{point.x},{point.y}" for point in ring) for ring in rings)
+
+
+def shapes_text(drawing):
+    """List every merged polygon and label of a drawing, layer by layer, in nm."""
+    lines = []
+    for key in sorted(drawing.index):
+        lines += sorted(f"{key} {outline(polygon)}" for polygon in region(drawing, key).merged().each())
+        texts = drawing.cell.shapes(drawing.index[key]).each(db.Shapes.STexts)
+        lines += sorted(f"{key} text {shape.text.string} {shape.text.x} {shape.text.y}" for shape in texts)
+    return "\n".join(lines) + "\n"
+
+
+def test_one_finger_ptl_mux2_is_urmux_mux2ptl_1():
+    drawing, named = draw("mux2ptl", {}), library.draw("urmux_mux2ptl_1")
+    for key in ("activ", "gatpoly", "cont", "metal1", "metal1_pin"):
+        assert (region(drawing, key) ^ region(named, key)).is_empty(), key
+
+
+def test_urmux_mux2ptl_1_is_drawn_as_before_the_fingers():
+    reference = (CASES / "urmux_mux2ptl_1.shapes").read_text().split("\n", 1)
+    assert reference[0].startswith("# urmux_mux2ptl_1 as drawn at commit")
+    now = shapes_text(library.draw("urmux_mux2ptl_1"))
+    print(f"comparing {now.count(chr(10))} shapes and labels with the reference")
+    assert now == reference[1]
+
+
+def test_shape_listing_sees_a_moved_contact():
+    drawing = library.draw("urmux_mux2ptl_1")
+    before = shapes_text(drawing)
+    drawing.contact(4340 + 5, 3000)
+    assert shapes_text(drawing) != before
+
+
+@pytest.mark.parametrize("fingers, sites", [(1, 10), (2, 11), (3, 12), (4, 13)])
+def test_ptl_mux2_fingers_and_sites(fingers, sites):
+    drawing = draw("mux2ptl", {"fingers": fingers})
+    print(f"pass-transistor MUX2, {fingers} output fingers: {t.sites_of(drawing.width)} sites, "
+          f"{gates(drawing)} devices")
+    assert t.sites_of(drawing.width) == sites
+    assert gates(drawing) == 7 + 2 * fingers
+
+
+def test_ptl_pins_stay_on_their_tracks_with_more_fingers():
+    one, two = draw("mux2ptl", {}), draw("mux2ptl", {"fingers": 2})
+    for pin in ("A", "B", "S"):
+        assert one.pins[pin] == two.pins[pin], pin
+    assert (one.pins["Y"][0], one.pins["Y"][2]) == (two.pins["Y"][0], two.pins["Y"][2])
+
+
+def test_ptl_slide_just_past_its_limit_takes_a_site():
+    # I1's PMOS lengthens the restorer strip by twice its half length; two fingers slide 30 nm
+    print("I1 PMOS 0.34 um keeps eleven sites, 0.36 um needs twelve")
+    fits = draw("mux2ptl", {"fingers": 2, "restorer": {"lp": 0.34}})
+    over = draw("mux2ptl", {"fingers": 2, "restorer": {"lp": 0.36}})
+    assert t.sites_of(fits.width) == 11
+    assert t.sites_of(over.width) == 12
+    # the keeper's diffusion keeps 0.21 um to the select inverter's PMOS, which ends at 1.125 um
+    boxes = [polygon.bbox() for polygon in region(fits, "activ").merged().each()]
+    keeper_left = min(box.left for box in boxes if box.bottom > t.NWELL_BOTTOM and box.left > 1125)
+    print(f"keeper diffusion from {keeper_left} nm")
+    assert keeper_left - 1125 >= 210

@@ -1,5 +1,7 @@
 """Restoring pass-transistor MUX2 family"""
 
+import math
+
 from urmux import template as t
 from urmux.cells import parameters
 from urmux.draw import END, GATE_HALF, HALF, PAD, SHIFT, SPACE, CellDrawing
@@ -14,7 +16,6 @@ DEFAULTS = {
     "wn_out": 1.20,
     "wp_out": 1.60,
 }
-SITES = 10
 PIN_COLUMN = {"S": 1, "A": 3, "B": 5, "Y": 9}
 ACTIV_SPACE = 210
 GATE_TO_ACTIV = 70
@@ -23,10 +24,13 @@ NARROW_P_TOP = t.SIGNAL_M1_TOP - END + t.ACTIV_ENCLOSES_CONT
 
 # Three strips, left to right: the select inverter V | S | nS, the pass pair A | nS | X | S | B
 # with the keeper X | XB | VDD above it, and the restorer XB | X | V | XB | Y. S reaches the
-# pass gate MB by a poly jog under nS and X, and X reaches I1 by a poly jog under XB.
+# pass gate MB by a poly jog under nS and X, and X reaches I1 by a poly jog under XB. Each further
+# output finger adds a drain or rail column right of Y.
 X_VS, X_S, X_NS = 465, 720, 975
-X_A, X_MA, X_X, X_MB, X_B = 1600, 1855, 2110, 2365, 2620
-X_XB = 3130
+PASS_COLUMNS = (1600, 1855, 2110, 2365, 2620, 3130)
+# The pass pair and restorer may slide this far left before the keeper's diffusion comes within
+# 0.21 um of the select inverter's, so a cell that overruns its last site by less keeps the count.
+SLIDE_MAX = 115
 
 
 def grid(value):
@@ -36,28 +40,34 @@ def grid(value):
 def draw(name, params):
     p = parameters("mux2ptl", params, DEFAULTS)
     r = p["restorer"]
-    if p["fingers"] != 1:
-        raise t.TemplateError(f"{name}: the pass-transistor MUX2 is drawn with one output finger only so far")
     if r["wn"] < p["wn_out"]:
         raise t.TemplateError(f"{name}: I1's NMOS must be at least as wide as I2's")
-    d = CellDrawing(name, SITES)
-    d.frame()
     n0, top = t.NMOS_BOTTOM, t.PMOS_TOP
     enc = t.ACTIV_ENCLOSES_CONT
     n_lo = t.SIGNAL_M1_BOTTOM + END
     p_hi = t.SIGNAL_M1_TOP - END
 
-    # place the restorer strip from the keeper and I1 lengths
+    # size the cell from the restorer strip and the output fingers
     lp_half, lk_half = grid(r["lp"] // 2), grid(r["lk"] // 2)
     wing = t.CONT_SIZE + 2 * enc
     dogbone = r["wp"] < wing
     # A PMOS narrower than a contact gets wider diffusion at its contacts, which must stay
     # clear of the gate poly, so its contacts sit farther from the gate.
     to_gate = HALF + enc + GATE_TO_ACTIV if dogbone else HALF + t.CONT_TO_GATE
+    strip_end = PASS_COLUMNS[-1] + 2 * (to_gate + lp_half) + p["fingers"] * t.CONTACTED_PITCH
+    need = strip_end + HALF + enc + t.PACTIV_SIDE_KEEPOUT
+    sites = -(-(need - SLIDE_MAX) // t.SITE_WIDTH)
+    slide = max(0, need - sites * t.SITE_WIDTH)
+    X_A, X_MA, X_X, X_MB, X_B, X_XB = (x - slide for x in PASS_COLUMNS)
+    d = CellDrawing(name, sites)
+    d.frame()
+
+    # place the restorer strip from the keeper and I1 lengths
     x_i1 = X_XB + to_gate + lp_half
     x_vr = x_i1 + lp_half + to_gate
     x_i2 = x_vr + t.CONTACTED_PITCH // 2
     x_y = x_i2 + t.CONTACTED_PITCH // 2
+    columns = [x_y + k * t.CONTACTED_PITCH for k in range(p["fingers"])]
     x_mk_x = X_A
     x_mk = x_mk_x + HALF + t.CONT_TO_GATE + lk_half
     x_mk_v = x_mk + lk_half + t.CONT_TO_GATE + HALF
@@ -76,13 +86,13 @@ def draw(name, params):
     d.activ("n", X_A - HALF - enc, n0, X_B + HALF + enc, pass_n)
     d.activ("p", x_mk_x - HALF - enc, mk_p, x_mk_v + HALF + enc, NARROW_P_TOP)
     d.activ("n", strip_r0, n0, x_i2 - GATE_HALF - GATE_TO_ACTIV, i1_n)
-    d.activ("n", x_vr - HALF - enc, n0, x_y + HALF + enc, out_n)
+    d.activ("n", x_vr - HALF - enc, n0, columns[-1] + HALF + enc, out_n)
     if dogbone:
         d.activ("p", strip_r0, NARROW_P_TOP - wing, X_XB + HALF + enc, NARROW_P_TOP)
         d.activ("p", X_XB + HALF + enc, i1_p, x_vr - HALF - enc, NARROW_P_TOP)
     else:
         d.activ("p", strip_r0, i1_p, x_vr + HALF + enc, NARROW_P_TOP)
-    d.activ("p", x_i1 + lp_half + GATE_TO_ACTIV, out_p, x_y + HALF + enc, top)
+    d.activ("p", x_i1 + lp_half + GATE_TO_ACTIV, out_p, columns[-1] + HALF + enc, top)
 
     # route heights in the band between the diffusions
     a_col = d.contact_centres(max(n0 + enc, n_lo), pass_n - enc)
@@ -174,7 +184,56 @@ def draw(name, params):
 
     # join the output drains into Y
     y_track = t.M2_OFFSET + PIN_COLUMN["Y"] * t.M2_PITCH
-    d.metal1(x_y - HALF, y_n[0], y_track + HALF, y_n[1])
-    d.metal1(x_y - HALF, y_p[0], y_track + HALF, y_p[1])
-    d.pin("Y", y_track - HALF, y_n[0], y_track + HALF, y_p[1])
+    if p["fingers"] == 1:
+        d.metal1(x_y - HALF, y_n[0], y_track + HALF, y_n[1])
+        d.metal1(x_y - HALF, y_p[0], y_track + HALF, y_p[1])
+        d.pin("Y", y_track - HALF, y_n[0], y_track + HALF, y_p[1])
+        return d
+    more_fingers(d, name, columns, x_i2, h_i2, out_n, out_p, y_n, y_p)
     return d
+
+
+def more_fingers(d, name, columns, x_i2, h_i2, out_n, out_p, y_n, y_p):
+    """Draw the output fingers after the first and pin Y between the diffusions."""
+    n0, top = t.NMOS_BOTTOM, t.PMOS_TOP
+    enc = t.ACTIV_ENCLOSES_CONT
+    gates = [x + t.CONTACTED_PITCH // 2 for x in columns[:-1]]
+    low, high = n0 - t.GATE_ENDCAP, top + t.GATE_ENDCAP
+    for x in gates:
+        d.gate(x, low, high)
+    d.poly(x_i2, h_i2 - GATE_HALF, gates[-1] + GATE_HALF, h_i2 + GATE_HALF)
+
+    # tie the new sources to the rails
+    straps = []
+    for x in columns[1::2]:
+        _, n_top = d.diff_column(x, n0 + enc, out_n - enc)
+        d.rail_strap(x, 0, n_top, "VSS")
+        p_bottom, _ = d.diff_column(x, out_p + enc, top - enc)
+        d.rail_strap(x, p_bottom, top, "VDD")
+        straps.append((x, n_top, p_bottom))
+
+    # XB ends 0.045 um left of the first drain column, so Y rises beside that column, 0.18 um
+    # clear of XB's end, and widens to its pin between the rail straps.
+    rise = x_i2 + HALF + END + SPACE
+    y_track = t.M2_OFFSET + PIN_COLUMN["Y"] * t.M2_PITCH
+    strap_x, strap_top, strap_bottom = straps[0]
+    gap = strap_x - HALF - (y_track + HALF)
+    if gap <= 0 or rise + t.M1_MIN_WIDTH + SPACE > strap_x - HALF or y_track + HALF < rise:
+        raise t.TemplateError(f"{name}: pin Y does not fit between the output gate and the rail strap")
+    clear = math.isqrt(max(SPACE * SPACE - gap * gap, 0) - 1) + 1 if gap < SPACE else 0
+    clear = -(-clear // t.GRID) * t.GRID
+    pin_low, pin_high = strap_top + clear, strap_bottom - clear
+    x_y = columns[0]
+    d.metal1(x_y - HALF, y_n[0], rise + t.M1_MIN_WIDTH, y_n[1])
+    d.metal1(x_y - HALF, y_p[0], rise + t.M1_MIN_WIDTH, y_p[1])
+    d.metal1(rise, y_n[0], rise + t.M1_MIN_WIDTH, y_p[1])
+    d.metal1(rise, pin_low, y_track + HALF, pin_high)
+    d.pin("Y", y_track - HALF, pin_low, y_track + HALF, pin_high)
+
+    # join the drains of the further fingers between the diffusions
+    middle = (pin_low + pin_high) // 2 // t.GRID * t.GRID
+    for x in columns[2::2]:
+        bottom, _ = d.diff_column(x, max(n0 + enc, t.SIGNAL_M1_BOTTOM + END), out_n - enc)
+        _, upper = d.diff_column(x, out_p + enc, min(top - enc, t.SIGNAL_M1_TOP - END))
+        d.metal1(x - HALF, bottom, x + HALF, upper)
+        d.metal1(y_track - HALF, middle - HALF, x + HALF, middle + HALF)
