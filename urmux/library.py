@@ -23,6 +23,8 @@ CELLS = {
     "urmux_mux2_2": ("mux2", {"fingers": 2}),
     "urmux_inv_4": ("inv", {"wn": 0.80, "wp": 1.20, "fingers": 4}),
     "urmux_buf_2": ("buf", {"fingers": 2}),
+    "urmux_mux2ptl_2": ("mux2ptl", {"fingers": 2, "wn_out": 0.75, "wp_out": 1.10,
+                                     "restorer": {"wk": 0.60}}),
 }
 
 

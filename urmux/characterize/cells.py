@@ -57,6 +57,8 @@ CELLS = {
                             (Arc("A", "Y", "negative_unate"),), verilog={"Y": "~A"}),
     "urmux_buf_2": CellSpec("urmux_buf_2", ("A",), {"Y": "A"}, "urmux_buf",
                             (Arc("A", "Y", "positive_unate"),), verilog={"Y": "A"}),
+    "urmux_mux2ptl_2": CellSpec("urmux_mux2ptl_2", ("A", "B", "S"), {"Y": "(!S&A)|(S&B)"}, "urmux_mux2ptl",
+                                MUX_ARCS, verilog={"Y": "S ? B : A"}),
 }
 
 
