@@ -1,4 +1,4 @@
-"""Restore and fight margins of the pass-transistor MUX2"""
+"""Restore and fight margins of the pass-transistor MUX2 cells"""
 
 import argparse
 import concurrent.futures
@@ -11,6 +11,7 @@ from urmux.characterize import spice
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 LIMIT_MV = 50.0
+CELLS = ("urmux_mux2ptl_1", "urmux_mux2ptl_2")
 # process, VDD and the model section of each corner; sf is slow NMOS with fast PMOS
 CORNERS = {"tt": (1.20, "mos_tt"), "ss": (1.08, "mos_ss"), "sf": (1.08, "mos_sf")}
 TEMPERATURES = (-40, 25, 125)
@@ -24,6 +25,8 @@ class BenchError(RuntimeError):
 
 def read_subckt(path, name):
     """Return (ports, device lines) of one subcircuit of a CDL file."""
+    if not path.is_file():
+        raise BenchError(f"{path}: no such schematic")
     lines, ports, inside = [], None, False
     for raw in path.read_text().splitlines():
         line = raw.strip()
@@ -51,14 +54,14 @@ def subckt(name, ports, devices):
     return f".subckt {name} {' '.join(ports)}\n{body}\n.ends {name}\n"
 
 
-def dut_include(cells=ROOT / "cells"):
-    """Build the bench's subcircuits from the schematics."""
-    ports, devices = read_subckt(cells / "urmux_mux2ptl_1.cdl", "urmux_mux2ptl_1")
+def dut_include(cells=ROOT / "cells", cell=CELLS[0]):
+    """Build the bench's subcircuits from the schematic of one cell."""
+    ports, devices = read_subckt(cells / f"{cell}.cdl", cell)
     gate = {tuple(d): d[2].upper() for d in devices}
     keeper = [d for d in devices if d[5].endswith("pmos") and d[2].upper() == "XB" and "X" in (d[1].upper(), d[3].upper())]
     i1 = [d for d in devices if gate[tuple(d)] == "X"]
     if len(keeper) != 1 or len(i1) != 2:
-        raise BenchError("the schematic has no single keeper on X and XB or no two-device I1")
+        raise BenchError(f"{cell}: the schematic has no single keeper on X and XB or no two-device I1")
     probe_ports = ports[:4] + ["X", "XB"] + ports[4:]
     inv_ports, inv_devices = read_subckt(cells / "urmux_inv_1.cdl", "urmux_inv_1")
     return (subckt("restorer_probe", probe_ports, devices)
@@ -97,12 +100,12 @@ def margins(figures):
 
 
 def misses(rows, limit=LIMIT_MV):
-    """Return every (corner, temperature, margin, value) below the limit."""
+    """Return every (cell, corner, temperature, margin, value) below the limit."""
     found = []
-    for (corner, temp), values in rows.items():
+    for (cell, corner, temp), values in rows.items():
         for margin in ("restore_mv", "fight_mv"):
             if values[margin] < limit:
-                found.append((corner, temp, margin, values[margin]))
+                found.append((cell, corner, temp, margin, values[margin]))
     return found
 
 
@@ -120,35 +123,40 @@ def run_one(corner, temp, workdir, include):
     return margins(parse(output))
 
 
-def run_all(workdir, corners=tuple(CORNERS), temperatures=TEMPERATURES, workers=None):
-    include = dut_include()
-    jobs = [(c, t) for c in corners for t in temperatures]
+def run_all(workdir, cells=CELLS, corners=tuple(CORNERS), temperatures=TEMPERATURES, workers=None):
+    includes = {cell: dut_include(cell=cell) for cell in cells}
+    jobs = [(cell, c, t) for cell in cells for c in corners for t in temperatures]
     workers = workers or os.cpu_count() or 1
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {job: pool.submit(run_one, *job, workdir, include) for job in jobs}
+        futures = {job: pool.submit(run_one, job[1], job[2], workdir / job[0], includes[job[0]]) for job in jobs}
         return {job: futures[job].result() for job in jobs}
 
 
 def table(rows):
-    lines = ["| Corner | VDD (V) | T (C) | I1 switching point (V) | X at 1 ns (V) | X in the fight (V) "
+    lines = ["| Cell | Corner | VDD (V) | T (C) | I1 switching point (V) | X at 1 ns (V) | X in the fight (V) "
              "| Restore margin (mV) | Fight margin (mV) |",
-             "|---|---|---|---|---|---|---|---|"]
-    for (corner, temp), v in rows.items():
-        lines.append(f"| {corner} | {CORNERS[corner][0]:.2f} | {temp} | {v['switching_v']:.3f} | {v['level_v']:.3f} "
-                     f"| {v['fight_x_v']:.3f} | {v['restore_mv']:.0f} | {v['fight_mv']:.0f} |")
+             "|---|---|---|---|---|---|---|---|---|"]
+    for (cell, corner, temp), v in rows.items():
+        lines.append(f"| `{cell}` | {corner} | {CORNERS[corner][0]:.2f} | {temp} | {v['switching_v']:.3f} "
+                     f"| {v['level_v']:.3f} | {v['fight_x_v']:.3f} | {v['restore_mv']:.0f} | {v['fight_mv']:.0f} |")
     return "\n".join(lines)
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Print the restore and fight margins of urmux_mux2ptl_1.")
+    parser = argparse.ArgumentParser(description="Print the restore and fight margins of the pass-transistor MUX2 cells.")
     parser.add_argument("--workdir", type=pathlib.Path, default=ROOT / "build/restorer")
+    parser.add_argument("--cells", default=",".join(CELLS))
+    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
     args = parser.parse_args(argv)
-    print(f"running {len(CORNERS) * len(TEMPERATURES)} ngspice benches in {args.workdir}")
-    rows = run_all(args.workdir)
+    cells = [name for name in args.cells.split(",") if name]
+    if not cells:
+        raise BenchError("no cell given")
+    print(f"running {len(cells) * len(CORNERS) * len(TEMPERATURES)} ngspice benches in {args.workdir}")
+    rows = run_all(args.workdir, cells, workers=args.workers)
     print(table(rows))
     found = misses(rows)
-    for corner, temp, margin, value in found:
-        print(f"miss: {margin} {value:.1f} mV at {corner} {temp} C, under {LIMIT_MV:.0f} mV")
+    for cell, corner, temp, margin, value in found:
+        print(f"miss: {cell} {margin} {value:.1f} mV at {corner} {temp} C, under {LIMIT_MV:.0f} mV")
     print("every margin is at least 50 mV" if not found else f"{len(found)} margins under 50 mV")
     return 1 if found else 0
 
