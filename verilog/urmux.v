@@ -115,3 +115,19 @@ module urmux_buf_2 (A, Y);
   endspecify
 endmodule
 `endcelldefine
+
+`celldefine
+module urmux_mux2ptl_2 (A, B, S, Y);
+  input A;
+  input B;
+  input S;
+  output Y;
+  assign Y = S ? B : A;
+  specify
+    (A => Y) = (0.2334, 0.5740);
+    (B => Y) = (0.2495, 0.5719);
+    if (A == 1'b0 && B == 1'b1) (S => Y) = (0.3254, 0.6051);
+    if (A == 1'b1 && B == 1'b0) (S => Y) = (0.3262, 0.5574);
+  endspecify
+endmodule
+`endcelldefine
