@@ -152,6 +152,73 @@ judges `bdd_demo` instead.
 
 The core is 10 rows of 96 sites (46.08 by 46.20 um) in a die of 86.40 by 92.40 um.
 
+## The block `bdd_demo`
+
+`bdd_demo` is the block that the `routed` check of `signoff/urmux.toml` judges, and it uses every
+row cell of the library. It holds the same four parts as `bdd_central`, mapped with the options
+of `urmux map` that give a block its drives. Every node that drives an output is a stronger cell
+(`--strong-roots`). In the adders, `--buffer-selects 2` drives each a line, which selects four MUX2
+cells, through `urmux_inv_4` with the children of its MUX2 cells swapped, and each carry line
+(and in the pass-transistor adder each b line), which selects two, through `urmux_buf_2`. `make
+demo` builds the library, maps the parts, runs ORFS in `build/block/bdd_demo/work/` with the
+committed LEF and typical Liberty file and the GDS of every cell, and runs the checks of `make
+block-check` on the result.
+
+| Part | Equations | Options | Cells |
+|---|---|---|---|
+| `adder_cmos` | `adder4.eqn` | `cmos`, `--simplify --strong-roots --buffer-selects 2` | 16 `urmux_mux2_1`, 8 `urmux_mux2_2`, 4 `urmux_inv_1`, 4 `urmux_inv_4`, 4 `urmux_buf_2`, 2 tie cells |
+| `adder_ptl` | `adder4.eqn` | `ptl`, `--strong-roots --buffer-selects 2` | 24 `urmux_mux2ptl_1`, 8 `urmux_mux2ptl_2`, 4 `urmux_inv_4`, 8 `urmux_buf_2`, 2 tie cells |
+| `f_cmos` | `f3_interleaved.eqn` | `cmos`, `--strong-roots` | 5 `urmux_mux2_1`, 1 `urmux_mux2_2`, 2 tie cells |
+| `f_ptl` | `f3_interleaved.eqn` | `ptl`, `--strong-roots` | 5 `urmux_mux2ptl_1`, 1 `urmux_mux2ptl_2`, 2 tie cells |
+
+The core is 12 rows of 130 sites (62.40 by 55.44 um) in a die of 102.72 by 101.64 um. Port
+buffering is on, so the platform puts a `urmux_buf_2` on every port that does not already drive a
+single buffer. The six inputs whose only load is a select-line buffer keep it as their port
+buffer, so the block has 36 port buffers for its 42 ports.
+
+The design configuration turns timing-driven global placement off (`GPL_TIMING_DRIVEN = 0`).
+With it on, global placement starts by removing every buffer of the netlist, and a first run lost
+all twelve select-line buffers this way. Setting the drivers dont-touch before the floorplan kept
+them, but the power grid's `global_connect` then left the supply pins of those twenty instances
+unconnected in the database, and the `routed` LVS found 40 nets of the schematic with no match.
+The block has no clock and no timing constraint, so placement without timing loses nothing. Every
+other buffering and repair step runs as in `bdd_central`.
+
+The figures below are those that `make demo NUM_CORES=2` printed on this eight-core machine at
+commit 43a736e, with the library built by `make` just before.
+
+| Figure | Value |
+|---|---|
+| ORFS flow, wall time on 2 cores | 71 s |
+| sum of the step times | 29.9 s |
+| global route | 4.2 s |
+| detailed route | 9.3 s |
+| detailed-route iterations | 4 |
+| violations after each iteration | 10, 2, 3, 0 |
+| antenna violations (`check_antennas`) | 0 |
+| wire length | 2608 um |
+| core area | 3459.5 um2 (12 rows of 130 sites) |
+| instance area, taps included, fill excluded | 2488.2 um2 |
+| utilisation, taps included | 71.9% |
+| farthest point of a row from a tap in it | 14.40 um |
+| Icarus runs of the routed netlist | 512, 512, 64 and 64 vectors, no mismatch |
+
+| Master | Instances |
+|---|---|
+| `urmux_mux2_1` | 21 |
+| `urmux_mux2_2` | 9 |
+| `urmux_mux2ptl_1` | 29 |
+| `urmux_mux2ptl_2` | 9 |
+| `urmux_inv_1` | 4 |
+| `urmux_inv_4` | 8 |
+| `urmux_buf_2` | 48 (12 select-line drivers, 36 port buffers) |
+| `urmux_tiehi` | 4 |
+| `urmux_tielo` | 4 |
+| `urmux_tap` | 52 |
+| `urmux_fill_1` | 52 |
+| `urmux_fill_2` | 53 |
+| `urmux_fill_4` | 70 |
+
 ## Figures of `bdd_central`
 
 The figures below are those that `make block-check` printed in `.ci/run` on a clean clone of
