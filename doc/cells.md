@@ -20,12 +20,16 @@ are A (selected when S is low), B (selected when S is high), S and Y.
 | `urmux_mux2_2` | Y = S ? B : A | as `urmux_mux2_1`, output inverter two fingers, 14 devices | 9 | 4.32 | 19.958 |
 | `urmux_inv_4` | Y = !A | inverter, four fingers | 7 | 3.36 | 15.523 |
 | `urmux_buf_2` | Y = A | input inverter, output inverter two fingers | 6 | 2.88 | 13.306 |
+| `urmux_mux2ptl_2` | Y = S ? B : A | as `urmux_mux2ptl_1`, output inverter two fingers, 11 devices | 11 | 5.28 | 24.394 |
 
 The areas are the figures `CELL.area_um2` of `signoff run signoff/urmux.toml` at commit 392352e,
-which also passed drc, abutment, lvs, pex, lef and original for all nine cells, and at commit
-07304b7 for the last three rows. The kit's
+which also passed drc, abutment, lvs, pex, lef and original for all nine cells, at commit
+07304b7 for `urmux_mux2_2`, `urmux_inv_4` and `urmux_buf_2`, and at commit 7d8c839 for
+`urmux_mux2ptl_2`. The kit's
 `sg13g2_mux2_1` is 4.80 um by 3.78 um (18.144 um2). `urmux_mux2_1` is 2% smaller than it and
 `urmux_mux2ptl_1` is 22% larger, so the pass-transistor cell misses its area goal (see below).
+`urmux_mux2ptl_2` is 22% larger than the kit's `sg13g2_mux2_2` (19.958 um2) and misses its goal
+too.
 
 ## Devices
 
@@ -47,6 +51,9 @@ which also passed drc, abutment, lvs, pex, lef and original for all nine cells, 
 | `urmux_inv_4` | N, P in four fingers | A | 4 x 0.80/0.13, 4 x 1.20/0.13 |
 | `urmux_buf_2` | input inverter N, P | A | 0.64/0.13, 0.96/0.13 |
 | `urmux_buf_2` | output inverter N, P in two fingers | YB | 2 x 0.80/0.13, 2 x 1.20/0.13 |
+| `urmux_mux2ptl_2` | select inverter, pass devices and I1 as in `urmux_mux2ptl_1` | | |
+| `urmux_mux2ptl_2` | keeper MK | XB | 0.60/0.25 |
+| `urmux_mux2ptl_2` | I2 N, P in two fingers | XB | 2 x 0.75/0.13, 2 x 1.10/0.13 |
 
 ## Pins
 
@@ -58,6 +65,7 @@ which also passed drc, abutment, lvs, pex, lef and original for all nine cells, 
 | `urmux_mux2_2` | S 0.72, A 1.20, B 2.64, Y 3.60 |
 | `urmux_inv_4` | A 0.24, Y 1.20 (its Metal1 also reaches the track at 2.16) |
 | `urmux_buf_2` | A 0.24, Y 1.68 |
+| `urmux_mux2ptl_2` | S 0.72, A 1.68, B 2.64, Y 4.56 |
 | `urmux_tiehi`, `urmux_tielo` | HI or LO 1.20 |
 
 VDD and VSS are the rails of every cell. Neither tie cell connects a gate to a rail. The tap and
@@ -136,7 +144,9 @@ signal pins in all four orientations. The earlier layout of S, kept as the fault
 rows, of the cells with more than one finger, are the output of the same command at commit
 07304b7, where `tests/test_pinaccess.py` again found the same points with OpenROAD on all 20
 signal pins. The fewest points of a new pin are the two of A and B of `urmux_mux2_2`, which are
-drawn as in `urmux_mux2_1`.
+drawn as in `urmux_mux2_1`. The four rows of `urmux_mux2ptl_2` are the output of the same
+command at commit 7d8c839, where `make pinaccess` passed with no access row in `signoff/pending`.
+Its S has two points, as S of `urmux_mux2ptl_1`, and its Y four.
 
 | Cell | Pin | Access points in N (x, y in um) | N | FN | FS | S |
 |---|---|---|---|---|---|---|
@@ -160,6 +170,10 @@ drawn as in `urmux_mux2_1`.
 | `urmux_inv_4` | Y | (1.20, 0.63), (2.16, 0.63), (1.20, 1.05), (2.16, 1.05), (1.20, 1.47), (2.16, 1.47), (1.20, 1.89), (2.16, 1.89), (1.20, 2.31), (2.16, 2.31), (1.20, 2.73), (2.16, 2.73), (1.20, 3.15), (2.16, 3.15), (1.20, 3.57), (2.16, 3.57), (1.20, 3.99), (2.16, 3.99) | 18 | 18 | 18 | 18 |
 | `urmux_buf_2` | A | (0.24, 1.47), (0.24, 1.89), (0.24, 2.31), (0.24, 2.73) | 4 | 4 | 4 | 4 |
 | `urmux_buf_2` | Y | (1.68, 0.63), (1.68, 1.05), (1.68, 1.47), (1.68, 2.73), (1.68, 3.15), (1.68, 3.57), (1.68, 3.99) | 7 | 7 | 7 | 7 |
+| `urmux_mux2ptl_2` | A | (1.68, 0.63), (1.68, 1.05), (1.68, 1.47) | 3 | 3 | 3 | 3 |
+| `urmux_mux2ptl_2` | B | (2.64, 0.63), (2.64, 1.05), (2.64, 1.47) | 3 | 3 | 3 | 3 |
+| `urmux_mux2ptl_2` | S | (0.72, 2.31), (0.72, 2.73) | 2 | 2 | 2 | 2 |
+| `urmux_mux2ptl_2` | Y | (4.56, 1.47), (4.56, 1.89), (4.56, 2.31), (4.56, 2.73) | 4 | 4 | 4 | 4 |
 
 ## Static CMOS MUX2
 
@@ -180,8 +194,8 @@ points on both of its Metal1 tracks.
 
 ## Cells with more than one finger
 
-The inverter, buffer and static CMOS MUX2 families draw their output stage in as many fingers as
-the parameter `fingers` asks. The fingers share one diffusion strip, whose contact columns take
+The inverter, buffer and both MUX2 families draw their output stage in as many fingers as the
+parameter `fingers` asks. The fingers share one diffusion strip, whose contact columns take
 turns as rail sources and as drains, with a gate at the contacted pitch (0.51 um) between each
 pair. Every gate runs the full height of the cell, so each finger has an NMOS and a PMOS. An
 inverter or MUX2 with one finger is drawn exactly as before.
@@ -215,6 +229,22 @@ y = 1.145 to 3.385 um, the room that the rail straps of the new source column le
 five access points where `urmux_mux2_1` has nine. The pins S, A and B are drawn as in
 `urmux_mux2_1`.
 
+`urmux_mux2ptl_2` is `urmux_mux2ptl_1` with a second finger of I2 and a rail source column right
+of Y. A poly bar at the height of XB's route to I2 joins the second output gate to the first. XB
+ends 0.045 um left of Y's drain column, so the Y wiring rises 0.18 um right of that end (from
+x = 4.365 um) and widens between the diffusions into pin Y on the track at x = 4.56 um. The pin
+spans y = 1.125 to 3.15 um, the room that the rail straps of the new source column leave it, and
+has four access points. Drawn where `urmux_mux2ptl_1` has them, the diffusion of the second
+finger would end 5.00 um from the left edge, and with the side keep-out of P+ diffusion (0.31 um)
+the cell would need 5.31 um, 0.03 um more than eleven sites. The generator therefore slides the
+pass pair, the keeper and the restorer strip left by the amount that the last site lacks, into the
+room beside the select inverter. They can slide
+0.115 um at most, because the keeper's diffusion must stay 0.21 um from the select inverter's
+PMOS, and a cell that needs more takes another site. In `urmux_mux2ptl_1` nothing slides.
+`tests/test_fingers.py` compares every shape and label of `urmux_mux2ptl_1` with a listing
+written from the generator of commit 00842c5, before the fingers, and they are equal. The pins
+S, A and B are drawn as in `urmux_mux2ptl_1`.
+
 ## Restoring pass-transistor MUX2
 
 An inverter makes nS from S. NMOS MA (gate nS) passes A and MB (gate S) passes B onto X. I1 turns X
@@ -231,8 +261,9 @@ track of S (x = 0.72 um), so S has access points at y = 2.31 and 2.73 um with ev
 | Restore | I1's switching point lies below the level that the pass device alone gives X 1 ns after a step on A, with the keeper removed |
 | Fight | an `urmux_inv_1` driving A low through MA pulls X below I1's switching point while the keeper is held fully on |
 
-`python -m urmux.restorer` runs `benches/ptl_restorer.sp` on the schematic at tt, ss and, for the
-second review's slow-NMOS fast-PMOS case, sf, each at -40, 25 and 125 C. Its benches, run at commit
+`python -m urmux.restorer` runs `benches/ptl_restorer.sp` on the schematic of each
+pass-transistor MUX2 at tt, ss and, for the second review's slow-NMOS fast-PMOS case, sf, each at
+-40, 25 and 125 C, and names the cell in every row. Its benches, run at commit
 d7d4689 with the sizes of the table above through the module's own functions with two workers,
 printed:
 
@@ -267,6 +298,67 @@ over. Eight sites would need the pass pair at one cell end, and then either nS o
 cross two Metal1 walls, which the drawn topology does not do. The goal stays open in
 `signoff/pending`.
 
+### Two output fingers
+
+`urmux_mux2ptl_2` keeps the select inverter, the pass devices and I1 of `urmux_mux2ptl_1`, which
+already fill the NMOS region, and differs in I2 and the keeper. XB carries both output gates, and
+at ss and -40 C, where X sits only about 60 mV above I1's switching point, the time X takes to
+restore is set by the current of I1's NMOS into the load of XB. The sizes were chosen with the
+deck of `ptl_swing` at ss_cold as `signoff sim signoff/urmux.toml ptl_swing --corner ss_cold` writes
+it, on the extracted cell, in runs that were not committed. Where a size was tried without
+redrawing, the extracted netlist was edited to it.
+
+| I2 fingers (um) | Keeper (um) | Netlist | X restore, no mismatch (ns) | Worst of 30 samples (ns) |
+|---|---|---|---|---|
+| 2 x 1.20/1.60 | 0.30/0.25 | drawn | 2.485 | 3.332 |
+| 2 x 1.20/1.60 | 0.45/0.25 | first row's, edited | 2.336 | 3.145 (samples 9, 16 and 28 only) |
+| 2 x 0.90/1.20 | 0.30/0.25 | first row's, edited | 2.281 | 3.053 (samples 9, 16 and 28 only) |
+| 2 x 0.90/1.20 | 0.60/0.25 | first row's, edited | 2.098 | 2.831 |
+| 2 x 0.90/1.20 | 0.60/0.25 | drawn | 2.108 | 3.008 |
+| 2 x 0.75/1.10 | 0.60/0.25 | fifth row's, edited | 2.039 | 2.910 |
+| 2 x 0.75/1.10 | 0.60/0.25 | drawn | 2.043 | 2.627 |
+| 2 x 0.75/1.10 | 0.30/0.25 | seventh row's, edited | 2.219 | 2.832 |
+| 2 x 0.75/1.10 | 0.45/0.25 | seventh row's, edited | 2.095 | 2.686 |
+
+On the first drawn cell, a keeper 0.15 or 0.20 um long instead of 0.25 um moved the worst of
+samples 9, 16 and 28 by less than 0.05 ns, and I1's PMOS 0.30 or 0.34 um long instead of 0.26 um
+made it slower by up to 0.03 ns. Redrawing renumbers the extracted devices, and each device then
+draws other mismatch, so the same sizes gave 2.910 ns on one netlist and 2.627 ns on the other.
+The worst of 30 samples is therefore known only to about 0.3 ns. The cell has the sizes of the
+seventh row, the two fingers of 0.75/1.10 um together about the output stage of the kit's
+`sg13g2_mux2_2` (1.48/2.24 um in two fingers), and a keeper of 0.60/0.25 um. Of the drawn cells
+it has the shortest restore time, with and without mismatch.
+
+The wider keeper has a price. A falling A or B must pull X down against it, and with the keeper
+twice as wide their capacitance, the charge that the driving ramp delivers, is 22.8 and 23.0 fF
+at tt where `urmux_mux2ptl_1` has 14.7 and 14.9 fF. At the input slew of 0.0966 ns the falling
+output is slower than that of `urmux_mux2ptl_1` at every load of the table, because the keeper
+fights longer and I1, the same as in the one-finger cell, lifts XB with its 0.15 um PMOS against
+two output fingers. The rising output is faster than that of `urmux_mux2ptl_1` only from about
+65 fF at tt and 180 fF at ss and -40 C. An I1 with its NMOS in two fingers and a PMOS twice as
+strong would lift XB faster at the same switching point. A sketch of that strip needs one or two
+more sites, and it was not drawn.
+
+The restorer margins of both cells, printed by `python -m urmux.restorer --workers 2` at commit
+7d8c839, are these for `urmux_mux2ptl_2`. The rows of `urmux_mux2ptl_1` equal the table
+above. The fight margin is 41 to 56 mV smaller than that of `urmux_mux2ptl_1`, because of the
+wider keeper, and the restore margin is again smallest at ss and -40 C.
+
+| Corner | VDD (V) | T (C) | I1 switching point (V) | X at 1 ns (V) | X in the fight (V) | Restore margin (mV) | Fight margin (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.20 | -40 | 0.493 | 0.727 | 0.099 | 234 | 394 |
+| tt | 1.20 | 25 | 0.461 | 0.774 | 0.095 | 313 | 366 |
+| tt | 1.20 | 125 | 0.409 | 0.847 | 0.105 | 438 | 304 |
+| ss | 1.08 | -40 | 0.483 | 0.546 | 0.085 | 63 | 399 |
+| ss | 1.08 | 25 | 0.458 | 0.581 | 0.080 | 122 | 379 |
+| ss | 1.08 | 125 | 0.413 | 0.669 | 0.087 | 256 | 326 |
+| sf | 1.08 | -40 | 0.493 | 0.574 | 0.107 | 81 | 386 |
+| sf | 1.08 | 25 | 0.465 | 0.608 | 0.100 | 144 | 364 |
+| sf | 1.08 | 125 | 0.416 | 0.701 | 0.110 | 285 | 306 |
+
+The cell's area is 24.394 um2 against the goal of 19.958 um2 (the kit's `sg13g2_mux2_2`), 22%
+over, in eleven sites where the goal allows nine. The goal stays open in `signoff/pending`.
+
 The swing bench `benches/ptl_swing.sp` and its results are described in `doc/ptl_swing.md`.
 
 ## Timing views
@@ -300,7 +392,8 @@ The views are `lib/urmux_typ_1p20V_25C.lib`, `lib/urmux_slow_1p08V_125C.lib`,
 tables' values at 0.0966 ns and 23.4 fF. Each MUX2 family has its own `cell_footprint`
 (`urmux_mux2`, `urmux_mux2ptl`), so that a repair step can't change the style of a node. The
 inverters share `urmux_inv` and the buffer has `urmux_buf`, so a repair may resize
-`urmux_inv_1` to `urmux_inv_4` and `urmux_mux2_1` to `urmux_mux2_2`. The tap
+`urmux_inv_1` to `urmux_inv_4`, `urmux_mux2_1` to `urmux_mux2_2` and `urmux_mux2ptl_1` to
+`urmux_mux2ptl_2`. The tap
 and fill cells have no logic, so their Liberty cells hold the area and the two supply pins only,
 and their Verilog modules have no ports.
 
@@ -350,7 +443,8 @@ characterisation grid meets the kit's (0.0966 ns input slew, 23.4 fF load). Dela
 (A0 to X for `sg13g2_mux2_2`, A to X for `sg13g2_buf_2`), without a `when` condition. The input
 capacitance is each file's `capacitance` of the pin, and the leakage its `cell_leakage_power`. The
 Urmux figures come from the committed Liberty files of commit 07304b7, written by `make`
-(`python -m urmux.characterize`), and the kit's from `sg13g2_stdcell_typ_1p20V_25C.lib` and
+(`python -m urmux.characterize`), those of `urmux_mux2ptl_2` from the files of commit 6e93b4d,
+written by the same command with two workers (`--workers 2`), and the kit's from `sg13g2_stdcell_typ_1p20V_25C.lib` and
 `sg13g2_stdcell_slow_1p08V_125C.lib` in `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib`. The
 kit's X2 and X4 tables have no 23.4 fF index (their loads run 1, 46.8 fF and 1, 93.6 fF), so
 their delays are interpolated linearly in load at the index slew, as a table lookup does. The kit
@@ -360,17 +454,20 @@ ships no Liberty at ss, 1.08 V and -40 C.
 |---|---|---|---|---|---|
 | tt, 1.20 V, 25 C | `urmux_mux2_2` | 19.958 | 0.153 / 0.176 | A 2.95, B 3.17, S 5.82 | 212 |
 | tt, 1.20 V, 25 C | `sg13g2_mux2_2` | 19.958 | 0.166 / 0.194 | A0 2.77, A1 2.88, S 5.04 | 309 |
+| tt, 1.20 V, 25 C | `urmux_mux2ptl_2` | 24.394 | 0.233 / 0.574 | A 22.76, B 23.03, S 5.37 | 235 |
 | tt, 1.20 V, 25 C | `urmux_inv_4` | 15.523 | 0.061 / 0.057 | 13.09 | 196 |
 | tt, 1.20 V, 25 C | `sg13g2_inv_4` | 10.886 | 0.054 / 0.053 | 11.22 | 252 |
 | tt, 1.20 V, 25 C | `urmux_buf_2` | 13.306 | 0.117 / 0.120 | 3.50 | 165 |
 | tt, 1.20 V, 25 C | `sg13g2_buf_2` | 9.072 | 0.128 / 0.128 | 2.62 | 182 |
 | ss, 1.08 V, 125 C | `urmux_mux2_2` | 19.958 | 0.228 / 0.264 | A 2.84, B 3.06, S 5.63 | 1224 |
 | ss, 1.08 V, 125 C | `sg13g2_mux2_2` | 19.958 | 0.240 / 0.281 | A0 2.60, A1 2.70, S 4.63 | 1363 |
+| ss, 1.08 V, 125 C | `urmux_mux2ptl_2` | 24.394 | 0.421 / 0.971 | A 23.88, B 24.12, S 5.18 | 1156 |
 | ss, 1.08 V, 125 C | `urmux_inv_4` | 15.523 | 0.079 / 0.074 | 12.57 | 1300 |
 | ss, 1.08 V, 125 C | `sg13g2_inv_4` | 10.886 | 0.075 / 0.073 | 10.55 | 1226 |
 | ss, 1.08 V, 125 C | `urmux_buf_2` | 13.306 | 0.165 / 0.170 | 3.40 | 911 |
 | ss, 1.08 V, 125 C | `sg13g2_buf_2` | 9.072 | 0.182 / 0.181 | 2.45 | 882 |
 | ss, 1.08 V, -40 C | `urmux_mux2_2` | 19.958 | 0.232 / 0.274 | A 2.80, B 3.02, S 5.65 | 8.13 |
+| ss, 1.08 V, -40 C | `urmux_mux2ptl_2` | 24.394 | 1.898 / 0.803 | A 21.77, B 21.82, S 5.21 | 9.37 |
 | ss, 1.08 V, -40 C | `urmux_inv_4` | 15.523 | 0.084 / 0.080 | 12.63 | 5.49 |
 | ss, 1.08 V, -40 C | `urmux_buf_2` | 13.306 | 0.168 / 0.175 | 3.41 | 5.82 |
 
@@ -379,4 +476,7 @@ capacitance and less leakage. `urmux_inv_4` is 43% larger than `sg13g2_inv_4` an
 slower into 23.4 fF, with 17% to 19% more input capacitance. Its fingers are 0.80/1.20 um against
 the kit's 0.74/1.12 um, and the side keep-out of P+ diffusion on the tall row costs it a seventh
 site. `urmux_buf_2` is 47% larger than `sg13g2_buf_2` and 6% to 9% faster, with 34% to 39% more
-input capacitance.
+input capacitance. `urmux_mux2ptl_2` is 22% larger than `sg13g2_mux2_2`, 40% to 75% slower from A
+rising and 3.0 to 3.5 times slower falling, and its A and B take eight to nine times the kit's
+input capacitance, for the reasons given under Two output fingers. It leaks 15% to 24% less. At
+ss and -40 C its rising output takes 1.898 ns, beside 1.801 ns for `urmux_mux2ptl_1`.

@@ -1,16 +1,19 @@
 # Swing of the pass-transistor MUX2
 
-`benches/ptl_swing.sp` drives A, B and S of `urmux_mux2ptl_1` from `urmux_inv_1` cells and loads
-Y with 10 fF. Every input toggles in turn, 12 ns a step, through 13 states that cover each data
-edge with S low and high, each select edge with either input selected, and the unselected input
-toggling. The bench prints five figures.
+`benches/ptl_swing.sp` drives A, B and S of `urmux_mux2ptl_1` and of `urmux_mux2ptl_2` from
+`urmux_inv_1` cells, each cell from drivers of its own, with the same stimulus. Y of
+`urmux_mux2ptl_1` is loaded with 10 fF and Y of `urmux_mux2ptl_2` with 20 fF, so that each of its
+two output fingers drives the load of the one finger of `urmux_mux2ptl_1` and Y moves at the same
+rate. Every input toggles in turn, 12 ns a step, through 13 states that cover each data edge with
+S low and high, each select edge with either input selected, and the unselected input toggling.
+The bench prints five figures for each cell, with the suffix `_1` or `_2`.
 
 | Figure | Meaning |
 |---|---|
-| `x_high_frac_1` | lowest settled level of X in the states where X is high, as a fraction of VDD |
-| `x_low_frac_1` | highest settled level of X where X is low |
-| `y_high_frac_1`, `y_low_frac_1` | the same for Y |
-| `x_restore_ns_1` | the longer of the two times from A (S low) or B (S high) crossing VDD/2 upwards to X reaching 0.95 VDD |
+| `x_high_frac_N` | lowest settled level of X in the states where X is high, as a fraction of VDD |
+| `x_low_frac_N` | highest settled level of X where X is low |
+| `y_high_frac_N`, `y_low_frac_N` | the same for Y |
+| `x_restore_ns_N` | the longer of the two times from A (S low) or B (S high) crossing VDD/2 upwards to X reaching 0.95 VDD |
 
 The settled levels are read 0.3 ns before the end of each step.
 
@@ -19,14 +22,14 @@ The settled levels are read 0.3 ns before the end of each step.
 `signoff run signoff/urmux.toml` runs the bench on the extracted netlists at the corners tt
 (1.20 V), ss (1.08 V), ss_cold (1.08 V) and sf_cold (slow NMOS, fast PMOS, 1.08 V), each at -40, 25
 and 125 C. The locked level rows take 30 mismatch samples at tt. The project adds the same level
-rows without mismatch at every corner (`ptl1_*_corners`) and all five rows with 30 mismatch
-samples at ss_cold (`ptl1_*_cold_mc`).
+rows without mismatch at every corner (`ptl1_*_corners`, `ptl2_*_corners`) and all five rows of
+each cell with 30 mismatch samples at ss_cold (`ptl1_*_cold_mc`, `ptl2_*_cold_mc`).
 
 ## Results
 
-The table gives the values of `signoff run -j 2 signoff/urmux.toml` at commit d7d4689 without
-mismatch. X is restored to the full supply by the keeper, so its settled high level is the supply
-at every corner. The last column is the level that the pass device alone gives X 1 ns after a step
+The first table gives the values of `urmux_mux2ptl_1` from `signoff run -j 2 signoff/urmux.toml`
+at commit d7d4689 without mismatch. X is restored to the full supply by the keeper, so its settled
+high level is the supply at every corner. The last column is the level that the pass device alone gives X 1 ns after a step
 on A, from the restorer bench (`python -m urmux.restorer`) on the schematic at the same commit. It
 is the internal level before restoring, and the restore margin is measured against it.
 
@@ -49,6 +52,31 @@ the 3.0 ns limit. Before I2 and the keeper were sized for the chain (commit 7806
 1.972 ns and 2.712 ns. The 1.0 ns stretch limit is missed at ss from -40 to 25 C and at sf at
 -40 C.
 
+The values of `urmux_mux2ptl_2` come from the same kind of run at commit 7d8c839, which left the
+figures of `urmux_mux2ptl_1` above unchanged, and the last column from the restorer bench at that
+commit.
+
+| Corner | VDD (V) | T (C) | X high (of VDD) | X low (of VDD) | Y high | Y low | X restore (ns) | X at 1 ns, no keeper (V) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.20 | -40 | 1.0000 | 3.3e-08 | 1.0000 | 5.8e-09 | 0.409 | 0.727 |
+| tt | 1.20 | 25 | 1.0000 | 1.4e-07 | 1.0000 | 4.4e-08 | 0.324 | 0.774 |
+| tt | 1.20 | 125 | 1.0000 | 7.1e-06 | 1.0000 | 2.8e-06 | 0.265 | 0.847 |
+| ss | 1.08 | -40 | 1.0000 | 6.2e-09 | 1.0000 | 1.0e-09 | 2.043 | 0.546 |
+| ss | 1.08 | 25 | 1.0000 | 1.6e-08 | 1.0000 | 4.2e-09 | 1.032 | 0.581 |
+| ss | 1.08 | 125 | 1.0000 | 1.5e-06 | 1.0000 | 5.9e-07 | 0.552 | 0.669 |
+| sf | 1.08 | -40 | 1.0000 | 1.8e-08 | 1.0000 | 6.4e-09 | 1.150 | 0.574 |
+| sf | 1.08 | 25 | 1.0000 | 2.0e-07 | 1.0000 | 1.5e-07 | 0.677 | 0.608 |
+| sf | 1.08 | 125 | 1.0000 | 1.1e-05 | 1.0000 | 7.9e-06 | 0.416 | 0.701 |
+
+Every `ptl2_*` row holds. With 30 mismatch samples at ss, 1.08 V and -40 C, the longest restore
+time of X was 2.627 ns (sample 8), within the 3.0 ns limit, and the levels stayed within 7.0e-09
+VDD of the rails. With 30 samples at tt and each temperature, X settled at 0.999975 of VDD or more
+when high and at 9.4e-06 or less when low. The restore times without mismatch are slightly shorter
+than those of `urmux_mux2ptl_1`, because the wider keeper closes the loop sooner once XB starts to
+fall. Note that the worst of 30 samples depends on which mismatch each extracted device draws, and
+sizing runs with the same sizes on another extracted netlist gave 2.910 ns (see Two output fingers
+in the document Cells).
+
 `tests/test_ptl_swing.py` runs the bench at ss, 1.08 V and -40 C with its own models and the
 extracted netlists, writes the waveforms, and reads the restore time again by interpolating the
-crossings. Both readings agree within 1%.
+crossings, for both cells. Both readings agree within 1%.
