@@ -222,7 +222,10 @@ row names the test or run that covers it.
        ``urmux_inv_1`` from Y, ``make check`` stopped after ``SIGNOFF FAIL central`` with only
        the nine central cells drawn and nothing characterised (CI times, section Stages of
        ``make check``). ``.ci/run`` runs ``make check`` before ``make``, so in CI too no other cell is built before
-       the central stage has passed.
+       the central stage has passed. With ``bdd_demo`` routed, the same patch on a clean clone of
+       commit 529524c stopped ``make check`` after ``SIGNOFF FAIL central`` (lef, lvs and routed
+       failed) with exit status 2 after 190 s on two cores, with only the nine central GDS files
+       in ``build/gds/`` and no LEF or Liberty built.
    * - 14
      - The chain rows must hold at every corner, but ``sf_cold`` has no Liberty, so the post script
        would find no library, the figure would be missing and ``spec`` would fail.

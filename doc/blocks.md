@@ -219,6 +219,10 @@ commit 43a736e, with the library built by `make` just before.
 | `urmux_fill_2` | 53 |
 | `urmux_fill_4` | 70 |
 
+`signoff run signoff/urmux.toml -j 3` on the same build, at commit 8dc9b91, passed the `routed`
+check on this block with 15 of 15 items: every row cell of the library as drawn, the kit's KLayout
+deck with no marker, and LVS of the extracted GDS.
+
 ## Figures of `bdd_central`
 
 The figures below are those that `make block-check` printed in `.ci/run` on a clean clone of
