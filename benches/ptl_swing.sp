@@ -20,7 +20,9 @@ cy2 y2 0 20f
 
 .control
 set num_threads=1
-tran 5p 156n
+* The longest time step is 10 ps. At ss, 1.08 V and -40 C it moved both restore times by 1.5 ps
+* against 2 ps steps (5 ps steps: 0.3 ps) and ran 2.2 times as fast as with 5 ps steps.
+tran 10p 156n
 let vd = v(vdd)[0]
 let half = vd / 2
 let restored = 0.95 * vd

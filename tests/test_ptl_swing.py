@@ -42,8 +42,9 @@ def test_restore_time_by_a_second_reading(tmp_path):
     # run the bench at ss, 1.08 V and -40 C and keep its waveforms
     pdk = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
     bench = (ROOT / "benches/ptl_swing.sp").read_text().splitlines()
-    body = "\n".join(bench[1:]).replace(
-        "tran 5p 156n", "tran 5p 156n\nwrdata wave.txt v(a) v(b) v(xdut.x) v(a2) v(b2) v(xdut2.x)")
+    body, found = re.subn(r"^tran .*$", lambda m: m.group(0) + "\nwrdata wave.txt v(a) v(b) v(xdut.x) v(a2) v(b2) v(xdut2.x)",
+                          "\n".join(bench[1:]), count=1, flags=re.M)
+    assert found == 1, "the bench has no tran line"
     header = "\n".join([
         bench[0],
         f".lib {pdk / 'libs.tech/ngspice/models/cornerMOSlv.lib'} mos_ss",

@@ -126,7 +126,7 @@ def run_one(corner, temp, workdir, include):
 def run_all(workdir, cells=CELLS, corners=tuple(CORNERS), temperatures=TEMPERATURES, workers=None):
     includes = {cell: dut_include(cell=cell) for cell in cells}
     jobs = [(cell, c, t) for cell in cells for c in corners for t in temperatures]
-    workers = workers or os.cpu_count() or 1
+    workers = workers or len(os.sched_getaffinity(0))
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         futures = {job: pool.submit(run_one, job[1], job[2], workdir / job[0], includes[job[0]]) for job in jobs}
         return {job: futures[job].result() for job in jobs}
@@ -146,7 +146,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Print the restore and fight margins of the pass-transistor MUX2 cells.")
     parser.add_argument("--workdir", type=pathlib.Path, default=ROOT / "build/restorer")
     parser.add_argument("--cells", default=",".join(CELLS))
-    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
     args = parser.parse_args(argv)
     cells = [name for name in args.cells.split(",") if name]
     if not cells:

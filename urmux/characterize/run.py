@@ -167,7 +167,7 @@ def main(argv=None):
     parser.add_argument("--cells", default=",".join(CELLS))
     parser.add_argument("--out", type=pathlib.Path, default=ROOT / "build/lib")
     parser.add_argument("--workdir", type=pathlib.Path, default=ROOT / "build/characterize")
-    parser.add_argument("--workers", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--workers", type=int, default=len(os.sched_getaffinity(0)))
     args = parser.parse_args(argv)
     known = corners()
     names = [n for n in args.cells.split(",") if n]
