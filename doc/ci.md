@@ -1,5 +1,55 @@
 # CI times
 
+`.ci/run` installs what it needs, checks the tools, and runs the README's two commands: `make check`
+first, whose central stage must pass before any other cell is built, and then `make`, which
+finds nothing left to build. CI must end within 60 minutes on two cores.
+
+## Run at commit 42361f9
+
+`.ci/run` was run on a clean clone of commit 42361f9, which holds thirteen cells and routes
+`bdd_demo`, with a copy of the shared folder beside it, an empty HOME and no uv on PATH,
+restricted to two cores with `taskset -c 0,1`. Nothing else ran on the eight-core machine during
+the run (load average about 2). The run was green, took 2527 s (42 minutes) and ended
+`SIGNOFF OPEN` on the rows of `signoff/pending` only. The budget column is the plan's, for two
+cores.
+
+| Step | Time (s) | Budget of the plan |
+|---|---|---|
+| system packages (present, none installed) | 0 | |
+| tool check | 2 | |
+| central stage: ORFS flow of `bdd_central` (`NUM_CORES=2`) | 64 | 8 min for the whole stage |
+| central stage: `signoff run signoff/central.toml --only drc,abutment,lvs,lef,original,routed` | 48 | |
+| characterisation, three corners, thirteen cells, extraction included | 775 | 8 min |
+| routability points, one per style, small netlist (`make study-ci`) | 199 | 8 min |
+| pytest, BDD netlists and Icarus runs included (257 tests) | 174 | 2 min for pytest, 2 min for BDD and Icarus |
+| restorer margins, both pass-transistor cells | 21 | |
+| ORFS flow of `bdd_demo` (`NUM_CORES=2`) | 75 | 6 min for `bdd_demo` |
+| the rest of `make check` by difference: uv and venv, drawing the cells, LEF, both pin-access probes, the netlists and block checks of both blocks | 58 | 2 min for the venv, 2 min for cells and LEF |
+| `signoff run signoff/urmux.toml` | 1111 | 20 min |
+| `make` after `make check` | 0 | |
+| whole run | 2527 | 60 min |
+
+Within the sign-off, `spec` took 1011 s, `arcs` 349 s and `logic` 350 s beside it, `abutment`
+89 s, `drc` 72 s, `routed` 57 s (15 of 15 items on `bdd_demo`) and the five faults 99 s.
+
+One step overran its row. The characterisation took 775 s of its 8 minutes. It now simulates
+four MUX2 cells, each with data and select arcs under several side states, where the budget was
+set with one or two. It is a row of `signoff/pending` (`plan:ci:characterisation`) until it is
+made faster, and the whole run stayed 18 minutes inside its 60. pytest took 174 s, within the
+4 minutes that the plan gives pytest and the BDD netlists and Icarus runs, which run inside it.
+
+The run before it, on a clean clone of commit 529524c under the same restrictions, took 3271 s
+(55 minutes) and was green. Another sign-off with three workers and a second clone's `make check`
+shared the machine during its characterisation (1048 s), and its sign-off took 1625 s, of which
+`spec` took 1536 s. Most of that was the bench `ptl_swing`, which since `urmux_mux2ptl_2` simulates
+both pass-transistor cells in every one of its 132 runs. Commit 42361f9 runs the bench with time
+steps of at most 10 ps instead of 5 ps, which moved its restore times by about 1 ps (Swing of the
+pass-transistor MUX2, first section) and brought `spec` to 1011 s. The characteriser and the
+restorer margins now start one simulation per core that the process may use, where they started
+one per core of the machine (eight under `taskset -c 0,1`).
+
+## Run at commit 0b3d08f
+
 `.ci/run` was run on a clean clone of commit 0b3d08f, with a copy of the shared folder beside it
 and an empty HOME, restricted to two cores with `taskset -c 0,1` (`nproc` gave 2). Other helpers'
 simulations ran on the same eight-core machine throughout (a load average of about 14 during the
@@ -82,9 +132,11 @@ and no LEF, Liberty or extracted netlist had been written. Before that commit th
 the Makefile ended with an `echo`, which hid the exit status of `signoff run`, pytest, the
 restorer margins and the characterisation, so `make check` went on after a failed sign-off.
 
-`.ci/run` runs `make` before `make check`, as the README does, and `make` builds and
-characterises every cell. In CI the central stage therefore still judges the central cells and
-`bdd_central` before any other check, but after every cell has been built.
+`.ci/run` runs `make check` before `make`, so in CI too the central stage judges the central cells
+and `bdd_central` before any other cell is built. The same patch on a clean clone of commit
+529524c, which routes `bdd_demo`, stopped `make check` after `SIGNOFF FAIL central` (lef, lvs and
+routed failed) with exit status 2 after 190 s on two cores, with the nine central GDS files in
+`build/gds/` and no LEF or Liberty file built.
 
 ## Characterisation
 
