@@ -15,10 +15,10 @@ SOURCES := urmux/__init__.py urmux/template.py urmux/draw.py urmux/library.py $(
 
 export UV_PYTHON_DOWNLOADS := never
 
-.PHONY: all tools venv gds lef liberty verilog views check test pinaccess restorer signoff pending clean \
+.PHONY: all tools venv gds lef liberty verilog datasheets views check test pinaccess restorer signoff pending clean \
 	block-netlists block block-check demo central central-pinaccess library-check study-routability study-ci
 
-all: gds lef liberty verilog
+all: gds lef liberty verilog datasheets
 
 tools: $(UV)
 
@@ -60,11 +60,22 @@ verilog: build/verilog/urmux.v
 build/verilog/urmux.v: build/lib/urmux_typ_1p20V_25C.lib urmux/verilog.py urmux/characterize/cells.py
 	$(PYTHON) -m urmux.verilog --lib $< --out $@
 
-# refresh the committed views from a fresh build
+# one page per cell, from the committed Liberty, LEF and schematics beside the kit's Liberty
+DATASHEETS := $(CELLS:%=build/doc/cells/%.md)
+
+datasheets: $(DATASHEETS)
+
+$(DATASHEETS) &: $(LIBS:%=lib/%.lib) lef/urmux.lef $(CELLS:%=cells/%.cdl) urmux/datasheet.py urmux/library.py | $(PYTHON)
+	$(PYTHON) -m urmux.datasheet --out build/doc/cells $(CELLS)
+
+# refresh the committed views from a fresh build; the datasheets follow the copied views
 views: all
 	cp build/lef/urmux.lef lef/urmux.lef
 	cp $(LIBS:%=build/lib/%.lib) lib/
 	cp build/verilog/urmux.v verilog/urmux.v
+	@$(MAKE) --no-print-directory datasheets
+	mkdir -p doc/cells
+	cp $(DATASHEETS) doc/cells/
 
 test: all
 	@began=$$SECONDS; $(PYTHON) -m pytest -q tests; status=$$?; echo "pytest took $$((SECONDS - began)) s"; exit $$status

@@ -11,7 +11,8 @@ tie cells `urmux_tiehi` and `urmux_tielo`, the tap and endcap cell `urmux_tap`, 
 `urmux_fill_1`, `urmux_fill_2` and `urmux_fill_4`. Beside these central cells it holds the
 stronger drives `urmux_mux2_2` (static CMOS, output two fingers), `urmux_mux2ptl_2`
 (pass-transistor, output two fingers), `urmux_inv_4` and the buffer `urmux_buf_2`. The template is
-described in [doc/template.md](doc/template.md) and the cells in [doc/cells.md](doc/cells.md).
+described in [doc/template.md](doc/template.md) and the cells in [doc/cells.md](doc/cells.md). Each
+cell has a one-page datasheet beside the kit cell of the same function and drive in `doc/cells/`.
 The command `urmux bdd` turns logic equations into a netlist of MUX2 cells, one per node of a
 reduced ordered BDD, and `urmux map` maps it onto a cell style ([doc/bdd.md](doc/bdd.md)). Mapped
 netlists are placed and routed by OpenROAD-flow-scripts on the platform in `flow/platform/`. The
@@ -27,7 +28,7 @@ You need the tools listed below on your PATH, `PDK_ROOT` pointing at the folder 
 `ihp-sg13g2` and `FLOW_HOME` at the `flow` folder of OpenROAD-flow-scripts. Then two commands do everything:
 
 ```
-make          # draws the cells, writes LEF, characterises Liberty and writes Verilog, all into build/
+make          # draws the cells, writes LEF, characterises Liberty, writes Verilog and datasheets, all into build/
 make check    # central cells and their routed block bdd_central first, then the other cells, three routability points, the tests, the restorer margins, bdd_demo and the sign-off
 ```
 
@@ -38,7 +39,8 @@ The whole routability sweep is not part of `make check`. Run it with `make study
 pip of Python 3.12, so no uv is needed on your PATH, and then creates the Python environment
 `.venv` with that uv. After a change to the
 generator or the schematics, `make views` copies the freshly built views over the committed
-`lef/urmux.lef`, `lib/*.lib` and `verilog/urmux.v`, which the sign-off compares with a fresh build.
+`lef/urmux.lef`, `lib/*.lib` and `verilog/urmux.v`, and then writes the datasheets
+`doc/cells/*.md` from those committed views. The sign-off compares all of them with a fresh build.
 
 ## Sign-off
 
@@ -88,6 +90,7 @@ through pyenv and otherwise on PATH, and you can name it with `PYTHON312=/path/t
 | `urmux/lef.py` | LEF abstract from the drawn GDS |
 | `urmux/characterize/` | ngspice decks, measurements and Liberty writer |
 | `urmux/verilog.py` | Verilog models from the typical Liberty |
+| `urmux/datasheet.py` | one-page datasheets from the committed views and the kit's Liberty (`make datasheets`) |
 | `urmux/bdd/`, `urmux/cli.py` | equation reader, ROBDD, MUX2 netlist writer, style mapper, Icarus harness |
 | `urmux/taps.py`, `flow/tapcell_probe.tcl` | tap placement probe in OpenROAD |
 | `flow/platform/` | ORFS platform `urmux` for the library ([doc/blocks.md](doc/blocks.md)) |
@@ -100,6 +103,7 @@ through pyenv and otherwise on PATH, and you can name it with `PYTHON312=/path/t
 | `lef/urmux.lef` | committed LEF, generated |
 | `lib/*.lib` | committed Liberty at tt, ss and ss at -40 C, generated |
 | `verilog/urmux.v` | committed Verilog models, generated |
+| `doc/cells/*.md` | committed datasheets, generated |
 | `benches/tap_supply.sp`, `benches/fill_supply.sp` | stated benches of the tap and fill cells |
 | `signoff/` | sign-off configurations (`urmux.toml` for the library, `central.toml` for the central stage), the locked limits copy and the pending list |
 | `tests/` | pytest tests, their inputs in `tests/cases/` and fault patches in `tests/faults/` |

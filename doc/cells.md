@@ -4,6 +4,12 @@ Every cell is drawn by the generator on the row template of `doc/template.md`. T
 `cells/` are written from the circuit and are what LVS compares the layout with. Pins of every MUX2
 are A (selected when S is low), B (selected when S is high), S and Y.
 
+Each cell also has a one-page datasheet, `doc/cells/CELL.md`: function, size, input capacitance,
+the delays and slews of every arc at 0.0966 ns and 23.4 fF at the three corners, leakage and devices,
+each beside the kit cell of the same function and drive. `python -m urmux.datasheet` (`make
+datasheets`) writes them from the committed Liberty files, LEF and schematics, and the sign-off's
+`rebuilt` check finds a datasheet that was not written again after the views changed.
+
 ## Drawn cells
 
 | Cell | Function | Circuit | Sites | Width (um) | Area (um2) |
