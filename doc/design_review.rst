@@ -68,11 +68,11 @@ library that it concerns, and that part has a row in ``signoff/pending``.
        ``urmux_inv_1``, so ``bdd_central`` holds every row cell, fill included. The ``routed``
        check of ``signoff run signoff/urmux.toml`` passed on it in ``.ci/run`` at commit 0b3d08f
        (11 of 11 items: every row cell as now drawn, the kit deck with no marker, and LVS with
-       726 devices matched). Since ``urmux_mux2_2``, ``urmux_inv_4`` and ``urmux_buf_2`` exist,
-       ``bdd_central`` holds every central row cell and passes ``routed`` of
-       ``signoff/central.toml`` (11 of 11 items at commit 07304b7), while ``routed`` of
-       ``signoff/urmux.toml`` finds no instance of the three new cells, which stand in
-       ``signoff/pending`` until ``bdd_demo`` is routed.
+       726 devices matched). Since the X2 and X4 cells exist, ``bdd_central`` holds every central
+       row cell and passes ``routed`` of ``signoff/central.toml`` (11 of 11 items at commit
+       07304b7), and ``bdd_demo``, which holds every row cell of the library, passes ``routed`` of
+       ``signoff/urmux.toml`` (15 of 15 items in ``signoff run signoff/urmux.toml -j 3`` at commit
+       8dc9b91, and in ``.ci/run`` at commit 42361f9).
    * - 6
      - Characterisation on a 7 by 7 grid with one process per point would not fit the CI budget.
      - high
