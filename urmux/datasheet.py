@@ -8,7 +8,7 @@ import re
 import sys
 
 from urmux import library
-from urmux.verilog import LibertyError, parse
+from urmux.verilog import LibertyError, parse, table_axes, timing_groups
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 COMMAND = "python -m urmux.datasheet (make datasheets)"
@@ -79,14 +79,7 @@ def number(group, key):
 
 def at_point(table, slew=SLEW, load=LOAD):
     """A table's value at an index slew, interpolated linearly in load where load is no index."""
-    try:
-        index_1 = [float(v) for v in table["attrs"]["index_1"][0][0].split(",")]
-        index_2 = [float(v) for v in table["attrs"]["index_2"][0][0].split(",")]
-        rows = [[float(v) for v in row.split(",")] for row in table["attrs"]["values"][0]]
-    except (KeyError, IndexError, ValueError):
-        raise LibertyError(f"table {table['type']} has no readable index or values") from None
-    if len(rows) != len(index_1) or any(len(row) != len(index_2) for row in rows):
-        raise LibertyError(f"table {table['type']} does not match its index")
+    index_1, index_2, rows = table_axes(table)
     if slew not in index_1:
         raise LibertyError(f"table {table['type']}: slew {slew} ns is no index point")
     row = rows[index_1.index(slew)]
@@ -102,21 +95,15 @@ def at_point(table, slew=SLEW, load=LOAD):
 def arcs(cell):
     """Every combinational arc of a cell, with its four figures at the point (ns)."""
     found = []
-    for pin in cell["groups"]:
-        if pin["type"] != "pin":
-            continue
-        for timing in pin["groups"]:
-            if timing["type"] != "timing":
-                continue
-            tables = {t["type"]: t for t in timing["groups"]}
-            figures = {}
-            for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
-                if kind not in tables:
-                    raise LibertyError(f"cell {cell['name']}: arc to {pin['name']} has no {kind}")
-                figures[kind] = at_point(tables[kind])
-            found.append({"from": timing["attrs"].get("related_pin", "?"), "to": pin["name"],
-                          "sense": timing["attrs"].get("timing_sense", ""),
-                          "when": timing["attrs"].get("when", ""), **figures})
+    for pin, timing, tables in timing_groups(cell):
+        figures = {}
+        for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
+            if kind not in tables:
+                raise LibertyError(f"cell {cell['name']}: arc to {pin['name']} has no {kind}")
+            figures[kind] = at_point(tables[kind])
+        found.append({"from": timing["attrs"].get("related_pin", "?"), "to": pin["name"],
+                      "sense": timing["attrs"].get("timing_sense", ""),
+                      "when": timing["attrs"].get("when", ""), **figures})
     return found
 
 

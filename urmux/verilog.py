@@ -70,10 +70,31 @@ def parse(text):
     return group("library", name)
 
 
+def timing_groups(cell):
+    """Each timing group of a cell's pins as (pin, timing, {table kind: table})."""
+    for pin in cell["groups"]:
+        if pin["type"] != "pin":
+            continue
+        for timing in pin["groups"]:
+            if timing["type"] == "timing":
+                yield pin, timing, {g["type"]: g for g in timing["groups"]}
+
+
+def table_axes(table):
+    """A table's slew index, load index and rows of values, refusing one that doesn't match."""
+    try:
+        index_1 = [float(v) for v in table["attrs"]["index_1"][0][0].split(",")]
+        index_2 = [float(v) for v in table["attrs"]["index_2"][0][0].split(",")]
+        rows = [[float(v) for v in row.split(",")] for row in table["attrs"]["values"][0]]
+    except (KeyError, IndexError, ValueError):
+        raise LibertyError(f"table {table['type']} has no readable index or values") from None
+    if len(rows) != len(index_1) or any(len(row) != len(index_2) for row in rows):
+        raise LibertyError(f"table {table['type']} does not match its index")
+    return index_1, index_2, rows
+
+
 def table_value(table, slew=SLEW, load=LOAD):
-    index_1 = [float(v) for v in table["attrs"]["index_1"][0][0].split(",")]
-    index_2 = [float(v) for v in table["attrs"]["index_2"][0][0].split(",")]
-    rows = [[float(v) for v in row.split(",")] for row in table["attrs"]["values"][0]]
+    index_1, index_2, rows = table_axes(table)
     if slew not in index_1 or load not in index_2:
         raise LibertyError(f"the point {slew} ns, {load} pF is not on the grid")
     return rows[index_1.index(slew)][index_2.index(load)]
@@ -91,18 +112,12 @@ def module(spec, cell):
         lines.append(f"  assign {output} = {expression};")
     paths = []
     if cell is not None:
-        for pin in cell["groups"]:
-            if pin["type"] != "pin":
-                continue
-            for timing in pin["groups"]:
-                if timing["type"] != "timing":
-                    continue
-                tables = {g["type"]: g for g in timing["groups"]}
-                rise = table_value(tables["cell_rise"])
-                fall = table_value(tables["cell_fall"])
-                path = f"({timing['attrs']['related_pin']} => {pin['name']}) = ({rise:.4f}, {fall:.4f});"
-                when = timing["attrs"].get("when")
-                paths.append(f"    if ({verilog_condition(when)}) {path}" if when else f"    {path}")
+        for pin, timing, tables in timing_groups(cell):
+            rise = table_value(tables["cell_rise"])
+            fall = table_value(tables["cell_fall"])
+            path = f"({timing['attrs']['related_pin']} => {pin['name']}) = ({rise:.4f}, {fall:.4f});"
+            when = timing["attrs"].get("when")
+            paths.append(f"    if ({verilog_condition(when)}) {path}" if when else f"    {path}")
     if paths:
         lines += ["  specify"] + paths + ["  endspecify"]
     lines += ["endmodule", "`endcelldefine"]
