@@ -166,5 +166,18 @@ class CellDrawing:
         else:
             self.rect("metal1", x - half, y0, x + half, t.CELL_HEIGHT)
 
+    def source_straps(self, columns, n_top, p_bottom):
+        """Contact the source columns on the NMOS below n_top and the PMOS above p_bottom, strap
+        them to VSS and VDD, and return (x, top of the NMOS contacts, bottom of the PMOS ones)."""
+        enc = t.ACTIV_ENCLOSES_CONT
+        straps = []
+        for x in columns:
+            _, n_end = self.diff_column(x, t.NMOS_BOTTOM + enc, n_top - enc)
+            self.rail_strap(x, 0, n_end, "VSS")
+            p_end, _ = self.diff_column(x, p_bottom + enc, t.PMOS_TOP - enc)
+            self.rail_strap(x, p_end, t.PMOS_TOP, "VDD")
+            straps.append((x, n_end, p_end))
+        return straps
+
     def write(self, path):
         self.layout.write(str(path))

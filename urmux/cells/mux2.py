@@ -183,13 +183,7 @@ def more_fingers(d, name, columns, core_n, core_p, y_n, y_p, z_low):
     d.poly(X_ZG, z_low - GATE_HALF, gates[-1] + GATE_HALF, z_low + GATE_HALF)
 
     # tie the new sources to the rails
-    straps = []
-    for x in columns[1::2]:
-        _, n_top = d.diff_column(x, n0 + enc, core_n - enc)
-        d.rail_strap(x, 0, n_top, "VSS")
-        p_bottom, _ = d.diff_column(x, core_p + enc, top - enc)
-        d.rail_strap(x, p_bottom, top, "VDD")
-        straps.append((x, n_top, p_bottom))
+    straps = d.source_straps(columns[1::2], core_n, core_p)
 
     # The drain column of the first finger passes the two Z branches at 0.13 um, so Y rises
     # beside it, clear of their ends, and widens to its pin between the rail straps.

@@ -204,13 +204,7 @@ def more_fingers(d, name, columns, x_i2, h_i2, out_n, out_p, y_n, y_p):
     d.poly(x_i2, h_i2 - GATE_HALF, gates[-1] + GATE_HALF, h_i2 + GATE_HALF)
 
     # tie the new sources to the rails
-    straps = []
-    for x in columns[1::2]:
-        _, n_top = d.diff_column(x, n0 + enc, out_n - enc)
-        d.rail_strap(x, 0, n_top, "VSS")
-        p_bottom, _ = d.diff_column(x, out_p + enc, top - enc)
-        d.rail_strap(x, p_bottom, top, "VDD")
-        straps.append((x, n_top, p_bottom))
+    straps = d.source_straps(columns[1::2], out_n, out_p)
 
     # XB ends 0.045 um left of the first drain column, so Y rises beside that column, 0.18 um
     # clear of XB's end, and widens to its pin between the rail straps.
