@@ -1,5 +1,7 @@
 """Drawing primitives on the row template"""
 
+import math
+
 import klayout.db as db
 
 from urmux import template as t
@@ -178,6 +180,27 @@ class CellDrawing:
             self.rail_strap(x, p_end, t.PMOS_TOP, "VDD")
             straps.append((x, n_end, p_end))
         return straps
+
+    def pin_between_straps(self, name, straps, y_track):
+        """The lowest and highest y of a pin on the Metal2 track y_track that keeps the Metal1
+        spacing to the ends of the first output finger's rail straps, which stand right of it."""
+        strap_x, strap_top, strap_bottom = straps[0]
+        gap = strap_x - HALF - (y_track + HALF)
+        if gap <= 0:
+            raise t.TemplateError(f"{name}: pin Y does not fit between the output gate and the rail strap")
+        clear = math.isqrt(max(SPACE * SPACE - gap * gap, 0) - 1) + 1 if gap < SPACE else 0
+        clear = -(-clear // t.GRID) * t.GRID
+        return strap_top + clear, strap_bottom - clear
+
+    def join_drains(self, columns, n_top, p_bottom, y_track, y):
+        """Contact the drain columns of the further output fingers and join them to the pin on
+        y_track by a Metal1 bar at y."""
+        enc = t.ACTIV_ENCLOSES_CONT
+        for x in columns:
+            bottom, _ = self.diff_column(x, max(t.NMOS_BOTTOM + enc, t.SIGNAL_M1_BOTTOM + END), n_top - enc)
+            _, upper = self.diff_column(x, p_bottom + enc, min(t.PMOS_TOP - enc, t.SIGNAL_M1_TOP - END))
+            self.metal1(x - HALF, bottom, x + HALF, upper)
+            self.metal1(y_track - HALF, y - HALF, x + HALF, y + HALF)
 
     def write(self, path):
         self.layout.write(str(path))

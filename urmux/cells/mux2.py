@@ -175,7 +175,6 @@ def draw(name, params):
 def more_fingers(d, name, columns, core_n, core_p, y_n, y_p, z_low):
     """Draw the output fingers after the first and pin Y between the diffusions."""
     n0, top = t.NMOS_BOTTOM, t.PMOS_TOP
-    enc = t.ACTIV_ENCLOSES_CONT
     gates = [x + t.CONTACTED_PITCH // 2 for x in [X_V2] + columns[:-1]]
     low, high = n0 - t.GATE_ENDCAP, top + t.GATE_ENDCAP
     for x in gates[1:]:
@@ -190,13 +189,9 @@ def more_fingers(d, name, columns, core_n, core_p, y_n, y_p, z_low):
     z_end = X_ZG - SHIFT + HALF + END
     rise = z_end + SPACE
     y_track = t.M2_OFFSET + PIN_COLUMN["Y"] * t.M2_PITCH
-    strap_x, strap_top, strap_bottom = straps[0]
-    gap = strap_x - HALF - (y_track + HALF)
-    if gap <= 0 or rise >= y_track - HALF:
+    if rise >= y_track - HALF:
         raise t.TemplateError(f"{name}: pin Y does not fit between the output gate and the rail strap")
-    clear = math.isqrt(max(SPACE * SPACE - gap * gap, 0) - 1) + 1 if gap < SPACE else 0
-    clear = -(-clear // t.GRID) * t.GRID
-    pin_low, pin_high = strap_top + clear, strap_bottom - clear
+    pin_low, pin_high = d.pin_between_straps(name, straps, y_track)
     d.metal1(X_Y - HALF, y_n[0], X_Y + HALF, y_n[1])
     d.metal1(X_Y - HALF, y_p[0], X_Y + HALF, y_p[1])
     d.metal1(rise, y_n[0], rise + t.M1_MIN_WIDTH, y_p[1])
@@ -204,9 +199,4 @@ def more_fingers(d, name, columns, core_n, core_p, y_n, y_p, z_low):
     d.pin("Y", y_track - HALF, pin_low, y_track + HALF, pin_high)
 
     # join the drains of the further fingers between the diffusions
-    middle = (pin_low + pin_high) // 2 // t.GRID * t.GRID
-    for x in columns[2::2]:
-        bottom, _ = d.diff_column(x, max(n0 + enc, t.SIGNAL_M1_BOTTOM + END), core_n - enc)
-        _, upper = d.diff_column(x, core_p + enc, min(top - enc, t.SIGNAL_M1_TOP - END))
-        d.metal1(x - HALF, bottom, x + HALF, upper)
-        d.metal1(y_track - HALF, middle - HALF, x + HALF, middle + HALF)
+    d.join_drains(columns[2::2], core_n, core_p, y_track, (pin_low + pin_high) // 2 // t.GRID * t.GRID)
