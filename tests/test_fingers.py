@@ -136,3 +136,57 @@ def test_ptl_slide_just_past_its_limit_takes_a_site():
     keeper_left = min(box.left for box in boxes if box.bottom > t.NWELL_BOTTOM and box.left > 1125)
     print(f"keeper diffusion from {keeper_left} nm")
     assert keeper_left - 1125 >= 210
+
+
+@pytest.mark.parametrize("fingers, sites", [(1, 10), (2, 11), (3, 12), (4, 13)])
+def test_tg_mux2_fingers_and_sites(fingers, sites):
+    drawing = draw("mux2tg", {"fingers": fingers})
+    print(f"transmission-gate MUX2, {fingers} output fingers: {t.sites_of(drawing.width)} sites, "
+          f"{gates(drawing)} devices")
+    assert t.sites_of(drawing.width) == sites
+    assert gates(drawing) == 8 + 2 * fingers
+
+
+def test_one_finger_tg_mux2_is_urmux_mux2tg_1():
+    drawing, named = draw("mux2tg", {}), library.draw("urmux_mux2tg_1")
+    assert t.sites_of(named.width) == 10
+    for key in ("activ", "gatpoly", "cont", "metal1", "metal1_pin"):
+        assert (region(drawing, key) ^ region(named, key)).is_empty(), key
+
+
+def test_tg_pins_stay_on_their_tracks_with_more_fingers():
+    one, two = draw("mux2tg", {}), draw("mux2tg", {"fingers": 2})
+    for pin in ("A", "B", "S"):
+        assert one.pins[pin] == two.pins[pin], pin
+    assert (one.pins["Y"][0], one.pins["Y"][2]) == (two.pins["Y"][0], two.pins["Y"][2])
+
+
+def test_tg_pass_width_just_past_its_limit():
+    # the select lines and the B gate's nS gate need 0.8 um of band between the pair's diffusions
+    print("pass width 1.020 um draws, 1.025 um leaves no room for the select lines")
+    draw("mux2tg", {"pass_width": 1.02})
+    with pytest.raises(t.TemplateError, match="no room for the select lines"):
+        draw("mux2tg", {"pass_width": 1.025})
+
+
+def test_tg_output_nmos_just_past_the_shared_contact():
+    print("output NMOS 0.790 um shares a source contact with the first inverter, 0.785 um can't")
+    draw("mux2tg", {"wn_out": 0.79})
+    with pytest.raises(t.TemplateError, match="too narrow to share a source contact"):
+        draw("mux2tg", {"wn_out": 0.785})
+
+
+@pytest.mark.parametrize("params, message", [
+    ({"pass_width": "wide"}, "pass_width must be a positive length"),
+    ({"pass_width": 0.802}, "off the 5 nm grid"),
+    ({"pass_width": 0.8025}, "not on the 1 nm database grid"),
+    ({"fingers": 0}, "fingers must be a positive whole number"),
+    ({"fingers": 1.5}, "fingers must be a positive whole number"),
+    ({"footprint": "urmux mux2tg"}, "footprint must be a name"),
+    ({"keeper": 0.3}, "unknown parameter keeper"),
+    ("pass_width=0.8", "parameters must be a table"),
+])
+def test_tg_refuses_a_garbled_parameter(params, message):
+    print(f"{params!r}: refused with '{message}'")
+    with pytest.raises(t.TemplateError, match=message):
+        draw("mux2tg", params)

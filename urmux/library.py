@@ -5,10 +5,10 @@ import pathlib
 import sys
 
 from urmux import template as t
-from urmux.cells import buf, fill, inv, mux2, mux2ptl, tap, tie
+from urmux.cells import buf, fill, inv, mux2, mux2ptl, mux2tg, tap, tie
 
 FAMILIES = {"inv": inv.draw, "tie": tie.draw, "tap": tap.draw, "mux2": mux2.draw, "mux2ptl": mux2ptl.draw,
-            "fill": fill.draw, "buf": buf.draw}
+            "fill": fill.draw, "buf": buf.draw, "mux2tg": mux2tg.draw}
 
 CELLS = {
     "urmux_inv_1": ("inv", {"wn": 0.80, "wp": 1.20}),
@@ -25,6 +25,7 @@ CELLS = {
     "urmux_buf_2": ("buf", {"fingers": 2}),
     "urmux_mux2ptl_2": ("mux2ptl", {"fingers": 2, "wn_out": 0.75, "wp_out": 1.10,
                                      "restorer": {"wk": 0.60}}),
+    "urmux_mux2tg_1": ("mux2tg", {}),
 }
 
 
