@@ -131,3 +131,19 @@ module urmux_mux2ptl_2 (A, B, S, Y);
   endspecify
 endmodule
 `endcelldefine
+
+`celldefine
+module urmux_mux2tg_1 (A, B, S, Y);
+  input A;
+  input B;
+  input S;
+  output Y;
+  assign Y = S ? B : A;
+  specify
+    (A => Y) = (0.1650, 0.1515);
+    (B => Y) = (0.1668, 0.1504);
+    if (A == 1'b0 && B == 1'b1) (S => Y) = (0.1993, 0.1861);
+    if (A == 1'b1 && B == 1'b0) (S => Y) = (0.1746, 0.1496);
+  endspecify
+endmodule
+`endcelldefine

@@ -59,6 +59,8 @@ CELLS = {
                             (Arc("A", "Y", "positive_unate"),), verilog={"Y": "A"}),
     "urmux_mux2ptl_2": CellSpec("urmux_mux2ptl_2", ("A", "B", "S"), {"Y": "(!S&A)|(S&B)"}, "urmux_mux2ptl",
                                 MUX_ARCS, verilog={"Y": "S ? B : A"}),
+    "urmux_mux2tg_1": CellSpec("urmux_mux2tg_1", ("A", "B", "S"), {"Y": "(!S&A)|(S&B)"}, "urmux_mux2tg",
+                               MUX_ARCS, verilog={"Y": "S ? B : A"}),
 }
 
 
