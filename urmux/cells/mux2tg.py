@@ -28,7 +28,7 @@ GATE_TO_ACTIV = 70
 X_VS, X_S, X_NS = 465, 720, 975
 X_A, X_C1, X_X, X_C2, X_B = 1680, 1935, 2190, 2445, 2700
 X_XB, X_XG, X_V, X_XBG, X_Y = 3210, 3465, 3720, 3975, 4230
-# the buffer's diffusion widens for the output stage this far right of the first inverter's gate
+# start of the output stage's diffusion and end of the first inverter's
 STEP = X_XG + GATE_HALF + GATE_TO_ACTIV
 I1_END = X_XBG - GATE_HALF - GATE_TO_ACTIV
 
@@ -58,7 +58,7 @@ def draw(name, params):
     d = CellDrawing(name, sites_for(columns[-1]))
     d.frame()
 
-    # place the pair and the first inverter clear of the X and nS runs
+    # clear the X and nS runs
     # Metal1 over a contact column keeps M1.b to the X run, and one beside the X pad keeps it
     # to the pad's cover, so the contacts above them start this high.
     run_clear = X_RUN + HALF + SPACE + END
@@ -75,7 +75,7 @@ def draw(name, params):
     if min(out_n, i1_n1) - enc < max(i1_n0, n0) + enc + t.CONT_SIZE:
         raise t.TemplateError(f"{name}: the output NMOS is too narrow to share a source contact with the first inverter")
 
-    # route heights in the band of the pair: nS under S, the B gate's nS above both
+    # place the select lines
     h_ns = grid(max(tg_n1 + GATE_TO_ACTIV + GATE_HALF, sel_n + t.POLY_CONT_TO_ACTIV + HALF))
     h_s = h_ns + PAD + 180 + GATE_HALF
     if tg_p0 - t.GATE_ENDCAP < h_s + GATE_HALF + 180:
@@ -127,7 +127,8 @@ def draw(name, params):
     y_n = d.diff_column(columns[0], max(n0 + enc, n_lo), out_n - enc)
     y_p = d.diff_column(columns[0], out_p + enc, min(top - enc, p_hi))
 
-    # join nS beside the S track, M1.b clear of a Via1 pad on S, and up to its run
+    # join nS beside the S track
+    # The link keeps M1.b to a Via1 pad on the track of S.
     s_track = t.M2_OFFSET + PIN_COLUMN["S"] * t.M2_PITCH
     link0 = s_track + t.VIA1_PAD_HALF + SPACE
     link1 = link0 + t.M1_MIN_WIDTH
@@ -135,26 +136,26 @@ def draw(name, params):
     d.metal1(X_NS - HALF, ns_p[0], link1, ns_p[1])
     d.metal1(link0, ns_n[0], link1, RUN_HIGH)
 
-    # drive the A gate's NMOS with nS by poly under A
+    # drive the A gate's NMOS
     x_ns_pad = (link0 + link1) // 2
     if x_ns_pad - PAD < X_S + GATE_HALF + 180:
         raise t.TemplateError(f"{name}: the nS gate pad does not clear the select gate")
     d.poly_pad(x_ns_pad, h_ns)
     d.poly(x_ns_pad, h_ns - GATE_HALF, X_C1 + GATE_HALF, h_ns + GATE_HALF)
 
-    # drive the B gate's PMOS with nS from the run above the pair
+    # drive the B gate's PMOS
     d.metal1(link0, NS_RUN - HALF, X_C2 - SHIFT + HALF, NS_RUN + HALF)
     d.metal1(X_C2 - SHIFT - HALF, NS_PAD - HALF - END, X_C2 - SHIFT + HALF, RUN_HIGH)
     d.poly_pad(X_C2 - SHIFT, NS_PAD, column=X_C2)
 
-    # carry S from the select gate to the A gate's PMOS and the B gate's NMOS
+    # carry S to both gates
     d.poly(X_S - GATE_HALF, h_s - GATE_HALF, X_C2 + GATE_HALF, h_s + GATE_HALF)
     d.poly_pad(X_S - SHIFT, h_s, column=X_S)
     d.metal1(X_S - SHIFT - HALF, h_s - HALF - END, X_S + HALF, h_s + HALF + END)
     below = [y for y in t.m1_tracks_within(h_s - t.M1_PITCH, h_s) if y <= h_s][-1]
     d.pin("S", s_track - HALF, below - HALF, s_track + HALF, below + t.M1_PITCH + HALF)
 
-    # bring out A and B on their own columns
+    # bring out A and B
     a_track = t.M2_OFFSET + PIN_COLUMN["A"] * t.M2_PITCH
     b_track = t.M2_OFFSET + PIN_COLUMN["B"] * t.M2_PITCH
     if a_track != X_A or not X_B - HALF <= b_track + HALF <= X_B + HALF:
@@ -163,7 +164,7 @@ def draw(name, params):
     d.metal1(b_track - HALF, b_n[0], X_B + HALF, b_p[1])
     d.pin("B", b_track - HALF, b_n[0], b_track + HALF, b_p[1])
 
-    # join X from the pair to the first inverter's gate below both NMOS
+    # join X below the NMOS
     if b_n[0] - SPACE < X_RUN + HALF:
         raise t.TemplateError(f"{name}: the B contacts reach down to the X run")
     d.metal1(X_X - HALF, RUN_LOW, X_X + HALF, x_p[1])
@@ -171,7 +172,7 @@ def draw(name, params):
     d.metal1(X_XG - SHIFT - HALF, RUN_LOW, X_XG - SHIFT + HALF, X_PAD + HALF + END)
     d.poly_pad(X_XG - SHIFT, X_PAD, column=X_XG)
 
-    # join XB from the first inverter's drains to the output gate
+    # join XB to the output gate
     d.metal1(X_XB - HALF, xb_n[0], X_XB + HALF, xb_p[1])
     d.metal1(X_XB - HALF, h_xb - HALF, X_XBG + HALF + END, h_xb + HALF)
     d.poly_pad(X_XBG, h_xb, column=X_XBG)
