@@ -14,7 +14,9 @@ CASES = ROOT / "tests/cases/bdd"
 # the hand counts of the plan's BDD table
 HAND_COUNTS = {"and2": 2, "f3_blocked": 14, "f3_interleaved": 6, "adder4": 32}
 VECTORS = {"and2": 4, "f3_blocked": 64, "f3_interleaved": 64, "adder4": 512}
-BUILT_STYLES = ("cmos", "ptl", "kit")
+BUILT_STYLES = ("cmos", "ptl", "tg", "kit")
+# the styles with an X2 MUX2, a four-finger inverter and a buffer
+STRONG_STYLES = tuple(style for style in BUILT_STYLES if "strong_cell" in netlist.STYLES[style])
 
 
 def build(case, tmp_path, *extra):
@@ -128,6 +130,8 @@ def test_unbuilt_style_is_a_pending_row():
         if style not in built:
             assert re.search(rf"^plan:cell:{info['cell']}\s", pending, re.M), style
             assert re.search(rf"^plan:bdd:style_{style}\s", pending, re.M), style
+        else:
+            assert not re.search(rf"^plan:bdd:style_{style}\s", pending, re.M), style
 
 
 def test_shared_nodes_agree_with_the_equations():
@@ -297,7 +301,7 @@ def test_select_drivers_just_at_and_past_each_fanout(threshold, tmp_path, capsys
     assert (checked, wrong) == (512, 0)
 
 
-@pytest.mark.parametrize("style", BUILT_STYLES)
+@pytest.mark.parametrize("style", STRONG_STYLES)
 def test_strong_roots_and_select_drivers_on_every_built_style(style, tmp_path, capsys):
     equations = eqn.read((CASES / "adder4.eqn").read_text())
     status, generic = build("adder4", tmp_path)
@@ -364,9 +368,11 @@ def test_transistor_counts_are_the_schematics_device_lines():
     for style, info in netlist.STYLES.items():
         if style not in BUILT_STYLES:
             continue
-        cells = {"transistors": info["cell"], "inverter_transistors": info["inverter"][0],
-                 "strong_cell_transistors": info["strong_cell"], "strong_inverter_transistors": info["strong_inverter"][0],
-                 "buffer_transistors": info["buffer"][0]}
+        cells = {"transistors": info["cell"], "inverter_transistors": info["inverter"][0]}
+        if style in STRONG_STYLES:
+            cells.update({"strong_cell_transistors": info["strong_cell"],
+                          "strong_inverter_transistors": info["strong_inverter"][0],
+                          "buffer_transistors": info["buffer"][0]})
         for key, cell in cells.items():
             source = kit if style == "kit" else ROOT / f"cells/{cell}.cdl"
             text = source.read_text()

@@ -38,7 +38,7 @@ def test_demo_netlists_hold_every_row_cell_with_logic(tmp_path):
     print(", ".join(path.name for path in files))
     text = "".join(path.read_text() for path in files)
     for cell in ("urmux_inv_1", "urmux_tiehi", "urmux_tielo", "urmux_mux2_1", "urmux_mux2ptl_1", "urmux_mux2_2",
-                 "urmux_mux2ptl_2", "urmux_inv_4", "urmux_buf_2"):
+                 "urmux_mux2ptl_2", "urmux_inv_4", "urmux_buf_2", "urmux_mux2tg_1"):
         assert re.search(rf"^  {cell} ", text, re.M), cell
     listed = set(re.search(r"cells = \[(.*?)\]", (ROOT / "signoff/urmux.toml").read_text(), re.S).group(1).replace('"', "").replace(",", " ").split())
     placed_by_flow = {"urmux_tap", "urmux_fill_1", "urmux_fill_2", "urmux_fill_4"}
@@ -79,9 +79,9 @@ def test_one_mux_outside_the_parts_fails():
 
 
 def test_a_master_without_liberty_fails():
-    placed = block.instances((CASES / "f_pair_routed.v").read_text()) + [("urmux_mux2tg_1", "f_cmos/u9")]
+    placed = block.instances((CASES / "f_pair_routed.v").read_text()) + [("urmux_ebufn_2", "f_cmos/u9")]
     faults = block.style_faults(pair(), block.count_masters(pair(), placed), block.footprints(LIBERTY))
-    assert faults == ["f_cmos: 1 x urmux_mux2tg_1, which has no Liberty cell_footprint"]
+    assert faults == ["f_cmos: 1 x urmux_ebufn_2, which has no Liberty cell_footprint"]
 
 
 def test_a_style_missing_from_the_liberty_fails(tmp_path):
