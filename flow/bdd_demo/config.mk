@@ -5,7 +5,7 @@ URMUX_ROOT ?= $(abspath $(DESIGN_DIR)/../..)
 
 # the mapped netlists of block.toml, written by python -m urmux.block netlists
 BLOCK_NETLISTS ?= $(URMUX_ROOT)/build/block/bdd_demo/netlist
-export SYNTH_NETLIST_FILES = $(addprefix $(BLOCK_NETLISTS)/,adder_cmos.v adder_ptl.v f_cmos.v f_ptl.v bdd_demo.v)
+export SYNTH_NETLIST_FILES = $(addprefix $(BLOCK_NETLISTS)/,adder_cmos.v adder_ptl.v f_cmos.v f_ptl.v f_tg.v bdd_demo.v)
 export SDC_FILE = $(DESIGN_DIR)/constraint.sdc
 
 # 12 rows of 130 sites, the core's lower left corner a whole number of rows and sites from the
