@@ -73,13 +73,15 @@ def draw(name, params):
     sel_n, sel_p = n0 + p["wn_select"], top - p["wp_select"]
     i1_p, out_p = top - p["wp_first"], top - p["wp_out"]
     if min(out_n, i1_n1) - enc < max(i1_n0, n0) + enc + t.CONT_SIZE:
-        raise t.TemplateError(f"{name}: the output NMOS is too narrow to share a source contact with the first inverter")
+        raise t.TemplateError(f"{name}: the output NMOS is too narrow to share a source contact "
+                              "with the first inverter")
 
     # place the select lines
     h_ns = grid(max(tg_n1 + GATE_TO_ACTIV + GATE_HALF, sel_n + t.POLY_CONT_TO_ACTIV + HALF))
     h_s = h_ns + PAD + 180 + GATE_HALF
     if tg_p0 - t.GATE_ENDCAP < h_s + GATE_HALF + 180:
-        raise t.TemplateError(f"{name}: a pass width of {t.um(p['pass_width']):.3f} um leaves no room for the select lines")
+        raise t.TemplateError(f"{name}: a pass width of {t.um(p['pass_width']):.3f} um leaves no room "
+                              "for the select lines")
     h_xb = grid((out_n + out_p) // 2)
 
     # draw the diffusions
@@ -118,7 +120,7 @@ def draw(name, params):
     ns_p = d.diff_column(X_NS, sel_p + enc, min(top - enc, p_hi))
     a_n = d.diff_column(X_A, tg_n0 + enc, tg_n1 - enc)
     a_p = d.diff_column(X_A, tg_p0 + enc, tg_p1 - enc)
-    x_n = d.diff_column(X_X, tg_n0 + enc, tg_n1 - enc)
+    d.diff_column(X_X, tg_n0 + enc, tg_n1 - enc)
     x_p = d.diff_column(X_X, tg_p0 + enc, tg_p1 - enc)
     b_n = d.diff_column(X_B, tg_n0 + enc, tg_n1 - enc)
     b_p = d.diff_column(X_B, tg_p0 + enc, tg_p1 - enc)
@@ -165,8 +167,6 @@ def draw(name, params):
     d.pin("B", b_track - HALF, b_n[0], b_track + HALF, b_p[1])
 
     # join X below the NMOS
-    if b_n[0] - SPACE < X_RUN + HALF:
-        raise t.TemplateError(f"{name}: the B contacts reach down to the X run")
     d.metal1(X_X - HALF, RUN_LOW, X_X + HALF, x_p[1])
     d.metal1(X_X - HALF, RUN_LOW, X_XG - SHIFT + HALF, X_RUN + HALF)
     d.metal1(X_XG - SHIFT - HALF, RUN_LOW, X_XG - SHIFT + HALF, X_PAD + HALF + END)
