@@ -61,7 +61,7 @@ that generic cell at the end of the file, and a report with the node count of ev
 |---|---|---|---|
 | `cmos` | `urmux_mux2_1` | `urmux_tiehi`, `urmux_tielo` | 12 |
 | `ptl` | `urmux_mux2ptl_1` | `urmux_tiehi`, `urmux_tielo` | 9 |
-| `tg` | `urmux_mux2tg_1` (not drawn yet) | `urmux_tiehi`, `urmux_tielo` | 10 |
+| `tg` | `urmux_mux2tg_1` | `urmux_tiehi`, `urmux_tielo` | 10 |
 | `kit` | `sg13g2_mux2_1` | `sg13g2_tiehi`, `sg13g2_tielo` | 12 |
 
 `urmux map --simplify` maps a node whose children are the two terminals to something smaller
@@ -103,20 +103,19 @@ comparison only.
 
 `tests/test_bdd.py` holds the node counts against the hand counts and simulates every case on all
 its input vectors with Icarus Verilog against the equations: the generic netlist and the `cmos`,
-`ptl` and `kit` mappings, with `verilog/urmux.v` and the kit's Verilog. The `tg` style waits for
-its cell (`plan:bdd:style_tg` in `signoff/pending`). The transistor counts are those that
-`urmux map` printed for each case.
+`ptl`, `tg` and `kit` mappings, with `verilog/urmux.v` and the kit's Verilog. The transistor
+counts are those that `urmux map` printed for each case.
 
-| Case (`tests/cases/bdd/`) | Order | Nodes | Hand count | Vectors | `cmos` / `ptl` / `kit` transistors |
+| Case (`tests/cases/bdd/`) | Order | Nodes | Hand count | Vectors | `cmos` / `ptl` / `tg` / `kit` transistors |
 |---|---|---|---|---|---|
-| `and2.eqn`, f = x0·x1 | x0, x1 | 2 | 2 | 4 | 28 / 22 / 32 |
-| `f3_blocked.eqn`, F = a1b1 + a2b2 + a3b3 | a1, a2, a3, b1, b2, b3 | 14 | 2^(n+1) - 2 = 14 | 64 | 172 / 130 / 176 |
-| `f3_interleaved.eqn`, the same F | a1, b1, a2, b2, a3, b3 | 6 | 2n = 6 | 64 | 76 / 58 / 80 |
-| `adder4.eqn`, 4-bit ripple adder | c, a, b in each bit | 32 | 8 per bit | 512 | 388 / 292 / 392 |
+| `and2.eqn`, f = x0·x1 | x0, x1 | 2 | 2 | 4 | 28 / 22 / 24 / 32 |
+| `f3_blocked.eqn`, F = a1b1 + a2b2 + a3b3 | a1, a2, a3, b1, b2, b3 | 14 | 2^(n+1) - 2 = 14 | 64 | 172 / 130 / 144 / 176 |
+| `f3_interleaved.eqn`, the same F | a1, b1, a2, b2, a3, b3 | 6 | 2n = 6 | 64 | 76 / 58 / 64 / 80 |
+| `adder4.eqn`, 4-bit ripple adder | c, a, b in each bit | 32 | 8 per bit | 512 | 388 / 292 / 324 / 392 |
 
 The transistor counts include one tie-high and one tie-low cell.
 
-The same test maps every case with `--simplify` onto `cmos`, `ptl` and `kit`, holds the counts
+The same test maps every case with `--simplify` onto `cmos`, `ptl`, `tg` and `kit`, holds the counts
 below and simulates every input vector of each mapping. The case `simplify.eqn` (f = !a, g = b,
 h = a·b) holds one node of each kind.
 

@@ -155,14 +155,15 @@ The core is 10 rows of 96 sites (46.08 by 46.20 um) in a die of 86.40 by 92.40 u
 ## The block `bdd_demo`
 
 `bdd_demo` is the block that the `routed` check of `signoff/urmux.toml` judges, and it uses every
-row cell of the library. It holds the same four parts as `bdd_central`, mapped with the options
-of `urmux map` that give a block its drives. Every node that drives an output is a stronger cell
-(`--strong-roots`). In the adders, `--buffer-selects 2` drives each a line, which selects four MUX2
-cells, through `urmux_inv_4` with the children of its MUX2 cells swapped, and each carry line
-(and in the pass-transistor adder each b line), which selects two, through `urmux_buf_2`. `make
-demo` builds the library, maps the parts, runs ORFS in `build/block/bdd_demo/work/` with the
-committed LEF and typical Liberty file and the GDS of every cell, and runs the checks of `make
-block-check` on the result.
+row cell of the library. It holds the four parts of `bdd_central`, mapped with the options of
+`urmux map` that give a block its drives, and a fifth part `f_tg`, the interleaved-order F in the
+transmission-gate style. Every node that drives an output is a stronger cell (`--strong-roots`),
+except in `f_tg`, because the transmission-gate style has no stronger cells yet. In the adders,
+`--buffer-selects 2` drives each a line, which selects four MUX2 cells, through `urmux_inv_4` with
+the children of its MUX2 cells swapped, and each carry line (and in the pass-transistor adder each
+b line), which selects two, through `urmux_buf_2`. `make demo` builds the library, maps the
+parts, runs ORFS in `build/block/bdd_demo/work/` with the committed LEF and typical Liberty file
+and the GDS of every cell, and runs the checks of `make block-check` on the result.
 
 | Part | Equations | Options | Cells |
 |---|---|---|---|
@@ -170,11 +171,12 @@ block-check` on the result.
 | `adder_ptl` | `adder4.eqn` | `ptl`, `--strong-roots --buffer-selects 2` | 24 `urmux_mux2ptl_1`, 8 `urmux_mux2ptl_2`, 4 `urmux_inv_4`, 8 `urmux_buf_2`, 2 tie cells |
 | `f_cmos` | `f3_interleaved.eqn` | `cmos`, `--strong-roots` | 5 `urmux_mux2_1`, 1 `urmux_mux2_2`, 2 tie cells |
 | `f_ptl` | `f3_interleaved.eqn` | `ptl`, `--strong-roots` | 5 `urmux_mux2ptl_1`, 1 `urmux_mux2ptl_2`, 2 tie cells |
+| `f_tg` | `f3_interleaved.eqn` | `tg` | 6 `urmux_mux2tg_1`, 2 tie cells |
 
 The core is 12 rows of 130 sites (62.40 by 55.44 um) in a die of 102.72 by 101.64 um. Port
 buffering is on, so the platform puts a `urmux_buf_2` on every port that does not already drive a
 single buffer. The six inputs whose only load is a select-line buffer keep it as their port
-buffer, so the block has 36 port buffers for its 42 ports.
+buffer, so the block has 43 port buffers for its 49 ports. The core was not grown for `f_tg`.
 
 The design configuration turns timing-driven global placement off (`GPL_TIMING_DRIVEN = 0`).
 With it on, global placement starts by removing every buffer of the netlist, and a first run lost
@@ -185,23 +187,25 @@ The block has no clock and no timing constraint, so placement without timing los
 other buffering and repair step runs as in `bdd_central`.
 
 The figures below are those that `make demo NUM_CORES=2` printed on this eight-core machine at
-commit 43a736e, with the library built by `make` just before.
+commit 5bde415, with the library built by `make views` at commit 0acdeb6 just before, the flow
+restricted to two cores with `taskset -c 4,5`. Beside `f_tg`, the block gained seven port
+buffers and two tie cells, and its utilisation went from 71.9% (commit 43a736e) to 78.8%.
 
 | Figure | Value |
 |---|---|
-| ORFS flow, wall time on 2 cores | 71 s |
-| sum of the step times | 29.9 s |
-| global route | 4.2 s |
-| detailed route | 9.3 s |
+| ORFS flow, wall time on 2 cores | 72 s |
+| sum of the step times | 31.9 s |
+| global route | 4.8 s |
+| detailed route | 11.4 s |
 | detailed-route iterations | 4 |
-| violations after each iteration | 10, 2, 3, 0 |
+| violations after each iteration | 2, 1, 1, 0 |
 | antenna violations (`check_antennas`) | 0 |
-| wire length | 2608 um |
+| wire length | 3127 um |
 | core area | 3459.5 um2 (12 rows of 130 sites) |
-| instance area, taps included, fill excluded | 2488.2 um2 |
-| utilisation, taps included | 71.9% |
+| instance area, taps included, fill excluded | 2727.7 um2 |
+| utilisation, taps included | 78.8% |
 | farthest point of a row from a tap in it | 14.40 um |
-| Icarus runs of the routed netlist | 512, 512, 64 and 64 vectors, no mismatch |
+| Icarus runs of the routed netlist | 512, 512, 64, 64 and 64 vectors, no mismatch |
 
 | Master | Instances |
 |---|---|
@@ -209,19 +213,23 @@ commit 43a736e, with the library built by `make` just before.
 | `urmux_mux2_2` | 9 |
 | `urmux_mux2ptl_1` | 29 |
 | `urmux_mux2ptl_2` | 9 |
+| `urmux_mux2tg_1` | 6 |
 | `urmux_inv_1` | 4 |
 | `urmux_inv_4` | 8 |
-| `urmux_buf_2` | 48 (12 select-line drivers, 36 port buffers) |
-| `urmux_tiehi` | 4 |
-| `urmux_tielo` | 4 |
+| `urmux_buf_2` | 55 (12 select-line drivers, 43 port buffers) |
+| `urmux_tiehi` | 5 |
+| `urmux_tielo` | 5 |
 | `urmux_tap` | 52 |
-| `urmux_fill_1` | 52 |
-| `urmux_fill_2` | 53 |
-| `urmux_fill_4` | 70 |
+| `urmux_fill_1` | 60 |
+| `urmux_fill_2` | 47 |
+| `urmux_fill_4` | 44 |
 
-`signoff run signoff/urmux.toml -j 3` on the same build, at commit 8dc9b91, passed the `routed`
-check on this block with 15 of 15 items: every row cell of the library as drawn, the kit's KLayout
-deck with no marker, and LVS of the extracted GDS.
+`signoff run signoff/urmux.toml -j 2` on the same build, at commit 5bde415 and restricted to two
+cores with `taskset -c 4,5`, passed the `routed` check on this block with 16 of 16 items: every row
+cell of the library as drawn, `urmux_mux2tg_1` included, the kit's KLayout deck with no marker,
+and LVS of the extracted GDS. The whole run took 1018 s and ended `SIGNOFF OPEN`, with only the
+rows of `signoff/pending` failing (the two chain rows and the two area goals of the
+pass-transistor MUX2).
 
 ## Figures of `bdd_central`
 

@@ -21,15 +21,18 @@ are A (selected when S is low), B (selected when S is high), S and Y.
 | `urmux_inv_4` | Y = !A | inverter, four fingers | 7 | 3.36 | 15.523 |
 | `urmux_buf_2` | Y = A | input inverter, output inverter two fingers | 6 | 2.88 | 13.306 |
 | `urmux_mux2ptl_2` | Y = S ? B : A | as `urmux_mux2ptl_1`, output inverter two fingers, 11 devices | 11 | 5.28 | 24.394 |
+| `urmux_mux2tg_1` | Y = S ? B : A | select inverter, two transmission gates, two-inverter output buffer, 10 devices | 10 | 4.80 | 22.176 |
 
 The areas are the figures `CELL.area_um2` of `signoff run signoff/urmux.toml` at commit 392352e,
 which also passed drc, abutment, lvs, pex, lef and original for all nine cells, at commit
-07304b7 for `urmux_mux2_2`, `urmux_inv_4` and `urmux_buf_2`, and at commit 7d8c839 for
-`urmux_mux2ptl_2`. The kit's
+07304b7 for `urmux_mux2_2`, `urmux_inv_4` and `urmux_buf_2`, at commit 7d8c839 for
+`urmux_mux2ptl_2`, and at commit 5bde415 (`signoff run signoff/urmux.toml -j 2`) for
+`urmux_mux2tg_1`. The kit's
 `sg13g2_mux2_1` is 4.80 um by 3.78 um (18.144 um2). `urmux_mux2_1` is 2% smaller than it and
 `urmux_mux2ptl_1` is 22% larger, so the pass-transistor cell misses its area goal (see below).
 `urmux_mux2ptl_2` is 22% larger than the kit's `sg13g2_mux2_2` (19.958 um2) and misses its goal
-too.
+too. `urmux_mux2tg_1` is 22% larger than `sg13g2_mux2_1`. The specification sets no area goal
+for it, and its ten sites are the width that the plan gives it.
 
 ## Devices
 
@@ -54,6 +57,11 @@ too.
 | `urmux_mux2ptl_2` | select inverter, pass devices and I1 as in `urmux_mux2ptl_1` | | |
 | `urmux_mux2ptl_2` | keeper MK | XB | 0.60/0.25 |
 | `urmux_mux2ptl_2` | I2 N, P in two fingers | XB | 2 x 0.75/0.13, 2 x 1.10/0.13 |
+| `urmux_mux2tg_1` | select inverter N, P | S | 0.50/0.13, 0.75/0.13 |
+| `urmux_mux2tg_1` | gate of A, N and P | nS, S | 0.80/0.13, 0.80/0.13 |
+| `urmux_mux2tg_1` | gate of B, N and P | S, nS | 0.80/0.13, 0.80/0.13 |
+| `urmux_mux2tg_1` | first buffer inverter N, P | X | 0.50/0.13, 0.75/0.13 |
+| `urmux_mux2tg_1` | output inverter N, P | XB | 0.80/0.13, 1.20/0.13 |
 
 ## Pins
 
@@ -66,6 +74,7 @@ too.
 | `urmux_inv_4` | A 0.24, Y 1.20 (its Metal1 also reaches the track at 2.16) |
 | `urmux_buf_2` | A 0.24, Y 1.68 |
 | `urmux_mux2ptl_2` | S 0.72, A 1.68, B 2.64, Y 4.56 |
+| `urmux_mux2tg_1` | S 0.72, A 1.68, B 2.64, Y 4.56 |
 | `urmux_tiehi`, `urmux_tielo` | HI or LO 1.20 |
 
 VDD and VSS are the rails of every cell. Neither tie cell connects a gate to a rail. The tap and
@@ -146,7 +155,11 @@ rows, of the cells with more than one finger, are the output of the same command
 signal pins. The fewest points of a new pin are the two of A and B of `urmux_mux2_2`, which are
 drawn as in `urmux_mux2_1`. The four rows of `urmux_mux2ptl_2` are the output of the same
 command at commit 7d8c839, where `make pinaccess` passed with no access row in `signoff/pending`.
-Its S has two points, as S of `urmux_mux2ptl_1`, and its Y four.
+Its S has two points, as S of `urmux_mux2ptl_1`, and its Y four. The last four rows, of
+`urmux_mux2tg_1`, are the output of the same command at commit 5bde415, where `make pinaccess`
+passed with no access row in `signoff/pending`, and where `tests/test_pinaccess.py` at commit
+238ea81, whose GDS is the same, found the same points with OpenROAD. Its S has two points, and A
+and B, which are whole contact columns from the NMOS to the PMOS, have seven each.
 
 | Cell | Pin | Access points in N (x, y in um) | N | FN | FS | S |
 |---|---|---|---|---|---|---|
@@ -174,6 +187,10 @@ Its S has two points, as S of `urmux_mux2ptl_1`, and its Y four.
 | `urmux_mux2ptl_2` | B | (2.64, 0.63), (2.64, 1.05), (2.64, 1.47) | 3 | 3 | 3 | 3 |
 | `urmux_mux2ptl_2` | S | (0.72, 2.31), (0.72, 2.73) | 2 | 2 | 2 | 2 |
 | `urmux_mux2ptl_2` | Y | (4.56, 1.47), (4.56, 1.89), (4.56, 2.31), (4.56, 2.73) | 4 | 4 | 4 | 4 |
+| `urmux_mux2tg_1` | A | (1.68, 1.05), (1.68, 1.47), (1.68, 1.89), (1.68, 2.31), (1.68, 2.73), (1.68, 3.15), (1.68, 3.57) | 7 | 7 | 7 | 7 |
+| `urmux_mux2tg_1` | B | (2.64, 1.05), (2.64, 1.47), (2.64, 1.89), (2.64, 2.31), (2.64, 2.73), (2.64, 3.15), (2.64, 3.57) | 7 | 7 | 7 | 7 |
+| `urmux_mux2tg_1` | S | (0.72, 1.89), (0.72, 2.31) | 2 | 2 | 2 | 2 |
+| `urmux_mux2tg_1` | Y | (4.56, 0.63), (4.56, 1.05), (4.56, 1.47), (4.56, 1.89), (4.56, 2.31), (4.56, 2.73), (4.56, 3.15), (4.56, 3.57), (4.56, 3.99) | 9 | 9 | 9 | 9 |
 
 ## Static CMOS MUX2
 
@@ -361,6 +378,59 @@ over, in eleven sites where the goal allows nine. The goal stays open in `signof
 
 The swing bench `benches/ptl_swing.sp` and its results are described in `doc/ptl_swing.md`.
 
+## Transmission-gate MUX2
+
+An inverter makes nS from S inside the cell. The gate of A, an NMOS with gate nS beside a PMOS
+with gate S, passes A onto the internal node X, and the gate of B (NMOS with gate S, PMOS with
+gate nS) passes B. A first inverter turns X into XB and the output inverter drives Y from XB, so
+Y = X. Both switches pass a full swing, so the cell needs no keeper, and the two inverters keep
+the drive of Y independent of the cell that drives A or B.
+
+The cell has three diffusion strips, V | S | nS for the select inverter, A | nS/S | X | S/nS | B
+for the two gates and XB | X | V | XB | Y for the buffer. The two gate columns of the pair cross
+over as in the static CMOS MUX2, with nS over the NMOS and S over the PMOS on the left and the
+reverse on the right. S reaches the PMOS of the left column and the NMOS of the right one by one
+poly line between the diffusions, which passes under the Metal1 of nS, A and X. Between the two
+columns nS would have to cross both that line and the Metal1 of X, so it takes two other ways. It
+reaches the NMOS of the left column by poly from a contact beside the select inverter, under A,
+and the PMOS of the right column by a Metal1 run along the VDD rail, above the pair's PMOS. X
+leaves the pair below its NMOS and runs along the VSS rail, under the contacts of B and XB, to a
+gate contact below the first inverter's NMOS. The pair's NMOS therefore starts at y = 0.76 um,
+its PMOS ends at 3.76 um, and the first inverter's NMOS starts at 0.79 um.
+
+Each run is longer than 1 um beside a rail, so it keeps 0.22 um from the rail (M1.e) where other
+signal Metal1 keeps 0.18 um. The first inverter's NMOS is wider than the output stage's at its top
+and its diffusion runs on to the output gate, so that its source keeps the kit's extension past
+the gate (Act.c). The output stage shares one source contact with the first inverter, which needs
+an output NMOS of at least 0.79 um. The generator refuses a narrower one, and it refuses pass
+widths above 1.02 um, which leave no room for the select lines between the pair's diffusions.
+
+A and B are the outer contact columns of the pair, on the Metal2 tracks at x = 1.68 and 2.64 um,
+and each joins the NMOS and PMOS diffusion of its own gate. While a pin is selected, X and the
+first inverter's gate also hang on it, so its capacitance is about 2.5 times that of A0 of
+`sg13g2_mux2_1`. Y is pinned as in `urmux_mux2ptl_1`, and with more than one finger the output
+stage grows to the right as in that cell. The three strips and the spaces between them take
+4.69 um, so the cell has ten sites.
+
+The table sets the cell beside the kit's `sg13g2_mux2_1` at 0.0966 ns input slew and 23.4 fF load,
+as the table under Drive strengths beside the kit does for the other cells. The Urmux figures come
+from the committed Liberty files of commit 0acdeb6, written by `make views`, and the kit's from
+its own typical and slow Liberty files. Delays are A to Y (A0 to X for the kit cell).
+
+| Corner | Cell | Area (um2) | A to Y rise / fall (ns) | Input capacitance (fF) | Leakage (pW) |
+|---|---|---|---|---|---|
+| tt, 1.20 V, 25 C | `urmux_mux2tg_1` | 22.176 | 0.165 / 0.152 | A 6.92, B 7.08, S 5.43 | 132 |
+| tt, 1.20 V, 25 C | `sg13g2_mux2_1` | 18.144 | 0.183 / 0.204 | A0 2.78, A1 2.88, S 5.05 | 246 |
+| ss, 1.08 V, 125 C | `urmux_mux2tg_1` | 22.176 | 0.240 / 0.223 | A 6.90, B 7.06, S 5.24 | 893 |
+| ss, 1.08 V, 125 C | `sg13g2_mux2_1` | 18.144 | 0.269 / 0.302 | A0 2.59, A1 2.70, S 4.64 | 1057 |
+| ss, 1.08 V, -40 C | `urmux_mux2tg_1` | 22.176 | 0.246 / 0.226 | A 6.83, B 6.99, S 5.26 | 4.50 |
+
+`urmux_mux2tg_1` is 22% larger than the kit cell, 10% to 11% faster from A rising and 26% faster
+falling, and it leaks 16% to 46% less. A and B take 2.5 to 2.7 times the kit's input
+capacitance, for the reason given above, and S 8% to 13% more. Unlike the pass-transistor MUX2,
+the cell is hardly slower at ss and -40 C than at ss and 125 C, because neither switch has to
+climb to a threshold-limited level.
+
 ## Timing views
 
 `python -m urmux.characterize` (run by `make`) characterises every cell on the netlist that
@@ -390,7 +460,7 @@ VDD less the static current and, for a rising output, the load's CV2.
 The views are `lib/urmux_typ_1p20V_25C.lib`, `lib/urmux_slow_1p08V_125C.lib`,
 `lib/urmux_slow_1p08V_m40C.lib` and `verilog/urmux.v`, whose specify delays are the typical
 tables' values at 0.0966 ns and 23.4 fF. Each MUX2 family has its own `cell_footprint`
-(`urmux_mux2`, `urmux_mux2ptl`), so that a repair step can't change the style of a node. The
+(`urmux_mux2`, `urmux_mux2ptl`, `urmux_mux2tg`), so that a repair step can't change the style of a node. The
 inverters share `urmux_inv` and the buffer has `urmux_buf`, so a repair may resize
 `urmux_inv_1` to `urmux_inv_4`, `urmux_mux2_1` to `urmux_mux2_2` and `urmux_mux2ptl_1` to
 `urmux_mux2ptl_2`. The tap
