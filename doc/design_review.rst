@@ -62,7 +62,7 @@ library that it concerns, and that part has a row in ``signoff/pending``.
        ``urmux_mux2ptl_1`` back beside pin S and is caught by ``make pinaccess``. The sixth leaves out
        the Metal1 run that carries nS to the PMOS gate of the B transmission gate of
        ``urmux_mux2tg_1`` and is caught by ``lvs:urmux_mux2tg_1`` (``signoff run
-       signoff/urmux.toml --only faults``, six of six caught, after the merge of ``urmux_mux2tg_1``).
+       signoff/urmux.toml --only faults`` at commit 46b55b8, six of six caught).
    * - 5
      - A block without ``urmux_inv_1`` fails ``routed`` on every landing.
      - high
