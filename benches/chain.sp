@@ -8,6 +8,7 @@ vvdd vdd 0 {vdd}
 vptl2 ptl2_0 0 pwl(0 0 1n 0 1.166667n {vdd} 21n {vdd} 21.166667n 0)
 vptl4 ptl4_0 0 pwl(0 0 1n 0 1.166667n {vdd} 21n {vdd} 21.166667n 0)
 vcmos2 cmos2_0 0 pwl(0 0 1n 0 1.166667n {vdd} 21n {vdd} 21.166667n 0)
+vtg2 tg2_0 0 pwl(0 0 1n 0 1.166667n {vdd} 21n {vdd} 21.166667n 0)
 
 * ptl2: two pass-transistor MUX2
 xptl2_1 ptl2_0 ptl2_1 vdd 0 urmux_inv_1
@@ -29,6 +30,12 @@ xcmos2_2 cmos2_1 0 0 cmos2_2 vdd 0 urmux_mux2_1
 xcmos2_3 cmos2_2 0 0 cmos2_3 vdd 0 urmux_mux2_1
 ccmos2 cmos2_3 0 10f
 
+* tg2: two transmission-gate MUX2, whose A is a diffusion input like that of the pass pair
+xtg2_1 tg2_0 tg2_1 vdd 0 urmux_inv_1
+xtg2_2 tg2_1 0 0 tg2_2 vdd 0 urmux_mux2tg_1
+xtg2_3 tg2_2 0 0 tg2_3 vdd 0 urmux_mux2tg_1
+ctg2 tg2_3 0 10f
+
 .control
 set num_threads=1
 tran 1p 41n 0 2p
@@ -49,6 +56,10 @@ meas tran cmos2_fall_arc1 trig v(cmos2_0) val=$&half rise=1 td=0.5n targ v(cmos2
 meas tran cmos2_fall_arc2 trig v(cmos2_1) val=$&half fall=1 td=0.5n targ v(cmos2_2) val=$&half fall=1 td=0.5n
 meas tran cmos2_fall_arc3 trig v(cmos2_2) val=$&half fall=1 td=0.5n targ v(cmos2_3) val=$&half fall=1 td=0.5n
 meas tran cmos2_fall_path trig v(cmos2_0) val=$&half rise=1 td=0.5n targ v(cmos2_3) val=$&half fall=1 td=0.5n
+meas tran tg2_fall_arc1 trig v(tg2_0) val=$&half rise=1 td=0.5n targ v(tg2_1) val=$&half fall=1 td=0.5n
+meas tran tg2_fall_arc2 trig v(tg2_1) val=$&half fall=1 td=0.5n targ v(tg2_2) val=$&half fall=1 td=0.5n
+meas tran tg2_fall_arc3 trig v(tg2_2) val=$&half fall=1 td=0.5n targ v(tg2_3) val=$&half fall=1 td=0.5n
+meas tran tg2_fall_path trig v(tg2_0) val=$&half rise=1 td=0.5n targ v(tg2_3) val=$&half fall=1 td=0.5n
 
 * measure the rising chain: input falls at 21 ns
 meas tran ptl2_rise_arc1 trig v(ptl2_0) val=$&half fall=1 td=20.5n targ v(ptl2_1) val=$&half rise=1 td=20.5n
@@ -65,10 +76,14 @@ meas tran cmos2_rise_arc1 trig v(cmos2_0) val=$&half fall=1 td=20.5n targ v(cmos
 meas tran cmos2_rise_arc2 trig v(cmos2_1) val=$&half rise=1 td=20.5n targ v(cmos2_2) val=$&half rise=1 td=20.5n
 meas tran cmos2_rise_arc3 trig v(cmos2_2) val=$&half rise=1 td=20.5n targ v(cmos2_3) val=$&half rise=1 td=20.5n
 meas tran cmos2_rise_path trig v(cmos2_0) val=$&half fall=1 td=20.5n targ v(cmos2_3) val=$&half rise=1 td=20.5n
+meas tran tg2_rise_arc1 trig v(tg2_0) val=$&half fall=1 td=20.5n targ v(tg2_1) val=$&half rise=1 td=20.5n
+meas tran tg2_rise_arc2 trig v(tg2_1) val=$&half rise=1 td=20.5n targ v(tg2_2) val=$&half rise=1 td=20.5n
+meas tran tg2_rise_arc3 trig v(tg2_2) val=$&half rise=1 td=20.5n targ v(tg2_3) val=$&half rise=1 td=20.5n
+meas tran tg2_rise_path trig v(tg2_0) val=$&half fall=1 td=20.5n targ v(tg2_3) val=$&half rise=1 td=20.5n
 
 * print every delay in ps; the index ends the variable's name, so the unit can follow it, and
 * a failed measure prints an empty value because ps is cleared after each
-foreach name ptl2_fall_arc1 ptl2_fall_arc2 ptl2_fall_arc3 ptl2_fall_path ptl4_fall_arc1 ptl4_fall_arc2 ptl4_fall_arc3 ptl4_fall_arc4 ptl4_fall_arc5 ptl4_fall_path cmos2_fall_arc1 cmos2_fall_arc2 cmos2_fall_arc3 cmos2_fall_path ptl2_rise_arc1 ptl2_rise_arc2 ptl2_rise_arc3 ptl2_rise_path ptl4_rise_arc1 ptl4_rise_arc2 ptl4_rise_arc3 ptl4_rise_arc4 ptl4_rise_arc5 ptl4_rise_path cmos2_rise_arc1 cmos2_rise_arc2 cmos2_rise_arc3 cmos2_rise_path
+foreach name ptl2_fall_arc1 ptl2_fall_arc2 ptl2_fall_arc3 ptl2_fall_path ptl4_fall_arc1 ptl4_fall_arc2 ptl4_fall_arc3 ptl4_fall_arc4 ptl4_fall_arc5 ptl4_fall_path cmos2_fall_arc1 cmos2_fall_arc2 cmos2_fall_arc3 cmos2_fall_path tg2_fall_arc1 tg2_fall_arc2 tg2_fall_arc3 tg2_fall_path ptl2_rise_arc1 ptl2_rise_arc2 ptl2_rise_arc3 ptl2_rise_path ptl4_rise_arc1 ptl4_rise_arc2 ptl4_rise_arc3 ptl4_rise_arc4 ptl4_rise_arc5 ptl4_rise_path cmos2_rise_arc1 cmos2_rise_arc2 cmos2_rise_arc3 cmos2_rise_path tg2_rise_arc1 tg2_rise_arc2 tg2_rise_arc3 tg2_rise_path
   let ps = $name * 1e12
   echo $name[0]_ps = $&ps
   unlet ps

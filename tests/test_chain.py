@@ -27,9 +27,9 @@ def sta_case():
 def test_reads_every_delay_of_the_deck():
     spice = spice_case()
     print(f"read {len(spice)} delays")
-    assert len(spice) == 28
-    assert spice[("ptl2", "fall", 1)] == pytest.approx(43.118)
-    assert spice[("ptl4", "rise", "path")] == pytest.approx(792.545)
+    assert len(spice) == 36
+    assert spice[("ptl2", "fall", 1)] == pytest.approx(43.2247)
+    assert spice[("ptl4", "rise", "path")] == pytest.approx(804.13)
 
 
 def test_missing_and_failed_measures_fail():
@@ -41,13 +41,13 @@ def test_missing_and_failed_measures_fail():
     with pytest.raises(chain.ChainError, match="twice"):
         chain.read_spice(text + "ptl2_fall_arc1_ps = 43.1\n")
     with pytest.raises(chain.ChainError, match="not a delay"):
-        chain.read_spice(text.replace("ptl2_fall_arc1_ps = 43.118", "ptl2_fall_arc1_ps = -43.118"))
+        chain.read_spice(text.replace("ptl2_fall_arc1_ps = 43.2247", "ptl2_fall_arc1_ps = -43.2247"))
 
 
 def test_reads_the_sta_reports():
     sta = sta_case()
-    # arc 2 of ptl2 falling is 0.49373 - 0.07446 ns in the report
-    assert sta[("ptl2", "fall", 2)] == pytest.approx(419.3, abs=0.1)
+    # arc 2 of ptl2 falling is 0.51157 - 0.07718 ns in the report
+    assert sta[("ptl2", "fall", 2)] == pytest.approx(434.4, abs=0.1)
     assert sta[("ptl4", "fall", "path")] == pytest.approx(sum(sta[("ptl4", "fall", k)] for k in range(1, 6)), abs=0.02)
 
 
@@ -74,7 +74,7 @@ def test_figures_just_past_each_limit():
     print(f"path {path_error:.4f} %, arc {arc_error:.4f} %")
     assert path_error == pytest.approx(-5.01, abs=1e-9)
     assert arc_error == pytest.approx(15.01, abs=1e-9)
-    assert len(rows) == 28
+    assert len(rows) == 36
     assert chain.figure_lines(path_error, arc_error) == ["chain_path_error = -5.010", "chain_arc_error = 15.010"]
 
 
@@ -159,7 +159,7 @@ def test_ptl2_delays_by_a_second_reading(tmp_path):
     for tool in ("ngspice", "signoff"):
         if shutil.which(tool) is None:
             pytest.fail(f"{tool} is not on PATH")
-    cells = ("urmux_inv_1", "urmux_mux2ptl_1", "urmux_mux2_1")
+    cells = ("urmux_inv_1", "urmux_mux2ptl_1", "urmux_mux2_1", "urmux_mux2tg_1")
     print("extracting the chain cells")
     subprocess.run(["signoff", "extract", "signoff/urmux.toml", *cells], cwd=ROOT, check=True, capture_output=True)
 

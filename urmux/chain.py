@@ -15,6 +15,7 @@ CHAINS = {
     "ptl2": ("urmux_inv_1",) + ("urmux_mux2ptl_1",) * 2,
     "ptl4": ("urmux_inv_1",) + ("urmux_mux2ptl_1",) * 4,
     "cmos2": ("urmux_inv_1",) + ("urmux_mux2_1",) * 2,
+    "tg2": ("urmux_inv_1",) + ("urmux_mux2tg_1",) * 2,
 }
 # the edge of every net after the inverter; the chain input moves the other way
 EDGES = ("fall", "rise")
@@ -110,7 +111,7 @@ def liberty_conditions(path):
 
 
 def verilog():
-    """The three chains as one netlist, each from its own input port to its own output port."""
+    """The chains as one netlist, each from its own input port to its own output port."""
     ports = [p for chain in CHAINS for p in (f"in_{chain}", f"out_{chain}")]
     lines = [f"module chains ({', '.join(ports)});"]
     lines.append(f"  input {', '.join(f'in_{c}' for c in CHAINS)};")

@@ -8,7 +8,7 @@ and prints the difference.
 
 ## Bench
 
-`benches/chain.sp` drives three chains. Each starts at an `urmux_inv_1` whose input is a straight
+`benches/chain.sp` drives four chains. Each starts at an `urmux_inv_1` whose input is a straight
 ramp of 100 ps from 20% to 80% of VDD, which is 166.7 ps from rail to rail. OpenSTA is given the
 same edge as an input transition of 0.1 ns, since every Liberty file of the library measures slews
 from 20% to 80%. B and S of every MUX2 are tied low, so each passes A to Y. The last output carries
@@ -19,6 +19,7 @@ from 20% to 80%. B and S of every MUX2 are tied low, so each passes A to Y. The 
 | `ptl2` | two `urmux_mux2ptl_1`, A to Y | 10 fF |
 | `ptl4` | four `urmux_mux2ptl_1`, A to Y | 10 fF |
 | `cmos2` | two `urmux_mux2_1`, A to Y | 10 fF |
+| `tg2` | two `urmux_mux2tg_1`, A to Y | 10 fF |
 
 The chain input rises at 1 ns and falls at 21 ns. The edge is named after the nets that follow
 the inverter, so "fall" is the edge on which the input rises and every MUX2 net falls. Arc 1 is the
@@ -28,7 +29,7 @@ and `CHAIN_EDGE_path_ps`, in ps. A measure that fails prints an empty value.
 
 ## Comparison with OpenSTA
 
-The bench's post script, `python -m urmux.chain`, reads the deck's output, writes the three chains
+The bench's post script, `python -m urmux.chain`, reads the deck's output, writes the four chains
 as one Verilog netlist and times them with OpenSTA (`report_checks` from each chain input, rising
 and falling, to its output). It takes the corner's Liberty from the `lib` entry of that corner in
 `signoff/urmux.toml` and refuses a file whose nominal voltage, or temperature, differs from the
@@ -40,8 +41,8 @@ It prints a table of every arc and path, SPICE beside STA, and two figures.
 
 | Figure | Definition | Row | Limit, every corner |
 |---|---|---|---|
-| `chain_path_error` | least (STA - SPICE) / SPICE over the six paths (three chains, two edges), in % | `chain_path_error` | at least -5% |
-| `chain_arc_error` | greatest \|STA - SPICE\| / SPICE over the 22 arcs, in % | `chain_arc_error` | at most 15% |
+| `chain_path_error` | least (STA - SPICE) / SPICE over the eight paths (four chains, two edges), in % | `chain_path_error` | at least -5% |
+| `chain_arc_error` | greatest \|STA - SPICE\| / SPICE over the 28 arcs, in % | `chain_arc_error` | at most 15% |
 
 A missing Liberty file, a measure that the deck did not print or printed garbled, an OpenSTA run
 that fails, and a report that lacks a pin of the chain or has a pin moving the wrong way all end the
