@@ -512,6 +512,13 @@ worst arc is the inverter's fall into A, whose Liberty capacitance is charge tha
 after A's 50% point, and the circuit cannot bring it within 15% at any size that keeps the restore
 margin.
 
+The transmission-gate chain `tg2`, two `urmux_mux2tg_1` after the inverter, was run by
+`signoff sim signoff/urmux.toml chain` at each corner on the tree of commit 4da46b7. Its largest
+arc error in size is 8.24% at tt, 10.34% at ss and 10.76% at ss_cold, and its least path error
+-2.44%, -1.80% and -2.88%, so on its own it is within both limits there. At sf_cold, with the slower
+slow file per arc, its arcs are 16.6% to 37.8% slow and its paths 22.6% and 28.6% slow. The
+document Chain timing gives every arc.
+
 ## Drive strengths beside the kit
 
 The table sets each new cell beside the kit cell of the same drive at the point where the

@@ -73,6 +73,27 @@ every corner. Both rows stay open in `signoff/pending`. At ss_cold and sf_cold t
 that of the static CMOS chain (`cmos2`, falling at ss_cold and rising at sf_cold), so the path
 figure there does not move with the pass-transistor cell.
 
+### The transmission-gate chain
+
+The chain `tg2` was added with `urmux_mux2tg_1`. `signoff sim signoff/urmux.toml chain --corner
+CORNER` on the tree of commit 4da46b7 gave these errors for it, (STA - SPICE) / SPICE in %. The
+arc columns give the inverter into A and the two MUX2 arcs, falling then rising.
+
+| Corner | Inverter fall, rise | First MUX2 fall, rise | Second MUX2 into 10 fF fall, rise | Path fall, rise |
+|---|---|---|---|---|
+| tt | +4.57, -0.25 | +3.84, +2.15 | -8.24, -7.62 | -1.11, -2.44 |
+| ss | +10.34, +6.46 | +4.60, +1.10 | -7.62, -7.84 | +0.21, -1.80 |
+| ss_cold | +10.76, +8.31 | +4.06, -1.14 | -7.42, -9.28 | +0.33, -2.88 |
+| sf_cold, slower slow file per arc | +16.55, +37.79 | +32.76, +31.02 | +17.39, +22.15 | +22.55, +28.57 |
+
+On its own the transmission-gate chain is within both limits at tt, ss and ss_cold, with no arc
+over 10.8% in size, although A of `urmux_mux2tg_1` is a diffusion input like A of the
+pass-transistor cell. Its transmission gate passes the full swing, so the charge that A takes
+flows while A moves and not after. At sf_cold both slow files are pessimistic on every arc, as they
+are for the other chains. The rows' figures at tt, ss and ss_cold are those of the pass-transistor
+chains and did not change with it. At sf_cold the least path is now the rising `tg2` path, so
+`chain_path_error` there went from +24.895% to +22.555%, still above its limit of -5%.
+
 The falling inverter arc into A of `urmux_mux2ptl_1` is the largest error at tt, ss and ss_cold.
 Its Liberty fall capacitance (14.7 fF at tt, 14.9 fF at ss, 14.2 fF at ss_cold) is charge over
 swing, most of which flows after A has passed 50%. The last MUX2 into 10 fF is 12% fast on the
