@@ -136,3 +136,36 @@ def test_ptl_slide_just_past_its_limit_takes_a_site():
     keeper_left = min(box.left for box in boxes if box.bottom > t.NWELL_BOTTOM and box.left > 1125)
     print(f"keeper diffusion from {keeper_left} nm")
     assert keeper_left - 1125 >= 210
+
+
+def test_second_nmos_finger_of_i1_takes_a_site_and_one_device():
+    one = draw("mux2ptl", {"fingers": 2})
+    two = draw("mux2ptl", {"fingers": 2, "restorer": {"nmos_fingers": 2}})
+    print(f"I1 NMOS in one finger: {t.sites_of(one.width)} sites, in two: {t.sites_of(two.width)} sites")
+    assert (t.sites_of(one.width), t.sites_of(two.width)) == (11, 12)
+    assert gates(two) == gates(one) + 1
+    for pin in ("A", "B", "S"):
+        assert one.pins[pin] == two.pins[pin], pin
+    print(f"pin Y from x = {two.pins['Y'][0]} nm")
+    assert t.m2_track((two.pins["Y"][0] + two.pins["Y"][2]) // 2) == 10
+
+
+def test_second_nmos_finger_just_past_the_slide_limit():
+    # with the second NMOS finger, I1's PMOS of 0.31 um slides 110 nm into twelve sites
+    print("I1 PMOS 0.31 um keeps twelve sites, 0.32 um needs thirteen")
+    fits = draw("mux2ptl", {"fingers": 2, "restorer": {"nmos_fingers": 2, "lp": 0.31}})
+    over = draw("mux2ptl", {"fingers": 2, "restorer": {"nmos_fingers": 2, "lp": 0.32}})
+    assert t.sites_of(fits.width) == 12
+    assert t.sites_of(over.width) == 13
+
+
+def test_i1_nmos_in_three_fingers_is_refused():
+    with pytest.raises(t.TemplateError, match="one or two fingers"):
+        draw("mux2ptl", {"restorer": {"nmos_fingers": 3}})
+
+
+def test_urmux_mux2ptl_2_has_i1_nmos_in_two_fingers():
+    drawing = library.draw("urmux_mux2ptl_2")
+    print(f"urmux_mux2ptl_2: {t.sites_of(drawing.width)} sites, {gates(drawing)} devices")
+    assert t.sites_of(drawing.width) == 12
+    assert gates(drawing) == 12

@@ -60,8 +60,10 @@ def dut_include(cells=ROOT / "cells", cell=CELLS[0]):
     gate = {tuple(d): d[2].upper() for d in devices}
     keeper = [d for d in devices if d[5].endswith("pmos") and d[2].upper() == "XB" and "X" in (d[1].upper(), d[3].upper())]
     i1 = [d for d in devices if gate[tuple(d)] == "X"]
-    if len(keeper) != 1 or len(i1) != 2:
-        raise BenchError(f"{cell}: the schematic has no single keeper on X and XB or no two-device I1")
+    nmos = [d for d in i1 if d[5].endswith("nmos")]
+    pmos = [d for d in i1 if d[5].endswith("pmos")]
+    if len(keeper) != 1 or not nmos or not pmos or len(nmos) + len(pmos) != len(i1):
+        raise BenchError(f"{cell}: the schematic has no single keeper on X and XB or no I1 of NMOS and PMOS")
     probe_ports = ports[:4] + ["X", "XB"] + ports[4:]
     inv_ports, inv_devices = read_subckt(cells / "urmux_inv_1.cdl", "urmux_inv_1")
     return (subckt("restorer_probe", probe_ports, devices)

@@ -8,7 +8,7 @@ DEFAULTS = {
     "fingers": 1,
     "footprint": "urmux_mux2ptl",
     "pass_width": 1.45,
-    "restorer": {"wn": 1.45, "wp": 0.15, "lp": 0.26, "wk": 0.30, "lk": 0.25},
+    "restorer": {"nmos_fingers": 1, "wn": 1.45, "wp": 0.15, "lp": 0.26, "wk": 0.30, "lk": 0.25},
     "wn_select": 0.50,
     "wp_select": 0.75,
     "wn_out": 1.20,
@@ -23,7 +23,9 @@ NARROW_P_TOP = t.SIGNAL_M1_TOP - END + t.ACTIV_ENCLOSES_CONT
 # Three strips, left to right: the select inverter V | S | nS, the pass pair A | nS | X | S | B
 # with the keeper X | XB | VDD above it, and the restorer XB | X | V | XB | Y. S reaches the
 # pass gate MB by a poly jog under nS and X, and X reaches I1 by a poly jog under XB. Each further
-# output finger adds a drain or rail column right of Y.
+# output finger adds a drain or rail column right of Y. A second NMOS finger of I1 goes left of
+# XB, V | X | XB | X | V | XB | Y, with the PMOS on the right gate only, and the poly jog of X
+# runs on under XB to that gate.
 X_VS, X_S, X_NS = 465, 720, 975
 PASS_COLUMNS = (1600, 1855, 2110, 2365, 2620, 3130)
 # The pass pair and restorer may slide this far left before the keeper's diffusion comes within
@@ -40,6 +42,8 @@ def draw(name, params):
     r = p["restorer"]
     if r["wn"] < p["wn_out"]:
         raise t.TemplateError(f"{name}: I1's NMOS must be at least as wide as I2's")
+    if r["nmos_fingers"] > 2:
+        raise t.TemplateError(f"{name}: I1's NMOS can be drawn in one or two fingers, not {r['nmos_fingers']}")
     n0, top = t.NMOS_BOTTOM, t.PMOS_TOP
     enc = t.ACTIV_ENCLOSES_CONT
     n_lo = t.SIGNAL_M1_BOTTOM + END
@@ -52,7 +56,8 @@ def draw(name, params):
     # A PMOS narrower than a contact gets wider diffusion at its contacts, which must stay
     # clear of the gate poly, so its contacts sit farther from the gate.
     to_gate = HALF + enc + GATE_TO_ACTIV if dogbone else HALF + t.CONT_TO_GATE
-    strip_end = PASS_COLUMNS[-1] + 2 * (to_gate + lp_half) + p["fingers"] * t.CONTACTED_PITCH
+    extra_nmos = (r["nmos_fingers"] - 1) * t.CONTACTED_PITCH
+    strip_end = PASS_COLUMNS[-1] + extra_nmos + 2 * (to_gate + lp_half) + p["fingers"] * t.CONTACTED_PITCH
     need = strip_end + HALF + enc + t.PACTIV_SIDE_KEEPOUT
     sites = -(-(need - SLIDE_MAX) // t.SITE_WIDTH)
     slide = max(0, need - sites * t.SITE_WIDTH)
@@ -61,6 +66,9 @@ def draw(name, params):
     d.frame()
 
     # place the restorer strip from the keeper and I1 lengths
+    x_first = X_XB
+    X_XB = x_first + extra_nmos
+    nmos_gate = x_first + t.CONTACTED_PITCH // 2
     x_i1 = X_XB + to_gate + lp_half
     x_vr = x_i1 + lp_half + to_gate
     x_i2 = x_vr + t.CONTACTED_PITCH // 2
@@ -69,7 +77,7 @@ def draw(name, params):
     x_mk_x = X_A
     x_mk = x_mk_x + HALF + t.CONT_TO_GATE + lk_half
     x_mk_v = x_mk + lk_half + t.CONT_TO_GATE + HALF
-    strip_r0 = X_XB - HALF - enc
+    strip_r0 = x_first - HALF - enc
     if x_mk_v + HALF + enc > strip_r0 - ACTIV_SPACE:
         raise t.TemplateError(f"{name}: a keeper of {r['lk']} nm length does not fit over the pass pair")
 
@@ -86,10 +94,10 @@ def draw(name, params):
     d.activ("n", strip_r0, n0, x_i2 - GATE_HALF - GATE_TO_ACTIV, i1_n)
     d.activ("n", x_vr - HALF - enc, n0, columns[-1] + HALF + enc, out_n)
     if dogbone:
-        d.activ("p", strip_r0, NARROW_P_TOP - wing, X_XB + HALF + enc, NARROW_P_TOP)
+        d.activ("p", X_XB - HALF - enc, NARROW_P_TOP - wing, X_XB + HALF + enc, NARROW_P_TOP)
         d.activ("p", X_XB + HALF + enc, i1_p, x_vr - HALF - enc, NARROW_P_TOP)
     else:
-        d.activ("p", strip_r0, i1_p, x_vr + HALF + enc, NARROW_P_TOP)
+        d.activ("p", X_XB - HALF - enc, i1_p, x_vr + HALF + enc, NARROW_P_TOP)
     d.activ("p", x_i1 + lp_half + GATE_TO_ACTIV, out_p, columns[-1] + HALF + enc, top)
 
     # route heights in the band between the diffusions
@@ -113,9 +121,14 @@ def draw(name, params):
     d.gate(x_i2, low, high)
     d.gate(x_i1, low, i1_p - t.GATE_ENDCAP)
     d.poly(x_i1 - lp_half, i1_p - t.GATE_ENDCAP, x_i1 + lp_half, NARROW_P_TOP + t.GATE_ENDCAP)
+    if extra_nmos:
+        d.gate(nmos_gate, low, h_x + HALF)
     d.poly(x_mk - lk_half, mk_p - t.GATE_ENDCAP, x_mk + lk_half, NARROW_P_TOP + t.GATE_ENDCAP)
 
     # tie the sources to the rails
+    if extra_nmos:
+        _, y1 = d.diff_column(x_first, n0 + enc, i1_n - enc)
+        d.rail_strap(x_first, 0, y1, "VSS")
     for x, n_top_here, p_bottom_here, p_top_here in ((X_VS, sel_n, sel_p, top), (x_vr, out_n, out_p, top)):
         _, y1 = d.diff_column(x, n0 + enc, n_top_here - enc)
         d.rail_strap(x, 0, y1, "VSS")
@@ -155,7 +168,7 @@ def draw(name, params):
     d.pin("S", s_track - HALF, below - HALF, s_track + HALF, below + t.M1_PITCH + HALF)
 
     # join X from the pass pair to the keeper and, by a jog under XB, to I1
-    x_jog = X_XB - HALF - SPACE - HALF - 10
+    x_jog = x_first - HALF - SPACE - HALF - 10
     d.metal1(X_X - HALF, x_m1[0], X_X + HALF, h_x + HALF)
     d.metal1(x_mk_x - HALF, h_x - HALF, x_jog + HALF, h_x + HALF)
     d.metal1(x_mk_x - HALF, h_x - HALF, x_mk_x + HALF, mk_x[1])
@@ -182,16 +195,19 @@ def draw(name, params):
 
     # join the output drains into Y
     y_track = t.M2_OFFSET + PIN_COLUMN["Y"] * t.M2_PITCH
+    # move Y right past a two-finger restorer
+    while y_track < x_y - HALF:
+        y_track += t.M2_PITCH
     if p["fingers"] == 1:
         d.metal1(x_y - HALF, y_n[0], y_track + HALF, y_n[1])
         d.metal1(x_y - HALF, y_p[0], y_track + HALF, y_p[1])
         d.pin("Y", y_track - HALF, y_n[0], y_track + HALF, y_p[1])
         return d
-    more_fingers(d, name, columns, x_i2, h_i2, out_n, out_p, y_n, y_p)
+    more_fingers(d, name, columns, x_i2, h_i2, out_n, out_p, y_n, y_p, y_track)
     return d
 
 
-def more_fingers(d, name, columns, x_i2, h_i2, out_n, out_p, y_n, y_p):
+def more_fingers(d, name, columns, x_i2, h_i2, out_n, out_p, y_n, y_p, y_track):
     """Draw the output fingers after the first and pin Y between the diffusions."""
     n0, top = t.NMOS_BOTTOM, t.PMOS_TOP
     gates = [x + t.CONTACTED_PITCH // 2 for x in columns[:-1]]
@@ -206,7 +222,6 @@ def more_fingers(d, name, columns, x_i2, h_i2, out_n, out_p, y_n, y_p):
     # XB ends 0.045 um left of the first drain column, so Y rises beside that column, 0.18 um
     # clear of XB's end, and widens to its pin between the rail straps.
     rise = x_i2 + HALF + END + SPACE
-    y_track = t.M2_OFFSET + PIN_COLUMN["Y"] * t.M2_PITCH
     if rise + t.M1_MIN_WIDTH + SPACE > straps[0][0] - HALF or y_track + HALF < rise:
         raise t.TemplateError(f"{name}: pin Y does not fit between the output gate and the rail strap")
     pin_low, pin_high = d.pin_between_straps(name, straps, y_track)
