@@ -114,3 +114,18 @@ def test_switching_point_by_two_methods(tmp_path, cell):
     print(f"{cell}: swept {values['switching_v']:.4f} V, self-biased {values['self_biased_v']:.4f} V")
     assert values["switching_v"] == pytest.approx(values["self_biased_v"], abs=0.002)
     assert 0.3 < values["switching_v"] < 0.7
+
+
+def test_both_nmos_fingers_of_i1_are_in_its_bench():
+    include = restorer.dut_include(cell="urmux_mux2ptl_2")
+    i1 = include.split(".subckt restorer_i1")[1].split(".ends")[0]
+    print(i1)
+    assert i1.count("sg13_lv_nmos") == 2 and i1.count("sg13_lv_pmos") == 1
+
+
+def test_i1_without_its_pmos_fails(tmp_path):
+    source = (restorer.ROOT / "cells/urmux_mux2ptl_2.cdl").read_text()
+    cut = "\n".join(line for line in source.splitlines() if not line.startswith("MP1 "))
+    (tmp_path / "urmux_mux2ptl_2.cdl").write_text(cut + "\n")
+    with pytest.raises(restorer.BenchError, match="no I1 of NMOS and PMOS"):
+        restorer.dut_include(tmp_path, "urmux_mux2ptl_2")

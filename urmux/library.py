@@ -24,7 +24,7 @@ CELLS = {
     "urmux_inv_4": ("inv", {"wn": 0.80, "wp": 1.20, "fingers": 4}),
     "urmux_buf_2": ("buf", {"fingers": 2}),
     "urmux_mux2ptl_2": ("mux2ptl", {"fingers": 2, "wn_out": 0.75, "wp_out": 1.10,
-                                     "restorer": {"wk": 0.60}}),
+                                     "restorer": {"nmos_fingers": 2, "lp": 0.13, "wk": 0.45}}),
 }
 
 
