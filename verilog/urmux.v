@@ -124,10 +124,10 @@ module urmux_mux2ptl_2 (A, B, S, Y);
   output Y;
   assign Y = S ? B : A;
   specify
-    (A => Y) = (0.2334, 0.5740);
-    (B => Y) = (0.2495, 0.5719);
-    if (A == 1'b0 && B == 1'b1) (S => Y) = (0.3254, 0.6051);
-    if (A == 1'b1 && B == 1'b0) (S => Y) = (0.3262, 0.5574);
+    (A => Y) = (0.1943, 0.3392);
+    (B => Y) = (0.2067, 0.3340);
+    if (A == 1'b0 && B == 1'b1) (S => Y) = (0.2859, 0.3655);
+    if (A == 1'b1 && B == 1'b0) (S => Y) = (0.2891, 0.3232);
   endspecify
 endmodule
 `endcelldefine

@@ -6,35 +6,35 @@ Y = (!S&A)|(S&B). NMOS pass pair onto X (gates S and an internal nS), restorer I
 | | Urmux | Kit |
 |---|---|---|
 | Cell | `urmux_mux2ptl_2` | `sg13g2_mux2_2` |
-| Size (um) | 5.28 x 4.62, 11 sites | |
-| Area (um2) | 24.3936 | 19.9584 |
+| Size (um) | 5.76 x 4.62, 12 sites | |
+| Area (um2) | 26.6112 | 19.9584 |
 | Footprint | urmux_mux2ptl | mux2 |
-| Transistors | 11 | |
+| Transistors | 12 | |
 
 ## Input capacitance (fF), rise / fall
 
 | Pin | tt, 1.20 V, 25 C | ss, 1.08 V, 125 C | ss, 1.08 V, -40 C | Kit pin | kit tt, 1.20 V, 25 C | kit ss, 1.08 V, 125 C |
 |---|---|---|---|---|---|---|
-| A | 5.70 / 22.76 | 5.62 / 23.88 | 5.24 / 21.77 | A0 | 2.81 / 2.73 | 2.63 / 2.56 |
-| B | 5.81 / 23.03 | 5.74 / 24.12 | 5.37 / 21.82 | A1 | 2.91 / 2.84 | 2.73 / 2.67 |
-| S | 5.37 / 5.37 | 5.18 / 5.18 | 5.21 / 5.20 | S | 5.09 / 5.00 | 4.70 / 4.57 |
+| A | 6.75 / 17.17 | 6.60 / 17.39 | 6.10 / 17.81 | A0 | 2.81 / 2.73 | 2.63 / 2.56 |
+| B | 6.69 / 17.07 | 6.56 / 17.24 | 6.07 / 17.55 | A1 | 2.91 / 2.84 | 2.73 / 2.67 |
+| S | 5.38 / 5.38 | 5.19 / 5.19 | 5.21 / 5.21 | S | 5.09 / 5.00 | 4.70 / 4.57 |
 
 ## Timing at 0.0966 ns input slew and 23.4 fF load (ns)
 
 | Corner | Arc | Sense | When | Delay rise | Delay fall | Slew rise | Slew fall |
 |---|---|---|---|---|---|---|---|
-| tt, 1.20 V, 25 C | A to Y | positive unate |  | 0.233 | 0.574 | 0.067 | 0.141 |
-| tt, 1.20 V, 25 C | B to Y | positive unate |  | 0.249 | 0.572 | 0.067 | 0.141 |
-| tt, 1.20 V, 25 C | S to Y | positive unate | !A&B | 0.325 | 0.605 | 0.067 | 0.141 |
-| tt, 1.20 V, 25 C | S to Y | negative unate | A&!B | 0.326 | 0.557 | 0.067 | 0.141 |
-| ss, 1.08 V, 125 C | A to Y | positive unate |  | 0.421 | 0.971 | 0.106 | 0.243 |
-| ss, 1.08 V, 125 C | B to Y | positive unate |  | 0.449 | 0.967 | 0.106 | 0.243 |
-| ss, 1.08 V, 125 C | S to Y | positive unate | !A&B | 0.540 | 1.024 | 0.106 | 0.243 |
-| ss, 1.08 V, 125 C | S to Y | negative unate | A&!B | 0.545 | 0.955 | 0.106 | 0.243 |
-| ss, 1.08 V, -40 C | A to Y | positive unate |  | 1.898 | 0.803 | 0.121 | 0.180 |
-| ss, 1.08 V, -40 C | B to Y | positive unate |  | 1.962 | 0.796 | 0.121 | 0.180 |
-| ss, 1.08 V, -40 C | S to Y | positive unate | !A&B | 2.051 | 0.856 | 0.121 | 0.180 |
-| ss, 1.08 V, -40 C | S to Y | negative unate | A&!B | 2.055 | 0.788 | 0.121 | 0.180 |
+| tt, 1.20 V, 25 C | A to Y | positive unate |  | 0.194 | 0.339 | 0.065 | 0.086 |
+| tt, 1.20 V, 25 C | B to Y | positive unate |  | 0.207 | 0.334 | 0.065 | 0.086 |
+| tt, 1.20 V, 25 C | S to Y | positive unate | !A&B | 0.286 | 0.366 | 0.065 | 0.086 |
+| tt, 1.20 V, 25 C | S to Y | negative unate | A&!B | 0.289 | 0.323 | 0.065 | 0.086 |
+| ss, 1.08 V, 125 C | A to Y | positive unate |  | 0.352 | 0.568 | 0.104 | 0.149 |
+| ss, 1.08 V, 125 C | B to Y | positive unate |  | 0.373 | 0.559 | 0.105 | 0.149 |
+| ss, 1.08 V, 125 C | S to Y | positive unate | !A&B | 0.468 | 0.614 | 0.105 | 0.149 |
+| ss, 1.08 V, 125 C | S to Y | negative unate | A&!B | 0.477 | 0.551 | 0.104 | 0.149 |
+| ss, 1.08 V, -40 C | A to Y | positive unate |  | 1.620 | 0.548 | 0.151 | 0.125 |
+| ss, 1.08 V, -40 C | B to Y | positive unate |  | 1.654 | 0.538 | 0.152 | 0.125 |
+| ss, 1.08 V, -40 C | S to Y | positive unate | !A&B | 1.765 | 0.596 | 0.152 | 0.125 |
+| ss, 1.08 V, -40 C | S to Y | negative unate | A&!B | 1.777 | 0.532 | 0.151 | 0.125 |
 | kit tt, 1.20 V, 25 C | A0 to X | positive unate |  | 0.166 | 0.194 | 0.066 | 0.067 |
 | kit tt, 1.20 V, 25 C | A1 to X | positive unate |  | 0.162 | 0.194 | 0.069 | 0.068 |
 | kit tt, 1.20 V, 25 C | S to X | positive unate | (!A0 * A1) | 0.165 | 0.199 | 0.065 | 0.062 |
@@ -52,9 +52,9 @@ Slews are 20% to 80%. The kit's X2 and X4 tables have no 23.4 fF index, so their
 
 | Corner | Urmux | least and greatest state | Kit |
 |---|---|---|---|
-| tt, 1.20 V, 25 C | 234.6 | 170.2 to 287.5 | 309.3 |
-| ss, 1.08 V, 125 C | 1156.1 | 397.8 to 1753.8 | 1363.3 |
-| ss, 1.08 V, -40 C | 9.4 | 4.2 to 12.6 |  |
+| tt, 1.20 V, 25 C | 280.7 | 219.2 to 330.6 | 309.3 |
+| ss, 1.08 V, 125 C | 1288.3 | 398.5 to 2017.5 | 1363.3 |
+| ss, 1.08 V, -40 C | 11.0 | 4.1 to 15.9 |  |
 
 ## Devices
 
@@ -62,9 +62,9 @@ Slews are 20% to 80%. The kit's X2 and X4 tables have no 23.4 fF index, so their
 |---|---|---|
 | MN0 | sg13_lv_nmos | 0.5/0.13 |
 | MP0 | sg13_lv_pmos | 0.75/0.13 |
-| MA, MB, MN1 | sg13_lv_nmos | 1.45/0.13 |
-| MP1 | sg13_lv_pmos | 0.15/0.26 |
-| MK | sg13_lv_pmos | 0.6/0.25 |
+| MA, MB, MN1, MN4 | sg13_lv_nmos | 1.45/0.13 |
+| MP1 | sg13_lv_pmos | 0.15/0.13 |
+| MK | sg13_lv_pmos | 0.45/0.25 |
 | MN2, MN3 | sg13_lv_nmos | 0.75/0.13 |
 | MP2, MP3 | sg13_lv_pmos | 1.1/0.13 |
 
