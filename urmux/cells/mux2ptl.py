@@ -43,7 +43,7 @@ def draw(name, params):
     if r["wn"] < p["wn_out"]:
         raise t.TemplateError(f"{name}: I1's NMOS must be at least as wide as I2's")
     if r["nmos_fingers"] > 2:
-        raise t.TemplateError(f"{name}: I1's NMOS can be drawn in one or two fingers, not {r['nmos_fingers']}")
+        raise t.TemplateError(f"{name}: I1's NMOS takes one or two fingers, not {r['nmos_fingers']}")
     n0, top = t.NMOS_BOTTOM, t.PMOS_TOP
     enc = t.ACTIV_ENCLOSES_CONT
     n_lo = t.SIGNAL_M1_BOTTOM + END
@@ -61,12 +61,11 @@ def draw(name, params):
     need = strip_end + HALF + enc + t.PACTIV_SIDE_KEEPOUT
     sites = -(-(need - SLIDE_MAX) // t.SITE_WIDTH)
     slide = max(0, need - sites * t.SITE_WIDTH)
-    X_A, X_MA, X_X, X_MB, X_B, X_XB = (x - slide for x in PASS_COLUMNS)
+    X_A, X_MA, X_X, X_MB, X_B, x_first = (x - slide for x in PASS_COLUMNS)
     d = CellDrawing(name, sites)
     d.frame()
 
     # place the restorer strip from the keeper and I1 lengths
-    x_first = X_XB
     X_XB = x_first + extra_nmos
     nmos_gate = x_first + t.CONTACTED_PITCH // 2
     x_i1 = X_XB + to_gate + lp_half
