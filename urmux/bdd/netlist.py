@@ -29,7 +29,7 @@ STYLES = {
             "strong_cell": "urmux_mux2ptl_2", "strong_inverter": ("urmux_inv_4", "A", "Y"),
             "buffer": ("urmux_buf_2", "A", "Y"),
             "transistors": 9, "tie_transistors": 2, "inverter_transistors": 2,
-            "strong_cell_transistors": 11, "strong_inverter_transistors": 8, "buffer_transistors": 6},
+            "strong_cell_transistors": 12, "strong_inverter_transistors": 8, "buffer_transistors": 6},
     "tg": {"cell": "urmux_mux2tg_1", "pins": ("A", "B", "S", "Y"), "tiehi": ("urmux_tiehi", "HI"),
            "tielo": ("urmux_tielo", "LO"), "inverter": ("urmux_inv_1", "A", "Y"),
            "transistors": 10, "tie_transistors": 2, "inverter_transistors": 2},
