@@ -26,15 +26,15 @@ datasheets`) writes them from the committed Liberty files, LEF and schematics, a
 | `urmux_mux2_2` | Y = S ? B : A | as `urmux_mux2_1`, output inverter two fingers, 14 devices | 9 | 4.32 | 19.958 |
 | `urmux_inv_4` | Y = !A | inverter, four fingers | 7 | 3.36 | 15.523 |
 | `urmux_buf_2` | Y = A | input inverter, output inverter two fingers | 6 | 2.88 | 13.306 |
-| `urmux_mux2ptl_2` | Y = S ? B : A | as `urmux_mux2ptl_1`, output inverter two fingers, 11 devices | 11 | 5.28 | 24.394 |
+| `urmux_mux2ptl_2` | Y = S ? B : A | as `urmux_mux2ptl_1`, NMOS of I1 and output inverter two fingers, 12 devices | 12 | 5.76 | 26.611 |
 
 The areas are the figures `CELL.area_um2` of `signoff run signoff/urmux.toml` at commit 392352e,
 which also passed drc, abutment, lvs, pex, lef and original for all nine cells, at commit
-07304b7 for `urmux_mux2_2`, `urmux_inv_4` and `urmux_buf_2`, and at commit 7d8c839 for
+07304b7 for `urmux_mux2_2`, `urmux_inv_4` and `urmux_buf_2`, and at commit 65fa095 for
 `urmux_mux2ptl_2`. The kit's
 `sg13g2_mux2_1` is 4.80 um by 3.78 um (18.144 um2). `urmux_mux2_1` is 2% smaller than it and
 `urmux_mux2ptl_1` is 22% larger, so the pass-transistor cell misses its area goal (see below).
-`urmux_mux2ptl_2` is 22% larger than the kit's `sg13g2_mux2_2` (19.958 um2) and misses its goal
+`urmux_mux2ptl_2` is 33% larger than the kit's `sg13g2_mux2_2` (19.958 um2) and misses its goal
 too.
 
 ## Devices
@@ -57,8 +57,9 @@ too.
 | `urmux_inv_4` | N, P in four fingers | A | 4 x 0.80/0.13, 4 x 1.20/0.13 |
 | `urmux_buf_2` | input inverter N, P | A | 0.64/0.13, 0.96/0.13 |
 | `urmux_buf_2` | output inverter N, P in two fingers | YB | 2 x 0.80/0.13, 2 x 1.20/0.13 |
-| `urmux_mux2ptl_2` | select inverter, pass devices and I1 as in `urmux_mux2ptl_1` | | |
-| `urmux_mux2ptl_2` | keeper MK | XB | 0.60/0.25 |
+| `urmux_mux2ptl_2` | select inverter and pass devices as in `urmux_mux2ptl_1` | | |
+| `urmux_mux2ptl_2` | I1 N in two fingers, P | X | 2 x 1.45/0.13, 0.15/0.13 |
+| `urmux_mux2ptl_2` | keeper MK | XB | 0.45/0.25 |
 | `urmux_mux2ptl_2` | I2 N, P in two fingers | XB | 2 x 0.75/0.13, 2 x 1.10/0.13 |
 
 ## Pins
@@ -71,7 +72,7 @@ too.
 | `urmux_mux2_2` | S 0.72, A 1.20, B 2.64, Y 3.60 |
 | `urmux_inv_4` | A 0.24, Y 1.20 (its Metal1 also reaches the track at 2.16) |
 | `urmux_buf_2` | A 0.24, Y 1.68 |
-| `urmux_mux2ptl_2` | S 0.72, A 1.68, B 2.64, Y 4.56 |
+| `urmux_mux2ptl_2` | S 0.72, A 1.68, B 2.64, Y 5.04 |
 | `urmux_tiehi`, `urmux_tielo` | HI or LO 1.20 |
 
 VDD and VSS are the rails of every cell. Neither tie cell connects a gate to a rail. The tap and
@@ -150,9 +151,10 @@ signal pins in all four orientations. The earlier layout of S, kept as the fault
 rows, of the cells with more than one finger, are the output of the same command at commit
 07304b7, where `tests/test_pinaccess.py` again found the same points with OpenROAD on all 20
 signal pins. The fewest points of a new pin are the two of A and B of `urmux_mux2_2`, which are
-drawn as in `urmux_mux2_1`. The four rows of `urmux_mux2ptl_2` are the output of the same
-command at commit 7d8c839, where `make pinaccess` passed with no access row in `signoff/pending`.
-Its S has two points, as S of `urmux_mux2ptl_1`, and its Y four.
+drawn as in `urmux_mux2_1`. The four rows of `urmux_mux2ptl_2` are the output of `make
+pinaccess` at commit c659df5, which passed with no access row in `signoff/pending`, and
+`.venv/bin/python -m pytest -q tests` at commit 65fa095 found the same points with OpenROAD in
+`tests/test_pinaccess.py`. Its S has two points, as S of `urmux_mux2ptl_1`, and its Y four.
 
 | Cell | Pin | Access points in N (x, y in um) | N | FN | FS | S |
 |---|---|---|---|---|---|---|
@@ -179,7 +181,7 @@ Its S has two points, as S of `urmux_mux2ptl_1`, and its Y four.
 | `urmux_mux2ptl_2` | A | (1.68, 0.63), (1.68, 1.05), (1.68, 1.47) | 3 | 3 | 3 | 3 |
 | `urmux_mux2ptl_2` | B | (2.64, 0.63), (2.64, 1.05), (2.64, 1.47) | 3 | 3 | 3 | 3 |
 | `urmux_mux2ptl_2` | S | (0.72, 2.31), (0.72, 2.73) | 2 | 2 | 2 | 2 |
-| `urmux_mux2ptl_2` | Y | (4.56, 1.47), (4.56, 1.89), (4.56, 2.31), (4.56, 2.73) | 4 | 4 | 4 | 4 |
+| `urmux_mux2ptl_2` | Y | (5.04, 1.47), (5.04, 1.89), (5.04, 2.31), (5.04, 2.73) | 4 | 4 | 4 | 4 |
 
 ## Static CMOS MUX2
 
@@ -235,21 +237,22 @@ y = 1.145 to 3.385 um, the room that the rail straps of the new source column le
 five access points where `urmux_mux2_1` has nine. The pins S, A and B are drawn as in
 `urmux_mux2_1`.
 
-`urmux_mux2ptl_2` is `urmux_mux2ptl_1` with a second finger of I2 and a rail source column right
-of Y. A poly bar at the height of XB's route to I2 joins the second output gate to the first. XB
-ends 0.045 um left of Y's drain column, so the Y wiring rises 0.18 um right of that end (from
-x = 4.365 um) and widens between the diffusions into pin Y on the track at x = 4.56 um. The pin
-spans y = 1.125 to 3.15 um, the room that the rail straps of the new source column leave it, and
-has four access points. Drawn where `urmux_mux2ptl_1` has them, the diffusion of the second
-finger would end 5.00 um from the left edge, and with the side keep-out of P+ diffusion (0.31 um)
-the cell would need 5.31 um, 0.03 um more than eleven sites. The generator therefore slides the
-pass pair, the keeper and the restorer strip left by the amount that the last site lacks, into the
-room beside the select inverter. They can slide
-0.115 um at most, because the keeper's diffusion must stay 0.21 um from the select inverter's
-PMOS, and a cell that needs more takes another site. In `urmux_mux2ptl_1` nothing slides.
-`tests/test_fingers.py` compares every shape and label of `urmux_mux2ptl_1` with a listing
-written from the generator of commit 00842c5, before the fingers, and they are equal. The pins
-S, A and B are drawn as in `urmux_mux2ptl_1`.
+The pass-transistor MUX2 with two output fingers has a second finger of I2 and a rail source
+column right of Y. A poly bar at the height of XB's route to I2 joins the second output gate to
+the first. XB ends 0.045 um left of Y's drain column, so the Y wiring rises 0.18 um right of that
+end and widens between the diffusions into pin Y on a Metal2 track, within the room that the rail
+straps of the new source column leave it. Pin Y takes the first track that is not left of the first
+output drain column, which is the track at x = 4.56 um unless I1 has a second NMOS finger. With
+I1 as in `urmux_mux2ptl_1`, the diffusion of the second output finger would end 5.00 um from the
+left edge, and with the side keep-out of P+ diffusion (0.31 um) the cell would need 5.31 um, 0.03
+um more than eleven sites. The generator therefore slides the pass pair, the keeper and the
+restorer strip left by the amount that the last site lacks, into the room beside the select
+inverter. They can slide 0.115 um at most, because the keeper's diffusion must stay 0.21 um from
+the select inverter's PMOS, and a cell that needs more takes another site. In `urmux_mux2ptl_1`
+and `urmux_mux2ptl_2` nothing slides. `urmux_mux2ptl_2` also has a second NMOS finger in I1,
+whose layout is described under Two output fingers below. `tests/test_fingers.py` compares every
+shape and label of `urmux_mux2ptl_1` with a listing written from the generator of commit 00842c5,
+before the fingers, and they are equal. The pins S, A and B are drawn as in `urmux_mux2ptl_1`.
 
 ## Restoring pass-transistor MUX2
 
@@ -306,13 +309,97 @@ cross two Metal1 walls, which the drawn topology does not do. The goal stays ope
 
 ### Two output fingers
 
-`urmux_mux2ptl_2` keeps the select inverter, the pass devices and I1 of `urmux_mux2ptl_1`, which
-already fill the NMOS region, and differs in I2 and the keeper. XB carries both output gates, and
-at ss and -40 C, where X sits only about 60 mV above I1's switching point, the time X takes to
-restore is set by the current of I1's NMOS into the load of XB. The sizes were chosen with the
-deck of `ptl_swing` at ss_cold as `signoff sim signoff/urmux.toml ptl_swing --corner ss_cold` writes
-it, on the extracted cell, in runs that were not committed. Where a size was tried without
-redrawing, the extracted netlist was edited to it.
+`urmux_mux2ptl_2` keeps the select inverter and the pass devices of `urmux_mux2ptl_1`, which
+already fill the NMOS region, and differs in I1, the keeper and I2. I2 has two fingers of
+0.75/1.10 um, together about the output stage of the kit's `sg13g2_mux2_2` (1.48/2.24 um in two
+fingers). I1 has its NMOS in two fingers of 1.45/0.13 um and one PMOS of 0.15/0.13 um, and the
+keeper is 0.45/0.25 um.
+
+XB carries both output gates. At ss and -40 C, where X sits only about 60 mV above I1's switching
+point, the time X takes to restore is set by the current of I1's NMOS into the load of XB, and the
+falling output waits for I1's PMOS to lift XB against the output fingers. The second NMOS finger
+doubles the current that pulls XB down, and the short PMOS lifts XB sooner, so the cell drives
+harder than `urmux_mux2ptl_1` on both edges (see Drive strengths beside the kit).
+
+The restore margin decided the PMOS. The second gate on X lowers the level that the pass device
+alone gives X 1 ns after a step on A at ss and -40 C, from 0.546 V in the cell of commit 7d8c839
+to 0.527 V. With I1's PMOS also
+in two fingers of 0.15/0.26 um, the switching point stays at 0.483 V and the restore margin is
+44 mV, under the 50 mV limit. The PMOS is already as narrow as the kit allows, and a longer one
+hardly moves the switching point (0.483, 0.482 and 0.481 V at 0.30, 0.34 and 0.38 um in two
+fingers). One PMOS of 0.15/0.26 um lowers it to 0.470 V, a 57 mV margin, but then the falling
+output is about 20% slower than that of `urmux_mux2ptl_1`. One PMOS of 0.15/0.13 um switches at
+0.467 V at ss and -40 C and still lifts XB fast enough that the falling output is about 30% faster
+than that of `urmux_mux2ptl_1` at tt. At sf, where the PMOS is fast, it switches at 0.494 V, 62 mV
+under the level of X.
+
+The keeper then sets the restore time with mismatch. A wider keeper closes the loop sooner once
+XB starts to fall, but a falling A or B must pull X down against it, which slows the falling output
+and raises the capacitance of A and B. The keeper of 0.45/0.25 um leaves the worst of 30 samples
+0.49 ns under the 3.0 ns limit, more than the 0.3 ns by which the worst sample moves when the
+extracted devices are renumbered (see below).
+
+The sizes were chosen in runs that were not committed. The margins come from the restorer bench
+on the schematic. The delays are A to Y at 0.0966 ns input slew and 23.4 fF, the slower of the two
+side states, from the characteriser's table deck on the extracted netlists, as a ratio to
+`urmux_mux2ptl_1` (below 1 is faster). The restore times come from `signoff sim signoff/urmux.toml
+ptl_swing --corner ss_cold --samples 30 --at temp=-40 -j 2`. Where a size was tried without
+redrawing, the extracted netlist was edited to it. Every run has I2 in two fingers of
+0.75/1.10 um and I1's NMOS in two fingers of 1.45/0.13 um.
+
+| I1 PMOS (um) | Keeper (um) | Netlist | Sites | Restore margin, ss / sf, -40 C (mV) | Rise, tt / ss_cold | Fall, tt / ss_cold | X restore, no mismatch (ns) | Worst of 30 samples (ns) |
+|---|---|---|---|---|---|---|---|---|
+| 2 x 0.15/0.26 | 0.30/0.25 | drawn, both devices of I1 in two fingers | 13 | 44 / 60 | 0.890 / 0.973 | 0.753 / 0.754 | not run | not run |
+| 0.15/0.26 | 0.30/0.25 | first row's, one PMOS removed | not drawn | 57 / 80 | 0.867 / 0.945 | 1.202 / 1.218 | not run | not run |
+| 0.15/0.13 | 0.30/0.25 | second row's, PMOS shortened | not drawn | 60 / 62 | 0.857 / 0.920 | 0.677 / 0.783 | not run | not run |
+| 0.15/0.13 | 0.30/0.25 | drawn | 12 | 60 / 62 | 0.858 / 0.919 | 0.681 / 0.788 | 1.993 | 2.705 (sample 9) |
+| 0.15/0.13 | 0.60/0.25 | drawn | 12 | 60 / 62 | 0.869 / 0.891 | 0.722 / 0.837 | 1.770 | 2.488 (sample 16) |
+| 0.15/0.13 | 0.45/0.25 | drawn | 12 | 60 / 62 | 0.863 / 0.900 | 0.701 / 0.812 | 1.843 | 2.510 (sample 9) |
+
+The first row was drawn by a generator that placed both devices of I1 in two fingers and was not
+committed. The cell has the sizes of the last row. Its restore margins in the table below equal
+those of the sizing runs.
+
+The second NMOS finger of I1 lies left of XB, so the restorer strip reads
+V | X | XB | X | V | XB | Y | XB | V. Its gate carries no PMOS and ends in the poly jog of X, which
+runs on under XB to the gate of I1 that has one. The new rail column has only a VSS strap, so XB's
+Metal1 route to the keeper crosses it between the diffusions. The finger adds one contacted pitch
+(0.51 um) to the strip, and the PMOS of 0.13 um length takes 0.13 um less than one of 0.26 um, so
+the diffusion ends 5.38 um from the left edge. With the side keep-out of P+ diffusion the cell
+needs 5.69 um, which twelve sites hold without sliding. The first output drain column lies at
+x = 4.72 um, so pin Y moves to the Metal2 track at x = 5.04 um. The pin spans y = 1.155 to
+3.12 um between the rail straps of the second output finger's source column and has four access
+points.
+
+The restorer margins of both cells, printed by `python -m urmux.restorer --cells
+urmux_mux2ptl_1,urmux_mux2ptl_2 --workers 1` at commit c659df5, are these for `urmux_mux2ptl_2`.
+The rows of `urmux_mux2ptl_1` equal the table of the section above. The restore margin is
+smallest at ss and -40 C (60 mV, as for `urmux_mux2ptl_1`), and at sf and -40 C it is 17 mV
+smaller than that of `urmux_mux2ptl_1`, because the short PMOS is strong at sf.
+
+| Corner | VDD (V) | T (C) | I1 switching point (V) | X at 1 ns (V) | X in the fight (V) | Restore margin (mV) | Fight margin (mV) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.20 | -40 | 0.494 | 0.715 | 0.074 | 222 | 420 |
+| tt | 1.20 | 25 | 0.466 | 0.761 | 0.071 | 296 | 394 |
+| tt | 1.20 | 125 | 0.419 | 0.831 | 0.079 | 412 | 341 |
+| ss | 1.08 | -40 | 0.467 | 0.527 | 0.062 | 60 | 405 |
+| ss | 1.08 | 25 | 0.447 | 0.551 | 0.059 | 104 | 388 |
+| ss | 1.08 | 125 | 0.409 | 0.655 | 0.064 | 247 | 344 |
+| sf | 1.08 | -40 | 0.494 | 0.556 | 0.078 | 62 | 415 |
+| sf | 1.08 | 25 | 0.469 | 0.598 | 0.074 | 129 | 394 |
+| sf | 1.08 | 125 | 0.426 | 0.686 | 0.082 | 260 | 344 |
+
+The cell's area is 26.611 um2 against the goal of 19.958 um2 (the kit's `sg13g2_mux2_2`), 33%
+over, in twelve sites where the goal allows nine. Twelve sites are the fewest that hold the
+second NMOS finger of I1. The goal stays open in `signoff/pending`.
+
+#### Sizing of commit 7d8c839 (history)
+
+The cell of commit 7d8c839 kept the select inverter, the pass devices and I1 of
+`urmux_mux2ptl_1` and differed in I2 and the keeper. Its sizes were chosen with the deck of
+`ptl_swing` at ss_cold as `signoff sim signoff/urmux.toml ptl_swing --corner ss_cold` writes it, on
+the extracted cell, in runs that were not committed. Where a size was tried without redrawing, the
+extracted netlist was edited to it.
 
 | I2 fingers (um) | Keeper (um) | Netlist | X restore, no mismatch (ns) | Worst of 30 samples (ns) |
 |---|---|---|---|---|
@@ -330,25 +417,23 @@ On the first drawn cell, a keeper 0.15 or 0.20 um long instead of 0.25 um moved 
 samples 9, 16 and 28 by less than 0.05 ns, and I1's PMOS 0.30 or 0.34 um long instead of 0.26 um
 made it slower by up to 0.03 ns. Redrawing renumbers the extracted devices, and each device then
 draws other mismatch, so the same sizes gave 2.910 ns on one netlist and 2.627 ns on the other.
-The worst of 30 samples is therefore known only to about 0.3 ns. The cell has the sizes of the
-seventh row, the two fingers of 0.75/1.10 um together about the output stage of the kit's
-`sg13g2_mux2_2` (1.48/2.24 um in two fingers), and a keeper of 0.60/0.25 um. Of the drawn cells
-it has the shortest restore time, with and without mismatch.
+The worst of 30 samples is therefore known only to about 0.3 ns. The cell of that commit had the
+sizes of the seventh row and, of the cells drawn then, the shortest restore time, with and without
+mismatch.
 
-The wider keeper has a price. A falling A or B must pull X down against it, and with the keeper
-twice as wide their capacitance, the charge that the driving ramp delivers, is 22.8 and 23.0 fF
+The wider keeper had a price. A falling A or B must pull X down against it, and with the keeper
+twice as wide their capacitance, the charge that the driving ramp delivers, was 22.8 and 23.0 fF
 at tt where `urmux_mux2ptl_1` has 14.7 and 14.9 fF. At the input slew of 0.0966 ns the falling
-output is slower than that of `urmux_mux2ptl_1` at every load of the table, because the keeper
+output was slower than that of `urmux_mux2ptl_1` at every load of the table, because the keeper
 fights longer and I1, the same as in the one-finger cell, lifts XB with its 0.15 um PMOS against
-two output fingers. The rising output is faster than that of `urmux_mux2ptl_1` only from about
+two output fingers. The rising output was faster than that of `urmux_mux2ptl_1` only from about
 65 fF at tt and 180 fF at ss and -40 C. An I1 with its NMOS in two fingers and a PMOS twice as
-strong would lift XB faster at the same switching point. A sketch of that strip needs one or two
-more sites, and it was not drawn.
+strong would lift XB faster at the same switching point. That cell was not drawn then.
 
 The restorer margins of both cells, printed by `python -m urmux.restorer --workers 2` at commit
-7d8c839, are these for `urmux_mux2ptl_2`. The rows of `urmux_mux2ptl_1` equal the table
-above. The fight margin is 41 to 56 mV smaller than that of `urmux_mux2ptl_1`, because of the
-wider keeper, and the restore margin is again smallest at ss and -40 C.
+7d8c839, were these for that `urmux_mux2ptl_2`. The rows of `urmux_mux2ptl_1` equal the table
+above. The fight margin was 41 to 56 mV smaller than that of `urmux_mux2ptl_1`, because of the
+wider keeper, and the restore margin was again smallest at ss and -40 C.
 
 | Corner | VDD (V) | T (C) | I1 switching point (V) | X at 1 ns (V) | X in the fight (V) | Restore margin (mV) | Fight margin (mV) |
 |---|---|---|---|---|---|---|---|
@@ -362,8 +447,7 @@ wider keeper, and the restore margin is again smallest at ss and -40 C.
 | sf | 1.08 | 25 | 0.465 | 0.608 | 0.100 | 144 | 364 |
 | sf | 1.08 | 125 | 0.416 | 0.701 | 0.110 | 285 | 306 |
 
-The cell's area is 24.394 um2 against the goal of 19.958 um2 (the kit's `sg13g2_mux2_2`), 22%
-over, in eleven sites where the goal allows nine. The goal stays open in `signoff/pending`.
+That cell's area was 24.394 um2, 22% over the goal of 19.958 um2, in eleven sites.
 
 The swing bench `benches/ptl_swing.sp` and its results are described in `doc/ptl_swing.md`.
 
@@ -449,8 +533,9 @@ characterisation grid meets the kit's (0.0966 ns input slew, 23.4 fF load). Dela
 (A0 to X for `sg13g2_mux2_2`, A to X for `sg13g2_buf_2`), without a `when` condition. The input
 capacitance is each file's `capacitance` of the pin, and the leakage its `cell_leakage_power`. The
 Urmux figures come from the committed Liberty files of commit 07304b7, written by `make`
-(`python -m urmux.characterize`), those of `urmux_mux2ptl_2` from the files of commit 6e93b4d,
-written by the same command with two workers (`--workers 2`), and the kit's from `sg13g2_stdcell_typ_1p20V_25C.lib` and
+(`python -m urmux.characterize`), those of `urmux_mux2ptl_2` from the files of commit b0bb8dd,
+written by the same command with two workers (`--workers 2`) and copied by `make views`, and the
+kit's from `sg13g2_stdcell_typ_1p20V_25C.lib` and
 `sg13g2_stdcell_slow_1p08V_125C.lib` in `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib`. The
 kit's X2 and X4 tables have no 23.4 fF index (their loads run 1, 46.8 fF and 1, 93.6 fF), so
 their delays are interpolated linearly in load at the index slew, as a table lookup does. The kit
@@ -460,20 +545,20 @@ ships no Liberty at ss, 1.08 V and -40 C.
 |---|---|---|---|---|---|
 | tt, 1.20 V, 25 C | `urmux_mux2_2` | 19.958 | 0.153 / 0.176 | A 2.95, B 3.17, S 5.82 | 212 |
 | tt, 1.20 V, 25 C | `sg13g2_mux2_2` | 19.958 | 0.166 / 0.194 | A0 2.77, A1 2.88, S 5.04 | 309 |
-| tt, 1.20 V, 25 C | `urmux_mux2ptl_2` | 24.394 | 0.233 / 0.574 | A 22.76, B 23.03, S 5.37 | 235 |
+| tt, 1.20 V, 25 C | `urmux_mux2ptl_2` | 26.611 | 0.194 / 0.339 | A 17.17, B 17.07, S 5.38 | 281 |
 | tt, 1.20 V, 25 C | `urmux_inv_4` | 15.523 | 0.061 / 0.057 | 13.09 | 196 |
 | tt, 1.20 V, 25 C | `sg13g2_inv_4` | 10.886 | 0.054 / 0.053 | 11.22 | 252 |
 | tt, 1.20 V, 25 C | `urmux_buf_2` | 13.306 | 0.117 / 0.120 | 3.50 | 165 |
 | tt, 1.20 V, 25 C | `sg13g2_buf_2` | 9.072 | 0.128 / 0.128 | 2.62 | 182 |
 | ss, 1.08 V, 125 C | `urmux_mux2_2` | 19.958 | 0.228 / 0.264 | A 2.84, B 3.06, S 5.63 | 1224 |
 | ss, 1.08 V, 125 C | `sg13g2_mux2_2` | 19.958 | 0.240 / 0.281 | A0 2.60, A1 2.70, S 4.63 | 1363 |
-| ss, 1.08 V, 125 C | `urmux_mux2ptl_2` | 24.394 | 0.421 / 0.971 | A 23.88, B 24.12, S 5.18 | 1156 |
+| ss, 1.08 V, 125 C | `urmux_mux2ptl_2` | 26.611 | 0.352 / 0.568 | A 17.39, B 17.24, S 5.19 | 1288 |
 | ss, 1.08 V, 125 C | `urmux_inv_4` | 15.523 | 0.079 / 0.074 | 12.57 | 1300 |
 | ss, 1.08 V, 125 C | `sg13g2_inv_4` | 10.886 | 0.075 / 0.073 | 10.55 | 1226 |
 | ss, 1.08 V, 125 C | `urmux_buf_2` | 13.306 | 0.165 / 0.170 | 3.40 | 911 |
 | ss, 1.08 V, 125 C | `sg13g2_buf_2` | 9.072 | 0.182 / 0.181 | 2.45 | 882 |
 | ss, 1.08 V, -40 C | `urmux_mux2_2` | 19.958 | 0.232 / 0.274 | A 2.80, B 3.02, S 5.65 | 8.13 |
-| ss, 1.08 V, -40 C | `urmux_mux2ptl_2` | 24.394 | 1.898 / 0.803 | A 21.77, B 21.82, S 5.21 | 9.37 |
+| ss, 1.08 V, -40 C | `urmux_mux2ptl_2` | 26.611 | 1.620 / 0.548 | A 17.81, B 17.55, S 5.21 | 10.98 |
 | ss, 1.08 V, -40 C | `urmux_inv_4` | 15.523 | 0.084 / 0.080 | 12.63 | 5.49 |
 | ss, 1.08 V, -40 C | `urmux_buf_2` | 13.306 | 0.168 / 0.175 | 3.41 | 5.82 |
 
@@ -482,7 +567,25 @@ capacitance and less leakage. `urmux_inv_4` is 43% larger than `sg13g2_inv_4` an
 slower into 23.4 fF, with 17% to 19% more input capacitance. Its fingers are 0.80/1.20 um against
 the kit's 0.74/1.12 um, and the side keep-out of P+ diffusion on the tall row costs it a seventh
 site. `urmux_buf_2` is 47% larger than `sg13g2_buf_2` and 6% to 9% faster, with 34% to 39% more
-input capacitance. `urmux_mux2ptl_2` is 22% larger than `sg13g2_mux2_2`, 40% to 75% slower from A
-rising and 3.0 to 3.5 times slower falling, and its A and B take eight to nine times the kit's
-input capacitance, for the reasons given under Two output fingers. It leaks 15% to 24% less. At
-ss and -40 C its rising output takes 1.898 ns, beside 1.801 ns for `urmux_mux2ptl_1`.
+input capacitance. `urmux_mux2ptl_2` is 33% larger than `sg13g2_mux2_2`, 17% to 47% slower from A
+rising and 1.7 to 2.0 times slower falling, and its A and B take six to seven times the kit's
+input capacitance, for the reasons given under Restoring pass-transistor MUX2. It leaks 5% to 9%
+less.
+
+`urmux_mux2ptl_2` drives harder than `urmux_mux2ptl_1` on both edges at every load of the table
+and at all three corners. The next table gives its A to Y delay at 0.0966 ns input slew as a
+ratio to that of `urmux_mux2ptl_1`, from the same Liberty files of commit b0bb8dd, in which the
+cells other than `urmux_mux2ptl_2` are the same as in those of commit cdfb1a8. The gain is smallest on the rising
+output at ss and -40 C, where both cells wait for X to climb through the pass device to I1's
+switching point. There the rising output takes 1.620 ns into 23.4 fF, beside 1.801 ns for
+`urmux_mux2ptl_1`. The price is 20% more area, 1.3 to 1.4 times the leakage and 15% to 26% more
+fall capacitance on A and B, because of the second gate of I1 on X and the wider keeper.
+
+| Corner | Edge | 1 fF | 23.4 fF | 64.8 fF | 180 fF | 300 fF |
+|---|---|---|---|---|---|---|
+| tt, 1.20 V, 25 C | rise | 0.885 | 0.863 | 0.826 | 0.782 | 0.764 |
+| tt, 1.20 V, 25 C | fall | 0.703 | 0.701 | 0.704 | 0.720 | 0.736 |
+| ss, 1.08 V, 125 C | rise | 0.882 | 0.863 | 0.830 | 0.785 | 0.765 |
+| ss, 1.08 V, 125 C | fall | 0.698 | 0.699 | 0.703 | 0.721 | 0.738 |
+| ss, 1.08 V, -40 C | rise | 0.905 | 0.900 | 0.890 | 0.866 | 0.847 |
+| ss, 1.08 V, -40 C | fall | 0.824 | 0.812 | 0.807 | 0.809 | 0.815 |

@@ -60,30 +60,34 @@ the 3.0 ns limit. Before I2 and the keeper were sized for the chain (commit 7806
 1.972 ns and 2.712 ns. The 1.0 ns stretch limit is missed at ss from -40 to 25 C and at sf at
 -40 C.
 
-The values of `urmux_mux2ptl_2` come from the same kind of run at commit 7d8c839, which left the
-figures of `urmux_mux2ptl_1` above unchanged, and the last column from the restorer bench at that
-commit.
+The values of `urmux_mux2ptl_2` come from `signoff run signoff/urmux.toml -j 2` at commit
+65fa095, with I1's NMOS in two fingers, a 0.15/0.13 um PMOS in I1 and a 0.45/0.25 um keeper. The
+same run left the levels of `urmux_mux2ptl_1` above unchanged and its restore times within 1.5 ps
+of them. The last column comes from the restorer bench at commit c659df5, which has the same
+schematic.
 
 | Corner | VDD (V) | T (C) | X high (of VDD) | X low (of VDD) | Y high | Y low | X restore (ns) | X at 1 ns, no keeper (V) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.20 | -40 | 1.0000 | 3.3e-08 | 1.0000 | 5.8e-09 | 0.409 | 0.727 |
-| tt | 1.20 | 25 | 1.0000 | 1.4e-07 | 1.0000 | 4.4e-08 | 0.324 | 0.774 |
-| tt | 1.20 | 125 | 1.0000 | 7.1e-06 | 1.0000 | 2.8e-06 | 0.265 | 0.847 |
-| ss | 1.08 | -40 | 1.0000 | 6.2e-09 | 1.0000 | 1.0e-09 | 2.043 | 0.546 |
-| ss | 1.08 | 25 | 1.0000 | 1.6e-08 | 1.0000 | 4.2e-09 | 1.032 | 0.581 |
-| ss | 1.08 | 125 | 1.0000 | 1.5e-06 | 1.0000 | 5.9e-07 | 0.552 | 0.669 |
-| sf | 1.08 | -40 | 1.0000 | 1.8e-08 | 1.0000 | 6.4e-09 | 1.150 | 0.574 |
-| sf | 1.08 | 25 | 1.0000 | 2.0e-07 | 1.0000 | 1.5e-07 | 0.677 | 0.608 |
-| sf | 1.08 | 125 | 1.0000 | 1.1e-05 | 1.0000 | 7.9e-06 | 0.416 | 0.701 |
+| tt | 1.20 | -40 | 1.0000 | 3.3e-08 | 1.0000 | 5.8e-09 | 0.426 | 0.715 |
+| tt | 1.20 | 25 | 1.0000 | 1.4e-07 | 1.0000 | 4.4e-08 | 0.361 | 0.761 |
+| tt | 1.20 | 125 | 1.0000 | 6.9e-06 | 1.0000 | 2.8e-06 | 0.318 | 0.831 |
+| ss | 1.08 | -40 | 1.0000 | 6.1e-09 | 1.0000 | 1.0e-09 | 1.843 | 0.527 |
+| ss | 1.08 | 25 | 1.0000 | 1.6e-08 | 1.0000 | 4.2e-09 | 0.996 | 0.551 |
+| ss | 1.08 | 125 | 1.0000 | 1.4e-06 | 1.0000 | 5.9e-07 | 0.595 | 0.655 |
+| sf | 1.08 | -40 | 1.0000 | 1.7e-08 | 1.0000 | 6.4e-09 | 1.083 | 0.556 |
+| sf | 1.08 | 25 | 1.0000 | 1.9e-07 | 1.0000 | 1.5e-07 | 0.678 | 0.598 |
+| sf | 1.08 | 125 | 1.0000 | 1.1e-05 | 1.0000 | 7.9e-06 | 0.458 | 0.686 |
 
 Every `ptl2_*` row holds. With 30 mismatch samples at ss, 1.08 V and -40 C, the longest restore
-time of X was 2.627 ns (sample 8), within the 3.0 ns limit, and the levels stayed within 7.0e-09
-VDD of the rails. With 30 samples at tt and each temperature, X settled at 0.999975 of VDD or more
-when high and at 9.4e-06 or less when low. The restore times without mismatch are slightly shorter
-than those of `urmux_mux2ptl_1`, because the wider keeper closes the loop sooner once XB starts to
-fall. Note that the worst of 30 samples depends on which mismatch each extracted device draws, and
-sizing runs with the same sizes on another extracted netlist gave 2.910 ns (see Two output fingers
-in the document Cells).
+time of X was 2.510 ns (sample 9), 0.49 ns within the 3.0 ns limit, where `urmux_mux2ptl_1` took
+2.575 ns (sample 5). The levels stayed within 7.0e-09 VDD of the rails. With 30 samples at tt and
+each temperature, X settled at 0.999967 of VDD or more when high and at 9.5e-06 or less when low.
+Without mismatch, X restores 0.21 ns sooner than in `urmux_mux2ptl_1` at ss and -40 C, because
+I1's second NMOS finger pulls XB down faster and the wider keeper then closes the loop sooner.
+Note that the worst of 30 samples depends on which mismatch each extracted device draws, and
+sizing runs of the earlier cell of commit 7d8c839 with the same sizes on two extracted netlists
+gave worst samples 0.28 ns apart (see Two output fingers in the document Cells). That cell
+restored X in 2.043 ns without mismatch and in 2.627 ns in its worst sample.
 
 `tests/test_ptl_swing.py` runs the bench at ss, 1.08 V and -40 C with its own models and the
 extracted netlists, writes the waveforms, and reads the restore time again by interpolating the
