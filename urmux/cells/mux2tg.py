@@ -184,5 +184,5 @@ def draw(name, params):
         d.metal1(columns[0] - HALF, y_p[0], y_track + HALF, y_p[1])
         d.pin("Y", y_track - HALF, y_n[0], y_track + HALF, y_p[1])
         return d
-    more_fingers(d, name, columns, X_XBG, h_xb, out_n, out_p, y_n, y_p)
+    more_fingers(d, name, columns, X_XBG, h_xb, out_n, out_p, y_n, y_p, y_track)
     return d
