@@ -10,8 +10,9 @@ The library so far holds the two central MUX2 cells, `urmux_mux2_1` (static CMOS
 tie cells `urmux_tiehi` and `urmux_tielo`, the tap and endcap cell `urmux_tap`, and the fill cells
 `urmux_fill_1`, `urmux_fill_2` and `urmux_fill_4`. Beside these central cells it holds the
 stronger drives `urmux_mux2_2` (static CMOS, output two fingers), `urmux_mux2ptl_2`
-(pass-transistor, output two fingers), `urmux_inv_4` and the buffer `urmux_buf_2`, and the
-transmission-gate MUX2 `urmux_mux2tg_1`, whose output is buffered by two inverters. The template is
+(pass-transistor, the NMOS of the restoring inverter and the output two fingers), `urmux_inv_4`
+and the buffer `urmux_buf_2`, and the transmission-gate MUX2 `urmux_mux2tg_1`, whose output is
+buffered by two inverters. The template is
 described in [doc/template.md](doc/template.md) and the cells in [doc/cells.md](doc/cells.md). Each
 cell has a one-page datasheet beside the kit cell of the same function and drive in `doc/cells/`.
 The command `urmux bdd` turns logic equations into a netlist of MUX2 cells, one per node of a
