@@ -186,24 +186,26 @@ unconnected in the database, and the `routed` LVS found 40 nets of the schematic
 The block has no clock and no timing constraint, so placement without timing loses nothing. Every
 other buffering and repair step runs as in `bdd_central`.
 
-The figures below are those that `make demo NUM_CORES=2` printed on this eight-core machine at
-commit 5bde415, with the library built by `make views` at commit 0acdeb6 just before, the flow
-restricted to two cores with `taskset -c 4,5`. Beside `f_tg`, the block gained seven port
-buffers and two tie cells, and its utilisation went from 71.9% (commit 43a736e) to 78.8%.
+The figures below are those that `make block-check BLOCK=bdd_demo NUM_CORES=2` printed on this
+eight-core machine at commit 519f263, with the committed views of that commit, which hold
+`urmux_mux2tg_1` and `urmux_mux2ptl_2` in twelve sites. Beside `f_tg`, the block gained seven port
+buffers and two tie cells since commit 43a736e, and the nine `urmux_mux2ptl_2` grew by a site each.
+Its utilisation went from 71.9% (commit 43a736e) to 78.8% with `f_tg` (commit 5bde415) and to 79.4%
+with the wider X2 cell.
 
 | Figure | Value |
 |---|---|
-| ORFS flow, wall time on 2 cores | 72 s |
-| sum of the step times | 31.9 s |
-| global route | 4.8 s |
-| detailed route | 11.4 s |
-| detailed-route iterations | 4 |
-| violations after each iteration | 2, 1, 1, 0 |
+| ORFS flow, wall time on 2 cores | 71 s |
+| sum of the step times | 30.8 s |
+| global route | 4.9 s |
+| detailed route | 8.7 s |
+| detailed-route iterations | 2 |
+| violations after each iteration | 5, 0 |
 | antenna violations (`check_antennas`) | 0 |
-| wire length | 3127 um |
+| wire length | 2977 um |
 | core area | 3459.5 um2 (12 rows of 130 sites) |
-| instance area, taps included, fill excluded | 2727.7 um2 |
-| utilisation, taps included | 78.8% |
+| instance area, taps included, fill excluded | 2747.6 um2 |
+| utilisation, taps included | 79.4% |
 | farthest point of a row from a tap in it | 14.40 um |
 | Icarus runs of the routed netlist | 512, 512, 64, 64 and 64 vectors, no mismatch |
 
@@ -220,16 +222,15 @@ buffers and two tie cells, and its utilisation went from 71.9% (commit 43a736e) 
 | `urmux_tiehi` | 5 |
 | `urmux_tielo` | 5 |
 | `urmux_tap` | 52 |
-| `urmux_fill_1` | 60 |
+| `urmux_fill_1` | 43 |
 | `urmux_fill_2` | 47 |
-| `urmux_fill_4` | 44 |
+| `urmux_fill_4` | 46 |
 
-`signoff run signoff/urmux.toml -j 2` on the same build, at commit 5bde415 and restricted to two
-cores with `taskset -c 4,5`, passed the `routed` check on this block with 16 of 16 items: every row
-cell of the library as drawn, `urmux_mux2tg_1` included, the kit's KLayout deck with no marker,
-and LVS of the extracted GDS. The whole run took 1018 s and ended `SIGNOFF OPEN`, with only the
-rows of `signoff/pending` failing (the two chain rows and the two area goals of the
-pass-transistor MUX2).
+`signoff run signoff/urmux.toml --only routed` on the same build, at commit 519f263, passed the
+`routed` check on this block with 16 of 16 items: every row cell of the library as drawn, the
+kit's KLayout deck with no marker, and LVS of the extracted GDS. At commit 5bde415, before the
+wider X2 cell, the whole `signoff run signoff/urmux.toml -j 2` took 1018 s and ended `SIGNOFF
+OPEN`, with only the rows of `signoff/pending` failing.
 
 ## Figures of `bdd_central`
 
