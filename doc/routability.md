@@ -6,11 +6,13 @@ style the highest achieved utilisation at which the detailed route ends with no 
 
 ## Method
 
-Each netlist is mapped with `urmux map` to three styles. `cmos` uses `urmux_mux2_1` and `ptl` uses
-`urmux_mux2ptl_1`, each with `urmux_tiehi` and `urmux_tielo`, and both are routed on the project's
-platform `urmux` as it is (Routed blocks, section Platform settings). `kit` uses `sg13g2_mux2_1`,
-`sg13g2_tiehi` and `sg13g2_tielo` and is routed on ORFS's own `ihp-sg13g2` platform. No netlist
-is mapped with `--simplify`, so all three styles hold the same MUX2 nodes and tie cells.
+Each netlist is mapped with `urmux map` to four styles. `cmos` uses `urmux_mux2_1`, `ptl` uses
+`urmux_mux2ptl_1` and `tg` uses `urmux_mux2tg_1`, each with `urmux_tiehi` and `urmux_tielo`, and the
+three are routed on the project's platform `urmux` as it is (Routed blocks, section Platform
+settings). `kit` uses `sg13g2_mux2_1`, `sg13g2_tiehi` and `sg13g2_tielo` and is routed on ORFS's own
+`ihp-sg13g2` platform. No netlist is mapped with `--simplify`, so all four styles hold the same MUX2
+nodes and tie cells. The cells of `ptl` and `tg` are both ten sites wide, so the two styles place
+the same cell area and share their width lists.
 
 | Netlist | Equations | MUX2 cells | Tie cells | Rows | Die (um) | Check of the function |
 |---|---|---|---|---|---|---|
@@ -40,7 +42,7 @@ passes. The width lists step by 2 sites (small netlist) or 5 to 6 sites (32-bit 
 them, the sweep routes every whole site between each style's highest clean point and the least
 utilised failing point above it, so the limit is found to one site. The highest achieved
 utilisation of a clean point is then reported per netlist and style. For the
-two Urmux styles, that point's GDS is then judged by `signoff`'s `routed` check with
+three Urmux styles, that point's GDS is then judged by `signoff`'s `routed` check with
 `signoff run signoff/urmux.toml -D point=NAME --only routed`. The kit style has no such check,
 because its block holds no Urmux cell.
 
@@ -77,8 +79,14 @@ make study-routability STUDY_JOBS=2    # fewer flows at a time on a busy machine
 The sweep maps the netlists into `build/study/netlists/`, runs the points, checks the function of
 every routed point, runs the `routed` check on the highest clean Urmux points, and prints the
 tables below at the end. It writes `flow/study/results.csv` (every point, read by CI) and the plot
-`doc/routability.png`, both committed. `python -m urmux.study sweep --netlist small --style kit`
-runs a part of the sweep.
+`doc/routability.png`, both committed.
+
+You can run a part of the sweep with `python -m urmux.study sweep --netlist small --style kit`.
+Such a run replaces the rows of its own netlists and styles in `flow/study/results.csv`, keeps every
+other row as it was, and adds a header line that names its command and commit for its rows. It reads
+the record before it routes any point, so it fails at once when the record is missing or its first
+line names no run. The plot is drawn again from the merged record, and
+`python -m urmux.study plot` draws it from `flow/study/results.csv` alone.
 
 `make check` runs `make study-ci` after its central stage. It routes the small netlist's point
 nearest 70% achieved utilisation in every style, as recorded in `flow/study/results.csv`, two
@@ -89,40 +97,62 @@ again.
 
 ## Results
 
-The figures below come from one run of `make study-routability` at commit 6dbcafc, three flows at
-a time on the shared eight-core machine, which took 3858 s for 118 points (101 of the width lists
-and 17 of the refinement at every site below each limit). The tables of every point are those the
-run printed, and `flow/study/results.csv` and the plot `doc/routability.png` were written by the
-same run.
+The figures of the styles `cmos`, `ptl` and `kit` come from one run of `make study-routability` at
+commit 6dbcafc, three flows at a time on the shared eight-core machine, which took 3858 s for 118
+points (101 of the width lists and 17 of the refinement at every site below each limit). The
+figures of the style `tg` come from a later run of
+`python -m urmux.study sweep --style tg --jobs 3` at commit ff7e5ec, three flows at a time on three
+cores of the same machine (`taskset -c 5,6,7`), which took 929 s for 42 points (36 of the width
+lists and 6 of the refinement). That run added its rows to `flow/study/results.csv`, left the rows
+of the other styles exactly as the run at 6dbcafc wrote them, and drew the plot
+`doc/routability.png` again from the merged record. The tables of every point are those the two
+runs printed.
 
-| Netlist | `cmos` (`urmux_mux2_1`) | `ptl` (`urmux_mux2ptl_1`) | `kit` (`sg13g2_mux2_1`) |
-|---|---|---|---|
-| `small` | 83.57% (71 sites) | 78.26% (92 sites) | 84.62% (78 sites) |
-| `large` | 82.14% (168 sites) | 80.08% (214 sites) | 83.59% (192 sites) |
+| Netlist | `cmos` (`urmux_mux2_1`) | `ptl` (`urmux_mux2ptl_1`) | `tg` (`urmux_mux2tg_1`) | `kit` (`sg13g2_mux2_1`) |
+|---|---|---|---|---|
+| `small` | 83.57% (71 sites) | 78.26% (92 sites) | 82.76% (87 sites) | 84.62% (78 sites) |
+| `large` | 82.14% (168 sites) | 80.08% (214 sites) | 78.30% (220 sites) | 83.59% (192 sites) |
 
 Each figure is the highest achieved utilisation, taps and ties included, of a point whose detailed
 route ended with zero violations and whose function check passed. Every style reaches more than
 70% on both netlists. The Urmux CMOS style stays 1.05 points (small) and 1.45 points (large)
 below the kit's MUX2, and the pass-transistor style 5.31 and 2.06 points below the CMOS style.
 
-Of the 118 points, 77 legalised, and every one of them routed with no violation in at most 6
-iterations and passed its function check. The other 41 stopped in detailed placement with DPL-0036,
-and no point stopped in global routing. Detailed placement (DPL-0036) set every limit. One point broke the
-order: `study_large_ptl_w216` (79.34%) did not legalise, while 215 and 214 sites (79.71% and
-80.08%) legalised and routed clean. It is listed in `signoff/pending`. Global placement ran at the
-density that ORFS computed with `PLACE_DENSITY_LB_ADDON = 0.0`, the lower bound plus 0.01, and no
-other placement setting was tried in this run.
+The transmission-gate style places the same cell area as the pass-transistor style at each of the 36
+widths that both routed, because both cells are ten sites wide. On the large netlist it stays 1.78
+points below the pass-transistor style and 3.84 points below the CMOS style, since 218 sites
+(78.61%) did not legalise. On the small netlist its figure of 82.76% at 87 sites is a single point.
+The widths of 89 and 91 sites (80.90% and 79.12%) did not legalise, and the next clean width below
+them is 93 sites at 78.14%, which is 0.12 points below the pass-transistor style's figure. The
+refinement only routes the sites above the highest clean point, so 88, 90 and 92 sites were not
+routed. You should read 78.14% as the limit to which the small netlist routed at every width that
+was tried.
+
+Of the 118 points of the run at 6dbcafc, 77 legalised, and every one of them routed with no
+violation in at most 6 iterations and passed its function check. The other 41 stopped in detailed
+placement with DPL-0036, and no point stopped in global routing. Detailed placement (DPL-0036) set
+every limit. One point broke the order: `study_large_ptl_w216` (79.34%) did not legalise, while 215
+and 214 sites (79.71% and 80.08%) legalised and routed clean. It is listed in `signoff/pending`.
+Global placement ran at the density that ORFS computed with `PLACE_DENSITY_LB_ADDON = 0.0`, the
+lower bound plus 0.01, and no other placement setting was tried in this run.
+
+Of the 42 `tg` points, 25 legalised, and every one of them routed with no violation in at most 4
+iterations and passed its function check. The other 17 stopped in detailed placement with DPL-0036,
+which set both limits, and no point stopped in global routing. Two of them broke the order,
+`study_small_tg_w089` and `study_small_tg_w091`, and both are listed in `signoff/pending`.
 
 ![Violations against achieved utilisation per style](routability.png)
 
 ### Routed check of the highest clean points
 
 `signoff run signoff/urmux.toml -D point=NAME --only routed -v` ran on the highest clean point of
-each Urmux style and netlist in the same run. The check judges the kit's DRC and the LVS as items
-of their own, and both passed on all four points. The check then failed in each case, only on its
-demand that the block use every row cell, because a point of one style holds neither the other
-style's MUX2 nor `urmux_inv_1`. Its last line was `SIGNOFF FAIL urmux (not signed off)` with exit
-status 1 each time.
+each Urmux style and netlist, in the run at 6dbcafc for `cmos` and `ptl` and in the run at ff7e5ec
+for `tg`. The check judges the kit's DRC and the LVS as items of their own, and both passed on all
+six points. The check then failed in each case, only on its demand that the block use every row
+cell, because a point of one style holds no other style's MUX2 and no `urmux_inv_1`. Its last line
+was `SIGNOFF FAIL urmux (not signed off)` with exit status 1 each time. At ff7e5ec the library also
+holds `urmux_buf_2`, `urmux_inv_4`, `urmux_mux2_2`, `urmux_mux2ptl_2` and `urmux_mux2tg_1`, so the
+`tg` points fail more `uses/` items than the points of the earlier run, which were not run again.
 
 | Point | `drc/KLayout` | `lvs` | Items that failed, as signoff printed them |
 |---|---|---|---|
@@ -130,6 +160,8 @@ status 1 each time.
 | `study_small_ptl_w092` | pass, no violation | pass, 350 devices match | `uses/urmux_inv_1` and `uses/urmux_mux2_1`: study_small_ptl has no instance of it |
 | `study_large_cmos_w168` | pass, no violation | pass, 3076 devices match | `uses/urmux_inv_1` and `uses/urmux_mux2ptl_1`: study_large_cmos has no instance of it |
 | `study_large_ptl_w214` | pass, no violation | pass, 2308 devices match | `uses/urmux_inv_1` and `uses/urmux_mux2_1`: study_large_ptl has no instance of it |
+| `study_small_tg_w087` | pass, no violation | pass, 388 devices match | `uses/urmux_buf_2`, `uses/urmux_inv_1`, `uses/urmux_inv_4`, `uses/urmux_mux2_1`, `uses/urmux_mux2_2`, `uses/urmux_mux2ptl_1` and `uses/urmux_mux2ptl_2`: study_small_tg has no instance of it |
+| `study_large_tg_w220` | pass, no violation | pass, 2564 devices match | `uses/urmux_buf_2`, `uses/urmux_inv_1`, `uses/urmux_inv_4`, `uses/urmux_mux2_1`, `uses/urmux_mux2_2`, `uses/urmux_mux2ptl_1` and `uses/urmux_mux2ptl_2`: study_large_tg has no instance of it |
 
 The items `uses/` of the tap, tie and fill cells and of the point's own MUX2 passed. The routed
 check can't judge a block of one style without that demand, so the item stays open in
@@ -141,24 +173,34 @@ check, because its block holds no Urmux cell, and its DRC and LVS were not run.
 
 ### CI points
 
-`make study-ci` chose the points below from the record of this run and routed them again. In the
-same working tree at commit 6dbcafc, with the record just written and the library already built,
-restricted to two cores (`taskset -c 0,1 make study-ci`, two flows at
-a time, each with `NUM_CORES=1`) it took 133 s against the 8-minute row of the plan, with a load
-average of about 3 on the machine. Every point achieved the same utilisation as in the sweep and
-was clean. Within a whole `.ci/run` of commit 81618b8 on two cores the step took 172 s, with the
-same three points clean (CI times, section Routability points).
+`make study-ci` chooses the points below from the record and routes them again. With three styles,
+in the same working tree at commit 6dbcafc, with the record just written and the library already
+built, restricted to two cores (`taskset -c 0,1 make study-ci`, two flows at a time, each with
+`NUM_CORES=1`) it took 133 s against the 8-minute row of the plan, with a load average of about 3
+on the machine. Every point achieved the same utilisation as in the sweep and was clean. Within a
+whole `.ci/run` of commit 81618b8 on two cores the step took 172 s, with the same three points
+clean (CI times, section Routability points).
+
+With the `tg` point added, `taskset -c 5,6 make study-ci` at commit e799e0c (the study code of
+ff7e5ec, with the record of both runs), with the library already built, took 176 s for the four
+points, with a load average between 1.4 and 2.6 on the machine. It printed
+`routability CI points: PASS, 0 faults, 0 listed misses`, and every point achieved the utilisation
+of its record. The wall times below are those of this run. The `cmos` and `ptl` points run first,
+and the `tg` point runs beside the kit point, which is the longest, so the step lasts about as long
+as one of the first points and the kit point together.
 
 | Style | Point | Achieved utilisation | Iterations | Violations | Wall time (s) |
 |---|---|---|---|---|---|
-| `cmos` | `study_small_cmos_w085` | 69.8% | 2 | 0 | 49 |
-| `ptl` | `study_small_ptl_w105` | 69.84% | 2 | 0 | 48 |
-| `kit` | `study_small_kit_w095` | 69.47% | 3 | 0 | 84 |
+| `cmos` | `study_small_cmos_w085` | 69.8% | 2 | 0 | 60 |
+| `ptl` | `study_small_ptl_w105` | 69.84% | 2 | 0 | 60 |
+| `tg` | `study_small_tg_w105` | 69.84% | 4 | 0 | 63 |
+| `kit` | `study_small_kit_w095` | 69.47% | 3 | 0 | 114 |
 
 ## Every point
 
 The density column is the global placement density. The wall time is that of the point's whole
-ORFS run, with two other flows and other work on the machine.
+ORFS run, with two other flows and other work on the machine. The `tg` rows come from the run at
+ff7e5ec and the other rows from the run at 6dbcafc.
 
 ### Netlist `large`
 
@@ -204,6 +246,27 @@ ORFS run, with two other flows and other work on the machine.
 | ptl | 254 | 121.92 | 68.26% | yes | 0.680 | 4 | 0 | 126 | cec proof, 744 slice vectors, pass |
 | ptl | 260 | 124.8 | 66.68% | yes | 0.660 | 4 | 0 | 125 | cec proof, 744 slice vectors, pass |
 | ptl | 266 | 127.68 | 65.18% | yes | 0.650 | 4 | 0 | 109 | cec proof, 744 slice vectors, pass |
+| tg | 176 | 84.48 | 96.59% | no DPL-0036 Detailed placement failed. | 0.980 |  |  | 27 | not run |
+| tg | 182 | 87.36 | 93.41% | no DPL-0036 Detailed placement failed. | 0.950 |  |  | 26 | not run |
+| tg | 188 | 90.24 | 90.56% | no DPL-0036 Detailed placement failed. | 0.920 |  |  | 27 | not run |
+| tg | 194 | 93.12 | 88.21% | no DPL-0036 Detailed placement failed. | 0.890 |  |  | 27 | not run |
+| tg | 200 | 96.0 | 85.56% | no DPL-0036 Detailed placement failed. | 0.860 |  |  | 26 | not run |
+| tg | 206 | 98.88 | 83.07% | no DPL-0036 Detailed placement failed. | 0.840 |  |  | 25 | not run |
+| tg | 212 | 101.76 | 80.72% | no DPL-0036 Detailed placement failed. | 0.810 |  |  | 26 | not run |
+| tg | 218 | 104.64 | 78.61% | no DPL-0036 Detailed placement failed. | 0.790 |  |  | 25 | not run |
+| tg | 219 | 105.12 | 78.25% | yes | 0.790 | 4 | 0 | 106 | cec proof, 744 slice vectors, pass |
+| tg | 220 | 105.6 | 78.3% | yes | 0.790 | 4 | 0 | 104 | cec proof, 744 slice vectors, pass |
+| tg | 221 | 106.08 | 77.94% | yes | 0.780 | 4 | 0 | 104 | cec proof, 744 slice vectors, pass |
+| tg | 222 | 106.56 | 77.59% | yes | 0.780 | 4 | 0 | 105 | cec proof, 744 slice vectors, pass |
+| tg | 223 | 107.04 | 77.24% | yes | 0.770 | 4 | 0 | 104 | cec proof, 744 slice vectors, pass |
+| tg | 224 | 107.52 | 76.9% | yes | 0.770 | 4 | 0 | 96 | cec proof, 744 slice vectors, pass |
+| tg | 230 | 110.4 | 74.89% | yes | 0.750 | 4 | 0 | 96 | cec proof, 744 slice vectors, pass |
+| tg | 236 | 113.28 | 72.99% | yes | 0.730 | 4 | 0 | 90 | cec proof, 744 slice vectors, pass |
+| tg | 242 | 116.16 | 71.18% | yes | 0.710 | 4 | 0 | 93 | cec proof, 744 slice vectors, pass |
+| tg | 248 | 119.04 | 69.56% | yes | 0.690 | 4 | 0 | 100 | cec proof, 744 slice vectors, pass |
+| tg | 254 | 121.92 | 68.26% | yes | 0.680 | 4 | 0 | 105 | cec proof, 744 slice vectors, pass |
+| tg | 260 | 124.8 | 66.68% | yes | 0.660 | 4 | 0 | 94 | cec proof, 744 slice vectors, pass |
+| tg | 266 | 127.68 | 65.18% | yes | 0.650 | 4 | 0 | 97 | cec proof, 744 slice vectors, pass |
 | kit | 166 | 79.68 | 96.69% | no DPL-0036 Detailed placement failed. | 0.980 |  |  | 33 | not run |
 | kit | 172 | 82.56 | 93.31% | no DPL-0036 Detailed placement failed. | 0.950 |  |  | 34 | not run |
 | kit | 178 | 85.44 | 90.17% | no DPL-0036 Detailed placement failed. | 0.920 |  |  | 33 | not run |
@@ -268,6 +331,27 @@ ORFS run, with two other flows and other work on the machine.
 | ptl | 109 | 52.32 | 67.28% | yes | 0.660 | 4 | 0 | 67 | Icarus, every vector, pass |
 | ptl | 111 | 53.28 | 66.07% | yes | 0.650 | 2 | 0 | 60 | Icarus, every vector, pass |
 | ptl | 113 | 54.24 | 64.9% | yes | 0.640 | 3 | 0 | 60 | Icarus, every vector, pass |
+| tg | 75 | 36.0 | 96.0% | no DPL-0036 Detailed placement failed. | 0.980 |  |  | 25 | not run |
+| tg | 77 | 36.96 | 93.51% | no DPL-0036 Detailed placement failed. | 0.950 |  |  | 26 | not run |
+| tg | 79 | 37.92 | 91.14% | no DPL-0036 Detailed placement failed. | 0.920 |  |  | 23 | not run |
+| tg | 81 | 38.88 | 88.89% | no DPL-0036 Detailed placement failed. | 0.900 |  |  | 25 | not run |
+| tg | 83 | 39.84 | 86.75% | no DPL-0036 Detailed placement failed. | 0.870 |  |  | 24 | not run |
+| tg | 85 | 40.8 | 84.71% | no DPL-0036 Detailed placement failed. | 0.850 |  |  | 23 | not run |
+| tg | 86 | 41.28 | 83.72% | no DPL-0036 Detailed placement failed. | 0.840 |  |  | 25 | not run |
+| tg | 87 | 41.76 | 82.76% | yes | 0.830 | 3 | 0 | 60 | Icarus, every vector, pass |
+| tg | 89 | 42.72 | 80.9% | no DPL-0036 Detailed placement failed. | 0.810 |  |  | 24 | not run |
+| tg | 91 | 43.68 | 79.12% | no DPL-0036 Detailed placement failed. | 0.790 |  |  | 25 | not run |
+| tg | 93 | 44.64 | 78.14% | yes | 0.780 | 4 | 0 | 64 | Icarus, every vector, pass |
+| tg | 95 | 45.6 | 76.49% | yes | 0.760 | 3 | 0 | 62 | Icarus, every vector, pass |
+| tg | 97 | 46.56 | 75.6% | yes | 0.750 | 2 | 0 | 61 | Icarus, every vector, pass |
+| tg | 99 | 47.52 | 74.07% | yes | 0.740 | 2 | 0 | 63 | Icarus, every vector, pass |
+| tg | 101 | 48.48 | 72.61% | yes | 0.720 | 3 | 0 | 65 | Icarus, every vector, pass |
+| tg | 103 | 49.44 | 71.2% | yes | 0.710 | 2 | 0 | 65 | Icarus, every vector, pass |
+| tg | 105 | 50.4 | 69.84% | yes | 0.690 | 4 | 0 | 64 | Icarus, every vector, pass |
+| tg | 107 | 51.36 | 68.54% | yes | 0.680 | 4 | 0 | 61 | Icarus, every vector, pass |
+| tg | 109 | 52.32 | 67.28% | yes | 0.660 | 4 | 0 | 59 | Icarus, every vector, pass |
+| tg | 111 | 53.28 | 66.07% | yes | 0.650 | 2 | 0 | 61 | Icarus, every vector, pass |
+| tg | 113 | 54.24 | 64.9% | yes | 0.640 | 2 | 0 | 60 | Icarus, every vector, pass |
 | kit | 69 | 33.12 | 95.65% | no DPL-0036 Detailed placement failed. | 0.990 |  |  | 34 | not run |
 | kit | 71 | 34.08 | 92.96% | no DPL-0036 Detailed placement failed. | 0.960 |  |  | 31 | not run |
 | kit | 73 | 35.04 | 90.41% | no DPL-0036 Detailed placement failed. | 0.930 |  |  | 31 | not run |
