@@ -124,9 +124,13 @@ points below the pass-transistor style and 3.84 points below the CMOS style, sin
 (78.61%) did not legalise. On the small netlist its figure of 82.76% at 87 sites is a single point.
 The widths of 89 and 91 sites (80.90% and 79.12%) did not legalise, and the next clean width below
 them is 93 sites at 78.14%, which is 0.12 points below the pass-transistor style's figure. The
-refinement only routes the sites above the highest clean point, so 88, 90 and 92 sites were not
-routed. You should read 78.14% as the limit to which the small netlist routed at every width that
-was tried.
+refinement only routes the sites above the highest clean point, so 88, 90 and 92 sites were not in
+the sweep. They were routed afterwards at commit dbb301c, with the study's own `run_points` called
+from Python under `taskset -c 5,6,7`, and are not in the record. 88 and 90 sites (81.82% and 80.00%)
+did not legalise (DPL-0036), and 92 sites (78.26%) routed with no violation in 2 iterations and
+passed its function check. The small netlist in the `tg` style therefore routed clean at every width
+that was tried from 92 sites (78.26%, the `ptl` style's figure at the same width) upwards, and you
+should read 78.26% as its limit rather than the single point at 87 sites.
 
 Of the 118 points of the run at 6dbcafc, 77 legalised, and every one of them routed with no
 violation in at most 6 iterations and passed its function check. The other 41 stopped in detailed
