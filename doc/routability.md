@@ -185,13 +185,14 @@ on the machine. Every point achieved the same utilisation as in the sweep and wa
 whole `.ci/run` of commit 81618b8 on two cores the step took 172 s, with the same three points
 clean (CI times, section Routability points).
 
-With the `tg` point added, `taskset -c 5,6 make study-ci` at commit e799e0c (the study code of
-ff7e5ec, with the record of both runs), with the library already built, took 176 s for the four
-points, with a load average between 1.4 and 2.6 on the machine. It printed
-`routability CI points: PASS, 0 faults, 0 listed misses`, and every point achieved the utilisation
-of its record. The wall times below are those of this run. The `cmos` and `ptl` points run first,
-and the `tg` point runs beside the kit point, which is the longest, so the step lasts about as long
-as one of the first points and the kit point together.
+With the `tg` point added, `taskset -c 5,6 make study-ci` at commit ff7e5ec, with the merged record
+of both runs in the working tree as it was then committed in e799e0c and with the library already
+built, took 176 s for the four points, while the one-minute load average of the machine read 1.0 to
+1.7 at its start, during it and at its end. It printed `routability CI points: PASS, 0 faults, 0
+listed misses`, and every point achieved the utilisation of its record. The wall times below are
+those of this run. The `cmos` and `ptl` points run first, and the `tg` point runs beside the kit
+point, which is the longest, so the step lasts about as long as one of the first points and the kit
+point together.
 
 | Style | Point | Achieved utilisation | Iterations | Violations | Wall time (s) |
 |---|---|---|---|---|---|
