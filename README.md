@@ -31,7 +31,7 @@ You need the tools listed below on your PATH, `PDK_ROOT` pointing at the folder 
 
 ```
 make          # draws the cells, writes LEF, characterises Liberty, writes Verilog and datasheets, all into build/
-make check    # central cells and their routed block bdd_central first, then the other cells, three routability points, the tests, the restorer margins, bdd_demo and the sign-off
+make check    # central cells and their routed block bdd_central first, then the other cells, four routability points, the tests, the restorer margins, bdd_demo and the sign-off
 ```
 
 The whole routability sweep is not part of `make check`. Run it with `make study-routability`
