@@ -4,6 +4,40 @@
 first, whose central stage must pass before any other cell is built, and then `make`, which
 finds nothing left to build. CI must end within 60 minutes on two cores.
 
+## Run at commit 7b3f681
+
+`.ci/run` was run on a clean clone of commit 7b3f681, which holds fourteen cells
+(`urmux_mux2tg_1` and the twelve-site `urmux_mux2ptl_2` since the run below), routes `bdd_demo`
+with five parts and runs four routability points, with a copy of the shared folder beside it, an
+empty HOME and no uv on PATH, restricted to two cores with `taskset -c 0,1`. Nothing else ran on
+the eight-core machine during the run (load average about 2). The run was green, took 2535 s (42
+minutes) and ended `SIGNOFF OPEN` on the rows of `signoff/pending` only. The budget column is the
+plan's, for two cores.
+
+| Step | Time (s) | Budget of the plan |
+|---|---|---|
+| system packages (present, none installed) | 0 | |
+| tool check | 1 | |
+| central stage: ORFS flow of `bdd_central` (`NUM_CORES=2`) | 69 | 8 min for the whole stage |
+| central stage: `signoff run signoff/central.toml --only drc,abutment,lvs,lef,original,routed` | 54 | |
+| characterisation, three corners, fourteen cells, extraction included | 1066 | 8 min |
+| routability points, one per style, four styles, small netlist (`make study-ci`) | 186 | 8 min |
+| pytest, BDD netlists and Icarus runs included (298 tests) | 195 | 2 min for pytest, 2 min for BDD and Icarus |
+| restorer margins, both pass-transistor cells | 21 | |
+| ORFS flow of `bdd_demo` (`NUM_CORES=2`) | 66 | 6 min for `bdd_demo` |
+| the rest of `make check` by difference: uv and venv, drawing the cells, LEF, datasheets, both pin-access probes, the netlists and block checks of both blocks | 68 | 2 min for the venv, 2 min for cells and LEF |
+| `signoff run signoff/urmux.toml` | 809 | 20 min |
+| `make` after `make check` | 0 | |
+| whole run | 2535 | 60 min |
+
+Within the sign-off, `spec` took 731 s, `arcs` 307 s and `logic` 288 s beside it, `drc` 66 s,
+`routed` 60 s (16 of 16 items on `bdd_demo`), `abutment` 50 s and the six faults 78 s.
+
+The characterisation overran its row again: 1066 s of its 8 minutes, for five MUX2 cells where
+the budget was set with one or two. It stays a row of `signoff/pending`
+(`plan:ci:characterisation`). pytest took 195 s, within the 4 minutes that the plan gives pytest
+and the BDD netlists and Icarus runs. The whole run stayed 18 minutes inside its 60.
+
 ## Run at commit 42361f9
 
 `.ci/run` was run on a clean clone of commit 42361f9, which holds thirteen cells and routes
