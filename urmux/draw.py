@@ -202,5 +202,33 @@ class CellDrawing:
             self.metal1(x - HALF, bottom, x + HALF, upper)
             self.metal1(y_track - HALF, y - HALF, x + HALF, y + HALF)
 
+    def output_fingers(self, name, columns, x_gate, h_gate, out_n, out_p, y_n, y_p, y_track):
+        """Draw the output fingers after the first at the drain and rail columns `columns`, fed by
+        the poly at height h_gate from the first finger's gate at x_gate, and pin Y on y_track
+        between the first finger's rail straps. y_n and y_p are the first drain's contact spans."""
+        gates = [x + t.CONTACTED_PITCH // 2 for x in columns[:-1]]
+        for x in gates:
+            self.gate(x, t.NMOS_BOTTOM - t.GATE_ENDCAP, t.PMOS_TOP + t.GATE_ENDCAP)
+        self.poly(x_gate, h_gate - GATE_HALF, gates[-1] + GATE_HALF, h_gate + GATE_HALF)
+
+        # tie the new sources to the rails
+        straps = self.source_straps(columns[1::2], out_n, out_p)
+
+        # The gate's pad ends 0.045 um left of the first drain column, so Y rises beside that
+        # column, 0.18 um clear of the pad's end, and widens to its pin between the rail straps.
+        rise = x_gate + HALF + END + SPACE
+        if rise + t.M1_MIN_WIDTH + SPACE > straps[0][0] - HALF or y_track + HALF < rise:
+            raise t.TemplateError(f"{name}: pin Y does not fit between the output gate and the rail strap")
+        pin_low, pin_high = self.pin_between_straps(name, straps, y_track)
+        x_y = columns[0]
+        self.metal1(x_y - HALF, y_n[0], rise + t.M1_MIN_WIDTH, y_n[1])
+        self.metal1(x_y - HALF, y_p[0], rise + t.M1_MIN_WIDTH, y_p[1])
+        self.metal1(rise, y_n[0], rise + t.M1_MIN_WIDTH, y_p[1])
+        self.metal1(rise, pin_low, y_track + HALF, pin_high)
+        self.pin("Y", y_track - HALF, pin_low, y_track + HALF, pin_high)
+
+        # join the drains of the further fingers between the diffusions
+        self.join_drains(columns[2::2], out_n, out_p, y_track, (pin_low + pin_high) // 2 // t.GRID * t.GRID)
+
     def write(self, path):
         self.layout.write(str(path))

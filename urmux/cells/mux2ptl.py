@@ -202,34 +202,6 @@ def draw(name, params):
         d.metal1(x_y - HALF, y_p[0], y_track + HALF, y_p[1])
         d.pin("Y", y_track - HALF, y_n[0], y_track + HALF, y_p[1])
         return d
-    more_fingers(d, name, columns, x_i2, h_i2, out_n, out_p, y_n, y_p, y_track)
+    d.output_fingers(name, columns, x_i2, h_i2, out_n, out_p, y_n, y_p, y_track)
     return d
 
-
-def more_fingers(d, name, columns, x_i2, h_i2, out_n, out_p, y_n, y_p, y_track):
-    """Draw the output fingers after the first and pin Y between the diffusions."""
-    n0, top = t.NMOS_BOTTOM, t.PMOS_TOP
-    gates = [x + t.CONTACTED_PITCH // 2 for x in columns[:-1]]
-    low, high = n0 - t.GATE_ENDCAP, top + t.GATE_ENDCAP
-    for x in gates:
-        d.gate(x, low, high)
-    d.poly(x_i2, h_i2 - GATE_HALF, gates[-1] + GATE_HALF, h_i2 + GATE_HALF)
-
-    # tie the new sources to the rails
-    straps = d.source_straps(columns[1::2], out_n, out_p)
-
-    # XB ends 0.045 um left of the first drain column, so Y rises beside that column, 0.18 um
-    # clear of XB's end, and widens to its pin between the rail straps.
-    rise = x_i2 + HALF + END + SPACE
-    if rise + t.M1_MIN_WIDTH + SPACE > straps[0][0] - HALF or y_track + HALF < rise:
-        raise t.TemplateError(f"{name}: pin Y does not fit between the output gate and the rail strap")
-    pin_low, pin_high = d.pin_between_straps(name, straps, y_track)
-    x_y = columns[0]
-    d.metal1(x_y - HALF, y_n[0], rise + t.M1_MIN_WIDTH, y_n[1])
-    d.metal1(x_y - HALF, y_p[0], rise + t.M1_MIN_WIDTH, y_p[1])
-    d.metal1(rise, y_n[0], rise + t.M1_MIN_WIDTH, y_p[1])
-    d.metal1(rise, pin_low, y_track + HALF, pin_high)
-    d.pin("Y", y_track - HALF, pin_low, y_track + HALF, pin_high)
-
-    # join the drains of the further fingers between the diffusions
-    d.join_drains(columns[2::2], out_n, out_p, y_track, (pin_low + pin_high) // 2 // t.GRID * t.GRID)

@@ -3,7 +3,6 @@
 from urmux import template as t
 from urmux.cells import parameters
 from urmux.cells.inv import sites_for
-from urmux.cells.mux2ptl import more_fingers
 from urmux.draw import END, GATE_HALF, HALF, PAD, SHIFT, SPACE, CellDrawing
 
 DEFAULTS = {
@@ -184,5 +183,5 @@ def draw(name, params):
         d.metal1(columns[0] - HALF, y_p[0], y_track + HALF, y_p[1])
         d.pin("Y", y_track - HALF, y_n[0], y_track + HALF, y_p[1])
         return d
-    more_fingers(d, name, columns, X_XBG, h_xb, out_n, out_p, y_n, y_p, y_track)
+    d.output_fingers(name, columns, X_XBG, h_xb, out_n, out_p, y_n, y_p, y_track)
     return d
