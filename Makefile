@@ -16,7 +16,8 @@ SOURCES := urmux/__init__.py urmux/template.py urmux/draw.py urmux/library.py $(
 export UV_PYTHON_DOWNLOADS := never
 
 .PHONY: all tools venv gds lef liberty verilog datasheets views check test pinaccess restorer signoff pending clean \
-	block-netlists block block-check demo central central-pinaccess library-check study-routability study-ci
+	block-netlists block block-check demo central central-pinaccess library-check study-routability study-ci \
+	route study-judge
 
 all: gds lef liberty verilog datasheets
 
@@ -102,7 +103,7 @@ BLOCK_CELLS := $(if $(filter bdd_central,$(BLOCK)),$(CENTRAL_CELLS),$(CELLS))
 BLOCK_GDS := $(BLOCK_CELLS:%=build/gds/%.gds)
 BLOCK_LEF := lef/urmux.lef
 BLOCK_LIB := lib/urmux_typ_1p20V_25C.lib
-NUM_CORES ?= $(shell nproc)
+NUM_CORES ?= 2
 ORFS_VARIABLES = DESIGN_CONFIG=$(abspath flow/$(BLOCK)/config.mk) PLATFORM=urmux \
 	PLATFORM_DIR=$(abspath flow/platform) WORK_HOME=$(abspath $(BLOCK_WORK)) \
 	FLOW_HOME=$(FLOW_HOME) NUM_CORES=$(NUM_CORES) BLOCK_NETLISTS=$(abspath $(BLOCK_DIR)/netlist) \
@@ -134,6 +135,17 @@ block-check: $(BLOCK_DIR)/6_final.gds
 
 demo: all
 	@$(MAKE) --no-print-directory block-check BLOCK=bdd_demo
+
+# place and route a mapped netlist on flow/platform, check it and judge it with signoff, in
+# build/block/NAME (NAME defaults to DESIGN)
+UTIL ?= 70
+
+route: all
+	@test -n "$(NETLIST)" -a -n "$(DESIGN)" || { echo "make route: give NETLIST=FILE... and DESIGN=TOP" >&2; exit 2; }
+	$(PYTHON) -m urmux.route $(NETLIST) --design $(DESIGN) $(if $(NAME),--name $(NAME)) $(if $(EQN),--eqn $(EQN)) \
+	  $(if $(CORE),--core $(CORE) --die $(DIE),--util $(UTIL)) $(if $(DENSITY_ADDON),--density-addon $(DENSITY_ADDON)) \
+	  $(if $(ROUTE_PLATFORM),--platform $(ROUTE_PLATFORM)) $(foreach setting,$(ROUTE_SET),--set $(setting)) \
+	  $(if $(CONFIG),--config $(CONFIG)) --cores $(NUM_CORES)
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending

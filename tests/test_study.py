@@ -4,11 +4,13 @@ import json
 import os
 import pathlib
 import re
+import subprocess
 
 import pytest
 
 from urmux import block, equivalence, study
 from urmux.bdd import benchmark
+from urmux.bdd import netlist as styles
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases/study"
@@ -329,8 +331,9 @@ def test_the_ci_routes_one_point_of_every_style(tmp_path, monkeypatch, capsys):
                 (("cmos", 85, 69.8), ("cmos", 83, 71.49), ("ptl", 105, 69.84), ("tg", 103, 71.2),
                  ("tg", 105, 69.84), ("kit", 95, 69.47))]
     routed = []
-    monkeypatch.setattr(study, "run_points", lambda s, chosen, jobs: routed.extend(chosen) or
-                        [next(r for r in recorded if r["point"] == p.name) for p in chosen])
+    monkeypatch.setattr(study, "run_points", lambda s, chosen, jobs, judged: (judged or None) and
+                        (routed.extend(chosen) or [dict(next(r for r in recorded if r["point"] == p.name),
+                                                        signoff="routed passed") for p in chosen]))
     study.write_results(recorded, results, "make study-routability", "abc1234")
     assert study.ci(loaded, 2, results, pending) == 0
     print(capsys.readouterr().out)
@@ -366,40 +369,46 @@ def test_the_pending_rows_of_the_study():
 
 # the routed check of one point
 
-def items(**changes):
-    found = {f"uses/{cell}": ("pass", "as now drawn") for cell in
-             ("urmux_fill_1", "urmux_mux2_1", "urmux_tap", "urmux_tiehi", "urmux_tielo")}
-    found.update({"uses/urmux_inv_1": ("fail", "b has no instance of it"),
-                  "uses/urmux_mux2ptl_1": ("fail", "b has no instance of it"),
-                  "lvs": ("pass", "464 devices match"), "drc/KLayout": ("pass", "no violation")})
-    found.update(changes)
-    return found
+def test_each_urmux_style_has_a_configuration_that_lists_its_cells():
+    for style in ("cmos", "ptl", "tg"):
+        config = study.study_config(style)
+        text = config.read_text()
+        cell = styles.STYLES[style]["cell"]
+        assert f'"{cell}"' in text and 'include = "signoff/urmux.limits.toml"' in text
+        others = [info["cell"] for name, info in styles.STYLES.items() if name not in (style, "kit")]
+        assert not any(f'"{other}"' in text for other in others), style
+        result = subprocess.run(["signoff", "validate", str(config)], cwd=study.ROOT, capture_output=True, text=True)
+        print(style, result.stdout.strip())
+        assert result.returncode == 0
 
 
-def test_the_routed_check_of_one_style_passes_on_drc_and_lvs():
-    masters = {"urmux_mux2_1": 38, "urmux_tiehi": 2, "urmux_tielo": 2}
-    passed, text = study.routed_verdict(items(), masters)
-    print(text)
-    assert passed and "urmux_inv_1, urmux_mux2ptl_1" in text
-    assert not study.routed_verdict(items(**{"drc/KLayout": ("fail", "3 markers")}), masters)[0]
-    assert not study.routed_verdict(items(lvs=("fail", "2 nets differ")), masters)[0]
-    # a cell the point holds must be found in it
-    assert not study.routed_verdict(items(**{"uses/urmux_mux2_1": ("fail", "no instance")}), masters)[0]
-    missing = items()
-    del missing["lvs"]
-    assert not study.routed_verdict(missing, masters)[0]
+def test_a_study_point_is_routed_by_make_route(tmp_path, monkeypatch):
+    loaded = study.load()
+    monkeypatch.setattr(study, "netlist_folder", lambda netlist, style: tmp_path)
+    (tmp_path / "a.v").write_text("module a; endmodule\n")
+    command = study.route_command(loaded, study.Point("small", "kit", 93), judged=True)
+    print(command)
+    assert command[:3] == ["make", "--no-print-directory", "route"]
+    assert "CORE=20.16 22.68 64.80 45.36" in command and "ROUTE_PLATFORM=kit" in command
+    assert "CONFIG=none" in command and "NUM_CORES=1" in command and "DENSITY_ADDON=0.0" in command
+    setting = next(c for c in command if c.startswith("ROUTE_SET="))
+    for name, value, _ in loaded.platforms["kit"].overrides:
+        assert f"{name}={value}" in setting
+    urmux = study.route_command(loaded, study.Point("small", "cmos", 85), judged=True)
+    assert "CORE=20.16 23.10 60.96 50.82" in urmux and "CONFIG=signoff/study_cmos.toml" in urmux
+    assert "ROUTE_SET=DONT_BUFFER_PORTS=1 GPL_TIMING_DRIVEN=1" in urmux and "DESIGN=study_small_cmos" in urmux
+    assert "CONFIG=none" in study.route_command(loaded, study.Point("small", "cmos", 85), judged=False)
+    monkeypatch.setattr(study, "netlist_folder", lambda netlist, style: tmp_path / "empty")
+    with pytest.raises(study.StudyError, match="no mapped netlist"):
+        study.route_command(loaded, study.Point("small", "cmos", 85), judged=True)
 
 
-def test_an_unreadable_signoff_report_fails(tmp_path):
-    with pytest.raises(study.StudyError):
-        study.routed_items(tmp_path / "absent.json")
-    report = tmp_path / "report.json"
-    report.write_text('{"checks": {"drc": {"items": []}}}')
-    with pytest.raises(study.StudyError, match="no routed check"):
-        study.routed_items(report)
-    report.write_text('{"checks": {"routed": ')
-    with pytest.raises(study.StudyError):
-        study.routed_items(report)
+def test_an_unknown_netlist_is_named(capsys):
+    for command in ("sweep", "signoff"):
+        assert study.main([command, "--netlist", "nosuch"]) == 1
+        error = capsys.readouterr().err
+        print(error)
+        assert "no netlist 'nosuch'" in error and "small, large" in error
 
 
 # the study file
@@ -434,21 +443,3 @@ def test_a_core_past_the_die_or_a_damaged_study_fails(tmp_path):
     study.load(path)
     with pytest.raises(study.StudyError):
         study.load(tmp_path / "absent.toml")
-
-
-def test_the_kit_flow_gets_its_written_overrides_and_no_pdk(tmp_path, monkeypatch):
-    loaded = study.load()
-    monkeypatch.setattr(study, "netlist_folder", lambda netlist, style: tmp_path)
-    (tmp_path / "a.v").write_text("module a; endmodule\n")
-    text = study.config_text(loaded, study.Point("small", "kit", 93))
-    print(text)
-    for name, value, _ in loaded.platforms["kit"].overrides:
-        assert f"export {name} = {value}\n" in text
-    assert "export PLACE_DENSITY_LB_ADDON = 0.0\n" in text
-    assert "CORE_AREA = 20.16 22.68 64.80 45.36" in text
-    urmux = study.config_text(loaded, study.Point("small", "cmos", 85))
-    assert "PDN_TCL" not in urmux and "CORE_AREA = 20.16 23.10 60.96 50.82" in urmux
-    monkeypatch.setenv("PDK", "sky130A")
-    monkeypatch.setenv("MAKEFLAGS", "-j8")
-    env = study.flow_environment()
-    assert "PDK" not in env and "MAKEFLAGS" not in env and env["PATH"] == os.environ["PATH"]

@@ -6,7 +6,7 @@ import shutil
 import subprocess
 
 from urmux import block as blocks
-from urmux.bdd import eqn
+from urmux.bdd import eqn, netlist
 
 # yosys-abc prints one of these after cec
 EQUIVALENT = "Networks are equivalent"
@@ -30,11 +30,18 @@ def renamed(expression, mapping):
 
 def gold_verilog(block):
     """A module with the block's ports that computes every part's equations."""
+    try:
+        parts = [(part.read(), lambda signal, part=part: blocks.port(part.name, signal)) for part in block.parts]
+    except blocks.BlockError as error:
+        raise ProofError(str(error)) from None
+    return gold_text(block.name, parts)
+
+
+def gold_text(module, parts):
+    """A module that computes every part's equations, each signal under the name that namer gives."""
     ports, declarations, body = [], [], []
-    for part in block.parts:
-        equations = part.read()
-        names = {signal: blocks.port(part.name, signal)
-                 for signal in equations.inputs + list(equations.definitions)}
+    for equations, namer in parts:
+        names = {signal: namer(signal) for signal in equations.inputs + list(equations.definitions)}
         for signal in equations.inputs:
             ports.append(names[signal])
             declarations.append(f"  input {names[signal]};")
@@ -45,7 +52,7 @@ def gold_verilog(block):
             if signal not in equations.outputs:
                 declarations.append(f"  wire {names[signal]};")
             body.append(f"  assign {names[signal]} = {eqn.verilog_expression(renamed(expression, names))};")
-    lines = [f"module {block.name} ({', '.join(ports)});"] + declarations + body + ["endmodule"]
+    lines = [f"module {module} ({', '.join(ports)});"] + declarations + body + ["endmodule"]
     return "\n".join(lines) + "\n"
 
 
@@ -73,6 +80,16 @@ def prove(block, routed, liberty, workdir, physical=()):
     The masters in physical (taps and fill) are deleted before the proof, because they have no
     logic. A cell whose Liberty entry has no function stays a black box, which fails the proof.
     """
+    return prove_gold(lambda: gold_verilog(block), block.name, routed, liberty, workdir, physical)
+
+
+def prove_equations(equations, module, routed, liberty, workdir, physical=()):
+    """Prove a routed module whose ports are the signals of the equations equal to them."""
+    return prove_gold(lambda: gold_text(module, [(equations, netlist.vname)]), module, routed, liberty,
+                      workdir, physical)
+
+
+def prove_gold(gold_of, module, routed, liberty, workdir, physical):
     for tool in ("yosys", "yosys-abc"):
         if shutil.which(tool) is None:
             raise ProofError(f"{tool} is not on PATH")
@@ -82,20 +99,16 @@ def prove(block, routed, liberty, workdir, physical=()):
             raise ProofError(f"{path}: no such file")
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    try:
-        gold = gold_verilog(block)
-    except blocks.BlockError as error:
-        raise ProofError(str(error)) from None
-    (workdir / "gold.v").write_text(gold)
+    (workdir / "gold.v").write_text(gold_of())
 
     # lower both sides to gates
     removal = "".join(f"delete t:{master}\n" for master in physical)
     (workdir / "gold.ys").write_text(
-        f"read_verilog gold.v\nhierarchy -check -top {block.name}\nproc\nflatten -noscopeinfo\n"
+        f"read_verilog gold.v\nhierarchy -check -top {module}\nproc\nflatten -noscopeinfo\n"
         "techmap\nopt_clean\ncheck -assert\nwrite_blif gold.blif\n")
     (workdir / "gate.ys").write_text(
         f"read_liberty -ignore_miss_func {liberty}\nread_verilog {routed}\n"
-        f"hierarchy -check -top {block.name}\n{removal}flatten -noscopeinfo\nhierarchy -top {block.name}\n"
+        f"hierarchy -check -top {module}\n{removal}flatten -noscopeinfo\nhierarchy -top {module}\n"
         "techmap\nopt_clean\ncheck -assert\nselect -assert-none t:* t:$_* %d\nwrite_blif gate.blif\n")
     yosys(workdir / "gold.ys", workdir / "gold.log", workdir)
     yosys(workdir / "gate.ys", workdir / "gate.log", workdir)

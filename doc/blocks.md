@@ -9,34 +9,73 @@ and GDS from this repository's `build/` folder.
 
 ## Routing your own netlist
 
-First build the library with `make`, which writes `build/lef/urmux.lef`, the Liberty files in
-`build/lib/` and a GDS file per cell in `build/gds/`. Then map your netlist (see the BDD tool's
-guide) and write a design configuration for ORFS beside it:
+First build the library with `make`, which writes the LEF, the Liberty files and a GDS file per
+cell into `build/`. Then write your equations, map them onto a style (see the BDD tool's guide)
+and give the mapped netlist to `make route`. The example below routes the blocked-order F of the
+BDD tool's cases, which no block of the project uses, in the pass-transistor style:
 
 ```
-export DESIGN_NAME = my_block
-export PLATFORM = urmux
-export SYNTH_NETLIST_FILES = /path/to/my_block_cmos.v /path/to/my_block_top.v
-export SDC_FILE = /path/to/my_block.sdc
-export CORE_AREA = 20.16 23.10 66.24 69.30
-export DIE_AREA = 0 0 86.40 92.40
-export PLACE_DENSITY = 0.80
+.venv/bin/urmux bdd tests/cases/bdd/f3_blocked.eqn -o build/mine/f3_blocked.v
+.venv/bin/urmux map --style ptl build/mine/f3_blocked.v -o build/mine/f3_blocked_ptl.v
+make route NETLIST=build/mine/f3_blocked_ptl.v DESIGN=f3_blocked EQN=tests/cases/bdd/f3_blocked.eqn
 ```
 
-ORFS needs an SDC file even for a block without a clock, and a file with only comments will do.
-Run ORFS in a folder of its own and name the platform explicitly:
+`DESIGN` is the module that `urmux bdd` wrote, which is named after the equation file unless you
+gave `--module`. The command runs these steps in `build/block/f3_blocked/` and prints each of them:
 
-```
-mkdir -p build/my_block && cd build/my_block
-env -u PDK make -f $FLOW_HOME/Makefile DESIGN_CONFIG=/path/to/config.mk \
-    PLATFORM=urmux PLATFORM_DIR=/path/to/urmux/flow/platform \
-    WORK_HOME=$PWD FLOW_HOME=$FLOW_HOME finish
-```
+1. It counts the cells of the netlist and its MUX2 cells per style.
+2. It chooses a core of whole rows and sites, nearest to a square, whose utilisation with the
+   estimated taps and port buffers is at most `UTIL` percent, and places the core 20.16 um and
+   23.10 um inside the die (section Floorplan).
+3. It runs ORFS to the end on `flow/platform` with `NUM_CORES` cores, from the netlist as it is.
+4. It counts the MUX2 cells per style in the routed netlist and fails when a count differs from the
+   mapped netlist's, so a repair step that changed a style is found.
+5. With `EQN`, it runs every input vector through the routed netlist in Icarus Verilog against the
+   equations, whose inputs and outputs must be the ports of `DESIGN`. A netlist of more than 16
+   inputs is proven equal to the equations with ABC's `cec` instead, and the output says that it
+   is a proof and not a simulation.
+6. It measures the farthest point of every row from a tap in it, which must be at most 15 um.
+7. It writes `signoff.toml`, a sign-off configuration that lists the library's cells that the block
+   holds, and judges the block with `signoff run ... --only routed --out
+   build/block/f3_blocked/signoff`. The check demands that the block use every cell that the
+   configuration lists, runs the kit's KLayout DRC on the GDS and compares the extracted GDS with
+   the netlist in Netgen. Each block has its own output folder, so you can judge several blocks
+   one after the other and keep every report.
 
-Pass `PLATFORM` and `PLATFORM_DIR` on the command line, and keep the environment variable `PDK`
-out of the flow, because some machines set it for another kit. The results are in
-`results/urmux/my_block/base/`: `6_final.odb`, `6_final.def`, `6_final.v` (the netlist without taps
-and fill) and `6_final.gds`, which holds the layout of every cell.
+The command ends with `PASS` or `FAIL` and the faults it found, and with exit status 1 on a fault
+and 2 on a netlist, equation file or option that it can't use. The folder then holds `6_final.odb`,
+`6_final.def`, `6_final.v` (the netlist without taps and fill), `6_final.gds`, the ORFS
+configuration `config.mk`, the flow's `work/` folder, `route.json` with the figures and faults,
+and `signoff/` with the report of the sign-off.
+
+| Variable | Default | Meaning |
+|---|---|---|
+| `NETLIST` | none | the mapped netlist files, separated by spaces (every part and the top, for a block of several parts) |
+| `DESIGN` | none | the top module |
+| `EQN` | none | the equation file whose inputs and outputs are the ports of `DESIGN`; without it the function is not checked |
+| `UTIL` | 70 | the highest utilisation of the core in percent, taps and port buffers included |
+| `NAME` | `DESIGN` | the block's folder in `build/block/` |
+| `NUM_CORES` | 2 | cores of ORFS and of the sign-off |
+| `CORE`, `DIE` | none | the core (`"X0 Y0 X1 Y1"`) and the die (`"WIDTH HEIGHT"`) in um, instead of `UTIL` |
+| `DENSITY_ADDON` | 0.1 | ORFS's `PLACE_DENSITY_LB_ADDON` |
+| `ROUTE_SET` | none | further ORFS variables, as `NAME=VALUE` separated by spaces |
+| `CONFIG` | written for the block | a sign-off configuration of your own, or `none` to skip the sign-off |
+| `ROUTE_PLATFORM` | `urmux` | `kit` routes a netlist of the kit's cells on ORFS's `ihp-sg13g2` platform, with `CORE` and `DIE`, and skips the taps and the sign-off |
+
+The platform buffers every port with `urmux_buf_2`, and the floorplan counts one buffer per port.
+Give `ROUTE_SET=DONT_BUFFER_PORTS=1` to route the netlist without them. `make route` also sets
+`GPL_TIMING_DRIVEN = 0`, because timing-driven global placement removes the buffers of the
+netlist (the select-line drivers of `urmux map --buffer-selects` among them, section The block
+`bdd_demo`) and the platform signs off no timing. A setting in `ROUTE_SET` replaces it.
+
+FIGURES
+
+The routability study routes its points with the same command (Routability study, section
+Method). It gives the core and the die of each point, turns port buffers off and timing-driven
+placement on, and judges each Urmux point with the configuration of its style,
+`signoff/study_cmos.toml`, `study_ptl.toml` or `study_tg.toml`.
+
+### Blocks of several parts
 
 A block of several mapped netlists is easier to describe in a block file, as `flow/bdd_central/`
 does. `block.toml` names the block and lists its parts, each an equation file with a style and
@@ -44,29 +83,24 @@ optionally the options of `urmux map` (`simplify = true`, `strong_roots = true`,
 `buffer_selects = N`):
 
 ```
-python -m urmux.block netlists flow/bdd_central/block.toml --out build/block/bdd_central/netlist
+.venv/bin/python -m urmux.block netlists flow/bdd_central/block.toml --out build/block/bdd_central/netlist
 ```
 
 maps every part and writes a top module that brings each part's ports out under the part's name
-(`adder_cmos_a0`, `f_ptl_F`). After routing,
+(`adder_cmos_a0`, `f_ptl_F`). Give every file it wrote to `make route` as `NETLIST` and the block's
+name as `DESIGN`, and leave out `EQN`, because the ports of the top are not those of one equation
+file. After routing,
 
 ```
-python -m urmux.block check flow/bdd_central/block.toml --netlist 6_final.v --work sim --odb 6_final.odb
+.venv/bin/python -m urmux.block check flow/bdd_central/block.toml --netlist 6_final.v --work sim --odb 6_final.odb
 ```
 
 prints the masters of each part, fails when a part holds a MUX2 of another style than it was mapped
 to (or a MUX2 sits outside every part), runs every input vector of every part through the routed
 netlist in Icarus Verilog against its equations, and fails when a point of a row lies more than
-15 um from a tap in its row.
-
-The kit's DRC and LVS of a routed block are run by the `routed` check of `signoff`. The central
-stage's `signoff/central.toml` names `bdd_central` directly, and the `[routed]` entry in
-`signoff/urmux.toml` reads `build/block/$point/6_final.odb` and `.gds`, and the
-variable `point` is `bdd_demo` unless you give another. To judge your own block the same way,
-copy its `6_final.odb` and `6_final.gds` into `build/block/NAME/` and run
-`signoff run signoff/urmux.toml -D point=NAME --only routed`. The check also demands that the block
-uses every row cell of the library, so a block of one style fails the items `uses/CELL` of the cells
-that it does not hold, while its DRC and LVS are judged as separate items.
+15 um from a tap in its row. The project's own blocks are routed by `make block` and judged by the
+`routed` check of `signoff/central.toml` and `signoff/urmux.toml`, which demand that the block use
+every cell that they list (sections The block `bdd_central` and The block `bdd_demo`).
 
 ## Floorplan
 
@@ -127,7 +161,7 @@ adder and the interleaved-order F of the BDD tool's cases, each mapped to `cmos`
 tie cells for the terminals and `--simplify` on the CMOS adder, so that every central row cell
 is used. `make block` maps the parts, runs ORFS in `build/block/bdd_central/work/` and
 copies `6_final.odb`, `6_final.def`, `6_final.v` and `6_final.gds` to `build/block/bdd_central/`.
-ORFS uses every core unless you give `NUM_CORES`, and `ORFS_EXTRA` passes further ORFS
+ORFS uses two cores unless you give `NUM_CORES`, and `ORFS_EXTRA` passes further ORFS
 variables (`make block NUM_CORES=2 ORFS_EXTRA="DETAILED_ROUTE_END_ITERATION=10"`).
 `make block-check` writes the figures of the run to `build/block/bdd_central/figures.md` and runs
 the checks of `python -m urmux.block check` on it.
