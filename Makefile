@@ -140,12 +140,14 @@ demo: all
 # build/block/NAME (NAME defaults to DESIGN)
 UTIL ?= 70
 
+ROUTE_OPTIONS = $(strip --design $(DESIGN) $(if $(NAME),--name $(NAME)) $(if $(EQN),--eqn $(EQN)) \
+	$(if $(CORE),--core $(CORE) --die $(DIE),--util $(UTIL)) $(if $(DENSITY_ADDON),--density-addon $(DENSITY_ADDON)) \
+	$(if $(ROUTE_PLATFORM),--platform $(ROUTE_PLATFORM)) $(foreach setting,$(ROUTE_SET),--set $(setting)) \
+	$(if $(CONFIG),--config $(CONFIG)) --cores $(NUM_CORES))
+
 route: all
 	@test -n "$(NETLIST)" -a -n "$(DESIGN)" || { echo "make route: give NETLIST=FILE... and DESIGN=TOP" >&2; exit 2; }
-	$(PYTHON) -m urmux.route $(NETLIST) --design $(DESIGN) $(if $(NAME),--name $(NAME)) $(if $(EQN),--eqn $(EQN)) \
-	  $(if $(CORE),--core $(CORE) --die $(DIE),--util $(UTIL)) $(if $(DENSITY_ADDON),--density-addon $(DENSITY_ADDON)) \
-	  $(if $(ROUTE_PLATFORM),--platform $(ROUTE_PLATFORM)) $(foreach setting,$(ROUTE_SET),--set $(setting)) \
-	  $(if $(CONFIG),--config $(CONFIG)) --cores $(NUM_CORES)
+	$(PYTHON) -m urmux.route $(NETLIST) $(ROUTE_OPTIONS)
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending

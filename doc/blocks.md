@@ -68,7 +68,21 @@ Give `ROUTE_SET=DONT_BUFFER_PORTS=1` to route the netlist without them. `make ro
 netlist (the select-line drivers of `urmux map --buffer-selects` among them, section The block
 `bdd_demo`) and the platform signs off no timing. A setting in `ROUTE_SET` replaces it.
 
-FIGURES
+The example above ran at commit abbb0bd on this eight-core machine, with the defaults
+(`UTIL=70`, `NUM_CORES=2`), while other flows shared the machine. The whole command took 72 s.
+
+| Figure | Value |
+|---|---|
+| mapped netlist | 14 `urmux_mux2ptl_1`, 1 `urmux_tiehi`, 1 `urmux_tielo` |
+| core and die | 6 rows of 53 sites (25.44 by 27.72 um) in a die of 65.76 by 73.92 um |
+| ORFS flow, wall time | 49 s |
+| detailed-route iterations, violations after each | 1, 0 |
+| wire length | 448 um |
+| utilisation, taps and port buffers included | 69.18% (69.87% estimated by the floorplan) |
+| cells added by the flow | 7 `urmux_buf_2` on the ports, 16 `urmux_tap`, fill 12, 7 and 18 |
+| Icarus | 64 vectors, no mismatch |
+| farthest point of a row from a tap | 11.76 um |
+| `routed` check | 10 of 10 items passed, with 172 devices matched in LVS and no DRC marker, in 22 s |
 
 The routability study routes its points with the same command (Routability study, section
 Method). It gives the core and the die of each point, turns port buffers off and timing-driven
@@ -162,7 +176,7 @@ tie cells for the terminals and `--simplify` on the CMOS adder, so that every ce
 is used. `make block` maps the parts, runs ORFS in `build/block/bdd_central/work/` and
 copies `6_final.odb`, `6_final.def`, `6_final.v` and `6_final.gds` to `build/block/bdd_central/`.
 ORFS uses two cores unless you give `NUM_CORES`, and `ORFS_EXTRA` passes further ORFS
-variables (`make block NUM_CORES=2 ORFS_EXTRA="DETAILED_ROUTE_END_ITERATION=10"`).
+variables (`make block NUM_CORES=4 ORFS_EXTRA="DETAILED_ROUTE_END_ITERATION=10"`).
 `make block-check` writes the figures of the run to `build/block/bdd_central/figures.md` and runs
 the checks of `python -m urmux.block check` on it.
 
