@@ -4,6 +4,7 @@ import collections
 import json
 import os
 import pathlib
+import shutil
 import subprocess
 
 import pytest
@@ -253,3 +254,31 @@ def test_the_flow_runs_without_the_machine_pdk_or_make_flags(monkeypatch):
     monkeypatch.setenv("MAKEFLAGS", "-j8")
     env = route.flow_environment()
     assert "PDK" not in env and "MAKEFLAGS" not in env and env["PATH"] == os.environ["PATH"]
+
+
+def test_two_blocks_are_judged_into_folders_of_their_own(tmp_path, monkeypatch):
+    commands = []
+
+    def fake_run(command, cwd, capture_output, text, timeout):
+        commands.append(command)
+        out = ROOT / command[command.index("--out") + 1]
+        out.mkdir(parents=True, exist_ok=True)
+        status = "pass" if "first" in command[command.index("-D") + 1] else "fail"
+        (out / "report.json").write_text(json.dumps({"checks": {"routed": {"status": status, "items": [
+            {"name": "lvs", "status": status, "text": "as printed"}]}}}))
+        return subprocess.CompletedProcess(command, 0 if status == "pass" else 1, "SIGNOFF PARTIAL\n", "")
+
+    monkeypatch.setattr(route.subprocess, "run", fake_run)
+    folders = {name: ROOT / "build/test_route_judge" / name for name in ("first", "second")}
+    for folder in folders.values():
+        folder.mkdir(parents=True, exist_ok=True)
+    try:
+        assert route.judge(ROOT / "signoff/study_ptl.toml", "first", folders["first"], 1) == []
+        faults = route.judge(ROOT / "signoff/study_ptl.toml", "second", folders["second"], 1)
+        print(commands, faults)
+        assert faults == ["signoff routed check fail: lvs fail: as printed"]
+        assert [c[c.index("--out") + 1] for c in commands] == \
+            ["build/test_route_judge/first/signoff", "build/test_route_judge/second/signoff"]
+        assert all((folder / "signoff/report.json").is_file() for folder in folders.values())
+    finally:
+        shutil.rmtree(ROOT / "build/test_route_judge")

@@ -1,0 +1,79 @@
+"""Rows of the pending list for every part of the plan not built"""
+
+import contextlib
+import io
+import pathlib
+import re
+import tomllib
+
+from urmux import cli, library
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+PENDING = ROOT / "signoff/pending"
+# the cells of the plan's Cells table
+PLAN_CELLS = ("urmux_mux2_1", "urmux_mux2ptl_1", "urmux_inv_1", "urmux_tiehi", "urmux_tielo", "urmux_tap",
+              "urmux_mux2_2", "urmux_mux2tg_1", "urmux_mux2ptl_2", "urmux_ebufn_2", "urmux_buf_2", "urmux_inv_4",
+              "urmux_fill_1", "urmux_fill_2", "urmux_fill_4", "urmux_mux2cpl_1", "urmux_mux4ptl_1")
+# options of the urmux command that the plan names, with the pending row that stands for each
+PLAN_OPTIONS = (("bdd", "--collapse", "plan:bdd:collapse"), ("bdd", "--testable", "plan:bdd:testable"),
+                ("bdd", "--top", "plan:bdd:verilog_input"), ("map", "--mux4", "plan:bdd:mux4"),
+                ("map", "cpl", "plan:bdd:style_cpl"), ("cell", "--set", "plan:generator:variants"))
+
+
+def rows(text=None):
+    text = PENDING.read_text() if text is None else text
+    found = {}
+    for line in text.splitlines():
+        if line.strip() and not line.startswith("#"):
+            key, _, reason = line.partition(" ")
+            found[key] = reason.strip()
+    return found
+
+
+def help_text(command):
+    """What urmux COMMAND --help prints, or nothing for a command that does not exist."""
+    out, err = io.StringIO(), io.StringIO()
+    with contextlib.redirect_stdout(out), contextlib.redirect_stderr(err):
+        try:
+            cli.main([command, "--help"])
+        except SystemExit:
+            pass
+    return out.getvalue()
+
+
+def missing_rows(listed):
+    """The rows that the list lacks, and the rows it holds for parts that are built."""
+    wrong = []
+    for cell in PLAN_CELLS:
+        if (cell not in library.CELLS) != (f"plan:cell:{cell}" in listed):
+            wrong.append(f"plan:cell:{cell}")
+    limits = tomllib.loads((ROOT / "signoff/urmux.limits.toml").read_text())
+    for goal in limits["goal"]:
+        if goal["figure"].split(".")[0] not in library.CELLS and f"urmux:goals:{goal['figure']}" not in listed:
+            wrong.append(f"urmux:goals:{goal['figure']}")
+    for command, option, row in PLAN_OPTIONS:
+        built = bool(re.search(rf"(?<![\w-]){re.escape(option)}(?![\w-])", help_text(command)))
+        if built == (row in listed):
+            wrong.append(row)
+    return wrong
+
+
+def test_every_row_has_a_key_and_a_reason():
+    for key, reason in rows().items():
+        assert re.fullmatch(r"[\w.*-]+(:[\w.*-]+)+", key), key
+        assert reason, key
+
+
+def test_every_part_of_the_plan_not_built_has_a_row():
+    wrong = missing_rows(rows())
+    print(wrong)
+    assert wrong == []
+
+
+def test_a_list_without_a_row_or_with_a_row_too_many_fails():
+    text = PENDING.read_text()
+    for row in ("plan:cell:urmux_mux4ptl_1", "urmux:goals:urmux_ebufn_2.area_um2", "plan:bdd:collapse"):
+        cut = "\n".join(line for line in text.splitlines() if not line.startswith(row + " "))
+        assert missing_rows(rows(cut)) == [row], row
+    added = text + "plan:cell:urmux_mux2_1 drawn\n"
+    assert missing_rows(rows(added)) == ["plan:cell:urmux_mux2_1"]

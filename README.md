@@ -34,6 +34,11 @@ make          # draws the cells, writes LEF, characterises Liberty, writes Veril
 make check    # central cells and their routed block bdd_central first, then the other cells, four routability points, the tests, the restorer margins, bdd_demo and the sign-off
 ```
 
+To place and route a netlist of your own, map it with `urmux map` and give it to `make route`
+(`make route NETLIST=mine_ptl.v DESIGN=mine EQN=mine.eqn`), which routes it at 70% utilisation on
+two cores, simulates it against the equations and judges it with `signoff` in
+`build/block/mine/` ([doc/blocks.md](doc/blocks.md)).
+
 The whole routability sweep is not part of `make check`. Run it with `make study-routability`
 (about an hour with three flows at a time, `STUDY_JOBS=3`).
 
@@ -97,6 +102,7 @@ through pyenv and otherwise on PATH, and you can name it with `PYTHON312=/path/t
 | `urmux/taps.py`, `flow/tapcell_probe.tcl` | tap placement probe in OpenROAD |
 | `flow/platform/` | ORFS platform `urmux` for the library ([doc/blocks.md](doc/blocks.md)) |
 | `flow/bdd_central/`, `urmux/block.py`, `flow/routed_taps.tcl` | the routed block `bdd_central`, its netlists and its checks after routing |
+| `urmux/route.py`, `flow/route/` | `make route`: floorplan, ORFS, checks after routing and the sign-off of a mapped netlist |
 | `flow/study/`, `urmux/study.py`, `urmux/equivalence.py` | routability study: points, kit platform overrides, measures, equivalence proof (`make study-routability`) |
 | `urmux/pinaccess.py`, `flow/pinaccess_probe.tcl` | Via1 access points of every pin, from the GDS and in OpenROAD (`make pinaccess`) |
 | `urmux/restorer.py`, `benches/ptl_restorer.sp` | restore and fight margins of the pass-transistor MUX2 |
@@ -107,6 +113,6 @@ through pyenv and otherwise on PATH, and you can name it with `PYTHON312=/path/t
 | `verilog/urmux.v` | committed Verilog models, generated |
 | `doc/cells/*.md` | committed datasheets, generated |
 | `benches/tap_supply.sp`, `benches/fill_supply.sp` | stated benches of the tap and fill cells |
-| `signoff/` | sign-off configurations (`urmux.toml` for the library, `central.toml` for the central stage), the locked limits copy and the pending list |
+| `signoff/` | sign-off configurations (`urmux.toml` for the library, `central.toml` for the central stage, `study_cmos.toml`, `study_ptl.toml` and `study_tg.toml` for the study's points), the locked limits copy and the pending list |
 | `tests/` | pytest tests, their inputs in `tests/cases/` and fault patches in `tests/faults/` |
 | `doc/` | template, cells, swing results, BDD tool, routed blocks, routability study, design review, CI times |

@@ -22,9 +22,10 @@ the same cell area and share their width lists.
 The die and the row count are fixed per netlist, and only the core width changes, in whole sites
 of 0.48 um. The core's lower left corner lies 42 sites and five 4.62 um rows from the die's on the
 Urmux platform, and 42 sites and six 3.78 um rows from it on the kit platform. The widths of every
-style are listed in `flow/study/study.toml`. Each point runs ORFS to the end in its own folder
-`build/block/POINT/work` (its `WORK_HOME`) with `NUM_CORES=1`, from the mapped netlist and with
-no synthesis.
+style are listed in `flow/study/study.toml`. Each point is routed by `make route` (Routed blocks,
+section Routing your own netlist) with the point's core and die, which runs ORFS to the end in the
+folder `build/block/POINT/work` (its `WORK_HOME`) with `NUM_CORES=1`, from the mapped netlist and
+with no synthesis.
 
 For every point the study records:
 
@@ -43,8 +44,13 @@ them, the sweep routes every whole site between each style's highest clean point
 utilised failing point above it, so the limit is found to one site. The highest achieved
 utilisation of a clean point is then reported per netlist and style. For the
 three Urmux styles, that point's GDS is then judged by `signoff`'s `routed` check with
-`signoff run signoff/urmux.toml -D point=NAME --only routed`. The kit style has no such check,
-because its block holds no Urmux cell.
+`signoff run signoff/study_STYLE.toml -D point=NAME --only routed`. The configurations
+`signoff/study_cmos.toml`, `study_ptl.toml` and `study_tg.toml` include the locked limits and list
+only the cells that a point of their style holds (its MUX2, the tie cells, the tap and the three
+fill cells), so the check judges the point whole: every listed cell used as now drawn, the kit's
+KLayout DRC and LVS. The kit style has no such check, because its block holds no Urmux cell. Its
+points are judged by the study's own checks alone, the function on every vector (or the proof)
+and the master count, and its DRC and LVS are not run.
 
 ### Platform overrides
 
@@ -58,8 +64,10 @@ other masters than the mapped one.
 | `PDN_TCL` | `flow/study/kit_pdn.tcl` | the kit's TopMetal1 and TopMetal2 straps, 75.6 um apart from a 13.6 um offset, stop the small core with PDN-0185 (45.6 um is too narrow). The study's grid is the kit's with the straps 20.16 um apart from a 5.04 um offset. |
 | `SKIP_REPAIR_TIE_FANOUT` | 1 | the platform puts a tie cell beside every tied pin, 29 tie cells in the small netlist instead of its 4 |
 | `DONT_BUFFER_PORTS` | 1 | the platform buffers every port, 21 `sg13g2_buf_1` in the small netlist |
+| `GPL_TIMING_DRIVEN` | 1 | `make route` places without timing unless it is told otherwise, and the study keeps ORFS's default, timing-driven global placement |
 
-The Urmux platform is used with `DONT_BUFFER_PORTS = 1` and no other change. Since `urmux_buf_2`
+The Urmux platform is used with `DONT_BUFFER_PORTS = 1` and `GPL_TIMING_DRIVEN = 1` and no
+other change. Since `urmux_buf_2`
 joined the library, the platform buffers every port (21 `urmux_buf_2`, 280 um2, in the small
 netlist), and the points were recorded on the platform before that, when it buffered no port.
 Without the override, `make study-ci` on commit 00842c5 found the CMOS point (85 sites) stopped in
@@ -81,6 +89,11 @@ every routed point, runs the `routed` check on the highest clean Urmux points, a
 tables below at the end. It writes `flow/study/results.csv` (every point, read by CI) and the plot
 `doc/routability.png`, both committed.
 
+`python -m urmux.study signoff` routes the highest clean point of every Urmux style and netlist of
+`flow/study/results.csv` again with `make route`, judges each with its style's configuration,
+fails when a point is no longer clean or its achieved utilisation differs from the record, and
+writes its table to `build/study/signoff.md`. It takes `--netlist` and `--style` as the sweep does.
+
 You can run a part of the sweep with `python -m urmux.study sweep --netlist small --style kit`.
 Such a run replaces the rows of its own netlists and styles in `flow/study/results.csv`, keeps every
 other row as it was, and adds a header line that names its command and commit for its rows. It reads
@@ -90,7 +103,9 @@ line names no run. The plot is drawn again from the merged record, and
 
 `make check` runs `make study-ci` after its central stage. It routes the small netlist's point
 nearest 70% achieved utilisation in every style, as recorded in `flow/study/results.csv`, two
-single-threaded flows at a time. It fails when a point is not clean, unless the point has a row
+single-threaded flows at a time, and judges each Urmux point with its style's configuration as
+the sweep judges the highest clean points. It fails when a point is not clean or fails that check,
+unless the point has a row
 `plan:study:POINT` in `signoff/pending`, and when a point's achieved utilisation differs from the
 record by more than 0.01 points, which means that the library changed and the sweep must be run
 again.
