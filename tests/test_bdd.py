@@ -381,3 +381,296 @@ def test_transistor_counts_are_the_schematics_device_lines():
             devices = len(re.findall(r"^M", body.group(0), re.M | re.I))
             print(f"{style} {cell}: {devices} device lines")
             assert devices == info[key], (style, cell)
+
+
+def declared_twice(text):
+    """Names that a netlist declares or instantiates more than once in its module."""
+    module = text[:text.index(f"module {netlist.GENERIC} ")] if f"module {netlist.GENERIC} " in text else text
+    names = re.findall(r"^  (?:input|output|wire) (\\\S+|\S+?) ?;", module, re.M)
+    names += re.findall(r"^  \w+ (\\\S+|\w+) \(", module, re.M)
+    names = [name.lstrip("\\") for name in names]
+    return sorted({name for name in names if names.count(name) > 1})
+
+
+def simulate_every_style(case, tmp_path, vectors):
+    """Build a case, map it onto every built style, and simulate each netlist on every vector."""
+    equations = eqn.read((CASES / f"{case}.eqn").read_text())
+    status, generic = build(case, tmp_path)
+    assert status == 0
+    netlists = [("generic", generic, None)]
+    for style in BUILT_STYLES:
+        mapped = tmp_path / f"{case}_{style}.v"
+        assert cli.main(["map", "--style", style, str(generic), "-o", str(mapped)]) == 0
+        netlists.append((style, mapped, style))
+    for style in STRONG_STYLES:
+        mapped = tmp_path / f"{case}_{style}_driven.v"
+        assert cli.main(["map", "--simplify", "--strong-roots", "--buffer-selects", "1", "--style", style,
+                         str(generic), "-o", str(mapped)]) == 0
+        netlists.append((f"{style} driven", mapped, style))
+    for label, path, style in netlists:
+        clashes = declared_twice(path.read_text())
+        checked, wrong = simulate.run(equations, path, tmp_path / label.replace(" ", "_"), style=style)
+        print(f"{case} {label}: {checked} vectors, {wrong} mismatches, names declared twice {clashes}")
+        assert clashes == []
+        assert (checked, wrong) == (vectors, 0)
+
+
+# cases whose signals are named like the wires, instances, tie nets and drivers of the tool
+CLASHES = {"clash_wires": 4, "clash_instances": 4, "clash_ties": 4, "clash_selects": 8}
+
+
+@pytest.mark.parametrize("case", sorted(CLASHES))
+def test_signals_named_like_internal_names_keep_their_function(case, tmp_path):
+    simulate_every_style(case, tmp_path, CLASHES[case])
+
+
+def test_internal_names_stay_as_they_were_without_a_clash(tmp_path):
+    status, generic = build("adder4", tmp_path)
+    text = generic.read_text()
+    assert "urmux_bdd_mux2 u0_0 (.A(1'b0), .B(1'b1), .S(b0), .Y(n0_0));" in text
+    assert "  wire n3_7;" in text
+    mapped = netlist.map_style(text, "cmos").text
+    assert "  urmux_tiehi tie_hi_cell (.HI(tie_hi));" in mapped
+    assert "  urmux_tielo tie_lo_cell (.LO(tie_lo));" in mapped
+
+
+def test_fresh_names_change_only_the_clashing_name(tmp_path):
+    status, generic = build("clash_wires", tmp_path)
+    text = generic.read_text()
+    print(text)
+    assert "urmux_bdd_mux2 u0_0 (.A(1'b1), .B(1'b0), .S(n0_1), .Y(n0_0_));" in text
+    assert "urmux_bdd_mux2 u0_1 (.A(1'b0), .B(n0_0_), .S(n0_0), .Y(n0_1_));" in text
+    status, generic = build("clash_ties", tmp_path)
+    mapped = netlist.map_style(generic.read_text(), "cmos").text
+    print(mapped)
+    assert "  urmux_tielo tie_lo__cell (.LO(tie_lo_));" in mapped
+    assert "  urmux_tiehi tie_hi__cell (.HI(tie_hi_));" in mapped
+
+
+# cases with signals named like reserved words of Verilog, SystemVerilog and Icarus
+KEYWORDS = {"keywords": 4, "keywords_wide": 16}
+
+
+@pytest.mark.parametrize("case", sorted(KEYWORDS))
+def test_signals_named_like_keywords_are_escaped(case, tmp_path):
+    simulate_every_style(case, tmp_path, KEYWORDS[case])
+    text = (tmp_path / f"{case}.v").read_text()
+    for word in ("module", "wire", "output") if case == "keywords" else ("logic", "bool", "cmos", "endmodule"):
+        assert f"\\{word} " in text
+
+
+def test_every_reserved_word_is_escaped():
+    assert len(netlist.RESERVED) == 248 + 2
+    for word in ("module", "wire", "output", "logic", "cmos", "interconnect", "nettype", "bool", "wreal"):
+        assert netlist.vname(word) == f"\\{word} "
+    for word in ("modules", "Wire", "a", "n0_0", "urmux_bdd_mux2"):
+        assert netlist.vname(word) == word
+    assert netlist.vname("a[0]") == "\\a[0] "
+
+
+# files whose stem is no plain Verilog name, and the module names derived from them
+STEMS = {"9sym": ("_9sym", 512), "8bit-and": ("_8bit_and", 256)}
+
+
+@pytest.mark.parametrize("case", sorted(STEMS))
+def test_module_name_from_an_illegal_stem(case, tmp_path):
+    module, vectors = STEMS[case]
+    equations = eqn.read((CASES / f"{case}.eqn").read_text())
+    status, generic = build(case, tmp_path)
+    assert status == 0
+    assert f"\nmodule {module} (" in generic.read_text()
+    checked, wrong = simulate.run(equations, generic, tmp_path / "generic")
+    print(f"{case} as {module} generic: {checked} vectors, {wrong} mismatches")
+    assert (checked, wrong) == (vectors, 0)
+    for style in BUILT_STYLES:
+        mapped = tmp_path / f"{style}.v"
+        assert cli.main(["map", "--style", style, str(generic), "-o", str(mapped)]) == 0
+        checked, wrong = simulate.run(equations, mapped, tmp_path / style, style=style)
+        print(f"{case} as {module} {style}: {checked} vectors, {wrong} mismatches")
+        assert (checked, wrong) == (vectors, 0)
+
+
+@pytest.mark.parametrize("stem, module", [
+    ("9sym", "_9sym"), ("8bit-and", "_8bit_and"), ("and2", "and2"), ("_x", "_x"), ("a.b", "a_b"),
+    ("b\u00e4r", "b_r"), ("module", "module_"), ("logic", "logic_"), ("urmux_mux2_1", "urmux_mux2_1_"),
+    ("urmux_bdd_mux2", "urmux_bdd_mux2_"), ("sg13g2_tiehi", "sg13g2_tiehi_"), ("", "_"),
+])
+def test_module_name_rule(stem, module):
+    assert netlist.module_name(stem) == module
+
+
+@pytest.mark.parametrize("module, message", [
+    ("9sym", "no plain Verilog name"), ("8bit-and", "no plain Verilog name"), ("", "no plain Verilog name"),
+    ("a b", "no plain Verilog name"), ("\\esc", "no plain Verilog name"), ("a$b", "no plain Verilog name"),
+    ("b\u00e4r", "no plain Verilog name"),
+    ("module", "reserved word"), ("wire", "reserved word"), ("logic", "reserved word"), ("bool", "reserved word"),
+    ("urmux_bdd_mux2", "name of a cell"), ("urmux_mux2_1", "name of a cell"), ("urmux_tielo", "name of a cell"),
+    ("sg13g2_mux2_1", "name of a cell"), ("sg13g2_buf_2", "name of a cell"), ("urmux_inv_4", "name of a cell"),
+])
+def test_bad_module_name_is_refused(module, message, tmp_path, capsys):
+    status, output = build("and2", tmp_path, "--module", module)
+    error = capsys.readouterr().err
+    print(f"--module {module!r}: status {status}, {error.strip()}")
+    assert status == 2 and "--module" in error and message in error
+    assert len(error.strip().splitlines()) == 1
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("module", ["_", "a", "Module", "wire_", "urmux_mux2_3", "x" * 300])
+def test_plain_module_name_is_taken(module, tmp_path):
+    status, output = build("and2", tmp_path, "--module", module)
+    assert status == 0 and f"\nmodule {module} (" in output.read_text()
+
+
+def test_a_module_named_like_the_bench_simulates(tmp_path):
+    equations = eqn.read((CASES / "and2.eqn").read_text())
+    status, generic = build("and2", tmp_path, "--module", "bench")
+    assert status == 0
+    checked, wrong = simulate.run(equations, generic, tmp_path / "generic")
+    print(f"and2 as bench: {checked} vectors, {wrong} mismatches")
+    assert (checked, wrong) == (4, 0)
+
+
+def multiplier(bits):
+    """Equations of a bits x bits multiplier written flat, every product bit over the inputs only.
+
+    The partial products go through a carry-save tree of full adders and then through an adder whose
+    carries are nested, so the text grows polynomially with the width."""
+    columns = [[f"a{i}*b{k - i}" for i in range(bits) if 0 <= k - i < bits] for k in range(2 * bits)]
+
+    # compress every column to two terms
+    while max(len(column) for column in columns) > 2:
+        compressed = [[] for _ in range(2 * bits + 1)]
+        for k, terms in enumerate(columns):
+            while len(terms) >= 3:
+                x, y, z = terms[:3]
+                terms = terms[3:]
+                compressed[k].append(f"({x}^{y}^{z})")
+                compressed[k + 1].append(f"({x}*{y}+({x}^{y})*{z})")
+            compressed[k].extend(terms)
+        columns = compressed[:2 * bits]
+
+    # add the two rows
+    first = [column[0] if column else "0" for column in columns]
+    second = [column[1] if len(column) > 1 else "0" for column in columns]
+    lines = [f"INORDER = {' '.join(f'a{i}' for i in range(bits))} {' '.join(f'b{i}' for i in range(bits))};",
+             f"OUTORDER = {' '.join(f'p{k}' for k in range(2 * bits))};"]
+    for k in range(2 * bits):
+        carry = "0"
+        for j in range(k):
+            carry = f"({first[j]}*{second[j]})+({first[j]}^{second[j]})*({carry})"
+        lines.append(f"p{k} = ({first[k]}^{second[k]})^({carry});")
+    return "\n".join(lines) + "\n"
+
+
+def test_the_multiplier_multiplies():
+    for bits in (1, 2, 3, 4):
+        equations = eqn.read(multiplier(bits))
+        for a in range(2 ** bits):
+            for b in range(2 ** bits):
+                values = {f"a{i}": (a >> i) & 1 for i in range(bits)} | {f"b{i}": (b >> i) & 1 for i in range(bits)}
+                product = sum(eqn.evaluate(equations.definitions[f"p{k}"], values) << k for k in range(2 * bits))
+                assert product == a * b, (bits, a, b)
+        print(f"{bits} x {bits} multiplier: {4 ** bits} products right")
+
+
+def nodes_made(equations):
+    return sum(len(manager.nodes) - 2 for manager, _ in robdd.build_groups(equations, equations.inputs))
+
+
+# nodes that the managers make for each case: every node, reduced or not
+MADE = {"multiplier 4 x 4": 693, "adder4": 56}
+
+
+@pytest.mark.parametrize("case", sorted(MADE))
+def test_node_bound_just_at_and_past_the_count(case, tmp_path, capsys):
+    if case.startswith("multiplier"):
+        source = tmp_path / "multiplier4.eqn"
+        source.write_text(multiplier(4))
+    else:
+        source = CASES / f"{case}.eqn"
+    made = nodes_made(eqn.read(source.read_text()))
+    print(f"{case}: the managers make {made} nodes")
+    assert made == MADE[case]
+    output = tmp_path / "out" / "net.v"
+    status = cli.main(["bdd", str(source), "-o", str(output), "--max-nodes", str(made - 1)])
+    error = capsys.readouterr().err
+    print(f"--max-nodes {made - 1}: status {status}, {error.strip()}")
+    assert status == 2 and f"reached {made} nodes" in error and f"--max-nodes {made - 1}" in error
+    assert len(error.strip().splitlines()) == 1
+    assert not (tmp_path / "out").exists()
+    assert cli.main(["bdd", str(source), "-o", str(output), "--max-nodes", str(made)]) == 0
+    print(f"--max-nodes {made}: {output.with_suffix('.txt').read_text().splitlines()[-1]}")
+    assert output.exists()
+
+
+def test_the_bound_keeps_the_diagrams():
+    # a computed table emptied at every node changes neither the diagrams nor the count
+    equations = eqn.read(multiplier(3))
+    free = robdd.build_groups(equations, equations.inputs)
+    bound = robdd.build_groups(equations, equations.inputs, robdd.Budget(10**6, table=1))
+    assert [manager.nodes for manager, _ in free] == [manager.nodes for manager, _ in bound]
+    assert [roots for _, roots in free] == [roots for _, roots in bound]
+
+
+@pytest.mark.parametrize("value", ["0", "-1", "abc", "1.5", "", "1e3", " 7", "\u0664"])
+def test_bad_node_bound_is_refused(value, tmp_path, capsys):
+    status, output = build("and2", tmp_path, "--max-nodes", value)
+    error = capsys.readouterr().err
+    print(f"--max-nodes {value!r}: status {status}, {error.strip()}")
+    assert status == 2 and f"--max-nodes must be a whole number above 0, not {value!r}" in error
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_least_node_bound_is_taken(tmp_path, capsys):
+    status, output = build("and2", tmp_path, "--max-nodes", "1")
+    error = capsys.readouterr().err
+    print(f"--max-nodes 1: status {status}, {error.strip()}")
+    assert status == 2 and "reached 2 nodes while building f, past --max-nodes 1" in error
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_help_states_the_bound_and_the_module_rule(capsys):
+    with pytest.raises(SystemExit):
+        cli.main(["bdd", "--help"])
+    text = " ".join(capsys.readouterr().out.split())
+    print(text)
+    assert "--max-nodes N" in text and f"default: {cli.MAX_NODES:,}" in text
+    assert "a name that begins with a digit gets a leading _" in text
+
+
+@pytest.mark.parametrize("mask, mode", [(0o022, 0o644), (0o027, 0o640), (0o077, 0o600)])
+def test_written_files_follow_the_umask(mask, mode, tmp_path):
+    old = os.umask(mask)
+    try:
+        status, generic = build("and2", tmp_path)
+        mapped = tmp_path / "and2_cmos.v"
+        assert cli.main(["map", "--style", "cmos", str(generic), "-o", str(mapped)]) == 0
+    finally:
+        os.umask(old)
+    for path in (generic, generic.with_suffix(".txt"), mapped):
+        print(f"umask {mask:03o}: {path.name} {path.stat().st_mode & 0o777:03o}")
+        assert path.stat().st_mode & 0o777 == mode
+
+
+def test_map_into_a_folder_names_the_folder(tmp_path, capsys):
+    status, generic = build("and2", tmp_path)
+    folder = tmp_path / "folder"
+    folder.mkdir()
+    capsys.readouterr()
+    status = cli.main(["map", "--style", "cmos", str(generic), "-o", str(folder)])
+    error = capsys.readouterr().err
+    print(f"map -o folder: status {status}, {error.strip()}")
+    assert status == 2 and error.startswith(f"urmux map: {folder}: ")
+    assert ".folder." not in error
+    assert list(folder.iterdir()) == []
+
+
+@pytest.mark.parametrize("arguments", [["-o", "{tmp}/net.txt"], ["-o", "{tmp}/net.v", "--report", "{tmp}/net.v"]])
+def test_report_over_the_netlist_is_refused(arguments, tmp_path, capsys):
+    arguments = [argument.format(tmp=tmp_path) for argument in arguments]
+    status = cli.main(["bdd", str(CASES / "and2.eqn"), *arguments])
+    error = capsys.readouterr().err
+    print(f"{arguments}: status {status}, {error.strip()}")
+    assert status == 2 and "the same file" in error
+    assert list(tmp_path.iterdir()) == []

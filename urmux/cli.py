@@ -3,6 +3,7 @@
 import argparse
 import os
 import pathlib
+import re
 import sys
 import tempfile
 
@@ -11,16 +12,29 @@ from urmux.bdd import eqn, netlist, robdd
 
 # The reader and the BDD builder recurse once per nesting level and per variable.
 RECURSION_LIMIT = 20000
+MAX_NODES = 8_000_000
+MODULE_RULE = ("every character other than an ASCII letter, digit or _ becomes _, a name that begins with a "
+               "digit gets a leading _, and a reserved word or a cell name gets a trailing _")
+
+
+def umask():
+    mask = os.umask(0)
+    os.umask(mask)
+    return mask
 
 
 def write_atomic(files):
-    """Write every (path, text) pair or none of them."""
+    """Write every (path, text) pair or none of them, with the modes that the umask gives."""
     written, temporary = [], None
+    # mkstemp makes its file 0600, and the mode would survive the rename
+    mode = 0o666 & ~umask()
+    given = None
     try:
-        for path, text in files:
-            path = pathlib.Path(path)
+        for given, text in files:
+            path = pathlib.Path(given)
             path.parent.mkdir(parents=True, exist_ok=True)
             handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
+            os.fchmod(handle, mode)
             with os.fdopen(handle, "w") as stream:
                 stream.write(text)
             os.replace(temporary, path)
@@ -29,7 +43,16 @@ def write_atomic(files):
     except OSError as error:
         for path in written + ([pathlib.Path(temporary)] if temporary else []):
             path.unlink(missing_ok=True)
-        raise eqn.EqnError(f"{error.filename or path}: {error.strerror}") from None
+        raise eqn.EqnError(f"{given}: {error.strerror}") from None
+
+
+def node_bound(text):
+    """The value of --max-nodes, a whole number above 0."""
+    if text is None:
+        return MAX_NODES
+    if not re.fullmatch(r"[0-9]+", text) or int(text) < 1:
+        raise eqn.EqnError(f"--max-nodes must be a whole number above 0, not {text!r}")
+    return int(text)
 
 
 def read_source(path):
@@ -42,6 +65,13 @@ def read_source(path):
 
 
 def bdd(args):
+    budget = robdd.Budget(node_bound(args.max_nodes))
+    if args.module is not None:
+        netlist.check_module(args.module)
+    output = pathlib.Path(args.output)
+    report_path = pathlib.Path(args.report) if args.report else output.with_suffix(".txt")
+    if report_path.resolve() == output.resolve():
+        raise eqn.EqnError(f"{output}: the report and the netlist would be the same file")
     source, text = read_source(args.equations)
     equations = eqn.read(text, str(source))
     if args.order:
@@ -51,12 +81,13 @@ def bdd(args):
         order = list(equations.inputs)
         order_from = "INORDER"
     robdd.check_order(equations, order)
-    groups = robdd.build_groups(equations, order)
-    module = args.module or source.stem
+    try:
+        groups = robdd.build_groups(equations, order, budget)
+    except robdd.NodeLimit as error:
+        raise eqn.EqnError(f"{source}: {error}") from None
+    module = args.module or netlist.module_name(source.stem)
     verilog, rows, total = netlist.generic(equations, groups, module)
     summary = netlist.report(rows, total, source.name, order_from)
-    output = pathlib.Path(args.output)
-    report_path = pathlib.Path(args.report) if args.report else output.with_suffix(".txt")
     write_atomic([(output, f"{netlist.HEADER} from {source.name}; do not edit.\n" + verilog),
                   (report_path, summary)])
     print(summary, end="")
@@ -85,7 +116,11 @@ def main(argv=None):
     one.add_argument("-o", "--output", required=True)
     one.add_argument("--order", help="variable order, comma or space separated (default: INORDER)")
     one.add_argument("--report", help="node-count report (default: the output with .txt)")
-    one.add_argument("--module", help="module name (default: the equations file's stem)")
+    one.add_argument("--module", help=f"module name, a plain Verilog name that is no reserved word and no cell "
+                                      f"name (default: the equations file's stem, where {MODULE_RULE})")
+    one.add_argument("--max-nodes", metavar="N",
+                     help=f"stop with status 2 once the diagrams have made more than N nodes, counting those that "
+                          f"drop out of the reduced diagrams too (default: {MAX_NODES:,})")
     one.set_defaults(run=bdd)
     two = commands.add_parser("map", help="map a generic MUX2 netlist onto one cell style")
     two.add_argument("netlist")

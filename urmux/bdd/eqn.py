@@ -247,13 +247,14 @@ def evaluate(expression, values):
     return {"and": a & b, "or": a | b, "xor": a ^ b}[kind]
 
 
-def verilog_expression(expression):
+def verilog_expression(expression, name=str):
+    """The expression in Verilog, each signal written as name gives it."""
     kind = expression[0]
     if kind == "var":
-        return expression[1]
+        return name(expression[1])
     if kind == "const":
         return f"1'b{expression[1]}"
     if kind == "not":
-        return f"~{verilog_expression(expression[1])}"
+        return f"~{verilog_expression(expression[1], name)}"
     op = {"and": "&", "or": "|", "xor": "^"}[kind]
-    return f"({verilog_expression(expression[1])} {op} {verilog_expression(expression[2])})"
+    return f"({verilog_expression(expression[1], name)} {op} {verilog_expression(expression[2], name)})"

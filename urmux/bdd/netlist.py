@@ -45,9 +45,65 @@ STYLES = {
 PAPER_ORDERING = "BCPL < CPL = EEPL < STD (An Efficient Physical Design of Fully-testable BDD-based Circuits, Table III)"
 
 
+# keywords of IEEE 1800-2017, which hold those of every Verilog before it, and the two more that
+# Icarus reserves by default
+RESERVED = frozenset("""
+    accept_on alias always always_comb always_ff always_latch and assert assign assume automatic before begin
+    bind bins binsof bit break buf bufif0 bufif1 byte case casex casez cell chandle checker class clocking cmos
+    config const constraint context continue cover covergroup coverpoint cross deassign default defparam design
+    disable dist do edge else end endcase endchecker endclass endclocking endconfig endfunction endgenerate
+    endgroup endinterface endmodule endpackage endprimitive endprogram endproperty endspecify endsequence
+    endtable endtask enum event eventually expect export extends extern final first_match for force foreach
+    forever fork forkjoin function generate genvar global highz0 highz1 if iff ifnone ignore_bins illegal_bins
+    implements implies import incdir include initial inout input inside instance int integer interconnect
+    interface intersect join join_any join_none large let liblist library local localparam logic longint
+    macromodule matches medium modport module nand negedge nettype new nexttime nmos nor noshowcancelled not
+    notif0 notif1 null or output package packed parameter pmos posedge primitive priority program property
+    protected pull0 pull1 pulldown pullup pulsestyle_ondetect pulsestyle_onevent pure rand randc randcase
+    randsequence rcmos real realtime ref reg reject_on release repeat restrict return rnmos rpmos rtran rtranif0
+    rtranif1 s_always s_eventually s_nexttime s_until s_until_with scalared sequence shortint shortreal
+    showcancelled signed small soft solve specify specparam static string strong strong0 strong1 struct super
+    supply0 supply1 sync_accept_on sync_reject_on table tagged task this throughout time timeprecision timeunit
+    tran tranif0 tranif1 tri tri0 tri1 triand trior trireg type typedef union unique unique0 unsigned until
+    until_with untyped use uwire var vectored virtual void wait wait_order wand weak weak0 weak1 while wildcard
+    wire with within wor xnor xor
+    bool wreal
+""".split())
+PLAIN = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
+# the generic model and every cell that a mapped netlist instantiates
+CELLS = frozenset([GENERIC] + [value if isinstance(value, str) else value[0] for info in STYLES.values()
+                               for key, value in info.items()
+                               if key in ("cell", "strong_cell", "tiehi", "tielo", "inverter", "strong_inverter",
+                                          "buffer")])
+
+
 def vname(name):
-    """A Verilog identifier for a signal, escaped where it holds brackets or dots."""
-    return name if re.fullmatch(r"[A-Za-z_]\w*", name) else f"\\{name} "
+    """A Verilog identifier for a signal, escaped where it holds brackets or dots or is a keyword."""
+    return name if PLAIN.fullmatch(name) and name not in RESERVED else f"\\{name} "
+
+
+def module_name(stem):
+    """A plain module name from a file's stem.
+
+    Every character other than an ASCII letter, digit or _ becomes _, a name that begins with a
+    digit gets a leading _, and a reserved word or a cell name gets a trailing _."""
+    name = re.sub(r"[^A-Za-z0-9_]", "_", stem)
+    if not name or name[0].isdigit():
+        name = "_" + name
+    while name in RESERVED or name in CELLS:
+        name += "_"
+    return name
+
+
+def check_module(name):
+    """Refuse a module name that is no plain Verilog name, a reserved word or a cell's name."""
+    if not PLAIN.fullmatch(name):
+        raise EqnError(f"--module {name!r} is no plain Verilog name (ASCII letters, digits and _, "
+                       "not beginning with a digit)")
+    if name in RESERVED:
+        raise EqnError(f"--module {name!r} is a reserved word of Verilog")
+    if name in CELLS:
+        raise EqnError(f"--module {name!r} is the name of a cell that the netlists instantiate")
 
 
 def generic(eq, groups, module):
@@ -55,13 +111,15 @@ def generic(eq, groups, module):
     nets = {0: "1'b0", 1: "1'b1"}
     body, rows, total = [], [], 0
     wires = []
+    # nets and instances share one scope, so no wire or instance may take a signal's name
+    taken = set(eq.inputs) | set(eq.outputs) | set(eq.definitions)
     for g, (manager, roots) in enumerate(groups):
         inner = manager.reachable(roots.values())
-        names = {**nets, **{u: f"n{g}_{k}" for k, u in enumerate(inner)}}
+        names = {**nets, **{u: fresh_name(f"n{g}_{k}", taken) for k, u in enumerate(inner)}}
         for k, u in enumerate(inner):
             level, low, high = manager.nodes[u]
             wires.append(names[u])
-            body.append(f"  {GENERIC} u{g}_{k} (.A({names[low]}), .B({names[high]}), "
+            body.append(f"  {GENERIC} {fresh_name(f'u{g}_{k}', taken)} (.A({names[low]}), .B({names[high]}), "
                         f".S({vname(manager.order[level])}), .Y({names[u]}));")
         for name, root in roots.items():
             source = nets[root] if root <= 1 else names[root]
@@ -145,6 +203,17 @@ def fresh_name(base, taken):
     return name
 
 
+def identifiers(parsed):
+    """Every identifier of a parsed generic netlist: the module, its signals, wires and instances."""
+    found = []
+    for kind, fields in parsed:
+        if kind == "declaration":
+            found += re.findall(r"\\\S+ |[A-Za-z_][\w$]*", re.sub(r"^\s*(module|input|output|wire)\s", " ", fields))
+        elif kind in ("instance", "assign"):
+            found += [field for field in fields if field not in ("1'b0", "1'b1")]
+    return found
+
+
 def map_style(text, style, source="<netlist>", simplify=False, strong_roots=False, buffer_selects=0):
     """Map a generic netlist onto one style.
 
@@ -194,13 +263,17 @@ def map_style(text, style, source="<netlist>", simplify=False, strong_roots=Fals
             net = replaced[net]
         return net
 
+    # name the tie nets and cells apart from every name of the netlist
+    taken = {name.lstrip("\\").rstrip() for name in identifiers(parsed)}
+    tie_nets = {"1'b0": fresh_name("tie_lo", taken), "1'b1": fresh_name("tie_hi", taken)}
+    tie_cells = {net: fresh_name(f"{name}_cell", taken) for net, name in tie_nets.items()}
     ties = set()
 
     def tied(net):
         net = net_of(net)
-        if net in ("1'b0", "1'b1"):
+        if net in tie_nets:
             ties.add(net)
-            return "tie_lo" if net == "1'b0" else "tie_hi"
+            return tie_nets[net]
         return net
 
     # count the MUX2 cells on each select line and find the roots
@@ -214,7 +287,6 @@ def map_style(text, style, source="<netlist>", simplify=False, strong_roots=Fals
     roots = {net_of(fields[1]) for kind, fields in parsed if kind == "assign"} if strong_roots else set()
 
     # drive the busy select lines
-    taken = set(re.findall(r"[A-Za-z_]\w*", text)) | {"tie_lo", "tie_hi", "tie_lo_cell", "tie_hi_cell"}
     driven, drivers = {}, []
     buffers = select_inverters = 0
     if buffer_selects:
@@ -266,10 +338,10 @@ def map_style(text, style, source="<netlist>", simplify=False, strong_roots=Fals
     if not declarations or not declarations[0].startswith("module ") or body[-1:] != ["endmodule"]:
         raise EqnError(f"{source}: the netlist's module is incomplete")
     declarations += drivers
-    for net, (cell, pin), label in (("1'b1", info["tiehi"], "tie_hi"), ("1'b0", info["tielo"], "tie_lo")):
+    for net, (cell, pin) in (("1'b1", info["tiehi"]), ("1'b0", info["tielo"])):
         if net in ties:
-            declarations.append(f"  wire {label};")
-            declarations.append(f"  {cell} {label}_cell (.{pin}({label}));")
+            declarations.append(f"  wire {tie_nets[net]};")
+            declarations.append(f"  {cell} {tie_cells[net]} (.{pin}({tie_nets[net]}));")
     transistors = (muxes * info["transistors"] + inverters * info["inverter_transistors"]
                    + len(ties) * info["tie_transistors"])
     if "strong_cell" in info:

@@ -5,10 +5,34 @@ from urmux.bdd.eqn import EqnError, variables
 ZERO, ONE = 0, 1
 
 
+class NodeLimit(EqnError):
+    """Diagrams that grew past the bound on the nodes made."""
+
+
+class Budget:
+    """A bound on the nodes that every manager of one run makes together, reduced or not.
+
+    The table of computed results is emptied whenever it holds as many entries as table (the
+    bound unless given), so that it cannot outgrow the nodes. Emptying it costs time only, because
+    a result that is computed again makes no new node."""
+
+    def __init__(self, limit, table=None):
+        self.limit = limit
+        self.table = table or limit
+        self.made = 0
+        self.building = None
+
+    def spend(self):
+        self.made += 1
+        if self.made > self.limit:
+            raise NodeLimit(f"the diagrams reached {self.made} nodes while building {self.building}, "
+                            f"past --max-nodes {self.limit}")
+
+
 class Manager:
     """Nodes are integers: 0 and 1 are the terminals, every other one is (level, low, high)."""
 
-    def __init__(self, order):
+    def __init__(self, order, budget=None):
         if len(set(order)) != len(order):
             raise EqnError("the variable order names a variable twice")
         self.order = list(order)
@@ -16,6 +40,7 @@ class Manager:
         self.nodes = [None, None]
         self.unique = {}
         self.cache = {}
+        self.budget = budget
 
     def node(self, level, low, high):
         if low == high:
@@ -23,6 +48,8 @@ class Manager:
         key = (level, low, high)
         found = self.unique.get(key)
         if found is None:
+            if self.budget is not None:
+                self.budget.spend()
             found = len(self.nodes)
             self.nodes.append(key)
             self.unique[key] = found
@@ -58,6 +85,8 @@ class Manager:
         g0, g1 = self.cofactors(g, level)
         h0, h1 = self.cofactors(h, level)
         result = self.node(level, self.ite(f0, g0, h0), self.ite(f1, g1, h1))
+        if self.budget is not None and len(self.cache) >= self.budget.table:
+            self.cache.clear()
         self.cache[key] = result
         return result
 
@@ -112,8 +141,11 @@ def group_order(support, order, internal):
     return front + given
 
 
-def build_groups(eq, order):
-    """Build one shared ROBDD per group of equations that read the same signals."""
+def build_groups(eq, order, budget=None):
+    """Build one shared ROBDD per group of equations that read the same signals.
+
+    With a budget, building stops with NodeLimit once the managers have made more nodes than it
+    allows."""
     internal = {name: i for i, name in enumerate(eq.internal())}
     groups = {}
     for name, expression in eq.definitions.items():
@@ -121,8 +153,14 @@ def build_groups(eq, order):
         groups.setdefault(support, []).append(name)
     built = []
     for support, names in groups.items():
-        manager = Manager(group_order(support, order, internal))
-        roots = {name: manager.build(eq.definitions[name]) for name in names}
+        manager = Manager(group_order(support, order, internal), budget)
+        roots = {}
+        for name in names:
+            if budget is not None:
+                budget.building = name
+            roots[name] = manager.build(eq.definitions[name])
+        # free the computed results of a finished group
+        manager.cache.clear()
         built.append((manager, roots))
     return built
 

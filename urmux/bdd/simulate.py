@@ -7,7 +7,7 @@ import shutil
 import subprocess
 
 from urmux.bdd.eqn import verilog_expression
-from urmux.bdd.netlist import vname
+from urmux.bdd.netlist import fresh_name, vname
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 PERIOD_NS = 20
@@ -27,26 +27,30 @@ def models(style):
     return [ROOT / "verilog/urmux.v"]
 
 
-def testbench(eq, module, count=None):
+def testbench(eq, module, count=None, modules=()):
     """A bench that compares the outputs with the equations on every input vector.
 
-    With a count, the bench reads that many vectors from vectors.mem beside it instead.
+    With a count, the bench reads that many vectors from vectors.mem beside it instead. The bench
+    and the reference module take names that none of the netlist's modules has.
     """
     n = len(eq.inputs)
-    reference = [f"module reference_{module} ({', '.join(vname(p) for p in eq.inputs + eq.outputs)});"]
+    taken = {module, *modules}
+    golden = fresh_name(f"reference_{module}", taken)
+    top = fresh_name("bench", taken)
+    reference = [f"module {golden} ({', '.join(vname(p) for p in eq.inputs + eq.outputs)});"]
     reference += [f"  input {vname(p)};" for p in eq.inputs] + [f"  output {vname(p)};" for p in eq.outputs]
     reference += [f"  wire {vname(p)};" for p in eq.definitions if p not in eq.outputs]
-    reference += [f"  assign {vname(p)} = {verilog_expression(e)};" for p, e in eq.definitions.items()]
+    reference += [f"  assign {vname(p)} = {verilog_expression(e, vname)};" for p, e in eq.definitions.items()]
     reference.append("endmodule")
     bench = [
         "`timescale 1ns/1ps",
-        "module bench;",
+        f"module {top};",
         f"  reg [{n - 1}:0] vector;",
         f"  wire [{len(eq.outputs) - 1}:0] got, want;",
         f"  integer mismatches, checked;",
         f"  {module} dut ({', '.join(f'.{vname(p)}(vector[{n - 1 - i}])' for i, p in enumerate(eq.inputs))}, "
         f"{', '.join(f'.{vname(p)}(got[{len(eq.outputs) - 1 - i}])' for i, p in enumerate(eq.outputs))});",
-        f"  reference_{module} golden ({', '.join(f'.{vname(p)}(vector[{n - 1 - i}])' for i, p in enumerate(eq.inputs))}, "
+        f"  {golden} golden ({', '.join(f'.{vname(p)}(vector[{n - 1 - i}])' for i, p in enumerate(eq.inputs))}, "
         f"{', '.join(f'.{vname(p)}(want[{len(eq.outputs) - 1 - i}])' for i, p in enumerate(eq.outputs))});",
         *([f"  reg [{n - 1}:0] listed [0:{count - 1}];"] if count else []),
         "  initial begin",
@@ -79,7 +83,9 @@ def run(eq, netlist, workdir, style=None, module=None, vectors=None):
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
             raise SimulationError(f"{tool} is not on PATH")
-    module = module or re.search(r"^module (\w+)", pathlib.Path(netlist).read_text(), re.M).group(1)
+    text = pathlib.Path(netlist).read_text()
+    module = module or re.search(r"^module (\w+)", text, re.M).group(1)
+    modules = set(re.findall(r"^\s*module\s+([A-Za-z_][\w$]*)", text, re.M))
     # the bench reads vectors.mem from the folder that vvp runs in
     workdir = pathlib.Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
@@ -92,7 +98,7 @@ def run(eq, netlist, workdir, style=None, module=None, vectors=None):
                 raise SimulationError(f"a vector that does not set every input to 0 or 1: {values}")
             rows.append("".join(str(values[name]) for name in eq.inputs))
         (workdir / "vectors.mem").write_text("\n".join(rows) + "\n")
-    (workdir / "bench.v").write_text(testbench(eq, module, len(vectors) if vectors else None))
+    (workdir / "bench.v").write_text(testbench(eq, module, len(vectors) if vectors else None, modules))
     files = [str(workdir / "bench.v"), str(netlist)] + [str(m) for m in models(style)]
     build = subprocess.run(["iverilog", "-g2012", "-o", str(workdir / "sim"), *files],
                            capture_output=True, text=True)
