@@ -122,3 +122,27 @@ def test_missing_view_ends_with_status_2_and_no_page(tmp_path):
 def test_unknown_cell_fails(tmp_path):
     with pytest.raises(ValueError, match="no cell named"):
         datasheet.main(["--out", str(tmp_path / "out"), "urmux_nokit_9"])
+
+
+def test_cut_lef_ends_with_status_2_and_no_page(tmp_path):
+    lef = tmp_path / "cut.lef"
+    text = (ROOT / "lef/urmux.lef").read_text()
+    lef.write_text(text[:len(text) // 2])
+    out = tmp_path / "out"
+    result = subprocess.run([sys.executable, "-m", "urmux.datasheet", "--lef", str(lef), "--out", str(out)],
+                            cwd=ROOT, capture_output=True, text=True)
+    left = sorted(path.name for path in out.iterdir()) if out.exists() else []
+    print(f"cut LEF: status {result.returncode}, {result.stderr.strip()}, {len(left)} pages left")
+    assert result.returncode == 2
+    assert "the LEF has no SIZE" in result.stderr
+    assert left == []
+
+
+def test_whole_lef_writes_every_page(tmp_path):
+    out = tmp_path / "out"
+    result = subprocess.run([sys.executable, "-m", "urmux.datasheet", "--out", str(out)], cwd=ROOT,
+                            capture_output=True, text=True)
+    pages = sorted(path.name for path in out.iterdir())
+    print(f"whole LEF: status {result.returncode}, {len(pages)} pages")
+    assert result.returncode == 0 and len(pages) == 14
+    assert all((out / page).stat().st_size > 0 for page in pages)

@@ -8,6 +8,7 @@ import re
 import sys
 
 from urmux import library
+from urmux.cli import write_atomic
 from urmux.verilog import LibertyError, parse, table_axes, timing_groups
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -255,10 +256,12 @@ def main(argv=None):
     libs = [(corner, read_library(args.lib_dir / f"{ours}.lib")) for corner, ours, _ in CORNERS]
     kit_libs = [(corner, read_library(kit_dir / f"{kit}.lib")) for corner, _, kit in CORNERS if kit]
     lef_text = args.lef.read_text()
-    args.out.mkdir(parents=True, exist_ok=True)
-    for name in names:
-        path = args.out / f"{name}.md"
-        path.write_text(page(name, libs, kit_libs, lef_text, args.cdl_dir / f"{name}.cdl"))
+
+    # compose every page before writing any, so that a failure leaves none
+    pages = [(args.out / f"{name}.md", page(name, libs, kit_libs, lef_text, args.cdl_dir / f"{name}.cdl"))
+             for name in names]
+    write_atomic(pages)
+    for path, _ in pages:
         print(f"wrote {path}")
     return 0
 
