@@ -35,8 +35,9 @@ tree.
 line, and with exit status 2: a syntax error, bytes that are not UTF-8, deeper nesting, an
 undefined signal, a signal defined twice, a cycle among defined signals, an `INORDER` or
 `OUTORDER` that is empty or names a signal twice, and an order that omits or repeats an input.
-Input that still overflows the reader's recursion ends the same way. No output file is left
-behind in any of these cases. `urmux map` reads only netlists that `urmux bdd` wrote, line by
+Input that still overflows the reader's recursion ends the same way, and so do a `--module` or
+`--max-nodes` that the sections below do not allow and a `--report` that is the netlist itself.
+No output file is left behind in any of these cases. `urmux map` reads only netlists that `urmux bdd` wrote, line by
 line, and refuses any other file in the same way. The cases are in `tests/cases/bdd/` and
 `tests/test_bdd.py` runs each of them.
 
@@ -50,6 +51,47 @@ edges, so every node is exactly one MUX2.
 The variable order is `--order` if you give it and `INORDER` otherwise. It must name every input
 once, and may name defined signals too. A read signal that the order does not name is placed
 before the inputs, so a carry comes first in its bit.
+
+## Size limit
+
+An equation that is written flat, over the inputs alone, can make diagrams that outgrow any
+memory. `urmux bdd` therefore counts every node that its managers make, including the nodes of
+intermediate results that drop out of the reduced diagrams, because those take memory too. Once
+the count passes `--max-nodes N` (default 8,000,000) the tool stops with exit status 2 and a
+message that gives the count reached and the signal being built, and it writes no file. The node
+counts of the report are those of the reduced diagrams, which are smaller. The table of computed
+results is emptied whenever it holds as many entries as the bound, and freed when a diagram is
+done, so memory grows with the node count and not beyond it. Emptying the table costs time only
+and changes no diagram.
+
+The default comes from `/usr/bin/time -v` on flat multipliers that the function `multiplier` of
+`tests/test_bdd.py` writes (a carry-save tree and a final adder, every product bit an expression
+of the inputs only). The runs were made at commit f37426e on one core of this machine, as
+
+```
+.venv/bin/python -c "import sys; sys.path.insert(0, 'tests'); import test_bdd; open('build/bdd/multiplier11.eqn', 'w').write(test_bdd.multiplier(11))"
+/usr/bin/time -v taskset -c 1 .venv/bin/urmux bdd build/bdd/multiplier11.eqn -o build/bdd/multiplier11.v
+/usr/bin/time -v taskset -c 1 .venv/bin/urmux bdd build/bdd/multiplier11.eqn -o build/bdd/multiplier11.v --max-nodes 1
+```
+
+and likewise for 10 and 12 bits. The run with `--max-nodes 1` stops at the first node, so its peak
+is that of reading the equations.
+
+| Multiplier | Equations (MB) | Nodes made | Nodes reduced | Peak, reading only (MiB) | Peak (MiB) | Bytes per node made |
+|---|---|---|---|---|---|---|
+| 10 x 10 | 3.0 | 1,075,394 | 87,148 | 192.9 | 504.4 | 304 |
+| 11 x 11 | 7.0 | 3,017,482 | 249,632 | 419.0 | 1351.4 | 324 |
+| 12 x 12 | 15.4 | stopped at 8,000,001 | none written | 886.5 | 2812.4 | 252 |
+
+The peaks are the maximum resident set sizes that `/usr/bin/time` printed, and the bytes per node
+are the difference of the two peaks over the nodes made. The node counts are the tool's own, as
+`--max-nodes 1075393` on the 10 x 10 multiplier stops at 1,075,394 nodes. The 12 x 12 multiplier
+stopped at the default bound, with exit status 2 and no file written.
+
+The diagrams take at most about 330 bytes per node made, so the default bound keeps them below
+about 2.6 GB. The equations are read before the bound applies, and their parse trees take memory
+of their own (887 MiB for the 15 MB of the 12 x 12 multiplier), so the largest run above peaked at
+2.7 GiB.
 
 ## Netlists
 
@@ -98,6 +140,37 @@ The tests hold the driver counts for N from 1 to 5 and simulate every input vect
 An Efficient Physical Design of Fully-testable BDD-based Circuits reports in Table III (BCPL below
 CPL and EEPL, which are below the standard-cell MUX realisation). That ordering is printed for
 comparison only.
+
+## Names
+
+A signal keeps its name in every netlist that the tools write, and in the testbench of the
+simulation. A name with brackets or dots is written as an escaped identifier (`\a[0] `), and so is
+a name that is a keyword of SystemVerilog (IEEE 1800-2017, whose list holds every keyword of the
+Verilog standards before it) or one of the two further words that Icarus reserves (`bool` and
+`wreal`). A signal named `module` is written `\module `, so the netlist reads under any language
+generation.
+
+`urmux bdd` names the wire and the instance of node K of diagram G `nG_K` and `uG_K`. `urmux map`
+adds the tie nets `tie_lo` and `tie_hi`, their cells `tie_lo_cell` and `tie_hi_cell`, and the
+select drivers of `--buffer-selects`. Nets and instances share one name space in a Verilog module,
+so a signal of the file with one of these names would be joined to another net. Where a name is
+taken, the tool appends `_` until it is free (an input named `n0_0` moves the first wire to
+`n0_0_`, and an input named `tie_lo` moves the tie net to `tie_lo_`). A file without such a clash
+gets exactly the names above.
+
+The module is named by `--module`, or else after the stem of the equations file. Every character
+of the stem other than an ASCII letter, digit or `_` becomes `_`, a name that begins with a digit
+gets a leading `_`, and a reserved word or a cell name gets a trailing `_`, so `9sym.eqn` gives
+`_9sym` and `8bit-and.eqn` gives `_8bit_and`. A `--module` must be a plain name already. It is
+refused when it holds any other character, begins with a digit, is a reserved word, or is
+`urmux_bdd_mux2` or one of the MUX2, tie, inverter and buffer cells that `urmux map` places.
+
+## Output files
+
+Each file is written to a temporary file beside it and then renamed, so a failed run leaves no
+part of its output. The files get the mode that your umask gives (0644 under umask 022, 0640
+under 027). A message about a file that can't be written, such as an output path that is an
+existing folder, names the path you gave.
 
 ## Node counts
 
