@@ -306,3 +306,98 @@ per-cell check sees.
    * - Empty sites in the routed block gave NW.b, NW.b1 and LU.a.
      - Fill cells, as for finding 12.
      - As for finding 12.
+
+Defects found by trying the library as a user
+---------------------------------------------
+
+The library was tried as a new user would, with equations and netlists that no test of the project
+used, and the plan was read against ``signoff/pending``. Each defect below has a case that failed
+before its fix and passes after it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 40
+
+   * - Defect
+     - Fix
+     - Covered by
+   * - An input named like a wire of ``urmux bdd`` (``n0_0``) was reused as the first node's wire,
+       so a MUX2 drove the input port and vectors came out wrong with no message. Inputs named
+       like an instance (``u0_0``), a tie net (``tie_lo``) or a select driver gave Verilog that
+       Icarus refused.
+     - Every name that the tool adds takes a trailing ``_`` until no signal of the file has it.
+       Files without a clash keep their names exactly.
+     - ``tests/test_bdd.py::test_signals_named_like_internal_names_keep_their_function`` with
+       ``tests/cases/bdd/clash_wires.eqn``, ``clash_instances.eqn``, ``clash_ties.eqn`` and
+       ``clash_selects.eqn``: every vector in Icarus on the generic netlist and in every style,
+       also with ``--simplify --strong-roots --buffer-selects 1``, and no name declared twice.
+       Before the fix ``clash_wires`` gave 4 mismatches in 4 vectors.
+       ``test_internal_names_stay_as_they_were_without_a_clash`` holds the names of
+       ``adder4.eqn``.
+   * - Signals named ``module``, ``wire`` or ``output`` gave Verilog that Icarus refused.
+     - Every IEEE 1800-2017 keyword, and ``bool`` and ``wreal``, is written as an escaped
+       identifier in the generic and mapped netlists and in the Icarus bench.
+     - ``test_signals_named_like_keywords_are_escaped`` with ``keywords.eqn`` and
+       ``keywords_wide.eqn``, simulated on every vector in every style, and
+       ``test_every_reserved_word_is_escaped``.
+   * - The module was named after the file, so ``9sym.eqn`` gave ``module 9sym``, a syntax error.
+     - A plain name is derived from the file's name (``_9sym``, ``_8bit_and``), and a ``--module``
+       that is no plain name, a keyword or a cell's name is refused with exit status 2 and a
+       message that names ``--module``.
+     - ``test_module_name_from_an_illegal_stem`` with ``9sym.eqn`` and ``8bit-and.eqn``, simulated
+       in every style, ``test_module_name_rule`` and ``test_bad_module_name_is_refused``
+       (17 values).
+   * - A flat 16 by 16 multiplier ran to 7.7 GB with no message and no bound.
+     - ``urmux bdd --max-nodes N``, default 8,000,000 nodes made by the managers, ends past the
+       bound with exit status 2, the count reached and no file. The default and its measurement
+       (about 330 bytes per node, 2.7 GiB at the bound) are in the BDD tool's guide.
+     - ``test_node_bound_just_at_and_past_the_count`` (``adder4.eqn``, 56 nodes, and a 4 by 4
+       multiplier, 693 nodes, each at the count and one under it), ``test_bad_node_bound_is_refused``
+       and ``test_the_bound_keeps_the_diagrams``.
+   * - Every file that ``urmux bdd`` and ``urmux map`` wrote had mode 0600.
+     - The written file takes the mode that the umask gives.
+     - ``test_written_files_follow_the_umask`` (0644 under 022, 0640 under 027).
+   * - ``urmux map -o FOLDER`` named its temporary file, ``python -m urmux.study sweep --netlist
+       nosuch`` did not name the netlist, and ``python -m urmux.datasheet`` with a cut LEF left 9
+       of 14 pages behind.
+     - The messages name the path and the netlist given, and the datasheets are all composed
+       before any is written.
+     - ``test_map_into_a_folder_names_the_folder``, ``tests/test_study.py::test_an_unknown_netlist_is_named``
+       and ``tests/test_datasheet.py::test_cut_lef_ends_with_status_2_and_no_page``.
+   * - A block file whose parts bring out two signals under one port name (part ``a`` with signal
+       ``b_c`` and part ``a_b`` with signal ``c``), or whose block or part is named like a keyword
+       or a cell, gave a broken top module.
+     - ``python -m urmux.block`` refuses such a file before it writes any netlist.
+     - ``tests/test_block.py::test_parts_whose_ports_would_share_a_name_are_refused`` and
+       ``test_a_garbled_block_description_fails``.
+   * - A user who routed a netlist of their own had a guide without ``NUM_CORES``, an unexplained
+       top file, none of the checks after routing, and a sign-off folder that the next run
+       emptied.
+     - ``make route NETLIST=... DESIGN=... [EQN=...] [UTIL=70]`` chooses the floorplan, runs ORFS
+       on two cores unless told otherwise, counts the MUX2 cells per style, simulates or proves
+       the function, measures the taps and judges the block with ``signoff run --only routed
+       --out build/block/NAME/signoff``. The routability points of CI run through it.
+     - ``tests/test_route.py`` (the floorplan one site inside the stated utilisation, the master
+       and style counts in both orders, 16 inputs simulated and 17 proven, two blocks judged into
+       folders of their own, bad options and files refused). The guide's example, the blocked-order
+       F in the ``ptl`` style, passed with 69.18% achieved and 10 of 10 items of the ``routed``
+       check at commit abbb0bd (Routed blocks, section Routing your own netlist), and ``make
+       study-ci`` routes its four points with ``make route``.
+   * - ``routed`` demanded every row cell of ``signoff/urmux.toml``, so no study point of one style
+       could be judged whole.
+     - ``signoff/study_cmos.toml``, ``study_ptl.toml`` and ``study_tg.toml`` include the locked
+       limits and list the cells of one style's points.
+     - ``python -m urmux.study sweep --style cmos --style ptl --style tg --jobs 5`` at commit
+       8d2dce0 judged the highest clean point of each style and netlist with them, and the
+       ``routed`` check passed on all six with every item (Routability study, section Routed
+       check of the highest clean points). ``make study-ci`` judges its three Urmux points the
+       same way. ``tests/test_study.py`` validates the three configurations with ``signoff
+       validate``.
+   * - ``signoff/pending`` lacked rows for the next release, the shared diagrams, ``--collapse``,
+       ``--order sift``, the kit reference, the density rules of the routed blocks, two generator
+       survivors and the two goals that the locked limits gained.
+     - Each has a row with its reason. The lock was copied again, and ``signoff run
+       signoff/urmux.toml --only lock`` passes on it.
+     - ``tests/test_pending.py`` fails when a plan cell, a locked goal of a cell not drawn or a
+       named option of the ``urmux`` command has no row, and when a row stands for a part that
+       is built, and shows each with a list that lacks one row.

@@ -142,6 +142,11 @@ def test_missing_files_fail(tmp_path):
     ('name = "b"\n[[part]]\nname = "p"\nstyle = "cmos"\n', "needs name, equations and style"),
     ('name = "b"\n[[part]]\nname = "p"\nequations = "x.eqn"\nstyle = "nmos"\n', "unknown style"),
     ('name = "b"\n[[part]]\nname = "p q"\nequations = "x.eqn"\nstyle = "cmos"\n', "no plain Verilog name"),
+    ('name = "b"\n[[part]]\nname = "wire"\nequations = "x.eqn"\nstyle = "cmos"\n', "part's name 'wire' is a reserved"),
+    ('name = "b"\n[[part]]\nname = "urmux_mux2_1"\nequations = "x.eqn"\nstyle = "cmos"\n', "name of a cell"),
+    ('name = "module"\n[[part]]\nname = "p"\nequations = "x.eqn"\nstyle = "cmos"\n', "block's name 'module' is a"),
+    ('name = "8bit"\n[[part]]\nname = "p"\nequations = "x.eqn"\nstyle = "cmos"\n', "block's name '8bit' is no plain"),
+    ('name = "b"\n[[part]]\nname = "b"\nequations = "x.eqn"\nstyle = "cmos"\n', "same name"),
     ('name = "b"\n[[part]]\nname = "p"\nequations = "x.eqn"\nstyle = "cmos"\n'
      '[[part]]\nname = "p"\nequations = "y.eqn"\nstyle = "ptl"\n', "same name"),
     ('name = "b"\nextra = 1\n[[part]]\nname = "p"\nequations = "x.eqn"\nstyle = "cmos"\n', "nothing else"),
@@ -157,6 +162,18 @@ def test_a_garbled_block_description_fails(text, message, tmp_path):
     path.write_text(text)
     with pytest.raises(block.BlockError, match=message):
         block.load(path)
+
+
+def test_parts_whose_ports_would_share_a_name_are_refused(tmp_path):
+    # the part a brings out b_c as a_b_c, and the part a_b brings out c as a_b_c too
+    (tmp_path / "one.eqn").write_text("INORDER = b_c;\nOUTORDER = f;\nf = !b_c;\n")
+    (tmp_path / "two.eqn").write_text("INORDER = c;\nOUTORDER = g;\ng = !c;\n")
+    (tmp_path / "b.toml").write_text('name = "b"\n[[part]]\nname = "a"\nequations = "one.eqn"\nstyle = "cmos"\n'
+                                     '[[part]]\nname = "a_b"\nequations = "two.eqn"\nstyle = "cmos"\n')
+    clash = block.load(tmp_path / "b.toml", root=tmp_path)
+    with pytest.raises(block.BlockError, match="port a_b_c of the top would carry b_c of the part a and c of the part a_b"):
+        block.write_netlists(clash, tmp_path / "out")
+    assert not (tmp_path / "out").exists()
 
 
 def fake_run(folder, iterations=(15, 5, 3, 0), components=None, elapsed=True):

@@ -289,6 +289,17 @@ def test_a_partial_sweep_keeps_the_other_rows_as_they_were(tmp_path):
                                "--style ptl --netlist small", "1234abc")
     assert [r["point"] for r in rows if r["style"] == "ptl"] == ["study_large_ptl_w092", "study_small_ptl_w104"]
     assert len(header) == 3 and header[2].startswith("The rows of the style ptl on the netlist small ")
+
+    # a sweep of every style drops the line of an earlier sweep whose rows it replaced, and keeps one
+    # whose rows stay in part
+    every = [style_record(style, 100, 70.0, netlist=name) for style in ("tg", "ptl") for name in ("small", "large")]
+    rows, header = study.merge(back, study.results_header(path), every, "python -m urmux.study sweep "
+                               "--style tg --style ptl", "fedcba9")
+    print("\n".join(header))
+    assert len(header) == 2 and "0a1b2c3" not in "".join(header) and "fedcba9" in header[1]
+    rows, header = study.merge(back, study.results_header(path), every[:1], "python -m urmux.study sweep "
+                               "--style tg --netlist small", "fedcba9")
+    assert len(header) == 3 and "0a1b2c3" in header[1]
     with pytest.raises(study.StudyError):
         study.merge(back, header, [], "python -m urmux.study sweep --style tg", "1234abc")
 

@@ -35,7 +35,7 @@ For every point the study records:
 | legalised | whether detailed placement wrote `3_5_place_dp.odb`, with the flow's first error where it did not |
 | density | the global placement density that ORFS computed from `PLACE_DENSITY_LB_ADDON = 0.0`, which is the lower bound plus 0.01 |
 | iterations, violations | the detailed-route iterations and the violations after the last of them, from `5_2_route.json` (ORFS stops at 64 iterations) |
-| wall time | of the whole ORFS run of the point, single-threaded, with other work on the shared machine |
+| wall time | of the point's `make route` (its ORFS run, single-threaded, and the master count and tap measure after it; for the `kit` rows of the run at 6dbcafc, of the ORFS run alone), with other work on the shared machine |
 | function | as in the table above, on `6_final.v`, after a count of the masters that must equal the mapped netlist's and hold no MUX2 of another style. Urmux points are also measured for the farthest point of a row from a tap (15 um at most). |
 
 A point is clean when the flow ends, the detailed route has zero violations and the function check
@@ -112,83 +112,75 @@ again.
 
 ## Results
 
-The figures of the styles `cmos`, `ptl` and `kit` come from one run of `make study-routability` at
-commit 6dbcafc, three flows at a time on the shared eight-core machine, which took 3858 s for 118
-points (101 of the width lists and 17 of the refinement at every site below each limit). The
-figures of the style `tg` come from a later run of
-`python -m urmux.study sweep --style tg --jobs 3` at commit ff7e5ec, three flows at a time on three
-cores of the same machine (`taskset -c 5,6,7`), which took 929 s for 42 points (36 of the width
-lists and 6 of the refinement). That run added its rows to `flow/study/results.csv`, left the rows
-of the other styles exactly as the run at 6dbcafc wrote them, and drew the plot
-`doc/routability.png` again from the merged record. The tables of every point are those the two
-runs printed.
+The figures of the styles `cmos`, `ptl` and `tg` come from one run of
+`python -m urmux.study sweep --style cmos --style ptl --style tg --jobs 5` at commit 8d2dce0, five
+flows at a time through `make route` on the shared eight-core machine, which took 1865 s for 121
+points (104 of the width lists and 17 of the refinement at every site below each limit). The
+figures of the style `kit` come from the earlier run of `make study-routability` at commit 6dbcafc,
+three flows at a time on the same machine, whose `kit` rows the later run left as they were. The
+later run wrote its rows into `flow/study/results.csv` and drew the plot `doc/routability.png`
+again from the merged record. The tables of every point are those of the merged record.
 
 | Netlist | `cmos` (`urmux_mux2_1`) | `ptl` (`urmux_mux2ptl_1`) | `tg` (`urmux_mux2tg_1`) | `kit` (`sg13g2_mux2_1`) |
 |---|---|---|---|---|
 | `small` | 83.57% (71 sites) | 78.26% (92 sites) | 82.76% (87 sites) | 84.62% (78 sites) |
-| `large` | 82.14% (168 sites) | 80.08% (214 sites) | 78.30% (220 sites) | 83.59% (192 sites) |
+| `large` | 82.14% (168 sites) | 79.34% (216 sites) | 78.30% (220 sites) | 83.59% (192 sites) |
 
 Each figure is the highest achieved utilisation, taps and ties included, of a point whose detailed
-route ended with zero violations and whose function check passed. Every style reaches more than
-70% on both netlists. The Urmux CMOS style stays 1.05 points (small) and 1.45 points (large)
-below the kit's MUX2, and the pass-transistor style 5.31 and 2.06 points below the CMOS style.
+route ended with zero violations, whose function check passed and whose `routed` check passed
+(section Routed check of the highest clean points). Every style reaches more than 70% on both
+netlists. The Urmux CMOS style stays 1.05 points (small) and 1.45 points (large) below the kit's
+MUX2, and the pass-transistor style 5.31 and 2.80 points below the CMOS style.
 
-The transmission-gate style places the same cell area as the pass-transistor style at each of the 36
-widths that both routed, because both cells are ten sites wide. On the large netlist it stays 1.78
-points below the pass-transistor style and 3.84 points below the CMOS style, since 218 sites
-(78.61%) did not legalise. On the small netlist its figure of 82.76% at 87 sites is a single point.
-The widths of 89 and 91 sites (80.90% and 79.12%) did not legalise, and the next clean width below
-them is 93 sites at 78.14%, which is 0.12 points below the pass-transistor style's figure. The
-refinement only routes the sites above the highest clean point, so 88, 90 and 92 sites were not in
-the sweep. They were routed afterwards at commit dbb301c, with the study's own `run_points` called
-from Python under `taskset -c 5,6,7`, and are not in the record. 88 and 90 sites (81.82% and 80.00%)
-did not legalise (DPL-0036), and 92 sites (78.26%) routed with no violation in 2 iterations and
-passed its function check. The small netlist in the `tg` style therefore routed clean at every width
-that was tried from 92 sites (78.26%, the `ptl` style's figure at the same width) upwards, and you
-should read 78.26% as its limit rather than the single point at 87 sites.
+Since the run at 6dbcafc the pass-transistor MUX2 and the platform have changed (a larger output
+stage and a shorter keeper in `urmux_mux2ptl_1`, and `urmux_buf_2` as the platform's buffer), and
+the figures were taken again. They are those of the earlier run, with one exception. On the 32-bit
+adder the pass-transistor style's highest clean point went from 214 sites (80.08%) to 216 sites
+(79.34%), because 214 and 215 sites no longer legalised (DPL-0036), while 216 sites, which
+had not legalised at 6dbcafc, routed clean.
 
-Of the 118 points of the run at 6dbcafc, 77 legalised, and every one of them routed with no
-violation in at most 6 iterations and passed its function check. The other 41 stopped in detailed
-placement with DPL-0036, and no point stopped in global routing. Detailed placement (DPL-0036) set
-every limit. One point broke the order: `study_large_ptl_w216` (79.34%) did not legalise, while 215
-and 214 sites (79.71% and 80.08%) legalised and routed clean. It is listed in `signoff/pending`.
-Global placement ran at the density that ORFS computed with `PLACE_DENSITY_LB_ADDON = 0.0`, the
-lower bound plus 0.01, and no other placement setting was tried in this run.
+The transmission-gate style places the same cell area as the pass-transistor style at each width,
+because both cells are ten sites wide. On the large netlist it stays 1.04 points below the
+pass-transistor style and 3.84 points below the CMOS style, since 218 sites (78.61%) did not
+legalise. On the small netlist its figure of 82.76% at 87 sites is a single point. The widths of 86,
+89 and 91 sites (83.72%, 80.90% and 79.12%) did not legalise, and the next clean width below is 93
+sites at 78.14%. The refinement only routes the sites above the highest clean point, so 88, 90 and
+92 sites were not in the sweep. They were routed after the run at ff7e5ec, at commit dbb301c, with
+the study's own `run_points` called from Python, and are not in the record. 88 and 90 sites
+(81.82% and 80.00%) did not legalise (DPL-0036), and 92 sites (78.26%) routed with no violation.
+You should therefore read 78.26% as the limit of the small netlist in the `tg` style rather than
+the single point at 87 sites.
 
-Of the 42 `tg` points, 25 legalised, and every one of them routed with no violation in at most 4
-iterations and passed its function check. The other 17 stopped in detailed placement with DPL-0036,
-which set both limits, and no point stopped in global routing. Two of them broke the order,
-`study_small_tg_w089` and `study_small_tg_w091`, and both are listed in `signoff/pending`.
+Of the 121 Urmux points of the run at 8d2dce0, 73 legalised, and every one of them routed with no
+violation in at most 6 iterations and passed its function check. The other 48 stopped in detailed
+placement with DPL-0036, and no point stopped in global routing. Detailed placement set every limit.
+Two points broke the order, `study_small_tg_w089` and `study_small_tg_w091`, which did not legalise
+while 87 sites did, and both are listed in `signoff/pending`. Global placement ran at the density
+that ORFS computed with `PLACE_DENSITY_LB_ADDON = 0.0`, the lower bound plus 0.01, and no other
+placement setting was tried. Of the 118 points of the run at 6dbcafc, whose `kit` rows stand, the
+`kit` style's 39 points include 28 that legalised, and all 28 routed clean.
 
 ![Violations against achieved utilisation per style](routability.png)
 
 ### Routed check of the highest clean points
 
-`signoff run signoff/urmux.toml -D point=NAME --only routed -v` ran on the highest clean point of
-each Urmux style and netlist, in the run at 6dbcafc for `cmos` and `ptl` and in the run at ff7e5ec
-for `tg`. The check judges the kit's DRC and the LVS as items of their own, and both passed on all
-six points. The check then failed in each case, only on its demand that the block use every row
-cell, because a point of one style holds no other style's MUX2 and no `urmux_inv_1`. Its last line
-was `SIGNOFF FAIL urmux (not signed off)` with exit status 1 each time. At ff7e5ec the library also
-holds `urmux_buf_2`, `urmux_inv_4`, `urmux_mux2_2`, `urmux_mux2ptl_2` and `urmux_mux2tg_1`, so the
-`tg` points fail more `uses/` items than the points of the earlier run, which were not run again.
+At the end of the run at 8d2dce0, the sweep judged the highest clean point of each Urmux style and
+netlist with `signoff run signoff/study_STYLE.toml -D point=NAME --only routed -v`. Each
+configuration lists the cells of its style's points (the MUX2, `urmux_tiehi`, `urmux_tielo`,
+`urmux_tap` and the three fill cells), so the check judges the point whole. It passed on all six,
+with every item passing.
 
-| Point | `drc/KLayout` | `lvs` | Items that failed, as signoff printed them |
-|---|---|---|---|
-| `study_small_cmos_w071` | pass, no violation | pass, 464 devices match | `uses/urmux_inv_1` and `uses/urmux_mux2ptl_1`: study_small_cmos has no instance of it |
-| `study_small_ptl_w092` | pass, no violation | pass, 350 devices match | `uses/urmux_inv_1` and `uses/urmux_mux2_1`: study_small_ptl has no instance of it |
-| `study_large_cmos_w168` | pass, no violation | pass, 3076 devices match | `uses/urmux_inv_1` and `uses/urmux_mux2ptl_1`: study_large_cmos has no instance of it |
-| `study_large_ptl_w214` | pass, no violation | pass, 2308 devices match | `uses/urmux_inv_1` and `uses/urmux_mux2_1`: study_large_ptl has no instance of it |
-| `study_small_tg_w087` | pass, no violation | pass, 388 devices match | `uses/urmux_buf_2`, `uses/urmux_inv_1`, `uses/urmux_inv_4`, `uses/urmux_mux2_1`, `uses/urmux_mux2_2`, `uses/urmux_mux2ptl_1` and `uses/urmux_mux2ptl_2`: study_small_tg has no instance of it |
-| `study_large_tg_w220` | pass, no violation | pass, 2564 devices match | `uses/urmux_buf_2`, `uses/urmux_inv_1`, `uses/urmux_inv_4`, `uses/urmux_mux2_1`, `uses/urmux_mux2_2`, `uses/urmux_mux2ptl_1` and `uses/urmux_mux2ptl_2`: study_large_tg has no instance of it |
+| Point | Achieved utilisation | Items | `lvs` | `drc/KLayout` |
+|---|---|---|---|---|
+| `study_small_cmos_w071` | 83.57% | 9 of 9 | 464 devices match | no violation |
+| `study_small_ptl_w092` | 78.26% | 9 of 9 | 350 devices match | no violation |
+| `study_small_tg_w087` | 82.76% | 9 of 9 | 388 devices match | no violation |
+| `study_large_cmos_w168` | 82.14% | 9 of 9 | 3076 devices match | no violation |
+| `study_large_ptl_w216` | 79.34% | 9 of 9 | 2308 devices match | no violation |
+| `study_large_tg_w220` | 78.30% | 9 of 9 | 2564 devices match | no violation |
 
-The items `uses/` of the tap, tie and fill cells and of the point's own MUX2 passed. The routed
-check can't judge a block of one style without that demand, so the item stays open in
-`signoff/pending` as `plan:study:routed_points`, whose reason starts with "tool:". In its place the
-study reads the DRC and LVS items of the same report and records a point as clean in them when
-both pass and the only failing items are `uses/` items of cells that the point's netlist does not
-hold. The kit style has no routed
-check, because its block holds no Urmux cell, and its DRC and LVS were not run.
+The kit style has no routed check, because its block holds no Urmux cell. Its points are judged by
+the study's own function check and master count, and their DRC and LVS were not run.
 
 ### CI points
 
@@ -218,75 +210,76 @@ point together.
 
 ## Every point
 
-The density column is the global placement density. The wall time is that of the point's whole
-ORFS run, with two other flows and other work on the machine. The `tg` rows come from the run at
-ff7e5ec and the other rows from the run at 6dbcafc.
+The density column is the global placement density. The wall time is that of the point's
+`make route`, which runs ORFS and the master count and tap measure after it, with four other flows
+and other work on the machine for the Urmux rows. The `kit`
+rows come from the run at 6dbcafc and the other rows from the run at 8d2dce0.
 
 ### Netlist `large`
 
 | Style | Sites | Core width (um) | Achieved utilisation | Legalised | Density | Iterations | Violations | Wall time (s) | Function |
 |---|---|---|---|---|---|---|---|---|---|
-| cmos | 142 | 68.16 | 96.39% | no DPL-0036 Detailed placement failed. | 0.980 |  |  | 25 | not run |
-| cmos | 147 | 70.56 | 93.11% | no DPL-0036 Detailed placement failed. | 0.940 |  |  | 25 | not run |
-| cmos | 152 | 72.96 | 90.05% | no DPL-0036 Detailed placement failed. | 0.910 |  |  | 25 | not run |
+| cmos | 142 | 68.16 | 96.39% | no DPL-0036 Detailed placement failed. | 0.980 |  |  | 28 | not run |
+| cmos | 147 | 70.56 | 93.11% | no DPL-0036 Detailed placement failed. | 0.940 |  |  | 28 | not run |
+| cmos | 152 | 72.96 | 90.05% | no DPL-0036 Detailed placement failed. | 0.910 |  |  | 28 | not run |
 | cmos | 157 | 75.36 | 87.34% | no DPL-0036 Detailed placement failed. | 0.880 |  |  | 27 | not run |
-| cmos | 162 | 77.76 | 85.19% | no DPL-0036 Detailed placement failed. | 0.860 |  |  | 26 | not run |
-| cmos | 167 | 80.16 | 82.63% | no DPL-0036 Detailed placement failed. | 0.830 |  |  | 27 | not run |
-| cmos | 168 | 80.64 | 82.14% | yes | 0.830 | 4 | 0 | 106 | cec proof, 744 slice vectors, pass |
-| cmos | 169 | 81.12 | 81.66% | yes | 0.820 | 4 | 0 | 104 | cec proof, 744 slice vectors, pass |
-| cmos | 170 | 81.6 | 81.18% | yes | 0.820 | 6 | 0 | 148 | cec proof, 744 slice vectors, pass |
-| cmos | 171 | 82.08 | 80.7% | yes | 0.810 | 4 | 0 | 115 | cec proof, 744 slice vectors, pass |
-| cmos | 172 | 82.56 | 80.23% | yes | 0.810 | 4 | 0 | 136 | cec proof, 744 slice vectors, pass |
-| cmos | 177 | 84.96 | 77.97% | yes | 0.780 | 4 | 0 | 140 | cec proof, 744 slice vectors, pass |
-| cmos | 182 | 87.36 | 75.82% | yes | 0.760 | 4 | 0 | 142 | cec proof, 744 slice vectors, pass |
-| cmos | 187 | 89.76 | 73.93% | yes | 0.740 | 4 | 0 | 116 | cec proof, 744 slice vectors, pass |
-| cmos | 192 | 92.16 | 72.46% | yes | 0.720 | 4 | 0 | 112 | cec proof, 744 slice vectors, pass |
-| cmos | 197 | 94.56 | 70.62% | yes | 0.700 | 4 | 0 | 122 | cec proof, 744 slice vectors, pass |
-| cmos | 202 | 96.96 | 68.87% | yes | 0.690 | 6 | 0 | 175 | cec proof, 744 slice vectors, pass |
-| cmos | 207 | 99.36 | 67.21% | yes | 0.670 | 4 | 0 | 108 | cec proof, 744 slice vectors, pass |
-| cmos | 212 | 101.76 | 65.62% | yes | 0.650 | 4 | 0 | 110 | cec proof, 744 slice vectors, pass |
-| ptl | 176 | 84.48 | 96.59% | no DPL-0036 Detailed placement failed. | 0.980 |  |  | 28 | not run |
+| cmos | 162 | 77.76 | 85.19% | no DPL-0036 Detailed placement failed. | 0.860 |  |  | 25 | not run |
+| cmos | 167 | 80.16 | 82.63% | no DPL-0036 Detailed placement failed. | 0.830 |  |  | 26 | not run |
+| cmos | 168 | 80.64 | 82.14% | yes | 0.830 | 4 | 0 | 122 | cec proof, 744 slice vectors, pass |
+| cmos | 169 | 81.12 | 81.66% | yes | 0.820 | 4 | 0 | 124 | cec proof, 744 slice vectors, pass |
+| cmos | 170 | 81.6 | 81.18% | yes | 0.820 | 6 | 0 | 170 | cec proof, 744 slice vectors, pass |
+| cmos | 171 | 82.08 | 80.7% | yes | 0.810 | 4 | 0 | 122 | cec proof, 744 slice vectors, pass |
+| cmos | 172 | 82.56 | 80.23% | yes | 0.810 | 4 | 0 | 126 | cec proof, 744 slice vectors, pass |
+| cmos | 177 | 84.96 | 77.97% | yes | 0.780 | 4 | 0 | 127 | cec proof, 744 slice vectors, pass |
+| cmos | 182 | 87.36 | 75.82% | yes | 0.760 | 4 | 0 | 113 | cec proof, 744 slice vectors, pass |
+| cmos | 187 | 89.76 | 73.93% | yes | 0.740 | 4 | 0 | 132 | cec proof, 744 slice vectors, pass |
+| cmos | 192 | 92.16 | 72.46% | yes | 0.720 | 4 | 0 | 138 | cec proof, 744 slice vectors, pass |
+| cmos | 197 | 94.56 | 70.62% | yes | 0.700 | 4 | 0 | 125 | cec proof, 744 slice vectors, pass |
+| cmos | 202 | 96.96 | 68.87% | yes | 0.690 | 6 | 0 | 165 | cec proof, 744 slice vectors, pass |
+| cmos | 207 | 99.36 | 67.21% | yes | 0.670 | 4 | 0 | 109 | cec proof, 744 slice vectors, pass |
+| cmos | 212 | 101.76 | 65.62% | yes | 0.650 | 4 | 0 | 112 | cec proof, 744 slice vectors, pass |
+| ptl | 176 | 84.48 | 96.59% | no DPL-0036 Detailed placement failed. | 0.980 |  |  | 29 | not run |
 | ptl | 182 | 87.36 | 93.41% | no DPL-0036 Detailed placement failed. | 0.950 |  |  | 27 | not run |
-| ptl | 188 | 90.24 | 90.56% | no DPL-0036 Detailed placement failed. | 0.920 |  |  | 29 | not run |
-| ptl | 194 | 93.12 | 88.21% | no DPL-0036 Detailed placement failed. | 0.890 |  |  | 30 | not run |
-| ptl | 200 | 96.0 | 85.56% | no DPL-0036 Detailed placement failed. | 0.860 |  |  | 31 | not run |
-| ptl | 206 | 98.88 | 83.07% | no DPL-0036 Detailed placement failed. | 0.840 |  |  | 29 | not run |
+| ptl | 188 | 90.24 | 90.56% | no DPL-0036 Detailed placement failed. | 0.920 |  |  | 28 | not run |
+| ptl | 194 | 93.12 | 88.21% | no DPL-0036 Detailed placement failed. | 0.890 |  |  | 29 | not run |
+| ptl | 200 | 96.0 | 85.56% | no DPL-0036 Detailed placement failed. | 0.860 |  |  | 27 | not run |
+| ptl | 206 | 98.88 | 83.07% | no DPL-0036 Detailed placement failed. | 0.840 |  |  | 27 | not run |
 | ptl | 212 | 101.76 | 80.72% | no DPL-0036 Detailed placement failed. | 0.810 |  |  | 29 | not run |
 | ptl | 213 | 102.24 | 80.46% | no DPL-0036 Detailed placement failed. | 0.810 |  |  | 22 | not run |
-| ptl | 214 | 102.72 | 80.08% | yes | 0.810 | 4 | 0 | 113 | cec proof, 744 slice vectors, pass |
-| ptl | 215 | 103.2 | 79.71% | yes | 0.800 | 4 | 0 | 102 | cec proof, 744 slice vectors, pass |
-| ptl | 216 | 103.68 | 79.34% | no DPL-0036 Detailed placement failed. | 0.800 |  |  | 25 | not run |
-| ptl | 217 | 104.16 | 78.97% | yes | 0.790 | 4 | 0 | 112 | cec proof, 744 slice vectors, pass |
-| ptl | 218 | 104.64 | 78.61% | yes | 0.790 | 4 | 0 | 120 | cec proof, 744 slice vectors, pass |
-| ptl | 224 | 107.52 | 76.9% | yes | 0.770 | 6 | 0 | 153 | cec proof, 744 slice vectors, pass |
+| ptl | 214 | 102.72 | 80.08% | no DPL-0036 Detailed placement failed. | 0.810 |  |  | 25 | not run |
+| ptl | 215 | 103.2 | 79.71% | no DPL-0036 Detailed placement failed. | 0.800 |  |  | 25 | not run |
+| ptl | 216 | 103.68 | 79.34% | yes | 0.800 | 4 | 0 | 109 | cec proof, 744 slice vectors, pass |
+| ptl | 217 | 104.16 | 78.97% | yes | 0.790 | 4 | 0 | 98 | cec proof, 744 slice vectors, pass |
+| ptl | 218 | 104.64 | 78.61% | yes | 0.790 | 4 | 0 | 114 | cec proof, 744 slice vectors, pass |
+| ptl | 224 | 107.52 | 76.9% | yes | 0.770 | 4 | 0 | 106 | cec proof, 744 slice vectors, pass |
 | ptl | 230 | 110.4 | 74.89% | yes | 0.750 | 4 | 0 | 106 | cec proof, 744 slice vectors, pass |
-| ptl | 236 | 113.28 | 72.99% | yes | 0.730 | 4 | 0 | 120 | cec proof, 744 slice vectors, pass |
-| ptl | 242 | 116.16 | 71.18% | yes | 0.710 | 4 | 0 | 114 | cec proof, 744 slice vectors, pass |
-| ptl | 248 | 119.04 | 69.56% | yes | 0.690 | 4 | 0 | 119 | cec proof, 744 slice vectors, pass |
-| ptl | 254 | 121.92 | 68.26% | yes | 0.680 | 4 | 0 | 126 | cec proof, 744 slice vectors, pass |
-| ptl | 260 | 124.8 | 66.68% | yes | 0.660 | 4 | 0 | 125 | cec proof, 744 slice vectors, pass |
-| ptl | 266 | 127.68 | 65.18% | yes | 0.650 | 4 | 0 | 109 | cec proof, 744 slice vectors, pass |
-| tg | 176 | 84.48 | 96.59% | no DPL-0036 Detailed placement failed. | 0.980 |  |  | 27 | not run |
-| tg | 182 | 87.36 | 93.41% | no DPL-0036 Detailed placement failed. | 0.950 |  |  | 26 | not run |
+| ptl | 236 | 113.28 | 72.99% | yes | 0.730 | 6 | 0 | 112 | cec proof, 744 slice vectors, pass |
+| ptl | 242 | 116.16 | 71.18% | yes | 0.710 | 4 | 0 | 99 | cec proof, 744 slice vectors, pass |
+| ptl | 248 | 119.04 | 69.56% | yes | 0.690 | 4 | 0 | 116 | cec proof, 744 slice vectors, pass |
+| ptl | 254 | 121.92 | 68.26% | yes | 0.680 | 4 | 0 | 97 | cec proof, 744 slice vectors, pass |
+| ptl | 260 | 124.8 | 66.68% | yes | 0.660 | 4 | 0 | 95 | cec proof, 744 slice vectors, pass |
+| ptl | 266 | 127.68 | 65.18% | yes | 0.650 | 4 | 0 | 100 | cec proof, 744 slice vectors, pass |
+| tg | 176 | 84.48 | 96.59% | no DPL-0036 Detailed placement failed. | 0.980 |  |  | 28 | not run |
+| tg | 182 | 87.36 | 93.41% | no DPL-0036 Detailed placement failed. | 0.950 |  |  | 27 | not run |
 | tg | 188 | 90.24 | 90.56% | no DPL-0036 Detailed placement failed. | 0.920 |  |  | 27 | not run |
 | tg | 194 | 93.12 | 88.21% | no DPL-0036 Detailed placement failed. | 0.890 |  |  | 27 | not run |
-| tg | 200 | 96.0 | 85.56% | no DPL-0036 Detailed placement failed. | 0.860 |  |  | 26 | not run |
-| tg | 206 | 98.88 | 83.07% | no DPL-0036 Detailed placement failed. | 0.840 |  |  | 25 | not run |
-| tg | 212 | 101.76 | 80.72% | no DPL-0036 Detailed placement failed. | 0.810 |  |  | 26 | not run |
-| tg | 218 | 104.64 | 78.61% | no DPL-0036 Detailed placement failed. | 0.790 |  |  | 25 | not run |
-| tg | 219 | 105.12 | 78.25% | yes | 0.790 | 4 | 0 | 106 | cec proof, 744 slice vectors, pass |
-| tg | 220 | 105.6 | 78.3% | yes | 0.790 | 4 | 0 | 104 | cec proof, 744 slice vectors, pass |
-| tg | 221 | 106.08 | 77.94% | yes | 0.780 | 4 | 0 | 104 | cec proof, 744 slice vectors, pass |
-| tg | 222 | 106.56 | 77.59% | yes | 0.780 | 4 | 0 | 105 | cec proof, 744 slice vectors, pass |
-| tg | 223 | 107.04 | 77.24% | yes | 0.770 | 4 | 0 | 104 | cec proof, 744 slice vectors, pass |
-| tg | 224 | 107.52 | 76.9% | yes | 0.770 | 4 | 0 | 96 | cec proof, 744 slice vectors, pass |
-| tg | 230 | 110.4 | 74.89% | yes | 0.750 | 4 | 0 | 96 | cec proof, 744 slice vectors, pass |
-| tg | 236 | 113.28 | 72.99% | yes | 0.730 | 4 | 0 | 90 | cec proof, 744 slice vectors, pass |
-| tg | 242 | 116.16 | 71.18% | yes | 0.710 | 4 | 0 | 93 | cec proof, 744 slice vectors, pass |
-| tg | 248 | 119.04 | 69.56% | yes | 0.690 | 4 | 0 | 100 | cec proof, 744 slice vectors, pass |
-| tg | 254 | 121.92 | 68.26% | yes | 0.680 | 4 | 0 | 105 | cec proof, 744 slice vectors, pass |
-| tg | 260 | 124.8 | 66.68% | yes | 0.660 | 4 | 0 | 94 | cec proof, 744 slice vectors, pass |
-| tg | 266 | 127.68 | 65.18% | yes | 0.650 | 4 | 0 | 97 | cec proof, 744 slice vectors, pass |
+| tg | 200 | 96.0 | 85.56% | no DPL-0036 Detailed placement failed. | 0.860 |  |  | 28 | not run |
+| tg | 206 | 98.88 | 83.07% | no DPL-0036 Detailed placement failed. | 0.840 |  |  | 28 | not run |
+| tg | 212 | 101.76 | 80.72% | no DPL-0036 Detailed placement failed. | 0.810 |  |  | 29 | not run |
+| tg | 218 | 104.64 | 78.61% | no DPL-0036 Detailed placement failed. | 0.790 |  |  | 28 | not run |
+| tg | 219 | 105.12 | 78.25% | yes | 0.790 | 4 | 0 | 90 | cec proof, 744 slice vectors, pass |
+| tg | 220 | 105.6 | 78.3% | yes | 0.790 | 4 | 0 | 94 | cec proof, 744 slice vectors, pass |
+| tg | 221 | 106.08 | 77.94% | yes | 0.780 | 4 | 0 | 91 | cec proof, 744 slice vectors, pass |
+| tg | 222 | 106.56 | 77.59% | yes | 0.780 | 4 | 0 | 88 | cec proof, 744 slice vectors, pass |
+| tg | 223 | 107.04 | 77.24% | yes | 0.770 | 4 | 0 | 88 | cec proof, 744 slice vectors, pass |
+| tg | 224 | 107.52 | 76.9% | yes | 0.770 | 4 | 0 | 106 | cec proof, 744 slice vectors, pass |
+| tg | 230 | 110.4 | 74.89% | yes | 0.750 | 4 | 0 | 101 | cec proof, 744 slice vectors, pass |
+| tg | 236 | 113.28 | 72.99% | yes | 0.730 | 4 | 0 | 102 | cec proof, 744 slice vectors, pass |
+| tg | 242 | 116.16 | 71.18% | yes | 0.710 | 4 | 0 | 95 | cec proof, 744 slice vectors, pass |
+| tg | 248 | 119.04 | 69.56% | yes | 0.690 | 4 | 0 | 103 | cec proof, 744 slice vectors, pass |
+| tg | 254 | 121.92 | 68.26% | yes | 0.680 | 4 | 0 | 108 | cec proof, 744 slice vectors, pass |
+| tg | 260 | 124.8 | 66.68% | yes | 0.660 | 4 | 0 | 103 | cec proof, 744 slice vectors, pass |
+| tg | 266 | 127.68 | 65.18% | yes | 0.650 | 4 | 0 | 100 | cec proof, 744 slice vectors, pass |
 | kit | 166 | 79.68 | 96.69% | no DPL-0036 Detailed placement failed. | 0.980 |  |  | 33 | not run |
 | kit | 172 | 82.56 | 93.31% | no DPL-0036 Detailed placement failed. | 0.950 |  |  | 34 | not run |
 | kit | 178 | 85.44 | 90.17% | no DPL-0036 Detailed placement failed. | 0.920 |  |  | 33 | not run |
@@ -312,66 +305,66 @@ ff7e5ec and the other rows from the run at 6dbcafc.
 
 | Style | Sites | Core width (um) | Achieved utilisation | Legalised | Density | Iterations | Violations | Wall time (s) | Function |
 |---|---|---|---|---|---|---|---|---|---|
-| cmos | 61 | 29.28 | 95.08% | no DPL-0036 Detailed placement failed. | 0.970 |  |  | 37 | not run |
-| cmos | 63 | 30.24 | 93.12% | no DPL-0036 Detailed placement failed. | 0.950 |  |  | 37 | not run |
-| cmos | 65 | 31.2 | 91.28% | no DPL-0036 Detailed placement failed. | 0.930 |  |  | 32 | not run |
-| cmos | 67 | 32.16 | 88.56% | no DPL-0036 Detailed placement failed. | 0.900 |  |  | 32 | not run |
-| cmos | 69 | 33.12 | 85.99% | no DPL-0036 Detailed placement failed. | 0.870 |  |  | 32 | not run |
-| cmos | 70 | 33.6 | 84.76% | no DPL-0036 Detailed placement failed. | 0.860 |  |  | 23 | not run |
-| cmos | 71 | 34.08 | 83.57% | yes | 0.840 | 2 | 0 | 77 | Icarus, every vector, pass |
-| cmos | 73 | 35.04 | 81.28% | yes | 0.820 | 2 | 0 | 75 | Icarus, every vector, pass |
-| cmos | 75 | 36.0 | 79.11% | yes | 0.790 | 2 | 0 | 78 | Icarus, every vector, pass |
-| cmos | 77 | 36.96 | 77.06% | yes | 0.770 | 2 | 0 | 78 | Icarus, every vector, pass |
-| cmos | 79 | 37.92 | 75.11% | yes | 0.750 | 4 | 0 | 64 | Icarus, every vector, pass |
-| cmos | 81 | 38.88 | 73.25% | yes | 0.730 | 2 | 0 | 59 | Icarus, every vector, pass |
-| cmos | 83 | 39.84 | 71.49% | yes | 0.710 | 2 | 0 | 60 | Icarus, every vector, pass |
-| cmos | 85 | 40.8 | 69.8% | yes | 0.700 | 2 | 0 | 56 | Icarus, every vector, pass |
-| cmos | 87 | 41.76 | 68.2% | yes | 0.680 | 2 | 0 | 59 | Icarus, every vector, pass |
-| cmos | 89 | 42.72 | 66.67% | yes | 0.660 | 2 | 0 | 61 | Icarus, every vector, pass |
-| cmos | 91 | 43.68 | 65.2% | yes | 0.650 | 2 | 0 | 60 | Icarus, every vector, pass |
-| cmos | 93 | 44.64 | 64.52% | yes | 0.640 | 2 | 0 | 60 | Icarus, every vector, pass |
-| ptl | 75 | 36.0 | 96.0% | no DPL-0036 Detailed placement failed. | 0.980 |  |  | 23 | not run |
-| ptl | 77 | 36.96 | 93.51% | no DPL-0036 Detailed placement failed. | 0.950 |  |  | 25 | not run |
-| ptl | 79 | 37.92 | 91.14% | no DPL-0036 Detailed placement failed. | 0.920 |  |  | 24 | not run |
-| ptl | 81 | 38.88 | 88.89% | no DPL-0036 Detailed placement failed. | 0.900 |  |  | 22 | not run |
-| ptl | 83 | 39.84 | 86.75% | no DPL-0036 Detailed placement failed. | 0.870 |  |  | 22 | not run |
-| ptl | 85 | 40.8 | 84.71% | no DPL-0036 Detailed placement failed. | 0.850 |  |  | 22 | not run |
-| ptl | 87 | 41.76 | 82.76% | no DPL-0036 Detailed placement failed. | 0.830 |  |  | 23 | not run |
-| ptl | 89 | 42.72 | 80.9% | no DPL-0036 Detailed placement failed. | 0.810 |  |  | 21 | not run |
-| ptl | 91 | 43.68 | 79.12% | no DPL-0036 Detailed placement failed. | 0.790 |  |  | 22 | not run |
-| ptl | 92 | 44.16 | 78.26% | yes | 0.780 | 2 | 0 | 50 | Icarus, every vector, pass |
-| ptl | 93 | 44.64 | 78.14% | yes | 0.780 | 3 | 0 | 57 | Icarus, every vector, pass |
-| ptl | 95 | 45.6 | 76.49% | yes | 0.760 | 2 | 0 | 56 | Icarus, every vector, pass |
-| ptl | 97 | 46.56 | 75.6% | yes | 0.750 | 2 | 0 | 55 | Icarus, every vector, pass |
-| ptl | 99 | 47.52 | 74.07% | yes | 0.740 | 4 | 0 | 59 | Icarus, every vector, pass |
-| ptl | 101 | 48.48 | 72.61% | yes | 0.720 | 3 | 0 | 60 | Icarus, every vector, pass |
-| ptl | 103 | 49.44 | 71.2% | yes | 0.710 | 3 | 0 | 56 | Icarus, every vector, pass |
-| ptl | 105 | 50.4 | 69.84% | yes | 0.690 | 2 | 0 | 64 | Icarus, every vector, pass |
-| ptl | 107 | 51.36 | 68.54% | yes | 0.680 | 1 | 0 | 63 | Icarus, every vector, pass |
+| cmos | 61 | 29.28 | 95.08% | no DPL-0036 Detailed placement failed. | 0.970 |  |  | 27 | not run |
+| cmos | 63 | 30.24 | 93.12% | no DPL-0036 Detailed placement failed. | 0.950 |  |  | 28 | not run |
+| cmos | 65 | 31.2 | 91.28% | no DPL-0036 Detailed placement failed. | 0.930 |  |  | 26 | not run |
+| cmos | 67 | 32.16 | 88.56% | no DPL-0036 Detailed placement failed. | 0.900 |  |  | 28 | not run |
+| cmos | 69 | 33.12 | 85.99% | no DPL-0036 Detailed placement failed. | 0.870 |  |  | 27 | not run |
+| cmos | 70 | 33.6 | 84.76% | no DPL-0036 Detailed placement failed. | 0.860 |  |  | 21 | not run |
+| cmos | 71 | 34.08 | 83.57% | yes | 0.840 | 2 | 0 | 67 | Icarus, every vector, pass |
+| cmos | 73 | 35.04 | 81.28% | yes | 0.820 | 2 | 0 | 70 | Icarus, every vector, pass |
+| cmos | 75 | 36.0 | 79.11% | yes | 0.790 | 2 | 0 | 64 | Icarus, every vector, pass |
+| cmos | 77 | 36.96 | 77.06% | yes | 0.770 | 2 | 0 | 68 | Icarus, every vector, pass |
+| cmos | 79 | 37.92 | 75.11% | yes | 0.750 | 4 | 0 | 66 | Icarus, every vector, pass |
+| cmos | 81 | 38.88 | 73.25% | yes | 0.730 | 2 | 0 | 69 | Icarus, every vector, pass |
+| cmos | 83 | 39.84 | 71.49% | yes | 0.710 | 2 | 0 | 67 | Icarus, every vector, pass |
+| cmos | 85 | 40.8 | 69.8% | yes | 0.700 | 2 | 0 | 65 | Icarus, every vector, pass |
+| cmos | 87 | 41.76 | 68.2% | yes | 0.680 | 2 | 0 | 63 | Icarus, every vector, pass |
+| cmos | 89 | 42.72 | 66.67% | yes | 0.660 | 2 | 0 | 66 | Icarus, every vector, pass |
+| cmos | 91 | 43.68 | 65.2% | yes | 0.650 | 2 | 0 | 64 | Icarus, every vector, pass |
+| cmos | 93 | 44.64 | 64.52% | yes | 0.640 | 2 | 0 | 69 | Icarus, every vector, pass |
+| ptl | 75 | 36.0 | 96.0% | no DPL-0036 Detailed placement failed. | 0.980 |  |  | 24 | not run |
+| ptl | 77 | 36.96 | 93.51% | no DPL-0036 Detailed placement failed. | 0.950 |  |  | 26 | not run |
+| ptl | 79 | 37.92 | 91.14% | no DPL-0036 Detailed placement failed. | 0.920 |  |  | 25 | not run |
+| ptl | 81 | 38.88 | 88.89% | no DPL-0036 Detailed placement failed. | 0.900 |  |  | 25 | not run |
+| ptl | 83 | 39.84 | 86.75% | no DPL-0036 Detailed placement failed. | 0.870 |  |  | 25 | not run |
+| ptl | 85 | 40.8 | 84.71% | no DPL-0036 Detailed placement failed. | 0.850 |  |  | 25 | not run |
+| ptl | 87 | 41.76 | 82.76% | no DPL-0036 Detailed placement failed. | 0.830 |  |  | 26 | not run |
+| ptl | 89 | 42.72 | 80.9% | no DPL-0036 Detailed placement failed. | 0.810 |  |  | 25 | not run |
+| ptl | 91 | 43.68 | 79.12% | no DPL-0036 Detailed placement failed. | 0.790 |  |  | 25 | not run |
+| ptl | 92 | 44.16 | 78.26% | yes | 0.780 | 2 | 0 | 57 | Icarus, every vector, pass |
+| ptl | 93 | 44.64 | 78.14% | yes | 0.780 | 3 | 0 | 64 | Icarus, every vector, pass |
+| ptl | 95 | 45.6 | 76.49% | yes | 0.760 | 2 | 0 | 66 | Icarus, every vector, pass |
+| ptl | 97 | 46.56 | 75.6% | yes | 0.750 | 2 | 0 | 65 | Icarus, every vector, pass |
+| ptl | 99 | 47.52 | 74.07% | yes | 0.740 | 4 | 0 | 65 | Icarus, every vector, pass |
+| ptl | 101 | 48.48 | 72.61% | yes | 0.720 | 3 | 0 | 67 | Icarus, every vector, pass |
+| ptl | 103 | 49.44 | 71.2% | yes | 0.710 | 3 | 0 | 65 | Icarus, every vector, pass |
+| ptl | 105 | 50.4 | 69.84% | yes | 0.690 | 2 | 0 | 65 | Icarus, every vector, pass |
+| ptl | 107 | 51.36 | 68.54% | yes | 0.680 | 3 | 0 | 67 | Icarus, every vector, pass |
 | ptl | 109 | 52.32 | 67.28% | yes | 0.660 | 4 | 0 | 67 | Icarus, every vector, pass |
-| ptl | 111 | 53.28 | 66.07% | yes | 0.650 | 2 | 0 | 60 | Icarus, every vector, pass |
-| ptl | 113 | 54.24 | 64.9% | yes | 0.640 | 3 | 0 | 60 | Icarus, every vector, pass |
+| ptl | 111 | 53.28 | 66.07% | yes | 0.650 | 2 | 0 | 66 | Icarus, every vector, pass |
+| ptl | 113 | 54.24 | 64.9% | yes | 0.640 | 4 | 0 | 70 | Icarus, every vector, pass |
 | tg | 75 | 36.0 | 96.0% | no DPL-0036 Detailed placement failed. | 0.980 |  |  | 25 | not run |
 | tg | 77 | 36.96 | 93.51% | no DPL-0036 Detailed placement failed. | 0.950 |  |  | 26 | not run |
-| tg | 79 | 37.92 | 91.14% | no DPL-0036 Detailed placement failed. | 0.920 |  |  | 23 | not run |
-| tg | 81 | 38.88 | 88.89% | no DPL-0036 Detailed placement failed. | 0.900 |  |  | 25 | not run |
-| tg | 83 | 39.84 | 86.75% | no DPL-0036 Detailed placement failed. | 0.870 |  |  | 24 | not run |
-| tg | 85 | 40.8 | 84.71% | no DPL-0036 Detailed placement failed. | 0.850 |  |  | 23 | not run |
-| tg | 86 | 41.28 | 83.72% | no DPL-0036 Detailed placement failed. | 0.840 |  |  | 25 | not run |
-| tg | 87 | 41.76 | 82.76% | yes | 0.830 | 3 | 0 | 60 | Icarus, every vector, pass |
-| tg | 89 | 42.72 | 80.9% | no DPL-0036 Detailed placement failed. | 0.810 |  |  | 24 | not run |
-| tg | 91 | 43.68 | 79.12% | no DPL-0036 Detailed placement failed. | 0.790 |  |  | 25 | not run |
-| tg | 93 | 44.64 | 78.14% | yes | 0.780 | 4 | 0 | 64 | Icarus, every vector, pass |
-| tg | 95 | 45.6 | 76.49% | yes | 0.760 | 3 | 0 | 62 | Icarus, every vector, pass |
-| tg | 97 | 46.56 | 75.6% | yes | 0.750 | 2 | 0 | 61 | Icarus, every vector, pass |
-| tg | 99 | 47.52 | 74.07% | yes | 0.740 | 2 | 0 | 63 | Icarus, every vector, pass |
-| tg | 101 | 48.48 | 72.61% | yes | 0.720 | 3 | 0 | 65 | Icarus, every vector, pass |
-| tg | 103 | 49.44 | 71.2% | yes | 0.710 | 2 | 0 | 65 | Icarus, every vector, pass |
-| tg | 105 | 50.4 | 69.84% | yes | 0.690 | 4 | 0 | 64 | Icarus, every vector, pass |
-| tg | 107 | 51.36 | 68.54% | yes | 0.680 | 4 | 0 | 61 | Icarus, every vector, pass |
-| tg | 109 | 52.32 | 67.28% | yes | 0.660 | 4 | 0 | 59 | Icarus, every vector, pass |
-| tg | 111 | 53.28 | 66.07% | yes | 0.650 | 2 | 0 | 61 | Icarus, every vector, pass |
-| tg | 113 | 54.24 | 64.9% | yes | 0.640 | 2 | 0 | 60 | Icarus, every vector, pass |
+| tg | 79 | 37.92 | 91.14% | no DPL-0036 Detailed placement failed. | 0.920 |  |  | 26 | not run |
+| tg | 81 | 38.88 | 88.89% | no DPL-0036 Detailed placement failed. | 0.900 |  |  | 27 | not run |
+| tg | 83 | 39.84 | 86.75% | no DPL-0036 Detailed placement failed. | 0.870 |  |  | 26 | not run |
+| tg | 85 | 40.8 | 84.71% | no DPL-0036 Detailed placement failed. | 0.850 |  |  | 27 | not run |
+| tg | 86 | 41.28 | 83.72% | no DPL-0036 Detailed placement failed. | 0.840 |  |  | 23 | not run |
+| tg | 87 | 41.76 | 82.76% | yes | 0.830 | 3 | 0 | 63 | Icarus, every vector, pass |
+| tg | 89 | 42.72 | 80.9% | no DPL-0036 Detailed placement failed. | 0.810 |  |  | 26 | not run |
+| tg | 91 | 43.68 | 79.12% | no DPL-0036 Detailed placement failed. | 0.790 |  |  | 27 | not run |
+| tg | 93 | 44.64 | 78.14% | yes | 0.780 | 4 | 0 | 65 | Icarus, every vector, pass |
+| tg | 95 | 45.6 | 76.49% | yes | 0.760 | 3 | 0 | 67 | Icarus, every vector, pass |
+| tg | 97 | 46.56 | 75.6% | yes | 0.750 | 2 | 0 | 68 | Icarus, every vector, pass |
+| tg | 99 | 47.52 | 74.07% | yes | 0.740 | 2 | 0 | 65 | Icarus, every vector, pass |
+| tg | 101 | 48.48 | 72.61% | yes | 0.720 | 3 | 0 | 68 | Icarus, every vector, pass |
+| tg | 103 | 49.44 | 71.2% | yes | 0.710 | 2 | 0 | 66 | Icarus, every vector, pass |
+| tg | 105 | 50.4 | 69.84% | yes | 0.690 | 4 | 0 | 69 | Icarus, every vector, pass |
+| tg | 107 | 51.36 | 68.54% | yes | 0.680 | 4 | 0 | 66 | Icarus, every vector, pass |
+| tg | 109 | 52.32 | 67.28% | yes | 0.660 | 4 | 0 | 69 | Icarus, every vector, pass |
+| tg | 111 | 53.28 | 66.07% | yes | 0.650 | 2 | 0 | 64 | Icarus, every vector, pass |
+| tg | 113 | 54.24 | 64.9% | yes | 0.640 | 2 | 0 | 58 | Icarus, every vector, pass |
 | kit | 69 | 33.12 | 95.65% | no DPL-0036 Detailed placement failed. | 0.990 |  |  | 34 | not run |
 | kit | 71 | 34.08 | 92.96% | no DPL-0036 Detailed placement failed. | 0.960 |  |  | 31 | not run |
 | kit | 73 | 35.04 | 90.41% | no DPL-0036 Detailed placement failed. | 0.930 |  |  | 31 | not run |
