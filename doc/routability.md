@@ -184,29 +184,21 @@ the study's own function check and master count, and their DRC and LVS were not 
 
 ### CI points
 
-`make study-ci` chooses the points below from the record and routes them again. With three styles,
-in the same working tree at commit 6dbcafc, with the record just written and the library already
-built, restricted to two cores (`taskset -c 0,1 make study-ci`, two flows at a time, each with
-`NUM_CORES=1`) it took 133 s against the 8-minute row of the plan, with a load average of about 3
-on the machine. Every point achieved the same utilisation as in the sweep and was clean. Within a
-whole `.ci/run` of commit 81618b8 on two cores the step took 172 s, with the same three points
-clean (CI times, section Routability points).
+`make study-ci` chooses the points below from the record and routes each again with `make route`,
+two single-threaded flows at a time, and judges each Urmux point with its style's configuration.
+In `.ci/run` on a clean clone of commit ba18880, restricted to two cores with an empty HOME, the
+step took 173 s against the 4-minute row of the plan. It printed `routability CI points: PASS, 0
+faults, 0 listed misses`, every point achieved the utilisation of its record, and the `routed`
+check passed on the three Urmux points. The wall times below are those of this run and include the
+sign-off of the Urmux points. The `cmos` and `ptl` points run first, and the `tg` point runs
+beside the kit point, which is the longest.
 
-With the `tg` point added, `taskset -c 5,6 make study-ci` at commit ff7e5ec, with the merged record
-of both runs in the working tree as it was then committed in e799e0c and with the library already
-built, took 176 s for the four points, while the one-minute load average of the machine read 1.0 to
-1.7 at its start, during it and at its end. It printed `routability CI points: PASS, 0 faults, 0
-listed misses`, and every point achieved the utilisation of its record. The wall times below are
-those of this run. The `cmos` and `ptl` points run first, and the `tg` point runs beside the kit
-point, which is the longest, so the step lasts about as long as one of the first points and the kit
-point together.
-
-| Style | Point | Achieved utilisation | Iterations | Violations | Wall time (s) |
-|---|---|---|---|---|---|
-| `cmos` | `study_small_cmos_w085` | 69.8% | 2 | 0 | 60 |
-| `ptl` | `study_small_ptl_w105` | 69.84% | 2 | 0 | 60 |
-| `tg` | `study_small_tg_w105` | 69.84% | 4 | 0 | 63 |
-| `kit` | `study_small_kit_w095` | 69.47% | 3 | 0 | 114 |
+| Style | Point | Achieved utilisation | Iterations | Violations | `routed` check | Wall time (s) |
+|---|---|---|---|---|---|---|
+| `cmos` | `study_small_cmos_w085` | 69.8% | 2 | 0 | passed | 69 |
+| `ptl` | `study_small_ptl_w105` | 69.84% | 2 | 0 | passed | 71 |
+| `tg` | `study_small_tg_w105` | 69.84% | 4 | 0 | passed | 96 |
+| `kit` | `study_small_kit_w095` | 69.47% | 3 | 0 | not run | 101 |
 
 ## Every point
 
