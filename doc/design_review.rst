@@ -268,7 +268,9 @@ row names the test or run that covers it.
        not clean unless it is listed in ``signoff/pending``. At commit 6dbcafc,
        ``taskset -c 0,1 make study-ci`` took 133 s alone, and 172 s within a whole ``.ci/run`` of
        commit 81618b8 on two cores, against the 8-minute row (CI times, section Routability
-       points).
+       points). Since the points run through ``make route`` and their Urmux points are judged by the
+       ``routed`` check, the step took 173 s for four points in ``.ci/run`` at commit ba18880,
+       against the 4-minute row of the plan's rebalanced budget.
 
 Defects found by a routing trial
 --------------------------------
