@@ -38,7 +38,9 @@ ctg2 tg2_3 0 10f
 
 .control
 set num_threads=1
-tran 1p 41n 0 2p
+* steps follow the truncation error with tolerances fit for femtofarad nodes, at most 50 ps
+option reltol=1e-4 trtol=0.4 chgtol=1e-17
+tran 1p 41n 0 50p
 let half = v(vdd)[0] / 2
 
 * measure the falling chain: input rises at 1 ns

@@ -20,9 +20,10 @@ cy2 y2 0 20f
 
 .control
 set num_threads=1
-* The longest time step is 10 ps. At ss, 1.08 V and -40 C it moved both restore times by 1.5 ps
-* against 2 ps steps (5 ps steps: 0.3 ps) and ran 2.2 times as fast as with 5 ps steps.
-tran 10p 156n
+* Steps follow the truncation error, with tolerances tight enough for the femtofarad nodes of the
+* cells, and are at most 50 ps, so the quiet 12 ns steps cost few time points.
+option reltol=1e-4 trtol=0.4 chgtol=1e-17
+tran 10p 156n 0 50p
 let vd = v(vdd)[0]
 let half = vd / 2
 let restored = 0.95 * vd

@@ -403,3 +403,52 @@ before its fix and passes after it.
      - ``tests/test_pending.py`` fails when a plan cell, a locked goal of a cell not drawn or a
        named option of the ``urmux`` command has no row, and when a row stands for a part that
        is built, and shows each with a list that lacks one row.
+
+Review of the changed plan: tri-state buffer, variants, kit reference, next release, CI budget
+----------------------------------------------------------------------------------------------
+
+After fourteen cells had landed, a review of the plan's new parts found the cases below. A row
+marked *not yet covered* waits for the part of the library that it concerns, which has a row in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 25 34
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - A dual-rail MUX2 whose model reads only the true rails lets a netlist with a rail of the
+       wrong polarity pass every check.
+     - high
+     - The Liberty function and Verilog model come from the circuit, and the block's Icarus run
+       checks Y_N against Y.
+     - Not yet covered (``plan:cell:urmux_mux2cpl_1``, ``plan:bdd:style_cpl``).
+   * - 18
+     - Two pass devices in series with the sizes of ``urmux_mux2ptl_1`` restore X in 3.19 ns at
+       ss, 1.08 V and -40 C, over the 3.0 ns limit.
+     - high
+     - The MUX4 tree is sized on the schematic first.
+     - Not yet covered (``plan:cell:urmux_mux4ptl_1``).
+   * - 19
+     - A tri-state disable delay that ends when the output current falls to 10% times leakage
+       settling, and nothing checks it.
+     - high
+     - A 10 kOhm resistor to the other rail and a hand RC test.
+     - Not yet covered (``plan:cell:urmux_ebufn_2``).
+   * - 20
+     - New pass-transistor cells' swing rows under the rule of the first two would take the
+       sign-off to about 26 minutes and the whole run to 60.
+     - high
+     - Each new cell gets its own bench with mismatch at ss_cold only, and the characterisation
+       and benches are made faster first.
+     - STEP_TIMES
+   * - 21
+     - The kit's own tables miss the models check's between-point test by up to 5.6%.
+     - medium
+     - The kit reference is characterised on the kit's 7 by 7 grid, and a cell or corner that
+       misses is left out and listed.
+     - Not yet covered (``plan:kitref``).

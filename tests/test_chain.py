@@ -166,8 +166,9 @@ def test_ptl2_delays_by_a_second_reading(tmp_path):
     # run the deck at tt and keep the waveforms of ptl2
     pdk = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
     bench = (ROOT / "benches/chain.sp").read_text().splitlines()
-    body = "\n".join(bench[1:]).replace(
-        "tran 1p 41n 0 2p", "tran 1p 41n 0 2p\nwrdata wave.txt v(ptl2_0) v(ptl2_1) v(ptl2_2) v(ptl2_3)")
+    body, found = re.subn(r"^tran .*$", lambda m: m.group(0) + "\nwrdata wave.txt v(ptl2_0) v(ptl2_1) v(ptl2_2) v(ptl2_3)",
+                          "\n".join(bench[1:]), flags=re.M)
+    assert found == 1, "the bench has no tran line"
     header = [bench[0], f".lib {pdk / 'libs.tech/ngspice/models/cornerMOSlv.lib'} mos_tt", ".temp 25",
               f".param vdd={VDD}"] + [f".include {ROOT / f'build/extracted/{c}.spice'}" for c in cells]
     (tmp_path / "bench.sp").write_text("\n".join(header) + "\n" + body + "\n")

@@ -1,5 +1,6 @@
 """Characteriser measurements"""
 
+import concurrent.futures
 import os
 import pathlib
 import re
@@ -39,8 +40,16 @@ def test_missing_and_garbled_output_fail():
         spice.parse_points(GOOD_POINT + "\n" + GOOD_POINT, 1)
     with pytest.raises(spice.SpiceError, match="garbled"):
         spice.parse_points("point 0 1 2 3", 1)
-    with pytest.raises(spice.SpiceError, match="no charge"):
-        spice.parse_charge("charge 1e-15\n", 1.2)
+    with pytest.raises(spice.SpiceError, match="garbled charge"):
+        spice.parse_charges("charge 0 1e-15\n", 1.2, 1)
+    with pytest.raises(spice.SpiceError, match="no charge for side states \\[1\\]"):
+        spice.parse_charges("charge 0 -1e-15 1e-15\n", 1.2, 2)
+    with pytest.raises(spice.SpiceError, match="twice"):
+        spice.parse_charges("charge 0 -1e-15 1e-15\ncharge 0 -1e-15 1e-15\n", 1.2, 1)
+    with pytest.raises(spice.SpiceError, match="garbled charge"):
+        spice.parse_charges("charge 0 $&qr 1e-15\n", 1.2, 1)
+    assert spice.parse_charges("charge 1 -2.4e-15 1.2e-15\ncharge 0 -1.2e-15 2.4e-15\n", 1.2, 2) == \
+        [pytest.approx((0.001, 0.002)), pytest.approx((0.002, 0.001))]
     with pytest.raises(spice.SpiceError, match="no leakage"):
         spice.parse_leakage("leak 0 4e-11\n", 2)
     with pytest.raises(spice.SpiceError, match="garbled"):
@@ -148,3 +157,73 @@ def test_inverter_pin_capacitance_by_hand():
     print(f"hand {hand_pf * 1000:.3f} fF (gates {gates * 1e15:.3f}, wiring {wiring * 1e15:.3f}), "
           f"Liberty {measured * 1000:.3f} fF")
     assert 0.7 < measured / hand_pf < 1.3
+
+
+# the steps set by the truncation error against a reference at a quarter of the fine step
+
+def reference_point(**changes):
+    figures = {"cell_rise": 0.100, "cell_fall": 0.200, "rise_transition": 0.050, "fall_transition": 0.060,
+               "rise_power": 0.0020, "fall_power": 0.0030}
+    figures.update(changes)
+    return figures
+
+
+def test_agreement_holds_just_inside_either_bound_and_fails_just_past_both():
+    reference = reference_point()
+    # a 0.2 ns delay may move by 2 ps (1%), a 50 ps slew by 1 ps (2%), in either direction
+    for sign in (1, -1):
+        assert spice.disagreements(reference_point(cell_fall=0.200 + sign * 0.00199), reference) == []
+        assert spice.disagreements(reference_point(rise_transition=0.050 + sign * 0.00099), reference) == []
+        assert spice.disagreements(reference_point(fall_power=0.0030 + sign * 0.000099), reference) == []
+        assert len(spice.disagreements(reference_point(cell_fall=0.200 + sign * 0.00201), reference)) == 1
+        assert len(spice.disagreements(reference_point(rise_transition=0.050 + sign * 0.00101), reference)) == 1
+        # 3 fJ may move by 0.1 fJ only, since 1% of it is less
+        assert len(spice.disagreements(reference_point(fall_power=0.0030 + sign * 0.000101), reference)) == 1
+    # a 20 ns delay may move by 1% but not by more
+    assert spice.disagreements(reference_point(cell_rise=20.19), reference_point(cell_rise=20.0)) == []
+    assert len(spice.disagreements(reference_point(cell_rise=20.21), reference_point(cell_rise=20.0))) == 1
+    with pytest.raises(spice.SpiceError, match="no fall_power"):
+        spice.disagreements({k: v for k, v in reference.items() if k != "fall_power"}, reference)
+
+
+# slow and fast inputs into the least and a middle load, where the output edge is shortest
+# against its input, and a fast input into the heaviest load on the strongest cell, whose supply
+# current is largest
+SAMPLE = ((0.0186, 0.001), (0.3294, 0.001), (1.263, 0.001), (0.0966, 0.0648), (2.5074, 0.0648))
+SAMPLE_CELLS = (("urmux_inv_4", "tt", SAMPLE + ((0.0186, 0.3),)), ("urmux_mux2_1", "tt", SAMPLE),
+                ("urmux_mux2ptl_1", "ss_cold", SAMPLE), ("urmux_mux2tg_1", "ss", SAMPLE))
+
+
+def sample_misses(name, corner_name, points, folder):
+    """Run the points of a cell's first arc both ways; return the disagreements."""
+    netlist = ROOT / f"build/extracted/{name}.spice"
+    corner = run.corners()[corner_name]
+    cell = CELLS[name]
+    arc = cell.arcs[0]
+    ports = run.ports_of(netlist, name)
+    figures = {}
+    for reference in (False, True):
+        deck = spice.table_deck(f"{name} sample", corner, netlist, ports, cell, arc, arc.sides[0], points, reference)
+        text = spice.run(deck, folder / f"{name}_{'reference' if reference else 'production'}")
+        raw = spice.parse_points(text, len(points))
+        figures[reference] = [spice.point_figures(v, s, c, corner["vdd"], arc.sense == "positive_unate")
+                              for v, (s, c) in zip(raw, points)]
+    misses = []
+    for (slew, load), production, reference in zip(points, figures[False], figures[True]):
+        worst = max(abs(production[k] - reference[k]) / abs(reference[k]) for k in spice.TIMES + spice.ENERGIES)
+        print(f"{name} {corner_name} {slew} ns {load} pF: worst {100 * worst:.3f}%", flush=True)
+        misses += [f"{name} {corner_name} {slew} ns {load} pF: {miss}"
+                   for miss in spice.disagreements(production, reference)]
+    return misses
+
+
+def test_a_sample_of_points_agrees_with_a_quarter_step_reference(tmp_path):
+    missing = [name for name, _, _ in SAMPLE_CELLS if not (ROOT / f"build/extracted/{name}.spice").exists()]
+    if missing:
+        subprocess.run(["signoff", "extract", "signoff/urmux.toml", *missing], cwd=ROOT, check=True,
+                       capture_output=True)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(os.sched_getaffinity(0))) as pool:
+        found = pool.map(lambda job: sample_misses(*job, tmp_path), SAMPLE_CELLS)
+        misses = [miss for cell in found for miss in cell]
+    print("\n".join(misses))
+    assert misses == []

@@ -23,7 +23,7 @@ module urmux_mux2_1 (A, B, S, Y);
     (A => Y) = (0.1774, 0.1793);
     (B => Y) = (0.1765, 0.1821);
     if (A == 1'b0 && B == 1'b1) (S => Y) = (0.1629, 0.1578);
-    if (A == 1'b1 && B == 1'b0) (S => Y) = (0.2089, 0.2085);
+    if (A == 1'b1 && B == 1'b0) (S => Y) = (0.2089, 0.2084);
   endspecify
 endmodule
 `endcelldefine
@@ -36,10 +36,10 @@ module urmux_mux2ptl_1 (A, B, S, Y);
   output Y;
   assign Y = S ? B : A;
   specify
-    (A => Y) = (0.2252, 0.4836);
-    (B => Y) = (0.2400, 0.4817);
-    if (A == 1'b0 && B == 1'b1) (S => Y) = (0.3160, 0.5137);
-    if (A == 1'b1 && B == 1'b0) (S => Y) = (0.3170, 0.4661);
+    (A => Y) = (0.2252, 0.4837);
+    (B => Y) = (0.2400, 0.4818);
+    if (A == 1'b0 && B == 1'b1) (S => Y) = (0.3161, 0.5138);
+    if (A == 1'b1 && B == 1'b0) (S => Y) = (0.3170, 0.4662);
   endspecify
 endmodule
 `endcelldefine
@@ -124,10 +124,10 @@ module urmux_mux2ptl_2 (A, B, S, Y);
   output Y;
   assign Y = S ? B : A;
   specify
-    (A => Y) = (0.1943, 0.3392);
-    (B => Y) = (0.2067, 0.3340);
-    if (A == 1'b0 && B == 1'b1) (S => Y) = (0.2859, 0.3655);
-    if (A == 1'b1 && B == 1'b0) (S => Y) = (0.2891, 0.3232);
+    (A => Y) = (0.1943, 0.3393);
+    (B => Y) = (0.2067, 0.3341);
+    if (A == 1'b0 && B == 1'b1) (S => Y) = (0.2859, 0.3656);
+    if (A == 1'b1 && B == 1'b0) (S => Y) = (0.2892, 0.3232);
   endspecify
 endmodule
 `endcelldefine
@@ -142,7 +142,7 @@ module urmux_mux2tg_1 (A, B, S, Y);
   specify
     (A => Y) = (0.1650, 0.1515);
     (B => Y) = (0.1668, 0.1504);
-    if (A == 1'b0 && B == 1'b1) (S => Y) = (0.1993, 0.1861);
+    if (A == 1'b0 && B == 1'b1) (S => Y) = (0.1992, 0.1861);
     if (A == 1'b1 && B == 1'b0) (S => Y) = (0.1746, 0.1496);
   endspecify
 endmodule

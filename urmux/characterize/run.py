@@ -63,17 +63,19 @@ def slowest(results, edge):
 
 
 class Job:
-    def __init__(self, name, deck, folder, read):
-        self.name, self.deck, self.folder, self.read = name, deck, folder, read
+    def __init__(self, name, deck, folder, read, cost=0):
+        self.name, self.deck, self.folder, self.read, self.cost = name, deck, folder, read, cost
 
     def __call__(self):
         return self.read(spice.run(self.deck, self.folder))
 
 
 def run_jobs(jobs, workers):
+    """Run the jobs on a pool, the costliest first so that no core idles at the end."""
     results = {}
+    ordered = sorted(jobs, key=lambda job: -job.cost)
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
-        futures = {pool.submit(job): job for job in jobs}
+        futures = {pool.submit(job): job for job in ordered}
         for done, future in enumerate(concurrent.futures.as_completed(futures), 1):
             job = futures[future]
             results[job.name] = future.result()
@@ -88,77 +90,111 @@ def table_reader(arc, points, vdd):
     return read
 
 
-def characterize_corner(corner, cell_names, workdir, workers):
-    vdd = corner["vdd"]
-    base = workdir / corner["name"]
-    netlists = {name: ROOT / f"build/extracted/{name}.spice" for name in cell_names}
-    ports = {name: ports_of(netlists[name], name) for name in cell_names}
-    results = {name: {"tables": {}, "capacitance": {}, "leakage": []} for name in cell_names}
+def point_cost(points, devices=1):
+    """Simulated time of the points in ns times the transistors, a measure of a run's cost."""
+    return devices * sum(spice.windows(slew, load)[3] for slew, load in points)
 
-    # find the slowest side state at the grid corners, with capacitance and leakage alongside
-    jobs = []
-    for name in cell_names:
-        cell = CELLS[name]
-        for arc in cell.arcs:
-            if len(arc.sides) < 2:
-                continue
-            for k, side in enumerate(arc.sides):
-                title = f"{name} {arc.key} side {k} at the grid corners, {corner['name']}"
-                deck = spice.table_deck(title, corner, netlists[name], ports[name], cell, arc, side, CORNER_POINTS)
-                jobs.append(Job((name, "side", arc.key, k), deck, base / name / f"side_{arc.key}_{k}",
-                                table_reader(arc, CORNER_POINTS, vdd)))
-        for pin in cell.inputs:
-            others = [p for p in cell.inputs if p != pin]
-            for k, levels in enumerate(itertools.product((0, 1), repeat=len(others))):
-                side = dict(zip(others, levels))
-                deck = spice.capacitance_deck(f"{name} pin {pin} capacitance", corner, netlists[name],
-                                              ports[name], cell, pin, side)
-                jobs.append(Job((name, "cap", pin, k), deck, base / name / f"cap_{pin}_{k}",
-                                lambda text: spice.parse_charge(text, vdd)))
-        if cell.inputs or cell.outputs:
-            deck, vectors = spice.leakage_deck(f"{name} leakage", corner, netlists[name], ports[name], cell)
-            jobs.append(Job((name, "leak"), deck, base / name / "leakage",
-                            lambda text, n=len(vectors): spice.parse_leakage(text, n)))
-            results[name]["vectors"] = vectors
-    print(f"{corner['name']}: {len(jobs)} side-state, capacitance and leakage runs", flush=True)
+
+def device_count(netlist):
+    return len(re.findall(r"^[XM]\S*\s", netlist.read_text(), re.M | re.I))
+
+
+class Corner:
+    """The netlists, ports and results of one corner while it is characterised."""
+
+    def __init__(self, corner, cell_names, workdir):
+        self.corner, self.names, self.vdd = corner, cell_names, corner["vdd"]
+        self.base = workdir / corner["name"]
+        self.netlists = {name: ROOT / f"build/extracted/{name}.spice" for name in cell_names}
+        self.ports = {name: ports_of(self.netlists[name], name) for name in cell_names}
+        self.devices = {name: device_count(self.netlists[name]) for name in cell_names}
+        self.results = {name: {"tables": {}, "capacitance": {}, "leakage": []} for name in cell_names}
+        self.chosen = {}
+
+    def key(self, *parts):
+        return (self.corner["name"], *parts)
+
+    def first_jobs(self):
+        """Side states at the grid corners, capacitance and leakage."""
+        corner, jobs = self.corner, []
+        for name in self.names:
+            cell = CELLS[name]
+            for arc in cell.arcs:
+                if len(arc.sides) < 2:
+                    continue
+                for k, side in enumerate(arc.sides):
+                    title = f"{name} {arc.key} side {k} at the grid corners, {corner['name']}"
+                    deck = spice.table_deck(title, corner, self.netlists[name], self.ports[name], cell, arc, side,
+                                            CORNER_POINTS)
+                    jobs.append(Job(self.key(name, "side", arc.key, k), deck, self.base / name / f"side_{arc.key}_{k}",
+                                    table_reader(arc, CORNER_POINTS, self.vdd),
+                                    point_cost(CORNER_POINTS, self.devices[name])))
+            for pin in cell.inputs:
+                others = [p for p in cell.inputs if p != pin]
+                sides = [dict(zip(others, levels)) for levels in itertools.product((0, 1), repeat=len(others))]
+                deck = spice.capacitance_deck(f"{name} pin {pin} capacitance", corner, self.netlists[name],
+                                              self.ports[name], cell, pin, sides)
+                jobs.append(Job(self.key(name, "cap", pin), deck, self.base / name / f"cap_{pin}",
+                                lambda text, n=len(sides): spice.parse_charges(text, self.vdd, n),
+                                len(sides) * point_cost([(0.0966, 0.001)], self.devices[name])))
+            if cell.inputs or cell.outputs:
+                deck, vectors = spice.leakage_deck(f"{name} leakage", corner, self.netlists[name], self.ports[name], cell)
+                jobs.append(Job(self.key(name, "leak"), deck, self.base / name / "leakage",
+                                lambda text, n=len(vectors): spice.parse_leakage(text, n), 0))
+                self.results[name]["vectors"] = vectors
+        return jobs
+
+    def table_jobs(self, first):
+        """Each arc's whole table at its slowest side state."""
+        corner, jobs = self.corner, []
+        for name in self.names:
+            cell = CELLS[name]
+            for pin in cell.inputs:
+                caps = first[self.key(name, "cap", pin)]
+                self.results[name]["capacitance"][pin] = (max(c[0] for c in caps), max(c[1] for c in caps))
+            if self.key(name, "leak") in first:
+                self.results[name]["leakage"] = list(zip(self.results[name]["vectors"], first[self.key(name, "leak")]))
+            for arc in cell.arcs:
+                if len(arc.sides) < 2:
+                    picks = {"cell_rise": arc.sides[0], "cell_fall": arc.sides[0]}
+                else:
+                    probes = [(side, first[self.key(name, "side", arc.key, k)]) for k, side in enumerate(arc.sides)]
+                    picks = {edge: slowest(probes, edge) for edge in ("cell_rise", "cell_fall")}
+                self.chosen[(name, arc.key)] = picks
+                for side in {tuple(sorted(s.items())) for s in picks.values()}:
+                    label = "_".join(f"{p}{v}" for p, v in side) or "none"
+                    deck = spice.table_deck(f"{name} {arc.key} table, side {label}, {corner['name']}", corner,
+                                            self.netlists[name], self.ports[name], cell, arc, dict(side), GRID)
+                    jobs.append(Job(self.key(name, "table", arc.key, side), deck,
+                                    self.base / name / f"table_{arc.key}_{label}", table_reader(arc, GRID, self.vdd),
+                                    point_cost(GRID, self.devices[name])))
+        return jobs
+
+    def collect(self, tables):
+        for (name, key), picks in self.chosen.items():
+            out = {}
+            for edge, kinds in (("cell_rise", ("cell_rise", "rise_transition", "rise_power")),
+                                ("cell_fall", ("cell_fall", "fall_transition", "fall_power"))):
+                points = tables[self.key(name, "table", key, tuple(sorted(picks[edge].items())))]
+                for kind in kinds:
+                    out[kind] = [[points[i * len(spice.LOADS) + j][kind] for j in range(len(spice.LOADS))]
+                                 for i in range(len(spice.SLEWS))]
+            out["sides"] = {edge: picks[edge] for edge in picks}
+            self.results[name]["tables"][key] = out
+        return self.results
+
+
+def characterize(corners_, cell_names, workdir, workers):
+    """Characterise the cells at every corner: the side states, capacitance and leakage of every
+    corner first, then every table, each stage on one pool."""
+    states = [Corner(corner, cell_names, workdir) for corner in corners_]
+    jobs = [job for state in states for job in state.first_jobs()]
+    print(f"{len(jobs)} side-state, capacitance and leakage runs at {len(states)} corners", flush=True)
     first = run_jobs(jobs, workers)
-
-    # run each arc's whole table at its slowest side state
-    jobs, chosen = [], {}
-    for name in cell_names:
-        cell = CELLS[name]
-        for pin in cell.inputs:
-            caps = [v for key, v in first.items() if key[:3] == (name, "cap", pin)]
-            results[name]["capacitance"][pin] = (max(c[0] for c in caps), max(c[1] for c in caps))
-        if (name, "leak") in first:
-            results[name]["leakage"] = list(zip(results[name]["vectors"], first[(name, "leak")]))
-        for arc in cell.arcs:
-            if len(arc.sides) < 2:
-                picks = {"cell_rise": arc.sides[0], "cell_fall": arc.sides[0]}
-            else:
-                probes = [(side, first[(name, "side", arc.key, k)]) for k, side in enumerate(arc.sides)]
-                picks = {edge: slowest(probes, edge) for edge in ("cell_rise", "cell_fall")}
-            chosen[(name, arc.key)] = picks
-            for side in {tuple(sorted(s.items())) for s in picks.values()}:
-                label = "_".join(f"{p}{v}" for p, v in side) or "none"
-                deck = spice.table_deck(f"{name} {arc.key} table, side {label}, {corner['name']}", corner,
-                                        netlists[name], ports[name], cell, arc, dict(side), GRID)
-                jobs.append(Job((name, "table", arc.key, side), deck, base / name / f"table_{arc.key}_{label}",
-                                table_reader(arc, GRID, vdd)))
-    print(f"{corner['name']}: {len(jobs)} table runs of {len(GRID)} points", flush=True)
+    jobs = [job for state in states for job in state.table_jobs(first)]
+    print(f"{len(jobs)} table runs of {len(GRID)} points at {len(states)} corners", flush=True)
     tables = run_jobs(jobs, workers)
-
-    for (name, key), picks in chosen.items():
-        out = {}
-        for edge, kinds in (("cell_rise", ("cell_rise", "rise_transition", "rise_power")),
-                            ("cell_fall", ("cell_fall", "fall_transition", "fall_power"))):
-            points = tables[(name, "table", key, tuple(sorted(picks[edge].items())))]
-            for kind in kinds:
-                out[kind] = [[points[i * len(spice.LOADS) + j][kind] for j in range(len(spice.LOADS))]
-                             for i in range(len(spice.SLEWS))]
-        out["sides"] = {edge: picks[edge] for edge in picks}
-        results[name]["tables"][key] = out
-    return results
+    return [state.collect(tables) for state in states]
 
 
 def main(argv=None):
@@ -179,14 +215,15 @@ def main(argv=None):
     subprocess.run(["signoff", "extract", "signoff/urmux.toml", *names], cwd=ROOT, check=True,
                    stdout=subprocess.DEVNULL)
     args.out.mkdir(parents=True, exist_ok=True)
-    for corner_name in args.corners.split(","):
-        corner = known[corner_name]
-        began = time.monotonic()
-        results = characterize_corner(corner, names, args.workdir, args.workers)
+    began = time.monotonic()
+    chosen = [known[name] for name in args.corners.split(",")]
+    for corner, results in zip(chosen, characterize(chosen, names, args.workdir, args.workers)):
         cells = [(CELLS[n], area_of(n), results[n]) for n in names]
         path = args.out / f"{liberty.library_name(corner)}.lib"
         path.write_text(liberty.library(corner, cells, COMMAND))
-        print(f"{corner_name}: wrote {path} in {time.monotonic() - began:.0f} s", flush=True)
+        print(f"{corner['name']}: wrote {path}", flush=True)
+    print(f"{len(chosen)} corners of {len(names)} cells in {time.monotonic() - began:.0f} s on "
+          f"{args.workers} workers", flush=True)
     return 0
 
 

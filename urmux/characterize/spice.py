@@ -65,12 +65,33 @@ def windows(slew_ns, load_pf=0.0):
     return ramp, first, second, stop
 
 
-def max_step_ps(slew_ns):
-    """Time step bound: fine on fast edges, looser on slow ramps, whose outputs move slower too."""
+# The step is set by the local truncation error. The default charge tolerance (1e-14 C) is larger
+# than the femtofarad charges of a cell, so the error bound never cut a step and only a fine maximum
+# step kept edges accurate. With these tolerances the quiet settling time costs few steps.
+TOLERANCES = "reltol=1e-4 trtol=0.4 chgtol=1e-17"
+MAX_STEP_PS = 50.0
+
+
+def fine_step_ps(slew_ns):
+    """The step bound of the earlier decks, which ran with ngspice's default tolerances: fine on
+    fast edges, looser on slow ramps. A quarter of it gives the reference runs."""
     return min(20.0, max(2.0, slew_ns * RAMP_OF_SLEW * 1000 / 40))
 
 
-def table_deck(title, corner, netlist, ports, cell, arc, side, points):
+def control(reference=False):
+    """The first lines of a deck's control block: one thread, and the tolerances unless it is a
+    reference run, which keeps ngspice's defaults."""
+    return [".control", "set num_threads=1", "option noinit"] + ([] if reference else [f"option {TOLERANCES}"])
+
+
+def tran(stop_ns, slew_ns, reference=False):
+    """The transient of one point: bounded by the truncation error, or for a reference run by a
+    quarter of the earlier fine step."""
+    step = fine_step_ps(slew_ns) / 4 if reference else MAX_STEP_PS
+    return f"tran {step / 2:g}e-12 {stop_ns}e-9 0 {step:g}e-12"
+
+
+def table_deck(title, corner, netlist, ports, cell, arc, side, points, reference=False):
     """One process for a list of (slew, load) points of one arc and side state, in a loop."""
     vdd = corner["vdd"]
     pin, out = arc.pin.lower(), arc.output.lower()
@@ -80,18 +101,17 @@ def table_deck(title, corner, netlist, ports, cell, arc, side, points):
     lines.append(f"vin {pin} 0 pulse(0 {vdd} {START_NS}n 0.1n 0.1n 10n 100n)")
     lines.append(instance(ports, cell.name))
     lines.append(f"cload {out} 0 1f")
-    lines += [".control", "set num_threads=1", "option noinit"]
+    lines += control(reference)
     mid, low, high = 0.5 * vdd, 0.2 * vdd, 0.8 * vdd
     edge1 = "rise" if rises_with_input else "fall"
     edge2 = "fall" if rises_with_input else "rise"
     for index, (slew, load) in enumerate(points):
         ramp, first, second, stop = windows(slew, load)
         width = round(second - first - ramp, 6)
-        step = max_step_ps(slew)
         lines += [
             f"alter @vin[pulse] = [ 0 {vdd} {first}e-9 {ramp}e-9 {ramp}e-9 {width}e-9 {2 * stop}e-9 ]",
             f"alter cload {load}e-12",
-            f"tran {step / 2:g}e-12 {stop}e-9 0 {step:g}e-12",
+            tran(stop, slew, reference),
             f"meas tran d1 trig v({pin}) val={mid} rise=1 targ v({out}) val={mid} {edge1}=1",
             f"meas tran d2 trig v({pin}) val={mid} fall=1 targ v({out}) val={mid} {edge2}=1",
             f"meas tran t1 trig v({out}) val={low if edge1 == 'rise' else high} {edge1}=1 "
@@ -159,6 +179,29 @@ def point_figures(values, slew, load, vdd, rises_with_input):
     }
 
 
+# a run agrees with its reference when every delay and slew is within 1% or 1 ps of it, and every
+# energy within 1% or 0.1 fJ, which is far below the least energy step of a table
+AGREE_PERCENT = 1.0
+AGREE_NS = 0.001
+AGREE_PJ = 0.0001
+TIMES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition")
+ENERGIES = ("rise_power", "fall_power")
+
+
+def disagreements(figures, reference):
+    """The figures of one point that lie further from the reference than the bounds allow."""
+    found = []
+    for kinds, floor, unit in ((TIMES, AGREE_NS, "ns"), (ENERGIES, AGREE_PJ, "pJ")):
+        for kind in kinds:
+            if kind not in figures or kind not in reference:
+                raise SpiceError(f"no {kind} to compare")
+            value, wanted = figures[kind], reference[kind]
+            difference = abs(value - wanted)
+            if difference > floor and difference > AGREE_PERCENT / 100 * abs(wanted):
+                found.append(f"{kind} {value:.6g} {unit} against {wanted:.6g} {unit}")
+    return found
+
+
 def run(deck, folder, extra=None):
     """Run one deck in its own folder with one thread and return ngspice's output."""
     if folder.exists():
@@ -179,34 +222,47 @@ def run(deck, folder, extra=None):
     return output
 
 
-def capacitance_deck(title, corner, netlist, ports, cell, pin, side, slew=0.0966, load=0.001):
-    """Charge that a pin's driver delivers on a rising and a falling ramp."""
+def capacitance_deck(title, corner, netlist, ports, cell, pin, sides, slew=0.0966, load=0.001):
+    """Charge that a pin's driver delivers on a rising and a falling ramp, in each side state of
+    the other inputs, all in one process."""
     vdd = corner["vdd"]
     ramp, first, second, stop = windows(slew, load)
     width = round(second - first - ramp, 6)
-    step = max_step_ps(slew)
     lines = [header(title, corner, netlist)]
-    lines += sources(cell.inputs, side, vdd, moving=pin)
+    lines += sources(cell.inputs, sides[0], vdd, moving=pin)
     lines.append(f"vin {pin.lower()} 0 pulse(0 {vdd} {first}n {ramp}n {ramp}n {width}n {2 * stop}n)")
     lines.append(instance(ports, cell.name))
     for output in cell.outputs:
         lines.append(f"cload{output.lower()} {output.lower()} 0 {load}p")
-    lines += [".control", "set num_threads=1",
-              f"tran {step / 2:g}e-12 {stop}e-9 0 {step:g}e-12",
-              f"meas tran qr integ i(vin) from={first - 0.1}e-9 to={second - 0.1}e-9",
-              f"meas tran qf integ i(vin) from={second - 0.1}e-9 to={stop}e-9",
-              'echo "charge $&qr $&qf"', ".endc", ".end", ""]
+    lines += control()
+    for index, side in enumerate(sides):
+        lines += [f"alter v{other.lower()} dc = {vdd if level else 0}" for other, level in side.items()]
+        lines += [tran(stop, slew),
+                  f"meas tran qr integ i(vin) from={first - 0.1}e-9 to={second - 0.1}e-9",
+                  f"meas tran qf integ i(vin) from={second - 0.1}e-9 to={stop}e-9",
+                  f'echo "charge {index} $&qr $&qf"']
+    lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
-def parse_charge(text, vdd):
-    """Return the rise and fall capacitance in pF from a capacitance run."""
-    match = re.search(r"^charge (\S+) (\S+)\s*$", text, re.M)
-    if not match or not all(re.fullmatch(NUMBER, v) for v in match.groups()):
-        raise SpiceError("the capacitance run printed no charge")
-    # a source that drives charge into the pin shows a negative current
-    rise, fall = (-float(match.group(1)) / vdd, float(match.group(2)) / vdd)
-    return rise * 1e12, fall * 1e12
+def parse_charges(text, vdd, count):
+    """Return the rise and fall capacitance in pF of every side state of a capacitance run."""
+    found = {}
+    for line in text.splitlines():
+        if not line.startswith("charge "):
+            continue
+        fields = line.split()
+        if len(fields) != 4 or not fields[1].isdigit() or not all(re.fullmatch(NUMBER, v) for v in fields[2:]):
+            raise SpiceError(f"garbled charge line: {line!r}")
+        index = int(fields[1])
+        if index in found:
+            raise SpiceError(f"the charge of side state {index} printed twice")
+        # a source that drives charge into the pin shows a negative current
+        found[index] = (-float(fields[2]) / vdd * 1e12, float(fields[3]) / vdd * 1e12)
+    missing = [i for i in range(count) if i not in found]
+    if missing:
+        raise SpiceError(f"the capacitance run printed no charge for side states {missing}")
+    return [found[i] for i in range(count)]
 
 
 def leakage_deck(title, corner, netlist, ports, cell):

@@ -4,6 +4,82 @@
 first, whose central stage must pass before any other cell is built, and then `make`, which
 finds nothing left to build. CI must end within 60 minutes on two cores.
 
+## Where the time goes
+
+The characteriser and the project's own benches are ngspice runs on cells of 2 to 12 transistors,
+whose PSP models (loaded through OSDI) cost about 90 us per Newton iteration. A run's time is
+therefore close to proportional to its time points. The figures below come from the decks of the
+build at commit ba18880, each run again alone on one core with `taskset` while other work shared the
+eight-core machine, so their sums are CPU time, not wall time.
+
+| Part of one corner (`ss_cold`) | Runs | CPU time (s) | Share |
+|---|---|---|---|
+| tables, 25 points each | 28 | 740 | 75% |
+| side states at the four grid corners | 20 | 159 | 16% |
+| pin capacitance, one run per pin and side state | 63 | 90 | 9% |
+| leakage, one operating point per input state | 10 | 4 | under 1% |
+
+Within one table (`urmux_mux2ptl_1`, A to Y, `ss_cold`, 15.4 s and 166,557 iterations), the
+fastest input slew (0.0186 ns) took half the time and 0.0966 ns another 27%, although those rows
+simulate no longer than the others. Their points ran at a maximum step of 2 ps and 4 ps through
+the whole window, which is two ramps each followed by 3 ns plus 40 ns per pF of settling, so the
+point at 0.0186 ns and 0.3 pF alone (36 ns at 2 ps) took 3.1 s. The quiet settling time, not the
+edges, set the cost. Loading the models is about 0.3 s per process (a whole leakage run takes
+0.33 s), which is 9% of the capacitance runs and little elsewhere. The side-state search, whose
+grid-corner points hold the two heaviest points of a table, is the 16% above.
+
+The maximum step was the only control of accuracy. ngspice's default charge tolerance (1e-14 C) is
+larger than the femtofarad charges of these cells, so the truncation-error bound never cut a step
+and tighter `trtol` changed nothing. The step bound followed the input slew, so a slow input with
+the least load, whose output edge is short, was under-resolved. Against a run at a quarter of the
+step, the old decks were up to 11.8% (3.1 ps) off on the output slew of `urmux_mux2_1` at tt
+(0.3294 ns, 0.001 pF) and 3.1% (1.5 ps) on `urmux_inv_4`, outside the 1% or 1 ps that a table must
+meet.
+
+The characteriser now runs every transient with `reltol=1e-4 trtol=0.4 chgtol=1e-17` and a 50 ps
+maximum step. The step follows the truncation error, which now sees the cells' charges, so edges
+get fine steps and the settling time coarse ones. No grid point, corner, side state, arc or window
+changed. It also runs all side states of a pin's capacitance in one process, starts the side-state
+search of every corner before any table, and the tables of every corner in one pool, the costliest
+first, so that neither core idles between corners.
+
+| Check against a reference at a quarter of the earlier step | Runs | Result |
+|---|---|---|
+| every table and side-state run at `tt` | 42 (6 side-state references were lost to a concurrent extraction) | every delay and slew within 1% or 1 ps, every energy within 1% or 0.1 fJ |
+| every table and side-state run at `ss_cold` | 48 | the same |
+| pytest `test_a_sample_of_points_agrees_with_a_quarter_step_reference`, in every CI run | 4 cells at three corners, 21 points | the same; a case just past each bound fails in `test_agreement_holds_just_inside_either_bound_and_fails_just_past_both` |
+
+The reference runs keep ngspice's default tolerances and a quarter of the earlier step bound
+(0.5 ps to 5 ps). The whole-table checks ran from scratch decks built from the decks of
+`python -m urmux.characterize`, at the final tolerances, on this machine.
+
+The committed Liberty files moved accordingly. Of the 5008 numbers of each file, timing values
+changed by more than 1% and 1 ps in 162 places at tt, 89 at ss and 61 at ss_cold, almost all at the
+least load, where the old step was too coarse. The largest change is the fall transition of
+`urmux_mux2tg_1` at tt (0.0966 ns input, 0.001 pF), 24.7 ps before and 15.7 ps now.
+
+The benches `ptl_swing` and `chain` run with the same tolerances and a 50 ps maximum step in
+place of 10 ps and 2 ps. `tap_supply` and `fill_supply` are one operating point each, which the
+model load dominates, and were left as they are.
+
+### Speed-up
+
+Each version ran once on the same two cores of this machine, the old one at commit ba18880 in a
+clean clone, the new one in the working tree that became the next commit, with
+`taskset -c 2,3 python -m urmux.characterize` (two workers) and `taskset -c 4,5 signoff sim
+signoff/urmux.toml ptl_swing chain tap_supply fill_supply -j 2`, while other work loaded the
+remaining cores.
+
+| Step | Old (s) | New (s) | Ratio |
+|---|---|---|---|
+| characterisation, three corners, fourteen cells, extraction included | 1230 | 393 | 3.1 |
+| the four benches of the `spec` check, every row, corner, temperature and mismatch sample | 1019 | 419 | 2.4 |
+
+Every figure of the four benches stayed within 0.5% of the old run (1256 values). The restore
+times moved by at most 0.32% (`ptl1_x_restore`, 0.45489 ns to 0.45632 ns at tt and -40 C), the
+chain figures by at most 0.015 points (`chain_path_error` at ss_cold, -3.082% to -3.067%), the
+settled levels by less than 0.001% of VDD, and the tap and fill currents not at all.
+
 ## Run at commit 7b3f681
 
 `.ci/run` was run on a clean clone of commit 7b3f681, which holds fourteen cells

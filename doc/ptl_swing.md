@@ -17,13 +17,15 @@ The bench prints five figures for each cell, with the suffix `_1` or `_2`.
 
 The settled levels are read 0.3 ns before the end of each step.
 
-The transient runs with time steps of at most 10 ps. The results below were made with 5 ps steps,
-up to commit 529524c. One run of the bench at ss, 1.08 V and -40 C on the extracted cells of that
-commit gave restore times of 2.0528 and 2.0434 ns with 2 ps steps, 2.0525 and 2.0431 ns with 5 ps,
+The transient's steps follow the truncation error with `reltol=1e-4 trtol=0.4 chgtol=1e-17` and
+are at most 50 ps. Against the earlier deck (steps of at most 10 ps, ngspice's default tolerances)
+every row's figures moved by at most 0.32% in one run of both decks on the same two cores, and the
+bench ran 2.4 times as fast with the chain and supply benches (CI times, section Where the time
+goes). The results below were made with the earlier decks, 5 ps steps up to commit 529524c and
+10 ps after it. One run of the bench at ss, 1.08 V and -40 C on the extracted cells of commit
+529524c gave restore times of 2.0528 and 2.0434 ns with 2 ps steps, 2.0525 and 2.0431 ns with 5 ps,
 2.0513 and 2.0419 ns with 10 ps and 2.0464 and 2.0378 ns with 20 ps (`urmux_mux2ptl_1` and
-`urmux_mux2ptl_2`). With 10 ps the bench runs 2.2 times as fast as with 5 ps, which keeps the
-sign-off within the CI budget, and its restore times are 1.5 ps short of the 2 ps reading. The
-settled levels differ by less than 1e-10 of VDD.
+`urmux_mux2ptl_2`).
 
 ## Rows
 

@@ -27,7 +27,7 @@ Y = (!S&A)|(S&B). Static CMOS complex gate (AOI22) with an internal select inver
 | tt, 1.20 V, 25 C | B to Y | positive unate |  | 0.176 | 0.182 | 0.125 | 0.085 |
 | tt, 1.20 V, 25 C | S to Y | positive unate | !A&B | 0.163 | 0.158 | 0.125 | 0.084 |
 | tt, 1.20 V, 25 C | S to Y | negative unate | A&!B | 0.209 | 0.208 | 0.125 | 0.085 |
-| ss, 1.08 V, 125 C | A to Y | positive unate |  | 0.266 | 0.272 | 0.194 | 0.138 |
+| ss, 1.08 V, 125 C | A to Y | positive unate |  | 0.266 | 0.272 | 0.194 | 0.139 |
 | ss, 1.08 V, 125 C | B to Y | positive unate |  | 0.264 | 0.277 | 0.194 | 0.139 |
 | ss, 1.08 V, 125 C | S to Y | positive unate | !A&B | 0.241 | 0.235 | 0.194 | 0.137 |
 | ss, 1.08 V, 125 C | S to Y | negative unate | A&!B | 0.311 | 0.317 | 0.194 | 0.139 |

@@ -16,7 +16,7 @@ Y = (!S&A)|(S&B). Static CMOS complex gate (AOI22) with an internal select inver
 | Pin | tt, 1.20 V, 25 C | ss, 1.08 V, 125 C | ss, 1.08 V, -40 C | Kit pin | kit tt, 1.20 V, 25 C | kit ss, 1.08 V, 125 C |
 |---|---|---|---|---|---|---|
 | A | 2.95 / 2.90 | 2.84 / 2.79 | 2.80 / 2.72 | A0 | 2.81 / 2.73 | 2.63 / 2.56 |
-| B | 3.17 / 3.11 | 3.06 / 3.01 | 3.02 / 2.94 | A1 | 2.91 / 2.84 | 2.73 / 2.67 |
+| B | 3.17 / 3.12 | 3.06 / 3.01 | 3.02 / 2.94 | A1 | 2.91 / 2.84 | 2.73 / 2.67 |
 | S | 5.82 / 5.82 | 5.63 / 5.63 | 5.65 / 5.65 | S | 5.09 / 5.00 | 4.70 / 4.57 |
 
 ## Timing at 0.0966 ns input slew and 23.4 fF load (ns)
@@ -32,7 +32,7 @@ Y = (!S&A)|(S&B). Static CMOS complex gate (AOI22) with an internal select inver
 | ss, 1.08 V, 125 C | S to Y | positive unate | !A&B | 0.202 | 0.227 | 0.109 | 0.094 |
 | ss, 1.08 V, 125 C | S to Y | negative unate | A&!B | 0.272 | 0.308 | 0.110 | 0.096 |
 | ss, 1.08 V, -40 C | A to Y | positive unate |  | 0.232 | 0.274 | 0.103 | 0.089 |
-| ss, 1.08 V, -40 C | B to Y | positive unate |  | 0.229 | 0.280 | 0.102 | 0.089 |
+| ss, 1.08 V, -40 C | B to Y | positive unate |  | 0.229 | 0.280 | 0.103 | 0.089 |
 | ss, 1.08 V, -40 C | S to Y | positive unate | !A&B | 0.205 | 0.239 | 0.102 | 0.088 |
 | ss, 1.08 V, -40 C | S to Y | negative unate | A&!B | 0.276 | 0.320 | 0.103 | 0.089 |
 | kit tt, 1.20 V, 25 C | A0 to X | positive unate |  | 0.166 | 0.194 | 0.066 | 0.067 |

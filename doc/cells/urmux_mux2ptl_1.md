@@ -15,9 +15,9 @@ Y = (!S&A)|(S&B). NMOS pass pair onto X (gates S and an internal nS), restorer I
 
 | Pin | tt, 1.20 V, 25 C | ss, 1.08 V, 125 C | ss, 1.08 V, -40 C | Kit pin | kit tt, 1.20 V, 25 C | kit ss, 1.08 V, 125 C |
 |---|---|---|---|---|---|---|
-| A | 5.63 / 14.71 | 5.55 / 14.90 | 5.14 / 14.15 | A0 | 2.82 / 2.74 | 2.63 / 2.56 |
-| B | 5.72 / 14.88 | 5.64 / 15.06 | 5.24 / 14.24 | A1 | 2.93 / 2.84 | 2.73 / 2.67 |
-| S | 5.38 / 5.38 | 5.19 / 5.18 | 5.21 / 5.21 | S | 5.10 / 5.00 | 4.70 / 4.57 |
+| A | 5.63 / 14.71 | 5.55 / 14.91 | 5.14 / 14.16 | A0 | 2.82 / 2.74 | 2.63 / 2.56 |
+| B | 5.72 / 14.89 | 5.64 / 15.06 | 5.24 / 14.24 | A1 | 2.93 / 2.84 | 2.73 / 2.67 |
+| S | 5.38 / 5.38 | 5.19 / 5.19 | 5.21 / 5.21 | S | 5.10 / 5.00 | 4.70 / 4.57 |
 
 ## Timing at 0.0966 ns input slew and 23.4 fF load (ns)
 
@@ -28,10 +28,10 @@ Y = (!S&A)|(S&B). NMOS pass pair onto X (gates S and an internal nS), restorer I
 | tt, 1.20 V, 25 C | S to Y | positive unate | !A&B | 0.316 | 0.514 | 0.083 | 0.125 |
 | tt, 1.20 V, 25 C | S to Y | negative unate | A&!B | 0.317 | 0.466 | 0.083 | 0.125 |
 | ss, 1.08 V, 125 C | A to Y | positive unate |  | 0.408 | 0.812 | 0.133 | 0.214 |
-| ss, 1.08 V, 125 C | B to Y | positive unate |  | 0.434 | 0.809 | 0.133 | 0.214 |
-| ss, 1.08 V, 125 C | S to Y | positive unate | !A&B | 0.525 | 0.863 | 0.133 | 0.214 |
+| ss, 1.08 V, 125 C | B to Y | positive unate |  | 0.434 | 0.809 | 0.134 | 0.214 |
+| ss, 1.08 V, 125 C | S to Y | positive unate | !A&B | 0.525 | 0.864 | 0.134 | 0.214 |
 | ss, 1.08 V, 125 C | S to Y | negative unate | A&!B | 0.530 | 0.797 | 0.133 | 0.214 |
-| ss, 1.08 V, -40 C | A to Y | positive unate |  | 1.801 | 0.675 | 0.176 | 0.161 |
+| ss, 1.08 V, -40 C | A to Y | positive unate |  | 1.800 | 0.675 | 0.176 | 0.161 |
 | ss, 1.08 V, -40 C | B to Y | positive unate |  | 1.857 | 0.669 | 0.176 | 0.161 |
 | ss, 1.08 V, -40 C | S to Y | positive unate | !A&B | 1.949 | 0.727 | 0.176 | 0.161 |
 | ss, 1.08 V, -40 C | S to Y | negative unate | A&!B | 1.954 | 0.661 | 0.176 | 0.161 |

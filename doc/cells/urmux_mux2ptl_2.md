@@ -15,8 +15,8 @@ Y = (!S&A)|(S&B). NMOS pass pair onto X (gates S and an internal nS), restorer I
 
 | Pin | tt, 1.20 V, 25 C | ss, 1.08 V, 125 C | ss, 1.08 V, -40 C | Kit pin | kit tt, 1.20 V, 25 C | kit ss, 1.08 V, 125 C |
 |---|---|---|---|---|---|---|
-| A | 6.75 / 17.17 | 6.60 / 17.39 | 6.10 / 17.81 | A0 | 2.81 / 2.73 | 2.63 / 2.56 |
-| B | 6.69 / 17.07 | 6.56 / 17.24 | 6.07 / 17.55 | A1 | 2.91 / 2.84 | 2.73 / 2.67 |
+| A | 6.75 / 17.17 | 6.60 / 17.40 | 6.10 / 17.82 | A0 | 2.81 / 2.73 | 2.63 / 2.56 |
+| B | 6.69 / 17.07 | 6.55 / 17.25 | 6.07 / 17.57 | A1 | 2.91 / 2.84 | 2.73 / 2.67 |
 | S | 5.38 / 5.38 | 5.19 / 5.19 | 5.21 / 5.21 | S | 5.09 / 5.00 | 4.70 / 4.57 |
 
 ## Timing at 0.0966 ns input slew and 23.4 fF load (ns)
@@ -34,7 +34,7 @@ Y = (!S&A)|(S&B). NMOS pass pair onto X (gates S and an internal nS), restorer I
 | ss, 1.08 V, -40 C | A to Y | positive unate |  | 1.620 | 0.548 | 0.151 | 0.125 |
 | ss, 1.08 V, -40 C | B to Y | positive unate |  | 1.654 | 0.538 | 0.152 | 0.125 |
 | ss, 1.08 V, -40 C | S to Y | positive unate | !A&B | 1.765 | 0.596 | 0.152 | 0.125 |
-| ss, 1.08 V, -40 C | S to Y | negative unate | A&!B | 1.777 | 0.532 | 0.151 | 0.125 |
+| ss, 1.08 V, -40 C | S to Y | negative unate | A&!B | 1.776 | 0.532 | 0.151 | 0.125 |
 | kit tt, 1.20 V, 25 C | A0 to X | positive unate |  | 0.166 | 0.194 | 0.066 | 0.067 |
 | kit tt, 1.20 V, 25 C | A1 to X | positive unate |  | 0.162 | 0.194 | 0.069 | 0.068 |
 | kit tt, 1.20 V, 25 C | S to X | positive unate | (!A0 * A1) | 0.165 | 0.199 | 0.065 | 0.062 |

@@ -16,20 +16,20 @@ Y = (!S&A)|(S&B). Internal select inverter, two transmission gates, two-inverter
 | Pin | tt, 1.20 V, 25 C | ss, 1.08 V, 125 C | ss, 1.08 V, -40 C | Kit pin | kit tt, 1.20 V, 25 C | kit ss, 1.08 V, 125 C |
 |---|---|---|---|---|---|---|
 | A | 6.92 / 6.92 | 6.90 / 6.90 | 6.83 / 6.83 | A0 | 2.82 / 2.74 | 2.63 / 2.56 |
-| B | 7.08 / 7.08 | 7.06 / 7.06 | 6.98 / 6.99 | A1 | 2.93 / 2.84 | 2.73 / 2.67 |
-| S | 5.42 / 5.43 | 5.24 / 5.24 | 5.26 / 5.26 | S | 5.10 / 5.00 | 4.70 / 4.57 |
+| B | 7.08 / 7.08 | 7.06 / 7.06 | 6.99 / 6.99 | A1 | 2.93 / 2.84 | 2.73 / 2.67 |
+| S | 5.42 / 5.42 | 5.24 / 5.24 | 5.26 / 5.26 | S | 5.10 / 5.00 | 4.70 / 4.57 |
 
 ## Timing at 0.0966 ns input slew and 23.4 fF load (ns)
 
 | Corner | Arc | Sense | When | Delay rise | Delay fall | Slew rise | Slew fall |
 |---|---|---|---|---|---|---|---|
-| tt, 1.20 V, 25 C | A to Y | positive unate |  | 0.165 | 0.152 | 0.097 | 0.074 |
-| tt, 1.20 V, 25 C | B to Y | positive unate |  | 0.167 | 0.150 | 0.097 | 0.074 |
-| tt, 1.20 V, 25 C | S to Y | positive unate | !A&B | 0.199 | 0.186 | 0.097 | 0.074 |
-| tt, 1.20 V, 25 C | S to Y | negative unate | A&!B | 0.175 | 0.150 | 0.097 | 0.074 |
+| tt, 1.20 V, 25 C | A to Y | positive unate |  | 0.165 | 0.152 | 0.098 | 0.074 |
+| tt, 1.20 V, 25 C | B to Y | positive unate |  | 0.167 | 0.150 | 0.098 | 0.074 |
+| tt, 1.20 V, 25 C | S to Y | positive unate | !A&B | 0.199 | 0.186 | 0.098 | 0.074 |
+| tt, 1.20 V, 25 C | S to Y | negative unate | A&!B | 0.175 | 0.150 | 0.098 | 0.074 |
 | ss, 1.08 V, 125 C | A to Y | positive unate |  | 0.240 | 0.223 | 0.151 | 0.122 |
 | ss, 1.08 V, 125 C | B to Y | positive unate |  | 0.244 | 0.220 | 0.151 | 0.122 |
-| ss, 1.08 V, 125 C | S to Y | positive unate | !A&B | 0.296 | 0.278 | 0.151 | 0.122 |
+| ss, 1.08 V, 125 C | S to Y | positive unate | !A&B | 0.296 | 0.278 | 0.152 | 0.122 |
 | ss, 1.08 V, 125 C | S to Y | negative unate | A&!B | 0.258 | 0.226 | 0.151 | 0.122 |
 | ss, 1.08 V, -40 C | A to Y | positive unate |  | 0.246 | 0.226 | 0.142 | 0.114 |
 | ss, 1.08 V, -40 C | B to Y | positive unate |  | 0.249 | 0.223 | 0.142 | 0.114 |
