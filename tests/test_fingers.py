@@ -223,3 +223,88 @@ def test_urmux_mux2ptl_2_has_i1_nmos_in_two_fingers():
     print(f"urmux_mux2ptl_2: {t.sites_of(drawing.width)} sites, {gates(drawing)} devices")
     assert t.sites_of(drawing.width) == 12
     assert gates(drawing) == 12
+
+
+def test_tristate_buffer_takes_eight_sites_and_twelve_devices():
+    drawing = library.draw("urmux_ebufn_2")
+    area = drawing.width * t.CELL_HEIGHT * t.DBU_UM ** 2
+    print(f"urmux_ebufn_2: {t.sites_of(drawing.width)} sites, {area:.3f} um2, {gates(drawing)} devices")
+    assert t.sites_of(drawing.width) == 8
+    # the area of sg13g2_ebufn_2
+    assert area <= 18.144
+    # two inverters and two fingers of a four-device stack
+    assert gates(drawing) == 12
+
+
+def test_tristate_buffer_pins_and_metal_clear_of_the_sides():
+    drawing = library.draw("urmux_ebufn_2")
+    tracks = {name: t.m2_track((box[0] + box[2]) // 2) for name, box in drawing.pins.items()
+              if name not in ("VDD", "VSS")}
+    print(f"Metal2 tracks of the pins: {tracks}")
+    assert tracks == {"A": 0, "Z": 3, "TE_B": 6}
+    metal = region(drawing, "metal1")
+    for box in t.rail_boxes(drawing.width).values():
+        metal -= db.Region(db.Box(*box))
+    bounds = metal.bbox()
+    print(f"Metal1 off the rails from x = {bounds.left} to {bounds.right} nm")
+    assert bounds.left >= t.M1_EDGE_KEEPOUT and bounds.right <= drawing.width - t.M1_EDGE_KEEPOUT
+
+
+@pytest.mark.parametrize("fingers", [1, 3, 4])
+def test_tristate_buffer_refuses_other_finger_counts(fingers):
+    print(f"fingers = {fingers}: refused")
+    with pytest.raises(t.TemplateError, match=f"fingers = {fingers}, but the ebufn family"):
+        draw("ebufn", {"fingers": fingers})
+
+
+def test_tristate_inverters_just_past_the_output_stack():
+    print("inverters as wide as the stack draw, 5 nm wider are refused")
+    draw("ebufn", {"wn_in": 0.74, "wp_in": 1.12})
+    with pytest.raises(t.TemplateError, match="wn_in = 0.745 um is wider than the output stack's wn"):
+        draw("ebufn", {"wn_in": 0.745})
+    with pytest.raises(t.TemplateError, match="wp_in = 1.125 um is wider than the output stack's wp"):
+        draw("ebufn", {"wp_in": 1.125})
+
+
+def test_tristate_drain_contact_just_past_its_least_width():
+    # a drain contact keeps its Metal1 0.18 um from the rail, so it starts 0.15 um into the
+    # diffusion and needs 0.16 um of contact and 0.07 um of enclosure above that
+    print("inverters of 0.380 um draw, 0.375 um leave no room for a drain contact")
+    draw("ebufn", {"wn_in": 0.38, "wp_in": 0.38})
+    for key in ("wn_in", "wp_in"):
+        with pytest.raises(t.TemplateError, match=f"{key} = 0.375 um leaves no room for a drain contact"):
+            draw("ebufn", {key: 0.375})
+
+
+def test_tristate_stack_just_past_its_region():
+    print("NMOS 1.490 um and PMOS 1.740 um draw, 5 nm more leave the device regions")
+    draw("ebufn", {"wn": 1.49})
+    draw("ebufn", {"wp": 1.74})
+    with pytest.raises(t.TemplateError, match="wn = 1.495 um leaves its device region"):
+        draw("ebufn", {"wn": 1.495})
+    with pytest.raises(t.TemplateError, match="wp = 1.745 um leaves its device region"):
+        draw("ebufn", {"wp": 1.745})
+
+
+def test_tristate_gate_lines_just_past_the_band():
+    # with a 1.20 um NMOS the TE contact sits at 1.72 um, and the A_B line and the GatPoly
+    # spacing on both sides of it need the TE_B contact 0.79 um higher
+    print("NMOS 1.20 um with PMOS 1.590 um draws, with 1.595 um the band is 5 nm short")
+    draw("ebufn", {"wn": 1.20, "wp": 1.59})
+    with pytest.raises(t.TemplateError, match="wn = 1.200 um and wp = 1.595 um leave 0.785 um"):
+        draw("ebufn", {"wn": 1.20, "wp": 1.595})
+
+
+@pytest.mark.parametrize("params, message", [
+    ({"wn": "wide"}, "wn must be a positive length"),
+    ({"wp": 1.122}, "off the 5 nm grid"),
+    ({"fingers": 2.0}, "fingers must be a positive whole number"),
+    ({"fingers": 0}, "fingers must be a positive whole number"),
+    ({"footprint": "urmux ebufn"}, "footprint must be a name"),
+    ({"pass_width": 0.8}, "unknown parameter pass_width"),
+    ("wn=0.74", "parameters must be a table"),
+])
+def test_tristate_buffer_refuses_a_garbled_parameter(params, message):
+    print(f"{params!r}: refused with '{message}'")
+    with pytest.raises(t.TemplateError, match=message):
+        draw("ebufn", params)

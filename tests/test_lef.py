@@ -41,6 +41,24 @@ def test_inverter_size_and_pin_by_hand(tmp_path):
     assert "ANTENNAGATEAREA 0.2600" in a_block
 
 
+def test_tristate_buffer_pins_by_hand(tmp_path):
+    gds = tmp_path / "urmux_ebufn_2.gds"
+    library.draw("urmux_ebufn_2").write(gds)
+    text = lef.macro(lef.Abstract(gds, CDL / "urmux_ebufn_2.cdl"))
+    print(text)
+    # eight sites of 0.48 um
+    assert "  SIZE 3.84 BY 4.62 ;" in text
+    block = {name: text.split(f"  PIN {name}\n")[1].split(f"  END {name}")[0] for name in ("A", "TE_B", "Z")}
+    assert "DIRECTION OUTPUT ;" in block["Z"]
+    # A drives the data inverter, 0.13 um by (0.64 + 1.00) um
+    assert "ANTENNAGATEAREA 0.2132" in block["A"]
+    # TE_B drives the enable inverter and both PMOS fingers of its stack, 0.13 um by
+    # (0.64 + 1.00 + 2 x 1.12) um
+    assert "ANTENNAGATEAREA 0.5044" in block["TE_B"]
+    # A is the input column on the first Metal2 track, as in urmux_buf_2
+    assert "        RECT 0.16 1.235 0.32 3.015 ;" in block["A"].splitlines()
+
+
 def test_pin_grid_limits(tmp_path):
     good, cdl = write_cell(tmp_path, "good", 2, (160, 1800, 320, 2400))
     lef.Abstract(good, cdl)

@@ -72,7 +72,7 @@ def test_every_part_of_the_plan_not_built_has_a_row():
 
 def test_a_list_without_a_row_or_with_a_row_too_many_fails():
     text = PENDING.read_text()
-    for row in ("plan:cell:urmux_mux4ptl_1", "urmux:goals:urmux_ebufn_2.area_um2", "plan:bdd:collapse"):
+    for row in ("plan:cell:urmux_mux4ptl_1", "urmux:goals:urmux_mux4ptl_1.area_um2", "plan:bdd:collapse"):
         cut = "\n".join(line for line in text.splitlines() if not line.startswith(row + " "))
         assert missing_rows(rows(cut)) == [row], row
     added = text + "plan:cell:urmux_mux2_1 drawn\n"
