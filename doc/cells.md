@@ -28,17 +28,20 @@ datasheets`) writes them from the committed Liberty files, LEF and schematics, a
 | `urmux_buf_2` | Y = A | input inverter, output inverter two fingers | 6 | 2.88 | 13.306 |
 | `urmux_mux2ptl_2` | Y = S ? B : A | as `urmux_mux2ptl_1`, NMOS of I1 and output inverter two fingers, 12 devices | 12 | 5.76 | 26.611 |
 | `urmux_mux2tg_1` | Y = S ? B : A | select inverter, two transmission gates, two-inverter output buffer, 10 devices | 10 | 4.80 | 22.176 |
+| `urmux_ebufn_2` | Z = A while TE_B is low, floating while TE_B is high | enable inverter, data inverter, output stack two fingers, 12 devices | 8 | 3.84 | 17.741 |
 
 The areas are the figures `CELL.area_um2` of `signoff run signoff/urmux.toml` at commit 392352e,
 which also passed drc, abutment, lvs, pex, lef and original for all nine cells, at commit
 07304b7 for `urmux_mux2_2`, `urmux_inv_4` and `urmux_buf_2`, at commit 65fa095 for
-`urmux_mux2ptl_2`, and at commit 5bde415 (`signoff run signoff/urmux.toml -j 2`) for
-`urmux_mux2tg_1`. The kit's
+`urmux_mux2ptl_2`, at commit 5bde415 (`signoff run signoff/urmux.toml -j 2`) for
+`urmux_mux2tg_1`, and at commit bfdd0bf (`signoff run signoff/urmux.toml --only
+drc,lvs,lef,abutment,original,pex -j 2`, all fifteen cells) for `urmux_ebufn_2`. The kit's
 `sg13g2_mux2_1` is 4.80 um by 3.78 um (18.144 um2). `urmux_mux2_1` is 2% smaller than it and
 `urmux_mux2ptl_1` is 22% larger, so the pass-transistor cell misses its area goal (see below).
 `urmux_mux2ptl_2` is 33% larger than the kit's `sg13g2_mux2_2` (19.958 um2) and misses its goal
 too. `urmux_mux2tg_1` is 22% larger than `sg13g2_mux2_1`. The specification sets no area goal
-for it, and its ten sites are the width that the plan gives it.
+for it, and its ten sites are the width that the plan gives it. `urmux_ebufn_2` is 2% smaller
+than the kit's `sg13g2_ebufn_2` (4.80 um by 3.78 um, 18.144 um2) and meets its area goal.
 
 ## Devices
 
@@ -69,6 +72,10 @@ for it, and its ten sites are the width that the plan gives it.
 | `urmux_mux2tg_1` | gate of B, N and P | S, nS | 0.80/0.13, 0.80/0.13 |
 | `urmux_mux2tg_1` | first buffer inverter N, P | X | 0.50/0.13, 0.75/0.13 |
 | `urmux_mux2tg_1` | output inverter N, P | XB | 0.80/0.13, 1.20/0.13 |
+| `urmux_ebufn_2` | enable inverter N, P | TE_B | 0.64/0.13, 1.00/0.13 |
+| `urmux_ebufn_2` | data inverter N, P | A | 0.64/0.13, 1.00/0.13 |
+| `urmux_ebufn_2` | stack N at VSS, P at VDD, two fingers | A_B | 2 x 0.74/0.13, 2 x 1.12/0.13 |
+| `urmux_ebufn_2` | stack N, P beside Z, two fingers | TE, TE_B | 2 x 0.74/0.13, 2 x 1.12/0.13 |
 
 ## Pins
 
@@ -82,6 +89,7 @@ for it, and its ten sites are the width that the plan gives it.
 | `urmux_buf_2` | A 0.24, Y 1.68 |
 | `urmux_mux2ptl_2` | S 0.72, A 1.68, B 2.64, Y 5.04 |
 | `urmux_mux2tg_1` | S 0.72, A 1.68, B 2.64, Y 4.56 |
+| `urmux_ebufn_2` | A 0.24, Z 1.68, TE_B 3.12 |
 | `urmux_tiehi`, `urmux_tielo` | HI or LO 1.20 |
 
 VDD and VSS are the rails of every cell. Neither tie cell connects a gate to a rail. The tap and
@@ -167,7 +175,10 @@ pinaccess` at commit c659df5, which passed with no access row in `signoff/pendin
 `urmux_mux2tg_1`, are the output of the same command at commit 5bde415, where `make pinaccess`
 passed with no access row in `signoff/pending`, and where `tests/test_pinaccess.py` at commit
 238ea81, whose GDS is the same, found the same points with OpenROAD. Its S has two points, and A
-and B, which are whole contact columns from the NMOS to the PMOS, have seven each.
+and B, which are whole contact columns from the NMOS to the PMOS, have seven each. The three
+rows of `urmux_ebufn_2` are the output of the same command at commit bfdd0bf, where `make
+pinaccess` passed with no access row in `signoff/pending` and `tests/test_pinaccess.py` found the
+same points with OpenROAD. Its fewest are the three of TE_B.
 
 | Cell | Pin | Access points in N (x, y in um) | N | FN | FS | S |
 |---|---|---|---|---|---|---|
@@ -199,6 +210,9 @@ and B, which are whole contact columns from the NMOS to the PMOS, have seven eac
 | `urmux_mux2tg_1` | B | (2.64, 1.05), (2.64, 1.47), (2.64, 1.89), (2.64, 2.31), (2.64, 2.73), (2.64, 3.15), (2.64, 3.57) | 7 | 7 | 7 | 7 |
 | `urmux_mux2tg_1` | S | (0.72, 1.89), (0.72, 2.31) | 2 | 2 | 2 | 2 |
 | `urmux_mux2tg_1` | Y | (4.56, 0.63), (4.56, 1.05), (4.56, 1.47), (4.56, 1.89), (4.56, 2.31), (4.56, 2.73), (4.56, 3.15), (4.56, 3.57), (4.56, 3.99) | 9 | 9 | 9 | 9 |
+| `urmux_ebufn_2` | A | (0.24, 1.47), (0.24, 1.89), (0.24, 2.31), (0.24, 2.73) | 4 | 4 | 4 | 4 |
+| `urmux_ebufn_2` | TE_B | (3.12, 1.89), (3.12, 2.31), (3.12, 2.73) | 3 | 3 | 3 | 3 |
+| `urmux_ebufn_2` | Z | (1.68, 1.05), (1.68, 1.47), (1.68, 1.89), (1.68, 2.31), (1.68, 2.73), (1.68, 3.15) | 6 | 6 | 6 | 6 |
 
 ## Static CMOS MUX2
 
@@ -520,6 +534,42 @@ falling, and it leaks 16% to 46% less. A and B take 2.5 to 2.7 times the kit's i
 capacitance, for the reason given above, and S 8% to 13% more. Unlike the pass-transistor MUX2,
 the cell is hardly slower at ss and -40 C than at ss and 125 C, because neither switch has to
 climb to a threshold-limited level.
+
+## Tri-state buffer
+
+An inverter makes TE from TE_B and another makes A_B from A. The output stack pulls Z up through two
+PMOS in series (gates A_B and TE_B) and down through two NMOS in series (gates A_B and TE), in two
+fingers that share Z. While TE_B is low both enable devices conduct and Z = A. While TE_B is high
+both are off and Z floats, so another driver or a keeper on the net sets its level. Every device has
+the width of its counterpart in the kit's `sg13g2_ebufn_2`, whose stack devices are the same widths
+in two fingers.
+
+The cell is one diffusion strip, A_B | A | V | A_B | . | TE/TE_B | Z | TE/TE_B | . | A_B | V | TE_B
+| TE, where V is a shared rail contact and a dot an uncontacted series node. The data inverter and
+the enable inverter share their source columns with the two stacks, and the strip is narrower under
+the inverters (0.64 um NMOS and 1.00 um PMOS against 0.74 um and 1.12 um in the stacks). The A_B
+gates stand at the rails and the enable gates beside Z, the reverse of the kit cell's stack. A
+disabled Z therefore sees no inner stack node when A changes.
+
+The two gate columns beside Z are split. Their NMOS halves (TE) are joined by a poly bar at y = 1.32
+um and their PMOS halves (TE_B) by one at y = 2.94 um, each with its contact just right of Z's drain
+column. The A_B bar joins the two outer gates at y = 2.13 um and passes between the split halves. Z
+leaves its drains to the left, round the two contacts, and rises on the Metal2 track at x = 1.68 um,
+where it is pinned from y = 0.85 to 3.41 um. TE runs from its bar under pin TE_B to the right end of
+the cell and joins its NMOS and PMOS drains there, 0.18 um clear of the widest Via1 pad on TE_B's
+track. TE_B is pinned on the track at x = 3.12 um, over the enable gate's contact and between the TE
+run and the enable inverter's PMOS, and reaches its bar by Metal1 at the bar's height. A is brought
+out on the first track by a poly line under the A_B drain column, as A of `urmux_buf_2`.
+
+The strip holds five contact columns and six gates. Each inverter gate lies between two contact
+columns at the contacted pitch (0.51 um), and the two gates of each stack lie 0.31 um apart on an
+uncontacted node, so the outer contact columns are 2.66 um apart and the diffusion is 2.96 um long.
+With the side keep-out of P+ diffusion (0.31 um) it fits eight sites with 0.26 um to spare. The A_B
+drain column keeps 0.18 um from the widest Via1 pad on A's track, which fixes the left end, and the
+enable inverter's diffusion then ends 0.385 um from the right edge. The generator draws the family
+in two fingers only and refuses any other `fingers`. It also refuses inverters wider than the stack,
+widths under 0.38 um (no drain contact clear of the rail) or beyond the device regions, and a stack
+so wide that the TE, A_B and TE_B lines no longer fit between the diffusions.
 
 ## Timing views
 
