@@ -7,7 +7,7 @@ import sys
 
 import pytest
 
-from urmux import datasheet
+from urmux import library, datasheet
 from urmux.verilog import LibertyError
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -144,5 +144,5 @@ def test_whole_lef_writes_every_page(tmp_path):
                             capture_output=True, text=True)
     pages = sorted(path.name for path in out.iterdir())
     print(f"whole LEF: status {result.returncode}, {len(pages)} pages")
-    assert result.returncode == 0 and len(pages) == 14
+    assert result.returncode == 0 and pages == sorted(f"{name}.md" for name in library.CELLS)
     assert all((out / page).stat().st_size > 0 for page in pages)

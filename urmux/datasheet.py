@@ -39,6 +39,7 @@ KIT = {
     "urmux_fill_1": ("sg13g2_fill_1", {}),
     "urmux_fill_2": ("sg13g2_fill_2", {}),
     "urmux_fill_4": ("sg13g2_fill_4", {}),
+    "urmux_ebufn_2": ("sg13g2_ebufn_2", {"A": "A", "TE_B": "TE_B", "Z (driver off)": "Z (driver off)"}),
 }
 CIRCUIT = {
     "mux2": "static CMOS complex gate (AOI22) with an internal select inverter and an output inverter",
@@ -50,7 +51,16 @@ CIRCUIT = {
     "tie": "a diode-connected transistor holds the gate of the output transistor; no gate on a rail",
     "tap": "N+ NWell tie to VDD and P+ substrate tie to VSS, also the row's end cap",
     "fill": "rails, NWell and pSD only, no devices",
+    "ebufn": "an inverter makes TE from TE_B and another A_B from A, and a PMOS pair (gates A_B and TE_B) "
+             "over an NMOS pair (gates A_B and TE) drives Z, which floats while TE_B is high",
 }
+# how the disable arcs were timed, for the pages of cells that have them
+DISABLE_METHOD = ("The disable delay runs from TE_B crossing half VDD to Z moving 10% of VDD from the rail it "
+                  "was driven to, with 10 kOhm from Z to the other rail beside the load. The resistor's far end "
+                  "steps from the driven rail to the other one as TE_B crosses half VDD, so that the driver "
+                  "holds Z at its rail before the edge. The disable arcs have no slew tables. The enable delay "
+                  "starts with Z at the other rail. The kit's figures come from its own Liberty, whose method "
+                  "is not stated.")
 
 
 def read_library(path):
@@ -94,18 +104,34 @@ def at_point(table, slew=SLEW, load=LOAD):
 
 
 def arcs(cell):
-    """Every combinational arc of a cell, with its four figures at the point (ns)."""
+    """Every arc of a cell, with its four figures at the point (ns). A disable arc may lack the
+    slews; every other arc needs all four."""
     found = []
     for pin, timing, tables in timing_groups(cell):
+        kind_of_arc = timing["attrs"].get("timing_type", "combinational")
         figures = {}
         for kind in ("cell_rise", "cell_fall", "rise_transition", "fall_transition"):
             if kind not in tables:
+                if kind.endswith("transition") and kind_of_arc == "three_state_disable":
+                    figures[kind] = None
+                    continue
                 raise LibertyError(f"cell {cell['name']}: arc to {pin['name']} has no {kind}")
             figures[kind] = at_point(tables[kind])
         found.append({"from": timing["attrs"].get("related_pin", "?"), "to": pin["name"],
-                      "sense": timing["attrs"].get("timing_sense", ""),
+                      "sense": timing["attrs"].get("timing_sense", ""), "type": kind_of_arc,
                       "when": timing["attrs"].get("when", ""), **figures})
     return found
+
+
+def off_state_pins(cell):
+    """{pin: (rise, fall) capacitance in fF} of a cell's three-state outputs, driver off."""
+    pins = {}
+    for pin in cell["groups"]:
+        if pin["type"] == "pin" and "three_state" in pin["attrs"] and "capacitance" in pin["attrs"]:
+            rise = number(pin, "rise_capacitance") if "rise_capacitance" in pin["attrs"] else number(pin, "capacitance")
+            fall = number(pin, "fall_capacitance") if "fall_capacitance" in pin["attrs"] else number(pin, "capacitance")
+            pins[f"{pin['name']} (driver off)"] = (rise * 1e3, fall * 1e3)
+    return pins
 
 
 def input_pins(cell):
@@ -192,12 +218,13 @@ def page(name, libs, kit_libs, lef_text, cdl_path):
         f"{kit[0][1]['attrs'].get('cell_footprint', '') if kit else ''} |",
         f"| Transistors | {len(devices(cdl_path, name))} | |", "",
     ]
-    pins = {corner: input_pins(cell) for corner, cell in ours}
+    pins = {corner: {**input_pins(cell), **off_state_pins(cell)} for corner, cell in ours}
     if pins[ours[0][0]]:
-        lines += ["## Input capacitance (fF), rise / fall", "",
+        heading = "Pin" if any("driver off" in pin for pin in pins[ours[0][0]]) else "Input"
+        lines += [f"## {heading} capacitance (fF), rise / fall", "",
                   "| Pin | " + " | ".join(c for c, _ in ours) + " | Kit pin | " + " | ".join(f"kit {c}" for c, _ in kit) + " |",
                   "|---" * (2 + len(ours) + len(kit)) + "|"]
-        kit_caps = {corner: input_pins(cell) for corner, cell in kit}
+        kit_caps = {corner: {**input_pins(cell), **off_state_pins(cell)} for corner, cell in kit}
         for pin in pins[ours[0][0]]:
             row = [f"{fmt(pins[c][pin][0], 2)} / {fmt(pins[c][pin][1], 2)}" for c, _ in ours]
             kit_pin = kit_pins.get(pin, "")
@@ -207,16 +234,23 @@ def page(name, libs, kit_libs, lef_text, cdl_path):
         lines.append("")
     timing = [(corner, arcs(cell)) for corner, cell in ours] + [(f"kit {c}", arcs(cell)) for c, cell in kit]
     if any(found for _, found in timing):
+        three_state = any(arc["type"] != "combinational" for _, found in timing for arc in found)
         lines += [f"## Timing at {SLEW} ns input slew and {LOAD * 1000:.1f} fF load (ns)", "",
-                  "| Corner | Arc | Sense | When | Delay rise | Delay fall | Slew rise | Slew fall |",
-                  "|---|---|---|---|---|---|---|---|"]
+                  "| Corner | Arc | " + ("Type | " if three_state else "") + "Sense | When | Delay rise | Delay fall | "
+                  "Slew rise | Slew fall |", "|---" * (8 + three_state) + "|"]
         for corner, found in timing:
             for arc in found:
-                lines.append(f"| {corner} | {arc['from']} to {arc['to']} | {arc['sense'].replace('_', ' ')} | "
+                kind = f"{arc['type'].replace('_', ' ')} | " if three_state else ""
+                lines.append(f"| {corner} | {arc['from']} to {arc['to']} | {kind}{arc['sense'].replace('_', ' ')} | "
                              f"{arc['when']} | {fmt(arc['cell_rise'])} | {fmt(arc['cell_fall'])} | "
                              f"{fmt(arc['rise_transition'])} | {fmt(arc['fall_transition'])} |")
         lines += ["", "Slews are 20% to 80%. The kit's X2 and X4 tables have no 23.4 fF index, so their figures "
-                  "are interpolated linearly in load, as a table lookup does.", ""]
+                  "are interpolated linearly in load, as a table lookup does."]
+        if three_state:
+            lines += ["", "The enable delay's rise is Z leaving the floating state for a high A, its fall for a low "
+                      "A. The disable delay's rise is Z leaving a low level, its fall Z leaving a high one. "
+                      + DISABLE_METHOD]
+        lines.append("")
     ours_leak = [(corner, leakage(cell)) for corner, cell in ours]
     if any(total is not None for _, (total, _) in ours_leak):
         lines += ["## Leakage (pW)", "", "| Corner | Urmux | least and greatest state | Kit |", "|---|---|---|---|"]

@@ -104,20 +104,41 @@ def verilog_condition(when):
     return " && ".join(f"{t[1:]} == 1'b0" if t.startswith("!") else f"{t} == 1'b1" for t in when.split("&"))
 
 
+def three_state_path(related, output, kinds):
+    """A path with the six delays of Verilog (01, 10, 0z, z1, 1z, z0) from the enable and disable
+    arcs. An enable pin never moves the output between 0 and 1, so those two take the enable's."""
+    if set(kinds) != {"three_state_enable", "three_state_disable"}:
+        raise LibertyError(f"{output} has {', '.join(sorted(kinds))} from {related}, not both the enable and the disable")
+    enable_rise, enable_fall = kinds["three_state_enable"]
+    off_from_low, off_from_high = kinds["three_state_disable"]
+    delays = (enable_rise, enable_fall, off_from_low, enable_rise, off_from_high, enable_fall)
+    return f"({related} => {output}) = ({', '.join(f'{d:.4f}' for d in delays)});"
+
+
 def module(spec, cell):
     ports = list(spec.inputs) + list(spec.outputs)
     lines = ["`celldefine", f"module {spec.name} ({', '.join(ports)});" if ports else f"module {spec.name} ();"]
     lines += [f"  input {p};" for p in spec.inputs] + [f"  output {p};" for p in spec.outputs]
     for output, expression in spec.verilog.items():
-        lines.append(f"  assign {output} = {expression};")
+        if output in spec.three_state:
+            lines.append(f"  bufif0 ({output}, {expression}, {spec.three_state[output]});")
+        else:
+            lines.append(f"  assign {output} = {expression};")
     paths = []
     if cell is not None:
+        enables = {}
         for pin, timing, tables in timing_groups(cell):
             rise = table_value(tables["cell_rise"])
             fall = table_value(tables["cell_fall"])
+            kind = timing["attrs"].get("timing_type", "combinational")
+            if kind in ("three_state_enable", "three_state_disable"):
+                enables.setdefault((timing["attrs"]["related_pin"], pin["name"]), {})[kind] = (rise, fall)
+                continue
             path = f"({timing['attrs']['related_pin']} => {pin['name']}) = ({rise:.4f}, {fall:.4f});"
             when = timing["attrs"].get("when")
             paths.append(f"    if ({verilog_condition(when)}) {path}" if when else f"    {path}")
+        for (related, output), kinds in enables.items():
+            paths.append(f"    {three_state_path(related, output, kinds)}")
     if paths:
         lines += ["  specify"] + paths + ["  endspecify"]
     lines += ["endmodule", "`endcelldefine"]

@@ -147,3 +147,16 @@ module urmux_mux2tg_1 (A, B, S, Y);
   endspecify
 endmodule
 `endcelldefine
+
+`celldefine
+module urmux_ebufn_2 (A, TE_B, Z);
+  input A;
+  input TE_B;
+  output Z;
+  bufif0 (Z, A, TE_B);
+  specify
+    (A => Z) = (0.1713, 0.1546);
+    (TE_B => Z) = (0.1122, 0.1198, 0.0552, 0.1122, 0.0331, 0.1198);
+  endspecify
+endmodule
+`endcelldefine

@@ -12,10 +12,18 @@ class Arc:
     sense: str
     when: str = ""
     sides: tuple = ({},)
+    timing: str = "combinational"
 
     @property
     def key(self):
-        return f"{self.pin}_{self.output}_{self.sense}" + (f"_{self.when}" if self.when else "")
+        key = f"{self.pin}_{self.output}_{self.sense}" + (f"_{self.when}" if self.when else "")
+        return key if self.timing == "combinational" else f"{key}_{self.timing}"
+
+    @property
+    def three_state(self):
+        """A three-state arc's side states are fixed by the output edge: the first for the rise
+        tables, the second for the fall tables."""
+        return self.timing != "combinational"
 
 
 @dataclass(frozen=True)
@@ -27,6 +35,7 @@ class CellSpec:
     arcs: tuple = ()
     logic: bool = True
     verilog: dict = field(default_factory=dict)
+    three_state: dict = field(default_factory=dict)
 
 
 # A passes when S is low and B when S is high; the unselected input is free, so each data arc has
@@ -36,6 +45,14 @@ MUX_ARCS = (
     Arc("B", "Y", "positive_unate", "", ({"S": 1, "A": 0}, {"S": 1, "A": 1})),
     Arc("S", "Y", "positive_unate", "!A&B", ({"A": 0, "B": 1},)),
     Arc("S", "Y", "negative_unate", "A&!B", ({"A": 1, "B": 0},)),
+)
+
+# Z follows A while TE_B is low. The enable arc rises with A high and falls with A low; the
+# disable arc's rise is Z leaving a low level and its fall Z leaving a high one.
+EBUFN_ARCS = (
+    Arc("A", "Z", "positive_unate", "", ({"TE_B": 0},)),
+    Arc("TE_B", "Z", "negative_unate", "", ({"A": 1}, {"A": 0}), "three_state_enable"),
+    Arc("TE_B", "Z", "positive_unate", "", ({"A": 0}, {"A": 1}), "three_state_disable"),
 )
 
 CELLS = {
@@ -61,6 +78,8 @@ CELLS = {
                                 MUX_ARCS, verilog={"Y": "S ? B : A"}),
     "urmux_mux2tg_1": CellSpec("urmux_mux2tg_1", ("A", "B", "S"), {"Y": "(!S&A)|(S&B)"}, "urmux_mux2tg",
                                MUX_ARCS, verilog={"Y": "S ? B : A"}),
+    "urmux_ebufn_2": CellSpec("urmux_ebufn_2", ("A", "TE_B"), {"Z": "A"}, "urmux_ebufn", EBUFN_ARCS,
+                              verilog={"Z": "A"}, three_state={"Z": "TE_B"}),
 }
 
 

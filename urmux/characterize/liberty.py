@@ -52,23 +52,31 @@ def cell_group(spec, area, result):
         out += [f"    pin ({output}) {{", '      direction : "output";',
                 '      related_power_pin : "VDD";', '      related_ground_pin : "VSS";',
                 f'      function : "{function}";']
+        if output in spec.three_state:
+            # the pin's capacitance is that of the output with its driver off
+            rise, fall = result["capacitance"][output]
+            out += [f'      three_state : "{spec.three_state[output]}";', f"      capacitance : {max(rise, fall):.6g};",
+                    f"      rise_capacitance : {rise:.6g};", f"      fall_capacitance : {fall:.6g};"]
         arcs = [a for a in spec.arcs if a.output == output]
         if arcs:
             out += [f"      max_capacitance : {LOADS[-1]:g};"]
         for arc in arcs:
             tables = result["tables"][arc.key]
             out += ["      timing () {", f'        related_pin : "{arc.pin}";',
-                    f"        timing_sense : {arc.sense};", "        timing_type : combinational;"]
+                    f"        timing_sense : {arc.sense};", f"        timing_type : {arc.timing};"]
             if arc.when:
                 out.append(f'        when : "{arc.when}";')
                 out.append(f'        sdf_cond : "{sdf_condition(arc.when)}";')
             text = ""
             for kind in ("cell_rise", "rise_transition", "cell_fall", "fall_transition"):
-                text += _table(kind, TEMPLATE, tables[kind])
+                if kind in tables:
+                    text += _table(kind, TEMPLATE, tables[kind])
             out.append(text.rstrip("\n"))
             out.append("      }")
         for arc in arcs:
             tables = result["tables"][arc.key]
+            if "rise_power" not in tables:
+                continue
             out += ["      internal_power () {", f'        related_pin : "{arc.pin}";']
             if arc.when:
                 out.append(f'        when : "{arc.when}";')

@@ -120,7 +120,7 @@ class Corner:
         for name in self.names:
             cell = CELLS[name]
             for arc in cell.arcs:
-                if len(arc.sides) < 2:
+                if len(arc.sides) < 2 or arc.three_state:
                     continue
                 for k, side in enumerate(arc.sides):
                     title = f"{name} {arc.key} side {k} at the grid corners, {corner['name']}"
@@ -132,11 +132,11 @@ class Corner:
             for pin in cell.inputs:
                 others = [p for p in cell.inputs if p != pin]
                 sides = [dict(zip(others, levels)) for levels in itertools.product((0, 1), repeat=len(others))]
-                deck = spice.capacitance_deck(f"{name} pin {pin} capacitance", corner, self.netlists[name],
-                                              self.ports[name], cell, pin, sides)
-                jobs.append(Job(self.key(name, "cap", pin), deck, self.base / name / f"cap_{pin}",
-                                lambda text, n=len(sides): spice.parse_charges(text, self.vdd, n),
-                                len(sides) * point_cost([(0.0966, 0.001)], self.devices[name])))
+                self.cap_job(jobs, name, pin, sides)
+            for output, enable in cell.three_state.items():
+                data = [p for p in cell.inputs if p != enable]
+                sides = [dict(zip(data, levels), **{enable: 1}) for levels in itertools.product((0, 1), repeat=len(data))]
+                self.cap_job(jobs, name, output, sides)
             if cell.inputs or cell.outputs:
                 deck, vectors = spice.leakage_deck(f"{name} leakage", corner, self.netlists[name], self.ports[name], cell)
                 jobs.append(Job(self.key(name, "leak"), deck, self.base / name / "leakage",
@@ -144,17 +144,31 @@ class Corner:
                 self.results[name]["vectors"] = vectors
         return jobs
 
+    def cap_job(self, jobs, name, pin, sides):
+        """The charge of one pin in every side state, in one run."""
+        cell, corner = CELLS[name], self.corner
+        deck = spice.capacitance_deck(f"{name} pin {pin} capacitance", corner, self.netlists[name],
+                                      self.ports[name], cell, pin, sides)
+        jobs.append(Job(self.key(name, "cap", pin), deck, self.base / name / f"cap_{pin}",
+                        lambda text, n=len(sides): spice.parse_charges(text, self.vdd, n),
+                        len(sides) * point_cost([(0.0966, 0.001)], self.devices[name])))
+
     def table_jobs(self, first):
         """Each arc's whole table at its slowest side state."""
         corner, jobs = self.corner, []
         for name in self.names:
             cell = CELLS[name]
-            for pin in cell.inputs:
+            for pin in list(cell.inputs) + list(cell.three_state):
                 caps = first[self.key(name, "cap", pin)]
                 self.results[name]["capacitance"][pin] = (max(c[0] for c in caps), max(c[1] for c in caps))
             if self.key(name, "leak") in first:
                 self.results[name]["leakage"] = list(zip(self.results[name]["vectors"], first[self.key(name, "leak")]))
             for arc in cell.arcs:
+                if arc.three_state:
+                    self.chosen[(name, arc.key)] = {"cell_rise": arc.sides[0], "cell_fall": arc.sides[1]}
+                    for rising, side in ((True, arc.sides[0]), (False, arc.sides[1])):
+                        jobs.append(self.three_state_job(name, arc, side, rising))
+                    continue
                 if len(arc.sides) < 2:
                     picks = {"cell_rise": arc.sides[0], "cell_fall": arc.sides[0]}
                 else:
@@ -170,8 +184,38 @@ class Corner:
                                     point_cost(GRID, self.devices[name])))
         return jobs
 
+    def three_state_tables(self, name, arc, tables):
+        out = {"sides": self.chosen[(name, arc.key)]}
+        for edge in ("rise", "fall"):
+            points = tables[self.key(name, "three_state", arc.key, edge)]
+            out[f"cell_{edge}"] = grid_table(points, "delay")
+            if arc.timing == "three_state_enable":
+                out[f"{edge}_transition"] = grid_table(points, "transition")
+                out[f"{edge}_power"] = grid_table(points, "power")
+        return out
+
+    def three_state_job(self, name, arc, side, rising):
+        """The table of one edge of an enable or disable arc."""
+        cell, corner = CELLS[name], self.corner
+        edge = "rise" if rising else "fall"
+        make, read, fields = ((spice.enable_deck, spice.enable_figures, 4) if arc.timing == "three_state_enable"
+                              else (spice.disable_deck, spice.disable_figures, 2))
+        deck = make(f"{name} {arc.key} {edge} table, {corner['name']}", corner, self.netlists[name],
+                    self.ports[name], cell, arc, side, GRID, rising)
+
+        def parse(text):
+            raw = spice.parse_points(text, len(GRID), fields)
+            return [read(v, s, c, self.vdd, rising) for v, (s, c) in zip(raw, GRID)]
+
+        return Job(self.key(name, "three_state", arc.key, edge), deck, self.base / name / f"table_{arc.key}_{edge}",
+                   parse, point_cost(GRID, self.devices[name]) / 2)
+
     def collect(self, tables):
         for (name, key), picks in self.chosen.items():
+            arc = next(a for a in CELLS[name].arcs if a.key == key)
+            if arc.three_state:
+                self.results[name]["tables"][key] = self.three_state_tables(name, arc, tables)
+                continue
             out = {}
             for edge, kinds in (("cell_rise", ("cell_rise", "rise_transition", "rise_power")),
                                 ("cell_fall", ("cell_fall", "fall_transition", "fall_power"))):
@@ -182,6 +226,11 @@ class Corner:
             out["sides"] = {edge: picks[edge] for edge in picks}
             self.results[name]["tables"][key] = out
         return self.results
+
+
+def grid_table(points, kind):
+    """The 5 by 5 table of one figure from the points of a grid run."""
+    return [[points[i * len(spice.LOADS) + j][kind] for j in range(len(spice.LOADS))] for i in range(len(spice.SLEWS))]
 
 
 def characterize(corners_, cell_names, workdir, workers):

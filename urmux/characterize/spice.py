@@ -128,15 +128,110 @@ def table_deck(title, corner, netlist, ports, cell, arc, side, points, reference
     return "\n".join(lines)
 
 
-POINT = re.compile(r"^point (\d+)((?: \S+){8})\s*$")
+# The disable arc is timed into a pull resistor beside the table load, and ends when the output
+# has moved this share of VDD from the rail it was driven to. The resistor's far end stays at that
+# rail until the enable input crosses half VDD and then steps to the other rail, because a
+# resistor held there throughout keeps the output about a sixth of VDD off its rail at tt.
+PULL_OHM = 10e3
+DISABLE_SHARE = 0.1
 
 
-def parse_points(text, count):
+def enable_deck(title, corner, netlist, ports, cell, arc, side, points, rising, reference=False):
+    """TE_B falls and the output leaves the floating state for the level of A. The output starts
+    at the other rail, where an initial condition holds it during the operating point."""
+    vdd = corner["vdd"]
+    pin, out = arc.pin.lower(), arc.output.lower()
+    edge = "rise" if rising else "fall"
+    start, low, high, mid = (0 if rising else vdd), 0.2 * vdd, 0.8 * vdd, 0.5 * vdd
+    lines = [header(title, corner, netlist)]
+    lines += sources(cell.inputs, side, vdd, moving=arc.pin)
+    lines.append(f"vin {pin} 0 pulse({vdd} 0 {START_NS}n 0.1n 0.1n 10n 100n)")
+    lines.append(instance(ports, cell.name))
+    lines.append(f"cload {out} 0 1f")
+    lines.append(f".ic v({out})={start}")
+    lines += control(reference)
+    for index, (slew, load) in enumerate(points):
+        ramp, first, second, _ = windows(slew, load)
+        lines += [
+            f"alter @vin[pulse] = [ {vdd} 0 {first}e-9 {ramp}e-9 {ramp}e-9 {2 * second}e-9 {4 * second}e-9 ]",
+            f"alter cload {load}e-12",
+            tran(second, slew, reference),
+            f"meas tran d1 trig v({pin}) val={mid} fall=1 targ v({out}) val={mid} {edge}=1",
+            f"meas tran t1 trig v({out}) val={low if rising else high} {edge}=1 "
+            f"targ v({out}) val={high if rising else low} {edge}=1",
+            f"meas tran q1 integ i(vvdd) from={first - 0.1}e-9 to={second}e-9",
+            f"meas tran i1 integ i(vvdd) from={second - QUIET_NS:.6g}e-9 to={second:.6g}e-9",
+            f'echo "point {index} $&d1 $&t1 $&q1 $&i1"',
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def enable_figures(values, slew, load, vdd, rising):
+    """Delay, slew and internal energy of one enable point."""
+    d1, t1, q1, i1 = values
+    if t1 <= 0:
+        raise SpiceError(f"the enable edge gives an output slew of {t1} s at {slew} ns, {load} pF")
+    ramp, first, second, _ = windows(slew, load)
+    window = (second - first + 0.1) * 1e-9
+    energy = -vdd * (q1 - i1 / (QUIET_NS * 1e-9) * window)
+    if rising:
+        energy -= load * 1e-12 * vdd * vdd
+    return {"delay": d1 * 1e9, "transition": t1 * 1e9, "power": energy * 1e12}
+
+
+def disable_deck(title, corner, netlist, ports, cell, arc, side, points, rising, reference=False):
+    """TE_B rises and a resistor pulls the output towards the other rail: rising is the output
+    leaving a low level."""
+    vdd = corner["vdd"]
+    pin, out = arc.pin.lower(), arc.output.lower()
+    edge = "rise" if rising else "fall"
+    mid = 0.5 * vdd
+    rail, other = (0, vdd) if rising else (vdd, 0)
+    lines = [header(title, corner, netlist)]
+    lines += sources(cell.inputs, side, vdd, moving=arc.pin)
+    lines.append(f"vin {pin} 0 pulse(0 {vdd} {START_NS}n 0.1n 0.1n 10n 100n)")
+    lines.append(instance(ports, cell.name))
+    lines.append(f"cload {out} 0 1f")
+    lines.append(f"vpull pull 0 pulse({rail} {other} {START_NS}n 1p 1p 10n 100n)")
+    lines.append(f"rpull {out} pull {PULL_OHM:g}")
+    lines += control(reference)
+    target = rail + (DISABLE_SHARE * vdd if rising else -DISABLE_SHARE * vdd)
+    for index, (slew, load) in enumerate(points):
+        ramp, first, second, _ = windows(slew, load)
+        crossing = round(first + ramp / 2, 6)
+        lines += [
+            f"alter @vin[pulse] = [ 0 {vdd} {first}e-9 {ramp}e-9 {ramp}e-9 {2 * second}e-9 {4 * second}e-9 ]",
+            f"alter @vpull[pulse] = [ {rail} {other} {crossing}e-9 1e-12 1e-12 {2 * second}e-9 {4 * second}e-9 ]",
+            f"alter cload {load}e-12",
+            tran(second, slew, reference),
+            f"meas tran held find v({out}) at={first}e-9",
+            f"meas tran d1 trig v({pin}) val={mid} rise=1 targ v({out}) val={target:.6g} {edge}=1",
+            f'echo "point {index} $&d1 $&held"',
+        ]
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def disable_figures(values, slew, load, vdd, rising):
+    """Delay of one disable point, refusing one whose output was not held near its rail."""
+    d1, held = values
+    rail = 0 if rising else vdd
+    if abs(held - rail) > DISABLE_SHARE * vdd:
+        raise SpiceError(f"the output was held at {held:.4g} V, not within {DISABLE_SHARE:.0%} of VDD of "
+                         f"its rail, at {slew} ns, {load} pF")
+    return {"delay": d1 * 1e9, "held": held}
+
+
+POINT = re.compile(r"^point (\d+)((?: \S+)+?)\s*$")
+
+
+def parse_points(text, count, fields=8):
     """Read the point lines of a table run, refusing a missing, repeated or garbled one."""
     rows = {}
     for line in text.splitlines():
         match = POINT.match(line.strip())
-        if not match:
+        if not match or len(match.group(2).split()) != fields:
             if line.startswith("point "):
                 raise SpiceError(f"garbled point line: {line!r}")
             continue
@@ -224,7 +319,7 @@ def run(deck, folder, extra=None):
 
 def capacitance_deck(title, corner, netlist, ports, cell, pin, sides, slew=0.0966, load=0.001):
     """Charge that a pin's driver delivers on a rising and a falling ramp, in each side state of
-    the other inputs, all in one process."""
+    the other inputs, all in one process. A three-state output is driven so with its driver off."""
     vdd = corner["vdd"]
     ramp, first, second, stop = windows(slew, load)
     width = round(second - first - ramp, 6)
@@ -233,7 +328,8 @@ def capacitance_deck(title, corner, netlist, ports, cell, pin, sides, slew=0.096
     lines.append(f"vin {pin.lower()} 0 pulse(0 {vdd} {first}n {ramp}n {ramp}n {width}n {2 * stop}n)")
     lines.append(instance(ports, cell.name))
     for output in cell.outputs:
-        lines.append(f"cload{output.lower()} {output.lower()} 0 {load}p")
+        if output != pin:
+            lines.append(f"cload{output.lower()} {output.lower()} 0 {load}p")
     lines += control()
     for index, side in enumerate(sides):
         lines += [f"alter v{other.lower()} dc = {vdd if level else 0}" for other, level in side.items()]
