@@ -7,7 +7,7 @@ import sys
 
 import pytest
 
-from urmux import library, datasheet
+from urmux import datasheet, library
 from urmux.verilog import LibertyError
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
