@@ -15,10 +15,16 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases/block"
 LIBERTY = ROOT / "lib/urmux_typ_1p20V_25C.lib"
 PAIR = CASES / "f_pair.toml"
+TRIO = CASES / "f_trio.toml"
+TRIO_ROUTED = CASES / "f_trio_routed.v"
 
 
 def pair():
     return block.load(PAIR)
+
+
+def trio():
+    return block.load(TRIO)
 
 
 def test_central_netlists_hold_every_row_cell_with_logic(tmp_path):
@@ -38,7 +44,7 @@ def test_demo_netlists_hold_every_row_cell_with_logic(tmp_path):
     print(", ".join(path.name for path in files))
     text = "".join(path.read_text() for path in files)
     for cell in ("urmux_inv_1", "urmux_tiehi", "urmux_tielo", "urmux_mux2_1", "urmux_mux2ptl_1", "urmux_mux2_2",
-                 "urmux_mux2ptl_2", "urmux_inv_4", "urmux_buf_2", "urmux_mux2tg_1"):
+                 "urmux_mux2ptl_2", "urmux_inv_4", "urmux_buf_2", "urmux_mux2tg_1", "urmux_ebufn_2"):
         assert re.search(rf"^  {cell} ", text, re.M), cell
     listed = set(re.search(r"cells = \[(.*?)\]", (ROOT / "signoff/urmux.toml").read_text(), re.S).group(1).replace('"', "").replace(",", " ").split())
     placed_by_flow = {"urmux_tap", "urmux_fill_1", "urmux_fill_2", "urmux_fill_4"}
@@ -271,3 +277,239 @@ def test_tap_distance_of_a_database(command, endcaps, tmp_path):
 def test_a_missing_database_fails(tmp_path):
     with pytest.raises(block.BlockError, match="no such file"):
         block.tap_distance(tmp_path / "absent.odb")
+
+
+# shared output bus
+
+def test_the_bus_drivers_are_written_into_the_top(tmp_path):
+    files = block.write_netlists(trio(), tmp_path)
+    top = (tmp_path / "f_trio.v").read_text()
+    print(top)
+    assert [path.name for path in files] == ["f_cmos.v", "f_ptl.v", "f_tg.v", "f_trio.v"]
+    drivers = re.findall(r"^  urmux_ebufn_2 (\w+) \(\.A\((\w+)\), \.TE_B\((\w+)\), \.Z\((\w+)\)\);$", top, re.M)
+    assert drivers == [(f"f_bus_driver_{part}", f"{part}_F", f"f_bus_te_b_{part}", "f_bus")
+                       for part in ("f_cmos", "f_ptl", "f_tg")]
+    inputs = re.findall(r"^  input (\w+);", top, re.M)
+    outputs = re.findall(r"^  output (\w+);", top, re.M)
+    assert len(inputs) == 3 * 6 + 3 and outputs == ["f_cmos_F", "f_ptl_F", "f_tg_F", "f_bus"]
+    assert {"f_bus_te_b_f_cmos", "f_bus_te_b_f_ptl", "f_bus_te_b_f_tg"} <= set(inputs)
+
+
+def test_the_demo_block_drives_one_bus_from_the_three_parts_of_f():
+    demo = block.load(ROOT / "flow/bdd_demo/block.toml")
+    print(demo.buses)
+    assert demo.buses == [block.Bus("f_bus", ["f_cmos", "f_ptl", "f_tg"], "F")]
+
+
+def test_the_routed_bus_passes(tmp_path):
+    faults = block.check(trio(), TRIO_ROUTED, LIBERTY, tmp_path)
+    print(faults)
+    assert faults == []
+
+
+def test_the_routed_bus_simulates_in_every_state(tmp_path):
+    results = block.simulate_buses(trio(), TRIO_ROUTED, tmp_path)
+    assert results == [("f_bus", "f_cmos", 64, 0), ("f_bus", "f_ptl", 64, 0), ("f_bus", "f_tg", 64, 0),
+                       ("f_bus", None, 64, 0)]
+    counts = block.count_masters(trio(), block.instances(TRIO_ROUTED.read_text()))
+    assert block.bus_faults(trio(), counts, results) == []
+    assert block.simulate_parts(trio(), TRIO_ROUTED, tmp_path) == [("f_cmos", 64, 0), ("f_ptl", 64, 0),
+                                                                   ("f_tg", 64, 0)]
+    bench = (tmp_path / "f_bus.bus/bench.v").read_text()
+    assert ".f_bus_te_b_f_cmos(disabled[0])" in bench and ".f_tg_b3(vector[0])" in bench
+
+
+def edited(tmp_path, old, new, name):
+    """The routed trio with one connection changed, and the results of its bus."""
+    text = TRIO_ROUTED.read_text()
+    wrong = text.replace(old, new)
+    assert wrong != text and text.count(old) == 1
+    netlist = tmp_path / f"{name}.v"
+    netlist.write_text(wrong)
+    results = block.simulate_buses(trio(), netlist, tmp_path / name)
+    counts = block.count_masters(trio(), block.instances(wrong))
+    return netlist, results, block.bus_faults(trio(), counts, results)
+
+
+def test_a_driver_on_the_wrong_enable_fails(tmp_path, capsys):
+    # the f_tg driver takes the f_cmos enable, so the bus floats when f_tg alone is enabled
+    netlist, results, faults = edited(tmp_path, ".TE_B(net3)", ".TE_B(net1)", "wrong_enable")
+    print(faults)
+    assert results == [("f_bus", "f_cmos", 64, 0), ("f_bus", "f_ptl", 64, 0), ("f_bus", "f_tg", 64, 64),
+                       ("f_bus", None, 64, 0)]
+    assert faults == ["bus f_bus driven by f_tg: 64 of 64 vectors checked, 64 mismatches"]
+    status = block.main(["check", str(TRIO), "--netlist", str(netlist), "--lib", str(LIBERTY),
+                         "--work", str(tmp_path / "command")])
+    printed = capsys.readouterr().out
+    print(printed)
+    assert status == 1 and "FAIL bus f_bus driven by f_tg: 64 of 64 vectors checked, 64 mismatches" in printed
+
+
+def test_a_driver_fed_from_another_net_fails(tmp_path):
+    # n0_3 is a2 b2 + a3 b3, which differs from F where a1 = b1 = 1 and n0_3 = 0: 9 of 64 vectors
+    _, results, faults = edited(tmp_path, "f_bus_driver_f_ptl (.A(net24)", r"f_bus_driver_f_ptl (.A(\f_ptl/n0_3 )",
+                                 "other_net")
+    print(faults)
+    assert results == [("f_bus", "f_cmos", 64, 0), ("f_bus", "f_ptl", 64, 9), ("f_bus", "f_tg", 64, 0),
+                       ("f_bus", None, 64, 0)]
+    assert faults == ["bus f_bus driven by f_ptl: 64 of 64 vectors checked, 9 mismatches"]
+
+
+def test_a_missing_driver_fails(tmp_path):
+    driver = " urmux_ebufn_2 f_bus_driver_f_tg (.A(net25),\n    .TE_B(net3),\n    .Z(net22));\n"
+    _, results, faults = edited(tmp_path, driver, "", "missing_driver")
+    print(faults)
+    assert results[2] == ("f_bus", "f_tg", 64, 64) and [r[3] for r in results] == [0, 0, 64, 0]
+    assert faults == ["the block holds 2 x urmux_ebufn_2, and its buses have 3 drivers",
+                      "bus f_bus driven by f_tg: 64 of 64 vectors checked, 64 mismatches"]
+
+
+def test_a_driver_that_never_turns_off_fails_with_every_driver_off(tmp_path):
+    # f_tg drives F whatever the others do, which goes unseen while one driver is on
+    _, results, faults = edited(tmp_path, ".TE_B(net3)", r".TE_B(\f_tg/tie_lo )", "always_on")
+    print(faults)
+    assert results == [("f_bus", "f_cmos", 64, 0), ("f_bus", "f_ptl", 64, 0), ("f_bus", "f_tg", 64, 0),
+                       ("f_bus", None, 64, 64)]
+    assert faults == ["bus f_bus with every driver off: 64 of 64 vectors checked, 64 mismatches"]
+
+
+def test_a_state_not_simulated_fails():
+    counts = block.count_masters(trio(), block.instances(TRIO_ROUTED.read_text()))
+    results = [("f_bus", "f_cmos", 64, 0), ("f_bus", "f_ptl", 64, 0), ("f_bus", "f_tg", 64, 0)]
+    assert block.bus_faults(trio(), counts, results) == ["bus f_bus with every driver off: not simulated"]
+    short = [("f_bus", "f_cmos", 63, 0)] + results[1:] + [("f_bus", None, 64, 0)]
+    assert block.bus_faults(trio(), counts, short) == [
+        "bus f_bus driven by f_cmos: 63 of 64 vectors checked, 0 mismatches"]
+    assert block.bus_faults(trio(), counts, []) == [f"bus f_bus {state}: not simulated" for state in
+                                                    ("driven by f_cmos", "driven by f_ptl", "driven by f_tg",
+                                                     "with every driver off")]
+
+
+def test_a_bus_that_cannot_be_simulated_fails(tmp_path, monkeypatch):
+    text = TRIO_ROUTED.read_text()
+    unknown = tmp_path / "unknown_cell.v"
+    unknown.write_text(text.replace("urmux_ebufn_2 f_bus_driver_f_ptl", "urmux_ebufn_9 f_bus_driver_f_ptl"))
+    with pytest.raises(block.BlockError, match="bus f_bus: iverilog failed"):
+        block.simulate_buses(trio(), unknown, tmp_path / "unknown")
+    with pytest.raises(block.BlockError, match="absent.v"):
+        block.simulate_buses(trio(), tmp_path / "absent.v", tmp_path / "absent")
+    monkeypatch.setenv("PATH", str(tmp_path / "no_tools"))
+    with pytest.raises(block.BlockError, match="iverilog is not on PATH"):
+        block.simulate_buses(trio(), TRIO_ROUTED, tmp_path / "no_tools")
+
+
+def test_drivers_of_other_input_orders_share_a_bus(tmp_path):
+    # f_ptl reads F in the blocked order a1 a2 a3 b1 b2 b3
+    text = TRIO.read_text().replace('equations = "tests/cases/bdd/f3_interleaved.eqn"\nstyle = "ptl"',
+                                    'equations = "tests/cases/bdd/f3_blocked.eqn"\nstyle = "ptl"')
+    assert "f3_blocked" in text
+    (tmp_path / "mixed.toml").write_text(text)
+    mixed = block.load(tmp_path / "mixed.toml")
+    files = block.write_netlists(mixed, tmp_path / "netlist")
+    flat = tmp_path / "flat.v"
+    flat.write_text("".join(path.read_text() for path in files))
+    results = block.simulate_buses(mixed, flat, tmp_path / "sim")
+    assert [(driver, checked, wrong) for _, driver, checked, wrong in results] == [
+        ("f_cmos", 64, 0), ("f_ptl", 64, 0), ("f_tg", 64, 0), (None, 64, 0)]
+
+
+PARTS = ('name = "b"\n[[part]]\nname = "f_cmos"\nequations = "tests/cases/bdd/f3_interleaved.eqn"\nstyle = "cmos"\n'
+         '[[part]]\nname = "f_ptl"\nequations = "tests/cases/bdd/f3_interleaved.eqn"\nstyle = "ptl"\n')
+
+
+def bus_entry(name='"f_bus"', drivers='["f_cmos", "f_ptl"]', output='"F"', extra=""):
+    return f"[[bus]]\nname = {name}\ndrivers = {drivers}\noutput = {output}\n{extra}"
+
+
+def load_text(text, tmp_path):
+    path = tmp_path / "b.toml"
+    path.write_text(text)
+    return block.load(path)
+
+
+def test_a_bus_of_two_drivers_is_read(tmp_path):
+    loaded = load_text(PARTS + bus_entry(), tmp_path)
+    assert loaded.buses == [block.Bus("f_bus", ["f_cmos", "f_ptl"], "F")]
+
+
+@pytest.mark.parametrize("text, message", [
+    (PARTS + bus_entry(extra="enable = 1\n"), "bus 1 needs name, drivers and output, and nothing else"),
+    (PARTS + "[[bus]]\nname = \"f_bus\"\ndrivers = [\"f_cmos\", \"f_ptl\"]\n", "bus 1 needs name, drivers and output"),
+    ("bus = 3\n" + PARTS, "bus must be \\[\\[bus\\]\\] entries"),
+    (PARTS + bus_entry(name="7"), "name of bus 1 must be a string"),
+    (PARTS + bus_entry(name='"wire"'), "bus's name 'wire' is a reserved word"),
+    (PARTS + bus_entry(name='"f bus"'), "bus's name 'f bus' is no plain Verilog name"),
+    (PARTS + bus_entry(name='"urmux_ebufn_2"'), "bus's name 'urmux_ebufn_2' is the name of a cell"),
+    (PARTS + bus_entry(name='"f_cmos"'), "same name"),
+    (PARTS + bus_entry(name='"b"'), "same name"),
+    (PARTS + bus_entry() + bus_entry(), "same name"),
+    (PARTS + bus_entry(drivers='"f_cmos"'), "drivers of the bus f_bus must be a list of part names"),
+    (PARTS + bus_entry(drivers='["f_cmos", 2]'), "drivers of the bus f_bus must be a list of part names"),
+    (PARTS + bus_entry(drivers='["f_cmos"]'), "the bus f_bus has 1 drivers, and a bus needs at least two"),
+    (PARTS + bus_entry(drivers="[]"), "the bus f_bus has 0 drivers"),
+    (PARTS + bus_entry(drivers='["f_cmos", "f_ptl", "f_cmos"]'), "names the driver f_cmos twice"),
+    (PARTS + bus_entry(drivers='["f_cmos", "f_tg"]'), "the driver f_tg of the bus f_bus is no part of the block"),
+    (PARTS + bus_entry(output='"G"'), "the part f_cmos has no output G to drive the bus f_bus"),
+    (PARTS + bus_entry(output='["F"]'), "output of the bus f_bus must be the name of a signal"),
+    (PARTS + bus_entry(name='"f_cmos_F"'), "the port f_cmos_F of the top would carry F of the part f_cmos and the "
+                                           "output of the bus f_cmos_F"),
+])
+def test_a_garbled_bus_entry_fails(text, message, tmp_path):
+    with pytest.raises(block.BlockError, match=message):
+        load_text(text, tmp_path)
+
+
+def test_a_bus_name_clash_with_an_enable_or_instance_fails(tmp_path):
+    (tmp_path / "enable.eqn").write_text("INORDER = b_f_cmos;\nOUTORDER = y;\ny = !b_f_cmos;\n")
+    part = f'[[part]]\nname = "f_bus_te"\nequations = "{tmp_path / "enable.eqn"}"\nstyle = "cmos"\n'
+    with pytest.raises(block.BlockError, match="the port f_bus_te_b_f_cmos of the top would carry b_f_cmos of the "
+                                               "part f_bus_te and the enable of f_cmos on the bus f_bus"):
+        load_text(PARTS + part + bus_entry(), tmp_path)
+    part = '[[part]]\nname = "f_bus_driver_f_ptl"\nequations = "tests/cases/bdd/f3_interleaved.eqn"\nstyle = "tg"\n'
+    with pytest.raises(block.BlockError, match="the name f_bus_driver_f_ptl of the top would stand for the "
+                                               "instance of the part f_bus_driver_f_ptl and for the driver of "
+                                               "f_ptl on the bus f_bus"):
+        load_text(PARTS + part + bus_entry(), tmp_path)
+
+
+def test_a_part_named_like_a_port_of_another_is_refused(tmp_path):
+    part = '[[part]]\nname = "f_cmos_a1"\nequations = "tests/cases/bdd/f3_interleaved.eqn"\nstyle = "tg"\n'
+    clash = load_text(PARTS + part, tmp_path)
+    with pytest.raises(block.BlockError, match="the name f_cmos_a1 of the top would stand for the instance of the "
+                                               "part f_cmos_a1 and for a1 of the part f_cmos"):
+        block.top_verilog(clash)
+
+
+@pytest.mark.parametrize("drivers", [("f_cmos", "f_odd"), ("f_odd", "f_cmos")])
+def test_drivers_that_differ_on_one_vector_are_refused(drivers, tmp_path):
+    odd = '[[part]]\nname = "f_odd"\nequations = "tests/cases/block/f3_one_vector.eqn"\nstyle = "tg"\n'
+    with pytest.raises(block.BlockError, match=f"the drivers {drivers[0]} and {drivers[1]} of the bus f_bus differ "
+                                               "in F at a1=1 b1=0 a2=1 b2=0 a3=1 b3=0$"):
+        load_text(PARTS + odd + bus_entry(drivers=f'["{drivers[0]}", "{drivers[1]}"]'), tmp_path)
+
+
+def test_drivers_that_read_other_inputs_are_refused(tmp_path):
+    renamed = '[[part]]\nname = "f_renamed"\nequations = "tests/cases/block/f3_renamed.eqn"\nstyle = "tg"\n'
+    with pytest.raises(block.BlockError, match="the drivers f_cmos and f_renamed of the bus f_bus read different "
+                                               "inputs"):
+        load_text(PARTS + renamed + bus_entry(drivers='["f_cmos", "f_renamed"]'), tmp_path)
+
+
+@pytest.mark.parametrize("inputs, refused", [(16, False), (17, True)])
+def test_drivers_of_more_than_16_inputs_are_refused(inputs, refused, tmp_path):
+    parts = "".join(f'[[part]]\nname = "p{i}"\nequations = "tests/cases/block/parity{inputs}.eqn"\nstyle = "cmos"\n'
+                    for i in (1, 2))
+    text = 'name = "b"\n' + parts + bus_entry(drivers='["p1", "p2"]')
+    if refused:
+        with pytest.raises(block.BlockError, match="read 17 inputs, over the 16 whose every vector"):
+            load_text(text, tmp_path)
+    else:
+        assert load_text(text, tmp_path).buses[0].drivers == ["p1", "p2"]
+
+
+def test_a_missing_or_garbled_driver_equation_fails(tmp_path):
+    (tmp_path / "garbled.eqn").write_text("INORDER = a1;\nOUTORDER = F;\nF = a1 *;\n")
+    for equations, message in ((tmp_path / "absent.eqn", "absent.eqn"), (tmp_path / "garbled.eqn", "garbled.eqn")):
+        part = f'[[part]]\nname = "f_bad"\nequations = "{equations}"\nstyle = "tg"\n'
+        with pytest.raises(block.BlockError, match=message):
+            load_text(PARTS + part + bus_entry(drivers='["f_cmos", "f_bad"]'), tmp_path)

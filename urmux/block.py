@@ -9,7 +9,7 @@ import re
 import subprocess
 import sys
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 from urmux import cli, taps
 from urmux import template as t
@@ -41,13 +41,31 @@ class Part:
 
 
 @dataclass
+class Bus:
+    name: str
+    drivers: list
+    output: str
+
+    def enable(self, driver):
+        return f"{self.name}_te_b_{driver}"
+
+    def instance(self, driver):
+        return f"{self.name}_driver_{driver}"
+
+
+@dataclass
 class Block:
     name: str
     parts: list
+    buses: list = field(default_factory=list)
 
 
 # options of a part, passed to urmux map
 OPTIONS = {"simplify": bool, "strong_roots": bool, "buffer_selects": int}
+# the tri-state driver of every bus
+BUS_CELL = "urmux_ebufn_2"
+# the most inputs whose every vector a bus is compared and simulated on
+MAX_BUS_INPUTS = 16
 
 
 def load(path, root=ROOT):
@@ -59,9 +77,11 @@ def load(path, root=ROOT):
         raise BlockError(f"{path}: {error.strerror}") from None
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise BlockError(f"{path}: {error}") from None
-    unknown = set(data) - {"name", "part"}
+    unknown = set(data) - {"name", "part", "bus"}
     if unknown or not isinstance(data.get("name"), str) or not data.get("part"):
-        raise BlockError(f"{path}: needs a name and [[part]] entries, and nothing else")
+        raise BlockError(f"{path}: needs a name and [[part]] entries, may have [[bus]] entries, and nothing else")
+    if not isinstance(data.get("bus", []), list) or not all(isinstance(entry, dict) for entry in data.get("bus", [])):
+        raise BlockError(f"{path}: bus must be [[bus]] entries")
     check_name(data["name"], f"{path}: the block's name")
     parts = []
     for number, entry in enumerate(data["part"], 1):
@@ -79,14 +99,107 @@ def load(path, root=ROOT):
         parts.append(Part(entry["name"], root / entry["equations"], entry["style"],
                           entry.get("simplify", False), entry.get("strong_roots", False),
                           entry.get("buffer_selects", 0)))
-    names = [part.name for part in parts] + [data["name"]]
+    buses = [read_bus(entry, number, path) for number, entry in enumerate(data.get("bus", []), 1)]
+    names = [part.name for part in parts] + [bus.name for bus in buses] + [data["name"]]
     if len(set(names)) != len(names):
-        raise BlockError(f"{path}: two parts, or a part and the block, have the same name")
-    return Block(data["name"], parts)
+        raise BlockError(f"{path}: two parts or buses, or one of them and the block, have the same name")
+    block = Block(data["name"], parts, buses)
+    if buses:
+        equations = {part.name: part.read() for part in parts}
+        for bus in buses:
+            check_bus(bus, block, equations, path)
+        check_ports(block, equations)
+    return block
+
+
+def read_bus(entry, number, path):
+    """One [[bus]] entry, checked on its own."""
+    if set(entry) != {"name", "drivers", "output"}:
+        raise BlockError(f"{path}: bus {number} needs name, drivers and output, and nothing else")
+    if not isinstance(entry["name"], str):
+        raise BlockError(f"{path}: the name of bus {number} must be a string")
+    check_name(entry["name"], f"{path}: the bus's name")
+    name, drivers, output = entry["name"], entry["drivers"], entry["output"]
+    if not isinstance(drivers, list) or not all(isinstance(driver, str) for driver in drivers):
+        raise BlockError(f"{path}: the drivers of the bus {name} must be a list of part names")
+    if len(drivers) < 2:
+        raise BlockError(f"{path}: the bus {name} has {len(drivers)} drivers, and a bus needs at least two")
+    if len(set(drivers)) != len(drivers):
+        twice = next(driver for driver in drivers if drivers.count(driver) > 1)
+        raise BlockError(f"{path}: the bus {name} names the driver {twice} twice")
+    if not isinstance(output, str):
+        raise BlockError(f"{path}: the output of the bus {name} must be the name of a signal")
+    return Bus(name, drivers, output)
+
+
+def check_bus(bus, block, equations, path):
+    """Refuse a bus whose drivers are no parts, lack the output or compute different functions."""
+    names = {part.name for part in block.parts}
+    for driver in bus.drivers:
+        if driver not in names:
+            raise BlockError(f"{path}: the driver {driver} of the bus {bus.name} is no part of the block")
+        if bus.output not in equations[driver].outputs:
+            raise BlockError(f"{path}: the part {driver} has no output {bus.output} to drive the bus {bus.name}")
+    first = bus.drivers[0]
+    order = equations[first].inputs
+    if len(order) > MAX_BUS_INPUTS:
+        raise BlockError(f"{path}: the drivers of the bus {bus.name} read {len(order)} inputs, over the "
+                         f"{MAX_BUS_INPUTS} whose every vector is compared and simulated")
+    wanted = truth_table(equations[first], bus.output, order)
+    for driver in bus.drivers[1:]:
+        if set(equations[driver].inputs) != set(order):
+            raise BlockError(f"{path}: the drivers {first} and {driver} of the bus {bus.name} read different "
+                             f"inputs ({' '.join(order)} against {' '.join(equations[driver].inputs)})")
+        table = truth_table(equations[driver], bus.output, order)
+        if table != wanted:
+            vector = ((table ^ wanted) & -(table ^ wanted)).bit_length() - 1
+            values = " ".join(f"{name}={vector >> (len(order) - 1 - i) & 1}" for i, name in enumerate(order))
+            raise BlockError(f"{path}: the drivers {first} and {driver} of the bus {bus.name} differ in "
+                             f"{bus.output} at {values}")
+
+
+def truth_table(equations, output, order):
+    """The output's value on every input vector as the bits of one integer.
+
+    Bit v holds the value at vector v, whose first input is its highest bit, as the bench drives it.
+    """
+    width = 1 << len(order)
+    full = (1 << width) - 1
+    known = {}
+    for i, name in enumerate(order):
+        period = 1 << (len(order) - 1 - i)
+        pattern, span = ((1 << period) - 1) << period, 2 * period
+        while span < width:
+            pattern |= pattern << span
+            span *= 2
+        known[name] = pattern
+
+    # resolve each defined signal once
+    def value(name):
+        if name not in known:
+            for used in eqn.variables(equations.definitions[name]):
+                value(used)
+            known[name] = table_of(equations.definitions[name])
+        return known[name]
+
+    def table_of(expression):
+        kind = expression[0]
+        if kind == "var":
+            return known[expression[1]]
+        if kind == "const":
+            return full if expression[1] else 0
+        if kind == "not":
+            return full ^ table_of(expression[1])
+        a, b = table_of(expression[1]), table_of(expression[2])
+        return {"and": a & b, "or": a | b, "xor": a ^ b}[kind]
+
+    return value(output)
 
 
 def check_name(name, what):
     """Refuse a module name that is no plain Verilog name, a reserved word or a cell's name."""
+    if name == BUS_CELL:
+        raise BlockError(f"{what} {name!r} is the name of a cell that the netlists instantiate")
     try:
         netlist.check_module(name)
     except eqn.EqnError as error:
@@ -94,15 +207,25 @@ def check_name(name, what):
 
 
 def check_ports(block, equations):
-    """Refuse a block whose parts would bring two signals out under one port name."""
-    owner = {}
+    """Refuse a block whose top would use one name for two ports, instances or a port and an instance."""
+    owner, ports = {}, set()
+    named = [(part.name, f"the instance of the part {part.name}", False) for part in block.parts]
     for part in block.parts:
         for signal in equations[part.name].inputs + equations[part.name].outputs:
-            name = f"{part.name}_{signal}"
-            if name in owner:
-                raise BlockError(f"the port {name} of the top would carry {owner[name]} and "
-                                 f"{signal} of the part {part.name}")
-            owner[name] = f"{signal} of the part {part.name}"
+            named.append((f"{part.name}_{signal}", f"{signal} of the part {part.name}", True))
+    for bus in block.buses:
+        for driver in bus.drivers:
+            named.append((bus.enable(driver), f"the enable of {driver} on the bus {bus.name}", True))
+            named.append((bus.instance(driver), f"the driver of {driver} on the bus {bus.name}", False))
+        named.append((bus.name, f"the output of the bus {bus.name}", True))
+    for name, what, is_port in named:
+        if name in owner:
+            if is_port and name in ports:
+                raise BlockError(f"the port {name} of the top would carry {owner[name]} and {what}")
+            raise BlockError(f"the name {name} of the top would stand for {owner[name]} and for {what}")
+        owner[name] = what
+        if is_port:
+            ports.add(name)
 
 
 def port(part, signal):
@@ -122,6 +245,12 @@ def top_verilog(block):
                 ports.append((direction, port(part.name, signal)))
                 inner.append(f".{netlist.vname(signal)}({port(part.name, signal)})")
         body.append(f"  {part.name} {part.name} ({', '.join(inner)});")
+    for bus in block.buses:
+        for driver in bus.drivers:
+            ports.append(("input", bus.enable(driver)))
+            body.append(f"  {BUS_CELL} {bus.instance(driver)} (.A({port(driver, bus.output)}), "
+                        f".TE_B({bus.enable(driver)}), .Z({bus.name}));")
+        ports.append(("output", bus.name))
     lines = [f"module {block.name} ({', '.join(name for _, name in ports)});"]
     lines += [f"  {direction} {name};" for direction, name in ports]
     return "\n".join(lines + body + ["endmodule"]) + "\n"
@@ -236,7 +365,7 @@ def style_faults(block, counts, footprint):
 
 
 def wrapper(block, part, equations):
-    """A module with the part's own ports around the routed top, other inputs held at 0."""
+    """A module with the part's own ports around the routed top, other inputs held at 0 and every bus off."""
     connections = []
     for other in block.parts:
         theirs = equations[other.name]
@@ -246,6 +375,8 @@ def wrapper(block, part, equations):
         for signal in theirs.outputs:
             net = netlist.vname(signal) if other is part else ""
             connections.append(f".{port(other.name, signal)}({net})")
+    for bus in block.buses:
+        connections += [f".{bus.enable(driver)}(1'b1)" for driver in bus.drivers] + [f".{bus.name}()"]
     mine = equations[part.name]
     names = [netlist.vname(n) for n in mine.inputs + mine.outputs]
     lines = [f"module view_{part.name} ({', '.join(names)});"]
@@ -283,8 +414,119 @@ def simulate_parts(block, routed, workdir, vectors=None):
     return results
 
 
+def bus_bench(block, bus, equations, modules):
+    """A bench that runs every vector of the drivers' inputs under each driver alone and under none.
+
+    Every driver part reads the same vector, other parts' inputs are held at 0 and other buses
+    are off. With a driver on, the bus must equal the drivers' output; with none on, it must read
+    neither 0 nor 1. Each state prints its own count.
+    """
+    eq = equations[bus.drivers[0]]
+    order = eq.inputs
+    n, k = len(order), len(bus.drivers)
+    golden = netlist.fresh_name(f"reference_{bus.name}", {block.name, *modules})
+    top = netlist.fresh_name("bench", {block.name, golden, *modules})
+    connections = []
+    for part in block.parts:
+        for signal in equations[part.name].inputs:
+            net = f"vector[{n - 1 - order.index(signal)}]" if part.name in bus.drivers else "1'b0"
+            connections.append(f".{port(part.name, signal)}({net})")
+        connections += [f".{port(part.name, signal)}()" for signal in equations[part.name].outputs]
+    for other in block.buses:
+        if other is bus:
+            connections += [f".{bus.enable(driver)}(disabled[{i}])" for i, driver in enumerate(bus.drivers)]
+            connections.append(f".{bus.name}(got)")
+        else:
+            connections += [f".{other.enable(driver)}(1'b1)" for driver in other.drivers] + [f".{other.name}()"]
+    reference = [f".{netlist.vname(signal)}(vector[{n - 1 - i}])" for i, signal in enumerate(order)]
+    reference.append(f".{netlist.vname(bus.output)}(want)")
+    lines = simulate.reference(eq, golden) + [
+        "",
+        "`timescale 1ns/1ps",
+        f"module {top};",
+        f"  reg [{n - 1}:0] vector;",
+        f"  reg [0:{k - 1}] disabled;",
+        "  wire got, want;",
+        "  integer mismatches, checked;",
+        f"  {block.name} dut ({', '.join(connections)});",
+        f"  {golden} golden ({', '.join(reference)});",
+        "  task sweep;",
+        "    input integer state;",
+        "    input floating;",
+        "    begin",
+        "      mismatches = 0;",
+        "      checked = 0;",
+        f"      for (vector = 0; checked < {2 ** n}; vector = vector + 1) begin",
+        f"        #{simulate.PERIOD_NS - 1};",
+        "        if (floating ? (got === 1'b0 || got === 1'b1) : (got !== want)) begin",
+        "          mismatches = mismatches + 1;",
+        "          if (mismatches <= 10)",
+        '            $display("state %0d, mismatch at %b: got %b, want %b", state, vector, got, '
+        "floating ? 1'bz : want);",
+        "        end",
+        "        checked = checked + 1;",
+        "        #1;",
+        "      end",
+        '      $display("state %0d: checked %0d vectors, %0d mismatches", state, checked, mismatches);',
+        "    end",
+        "  endtask",
+        "  initial begin",
+    ]
+    for state in range(k + 1):
+        bits = "".join("0" if i == state else "1" for i in range(k))
+        lines += [f"    disabled = {k}'b{bits};", f"    sweep({state}, {int(state == k)});"]
+    lines += ["    $finish;", "  end", "endmodule"]
+    return "\n".join(lines) + "\n"
+
+
+def bus_models(block):
+    """The Verilog models of every part's style and of the library's own cells, each once."""
+    files = []
+    for style in [part.style for part in block.parts] + ["cmos"]:
+        files += [model for model in simulate.models(style) if model not in files]
+    return files
+
+
+def simulate_buses(block, routed, workdir):
+    """Run every bus of the routed netlist under each legal enable state; return (bus, driver, checked, wrong).
+
+    Driver is the part whose driver is on, or None for the state with every driver off. A state
+    that the simulation did not finish is missing from the result.
+    """
+    routed = pathlib.Path(routed)
+    try:
+        text = routed.read_text()
+    except OSError as error:
+        raise BlockError(f"{routed}: {error.strerror}") from None
+    modules = set(re.findall(r"^\s*module\s+([A-Za-z_][\w$]*)", text, re.M))
+    equations = {part.name: part.read() for part in block.parts}
+    results = []
+    for bus in block.buses:
+        # a dot keeps the folder apart from every part's
+        folder = (pathlib.Path(workdir) / f"{bus.name}.bus").resolve()
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "bench.v").write_text(bus_bench(block, bus, equations, modules))
+        try:
+            result = simulate.execute([folder / "bench.v", routed, *bus_models(block)], folder)
+        except simulate.SimulationError as error:
+            raise BlockError(f"bus {bus.name}: {error}") from None
+        states = {int(state): (int(checked), int(wrong)) for state, checked, wrong in
+                  re.findall(r"^state (\d+): checked (\d+) vectors, (\d+) mismatches$", result.stdout, re.M)}
+        for line in re.findall(r"^state \d+, mismatch .*$", result.stdout, re.M):
+            print(f"bus {bus.name}: {line}")
+        if result.returncode:
+            raise BlockError(f"bus {bus.name}: the simulation ended with status {result.returncode}: "
+                             f"{result.stdout[-400:]} {result.stderr[-400:]}")
+        for state, driver in enumerate(bus.drivers + [None]):
+            if state in states:
+                checked, wrong = states[state]
+                print(f"bus {bus.name} {bus_state(driver)}: {checked} vectors, {wrong} mismatches")
+                results.append((bus.name, driver, checked, wrong))
+    return results
+
+
 def check(block, routed, liberty, workdir, odb=None):
-    """Count the masters per part, simulate every part and measure the taps; return the faults."""
+    """Count the masters per part, simulate every part and bus and measure the taps; return the faults."""
     try:
         text = pathlib.Path(routed).read_text()
     except OSError as error:
@@ -299,12 +541,38 @@ def check(block, routed, liberty, workdir, odb=None):
         expected = 2 ** len(next(p for p in block.parts if p.name == part).read().inputs)
         if checked != expected or wrong:
             faults.append(f"{part}: {checked} of {expected} vectors checked, {wrong} mismatches")
+    faults += bus_faults(block, counts, simulate_buses(block, routed, workdir))
     if odb is not None:
         distance, row = tap_distance(odb)
         print(f"farthest point of a row from a tap in it: {distance:.2f} um ({row})")
         if distance > t.TAP_DISTANCE_UM:
             faults.append(f"row {row} reaches {distance:.2f} um from a tap, over {t.TAP_DISTANCE_UM} um")
     return faults
+
+
+def bus_faults(block, counts, results):
+    """Faults of the buses: a driver count other than the bus entries', a state not run or a mismatch."""
+    faults = []
+    drivers = sum(len(bus.drivers) for bus in block.buses)
+    placed = sum(counter[BUS_CELL] for counter in counts.values())
+    if placed != drivers:
+        faults.append(f"the block holds {placed} x {BUS_CELL}, and its buses have {drivers} drivers")
+    run = {(bus, driver): (checked, wrong) for bus, driver, checked, wrong in results}
+    for bus in block.buses:
+        expected = 2 ** len(next(part for part in block.parts if part.name == bus.drivers[0]).read().inputs)
+        for driver in bus.drivers + [None]:
+            if (bus.name, driver) not in run:
+                faults.append(f"bus {bus.name} {bus_state(driver)}: not simulated")
+                continue
+            checked, wrong = run[bus.name, driver]
+            if checked != expected or wrong:
+                faults.append(f"bus {bus.name} {bus_state(driver)}: {checked} of {expected} vectors checked, "
+                              f"{wrong} mismatches")
+    return faults
+
+
+def bus_state(driver):
+    return f"driven by {driver}" if driver else "with every driver off"
 
 
 def read_json(path):
@@ -418,7 +686,7 @@ def main(argv=None):
     one = commands.add_parser("netlists", help="map every part and write the top")
     one.add_argument("block")
     one.add_argument("--out", required=True)
-    two = commands.add_parser("check", help="count masters per style and simulate the routed netlist")
+    two = commands.add_parser("check", help="count masters per style and simulate every part and bus")
     two.add_argument("block")
     two.add_argument("--netlist", required=True)
     two.add_argument("--lib", default=str(ROOT / "lib/urmux_typ_1p20V_25C.lib"))

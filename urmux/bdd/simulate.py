@@ -37,11 +37,6 @@ def testbench(eq, module, count=None, modules=()):
     taken = {module, *modules}
     golden = fresh_name(f"reference_{module}", taken)
     top = fresh_name("bench", taken)
-    reference = [f"module {golden} ({', '.join(vname(p) for p in eq.inputs + eq.outputs)});"]
-    reference += [f"  input {vname(p)};" for p in eq.inputs] + [f"  output {vname(p)};" for p in eq.outputs]
-    reference += [f"  wire {vname(p)};" for p in eq.definitions if p not in eq.outputs]
-    reference += [f"  assign {vname(p)} = {verilog_expression(e, vname)};" for p, e in eq.definitions.items()]
-    reference.append("endmodule")
     bench = [
         "`timescale 1ns/1ps",
         f"module {top};",
@@ -72,7 +67,29 @@ def testbench(eq, module, count=None, modules=()):
         "  end",
         "endmodule",
     ]
-    return "\n".join(reference + [""] + bench) + "\n"
+    return "\n".join(reference(eq, golden) + [""] + bench) + "\n"
+
+
+def reference(eq, golden):
+    """Lines of a module named golden that computes the equations."""
+    lines = [f"module {golden} ({', '.join(vname(p) for p in eq.inputs + eq.outputs)});"]
+    lines += [f"  input {vname(p)};" for p in eq.inputs] + [f"  output {vname(p)};" for p in eq.outputs]
+    lines += [f"  wire {vname(p)};" for p in eq.definitions if p not in eq.outputs]
+    lines += [f"  assign {vname(p)} = {verilog_expression(e, vname)};" for p, e in eq.definitions.items()]
+    return lines + ["endmodule"]
+
+
+def execute(files, workdir):
+    """Build the files with iverilog and run them in workdir; return what vvp printed and its status."""
+    for tool in ("iverilog", "vvp"):
+        if shutil.which(tool) is None:
+            raise SimulationError(f"{tool} is not on PATH")
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(workdir / "sim"), *map(str, files)],
+                           capture_output=True, text=True)
+    if build.returncode:
+        raise SimulationError(f"iverilog failed: {build.stderr.strip()[:600]}")
+    return subprocess.run(["vvp", "-n", str(workdir / "sim")], capture_output=True, text=True, timeout=600,
+                          cwd=workdir)
 
 
 def run(eq, netlist, workdir, style=None, module=None, vectors=None):
@@ -80,9 +97,6 @@ def run(eq, netlist, workdir, style=None, module=None, vectors=None):
 
     Vectors, if given, are dicts of input values, and only they are driven.
     """
-    for tool in ("iverilog", "vvp"):
-        if shutil.which(tool) is None:
-            raise SimulationError(f"{tool} is not on PATH")
     text = pathlib.Path(netlist).read_text()
     module = module or re.search(r"^module (\w+)", text, re.M).group(1)
     modules = set(re.findall(r"^\s*module\s+([A-Za-z_][\w$]*)", text, re.M))
@@ -99,13 +113,7 @@ def run(eq, netlist, workdir, style=None, module=None, vectors=None):
             rows.append("".join(str(values[name]) for name in eq.inputs))
         (workdir / "vectors.mem").write_text("\n".join(rows) + "\n")
     (workdir / "bench.v").write_text(testbench(eq, module, len(vectors) if vectors else None, modules))
-    files = [str(workdir / "bench.v"), str(netlist)] + [str(m) for m in models(style)]
-    build = subprocess.run(["iverilog", "-g2012", "-o", str(workdir / "sim"), *files],
-                           capture_output=True, text=True)
-    if build.returncode:
-        raise SimulationError(f"iverilog failed: {build.stderr.strip()[:600]}")
-    result = subprocess.run(["vvp", "-n", str(workdir / "sim")], capture_output=True, text=True, timeout=600,
-                            cwd=workdir)
+    result = execute([workdir / "bench.v", netlist, *models(style)], workdir)
     match = re.search(r"checked (\d+) vectors, (\d+) mismatches", result.stdout)
     if result.returncode or not match:
         raise SimulationError(f"the simulation printed no result: {result.stdout[-400:]} {result.stderr[-400:]}")

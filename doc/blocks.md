@@ -116,6 +116,45 @@ netlist in Icarus Verilog against its equations, and fails when a point of a row
 `routed` check of `signoff/central.toml` and `signoff/urmux.toml`, which demand that the block use
 every cell that they list (sections The block `bdd_central` and The block `bdd_demo`).
 
+### Shared output buses
+
+Parts that compute the same function can drive one shared output of the top through tri-state
+buffers. A `[[bus]]` entry of the block file names the bus, its driver parts and the output of
+those parts that it carries, as in `flow/bdd_demo/block.toml`:
+
+```
+[[bus]]
+name = "f_bus"
+drivers = ["f_cmos", "f_ptl", "f_tg"]
+output = "F"
+```
+
+`python -m urmux.block netlists` then places one `urmux_ebufn_2` per driver in the top module
+(`f_bus_driver_f_cmos` for the part `f_cmos`), with its A on the part's output port and its Z on
+the bus. The parts keep their own ports, and the top gains these ports:
+
+| Port | Direction | Function |
+|---|---|---|
+| `f_bus` | output | the bus, driven by the one driver that is enabled and floating when none is |
+| `f_bus_te_b_f_cmos` | input | TE_B of the driver of `f_cmos`, low to enable it (one such input per driver) |
+
+Only one driver may be enabled at a time. The drivers must drive the same value, so the block file
+is refused unless every driver part has the output, reads the same inputs (in any order) and
+computes the same function of them on every input vector. A bus needs at least two drivers, and
+its drivers may read at most 16 inputs, because every vector is compared and simulated. A bus name
+that is no plain Verilog name, or a port or instance name of the top that something else already
+uses, is refused as well.
+
+`python -m urmux.block check` simulates every bus of the routed netlist in every enable state that
+the rule allows, each driver enabled alone and none enabled. In each state it runs every input
+vector of the drivers' equations, with the same vector on the inputs of every driver part, the
+inputs of the other parts held at 0 and every other bus disabled. With a driver enabled, the bus
+must equal the equations' output. With none enabled, it must read neither 0 nor 1 (z, or x behind
+a port buffer). The command prints the vectors and mismatches of each state, and it fails on a
+mismatch, on a state that was not simulated, and when the block's count of `urmux_ebufn_2` differs
+from the number of drivers in its bus entries. Every driver is disabled while the parts themselves
+are simulated.
+
 ## Floorplan
 
 Give the die and the core explicitly, and place the core's lower left corner a whole number of
@@ -225,6 +264,10 @@ The core is 12 rows of 130 sites (62.40 by 55.44 um) in a die of 102.72 by 101.6
 buffering is on, so the platform puts a `urmux_buf_2` on every port that does not already drive a
 single buffer. The six inputs whose only load is a select-line buffer keep it as their port
 buffer, so the block has 43 port buffers for its 49 ports. The core was not grown for `f_tg`.
+
+The three parts of F drive the shared output `f_bus` through three `urmux_ebufn_2` cells, which add
+the inputs `f_bus_te_b_f_cmos`, `f_bus_te_b_f_ptl` and `f_bus_te_b_f_tg` and the output `f_bus` to
+the top (section Shared output buses). The figures below were measured before the bus was added.
 
 The design configuration turns timing-driven global placement off (`GPL_TIMING_DRIVEN = 0`).
 With it on, global placement starts by removing every buffer of the netlist, and a first run lost
