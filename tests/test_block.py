@@ -85,9 +85,9 @@ def test_one_mux_outside_the_parts_fails():
 
 
 def test_a_master_without_liberty_fails():
-    placed = block.instances((CASES / "f_pair_routed.v").read_text()) + [("urmux_ebufn_2", "f_cmos/u9")]
+    placed = block.instances((CASES / "f_pair_routed.v").read_text()) + [("urmux_mux4ptl_1", "f_cmos/u9")]
     faults = block.style_faults(pair(), block.count_masters(pair(), placed), block.footprints(LIBERTY))
-    assert faults == ["f_cmos: 1 x urmux_ebufn_2, which has no Liberty cell_footprint"]
+    assert faults == ["f_cmos: 1 x urmux_mux4ptl_1, which has no Liberty cell_footprint"]
 
 
 def test_a_style_missing_from_the_liberty_fails(tmp_path):
