@@ -43,16 +43,20 @@ def test_disable_delay_of_a_heavy_load_is_the_pull_resistor_rc(tmp_path):
         deck = spice.disable_deck("disable by hand", corner, netlist, run.ports_of(netlist, NAME), cell, arc, side,
                                   points, rising)
         text = spice.run(deck, tmp_path / ("rise" if rising else "fall"))
-        raw = spice.parse_points(text, len(points), 2)
+        raw = spice.parse_points(text, len(points), 3)
         found[rising] = [spice.disable_figures(v, s, c, corner["vdd"], rising) for v, (s, c) in zip(raw, points)]
-    # Z moves 10% of VDD towards the other rail through 10 kOhm into the load and the pin
+    # Z moves 10% of VDD towards the other rail through 10 kOhm into the load and the pin, and
+    # from 20% to 80% of its way in RC ln 4
     for index, (slew, load) in enumerate(points):
         capacitance = load * 1e-12 + z_capacitance_pf() * 1e-12
         hand = spice.PULL_OHM * capacitance * math.log(1 / (1 - spice.DISABLE_SHARE)) * 1e9
+        slew_by_hand = spice.PULL_OHM * capacitance * math.log(4) * 1e9
         for rising in (True, False):
-            delay = found[rising][index]["delay"]
-            print(f"{load} pF, {'rise' if rising else 'fall'}: {delay:.4f} ns against {hand:.4f} ns by hand")
+            delay, transition = found[rising][index]["delay"], found[rising][index]["transition"]
+            print(f"{load} pF, {'rise' if rising else 'fall'}: {delay:.4f} ns against {hand:.4f} ns by hand, "
+                  f"slew {transition:.4f} ns against {slew_by_hand:.4f} ns")
             assert hand <= delay < 1.15 * hand
+            assert transition == pytest.approx(slew_by_hand, rel=0.05)
 
 
 def test_the_held_level_is_refused_just_past_its_bound():
@@ -60,14 +64,16 @@ def test_the_held_level_is_refused_just_past_its_bound():
     bound = spice.DISABLE_SHARE * vdd
     for rising, rail in ((True, 0.0), (False, vdd)):
         inward = 1 if rising else -1
-        assert spice.disable_figures([1e-10, rail + inward * (bound - 0.001)], 0.0966, 0.001, vdd, rising)
+        assert spice.disable_figures([1e-10, 4e-11, rail + inward * (bound - 0.001)], 0.0966, 0.001, vdd, rising)
         with pytest.raises(spice.SpiceError, match="held at"):
-            spice.disable_figures([1e-10, rail + inward * (bound + 0.001)], 0.0966, 0.001, vdd, rising)
+            spice.disable_figures([1e-10, 4e-11, rail + inward * (bound + 0.001)], 0.0966, 0.001, vdd, rising)
     # an output held at the other rail is refused in either direction
     with pytest.raises(spice.SpiceError):
-        spice.disable_figures([1e-10, vdd], 0.0966, 0.001, vdd, True)
+        spice.disable_figures([1e-10, 4e-11, vdd], 0.0966, 0.001, vdd, True)
     with pytest.raises(spice.SpiceError):
-        spice.disable_figures([1e-10, 0.0], 0.0966, 0.001, vdd, False)
+        spice.disable_figures([1e-10, 4e-11, 0.0], 0.0966, 0.001, vdd, False)
+    with pytest.raises(spice.SpiceError, match="slew"):
+        spice.disable_figures([1e-10, 0.0, 0.0], 0.0966, 0.001, vdd, True)
 
 
 def test_enable_figures_take_the_load_off_a_rising_edge_only():
@@ -85,8 +91,9 @@ def test_enable_figures_take_the_load_off_a_rising_edge_only():
 @pytest.mark.parametrize("text, count, fields, message", [
     ("point 0 1e-10 5e-11 -2e-14\n", 1, 4, "garbled"),
     ("point 0 1e-10 $&t1 -2e-14 0\n", 1, 4, "garbled"),
-    ("point 0 1e-10 0.5\n", 2, 2, "no result for points \\[1\\]"),
-    ("", 1, 2, "no result"),
+    ("point 0 1e-10 4e-11 0.5\n", 2, 3, "no result for points \\[1\\]"),
+    ("point 0 1e-10 0.5\n", 1, 3, "garbled"),
+    ("", 1, 3, "no result"),
 ])
 def test_garbled_three_state_runs_fail(text, count, fields, message):
     with pytest.raises(spice.SpiceError, match=message):
@@ -99,9 +106,9 @@ def result_tables():
     table = [[0.1] * 5 for _ in range(5)]
     tables = {}
     for arc in CELLS[NAME].arcs:
-        kinds = ["cell_rise", "cell_fall"]
+        kinds = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
         if arc.timing != "three_state_disable":
-            kinds += ["rise_transition", "fall_transition", "rise_power", "fall_power"]
+            kinds += ["rise_power", "fall_power"]
         tables[arc.key] = {kind: table for kind in kinds}
     return {"tables": tables, "capacitance": {"A": (0.003, 0.003), "TE_B": (0.006, 0.006), "Z": (0.0028, 0.0027)},
             "leakage": []}
@@ -114,8 +121,8 @@ def test_the_liberty_group_states_the_three_state_pin_and_arcs():
     assert 'three_state : "TE_B";' in z and "capacitance : 0.0028;" in z
     assert "timing_type : three_state_enable;" in z and "timing_type : three_state_disable;" in z
     disable = z[z.index("three_state_disable"):]
-    disable = disable[:disable.index("      }")]
-    assert "cell_rise" in disable and "rise_transition" not in disable
+    disable = disable[:disable.index("internal_power")]
+    assert "cell_rise" in disable and "rise_transition" in disable and "rise_power" not in disable
     # internal power of the data and enable arcs only
     assert z.count("internal_power ()") == 2
 

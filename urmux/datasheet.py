@@ -58,8 +58,8 @@ CIRCUIT = {
 DISABLE_METHOD = ("The disable delay runs from TE_B crossing half VDD to Z moving 10% of VDD from the rail it "
                   "was driven to, with 10 kOhm from Z to the other rail beside the load. The resistor's far end "
                   "steps from the driven rail to the other one as TE_B crosses half VDD, so that the driver "
-                  "holds Z at its rail before the edge. The disable arcs have no slew tables. The enable delay "
-                  "starts with Z at the other rail. The kit's figures come from its own Liberty, whose method "
+                  "holds Z at its rail before the edge. The disable slew is Z's 20% to 80% time on its way "
+                  "through the resistor. The enable delay starts with Z at the other rail. The kit's figures come from its own Liberty, whose method "
                   "is not stated.")
 
 

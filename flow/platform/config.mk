@@ -26,6 +26,9 @@ export SKIP_REPAIR_TIE_FANOUT = 1
 export MATCH_CELL_FOOTPRINT = 1
 export PRE_GLOBAL_ROUTE_TCL ?= $(PLATFORM_DIR)/grt_hook.tcl
 
+# Dead-logic elimination keeps every three-state driver of a shared bus.
+export PRE_FLOORPLAN_TCL ?= $(PLATFORM_DIR)/floorplan_hook.tcl
+
 # The repair steps find the buffer in the Liberty file. Synthesis is told it here.
 export MIN_BUF_CELL_AND_PORTS = urmux_buf_2 A Y
 export ABC_DRIVER_CELL = urmux_buf_2

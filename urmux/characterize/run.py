@@ -189,8 +189,8 @@ class Corner:
         for edge in ("rise", "fall"):
             points = tables[self.key(name, "three_state", arc.key, edge)]
             out[f"cell_{edge}"] = grid_table(points, "delay")
+            out[f"{edge}_transition"] = grid_table(points, "transition")
             if arc.timing == "three_state_enable":
-                out[f"{edge}_transition"] = grid_table(points, "transition")
                 out[f"{edge}_power"] = grid_table(points, "power")
         return out
 
@@ -199,7 +199,7 @@ class Corner:
         cell, corner = CELLS[name], self.corner
         edge = "rise" if rising else "fall"
         make, read, fields = ((spice.enable_deck, spice.enable_figures, 4) if arc.timing == "three_state_enable"
-                              else (spice.disable_deck, spice.disable_figures, 2))
+                              else (spice.disable_deck, spice.disable_figures, 3))
         deck = make(f"{name} {arc.key} {edge} table, {corner['name']}", corner, self.netlists[name],
                     self.ports[name], cell, arc, side, GRID, rising)
 

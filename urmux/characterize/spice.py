@@ -182,11 +182,12 @@ def enable_figures(values, slew, load, vdd, rising):
 
 def disable_deck(title, corner, netlist, ports, cell, arc, side, points, rising, reference=False):
     """TE_B rises and a resistor pulls the output towards the other rail: rising is the output
-    leaving a low level."""
+    leaving a low level. The window's settling time is at least three times the resistor's time
+    constant with the heaviest load, so the output passes 80% of its way."""
     vdd = corner["vdd"]
     pin, out = arc.pin.lower(), arc.output.lower()
     edge = "rise" if rising else "fall"
-    mid = 0.5 * vdd
+    mid, low, high = 0.5 * vdd, 0.2 * vdd, 0.8 * vdd
     rail, other = (0, vdd) if rising else (vdd, 0)
     lines = [header(title, corner, netlist)]
     lines += sources(cell.inputs, side, vdd, moving=arc.pin)
@@ -207,20 +208,25 @@ def disable_deck(title, corner, netlist, ports, cell, arc, side, points, rising,
             tran(second, slew, reference),
             f"meas tran held find v({out}) at={first}e-9",
             f"meas tran d1 trig v({pin}) val={mid} rise=1 targ v({out}) val={target:.6g} {edge}=1",
-            f'echo "point {index} $&d1 $&held"',
+            f"meas tran t1 trig v({out}) val={low if rising else high} {edge}=1 "
+            f"targ v({out}) val={high if rising else low} {edge}=1",
+            f'echo "point {index} $&d1 $&t1 $&held"',
         ]
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
 def disable_figures(values, slew, load, vdd, rising):
-    """Delay of one disable point, refusing one whose output was not held near its rail."""
-    d1, held = values
+    """Delay and slew of one disable point, refusing one whose output was not held near its rail.
+    The slew is the output's 20% to 80% time on its way through the resistor."""
+    d1, t1, held = values
+    if t1 <= 0:
+        raise SpiceError(f"the disable edge gives an output slew of {t1} s at {slew} ns, {load} pF")
     rail = 0 if rising else vdd
     if abs(held - rail) > DISABLE_SHARE * vdd:
         raise SpiceError(f"the output was held at {held:.4g} V, not within {DISABLE_SHARE:.0%} of VDD of "
                          f"its rail, at {slew} ns, {load} pF")
-    return {"delay": d1 * 1e9, "held": held}
+    return {"delay": d1 * 1e9, "transition": t1 * 1e9, "held": held}
 
 
 POINT = re.compile(r"^point (\d+)((?: \S+)+?)\s*$")

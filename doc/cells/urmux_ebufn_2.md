@@ -25,13 +25,13 @@ Z = A. An inverter makes TE from TE_B and another A_B from A, and a PMOS pair (g
 |---|---|---|---|---|---|---|---|---|
 | tt, 1.20 V, 25 C | A to Z | combinational | positive unate |  | 0.171 | 0.155 | 0.113 | 0.080 |
 | tt, 1.20 V, 25 C | TE_B to Z | three state enable | negative unate |  | 0.112 | 0.120 | 0.112 | 0.080 |
-| tt, 1.20 V, 25 C | TE_B to Z | three state disable | positive unate |  | 0.055 | 0.033 |  |  |
+| tt, 1.20 V, 25 C | TE_B to Z | three state disable | positive unate |  | 0.055 | 0.033 | 0.363 | 0.363 |
 | ss, 1.08 V, 125 C | A to Z | combinational | positive unate |  | 0.250 | 0.227 | 0.175 | 0.131 |
 | ss, 1.08 V, 125 C | TE_B to Z | three state enable | negative unate |  | 0.158 | 0.176 | 0.170 | 0.130 |
-| ss, 1.08 V, 125 C | TE_B to Z | three state disable | positive unate |  | 0.046 | 0.034 |  |  |
+| ss, 1.08 V, 125 C | TE_B to Z | three state disable | positive unate |  | 0.046 | 0.034 | 0.365 | 0.361 |
 | ss, 1.08 V, -40 C | A to Z | combinational | positive unate |  | 0.254 | 0.230 | 0.167 | 0.122 |
 | ss, 1.08 V, -40 C | TE_B to Z | three state enable | negative unate |  | 0.163 | 0.180 | 0.162 | 0.121 |
-| ss, 1.08 V, -40 C | TE_B to Z | three state disable | positive unate |  | 0.059 | 0.035 |  |  |
+| ss, 1.08 V, -40 C | TE_B to Z | three state disable | positive unate |  | 0.059 | 0.035 | 0.364 | 0.358 |
 | kit tt, 1.20 V, 25 C | A to Z | combinational | positive unate |  | 0.155 | 0.137 | 0.095 | 0.061 |
 | kit tt, 1.20 V, 25 C | TE_B to Z | three state disable | positive unate |  | 0.074 | 0.028 | 0.074 | 0.028 |
 | kit tt, 1.20 V, 25 C | TE_B to Z | three state enable | negative unate |  | 0.114 | 0.148 | 0.097 | 0.058 |
@@ -41,7 +41,7 @@ Z = A. An inverter makes TE from TE_B and another A_B from A, and a PMOS pair (g
 
 Slews are 20% to 80%. The kit's X2 and X4 tables have no 23.4 fF index, so their figures are interpolated linearly in load, as a table lookup does.
 
-The enable delay's rise is Z leaving the floating state for a high A, its fall for a low A. The disable delay's rise is Z leaving a low level, its fall Z leaving a high one. The disable delay runs from TE_B crossing half VDD to Z moving 10% of VDD from the rail it was driven to, with 10 kOhm from Z to the other rail beside the load. The resistor's far end steps from the driven rail to the other one as TE_B crosses half VDD, so that the driver holds Z at its rail before the edge. The disable arcs have no slew tables. The enable delay starts with Z at the other rail. The kit's figures come from its own Liberty, whose method is not stated.
+The enable delay's rise is Z leaving the floating state for a high A, its fall for a low A. The disable delay's rise is Z leaving a low level, its fall Z leaving a high one. The disable delay runs from TE_B crossing half VDD to Z moving 10% of VDD from the rail it was driven to, with 10 kOhm from Z to the other rail beside the load. The resistor's far end steps from the driven rail to the other one as TE_B crosses half VDD, so that the driver holds Z at its rail before the edge. The disable slew is Z's 20% to 80% time on its way through the resistor. The enable delay starts with Z at the other rail. The kit's figures come from its own Liberty, whose method is not stated.
 
 ## Leakage (pW)
 
