@@ -438,7 +438,15 @@ marked *not yet covered* waits for the part of the library that it concerns, whi
        settling, and nothing checks it.
      - high
      - A 10 kOhm resistor to the other rail and a hand RC test.
-     - Not yet covered (``plan:cell:urmux_ebufn_2``).
+     - ``tests/test_tristate.py::test_disable_delay_of_a_heavy_load_is_the_pull_resistor_rc``
+       simulates both disable edges of the extracted ``urmux_ebufn_2`` at tt into 0.18 and 0.3 pF
+       and holds each delay between RC ln(1/0.9) and 15% above it and each slew within 5% of RC
+       ln 4, with C the load plus Z's off-state capacitance. A resistor held at the other rail
+       throughout kept Z 0.2 V off its rail before the edge, so its far end steps to the other
+       rail as TE_B crosses half VDD (Cells, section Timing of the tri-state buffer), and the
+       characteriser refuses a point whose Z was held more than 10% of VDD off its rail. The
+       ``arcs`` check of ``signoff run`` simulates the enable arcs and notes that it does not
+       simulate the disable arcs (897 of 897 items at commit a3a59bb).
    * - 20
      - New pass-transistor cells' swing rows under the rule of the first two would take the
        sign-off to about 26 minutes and the whole run to 60.

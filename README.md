@@ -12,15 +12,15 @@ tie cells `urmux_tiehi` and `urmux_tielo`, the tap and endcap cell `urmux_tap`, 
 stronger drives `urmux_mux2_2` (static CMOS, output two fingers), `urmux_mux2ptl_2`
 (pass-transistor, the NMOS of the restoring inverter and the output two fingers), `urmux_inv_4`
 and the buffer `urmux_buf_2`, the transmission-gate MUX2 `urmux_mux2tg_1`, whose output is
-buffered by two inverters, and the tri-state buffer `urmux_ebufn_2`, which is drawn and judged
-but not characterised yet, so it has no Liberty, Verilog model or datasheet. The template is
+buffered by two inverters, and the tri-state buffer `urmux_ebufn_2`, which drives Z = A while
+TE_B is low and leaves Z floating while TE_B is high. The template is
 described in [doc/template.md](doc/template.md) and the cells in [doc/cells.md](doc/cells.md). Each
 cell has a one-page datasheet beside the kit cell of the same function and drive in `doc/cells/`.
 The command `urmux bdd` turns logic equations into a netlist of MUX2 cells, one per node of a
 reduced ordered BDD, and `urmux map` maps it onto a cell style ([doc/bdd.md](doc/bdd.md)). Mapped
 netlists are placed and routed by OpenROAD-flow-scripts on the platform in `flow/platform/`. The
 block `bdd_central` uses every central row cell and the block `bdd_demo` every row cell of the
-library but `urmux_ebufn_2` ([doc/blocks.md](doc/blocks.md)). A
+library, with three `urmux_ebufn_2` driving one shared output ([doc/blocks.md](doc/blocks.md)). A
 routability study routes the same netlists in each style beside the kit's `sg13g2_mux2_1` at a
 series of core widths ([doc/routability.md](doc/routability.md)). What is not built or not met yet is
 listed, one row each, in `signoff/pending`.

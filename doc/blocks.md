@@ -263,11 +263,20 @@ and the GDS of every cell, and runs the checks of `make block-check` on the resu
 The core is 12 rows of 130 sites (62.40 by 55.44 um) in a die of 102.72 by 101.64 um. Port
 buffering is on, so the platform puts a `urmux_buf_2` on every port that does not already drive a
 single buffer. The six inputs whose only load is a select-line buffer keep it as their port
-buffer, so the block has 43 port buffers for its 49 ports. The core was not grown for `f_tg`.
+buffer, and the repair step leaves the bus output `f_bus` unbuffered, because its drivers are
+three-state. The block therefore has 46 port buffers for its 53 ports. The core was not grown for
+`f_tg`.
 
 The three parts of F drive the shared output `f_bus` through three `urmux_ebufn_2` cells, which add
 the inputs `f_bus_te_b_f_cmos`, `f_bus_te_b_f_ptl` and `f_bus_te_b_f_tg` and the output `f_bus` to
-the top (section Shared output buses). The figures below were measured before the bus was added.
+the top (section Shared output buses). The block then holds every row cell of the library. The core
+was not grown for the bus either.
+
+ORFS's floorplan step runs `eliminate_dead_logic`, which keeps one driver of a net that has several
+and removed two of the three `urmux_ebufn_2` in a first run ("Removed 2 unused instances"), so
+that the bus check found the f_cmos and f_ptl states floating. The platform's
+`floorplan_hook.tcl` (`PRE_FLOORPLAN_TCL`) marks every driver of a three-state pin dont-touch for
+that command alone and clears the mark after it, and all three drivers then stayed.
 
 The design configuration turns timing-driven global placement off (`GPL_TIMING_DRIVEN = 0`).
 With it on, global placement starts by removing every buffer of the netlist, and a first run lost
@@ -278,27 +287,26 @@ The block has no clock and no timing constraint, so placement without timing los
 other buffering and repair step runs as in `bdd_central`.
 
 The figures below are those that `make block-check BLOCK=bdd_demo NUM_CORES=2` printed on this
-eight-core machine at commit 519f263, with the committed views of that commit, which hold
-`urmux_mux2tg_1` and `urmux_mux2ptl_2` in twelve sites. Beside `f_tg`, the block gained seven port
-buffers and two tie cells since commit 43a736e, and the nine `urmux_mux2ptl_2` grew by a site each.
-Its utilisation went from 71.9% (commit 43a736e) to 78.8% with `f_tg` (commit 5bde415) and to 79.4%
-with the wider X2 cell.
+eight-core machine at commit a3a59bb, with the committed views of that commit, restricted to four
+cores with `taskset` while other work shared the machine. Against the run at commit 519f263, before
+the bus, the block gained the three `urmux_ebufn_2`, three port buffers on the enables and its
+utilisation went from 79.4% to 82.1%.
 
 | Figure | Value |
 |---|---|
-| ORFS flow, wall time on 2 cores | 71 s |
-| sum of the step times | 30.8 s |
-| global route | 4.9 s |
-| detailed route | 8.7 s |
+| ORFS flow, wall time on 2 cores | 60 s |
+| sum of the step times | 24.5 s |
+| global route | 3.7 s |
+| detailed route | 7.2 s |
 | detailed-route iterations | 2 |
-| violations after each iteration | 5, 0 |
+| violations after each iteration | 4, 0 |
 | antenna violations (`check_antennas`) | 0 |
-| wire length | 2977 um |
+| wire length | 3273 um |
 | core area | 3459.5 um2 (12 rows of 130 sites) |
-| instance area, taps included, fill excluded | 2747.6 um2 |
-| utilisation, taps included | 79.4% |
+| instance area, taps included, fill excluded | 2840.8 um2 |
+| utilisation, taps included | 82.1% |
 | farthest point of a row from a tap in it | 14.40 um |
-| Icarus runs of the routed netlist | 512, 512, 64, 64 and 64 vectors, no mismatch |
+| Icarus runs of the routed netlist | 512, 512, 64, 64 and 64 vectors for the parts, 64 for each of the four states of `f_bus`, no mismatch |
 
 | Master | Instances |
 |---|---|
@@ -309,19 +317,19 @@ with the wider X2 cell.
 | `urmux_mux2tg_1` | 6 |
 | `urmux_inv_1` | 4 |
 | `urmux_inv_4` | 8 |
-| `urmux_buf_2` | 55 (12 select-line drivers, 43 port buffers) |
+| `urmux_buf_2` | 58 (12 select-line drivers, 46 port buffers) |
+| `urmux_ebufn_2` | 3 |
 | `urmux_tiehi` | 5 |
 | `urmux_tielo` | 5 |
 | `urmux_tap` | 52 |
-| `urmux_fill_1` | 43 |
-| `urmux_fill_2` | 47 |
-| `urmux_fill_4` | 46 |
+| `urmux_fill_1` | 39 |
+| `urmux_fill_2` | 48 |
+| `urmux_fill_4` | 36 |
 
-`signoff run signoff/urmux.toml --only routed` on the same build, at commit 519f263, passed the
-`routed` check on this block with 16 of 16 items: every row cell of the library as drawn, the
-kit's KLayout deck with no marker, and LVS of the extracted GDS. At commit 5bde415, before the
-wider X2 cell, the whole `signoff run signoff/urmux.toml -j 2` took 1018 s and ended `SIGNOFF
-OPEN`, with only the rows of `signoff/pending` failing.
+`signoff run signoff/urmux.toml --only routed,logic,liberty,arcs,lvs,drc,lef,abutment,original,pex,rebuilt -j 4`
+on the same build passed the `routed` check on this block with 17 of 17 items: every row cell of the
+library as drawn, `urmux_ebufn_2` included, the kit's KLayout deck with no marker, and LVS of the
+extracted GDS.
 
 ## Figures of `bdd_central`
 

@@ -571,6 +571,27 @@ in two fingers only and refuses any other `fingers`. It also refuses inverters w
 widths under 0.38 um (no drain contact clear of the rail) or beyond the device regions, and a stack
 so wide that the TE, A_B and TE_B lines no longer fit between the diffusions.
 
+### Timing of the tri-state buffer
+
+The characteriser times the data arc A to Z with TE_B low, and two arcs from TE_B. The enable arc
+(`three_state_enable`) starts with Z at the other rail, held there by an initial condition while
+the driver is off, and rises with A high and falls with A low. The disable arc
+(`three_state_disable`) is timed into a 10 kOhm resistor to the other rail beside the table load. It
+runs from TE_B crossing half VDD to Z moving 10% of VDD from the rail it was driven to, and its slew
+is Z's 20% to 80% time on its way through the resistor. The resistor's far end steps from the
+driven rail to the other one as TE_B crosses half VDD. A resistor held at the other rail
+throughout kept Z 0.2 V off its rail at tt, beyond the 10% mark, before the edge. Pin Z carries the
+capacitance of the output with the driver off. The signoff `arcs` check simulates the enable arcs
+and not the disable arcs, so `tests/test_tristate.py` holds the disable arc to a hand RC value: at
+0.18 and 0.3 pF both edges lie between RC ln(1/0.9) and 15% above it (0.198 to 0.328 ns against
+0.193 and 0.319 ns by hand), and the slews within 5% of RC ln 4.
+
+At tt, 0.0966 ns and 23.4 fF the Liberty gives 0.171 / 0.155 ns from A to Z (rise / fall), 0.112 /
+0.120 ns on enable and 0.055 / 0.033 ns on disable. The kit's own Liberty gives 0.155 / 0.137 ns
+from A, 0.114 / 0.148 ns on enable and 0.074 / 0.028 ns on disable for `sg13g2_ebufn_2`, from
+another characteriser whose method is not stated, so the figures are not measured by one method
+(datasheet `doc/cells/urmux_ebufn_2.md`, committed views of commit a3a59bb).
+
 ## Timing views
 
 `python -m urmux.characterize` (run by `make`) characterises every cell on the netlist that
