@@ -453,7 +453,13 @@ marked *not yet covered* waits for the part of the library that it concerns, whi
      - high
      - Each new cell gets its own bench with mismatch at ss_cold only, and the characterisation
        and benches are made faster first.
-     - STEP_TIMES
+     - The characterisation and the benches were made faster first (CI times, sections Where
+       the time goes and Speed-up: 3.1 and 2.4 times on the same two cores, every table within
+       1% or 1 ps of a quarter-step reference). In ``.ci/run`` at commit 07aeee1 on two cores the
+       sign-off took 521 s, its ``spec`` check 449 s, against the 20 minutes of the plan's row and
+       1048 s of ``spec`` before, and the characterisation 369 s against 10 minutes (CI times,
+       section Run at commit 07aeee1). The bench rows of the dual-rail MUX2 and the MUX4 tree are
+       not built yet.
    * - 21
      - The kit's own tables miss the models check's between-point test by up to 5.6%.
      - medium

@@ -4,6 +4,40 @@
 first, whose central stage must pass before any other cell is built, and then `make`, which
 finds nothing left to build. CI must end within 60 minutes on two cores.
 
+## Run at commit 07aeee1
+
+`.ci/run` was run on a clean clone of commit 07aeee1, the first with the faster characteriser and
+benches (section Where the time goes), fourteen cells, with a copy of the shared folder beside it
+and an empty HOME, restricted to two cores with `taskset -c 0,1` while other work loaded the
+remaining six cores of the machine. The run was green, took 1497 s (25 minutes) and ended
+`SIGNOFF OPEN` on the rows of `signoff/pending` only. The budget column is the plan's, for two
+cores.
+
+| Step | Time (s) | Budget of the plan |
+|---|---|---|
+| system packages (present, none installed) | 0 | |
+| tool check | 2 | |
+| central stage: ORFS flow of `bdd_central` (`NUM_CORES=2`) | 67 | 4 min for the stage |
+| central stage: `signoff run signoff/central.toml --only drc,abutment,lvs,lef,original,routed` | 60 | |
+| characterisation, three corners, fourteen cells, extraction included | 369 | 10 min |
+| routability points, one per style, small netlist (`make study-ci`, with the `routed` check of the Urmux points) | 173 | 4 min |
+| pytest, BDD netlists and Icarus runs included | 163 | 4 min |
+| restorer margins, both pass-transistor cells | 15 | 2 min with `bdd_demo` |
+| ORFS flow of `bdd_demo` (`NUM_CORES=2`) | 62 | |
+| `signoff run signoff/urmux.toml` | 521 | 20 min |
+| `make` after `make check` | 0 | |
+| whole run | 1497 | 54 min |
+
+Within the sign-off, `spec` took 449 s (1048 s in the run of the issue's report at commit 31d4e34
+and 851 s at commit ba18880), `arcs` 251 s and `logic` 249 s beside it, `drc` 52 s, `routed` 61 s,
+`abutment` 67 s and the six faults 71 s. The `arcs` check judged 795 items where it judged 807 at
+commit ba18880: its twelve extra points at bends of two tables of `urmux_mux2tg_1` are gone,
+because the new tables no longer bend there. Every step kept to its row. The characterisation of
+fourteen cells took 26 s a cell for its three corners, within the plan's 30 s.
+
+The run at commit ba18880 before it, on a clean clone under the same restrictions, took 2515 s:
+characterisation 937 s, `make study-ci` 173 s, pytest 201 s and the sign-off 951 s.
+
 ## Where the time goes
 
 The characteriser and the project's own benches are ngspice runs on cells of 2 to 12 transistors,
