@@ -17,7 +17,7 @@ export UV_PYTHON_DOWNLOADS := never
 
 .PHONY: all tools venv gds lef liberty verilog datasheets views check test pinaccess restorer signoff pending clean \
 	block-netlists block block-check demo central central-pinaccess library-check study-routability study-ci \
-	route study-judge
+	route kit-reference signoff-kitref study-midpoints
 
 all: gds lef liberty verilog datasheets
 
@@ -61,18 +61,26 @@ verilog: build/verilog/urmux.v
 build/verilog/urmux.v: build/lib/urmux_typ_1p20V_25C.lib urmux/verilog.py urmux/characterize/cells.py
 	$(PYTHON) -m urmux.verilog --lib $< --out $@
 
-# one page per cell, from the committed Liberty, LEF and schematics beside the kit's Liberty
+# the kit cells of the datasheets, characterised the same way on their extracted layout
+KITREF_LIBS := kit_reference_typ_1p20V_25C kit_reference_slow_1p08V_125C
+
+kit-reference: $(KITREF_LIBS:%=build/kitref/lib/%.lib)
+
+$(KITREF_LIBS:%=build/kitref/lib/%.lib) &: $(wildcard urmux/characterize/*.py) urmux/verilog.py signoff/kitref.toml | $(PYTHON)
+	@began=$$SECONDS; $(PYTHON) -m urmux.characterize.kitref --out build/kitref/lib; status=$$?; echo "kit reference took $$((SECONDS - began)) s"; exit $$status
+
+# one page per cell, from the committed Liberty, LEF and schematics beside the kit cell by both methods
 DATASHEETS := $(CELLS:%=build/doc/cells/%.md)
 
 datasheets: $(DATASHEETS)
 
-$(DATASHEETS) &: $(LIBS:%=lib/%.lib) lef/urmux.lef $(CELLS:%=cells/%.cdl) urmux/datasheet.py urmux/library.py | $(PYTHON)
+$(DATASHEETS) &: $(LIBS:%=lib/%.lib) $(KITREF_LIBS:%=lib/%.lib) lef/urmux.lef $(CELLS:%=cells/%.cdl) urmux/datasheet.py urmux/library.py | $(PYTHON)
 	$(PYTHON) -m urmux.datasheet --out build/doc/cells $(CELLS)
 
 # refresh the committed views from a fresh build; the datasheets follow the copied views
-views: all
+views: all kit-reference
 	cp build/lef/urmux.lef lef/urmux.lef
-	cp $(LIBS:%=build/lib/%.lib) lib/
+	cp $(LIBS:%=build/lib/%.lib) $(KITREF_LIBS:%=build/kitref/lib/%.lib) lib/
 	cp build/verilog/urmux.v verilog/urmux.v
 	@$(MAKE) --no-print-directory datasheets
 	mkdir -p doc/cells
@@ -89,6 +97,9 @@ restorer: all
 
 signoff: all demo
 	@began=$$SECONDS; signoff run signoff/urmux.toml; status=$$?; echo "signoff run urmux took $$((SECONDS - began)) s"; exit $$status
+
+signoff-kitref: kit-reference
+	@began=$$SECONDS; signoff run signoff/kitref.toml; status=$$?; echo "signoff run kitref took $$((SECONDS - began)) s"; exit $$status
 
 # routed block: netlists from block.toml, ORFS on flow/platform, then the routed checks. The
 # central block bdd_central is the default; make demo routes bdd_demo, which uses every row cell.
@@ -162,6 +173,10 @@ central: central-pinaccess block-check
 central-pinaccess: $(CENTRAL_CELLS:%=build/gds/%.gds)
 	$(PYTHON) -m urmux.pinaccess --pending signoff/pending $(CENTRAL_CELLS)
 
+# between-point study: every table's midpoints simulated against its interpolation
+study-midpoints: all
+	@began=$$SECONDS; $(PYTHON) -m urmux.characterize.midpoints; status=$$?; echo "midpoint study took $$((SECONDS - began)) s"; exit $$status
+
 # routability study: every point of flow/study/study.toml, or in CI the small netlist's point
 # nearest 70% achieved in each style, each ORFS run single-threaded
 STUDY_JOBS ?= 3
@@ -178,7 +193,7 @@ study-ci: all
 check: central
 	@$(MAKE) --no-print-directory library-check
 
-library-check: pinaccess study-ci test restorer signoff
+library-check: pinaccess study-ci test restorer signoff signoff-kitref
 
 clean:
 	rm -rf build

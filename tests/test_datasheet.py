@@ -44,6 +44,37 @@ def test_kit_interpolation_beside_a_hand_calculation():
     assert arc["cell_rise"] == pytest.approx(0.165934, abs=2e-6)
 
 
+def test_energy_per_output_edge_by_hand():
+    # rise: 4 fJ at 1 fF and 6 fJ at 46.8 fF on the 0.0966 ns row, so 23.4 fF gives
+    # 4 + 2 * 22.4 / 45.8 = 4.978166 fJ; fall: the 23.4 fF index holds 7 fJ
+    energy = datasheet.energies(small_cell())
+    assert len(energy) == 1 and (energy[0]["from"], energy[0]["to"]) == ("A", "Y")
+    assert energy[0]["rise"] == pytest.approx(4.978166, abs=1e-6)
+    assert energy[0]["fall"] == pytest.approx(7.0)
+
+
+def test_an_energy_without_its_fall_table_fails(tmp_path):
+    text = SMALL.read_text()
+    cut = text[:text.index("        fall_power (e)")] + "      }\n    }\n  }\n}\n"
+    path = tmp_path / "cut.lib"
+    path.write_text(cut)
+    with pytest.raises(LibertyError, match="lacks a rise or fall table"):
+        datasheet.energies(datasheet.cell_group(datasheet.read_library(path), "cell_x"))
+
+
+def test_conditions_match_in_either_spelling_and_not_across_pins():
+    pins = {"A": "A0", "B": "A1", "S": "S", "Y": "X"}
+    ours = {"from": "S", "to": "Y", "type": "combinational", "when": "!A&B"}
+    kit_style = {"from": "S", "to": "X", "type": "combinational", "when": "(!A0 * A1)"}
+    own_style = {"from": "S", "to": "X", "type": "combinational", "when": "!A0&A1"}
+    other = {"from": "S", "to": "X", "type": "combinational", "when": "(A0 * !A1)"}
+    assert datasheet.matching(ours, [other, kit_style], pins) is kit_style
+    assert datasheet.matching(ours, [own_style, other], pins) is own_style
+    assert datasheet.matching(ours, [other], pins) is None
+    assert datasheet.matching({**ours, "when": ""}, [kit_style], pins) is None
+    assert datasheet.matching({**ours, "type": "three_state_enable"}, [own_style], pins) is None
+
+
 def test_load_just_past_the_index_fails():
     assert datasheet.at_point(table("0.001, 0.0234", "1, 2"), load=0.0234) == 2
     with pytest.raises(LibertyError, match="outside"):

@@ -8,7 +8,7 @@ import pytest
 from urmux import lef, library, verilog
 from urmux import template as t
 from urmux.cells import tap
-from urmux.characterize import liberty
+from urmux.characterize import liberty, run
 from urmux.characterize.cells import CELLS
 from urmux.draw import CellDrawing
 
@@ -61,7 +61,7 @@ def test_lef_class_of_fill_and_tap(tmp_path):
 
 def test_fill_liberty_and_verilog_hold_rails_only():
     spec = CELLS["urmux_fill_2"]
-    text = liberty.cell_group(spec, 0.96 * 4.62, {"leakage": [], "capacitance": {}, "tables": {}})
+    text = liberty.cell_group(spec, 0.96 * 4.62, {"leakage": [], "capacitance": {}, "tables": {}, "grid": run.GRID})
     assert "    area : 4.4352;" in text
     assert "pg_pin (VDD)" in text and "pg_pin (VSS)" in text
     assert " pin (" not in text and "leakage" not in text

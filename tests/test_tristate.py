@@ -111,7 +111,7 @@ def result_tables():
             kinds += ["rise_power", "fall_power"]
         tables[arc.key] = {kind: table for kind in kinds}
     return {"tables": tables, "capacitance": {"A": (0.003, 0.003), "TE_B": (0.006, 0.006), "Z": (0.0028, 0.0027)},
-            "leakage": []}
+            "leakage": [], "grid": run.GRID}
 
 
 def test_the_liberty_group_states_the_three_state_pin_and_arcs():

@@ -94,3 +94,22 @@ def states(inputs):
     """Every input vector as a dict, in binary order."""
     for number in range(2 ** len(inputs)):
         yield {pin: (number >> (len(inputs) - 1 - i)) & 1 for i, pin in enumerate(inputs)}
+
+
+# The kit cells that the datasheets compare with, characterised the same way on their extracted
+# layout, with the kit's pin names.
+KIT_MUX_ARCS = (
+    Arc("A0", "X", "positive_unate", "", ({"S": 0, "A1": 0}, {"S": 0, "A1": 1})),
+    Arc("A1", "X", "positive_unate", "", ({"S": 1, "A0": 0}, {"S": 1, "A0": 1})),
+    Arc("S", "X", "positive_unate", "!A0&A1", ({"A0": 0, "A1": 1},)),
+    Arc("S", "X", "negative_unate", "A0&!A1", ({"A0": 1, "A1": 0},)),
+)
+KIT_CELLS = {
+    "sg13g2_inv_1": CellSpec("sg13g2_inv_1", ("A",), {"Y": "!A"}, "inv", (Arc("A", "Y", "negative_unate"),)),
+    "sg13g2_inv_4": CellSpec("sg13g2_inv_4", ("A",), {"Y": "!A"}, "inv", (Arc("A", "Y", "negative_unate"),)),
+    "sg13g2_buf_2": CellSpec("sg13g2_buf_2", ("A",), {"X": "A"}, "buf", (Arc("A", "X", "positive_unate"),)),
+    "sg13g2_mux2_1": CellSpec("sg13g2_mux2_1", ("A0", "A1", "S"), {"X": "(!S&A0)|(S&A1)"}, "mux2", KIT_MUX_ARCS),
+    "sg13g2_mux2_2": CellSpec("sg13g2_mux2_2", ("A0", "A1", "S"), {"X": "(!S&A0)|(S&A1)"}, "mux2", KIT_MUX_ARCS),
+    "sg13g2_ebufn_2": CellSpec("sg13g2_ebufn_2", ("A", "TE_B"), {"Z": "A"}, "ebufn", EBUFN_ARCS,
+                               three_state={"Z": "TE_B"}),
+}

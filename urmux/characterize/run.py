@@ -10,14 +10,37 @@ import subprocess
 import sys
 import time
 import tomllib
+from dataclasses import dataclass, field
 
 from urmux.characterize import liberty, spice
 from urmux.characterize.cells import CELLS
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 COMMAND = "python -m urmux.characterize (make liberty)"
-CORNER_POINTS = [(spice.SLEWS[i], spice.LOADS[j]) for i in (0, -1) for j in (0, -1)]
-GRID = [(s, c) for s in spice.SLEWS for c in spice.LOADS]
+
+
+@dataclass(frozen=True)
+class Grid:
+    """The index points of a cell's tables: input slews in ns and loads in pF."""
+    slews: tuple = spice.SLEWS
+    loads: tuple = spice.LOADS
+    # the points where the slower side state is chosen, if not this grid's corners
+    search: tuple = ()
+
+    @property
+    def points(self):
+        return [(s, c) for s in self.slews for c in self.loads]
+
+    @property
+    def corners(self):
+        return list(self.search) or [(self.slews[i], self.loads[j]) for i in (0, -1) for j in (0, -1)]
+
+    def table(self, points, kind):
+        """The table of one figure from the points of a grid run, a row per slew."""
+        return [[points[i * len(self.loads) + j][kind] for j in range(len(self.loads))] for i in range(len(self.slews))]
+
+
+GRID = Grid()
 
 
 def corners(config=ROOT / "signoff/urmux.toml"):
@@ -99,16 +122,31 @@ def device_count(netlist):
     return len(re.findall(r"^[XM]\S*\s", netlist.read_text(), re.M | re.I))
 
 
+@dataclass
+class Library:
+    """The cells to characterise: their specifications, netlists and grids."""
+    specs: dict = field(default_factory=lambda: CELLS)
+    netlists: pathlib.Path = ROOT / "build/extracted"
+    grids: dict = field(default_factory=dict)
+
+    def grid(self, corner_name, name):
+        return self.grids.get((corner_name, name), GRID)
+
+
 class Corner:
     """The netlists, ports and results of one corner while it is characterised."""
 
-    def __init__(self, corner, cell_names, workdir):
+    def __init__(self, corner, cell_names, workdir, cells=None):
+        cells = cells or Library()
         self.corner, self.names, self.vdd = corner, cell_names, corner["vdd"]
+        self.specs = cells.specs
         self.base = workdir / corner["name"]
-        self.netlists = {name: ROOT / f"build/extracted/{name}.spice" for name in cell_names}
+        self.netlists = {name: cells.netlists / f"{name}.spice" for name in cell_names}
         self.ports = {name: ports_of(self.netlists[name], name) for name in cell_names}
         self.devices = {name: device_count(self.netlists[name]) for name in cell_names}
-        self.results = {name: {"tables": {}, "capacitance": {}, "leakage": []} for name in cell_names}
+        self.grids = {name: cells.grid(corner["name"], name) for name in cell_names}
+        self.results = {name: {"tables": {}, "capacitance": {}, "leakage": [], "grid": self.grids[name]}
+                        for name in cell_names}
         self.chosen = {}
 
     def key(self, *parts):
@@ -118,17 +156,17 @@ class Corner:
         """Side states at the grid corners, capacitance and leakage."""
         corner, jobs = self.corner, []
         for name in self.names:
-            cell = CELLS[name]
+            cell = self.specs[name]
             for arc in cell.arcs:
                 if len(arc.sides) < 2 or arc.three_state:
                     continue
                 for k, side in enumerate(arc.sides):
                     title = f"{name} {arc.key} side {k} at the grid corners, {corner['name']}"
+                    points = self.grids[name].corners
                     deck = spice.table_deck(title, corner, self.netlists[name], self.ports[name], cell, arc, side,
-                                            CORNER_POINTS)
+                                            points)
                     jobs.append(Job(self.key(name, "side", arc.key, k), deck, self.base / name / f"side_{arc.key}_{k}",
-                                    table_reader(arc, CORNER_POINTS, self.vdd),
-                                    point_cost(CORNER_POINTS, self.devices[name])))
+                                    table_reader(arc, points, self.vdd), point_cost(points, self.devices[name])))
             for pin in cell.inputs:
                 others = [p for p in cell.inputs if p != pin]
                 sides = [dict(zip(others, levels)) for levels in itertools.product((0, 1), repeat=len(others))]
@@ -146,7 +184,7 @@ class Corner:
 
     def cap_job(self, jobs, name, pin, sides):
         """The charge of one pin in every side state, in one run."""
-        cell, corner = CELLS[name], self.corner
+        cell, corner = self.specs[name], self.corner
         deck = spice.capacitance_deck(f"{name} pin {pin} capacitance", corner, self.netlists[name],
                                       self.ports[name], cell, pin, sides)
         jobs.append(Job(self.key(name, "cap", pin), deck, self.base / name / f"cap_{pin}",
@@ -157,7 +195,7 @@ class Corner:
         """Each arc's whole table at its slowest side state."""
         corner, jobs = self.corner, []
         for name in self.names:
-            cell = CELLS[name]
+            cell = self.specs[name]
             for pin in list(cell.inputs) + list(cell.three_state):
                 caps = first[self.key(name, "cap", pin)]
                 self.results[name]["capacitance"][pin] = (max(c[0] for c in caps), max(c[1] for c in caps))
@@ -177,42 +215,45 @@ class Corner:
                 self.chosen[(name, arc.key)] = picks
                 for side in {tuple(sorted(s.items())) for s in picks.values()}:
                     label = "_".join(f"{p}{v}" for p, v in side) or "none"
+                    points = self.grids[name].points
                     deck = spice.table_deck(f"{name} {arc.key} table, side {label}, {corner['name']}", corner,
-                                            self.netlists[name], self.ports[name], cell, arc, dict(side), GRID)
+                                            self.netlists[name], self.ports[name], cell, arc, dict(side), points)
                     jobs.append(Job(self.key(name, "table", arc.key, side), deck,
-                                    self.base / name / f"table_{arc.key}_{label}", table_reader(arc, GRID, self.vdd),
-                                    point_cost(GRID, self.devices[name])))
+                                    self.base / name / f"table_{arc.key}_{label}", table_reader(arc, points, self.vdd),
+                                    point_cost(points, self.devices[name])))
         return jobs
 
     def three_state_tables(self, name, arc, tables):
         out = {"sides": self.chosen[(name, arc.key)]}
         for edge in ("rise", "fall"):
             points = tables[self.key(name, "three_state", arc.key, edge)]
-            out[f"cell_{edge}"] = grid_table(points, "delay")
-            out[f"{edge}_transition"] = grid_table(points, "transition")
+            grid = self.grids[name]
+            out[f"cell_{edge}"] = grid.table(points, "delay")
+            out[f"{edge}_transition"] = grid.table(points, "transition")
             if arc.timing == "three_state_enable":
-                out[f"{edge}_power"] = grid_table(points, "power")
+                out[f"{edge}_power"] = grid.table(points, "power")
         return out
 
     def three_state_job(self, name, arc, side, rising):
         """The table of one edge of an enable or disable arc."""
-        cell, corner = CELLS[name], self.corner
+        cell, corner = self.specs[name], self.corner
         edge = "rise" if rising else "fall"
         make, read, fields = ((spice.enable_deck, spice.enable_figures, 4) if arc.timing == "three_state_enable"
                               else (spice.disable_deck, spice.disable_figures, 3))
+        points = self.grids[name].points
         deck = make(f"{name} {arc.key} {edge} table, {corner['name']}", corner, self.netlists[name],
-                    self.ports[name], cell, arc, side, GRID, rising)
+                    self.ports[name], cell, arc, side, points, rising)
 
         def parse(text):
-            raw = spice.parse_points(text, len(GRID), fields)
-            return [read(v, s, c, self.vdd, rising) for v, (s, c) in zip(raw, GRID)]
+            raw = spice.parse_points(text, len(points), fields)
+            return [read(v, s, c, self.vdd, rising) for v, (s, c) in zip(raw, points)]
 
         return Job(self.key(name, "three_state", arc.key, edge), deck, self.base / name / f"table_{arc.key}_{edge}",
-                   parse, point_cost(GRID, self.devices[name]) / 2)
+                   parse, point_cost(points, self.devices[name]) / 2)
 
     def collect(self, tables):
         for (name, key), picks in self.chosen.items():
-            arc = next(a for a in CELLS[name].arcs if a.key == key)
+            arc = next(a for a in self.specs[name].arcs if a.key == key)
             if arc.three_state:
                 self.results[name]["tables"][key] = self.three_state_tables(name, arc, tables)
                 continue
@@ -221,27 +262,21 @@ class Corner:
                                 ("cell_fall", ("cell_fall", "fall_transition", "fall_power"))):
                 points = tables[self.key(name, "table", key, tuple(sorted(picks[edge].items())))]
                 for kind in kinds:
-                    out[kind] = [[points[i * len(spice.LOADS) + j][kind] for j in range(len(spice.LOADS))]
-                                 for i in range(len(spice.SLEWS))]
+                    out[kind] = self.grids[name].table(points, kind)
             out["sides"] = {edge: picks[edge] for edge in picks}
             self.results[name]["tables"][key] = out
         return self.results
 
 
-def grid_table(points, kind):
-    """The 5 by 5 table of one figure from the points of a grid run."""
-    return [[points[i * len(spice.LOADS) + j][kind] for j in range(len(spice.LOADS))] for i in range(len(spice.SLEWS))]
-
-
-def characterize(corners_, cell_names, workdir, workers):
+def characterize(corners_, cell_names, workdir, workers, cells=None):
     """Characterise the cells at every corner: the side states, capacitance and leakage of every
     corner first, then every table, each stage on one pool."""
-    states = [Corner(corner, cell_names, workdir) for corner in corners_]
+    states = [Corner(corner, cell_names, workdir, cells) for corner in corners_]
     jobs = [job for state in states for job in state.first_jobs()]
     print(f"{len(jobs)} side-state, capacitance and leakage runs at {len(states)} corners", flush=True)
     first = run_jobs(jobs, workers)
     jobs = [job for state in states for job in state.table_jobs(first)]
-    print(f"{len(jobs)} table runs of {len(GRID)} points at {len(states)} corners", flush=True)
+    print(f"{len(jobs)} table runs at {len(states)} corners", flush=True)
     tables = run_jobs(jobs, workers)
     return [state.collect(tables) for state in states]
 

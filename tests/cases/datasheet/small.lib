@@ -1,5 +1,5 @@
 /* A small Liberty file written for tests/test_datasheet.py: one cell, a 2 by 3 table whose load
-   index has no 23.4 fF point, and three leakage states. */
+   index has no 23.4 fF point, three leakage states, and an internal energy of Y from A. */
 library (small) {
   cell (cell_x) {
     area : 10.0;
@@ -44,6 +44,19 @@ library (small) {
           index_1 ("0.0186, 0.0966");
           index_2 ("0.001, 0.0234, 0.078");
           values ("0.01, 0.02, 0.03", "0.04, 0.07, 0.09");
+        }
+      }
+      internal_power () {
+        related_pin : "A";
+        rise_power (e) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0468, 0.078");
+          values ("0.001, 0.002, 0.003", "0.004, 0.006, 0.009");
+        }
+        fall_power (e) {
+          index_1 ("0.0186, 0.0966");
+          index_2 ("0.001, 0.0234, 0.078");
+          values ("0.001, 0.002, 0.003", "0.005, 0.007, 0.009");
         }
       }
     }

@@ -13,29 +13,37 @@ Y = A. Two inverters, output stage in 2 fingers.
 
 ## Input capacitance (fF), rise / fall
 
-| Pin | tt, 1.20 V, 25 C | ss, 1.08 V, 125 C | ss, 1.08 V, -40 C | Kit pin | kit tt, 1.20 V, 25 C | kit ss, 1.08 V, 125 C |
+| Pin | tt, 1.20 V, 25 C | ss, 1.08 V, 125 C | ss, 1.08 V, -40 C | Kit pin | kit tt, 1.20 V, 25 C, same method | kit ss, 1.08 V, 125 C, same method | kit tt, 1.20 V, 25 C, its Liberty | kit ss, 1.08 V, 125 C, its Liberty |
+|---|---|---|---|---|---|---|---|---|
+| A | 3.50 / 3.50 | 3.40 / 3.40 | 3.41 / 3.41 | A | 3.04 / 3.04 | 2.93 / 2.93 | 2.66 / 2.58 | 2.50 / 2.40 |
+
+## Timing at 0.0966 ns input slew and 23.4 fF load (ns), rise / fall
+
+| Corner | Arc | Sense | When | Delay | Slew | Kit delay, same method | Kit slew, same method | Kit delay, its Liberty | Kit slew, its Liberty |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.20 V, 25 C | A to Y | positive unate |  | 0.117 / 0.120 | 0.053 / 0.045 | 0.119 / 0.118 | 0.059 / 0.048 | 0.128 / 0.128 | 0.061 / 0.050 |
+| ss, 1.08 V, 125 C | A to Y | positive unate |  | 0.165 / 0.170 | 0.083 / 0.072 | 0.167 / 0.168 | 0.090 / 0.078 | 0.182 / 0.180 | 0.092 / 0.079 |
+| ss, 1.08 V, -40 C | A to Y | positive unate |  | 0.168 / 0.175 | 0.078 / 0.068 |  |  |  |  |
+
+Slews are 20% to 80%. Tables without a 23.4 fF index (the kit's X2 and X4 cells) are interpolated linearly in load, as a table lookup does.
+
+## Internal energy at 0.0966 ns input slew and 23.4 fF load (fJ per output edge), rise / fall
+
+| Corner | Input | Output | When | Urmux | Kit, same method | Kit, its Liberty |
 |---|---|---|---|---|---|---|
-| A | 3.50 / 3.50 | 3.40 / 3.40 | 3.41 / 3.41 | A | 2.66 / 2.58 | 2.50 / 2.40 |
+| tt, 1.20 V, 25 C | A | Y |  | 7.02 / 11.99 | 7.52 / 11.55 | 9.81 / 9.62 |
+| ss, 1.08 V, 125 C | A | Y |  | 5.76 / 9.66 | 6.14 / 9.26 | 7.76 / 7.68 |
+| ss, 1.08 V, -40 C | A | Y |  | 5.86 / 9.76 |  |  |
 
-## Timing at 0.0966 ns input slew and 23.4 fF load (ns)
-
-| Corner | Arc | Sense | When | Delay rise | Delay fall | Slew rise | Slew fall |
-|---|---|---|---|---|---|---|---|
-| tt, 1.20 V, 25 C | A to Y | positive unate |  | 0.117 | 0.120 | 0.053 | 0.045 |
-| ss, 1.08 V, 125 C | A to Y | positive unate |  | 0.165 | 0.170 | 0.083 | 0.072 |
-| ss, 1.08 V, -40 C | A to Y | positive unate |  | 0.168 | 0.175 | 0.078 | 0.068 |
-| kit tt, 1.20 V, 25 C | A to X | positive unate |  | 0.128 | 0.128 | 0.061 | 0.050 |
-| kit ss, 1.08 V, 125 C | A to X | positive unate |  | 0.182 | 0.180 | 0.092 | 0.079 |
-
-Slews are 20% to 80%. The kit's X2 and X4 tables have no 23.4 fF index, so their figures are interpolated linearly in load, as a table lookup does.
+The energy is the Liberty internal energy of one output edge, drawn from the supply less the load's share and the leakage; the load's own C·V² of a rising edge comes on top.
 
 ## Leakage (pW)
 
-| Corner | Urmux | least and greatest state | Kit |
-|---|---|---|---|
-| tt, 1.20 V, 25 C | 164.6 | 129.7 to 199.6 | 181.5 |
-| ss, 1.08 V, 125 C | 911.0 | 697.0 to 1124.9 | 882.3 |
-| ss, 1.08 V, -40 C | 5.8 | 5.5 to 6.2 |  |
+| Corner | Urmux | least and greatest state | Kit, same method | Kit, its Liberty |
+|---|---|---|---|---|
+| tt, 1.20 V, 25 C | 164.6 | 129.7 to 199.6 | 156.7 | 181.5 |
+| ss, 1.08 V, 125 C | 911.0 | 697.0 to 1124.9 | 871.5 | 882.3 |
+| ss, 1.08 V, -40 C | 5.8 | 5.5 to 6.2 |  |  |
 
 ## Devices
 
@@ -46,4 +54,4 @@ Slews are 20% to 80%. The kit's X2 and X4 tables have no 23.4 fF index, so their
 | MN1, MN2 | sg13_lv_nmos | 0.8/0.13 |
 | MP1, MP2 | sg13_lv_pmos | 1.2/0.13 |
 
-Sources: the committed Liberty files `lib/urmux_typ_1p20V_25C.lib`, `lib/urmux_slow_1p08V_125C.lib`, `lib/urmux_slow_1p08V_m40C.lib` (written by `python -m urmux.characterize` on the extracted cells), `lef/urmux.lef`, `cells/urmux_buf_2.cdl`; the kit's `sg13g2_stdcell` Liberty files at tt, 1.20 V, 25 C and ss, 1.08 V, 125 C. The kit ships none at ss, 1.08 V, -40 C.
+Sources: the committed Liberty files `lib/urmux_typ_1p20V_25C.lib`, `lib/urmux_slow_1p08V_125C.lib`, `lib/urmux_slow_1p08V_m40C.lib` (written by `python -m urmux.characterize` on the extracted cells), `lef/urmux.lef`, `cells/urmux_buf_2.cdl`. The kit's figures by the same method come from `lib/kit_reference_typ_1p20V_25C.lib`, `lib/kit_reference_slow_1p08V_125C.lib`, written by `python -m urmux.characterize.kitref` with the same decks on the kit cells' layout extracted by `signoff extract`, on the kit's own index grids. The kit's own figures come from its `sg13g2_stdcell` Liberty files at tt, 1.20 V, 25 C and ss, 1.08 V, 125 C, made by another characteriser. The kit ships none at ss, 1.08 V, -40 C.

@@ -13,43 +13,50 @@ Z = A. An inverter makes TE from TE_B and another A_B from A, and a PMOS pair (g
 
 ## Pin capacitance (fF), rise / fall
 
-| Pin | tt, 1.20 V, 25 C | ss, 1.08 V, 125 C | ss, 1.08 V, -40 C | Kit pin | kit tt, 1.20 V, 25 C | kit ss, 1.08 V, 125 C |
-|---|---|---|---|---|---|---|
-| A | 3.61 / 3.61 | 3.50 / 3.50 | 3.52 / 3.52 | A | 2.66 / 2.58 | 2.49 / 2.40 |
-| TE_B | 5.94 / 5.94 | 5.72 / 5.72 | 5.72 / 5.72 | TE_B | 6.58 / 6.18 | 6.18 / 5.80 |
-| Z (driver off) | 2.77 / 2.77 | 2.85 / 2.85 | 2.81 / 2.81 | Z (driver off) | 4.50 / 7.40 | 3.86 / 7.38 |
-
-## Timing at 0.0966 ns input slew and 23.4 fF load (ns)
-
-| Corner | Arc | Type | Sense | When | Delay rise | Delay fall | Slew rise | Slew fall |
+| Pin | tt, 1.20 V, 25 C | ss, 1.08 V, 125 C | ss, 1.08 V, -40 C | Kit pin | kit tt, 1.20 V, 25 C, same method | kit ss, 1.08 V, 125 C, same method | kit tt, 1.20 V, 25 C, its Liberty | kit ss, 1.08 V, 125 C, its Liberty |
 |---|---|---|---|---|---|---|---|---|
-| tt, 1.20 V, 25 C | A to Z | combinational | positive unate |  | 0.171 | 0.155 | 0.113 | 0.080 |
-| tt, 1.20 V, 25 C | TE_B to Z | three state enable | negative unate |  | 0.112 | 0.120 | 0.112 | 0.080 |
-| tt, 1.20 V, 25 C | TE_B to Z | three state disable | positive unate |  | 0.055 | 0.033 | 0.363 | 0.363 |
-| ss, 1.08 V, 125 C | A to Z | combinational | positive unate |  | 0.250 | 0.227 | 0.175 | 0.131 |
-| ss, 1.08 V, 125 C | TE_B to Z | three state enable | negative unate |  | 0.158 | 0.176 | 0.170 | 0.130 |
-| ss, 1.08 V, 125 C | TE_B to Z | three state disable | positive unate |  | 0.046 | 0.034 | 0.365 | 0.361 |
-| ss, 1.08 V, -40 C | A to Z | combinational | positive unate |  | 0.254 | 0.230 | 0.167 | 0.122 |
-| ss, 1.08 V, -40 C | TE_B to Z | three state enable | negative unate |  | 0.163 | 0.180 | 0.162 | 0.121 |
-| ss, 1.08 V, -40 C | TE_B to Z | three state disable | positive unate |  | 0.059 | 0.035 | 0.364 | 0.358 |
-| kit tt, 1.20 V, 25 C | A to Z | combinational | positive unate |  | 0.155 | 0.137 | 0.095 | 0.061 |
-| kit tt, 1.20 V, 25 C | TE_B to Z | three state disable | positive unate |  | 0.074 | 0.028 | 0.074 | 0.028 |
-| kit tt, 1.20 V, 25 C | TE_B to Z | three state enable | negative unate |  | 0.114 | 0.148 | 0.097 | 0.058 |
-| kit ss, 1.08 V, 125 C | A to Z | combinational | positive unate |  | 0.227 | 0.195 | 0.149 | 0.097 |
-| kit ss, 1.08 V, 125 C | TE_B to Z | three state disable | positive unate |  | 0.103 | 0.040 | 0.103 | 0.040 |
-| kit ss, 1.08 V, 125 C | TE_B to Z | three state enable | negative unate |  | 0.168 | 0.230 | 0.150 | 0.094 |
+| A | 3.61 / 3.61 | 3.50 / 3.50 | 3.52 / 3.52 | A | 2.90 / 2.90 | 2.80 / 2.80 | 2.66 / 2.58 | 2.49 / 2.40 |
+| TE_B | 5.94 / 5.94 | 5.72 / 5.72 | 5.72 / 5.72 | TE_B | 5.36 / 5.36 | 5.15 / 5.15 | 6.58 / 6.18 | 6.18 / 5.80 |
+| Z (driver off) | 2.77 / 2.77 | 2.85 / 2.85 | 2.81 / 2.81 | Z (driver off) | 5.57 / 5.09 | 5.61 / 5.19 | 4.50 / 7.40 | 3.86 / 7.38 |
 
-Slews are 20% to 80%. The kit's X2 and X4 tables have no 23.4 fF index, so their figures are interpolated linearly in load, as a table lookup does.
+## Timing at 0.0966 ns input slew and 23.4 fF load (ns), rise / fall
+
+| Corner | Arc | Type | Sense | When | Delay | Slew | Kit delay, same method | Kit slew, same method | Kit delay, its Liberty | Kit slew, its Liberty |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.20 V, 25 C | A to Z | combinational | positive unate |  | 0.171 / 0.155 | 0.113 / 0.080 |  |  |  |  |
+| tt, 1.20 V, 25 C | TE_B to Z | three state enable | negative unate |  | 0.112 / 0.120 | 0.112 / 0.080 |  |  |  |  |
+| tt, 1.20 V, 25 C | TE_B to Z | three state disable | positive unate |  | 0.055 / 0.033 | 0.363 / 0.363 |  |  |  |  |
+| ss, 1.08 V, 125 C | A to Z | combinational | positive unate |  | 0.250 / 0.227 | 0.175 / 0.131 |  |  |  |  |
+| ss, 1.08 V, 125 C | TE_B to Z | three state enable | negative unate |  | 0.158 / 0.176 | 0.170 / 0.130 |  |  |  |  |
+| ss, 1.08 V, 125 C | TE_B to Z | three state disable | positive unate |  | 0.046 / 0.034 | 0.365 / 0.361 |  |  |  |  |
+| ss, 1.08 V, -40 C | A to Z | combinational | positive unate |  | 0.254 / 0.230 | 0.167 / 0.122 |  |  |  |  |
+| ss, 1.08 V, -40 C | TE_B to Z | three state enable | negative unate |  | 0.163 / 0.180 | 0.162 / 0.121 |  |  |  |  |
+| ss, 1.08 V, -40 C | TE_B to Z | three state disable | positive unate |  | 0.059 / 0.035 | 0.364 / 0.358 |  |  |  |  |
+
+Slews are 20% to 80%. Tables without a 23.4 fF index (the kit's X2 and X4 cells) are interpolated linearly in load, as a table lookup does.
 
 The enable delay's rise is Z leaving the floating state for a high A, its fall for a low A. The disable delay's rise is Z leaving a low level, its fall Z leaving a high one. The disable delay runs from TE_B crossing half VDD to Z moving 10% of VDD from the rail it was driven to, with 10 kOhm from Z to the other rail beside the load. The resistor's far end steps from the driven rail to the other one as TE_B crosses half VDD, so that the driver holds Z at its rail before the edge. The disable slew is Z's 20% to 80% time on its way through the resistor. The enable delay starts with Z at the other rail. The kit's figures come from its own Liberty, whose method is not stated.
 
+## Internal energy at 0.0966 ns input slew and 23.4 fF load (fJ per output edge), rise / fall
+
+| Corner | Input | Output | When | Urmux | Kit, same method | Kit, its Liberty |
+|---|---|---|---|---|---|---|
+| tt, 1.20 V, 25 C | A | Z |  | 9.40 / 14.15 |  |  |
+| tt, 1.20 V, 25 C | TE_B | Z |  | 11.05 / 11.15 |  |  |
+| ss, 1.08 V, 125 C | A | Z |  | 7.51 / 11.31 |  |  |
+| ss, 1.08 V, 125 C | TE_B | Z |  | 8.82 / 8.96 |  |  |
+| ss, 1.08 V, -40 C | A | Z |  | 7.43 / 10.97 |  |  |
+| ss, 1.08 V, -40 C | TE_B | Z |  | 8.65 / 8.74 |  |  |
+
+The energy is the Liberty internal energy of one output edge, drawn from the supply less the load's share and the leakage; the load's own C·V² of a rising edge comes on top.
+
 ## Leakage (pW)
 
-| Corner | Urmux | least and greatest state | Kit |
-|---|---|---|---|
-| tt, 1.20 V, 25 C | 183.8 | 144.3 to 250.6 | 236.4 |
-| ss, 1.08 V, 125 C | 982.7 | 759.7 to 1477.8 | 932.0 |
-| ss, 1.08 V, -40 C | 8.6 | 5.0 to 12.1 |  |
+| Corner | Urmux | least and greatest state | Kit, same method | Kit, its Liberty |
+|---|---|---|---|---|
+| tt, 1.20 V, 25 C | 183.8 | 144.3 to 250.6 | 196.3 | 236.4 |
+| ss, 1.08 V, 125 C | 982.7 | 759.7 to 1477.8 | 915.6 | 932.0 |
+| ss, 1.08 V, -40 C | 8.6 | 5.0 to 12.1 |  |  |
 
 ## Devices
 
@@ -60,4 +67,4 @@ The enable delay's rise is Z leaving the floating state for a high A, its fall f
 | MN2, MN3, MN4, MN5 | sg13_lv_nmos | 0.74/0.13 |
 | MP2, MP3, MP4, MP5 | sg13_lv_pmos | 1.12/0.13 |
 
-Sources: the committed Liberty files `lib/urmux_typ_1p20V_25C.lib`, `lib/urmux_slow_1p08V_125C.lib`, `lib/urmux_slow_1p08V_m40C.lib` (written by `python -m urmux.characterize` on the extracted cells), `lef/urmux.lef`, `cells/urmux_ebufn_2.cdl`; the kit's `sg13g2_stdcell` Liberty files at tt, 1.20 V, 25 C and ss, 1.08 V, 125 C. The kit ships none at ss, 1.08 V, -40 C.
+Sources: the committed Liberty files `lib/urmux_typ_1p20V_25C.lib`, `lib/urmux_slow_1p08V_125C.lib`, `lib/urmux_slow_1p08V_m40C.lib` (written by `python -m urmux.characterize` on the extracted cells), `lef/urmux.lef`, `cells/urmux_ebufn_2.cdl`. The kit's figures by the same method come from `lib/kit_reference_typ_1p20V_25C.lib`, `lib/kit_reference_slow_1p08V_125C.lib`, written by `python -m urmux.characterize.kitref` with the same decks on the kit cells' layout extracted by `signoff extract`, on the kit's own index grids. The kit's own figures come from its `sg13g2_stdcell` Liberty files at tt, 1.20 V, 25 C and ss, 1.08 V, 125 C, made by another characteriser. The kit ships none at ss, 1.08 V, -40 C.

@@ -13,29 +13,37 @@ Y = !A. Inverter.
 
 ## Input capacitance (fF), rise / fall
 
-| Pin | tt, 1.20 V, 25 C | ss, 1.08 V, 125 C | ss, 1.08 V, -40 C | Kit pin | kit tt, 1.20 V, 25 C | kit ss, 1.08 V, 125 C |
+| Pin | tt, 1.20 V, 25 C | ss, 1.08 V, 125 C | ss, 1.08 V, -40 C | Kit pin | kit tt, 1.20 V, 25 C, same method | kit ss, 1.08 V, 125 C, same method | kit tt, 1.20 V, 25 C, its Liberty | kit ss, 1.08 V, 125 C, its Liberty |
+|---|---|---|---|---|---|---|---|---|
+| A | 3.69 / 3.69 | 3.57 / 3.57 | 3.58 / 3.58 | A | 3.10 / 3.10 | 2.98 / 2.98 | 2.92 / 2.82 | 2.76 / 2.65 |
+
+## Timing at 0.0966 ns input slew and 23.4 fF load (ns), rise / fall
+
+| Corner | Arc | Sense | When | Delay | Slew | Kit delay, same method | Kit slew, same method | Kit delay, its Liberty | Kit slew, its Liberty |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.20 V, 25 C | A to Y | negative unate |  | 0.112 / 0.099 | 0.097 / 0.072 | 0.115 / 0.103 | 0.102 / 0.077 | 0.127 / 0.118 | 0.110 / 0.089 |
+| ss, 1.08 V, 125 C | A to Y | negative unate |  | 0.154 / 0.138 | 0.148 / 0.116 | 0.160 / 0.144 | 0.157 / 0.125 | 0.172 / 0.162 | 0.159 / 0.132 |
+| ss, 1.08 V, -40 C | A to Y | negative unate |  | 0.156 / 0.139 | 0.139 / 0.107 |  |  |  |  |
+
+Slews are 20% to 80%. Tables without a 23.4 fF index (the kit's X2 and X4 cells) are interpolated linearly in load, as a table lookup does.
+
+## Internal energy at 0.0966 ns input slew and 23.4 fF load (fJ per output edge), rise / fall
+
+| Corner | Input | Output | When | Urmux | Kit, same method | Kit, its Liberty |
 |---|---|---|---|---|---|---|
-| A | 3.69 / 3.69 | 3.57 / 3.57 | 3.58 / 3.58 | A | 2.92 / 2.82 | 2.76 / 2.65 |
+| tt, 1.20 V, 25 C | A | Y |  | 4.63 / -0.49 | 3.92 / -0.38 | 1.71 / 1.75 |
+| ss, 1.08 V, 125 C | A | Y |  | 3.76 / -0.23 | 3.18 / -0.17 | 1.47 / 1.50 |
+| ss, 1.08 V, -40 C | A | Y |  | 3.77 / -0.25 |  |  |
 
-## Timing at 0.0966 ns input slew and 23.4 fF load (ns)
-
-| Corner | Arc | Sense | When | Delay rise | Delay fall | Slew rise | Slew fall |
-|---|---|---|---|---|---|---|---|
-| tt, 1.20 V, 25 C | A to Y | negative unate |  | 0.112 | 0.099 | 0.097 | 0.072 |
-| ss, 1.08 V, 125 C | A to Y | negative unate |  | 0.154 | 0.138 | 0.148 | 0.116 |
-| ss, 1.08 V, -40 C | A to Y | negative unate |  | 0.156 | 0.139 | 0.139 | 0.107 |
-| kit tt, 1.20 V, 25 C | A to Y | negative unate |  | 0.127 | 0.118 | 0.110 | 0.089 |
-| kit ss, 1.08 V, 125 C | A to Y | negative unate |  | 0.172 | 0.162 | 0.159 | 0.132 |
-
-Slews are 20% to 80%. The kit's X2 and X4 tables have no 23.4 fF index, so their figures are interpolated linearly in load, as a table lookup does.
+The energy is the Liberty internal energy of one output edge, drawn from the supply less the load's share and the leakage; the load's own C·V² of a rising edge comes on top.
 
 ## Leakage (pW)
 
-| Corner | Urmux | least and greatest state | Kit |
-|---|---|---|---|
-| tt, 1.20 V, 25 C | 49.0 | 40.9 to 57.1 | 63.0 |
-| ss, 1.08 V, 125 C | 325.1 | 146.5 to 503.6 | 306.5 |
-| ss, 1.08 V, -40 C | 1.4 | 0.0 to 2.7 |  |
+| Corner | Urmux | least and greatest state | Kit, same method | Kit, its Liberty |
+|---|---|---|---|---|
+| tt, 1.20 V, 25 C | 49.0 | 40.9 to 57.1 | 45.8 | 63.0 |
+| ss, 1.08 V, 125 C | 325.1 | 146.5 to 503.6 | 301.3 | 306.5 |
+| ss, 1.08 V, -40 C | 1.4 | 0.0 to 2.7 |  |  |
 
 ## Devices
 
@@ -44,4 +52,4 @@ Slews are 20% to 80%. The kit's X2 and X4 tables have no 23.4 fF index, so their
 | MN0 | sg13_lv_nmos | 0.8/0.13 |
 | MP0 | sg13_lv_pmos | 1.2/0.13 |
 
-Sources: the committed Liberty files `lib/urmux_typ_1p20V_25C.lib`, `lib/urmux_slow_1p08V_125C.lib`, `lib/urmux_slow_1p08V_m40C.lib` (written by `python -m urmux.characterize` on the extracted cells), `lef/urmux.lef`, `cells/urmux_inv_1.cdl`; the kit's `sg13g2_stdcell` Liberty files at tt, 1.20 V, 25 C and ss, 1.08 V, 125 C. The kit ships none at ss, 1.08 V, -40 C.
+Sources: the committed Liberty files `lib/urmux_typ_1p20V_25C.lib`, `lib/urmux_slow_1p08V_125C.lib`, `lib/urmux_slow_1p08V_m40C.lib` (written by `python -m urmux.characterize` on the extracted cells), `lef/urmux.lef`, `cells/urmux_inv_1.cdl`. The kit's figures by the same method come from `lib/kit_reference_typ_1p20V_25C.lib`, `lib/kit_reference_slow_1p08V_125C.lib`, written by `python -m urmux.characterize.kitref` with the same decks on the kit cells' layout extracted by `signoff extract`, on the kit's own index grids. The kit's own figures come from its `sg13g2_stdcell` Liberty files at tt, 1.20 V, 25 C and ss, 1.08 V, 125 C, made by another characteriser. The kit ships none at ss, 1.08 V, -40 C.

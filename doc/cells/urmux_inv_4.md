@@ -13,29 +13,37 @@ Y = !A. Inverter in 4 fingers.
 
 ## Input capacitance (fF), rise / fall
 
-| Pin | tt, 1.20 V, 25 C | ss, 1.08 V, 125 C | ss, 1.08 V, -40 C | Kit pin | kit tt, 1.20 V, 25 C | kit ss, 1.08 V, 125 C |
+| Pin | tt, 1.20 V, 25 C | ss, 1.08 V, 125 C | ss, 1.08 V, -40 C | Kit pin | kit tt, 1.20 V, 25 C, same method | kit ss, 1.08 V, 125 C, same method | kit tt, 1.20 V, 25 C, its Liberty | kit ss, 1.08 V, 125 C, its Liberty |
+|---|---|---|---|---|---|---|---|---|
+| A | 13.08 / 13.08 | 12.57 / 12.57 | 12.62 / 12.62 | A | 12.22 / 12.22 | 11.74 / 11.74 | 11.42 / 11.02 | 10.77 / 10.33 |
+
+## Timing at 0.0966 ns input slew and 23.4 fF load (ns), rise / fall
+
+| Corner | Arc | Sense | When | Delay | Slew | Kit delay, same method | Kit slew, same method | Kit delay, its Liberty | Kit slew, its Liberty |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.20 V, 25 C | A to Y | negative unate |  | 0.061 / 0.057 | 0.042 / 0.035 | 0.052 / 0.049 | 0.042 / 0.034 | 0.054 / 0.053 | 0.044 / 0.037 |
+| ss, 1.08 V, 125 C | A to Y | negative unate |  | 0.079 / 0.074 | 0.050 / 0.042 | 0.072 / 0.068 | 0.058 / 0.048 | 0.075 / 0.073 | 0.059 / 0.051 |
+| ss, 1.08 V, -40 C | A to Y | negative unate |  | 0.084 / 0.080 | 0.045 / 0.036 |  |  |  |  |
+
+Slews are 20% to 80%. Tables without a 23.4 fF index (the kit's X2 and X4 cells) are interpolated linearly in load, as a table lookup does.
+
+## Internal energy at 0.0966 ns input slew and 23.4 fF load (fJ per output edge), rise / fall
+
+| Corner | Input | Output | When | Urmux | Kit, same method | Kit, its Liberty |
 |---|---|---|---|---|---|---|
-| A | 13.08 / 13.08 | 12.57 / 12.57 | 12.62 / 12.62 | A | 11.42 / 11.02 | 10.77 / 10.33 |
+| tt, 1.20 V, 25 C | A | Y |  | 14.68 / -3.71 | 14.24 / -3.10 | 5.74 / 4.86 |
+| ss, 1.08 V, 125 C | A | Y |  | 11.60 / -2.61 | 11.06 / -2.35 | 4.40 / 3.87 |
+| ss, 1.08 V, -40 C | A | Y |  | 11.66 / -2.63 |  |  |
 
-## Timing at 0.0966 ns input slew and 23.4 fF load (ns)
-
-| Corner | Arc | Sense | When | Delay rise | Delay fall | Slew rise | Slew fall |
-|---|---|---|---|---|---|---|---|
-| tt, 1.20 V, 25 C | A to Y | negative unate |  | 0.061 | 0.057 | 0.042 | 0.035 |
-| ss, 1.08 V, 125 C | A to Y | negative unate |  | 0.079 | 0.074 | 0.050 | 0.042 |
-| ss, 1.08 V, -40 C | A to Y | negative unate |  | 0.084 | 0.080 | 0.045 | 0.036 |
-| kit tt, 1.20 V, 25 C | A to Y | negative unate |  | 0.054 | 0.053 | 0.044 | 0.037 |
-| kit ss, 1.08 V, 125 C | A to Y | negative unate |  | 0.075 | 0.073 | 0.059 | 0.051 |
-
-Slews are 20% to 80%. The kit's X2 and X4 tables have no 23.4 fF index, so their figures are interpolated linearly in load, as a table lookup does.
+The energy is the Liberty internal energy of one output edge, drawn from the supply less the load's share and the leakage; the load's own C·V² of a rising edge comes on top.
 
 ## Leakage (pW)
 
-| Corner | Urmux | least and greatest state | Kit |
-|---|---|---|---|
-| tt, 1.20 V, 25 C | 196.1 | 163.8 to 228.4 | 251.9 |
-| ss, 1.08 V, 125 C | 1299.9 | 585.5 to 2014.3 | 1225.7 |
-| ss, 1.08 V, -40 C | 5.5 | 0.1 to 10.9 |  |
+| Corner | Urmux | least and greatest state | Kit, same method | Kit, its Liberty |
+|---|---|---|---|---|
+| tt, 1.20 V, 25 C | 196.1 | 163.8 to 228.4 | 183.0 | 251.9 |
+| ss, 1.08 V, 125 C | 1299.9 | 585.5 to 2014.3 | 1205.0 | 1225.7 |
+| ss, 1.08 V, -40 C | 5.5 | 0.1 to 10.9 |  |  |
 
 ## Devices
 
@@ -44,4 +52,4 @@ Slews are 20% to 80%. The kit's X2 and X4 tables have no 23.4 fF index, so their
 | MN0, MN1, MN2, MN3 | sg13_lv_nmos | 0.8/0.13 |
 | MP0, MP1, MP2, MP3 | sg13_lv_pmos | 1.2/0.13 |
 
-Sources: the committed Liberty files `lib/urmux_typ_1p20V_25C.lib`, `lib/urmux_slow_1p08V_125C.lib`, `lib/urmux_slow_1p08V_m40C.lib` (written by `python -m urmux.characterize` on the extracted cells), `lef/urmux.lef`, `cells/urmux_inv_4.cdl`; the kit's `sg13g2_stdcell` Liberty files at tt, 1.20 V, 25 C and ss, 1.08 V, 125 C. The kit ships none at ss, 1.08 V, -40 C.
+Sources: the committed Liberty files `lib/urmux_typ_1p20V_25C.lib`, `lib/urmux_slow_1p08V_125C.lib`, `lib/urmux_slow_1p08V_m40C.lib` (written by `python -m urmux.characterize` on the extracted cells), `lef/urmux.lef`, `cells/urmux_inv_4.cdl`. The kit's figures by the same method come from `lib/kit_reference_typ_1p20V_25C.lib`, `lib/kit_reference_slow_1p08V_125C.lib`, written by `python -m urmux.characterize.kitref` with the same decks on the kit cells' layout extracted by `signoff extract`, on the kit's own index grids. The kit's own figures come from its `sg13g2_stdcell` Liberty files at tt, 1.20 V, 25 C and ss, 1.08 V, 125 C, made by another characteriser. The kit ships none at ss, 1.08 V, -40 C.

@@ -13,48 +13,57 @@ Y = (!S&A)|(S&B). Static CMOS complex gate (AOI22) with an internal select inver
 
 ## Input capacitance (fF), rise / fall
 
-| Pin | tt, 1.20 V, 25 C | ss, 1.08 V, 125 C | ss, 1.08 V, -40 C | Kit pin | kit tt, 1.20 V, 25 C | kit ss, 1.08 V, 125 C |
+| Pin | tt, 1.20 V, 25 C | ss, 1.08 V, 125 C | ss, 1.08 V, -40 C | Kit pin | kit tt, 1.20 V, 25 C, same method | kit ss, 1.08 V, 125 C, same method | kit tt, 1.20 V, 25 C, its Liberty | kit ss, 1.08 V, 125 C, its Liberty |
+|---|---|---|---|---|---|---|---|---|
+| A | 2.95 / 2.90 | 2.84 / 2.79 | 2.80 / 2.72 | A0 | 3.12 / 3.12 | 3.00 / 3.00 | 2.82 / 2.74 | 2.63 / 2.56 |
+| B | 3.17 / 3.12 | 3.06 / 3.01 | 3.03 / 2.94 | A1 | 4.15 / 4.15 | 4.04 / 4.03 | 2.93 / 2.84 | 2.73 / 2.67 |
+| S | 5.82 / 5.82 | 5.63 / 5.63 | 5.65 / 5.65 | S | 5.23 / 5.18 | 5.03 / 4.98 | 5.10 / 5.00 | 4.70 / 4.57 |
+
+## Timing at 0.0966 ns input slew and 23.4 fF load (ns), rise / fall
+
+| Corner | Arc | Sense | When | Delay | Slew | Kit delay, same method | Kit slew, same method | Kit delay, its Liberty | Kit slew, its Liberty |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.20 V, 25 C | A to Y | positive unate |  | 0.177 / 0.179 | 0.125 / 0.085 | 0.173 / 0.191 | 0.107 / 0.088 | 0.183 / 0.204 | 0.107 / 0.093 |
+| tt, 1.20 V, 25 C | B to Y | positive unate |  | 0.176 / 0.182 | 0.125 / 0.085 | 0.175 / 0.197 | 0.107 / 0.088 | 0.182 / 0.204 | 0.108 / 0.093 |
+| tt, 1.20 V, 25 C | S to Y | positive unate | !A&B | 0.163 / 0.158 | 0.125 / 0.084 | 0.170 / 0.188 | 0.107 / 0.088 | 0.183 / 0.205 | 0.107 / 0.088 |
+| tt, 1.20 V, 25 C | S to Y | negative unate | A&!B | 0.209 / 0.208 | 0.125 / 0.085 | 0.217 / 0.237 | 0.107 / 0.088 | 0.218 / 0.238 | 0.106 / 0.088 |
+| ss, 1.08 V, 125 C | A to Y | positive unate |  | 0.266 / 0.272 | 0.194 / 0.139 | 0.257 / 0.287 | 0.166 / 0.144 | 0.269 / 0.302 | 0.165 / 0.150 |
+| ss, 1.08 V, 125 C | B to Y | positive unate |  | 0.264 / 0.277 | 0.194 / 0.139 | 0.260 / 0.299 | 0.166 / 0.144 | 0.268 / 0.303 | 0.165 / 0.150 |
+| ss, 1.08 V, 125 C | S to Y | positive unate | !A&B | 0.241 / 0.235 | 0.194 / 0.137 | 0.256 / 0.287 | 0.166 / 0.144 | 0.273 / 0.306 | 0.165 / 0.143 |
+| ss, 1.08 V, 125 C | S to Y | negative unate | A&!B | 0.311 / 0.317 | 0.194 / 0.139 | 0.328 / 0.362 | 0.166 / 0.144 | 0.328 / 0.361 | 0.165 / 0.144 |
+| ss, 1.08 V, -40 C | A to Y | positive unate |  | 0.268 / 0.276 | 0.183 / 0.128 |  |  |  |  |
+| ss, 1.08 V, -40 C | B to Y | positive unate |  | 0.265 / 0.282 | 0.183 / 0.129 |  |  |  |  |
+| ss, 1.08 V, -40 C | S to Y | positive unate | !A&B | 0.241 / 0.240 | 0.183 / 0.128 |  |  |  |  |
+| ss, 1.08 V, -40 C | S to Y | negative unate | A&!B | 0.312 / 0.322 | 0.183 / 0.129 |  |  |  |  |
+
+Slews are 20% to 80%. Tables without a 23.4 fF index (the kit's X2 and X4 cells) are interpolated linearly in load, as a table lookup does.
+
+## Internal energy at 0.0966 ns input slew and 23.4 fF load (fJ per output edge), rise / fall
+
+| Corner | Input | Output | When | Urmux | Kit, same method | Kit, its Liberty |
 |---|---|---|---|---|---|---|
-| A | 2.95 / 2.90 | 2.84 / 2.79 | 2.80 / 2.72 | A0 | 2.82 / 2.74 | 2.63 / 2.56 |
-| B | 3.17 / 3.12 | 3.06 / 3.01 | 3.03 / 2.94 | A1 | 2.93 / 2.84 | 2.73 / 2.67 |
-| S | 5.82 / 5.82 | 5.63 / 5.63 | 5.65 / 5.65 | S | 5.10 / 5.00 | 4.70 / 4.57 |
+| tt, 1.20 V, 25 C | A | Y |  | 5.47 / 9.14 | 5.49 / 11.73 | 8.81 / 8.79 |
+| tt, 1.20 V, 25 C | B | Y |  | 3.71 / 10.91 | 4.41 / 13.11 | 8.91 / 8.72 |
+| tt, 1.20 V, 25 C | S | Y | !A&B | 3.45 / 11.96 | 6.49 / 17.39 | 9.35 / 9.05 |
+| tt, 1.20 V, 25 C | S | Y | A&!B | 13.24 / 8.51 | 13.94 / 13.61 | 9.59 / 9.78 |
+| ss, 1.08 V, 125 C | A | Y |  | 4.49 / 7.34 | 4.66 / 9.49 | 6.34 / 7.06 |
+| ss, 1.08 V, 125 C | B | Y |  | 3.17 / 8.73 | 3.82 / 10.67 | 6.47 / 6.98 |
+| ss, 1.08 V, 125 C | S | Y | !A&B | 2.98 / 9.59 | 5.51 / 13.92 | 7.64 / 7.32 |
+| ss, 1.08 V, 125 C | S | Y | A&!B | 10.62 / 6.97 | 11.29 / 11.10 | 7.69 / 7.95 |
+| ss, 1.08 V, -40 C | A | Y |  | 4.44 / 7.17 |  |  |
+| ss, 1.08 V, -40 C | B | Y |  | 3.13 / 8.54 |  |  |
+| ss, 1.08 V, -40 C | S | Y | !A&B | 2.90 / 9.61 |  |  |
+| ss, 1.08 V, -40 C | S | Y | A&!B | 10.61 / 6.96 |  |  |
 
-## Timing at 0.0966 ns input slew and 23.4 fF load (ns)
-
-| Corner | Arc | Sense | When | Delay rise | Delay fall | Slew rise | Slew fall |
-|---|---|---|---|---|---|---|---|
-| tt, 1.20 V, 25 C | A to Y | positive unate |  | 0.177 | 0.179 | 0.125 | 0.085 |
-| tt, 1.20 V, 25 C | B to Y | positive unate |  | 0.176 | 0.182 | 0.125 | 0.085 |
-| tt, 1.20 V, 25 C | S to Y | positive unate | !A&B | 0.163 | 0.158 | 0.125 | 0.084 |
-| tt, 1.20 V, 25 C | S to Y | negative unate | A&!B | 0.209 | 0.208 | 0.125 | 0.085 |
-| ss, 1.08 V, 125 C | A to Y | positive unate |  | 0.266 | 0.272 | 0.194 | 0.139 |
-| ss, 1.08 V, 125 C | B to Y | positive unate |  | 0.264 | 0.277 | 0.194 | 0.139 |
-| ss, 1.08 V, 125 C | S to Y | positive unate | !A&B | 0.241 | 0.235 | 0.194 | 0.137 |
-| ss, 1.08 V, 125 C | S to Y | negative unate | A&!B | 0.311 | 0.317 | 0.194 | 0.139 |
-| ss, 1.08 V, -40 C | A to Y | positive unate |  | 0.268 | 0.276 | 0.183 | 0.128 |
-| ss, 1.08 V, -40 C | B to Y | positive unate |  | 0.265 | 0.282 | 0.183 | 0.129 |
-| ss, 1.08 V, -40 C | S to Y | positive unate | !A&B | 0.241 | 0.240 | 0.183 | 0.128 |
-| ss, 1.08 V, -40 C | S to Y | negative unate | A&!B | 0.312 | 0.322 | 0.183 | 0.129 |
-| kit tt, 1.20 V, 25 C | A0 to X | positive unate |  | 0.183 | 0.204 | 0.107 | 0.093 |
-| kit tt, 1.20 V, 25 C | A1 to X | positive unate |  | 0.182 | 0.204 | 0.108 | 0.093 |
-| kit tt, 1.20 V, 25 C | S to X | positive unate | (!A0 * A1) | 0.183 | 0.205 | 0.107 | 0.088 |
-| kit tt, 1.20 V, 25 C | S to X | non unate |  | 0.183 | 0.205 | 0.107 | 0.088 |
-| kit tt, 1.20 V, 25 C | S to X | negative unate | (A0 * !A1) | 0.218 | 0.238 | 0.106 | 0.088 |
-| kit ss, 1.08 V, 125 C | A0 to X | positive unate |  | 0.269 | 0.302 | 0.165 | 0.150 |
-| kit ss, 1.08 V, 125 C | A1 to X | positive unate |  | 0.268 | 0.303 | 0.165 | 0.150 |
-| kit ss, 1.08 V, 125 C | S to X | positive unate | (!A0 * A1) | 0.273 | 0.306 | 0.165 | 0.143 |
-| kit ss, 1.08 V, 125 C | S to X | non unate |  | 0.273 | 0.306 | 0.165 | 0.143 |
-| kit ss, 1.08 V, 125 C | S to X | negative unate | (A0 * !A1) | 0.328 | 0.361 | 0.165 | 0.144 |
-
-Slews are 20% to 80%. The kit's X2 and X4 tables have no 23.4 fF index, so their figures are interpolated linearly in load, as a table lookup does.
+The energy is the Liberty internal energy of one output edge, drawn from the supply less the load's share and the leakage; the load's own C·V² of a rising edge comes on top.
 
 ## Leakage (pW)
 
-| Corner | Urmux | least and greatest state | Kit |
-|---|---|---|---|
-| tt, 1.20 V, 25 C | 159.9 | 123.9 to 181.1 | 246.3 |
-| ss, 1.08 V, 125 C | 963.2 | 627.0 to 1348.8 | 1057.0 |
-| ss, 1.08 V, -40 C | 6.2 | 2.1 to 9.4 |  |
+| Corner | Urmux | least and greatest state | Kit, same method | Kit, its Liberty |
+|---|---|---|---|---|
+| tt, 1.20 V, 25 C | 159.9 | 123.9 to 181.1 | 186.0 | 246.3 |
+| ss, 1.08 V, 125 C | 963.2 | 627.0 to 1348.8 | 1037.3 | 1057.0 |
+| ss, 1.08 V, -40 C | 6.2 | 2.1 to 9.4 |  |  |
 
 ## Devices
 
@@ -65,4 +74,4 @@ Slews are 20% to 80%. The kit's X2 and X4 tables have no 23.4 fF index, so their
 | MN1, MN2, MN3, MN4, MN5 | sg13_lv_nmos | 0.74/0.13 |
 | MP1, MP2, MP3, MP4, MP5 | sg13_lv_pmos | 0.92/0.13 |
 
-Sources: the committed Liberty files `lib/urmux_typ_1p20V_25C.lib`, `lib/urmux_slow_1p08V_125C.lib`, `lib/urmux_slow_1p08V_m40C.lib` (written by `python -m urmux.characterize` on the extracted cells), `lef/urmux.lef`, `cells/urmux_mux2_1.cdl`; the kit's `sg13g2_stdcell` Liberty files at tt, 1.20 V, 25 C and ss, 1.08 V, 125 C. The kit ships none at ss, 1.08 V, -40 C.
+Sources: the committed Liberty files `lib/urmux_typ_1p20V_25C.lib`, `lib/urmux_slow_1p08V_125C.lib`, `lib/urmux_slow_1p08V_m40C.lib` (written by `python -m urmux.characterize` on the extracted cells), `lef/urmux.lef`, `cells/urmux_mux2_1.cdl`. The kit's figures by the same method come from `lib/kit_reference_typ_1p20V_25C.lib`, `lib/kit_reference_slow_1p08V_125C.lib`, written by `python -m urmux.characterize.kitref` with the same decks on the kit cells' layout extracted by `signoff extract`, on the kit's own index grids. The kit's own figures come from its `sg13g2_stdcell` Liberty files at tt, 1.20 V, 25 C and ss, 1.08 V, 125 C, made by another characteriser. The kit ships none at ss, 1.08 V, -40 C.

@@ -13,48 +13,57 @@ Y = (!S&A)|(S&B). Static CMOS complex gate (AOI22) with an internal select inver
 
 ## Input capacitance (fF), rise / fall
 
-| Pin | tt, 1.20 V, 25 C | ss, 1.08 V, 125 C | ss, 1.08 V, -40 C | Kit pin | kit tt, 1.20 V, 25 C | kit ss, 1.08 V, 125 C |
+| Pin | tt, 1.20 V, 25 C | ss, 1.08 V, 125 C | ss, 1.08 V, -40 C | Kit pin | kit tt, 1.20 V, 25 C, same method | kit ss, 1.08 V, 125 C, same method | kit tt, 1.20 V, 25 C, its Liberty | kit ss, 1.08 V, 125 C, its Liberty |
+|---|---|---|---|---|---|---|---|---|
+| A | 2.95 / 2.90 | 2.84 / 2.79 | 2.80 / 2.72 | A0 | 3.05 / 3.05 | 2.94 / 2.94 | 2.81 / 2.73 | 2.63 / 2.56 |
+| B | 3.17 / 3.12 | 3.06 / 3.01 | 3.02 / 2.94 | A1 | 4.09 / 4.08 | 3.97 / 3.97 | 2.91 / 2.84 | 2.73 / 2.67 |
+| S | 5.82 / 5.82 | 5.63 / 5.63 | 5.65 / 5.65 | S | 5.26 / 5.21 | 5.06 / 5.01 | 5.09 / 5.00 | 4.70 / 4.57 |
+
+## Timing at 0.0966 ns input slew and 23.4 fF load (ns), rise / fall
+
+| Corner | Arc | Sense | When | Delay | Slew | Kit delay, same method | Kit slew, same method | Kit delay, its Liberty | Kit slew, its Liberty |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.20 V, 25 C | A to Y | positive unate |  | 0.153 / 0.176 | 0.071 / 0.060 | 0.148 / 0.176 | 0.063 / 0.060 | 0.166 / 0.194 | 0.066 / 0.067 |
+| tt, 1.20 V, 25 C | B to Y | positive unate |  | 0.152 / 0.179 | 0.070 / 0.060 | 0.151 / 0.182 | 0.063 / 0.060 | 0.162 / 0.194 | 0.069 / 0.068 |
+| tt, 1.20 V, 25 C | S to Y | positive unate | !A&B | 0.139 / 0.155 | 0.070 / 0.059 | 0.146 / 0.173 | 0.063 / 0.060 | 0.165 / 0.199 | 0.065 / 0.062 |
+| tt, 1.20 V, 25 C | S to Y | negative unate | A&!B | 0.183 / 0.205 | 0.071 / 0.060 | 0.192 / 0.222 | 0.064 / 0.060 | 0.199 / 0.232 | 0.065 / 0.062 |
+| ss, 1.08 V, 125 C | A to Y | positive unate |  | 0.228 / 0.264 | 0.110 / 0.095 | 0.219 / 0.261 | 0.099 / 0.097 | 0.240 / 0.281 | 0.101 / 0.107 |
+| ss, 1.08 V, 125 C | B to Y | positive unate |  | 0.225 / 0.270 | 0.109 / 0.096 | 0.222 / 0.273 | 0.099 / 0.097 | 0.240 / 0.281 | 0.101 / 0.107 |
+| ss, 1.08 V, 125 C | S to Y | positive unate | !A&B | 0.202 / 0.227 | 0.109 / 0.094 | 0.217 / 0.260 | 0.099 / 0.097 | 0.244 / 0.293 | 0.101 / 0.099 |
+| ss, 1.08 V, 125 C | S to Y | negative unate | A&!B | 0.272 / 0.308 | 0.110 / 0.096 | 0.289 / 0.335 | 0.099 / 0.097 | 0.298 / 0.348 | 0.101 / 0.100 |
+| ss, 1.08 V, -40 C | A to Y | positive unate |  | 0.232 / 0.274 | 0.103 / 0.089 |  |  |  |  |
+| ss, 1.08 V, -40 C | B to Y | positive unate |  | 0.229 / 0.280 | 0.103 / 0.089 |  |  |  |  |
+| ss, 1.08 V, -40 C | S to Y | positive unate | !A&B | 0.205 / 0.239 | 0.102 / 0.088 |  |  |  |  |
+| ss, 1.08 V, -40 C | S to Y | negative unate | A&!B | 0.276 / 0.320 | 0.103 / 0.089 |  |  |  |  |
+
+Slews are 20% to 80%. Tables without a 23.4 fF index (the kit's X2 and X4 cells) are interpolated linearly in load, as a table lookup does.
+
+## Internal energy at 0.0966 ns input slew and 23.4 fF load (fJ per output edge), rise / fall
+
+| Corner | Input | Output | When | Urmux | Kit, same method | Kit, its Liberty |
 |---|---|---|---|---|---|---|
-| A | 2.95 / 2.90 | 2.84 / 2.79 | 2.80 / 2.72 | A0 | 2.81 / 2.73 | 2.63 / 2.56 |
-| B | 3.17 / 3.12 | 3.06 / 3.01 | 3.02 / 2.94 | A1 | 2.91 / 2.84 | 2.73 / 2.67 |
-| S | 5.82 / 5.82 | 5.63 / 5.63 | 5.65 / 5.65 | S | 5.09 / 5.00 | 4.70 / 4.57 |
+| tt, 1.20 V, 25 C | A | Y |  | 8.37 / 12.27 | 8.33 / 14.73 | 12.71 / 12.52 |
+| tt, 1.20 V, 25 C | B | Y |  | 6.64 / 14.09 | 7.24 / 16.15 | 12.81 / 12.43 |
+| tt, 1.20 V, 25 C | S | Y | !A&B | 6.36 / 15.09 | 9.34 / 20.32 | 13.15 / 12.66 |
+| tt, 1.20 V, 25 C | S | Y | A&!B | 16.04 / 11.63 | 16.71 / 16.67 | 13.37 / 13.38 |
+| ss, 1.08 V, 125 C | A | Y |  | 6.79 / 9.81 | 6.84 / 11.78 | 9.28 / 9.86 |
+| ss, 1.08 V, 125 C | B | Y |  | 5.49 / 11.24 | 6.01 / 13.01 | 9.40 / 9.79 |
+| ss, 1.08 V, 125 C | S | Y | !A&B | 5.34 / 12.10 | 7.72 / 16.17 | 10.52 / 10.05 |
+| ss, 1.08 V, 125 C | S | Y | A&!B | 12.81 / 9.40 | 13.42 / 13.46 | 10.62 / 10.72 |
+| ss, 1.08 V, -40 C | A | Y |  | 6.78 / 9.67 |  |  |
+| ss, 1.08 V, -40 C | B | Y |  | 5.51 / 11.08 |  |  |
+| ss, 1.08 V, -40 C | S | Y | !A&B | 5.32 / 12.19 |  |  |
+| ss, 1.08 V, -40 C | S | Y | A&!B | 12.86 / 9.42 |  |  |
 
-## Timing at 0.0966 ns input slew and 23.4 fF load (ns)
-
-| Corner | Arc | Sense | When | Delay rise | Delay fall | Slew rise | Slew fall |
-|---|---|---|---|---|---|---|---|
-| tt, 1.20 V, 25 C | A to Y | positive unate |  | 0.153 | 0.176 | 0.071 | 0.060 |
-| tt, 1.20 V, 25 C | B to Y | positive unate |  | 0.152 | 0.179 | 0.070 | 0.060 |
-| tt, 1.20 V, 25 C | S to Y | positive unate | !A&B | 0.139 | 0.155 | 0.070 | 0.059 |
-| tt, 1.20 V, 25 C | S to Y | negative unate | A&!B | 0.183 | 0.205 | 0.071 | 0.060 |
-| ss, 1.08 V, 125 C | A to Y | positive unate |  | 0.228 | 0.264 | 0.110 | 0.095 |
-| ss, 1.08 V, 125 C | B to Y | positive unate |  | 0.225 | 0.270 | 0.109 | 0.096 |
-| ss, 1.08 V, 125 C | S to Y | positive unate | !A&B | 0.202 | 0.227 | 0.109 | 0.094 |
-| ss, 1.08 V, 125 C | S to Y | negative unate | A&!B | 0.272 | 0.308 | 0.110 | 0.096 |
-| ss, 1.08 V, -40 C | A to Y | positive unate |  | 0.232 | 0.274 | 0.103 | 0.089 |
-| ss, 1.08 V, -40 C | B to Y | positive unate |  | 0.229 | 0.280 | 0.103 | 0.089 |
-| ss, 1.08 V, -40 C | S to Y | positive unate | !A&B | 0.205 | 0.239 | 0.102 | 0.088 |
-| ss, 1.08 V, -40 C | S to Y | negative unate | A&!B | 0.276 | 0.320 | 0.103 | 0.089 |
-| kit tt, 1.20 V, 25 C | A0 to X | positive unate |  | 0.166 | 0.194 | 0.066 | 0.067 |
-| kit tt, 1.20 V, 25 C | A1 to X | positive unate |  | 0.162 | 0.194 | 0.069 | 0.068 |
-| kit tt, 1.20 V, 25 C | S to X | positive unate | (!A0 * A1) | 0.165 | 0.199 | 0.065 | 0.062 |
-| kit tt, 1.20 V, 25 C | S to X | non unate |  | 0.165 | 0.199 | 0.065 | 0.062 |
-| kit tt, 1.20 V, 25 C | S to X | negative unate | (A0 * !A1) | 0.199 | 0.232 | 0.065 | 0.062 |
-| kit ss, 1.08 V, 125 C | A0 to X | positive unate |  | 0.240 | 0.281 | 0.101 | 0.107 |
-| kit ss, 1.08 V, 125 C | A1 to X | positive unate |  | 0.240 | 0.281 | 0.101 | 0.107 |
-| kit ss, 1.08 V, 125 C | S to X | positive unate | (!A0 * A1) | 0.244 | 0.293 | 0.101 | 0.099 |
-| kit ss, 1.08 V, 125 C | S to X | non unate |  | 0.244 | 0.293 | 0.101 | 0.099 |
-| kit ss, 1.08 V, 125 C | S to X | negative unate | (A0 * !A1) | 0.298 | 0.348 | 0.101 | 0.100 |
-
-Slews are 20% to 80%. The kit's X2 and X4 tables have no 23.4 fF index, so their figures are interpolated linearly in load, as a table lookup does.
+The energy is the Liberty internal energy of one output edge, drawn from the supply less the load's share and the leakage; the load's own C·V² of a rising edge comes on top.
 
 ## Leakage (pW)
 
-| Corner | Urmux | least and greatest state | Kit |
-|---|---|---|---|
-| tt, 1.20 V, 25 C | 212.1 | 157.8 to 245.9 | 309.3 |
-| ss, 1.08 V, 125 C | 1224.4 | 1018.7 to 1479.4 | 1363.3 |
-| ss, 1.08 V, -40 C | 8.1 | 4.1 to 11.2 |  |
+| Corner | Urmux | least and greatest state | Kit, same method | Kit, its Liberty |
+|---|---|---|---|---|
+| tt, 1.20 V, 25 C | 212.1 | 157.8 to 245.9 | 244.0 | 309.3 |
+| ss, 1.08 V, 125 C | 1224.4 | 1018.7 to 1479.4 | 1340.6 | 1363.3 |
+| ss, 1.08 V, -40 C | 8.1 | 4.1 to 11.2 |  |  |
 
 ## Devices
 
@@ -65,4 +74,4 @@ Slews are 20% to 80%. The kit's X2 and X4 tables have no 23.4 fF index, so their
 | MN1, MN2, MN3, MN4, MN5, MN6 | sg13_lv_nmos | 0.74/0.13 |
 | MP1, MP2, MP3, MP4, MP5, MP6 | sg13_lv_pmos | 0.92/0.13 |
 
-Sources: the committed Liberty files `lib/urmux_typ_1p20V_25C.lib`, `lib/urmux_slow_1p08V_125C.lib`, `lib/urmux_slow_1p08V_m40C.lib` (written by `python -m urmux.characterize` on the extracted cells), `lef/urmux.lef`, `cells/urmux_mux2_2.cdl`; the kit's `sg13g2_stdcell` Liberty files at tt, 1.20 V, 25 C and ss, 1.08 V, 125 C. The kit ships none at ss, 1.08 V, -40 C.
+Sources: the committed Liberty files `lib/urmux_typ_1p20V_25C.lib`, `lib/urmux_slow_1p08V_125C.lib`, `lib/urmux_slow_1p08V_m40C.lib` (written by `python -m urmux.characterize` on the extracted cells), `lef/urmux.lef`, `cells/urmux_mux2_2.cdl`. The kit's figures by the same method come from `lib/kit_reference_typ_1p20V_25C.lib`, `lib/kit_reference_slow_1p08V_125C.lib`, written by `python -m urmux.characterize.kitref` with the same decks on the kit cells' layout extracted by `signoff extract`, on the kit's own index grids. The kit's own figures come from its `sg13g2_stdcell` Liberty files at tt, 1.20 V, 25 C and ss, 1.08 V, 125 C, made by another characteriser. The kit ships none at ss, 1.08 V, -40 C.

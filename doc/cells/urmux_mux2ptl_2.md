@@ -13,48 +13,57 @@ Y = (!S&A)|(S&B). NMOS pass pair onto X (gates S and an internal nS), restorer I
 
 ## Input capacitance (fF), rise / fall
 
-| Pin | tt, 1.20 V, 25 C | ss, 1.08 V, 125 C | ss, 1.08 V, -40 C | Kit pin | kit tt, 1.20 V, 25 C | kit ss, 1.08 V, 125 C |
+| Pin | tt, 1.20 V, 25 C | ss, 1.08 V, 125 C | ss, 1.08 V, -40 C | Kit pin | kit tt, 1.20 V, 25 C, same method | kit ss, 1.08 V, 125 C, same method | kit tt, 1.20 V, 25 C, its Liberty | kit ss, 1.08 V, 125 C, its Liberty |
+|---|---|---|---|---|---|---|---|---|
+| A | 6.75 / 17.17 | 6.60 / 17.40 | 6.10 / 17.82 | A0 | 3.05 / 3.05 | 2.94 / 2.94 | 2.81 / 2.73 | 2.63 / 2.56 |
+| B | 6.69 / 17.07 | 6.55 / 17.25 | 6.07 / 17.57 | A1 | 4.09 / 4.08 | 3.97 / 3.97 | 2.91 / 2.84 | 2.73 / 2.67 |
+| S | 5.38 / 5.38 | 5.19 / 5.19 | 5.21 / 5.21 | S | 5.26 / 5.21 | 5.06 / 5.01 | 5.09 / 5.00 | 4.70 / 4.57 |
+
+## Timing at 0.0966 ns input slew and 23.4 fF load (ns), rise / fall
+
+| Corner | Arc | Sense | When | Delay | Slew | Kit delay, same method | Kit slew, same method | Kit delay, its Liberty | Kit slew, its Liberty |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.20 V, 25 C | A to Y | positive unate |  | 0.194 / 0.339 | 0.065 / 0.086 | 0.148 / 0.176 | 0.063 / 0.060 | 0.166 / 0.194 | 0.066 / 0.067 |
+| tt, 1.20 V, 25 C | B to Y | positive unate |  | 0.207 / 0.334 | 0.065 / 0.086 | 0.151 / 0.182 | 0.063 / 0.060 | 0.162 / 0.194 | 0.069 / 0.068 |
+| tt, 1.20 V, 25 C | S to Y | positive unate | !A&B | 0.286 / 0.366 | 0.065 / 0.086 | 0.146 / 0.173 | 0.063 / 0.060 | 0.165 / 0.199 | 0.065 / 0.062 |
+| tt, 1.20 V, 25 C | S to Y | negative unate | A&!B | 0.289 / 0.323 | 0.065 / 0.086 | 0.192 / 0.222 | 0.064 / 0.060 | 0.199 / 0.232 | 0.065 / 0.062 |
+| ss, 1.08 V, 125 C | A to Y | positive unate |  | 0.352 / 0.568 | 0.104 / 0.149 | 0.219 / 0.261 | 0.099 / 0.097 | 0.240 / 0.281 | 0.101 / 0.107 |
+| ss, 1.08 V, 125 C | B to Y | positive unate |  | 0.373 / 0.559 | 0.105 / 0.149 | 0.222 / 0.273 | 0.099 / 0.097 | 0.240 / 0.281 | 0.101 / 0.107 |
+| ss, 1.08 V, 125 C | S to Y | positive unate | !A&B | 0.468 / 0.614 | 0.105 / 0.149 | 0.217 / 0.260 | 0.099 / 0.097 | 0.244 / 0.293 | 0.101 / 0.099 |
+| ss, 1.08 V, 125 C | S to Y | negative unate | A&!B | 0.477 / 0.551 | 0.104 / 0.149 | 0.289 / 0.335 | 0.099 / 0.097 | 0.298 / 0.348 | 0.101 / 0.100 |
+| ss, 1.08 V, -40 C | A to Y | positive unate |  | 1.620 / 0.548 | 0.151 / 0.125 |  |  |  |  |
+| ss, 1.08 V, -40 C | B to Y | positive unate |  | 1.654 / 0.538 | 0.152 / 0.125 |  |  |  |  |
+| ss, 1.08 V, -40 C | S to Y | positive unate | !A&B | 1.765 / 0.596 | 0.152 / 0.125 |  |  |  |  |
+| ss, 1.08 V, -40 C | S to Y | negative unate | A&!B | 1.776 / 0.532 | 0.151 / 0.125 |  |  |  |  |
+
+Slews are 20% to 80%. Tables without a 23.4 fF index (the kit's X2 and X4 cells) are interpolated linearly in load, as a table lookup does.
+
+## Internal energy at 0.0966 ns input slew and 23.4 fF load (fJ per output edge), rise / fall
+
+| Corner | Input | Output | When | Urmux | Kit, same method | Kit, its Liberty |
 |---|---|---|---|---|---|---|
-| A | 6.75 / 17.17 | 6.60 / 17.40 | 6.10 / 17.82 | A0 | 2.81 / 2.73 | 2.63 / 2.56 |
-| B | 6.69 / 17.07 | 6.55 / 17.25 | 6.07 / 17.57 | A1 | 2.91 / 2.84 | 2.73 / 2.67 |
-| S | 5.38 / 5.38 | 5.19 / 5.19 | 5.21 / 5.21 | S | 5.09 / 5.00 | 4.70 / 4.57 |
+| tt, 1.20 V, 25 C | A | Y |  | 11.61 / 25.75 | 8.33 / 14.73 | 12.71 / 12.52 |
+| tt, 1.20 V, 25 C | B | Y |  | 15.01 / 22.35 | 7.24 / 16.15 | 12.81 / 12.43 |
+| tt, 1.20 V, 25 C | S | Y | !A&B | 14.37 / 30.41 | 9.34 / 20.32 | 13.15 / 12.66 |
+| tt, 1.20 V, 25 C | S | Y | A&!B | 19.69 / 21.28 | 16.71 / 16.67 | 13.37 / 13.38 |
+| ss, 1.08 V, 125 C | A | Y |  | 9.19 / 21.24 | 6.84 / 11.78 | 9.28 / 9.86 |
+| ss, 1.08 V, 125 C | B | Y |  | 11.78 / 18.56 | 6.01 / 13.01 | 9.40 / 9.79 |
+| ss, 1.08 V, 125 C | S | Y | !A&B | 11.35 / 25.21 | 7.72 / 16.17 | 10.52 / 10.05 |
+| ss, 1.08 V, 125 C | S | Y | A&!B | 15.53 / 17.86 | 13.42 / 13.46 | 10.62 / 10.72 |
+| ss, 1.08 V, -40 C | A | Y |  | 9.20 / 21.90 |  |  |
+| ss, 1.08 V, -40 C | B | Y |  | 11.75 / 19.09 |  |  |
+| ss, 1.08 V, -40 C | S | Y | !A&B | 11.32 / 25.95 |  |  |
+| ss, 1.08 V, -40 C | S | Y | A&!B | 15.54 / 18.25 |  |  |
 
-## Timing at 0.0966 ns input slew and 23.4 fF load (ns)
-
-| Corner | Arc | Sense | When | Delay rise | Delay fall | Slew rise | Slew fall |
-|---|---|---|---|---|---|---|---|
-| tt, 1.20 V, 25 C | A to Y | positive unate |  | 0.194 | 0.339 | 0.065 | 0.086 |
-| tt, 1.20 V, 25 C | B to Y | positive unate |  | 0.207 | 0.334 | 0.065 | 0.086 |
-| tt, 1.20 V, 25 C | S to Y | positive unate | !A&B | 0.286 | 0.366 | 0.065 | 0.086 |
-| tt, 1.20 V, 25 C | S to Y | negative unate | A&!B | 0.289 | 0.323 | 0.065 | 0.086 |
-| ss, 1.08 V, 125 C | A to Y | positive unate |  | 0.352 | 0.568 | 0.104 | 0.149 |
-| ss, 1.08 V, 125 C | B to Y | positive unate |  | 0.373 | 0.559 | 0.105 | 0.149 |
-| ss, 1.08 V, 125 C | S to Y | positive unate | !A&B | 0.468 | 0.614 | 0.105 | 0.149 |
-| ss, 1.08 V, 125 C | S to Y | negative unate | A&!B | 0.477 | 0.551 | 0.104 | 0.149 |
-| ss, 1.08 V, -40 C | A to Y | positive unate |  | 1.620 | 0.548 | 0.151 | 0.125 |
-| ss, 1.08 V, -40 C | B to Y | positive unate |  | 1.654 | 0.538 | 0.152 | 0.125 |
-| ss, 1.08 V, -40 C | S to Y | positive unate | !A&B | 1.765 | 0.596 | 0.152 | 0.125 |
-| ss, 1.08 V, -40 C | S to Y | negative unate | A&!B | 1.776 | 0.532 | 0.151 | 0.125 |
-| kit tt, 1.20 V, 25 C | A0 to X | positive unate |  | 0.166 | 0.194 | 0.066 | 0.067 |
-| kit tt, 1.20 V, 25 C | A1 to X | positive unate |  | 0.162 | 0.194 | 0.069 | 0.068 |
-| kit tt, 1.20 V, 25 C | S to X | positive unate | (!A0 * A1) | 0.165 | 0.199 | 0.065 | 0.062 |
-| kit tt, 1.20 V, 25 C | S to X | non unate |  | 0.165 | 0.199 | 0.065 | 0.062 |
-| kit tt, 1.20 V, 25 C | S to X | negative unate | (A0 * !A1) | 0.199 | 0.232 | 0.065 | 0.062 |
-| kit ss, 1.08 V, 125 C | A0 to X | positive unate |  | 0.240 | 0.281 | 0.101 | 0.107 |
-| kit ss, 1.08 V, 125 C | A1 to X | positive unate |  | 0.240 | 0.281 | 0.101 | 0.107 |
-| kit ss, 1.08 V, 125 C | S to X | positive unate | (!A0 * A1) | 0.244 | 0.293 | 0.101 | 0.099 |
-| kit ss, 1.08 V, 125 C | S to X | non unate |  | 0.244 | 0.293 | 0.101 | 0.099 |
-| kit ss, 1.08 V, 125 C | S to X | negative unate | (A0 * !A1) | 0.298 | 0.348 | 0.101 | 0.100 |
-
-Slews are 20% to 80%. The kit's X2 and X4 tables have no 23.4 fF index, so their figures are interpolated linearly in load, as a table lookup does.
+The energy is the Liberty internal energy of one output edge, drawn from the supply less the load's share and the leakage; the load's own C·V² of a rising edge comes on top.
 
 ## Leakage (pW)
 
-| Corner | Urmux | least and greatest state | Kit |
-|---|---|---|---|
-| tt, 1.20 V, 25 C | 280.7 | 219.2 to 330.6 | 309.3 |
-| ss, 1.08 V, 125 C | 1288.3 | 398.5 to 2017.5 | 1363.3 |
-| ss, 1.08 V, -40 C | 11.0 | 4.1 to 15.9 |  |
+| Corner | Urmux | least and greatest state | Kit, same method | Kit, its Liberty |
+|---|---|---|---|---|
+| tt, 1.20 V, 25 C | 280.7 | 219.2 to 330.6 | 244.0 | 309.3 |
+| ss, 1.08 V, 125 C | 1288.3 | 398.5 to 2017.5 | 1340.6 | 1363.3 |
+| ss, 1.08 V, -40 C | 11.0 | 4.1 to 15.9 |  |  |
 
 ## Devices
 
@@ -68,4 +77,4 @@ Slews are 20% to 80%. The kit's X2 and X4 tables have no 23.4 fF index, so their
 | MN2, MN3 | sg13_lv_nmos | 0.75/0.13 |
 | MP2, MP3 | sg13_lv_pmos | 1.1/0.13 |
 
-Sources: the committed Liberty files `lib/urmux_typ_1p20V_25C.lib`, `lib/urmux_slow_1p08V_125C.lib`, `lib/urmux_slow_1p08V_m40C.lib` (written by `python -m urmux.characterize` on the extracted cells), `lef/urmux.lef`, `cells/urmux_mux2ptl_2.cdl`; the kit's `sg13g2_stdcell` Liberty files at tt, 1.20 V, 25 C and ss, 1.08 V, 125 C. The kit ships none at ss, 1.08 V, -40 C.
+Sources: the committed Liberty files `lib/urmux_typ_1p20V_25C.lib`, `lib/urmux_slow_1p08V_125C.lib`, `lib/urmux_slow_1p08V_m40C.lib` (written by `python -m urmux.characterize` on the extracted cells), `lef/urmux.lef`, `cells/urmux_mux2ptl_2.cdl`. The kit's figures by the same method come from `lib/kit_reference_typ_1p20V_25C.lib`, `lib/kit_reference_slow_1p08V_125C.lib`, written by `python -m urmux.characterize.kitref` with the same decks on the kit cells' layout extracted by `signoff extract`, on the kit's own index grids. The kit's own figures come from its `sg13g2_stdcell` Liberty files at tt, 1.20 V, 25 C and ss, 1.08 V, 125 C, made by another characteriser. The kit ships none at ss, 1.08 V, -40 C.

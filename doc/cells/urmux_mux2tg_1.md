@@ -13,48 +13,57 @@ Y = (!S&A)|(S&B). Internal select inverter, two transmission gates, two-inverter
 
 ## Input capacitance (fF), rise / fall
 
-| Pin | tt, 1.20 V, 25 C | ss, 1.08 V, 125 C | ss, 1.08 V, -40 C | Kit pin | kit tt, 1.20 V, 25 C | kit ss, 1.08 V, 125 C |
+| Pin | tt, 1.20 V, 25 C | ss, 1.08 V, 125 C | ss, 1.08 V, -40 C | Kit pin | kit tt, 1.20 V, 25 C, same method | kit ss, 1.08 V, 125 C, same method | kit tt, 1.20 V, 25 C, its Liberty | kit ss, 1.08 V, 125 C, its Liberty |
+|---|---|---|---|---|---|---|---|---|
+| A | 6.92 / 6.92 | 6.90 / 6.90 | 6.83 / 6.83 | A0 | 3.12 / 3.12 | 3.00 / 3.00 | 2.82 / 2.74 | 2.63 / 2.56 |
+| B | 7.08 / 7.08 | 7.06 / 7.06 | 6.99 / 6.99 | A1 | 4.15 / 4.15 | 4.04 / 4.03 | 2.93 / 2.84 | 2.73 / 2.67 |
+| S | 5.42 / 5.42 | 5.24 / 5.24 | 5.26 / 5.26 | S | 5.23 / 5.18 | 5.03 / 4.98 | 5.10 / 5.00 | 4.70 / 4.57 |
+
+## Timing at 0.0966 ns input slew and 23.4 fF load (ns), rise / fall
+
+| Corner | Arc | Sense | When | Delay | Slew | Kit delay, same method | Kit slew, same method | Kit delay, its Liberty | Kit slew, its Liberty |
+|---|---|---|---|---|---|---|---|---|---|
+| tt, 1.20 V, 25 C | A to Y | positive unate |  | 0.165 / 0.152 | 0.098 / 0.074 | 0.173 / 0.191 | 0.107 / 0.088 | 0.183 / 0.204 | 0.107 / 0.093 |
+| tt, 1.20 V, 25 C | B to Y | positive unate |  | 0.167 / 0.150 | 0.098 / 0.074 | 0.175 / 0.197 | 0.107 / 0.088 | 0.182 / 0.204 | 0.108 / 0.093 |
+| tt, 1.20 V, 25 C | S to Y | positive unate | !A&B | 0.199 / 0.186 | 0.098 / 0.074 | 0.170 / 0.188 | 0.107 / 0.088 | 0.183 / 0.205 | 0.107 / 0.088 |
+| tt, 1.20 V, 25 C | S to Y | negative unate | A&!B | 0.175 / 0.150 | 0.098 / 0.074 | 0.217 / 0.237 | 0.107 / 0.088 | 0.218 / 0.238 | 0.106 / 0.088 |
+| ss, 1.08 V, 125 C | A to Y | positive unate |  | 0.240 / 0.223 | 0.151 / 0.122 | 0.257 / 0.287 | 0.166 / 0.144 | 0.269 / 0.302 | 0.165 / 0.150 |
+| ss, 1.08 V, 125 C | B to Y | positive unate |  | 0.244 / 0.220 | 0.151 / 0.122 | 0.260 / 0.299 | 0.166 / 0.144 | 0.268 / 0.303 | 0.165 / 0.150 |
+| ss, 1.08 V, 125 C | S to Y | positive unate | !A&B | 0.296 / 0.278 | 0.152 / 0.122 | 0.256 / 0.287 | 0.166 / 0.144 | 0.273 / 0.306 | 0.165 / 0.143 |
+| ss, 1.08 V, 125 C | S to Y | negative unate | A&!B | 0.258 / 0.226 | 0.151 / 0.122 | 0.328 / 0.362 | 0.166 / 0.144 | 0.328 / 0.361 | 0.165 / 0.144 |
+| ss, 1.08 V, -40 C | A to Y | positive unate |  | 0.246 / 0.226 | 0.142 / 0.114 |  |  |  |  |
+| ss, 1.08 V, -40 C | B to Y | positive unate |  | 0.249 / 0.223 | 0.142 / 0.114 |  |  |  |  |
+| ss, 1.08 V, -40 C | S to Y | positive unate | !A&B | 0.301 / 0.282 | 0.142 / 0.114 |  |  |  |  |
+| ss, 1.08 V, -40 C | S to Y | negative unate | A&!B | 0.260 / 0.229 | 0.142 / 0.114 |  |  |  |  |
+
+Slews are 20% to 80%. Tables without a 23.4 fF index (the kit's X2 and X4 cells) are interpolated linearly in load, as a table lookup does.
+
+## Internal energy at 0.0966 ns input slew and 23.4 fF load (fJ per output edge), rise / fall
+
+| Corner | Input | Output | When | Urmux | Kit, same method | Kit, its Liberty |
 |---|---|---|---|---|---|---|
-| A | 6.92 / 6.92 | 6.90 / 6.90 | 6.83 / 6.83 | A0 | 2.82 / 2.74 | 2.63 / 2.56 |
-| B | 7.08 / 7.08 | 7.06 / 7.06 | 6.99 / 6.99 | A1 | 2.93 / 2.84 | 2.73 / 2.67 |
-| S | 5.42 / 5.42 | 5.24 / 5.24 | 5.26 / 5.26 | S | 5.10 / 5.00 | 4.70 / 4.57 |
+| tt, 1.20 V, 25 C | A | Y |  | 1.02 / 10.67 | 5.49 / 11.73 | 8.81 / 8.79 |
+| tt, 1.20 V, 25 C | B | Y |  | 3.02 / 8.65 | 4.41 / 13.11 | 8.91 / 8.72 |
+| tt, 1.20 V, 25 C | S | Y | !A&B | 3.45 / 15.60 | 6.49 / 17.39 | 9.35 / 9.05 |
+| tt, 1.20 V, 25 C | S | Y | A&!B | 8.69 / 7.88 | 13.94 / 13.61 | 9.59 / 9.78 |
+| ss, 1.08 V, 125 C | A | Y |  | 0.84 / 8.62 | 4.66 / 9.49 | 6.34 / 7.06 |
+| ss, 1.08 V, 125 C | B | Y |  | 2.38 / 7.05 | 3.82 / 10.67 | 6.47 / 6.98 |
+| ss, 1.08 V, 125 C | S | Y | !A&B | 2.86 / 12.48 | 5.51 / 13.92 | 7.64 / 7.32 |
+| ss, 1.08 V, 125 C | S | Y | A&!B | 7.01 / 6.48 | 11.29 / 11.10 | 7.69 / 7.95 |
+| ss, 1.08 V, -40 C | A | Y |  | 0.88 / 8.58 |  |  |
+| ss, 1.08 V, -40 C | B | Y |  | 2.44 / 7.00 |  |  |
+| ss, 1.08 V, -40 C | S | Y | !A&B | 2.92 / 12.49 |  |  |
+| ss, 1.08 V, -40 C | S | Y | A&!B | 7.09 / 6.48 |  |  |
 
-## Timing at 0.0966 ns input slew and 23.4 fF load (ns)
-
-| Corner | Arc | Sense | When | Delay rise | Delay fall | Slew rise | Slew fall |
-|---|---|---|---|---|---|---|---|
-| tt, 1.20 V, 25 C | A to Y | positive unate |  | 0.165 | 0.152 | 0.098 | 0.074 |
-| tt, 1.20 V, 25 C | B to Y | positive unate |  | 0.167 | 0.150 | 0.098 | 0.074 |
-| tt, 1.20 V, 25 C | S to Y | positive unate | !A&B | 0.199 | 0.186 | 0.098 | 0.074 |
-| tt, 1.20 V, 25 C | S to Y | negative unate | A&!B | 0.175 | 0.150 | 0.098 | 0.074 |
-| ss, 1.08 V, 125 C | A to Y | positive unate |  | 0.240 | 0.223 | 0.151 | 0.122 |
-| ss, 1.08 V, 125 C | B to Y | positive unate |  | 0.244 | 0.220 | 0.151 | 0.122 |
-| ss, 1.08 V, 125 C | S to Y | positive unate | !A&B | 0.296 | 0.278 | 0.152 | 0.122 |
-| ss, 1.08 V, 125 C | S to Y | negative unate | A&!B | 0.258 | 0.226 | 0.151 | 0.122 |
-| ss, 1.08 V, -40 C | A to Y | positive unate |  | 0.246 | 0.226 | 0.142 | 0.114 |
-| ss, 1.08 V, -40 C | B to Y | positive unate |  | 0.249 | 0.223 | 0.142 | 0.114 |
-| ss, 1.08 V, -40 C | S to Y | positive unate | !A&B | 0.301 | 0.282 | 0.142 | 0.114 |
-| ss, 1.08 V, -40 C | S to Y | negative unate | A&!B | 0.260 | 0.229 | 0.142 | 0.114 |
-| kit tt, 1.20 V, 25 C | A0 to X | positive unate |  | 0.183 | 0.204 | 0.107 | 0.093 |
-| kit tt, 1.20 V, 25 C | A1 to X | positive unate |  | 0.182 | 0.204 | 0.108 | 0.093 |
-| kit tt, 1.20 V, 25 C | S to X | positive unate | (!A0 * A1) | 0.183 | 0.205 | 0.107 | 0.088 |
-| kit tt, 1.20 V, 25 C | S to X | non unate |  | 0.183 | 0.205 | 0.107 | 0.088 |
-| kit tt, 1.20 V, 25 C | S to X | negative unate | (A0 * !A1) | 0.218 | 0.238 | 0.106 | 0.088 |
-| kit ss, 1.08 V, 125 C | A0 to X | positive unate |  | 0.269 | 0.302 | 0.165 | 0.150 |
-| kit ss, 1.08 V, 125 C | A1 to X | positive unate |  | 0.268 | 0.303 | 0.165 | 0.150 |
-| kit ss, 1.08 V, 125 C | S to X | positive unate | (!A0 * A1) | 0.273 | 0.306 | 0.165 | 0.143 |
-| kit ss, 1.08 V, 125 C | S to X | non unate |  | 0.273 | 0.306 | 0.165 | 0.143 |
-| kit ss, 1.08 V, 125 C | S to X | negative unate | (A0 * !A1) | 0.328 | 0.361 | 0.165 | 0.144 |
-
-Slews are 20% to 80%. The kit's X2 and X4 tables have no 23.4 fF index, so their figures are interpolated linearly in load, as a table lookup does.
+The energy is the Liberty internal energy of one output edge, drawn from the supply less the load's share and the leakage; the load's own C·V² of a rising edge comes on top.
 
 ## Leakage (pW)
 
-| Corner | Urmux | least and greatest state | Kit |
-|---|---|---|---|
-| tt, 1.20 V, 25 C | 131.9 | 103.4 to 158.0 | 246.3 |
-| ss, 1.08 V, 125 C | 892.9 | 538.9 to 1244.4 | 1057.0 |
-| ss, 1.08 V, -40 C | 4.5 | 2.8 to 7.3 |  |
+| Corner | Urmux | least and greatest state | Kit, same method | Kit, its Liberty |
+|---|---|---|---|---|
+| tt, 1.20 V, 25 C | 131.9 | 103.4 to 158.0 | 186.0 | 246.3 |
+| ss, 1.08 V, 125 C | 892.9 | 538.9 to 1244.4 | 1037.3 | 1057.0 |
+| ss, 1.08 V, -40 C | 4.5 | 2.8 to 7.3 |  |  |
 
 ## Devices
 
@@ -66,4 +75,4 @@ Slews are 20% to 80%. The kit's X2 and X4 tables have no 23.4 fF index, so their
 | MPA, MPB | sg13_lv_pmos | 0.8/0.13 |
 | MP2 | sg13_lv_pmos | 1.2/0.13 |
 
-Sources: the committed Liberty files `lib/urmux_typ_1p20V_25C.lib`, `lib/urmux_slow_1p08V_125C.lib`, `lib/urmux_slow_1p08V_m40C.lib` (written by `python -m urmux.characterize` on the extracted cells), `lef/urmux.lef`, `cells/urmux_mux2tg_1.cdl`; the kit's `sg13g2_stdcell` Liberty files at tt, 1.20 V, 25 C and ss, 1.08 V, 125 C. The kit ships none at ss, 1.08 V, -40 C.
+Sources: the committed Liberty files `lib/urmux_typ_1p20V_25C.lib`, `lib/urmux_slow_1p08V_125C.lib`, `lib/urmux_slow_1p08V_m40C.lib` (written by `python -m urmux.characterize` on the extracted cells), `lef/urmux.lef`, `cells/urmux_mux2tg_1.cdl`. The kit's figures by the same method come from `lib/kit_reference_typ_1p20V_25C.lib`, `lib/kit_reference_slow_1p08V_125C.lib`, written by `python -m urmux.characterize.kitref` with the same decks on the kit cells' layout extracted by `signoff extract`, on the kit's own index grids. The kit's own figures come from its `sg13g2_stdcell` Liberty files at tt, 1.20 V, 25 C and ss, 1.08 V, 125 C, made by another characteriser. The kit ships none at ss, 1.08 V, -40 C.

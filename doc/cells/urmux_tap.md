@@ -11,4 +11,4 @@ No logic function. N+ NWell tie to VDD and P+ substrate tie to VSS, also the row
 | Footprint | urmux_tap |  |
 | Transistors | 0 | |
 
-Sources: the committed Liberty files `lib/urmux_typ_1p20V_25C.lib`, `lib/urmux_slow_1p08V_125C.lib`, `lib/urmux_slow_1p08V_m40C.lib` (written by `python -m urmux.characterize` on the extracted cells), `lef/urmux.lef`, `cells/urmux_tap.cdl`; the kit's `sg13g2_stdcell` Liberty files at tt, 1.20 V, 25 C and ss, 1.08 V, 125 C. The kit ships none at ss, 1.08 V, -40 C.
+Sources: the committed Liberty files `lib/urmux_typ_1p20V_25C.lib`, `lib/urmux_slow_1p08V_125C.lib`, `lib/urmux_slow_1p08V_m40C.lib` (written by `python -m urmux.characterize` on the extracted cells), `lef/urmux.lef`, `cells/urmux_tap.cdl`. The kit's figures by the same method come from `lib/kit_reference_typ_1p20V_25C.lib`, `lib/kit_reference_slow_1p08V_125C.lib`, written by `python -m urmux.characterize.kitref` with the same decks on the kit cells' layout extracted by `signoff extract`, on the kit's own index grids. The kit's own figures come from its `sg13g2_stdcell` Liberty files at tt, 1.20 V, 25 C and ss, 1.08 V, 125 C, made by another characteriser. The kit ships none at ss, 1.08 V, -40 C.

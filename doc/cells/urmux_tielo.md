@@ -13,7 +13,7 @@ LO = 0. A diode-connected transistor holds the gate of the output transistor; no
 
 ## Leakage (pW)
 
-| Corner | Urmux | least and greatest state | Kit |
+| Corner | Urmux | least and greatest state | Kit, its Liberty |
 |---|---|---|---|
 | tt, 1.20 V, 25 C | 20.7 | 20.7 to 20.7 | 57.8 |
 | ss, 1.08 V, 125 C | 4.4 | 4.4 to 4.4 | 12.6 |
@@ -26,4 +26,4 @@ LO = 0. A diode-connected transistor holds the gate of the output transistor; no
 | MP0 | sg13_lv_pmos | 0.5/0.13 |
 | MN0 | sg13_lv_nmos | 0.8/0.13 |
 
-Sources: the committed Liberty files `lib/urmux_typ_1p20V_25C.lib`, `lib/urmux_slow_1p08V_125C.lib`, `lib/urmux_slow_1p08V_m40C.lib` (written by `python -m urmux.characterize` on the extracted cells), `lef/urmux.lef`, `cells/urmux_tielo.cdl`; the kit's `sg13g2_stdcell` Liberty files at tt, 1.20 V, 25 C and ss, 1.08 V, 125 C. The kit ships none at ss, 1.08 V, -40 C.
+Sources: the committed Liberty files `lib/urmux_typ_1p20V_25C.lib`, `lib/urmux_slow_1p08V_125C.lib`, `lib/urmux_slow_1p08V_m40C.lib` (written by `python -m urmux.characterize` on the extracted cells), `lef/urmux.lef`, `cells/urmux_tielo.cdl`. The kit's figures by the same method come from `lib/kit_reference_typ_1p20V_25C.lib`, `lib/kit_reference_slow_1p08V_125C.lib`, written by `python -m urmux.characterize.kitref` with the same decks on the kit cells' layout extracted by `signoff extract`, on the kit's own index grids. The kit's own figures come from its `sg13g2_stdcell` Liberty files at tt, 1.20 V, 25 C and ss, 1.08 V, 125 C, made by another characteriser. The kit ships none at ss, 1.08 V, -40 C.
