@@ -19,8 +19,11 @@ def test_the_grids_are_the_kits_own():
     grid = kitref.kit_grid(cells["sg13g2_buf_2"])
     print(grid)
     assert grid.slews == (0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074)
-    assert grid.loads == (0.001, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6)
-    assert kitref.kit_grid(cells["sg13g2_inv_1"]).loads[-1] == 0.3
+    # the kit's loads, and the datasheets' 23.4 fF where the kit has no such index
+    assert grid.loads == (0.001, 0.0234, 0.0468, 0.078, 0.1296, 0.216, 0.36, 0.6)
+    assert kitref.kit_grid(cells["sg13g2_inv_1"]).loads == (0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3)
+    # 93.6 fF is more than twice 23.4 fF, so the point between them is added as well
+    assert kitref.kit_grid(cells["sg13g2_inv_4"]).loads[:4] == (0.001, 0.0234, 0.0585, 0.0936)
     with pytest.raises(verilog.LibertyError, match="no timing table"):
         kitref.kit_grid(cells["sg13g2_tiehi"])
     with pytest.raises(verilog.LibertyError, match="has no cell sg13g2_nothing"):

@@ -30,12 +30,26 @@ def library_name(corner):
     return "kit_reference_" + liberty.library_name(corner).removeprefix("urmux_")
 
 
+# The datasheets compare at 23.4 fF, an index of our grid. The kit's X2 and X4 tables have no such
+# index, and linear interpolation there was 17% off a simulation of sg13g2_inv_4, so the point is
+# added to their loads. Where the next load is more than twice as heavy, the point between them is
+# added too, because sg13g2_inv_4 missed the between-point test by 6.5% at 58.5 fF without it.
+DATASHEET_LOAD = 0.0234
+
+
 def kit_grid(cell):
-    """The kit's own index of a cell: the slews and loads of its first timing table."""
+    """The kit's own index of a cell, the slews and loads of its first timing table, with the
+    datasheet load added where it is missing."""
     for pin, timing, tables in verilog.timing_groups(cell):
         if "cell_rise" in tables:
             slews, loads, _ = verilog.table_axes(tables["cell_rise"])
-            return run.Grid(tuple(slews), tuple(loads))
+            added = set()
+            if DATASHEET_LOAD not in loads:
+                added.add(DATASHEET_LOAD)
+                heavier = min(load for load in loads if load > DATASHEET_LOAD)
+                if heavier > 2 * DATASHEET_LOAD:
+                    added.add(round((DATASHEET_LOAD + heavier) / 2, 6))
+            return run.Grid(tuple(slews), tuple(sorted(set(loads) | added)))
     raise verilog.LibertyError(f"cell {cell['name']} has no timing table")
 
 

@@ -21,8 +21,8 @@ Y = A. Two inverters, output stage in 2 fingers.
 
 | Corner | Arc | Sense | When | Delay | Slew | Kit delay, same method | Kit slew, same method | Kit delay, its Liberty | Kit slew, its Liberty |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, 1.20 V, 25 C | A to Y | positive unate |  | 0.117 / 0.120 | 0.053 / 0.045 | 0.119 / 0.118 | 0.059 / 0.048 | 0.128 / 0.128 | 0.061 / 0.050 |
-| ss, 1.08 V, 125 C | A to Y | positive unate |  | 0.165 / 0.170 | 0.083 / 0.072 | 0.167 / 0.168 | 0.090 / 0.078 | 0.182 / 0.180 | 0.092 / 0.079 |
+| tt, 1.20 V, 25 C | A to Y | positive unate |  | 0.117 / 0.120 | 0.053 / 0.045 | 0.121 / 0.122 | 0.057 / 0.048 | 0.128 / 0.128 | 0.061 / 0.050 |
+| ss, 1.08 V, 125 C | A to Y | positive unate |  | 0.165 / 0.170 | 0.083 / 0.072 | 0.170 / 0.173 | 0.088 / 0.078 | 0.182 / 0.180 | 0.092 / 0.079 |
 | ss, 1.08 V, -40 C | A to Y | positive unate |  | 0.168 / 0.175 | 0.078 / 0.068 |  |  |  |  |
 
 Slews are 20% to 80%. Tables without a 23.4 fF index (the kit's X2 and X4 cells) are interpolated linearly in load, as a table lookup does.
@@ -31,8 +31,8 @@ Slews are 20% to 80%. Tables without a 23.4 fF index (the kit's X2 and X4 cells)
 
 | Corner | Input | Output | When | Urmux | Kit, same method | Kit, its Liberty |
 |---|---|---|---|---|---|---|
-| tt, 1.20 V, 25 C | A | Y |  | 7.02 / 11.99 | 7.52 / 11.55 | 9.81 / 9.62 |
-| ss, 1.08 V, 125 C | A | Y |  | 5.76 / 9.66 | 6.14 / 9.26 | 7.76 / 7.68 |
+| tt, 1.20 V, 25 C | A | Y |  | 7.02 / 11.99 | 7.71 / 11.77 | 9.81 / 9.62 |
+| ss, 1.08 V, 125 C | A | Y |  | 5.76 / 9.66 | 6.33 / 9.49 | 7.76 / 7.68 |
 | ss, 1.08 V, -40 C | A | Y |  | 5.86 / 9.76 |  |  |
 
 The energy is the Liberty internal energy of one output edge, drawn from the supply less the load's share and the leakage; the load's own C·V² of a rising edge comes on top.

@@ -21,8 +21,8 @@ Y = !A. Inverter in 4 fingers.
 
 | Corner | Arc | Sense | When | Delay | Slew | Kit delay, same method | Kit slew, same method | Kit delay, its Liberty | Kit slew, its Liberty |
 |---|---|---|---|---|---|---|---|---|---|
-| tt, 1.20 V, 25 C | A to Y | negative unate |  | 0.061 / 0.057 | 0.042 / 0.035 | 0.052 / 0.049 | 0.042 / 0.034 | 0.054 / 0.053 | 0.044 / 0.037 |
-| ss, 1.08 V, 125 C | A to Y | negative unate |  | 0.079 / 0.074 | 0.050 / 0.042 | 0.072 / 0.068 | 0.058 / 0.048 | 0.075 / 0.073 | 0.059 / 0.051 |
+| tt, 1.20 V, 25 C | A to Y | negative unate |  | 0.061 / 0.057 | 0.042 / 0.035 | 0.063 / 0.059 | 0.043 / 0.036 | 0.054 / 0.053 | 0.044 / 0.037 |
+| ss, 1.08 V, 125 C | A to Y | negative unate |  | 0.079 / 0.074 | 0.050 / 0.042 | 0.081 / 0.077 | 0.052 / 0.044 | 0.075 / 0.073 | 0.059 / 0.051 |
 | ss, 1.08 V, -40 C | A to Y | negative unate |  | 0.084 / 0.080 | 0.045 / 0.036 |  |  |  |  |
 
 Slews are 20% to 80%. Tables without a 23.4 fF index (the kit's X2 and X4 cells) are interpolated linearly in load, as a table lookup does.
@@ -31,8 +31,8 @@ Slews are 20% to 80%. Tables without a 23.4 fF index (the kit's X2 and X4 cells)
 
 | Corner | Input | Output | When | Urmux | Kit, same method | Kit, its Liberty |
 |---|---|---|---|---|---|---|
-| tt, 1.20 V, 25 C | A | Y |  | 14.68 / -3.71 | 14.24 / -3.10 | 5.74 / 4.86 |
-| ss, 1.08 V, 125 C | A | Y |  | 11.60 / -2.61 | 11.06 / -2.35 | 4.40 / 3.87 |
+| tt, 1.20 V, 25 C | A | Y |  | 14.68 / -3.71 | 14.13 / -3.12 | 5.74 / 4.86 |
+| ss, 1.08 V, 125 C | A | Y |  | 11.60 / -2.61 | 11.21 / -2.13 | 4.40 / 3.87 |
 | ss, 1.08 V, -40 C | A | Y |  | 11.66 / -2.63 |  |  |
 
 The energy is the Liberty internal energy of one output edge, drawn from the supply less the load's share and the leakage; the load's own C·V² of a rising edge comes on top.
