@@ -465,4 +465,13 @@ marked *not yet covered* waits for the part of the library that it concerns, whi
      - medium
      - The kit reference is characterised on the kit's 7 by 7 grid, and a cell or corner that
        misses is left out and listed.
-     - Not yet covered (``plan:kitref``).
+     - ``python -m urmux.characterize.kitref`` characterises the six kit cells of the datasheets
+       on their extracted layout on the kit's own grids, with 23.4 fF (and for
+       ``sg13g2_inv_4`` also 58.5 fF) added to the X2 and X4 loads, and ``signoff run
+       signoff/kitref.toml -j 4`` ended SIGNOFF PASS: the arcs check's between-point test passed
+       on every cell at tt and ss, and the median error against the kit's own tables was 2.4% and
+       2.0% (Cells, section Beside the kit, by one method). Without the added loads,
+       ``sg13g2_inv_4`` passed on the kit's grid, and with 23.4 fF alone it missed by 6.5% at
+       58.5 fF. No kit cell or corner had to be left out. The same test run as a study on the
+       Urmux tables found 113 of 312 tables over 5% and 2 ps at some midpoint (Cells, section
+       Between grid points), listed as ``plan:study:midpoint``.

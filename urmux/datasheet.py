@@ -41,7 +41,7 @@ KIT = {
     "urmux_fill_1": ("sg13g2_fill_1", {}),
     "urmux_fill_2": ("sg13g2_fill_2", {}),
     "urmux_fill_4": ("sg13g2_fill_4", {}),
-    "urmux_ebufn_2": ("sg13g2_ebufn_2", {"A": "A", "TE_B": "TE_B", "Z (driver off)": "Z (driver off)"}),
+    "urmux_ebufn_2": ("sg13g2_ebufn_2", {"A": "A", "TE_B": "TE_B", "Z": "Z", "Z (driver off)": "Z (driver off)"}),
 }
 CIRCUIT = {
     "mux2": "static CMOS complex gate (AOI22) with an internal select inverter and an output inverter",
@@ -310,8 +310,8 @@ def page(name, libs, kit_libs, ref_libs, lef_text, cdl_path):
                         row += [pair(theirs["cell_rise"], theirs["cell_fall"]) if theirs else "",
                                 pair(theirs["rise_transition"], theirs["fall_transition"]) if theirs else ""]
                 lines.append("| " + " | ".join(row) + " |")
-        lines += ["", "Slews are 20% to 80%. Tables without a 23.4 fF index (the kit's X2 and X4 cells) are "
-                  "interpolated linearly in load, as a table lookup does."]
+        lines += ["", "Slews are 20% to 80%. The kit's own X2 and X4 tables have no 23.4 fF index, so their figures "
+                  "are interpolated linearly in load, as a table lookup does. The same-method tables have that index."]
         if three_state:
             lines += ["", "The enable delay's rise is Z leaving the floating state for a high A, its fall for a low "
                       "A. The disable delay's rise is Z leaving a low level, its fall Z leaving a high one. "

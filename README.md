@@ -32,7 +32,7 @@ You need the tools listed below on your PATH, `PDK_ROOT` pointing at the folder 
 
 ```
 make          # draws the cells, writes LEF, characterises Liberty, writes Verilog and datasheets, all into build/
-make check    # central cells and their routed block bdd_central first, then the other cells, four routability points, the tests, the restorer margins, bdd_demo and the sign-off
+make check    # central cells and their routed block bdd_central first, then the other cells, four routability points, the tests, the restorer margins, bdd_demo, the sign-off and the kit reference's sign-off
 ```
 
 To place and route a netlist of your own, map it with `urmux map` and give it to `make route`
@@ -96,7 +96,7 @@ through pyenv and otherwise on PATH, and you can name it with `PYTHON312=/path/t
 | `urmux/cells/` | one module per circuit family |
 | `urmux/library.py` | the named cells as family and parameters |
 | `urmux/lef.py` | LEF abstract from the drawn GDS |
-| `urmux/characterize/` | ngspice decks, measurements and Liberty writer |
+| `urmux/characterize/` | ngspice decks, measurements and Liberty writer; `kitref.py` characterises the kit cells of the datasheets the same way (`make kit-reference`), `midpoints.py` the between-point study (`make study-midpoints`) |
 | `urmux/verilog.py` | Verilog models from the typical Liberty |
 | `urmux/datasheet.py` | one-page datasheets from the committed views and the kit's Liberty (`make datasheets`) |
 | `urmux/bdd/`, `urmux/cli.py` | equation reader, ROBDD, MUX2 netlist writer, style mapper, Icarus harness |
@@ -110,10 +110,10 @@ through pyenv and otherwise on PATH, and you can name it with `PYTHON312=/path/t
 | `benches/ptl_swing.sp` | swing bench that `signoff` runs for the `ptl_swing` rows |
 | `cells/*.cdl` | schematics, written from the circuit |
 | `lef/urmux.lef` | committed LEF, generated |
-| `lib/*.lib` | committed Liberty at tt, ss and ss at -40 C, generated |
+| `lib/*.lib` | committed Liberty at tt, ss and ss at -40 C, and the kit reference at tt and ss, generated |
 | `verilog/urmux.v` | committed Verilog models, generated |
 | `doc/cells/*.md` | committed datasheets, generated |
 | `benches/tap_supply.sp`, `benches/fill_supply.sp` | stated benches of the tap and fill cells |
-| `signoff/` | sign-off configurations (`urmux.toml` for the library, `central.toml` for the central stage, `study_cmos.toml`, `study_ptl.toml` and `study_tg.toml` for the study's points), the locked limits copy and the pending list |
+| `signoff/` | sign-off configurations (`urmux.toml` for the library, `central.toml` for the central stage, `study_cmos.toml`, `study_ptl.toml` and `study_tg.toml` for the study's points, `kitref.toml` for the kit reference), the locked limits copy and the pending list |
 | `tests/` | pytest tests, their inputs in `tests/cases/` and fault patches in `tests/faults/` |
 | `doc/` | template, cells, swing results, BDD tool, routed blocks, routability study, design review, CI times |

@@ -516,24 +516,11 @@ first inverter's gate also hang on it, so its capacitance is about 2.5 times tha
 stage grows to the right as in that cell. The three strips and the spaces between them take
 4.69 um, so the cell has ten sites.
 
-The table sets the cell beside the kit's `sg13g2_mux2_1` at 0.0966 ns input slew and 23.4 fF load,
-as the table under Drive strengths beside the kit does for the other cells. The Urmux figures come
-from the committed Liberty files of commit 0acdeb6, written by `make views`, and the kit's from
-its own typical and slow Liberty files. Delays are A to Y (A0 to X for the kit cell).
-
-| Corner | Cell | Area (um2) | A to Y rise / fall (ns) | Input capacitance (fF) | Leakage (pW) |
-|---|---|---|---|---|---|
-| tt, 1.20 V, 25 C | `urmux_mux2tg_1` | 22.176 | 0.165 / 0.152 | A 6.92, B 7.08, S 5.43 | 132 |
-| tt, 1.20 V, 25 C | `sg13g2_mux2_1` | 18.144 | 0.183 / 0.204 | A0 2.78, A1 2.88, S 5.05 | 246 |
-| ss, 1.08 V, 125 C | `urmux_mux2tg_1` | 22.176 | 0.240 / 0.223 | A 6.90, B 7.06, S 5.24 | 893 |
-| ss, 1.08 V, 125 C | `sg13g2_mux2_1` | 18.144 | 0.269 / 0.302 | A0 2.59, A1 2.70, S 4.64 | 1057 |
-| ss, 1.08 V, -40 C | `urmux_mux2tg_1` | 22.176 | 0.246 / 0.226 | A 6.83, B 6.99, S 5.26 | 4.50 |
-
-`urmux_mux2tg_1` is 22% larger than the kit cell, 10% to 11% faster from A rising and 26% faster
-falling, and it leaks 16% to 46% less. A and B take 2.5 to 2.7 times the kit's input
-capacitance, for the reason given above, and S 8% to 13% more. Unlike the pass-transistor MUX2,
-the cell is hardly slower at ss and -40 C than at ss and 125 C, because neither switch has to
-climb to a threshold-limited level.
+The section Beside the kit, by one method sets the cell beside the kit's `sg13g2_mux2_1`. At tt
+it is 5% faster from A rising and 21% faster falling than the kit cell measured by the same decks,
+and it leaks 29% less. A and B take 2.2 times the kit's input capacitance by the same method, for
+the reason given above. Unlike the pass-transistor MUX2, the cell is hardly slower at ss and -40 C
+than at ss and 125 C, because neither switch has to climb to a threshold-limited level.
 
 ## Tri-state buffer
 
@@ -587,10 +574,11 @@ and not the disable arcs, so `tests/test_tristate.py` holds the disable arc to a
 0.193 and 0.319 ns by hand), and the slews within 5% of RC ln 4.
 
 At tt, 0.0966 ns and 23.4 fF the Liberty gives 0.171 / 0.155 ns from A to Z (rise / fall), 0.112 /
-0.120 ns on enable and 0.055 / 0.033 ns on disable. The kit's own Liberty gives 0.155 / 0.137 ns
-from A, 0.114 / 0.148 ns on enable and 0.074 / 0.028 ns on disable for `sg13g2_ebufn_2`, from
-another characteriser whose method is not stated, so the figures are not measured by one method
-(datasheet `doc/cells/urmux_ebufn_2.md`, committed views of commit a3a59bb).
+0.120 ns on enable and 0.055 / 0.033 ns on disable. The kit's `sg13g2_ebufn_2`, measured by the same
+decks on its extracted layout, gives 0.158 / 0.143 ns from A, 0.121 / 0.132 ns on enable and 0.056 /
+0.036 ns on disable, so the Urmux cell is 8% slower from A and 7% to 9% faster on enable (datasheet
+`doc/cells/urmux_ebufn_2.md`, committed views of the commit that adds this paragraph). The cause of
+the slower data path is the stack order described above.
 
 ## Timing views
 
@@ -628,20 +616,54 @@ inverters share `urmux_inv` and the buffer has `urmux_buf`, so a repair may resi
 and fill cells have no logic, so their Liberty cells hold the area and the two supply pins only,
 and their Verilog modules have no ports.
 
-The table gives the A to Y delay at 0.0966 ns and 23.4 fF from the committed Liberty files of
-commit d7d4689, beside the kit's `sg13g2_mux2_1` (A0 to X) at the same point of its own Liberty.
-The kit ships no Liberty at ss, 1.08 V and -40 C.
+The table gives the A to Y delay at 0.0966 ns and 23.4 fF from the committed Liberty files of the
+commit that adds the kit reference, beside the kit's `sg13g2_mux2_1` (A0 to X) measured by the
+same decks (section Beside the kit, by one method). The kit reference has no corner at ss, 1.08 V
+and -40 C, as the kit ships no Liberty there.
 
-| Corner | `urmux_inv_1` rise / fall (ns) | `urmux_mux2_1` rise / fall (ns) | `urmux_mux2ptl_1` rise / fall (ns) | `sg13g2_mux2_1` rise / fall (ns) |
+| Corner | `urmux_inv_1` rise / fall (ns) | `urmux_mux2_1` rise / fall (ns) | `urmux_mux2ptl_1` rise / fall (ns) | `sg13g2_mux2_1`, same method, rise / fall (ns) |
 |---|---|---|---|---|
-| tt, 1.20 V, 25 C | 0.112 / 0.099 | 0.177 / 0.179 | 0.225 / 0.484 | 0.183 / 0.204 |
-| ss, 1.08 V, 125 C | 0.154 / 0.138 | 0.266 / 0.272 | 0.408 / 0.812 | 0.269 / 0.302 |
+| tt, 1.20 V, 25 C | 0.112 / 0.099 | 0.177 / 0.179 | 0.225 / 0.484 | 0.173 / 0.191 |
+| ss, 1.08 V, 125 C | 0.154 / 0.138 | 0.266 / 0.272 | 0.408 / 0.812 | 0.257 / 0.287 |
 | ss, 1.08 V, -40 C | 0.156 / 0.139 | 0.268 / 0.276 | 1.801 / 0.675 | none |
 
 The pass-transistor MUX2 is slower than the static one at every corner. Its rising output waits
 for X to climb through the pass device to I1's switching point, which takes longest at ss and
 -40 C, and its falling output waits for A to pull X down against the keeper. Blocks of this style
 must therefore be timed with the worse of the two slow Liberty files.
+
+## Between grid points
+
+A table lookup interpolates linearly between index points, so a table is only as good as its
+points are dense where the delay bends. `python -m urmux.characterize.midpoints` (`make
+study-midpoints`) simulates, for every table of every cell at every corner, the 16 midpoints
+between neighbouring index points (slews 0.0576, 0.213, 0.7962 and 1.8852 ns, loads 12.2, 44.1,
+122.4 and 240 fF), at the side state that the table was made with, and compares each with the
+bilinear interpolation of the committed table. A midpoint misses as the sign-off's between-point
+test of kind models judges one: by more than 5% and more than 2 ps. Its run at commit b6c180d
+(134 s on four workers) found 113 of 312 tables with a miss.
+
+| Cell | Tables | With a miss | Worst midpoint | Where |
+|---|---|---|---|---|
+| `urmux_inv_1` | 12 | 12 | 16.89% (52.36 ps) | ss, A to Y, cell_rise at 0.7962 ns, 12.2 fF |
+| `urmux_inv_4` | 12 | 12 | 12.04% (19.79 ps) | ss, A to Y, cell_rise at 0.7962 ns, 12.2 fF |
+| `urmux_buf_2` | 12 | 8 | 7.34% (25.28 ps) | ss, A to Y, cell_fall at 0.7962 ns, 12.2 fF |
+| `urmux_mux2_1` | 48 | 15 | 7.09% (17.96 ps) | tt, S to Y (`!A&B`), cell_fall at 0.7962 ns, 12.2 fF |
+| `urmux_mux2_2` | 48 | 16 | 7.54% (18.90 ps) | tt, S to Y (`!A&B`), cell_rise at 0.7962 ns, 12.2 fF |
+| `urmux_mux2ptl_1` | 48 | 9 | 18.52% (16.08 ps) | tt, A to Y, cell_rise at 1.8852 ns, 12.2 fF |
+| `urmux_mux2ptl_2` | 48 | 11 | 67.72% (13.35 ps) | tt, A to Y, cell_rise at 1.8852 ns, 12.2 fF |
+| `urmux_mux2tg_1` | 48 | 12 | 7.26% (19.89 ps) | tt, B to Y, cell_fall at 0.7962 ns, 12.2 fF |
+| `urmux_ebufn_2` | 36 | 18 | 68.76% (67.86 ps) | tt, TE_B to Z enable, cell_rise at 1.8852 ns, 12.2 fF |
+
+Every miss lies at the load midpoint 12.2 fF, between the grid's 1 fF and 23.4 fF, and 79 of them
+at the slew midpoint 0.7962 ns, between 0.3294 and 1.263 ns. The large relative errors of the
+pass-transistor MUX2 and of the enable arc are on delays of a few tens of ps at slow input ramps,
+where the output crosses half VDD near the middle of the ramp. A load index near 8 fF and the
+kit's slew index 0.6408 ns would put points where the tables bend, but a 6 by 6 grid costs 1.44
+times the characterisation, about 37 s a cell for its three corners on two cores against the
+plan's 30 s, so the grid stays at 5 by 5 and the misses are a row of `signoff/pending`
+(`plan:study:midpoint`). The kit reference is characterised on the kit's denser grids and passes
+the sign-off's between-point test.
 
 ## Timing in a chain
 
@@ -674,51 +696,60 @@ arc error in size is 8.24% at tt, 10.34% at ss and 10.76% at ss_cold, and its le
 slow file per arc, its arcs are 16.6% to 37.8% slow and its paths 22.6% and 28.6% slow. The
 document Chain timing gives every arc.
 
-## Drive strengths beside the kit
+## Beside the kit, by one method
 
-The table sets each new cell beside the kit cell of the same drive at the point where the
-characterisation grid meets the kit's (0.0966 ns input slew, 23.4 fF load). Delays are A to Y
-(A0 to X for `sg13g2_mux2_2`, A to X for `sg13g2_buf_2`), without a `when` condition. The input
-capacitance is each file's `capacitance` of the pin, and the leakage its `cell_leakage_power`. The
-Urmux figures come from the committed Liberty files of commit 07304b7, written by `make`
-(`python -m urmux.characterize`), those of `urmux_mux2ptl_2` from the files of commit b0bb8dd,
-written by the same command with two workers (`--workers 2`) and copied by `make views`, and the
-kit's from `sg13g2_stdcell_typ_1p20V_25C.lib` and
-`sg13g2_stdcell_slow_1p08V_125C.lib` in `$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib`. The
-kit's X2 and X4 tables have no 23.4 fF index (their loads run 1, 46.8 fF and 1, 93.6 fF), so
-their delays are interpolated linearly in load at the index slew, as a table lookup does. The kit
-ships no Liberty at ss, 1.08 V and -40 C.
+The kit's Liberty files were made by another characteriser with other parasitics, so their
+figures are not a fair comparison for ours. `python -m urmux.characterize.kitref` (`make
+kit-reference`) therefore characterises the kit cells that the datasheets compare with
+(`sg13g2_inv_1`, `sg13g2_inv_4`, `sg13g2_buf_2`, `sg13g2_mux2_1`, `sg13g2_mux2_2` and
+`sg13g2_ebufn_2`) with the same decks on their layout extracted by `signoff extract`, at tt and
+ss, on the kit's own index grids, into `lib/kit_reference_typ_1p20V_25C.lib` and
+`lib/kit_reference_slow_1p08V_125C.lib`. The kit's X2 and X4 tables have no 23.4 fF index, where
+the datasheets compare, and a linear interpolation there was 17% off a simulation of
+`sg13g2_inv_4` at tt, so 23.4 fF, and for `sg13g2_inv_4` also 58.5 fF, join their loads.
+`signoff run signoff/kitref.toml`, of kind models, judges the files: logic, liberty, arcs with the
+test between grid points, and the median error against the kit's own tables, which is 2.4% at tt
+and 2.0% at ss (`signoff run signoff/kitref.toml -j 4` on the files of the commit that adds this
+section ended SIGNOFF PASS). Each datasheet gives every figure beside the
+same-method kit figure and beside the kit's own Liberty.
 
-| Corner | Cell | Area (um2) | A to Y rise / fall (ns) | Input capacitance (fF) | Leakage (pW) |
-|---|---|---|---|---|---|
-| tt, 1.20 V, 25 C | `urmux_mux2_2` | 19.958 | 0.153 / 0.176 | A 2.95, B 3.17, S 5.82 | 212 |
-| tt, 1.20 V, 25 C | `sg13g2_mux2_2` | 19.958 | 0.166 / 0.194 | A0 2.77, A1 2.88, S 5.04 | 309 |
-| tt, 1.20 V, 25 C | `urmux_mux2ptl_2` | 26.611 | 0.194 / 0.339 | A 17.17, B 17.07, S 5.38 | 281 |
-| tt, 1.20 V, 25 C | `urmux_inv_4` | 15.523 | 0.061 / 0.057 | 13.09 | 196 |
-| tt, 1.20 V, 25 C | `sg13g2_inv_4` | 10.886 | 0.054 / 0.053 | 11.22 | 252 |
-| tt, 1.20 V, 25 C | `urmux_buf_2` | 13.306 | 0.117 / 0.120 | 3.50 | 165 |
-| tt, 1.20 V, 25 C | `sg13g2_buf_2` | 9.072 | 0.128 / 0.128 | 2.62 | 182 |
-| ss, 1.08 V, 125 C | `urmux_mux2_2` | 19.958 | 0.228 / 0.264 | A 2.84, B 3.06, S 5.63 | 1224 |
-| ss, 1.08 V, 125 C | `sg13g2_mux2_2` | 19.958 | 0.240 / 0.281 | A0 2.60, A1 2.70, S 4.63 | 1363 |
-| ss, 1.08 V, 125 C | `urmux_mux2ptl_2` | 26.611 | 0.352 / 0.568 | A 17.39, B 17.24, S 5.19 | 1288 |
-| ss, 1.08 V, 125 C | `urmux_inv_4` | 15.523 | 0.079 / 0.074 | 12.57 | 1300 |
-| ss, 1.08 V, 125 C | `sg13g2_inv_4` | 10.886 | 0.075 / 0.073 | 10.55 | 1226 |
-| ss, 1.08 V, 125 C | `urmux_buf_2` | 13.306 | 0.165 / 0.170 | 3.40 | 911 |
-| ss, 1.08 V, 125 C | `sg13g2_buf_2` | 9.072 | 0.182 / 0.181 | 2.45 | 882 |
-| ss, 1.08 V, -40 C | `urmux_mux2_2` | 19.958 | 0.232 / 0.274 | A 2.80, B 3.02, S 5.65 | 8.13 |
-| ss, 1.08 V, -40 C | `urmux_mux2ptl_2` | 26.611 | 1.620 / 0.548 | A 17.81, B 17.55, S 5.21 | 10.98 |
-| ss, 1.08 V, -40 C | `urmux_inv_4` | 15.523 | 0.084 / 0.080 | 12.63 | 5.49 |
-| ss, 1.08 V, -40 C | `urmux_buf_2` | 13.306 | 0.168 / 0.175 | 3.41 | 5.82 |
+The table gives the first data arc at 0.0966 ns and 23.4 fF (A to Y, A0 to X for the kit's
+MUX2, A to Z for the tri-state buffers), the input capacitance of that pin and the cell leakage,
+from the committed views of the commit that adds this section.
 
-`urmux_mux2_2` takes the kit cell's area and is 5% to 9% faster from A, with 6% to 22% more input
-capacitance and less leakage. `urmux_inv_4` is 43% larger than `sg13g2_inv_4` and 2% to 12%
-slower into 23.4 fF, with 17% to 19% more input capacitance. Its fingers are 0.80/1.20 um against
-the kit's 0.74/1.12 um, and the side keep-out of P+ diffusion on the tall row costs it a seventh
-site. `urmux_buf_2` is 47% larger than `sg13g2_buf_2` and 6% to 9% faster, with 34% to 39% more
-input capacitance. `urmux_mux2ptl_2` is 33% larger than `sg13g2_mux2_2`, 17% to 47% slower from A
-rising and 1.7 to 2.0 times slower falling, and its A and B take six to seven times the kit's
-input capacitance, for the reasons given under Restoring pass-transistor MUX2. It leaks 5% to 9%
-less.
+| Corner | Cell | Kit cell | Delay rise / fall (ns) | Kit, same method | Kit, its Liberty | Pin capacitance (fF) | Kit, same method | Leakage (pW) | Kit, same method |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | `urmux_mux2_1` | `sg13g2_mux2_1` | 0.177 / 0.179 | 0.173 / 0.191 | 0.183 / 0.204 | 2.95 | 3.12 | 160 | 186 |
+| tt | `urmux_mux2ptl_1` | `sg13g2_mux2_1` | 0.225 / 0.484 | 0.173 / 0.191 | 0.183 / 0.204 | 5.63 | 3.12 | 203 | 186 |
+| tt | `urmux_mux2tg_1` | `sg13g2_mux2_1` | 0.165 / 0.152 | 0.173 / 0.191 | 0.183 / 0.204 | 6.92 | 3.12 | 132 | 186 |
+| tt | `urmux_mux2_2` | `sg13g2_mux2_2` | 0.153 / 0.176 | 0.153 / 0.183 | 0.166 / 0.194 | 2.95 | 3.05 | 212 | 244 |
+| tt | `urmux_mux2ptl_2` | `sg13g2_mux2_2` | 0.194 / 0.339 | 0.153 / 0.183 | 0.166 / 0.194 | 6.75 | 3.05 | 281 | 244 |
+| tt | `urmux_inv_1` | `sg13g2_inv_1` | 0.112 / 0.099 | 0.115 / 0.103 | 0.127 / 0.118 | 3.69 | 3.10 | 49 | 46 |
+| tt | `urmux_inv_4` | `sg13g2_inv_4` | 0.061 / 0.057 | 0.063 / 0.059 | 0.054 / 0.053 | 13.08 | 12.22 | 196 | 183 |
+| tt | `urmux_buf_2` | `sg13g2_buf_2` | 0.117 / 0.120 | 0.121 / 0.122 | 0.128 / 0.128 | 3.50 | 3.04 | 165 | 157 |
+| tt | `urmux_ebufn_2` | `sg13g2_ebufn_2` | 0.171 / 0.155 | 0.158 / 0.143 | 0.155 / 0.137 | 3.61 | 2.90 | 184 | 196 |
+| ss | `urmux_mux2_1` | `sg13g2_mux2_1` | 0.266 / 0.272 | 0.257 / 0.287 | 0.269 / 0.302 | 2.84 | 3.00 | 963 | 1037 |
+| ss | `urmux_mux2ptl_1` | `sg13g2_mux2_1` | 0.408 / 0.812 | 0.257 / 0.287 | 0.269 / 0.302 | 5.55 | 3.00 | 966 | 1037 |
+| ss | `urmux_mux2tg_1` | `sg13g2_mux2_1` | 0.240 / 0.223 | 0.257 / 0.287 | 0.269 / 0.302 | 6.90 | 3.00 | 893 | 1037 |
+| ss | `urmux_mux2_2` | `sg13g2_mux2_2` | 0.228 / 0.264 | 0.226 / 0.272 | 0.240 / 0.281 | 2.84 | 2.94 | 1224 | 1341 |
+| ss | `urmux_mux2ptl_2` | `sg13g2_mux2_2` | 0.352 / 0.568 | 0.226 / 0.272 | 0.240 / 0.281 | 6.60 | 2.94 | 1288 | 1341 |
+| ss | `urmux_inv_1` | `sg13g2_inv_1` | 0.154 / 0.138 | 0.160 / 0.144 | 0.172 / 0.162 | 3.57 | 2.98 | 325 | 301 |
+| ss | `urmux_inv_4` | `sg13g2_inv_4` | 0.079 / 0.074 | 0.081 / 0.077 | 0.075 / 0.073 | 12.57 | 11.74 | 1300 | 1205 |
+| ss | `urmux_buf_2` | `sg13g2_buf_2` | 0.165 / 0.170 | 0.170 / 0.173 | 0.182 / 0.180 | 3.40 | 2.93 | 911 | 871 |
+| ss | `urmux_ebufn_2` | `sg13g2_ebufn_2` | 0.250 / 0.227 | 0.230 / 0.208 | 0.227 / 0.195 | 3.50 | 2.80 | 983 | 916 |
+
+Measured the same way as ours, the kit cells are faster than their own Liberty gives on every arc
+of the table but those of the X4 inverter and the tri-state buffer, so most comparisons with the
+kit's Liberty flatter the Urmux cells. By the same method, `urmux_mux2_1` is 2% to 4% slower rising from A and 5% to 6% faster
+falling, with 5% less capacitance on A and 7% to 14% less leakage. `urmux_mux2_2` is even to 1%
+slower rising and 3% to 4% faster falling, with 9% to 13% less leakage. `urmux_inv_1` is 3% to 4% faster
+than `sg13g2_inv_1` and `urmux_inv_4` 2% to 4% faster than `sg13g2_inv_4`, with 7% more input
+capacitance, and `urmux_buf_2` is 2% to 3% faster than `sg13g2_buf_2` with 15% to 16% more. The
+pass-transistor cells are 27% to 59% slower rising and 1.9 to 2.8 times slower falling from A,
+and their A and B take 1.8 to 2.2 times the kit's input capacitance, for the reasons given under
+Restoring pass-transistor MUX2. `urmux_inv_4` is 43% larger than `sg13g2_inv_4` and `urmux_buf_2`
+47% larger than `sg13g2_buf_2`: their fingers are 0.80/1.20 um against the kit's 0.74/1.12 um, and
+the side keep-out of P+ diffusion on the tall row costs each a further site.
 
 `urmux_mux2ptl_2` drives harder than `urmux_mux2ptl_1` on both edges at every load of the table
 and at all three corners. The next table gives its A to Y delay at 0.0966 ns input slew as a

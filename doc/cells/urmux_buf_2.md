@@ -25,7 +25,7 @@ Y = A. Two inverters, output stage in 2 fingers.
 | ss, 1.08 V, 125 C | A to Y | positive unate |  | 0.165 / 0.170 | 0.083 / 0.072 | 0.170 / 0.173 | 0.088 / 0.078 | 0.182 / 0.180 | 0.092 / 0.079 |
 | ss, 1.08 V, -40 C | A to Y | positive unate |  | 0.168 / 0.175 | 0.078 / 0.068 |  |  |  |  |
 
-Slews are 20% to 80%. Tables without a 23.4 fF index (the kit's X2 and X4 cells) are interpolated linearly in load, as a table lookup does.
+Slews are 20% to 80%. The kit's own X2 and X4 tables have no 23.4 fF index, so their figures are interpolated linearly in load, as a table lookup does. The same-method tables have that index.
 
 ## Internal energy at 0.0966 ns input slew and 23.4 fF load (fJ per output edge), rise / fall
 

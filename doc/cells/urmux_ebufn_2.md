@@ -23,17 +23,17 @@ Z = A. An inverter makes TE from TE_B and another A_B from A, and a PMOS pair (g
 
 | Corner | Arc | Type | Sense | When | Delay | Slew | Kit delay, same method | Kit slew, same method | Kit delay, its Liberty | Kit slew, its Liberty |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt, 1.20 V, 25 C | A to Z | combinational | positive unate |  | 0.171 / 0.155 | 0.113 / 0.080 |  |  |  |  |
-| tt, 1.20 V, 25 C | TE_B to Z | three state enable | negative unate |  | 0.112 / 0.120 | 0.112 / 0.080 |  |  |  |  |
-| tt, 1.20 V, 25 C | TE_B to Z | three state disable | positive unate |  | 0.055 / 0.033 | 0.363 / 0.363 |  |  |  |  |
-| ss, 1.08 V, 125 C | A to Z | combinational | positive unate |  | 0.250 / 0.227 | 0.175 / 0.131 |  |  |  |  |
-| ss, 1.08 V, 125 C | TE_B to Z | three state enable | negative unate |  | 0.158 / 0.176 | 0.170 / 0.130 |  |  |  |  |
-| ss, 1.08 V, 125 C | TE_B to Z | three state disable | positive unate |  | 0.046 / 0.034 | 0.365 / 0.361 |  |  |  |  |
+| tt, 1.20 V, 25 C | A to Z | combinational | positive unate |  | 0.171 / 0.155 | 0.113 / 0.080 | 0.158 / 0.143 | 0.108 / 0.076 | 0.155 / 0.137 | 0.095 / 0.061 |
+| tt, 1.20 V, 25 C | TE_B to Z | three state enable | negative unate |  | 0.112 / 0.120 | 0.112 / 0.080 | 0.121 / 0.132 | 0.109 / 0.075 | 0.114 / 0.148 | 0.097 / 0.058 |
+| tt, 1.20 V, 25 C | TE_B to Z | three state disable | positive unate |  | 0.055 / 0.033 | 0.363 / 0.363 | 0.056 / 0.036 | 0.387 / 0.390 | 0.074 / 0.028 | 0.074 / 0.028 |
+| ss, 1.08 V, 125 C | A to Z | combinational | positive unate |  | 0.250 / 0.227 | 0.175 / 0.131 | 0.230 / 0.208 | 0.168 / 0.124 | 0.227 / 0.195 | 0.149 / 0.097 |
+| ss, 1.08 V, 125 C | TE_B to Z | three state enable | negative unate |  | 0.158 / 0.176 | 0.170 / 0.130 | 0.177 / 0.195 | 0.168 / 0.124 | 0.168 / 0.230 | 0.150 / 0.094 |
+| ss, 1.08 V, 125 C | TE_B to Z | three state disable | positive unate |  | 0.046 / 0.034 | 0.365 / 0.361 | 0.048 / 0.036 | 0.387 / 0.391 | 0.103 / 0.040 | 0.103 / 0.040 |
 | ss, 1.08 V, -40 C | A to Z | combinational | positive unate |  | 0.254 / 0.230 | 0.167 / 0.122 |  |  |  |  |
 | ss, 1.08 V, -40 C | TE_B to Z | three state enable | negative unate |  | 0.163 / 0.180 | 0.162 / 0.121 |  |  |  |  |
 | ss, 1.08 V, -40 C | TE_B to Z | three state disable | positive unate |  | 0.059 / 0.035 | 0.364 / 0.358 |  |  |  |  |
 
-Slews are 20% to 80%. Tables without a 23.4 fF index (the kit's X2 and X4 cells) are interpolated linearly in load, as a table lookup does.
+Slews are 20% to 80%. The kit's own X2 and X4 tables have no 23.4 fF index, so their figures are interpolated linearly in load, as a table lookup does. The same-method tables have that index.
 
 The enable delay's rise is Z leaving the floating state for a high A, its fall for a low A. The disable delay's rise is Z leaving a low level, its fall Z leaving a high one. The disable delay runs from TE_B crossing half VDD to Z moving 10% of VDD from the rail it was driven to, with 10 kOhm from Z to the other rail beside the load. The resistor's far end steps from the driven rail to the other one as TE_B crosses half VDD, so that the driver holds Z at its rail before the edge. The disable slew is Z's 20% to 80% time on its way through the resistor. The enable delay starts with Z at the other rail. The kit's figures come from its own Liberty, whose method is not stated.
 
@@ -41,10 +41,10 @@ The enable delay's rise is Z leaving the floating state for a high A, its fall f
 
 | Corner | Input | Output | When | Urmux | Kit, same method | Kit, its Liberty |
 |---|---|---|---|---|---|---|
-| tt, 1.20 V, 25 C | A | Z |  | 9.40 / 14.15 |  |  |
-| tt, 1.20 V, 25 C | TE_B | Z |  | 11.05 / 11.15 |  |  |
-| ss, 1.08 V, 125 C | A | Z |  | 7.51 / 11.31 |  |  |
-| ss, 1.08 V, 125 C | TE_B | Z |  | 8.82 / 8.96 |  |  |
+| tt, 1.20 V, 25 C | A | Z |  | 9.40 / 14.15 | 7.54 / 11.15 | 9.67 / 8.38 |
+| tt, 1.20 V, 25 C | TE_B | Z |  | 11.05 / 11.15 | 15.99 / 15.60 | 1.47 / 5.20 |
+| ss, 1.08 V, 125 C | A | Z |  | 7.51 / 11.31 | 6.16 / 8.93 | 3.98 / 6.31 |
+| ss, 1.08 V, 125 C | TE_B | Z |  | 8.82 / 8.96 | 12.49 / 12.22 | 2.03 / 5.00 |
 | ss, 1.08 V, -40 C | A | Z |  | 7.43 / 10.97 |  |  |
 | ss, 1.08 V, -40 C | TE_B | Z |  | 8.65 / 8.74 |  |  |
 

@@ -25,7 +25,7 @@ Y = !A. Inverter.
 | ss, 1.08 V, 125 C | A to Y | negative unate |  | 0.154 / 0.138 | 0.148 / 0.116 | 0.160 / 0.144 | 0.157 / 0.125 | 0.172 / 0.162 | 0.159 / 0.132 |
 | ss, 1.08 V, -40 C | A to Y | negative unate |  | 0.156 / 0.139 | 0.139 / 0.107 |  |  |  |  |
 
-Slews are 20% to 80%. Tables without a 23.4 fF index (the kit's X2 and X4 cells) are interpolated linearly in load, as a table lookup does.
+Slews are 20% to 80%. The kit's own X2 and X4 tables have no 23.4 fF index, so their figures are interpolated linearly in load, as a table lookup does. The same-method tables have that index.
 
 ## Internal energy at 0.0966 ns input slew and 23.4 fF load (fJ per output edge), rise / fall
 

@@ -25,7 +25,7 @@ Y = !A. Inverter in 4 fingers.
 | ss, 1.08 V, 125 C | A to Y | negative unate |  | 0.079 / 0.074 | 0.050 / 0.042 | 0.081 / 0.077 | 0.052 / 0.044 | 0.075 / 0.073 | 0.059 / 0.051 |
 | ss, 1.08 V, -40 C | A to Y | negative unate |  | 0.084 / 0.080 | 0.045 / 0.036 |  |  |  |  |
 
-Slews are 20% to 80%. Tables without a 23.4 fF index (the kit's X2 and X4 cells) are interpolated linearly in load, as a table lookup does.
+Slews are 20% to 80%. The kit's own X2 and X4 tables have no 23.4 fF index, so their figures are interpolated linearly in load, as a table lookup does. The same-method tables have that index.
 
 ## Internal energy at 0.0966 ns input slew and 23.4 fF load (fJ per output edge), rise / fall
 

@@ -36,7 +36,7 @@ Y = (!S&A)|(S&B). Static CMOS complex gate (AOI22) with an internal select inver
 | ss, 1.08 V, -40 C | S to Y | positive unate | !A&B | 0.205 / 0.239 | 0.102 / 0.088 |  |  |  |  |
 | ss, 1.08 V, -40 C | S to Y | negative unate | A&!B | 0.276 / 0.320 | 0.103 / 0.089 |  |  |  |  |
 
-Slews are 20% to 80%. Tables without a 23.4 fF index (the kit's X2 and X4 cells) are interpolated linearly in load, as a table lookup does.
+Slews are 20% to 80%. The kit's own X2 and X4 tables have no 23.4 fF index, so their figures are interpolated linearly in load, as a table lookup does. The same-method tables have that index.
 
 ## Internal energy at 0.0966 ns input slew and 23.4 fF load (fJ per output edge), rise / fall
 

@@ -36,7 +36,7 @@ Y = (!S&A)|(S&B). NMOS pass pair onto X (gates S and an internal nS), restorer I
 | ss, 1.08 V, -40 C | S to Y | positive unate | !A&B | 1.765 / 0.596 | 0.152 / 0.125 |  |  |  |  |
 | ss, 1.08 V, -40 C | S to Y | negative unate | A&!B | 1.776 / 0.532 | 0.151 / 0.125 |  |  |  |  |
 
-Slews are 20% to 80%. Tables without a 23.4 fF index (the kit's X2 and X4 cells) are interpolated linearly in load, as a table lookup does.
+Slews are 20% to 80%. The kit's own X2 and X4 tables have no 23.4 fF index, so their figures are interpolated linearly in load, as a table lookup does. The same-method tables have that index.
 
 ## Internal energy at 0.0966 ns input slew and 23.4 fF load (fJ per output edge), rise / fall
 

@@ -36,7 +36,7 @@ Y = (!S&A)|(S&B). Internal select inverter, two transmission gates, two-inverter
 | ss, 1.08 V, -40 C | S to Y | positive unate | !A&B | 0.301 / 0.282 | 0.142 / 0.114 |  |  |  |  |
 | ss, 1.08 V, -40 C | S to Y | negative unate | A&!B | 0.260 / 0.229 | 0.142 / 0.114 |  |  |  |  |
 
-Slews are 20% to 80%. Tables without a 23.4 fF index (the kit's X2 and X4 cells) are interpolated linearly in load, as a table lookup does.
+Slews are 20% to 80%. The kit's own X2 and X4 tables have no 23.4 fF index, so their figures are interpolated linearly in load, as a table lookup does. The same-method tables have that index.
 
 ## Internal energy at 0.0966 ns input slew and 23.4 fF load (fJ per output edge), rise / fall
 
