@@ -1,8 +1,10 @@
 """BDD-to-netlist tool"""
 
+import itertools
 import os
 import pathlib
 import re
+import sys
 
 import pytest
 
@@ -136,11 +138,13 @@ def test_unbuilt_style_is_a_pending_row():
 
 def test_shared_nodes_agree_with_the_equations():
     equations = eqn.read((CASES / "adder4.eqn").read_text())
-    for manager, roots in robdd.build_groups(equations, equations.inputs):
-        for number in range(2 ** len(manager.order)):
-            values = {v: (number >> i) & 1 for i, v in enumerate(manager.order)}
-            for name, root in roots.items():
-                assert manager.evaluate(root, values) == eqn.evaluate(equations.definitions[name], values)
+    diagram = robdd.build(equations, equations.inputs)
+    manager = diagram.manager
+    for number in range(2 ** len(manager.order)):
+        values = {v: (number >> i) & 1 for i, v in enumerate(manager.order)}
+        for name, root in diagram.roots.items():
+            assert manager.evaluate(root, values) == eqn.evaluate(equations.definitions[name], values)
+    print(f"adder4: {2 ** len(manager.order)} vectors of {len(manager.order)} variables on {len(diagram.roots)} roots")
 
 
 @pytest.mark.parametrize("case, message", [
@@ -213,9 +217,10 @@ def test_map_refuses_a_malformed_netlist(case, message, tmp_path, capsys):
     assert list(tmp_path.iterdir()) == []
 
 
-# nodes, MUX2 cells, inverters, wires and tie cells after urmux map --simplify
+# nodes, MUX2 cells, inverters, wires and tie cells after urmux map --simplify. In simplify.eqn the
+# high child of h = a b is the node b, which is g's root in the shared diagram, so g and h share it.
 SIMPLIFIED = {"and2": (2, 1, 0, 1, 1), "f3_interleaved": (6, 5, 0, 1, 2), "adder4": (32, 24, 4, 4, 2),
-              "simplify": (4, 1, 1, 2, 1)}
+              "simplify": (3, 1, 1, 1, 1)}
 SIMPLIFY_VECTORS = {**VECTORS, "simplify": 4}
 
 
@@ -392,10 +397,11 @@ def declared_twice(text):
     return sorted({name for name in names if names.count(name) > 1})
 
 
-def simulate_every_style(case, tmp_path, vectors):
-    """Build a case, map it onto every built style, and simulate each netlist on every vector."""
+def simulate_every_style(case, tmp_path, vectors, *options):
+    """Build a case with the options, map it onto every built style, and simulate each netlist on
+    every vector."""
     equations = eqn.read((CASES / f"{case}.eqn").read_text())
-    status, generic = build(case, tmp_path)
+    status, generic = build(case, tmp_path, *options)
     assert status == 0
     netlists = [("generic", generic, None)]
     for style in BUILT_STYLES:
@@ -575,11 +581,13 @@ def test_the_multiplier_multiplies():
 
 
 def nodes_made(equations):
-    return sum(len(manager.nodes) - 2 for manager, _ in robdd.build_groups(equations, equations.inputs))
+    return len(robdd.build(equations, equations.inputs).manager.nodes) - 2
 
 
-# nodes that the managers make for each case: every node, reduced or not
-MADE = {"multiplier 4 x 4": 693, "adder4": 56}
+# nodes that the manager makes for each case: every node, reduced or not. The multiplier's product
+# bits read different inputs, and one manager for all of them makes 639 nodes where one per
+# group of equations made 693, because a result that one bit built is found again by the next.
+MADE = {"multiplier 4 x 4": 639, "adder4": 56}
 
 
 @pytest.mark.parametrize("case", sorted(MADE))
@@ -607,10 +615,10 @@ def test_node_bound_just_at_and_past_the_count(case, tmp_path, capsys):
 def test_the_bound_keeps_the_diagrams():
     # a computed table emptied at every node changes neither the diagrams nor the count
     equations = eqn.read(multiplier(3))
-    free = robdd.build_groups(equations, equations.inputs)
-    bound = robdd.build_groups(equations, equations.inputs, robdd.Budget(10**6, table=1))
-    assert [manager.nodes for manager, _ in free] == [manager.nodes for manager, _ in bound]
-    assert [roots for _, roots in free] == [roots for _, roots in bound]
+    free = robdd.build(equations, equations.inputs)
+    bound = robdd.build(equations, equations.inputs, robdd.Budget(10**6, table=1))
+    assert free.manager.nodes == bound.manager.nodes
+    assert free.roots == bound.roots
 
 
 @pytest.mark.parametrize("value", ["0", "-1", "abc", "1.5", "", "1e3", " 7", "\u0664"])
@@ -674,3 +682,348 @@ def test_report_over_the_netlist_is_refused(arguments, tmp_path, capsys):
     print(f"{arguments}: status {status}, {error.strip()}")
     assert status == 2 and "the same file" in error
     assert list(tmp_path.iterdir()) == []
+
+
+# shared diagrams, --collapse and --order sift
+
+def full_order(equations, order, collapse):
+    """The order with every read signal that it does not name first, unless collapsed."""
+    if collapse:
+        return list(order)
+    read = set().union(*(eqn.variables(expression) for expression in equations.definitions.values()))
+    return [name for name in equations.definitions if name in read and name not in order] + list(order)
+
+
+def root_tables(equations, order, collapse):
+    """Each root's (support in the order, truth table), the first variable the table's top bit.
+
+    Without collapse every defined signal is a root over the signals it reads; with collapse every
+    output is a root over all the inputs, evaluated through the definitions."""
+    place = {name: i for i, name in enumerate(order)}
+    tables = {}
+    if collapse:
+        pending, ranked = list(equations.definitions), []
+        while pending:
+            ready = [n for n in pending if all(u in ranked or u not in equations.definitions
+                                               for u in eqn.variables(equations.definitions[n]))]
+            ranked += ready
+            pending = [n for n in pending if n not in ready]
+        roots = [(name, list(order)) for name in equations.definitions if name in equations.outputs]
+    else:
+        roots = [(name, sorted(eqn.variables(expression), key=place.get))
+                 for name, expression in equations.definitions.items()]
+    for name, support in roots:
+        table = 0
+        for index in range(2 ** len(support)):
+            values = {v: (index >> (len(support) - 1 - j)) & 1 for j, v in enumerate(support)}
+            if collapse:
+                for signal in ranked:
+                    values[signal] = eqn.evaluate(equations.definitions[signal], values)
+                bit = values[name]
+            else:
+                bit = eqn.evaluate(equations.definitions[name], values)
+            table |= bit << index
+        tables[name] = (support, table)
+    return tables
+
+
+def essential(support, table):
+    """The function with every variable it does not depend on removed: (variables, table)."""
+    support = list(support)
+    j = 0
+    while j < len(support):
+        width = len(support)
+        low = high = 0
+        for index in range(2 ** (width - 1)):
+            # put bit j of the full index back, the variables before it above it
+            above, below = index >> (width - 1 - j), index & ((1 << (width - 1 - j)) - 1)
+            zero = (above << (width - j)) | below
+            one = zero | (1 << (width - 1 - j))
+            low |= ((table >> zero) & 1) << index
+            high |= ((table >> one) & 1) << index
+        if low == high:
+            support.pop(j)
+            table = low
+        else:
+            j += 1
+    return tuple(support), table
+
+
+def subfunctions(support, table):
+    """Every distinct function that fixing the first m variables of the support leaves, for every m,
+    constants left out: the nodes of the function's ROBDD in that order."""
+    found = set()
+    k = len(support)
+    for m in range(k + 1):
+        width = 2 ** (k - m)
+        for value in range(2 ** m):
+            piece = (table >> (value * width)) & ((1 << width) - 1)
+            key = essential(support[m:], piece)
+            if key[0]:
+                found.add(key)
+    return found
+
+
+def enumerated_counts(equations, order, collapse=False):
+    """Nodes of the shared diagram and of each root alone, by brute force over truth tables."""
+    tables = root_tables(equations, full_order(equations, order, collapse), collapse)
+    alone = {name: subfunctions(*tables[name]) for name in tables}
+    return len(set().union(*alone.values())), {name: len(nodes) for name, nodes in alone.items()}
+
+
+def report_counts(report):
+    """(shared, unshared, each signal alone) of a report."""
+    alone = {m.group(1): int(m.group(2)) for m in re.finditer(r"^(?:output|signal) (\S+): (\d+) nodes alone$",
+                                                              report, re.M)}
+    shared = int(re.search(r"^shared: (\d+) nodes$", report, re.M).group(1))
+    unshared = int(re.search(r"^unshared: (\d+) nodes", report, re.M).group(1))
+    assert int(re.search(r"^total: (\d+) nodes$", report, re.M).group(1)) == shared
+    return shared, unshared, alone
+
+
+CMP_GOOD = "a3,b3,a2,b2,a1,b1,a0,b0"
+# case, options: shared and unshared count by hand, vectors. shared_xor: f = a (c ^ d) and g = b + (c ^ d)
+# need a, b, c and the two d nodes, four each alone. sym7 collapsed: per level 1, 2, 3, 4, 5, 4, 2
+# distinct counts of ones that still decide. sym7 with its signals as variables: four full adders of 8
+# nodes and f over b0, b1, b2 in 5. cmp4 in the order of A then B: 3, 6, 12 and 24 nodes on a3 to a0,
+# then 44, 20, 8 and 2 on b3 to b0 (gt, eq, lt over the rest of B, less [B < 1] = [B = 0] and
+# [B > top] = [B = top]). cmp4 interleaved from the top bit: 9 nodes per bit and 5 on a0, b0 shared, 11,
+# 12 and 11 alone. sift_passes in its own order: f in 1, 2, 2, 2 and 2 nodes on x0 to x4, and g in 4 of
+# its own; in the order that sifting finds, x4 x1 x0 x3 x2, f in 5 nodes and g's x0 node over f's x3
+# and x2 nodes.
+HAND_SHARED = {
+    ("shared_xor", ()): (5, 8, 16),
+    ("sym7", ("--collapse",)): (21, 21, 128),
+    ("sym7", ()): (37, None, 128),
+    ("cmp4", ()): (119, None, 256),
+    ("cmp4", ("--collapse",)): (119, None, 256),
+    ("cmp4", ("--order", CMP_GOOD)): (32, 34, 256),
+    ("sift_passes", ()): (13, 13, 32),
+    ("sift_passes", ("--order", "x4,x1,x0,x3,x2")): (6, None, 32),
+}
+# every option set whose netlists are simulated: those above and the sifted ones
+SIMULATED = {**{key: value[2] for key, value in HAND_SHARED.items()},
+             **{(case, ("--order", "sift", *options)): HAND_SHARED[case, options][2]
+                for case, options in HAND_SHARED if options[:1] != ("--order",)}}
+
+
+@pytest.mark.parametrize("case, options", sorted(HAND_SHARED))
+def test_shared_counts_by_hand_and_by_enumeration(case, options, tmp_path):
+    equations = eqn.read((CASES / f"{case}.eqn").read_text())
+    status, output = build(case, tmp_path, *options)
+    assert status == 0
+    shared, unshared, alone = report_counts(output.with_suffix(".txt").read_text())
+    order = options[1].split(",") if options[:1] == ("--order",) else equations.inputs
+    enumerated, enumerated_alone = enumerated_counts(equations, order, "--collapse" in options)
+    print(f"{case} {' '.join(options)}: shared {shared}, unshared {unshared}; enumerated {enumerated}, "
+          f"alone {enumerated_alone}")
+    hand_shared, hand_unshared, _ = HAND_SHARED[case, options]
+    assert shared == enumerated == hand_shared
+    assert alone == enumerated_alone and unshared == sum(alone.values())
+    assert hand_unshared is None or unshared == hand_unshared
+    assert len(re.findall(rf"^  {netlist.GENERIC} u", output.read_text(), re.M)) == shared
+
+
+# every case that the reader takes, but long_line.eqn, whose 3000 inputs no truth table holds
+ENUMERATED = sorted(path.stem for path in CASES.glob("*.eqn")
+                    if path.stem not in ("long_line", "empty_outorder", "nesting_3000", "nesting_501",
+                                         "not_ascii_name", "not_utf8", "output_twice"))
+
+
+@pytest.mark.parametrize("case", ENUMERATED)
+def test_every_case_counts_as_its_enumeration(case, tmp_path):
+    # the reader recurses once per level of parentheses, as under the command's own limit
+    limit = sys.getrecursionlimit()
+    sys.setrecursionlimit(max(limit, cli.RECURSION_LIMIT))
+    try:
+        equations = eqn.read(eqn.decode((CASES / f"{case}.eqn").read_bytes(), case))
+    finally:
+        sys.setrecursionlimit(limit)
+    for options in ((), ("--collapse",)):
+        status, output = build(case, tmp_path, *options)
+        assert status == 0
+        shared, unshared, alone = report_counts(output.with_suffix(".txt").read_text())
+        enumerated, enumerated_alone = enumerated_counts(equations, equations.inputs, bool(options))
+        print(f"{case} {' '.join(options)}: shared {shared}, enumerated {enumerated}; unshared {unshared}")
+        assert (shared, alone) == (enumerated, enumerated_alone)
+
+
+def test_the_enumeration_gives_the_hand_counts_and_catches_another_function():
+    for case, count in HAND_COUNTS.items():
+        equations = eqn.read((CASES / f"{case}.eqn").read_text())
+        assert enumerated_counts(equations, equations.inputs)[0] == count, case
+
+    # the enumeration of a function that is not the file's must not give the file's count
+    equations = eqn.read((CASES / "shared_xor.eqn").read_text())
+    assert enumerated_counts(equations, equations.inputs)[0] == 5
+    equations.definitions["g"] = eqn.read("INORDER = b c d;\nOUTORDER = g;\ng = b + (c ^ !d);\n").definitions["g"]
+    assert enumerated_counts(equations, equations.inputs)[0] == 6
+    equations.definitions["g"] = ("var", "b")
+    assert enumerated_counts(equations, equations.inputs) == (5, {"f": 4, "g": 1})
+
+
+def test_outputs_of_different_supports_share_a_node(tmp_path):
+    status, output = build("shared_xor", tmp_path)
+    report = output.with_suffix(".txt").read_text()
+    print(report)
+    assert "group 0: outputs f; order a c d; 4 nodes" in report
+    assert "group 1: outputs g; order b c d; 4 nodes" in report
+    assert report_counts(report)[:2] == (5, 8)
+    # g's b node reads the c node that f's a node made
+    text = output.read_text()
+    assert re.search(r"\.A\((n0_\d+)\), \.B\(1'b1\), \.S\(b\)", text)
+
+
+@pytest.mark.parametrize("case, options", sorted(SIMULATED))
+def test_every_vector_of_the_shared_cases_on_every_built_style(case, options, tmp_path):
+    simulate_every_style(case, tmp_path, SIMULATED[case, options], *options)
+
+
+def test_collapse_writes_no_internal_signal(tmp_path):
+    status, output = build("sym7", tmp_path, "--collapse")
+    text = output.read_text()
+    report = output.with_suffix(".txt").read_text()
+    print(report)
+    assert "collapsed into the inputs" in report
+    assert "group 0: outputs f; order x1 x2 x3 x4 x5 x6 x7; 21 nodes" in report
+    assert not re.search(r"^  wire (s1|c1|b0|k1|b2);", text, re.M)
+    assert set(re.findall(r"\.S\((\w+)\)", text)) == {f"x{i}" for i in range(1, 8)}
+
+
+@pytest.mark.parametrize("options, message", [
+    (["--collapse", "--order", "s1,x1,x2,x3,x4,x5,x6,x7"], "the order names the signal s1, which --collapse expands"),
+    (["--order", "sift:x1,x2,x3,x4,x5,x6"], "the order omits the input x7"),
+    (["--order", "sift:x1,x2,x3,x4,x5,x6,x7,x1"], "the order names x1 twice"),
+    (["--sift-passes", "2"], "--sift-passes needs --order sift"),
+    (["--order", "x1,x2,x3,x4,x5,x6,x7", "--sift-passes", "2"], "--sift-passes needs --order sift"),
+    (["--order", "sift", "--sift-passes", "0"], "--sift-passes must be a whole number above 0, not '0'"),
+    (["--order", "sift", "--sift-passes", "-1"], "--sift-passes must be a whole number above 0, not '-1'"),
+    (["--order", "sift", "--sift-passes", "two"], "--sift-passes must be a whole number above 0, not 'two'"),
+    (["--order", "sift", "--sift-passes", ""], "--sift-passes must be a whole number above 0, not ''"),
+    (["--order", "sifts"], "the order names sifts, which is neither"),
+    (["--order", "sift;x1"], "the order names sift;x1, which is neither"),
+])
+def test_bad_collapse_and_sift_options_are_refused(options, message, tmp_path, capsys):
+    status, output = build("sym7", tmp_path, *options)
+    error = capsys.readouterr().err
+    print(f"{options}: status {status}, {error.strip()}")
+    assert status == 2 and message in error
+    assert len(error.strip().splitlines()) == 1
+    assert list(tmp_path.iterdir()) == []
+
+
+def sifted(case, tmp_path, *options):
+    """Build a case with --order sift and the options; return the report, the order given and found with
+    their counts, and the netlist."""
+    status, output = build(case, tmp_path, *options)
+    assert status == 0
+    report = output.with_suffix(".txt").read_text()
+    given = re.search(r"^order given: (.*); (\d+) nodes$", report, re.M)
+    found = re.search(r"^order found: (.*); (\d+) nodes after (\d+) pass", report, re.M)
+    return (report, given.group(1).split(), int(given.group(2)), found.group(1).split(), int(found.group(2)),
+            int(found.group(3)), output)
+
+
+# case, options: the count of the order given and the least count that sifting must reach
+SIFT_CASES = {
+    ("cmp4", ()): (119, 32), ("cmp4", ("--collapse",)): (119, 32), ("sym7", ("--collapse",)): (21, 21),
+    ("sym7", ()): (37, 36), ("shared_xor", ()): (5, 5), ("f3_blocked", ()): (14, 6), ("adder4", ()): (32, 32),
+    ("sift_passes", ()): (13, 6), ("9sym", ()): (53, 53),
+}
+
+
+@pytest.mark.parametrize("case, options", sorted(SIFT_CASES))
+def test_sifting_is_never_worse_and_its_order_counts_afresh(case, options, tmp_path):
+    equations = eqn.read((CASES / f"{case}.eqn").read_text())
+    collapse = "--collapse" in options
+    report, given, given_nodes, found, found_nodes, passes, output = sifted(case, tmp_path / "sift", "--order", "sift",
+                                                                            *options)
+    print(report)
+    start, least = SIFT_CASES[case, options]
+    assert given_nodes == start == enumerated_counts(equations, equations.inputs, collapse)[0]
+    assert found_nodes <= given_nodes and found_nodes <= least
+    assert sorted(found) == sorted(given) and f"order: {' '.join(found)}\n" in report
+
+    # count the order found again, by the tool and by enumeration
+    status, fresh = build(case, tmp_path / "fresh", "--order", ",".join(found), *options)
+    assert status == 0
+    assert report_counts(fresh.with_suffix(".txt").read_text())[0] == found_nodes
+    assert enumerated_counts(equations, found, collapse)[0] == found_nodes
+    assert report_counts(report)[0] == found_nodes
+
+    # the same input and bound give the same order and netlist
+    again = sifted(case, tmp_path / "again", "--order", "sift", *options)
+    assert again[0] == report and again[-1].read_text() == output.read_text()
+
+
+def test_sifting_from_a_given_order(tmp_path):
+    report, given, given_nodes, found, found_nodes, _, _ = sifted("cmp4", tmp_path, "--order", "sift:" + CMP_GOOD)
+    print(report)
+    assert "order by sifting from --order" in report
+    assert given == CMP_GOOD.split(",") and given_nodes == found_nodes == 32
+
+
+def test_no_order_of_five_inputs_beats_sifting_by_much():
+    # every one of the 120 orders of sift_passes, counted by enumeration
+    equations = eqn.read((CASES / "sift_passes.eqn").read_text())
+    counts = {order: enumerated_counts(equations, list(order))[0] for order in itertools.permutations(equations.inputs)}
+    best = min(counts.values())
+    print(f"sift_passes: {len(counts)} orders, {best} to {max(counts.values())} nodes")
+    assert best == 6 and counts[("x4", "x1", "x0", "x3", "x2")] == 6 and counts[tuple(equations.inputs)] == 13
+
+
+# --sift-passes N on sift_passes.eqn: nodes found, passes run, and how sifting stopped
+PASSES = {1: (7, 1, "stopped by the bound"), 2: (6, 2, "stopped by the bound"),
+          3: (6, 3, "the last of which gained nothing"), 4: (6, 3, "the last of which gained nothing")}
+
+
+@pytest.mark.parametrize("bound", sorted(PASSES))
+def test_pass_bound_just_at_and_past_each_pass(bound, tmp_path):
+    report, *_, found_nodes, passes, _ = sifted("sift_passes", tmp_path, "--order", "sift", "--sift-passes", str(bound))
+    print(report.splitlines()[2])
+    nodes, runs, stop = PASSES[bound]
+    assert (found_nodes, passes) == (nodes, runs)
+    assert report.splitlines()[2].endswith(f"pass{'es' if runs > 1 else ''}, {stop}")
+    assert f"at most {bound} pass{'es' if bound > 1 else ''}" in report.splitlines()[0]
+
+
+def test_the_default_pass_bound_is_stated(tmp_path, capsys):
+    report, *_ = sifted("cmp4", tmp_path, "--order", "sift")
+    assert f"at most {cli.sift.PASSES} passes" in report
+    with pytest.raises(SystemExit):
+        cli.main(["bdd", "--help"])
+    text = " ".join(capsys.readouterr().out.split())
+    print(text)
+    assert f"--sift-passes N" in text and f"(default: {cli.sift.PASSES})" in text and "--collapse" in text
+
+
+def test_sifting_unequal_variables_in_both_orders():
+    # a variable of many nodes and one of few, given in both orders: sifting ends in the same count
+    for order in (["a1", "a2", "a3", "b1", "b2", "b3"], ["b3", "b2", "b1", "a3", "a2", "a1"]):
+        equations = eqn.read((CASES / "f3_blocked.eqn").read_text())
+        diagram, found = cli.diagram_of(equations, order, passes=4)
+        print(f"{order}: {found.start_nodes} -> {found.nodes} nodes, {found.order}")
+        assert found.start_nodes == 14 and found.nodes == 6 == diagram.size()
+
+
+@pytest.mark.parametrize("case, options", [("cmp4", ("--order", "sift")), ("cmp4", ("--order", "sift", "--collapse"))])
+def test_node_bound_with_sifting_just_at_and_past_the_count(case, options, tmp_path, capsys):
+    equations = eqn.read((CASES / f"{case}.eqn").read_text())
+    budget = robdd.Budget(10**9)
+    cli.diagram_of(equations, equations.inputs, budget, "--collapse" in options, cli.sift.PASSES)
+    made = budget.made
+    print(f"{case} {' '.join(options)}: the managers and sifting make {made} nodes")
+    output = tmp_path / "out" / "net.v"
+    status = cli.main(["bdd", str(CASES / f"{case}.eqn"), "-o", str(output), "--max-nodes", str(made - 1), *options])
+    error = capsys.readouterr().err
+    assert status == 2 and f"reached {made} nodes" in error and not (tmp_path / "out").exists()
+    assert cli.main(["bdd", str(CASES / f"{case}.eqn"), "-o", str(output), "--max-nodes", str(made), *options]) == 0
+
+    # a bound just past the first diagram stops inside the sifting, and says so
+    first = robdd.Budget(10**9)
+    robdd.build(equations, equations.inputs, first, "--collapse" in options)
+    status = cli.main(["bdd", str(CASES / f"{case}.eqn"), "-o", str(output), "--max-nodes", str(first.made + 1),
+                       *options])
+    error = capsys.readouterr().err
+    print(f"--max-nodes {first.made + 1}: {error.strip()}")
+    assert status == 2 and f"reached {first.made + 2} nodes while building the levels that sifting swaps" in error

@@ -16,8 +16,9 @@ PLAN_CELLS = ("urmux_mux2_1", "urmux_mux2ptl_1", "urmux_inv_1", "urmux_tiehi", "
               "urmux_fill_1", "urmux_fill_2", "urmux_fill_4", "urmux_mux2cpl_1", "urmux_mux4ptl_1")
 # options of the urmux command that the plan names, with the pending row that stands for each
 PLAN_OPTIONS = (("bdd", "--collapse", "plan:bdd:collapse"), ("bdd", "--testable", "plan:bdd:testable"),
-                ("bdd", "--top", "plan:bdd:verilog_input"), ("map", "--mux4", "plan:bdd:mux4"),
-                ("map", "cpl", "plan:bdd:style_cpl"), ("cell", "--set", "plan:generator:variants"))
+                ("bdd", "sift", "plan:bdd:order_sift"), ("bdd", "--top", "plan:bdd:verilog_input"),
+                ("map", "--mux4", "plan:bdd:mux4"), ("map", "cpl", "plan:bdd:style_cpl"),
+                ("cell", "--set", "plan:generator:variants"))
 
 
 def rows(text=None):
@@ -72,8 +73,9 @@ def test_every_part_of_the_plan_not_built_has_a_row():
 
 def test_a_list_without_a_row_or_with_a_row_too_many_fails():
     text = PENDING.read_text()
-    for row in ("plan:cell:urmux_mux4ptl_1", "urmux:goals:urmux_mux4ptl_1.area_um2", "plan:bdd:collapse"):
+    for row in ("plan:cell:urmux_mux4ptl_1", "urmux:goals:urmux_mux4ptl_1.area_um2", "plan:bdd:testable"):
         cut = "\n".join(line for line in text.splitlines() if not line.startswith(row + " "))
         assert missing_rows(rows(cut)) == [row], row
-    added = text + "plan:cell:urmux_mux2_1 drawn\n"
-    assert missing_rows(rows(added)) == ["plan:cell:urmux_mux2_1"]
+    for row in ("plan:cell:urmux_mux2_1", "plan:bdd:collapse", "plan:bdd:order_sift"):
+        added = text + f"{row} built\n"
+        assert missing_rows(rows(added)) == [row], row

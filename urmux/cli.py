@@ -7,12 +7,13 @@ import re
 import sys
 import tempfile
 
-from urmux.bdd import eqn, netlist, robdd
+from urmux.bdd import eqn, netlist, robdd, sift
 
 
 # The reader and the BDD builder recurse once per nesting level and per variable.
 RECURSION_LIMIT = 20000
 MAX_NODES = 8_000_000
+SIFT = "sift"
 MODULE_RULE = ("every character other than an ASCII letter, digit or _ becomes _, a name that begins with a "
                "digit gets a leading _, and a reserved word or a cell name gets a trailing _")
 
@@ -64,6 +65,44 @@ def read_source(path):
     return source, eqn.decode(data, source)
 
 
+def pass_bound(text):
+    """The value of --sift-passes, a whole number above 0."""
+    if text is None:
+        return sift.PASSES
+    if not re.fullmatch(r"[0-9]+", text) or int(text) < 1:
+        raise eqn.EqnError(f"--sift-passes must be a whole number above 0, not {text!r}")
+    return int(text)
+
+
+def order_of(text, equations):
+    """(start order, where it came from, whether to sift) from the value of --order."""
+    sifting = False
+    if text is not None and (text == SIFT or text.startswith(SIFT + ":")):
+        sifting = True
+        text = text[len(SIFT) + 1:] or None
+    if text is None:
+        return list(equations.inputs), "INORDER", sifting
+    return [name for name in text.replace(",", " ").split() if name], "--order", sifting
+
+
+def diagram_of(equations, order, budget=None, collapse=False, passes=None):
+    """The shared diagram in the order, or with passes in the order that sifting finds from it, and
+    the result of sifting or None."""
+    diagram = robdd.build(equations, order, budget, collapse)
+    if passes is None:
+        return diagram, None
+    if budget is not None:
+        budget.building = "the levels that sifting swaps"
+    found = sift.sift(diagram.manager, list(diagram.roots.values()), passes, budget)
+    del diagram
+
+    # rebuild in the order found, and hold its count against the sifted one
+    diagram = robdd.build(equations, found.order, budget, collapse)
+    if diagram.size() != found.nodes:
+        raise RuntimeError(f"sifting counted {found.nodes} nodes, the diagram in its order {diagram.size()}")
+    return diagram, found
+
+
 def bdd(args):
     budget = robdd.Budget(node_bound(args.max_nodes))
     if args.module is not None:
@@ -74,20 +113,18 @@ def bdd(args):
         raise eqn.EqnError(f"{output}: the report and the netlist would be the same file")
     source, text = read_source(args.equations)
     equations = eqn.read(text, str(source))
-    if args.order:
-        order = [name for name in args.order.replace(",", " ").split() if name]
-        order_from = "--order"
-    else:
-        order = list(equations.inputs)
-        order_from = "INORDER"
-    robdd.check_order(equations, order)
+    order, order_from, sifting = order_of(args.order, equations)
+    if args.sift_passes is not None and not sifting:
+        raise eqn.EqnError("--sift-passes needs --order sift")
+    passes = pass_bound(args.sift_passes)
+    robdd.check_order(equations, order, args.collapse)
     try:
-        groups = robdd.build_groups(equations, order, budget)
+        diagram, found = diagram_of(equations, order, budget, args.collapse, passes if sifting else None)
     except robdd.NodeLimit as error:
         raise eqn.EqnError(f"{source}: {error}") from None
     module = args.module or netlist.module_name(source.stem)
-    verilog, rows, total = netlist.generic(equations, groups, module)
-    summary = netlist.report(rows, total, source.name, order_from)
+    verilog = netlist.generic(equations, diagram, module)
+    summary = netlist.report(equations, diagram, source.name, order_from, found, passes)
     write_atomic([(output, f"{netlist.HEADER} from {source.name}; do not edit.\n" + verilog),
                   (report_path, summary)])
     print(summary, end="")
@@ -111,10 +148,17 @@ def map_command(args):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="urmux", description="BDD-to-netlist tool of the Urmux library.")
     commands = parser.add_subparsers(dest="command", required=True)
-    one = commands.add_parser("bdd", help="build ROBDDs from eqn equations and write a generic MUX2 netlist")
+    one = commands.add_parser("bdd", help="build a shared ROBDD from eqn equations and write a generic MUX2 netlist")
     one.add_argument("equations")
     one.add_argument("-o", "--output", required=True)
-    one.add_argument("--order", help="variable order, comma or space separated (default: INORDER)")
+    one.add_argument("--order", help="variable order, comma or space separated (default: INORDER); sift to search "
+                                     "an order by sifting from INORDER, or sift:ORDER to sift from ORDER")
+    one.add_argument("--sift-passes", metavar="N",
+                     help=f"sift every variable at most N times over, stopping after a pass that gains nothing "
+                          f"(default: {sift.PASSES})")
+    one.add_argument("--collapse", action="store_true",
+                     help="expand every defined signal into the inputs, so that each output is a function of the "
+                          "inputs alone")
     one.add_argument("--report", help="node-count report (default: the output with .txt)")
     one.add_argument("--module", help=f"module name, a plain Verilog name that is no reserved word and no cell "
                                       f"name (default: the equations file's stem, where {MODULE_RULE})")

@@ -46,22 +46,23 @@ def measure(name, text, reference):
     tracemalloc.start()
     began = time.perf_counter()
     equations = eqn.read(text, name)
-    groups = robdd.build_groups(equations, equations.inputs)
-    nodes = sum(len(manager.reachable(roots.values())) for manager, roots in groups)
+    diagram = robdd.build(equations, equations.inputs)
+    nodes = diagram.size()
     seconds = time.perf_counter() - began
     _, peak = tracemalloc.get_traced_memory()
     tracemalloc.stop()
 
-    # compare the diagrams with the intended function on a fixed sample of vectors
+    # compare the diagram with the intended function on a fixed sample of vectors
+    manager = diagram.manager
     draw = random.Random(1)
     for _ in range(200):
         values = {name: draw.randint(0, 1) for name in equations.inputs}
-        for manager, roots in groups:
-            for output, root in roots.items():
-                known = {v: values[v] if v in values else reference(v, values) for v in manager.order}
-                if manager.evaluate(root, known) != reference(output, values):
-                    raise SystemExit(f"{name}: {output} disagrees with the intended function")
-    print(f"{name}: {len(equations.inputs)} inputs, {len(groups)} groups, {nodes} nodes, "
+        known = {v: values[v] if v in values else reference(v, values) for v in manager.order}
+        for output, root in diagram.roots.items():
+            if manager.evaluate(root, known) != reference(output, values):
+                raise SystemExit(f"{name}: {output} disagrees with the intended function")
+    groups = len(diagram.groups)
+    print(f"{name}: {len(equations.inputs)} inputs, {groups} group{'' if groups == 1 else 's'}, {nodes} nodes shared, "
           f"{seconds:.3f} s, peak {peak / 2 ** 20:.1f} MiB traced", flush=True)
     return nodes, seconds, peak
 

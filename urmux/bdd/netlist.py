@@ -106,42 +106,66 @@ def check_module(name):
         raise EqnError(f"--module {name!r} is the name of a cell that the netlists instantiate")
 
 
-def generic(eq, groups, module):
-    """Write the generic MUX2 netlist and return it with the node-count report rows."""
+def generic(eq, diagram, module):
+    """Write the generic MUX2 netlist of a shared diagram.
+
+    A node takes the number of the first group whose signals reach it, so a diagram without shared
+    nodes is named exactly as one diagram per group would be."""
+    manager = diagram.manager
     nets = {0: "1'b0", 1: "1'b1"}
-    body, rows, total = [], [], 0
-    wires = []
+    body, wires, seen = [], [], set()
     # nets and instances share one scope, so no wire or instance may take a signal's name
     taken = set(eq.inputs) | set(eq.outputs) | set(eq.definitions)
-    for g, (manager, roots) in enumerate(groups):
-        inner = manager.reachable(roots.values())
-        names = {**nets, **{u: fresh_name(f"n{g}_{k}", taken) for k, u in enumerate(inner)}}
+    for g, (names, _) in enumerate(diagram.groups):
+        inner = manager.reachable((diagram.roots[name] for name in names), seen)
+        nets.update({u: fresh_name(f"n{g}_{k}", taken) for k, u in enumerate(inner)})
         for k, u in enumerate(inner):
             level, low, high = manager.nodes[u]
-            wires.append(names[u])
-            body.append(f"  {GENERIC} {fresh_name(f'u{g}_{k}', taken)} (.A({names[low]}), .B({names[high]}), "
-                        f".S({vname(manager.order[level])}), .Y({names[u]}));")
-        for name, root in roots.items():
-            source = nets[root] if root <= 1 else names[root]
-            body.append(f"  assign {vname(name)} = {source};")
-        rows.append({"outputs": list(roots), "order": list(manager.order), "nodes": len(inner)})
-        total += len(inner)
+            wires.append(nets[u])
+            body.append(f"  {GENERIC} {fresh_name(f'u{g}_{k}', taken)} (.A({nets[low]}), .B({nets[high]}), "
+                        f".S({vname(manager.order[level])}), .Y({nets[u]}));")
+        for name in names:
+            body.append(f"  assign {vname(name)} = {nets[diagram.roots[name]]};")
     ports = [vname(n) for n in eq.inputs + eq.outputs]
-    signals = [n for n in eq.definitions if n not in eq.outputs]
+    signals = [n for n in diagram.roots if n not in eq.outputs]
     lines = [f"module {module} ({', '.join(ports)});"]
     lines += [f"  input {vname(n)};" for n in eq.inputs]
     lines += [f"  output {vname(n)};" for n in eq.outputs]
     lines += [f"  wire {vname(n)};" for n in signals]
     lines += [f"  wire {w};" for w in wires]
     lines += body + ["endmodule", "", GENERIC_MODEL]
-    return "\n".join(lines), rows, total
+    return "\n".join(lines)
 
 
-def report(rows, total, source, order_from):
-    out = [f"ROBDD of {source}, order from {order_from}"]
-    for g, row in enumerate(rows):
-        out.append(f"group {g}: outputs {' '.join(row['outputs'])}; order {' '.join(row['order'])}; "
-                   f"{row['nodes']} nodes")
+def plural(count, noun):
+    return f"{count} {noun}{'' if count == 1 else 'es' if noun.endswith('s') else 's'}"
+
+
+def report(eq, diagram, source, order_from, found=None, passes=None):
+    """The node counts of a diagram: each group, each signal alone, the sum of those, and shared."""
+    mode = "collapsed into the inputs" if diagram.collapse else "read signals as variables"
+    if found:
+        start = f"by sifting from {order_from}, at most {plural(passes, 'pass')}"
+    else:
+        start = f"from {order_from}"
+    out = [f"ROBDD of {source}, shared, {mode}, order {start}"]
+    if found:
+        why = "stopped by the bound" if found.passes == passes and found.gained else "the last of which gained nothing"
+        out.append(f"order given: {' '.join(found.start_order)}; {found.start_nodes} nodes")
+        out.append(f"order found: {' '.join(found.order)}; {found.nodes} nodes after {plural(found.passes, 'pass')}, "
+                   f"{why}")
+    out.append(f"order: {' '.join(diagram.manager.order)}")
+    for g, (names, support) in enumerate(diagram.groups):
+        out.append(f"group {g}: outputs {' '.join(names)}; order {' '.join(diagram.group_order(support))}; "
+                   f"{diagram.size(names)} nodes")
+    alone = 0
+    for name in diagram.roots:
+        nodes = diagram.size([name])
+        alone += nodes
+        out.append(f"{'output' if name in eq.outputs else 'signal'} {name}: {nodes} nodes alone")
+    out.append(f"unshared: {alone} nodes, the sum of the signals alone")
+    total = diagram.size()
+    out.append(f"shared: {total} nodes")
     out.append(f"total: {total} nodes")
     return "\n".join(out) + "\n"
 

@@ -1,6 +1,8 @@
 """Reduced ordered BDDs without complement edges"""
 
-from urmux.bdd.eqn import EqnError, variables
+from dataclasses import dataclass
+
+from urmux.bdd.eqn import EqnError
 
 ZERO, ONE = 0, 1
 
@@ -93,36 +95,42 @@ class Manager:
     def negate(self, f):
         return self.ite(f, ZERO, ONE)
 
-    def build(self, expression):
+    def build(self, expression, signals=None):
+        """The node of an expression; a variable that signals maps stands for the node it maps to."""
         kind = expression[0]
         if kind == "var":
+            if signals is not None and expression[1] in signals:
+                return signals[expression[1]]
             return self.var(expression[1])
         if kind == "const":
             return ONE if expression[1] else ZERO
         if kind == "not":
-            return self.negate(self.build(expression[1]))
-        a, b = self.build(expression[1]), self.build(expression[2])
+            return self.negate(self.build(expression[1], signals))
+        a, b = self.build(expression[1], signals), self.build(expression[2], signals)
         if kind == "and":
             return self.ite(a, b, ZERO)
         if kind == "or":
             return self.ite(a, ONE, b)
         return self.ite(a, self.negate(b), b)
 
-    def reachable(self, roots):
-        """Return the inner nodes under the roots, each once, children before parents."""
-        seen, order = set(), []
+    def reachable(self, roots, seen=None):
+        """Return the inner nodes under the roots that seen lacks, each once, children before parents.
 
-        def visit(u):
-            if u <= 1 or u in seen:
-                return
-            seen.add(u)
-            _, low, high = self.nodes[u]
-            visit(low)
-            visit(high)
-            order.append(u)
-
+        seen, if given, is updated with the nodes returned."""
+        seen = set() if seen is None else seen
+        order = []
         for root in roots:
-            visit(root)
+            stack = [(root, False)]
+            while stack:
+                u, expanded = stack.pop()
+                if expanded:
+                    order.append(u)
+                    continue
+                if u <= 1 or u in seen:
+                    continue
+                seen.add(u)
+                _, low, high = self.nodes[u]
+                stack += [(u, True), (high, False), (low, False)]
         return order
 
     def evaluate(self, u, values):
@@ -132,41 +140,92 @@ class Manager:
         return u
 
 
-def group_order(support, order, internal):
-    """Restrict the order to a support: read signals first, in definition order, then the rest.
+@dataclass
+class Diagram:
+    """One shared ROBDD: a root per written signal, and the signals grouped by what they read.
 
-    internal maps each signal that other equations read to its place in the file."""
-    given = [name for name in order if name in support]
-    front = sorted((name for name in support if name in internal and name not in given), key=internal.get)
-    return front + given
+    roots maps each signal that the netlist drives to its node, in definition order. groups holds
+    (signals, support) pairs, in the order of each group's first signal, where a group's signals
+    read exactly the same variables."""
+    manager: Manager
+    roots: dict
+    groups: list
+    collapse: bool = False
+
+    def size(self, names=None):
+        names = self.roots if names is None else names
+        return len(self.manager.reachable(self.roots[name] for name in names))
+
+    def group_order(self, support):
+        return [name for name in self.manager.order if name in support]
 
 
-def build_groups(eq, order, budget=None):
-    """Build one shared ROBDD per group of equations that read the same signals.
+def shared_order(eq, order):
+    """The order with every read signal that it does not name placed first, in definition order."""
+    named = set(order)
+    return [name for name in eq.internal() if name not in named] + list(order)
 
-    With a budget, building stops with NodeLimit once the managers have made more nodes than it
-    allows."""
-    internal = {name: i for i, name in enumerate(eq.internal())}
-    groups = {}
-    for name, expression in eq.definitions.items():
-        support = frozenset(variables(expression))
-        groups.setdefault(support, []).append(name)
-    built = []
-    for support, names in groups.items():
-        manager = Manager(group_order(support, order, internal), budget)
-        roots = {}
-        for name in names:
+
+def topological(eq, names):
+    """The definitions that the signals need, each after every signal that it reads."""
+    placed, result = set(), []
+    for name in names:
+        stack = [(name, False)]
+        while stack:
+            signal, ready = stack.pop()
+            if ready:
+                result.append(signal)
+                continue
+            if signal in placed or signal not in eq.definitions:
+                continue
+            placed.add(signal)
+            stack.append((signal, True))
+            stack += [(used, False) for used in sorted(eq.references(signal), reverse=True)]
+    return result
+
+
+def build(eq, order, budget=None, collapse=False):
+    """Build one shared ROBDD of every equation in the order.
+
+    A defined signal that other equations read is a variable of them, and the root of its own
+    equation. With collapse, every defined signal is expanded into the inputs and only the outputs
+    are roots. With a budget, building stops with NodeLimit once the manager has made more nodes
+    than it allows."""
+    if collapse:
+        manager = Manager(order, budget)
+        built = {}
+        outputs = set(eq.outputs)
+        for name in topological(eq, [name for name in eq.definitions if name in outputs]):
             if budget is not None:
                 budget.building = name
-            roots[name] = manager.build(eq.definitions[name])
-        # free the computed results of a finished group
-        manager.cache.clear()
-        built.append((manager, roots))
-    return built
+            built[name] = manager.build(eq.definitions[name], built)
+        roots = {name: built[name] for name in eq.definitions if name in outputs}
+        supports = {}
+        for name in built:
+            supports[name] = set()
+            for used in eq.references(name):
+                supports[name] |= supports[used] if used in eq.definitions else {used}
+    else:
+        manager = Manager(shared_order(eq, order), budget)
+        roots = {}
+        for name, expression in eq.definitions.items():
+            if budget is not None:
+                budget.building = name
+            roots[name] = manager.build(expression)
+        supports = {name: eq.references(name) for name in roots}
+
+    # free the computed results of the finished diagram
+    manager.cache.clear()
+    groups = {}
+    for name in roots:
+        groups.setdefault(frozenset(supports[name]), []).append(name)
+    return Diagram(manager, roots, [(names, support) for support, names in groups.items()], collapse)
 
 
-def check_order(eq, order):
-    """Refuse an order that omits or repeats an input, or names an unknown signal."""
+def check_order(eq, order, collapse=False):
+    """Refuse an order that omits or repeats an input, or names an unknown signal.
+
+    With collapse, the order may name inputs only."""
     seen = set()
     for name in order:
         if name in seen:
@@ -174,6 +233,8 @@ def check_order(eq, order):
         seen.add(name)
         if name not in eq.inputs and name not in eq.definitions:
             raise EqnError(f"the order names {name}, which is neither an input nor a signal")
+        if collapse and name not in eq.inputs:
+            raise EqnError(f"the order names the signal {name}, which --collapse expands into the inputs")
     missing = [name for name in eq.inputs if name not in seen]
     if missing:
         raise EqnError(f"the order omits the input{'s' if len(missing) > 1 else ''} {', '.join(missing)}")
