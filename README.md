@@ -17,7 +17,7 @@ TE_B is low and leaves Z floating while TE_B is high. The template is
 described in [doc/template.md](doc/template.md) and the cells in [doc/cells.md](doc/cells.md). Each
 cell has a one-page datasheet beside the kit cell of the same function and drive in `doc/cells/`.
 The command `urmux bdd` turns logic equations into a netlist of MUX2 cells, one per node of a
-reduced ordered BDD, and `urmux map` maps it onto a cell style ([doc/bdd.md](doc/bdd.md)). Mapped
+reduced ordered BDD that all outputs share, and `urmux map` maps it onto a cell style ([doc/bdd.md](doc/bdd.md)). Mapped
 netlists are placed and routed by OpenROAD-flow-scripts on the platform in `flow/platform/`. The
 block `bdd_central` uses every central row cell and the block `bdd_demo` every row cell of the
 library, with three `urmux_ebufn_2` driving one shared output ([doc/blocks.md](doc/blocks.md)). A

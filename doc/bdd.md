@@ -3,10 +3,13 @@
 `urmux bdd` turns logic equations into a netlist of 2:1 multiplexers, one per node of a reduced
 ordered binary decision diagram (ROBDD), and `urmux map` maps that netlist onto one of the
 library's MUX2 styles. Every node f = x'·f0 + x·f1 becomes a MUX2 with A = f0, B = f1 and S = x.
+All outputs share one diagram by default, so a subfunction that several outputs need is built once.
 
 ```
 urmux bdd adder.eqn -o build/bdd/adder.v                 # generic netlist and build/bdd/adder.txt
 urmux bdd f.eqn -o f.v --order a1,b1,a2,b2,a3,b3          # your own variable order
+urmux bdd cmp4.eqn -o cmp4.v --order sift                 # an order found by sifting from INORDER
+urmux bdd sym7.eqn -o sym7.v --collapse                   # every output over the inputs alone
 urmux map --style ptl build/bdd/adder.v -o adder_ptl.v   # onto urmux_mux2ptl_1
 urmux map --style cmos --simplify build/bdd/adder.v -o adder_cmos.v   # terminal-only nodes as inverters or wires
 ```
@@ -35,22 +38,96 @@ tree.
 line, and with exit status 2: a syntax error, bytes that are not UTF-8, deeper nesting, an
 undefined signal, a signal defined twice, a cycle among defined signals, an `INORDER` or
 `OUTORDER` that is empty or names a signal twice, and an order that omits or repeats an input.
-Input that still overflows the reader's recursion ends the same way, and so do a `--module` or
-`--max-nodes` that the sections below do not allow and a `--report` that is the netlist itself.
+Input that still overflows the reader's recursion ends the same way, and so do a `--module`,
+`--max-nodes` or `--sift-passes` that the sections below do not allow, an order that names a
+defined signal with `--collapse`, `--sift-passes` without `--order sift`, and a `--report` that is
+the netlist itself.
 No output file is left behind in any of these cases. `urmux map` reads only netlists that `urmux bdd` wrote, line by
 line, and refuses any other file in the same way. The cases are in `tests/cases/bdd/` and
 `tests/test_bdd.py` runs each of them.
 
 ## Diagrams
 
-A defined signal that other equations read is a variable of those equations, not expanded into
-them, so a ripple-carry adder becomes one small diagram per bit chained through its carries.
-Equations that read the same set of signals share one diagram. The diagrams have no complement
-edges, so every node is exactly one MUX2.
+Every equation of the file is a root of one shared (multi-rooted) ROBDD in one variable order. A
+subfunction that two equations need is therefore one node, and one MUX2, even where the equations
+read different inputs. In `shared_xor.eqn`, f = a·(c ⊕ d) and g = b + (c ⊕ d) both need the three
+nodes of c ⊕ d, so the netlist holds 5 nodes where the two diagrams alone hold 8. The diagram has
+no complement edges, so every node is exactly one MUX2.
+
+A defined signal that other equations read is a variable of those equations and the root of its
+own equation. It is not expanded into them, so a ripple-carry adder becomes one small diagram per
+bit chained through its carries, 8 nodes a bit and 32 for `adder4.eqn`.
 
 The variable order is `--order` if you give it and `INORDER` otherwise. It must name every input
 once, and may name defined signals too. A read signal that the order does not name is placed
-before the inputs, so a carry comes first in its bit.
+before the inputs in the order of definition, so a carry comes first in its bit.
+
+### Collapsed equations
+
+`--collapse` expands every defined signal into the inputs, so that each output is a function of
+the inputs alone and only the outputs are roots. Use it to compare a count with a published count
+of a whole function. The order may then name inputs only. The 7-input symmetric function of
+`sym7.eqn` (1 when two to four inputs are 1) is written with full adders and takes 37 nodes with
+its adder signals as variables, and 21 collapsed. The 4-bit adder takes 50 nodes collapsed, and
+the 32-bit adder of the benchmark 1744 (`urmux bdd FILE -o FILE.v --collapse` at commit 9138f45,
+with the adder's equations from `urmux.bdd.benchmark.ripple_adder(32)`).
+
+## Order search
+
+`--order sift` searches a variable order by Rudell's sifting, starting from `INORDER`, and
+`--order sift:ORDER` starts from an order of your own (`--order sift:a3,b3,a2,b2`). Each pass takes
+the variables in falling order of their node counts and moves each one through every level by
+swapping it with its neighbour, to the nearer end first and then to the other end. The variable
+is left at the level where the diagram was smallest. It stops moving in one direction once the
+diagram has grown to twice its size before the variable moved, because the far levels of a bad
+direction cost the most time. Passes repeat until one gains nothing or `--sift-passes N` passes
+have run (default 4). Read signals that are variables are sifted with the inputs.
+
+Sifting never returns a larger diagram than the order it starts from, because the start is one of
+the levels each variable passes. The same file, start order and bound always give the same order.
+The tool builds the diagram again in the order found and stops with an error if that count
+differs from the one that sifting kept. Sifting is a heuristic and finds no least order in
+general. The table gives what `urmux bdd CASE -o CASE.v --order sift` reported at commit 9138f45.
+
+| Case | Order given | Nodes | Order found | Nodes | Passes |
+|---|---|---|---|---|---|
+| `cmp4.eqn`, 4-bit comparator (gt, eq, lt) | a3 a2 a1 a0 b3 b2 b1 b0 | 119 | a3 b3 a2 b2 a1 b1 a0 b0 | 32 | 2 |
+| `f3_blocked.eqn` | a1 a2 a3 b1 b2 b3 | 14 | a1 b1 a2 b2 a3 b3 | 6 | 2 |
+| `sift_passes.eqn` | x0 x1 x2 x3 x4 | 13 | x4 x1 x0 x3 x2 | 6 | 3 |
+| `sym7.eqn`, adder signals as variables | s1 c1 s2 c2 b0 k1 b1 b2 x1 to x7 | 37 | s1 c1 s2 c2 b1 b0 k1 b2 x1 to x7 | 36 | 2 |
+
+`sift_passes.eqn` reaches 7 nodes in its first pass and 6, the least of all 120 orders of its
+inputs, in its second. In each row the last pass gained nothing. A signal named `sift` can't be
+the whole of an order, because `--order sift` always means sifting.
+
+## Report
+
+The report beside the netlist (or `--report`) is also printed. For `urmux bdd cmp4.eqn -o
+cmp4.v --order sift` it reads
+
+```
+ROBDD of cmp4.eqn, shared, read signals as variables, order by sifting from INORDER, at most 4 passes
+order given: a3 a2 a1 a0 b3 b2 b1 b0; 119 nodes
+order found: a3 b3 a2 b2 a1 b1 a0 b0; 32 nodes after 2 passes, the last of which gained nothing
+order: a3 b3 a2 b2 a1 b1 a0 b0
+group 0: outputs gt eq lt; order a3 b3 a2 b2 a1 b1 a0 b0; 32 nodes
+output gt: 11 nodes alone
+output eq: 12 nodes alone
+output lt: 11 nodes alone
+unshared: 34 nodes, the sum of the signals alone
+shared: 32 nodes
+total: 32 nodes
+```
+
+| Line | Contents |
+|---|---|
+| `ROBDD of` | the file, whether read signals are variables or collapsed, and where the order came from |
+| `order given`, `order found` | with `--order sift` only: the start order and the order found, each with its count, and the passes run |
+| `order` | the order of the diagram, read signals included |
+| `group G` | signals that read the same variables, their order, and the nodes under them |
+| `output NAME`, `signal NAME` | the nodes of one output or read signal in a diagram of its own |
+| `unshared` | the sum of the counts of the signals alone |
+| `shared`, `total` | the nodes of the shared diagram, which are the MUX2 instances of the netlist |
 
 ## Size limit
 
@@ -62,7 +139,9 @@ message that gives the count reached and the signal being built, and it writes n
 counts of the report are those of the reduced diagrams, which are smaller. The table of computed
 results is emptied whenever it holds as many entries as the bound, and freed when a diagram is
 done, so memory grows with the node count and not beyond it. Emptying the table costs time only
-and changes no diagram.
+and changes no diagram. With `--order sift`, the nodes that sifting makes while it swaps levels,
+and those of the diagram built again in the order found, count against the bound too, and a stop
+during the swaps names them.
 
 The default comes from `/usr/bin/time -v` on flat multipliers that the function `multiplier` of
 `tests/test_bdd.py` writes (a carry-save tree and a final adder, every product bit an expression
@@ -96,7 +175,7 @@ of their own (887 MiB for the 15 MB of the 12 x 12 multiplier), so the largest r
 ## Netlists
 
 `urmux bdd` writes a Verilog module with one `urmux_bdd_mux2` instance per node and the model of
-that generic cell at the end of the file, and a report with the node count of every diagram.
+that generic cell at the end of the file, and the report above.
 `urmux map` replaces the generic cell and ties the constants to the tie cells of the same library.
 
 | Style | MUX2 cell | Tie cells | Transistors per MUX2 |
@@ -150,7 +229,10 @@ Verilog standards before it) or one of the two further words that Icarus reserve
 `wreal`). A signal named `module` is written `\module `, so the netlist reads under any language
 generation.
 
-`urmux bdd` names the wire and the instance of node K of diagram G `nG_K` and `uG_K`. `urmux map`
+The signals are numbered in groups that read the same variables, in the order of each group's
+first definition. `urmux bdd` names the wire and the instance of the node K that group G reaches
+first `nG_K` and `uG_K`. A node that an earlier group reached keeps its name, so a netlist without
+shared nodes is named as if each group had a diagram of its own. `urmux map`
 adds the tie nets `tie_lo` and `tie_hi`, their cells `tie_lo_cell` and `tie_hi_cell`, and the
 select drivers of `--buffer-selects`. Nets and instances share one name space in a Verilog module,
 so a signal of the file with one of these names would be joined to another net. Where a name is
@@ -176,8 +258,11 @@ existing folder, names the path you gave.
 
 `tests/test_bdd.py` holds the node counts against the hand counts and simulates every case on all
 its input vectors with Icarus Verilog against the equations: the generic netlist and the `cmos`,
-`ptl`, `tg` and `kit` mappings, with `verilog/urmux.v` and the kit's Verilog. The transistor
-counts are those that `urmux map` printed for each case.
+`ptl`, `tg` and `kit` mappings, with `verilog/urmux.v` and the kit's Verilog. It also counts the
+nodes of every case a second way, by enumerating the distinct subfunctions that fixing the first
+variables of the order leaves, over truth tables, and holds the shared count, each signal's count
+alone and every sifted order to that. The transistor counts are those that `urmux map` printed for
+each case at commit 9138f45.
 
 | Case (`tests/cases/bdd/`) | Order | Nodes | Hand count | Vectors | `cmos` / `ptl` / `tg` / `kit` transistors |
 |---|---|---|---|---|---|
@@ -185,29 +270,45 @@ counts are those that `urmux map` printed for each case.
 | `f3_blocked.eqn`, F = a1b1 + a2b2 + a3b3 | a1, a2, a3, b1, b2, b3 | 14 | 2^(n+1) - 2 = 14 | 64 | 172 / 130 / 144 / 176 |
 | `f3_interleaved.eqn`, the same F | a1, b1, a2, b2, a3, b3 | 6 | 2n = 6 | 64 | 76 / 58 / 64 / 80 |
 | `adder4.eqn`, 4-bit ripple adder | c, a, b in each bit | 32 | 8 per bit | 512 | 388 / 292 / 324 / 392 |
+| `shared_xor.eqn`, f = a·(c ⊕ d), g = b + (c ⊕ d) | a, b, c, d | 5 (8 unshared) | 5 | 16 | 64 / 49 / 54 / 68 |
+| `sym7.eqn`, 1 when 2 to 4 of 7 inputs are 1 | adder signals, x1 to x7 | 37 | 4 full adders of 8, and 5 | 128 | 448 / 337 / 374 / 452 |
+| `sym7.eqn --collapse` | x1 to x7 | 21 | 1, 2, 3, 4, 5, 4, 2 by level | 128 | 256 / 193 / 214 / 260 |
+| `cmp4.eqn`, 4-bit comparator | a3 to a0, then b3 to b0 | 119 (127 unshared) | 3, 6, 12, 24, 44, 20, 8, 2 by level | 256 | 1432 / 1075 / 1194 / 1436 |
+| `cmp4.eqn` | a3, b3, a2, b2, a1, b1, a0, b0 | 32 (34 unshared) | 9 per bit above bit 0, and 5 | 256 | 388 / 292 / 324 / 392 |
+| `sift_passes.eqn` | x0 to x4 | 13 | 9 and 4 | 32 | 160 / 121 / 134 / 164 |
+| `sift_passes.eqn` | x4, x1, x0, x3, x2 | 6 (8 unshared) | 5, and 1 | 32 | 76 / 58 / 64 / 80 |
 
-The transistor counts include one tie-high and one tie-low cell.
+The transistor counts include one tie-high and one tie-low cell. In the comparator, the b3 level
+holds 44 nodes because [B < 1] is [B = 0] and [B > 14] is [B = 15], and in the good order gt, eq
+and lt share b0 and !b0. Each netlist of the new cases is also simulated with the order that
+sifting finds.
 
 The same test maps every case with `--simplify` onto `cmos`, `ptl`, `tg` and `kit`, holds the counts
 below and simulates every input vector of each mapping. The case `simplify.eqn` (f = !a, g = b,
-h = a·b) holds one node of each kind.
+h = a·b) holds one node of each kind. The high child of h is the node b, which is g's root, so the
+shared diagram holds one wire where separate diagrams held two.
 
 | Case | Nodes | MUX2 cells | Inverters | Tie cells | Wires |
 |---|---|---|---|---|---|
 | `and2.eqn` | 2 | 1 | 0 | 1 | 1 |
 | `f3_interleaved.eqn` | 6 | 5 | 0 | 2 | 1 |
 | `adder4.eqn` | 32 | 24 | 4 | 2 | 4 |
-| `simplify.eqn` | 4 | 1 | 1 | 1 | 2 |
+| `simplify.eqn` | 3 | 1 | 1 | 1 | 1 |
 
 ## Benchmark
 
 `python -m urmux.bdd.benchmark` builds two larger diagrams and checks them on 200 fixed random
-vectors against the intended function. On this machine (Python 3.12.1, one core) it printed:
+vectors against the intended function. At commit 9138f45, `taskset -c 6 .venv/bin/python -m
+urmux.bdd.benchmark` (Python 3.12.1, one core, with a load average of about 6 on the machine's
+eight cores) printed:
 
-| Function | Inputs | Diagrams | Nodes | Time (s) | Peak traced memory (MiB) |
+| Function | Inputs | Groups | Nodes shared | Time (s) | Peak traced memory (MiB) |
 |---|---|---|---|---|---|
-| 32-bit ripple adder, carries as variables | 65 | 32 | 256 | 0.021 | 0.2 |
-| exactly 8 of 16 inputs true | 16 | 1 | 80 | 3.716 | 22.3 |
+| 32-bit ripple adder, carries as variables | 65 | 32 | 256 | 0.037 | 0.2 |
+| exactly 8 of 16 inputs true | 16 | 1 | 80 | 10.977 | 22.3 |
 
-The peak resident size of the whole process was 75.7 MiB. The symmetric function's time goes
-mostly into reading its 0.34 MB equation, which counts the ones input by input.
+The peak resident size of the whole process was 76.0 MiB. The symmetric function's time goes
+mostly into reading its 0.34 MB equation, which counts the ones input by input, and it varies with
+the load. The code before the shared diagram (commit a4fb7ea) took 6.4 to 8.9 s for the same
+function in runs beside it, where an earlier run on this machine had taken 3.7 s. The bits of the adder read different
+carries, so the shared diagram has the 256 nodes of 32 diagrams of 8.
