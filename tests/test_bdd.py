@@ -4,11 +4,12 @@ import itertools
 import os
 import pathlib
 import re
+import shutil
 import sys
 
 import pytest
 
-from urmux import cli
+from urmux import block, cli
 from urmux.bdd import eqn, netlist, robdd, simulate
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -1027,3 +1028,217 @@ def test_node_bound_with_sifting_just_at_and_past_the_count(case, options, tmp_p
     error = capsys.readouterr().err
     print(f"--max-nodes {first.made + 1}: {error.strip()}")
     assert status == 2 and f"reached {first.made + 2} nodes while building the levels that sifting swaps" in error
+
+
+# Verilog input through Yosys and ABC, and buses
+
+# case: file, top, input vectors, and the port declarations of every netlist
+VERILOG = {
+    "adder3": ("adder3.v", "adder3", 128,
+               ["input [2:0] a;", "input [2:0] b;", "input cin;", "output [2:0] sum;", "output cout;"]),
+    "mux4": ("mux4.sv", "mux4", 64, ["input [3:0] d;", "input [1:0] s;", "output y;"]),
+    "bus_ranges": ("bus_ranges.v", "bus_ranges", 64,
+                   ["input [0:1] p;", "input [4:2] q;", "input unused;", "output [0:2] r;", "output [3:1] t;"]),
+}
+
+
+def build_verilog(case, tmp_path, *extra):
+    file, top, _, _ = VERILOG[case]
+    output = tmp_path / f"{case}_bdd.v"
+    status = cli.main(["bdd", str(CASES / file), "--top", top, "-o", str(output), "--module", f"{top}_bdd", *extra])
+    return status, output
+
+
+def verilog_netlists(case, tmp_path, *extra):
+    """The generic netlist of a Verilog case and its mappings onto every built style, plain and driven."""
+    status, generic = build_verilog(case, tmp_path, *extra)
+    assert status == 0
+    netlists = [("generic", generic, None)]
+    for style in BUILT_STYLES:
+        mapped = tmp_path / f"{case}_{style}.v"
+        assert cli.main(["map", "--style", style, str(generic), "-o", str(mapped)]) == 0
+        netlists.append((style, mapped, style))
+    for style in STRONG_STYLES:
+        mapped = tmp_path / f"{case}_{style}_driven.v"
+        assert cli.main(["map", "--simplify", "--strong-roots", "--buffer-selects", "1", "--style", style,
+                         str(generic), "-o", str(mapped)]) == 0
+        netlists.append((f"{style} driven", mapped, style))
+    return generic, netlists
+
+
+@pytest.mark.parametrize("order", [(), ("--order", "sift")])
+@pytest.mark.parametrize("case", sorted(VERILOG))
+def test_verilog_netlists_match_their_source_on_every_vector(case, order, tmp_path):
+    file, top, vectors, declarations = VERILOG[case]
+    generic, netlists = verilog_netlists(case, tmp_path, *order)
+    equations = eqn.read((tmp_path / f"{case}_bdd.synth/abc.eqn").read_text())
+    for label, path, style in netlists:
+        text = path.read_text()
+        for line in declarations:
+            assert f"\n  {line}\n" in text, (label, line)
+        work = tmp_path / label.replace(" ", "_")
+        checked, wrong = simulate.run_source(CASES / file, top, path, work / "source", style=style)
+        print(f"{case} {' '.join(order)} {label}: {checked} vectors against {file}, {wrong} mismatches")
+        assert (checked, wrong) == (vectors, 0)
+        checked, wrong = simulate.run(equations, path, work / "equations", style=style)
+        assert (checked, wrong) == (vectors, 0)
+
+
+# nodes of the Verilog cases in ABC's input order, and sifted. mux4 with the selects last: 1, 2, 4, 8,
+# then 12 functions of the selects that read s[0] and 2 of s[1]; sifted, s[0], the two s[1] nodes and
+# the four data inputs. bus_ranges: r[1] = p[1] + q[2] in 2, r[0] = p[0] q[4] in 2, t[1] = p[0] and
+# t[2] = !q[2] in 1 each, t[3] = q[3] ^ p[1] in 3, and r[2] = 1 in none; sifted, q[4] before p[0] and
+# q[2] before p[1], so that r[0] and t[1] share the node p[0], and r[1] and t[3] the node p[1].
+VERILOG_COUNTS = {"mux4": (29, 7), "adder3": (64, 33), "bus_ranges": (9, 7)}
+
+
+@pytest.mark.parametrize("case", sorted(VERILOG_COUNTS))
+def test_verilog_counts_and_report(case, tmp_path):
+    file, top, _, _ = VERILOG[case]
+    status, output = build_verilog(case, tmp_path, "--order", "sift")
+    assert status == 0
+    report = output.with_suffix(".txt").read_text()
+    print(report)
+    given = int(re.search(r"^order given: .*; (\d+) nodes$", report, re.M).group(1))
+    found = int(re.search(r"^order found: .*; (\d+) nodes", report, re.M).group(1))
+    assert (given, found) == VERILOG_COUNTS[case]
+    equations = eqn.read((tmp_path / f"{case}_bdd.synth/abc.eqn").read_text())
+    assert enumerated_counts(equations, equations.inputs)[0] == given
+    order = re.search(r"^order found: (.*);", report, re.M).group(1).split()
+    assert enumerated_counts(equations, order)[0] == found
+
+    # the tools, their versions, the commands and the logs
+    lines = report.splitlines()
+    assert re.fullmatch(rf"Verilog {re.escape(file)}, top {top}, through Yosys \S+ .* and ABC \S+.*", lines[0])
+    reader = "read_slang" if file.endswith(".sv") else "read_verilog"
+    assert lines[1].startswith(f"ran yosys -s synth.ys: {reader} {CASES / file}")
+    assert f"synth -flatten -top {top}" in lines[1]
+    assert lines[2] == "ran yosys-abc -f abc.script: read_blif synth.blif; strash; collapse; write_eqn abc.eqn"
+    assert lines[3] == f"logs: {case}_bdd.synth/yosys.log, {case}_bdd.synth/abc.log"
+    for log in ("yosys.log", "abc.log"):
+        assert (tmp_path / f"{case}_bdd.synth" / log).stat().st_size > 0
+
+
+def test_a_reversed_bus_is_caught(tmp_path):
+    # the source declares p as [0:1]; the same bits declared [1:0] swap p[0] and p[1]
+    _, netlists = verilog_netlists("bus_ranges", tmp_path)
+    generic = netlists[0][1]
+    generic.write_text(generic.read_text().replace("  input [0:1] p;", "  input [1:0] p;"))
+    checked, wrong = simulate.run_source(CASES / "bus_ranges.v", "bus_ranges", generic, tmp_path / "reversed")
+    print(f"bus_ranges with p reversed: {checked} vectors, {wrong} mismatches")
+    assert checked == 64 and wrong > 0
+
+
+def test_a_swapped_mux_is_caught_against_the_source(tmp_path):
+    status, generic = build_verilog("mux4", tmp_path)
+    text = generic.read_text()
+    first = re.search(r"\.A\((\S+?)\), \.B\((\S+?)\)", text)
+    generic.write_text(text[:first.start()] + f".A({first.group(2)}), .B({first.group(1)})" + text[first.end():])
+    checked, wrong = simulate.run_source(CASES / "mux4.sv", "mux4", generic, tmp_path / "swapped")
+    print(f"mux4 with a swapped MUX2: {checked} vectors, {wrong} mismatches")
+    assert checked == 64 and wrong > 0
+
+
+@pytest.mark.parametrize("file, top, message", [
+    ("flipflop.v", "flipflop", r"flipflop\.v: the design holds a flip-flop, \S+ \(\$_DFF_P_, flipflop\.v:\S+\), "
+                               r"driving q; urmux bdd takes combinational logic only"),
+    ("latch.v", "latch", r"latch\.v: the design holds a latch, \S+ \(\$_DLATCH_P_, latch\.v:\S+\), driving q"),
+    ("tristate.v", "tristate", r"tristate\.v: the design holds a tri-state, \S+ \(\$_TBUF_, tristate\.v:\S+\), "
+                               r"driving y"),
+    ("loop.v", "loop", r"loop\.v: the cells \S+ \(\$_OR_\), \S+ \(\$_AND_\) form a combinational loop through p, q"),
+    ("garbled.v", "garbled", r"garbled\.v: yosys failed: garbled\.v:5: ERROR: syntax error"),
+    ("garbled.sv", "garbled_sv", r"garbled\.sv: yosys failed: garbled\.sv:6:\d+: error: expected expression"),
+    ("undefined.v", "undefined", r"undefined\.v: the output z is an undefined value \(x\)"),
+    ("inout.v", "inout_port", r"inout\.v: the port a is inout, a tri-state; urmux bdd takes combinational logic"),
+    ("adder3.v", "adder4", r"adder3\.v: yosys failed: ERROR: Module `adder4' not found"),
+    ("adder3.v", "adder 3", r"--top 'adder 3' is no plain Verilog module name"),
+    ("adder4.eqn", "adder4", r"adder4\.eqn: --top takes Verilog \(\.v\) or SystemVerilog \(\.sv\), not \.eqn"),
+    ("absent.v", "absent", r"absent\.v: no such file"),
+])
+def test_verilog_that_is_not_combinational_or_not_read_is_refused(file, top, message, tmp_path, capsys):
+    output = tmp_path / "out" / "net.v"
+    status = cli.main(["bdd", str(CASES / file), "--top", top, "-o", str(output)])
+    error = capsys.readouterr().err
+    print(f"{file} --top {top}: status {status}, {error.strip()}")
+    assert status == 2 and re.search(message, error)
+    assert len(error.strip().splitlines()) == 1
+    assert not (tmp_path / "out").exists()
+
+
+def test_verilog_without_top_is_refused(tmp_path, capsys):
+    status = cli.main(["bdd", str(CASES / "adder3.v"), "-o", str(tmp_path / "net.v")])
+    error = capsys.readouterr().err
+    print(error.strip())
+    assert status == 2 and "adder3.v: Verilog input needs --top NAME" in error
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("present, missing", [((), "yosys"), (("yosys",), "yosys-abc"), (("yosys-abc",), "yosys")])
+def test_a_missing_tool_is_a_message(present, missing, tmp_path, capsys, monkeypatch):
+    # a PATH that holds only the tools present
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    for tool in present:
+        (tools / tool).symlink_to(shutil.which(tool))
+    monkeypatch.setenv("PATH", str(tools))
+    output = tmp_path / "out" / "net.v"
+    status = cli.main(["bdd", str(CASES / "adder3.v"), "--top", "adder3", "-o", str(output)])
+    error = capsys.readouterr().err
+    print(f"PATH with {present}: status {status}, {error.strip()}")
+    assert status == 2
+    assert f"{missing} is not on PATH; Verilog input needs Yosys and yosys-abc" in error
+    assert not (tmp_path / "out").exists()
+
+
+def test_equations_that_name_bits_get_buses(tmp_path):
+    equations = eqn.read((CASES / "buses.eqn").read_text())
+    status, generic = build("buses", tmp_path)
+    assert status == 0
+    netlists = [("generic", generic, None)]
+    for style in BUILT_STYLES:
+        mapped = tmp_path / f"buses_{style}.v"
+        assert cli.main(["map", "--simplify", "--style", style, str(generic), "-o", str(mapped)]) == 0
+        netlists.append((style, mapped, style))
+    for label, path, style in netlists:
+        text = path.read_text()
+        print(f"{label}: {re.search(r'^module .*$', text, re.M).group(0)}")
+        assert "module buses (a, \\x[1] , y);" in text
+        for line in ("  input [2:0] a;", "  input \\x[1] ;", "  output [1:0] y;", "  wire \\t[0] ;"):
+            assert f"\n{line}\n" in text, (label, line)
+        checked, wrong = simulate.run(equations, path, tmp_path / label, style=style)
+        print(f"buses {label}: {checked} vectors, {wrong} mismatches")
+        assert (checked, wrong) == (16, 0)
+
+
+@pytest.mark.parametrize("names, found", [
+    (("a[0] a[1] a[2]", "y"), {"a": ("input", 2, 0)}),
+    (("a[1] a[2]", "y"), {}),
+    (("a[0] a[2]", "y"), {}),
+    (("a[0]", "a[1]"), {}),
+    (("a[0] a", "y"), {}),
+    (("wire[0] wire[1]", "y"), {}),
+    (("x", "y[1] y[0]"), {"y": ("output", 1, 0)}),
+    (("a[00] a[1]", "y"), {}),
+])
+def test_a_bus_needs_every_bit_and_one_direction(names, found):
+    inputs, outputs = names
+    text = f"INORDER = {inputs};\nOUTORDER = {outputs};\n" + "".join(
+        f"{name} = {inputs.split()[0]};\n" for name in outputs.split())
+    equations = eqn.read(text)
+    print(f"{names}: {netlist.buses(equations)}")
+    assert netlist.buses(equations) == found
+
+
+def test_a_block_part_with_buses_keeps_its_function(tmp_path):
+    description = tmp_path / "buses_block.toml"
+    description.write_text('name = "buses_block"\n\n[[part]]\nname = "part_cmos"\n'
+                           f'equations = "{CASES / "buses.eqn"}"\nstyle = "cmos"\n')
+    loaded = block.load(description, root=pathlib.Path("/"))
+    files = block.write_netlists(loaded, tmp_path / "netlists")
+    combined = tmp_path / "combined.v"
+    combined.write_text("\n".join(path.read_text() for path in files))
+    top = (tmp_path / "netlists/buses_block.v").read_text()
+    print(top)
+    assert r".a({\part_cmos_a[2] , \part_cmos_a[1] , \part_cmos_a[0] })" in top
+    results = block.simulate_parts(loaded, combined, tmp_path / "sim")
+    assert results == [("part_cmos", 16, 0)]

@@ -76,6 +76,6 @@ def test_a_list_without_a_row_or_with_a_row_too_many_fails():
     for row in ("plan:cell:urmux_mux4ptl_1", "urmux:goals:urmux_mux4ptl_1.area_um2", "plan:bdd:testable"):
         cut = "\n".join(line for line in text.splitlines() if not line.startswith(row + " "))
         assert missing_rows(rows(cut)) == [row], row
-    for row in ("plan:cell:urmux_mux2_1", "plan:bdd:collapse", "plan:bdd:order_sift"):
+    for row in ("plan:cell:urmux_mux2_1", "plan:bdd:collapse", "plan:bdd:order_sift", "plan:bdd:verilog_input"):
         added = text + f"{row} built\n"
         assert missing_rows(rows(added)) == [row], row

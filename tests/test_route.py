@@ -190,6 +190,30 @@ def test_sixteen_inputs_are_simulated_and_seventeen_proven(tmp_path):
     assert faults and faults[0].startswith("proof:")
 
 
+@pytest.mark.parametrize("inputs, what", [(4, "Icarus, 16 vectors"), (17, "cec equivalence proof, not a simulation")])
+def test_a_netlist_with_buses_is_checked_through_its_bus_ports(inputs, what, tmp_path):
+    names = [f"x[{i}]" for i in range(inputs)]
+    source = tmp_path / f"bus{inputs}.eqn"
+    source.write_text(f"INORDER = {' '.join(names)};\nOUTORDER = y[0] y[1];\n"
+                      f"y[0] = {' ^ '.join(names)};\ny[1] = x[0] * !x[{inputs - 1}];\n")
+    source, netlist = mapped(source, "cmos", tmp_path)
+    text = netlist.read_text()
+    design = f"bus{inputs}"
+    assert f"\n  input [{inputs - 1}:0] x;\n" in text and "\n  output [1:0] y;\n" in text
+    route.check_ports(equations(source), route.design_ports([(netlist, text)], design), design)
+    found, faults = route.simulate_design(equations(source), netlist, design, tmp_path / "right", "cmos", LIBERTY)
+    print(found, faults)
+    assert found == what and not faults
+
+    # the high bit of x read where the next one should be
+    wrong = tmp_path / f"{design}_wrong.v"
+    wrong.write_text(text.replace(f".S(x[{inputs - 1}])", f".S(x[{inputs - 2}])", 1))
+    assert wrong.read_text() != text
+    found, faults = route.simulate_design(equations(source), wrong, design, tmp_path / "wrong", "cmos", LIBERTY)
+    print(found, faults)
+    assert found == what and faults
+
+
 def test_a_missing_netlist_or_equation_file_is_refused(tmp_path, capsys):
     source, netlist = mapped("and2", "cmos", tmp_path)
     assert route.main([str(tmp_path / "absent.v"), "--design", "and2"]) == 2

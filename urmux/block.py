@@ -239,11 +239,20 @@ def top_verilog(block):
     check_ports(block, read)
     for part in block.parts:
         equations = read[part.name]
-        inner = []
+        buses = netlist.buses(equations)
+        inner, joined = [], set()
         for direction, signals in (("input", equations.inputs), ("output", equations.outputs)):
             for signal in signals:
                 ports.append((direction, port(part.name, signal)))
-                inner.append(f".{netlist.vname(signal)}({port(part.name, signal)})")
+                bit = netlist.BIT.fullmatch(signal)
+                if not bit or bit.group(1) not in buses:
+                    inner.append(f".{netlist.vname(signal)}({port(part.name, signal)})")
+                elif bit.group(1) not in joined:
+                    # join the bits of a bus port of the part in its declared order
+                    base = bit.group(1)
+                    joined.add(base)
+                    bits = [port(part.name, f"{base}[{i}]") for i in netlist.span_of(*buses[base][1:])]
+                    inner.append(f".{base}({{{', '.join(bits)}}})")
         body.append(f"  {part.name} {part.name} ({', '.join(inner)});")
     for bus in block.buses:
         for driver in bus.drivers:

@@ -4,10 +4,11 @@ import argparse
 import os
 import pathlib
 import re
+import shutil
 import sys
 import tempfile
 
-from urmux.bdd import eqn, netlist, robdd, sift
+from urmux.bdd import eqn, netlist, robdd, sift, synthesis
 
 
 # The reader and the BDD builder recurse once per nesting level and per variable.
@@ -74,11 +75,14 @@ def pass_bound(text):
     return int(text)
 
 
+def sifts(text):
+    return text is not None and (text == SIFT or text.startswith(SIFT + ":"))
+
+
 def order_of(text, equations):
     """(start order, where it came from, whether to sift) from the value of --order."""
-    sifting = False
-    if text is not None and (text == SIFT or text.startswith(SIFT + ":")):
-        sifting = True
+    sifting = sifts(text)
+    if sifting:
         text = text[len(SIFT) + 1:] or None
     if text is None:
         return list(equations.inputs), "INORDER", sifting
@@ -104,18 +108,37 @@ def diagram_of(equations, order, budget=None, collapse=False, passes=None):
 
 
 def bdd(args):
-    budget = robdd.Budget(node_bound(args.max_nodes))
+    node_bound(args.max_nodes)
+    pass_bound(args.sift_passes)
+    if args.sift_passes is not None and not sifts(args.order):
+        raise eqn.EqnError("--sift-passes needs --order sift")
     if args.module is not None:
         netlist.check_module(args.module)
     output = pathlib.Path(args.output)
     report_path = pathlib.Path(args.report) if args.report else output.with_suffix(".txt")
     if report_path.resolve() == output.resolve():
         raise eqn.EqnError(f"{output}: the report and the netlist would be the same file")
-    source, text = read_source(args.equations)
-    equations = eqn.read(text, str(source))
+    source = pathlib.Path(args.equations)
+    work = synthesized = None
+    try:
+        if args.top is not None or source.suffix in synthesis.SUFFIXES:
+            if args.top is None:
+                raise eqn.EqnError(f"{source}: Verilog input needs --top NAME")
+            work = pathlib.Path(tempfile.mkdtemp(prefix="urmux-bdd-"))
+            synthesized = synthesis.synthesize(source, args.top, work)
+            equations = synthesized.equations
+        else:
+            source, text = read_source(args.equations)
+            equations = eqn.read(text, str(source))
+        return write_bdd(args, source, equations, output, report_path, work, synthesized)
+    finally:
+        if work is not None:
+            shutil.rmtree(work, ignore_errors=True)
+
+
+def write_bdd(args, source, equations, output, report_path, work, synthesized):
+    budget = robdd.Budget(node_bound(args.max_nodes))
     order, order_from, sifting = order_of(args.order, equations)
-    if args.sift_passes is not None and not sifting:
-        raise eqn.EqnError("--sift-passes needs --order sift")
     passes = pass_bound(args.sift_passes)
     robdd.check_order(equations, order, args.collapse)
     try:
@@ -125,8 +148,18 @@ def bdd(args):
     module = args.module or netlist.module_name(source.stem)
     verilog = netlist.generic(equations, diagram, module)
     summary = netlist.report(equations, diagram, source.name, order_from, found, passes)
+    if synthesized:
+        logs = report_path.parent / f"{report_path.stem}.synth"
+        summary = synthesis.report(source, args.top, synthesized, logs.name) + summary
     write_atomic([(output, f"{netlist.HEADER} from {source.name}; do not edit.\n" + verilog),
                   (report_path, summary)])
+    if synthesized:
+        # keep every tool's log beside the report
+        try:
+            shutil.rmtree(logs, ignore_errors=True)
+            shutil.copytree(work, logs)
+        except OSError as error:
+            raise eqn.EqnError(f"{logs}: {error.strerror}") from None
     print(summary, end="")
     return 0
 
@@ -148,8 +181,12 @@ def map_command(args):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="urmux", description="BDD-to-netlist tool of the Urmux library.")
     commands = parser.add_subparsers(dest="command", required=True)
-    one = commands.add_parser("bdd", help="build a shared ROBDD from eqn equations and write a generic MUX2 netlist")
-    one.add_argument("equations")
+    one = commands.add_parser("bdd", help="build a shared ROBDD from eqn equations or combinational Verilog and "
+                                           "write a generic MUX2 netlist")
+    one.add_argument("equations", help="equations in ABC's eqn form, or Verilog (.v) or SystemVerilog (.sv) "
+                                       "with --top")
+    one.add_argument("--top", metavar="NAME",
+                     help="the top module of Verilog input, which Yosys and ABC turn into equations")
     one.add_argument("-o", "--output", required=True)
     one.add_argument("--order", help="variable order, comma or space separated (default: INORDER); sift to search "
                                      "an order by sifting from INORDER, or sift:ORDER to sift from ORDER")

@@ -83,10 +83,25 @@ def prove(block, routed, liberty, workdir, physical=()):
     return prove_gold(lambda: gold_verilog(block), block.name, routed, liberty, workdir, physical)
 
 
+def gold_module(module, equations):
+    """A module with the ports of urmux bdd's netlist of the equations, buses included, that
+    computes them."""
+    found = netlist.buses(equations)
+    name = netlist.namer(equations, found)
+    ports, declarations = netlist.port_lines(equations, found)
+    names = {signal: name(signal) for signal in equations.inputs + list(equations.definitions)}
+    body = []
+    for signal, expression in equations.definitions.items():
+        if signal not in equations.outputs:
+            declarations.append(f"  wire {names[signal]};")
+        body.append(f"  assign {names[signal]} = {eqn.verilog_expression(renamed(expression, names))};")
+    lines = [f"module {module} ({', '.join(ports)});"] + declarations + body + ["endmodule"]
+    return "\n".join(lines) + "\n"
+
+
 def prove_equations(equations, module, routed, liberty, workdir, physical=()):
     """Prove a routed module whose ports are the signals of the equations equal to them."""
-    return prove_gold(lambda: gold_text(module, [(equations, netlist.vname)]), module, routed, liberty,
-                      workdir, physical)
+    return prove_gold(lambda: gold_module(module, equations), module, routed, liberty, workdir, physical)
 
 
 def prove_gold(gold_of, module, routed, liberty, workdir, physical):

@@ -151,8 +151,13 @@ def style_faults(mapped, routed):
 
 
 def check_ports(equations, ports, design):
-    """Refuse equations whose inputs and outputs are not exactly the ports of the design."""
-    signals = set(equations.inputs) | set(equations.outputs)
+    """Refuse equations whose inputs and outputs are not exactly the ports of the design, where the
+    bits of a bus are one port."""
+    buses = netlist.buses(equations)
+    signals = set()
+    for signal in equations.inputs + equations.outputs:
+        bit = netlist.BIT.fullmatch(signal)
+        signals.add(bit.group(1) if bit and bit.group(1) in buses else signal)
     if set(ports) != signals:
         missing = sorted(signals - set(ports))
         extra = sorted(set(ports) - signals)

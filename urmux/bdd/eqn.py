@@ -19,10 +19,13 @@ def decode(data, path):
 
 @dataclass
 class Equations:
+    """Inputs, outputs and definitions; ranges maps a bus to its declared (left, right) where a
+    source declared it."""
     inputs: list
     outputs: list
     definitions: dict = field(default_factory=dict)
     lines: dict = field(default_factory=dict)
+    ranges: dict = field(default_factory=dict)
 
     def references(self, name):
         return variables(self.definitions[name])

@@ -82,6 +82,74 @@ def vname(name):
     return name if PLAIN.fullmatch(name) and name not in RESERVED else f"\\{name} "
 
 
+BIT = re.compile(r"([A-Za-z_][A-Za-z0-9_]*)\[(0|[1-9][0-9]*)\]")
+
+
+def span_of(left, right):
+    return range(left, right + 1) if right >= left else range(left, right - 1, -1)
+
+
+def buses(eq):
+    """The ports that are buses: {name: (direction, left, right)}, in the order of their first bit.
+
+    Names base[i] are the bits of a bus where the inputs, or the outputs, hold every bit of base
+    and no other signal is named base or is a bit of base. Every bit is the declared range where
+    eq.ranges gives one, and 0 to the highest index otherwise, written [highest:0]."""
+    bits = {}
+    for direction, names in (("input", eq.inputs), ("output", eq.outputs)):
+        for name in names:
+            match = BIT.fullmatch(name)
+            if match:
+                bits.setdefault(match.group(1), []).append((direction, int(match.group(2))))
+    taken = set(eq.inputs) | set(eq.outputs) | set(eq.definitions)
+    internal = {BIT.fullmatch(name).group(1) for name in eq.definitions
+                if name not in eq.outputs and BIT.fullmatch(name)}
+    found = {}
+    for base, listed in bits.items():
+        directions = {direction for direction, _ in listed}
+        indices = sorted(index for _, index in listed)
+        if len(directions) > 1 or base in taken or base in internal or base in RESERVED or base in CELLS:
+            continue
+        left, right = eq.ranges.get(base, (indices[-1], 0))
+        if indices != sorted(span_of(left, right)):
+            continue
+        found[base] = (directions.pop(), left, right)
+    return found
+
+
+def namer(eq, found=None):
+    """The Verilog name of each signal: a bit of a bus as base[i], any other as vname gives it."""
+    found = buses(eq) if found is None else found
+
+    def name(signal):
+        match = BIT.fullmatch(signal)
+        if match and match.group(1) in found:
+            return signal
+        return vname(signal)
+    return name
+
+
+def port_lines(eq, found=None):
+    """The module's port names and declarations, a bus once at its first bit."""
+    found = buses(eq) if found is None else found
+    name = namer(eq, found)
+    ports, lines, seen = [], [], set()
+    for direction, signals in (("input", eq.inputs), ("output", eq.outputs)):
+        for signal in signals:
+            match = BIT.fullmatch(signal)
+            if match and match.group(1) in found:
+                base = match.group(1)
+                if base not in seen:
+                    seen.add(base)
+                    _, left, right = found[base]
+                    ports.append(base)
+                    lines.append(f"  {direction} [{left}:{right}] {base};")
+                continue
+            ports.append(name(signal))
+            lines.append(f"  {direction} {name(signal)};")
+    return ports, lines
+
+
 def module_name(stem):
     """A plain module name from a file's stem.
 
@@ -112,25 +180,25 @@ def generic(eq, diagram, module):
     A node takes the number of the first group whose signals reach it, so a diagram without shared
     nodes is named exactly as one diagram per group would be."""
     manager = diagram.manager
+    found = buses(eq)
+    name = namer(eq, found)
     nets = {0: "1'b0", 1: "1'b1"}
     body, wires, seen = [], [], set()
-    # nets and instances share one scope, so no wire or instance may take a signal's name
-    taken = set(eq.inputs) | set(eq.outputs) | set(eq.definitions)
+    # nets and instances share one scope, so no wire or instance may take a signal's or a bus's name
+    taken = set(eq.inputs) | set(eq.outputs) | set(eq.definitions) | set(found)
     for g, (names, _) in enumerate(diagram.groups):
-        inner = manager.reachable((diagram.roots[name] for name in names), seen)
+        inner = manager.reachable((diagram.roots[signal] for signal in names), seen)
         nets.update({u: fresh_name(f"n{g}_{k}", taken) for k, u in enumerate(inner)})
         for k, u in enumerate(inner):
             level, low, high = manager.nodes[u]
             wires.append(nets[u])
             body.append(f"  {GENERIC} {fresh_name(f'u{g}_{k}', taken)} (.A({nets[low]}), .B({nets[high]}), "
-                        f".S({vname(manager.order[level])}), .Y({nets[u]}));")
-        for name in names:
-            body.append(f"  assign {vname(name)} = {nets[diagram.roots[name]]};")
-    ports = [vname(n) for n in eq.inputs + eq.outputs]
+                        f".S({name(manager.order[level])}), .Y({nets[u]}));")
+        for signal in names:
+            body.append(f"  assign {name(signal)} = {nets[diagram.roots[signal]]};")
+    ports, declarations = port_lines(eq, found)
     signals = [n for n in diagram.roots if n not in eq.outputs]
-    lines = [f"module {module} ({', '.join(ports)});"]
-    lines += [f"  input {vname(n)};" for n in eq.inputs]
-    lines += [f"  output {vname(n)};" for n in eq.outputs]
+    lines = [f"module {module} ({', '.join(ports)});"] + declarations
     lines += [f"  wire {vname(n)};" for n in signals]
     lines += [f"  wire {w};" for w in wires]
     lines += body + ["endmodule", "", GENERIC_MODEL]
@@ -156,8 +224,8 @@ def report(eq, diagram, source, order_from, found=None, passes=None):
                    f"{why}")
     out.append(f"order: {' '.join(diagram.manager.order)}")
     for g, (names, support) in enumerate(diagram.groups):
-        out.append(f"group {g}: outputs {' '.join(names)}; order {' '.join(diagram.group_order(support))}; "
-                   f"{diagram.size(names)} nodes")
+        order = f"order {' '.join(diagram.group_order(support))}" if support else "no variables"
+        out.append(f"group {g}: outputs {' '.join(names)}; {order}; {diagram.size(names)} nodes")
     alone = 0
     for name in diagram.roots:
         nodes = diagram.size([name])
@@ -171,7 +239,7 @@ def report(eq, diagram, source, order_from, found=None, passes=None):
 
 
 INSTANCE = re.compile(rf"^\s*{GENERIC} (\S+) \(\.A\((.+?)\), \.B\((.+?)\), \.S\((.+?)\), \.Y\((.+?)\)\);\s*$")
-DECLARATION = re.compile(r"^(module \S+ \(.*\);|  (input|output|wire) \S+( )?;)$")
+DECLARATION = re.compile(r"^(module \S+ \(.*\);|  (input|output|wire) \S+( )?;|  (input|output) \[\d+:\d+\] \w+;)$")
 ASSIGN = re.compile(r"^  assign (\S+ ?) = (\S+ ?);$")
 
 

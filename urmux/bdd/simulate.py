@@ -7,7 +7,7 @@ import shutil
 import subprocess
 
 from urmux.bdd.eqn import verilog_expression
-from urmux.bdd.netlist import fresh_name, vname
+from urmux.bdd.netlist import BIT, fresh_name, span_of, vname
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 PERIOD_NS = 20
@@ -27,24 +27,53 @@ def models(style):
     return [ROOT / "verilog/urmux.v"]
 
 
-def testbench(eq, module, count=None, modules=()):
+def declared_buses(text, module):
+    """The bus ports that a module of the netlist declares: {name: (left, right)}."""
+    found = re.search(rf"^module {re.escape(module)} \(.*?^endmodule", text, re.M | re.S)
+    body = found.group(0) if found else ""
+    return {name: (int(left), int(right))
+            for left, right, name in re.findall(r"^\s*(?:input|output) \[(\d+):(\d+)\] (\w+);", body, re.M)}
+
+
+def connections(signals, vector, declared):
+    """Named connections of signals to the bits of vector, the first signal its highest bit, with the
+    bits of a declared bus joined in the bus's order."""
+    n = len(signals)
+    place = {signal: n - 1 - i for i, signal in enumerate(signals)}
+    found, done = [], set()
+    for signal in signals:
+        match = BIT.fullmatch(signal)
+        if match and match.group(1) in declared:
+            base = match.group(1)
+            if base not in done:
+                done.add(base)
+                bits = [f"{vector}[{place[f'{base}[{i}]']}]" for i in span_of(*declared[base])]
+                found.append(f".{base}({{{', '.join(bits)}}})")
+            continue
+        found.append(f".{vname(signal)}({vector}[{place[signal]}])")
+    return found
+
+
+def testbench(eq, module, count=None, modules=(), declared=None):
     """A bench that compares the outputs with the equations on every input vector.
 
     With a count, the bench reads that many vectors from vectors.mem beside it instead. The bench
-    and the reference module take names that none of the netlist's modules has.
+    and the reference module take names that none of the netlist's modules has. Declared maps each
+    bus port of the module to its range.
     """
     n = len(eq.inputs)
+    declared = declared or {}
     taken = {module, *modules}
     golden = fresh_name(f"reference_{module}", taken)
     top = fresh_name("bench", taken)
+    dut = connections(eq.inputs, "vector", declared) + connections(eq.outputs, "got", declared)
     bench = [
         "`timescale 1ns/1ps",
         f"module {top};",
         f"  reg [{n - 1}:0] vector;",
         f"  wire [{len(eq.outputs) - 1}:0] got, want;",
         f"  integer mismatches, checked;",
-        f"  {module} dut ({', '.join(f'.{vname(p)}(vector[{n - 1 - i}])' for i, p in enumerate(eq.inputs))}, "
-        f"{', '.join(f'.{vname(p)}(got[{len(eq.outputs) - 1 - i}])' for i, p in enumerate(eq.outputs))});",
+        f"  {module} dut ({', '.join(dut)});",
         f"  {golden} golden ({', '.join(f'.{vname(p)}(vector[{n - 1 - i}])' for i, p in enumerate(eq.inputs))}, "
         f"{', '.join(f'.{vname(p)}(want[{len(eq.outputs) - 1 - i}])' for i, p in enumerate(eq.outputs))});",
         *([f"  reg [{n - 1}:0] listed [0:{count - 1}];"] if count else []),
@@ -112,8 +141,81 @@ def run(eq, netlist, workdir, style=None, module=None, vectors=None):
                 raise SimulationError(f"a vector that does not set every input to 0 or 1: {values}")
             rows.append("".join(str(values[name]) for name in eq.inputs))
         (workdir / "vectors.mem").write_text("\n".join(rows) + "\n")
-    (workdir / "bench.v").write_text(testbench(eq, module, len(vectors) if vectors else None, modules))
+    declared = declared_buses(text, module)
+    (workdir / "bench.v").write_text(testbench(eq, module, len(vectors) if vectors else None, modules, declared))
     result = execute([workdir / "bench.v", netlist, *models(style)], workdir)
+    match = re.search(r"checked (\d+) vectors, (\d+) mismatches", result.stdout)
+    if result.returncode or not match:
+        raise SimulationError(f"the simulation printed no result: {result.stdout[-400:]} {result.stderr[-400:]}")
+    return int(match.group(1)), int(match.group(2))
+
+
+def declared_ports(text, module):
+    """(direction, name, width) of every port that a module of the netlist declares, in order."""
+    found = re.search(rf"^module {re.escape(module)} \(.*?^endmodule", text, re.M | re.S)
+    if not found:
+        raise SimulationError(f"no module {module} in the netlist")
+    ports = []
+    for direction, left, right, name in re.findall(r"^\s*(input|output) (?:\[(\d+):(\d+)\] )?(\\\S+ |\w+);",
+                                                    found.group(0), re.M):
+        width = abs(int(left) - int(right)) + 1 if left else 1
+        ports.append((direction, name, width))
+    return ports
+
+
+def run_source(source, top, netlist, workdir, style=None, module=None):
+    """Return (vectors checked, mismatches) of one netlist against the Verilog source it came from.
+
+    Icarus runs the source's module top beside the netlist on every input vector, each port joined
+    by name to the same bits of one vector."""
+    text = pathlib.Path(netlist).read_text()
+    module = module or re.search(r"^module (\w+)", text, re.M).group(1)
+    source_text = pathlib.Path(source).read_text()
+    modules = set(re.findall(r"^\s*module\s+([A-Za-z_][\w$]*)", text + "\n" + source_text, re.M))
+    if module == top:
+        raise SimulationError(f"the netlist's module and the source's top are both named {top}")
+    workdir = pathlib.Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    ports = declared_ports(text, module)
+    n = sum(width for direction, _, width in ports if direction == "input")
+    m = sum(width for direction, _, width in ports if direction == "output")
+    connections = {"input": [], "output": []}
+    position = {"input": n, "output": m}
+    for direction, name, width in ports:
+        high = position[direction] - 1
+        position[direction] -= width
+        connections[direction].append((name, f"{high}:{position[direction]}"))
+
+    def joined(outputs):
+        return ", ".join([f".{name}(vector[{bits}])" for name, bits in connections["input"]] +
+                         [f".{name}({outputs}[{bits}])" for name, bits in connections["output"]])
+
+    bench = fresh_name("bench", modules)
+    lines = [
+        "`timescale 1ns/1ps",
+        f"module {bench};",
+        f"  reg [{n}:0] vector;",
+        f"  wire [{m - 1}:0] got, want;",
+        "  integer mismatches;",
+        f"  {module} dut ({joined('got')});",
+        f"  {top} source ({joined('want')});",
+        "  initial begin",
+        "    mismatches = 0;",
+        f"    for (vector = 0; vector < {2 ** n}; vector = vector + 1) begin",
+        f"      #{PERIOD_NS - 1};",
+        "      if (got !== want) begin",
+        "        mismatches = mismatches + 1;",
+        '        if (mismatches <= 10) $display("mismatch at %b: got %b, want %b", vector, got, want);',
+        "      end",
+        "      #1;",
+        "    end",
+        f'    $display("checked %0d vectors, %0d mismatches", vector, mismatches);',
+        "    $finish;",
+        "  end",
+        "endmodule",
+    ]
+    (workdir / "bench.v").write_text("\n".join(lines) + "\n")
+    result = execute([workdir / "bench.v", source, netlist, *models(style)], workdir)
     match = re.search(r"checked (\d+) vectors, (\d+) mismatches", result.stdout)
     if result.returncode or not match:
         raise SimulationError(f"the simulation printed no result: {result.stdout[-400:]} {result.stderr[-400:]}")
