@@ -16,8 +16,8 @@ buffered by two inverters, and the tri-state buffer `urmux_ebufn_2`, which drive
 TE_B is low and leaves Z floating while TE_B is high. The template is
 described in [doc/template.md](doc/template.md) and the cells in [doc/cells.md](doc/cells.md). Each
 cell has a one-page datasheet beside the kit cell of the same function and drive in `doc/cells/`.
-The command `urmux bdd` turns logic equations into a netlist of MUX2 cells, one per node of a
-reduced ordered BDD that all outputs share, and `urmux map` maps it onto a cell style ([doc/bdd.md](doc/bdd.md)). Mapped
+The command `urmux bdd` turns logic equations, or combinational Verilog through Yosys and ABC, into
+a netlist of MUX2 cells, one per node of a reduced ordered BDD that all outputs share, and `urmux map` maps it onto a cell style ([doc/bdd.md](doc/bdd.md)). Mapped
 netlists are placed and routed by OpenROAD-flow-scripts on the platform in `flow/platform/`. The
 block `bdd_central` uses every central row cell and the block `bdd_demo` every row cell of the
 library, with three `urmux_ebufn_2` driving one shared output ([doc/blocks.md](doc/blocks.md)). A
@@ -68,8 +68,8 @@ A run that ends `SIGNOFF OPEN` passed everything except the items in `signoff/pe
 | ngspice | 45, with the kit's `.spiceinit` | |
 | OpenROAD | 26Q2 | tap placement probe, second count of the pin access points, and ORFS |
 | OpenROAD-flow-scripts | as installed in `FLOW_HOME` | place and route of `bdd_central` |
-| Yosys | 0.69 | run by ORFS, which reads the mapped netlist as it is |
-| Yosys ABC (`yosys-abc`) | comes with Yosys 0.69 | `cec` equivalence proof of the routed 32-bit adder |
+| Yosys | 0.69 | run by ORFS, which reads the mapped netlist as it is, and by `urmux bdd` for Verilog input (`read_slang` built in) |
+| Yosys ABC (`yosys-abc`) | comes with Yosys 0.69 | `cec` equivalence proof of the routed 32-bit adder, and the equations of Verilog input |
 | Icarus Verilog | 13.0 | exhaustive simulation of the BDD netlists |
 | uv | 0.13.15 | makes the venv; `make` installs it into `build/tools` |
 | Python | 3.12.1 | venv made with uv |

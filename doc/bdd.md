@@ -10,6 +10,7 @@ urmux bdd adder.eqn -o build/bdd/adder.v                 # generic netlist and b
 urmux bdd f.eqn -o f.v --order a1,b1,a2,b2,a3,b3          # your own variable order
 urmux bdd cmp4.eqn -o cmp4.v --order sift                 # an order found by sifting from INORDER
 urmux bdd sym7.eqn -o sym7.v --collapse                   # every output over the inputs alone
+urmux bdd adder3.v --top adder3 -o adder3_bdd.v --module adder3_bdd   # combinational Verilog
 urmux map --style ptl build/bdd/adder.v -o adder_ptl.v   # onto urmux_mux2ptl_1
 urmux map --style cmos --simplify build/bdd/adder.v -o adder_cmos.v   # terminal-only nodes as inverters or wires
 ```
@@ -45,6 +46,79 @@ the netlist itself.
 No output file is left behind in any of these cases. `urmux map` reads only netlists that `urmux bdd` wrote, line by
 line, and refuses any other file in the same way. The cases are in `tests/cases/bdd/` and
 `tests/test_bdd.py` runs each of them.
+
+## Verilog input
+
+When you hold the function as combinational Verilog, give the file and its top module. `urmux
+bdd` runs Yosys and ABC on it in a folder of its own and reads the equations that ABC writes, as
+it reads an eqn file.
+
+```
+urmux bdd tests/cases/bdd/adder3.v --top adder3 -o build/bdd/adder3_bdd.v --module adder3_bdd
+urmux bdd tests/cases/bdd/mux4.sv --top mux4 -o build/bdd/mux4_bdd.v --module mux4_bdd --order sift
+```
+
+| Step | Commands |
+|---|---|
+| Yosys (`yosys -s synth.ys`) | `read_verilog FILE` for `.v`, or the built-in `read_slang FILE --top NAME` for `.sv`, with the file's full path; `hierarchy -check -top NAME; proc; tribuf; synth -flatten -top NAME; write_json synth.json; write_blif synth.blif` |
+| check | every cell of `synth.json` must be a simple gate (`$_AND_`, `$_OR_`, `$_XOR_`, `$_MUX_`, `$_NOT_` and their kin), with no `x` or `z` value and no loop |
+| ABC (`yosys-abc -f abc.script`) | `read_blif synth.blif; strash; collapse; write_eqn abc.eqn` |
+
+`synth` maps the design onto Yosys's simple gates, and ABC collapses every output into one
+expression over the inputs, so the equations hold no internal signal. The tools run with `TMPDIR`
+set to `/tmp`, because ABC can hang where it is long. `tribuf` runs before `synth`, because
+`synth` alone turns a tri-state driver into a plain wire. A design with a flip-flop, a latch, a
+tri-state driver or port, an undefined value or a combinational loop is refused with exit status
+2 and a message that names the cell, its type, its place in the source where Yosys kept it, and
+the nets it drives, and no file is written. `urmux bdd tests/cases/bdd/flipflop.v --top flipflop -o
+ff.v` printed at commit 2192476
+
+```
+urmux bdd: tests/cases/bdd/flipflop.v: the design holds a flip-flop, $auto$ff.cc:337:slice$76 ($_DFF_P_, flipflop.v:8.3-8.36), driving q; urmux bdd takes combinational logic only
+```
+
+A syntax error ends the same way with the first error that the reader printed, and so does a `--top`
+that names no module of the file or a file that is neither `.v` nor `.sv`. Where `yosys` or
+`yosys-abc` is not on `PATH`, the tool says which one is missing and stops with exit status 2.
+
+The netlist's module keeps the source's ports, and a bus keeps its range, so `input [2:0] a` of the
+source is `input [2:0] a` in the generic netlist and in every netlist that `urmux map` writes from
+it, and `output [0:2] r` stays `[0:2]`. A port of one bit is a single signal, whatever its range.
+The module is named after the file's stem unless you give `--module`. The variable order is the
+`INORDER` that ABC writes, the ports in the order of the source with each bus from its right-hand
+bit. That is seldom a good order, so `--order sift` is worth a try. Orders name bits as `a[0]`.
+
+The report begins with the versions of Yosys and ABC, the two commands with their scripts, and the
+folder of logs. That folder is named after the report with `.synth` (`adder3_bdd.synth/` beside
+`adder3_bdd.txt`) and holds `synth.ys`, `yosys.log`, `synth.json`, `synth.blif`, `abc.script`,
+`abc.log` and `abc.eqn`. The tools read the source where it lies, so its includes are found. A run
+that is refused leaves no folder.
+
+Equations of an eqn file that name bits the same way get the same buses. Where the inputs, or the
+outputs, hold every bit `a[0]` to `a[n-1]` of a plain name `a`, and no other signal is named `a`
+or is a bit of `a`, the module declares `input [n-1:0] a`. Any other name with brackets stays a
+single escaped signal (`\x[1] ` without an `x[0]`, or a bit of an internal signal). A block part
+with bus ports is joined to the top's single ports by a concatenation in the bus's order.
+
+`tests/test_bdd.py` simulates every netlist of the Verilog cases, generic and in every style,
+plain and with `--simplify --strong-roots --buffer-selects 1`, on every input vector against the
+Verilog source itself (Icarus runs the source's module beside the netlist, each port joined by name
+to the same bits), and against ABC's equations. It does so in ABC's order and in the sifted
+one. The counts below are from `urmux bdd FILE --top NAME -o OUT` and `urmux map` at commit
+2192476.
+
+| Case (`tests/cases/bdd/`) | Order | Nodes | Vectors | `cmos` / `ptl` / `tg` / `kit` transistors |
+|---|---|---|---|---|
+| `adder3.v`, 3-bit adder with carry in and out | a[0] a[1] a[2] b[0] b[1] b[2] cin | 64 | 128 | 772 / 580 / 644 / 776 |
+| `adder3.v` | sifted, a[0] b[0] cin a[1] b[1] a[2] b[2] | 33 | 128 | 400 / 301 / 334 / 404 |
+| `mux4.sv`, 4-to-1 multiplexer as a `case` | d[0] to d[3], s[0], s[1] | 29 | 64 | 352 / 265 / 294 / 356 |
+| `mux4.sv` | sifted, s[0] s[1] d[0] to d[3] | 7 | 64 | 88 / 67 / 74 / 92 |
+| `bus_ranges.v`, buses `[0:1]`, `[4:2]`, `[0:2]`, `[3:1]` | p[1] p[0] q[2] q[3] q[4] unused | 9 | 64 | 112 / 85 / 94 / 116 |
+| `bus_ranges.v` | sifted, q[2] q[3] p[1] q[4] p[0] unused | 7 | 64 | 88 / 67 / 74 / 92 |
+
+The cases `flipflop.v`, `latch.v`, `tristate.v`, `inout.v`, `undefined.v`, `loop.v`, `garbled.v`
+and `garbled.sv` must be refused, and a run with `yosys` or `yosys-abc` taken off `PATH` must stop
+with its message.
 
 ## Diagrams
 
@@ -223,8 +297,8 @@ comparison only.
 ## Names
 
 A signal keeps its name in every netlist that the tools write, and in the testbench of the
-simulation. A name with brackets or dots is written as an escaped identifier (`\a[0] `), and so is
-a name that is a keyword of SystemVerilog (IEEE 1800-2017, whose list holds every keyword of the
+simulation. A bit of a bus is written as a bit of the bus (`a[0]`), and any other name with
+brackets or dots as an escaped identifier (`\x[1] `), and so is a name that is a keyword of SystemVerilog (IEEE 1800-2017, whose list holds every keyword of the
 Verilog standards before it) or one of the two further words that Icarus reserves (`bool` and
 `wreal`). A signal named `module` is written `\module `, so the netlist reads under any language
 generation.
@@ -250,7 +324,8 @@ refused when it holds any other character, begins with a digit, is a reserved wo
 ## Output files
 
 Each file is written to a temporary file beside it and then renamed, so a failed run leaves no
-part of its output. The files get the mode that your umask gives (0644 under umask 022, 0640
+part of its output. The folder of logs of Verilog input is copied beside the report after both
+files are written. The files get the mode that your umask gives (0644 under umask 022, 0640
 under 027). A message about a file that can't be written, such as an output path that is an
 existing folder, names the path you gave.
 
