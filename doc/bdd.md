@@ -65,7 +65,8 @@ urmux bdd tests/cases/bdd/mux4.sv --top mux4 -o build/bdd/mux4_bdd.v --module mu
 | ABC (`yosys-abc -f abc.script`) | `read_blif synth.blif; strash; collapse; write_eqn abc.eqn` |
 
 `synth` maps the design onto Yosys's simple gates, and ABC collapses every output into one
-expression over the inputs, so the equations hold no internal signal. The tools run with `TMPDIR`
+expression over the inputs, so the equations hold no internal signal. `--max-nodes` bounds only
+the diagram that `urmux bdd` builds afterwards, so each tool is stopped after 600 s instead. The tools run with `TMPDIR`
 set to `/tmp`, because ABC can hang where it is long. `tribuf` runs before `synth`, because
 `synth` alone turns a tri-state driver into a plain wire. A design with a flip-flop, a latch, a
 tri-state driver or port, an undefined value or a combinational loop is refused with exit status
