@@ -964,7 +964,7 @@ def test_sifting_from_a_given_order(tmp_path):
     assert given == CMP_GOOD.split(",") and given_nodes == found_nodes == 32
 
 
-def test_no_order_of_five_inputs_beats_sifting_by_much():
+def test_the_sifted_order_of_sift_passes_is_the_least_of_all():
     # every one of the 120 orders of sift_passes, counted by enumeration
     equations = eqn.read((CASES / "sift_passes.eqn").read_text())
     counts = {order: enumerated_counts(equations, list(order))[0] for order in itertools.permutations(equations.inputs)}
