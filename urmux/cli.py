@@ -4,15 +4,17 @@ import argparse
 import os
 import pathlib
 import re
+import shutil
 import sys
 import tempfile
 
-from urmux.bdd import eqn, netlist, robdd
+from urmux.bdd import eqn, netlist, robdd, sift, synthesis
 
 
 # The reader and the BDD builder recurse once per nesting level and per variable.
 RECURSION_LIMIT = 20000
 MAX_NODES = 8_000_000
+SIFT = "sift"
 MODULE_RULE = ("every character other than an ASCII letter, digit or _ becomes _, a name that begins with a "
                "digit gets a leading _, and a reserved word or a cell name gets a trailing _")
 
@@ -64,32 +66,100 @@ def read_source(path):
     return source, eqn.decode(data, source)
 
 
+def pass_bound(text):
+    """The value of --sift-passes, a whole number above 0."""
+    if text is None:
+        return sift.PASSES
+    if not re.fullmatch(r"[0-9]+", text) or int(text) < 1:
+        raise eqn.EqnError(f"--sift-passes must be a whole number above 0, not {text!r}")
+    return int(text)
+
+
+def sifts(text):
+    return text is not None and (text == SIFT or text.startswith(SIFT + ":"))
+
+
+def order_of(text, equations):
+    """(start order, where it came from, whether to sift) from the value of --order."""
+    sifting = sifts(text)
+    if sifting:
+        text = text[len(SIFT) + 1:] or None
+    if text is None:
+        return list(equations.inputs), "INORDER", sifting
+    return [name for name in text.replace(",", " ").split() if name], "--order", sifting
+
+
+def diagram_of(equations, order, budget=None, collapse=False, passes=None):
+    """The shared diagram in the order, or with passes in the order that sifting finds from it, and
+    the result of sifting or None."""
+    diagram = robdd.build(equations, order, budget, collapse)
+    if passes is None:
+        return diagram, None
+    if budget is not None:
+        budget.building = "the levels that sifting swaps"
+    found = sift.sift(diagram.manager, list(diagram.roots.values()), passes, budget)
+    del diagram
+
+    # rebuild in the order found, and hold its count against the sifted one
+    diagram = robdd.build(equations, found.order, budget, collapse)
+    if diagram.size() != found.nodes:
+        raise RuntimeError(f"sifting counted {found.nodes} nodes, the diagram in its order {diagram.size()}")
+    return diagram, found
+
+
 def bdd(args):
-    budget = robdd.Budget(node_bound(args.max_nodes))
+    node_bound(args.max_nodes)
+    pass_bound(args.sift_passes)
+    if args.sift_passes is not None and not sifts(args.order):
+        raise eqn.EqnError("--sift-passes needs --order sift")
     if args.module is not None:
         netlist.check_module(args.module)
     output = pathlib.Path(args.output)
     report_path = pathlib.Path(args.report) if args.report else output.with_suffix(".txt")
     if report_path.resolve() == output.resolve():
         raise eqn.EqnError(f"{output}: the report and the netlist would be the same file")
-    source, text = read_source(args.equations)
-    equations = eqn.read(text, str(source))
-    if args.order:
-        order = [name for name in args.order.replace(",", " ").split() if name]
-        order_from = "--order"
-    else:
-        order = list(equations.inputs)
-        order_from = "INORDER"
-    robdd.check_order(equations, order)
+    source = pathlib.Path(args.equations)
+    work = synthesized = None
     try:
-        groups = robdd.build_groups(equations, order, budget)
+        if args.top is not None or source.suffix in synthesis.SUFFIXES:
+            if args.top is None:
+                raise eqn.EqnError(f"{source}: Verilog input needs --top NAME")
+            work = pathlib.Path(tempfile.mkdtemp(prefix="urmux-bdd-"))
+            synthesized = synthesis.synthesize(source, args.top, work)
+            equations = synthesized.equations
+        else:
+            source, text = read_source(args.equations)
+            equations = eqn.read(text, str(source))
+        return write_bdd(args, source, equations, output, report_path, work, synthesized)
+    finally:
+        if work is not None:
+            shutil.rmtree(work, ignore_errors=True)
+
+
+def write_bdd(args, source, equations, output, report_path, work, synthesized):
+    budget = robdd.Budget(node_bound(args.max_nodes))
+    order, order_from, sifting = order_of(args.order, equations)
+    passes = pass_bound(args.sift_passes)
+    robdd.check_order(equations, order, args.collapse)
+    try:
+        diagram, found = diagram_of(equations, order, budget, args.collapse, passes if sifting else None)
     except robdd.NodeLimit as error:
         raise eqn.EqnError(f"{source}: {error}") from None
     module = args.module or netlist.module_name(source.stem)
-    verilog, rows, total = netlist.generic(equations, groups, module)
-    summary = netlist.report(rows, total, source.name, order_from)
+    verilog = netlist.generic(equations, diagram, module)
+    summary = netlist.report(equations, diagram, source.name, order_from, found, passes)
+    if synthesized:
+        logs = report_path.parent / f"{report_path.stem}.synth"
+        summary = synthesis.report(source, args.top, synthesized, logs.name) + summary
     write_atomic([(output, f"{netlist.HEADER} from {source.name}; do not edit.\n" + verilog),
                   (report_path, summary)])
+    if synthesized:
+        # keep every tool's log beside the report
+        try:
+            shutil.rmtree(logs, ignore_errors=True)
+            shutil.copytree(work, logs)
+        except OSError as error:
+            raise eqn.EqnError(f"{logs}: {error.strerror}") from None
     print(summary, end="")
     return 0
 
@@ -111,10 +181,21 @@ def map_command(args):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="urmux", description="BDD-to-netlist tool of the Urmux library.")
     commands = parser.add_subparsers(dest="command", required=True)
-    one = commands.add_parser("bdd", help="build ROBDDs from eqn equations and write a generic MUX2 netlist")
-    one.add_argument("equations")
+    one = commands.add_parser("bdd", help="build a shared ROBDD from eqn equations or combinational Verilog and "
+                                           "write a generic MUX2 netlist")
+    one.add_argument("equations", help="equations in ABC's eqn form, or Verilog (.v) or SystemVerilog (.sv) "
+                                       "with --top")
+    one.add_argument("--top", metavar="NAME",
+                     help="the top module of Verilog input, which Yosys and ABC turn into equations")
     one.add_argument("-o", "--output", required=True)
-    one.add_argument("--order", help="variable order, comma or space separated (default: INORDER)")
+    one.add_argument("--order", help="variable order, comma or space separated (default: INORDER); sift to search "
+                                     "an order by sifting from INORDER, or sift:ORDER to sift from ORDER")
+    one.add_argument("--sift-passes", metavar="N",
+                     help=f"sift every variable at most N times over, stopping after a pass that gains nothing "
+                          f"(default: {sift.PASSES})")
+    one.add_argument("--collapse", action="store_true",
+                     help="expand every defined signal into the inputs, so that each output is a function of the "
+                          "inputs alone")
     one.add_argument("--report", help="node-count report (default: the output with .txt)")
     one.add_argument("--module", help=f"module name, a plain Verilog name that is no reserved word and no cell "
                                       f"name (default: the equations file's stem, where {MODULE_RULE})")

@@ -3,10 +3,14 @@
 `urmux bdd` turns logic equations into a netlist of 2:1 multiplexers, one per node of a reduced
 ordered binary decision diagram (ROBDD), and `urmux map` maps that netlist onto one of the
 library's MUX2 styles. Every node f = x'·f0 + x·f1 becomes a MUX2 with A = f0, B = f1 and S = x.
+All outputs share one diagram by default, so a subfunction that several outputs need is built once.
 
 ```
 urmux bdd adder.eqn -o build/bdd/adder.v                 # generic netlist and build/bdd/adder.txt
 urmux bdd f.eqn -o f.v --order a1,b1,a2,b2,a3,b3          # your own variable order
+urmux bdd cmp4.eqn -o cmp4.v --order sift                 # an order found by sifting from INORDER
+urmux bdd sym7.eqn -o sym7.v --collapse                   # every output over the inputs alone
+urmux bdd adder3.v --top adder3 -o adder3_bdd.v --module adder3_bdd   # combinational Verilog
 urmux map --style ptl build/bdd/adder.v -o adder_ptl.v   # onto urmux_mux2ptl_1
 urmux map --style cmos --simplify build/bdd/adder.v -o adder_cmos.v   # terminal-only nodes as inverters or wires
 ```
@@ -35,22 +39,170 @@ tree.
 line, and with exit status 2: a syntax error, bytes that are not UTF-8, deeper nesting, an
 undefined signal, a signal defined twice, a cycle among defined signals, an `INORDER` or
 `OUTORDER` that is empty or names a signal twice, and an order that omits or repeats an input.
-Input that still overflows the reader's recursion ends the same way, and so do a `--module` or
-`--max-nodes` that the sections below do not allow and a `--report` that is the netlist itself.
+Input that still overflows the reader's recursion ends the same way, and so do a `--module`,
+`--max-nodes` or `--sift-passes` that the sections below do not allow, an order that names a
+defined signal with `--collapse`, `--sift-passes` without `--order sift`, and a `--report` that is
+the netlist itself.
 No output file is left behind in any of these cases. `urmux map` reads only netlists that `urmux bdd` wrote, line by
 line, and refuses any other file in the same way. The cases are in `tests/cases/bdd/` and
 `tests/test_bdd.py` runs each of them.
 
+## Verilog input
+
+When you hold the function as combinational Verilog, give the file and its top module. `urmux
+bdd` runs Yosys and ABC on it in a folder of its own and reads the equations that ABC writes, as
+it reads an eqn file.
+
+```
+urmux bdd tests/cases/bdd/adder3.v --top adder3 -o build/bdd/adder3_bdd.v --module adder3_bdd
+urmux bdd tests/cases/bdd/mux4.sv --top mux4 -o build/bdd/mux4_bdd.v --module mux4_bdd --order sift
+```
+
+| Step | Commands |
+|---|---|
+| Yosys (`yosys -s synth.ys`) | `read_verilog FILE` for `.v`, or the built-in `read_slang FILE --top NAME` for `.sv`, with the file's full path; `hierarchy -check -top NAME; proc; tribuf; synth -flatten -top NAME; write_json synth.json; write_blif synth.blif` |
+| check | every cell of `synth.json` must be a simple gate (`$_AND_`, `$_OR_`, `$_XOR_`, `$_MUX_`, `$_NOT_` and their kin), with no `x` or `z` value and no loop |
+| ABC (`yosys-abc -f abc.script`) | `read_blif synth.blif; strash; collapse; write_eqn abc.eqn` |
+
+`synth` maps the design onto Yosys's simple gates, and ABC collapses every output into one
+expression over the inputs, so the equations hold no internal signal. `--max-nodes` bounds only
+the diagram that `urmux bdd` builds afterwards, so each tool is stopped after 600 s instead. The tools run with `TMPDIR`
+set to `/tmp`, because ABC can hang where it is long. `tribuf` runs before `synth`, because
+`synth` alone turns a tri-state driver into a plain wire. A design with a flip-flop, a latch, a
+tri-state driver or port, an undefined value or a combinational loop is refused with exit status
+2 and a message that names the cell, its type, its place in the source where Yosys kept it, and
+the nets it drives, and no file is written. `urmux bdd tests/cases/bdd/flipflop.v --top flipflop -o
+ff.v` printed at commit 2192476
+
+```
+urmux bdd: tests/cases/bdd/flipflop.v: the design holds a flip-flop, $auto$ff.cc:337:slice$76 ($_DFF_P_, flipflop.v:8.3-8.36), driving q; urmux bdd takes combinational logic only
+```
+
+A syntax error ends the same way with the first error that the reader printed, and so does a `--top`
+that names no module of the file or a file that is neither `.v` nor `.sv`. Where `yosys` or
+`yosys-abc` is not on `PATH`, the tool says which one is missing and stops with exit status 2.
+
+The netlist's module keeps the source's ports, and a bus keeps its range, so `input [2:0] a` of the
+source is `input [2:0] a` in the generic netlist and in every netlist that `urmux map` writes from
+it, and `output [0:2] r` stays `[0:2]`. A port of one bit is a single signal, whatever its range.
+The module is named after the file's stem unless you give `--module`. The variable order is the
+`INORDER` that ABC writes, the ports in the order of the source with each bus from its right-hand
+bit. That is seldom a good order, so `--order sift` is worth a try. Orders name bits as `a[0]`.
+
+The report begins with the versions of Yosys and ABC, the two commands with their scripts, and the
+folder of logs. That folder is named after the report with `.synth` (`adder3_bdd.synth/` beside
+`adder3_bdd.txt`) and holds `synth.ys`, `yosys.log`, `synth.json`, `synth.blif`, `abc.script`,
+`abc.log` and `abc.eqn`. The tools read the source where it lies, so its includes are found. A run
+that is refused leaves no folder.
+
+Equations of an eqn file that name bits the same way get the same buses. Where the inputs, or the
+outputs, hold every bit `a[0]` to `a[n-1]` of a plain name `a`, and no other signal is named `a`
+or is a bit of `a`, the module declares `input [n-1:0] a`. Any other name with brackets stays a
+single escaped signal (`\x[1] ` without an `x[0]`, or a bit of an internal signal). A block part
+with bus ports is joined to the top's single ports by a concatenation in the bus's order.
+
+`tests/test_bdd.py` simulates every netlist of the Verilog cases, generic and in every style,
+plain and with `--simplify --strong-roots --buffer-selects 1`, on every input vector against the
+Verilog source itself (Icarus runs the source's module beside the netlist, each port joined by name
+to the same bits), and against ABC's equations. It does so in ABC's order and in the sifted
+one. The counts below are from `urmux bdd FILE --top NAME -o OUT` and `urmux map` at commit
+2192476.
+
+| Case (`tests/cases/bdd/`) | Order | Nodes | Vectors | `cmos` / `ptl` / `tg` / `kit` transistors |
+|---|---|---|---|---|
+| `adder3.v`, 3-bit adder with carry in and out | a[0] a[1] a[2] b[0] b[1] b[2] cin | 64 | 128 | 772 / 580 / 644 / 776 |
+| `adder3.v` | sifted, a[0] b[0] cin a[1] b[1] a[2] b[2] | 33 | 128 | 400 / 301 / 334 / 404 |
+| `mux4.sv`, 4-to-1 multiplexer as a `case` | d[0] to d[3], s[0], s[1] | 29 | 64 | 352 / 265 / 294 / 356 |
+| `mux4.sv` | sifted, s[0] s[1] d[0] to d[3] | 7 | 64 | 88 / 67 / 74 / 92 |
+| `bus_ranges.v`, buses `[0:1]`, `[4:2]`, `[0:2]`, `[3:1]` | p[1] p[0] q[2] q[3] q[4] unused | 9 | 64 | 112 / 85 / 94 / 116 |
+| `bus_ranges.v` | sifted, q[2] q[3] p[1] q[4] p[0] unused | 7 | 64 | 88 / 67 / 74 / 92 |
+
+The cases `flipflop.v`, `latch.v`, `tristate.v`, `inout.v`, `undefined.v`, `loop.v`, `garbled.v`
+and `garbled.sv` must be refused, and a run with `yosys` or `yosys-abc` taken off `PATH` must stop
+with its message.
+
 ## Diagrams
 
-A defined signal that other equations read is a variable of those equations, not expanded into
-them, so a ripple-carry adder becomes one small diagram per bit chained through its carries.
-Equations that read the same set of signals share one diagram. The diagrams have no complement
-edges, so every node is exactly one MUX2.
+Every equation of the file is a root of one shared (multi-rooted) ROBDD in one variable order. A
+subfunction that two equations need is therefore one node, and one MUX2, even where the equations
+read different inputs. In `shared_xor.eqn`, f = a·(c ⊕ d) and g = b + (c ⊕ d) both need the three
+nodes of c ⊕ d, so the netlist holds 5 nodes where the two diagrams alone hold 8. The diagram has
+no complement edges, so every node is exactly one MUX2.
+
+A defined signal that other equations read is a variable of those equations and the root of its
+own equation. It is not expanded into them, so a ripple-carry adder becomes one small diagram per
+bit chained through its carries, 8 nodes a bit and 32 for `adder4.eqn`.
 
 The variable order is `--order` if you give it and `INORDER` otherwise. It must name every input
 once, and may name defined signals too. A read signal that the order does not name is placed
-before the inputs, so a carry comes first in its bit.
+before the inputs in the order of definition, so a carry comes first in its bit.
+
+### Collapsed equations
+
+`--collapse` expands every defined signal into the inputs, so that each output is a function of
+the inputs alone and only the outputs are roots. Use it to compare a count with a published count
+of a whole function. The order may then name inputs only. The 7-input symmetric function of
+`sym7.eqn` (1 when two to four inputs are 1) is written with full adders and takes 37 nodes with
+its adder signals as variables, and 21 collapsed. The 4-bit adder takes 50 nodes collapsed, and
+the 32-bit adder of the benchmark 1744 (`urmux bdd FILE -o FILE.v --collapse` at commit 9138f45,
+with the adder's equations from `urmux.bdd.benchmark.ripple_adder(32)`).
+
+## Order search
+
+`--order sift` searches a variable order by Rudell's sifting, starting from `INORDER`, and
+`--order sift:ORDER` starts from an order of your own (`--order sift:a3,b3,a2,b2`). Each pass takes
+the variables in falling order of their node counts and moves each one through every level by
+swapping it with its neighbour, to the nearer end first and then to the other end. The variable
+is left at the level where the diagram was smallest. It stops moving in one direction once the
+diagram has grown to twice its size before the variable moved, because the far levels of a bad
+direction cost the most time. Passes repeat until one gains nothing or `--sift-passes N` passes
+have run (default 4). Read signals that are variables are sifted with the inputs.
+
+Sifting never returns a larger diagram than the order it starts from, because the start is one of
+the levels each variable passes. The same file, start order and bound always give the same order.
+The tool builds the diagram again in the order found and stops with an error if that count
+differs from the one that sifting kept. Sifting is a heuristic and finds no least order in
+general. The table gives what `urmux bdd CASE -o CASE.v --order sift` reported at commit 9138f45.
+
+| Case | Order given | Nodes | Order found | Nodes | Passes |
+|---|---|---|---|---|---|
+| `cmp4.eqn`, 4-bit comparator (gt, eq, lt) | a3 a2 a1 a0 b3 b2 b1 b0 | 119 | a3 b3 a2 b2 a1 b1 a0 b0 | 32 | 2 |
+| `f3_blocked.eqn` | a1 a2 a3 b1 b2 b3 | 14 | a1 b1 a2 b2 a3 b3 | 6 | 2 |
+| `sift_passes.eqn` | x0 x1 x2 x3 x4 | 13 | x4 x1 x0 x3 x2 | 6 | 3 |
+| `sym7.eqn`, adder signals as variables | s1 c1 s2 c2 b0 k1 b1 b2 x1 to x7 | 37 | s1 c1 s2 c2 b1 b0 k1 b2 x1 to x7 | 36 | 2 |
+
+`sift_passes.eqn` reaches 7 nodes in its first pass and 6, the least of all 120 orders of its
+inputs, in its second. In each row the last pass gained nothing. A signal named `sift` can't be
+the whole of an order, because `--order sift` always means sifting.
+
+## Report
+
+The report beside the netlist (or `--report`) is also printed. For `urmux bdd cmp4.eqn -o
+cmp4.v --order sift` it reads
+
+```
+ROBDD of cmp4.eqn, shared, read signals as variables, order by sifting from INORDER, at most 4 passes
+order given: a3 a2 a1 a0 b3 b2 b1 b0; 119 nodes
+order found: a3 b3 a2 b2 a1 b1 a0 b0; 32 nodes after 2 passes, the last of which gained nothing
+order: a3 b3 a2 b2 a1 b1 a0 b0
+group 0: outputs gt eq lt; order a3 b3 a2 b2 a1 b1 a0 b0; 32 nodes
+output gt: 11 nodes alone
+output eq: 12 nodes alone
+output lt: 11 nodes alone
+unshared: 34 nodes, the sum of the signals alone
+shared: 32 nodes
+total: 32 nodes
+```
+
+| Line | Contents |
+|---|---|
+| `ROBDD of` | the file, whether read signals are variables or collapsed, and where the order came from |
+| `order given`, `order found` | with `--order sift` only: the start order and the order found, each with its count, and the passes run |
+| `order` | the order of the diagram, read signals included |
+| `group G` | signals that read the same variables, their order, and the nodes under them |
+| `output NAME`, `signal NAME` | the nodes of one output or read signal in a diagram of its own |
+| `unshared` | the sum of the counts of the signals alone |
+| `shared`, `total` | the nodes of the shared diagram, which are the MUX2 instances of the netlist |
 
 ## Size limit
 
@@ -62,7 +214,9 @@ message that gives the count reached and the signal being built, and it writes n
 counts of the report are those of the reduced diagrams, which are smaller. The table of computed
 results is emptied whenever it holds as many entries as the bound, and freed when a diagram is
 done, so memory grows with the node count and not beyond it. Emptying the table costs time only
-and changes no diagram.
+and changes no diagram. With `--order sift`, the nodes that sifting makes while it swaps levels,
+and those of the diagram built again in the order found, count against the bound too, and a stop
+during the swaps names them.
 
 The default comes from `/usr/bin/time -v` on flat multipliers that the function `multiplier` of
 `tests/test_bdd.py` writes (a carry-save tree and a final adder, every product bit an expression
@@ -96,7 +250,7 @@ of their own (887 MiB for the 15 MB of the 12 x 12 multiplier), so the largest r
 ## Netlists
 
 `urmux bdd` writes a Verilog module with one `urmux_bdd_mux2` instance per node and the model of
-that generic cell at the end of the file, and a report with the node count of every diagram.
+that generic cell at the end of the file, and the report above.
 `urmux map` replaces the generic cell and ties the constants to the tie cells of the same library.
 
 | Style | MUX2 cell | Tie cells | Transistors per MUX2 |
@@ -144,13 +298,16 @@ comparison only.
 ## Names
 
 A signal keeps its name in every netlist that the tools write, and in the testbench of the
-simulation. A name with brackets or dots is written as an escaped identifier (`\a[0] `), and so is
-a name that is a keyword of SystemVerilog (IEEE 1800-2017, whose list holds every keyword of the
+simulation. A bit of a bus is written as a bit of the bus (`a[0]`), and any other name with
+brackets or dots as an escaped identifier (`\x[1] `), and so is a name that is a keyword of SystemVerilog (IEEE 1800-2017, whose list holds every keyword of the
 Verilog standards before it) or one of the two further words that Icarus reserves (`bool` and
 `wreal`). A signal named `module` is written `\module `, so the netlist reads under any language
 generation.
 
-`urmux bdd` names the wire and the instance of node K of diagram G `nG_K` and `uG_K`. `urmux map`
+The signals are numbered in groups that read the same variables, in the order of each group's
+first definition. `urmux bdd` names the wire and the instance of the node K that group G reaches
+first `nG_K` and `uG_K`. A node that an earlier group reached keeps its name, so a netlist without
+shared nodes is named as if each group had a diagram of its own. `urmux map`
 adds the tie nets `tie_lo` and `tie_hi`, their cells `tie_lo_cell` and `tie_hi_cell`, and the
 select drivers of `--buffer-selects`. Nets and instances share one name space in a Verilog module,
 so a signal of the file with one of these names would be joined to another net. Where a name is
@@ -168,7 +325,8 @@ refused when it holds any other character, begins with a digit, is a reserved wo
 ## Output files
 
 Each file is written to a temporary file beside it and then renamed, so a failed run leaves no
-part of its output. The files get the mode that your umask gives (0644 under umask 022, 0640
+part of its output. The folder of logs of Verilog input is copied beside the report after both
+files are written. The files get the mode that your umask gives (0644 under umask 022, 0640
 under 027). A message about a file that can't be written, such as an output path that is an
 existing folder, names the path you gave.
 
@@ -176,8 +334,11 @@ existing folder, names the path you gave.
 
 `tests/test_bdd.py` holds the node counts against the hand counts and simulates every case on all
 its input vectors with Icarus Verilog against the equations: the generic netlist and the `cmos`,
-`ptl`, `tg` and `kit` mappings, with `verilog/urmux.v` and the kit's Verilog. The transistor
-counts are those that `urmux map` printed for each case.
+`ptl`, `tg` and `kit` mappings, with `verilog/urmux.v` and the kit's Verilog. It also counts the
+nodes of every case a second way, by enumerating the distinct subfunctions that fixing the first
+variables of the order leaves, over truth tables, and holds the shared count, each signal's count
+alone and every sifted order to that. The transistor counts are those that `urmux map` printed for
+each case at commit 9138f45.
 
 | Case (`tests/cases/bdd/`) | Order | Nodes | Hand count | Vectors | `cmos` / `ptl` / `tg` / `kit` transistors |
 |---|---|---|---|---|---|
@@ -185,29 +346,45 @@ counts are those that `urmux map` printed for each case.
 | `f3_blocked.eqn`, F = a1b1 + a2b2 + a3b3 | a1, a2, a3, b1, b2, b3 | 14 | 2^(n+1) - 2 = 14 | 64 | 172 / 130 / 144 / 176 |
 | `f3_interleaved.eqn`, the same F | a1, b1, a2, b2, a3, b3 | 6 | 2n = 6 | 64 | 76 / 58 / 64 / 80 |
 | `adder4.eqn`, 4-bit ripple adder | c, a, b in each bit | 32 | 8 per bit | 512 | 388 / 292 / 324 / 392 |
+| `shared_xor.eqn`, f = a·(c ⊕ d), g = b + (c ⊕ d) | a, b, c, d | 5 (8 unshared) | 5 | 16 | 64 / 49 / 54 / 68 |
+| `sym7.eqn`, 1 when 2 to 4 of 7 inputs are 1 | adder signals, x1 to x7 | 37 | 4 full adders of 8, and 5 | 128 | 448 / 337 / 374 / 452 |
+| `sym7.eqn --collapse` | x1 to x7 | 21 | 1, 2, 3, 4, 5, 4, 2 by level | 128 | 256 / 193 / 214 / 260 |
+| `cmp4.eqn`, 4-bit comparator | a3 to a0, then b3 to b0 | 119 (127 unshared) | 3, 6, 12, 24, 44, 20, 8, 2 by level | 256 | 1432 / 1075 / 1194 / 1436 |
+| `cmp4.eqn` | a3, b3, a2, b2, a1, b1, a0, b0 | 32 (34 unshared) | 9 per bit above bit 0, and 5 | 256 | 388 / 292 / 324 / 392 |
+| `sift_passes.eqn` | x0 to x4 | 13 | 9 and 4 | 32 | 160 / 121 / 134 / 164 |
+| `sift_passes.eqn` | x4, x1, x0, x3, x2 | 6 (8 unshared) | 5, and 1 | 32 | 76 / 58 / 64 / 80 |
 
-The transistor counts include one tie-high and one tie-low cell.
+The transistor counts include one tie-high and one tie-low cell. In the comparator, the b3 level
+holds 44 nodes because [B < 1] is [B = 0] and [B > 14] is [B = 15], and in the good order gt, eq
+and lt share b0 and !b0. Each netlist of the new cases is also simulated with the order that
+sifting finds.
 
 The same test maps every case with `--simplify` onto `cmos`, `ptl`, `tg` and `kit`, holds the counts
 below and simulates every input vector of each mapping. The case `simplify.eqn` (f = !a, g = b,
-h = a·b) holds one node of each kind.
+h = a·b) holds one node of each kind. The high child of h is the node b, which is g's root, so the
+shared diagram holds one wire where separate diagrams held two.
 
 | Case | Nodes | MUX2 cells | Inverters | Tie cells | Wires |
 |---|---|---|---|---|---|
 | `and2.eqn` | 2 | 1 | 0 | 1 | 1 |
 | `f3_interleaved.eqn` | 6 | 5 | 0 | 2 | 1 |
 | `adder4.eqn` | 32 | 24 | 4 | 2 | 4 |
-| `simplify.eqn` | 4 | 1 | 1 | 1 | 2 |
+| `simplify.eqn` | 3 | 1 | 1 | 1 | 1 |
 
 ## Benchmark
 
 `python -m urmux.bdd.benchmark` builds two larger diagrams and checks them on 200 fixed random
-vectors against the intended function. On this machine (Python 3.12.1, one core) it printed:
+vectors against the intended function. At commit 9138f45, `taskset -c 6 .venv/bin/python -m
+urmux.bdd.benchmark` (Python 3.12.1, one core, with a load average of about 6 on the machine's
+eight cores) printed:
 
-| Function | Inputs | Diagrams | Nodes | Time (s) | Peak traced memory (MiB) |
+| Function | Inputs | Groups | Nodes shared | Time (s) | Peak traced memory (MiB) |
 |---|---|---|---|---|---|
-| 32-bit ripple adder, carries as variables | 65 | 32 | 256 | 0.021 | 0.2 |
-| exactly 8 of 16 inputs true | 16 | 1 | 80 | 3.716 | 22.3 |
+| 32-bit ripple adder, carries as variables | 65 | 32 | 256 | 0.037 | 0.2 |
+| exactly 8 of 16 inputs true | 16 | 1 | 80 | 10.977 | 22.3 |
 
-The peak resident size of the whole process was 75.7 MiB. The symmetric function's time goes
-mostly into reading its 0.34 MB equation, which counts the ones input by input.
+The peak resident size of the whole process was 76.0 MiB. The symmetric function's time goes
+mostly into reading its 0.34 MB equation, which counts the ones input by input, and it varies with
+the load. The code before the shared diagram (commit a4fb7ea) took 6.4 to 8.9 s for the same
+function in runs beside it, where an earlier run on this machine had taken 3.7 s. The bits of the adder read different
+carries, so the shared diagram has the 256 nodes of 32 diagrams of 8.
