@@ -580,6 +580,38 @@ decks on its extracted layout, gives 0.158 / 0.143 ns from A, 0.121 / 0.132 ns o
 `doc/cells/urmux_ebufn_2.md`, committed views of the commit that adds this paragraph). The cause of
 the slower data path is the stack order described above.
 
+## Pass-transistor MUX4 tree, sizing
+
+A MUX4 tree puts two NMOS pass devices in series between each input and X: S0 picks one input of
+each pair (A0 or A1 onto N0, A2 or A3 onto N1) and S1 picks N0 or N1 onto X, behind one restorer
+I1 with its keeper MK and one output inverter I2. The tree is sized on its schematic before any
+drawing, in `benches/mux4_sizing.sp` run by `python -m urmux.mux4_sizing`. An `urmux_inv_1` drives
+A0 high with S0 and S1 low and 10 fF on Y, and the run measures the restore time (A0 crossing half
+VDD to X reaching 0.95 VDD), the restore margin (the pass level of X 1 ns after a step of A0, with
+the keeper off, less I1's switching point) and the fight margin (I1's switching point less the
+level to which an `urmux_inv_1` holds X low through both pass devices against the keeper on), at
+tt, ss and sf from -40 to 125 C, and the restore time in 30 mismatch samples at ss and -40 C. The
+select inverters, I1's PMOS (0.15/0.26 um) and I2 (1.20/1.60 um) are those of `urmux_mux2ptl_1`.
+Its run at commit 1d7f531 gave:
+
+| Pass devices (um) | I1 NMOS (um) | Keeper (um) | Least restore margin (mV) | Least fight margin (mV) | Longest restore, no mismatch (ns) | Longest restore, 30 samples at ss, -40 C (ns) | Holds |
+|---|---|---|---|---|---|---|---|
+| 1.45 | 1.45 | 0.30/0.25 | 31 | 337 | 3.153 | 4.745 | no |
+| 2.0 | 1.45 | 0.30/0.25 | 40 | 348 | 2.751 | 3.981 | no |
+| 2.9 | 1.45 | 0.30/0.25 | 51 | 357 | 2.404 | 3.349 | no |
+| 2.0 | 2.2 | 0.30/0.25 | 41 | 324 | 2.531 | 3.435 | no |
+| 2.9 | 2.2 | 0.30/0.25 | 52 | 332 | 2.191 | 2.872 | yes |
+| 2.0 | 2.9 | 0.30/0.25 | 41 | 307 | 2.480 | 3.241 | no |
+| 2.9 | 2.9 | 0.30/0.25 | 52 | 316 | 2.135 | 2.702 | yes |
+
+With the sizes of `urmux_mux2ptl_1` the tree restores X in 3.153 ns at ss and -40 C, as the design
+review found (3.19 ns), and misses the restore margin by 19 mV. Only 2.9 um pass devices bring the
+restore margin to 50 mV, and only with a stronger I1 does the worst mismatch sample restore within
+3.0 ns. Both holding sizings keep the restore margin at 52 mV, 2 mV above the limit. Six pass
+devices of 2.9 um, each in two fingers on the 2.0 um NMOS region of the row, and an I1 NMOS of 2.2
+to 2.9 um take about twenty gate columns, so the tree is not drawn yet, and the row
+`plan:cell:urmux_mux4ptl_1` gives the sizes tried.
+
 ## Timing views
 
 `python -m urmux.characterize` (run by `make`) characterises every cell on the netlist that
