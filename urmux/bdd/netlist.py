@@ -3,6 +3,7 @@
 import re
 from dataclasses import dataclass
 
+from urmux.bdd import mux4 as cover4
 from urmux.bdd.eqn import EqnError
 
 GENERIC = "urmux_bdd_mux2"
@@ -15,8 +16,11 @@ endmodule
 """
 
 # cell, pins for (low child, high child, select, output), tie-high and tie-low cells and pins,
-# the inverter and its pins, the stronger MUX2, inverter and buffer, and the transistors of each
-# cell (device lines of its schematic). The transmission-gate style has no stronger cells yet.
+# the inverter and its pins, the stronger MUX2, inverter and buffer, the MUX4 and its pins (A0 to
+# A3, S0, S1, output), and the transistors of each cell (device lines of its schematic). The
+# transmission-gate style has no stronger cells yet. urmux_mux4ptl_1 is not drawn, so the
+# pass-transistor style maps onto the generic MUX4, counted as the 15 devices of the tree that
+# benches/mux4_sizing.sp sizes; cmos and tg have no MUX4.
 STYLES = {
     "cmos": {"cell": "urmux_mux2_1", "pins": ("A", "B", "S", "Y"), "tiehi": ("urmux_tiehi", "HI"),
              "tielo": ("urmux_tielo", "LO"), "inverter": ("urmux_inv_1", "A", "Y"),
@@ -28,8 +32,10 @@ STYLES = {
             "tielo": ("urmux_tielo", "LO"), "inverter": ("urmux_inv_1", "A", "Y"),
             "strong_cell": "urmux_mux2ptl_2", "strong_inverter": ("urmux_inv_4", "A", "Y"),
             "buffer": ("urmux_buf_2", "A", "Y"),
+            "mux4": (cover4.GENERIC_MUX4, ("A0", "A1", "A2", "A3", "S0", "S1", "Y")),
             "transistors": 9, "tie_transistors": 2, "inverter_transistors": 2,
-            "strong_cell_transistors": 12, "strong_inverter_transistors": 8, "buffer_transistors": 6},
+            "strong_cell_transistors": 12, "strong_inverter_transistors": 8, "buffer_transistors": 6,
+            "mux4_transistors": 15},
     "tg": {"cell": "urmux_mux2tg_1", "pins": ("A", "B", "S", "Y"), "tiehi": ("urmux_tiehi", "HI"),
            "tielo": ("urmux_tielo", "LO"), "inverter": ("urmux_inv_1", "A", "Y"),
            "transistors": 10, "tie_transistors": 2, "inverter_transistors": 2},
@@ -37,8 +43,10 @@ STYLES = {
             "tielo": ("sg13g2_tielo", "L_LO"), "inverter": ("sg13g2_inv_1", "A", "Y"),
             "strong_cell": "sg13g2_mux2_2", "strong_inverter": ("sg13g2_inv_4", "A", "Y"),
             "buffer": ("sg13g2_buf_2", "A", "X"),
+            "mux4": ("sg13g2_mux4_1", ("A0", "A1", "A2", "A3", "S0", "S1", "X")),
             "transistors": 12, "tie_transistors": 4, "inverter_transistors": 2,
-            "strong_cell_transistors": 12, "strong_inverter_transistors": 2, "buffer_transistors": 4},
+            "strong_cell_transistors": 12, "strong_inverter_transistors": 2, "buffer_transistors": 4,
+            "mux4_transistors": 26},
 }
 
 # relative transistor counts of the first reference paper (Table III): BCPL < CPL = EEPL < STD
@@ -74,7 +82,7 @@ PLAIN = re.compile(r"[A-Za-z_][A-Za-z0-9_]*")
 CELLS = frozenset([GENERIC] + [value if isinstance(value, str) else value[0] for info in STYLES.values()
                                for key, value in info.items()
                                if key in ("cell", "strong_cell", "tiehi", "tielo", "inverter", "strong_inverter",
-                                          "buffer")])
+                                          "buffer", "mux4")])
 
 
 def vname(name):
@@ -257,12 +265,15 @@ class Mapping:
     strong_inverters: int = 0
     buffers: int = 0
     select_inverters: int = 0
+    mux4s: int = 0
 
     def summary(self, style):
         info = STYLES[style]
-        cells = [f"{self.muxes} x {info['cell']}"]
+        cells = [f"{self.muxes} x {info['cell']}"] if self.muxes or not self.mux4s else []
         if self.strong_muxes:
             cells.append(f"{self.strong_muxes} x {info['strong_cell']}")
+        if self.mux4s:
+            cells.append(f"{self.mux4s} x {info['mux4'][0]}")
         if self.inverters:
             cells.append(f"{self.inverters} x {info['inverter'][0]}")
         if self.strong_inverters + self.select_inverters:
@@ -270,7 +281,7 @@ class Mapping:
         if self.buffers:
             cells.append(f"{self.buffers} x {info['buffer'][0]}")
         cells.append(f"{self.ties} tie cell{'' if self.ties == 1 else 's'}")
-        total = (self.muxes + self.strong_muxes + self.inverters + self.strong_inverters + self.select_inverters
+        total = (self.muxes + self.strong_muxes + self.mux4s + self.inverters + self.strong_inverters + self.select_inverters
                  + self.buffers + self.ties)
         wires = f", {self.wires} wire{'s' if self.wires > 1 else ''}" if self.wires else ""
         return (f"{style}: {self.nodes} nodes; {total} cells "
@@ -306,7 +317,7 @@ def identifiers(parsed):
     return found
 
 
-def map_style(text, style, source="<netlist>", simplify=False, strong_roots=False, buffer_selects=0):
+def map_style(text, style, source="<netlist>", simplify=False, strong_roots=False, buffer_selects=0, mux4=False):
     """Map a generic netlist onto one style.
 
     With simplify, a node whose children are the two terminals becomes the style's inverter
@@ -314,12 +325,17 @@ def map_style(text, style, source="<netlist>", simplify=False, strong_roots=Fals
     strong_roots, a node that drives an output is the style's stronger MUX2 or inverter. With
     buffer_selects N, a select line of at least N MUX2 cells is driven by the style's buffer, and
     one of at least 2N by its stronger inverter, whose cells take the inverted select with their
-    children swapped."""
+    children swapped. With mux4, a node and each child that only it reads become one MUX4 of the
+    style (S1 the node's select, S0 the child's), as mux4.cover chooses them; a child that does not
+    join feeds both inputs of its pair."""
     if style not in STYLES:
         raise EqnError(f"unknown style {style!r}; choose one of {', '.join(STYLES)}")
     info = STYLES[style]
     if (strong_roots or buffer_selects) and "strong_cell" not in info:
         raise EqnError(f"the style {style} has no stronger cells to map roots or select lines to")
+    if mux4 and "mux4" not in info:
+        with_mux4 = " or ".join(name for name, other in STYLES.items() if "mux4" in other)
+        raise EqnError(f"the style {style} has no MUX4; --mux4 maps onto {with_mux4}")
     if isinstance(buffer_selects, bool) or not isinstance(buffer_selects, int) or buffer_selects < 0:
         raise EqnError(f"the select fanout for a buffer must be a whole number, not {buffer_selects!r}")
     lines = text.splitlines()
@@ -368,15 +384,33 @@ def map_style(text, style, source="<netlist>", simplify=False, strong_roots=Fals
             return tie_nets[net]
         return net
 
-    # count the MUX2 cells on each select line and find the roots
+    # find the roots and the MUX4 cells
     shapes = {fields[0]: simplified(fields[1], fields[2]) if simplify else None
               for kind, fields in parsed if kind == "instance"}
+    roots = {net_of(fields[1]) for kind, fields in parsed if kind == "assign"} if strong_roots else set()
+    heads, taken_nodes = {}, set()
+    if mux4:
+        instances = {fields[0]: fields[1:] for kind, fields in parsed if kind == "instance"}
+        readers = {}
+        for kind, fields in parsed:
+            read = (fields[1:3] if shapes[fields[0]] is None else ()) if kind == "instance" else \
+                (fields[1],) if kind == "assign" else ()
+            for net in read:
+                readers[net_of(net)] = readers.get(net_of(net), 0) + 1
+        keep = {name for name, fields in instances.items() if net_of(fields[3]) in roots}
+        try:
+            heads, taken_nodes = cover4.cover(instances, shapes, net_of, readers, keep)
+        except ValueError as error:
+            raise EqnError(f"{source}: {error}") from None
+    taken_outputs = {net_of(fields[4]) for kind, fields in parsed if kind == "instance" and fields[0] in taken_nodes}
+
+    # count the cells on each select line, a MUX4 once on each of its two
     fanout = {}
     for kind, fields in parsed:
-        if kind == "instance" and shapes[fields[0]] is None:
-            select = net_of(fields[3])
-            fanout[select] = fanout.get(select, 0) + 1
-    roots = {net_of(fields[1]) for kind, fields in parsed if kind == "assign"} if strong_roots else set()
+        if kind != "instance" or shapes[fields[0]] is not None or fields[0] in taken_nodes:
+            continue
+        for select in ((heads[fields[0]].s1, heads[fields[0]].s0) if fields[0] in heads else (fields[3],)):
+            fanout[net_of(select)] = fanout.get(net_of(select), 0) + 1
 
     # drive the busy select lines
     driven, drivers = {}, []
@@ -395,7 +429,7 @@ def map_style(text, style, source="<netlist>", simplify=False, strong_roots=Fals
             buffers += not inverted
 
     declarations, body = [], []
-    nodes = muxes = inverters = strong_muxes = strong_inverters = 0
+    nodes = muxes = inverters = strong_muxes = strong_inverters = mux4s = 0
     low, high, select, output = info["pins"]
     for kind, fields in parsed:
         if kind == "instance":
@@ -403,7 +437,17 @@ def map_style(text, style, source="<netlist>", simplify=False, strong_roots=Fals
             nodes += 1
             shape = shapes[name]
             strong = y in roots
-            if shape == "wire":
+            if shape == "wire" or name in taken_nodes:
+                continue
+            if name in heads:
+                cell, pins = info["mux4"]
+                head = heads[name]
+                s1, s1_inverted = driven.get(net_of(head.s1), (head.s1, False))
+                s0, s0_inverted = driven.get(net_of(head.s0), (head.s0, False))
+                nets = cover4.inverted(head, s1_inverted, s0_inverted) + (s0, s1, y)
+                connected = [f".{pin}({tied(n)})" for pin, n in zip(pins, nets)]
+                body.append(f"  {cell} {name} ({', '.join(connected)});")
+                mux4s += 1
                 continue
             if shape == "inverter":
                 inverter, inverter_in, inverter_out = info["strong_inverter" if strong else "inverter"]
@@ -420,7 +464,7 @@ def map_style(text, style, source="<netlist>", simplify=False, strong_roots=Fals
             muxes += not strong
         elif kind == "declaration":
             wire = re.fullmatch(r"  wire (\S+ ?);", fields)
-            if not (wire and wire.group(1) in replaced):
+            if not (wire and (wire.group(1) in replaced or wire.group(1) in taken_outputs)):
                 declarations.append(fields)
         elif kind == "assign":
             target, value = fields
@@ -435,9 +479,10 @@ def map_style(text, style, source="<netlist>", simplify=False, strong_roots=Fals
             declarations.append(f"  wire {tie_nets[net]};")
             declarations.append(f"  {cell} {tie_cells[net]} (.{pin}({tie_nets[net]}));")
     transistors = (muxes * info["transistors"] + inverters * info["inverter_transistors"]
-                   + len(ties) * info["tie_transistors"])
+                   + len(ties) * info["tie_transistors"] + mux4s * info.get("mux4_transistors", 0))
     if "strong_cell" in info:
         transistors += (strong_muxes * info["strong_cell_transistors"] + buffers * info["buffer_transistors"]
                         + (strong_inverters + select_inverters) * info["strong_inverter_transistors"])
-    return Mapping("\n".join(declarations + body) + "\n", nodes, muxes, inverters, len(replaced),
-                   len(ties), transistors, strong_muxes, strong_inverters, buffers, select_inverters)
+    models = f"\n{cover4.GENERIC_MUX4_MODEL}" if mux4s and info["mux4"][0] == cover4.GENERIC_MUX4 else ""
+    return Mapping("\n".join(declarations + body) + "\n" + models, nodes, muxes, inverters, len(replaced),
+                   len(ties), transistors, strong_muxes, strong_inverters, buffers, select_inverters, mux4s)
