@@ -432,7 +432,14 @@ marked *not yet covered* waits for the part of the library that it concerns, whi
        ss, 1.08 V and -40 C, over the 3.0 ns limit.
      - high
      - The MUX4 tree is sized on the schematic first.
-     - Not yet covered (``plan:cell:urmux_mux4ptl_1``).
+     - The sizing run ``python -m urmux.mux4_sizing`` at commit 1d7f531 (``benches/mux4_sizing.sp``,
+       Cells, section Pass-transistor MUX4 tree, sizing) found 3.153 ns with the sizes of
+       ``urmux_mux2ptl_1`` at ss and -40 C, 4.745 ns in the worst of 30 mismatch samples, and a
+       31 mV restore margin. Pass devices of 2.9 um with an I1 NMOS of 2.2 or 2.9 um hold every
+       margin (52 mV restore) and restore within 2.872 or 2.702 ns in the worst sample. Those
+       sizes take about twenty gate columns by estimate, more than the 16 sites, so the cell is
+       not drawn and its ``mux4_swing`` rows and chain do not exist (``plan:cell:urmux_mux4ptl_1``);
+       ``urmux map --mux4`` maps onto the generic MUX4 model meanwhile.
    * - 19
      - A tri-state disable delay that ends when the output current falls to 10% times leakage
        settling, and nothing checks it.

@@ -290,6 +290,83 @@ urmux_inv_1, 4 x urmux_inv_4, 4 x urmux_buf_2, 2 tie cells), 4 wires; 372 transi
 selects four MUX2 cells and gets an inverter, and each carry line selects two and gets a buffer.
 The tests hold the driver counts for N from 1 to 5 and simulate every input vector of each mapping.
 
+### MUX4 cover
+
+`urmux map --mux4` covers the diagram with MUX4 cells, Y = S1 ? (S0 ? A3 : A2) : (S0 ? A1 : A0).
+A node with select S1 and each child that no other cell or output reads become one MUX4. S0 is the
+child's select, and the child's low and high children feed A0 and A1 (the node's low child) or A2
+and A3 (its high child). A child that does not join feeds both inputs of its pair. The nodes are
+taken parents first, so a node that has joined its parent is not a MUX4 of its own, and its
+children are taken in turn. The plan's section "MUX4 trees" joins the children that test the next
+variable of the order. The command reads a netlist without its order, so it joins a child that
+tests any later variable, and where both children could join but test different variables, it
+takes the low child and the high child stays a MUX2 (`mux4_pick.eqn` holds both cases).
+
+A MUX4 needs a cell. `urmux_mux4ptl_1` is not drawn (the cell document's section "Pass-transistor
+MUX4 tree, sizing"), so `--style ptl --mux4` instantiates the generic model `urmux_bdd_mux4`, which
+the mapped file holds at its end, and counts it as the 15 devices of the tree that
+`benches/mux4_sizing.sp` sizes. `--style kit --mux4` maps onto `sg13g2_mux4_1` (26 devices), and the
+CMOS and transmission-gate styles have no MUX4, so `--mux4` is refused for them. A mapping with
+MUX4 cells cannot yet go into a block, since the generic model has no layout. With
+`--strong-roots` a node that drives an output stays the stronger MUX2. With `--buffer-selects` a
+MUX4 counts once on each of its two select lines, and on an inverted S1 its pairs swap places
+and on an inverted S0 the two inputs of each pair do. With `--simplify` a node that becomes an
+inverter or a wire neither joins a MUX4 nor heads one.
+
+The command prints the counts of the MUX4 mapping and, on the next line, those of the same mapping
+with MUX2 cells only, for example for `f3_blocked.eqn`:
+
+```
+ptl: 14 nodes; 10 cells (5 x urmux_mux2ptl_1, 3 x urmux_bdd_mux4, 2 tie cells); 94 transistors
+MUX2 only, ptl: 14 nodes; 16 cells (14 x urmux_mux2ptl_1, 2 tie cells); 130 transistors
+```
+
+Five MUX2 cells of 9 devices, three MUX4 cells of 15 and two tie cells of 2 make 94. The counts of
+every case that the reader takes are these, from `urmux bdd` in the file's own order (ABC's for the
+Verilog cases) and `urmux map --mux4` without further options, at commit 081362d with this cover
+applied. `tests/test_mux4.py` simulates every one of them with and without `--mux4`, in `ptl` and
+`kit` and in `ptl` with `--simplify --strong-roots --buffer-selects 1 --mux4`, on every input
+vector against its equations, and the Verilog cases against their source; `long_line.eqn`, whose
+3000 inputs hold no truth table, runs on 34 listed vectors (all ones, all zeros, and one input
+low in each of 32 places).
+
+| Case (`tests/cases/bdd/`) | Nodes | MUX2 cells with `--mux4` | MUX4 cells | `ptl` transistors, `--mux4` / MUX2 only | `kit` transistors, `--mux4` / MUX2 only |
+|---|---|---|---|---|---|
+| `8bit-and.eqn` | 8 | 0 | 4 | 64 / 76 | 112 / 104 |
+| `9sym.eqn` | 53 | 17 | 13 | 352 / 481 | 550 / 644 |
+| `adder4.eqn` | 32 | 8 | 8 | 196 / 292 | 312 / 392 |
+| `and2.eqn` | 2 | 0 | 1 | 19 / 22 | 34 / 32 |
+| `bom.eqn` | 2 | 0 | 1 | 19 / 22 | 34 / 32 |
+| `buses.eqn` | 7 | 0 | 3 | 49 / 67 | 86 / 92 |
+| `clash_instances.eqn` | 2 | 0 | 1 | 19 / 22 | 34 / 32 |
+| `clash_selects.eqn` | 4 | 2 | 1 | 37 / 40 | 58 / 56 |
+| `clash_ties.eqn` | 3 | 1 | 1 | 28 / 31 | 46 / 44 |
+| `clash_wires.eqn` | 2 | 0 | 1 | 19 / 22 | 34 / 32 |
+| `cmp4.eqn` | 119 | 74 | 15 | 895 / 1075 | 1286 / 1436 |
+| `f3_blocked.eqn` | 14 | 5 | 3 | 94 / 130 | 146 / 176 |
+| `f3_interleaved.eqn` | 6 | 0 | 3 | 49 / 58 | 86 / 80 |
+| `keywords.eqn` | 2 | 0 | 1 | 19 / 22 | 34 / 32 |
+| `keywords_wide.eqn` | 7 | 2 | 2 | 52 / 67 | 84 / 92 |
+| `long_line.eqn` | 3000 | 0 | 1500 | 22504 / 27004 | 39008 / 36008 |
+| `mux4_pick.eqn` | 6 | 2 | 2 | 52 / 58 | 84 / 80 |
+| `mux4_shared.eqn` | 7 | 4 | 1 | 55 / 67 | 82 / 92 |
+| `nesting_500.eqn` | 1 | 1 | 0 | 13 / 13 | 20 / 20 |
+| `nots_4001.eqn` | 1 | 1 | 0 | 13 / 13 | 20 / 20 |
+| `shared_xor.eqn` | 5 | 2 | 1 | 37 / 49 | 58 / 68 |
+| `sift_passes.eqn` | 13 | 3 | 4 | 91 / 121 | 148 / 164 |
+| `simplify.eqn` | 3 | 3 | 0 | 31 / 31 | 44 / 44 |
+| `sym7.eqn` | 37 | 10 | 9 | 229 / 337 | 362 / 452 |
+| `adder3.v` | 64 | 28 | 12 | 436 / 580 | 656 / 776 |
+| `mux4.sv` | 29 | 14 | 5 | 205 / 265 | 306 / 356 |
+| `bus_ranges.v` | 9 | 2 | 3 | 67 / 85 | 110 / 116 |
+
+In `mux4_shared.eqn` the node of b is read by the roots of f and g and stays a MUX2, as does the
+node of d, which both children of k's root read; the test holds that. A MUX4 that takes one child
+replaces two MUX2 cells. In `ptl` that saves 3 devices (15 against 18), but `sg13g2_mux4_1` has 26
+against the 24 of two `sg13g2_mux2_1`, so a `kit` mapping whose MUX4 cells mostly take one child,
+as in chains like `8bit-and.eqn` and `long_line.eqn`, has more devices with `--mux4` than without.
+The cover does not weigh that; it follows the plan's rule.
+
 `urmux map` prints the transistor count of the mapped netlist beside the relative ordering that
 An Efficient Physical Design of Fully-testable BDD-based Circuits reports in Table III (BCPL below
 CPL and EEPL, which are below the standard-cell MUX realisation). That ordering is printed for
