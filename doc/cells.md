@@ -612,6 +612,11 @@ devices of 2.9 um, each in two fingers on the 2.0 um NMOS region of the row, and
 to 2.9 um take about twenty gate columns, so the tree is not drawn yet, and the row
 `plan:cell:urmux_mux4ptl_1` gives the sizes tried.
 
+Beside the cells it would replace, the sized tree has 15 devices, against 26 in the kit's
+sg13g2_mux4_1 (38.102 um2) and 27 in three `urmux_mux2ptl_1` (66.528 um2, three times the drawn
+cell's 22.176 um2). Its area is not known until it is drawn. Until then `urmux map --mux4` maps
+onto a generic MUX4 model counted at these 15 devices (BDD tool, section MUX4 cover).
+
 ## Timing views
 
 `python -m urmux.characterize` (run by `make`) characterises every cell on the netlist that
