@@ -323,8 +323,9 @@ MUX2 only, ptl: 14 nodes; 16 cells (14 x urmux_mux2ptl_1, 2 tie cells); 130 tran
 
 Five MUX2 cells of 9 devices, three MUX4 cells of 15 and two tie cells of 2 make 94. The counts of
 every case that the reader takes are these, from `urmux bdd` in the file's own order (ABC's for the
-Verilog cases) and `urmux map --mux4` without further options, at commit 25885b9. `tests/test_mux4.py` simulates every one of them with and without `--mux4`, in `ptl` and
-`kit` and in `ptl` with `--simplify --strong-roots --buffer-selects 1 --mux4`, on every input
+Verilog cases) and `urmux map --mux4` without further options, at commit 25885b9.
+`tests/test_mux4.py` simulates every one of them with and without `--mux4`, in `ptl` and `kit`
+and in `ptl` with `--simplify --strong-roots --buffer-selects 1 --mux4`, on every input
 vector against its equations, and the Verilog cases against their source; `long_line.eqn`, whose
 3000 inputs hold no truth table, runs on 34 listed vectors (all ones, all zeros, and one input
 low in each of 32 places).
