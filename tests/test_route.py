@@ -51,10 +51,23 @@ def test_a_hierarchical_netlist_is_counted_flat(tmp_path):
     ("module a (x);\n input x;\nendmodule\nmodule a (x);\n input x;\nendmodule\n", "a", "defined twice"),
     ("module other (x);\n input x;\n urmux_inv_1 u (.A(x));\nendmodule\n", "top", "no module top"),
     ("module top (x);\n input x;\n urmux_inv_1 (.A(x));\nendmodule\n", "top", "not an instance"),
+    # the generic MUX4 of urmux map --mux4 has no layout, and no other logic routes either
+    ("module top (a, y);\n input a;\n output y;\n urmux_bdd_mux4 u (.A0(a), .A1(a), .A2(a), .A3(a), .S0(a), "
+     ".S1(a), .Y(y));\nendmodule\nmodule urmux_bdd_mux4 (A0, A1, A2, A3, S0, S1, Y);\n input A0, A1, A2, A3, S0, S1;"
+     "\n output Y;\n assign Y = S1 ? (S0 ? A3 : A2) : (S0 ? A1 : A0);\nendmodule\n", "top",
+     "urmux_bdd_mux4 holds logic .* have no layout"),
+    ("module top (a, y);\n input a;\n output y;\n assign y = ~a;\nendmodule\n", "top", "logic that is no cell"),
+    ("module top (a, y);\n input a;\n output reg y;\n always @* y = a;\nendmodule\n", "top", "logic that is no cell"),
 ])
 def test_a_garbled_netlist_is_refused(text, top, message):
     with pytest.raises(route.RouteError, match=message):
         route.flat_masters([("bad.v", text)], top)
+
+
+def test_plain_assigns_and_escaped_keywords_are_no_logic():
+    text = ("module top (a, \\always , y, z);\n input a, \\always ;\n output y, z;\n wire \\initial ;\n"
+            " assign y = a;\n assign z = \\initial ;\n urmux_inv_1 u (.A(\\always ), .Y(\\initial ));\nendmodule\n")
+    assert route.flat_masters([("ok.v", text)], "top") == collections.Counter({"urmux_inv_1": 1})
 
 
 def test_the_styles_are_counted_by_footprint_in_either_order():

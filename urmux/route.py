@@ -15,7 +15,7 @@ import tomllib
 from urmux import block as blocks
 from urmux import equivalence
 from urmux import template as t
-from urmux.bdd import eqn, netlist, simulate
+from urmux.bdd import eqn, mux4, netlist, simulate
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 LIBRARY_CONFIG = ROOT / "signoff/urmux.toml"
@@ -81,6 +81,13 @@ def modules(text, source):
     return found
 
 
+# a statement that computes: an assign whose right side is more than one net, bit or constant, or a
+# process
+LOGIC = re.compile(r"(?<![\\\w$])assign\s+[^=;]+=(?!\s*(?:\\\S+ |[A-Za-z_][\w$]*(?:\[\d+\])?|1'b[01])\s*;)[^;]*;"
+                   r"|(?<![\\\w$])(?:always(?:_comb|_ff|_latch)?|initial)\b[^;]*")
+GENERIC_MODELS = (netlist.GENERIC, mux4.GENERIC_MUX4)
+
+
 def flat_masters(texts, top):
     """Count the cell masters under the top module, every submodule of the files flattened."""
     defined = {}
@@ -99,6 +106,12 @@ def flat_masters(texts, top):
         if name in counted:
             return counted[name]
         source, (_, body) = defined[name]
+        logic = LOGIC.search(body)
+        if logic:
+            generic = " (the generic models of urmux bdd and urmux map --mux4 have no layout)" \
+                if name in GENERIC_MODELS else ""
+            raise RouteError(f"{source}: the module {name} holds logic that is no cell instance, "
+                             f"{' '.join(logic.group(0).split())[:60]!r}{generic}; a netlist to route holds cells only")
         total = collections.Counter()
         statements = f"module {name} (x);\n{body}\nendmodule\n"
         try:

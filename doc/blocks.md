@@ -23,7 +23,9 @@ make route NETLIST=build/mine/f3_blocked_ptl.v DESIGN=f3_blocked EQN=tests/cases
 `DESIGN` is the module that `urmux bdd` wrote, which is named after the equation file unless you
 gave `--module`. The command runs these steps in `build/block/f3_blocked/` and prints each of them:
 
-1. It counts the cells of the netlist and its MUX2 cells per style.
+1. It counts the cells of the netlist and its MUX2 cells per style. It stops at a module that
+   holds logic other than cell instances and assigns of one net, such as the generic models that
+   `urmux bdd` and `urmux map --mux4` write, which have no layout.
 2. It chooses a core of whole rows and sites, nearest to a square, whose utilisation with the
    estimated taps and port buffers is at most `UTIL` percent, and places the core 20.16 um and
    23.10 um inside the die (section Floorplan).
