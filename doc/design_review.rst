@@ -403,6 +403,15 @@ before its fix and passes after it.
      - ``tests/test_pending.py`` fails when a plan cell, a locked goal of a cell not drawn or a
        named option of the ``urmux`` command has no row, and when a row stands for a part that
        is built, and shows each with a list that lacks one row.
+   * - ``make route`` with a netlist of ``urmux map --style ptl --mux4`` counted the generic
+       ``urmux_bdd_mux4`` as a module without cells, placed none of it, and ORFS stopped in its
+       timing step with STA-0171 after synthesis.
+     - ``make route`` stops before ORFS at any module that holds an assign of more than one net
+       or a process, and says that the generic models have no layout.
+     - ``tests/test_route.py::test_a_garbled_netlist_is_refused`` with the generic MUX4, an
+       inverting assign and an ``always`` block; ``test_plain_assigns_and_escaped_keywords_are_no_logic``
+       keeps assigns of one net and escaped names like ``\always``. Before the fix the first
+       case counted no master and raised nothing.
 
 Review of the changed plan: tri-state buffer, variants, kit reference, next release, CI budget
 ----------------------------------------------------------------------------------------------
