@@ -8,7 +8,8 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CENTRAL_CELLS := urmux_inv_1 urmux_tiehi urmux_tielo urmux_tap urmux_mux2_1 urmux_mux2ptl_1 \
          urmux_fill_1 urmux_fill_2 urmux_fill_4
-CELLS := $(CENTRAL_CELLS) urmux_mux2_2 urmux_inv_4 urmux_buf_2 urmux_mux2ptl_2 urmux_mux2tg_1 urmux_ebufn_2
+CELLS := $(CENTRAL_CELLS) urmux_mux2_2 urmux_inv_4 urmux_buf_2 urmux_mux2ptl_2 urmux_mux2tg_1 urmux_ebufn_2 \
+         urmux_mux2cpl_1
 GDS := $(CELLS:%=build/gds/%.gds)
 # the generator: a change elsewhere in urmux/ redraws no cell
 SOURCES := urmux/__init__.py urmux/template.py urmux/draw.py urmux/library.py $(wildcard urmux/cells/*.py)

@@ -308,3 +308,108 @@ def test_tristate_buffer_refuses_a_garbled_parameter(params, message):
     print(f"{params!r}: refused with '{message}'")
     with pytest.raises(t.TemplateError, match=message):
         draw("ebufn", params)
+
+
+def test_dual_rail_mux2_takes_eleven_sites_and_ten_devices():
+    drawing = library.draw("urmux_mux2cpl_1")
+    area = drawing.width * t.CELL_HEIGHT * t.DBU_UM ** 2
+    print(f"urmux_mux2cpl_1: {t.sites_of(drawing.width)} sites, {area:.3f} um2, {gates(drawing)} devices")
+    assert t.sites_of(drawing.width) == 11
+    assert round(area, 3) == 24.394
+    # four pass devices, two keepers and two output inverters
+    assert gates(drawing) == 10
+    family = draw("mux2cpl", {})
+    for key in ("activ", "gatpoly", "cont", "metal1", "metal1_pin"):
+        assert (region(family, key) ^ region(drawing, key)).is_empty(), key
+
+
+def test_dual_rail_mux2_pins_on_their_own_tracks_and_metal_clear_of_the_sides():
+    drawing = library.draw("urmux_mux2cpl_1")
+    tracks = {name: t.m2_track((box[0] + box[2]) // 2) for name, box in drawing.pins.items()
+              if name not in ("VDD", "VSS")}
+    print(f"Metal2 tracks of the pins: {tracks}")
+    assert tracks == {"A": 0, "A_N": 1, "S_N": 2, "B": 3, "S": 4, "B_N": 5, "Y_N": 7, "Y": 9}
+    metal = region(drawing, "metal1")
+    for box in t.rail_boxes(drawing.width).values():
+        metal -= db.Region(db.Box(*box))
+    bounds = metal.bbox()
+    print(f"Metal1 off the rails from x = {bounds.left} to {bounds.right} nm")
+    assert bounds.left >= t.M1_EDGE_KEEPOUT and bounds.right <= drawing.width - t.M1_EDGE_KEEPOUT
+
+
+@pytest.mark.parametrize("params", [{}, {"pass_width": 0.38}, {"pass_width": 0.635}])
+def test_dual_rail_long_runs_keep_clear_of_the_rails(params):
+    # Metal1 that runs over 1 um beside a rail, which is wider than 0.3 um, keeps 0.22 um (M1.e)
+    drawing = draw("mux2cpl", params)
+    metal = region(drawing, "metal1")
+    for box in t.rail_boxes(drawing.width).values():
+        metal -= db.Region(db.Box(*box))
+    low = t.RAIL_WIDTH // 2 + 220
+    high = t.CELL_HEIGHT - low
+    near = []
+    for polygon in metal.merged().each():
+        for part in polygon.decompose_trapezoids(db.Polygon.TD_htrapezoids):
+            box = part.bbox()
+            if box.width() > 1000 and (box.bottom < low or box.top > high):
+                near.append(box)
+    print(f"{params}: {len(near)} long pieces of Metal1 within 0.22 um of a rail")
+    assert near == []
+
+
+@pytest.mark.parametrize("fingers", [2, 3])
+def test_dual_rail_mux2_refuses_other_finger_counts(fingers):
+    print(f"fingers = {fingers}: refused")
+    with pytest.raises(t.TemplateError, match=f"fingers = {fingers}, but the mux2cpl family"):
+        draw("mux2cpl", {"fingers": fingers})
+
+
+def test_dual_rail_keeper_length_just_past_its_limits():
+    print("keepers of 0.130 um draw, 0.125 um and 0.135 um are refused")
+    draw("mux2cpl", {"keeper_length": 0.13})
+    with pytest.raises(t.TemplateError, match=r"keeper_length = 0.125 um is under .* \(Gat.a2\)"):
+        draw("mux2cpl", {"keeper_length": 0.125})
+    with pytest.raises(t.TemplateError, match=r"keeper_length = 0.135 um: .* \(Cnt.f\)"):
+        draw("mux2cpl", {"keeper_length": 0.135})
+
+
+@pytest.mark.parametrize("key, least, message", [
+    ("pass_width", 0.38, "keeps M1.b"), ("wn_out", 0.38, "keeps M1.b"),
+    ("keeper_width", 0.30, r"\(Cnt.a, Cnt.c\)"), ("wp_out", 0.30, r"\(Cnt.a, Cnt.c\)"),
+])
+def test_dual_rail_widths_just_under_their_least(key, least, message):
+    print(f"{key} = {least:.3f} um draws, {least - 0.005:.3f} um is refused")
+    draw("mux2cpl", {key: least})
+    with pytest.raises(t.TemplateError, match=f"{key} = {least - 0.005:.3f} um .*{message}"):
+        draw("mux2cpl", {key: round(least - 0.005, 3)})
+
+
+def test_dual_rail_pass_width_just_past_its_limit():
+    # the upper pair's contacts come down as the pair widens, and keep 0.18 um above the run of
+    # X_N and above a Via1 pad on the second track of A_N and B_N
+    print("pass width 0.635 um draws, 0.640 um brings the upper contacts too low")
+    draw("mux2cpl", {"pass_width": 0.635})
+    with pytest.raises(t.TemplateError, match="pass_width = 0.640 um brings the upper pair's contact Metal1 down"):
+        draw("mux2cpl", {"pass_width": 0.64})
+
+
+@pytest.mark.parametrize("key, widest", [("wn_out", 0.67), ("wp_out", 0.95), ("keeper_width", 0.37)])
+def test_dual_rail_output_strip_just_past_its_band(key, widest):
+    # the gaps in the output gates need four pad heights between the output NMOS and PMOS
+    print(f"{key} = {widest:.3f} um draws, {widest + 0.005:.3f} um leaves the gaps too little room")
+    draw("mux2cpl", {key: widest})
+    with pytest.raises(t.TemplateError, match=f"{key} = {widest + 0.005:.3f} um.*gaps in the output gates"):
+        draw("mux2cpl", {key: round(widest + 0.005, 3)})
+
+
+@pytest.mark.parametrize("params, message", [
+    ({"pass_width": "wide"}, "pass_width must be a positive length"),
+    ({"keeper_width": 0.302}, "off the 5 nm grid"),
+    ({"fingers": 1.0}, "fingers must be a positive whole number"),
+    ({"footprint": "urmux mux2cpl"}, "footprint must be a name"),
+    ({"restorer": {"wk": 0.3}}, "unknown parameter restorer"),
+    ("pass_width=0.5", "parameters must be a table"),
+])
+def test_dual_rail_mux2_refuses_a_garbled_parameter(params, message):
+    print(f"{params!r}: refused with '{message}'")
+    with pytest.raises(t.TemplateError, match=message):
+        draw("mux2cpl", params)

@@ -59,6 +59,29 @@ def test_tristate_buffer_pins_by_hand(tmp_path):
     assert "        RECT 0.16 1.235 0.32 3.015 ;" in block["A"].splitlines()
 
 
+def test_dual_rail_mux2_pins_by_hand(tmp_path):
+    gds = tmp_path / "urmux_mux2cpl_1.gds"
+    library.draw("urmux_mux2cpl_1").write(gds)
+    text = lef.macro(lef.Abstract(gds, CDL / "urmux_mux2cpl_1.cdl"))
+    print(text)
+    # eleven sites of 0.48 um
+    assert "  SIZE 5.28 BY 4.62 ;" in text
+    names = ("A", "A_N", "B", "B_N", "S", "S_N", "Y", "Y_N")
+    block = {name: text.split(f"  PIN {name}\n")[1].split(f"  END {name}\n")[0] for name in names}
+    # the data pins reach diffusion only, and each select drives two pass gates of 0.13 um by 0.50 um
+    for name in ("A", "A_N", "B", "B_N"):
+        assert "ANTENNAGATEAREA 0.0000" in block[name], name
+    for name in ("S", "S_N"):
+        assert "ANTENNAGATEAREA 0.1300" in block[name], name
+    # each output drains 0.34 um of diffusion beside its gate, over 0.60 um of NMOS and 0.88 um of PMOS
+    for name in ("Y", "Y_N"):
+        assert "DIRECTION OUTPUT ;" in block[name]
+        assert "ANTENNADIFFAREA 0.5032" in block[name], name
+    # S is pinned on the Metal2 track at 2.16 um, over its gate contact
+    assert "        RECT 2.08 2.555 2.24 3.23 ;" in block["S"].splitlines()
+    # Y's track lies left of its drain column, so its pin is drawn above the join of the X_N gate
+    assert "        RECT 4.48 2.39 4.7 3.59 ;" in block["Y"].splitlines()
+
 def test_pin_grid_limits(tmp_path):
     good, cdl = write_cell(tmp_path, "good", 2, (160, 1800, 320, 2400))
     lef.Abstract(good, cdl)

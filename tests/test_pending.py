@@ -10,6 +10,7 @@ from urmux import cli, library
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 PENDING = ROOT / "signoff/pending"
+LIBERTY = ROOT / "lib/urmux_typ_1p20V_25C.lib"
 # the cells of the plan's Cells table
 PLAN_CELLS = ("urmux_mux2_1", "urmux_mux2ptl_1", "urmux_inv_1", "urmux_tiehi", "urmux_tielo", "urmux_tap",
               "urmux_mux2_2", "urmux_mux2tg_1", "urmux_mux2ptl_2", "urmux_ebufn_2", "urmux_buf_2", "urmux_inv_4",
@@ -41,11 +42,18 @@ def help_text(command):
     return out.getvalue()
 
 
+def characterised():
+    """The cells of the committed typical Liberty file."""
+    return set(re.findall(r"^\s*cell\s*\(\s*\"?(\w+)\"?\s*\)", LIBERTY.read_text(), re.MULTILINE))
+
+
 def missing_rows(listed):
     """The rows that the list lacks, and the rows it holds for parts that are built."""
     wrong = []
+    # a drawn cell keeps its row until it is characterised
+    built = set(library.CELLS) & characterised()
     for cell in PLAN_CELLS:
-        if (cell not in library.CELLS) != (f"plan:cell:{cell}" in listed):
+        if (cell not in built) != (f"plan:cell:{cell}" in listed):
             wrong.append(f"plan:cell:{cell}")
     limits = tomllib.loads((ROOT / "signoff/urmux.limits.toml").read_text())
     for goal in limits["goal"]:
@@ -64,6 +72,13 @@ def test_every_row_has_a_key_and_a_reason():
         assert reason, key
 
 
+def test_liberty_cells_are_read():
+    cells = characterised()
+    print(f"{len(cells)} cells in {LIBERTY.name}")
+    assert {"urmux_inv_1", "urmux_mux2ptl_1", "urmux_ebufn_2"} <= cells
+    assert "cell" not in cells
+
+
 def test_every_part_of_the_plan_not_built_has_a_row():
     wrong = missing_rows(rows())
     print(wrong)
@@ -72,7 +87,8 @@ def test_every_part_of_the_plan_not_built_has_a_row():
 
 def test_a_list_without_a_row_or_with_a_row_too_many_fails():
     text = PENDING.read_text()
-    for row in ("plan:cell:urmux_mux4ptl_1", "urmux:goals:urmux_mux4ptl_1.area_um2", "plan:bdd:collapse"):
+    for row in ("plan:cell:urmux_mux4ptl_1", "urmux:goals:urmux_mux4ptl_1.area_um2", "plan:bdd:collapse",
+                "plan:cell:urmux_mux2cpl_1"):
         cut = "\n".join(line for line in text.splitlines() if not line.startswith(row + " "))
         assert missing_rows(rows(cut)) == [row], row
     added = text + "plan:cell:urmux_mux2_1 drawn\n"

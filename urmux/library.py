@@ -5,10 +5,11 @@ import pathlib
 import sys
 
 from urmux import template as t
-from urmux.cells import buf, ebufn, fill, inv, mux2, mux2ptl, mux2tg, tap, tie
+from urmux.cells import buf, ebufn, fill, inv, mux2, mux2cpl, mux2ptl, mux2tg, tap, tie
 
 FAMILIES = {"inv": inv.draw, "tie": tie.draw, "tap": tap.draw, "mux2": mux2.draw, "mux2ptl": mux2ptl.draw,
-            "fill": fill.draw, "buf": buf.draw, "mux2tg": mux2tg.draw, "ebufn": ebufn.draw}
+            "fill": fill.draw, "buf": buf.draw, "mux2tg": mux2tg.draw, "ebufn": ebufn.draw,
+            "mux2cpl": mux2cpl.draw}
 
 CELLS = {
     "urmux_inv_1": ("inv", {"wn": 0.80, "wp": 1.20}),
@@ -27,6 +28,7 @@ CELLS = {
                                      "restorer": {"nmos_fingers": 2, "lp": 0.13, "wk": 0.45}}),
     "urmux_mux2tg_1": ("mux2tg", {}),
     "urmux_ebufn_2": ("ebufn", {"fingers": 2}),
+    "urmux_mux2cpl_1": ("mux2cpl", {}),
 }
 
 
