@@ -13,7 +13,9 @@ stronger drives `urmux_mux2_2` (static CMOS, output two fingers), `urmux_mux2ptl
 (pass-transistor, the NMOS of the restoring inverter and the output two fingers), `urmux_inv_4`
 and the buffer `urmux_buf_2`, the transmission-gate MUX2 `urmux_mux2tg_1`, whose output is
 buffered by two inverters, and the tri-state buffer `urmux_ebufn_2`, which drives Z = A while
-TE_B is low and leaves Z floating while TE_B is high. The template is
+TE_B is low and leaves Z floating while TE_B is high. The dual-rail MUX2 `urmux_mux2cpl_1` takes
+each input with its complement and drives Y and Y_N. It is drawn but not characterised yet, so it
+has no Liberty, Verilog model or datasheet, and no block uses it. The template is
 described in [doc/template.md](doc/template.md) and the cells in [doc/cells.md](doc/cells.md). Each
 cell has a one-page datasheet beside the kit cell of the same function and drive in `doc/cells/`.
 The command `urmux bdd` turns logic equations into a netlist of MUX2 cells, one per node of a

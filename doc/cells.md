@@ -2,7 +2,8 @@
 
 Every cell is drawn by the generator on the row template of `doc/template.md`. The schematics in
 `cells/` are written from the circuit and are what LVS compares the layout with. Pins of every MUX2
-are A (selected when S is low), B (selected when S is high), S and Y.
+are A (selected when S is low), B (selected when S is high), S and Y. The dual-rail MUX2 also has
+the complement of each, A_N, B_N, S_N and Y_N.
 
 Each cell also has a one-page datasheet, `doc/cells/CELL.md`: function, size, input capacitance,
 the delays and slews of every arc at 0.0966 ns and 23.4 fF at the three corners, leakage and devices,
@@ -29,19 +30,23 @@ datasheets`) writes them from the committed Liberty files, LEF and schematics, a
 | `urmux_mux2ptl_2` | Y = S ? B : A | as `urmux_mux2ptl_1`, NMOS of I1 and output inverter two fingers, 12 devices | 12 | 5.76 | 26.611 |
 | `urmux_mux2tg_1` | Y = S ? B : A | select inverter, two transmission gates, two-inverter output buffer, 10 devices | 10 | 4.80 | 22.176 |
 | `urmux_ebufn_2` | Z = A while TE_B is low, floating while TE_B is high | enable inverter, data inverter, output stack two fingers, 12 devices | 8 | 3.84 | 17.741 |
+| `urmux_mux2cpl_1` | Y = S ? B : A and Y_N = !Y on complementary inputs | four NMOS pass devices on two stacked gates, cross-coupled PMOS keepers, two output inverters, 10 devices | 11 | 5.28 | 24.394 |
 
 The areas are the figures `CELL.area_um2` of `signoff run signoff/urmux.toml` at commit 392352e,
 which also passed drc, abutment, lvs, pex, lef and original for all nine cells, at commit
 07304b7 for `urmux_mux2_2`, `urmux_inv_4` and `urmux_buf_2`, at commit 65fa095 for
 `urmux_mux2ptl_2`, at commit 5bde415 (`signoff run signoff/urmux.toml -j 2`) for
 `urmux_mux2tg_1`, and at commit bfdd0bf (`signoff run signoff/urmux.toml --only
-drc,lvs,lef,abutment,original,pex -j 2`, all fifteen cells) for `urmux_ebufn_2`. The kit's
+drc,lvs,lef,abutment,original,pex -j 2`, all fifteen cells) for `urmux_ebufn_2`, and at commit
+df991e5 (the same command, all sixteen cells) for `urmux_mux2cpl_1`. The kit's
 `sg13g2_mux2_1` is 4.80 um by 3.78 um (18.144 um2). `urmux_mux2_1` is 2% smaller than it and
 `urmux_mux2ptl_1` is 22% larger, so the pass-transistor cell misses its area goal (see below).
 `urmux_mux2ptl_2` is 33% larger than the kit's `sg13g2_mux2_2` (19.958 um2) and misses its goal
 too. `urmux_mux2tg_1` is 22% larger than `sg13g2_mux2_1`. The specification sets no area goal
 for it, and its ten sites are the width that the plan gives it. `urmux_ebufn_2` is 2% smaller
-than the kit's `sg13g2_ebufn_2` (4.80 um by 3.78 um, 18.144 um2) and meets its area goal.
+than the kit's `sg13g2_ebufn_2` (4.80 um by 3.78 um, 18.144 um2) and meets its area goal. The
+dual-rail `urmux_mux2cpl_1` is 34% larger than `sg13g2_mux2_1` and 10% larger than
+`urmux_mux2ptl_1`, and it drives both Y and Y_N. The specification sets no area goal for it.
 
 ## Devices
 
@@ -76,6 +81,11 @@ than the kit's `sg13g2_ebufn_2` (4.80 um by 3.78 um, 18.144 um2) and meets its a
 | `urmux_ebufn_2` | data inverter N, P | A | 0.64/0.13, 1.00/0.13 |
 | `urmux_ebufn_2` | stack N at VSS, P at VDD, two fingers | A_B | 2 x 0.74/0.13, 2 x 1.12/0.13 |
 | `urmux_ebufn_2` | stack N, P beside Z, two fingers | TE, TE_B | 2 x 0.74/0.13, 2 x 1.12/0.13 |
+| `urmux_mux2cpl_1` | pass devices MA, MB onto X | S_N, S | 0.50/0.13 |
+| `urmux_mux2cpl_1` | pass devices MAN, MBN onto X_N | S_N, S | 0.50/0.13 |
+| `urmux_mux2cpl_1` | keepers MPX on X, MPXN on X_N | X_N, X | 0.30/0.13 |
+| `urmux_mux2cpl_1` | output inverter of Y N, P | X_N | 0.60/0.13, 0.88/0.13 |
+| `urmux_mux2cpl_1` | output inverter of Y_N N, P | X | 0.60/0.13, 0.88/0.13 |
 
 ## Pins
 
@@ -90,6 +100,7 @@ than the kit's `sg13g2_ebufn_2` (4.80 um by 3.78 um, 18.144 um2) and meets its a
 | `urmux_mux2ptl_2` | S 0.72, A 1.68, B 2.64, Y 5.04 |
 | `urmux_mux2tg_1` | S 0.72, A 1.68, B 2.64, Y 4.56 |
 | `urmux_ebufn_2` | A 0.24, Z 1.68, TE_B 3.12 |
+| `urmux_mux2cpl_1` | A 0.24, A_N 0.72, S_N 1.20, B 1.68, S 2.16, B_N 2.64, Y_N 3.60, Y 4.56 |
 | `urmux_tiehi`, `urmux_tielo` | HI or LO 1.20 |
 
 VDD and VSS are the rails of every cell. Neither tie cell connects a gate to a rail. The tap and
@@ -178,7 +189,11 @@ passed with no access row in `signoff/pending`, and where `tests/test_pinaccess.
 and B, which are whole contact columns from the NMOS to the PMOS, have seven each. The three
 rows of `urmux_ebufn_2` are the output of the same command at commit bfdd0bf, where `make
 pinaccess` passed with no access row in `signoff/pending` and `tests/test_pinaccess.py` found the
-same points with OpenROAD. Its fewest are the three of TE_B.
+same points with OpenROAD. Its fewest are the three of TE_B. The eight rows of `urmux_mux2cpl_1`
+are the output of the same command at commit df991e5, where `make pinaccess` passed with no access
+row in `signoff/pending` and `tests/test_pinaccess.py` found the same points with OpenROAD. A_N, B,
+B_N, S and S_N have two points each. A also has a point on the track at x = 0.72 um, where its
+Metal1 covers its contact column.
 
 | Cell | Pin | Access points in N (x, y in um) | N | FN | FS | S |
 |---|---|---|---|---|---|---|
@@ -213,6 +228,14 @@ same points with OpenROAD. Its fewest are the three of TE_B.
 | `urmux_ebufn_2` | A | (0.24, 1.47), (0.24, 1.89), (0.24, 2.31), (0.24, 2.73) | 4 | 4 | 4 | 4 |
 | `urmux_ebufn_2` | TE_B | (3.12, 1.89), (3.12, 2.31), (3.12, 2.73) | 3 | 3 | 3 | 3 |
 | `urmux_ebufn_2` | Z | (1.68, 1.05), (1.68, 1.47), (1.68, 1.89), (1.68, 2.31), (1.68, 2.73), (1.68, 3.15) | 6 | 6 | 6 | 6 |
+| `urmux_mux2cpl_1` | A | (0.24, 1.47), (0.72, 1.47), (0.24, 1.89) | 3 | 3 | 3 | 3 |
+| `urmux_mux2cpl_1` | A_N | (0.72, 0.63), (0.72, 1.05) | 2 | 2 | 2 | 2 |
+| `urmux_mux2cpl_1` | B | (1.68, 1.47), (1.68, 1.89) | 2 | 2 | 2 | 2 |
+| `urmux_mux2cpl_1` | B_N | (2.64, 0.63), (2.64, 1.05) | 2 | 2 | 2 | 2 |
+| `urmux_mux2cpl_1` | S | (2.16, 2.73), (2.16, 3.15) | 2 | 2 | 2 | 2 |
+| `urmux_mux2cpl_1` | S_N | (1.20, 2.73), (1.20, 3.15) | 2 | 2 | 2 | 2 |
+| `urmux_mux2cpl_1` | Y | (4.56, 0.63), (4.56, 2.73), (4.56, 3.15), (4.56, 3.57) | 4 | 4 | 4 | 4 |
+| `urmux_mux2cpl_1` | Y_N | (3.60, 0.63), (3.60, 1.05), (3.60, 3.15), (3.60, 3.57) | 4 | 4 | 4 | 4 |
 
 ## Static CMOS MUX2
 
@@ -591,6 +614,165 @@ At tt, 0.0966 ns and 23.4 fF the Liberty gives 0.171 / 0.155 ns from A to Z (ris
 from A, 0.114 / 0.148 ns on enable and 0.074 / 0.028 ns on disable for `sg13g2_ebufn_2`, from
 another characteriser whose method is not stated, so the figures are not measured by one method
 (datasheet `doc/cells/urmux_ebufn_2.md`, committed views of commit a3a59bb).
+
+## Dual-rail pass-transistor MUX2
+
+`urmux_mux2cpl_1` is the complementary pass-transistor MUX2 (CPL) of An Efficient Physical Design
+of Fully-testable BDD-based Circuits, Section III. It takes every input with its complement. NMOS
+MA (gate S_N) and MB (gate S) pass A and B onto X, and MAN and MBN pass A_N and B_N onto X_N in the
+same way. A cross-coupled PMOS pair restores the two nodes. MPX (gate X_N) pulls X up and MPXN
+(gate X) pulls X_N up, so the higher node reaches VDD once a pass device has pulled the other one
+low. Two inverters drive Y = !X_N and Y_N = !X. The select arrives with its complement, so the cell
+has no select inverter, and it has ten devices.
+
+| Pin | Direction | Function |
+|---|---|---|
+| A, A_N | input | data selected while S is low, and its complement |
+| B, B_N | input | data selected while S is high, and its complement |
+| S, S_N | input | select and its complement |
+| Y | output | !(S·B_N + S_N·A_N), which is S ? B : A on legal inputs |
+| Y_N | output | !(S·B + S_N·A), which is the complement of Y on legal inputs |
+
+Only complementary pairs are legal inputs. `signoff/urmux.toml` states this with `legal = "(A ^
+A_N) & (B ^ B_N) & (S ^ S_N)"` on the cell, so that the sign-off drives the cell with those vectors
+only. A netlist that wires a true rail where a complement belongs leaves X and X_N at the same level,
+and then Y equals Y_N.
+
+The cell is drawn but not characterised yet, so it has no Liberty, Verilog model or datasheet, and
+the bench `cpl_swing` and the chain `cpl2` are not written (see `signoff/pending`).
+
+### Sizing of the dual-rail MUX2
+
+The cell was sized on its schematic before it was drawn. Unlike `urmux_mux2ptl_1`, it does not wait
+for X to climb through a pass device to an inverter's switching point. When A rises, A_N falls, the
+pass device MAN pulls X_N low with its gate at VDD, and MPX then lifts X from the pass level to
+VDD. The restore is therefore short at every corner, and the keepers are sized by the fight. A
+driver that pulls a node low through a pass device must win against that node's keeper while the
+other node still holds the keeper fully on, which is the case for as long as a lagging complement
+has not switched.
+
+`python -m urmux.cpl_sizing` runs `benches/cpl_sizing.sp` on the schematic in `cells/`, or on the
+sizes given with `--set`. Every input is driven by an `urmux_inv_1`, Y and Y_N carry 10 fF each,
+and A, B and S toggle with their complements in the order of `ptl_swing`. One copy of the cell gets
+both rails of each pair from sources that switch together. A second copy gets each complement from
+its true rail through one more `urmux_inv_1`, as a primary input of a dual-rail netlist will, so the
+complement lags. The script runs four corners and, with `--samples N`, N mismatch samples with fixed
+seeds at the corners named by `--sampled`.
+
+| Figure | Definition | Limit |
+|---|---|---|
+| Levels of X | the lowest high level and the highest low level of X and X_N at the end of each 12 ns step, both copies, as fractions of VDD | at least 0.95 and at most 0.05 |
+| Levels of Y | the same for Y and Y_N | at least 0.95 and at most 0.05 |
+| Restore | from the selected input crossing VDD/2 upward to X or X_N reaching 0.95 VDD, over A and B rising (X) and A_N and B_N rising (X_N), in each copy | at most 3.0 ns |
+| Restore after S | the same from S_N crossing VDD/2 upward, with A or A_N high | at most 3.0 ns |
+| Fight margin | the switching point of the inverter that reads X, less the level of X while an `urmux_inv_1` pulls A low through MA and A_N = 0 holds X_N low, so that MPX is fully on | at least 50 mV |
+
+The corners are tt (1.20 V, 25 C), ss (1.08 V, 125 C), ss_cold (1.08 V, -40 C) and sf_cold (slow
+NMOS, fast PMOS, 1.08 V, -40 C). The table gives the sizes that were tried, each as the worst value
+over the four corners without mismatch. In every run, at every corner and in every sample, X, X_N, Y
+and Y_N settled within 0.0001 VDD of their rails. The figures come from `python -m urmux.cpl_sizing` with the
+sizes as `--set` options, at commit a5d2a8b.
+
+| Pass devices (um) | Keepers (um) | Output N, P (um) | Restore, pairs together (ns) | Restore, complement lagging (ns) | Restore after S (ns) | Least fight margin (mV) | Result |
+|---|---|---|---|---|---|---|---|
+| 0.74/0.13 | 0.22/0.13 | 0.80, 1.20 | 0.337 | 0.388 | 0.366 | 470 (ss) | holds, first choice |
+| 0.40/0.13 | 0.15/0.13 | 0.80, 1.20 | 0.366 | 0.405 | 0.386 | 442 (sf_cold) | holds |
+| 1.00/0.13 | 0.22/0.13 | 0.80, 1.20 | 0.340 | 0.397 | 0.375 | 480 (ss) | holds |
+| 0.50/0.13 | 0.15/0.13 | 0.60, 0.88 | 0.311 | 0.352 | 0.333 | 462 (ss) | holds |
+| 0.50/0.13 | 0.15/0.26 | 0.60, 0.88 | 0.540 | 0.579 | 0.562 | 501 (ss_cold) | holds |
+| 0.50/0.13 | 0.30/0.13 | 0.60, 0.88 | 0.259 | 0.302 | 0.281 | 416 (sf_cold) | holds, drawn |
+| 0.50/0.13 | 0.45/0.13 | 0.60, 0.88 | 0.197 | 0.241 | 0.221 | 120 (sf_cold) | holds |
+| 0.50/0.13 | 0.50/0.13 | 0.60, 0.88 | 0.188 | 0.231 | 0.212 | -28 (sf_cold) | keeper wins the fight |
+| 0.50/0.13 | 0.60/0.13 | 0.60, 0.88 | 0.178 | 0.221 | 0.203 | -165 (sf_cold) | keeper wins at ss, ss_cold and sf_cold |
+| 0.50/0.13 | 1.00/0.13 | 0.60, 0.88 | 0.184 | 0.222 | 0.212 | -319 (ss_cold) | keeper wins at tt, ss and ss_cold |
+| 0.38/0.13 | 0.30/0.13 | 0.38, 0.30 | 0.141 | 0.182 | 0.160 | 340 (sf_cold) | holds, the smallest the family draws |
+
+The restore time hardly depends on the pass devices (the first three rows, with pass devices from
+0.40 to 1.00 um, lie within 0.03 ns of each other), and it falls as the keeper widens or the output
+inverters shrink, since X then has less to charge.
+The pass devices and the output inverters were therefore sized by the layout, and the keepers by the
+fight. The keeper that wins against the driver is the PMOS that slow NMOS with fast PMOS favour, so
+sf_cold sets the fight margin, and keepers of 0.50 um lose there. With keepers of 1.00 um at
+sf_cold, MPXN lifted X_N to 0.33 V against A_N's pass device and so weakened MPX, which is not the
+fight that the bench means, and that corner is left out of the row. The drawn keepers of 0.30/0.13 um are the narrowest that need no widened
+diffusion at their contacts, and they keep 416 mV of fight margin.
+
+The drawn sizes at each corner, from `python -m urmux.cpl_sizing` at commit a5d2a8b:
+
+| Corner | Restore, pairs together (ns) | Restore, complement lagging (ns) | Restore after S (ns) | Switching point of the reader (V) | X in the fight (V) | Fight margin (mV) |
+|---|---|---|---|---|---|---|
+| tt | 0.165 | 0.193 | 0.181 | 0.605 | 0.145 | 460 |
+| ss | 0.259 | 0.302 | 0.281 | 0.545 | 0.126 | 419 |
+| ss_cold | 0.244 | 0.291 | 0.267 | 0.542 | 0.105 | 437 |
+| sf_cold | 0.183 | 0.214 | 0.196 | 0.579 | 0.163 | 416 |
+
+The cell is slowest at ss and 125 C, not at -40 C, because no node waits for a device near its
+threshold. With mismatch, `python -m urmux.cpl_sizing --samples 30 --sampled ss_cold` and `python
+-m urmux.cpl_sizing --samples 10 --sampled sf_cold` at commit a5d2a8b gave these worst samples.
+
+| Corner | Samples | Restore, pairs together (ns) | Restore, complement lagging (ns) | Restore after S (ns) | Least fight margin (mV) |
+|---|---|---|---|---|---|
+| ss_cold | 30 | 0.273 (sample 25) | 0.307 (sample 23) | 0.292 (sample 25) | 415 (sample 11) |
+| sf_cold | 10 | 0.198 (samples 1 and 7) | 0.225 (sample 10) | 0.207 (sample 9) | 392 (sample 8) |
+
+The worst restore of the 30 samples at ss_cold is 2.69 ns under the 3.0 ns limit. The sign-off's
+own bench will measure the extracted cell with its wiring, which these schematic runs lack.
+
+### Layout of the dual-rail MUX2
+
+The cell is eleven sites wide (5.28 um, 24.394 um2). The four pass devices are stacked on two gate
+columns, S_N and S, with A | S_N | X | S | B (y = 1.29 to 1.79 um) above A_N | S_N | X_N | S | B_N
+(y = 0.30 to 0.80 um), so one gate serves MA and MAN and the other MB and MBN. X rises in Metal1
+from the upper pair at x = 1.23 um and turns right at y = 2.295 um. X_N is enclosed by
+the contacts of the lower pair, so it leaves by a run between the two pairs (y = 0.90 to 1.06 um)
+that passes over B_N's contact to a riser on the track at x = 2.16 um, and turns right at y = 1.47
+um. A_N is pinned on its contact column up to y = 1.13 um. A is brought out from the upper pair to
+the first track, B is pinned over its contact column, and B_N runs under the riser of X_N to the
+track at x = 2.64 um. The upper pair's contacts keep 0.18 um above the X_N run and above a Via1 pad
+at A_N's second point (y = 1.05 um), which bounds the pass width at 0.635 um. S_N and S are
+brought up in poly to pins above the turns of X and X_N, on the tracks at x = 1.20 and 2.16 um. A
+and B are 0.21 um wide, as wide as the narrow Via1 pad, because a 0.16 um pin left a notch between
+the pad at y = 1.89 um and the wider contact Metal1 below it.
+
+The output strip Y_N | X | V | X_N | Y carries the keepers above its PMOS on the same two gates, so
+MPXN drains X_N into the left column and MPX drains X into the right column (keepers at y = 3.94 to
+4.24 um, output PMOS at 2.85 to 3.73 um). X and X_N both reach the strip from the left in poly under
+Y_N. X joins the gate of the Y_N inverter at y = 1.60 um and runs on through a gap in the gate of
+the Y inverter and under Y to a Metal1 riser at x = 5.04 um, which reaches MPX. X_N runs at y = 2.08
+um through a gap in the X gate to its own gate, and reaches MPXN by its riser at x = 3.12 um. The
+halves of each output gate are joined by Metal1 between the gate and the middle column, 85 nm off
+the gate so that their contact covers keep M1.b to the drain columns. The pads of the two joins
+lie side by side, 40 nm apart, so they keep the GatPoly spacing only when they are 0.48 um apart in
+height. Four such steps between the output NMOS and PMOS limit the output inverters to 0.60 um and
+0.88 um beside 0.30 um keepers. Y's track lies 60 nm left of its drain column, so pin Y is drawn
+above the join of the X_N gate, from y = 2.39 um.
+
+No ten-site arrangement was found. The eight pins need eight Metal2 tracks of their own, and the
+middle column of the output strip can hold none, because its rail straps leave room only in the
+band. Three diffusion strips side by side (the two pass pairs and the output strip) need 4.81 um
+with the side keep-outs, 10 nm more than ten sites, and leave S_N no track. The stacked pairs save
+that width, but the drawn cell still spends the track left of Y_N on the riser of X_N and the track
+right of Y on the riser of X, because the keepers' drains lie on the outer columns of the output
+strip. Keepers in a strip of their own above the pass pairs would need X and X_N to cross both
+there and at the output gates, and each crossing takes a track that S_N or S needs.
+
+| Parameter | Default | Drawn from | Drawn to | Past the limit |
+|---|---|---|---|---|
+| `pass_width` | 0.50 um | 0.38 um | 0.635 um | Metal1 of a contact within 0.18 um of VSS (M1.b), or the upper pair's contacts within 0.18 um of the X_N run and of A_N's Via1 pad (M1.b) |
+| `keeper_width` | 0.30 um | 0.30 um | 0.37 um | narrower than a contact and its enclosure (Cnt.a, Cnt.c), or too little height for the gate gaps (Gat.b, Cnt.e, M1.b) |
+| `keeper_length` | 0.13 um | 0.13 um | 0.13 um | under the least gate length (Gat.a2), or a gate nearer than 0.11 um to the contacts at the contacted pitch (Cnt.f) |
+| `wn_out` | 0.60 um | 0.38 um | 0.67 um | as `pass_width` below, and as `keeper_width` above |
+| `wp_out` | 0.88 um | 0.30 um | 0.95 um | as `keeper_width` |
+| `fingers` | 1 | 1 | 1 | the family draws each output inverter in one finger |
+
+The upper limits of `keeper_width`, `wn_out` and `wp_out` are those with the other two at their
+defaults. Each end of each range, and all three least widths together, were drawn as cells of their
+own by the generator of commit df991e5. All eight passed drc, lvs and lef of `signoff run -j 2`, in
+a configuration of kind analog in `build/` that is not committed because the plan's sweep
+configuration is not built yet, and `python -m urmux.pinaccess` found at least two points on every
+pin. B_N's run from its contact to its track is over 1 um long beside VSS, so it keeps 0.22 um
+from the rail (M1.e), also at the least pass width, where the contact's own Metal1 comes to 0.18
+um from it.
 
 ## Timing views
 
