@@ -30,6 +30,11 @@ class Part:
     simplify: bool = False
     strong_roots: bool = False
     buffer_selects: int = 0
+    testable: bool = False
+
+    def inputs(self, equations):
+        """The part's inputs: those of its equations, and the test input after them if it is testable."""
+        return equations.inputs + ([netlist.TEST_INPUT] if self.testable else [])
 
     def read(self):
         try:
@@ -60,8 +65,8 @@ class Block:
     buses: list = field(default_factory=list)
 
 
-# options of a part, passed to urmux map
-OPTIONS = {"simplify": bool, "strong_roots": bool, "buffer_selects": int}
+# options of a part, passed to urmux map, and testable, passed to urmux bdd
+OPTIONS = {"simplify": bool, "strong_roots": bool, "buffer_selects": int, "testable": bool}
 # the tri-state driver of every bus
 BUS_CELL = "urmux_ebufn_2"
 # the most inputs whose every vector a bus is compared and simulated on
@@ -98,7 +103,13 @@ def load(path, root=ROOT):
         check_name(entry["name"], f"{path}: the part's name")
         parts.append(Part(entry["name"], root / entry["equations"], entry["style"],
                           entry.get("simplify", False), entry.get("strong_roots", False),
-                          entry.get("buffer_selects", 0)))
+                          entry.get("buffer_selects", 0), entry.get("testable", False)))
+    for part in parts:
+        if part.testable:
+            try:
+                netlist.check_test_input(part.read(), netlist.TEST_INPUT)
+            except eqn.EqnError as error:
+                raise BlockError(f"{path}: the testable part {part.name}: {error}") from None
     buses = [read_bus(entry, number, path) for number, entry in enumerate(data.get("bus", []), 1)]
     names = [part.name for part in parts] + [bus.name for bus in buses] + [data["name"]]
     if len(set(names)) != len(names):
@@ -211,7 +222,7 @@ def check_ports(block, equations):
     owner, ports = {}, set()
     named = [(part.name, f"the instance of the part {part.name}", False) for part in block.parts]
     for part in block.parts:
-        for signal in equations[part.name].inputs + equations[part.name].outputs:
+        for signal in part.inputs(equations[part.name]) + equations[part.name].outputs:
             named.append((f"{part.name}_{signal}", f"{signal} of the part {part.name}", True))
     for bus in block.buses:
         for driver in bus.drivers:
@@ -241,7 +252,7 @@ def top_verilog(block):
         equations = read[part.name]
         buses = netlist.buses(equations)
         inner, joined = [], set()
-        for direction, signals in (("input", equations.inputs), ("output", equations.outputs)):
+        for direction, signals in (("input", part.inputs(equations)), ("output", equations.outputs)):
             for signal in signals:
                 ports.append((direction, port(part.name, signal)))
                 bit = netlist.BIT.fullmatch(signal)
@@ -273,7 +284,8 @@ def write_netlists(block, out):
     for part in block.parts:
         generic = out / "generic" / f"{part.name}.v"
         mapped = out / f"{part.name}.v"
-        if cli.main(["bdd", str(part.equations), "-o", str(generic), "--module", part.name]):
+        testable = ["--testable"] if part.testable else []
+        if cli.main(["bdd", str(part.equations), "-o", str(generic), "--module", part.name, *testable]):
             raise BlockError(f"urmux bdd failed on {part.equations}")
         command = ["map", "--style", part.style, str(generic), "-o", str(mapped)]
         command += ["--simplify"] if part.simplify else []
@@ -378,7 +390,7 @@ def wrapper(block, part, equations):
     connections = []
     for other in block.parts:
         theirs = equations[other.name]
-        for signal in theirs.inputs:
+        for signal in other.inputs(theirs):
             net = netlist.vname(signal) if other is part else "1'b0"
             connections.append(f".{port(other.name, signal)}({net})")
         for signal in theirs.outputs:
@@ -387,9 +399,9 @@ def wrapper(block, part, equations):
     for bus in block.buses:
         connections += [f".{bus.enable(driver)}(1'b1)" for driver in bus.drivers] + [f".{bus.name}()"]
     mine = equations[part.name]
-    names = [netlist.vname(n) for n in mine.inputs + mine.outputs]
+    names = [netlist.vname(n) for n in part.inputs(mine) + mine.outputs]
     lines = [f"module view_{part.name} ({', '.join(names)});"]
-    lines += [f"  input {netlist.vname(n)};" for n in mine.inputs]
+    lines += [f"  input {netlist.vname(n)};" for n in part.inputs(mine)]
     lines += [f"  output {netlist.vname(n)};" for n in mine.outputs]
     lines += [f"  {block.name} routed ({', '.join(connections)});", "endmodule"]
     return "\n".join(lines) + "\n"
@@ -398,7 +410,9 @@ def wrapper(block, part, equations):
 def simulate_parts(block, routed, workdir, vectors=None):
     """Run every input vector of every part through the routed netlist; return (part, checked, wrong).
 
-    Vectors, if given, maps a part's name to the only vectors that are run on it.
+    Vectors, if given, maps a part's name to the only vectors that are run on it. A testable part
+    runs each vector with its test input at 0 against its equations and at 1 against their
+    complement, and its counts hold both passes.
     """
     routed = pathlib.Path(routed)
     try:
@@ -413,12 +427,20 @@ def simulate_parts(block, routed, workdir, vectors=None):
         combined = folder / "netlist.v"
         combined.write_text(text + "\n" + wrapper(block, part, equations))
         try:
-            checked, wrong = simulate.run(equations[part.name], combined, folder, style=part.style,
-                                          module=f"view_{part.name}",
-                                          vectors=vectors[part.name] if vectors else None)
+            passes = simulate.run_passes(equations[part.name], combined, folder, style=part.style,
+                                         module=f"view_{part.name}",
+                                         vectors=vectors[part.name] if vectors else None,
+                                         test_input=netlist.TEST_INPUT if part.testable else None)
         except simulate.SimulationError as error:
             raise BlockError(f"{part.name}: {error}") from None
-        print(f"{part.name}: {checked} vectors, {wrong} mismatches")
+        checked, wrong = sum(c for c, _ in passes), sum(w for _, w in passes)
+        if part.testable:
+            (function, function_wrong), (complement, complement_wrong) = passes
+            print(f"{part.name}: {function} vectors at {netlist.TEST_INPUT} = 0 against the function, "
+                  f"{function_wrong} mismatches; {complement} at {netlist.TEST_INPUT} = 1 against its complement, "
+                  f"{complement_wrong} mismatches")
+        else:
+            print(f"{part.name}: {checked} vectors, {wrong} mismatches")
         results.append((part.name, checked, wrong))
     return results
 
@@ -437,8 +459,10 @@ def bus_bench(block, bus, equations, modules):
     top = netlist.fresh_name("bench", {block.name, golden, *modules})
     connections = []
     for part in block.parts:
-        for signal in equations[part.name].inputs:
-            net = f"vector[{n - 1 - order.index(signal)}]" if part.name in bus.drivers else "1'b0"
+        for signal in part.inputs(equations[part.name]):
+            # a testable driver computes the function with its test input at 0
+            driven = part.name in bus.drivers and signal in equations[part.name].inputs
+            net = f"vector[{n - 1 - order.index(signal)}]" if driven else "1'b0"
             connections.append(f".{port(part.name, signal)}({net})")
         connections += [f".{port(part.name, signal)}()" for signal in equations[part.name].outputs]
     for other in block.buses:
@@ -546,10 +570,12 @@ def check(block, routed, liberty, workdir, odb=None):
             listed = ", ".join(f"{number} x {master}" for master, number in sorted(counter.items()))
             print(f"{name or 'top'}: {listed}")
     faults = style_faults(block, counts, footprints(liberty))
-    for part, checked, wrong in simulate_parts(block, routed, workdir):
-        expected = 2 ** len(next(p for p in block.parts if p.name == part).read().inputs)
+    for name, checked, wrong in simulate_parts(block, routed, workdir):
+        part = next(p for p in block.parts if p.name == name)
+        # a testable part runs every vector twice, with its test input at 0 and at 1
+        expected = 2 ** len(part.inputs(part.read()))
         if checked != expected or wrong:
-            faults.append(f"{part}: {checked} of {expected} vectors checked, {wrong} mismatches")
+            faults.append(f"{name}: {checked} of {expected} vectors checked, {wrong} mismatches")
     faults += bus_faults(block, counts, simulate_buses(block, routed, workdir))
     if odb is not None:
         distance, row = tap_distance(odb)

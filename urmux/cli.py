@@ -1,4 +1,4 @@
-"""The urmux command: bdd and map"""
+"""The urmux command: bdd, map and faults"""
 
 import argparse
 import os
@@ -8,7 +8,7 @@ import shutil
 import sys
 import tempfile
 
-from urmux.bdd import eqn, netlist, robdd, sift, synthesis
+from urmux.bdd import eqn, faults, netlist, robdd, sift, synthesis
 
 
 # The reader and the BDD builder recurse once per nesting level and per variable.
@@ -107,11 +107,22 @@ def diagram_of(equations, order, budget=None, collapse=False, passes=None):
     return diagram, found
 
 
+def test_input_of(args, equations):
+    """The test input of a testable netlist, checked against the equations, or None."""
+    if not args.testable:
+        return None
+    name = netlist.TEST_INPUT if args.test_input is None else args.test_input
+    netlist.check_test_input(equations, name)
+    return name
+
+
 def bdd(args):
     node_bound(args.max_nodes)
     pass_bound(args.sift_passes)
     if args.sift_passes is not None and not sifts(args.order):
         raise eqn.EqnError("--sift-passes needs --order sift")
+    if args.test_input is not None and not args.testable:
+        raise eqn.EqnError("--test-input needs --testable")
     if args.module is not None:
         netlist.check_module(args.module)
     output = pathlib.Path(args.output)
@@ -146,12 +157,17 @@ def write_bdd(args, source, equations, output, report_path, work, synthesized):
     except robdd.NodeLimit as error:
         raise eqn.EqnError(f"{source}: {error}") from None
     module = args.module or netlist.module_name(source.stem)
-    verilog = netlist.generic(equations, diagram, module)
+    test_input = test_input_of(args, equations)
+    verilog, testable = netlist.generic(equations, diagram, module, test_input)
     summary = netlist.report(equations, diagram, source.name, order_from, found, passes)
+    flags = ""
+    if testable is not None:
+        summary += testable.report()
+        flags = " --testable" + (f" --test-input {test_input}" if args.test_input is not None else "")
     if synthesized:
         logs = report_path.parent / f"{report_path.stem}.synth"
         summary = synthesis.report(source, args.top, synthesized, logs.name) + summary
-    write_atomic([(output, f"{netlist.HEADER} from {source.name}; do not edit.\n" + verilog),
+    write_atomic([(output, f"{netlist.HEADER}{flags} from {source.name}; do not edit.\n" + verilog),
                   (report_path, summary)])
     if synthesized:
         # keep every tool's log beside the report
@@ -175,6 +191,15 @@ def map_command(args):
     write_atomic([(args.output, header + mapping.text)])
     print(mapping.summary(args.style))
     print(f"relative ordering of the reference: {netlist.PAPER_ORDERING}")
+    return 0
+
+
+def faults_command(args):
+    source, text = read_source(args.netlist)
+    circuit = faults.read(text, source)
+    print(f"simulating {len(faults.fault_list(circuit))} faults of {source.name}", file=sys.stderr)
+    result = faults.simulate(circuit)
+    print(faults.report(result, source.name), end="")
     return 0
 
 
@@ -202,6 +227,13 @@ def main(argv=None):
     one.add_argument("--max-nodes", metavar="N",
                      help=f"stop with status 2 once the diagrams have made more than N nodes, counting those that "
                           f"drop out of the reduced diagrams too (default: {MAX_NODES:,})")
+    one.add_argument("--testable", action="store_true",
+                     help=f"make the netlist testable: the 0-terminal becomes a test input and the 1-terminal its "
+                          f"complement through one inverter, so that the netlist computes the function while the "
+                          f"test input is 0 and its complement while it is 1")
+    one.add_argument("--test-input", metavar="NAME",
+                     help=f"name of the test input of --testable, a plain Verilog name that no signal or bus of "
+                          f"the equations has (default: {netlist.TEST_INPUT})")
     one.set_defaults(run=bdd)
     two = commands.add_parser("map", help="map a generic MUX2 netlist onto one cell style")
     two.add_argument("netlist")
@@ -215,6 +247,10 @@ def main(argv=None):
                      help="drive a select line of at least N MUX2 cells by the buffer, and one of at least 2N "
                           "by the stronger inverter with the children swapped (default: 0, none)")
     two.set_defaults(run=map_command)
+    three = commands.add_parser("faults", help="simulate every single stuck-at fault of a netlist that urmux bdd or "
+                                                "urmux map wrote, and list the faults that no vector detects")
+    three.add_argument("netlist")
+    three.set_defaults(run=faults_command)
     args = parser.parse_args(argv)
     limit = sys.getrecursionlimit()
     sys.setrecursionlimit(max(limit, RECURSION_LIMIT))

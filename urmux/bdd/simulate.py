@@ -54,42 +54,60 @@ def connections(signals, vector, declared):
     return found
 
 
-def testbench(eq, module, count=None, modules=(), declared=None):
+def testbench(eq, module, count=None, modules=(), declared=None, test_input=None):
     """A bench that compares the outputs with the equations on every input vector.
 
     With a count, the bench reads that many vectors from vectors.mem beside it instead. The bench
     and the reference module take names that none of the netlist's modules has. Declared maps each
-    bus port of the module to its range.
+    bus port of the module to its range. With a test input, the bench runs every vector with the
+    test input at 0 against the equations and then at 1 against their complement, and prints the
+    count of each pass.
     """
-    n = len(eq.inputs)
+    n, m = len(eq.inputs), len(eq.outputs)
     declared = declared or {}
     taken = {module, *modules}
     golden = fresh_name(f"reference_{module}", taken)
     top = fresh_name("bench", taken)
     dut = connections(eq.inputs, "vector", declared) + connections(eq.outputs, "got", declared)
+    if test_input is not None:
+        dut.append(f".{vname(test_input)}(test)")
+    passes = 2 if test_input is not None else 1
+    total = count or 2 ** n
     bench = [
         "`timescale 1ns/1ps",
         f"module {top};",
         f"  reg [{n - 1}:0] vector;",
-        f"  wire [{len(eq.outputs) - 1}:0] got, want;",
-        f"  integer mismatches, checked;",
+        "  reg test;",
+        f"  wire [{m - 1}:0] got, want;",
+        "  integer mismatches, checked, pass, pass_mismatches, pass_checked;",
         f"  {module} dut ({', '.join(dut)});",
         f"  {golden} golden ({', '.join(f'.{vname(p)}(vector[{n - 1 - i}])' for i, p in enumerate(eq.inputs))}, "
-        f"{', '.join(f'.{vname(p)}(want[{len(eq.outputs) - 1 - i}])' for i, p in enumerate(eq.outputs))});",
+        f"{', '.join(f'.{vname(p)}(want[{m - 1 - i}])' for i, p in enumerate(eq.outputs))});",
         *([f"  reg [{n - 1}:0] listed [0:{count - 1}];"] if count else []),
         "  initial begin",
         "    mismatches = 0;",
         "    checked = 0;",
         *(['    $readmemb("vectors.mem", listed);'] if count else []),
-        (f"    for (vector = listed[0]; checked < {count}; vector = listed[checked]) begin" if count else
-         f"    for (vector = 0; checked < {2 ** n}; vector = vector + 1) begin"),
-        f"      #{PERIOD_NS - 1};",
-        "      if (got !== want) begin",
-        "        mismatches = mismatches + 1;",
-        '        if (mismatches <= 10) $display("mismatch at %b: got %b, want %b", vector, got, want);',
+        f"    for (pass = 0; pass < {passes}; pass = pass + 1) begin",
+        "      test = pass;",
+        "      pass_mismatches = 0;",
+        "      pass_checked = 0;",
+        (f"      for (vector = listed[0]; pass_checked < {count}; vector = listed[pass_checked]) begin" if count else
+         f"      for (vector = 0; pass_checked < {total}; vector = vector + 1) begin"),
+        f"        #{PERIOD_NS - 1};",
+        f"        if (got !== (want ^ {{{m}{{test}}}})) begin",
+        "          pass_mismatches = pass_mismatches + 1;",
+        "          if (mismatches + pass_mismatches <= 10)",
+        '            $display("mismatch at %b with test input %0d: got %b, want %b", vector, test, got, '
+        f"want ^ {{{m}{{test}}}});",
+        "        end",
+        "        pass_checked = pass_checked + 1;",
+        "        #1;",
         "      end",
-        "      checked = checked + 1;",
-        "      #1;",
+        *(['      $display("test input %0d: checked %0d vectors, %0d mismatches", pass, pass_checked, '
+           'pass_mismatches);'] if test_input is not None else []),
+        "      mismatches = mismatches + pass_mismatches;",
+        "      checked = checked + pass_checked;",
         "    end",
         '    $display("checked %0d vectors, %0d mismatches", checked, mismatches);',
         "    $finish;",
@@ -121,11 +139,20 @@ def execute(files, workdir):
                           cwd=workdir)
 
 
-def run(eq, netlist, workdir, style=None, module=None, vectors=None):
+def run(eq, netlist, workdir, style=None, module=None, vectors=None, test_input=None):
     """Return (vectors checked, mismatches) of one netlist.
 
-    Vectors, if given, are dicts of input values, and only they are driven.
+    Vectors, if given, are dicts of input values, and only they are driven. With a test input,
+    every vector is checked twice, at 0 against the equations and at 1 against their complement,
+    and the counts are those of both passes together.
     """
+    passes = run_passes(eq, netlist, workdir, style, module, vectors, test_input)
+    return sum(checked for checked, _ in passes), sum(wrong for _, wrong in passes)
+
+
+def run_passes(eq, netlist, workdir, style=None, module=None, vectors=None, test_input=None):
+    """Return (vectors checked, mismatches) of each pass: one without a test input, and with one
+    the pass at 0 and the pass at 1."""
     text = pathlib.Path(netlist).read_text()
     module = module or re.search(r"^module (\w+)", text, re.M).group(1)
     modules = set(re.findall(r"^\s*module\s+([A-Za-z_][\w$]*)", text, re.M))
@@ -142,12 +169,20 @@ def run(eq, netlist, workdir, style=None, module=None, vectors=None):
             rows.append("".join(str(values[name]) for name in eq.inputs))
         (workdir / "vectors.mem").write_text("\n".join(rows) + "\n")
     declared = declared_buses(text, module)
-    (workdir / "bench.v").write_text(testbench(eq, module, len(vectors) if vectors else None, modules, declared))
+    (workdir / "bench.v").write_text(testbench(eq, module, len(vectors) if vectors else None, modules, declared,
+                                               test_input))
     result = execute([workdir / "bench.v", netlist, *models(style)], workdir)
-    match = re.search(r"checked (\d+) vectors, (\d+) mismatches", result.stdout)
+    match = re.search(r"^checked (\d+) vectors, (\d+) mismatches$", result.stdout, re.M)
     if result.returncode or not match:
         raise SimulationError(f"the simulation printed no result: {result.stdout[-400:]} {result.stderr[-400:]}")
-    return int(match.group(1)), int(match.group(2))
+    if test_input is None:
+        return [(int(match.group(1)), int(match.group(2)))]
+    found = {int(value): (int(checked), int(wrong)) for value, checked, wrong in
+             re.findall(r"^test input ([01]): checked (\d+) vectors, (\d+) mismatches$", result.stdout, re.M)}
+    if sorted(found) != [0, 1] or sum(c for c, _ in found.values()) != int(match.group(1)):
+        raise SimulationError(f"the simulation printed no result for each value of {test_input}: "
+                              f"{result.stdout[-400:]}")
+    return [found[0], found[1]]
 
 
 def declared_ports(text, module):
