@@ -17,7 +17,9 @@ TE_B is low and leaves Z floating while TE_B is high. The template is
 described in [doc/template.md](doc/template.md) and the cells in [doc/cells.md](doc/cells.md). Each
 cell has a one-page datasheet beside the kit cell of the same function and drive in `doc/cells/`.
 The command `urmux bdd` turns logic equations, or combinational Verilog through Yosys and ABC, into
-a netlist of MUX2 cells, one per node of a reduced ordered BDD that all outputs share, and `urmux map` maps it onto a cell style ([doc/bdd.md](doc/bdd.md)). Mapped
+a netlist of MUX2 cells, one per node of a reduced ordered BDD that all outputs share, and `urmux map` maps it onto a cell style ([doc/bdd.md](doc/bdd.md)).
+`urmux bdd --testable` adds a test input that makes the netlist testable for stuck-at faults, and
+`urmux faults` simulates every single stuck-at fault of a netlist ([doc/testability.md](doc/testability.md)). Mapped
 netlists are placed and routed by OpenROAD-flow-scripts on the platform in `flow/platform/`. The
 block `bdd_central` uses every central row cell and the block `bdd_demo` every row cell of the
 library, with three `urmux_ebufn_2` driving one shared output ([doc/blocks.md](doc/blocks.md)). A
@@ -99,7 +101,7 @@ through pyenv and otherwise on PATH, and you can name it with `PYTHON312=/path/t
 | `urmux/characterize/` | ngspice decks, measurements and Liberty writer; `kitref.py` characterises the kit cells of the datasheets the same way (`make kit-reference`), `midpoints.py` the between-point study (`make study-midpoints`) |
 | `urmux/verilog.py` | Verilog models from the typical Liberty |
 | `urmux/datasheet.py` | one-page datasheets from the committed views and the kit's Liberty (`make datasheets`) |
-| `urmux/bdd/`, `urmux/cli.py` | equation reader, ROBDD, MUX2 netlist writer, style mapper, Icarus harness |
+| `urmux/bdd/`, `urmux/cli.py` | equation reader, ROBDD, MUX2 netlist writer, style mapper, Icarus harness, stuck-at fault simulation and its coverage study |
 | `urmux/taps.py`, `flow/tapcell_probe.tcl` | tap placement probe in OpenROAD |
 | `flow/platform/` | ORFS platform `urmux` for the library ([doc/blocks.md](doc/blocks.md)) |
 | `flow/bdd_central/`, `urmux/block.py`, `flow/routed_taps.tcl` | the routed block `bdd_central`, its netlists and its checks after routing |
@@ -116,4 +118,4 @@ through pyenv and otherwise on PATH, and you can name it with `PYTHON312=/path/t
 | `benches/tap_supply.sp`, `benches/fill_supply.sp` | stated benches of the tap and fill cells |
 | `signoff/` | sign-off configurations (`urmux.toml` for the library, `central.toml` for the central stage, `study_cmos.toml`, `study_ptl.toml` and `study_tg.toml` for the study's points, `kitref.toml` for the kit reference), the locked limits copy and the pending list |
 | `tests/` | pytest tests, their inputs in `tests/cases/` and fault patches in `tests/faults/` |
-| `doc/` | template, cells, swing results, BDD tool, routed blocks, routability study, design review, CI times |
+| `doc/` | template, cells, swing results, BDD tool, testable netlists, routed blocks, routability study, design review, CI times |

@@ -13,9 +13,11 @@ urmux bdd sym7.eqn -o sym7.v --collapse                   # every output over th
 urmux bdd adder3.v --top adder3 -o adder3_bdd.v --module adder3_bdd   # combinational Verilog
 urmux map --style ptl build/bdd/adder.v -o adder_ptl.v   # onto urmux_mux2ptl_1
 urmux map --style cmos --simplify build/bdd/adder.v -o adder_cmos.v   # terminal-only nodes as inverters or wires
+urmux bdd f.eqn -o f_testable.v --testable                # the function while t is 0, its complement while t is 1
+urmux faults adder_ptl.v                                  # every single stuck-at fault of a netlist
 ```
 
-Both commands also run as `python -m urmux bdd` and `python -m urmux map`.
+The commands also run as `python -m urmux bdd`, `python -m urmux map` and `python -m urmux faults`.
 
 ## Input
 
@@ -294,6 +296,17 @@ The tests hold the driver counts for N from 1 to 5 and simulate every input vect
 An Efficient Physical Design of Fully-testable BDD-based Circuits reports in Table III (BCPL below
 CPL and EEPL, which are below the standard-cell MUX realisation). That ordering is printed for
 comparison only.
+
+## Testable netlists
+
+`urmux bdd --testable` replaces the 0-terminal of the diagram by a test input `t` (or the name that
+`--test-input` gives) and the 1-terminal by `!t`, driven by one inverter, so that the netlist
+computes the function while `t` is 0 and its complement while `t` is 1. A signal that another
+equation reads is restored by one MUX2 and one inverter, so that it keeps its value for its readers
+while `t` is 1. `urmux map` maps the generic inverter `urmux_bdd_inv` to the inverter of the style.
+`urmux faults NETLIST` simulates every single stuck-at fault of a netlist that `urmux bdd` or
+`urmux map` wrote and lists every fault that no vector detects. Both are described, with the
+coverage of every case here, in [testability.md](testability.md).
 
 ## Names
 

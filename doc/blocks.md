@@ -243,9 +243,11 @@ The core is 10 rows of 96 sites (46.08 by 46.20 um) in a die of 86.40 by 92.40 u
 
 `bdd_demo` is the block that the `routed` check of `signoff/urmux.toml` judges, and it uses every
 row cell of the library. It holds the four parts of `bdd_central`, mapped with the options of
-`urmux map` that give a block its drives, and a fifth part `f_tg`, the interleaved-order F in the
-transmission-gate style. Every node that drives an output is a stronger cell (`--strong-roots`),
-except in `f_tg`, because the transmission-gate style has no stronger cells yet. In the adders,
+`urmux map` that give a block its drives, a fifth part `f_tg`, the interleaved-order F in the
+transmission-gate style, and a sixth part `f_testable`, the interleaved-order F made testable
+(`testable = true`, which passes `--testable` to `urmux bdd`). Every node that drives an output is
+a stronger cell (`--strong-roots`), except in `f_tg`, because the transmission-gate style has no
+stronger cells yet, and in `f_testable`, which is kept as small as it can be. In the adders,
 `--buffer-selects 2` drives each a line, which selects four MUX2 cells, through `urmux_inv_4` with
 the children of its MUX2 cells swapped, and each carry line (and in the pass-transistor adder each
 b line), which selects two, through `urmux_buf_2`. `make demo` builds the library, maps the
@@ -259,13 +261,24 @@ and the GDS of every cell, and runs the checks of `make block-check` on the resu
 | `f_cmos` | `f3_interleaved.eqn` | `cmos`, `--strong-roots` | 5 `urmux_mux2_1`, 1 `urmux_mux2_2`, 2 tie cells |
 | `f_ptl` | `f3_interleaved.eqn` | `ptl`, `--strong-roots` | 5 `urmux_mux2ptl_1`, 1 `urmux_mux2ptl_2`, 2 tie cells |
 | `f_tg` | `f3_interleaved.eqn` | `tg` | 6 `urmux_mux2tg_1`, 2 tie cells |
+| `f_testable` | `f3_interleaved.eqn` | `cmos`, `--testable` in `urmux bdd` | 6 `urmux_mux2_1`, 1 `urmux_inv_1` |
 
-The core is 12 rows of 130 sites (62.40 by 55.44 um) in a die of 102.72 by 101.64 um. Port
+The testable part takes the extra input `f_testable_t`. Its 0-terminal is that input and its
+1-terminal the input's complement from `urmux_inv_1`, so it computes F while `f_testable_t` is 0 and
+!F while it is 1 ([testability.md](testability.md)). The block's Icarus run checks both, 64
+vectors each. The part computes the F of the three bus parts in their smallest mapping, with no
+stronger cell, and adds 7 cells and 8 ports, about 220 um2 with their port buffers. That would take
+the block from 82.1% to about 88% of the core, above the highest utilisation that routed clean in
+any style of the small netlist of the routability study (78.26% to 84.62%). The core therefore gained a thirteenth row, which keeps
+the utilisation near 82% by estimate. The block has not been routed with `f_testable` yet.
+
+The core is 13 rows of 130 sites (62.40 by 60.06 um) in a die of 102.72 by 106.26 um, and was 12
+rows (62.40 by 55.44 um in a die of 102.72 by 101.64 um) before `f_testable`. Port
 buffering is on, so the platform puts a `urmux_buf_2` on every port that does not already drive a
 single buffer. The six inputs whose only load is a select-line buffer keep it as their port
 buffer, and the repair step leaves the bus output `f_bus` unbuffered, because its drivers are
-three-state. The block therefore has 46 port buffers for its 53 ports. The core was not grown for
-`f_tg`.
+three-state. The block therefore had 46 port buffers for its 53 ports before `f_testable`, whose
+eight ports should each get one more. The core was not grown for `f_tg`.
 
 The three parts of F drive the shared output `f_bus` through three `urmux_ebufn_2` cells, which add
 the inputs `f_bus_te_b_f_cmos`, `f_bus_te_b_f_ptl` and `f_bus_te_b_f_tg` and the output `f_bus` to
@@ -287,7 +300,7 @@ The block has no clock and no timing constraint, so placement without timing los
 other buffering and repair step runs as in `bdd_central`.
 
 The figures below are those that `make block-check BLOCK=bdd_demo NUM_CORES=2` printed on this
-eight-core machine at commit a3a59bb, with the committed views of that commit, restricted to four
+eight-core machine at commit a3a59bb, before `f_testable` and the thirteenth row, with the committed views of that commit, restricted to four
 cores with `taskset` while other work shared the machine. Against the run at commit 519f263, before
 the bus, the block gained the three `urmux_ebufn_2`, three port buffers on the enables and its
 utilisation went from 79.4% to 82.1%.
