@@ -357,3 +357,34 @@ def test_a_testable_part_whose_test_port_clashes_is_refused(tmp_path):
     with pytest.raises(block.BlockError, match="the name p_t of the top would stand for the instance of the part p_t "
                                                "and for t of the part p"):
         block.top_verilog(clash)
+
+
+# Verilog cases: file, top, vectors of the source, and the test input where t is a port of the source
+VERILOG = {"adder3": ("adder3.v", "adder3", 128, "t"), "mux4": ("mux4.sv", "mux4", 64, "t"),
+           "bus_ranges": ("bus_ranges.v", "bus_ranges", 64, "tst")}
+
+
+@pytest.mark.parametrize("case", sorted(VERILOG))
+def test_a_testable_netlist_of_verilog_matches_its_source_both_ways(case, tmp_path):
+    file, top, vectors, test_input = VERILOG[case]
+    generic = tmp_path / f"{case}_bdd.v"
+    extra = ["--test-input", test_input] if test_input != netlist.TEST_INPUT else []
+    assert cli.main(["bdd", str(CASES / file), "--top", top, "-o", str(generic), "--module", f"{top}_bdd",
+                     "--testable", *extra]) == 0
+    netlists = [("generic", generic, None)] + [(style, mapped(generic, style, tmp_path), style) for style in BUILT_STYLES]
+    for label, path, style in netlists:
+        checked, wrong = simulate.run_source(CASES / file, top, path, tmp_path / label, style=style,
+                                             test_input=test_input)
+        print(f"{case} {label}: {checked} vectors with {test_input} at 0 and 1, {wrong} mismatches")
+        assert (checked, wrong) == (2 * vectors, 0)
+
+
+def test_the_source_bench_needs_the_test_input_it_is_given(tmp_path):
+    generic = tmp_path / "mux4_bdd.v"
+    assert cli.main(["bdd", str(CASES / "mux4.sv"), "--top", "mux4", "-o", str(generic), "--module", "mux4_bdd",
+                     "--testable"]) == 0
+    with pytest.raises(simulate.SimulationError, match="the netlist has no input q"):
+        simulate.run_source(CASES / "mux4.sv", "mux4", generic, tmp_path / "q", test_input="q")
+    # read as a plain netlist, the test input has no port of the source to join
+    with pytest.raises(simulate.SimulationError, match="iverilog failed"):
+        simulate.run_source(CASES / "mux4.sv", "mux4", generic, tmp_path / "plain")

@@ -198,11 +198,13 @@ def declared_ports(text, module):
     return ports
 
 
-def run_source(source, top, netlist, workdir, style=None, module=None):
+def run_source(source, top, netlist, workdir, style=None, module=None, test_input=None):
     """Return (vectors checked, mismatches) of one netlist against the Verilog source it came from.
 
     Icarus runs the source's module top beside the netlist on every input vector, each port joined
-    by name to the same bits of one vector."""
+    by name to the same bits of one vector. A test input of the netlist is a bit of the vector that
+    the source does not read, and the netlist must give the complement of the source's outputs
+    wherever it is 1."""
     text = pathlib.Path(netlist).read_text()
     module = module or re.search(r"^module (\w+)", text, re.M).group(1)
     source_text = pathlib.Path(source).read_text()
@@ -221,11 +223,17 @@ def run_source(source, top, netlist, workdir, style=None, module=None):
         position[direction] -= width
         connections[direction].append((name, f"{high}:{position[direction]}"))
 
+    test = next((bits for name, bits in connections["input"] if name == test_input), None)
+    if test_input is not None and test is None:
+        raise SimulationError(f"the netlist has no input {test_input}")
+
     def joined(outputs):
-        return ", ".join([f".{name}(vector[{bits}])" for name, bits in connections["input"]] +
+        inputs = [(name, bits) for name, bits in connections["input"] if outputs == "got" or name != test_input]
+        return ", ".join([f".{name}(vector[{bits}])" for name, bits in inputs] +
                          [f".{name}({outputs}[{bits}])" for name, bits in connections["output"]])
 
     bench = fresh_name("bench", modules)
+    expected = "want" if test is None else f"(want ^ {{{m}{{vector[{test.split(':')[0]}]}}}})"
     lines = [
         "`timescale 1ns/1ps",
         f"module {bench};",
@@ -238,9 +246,9 @@ def run_source(source, top, netlist, workdir, style=None, module=None):
         "    mismatches = 0;",
         f"    for (vector = 0; vector < {2 ** n}; vector = vector + 1) begin",
         f"      #{PERIOD_NS - 1};",
-        "      if (got !== want) begin",
+        f"      if (got !== {expected}) begin",
         "        mismatches = mismatches + 1;",
-        '        if (mismatches <= 10) $display("mismatch at %b: got %b, want %b", vector, got, want);',
+        f'        if (mismatches <= 10) $display("mismatch at %b: got %b, want %b", vector, got, {expected});',
         "      end",
         "      #1;",
         "    end",

@@ -58,9 +58,11 @@ The Icarus bench of a testable netlist runs every input vector twice, with `t` a
 equations and with `t` at 1 against their complement, and prints the count of each pass.
 `tests/test_testable.py` runs it on every case of `tests/cases/bdd/` that the tool reads and that
 has at most 16 inputs, on the generic netlist, on each of the four styles and on the `cmos`, `ptl`
-and `kit` mappings with `--simplify --strong-roots --buffer-selects 1`. A netlist without the
-restoring MUX2 passes at `t` = 0 and fails at `t` = 1, and so does a part of a block whose test
-input is held at 0.
+and `kit` mappings with `--simplify --strong-roots --buffer-selects 1`. The testable netlists of the
+Verilog cases (`adder3.v`, `mux4.sv` and `bus_ranges.v`, whose output bus `t` makes it take
+`--test-input tst`) run beside their source on every vector, with the test input a bit of the vector
+that the source does not read. A netlist without the restoring MUX2 passes at `t` = 0 and fails at
+`t` = 1, and so does a part of a block whose test input is held at 0.
 
 ## Fault simulation
 
