@@ -54,42 +54,60 @@ def connections(signals, vector, declared):
     return found
 
 
-def testbench(eq, module, count=None, modules=(), declared=None):
+def testbench(eq, module, count=None, modules=(), declared=None, test_input=None):
     """A bench that compares the outputs with the equations on every input vector.
 
     With a count, the bench reads that many vectors from vectors.mem beside it instead. The bench
     and the reference module take names that none of the netlist's modules has. Declared maps each
-    bus port of the module to its range.
+    bus port of the module to its range. With a test input, the bench runs every vector with the
+    test input at 0 against the equations and then at 1 against their complement, and prints the
+    count of each pass.
     """
-    n = len(eq.inputs)
+    n, m = len(eq.inputs), len(eq.outputs)
     declared = declared or {}
     taken = {module, *modules}
     golden = fresh_name(f"reference_{module}", taken)
     top = fresh_name("bench", taken)
     dut = connections(eq.inputs, "vector", declared) + connections(eq.outputs, "got", declared)
+    if test_input is not None:
+        dut.append(f".{vname(test_input)}(test)")
+    passes = 2 if test_input is not None else 1
+    total = count or 2 ** n
     bench = [
         "`timescale 1ns/1ps",
         f"module {top};",
         f"  reg [{n - 1}:0] vector;",
-        f"  wire [{len(eq.outputs) - 1}:0] got, want;",
-        f"  integer mismatches, checked;",
+        "  reg test;",
+        f"  wire [{m - 1}:0] got, want;",
+        "  integer mismatches, checked, pass, pass_mismatches, pass_checked;",
         f"  {module} dut ({', '.join(dut)});",
         f"  {golden} golden ({', '.join(f'.{vname(p)}(vector[{n - 1 - i}])' for i, p in enumerate(eq.inputs))}, "
-        f"{', '.join(f'.{vname(p)}(want[{len(eq.outputs) - 1 - i}])' for i, p in enumerate(eq.outputs))});",
+        f"{', '.join(f'.{vname(p)}(want[{m - 1 - i}])' for i, p in enumerate(eq.outputs))});",
         *([f"  reg [{n - 1}:0] listed [0:{count - 1}];"] if count else []),
         "  initial begin",
         "    mismatches = 0;",
         "    checked = 0;",
         *(['    $readmemb("vectors.mem", listed);'] if count else []),
-        (f"    for (vector = listed[0]; checked < {count}; vector = listed[checked]) begin" if count else
-         f"    for (vector = 0; checked < {2 ** n}; vector = vector + 1) begin"),
-        f"      #{PERIOD_NS - 1};",
-        "      if (got !== want) begin",
-        "        mismatches = mismatches + 1;",
-        '        if (mismatches <= 10) $display("mismatch at %b: got %b, want %b", vector, got, want);',
+        f"    for (pass = 0; pass < {passes}; pass = pass + 1) begin",
+        "      test = pass;",
+        "      pass_mismatches = 0;",
+        "      pass_checked = 0;",
+        (f"      for (vector = listed[0]; pass_checked < {count}; vector = listed[pass_checked]) begin" if count else
+         f"      for (vector = 0; pass_checked < {total}; vector = vector + 1) begin"),
+        f"        #{PERIOD_NS - 1};",
+        f"        if (got !== (want ^ {{{m}{{test}}}})) begin",
+        "          pass_mismatches = pass_mismatches + 1;",
+        "          if (mismatches + pass_mismatches <= 10)",
+        '            $display("mismatch at %b with test input %0d: got %b, want %b", vector, test, got, '
+        f"want ^ {{{m}{{test}}}});",
+        "        end",
+        "        pass_checked = pass_checked + 1;",
+        "        #1;",
         "      end",
-        "      checked = checked + 1;",
-        "      #1;",
+        *(['      $display("test input %0d: checked %0d vectors, %0d mismatches", pass, pass_checked, '
+           'pass_mismatches);'] if test_input is not None else []),
+        "      mismatches = mismatches + pass_mismatches;",
+        "      checked = checked + pass_checked;",
         "    end",
         '    $display("checked %0d vectors, %0d mismatches", checked, mismatches);',
         "    $finish;",
@@ -121,11 +139,20 @@ def execute(files, workdir):
                           cwd=workdir)
 
 
-def run(eq, netlist, workdir, style=None, module=None, vectors=None):
+def run(eq, netlist, workdir, style=None, module=None, vectors=None, test_input=None):
     """Return (vectors checked, mismatches) of one netlist.
 
-    Vectors, if given, are dicts of input values, and only they are driven.
+    Vectors, if given, are dicts of input values, and only they are driven. With a test input,
+    every vector is checked twice, at 0 against the equations and at 1 against their complement,
+    and the counts are those of both passes together.
     """
+    passes = run_passes(eq, netlist, workdir, style, module, vectors, test_input)
+    return sum(checked for checked, _ in passes), sum(wrong for _, wrong in passes)
+
+
+def run_passes(eq, netlist, workdir, style=None, module=None, vectors=None, test_input=None):
+    """Return (vectors checked, mismatches) of each pass: one without a test input, and with one
+    the pass at 0 and the pass at 1."""
     text = pathlib.Path(netlist).read_text()
     module = module or re.search(r"^module (\w+)", text, re.M).group(1)
     modules = set(re.findall(r"^\s*module\s+([A-Za-z_][\w$]*)", text, re.M))
@@ -142,12 +169,20 @@ def run(eq, netlist, workdir, style=None, module=None, vectors=None):
             rows.append("".join(str(values[name]) for name in eq.inputs))
         (workdir / "vectors.mem").write_text("\n".join(rows) + "\n")
     declared = declared_buses(text, module)
-    (workdir / "bench.v").write_text(testbench(eq, module, len(vectors) if vectors else None, modules, declared))
+    (workdir / "bench.v").write_text(testbench(eq, module, len(vectors) if vectors else None, modules, declared,
+                                               test_input))
     result = execute([workdir / "bench.v", netlist, *models(style)], workdir)
-    match = re.search(r"checked (\d+) vectors, (\d+) mismatches", result.stdout)
+    match = re.search(r"^checked (\d+) vectors, (\d+) mismatches$", result.stdout, re.M)
     if result.returncode or not match:
         raise SimulationError(f"the simulation printed no result: {result.stdout[-400:]} {result.stderr[-400:]}")
-    return int(match.group(1)), int(match.group(2))
+    if test_input is None:
+        return [(int(match.group(1)), int(match.group(2)))]
+    found = {int(value): (int(checked), int(wrong)) for value, checked, wrong in
+             re.findall(r"^test input ([01]): checked (\d+) vectors, (\d+) mismatches$", result.stdout, re.M)}
+    if sorted(found) != [0, 1] or sum(c for c, _ in found.values()) != int(match.group(1)):
+        raise SimulationError(f"the simulation printed no result for each value of {test_input}: "
+                              f"{result.stdout[-400:]}")
+    return [found[0], found[1]]
 
 
 def declared_ports(text, module):
@@ -163,11 +198,13 @@ def declared_ports(text, module):
     return ports
 
 
-def run_source(source, top, netlist, workdir, style=None, module=None):
+def run_source(source, top, netlist, workdir, style=None, module=None, test_input=None):
     """Return (vectors checked, mismatches) of one netlist against the Verilog source it came from.
 
     Icarus runs the source's module top beside the netlist on every input vector, each port joined
-    by name to the same bits of one vector."""
+    by name to the same bits of one vector. A test input of the netlist is a bit of the vector that
+    the source does not read, and the netlist must give the complement of the source's outputs
+    wherever it is 1."""
     text = pathlib.Path(netlist).read_text()
     module = module or re.search(r"^module (\w+)", text, re.M).group(1)
     source_text = pathlib.Path(source).read_text()
@@ -186,11 +223,17 @@ def run_source(source, top, netlist, workdir, style=None, module=None):
         position[direction] -= width
         connections[direction].append((name, f"{high}:{position[direction]}"))
 
+    test = next((bits for name, bits in connections["input"] if name == test_input), None)
+    if test_input is not None and test is None:
+        raise SimulationError(f"the netlist has no input {test_input}")
+
     def joined(outputs):
-        return ", ".join([f".{name}(vector[{bits}])" for name, bits in connections["input"]] +
+        inputs = [(name, bits) for name, bits in connections["input"] if outputs == "got" or name != test_input]
+        return ", ".join([f".{name}(vector[{bits}])" for name, bits in inputs] +
                          [f".{name}({outputs}[{bits}])" for name, bits in connections["output"]])
 
     bench = fresh_name("bench", modules)
+    expected = "want" if test is None else f"(want ^ {{{m}{{vector[{test.split(':')[0]}]}}}})"
     lines = [
         "`timescale 1ns/1ps",
         f"module {bench};",
@@ -203,9 +246,9 @@ def run_source(source, top, netlist, workdir, style=None, module=None):
         "    mismatches = 0;",
         f"    for (vector = 0; vector < {2 ** n}; vector = vector + 1) begin",
         f"      #{PERIOD_NS - 1};",
-        "      if (got !== want) begin",
+        f"      if (got !== {expected}) begin",
         "        mismatches = mismatches + 1;",
-        '        if (mismatches <= 10) $display("mismatch at %b: got %b, want %b", vector, got, want);',
+        f'        if (mismatches <= 10) $display("mismatch at %b: got %b, want %b", vector, got, {expected});',
         "      end",
         "      #1;",
         "    end",
