@@ -227,3 +227,18 @@ def test_a_garbled_netlist_is_refused_with_mux4(tmp_path, capsys):
     generic.write_text(generic.read_text().replace(".S(", ".Q(", 1))
     status = cli.main(["map", "--style", "ptl", "--mux4", str(generic), "-o", str(tmp_path / "o.v")])
     assert status == 2 and "not a line that urmux bdd writes" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("case", ["adder4", "f3_blocked"])
+def test_a_testable_netlist_with_mux4_inverts_at_t(case, tmp_path, capsys):
+    # the restoring MUX2 of the read signals stay MUX2; t = 0 gives the function, t = 1 its complement
+    equations = read(case)
+    generic = tmp_path / f"{case}.v"
+    assert cli.main(["bdd", str(CASES / f"{case}.eqn"), "-o", str(generic), "--testable"]) == 0
+    for style in MUX4_STYLES:
+        path = mapped(generic, style, tmp_path, "--mux4")
+        assert sum(cell == netlist.STYLES[style]["mux4"][0] for cell, _, _ in cells(path)) > 0
+        passes = simulate.run_passes(equations, path, tmp_path / path.stem, style=style,
+                                     test_input=netlist.TEST_INPUT)
+        print(case, style, passes)
+        assert passes == [(2 ** len(equations.inputs), 0)] * 2
