@@ -27,9 +27,11 @@ def sta_case():
 def test_reads_every_delay_of_the_deck():
     spice = spice_case()
     print(f"read {len(spice)} delays")
-    assert len(spice) == 36
-    assert spice[("ptl2", "fall", 1)] == pytest.approx(43.2247)
-    assert spice[("ptl4", "rise", "path")] == pytest.approx(804.13)
+    assert len(spice) == 44
+    assert spice[("ptl2", "fall", 1)] == pytest.approx(43.216)
+    assert spice[("ptl4", "rise", "path")] == pytest.approx(804.182)
+    # the dual-rail chain: each stage inverts, so its arcs alternate the edge
+    assert spice[("cpl2", "fall", 3)] == pytest.approx(197.452)
 
 
 def test_missing_and_failed_measures_fail():
@@ -41,13 +43,13 @@ def test_missing_and_failed_measures_fail():
     with pytest.raises(chain.ChainError, match="twice"):
         chain.read_spice(text + "ptl2_fall_arc1_ps = 43.1\n")
     with pytest.raises(chain.ChainError, match="not a delay"):
-        chain.read_spice(text.replace("ptl2_fall_arc1_ps = 43.2247", "ptl2_fall_arc1_ps = -43.2247"))
+        chain.read_spice(text.replace("ptl2_fall_arc1_ps = 43.216", "ptl2_fall_arc1_ps = -43.216"))
 
 
 def test_reads_the_sta_reports():
     sta = sta_case()
-    # arc 2 of ptl2 falling is 0.51157 - 0.07718 ns in the report
-    assert sta[("ptl2", "fall", 2)] == pytest.approx(434.4, abs=0.1)
+    # arc 2 of ptl2 falling is 0.51170 - 0.07722 ns in the report
+    assert sta[("ptl2", "fall", 2)] == pytest.approx(434.5, abs=0.1)
     assert sta[("ptl4", "fall", "path")] == pytest.approx(sum(sta[("ptl4", "fall", k)] for k in range(1, 6)), abs=0.02)
 
 
@@ -74,7 +76,7 @@ def test_figures_just_past_each_limit():
     print(f"path {path_error:.4f} %, arc {arc_error:.4f} %")
     assert path_error == pytest.approx(-5.01, abs=1e-9)
     assert arc_error == pytest.approx(15.01, abs=1e-9)
-    assert len(rows) == 36
+    assert len(rows) == 44
     assert chain.figure_lines(path_error, arc_error) == ["chain_path_error = -5.010", "chain_arc_error = 15.010"]
 
 
@@ -155,18 +157,19 @@ def crossing(time, values, level, rising, after):
     raise AssertionError(f"no crossing of {level} V after {after} s")
 
 
-def test_ptl2_delays_by_a_second_reading(tmp_path):
+def test_ptl2_and_cpl2_delays_by_a_second_reading(tmp_path):
     for tool in ("ngspice", "signoff"):
         if shutil.which(tool) is None:
             pytest.fail(f"{tool} is not on PATH")
-    cells = ("urmux_inv_1", "urmux_mux2ptl_1", "urmux_mux2_1", "urmux_mux2tg_1")
+    cells = ("urmux_inv_1", "urmux_mux2ptl_1", "urmux_mux2_1", "urmux_mux2tg_1", "urmux_mux2cpl_1")
     print("extracting the chain cells")
     subprocess.run(["signoff", "extract", "signoff/urmux.toml", *cells], cwd=ROOT, check=True, capture_output=True)
 
-    # run the deck at tt and keep the waveforms of ptl2
+    # run the deck at tt and keep the waveforms of ptl2 and cpl2
     pdk = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2"
     bench = (ROOT / "benches/chain.sp").read_text().splitlines()
-    body, found = re.subn(r"^tran .*$", lambda m: m.group(0) + "\nwrdata wave.txt v(ptl2_0) v(ptl2_1) v(ptl2_2) v(ptl2_3)",
+    body, found = re.subn(r"^tran .*$", lambda m: m.group(0) + "\nwrdata wave.txt " + " ".join(
+                              f"v({chain}_{k})" for chain in ("ptl2", "cpl2") for k in range(4)),
                           "\n".join(bench[1:]), flags=re.M)
     assert found == 1, "the bench has no tran line"
     header = [bench[0], f".lib {pdk / 'libs.tech/ngspice/models/cornerMOSlv.lib'} mos_tt", ".temp 25",
@@ -178,16 +181,34 @@ def test_ptl2_delays_by_a_second_reading(tmp_path):
     result = subprocess.run(["ngspice", "-b", "bench.sp"], cwd=tmp_path, env=env, capture_output=True, text=True)
     printed = chain.read_spice(result.stdout)
 
-    # read each ptl2 arc again from the waveforms, both edges
+    # read each arc again from the waveforms, both edges; every net of ptl2 after the inverter moves
+    # the same way, and those of cpl2 alternate
     data = numpy.loadtxt(tmp_path / "wave.txt")
-    time, nets = data[:, 0], [data[:, 2 * k + 1] for k in range(4)]
+    time = data[:, 0]
     half = VDD / 2
-    for edge, after, input_rises in (("fall", 0.5e-9, True), ("rise", 20.5e-9, False)):
-        times = [crossing(time, nets[0], half, input_rises, after)]
-        times += [crossing(time, nets[k], half, edge == "rise", after) for k in (1, 2, 3)]
-        for stage in (1, 2, 3):
-            second = (times[stage] - times[stage - 1]) * 1e12
-            print(f"ptl2 {edge} arc {stage}: deck {printed[('ptl2', edge, stage)]:.3f} ps, waveform {second:.3f} ps")
-            assert printed[("ptl2", edge, stage)] == pytest.approx(second, rel=0.01, abs=0.5)
-        path = (times[3] - times[0]) * 1e12
-        assert printed[("ptl2", edge, "path")] == pytest.approx(path, rel=0.01, abs=0.5)
+    for number, chain_name in enumerate(("ptl2", "cpl2")):
+        nets = [data[:, 2 * (4 * number + k) + 1] for k in range(4)]
+        for edge, after in (("fall", 0.5e-9), ("rise", 20.5e-9)):
+            rising = [net == "rise" for net in chain.net_edges(chain_name, edge)]
+            times = [crossing(time, nets[k], half, rising[k], after) for k in range(4)]
+            for stage in (1, 2, 3):
+                second = (times[stage] - times[stage - 1]) * 1e12
+                deck = printed[(chain_name, edge, stage)]
+                print(f"{chain_name} {edge} arc {stage}: deck {deck:.3f} ps, waveform {second:.3f} ps")
+                assert deck == pytest.approx(second, rel=0.01, abs=0.5)
+            path = (times[3] - times[0]) * 1e12
+            assert printed[(chain_name, edge, "path")] == pytest.approx(path, rel=0.01, abs=0.5)
+
+
+def test_the_edges_of_each_net_in_both_kinds_of_chain():
+    # a MUX2 passes its edge on; each dual-rail stage inverts it
+    assert chain.net_edges("ptl2", "fall") == ["rise", "fall", "fall", "fall"]
+    assert chain.net_edges("cpl2", "fall") == ["rise", "fall", "rise", "fall"]
+    assert chain.net_edges("cpl2", "rise") == ["fall", "rise", "fall", "rise"]
+    text = chain.verilog()
+    # the complement rail has its own input, inverter and output, and the chain alternates the rails
+    assert "urmux_inv_1 cpl2_u1n (.A(in_cpl2_n), .Y(cpl2_1n));" in text
+    assert (".A(cpl2_1), .A_N(cpl2_1n), .B(1'b0), .B_N(1'b1), .S(1'b0), .S_N(1'b1), .Y(cpl2_2n), .Y_N(cpl2_2)"
+            in text)
+    assert ".A(cpl2_2n), .A_N(cpl2_2), .B(1'b0), .B_N(1'b1), .S(1'b0), .S_N(1'b1), .Y(out_cpl2), .Y_N(out_cpl2_n)" \
+        in text

@@ -8,17 +8,51 @@ import re
 import subprocess
 import sys
 import tomllib
+from dataclasses import dataclass
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-# cells after the driving inverter, as in benches/chain.sp
+
+
+@dataclass(frozen=True)
+class Stage:
+    """One cell of a chain: the pin that the chain enters and the one it leaves by, and whether
+    the stage inverts."""
+    cell: str
+    pin_in: str = "A"
+    pin_out: str = "Y"
+    inverts: bool = False
+
+
+INV = Stage("urmux_inv_1", inverts=True)
+DUAL_RAIL = "urmux_mux2cpl_1"
+# the dual-rail MUX2 passes A to Y_N and A_N to Y, each inverted; its chain alternates the two
+CPL_TRUE = Stage(DUAL_RAIL, "A", "Y_N", True)
+CPL_COMPLEMENT = Stage(DUAL_RAIL, "A_N", "Y", True)
+# the cells of each chain, the driving inverter first, as in benches/chain.sp
 CHAINS = {
-    "ptl2": ("urmux_inv_1",) + ("urmux_mux2ptl_1",) * 2,
-    "ptl4": ("urmux_inv_1",) + ("urmux_mux2ptl_1",) * 4,
-    "cmos2": ("urmux_inv_1",) + ("urmux_mux2_1",) * 2,
-    "tg2": ("urmux_inv_1",) + ("urmux_mux2tg_1",) * 2,
+    "ptl2": (INV,) + (Stage("urmux_mux2ptl_1"),) * 2,
+    "ptl4": (INV,) + (Stage("urmux_mux2ptl_1"),) * 4,
+    "cmos2": (INV,) + (Stage("urmux_mux2_1"),) * 2,
+    "tg2": (INV,) + (Stage("urmux_mux2tg_1"),) * 2,
+    "cpl2": (INV, CPL_TRUE, CPL_COMPLEMENT),
 }
-# the edge of every net after the inverter; the chain input moves the other way
+# the edge of the driving inverter's output, which names the chain's edge; the chain input moves
+# the other way, and every inverting stage after the first turns the edge again
 EDGES = ("fall", "rise")
+
+
+def net_edges(chain, edge):
+    """The edge of every net of a chain from its input (net 0) to its last net."""
+    other = {"fall": "rise", "rise": "fall"}
+    edges = [other[edge], edge]
+    for stage in CHAINS[chain][1:]:
+        edges.append(other[edges[-1]] if stage.inverts else edges[-1])
+    return edges
+
+
+def dual(chain):
+    """Whether the chain carries both rails: a complement net beside every net after the input."""
+    return any(stage.cell == DUAL_RAIL for stage in CHAINS[chain])
 INPUT_SLEW_NS = 0.1
 LOAD_PF = 0.01
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -110,20 +144,43 @@ def liberty_conditions(path):
     return found["nom_voltage"], found["nom_temperature"]
 
 
+def connections(stage, net_in, net_out, complement_in=None, complement_out=None):
+    """The pins of one stage: B and S low for a MUX2, and for the dual-rail MUX2 B, S low and B_N,
+    S_N high, with the other rail on the partner pins."""
+    if stage.cell == "urmux_inv_1":
+        return f".A({net_in}), .Y({net_out})"
+    if stage.cell != DUAL_RAIL:
+        return f".A({net_in}), .B(1'b0), .S(1'b0), .Y({net_out})"
+    partner = {"A": "A_N", "A_N": "A", "Y": "Y_N", "Y_N": "Y"}
+    pins = {stage.pin_in: net_in, partner[stage.pin_in]: complement_in,
+            stage.pin_out: net_out, partner[stage.pin_out]: complement_out}
+    return (f".A({pins['A']}), .A_N({pins['A_N']}), .B(1'b0), .B_N(1'b1), .S(1'b0), .S_N(1'b1), "
+            f".Y({pins['Y']}), .Y_N({pins['Y_N']})")
+
+
 def verilog():
-    """The chains as one netlist, each from its own input port to its own output port."""
-    ports = [p for chain in CHAINS for p in (f"in_{chain}", f"out_{chain}")]
-    lines = [f"module chains ({', '.join(ports)});"]
-    lines.append(f"  input {', '.join(f'in_{c}' for c in CHAINS)};")
-    lines.append(f"  output {', '.join(f'out_{c}' for c in CHAINS)};")
+    """The chains as one netlist, each from its own input port to its own output port. A
+    dual-rail chain also has a complement input and output, each net a complement beside it."""
+    ins = [p for c in CHAINS for p in ([f"in_{c}"] + ([f"in_{c}_n"] if dual(c) else []))]
+    outs = [p for c in CHAINS for p in ([f"out_{c}"] + ([f"out_{c}_n"] if dual(c) else []))]
+    lines = [f"module chains ({', '.join(ins + outs)});"]
+    lines.append(f"  input {', '.join(ins)};")
+    lines.append(f"  output {', '.join(outs)};")
     for chain, cells in CHAINS.items():
         nets = [f"in_{chain}"] + [f"{chain}_{k}" for k in range(1, len(cells))] + [f"out_{chain}"]
-        lines.append(f"  wire {', '.join(nets[1:-1])};")
-        for stage, cell in enumerate(cells, 1):
-            pins = f".A({nets[stage - 1]}), .Y({nets[stage]})"
-            if cell != "urmux_inv_1":
-                pins = f".A({nets[stage - 1]}), .B(1'b0), .S(1'b0), .Y({nets[stage]})"
-            lines.append(f"  {cell} {chain}_u{stage} ({pins});")
+        wires = nets[1:-1]
+        complements = [f"in_{chain}_n"] + [f"{chain}_{k}n" for k in range(1, len(cells))] + [f"out_{chain}_n"]
+        if dual(chain):
+            wires += complements[1:-1]
+        lines.append(f"  wire {', '.join(wires)};")
+        for number, stage in enumerate(cells, 1):
+            pins = connections(stage, nets[number - 1], nets[number],
+                               complements[number - 1], complements[number])
+            lines.append(f"  {stage.cell} {chain}_u{number} ({pins});")
+            if dual(chain) and stage.cell == "urmux_inv_1":
+                # the complement rail's own inverter, as a primary input of a dual-rail netlist has
+                pins = connections(stage, complements[number - 1], complements[number])
+                lines.append(f"  {stage.cell} {chain}_u{number}n ({pins});")
     lines.append("endmodule")
     return "\n".join(lines) + "\n"
 
@@ -158,12 +215,12 @@ def read_sta(text):
                 match = STA_LINE.match(line)
                 if match:
                     times[match.group(4)] = (float(match.group(2)), match.group(3))
-            first = "^" if edge == "fall" else "v"
-            mark = "v" if edge == "fall" else "^"
+            marks = ["^" if net == "rise" else "v" for net in net_edges(chain, edge)]
             arrival = 0.0
             for stage in range(1, len(cells) + 1):
-                pin_in, pin_out = f"{chain}_u{stage}/A", f"{chain}_u{stage}/Y"
-                for pin, expected in ((pin_in, first if stage == 1 else mark), (pin_out, mark)):
+                cell = cells[stage - 1]
+                pin_in, pin_out = f"{chain}_u{stage}/{cell.pin_in}", f"{chain}_u{stage}/{cell.pin_out}"
+                for pin, expected in ((pin_in, marks[stage - 1]), (pin_out, marks[stage])):
                     if pin not in times:
                         raise ChainError(f"STA report for {chain} {edge} has no pin {pin}")
                     if times[pin][1] != expected:
@@ -238,7 +295,7 @@ def table(rows, picks=None):
         head, rule = head + " Liberty |", rule + "---|"
     lines = [head, rule]
     for (chain, edge, stage), spice, sta, error in rows:
-        cell = "path" if stage == "path" else CHAINS[chain][stage - 1]
+        cell = "path" if stage == "path" else CHAINS[chain][stage - 1].cell
         arc = "path" if stage == "path" else str(stage)
         line = f"| {chain} | {edge} | {arc} | {cell} | {spice:.1f} | {sta:.1f} | {error:+.2f} |"
         if picks is not None:

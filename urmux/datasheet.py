@@ -42,7 +42,15 @@ KIT = {
     "urmux_fill_2": ("sg13g2_fill_2", {}),
     "urmux_fill_4": ("sg13g2_fill_4", {}),
     "urmux_ebufn_2": ("sg13g2_ebufn_2", {"A": "A", "TE_B": "TE_B", "Z": "Z", "Z (driver off)": "Z (driver off)"}),
+    # The kit needs one MUX2 per rail: X = S ? A1 : A0 for Y and another for Y_N. Each of our pins
+    # stands for the kit pin whose rise is the same event: A_N and B_N fall as A and B rise, so
+    # Y's arcs from A_N match A0, and Y_N, which falls as X rises, matches the second cell's X fed
+    # with the complements. A leading ! inverts the pin's level in a when condition.
+    "urmux_mux2cpl_1": ("sg13g2_mux2_1", {"A": "!A0", "A_N": "!A0", "B": "!A1", "B_N": "!A1", "S": "S",
+                                          "S_N": "!S", "Y": "X", "Y_N": "X"}),
 }
+# the kit cells that one of ours stands for, where more than one
+KIT_COUNT = {"urmux_mux2cpl_1": 2}
 CIRCUIT = {
     "mux2": "static CMOS complex gate (AOI22) with an internal select inverter and an output inverter",
     "mux2ptl": "NMOS pass pair onto X (gates S and an internal nS), restorer I1 with keeper MK, "
@@ -55,6 +63,9 @@ CIRCUIT = {
     "fill": "rails, NWell and pSD only, no devices",
     "ebufn": "an inverter makes TE from TE_B and another A_B from A, and a PMOS pair (gates A_B and TE_B) "
              "over an NMOS pair (gates A_B and TE) drives Z, which floats while TE_B is high",
+    "mux2cpl": "four NMOS pass devices put S ? B : A on X and S ? B_N : A_N on X_N, a cross-coupled PMOS pair "
+               "pulls the higher of the two to VDD, and two inverters drive Y = !X_N and Y_N = !X; no select "
+               "inverter, and its inputs are legal only in complementary pairs",
 }
 # how the disable arcs were timed, for the pages of cells that have them
 DISABLE_METHOD = ("The disable delay runs from TE_B crossing half VDD to Z moving 10% of VDD from the rail it "
@@ -203,18 +214,25 @@ def energies(cell):
 
 
 def literals(when, pins=None):
-    """The pin levels of a when condition, in either spelling, with our pins renamed by pins."""
+    """The pin levels of a when condition, in either spelling, with our pins renamed by pins; a
+    name that pins gives with a leading ! takes the other level."""
     found = set()
     for term in re.findall(r"!?\s*[A-Za-z_]\w*", when or ""):
         name = term.lstrip("!").strip()
-        found.add(((pins or {}).get(name, name), not term.startswith("!")))
+        renamed = (pins or {}).get(name, name)
+        found.add((renamed.lstrip("!"), (not term.startswith("!")) != renamed.startswith("!")))
     return frozenset(found)
+
+
+def kit_pin(pins, name):
+    """The kit's name of one of our pins, without the ! of an inverted one."""
+    return pins.get(name, "").lstrip("!")
 
 
 def matching(ours, theirs, pins):
     """The entry of theirs that stands for one of ours: the same pins, kind and condition."""
     for entry in theirs:
-        if (entry["from"], entry["to"]) == (pins.get(ours["from"]), pins.get(ours["to"])) and \
+        if (entry["from"], entry["to"]) == (kit_pin(pins, ours["from"]), kit_pin(pins, ours["to"])) and \
                 entry.get("type", "") == ours.get("type", "") and \
                 literals(entry["when"]) == literals(ours["when"], pins):
             return entry
@@ -240,10 +258,19 @@ def circuit_text(name):
     return text
 
 
+def kit_cells(name, kit_name):
+    """The kit cells that one of ours stands for, as the page's first table names them."""
+    if not kit_name:
+        return "none"
+    count = KIT_COUNT.get(name, 1)
+    return f"`{kit_name}`" if count == 1 else f"{count} x `{kit_name}`, one per rail"
+
+
 def page(name, libs, kit_libs, ref_libs, lef_text, cdl_path):
     """The datasheet of one cell as Markdown."""
     ours = [(corner, cell_group(lib, name)) for corner, lib in libs]
     kit_name, kit_pins = KIT.get(name, (None, {}))
+    count = KIT_COUNT.get(name, 1)
     kit = dict((corner, cell_group(lib, kit_name)) for corner, lib in kit_libs) if kit_name else {}
     ref = dict((corner, cell_group(lib, kit_name)) for corner, lib in ref_libs) if kit_name in KIT_CELLS else {}
     width, height = lef_size(lef_text, name)
@@ -256,13 +283,20 @@ def page(name, libs, kit_libs, ref_libs, lef_text, cdl_path):
         f"# {name}", "",
         f"{function or 'No logic function'}. {circuit_text(name)[:1].upper()}{circuit_text(name)[1:]}.", "",
         "| | Urmux | Kit |", "|---|---|---|",
-        f"| Cell | `{name}` | {f'`{kit_name}`' if kit_name else 'none'} |",
+        f"| Cell | `{name}` | {kit_cells(name, kit_name)} |",
         f"| Size (um) | {width:.2f} x {height:.2f}, {round(width / SITE_WIDTH)} sites | |",
-        f"| Area (um2) | {fmt(number(first, 'area'), 4)} | {fmt(number(some_kit, 'area'), 4) if some_kit else ''} |",
+        f"| Area (um2) | {fmt(number(first, 'area'), 4)} | "
+        f"{fmt(count * number(some_kit, 'area'), 4) if some_kit else ''} |",
         f"| Footprint | {first['attrs'].get('cell_footprint', '')} | "
         f"{some_kit['attrs'].get('cell_footprint', '') if some_kit else ''} |",
         f"| Transistors | {len(devices(cdl_path, name))} | |", "",
     ]
+    if count > 1:
+        lines += [f"The kit needs {count} `{kit_name}` for this cell, one per rail, so its area, leakage and energy below "
+                  f"are those of {count} cells, all of which switch on every edge of a pair. Its pin capacitances, "
+                  "delays and slews are those of one cell, "
+                  "the one whose input or output moves the same way as ours: a complement pin of ours stands for "
+                  "the kit pin that rises as it falls, and a condition on it for the other level.", ""]
     kit_corners = [corner for corner, _ in ours if corner in kit or corner in ref]
 
     # pin capacitance
@@ -280,10 +314,10 @@ def page(name, libs, kit_libs, ref_libs, lef_text, cdl_path):
         for pin in pins[ours[0][0]]:
             row = [pin] + [pair(*pins[c][pin], 2) for c, _ in ours]
             if kit_pins:
-                kit_pin = kit_pins.get(pin, "")
-                row += [kit_pin] + [pair(*ref_caps[c][kit_pin], 2) if kit_pin in ref_caps[c] else ""
-                                    for c in kit_corners if c in ref]
-                row += [pair(*kit_caps[c][kit_pin], 2) if kit_pin in kit_caps[c] else ""
+                theirs = kit_pin(kit_pins, pin)
+                row += [theirs] + [pair(*ref_caps[c][theirs], 2) if theirs in ref_caps[c] else ""
+                                   for c in kit_corners if c in ref]
+                row += [pair(*kit_caps[c][theirs], 2) if theirs in kit_caps[c] else ""
                         for c in kit_corners if c in kit]
             lines.append("| " + " | ".join(row) + " |")
         lines.append("")
@@ -333,7 +367,7 @@ def page(name, libs, kit_libs, ref_libs, lef_text, cdl_path):
                 row = [corner, entry["from"], entry["to"], entry["when"], pair(entry["rise"], entry["fall"], 2)]
                 if kit_pins:
                     for theirs in (matching(entry, ref_energy, kit_pins), matching(entry, kit_energy, kit_pins)):
-                        row.append(pair(theirs["rise"], theirs["fall"], 2) if theirs else "")
+                        row.append(pair(count * theirs["rise"], count * theirs["fall"], 2) if theirs else "")
                 lines.append("| " + " | ".join(row) + " |")
         lines += ["", "The energy is the Liberty internal energy of one output edge, drawn from the supply less the "
                   "load's share and the leakage; the load's own C·V² of a rising edge comes on top.", ""]
@@ -348,9 +382,9 @@ def page(name, libs, kit_libs, ref_libs, lef_text, cdl_path):
             span = f"{fmt(spread[0], 1)} to {fmt(spread[1], 1)}" if spread else ""
             row = [corner, fmt(total, 1), span]
             if ref:
-                row.append(fmt(leakage(ref[corner])[0], 1) if corner in ref else "")
+                row.append(fmt(count * leakage(ref[corner])[0], 1) if corner in ref else "")
             if kit:
-                row.append(fmt(leakage(kit[corner])[0], 1) if corner in kit else "")
+                row.append(fmt(count * leakage(kit[corner])[0], 1) if corner in kit else "")
             lines.append("| " + " | ".join(row) + " |")
         lines.append("")
     groups = {}

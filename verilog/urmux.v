@@ -160,3 +160,32 @@ module urmux_ebufn_2 (A, TE_B, Z);
   endspecify
 endmodule
 `endcelldefine
+
+`celldefine
+module urmux_mux2cpl_1 (A, A_N, B, B_N, S, S_N, Y, Y_N);
+  input A;
+  input A_N;
+  input B;
+  input B_N;
+  input S;
+  input S_N;
+  output Y;
+  output Y_N;
+  assign Y = ~((S & B_N) | (S_N & A_N));
+  assign Y_N = ~((S & B) | (S_N & A));
+  specify
+    (A_N => Y) = (0.1766, 0.2123);
+    (B_N => Y) = (0.1761, 0.2114);
+    if (A_N == 1'b1 && B_N == 1'b0) (S => Y) = (0.1776, 0.2246);
+    if (A_N == 1'b1 && B_N == 1'b0) (S_N => Y) = (0.1776, 0.2246);
+    if (A_N == 1'b0 && B_N == 1'b1) (S => Y) = (0.1775, 0.2246);
+    if (A_N == 1'b0 && B_N == 1'b1) (S_N => Y) = (0.1775, 0.2246);
+    (A => Y_N) = (0.1773, 0.2120);
+    (B => Y_N) = (0.1769, 0.2111);
+    if (A == 1'b1 && B == 1'b0) (S => Y_N) = (0.1783, 0.2249);
+    if (A == 1'b1 && B == 1'b0) (S_N => Y_N) = (0.1783, 0.2249);
+    if (A == 1'b0 && B == 1'b1) (S => Y_N) = (0.1781, 0.2249);
+    if (A == 1'b0 && B == 1'b1) (S_N => Y_N) = (0.1781, 0.2249);
+  endspecify
+endmodule
+`endcelldefine

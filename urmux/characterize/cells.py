@@ -13,6 +13,9 @@ class Arc:
     when: str = ""
     sides: tuple = ({},)
     timing: str = "combinational"
+    # the key of an arc whose tables are this one's: the same event, timed from the other pin of a
+    # legal pair, which crosses half VDD at the same moment
+    same_as: str = ""
 
     @property
     def key(self):
@@ -36,6 +39,9 @@ class CellSpec:
     logic: bool = True
     verilog: dict = field(default_factory=dict)
     three_state: dict = field(default_factory=dict)
+    # each input of a legal pair with its partner, both ways: the pair's levels differ on legal
+    # inputs and the two switch together
+    pairs: dict = field(default_factory=dict)
 
 
 # A passes when S is low and B when S is high; the unselected input is free, so each data arc has
@@ -54,6 +60,30 @@ EBUFN_ARCS = (
     Arc("TE_B", "Z", "negative_unate", "", ({"A": 1}, {"A": 0}), "three_state_enable"),
     Arc("TE_B", "Z", "positive_unate", "", ({"A": 0}, {"A": 1}), "three_state_disable"),
 )
+
+# The dual-rail MUX2: X = S ? B : A and X_N = S ? B_N : A_N on pass devices, Y = !X_N and
+# Y_N = !X. Each output reads the select pair and one rail of each data pair; every side state is
+# legal, so it names both pins of each pair that stands still.
+CPL_PAIRS = {"A": "A_N", "A_N": "A", "B": "B_N", "B_N": "B", "S": "S_N", "S_N": "S"}
+
+
+def cpl_arcs():
+    arcs = []
+    for output, a, b in (("Y", "A_N", "B_N"), ("Y_N", "A", "B")):
+        for pin, select in ((a, 0), (b, 1)):
+            other = b if pin == a else a
+            sides = tuple({"S": select, "S_N": 1 - select, other: level, CPL_PAIRS[other]: 1 - level}
+                          for level in (0, 1))
+            arcs.append(Arc(pin, output, "negative_unate", "", sides))
+        # with a high and b low, the output follows S, and against S_N; with a low and b high the other way
+        for when, side, rising_with_s in ((f"{a}&!{b}", {a: 1, b: 0}, True), (f"!{a}&{b}", {a: 0, b: 1}, False)):
+            side = dict(side, **{CPL_PAIRS[a]: 1 - side[a], CPL_PAIRS[b]: 1 - side[b]})
+            # S_N falls as S rises, so its arc is the same event: the output edge and each table match
+            first = Arc("S", output, "positive_unate" if rising_with_s else "negative_unate", when, (side,))
+            arcs += [first, Arc("S_N", output, "negative_unate" if rising_with_s else "positive_unate", when, (side,),
+                                same_as=first.key)]
+    return tuple(arcs)
+
 
 CELLS = {
     "urmux_inv_1": CellSpec("urmux_inv_1", ("A",), {"Y": "!A"}, "urmux_inv",
@@ -80,6 +110,10 @@ CELLS = {
                                MUX_ARCS, verilog={"Y": "S ? B : A"}),
     "urmux_ebufn_2": CellSpec("urmux_ebufn_2", ("A", "TE_B"), {"Z": "A"}, "urmux_ebufn", EBUFN_ARCS,
                               verilog={"Z": "A"}, three_state={"Z": "TE_B"}),
+    "urmux_mux2cpl_1": CellSpec("urmux_mux2cpl_1", ("A", "A_N", "B", "B_N", "S", "S_N"),
+                                {"Y": "!((S&B_N)|(S_N&A_N))", "Y_N": "!((S&B)|(S_N&A))"}, "urmux_mux2cpl",
+                                cpl_arcs(), verilog={"Y": "~((S & B_N) | (S_N & A_N))", "Y_N": "~((S & B) | (S_N & A))"},
+                                pairs=CPL_PAIRS),
 }
 
 

@@ -85,6 +85,11 @@ def slowest(results, edge):
     return best
 
 
+def legal(cell, state):
+    """Whether a state sets the two pins of every legal pair that it names to different levels."""
+    return all(state[pin] != state[other] for pin, other in cell.pairs.items() if pin in state and other in state)
+
+
 class Job:
     def __init__(self, name, deck, folder, read, cost=0):
         self.name, self.deck, self.folder, self.read, self.cost = name, deck, folder, read, cost
@@ -168,8 +173,12 @@ class Corner:
                     jobs.append(Job(self.key(name, "side", arc.key, k), deck, self.base / name / f"side_{arc.key}_{k}",
                                     table_reader(arc, points, self.vdd), point_cost(points, self.devices[name])))
             for pin in cell.inputs:
-                others = [p for p in cell.inputs if p != pin]
-                sides = [dict(zip(others, levels)) for levels in itertools.product((0, 1), repeat=len(others))]
+                # the pin's partner in a legal pair moves with it; the other pins take every legal state
+                partner = spice.partner_of(cell, pin)
+                others = [p for p in cell.inputs if p not in (pin, partner)]
+                sides = [side for side in (dict(zip(others, levels))
+                                           for levels in itertools.product((0, 1), repeat=len(others)))
+                         if legal(cell, side)]
                 self.cap_job(jobs, name, pin, sides)
             for output, enable in cell.three_state.items():
                 data = [p for p in cell.inputs if p != enable]
@@ -202,6 +211,8 @@ class Corner:
             if self.key(name, "leak") in first:
                 self.results[name]["leakage"] = list(zip(self.results[name]["vectors"], first[self.key(name, "leak")]))
             for arc in cell.arcs:
+                if arc.same_as:
+                    continue
                 if arc.three_state:
                     self.chosen[(name, arc.key)] = {"cell_rise": arc.sides[0], "cell_fall": arc.sides[1]}
                     for rising, side in ((True, arc.sides[0]), (False, arc.sides[1])):
@@ -265,6 +276,10 @@ class Corner:
                     out[kind] = self.grids[name].table(points, kind)
             out["sides"] = {edge: picks[edge] for edge in picks}
             self.results[name]["tables"][key] = out
+        for name in self.names:
+            for arc in self.specs[name].arcs:
+                if arc.same_as:
+                    self.results[name]["tables"][arc.key] = self.results[name]["tables"][arc.same_as]
         return self.results
 
 

@@ -47,10 +47,10 @@ def instance(ports, name):
     return "xdut " + " ".join(port.lower() for port in ports) + f" {name}"
 
 
-def sources(inputs, levels, vdd, moving=None):
+def sources(inputs, levels, vdd, moving=None, partner=None):
     lines = []
     for pin in inputs:
-        if pin == moving:
+        if pin in (moving, partner):
             continue
         lines.append(f"v{pin.lower()} {pin.lower()} 0 {vdd if levels[pin] else 0}")
     return lines
@@ -91,14 +91,27 @@ def tran(stop_ns, slew_ns, reference=False):
     return f"tran {step / 2:g}e-12 {stop_ns}e-9 0 {step:g}e-12"
 
 
+def partner_of(cell, pin):
+    """The pin whose level is the complement of this one's on legal inputs, or None."""
+    return dict(getattr(cell, "pairs", {})).get(pin)
+
+
+def complement_pulse(name, partner, vdd):
+    """The source of a pin's partner, which moves with the pin, from VDD to 0 where the pin rises."""
+    return [f"v{name} {partner.lower()} 0 pulse({vdd} 0 {START_NS}n 0.1n 0.1n 10n 100n)"] if partner else []
+
+
 def table_deck(title, corner, netlist, ports, cell, arc, side, points, reference=False):
-    """One process for a list of (slew, load) points of one arc and side state, in a loop."""
+    """One process for a list of (slew, load) points of one arc and side state, in a loop. The
+    moving pin's partner in a legal pair moves with it, the other way."""
     vdd = corner["vdd"]
     pin, out = arc.pin.lower(), arc.output.lower()
+    partner = partner_of(cell, arc.pin)
     rises_with_input = arc.sense == "positive_unate"
     lines = [header(title, corner, netlist)]
-    lines += sources(cell.inputs, side, vdd, moving=arc.pin)
+    lines += sources(cell.inputs, side, vdd, moving=arc.pin, partner=partner)
     lines.append(f"vin {pin} 0 pulse(0 {vdd} {START_NS}n 0.1n 0.1n 10n 100n)")
+    lines += complement_pulse("inn", partner, vdd)
     lines.append(instance(ports, cell.name))
     lines.append(f"cload {out} 0 1f")
     lines += control(reference)
@@ -108,6 +121,8 @@ def table_deck(title, corner, netlist, ports, cell, arc, side, points, reference
     for index, (slew, load) in enumerate(points):
         ramp, first, second, stop = windows(slew, load)
         width = round(second - first - ramp, 6)
+        if partner:
+            lines.append(f"alter @vinn[pulse] = [ {vdd} 0 {first}e-9 {ramp}e-9 {ramp}e-9 {width}e-9 {2 * stop}e-9 ]")
         lines += [
             f"alter @vin[pulse] = [ 0 {vdd} {first}e-9 {ramp}e-9 {ramp}e-9 {width}e-9 {2 * stop}e-9 ]",
             f"alter cload {load}e-12",
@@ -325,13 +340,17 @@ def run(deck, folder, extra=None):
 
 def capacitance_deck(title, corner, netlist, ports, cell, pin, sides, slew=0.0966, load=0.001):
     """Charge that a pin's driver delivers on a rising and a falling ramp, in each side state of
-    the other inputs, all in one process. A three-state output is driven so with its driver off."""
+    the other inputs, all in one process. A three-state output is driven so with its driver off.
+    The pin's partner in a legal pair moves with it, the other way, from a source of its own."""
     vdd = corner["vdd"]
     ramp, first, second, stop = windows(slew, load)
     width = round(second - first - ramp, 6)
+    partner = partner_of(cell, pin)
     lines = [header(title, corner, netlist)]
-    lines += sources(cell.inputs, sides[0], vdd, moving=pin)
+    lines += sources(cell.inputs, sides[0], vdd, moving=pin, partner=partner)
     lines.append(f"vin {pin.lower()} 0 pulse(0 {vdd} {first}n {ramp}n {ramp}n {width}n {2 * stop}n)")
+    if partner:
+        lines.append(f"vinn {partner.lower()} 0 pulse({vdd} 0 {first}n {ramp}n {ramp}n {width}n {2 * stop}n)")
     lines.append(instance(ports, cell.name))
     for output in cell.outputs:
         if output != pin:
@@ -368,9 +387,10 @@ def parse_charges(text, vdd, count):
 
 
 def leakage_deck(title, corner, netlist, ports, cell):
-    """Supply current in every input state, each from an operating point."""
+    """Supply current in every legal input state, each from an operating point."""
     vdd = corner["vdd"]
-    vectors = list(_states(cell.inputs))
+    vectors = [state for state in _states(cell.inputs)
+               if all(state[pin] != state[other] for pin, other in dict(getattr(cell, "pairs", {})).items())]
     lines = [header(title, corner, netlist)]
     lines += sources(cell.inputs, vectors[0] if vectors else {}, vdd)
     lines.append(instance(ports, cell.name))
