@@ -227,3 +227,44 @@ def test_a_sample_of_points_agrees_with_a_quarter_step_reference(tmp_path):
         misses = [miss for cell in found for miss in cell]
     print("\n".join(misses))
     assert misses == []
+
+
+def test_every_side_state_of_the_dual_rail_mux_is_legal_and_moves_its_output():
+    cell = CELLS["urmux_mux2cpl_1"]
+    for arc in cell.arcs:
+        partner = cell.pairs[arc.pin]
+        for side in arc.sides:
+            assert set(side) | {arc.pin, partner} == set(cell.inputs), arc.key
+            assert run.legal(cell, side), (arc.key, side)
+            low = evaluate(cell.outputs[arc.output], {**side, arc.pin: 0, partner: 1})
+            high = evaluate(cell.outputs[arc.output], {**side, arc.pin: 1, partner: 0})
+            # the output follows the pin for a positive arc and opposes it for a negative one
+            assert (low, high) == ((0, 1) if arc.sense == "positive_unate" else (1, 0)), (arc.key, side)
+            if arc.when:
+                assert evaluate(arc.when, side) == 1, (arc.key, side)
+        if arc.same_as:
+            first = next(a for a in cell.arcs if a.key == arc.same_as)
+            # the same event from the other pin of the pair: the same condition and the other sense
+            assert (first.pin, first.when, first.output, first.sides) == (partner, arc.when, arc.output, arc.sides)
+            assert first.sense != arc.sense
+
+
+def test_a_pair_moves_together_in_every_deck_and_leaks_in_legal_states_only():
+    cell = CELLS["urmux_mux2cpl_1"]
+    corner = {"name": "tt", "process": "tt", "vdd": 1.2, "temp": 25}
+    ports = ["A", "A_N", "B", "B_N", "S", "S_N", "Y", "Y_N", "VDD", "VSS"]
+    arc = cell.arcs[0]
+    deck = spice.table_deck("t", corner, "n.spice", ports, cell, arc, arc.sides[0], [(0.0966, 0.0234)])
+    # A_N rises from 0 while A falls from VDD over the same ramp; no other source drives either
+    assert "vin a_n 0 pulse(0 1.2" in deck and "vinn a 0 pulse(1.2 0" in deck
+    assert re.search(r"alter @vinn\[pulse\] = \[ 1.2 0 (\S+) (\S+) ", deck).groups() == \
+        re.search(r"alter @vin\[pulse\] = \[ 0 1.2 (\S+) (\S+) ", deck).groups()
+    assert not re.search(r"^va |^va_n ", deck, re.M)
+    deck = spice.capacitance_deck("c", corner, "n.spice", ports, cell, "S", [{"A": 0, "A_N": 1, "B": 1, "B_N": 0}])
+    assert "vinn s_n 0 pulse(1.2 0" in deck
+    deck, vectors = spice.leakage_deck("l", corner, "n.spice", ports, cell)
+    assert len(vectors) == 8 and all(run.legal(cell, state) for state in vectors)
+    # a cell without pairs keeps every state
+    assert len(spice.leakage_deck("l", corner, "n.spice", ["A", "B", "S", "Y", "VDD", "VSS"],
+                                  CELLS["urmux_mux2_1"])[1]) == 8
+    assert not run.legal(cell, {"A": 1, "A_N": 1})

@@ -177,3 +177,19 @@ def test_whole_lef_writes_every_page(tmp_path):
     print(f"whole LEF: status {result.returncode}, {len(pages)} pages")
     assert result.returncode == 0 and pages == sorted(f"{name}.md" for name in library.CELLS)
     assert all((out / page).stat().st_size > 0 for page in pages)
+
+
+def test_a_complement_pin_stands_for_the_other_level_of_the_kit_pin():
+    pins = datasheet.KIT["urmux_mux2cpl_1"][1]
+    # A_N high and B_N low is A low and B high: the kit's !A0&A1, in either spelling
+    assert datasheet.literals("A_N&!B_N", pins) == datasheet.literals("!A0&A1")
+    assert datasheet.literals("!A_N&B_N", pins) == datasheet.literals("A0&!A1")
+    assert datasheet.literals("A&!B", pins) == datasheet.literals("!A0&A1")
+    kit = [{"from": "S", "to": "X", "type": "combinational", "when": "A0&!A1", "name": "negative"},
+           {"from": "S", "to": "X", "type": "combinational", "when": "!A0&A1", "name": "positive"}]
+    for order in (kit, kit[::-1]):
+        ours = {"from": "S_N", "to": "Y", "type": "combinational", "when": "A_N&!B_N"}
+        assert datasheet.matching(ours, order, pins)["name"] == "positive"
+        ours = {"from": "S", "to": "Y_N", "type": "combinational", "when": "!A&B"}
+        assert datasheet.matching(ours, order, pins)["name"] == "negative"
+    assert datasheet.kit_pin(pins, "A_N") == "A0" and datasheet.kit_pin(pins, "Y_N") == "X"

@@ -663,8 +663,10 @@ A_N) & (B ^ B_N) & (S ^ S_N)"` on the cell, so that the sign-off drives the cell
 only. A netlist that wires a true rail where a complement belongs leaves X and X_N at the same level,
 and then Y equals Y_N.
 
-The cell is drawn but not characterised yet, so it has no Liberty, Verilog model or datasheet, and
-the bench `cpl_swing` and the chain `cpl2` are not written (see `signoff/pending`).
+The cell is characterised, has its datasheet (`doc/cells/urmux_mux2cpl_1.md`), its own bench
+`cpl_swing` and the chain `cpl2` (section Timing and benches of the dual-rail MUX2 below). It is not
+yet placed in a routed block, because `urmux map --style cpl` is not built (`plan:bdd:style_cpl` in
+`signoff/pending`).
 
 ### Sizing of the dual-rail MUX2
 
@@ -743,6 +745,70 @@ threshold. With mismatch, `python -m urmux.cpl_sizing --samples 30 --sampled ss_
 The worst restore of the 30 samples at ss_cold is 2.69 ns under the 3.0 ns limit. The sign-off's
 own bench will measure the extracted cell with its wiring, which these schematic runs lack.
 
+### Timing and benches of the dual-rail MUX2
+
+The characteriser drives each legal pair from two sources that switch together, one rising as the
+other falls, as the sign-off's `legal` condition has them switch: a table of A_N to Y ramps A_N and
+A at once, and every side state sets both pins of each other pair. Each output reads the select
+pair and one rail of each data pair, so Y has arcs from A_N, B_N, S and S_N and Y_N from A, B, S and
+S_N. S rising and S_N falling are one event, so the arc from S_N takes the tables of the arc from
+S with the same condition, whose rising and falling outputs are the same edges (the sign-off's
+`arcs` check simulates both). Pin capacitance is taken with the partner moving too, and leakage in
+the 8 legal states only.
+
+| Output | Arc | Side states tried | Liberty condition |
+|---|---|---|---|
+| Y | A_N to Y, negative unate | S low (S_N high), B low or high (B_N the other) | |
+| Y | B_N to Y, negative unate | S high (S_N low), A low or high (A_N the other) | |
+| Y | S to Y, positive unate; S_N to Y, negative unate | A low, B high (A_N high, B_N low) | `A_N&!B_N` |
+| Y | S to Y, negative unate; S_N to Y, positive unate | A high, B low (A_N low, B_N high) | `!A_N&B_N` |
+| Y_N | A to Y_N, B to Y_N, S and S_N to Y_N | the same, with the other rail of each data pair | `A&!B`, `!A&B` |
+
+`signoff run signoff/urmux.toml --only logic,liberty,arcs,rebuilt,lef -j 4` on the views of commit
+5f0ee2b passed every item, 1148 arcs items among them, with the note that logic ran with the
+configured `legal`. The datasheet sets the cell beside two `sg13g2_mux2_1`, one per rail, whose
+area, leakage and energy it doubles. At tt, 0.0966 ns and 23.4 fF from the committed views of that
+commit:
+
+| Figure | `urmux_mux2cpl_1` | two `sg13g2_mux2_1`, same method | two `sg13g2_mux2_1`, their Liberty |
+|---|---|---|---|
+| Area (um2) | 24.394 | 36.288 | 36.288 |
+| A_N to Y (A0 to X), rise / fall (ns) | 0.177 / 0.212 | 0.173 / 0.191 | 0.183 / 0.204 |
+| S to Y, `A_N&!B_N` (`!A0&A1`), rise / fall (ns) | 0.178 / 0.225 | 0.170 / 0.188 | 0.183 / 0.205 |
+| Capacitance of A, rise / fall (fF) | 3.30 / 7.11 | 3.12 / 3.12 (A0, one cell) | 2.82 / 2.74 |
+| Capacitance of S (fF) | 1.72 | 5.23 (one cell) | 5.10 |
+| Leakage (pW) | 117.2 | 372.0 | 492.7 |
+
+The cell has two thirds of the kit pair's area and a third of its leakage, and its delays are
+within 11% of one kit MUX2's, the falling output the slower because the output inverters
+(0.60/0.88 um) are narrower than `urmux_inv_1`'s. A data pin's fall capacitance is twice its rise
+capacitance: as A falls, A_N rises beside it and X_N pulls the PMOS of X off, so A's driver also
+discharges X through MA. The select pins drive gates only. Characterising the cell alone took
+115 s on two workers for its three corners (`python -m urmux.characterize --cells
+urmux_mux2cpl_1 --workers 2`, commit 5f0ee2b), against the plan's 30 s a cell: it has twelve arcs
+against a MUX2's four, and sharing the S_N tables saved 12 of 42 table runs. That miss is listed
+in the CI times.
+
+`benches/cpl_swing.sp` drives the six inputs from `urmux_inv_1` cells, each pair together, through
+the steps of `ptl_swing` with 10 fF on Y and on Y_N, and prints the least high and greatest low
+level of X, X_N, Y and Y_N as a share of VDD and the restore time of each rail, from the selected
+input (A or B for X, B_N or A_N for X_N) crossing half VDD to the rail reaching 0.95 VDD. Its rows
+in `signoff/urmux.toml` hold at every corner without mismatch and with 30 mismatch samples at
+ss_cold, under the limits of the pass-transistor rows (at least 0.95 VDD high, at most 0.05 VDD
+low, at most 3.0 ns). `signoff sim signoff/urmux.toml cpl_swing --corner C` at commit 5f0ee2b gave:
+
+| Corner | Least high, X, X_N, Y, Y_N (of VDD) | Greatest low, any (of VDD) | X restore (ns) | X_N restore (ns) |
+|---|---|---|---|---|
+| tt | 1.000 | 1.3e-07 | 0.195 | 0.195 |
+| ss | 1.000 | 1.2e-06 | 0.313 | 0.313 |
+| ss_cold | 1.000 | 8.9e-09 | 0.305 | 0.304 |
+| sf_cold | 1.000 | 4.6e-08 | 0.228 | 0.228 |
+| ss_cold, worst of 30 samples | 1.000 | 1.1e-08 | 0.320 | 0.325 |
+
+The cross-coupled pair takes both rails to the supplies, so the levels have no margin to lose, and
+the restore time is a tenth of the limit. The chain `cpl2` and its miss are in section Timing in a
+chain.
+
 ### Layout of the dual-rail MUX2
 
 The cell is eleven sites wide (5.28 um, 24.394 um2). The four pass devices are stacked on two gate
@@ -817,6 +883,7 @@ in a loop. The arcs and their side states are these.
 | every MUX2 | B to Y, positive unate | S high, A low or high | |
 | every MUX2 | S to Y, positive unate | A low, B high | `!A&B` |
 | every MUX2 | S to Y, negative unate | A high, B low | `A&!B` |
+| `urmux_mux2cpl_1` | twelve arcs to Y and Y_N, each pair switching together | section Timing and benches of the dual-rail MUX2 | |
 
 Where two side states are possible, both are run at the four corners of the grid, and the one
 whose delays add up longer is used for the whole table, separately for the rising and the falling
@@ -907,6 +974,30 @@ chains miss the arc row at every corner and the path row at tt only, and both ro
 worst arc is the inverter's fall into A, whose Liberty capacitance is charge that mostly flows
 after A's 50% point, and the circuit cannot bring it within 15% at any size that keeps the restore
 margin.
+
+The dual-rail chain `cpl2` drives A and A_N of an `urmux_mux2cpl_1` from two `urmux_inv_1`
+whose inputs switch together, one rising as the other falls, and joins the second cell's A_N to
+the first cell's Y_N and its A to the first cell's Y, so the path alternates the rails (A to Y_N,
+then A_N to Y) and every stage inverts. Both outputs of the last cell carry 10 fF, and in OpenSTA
+the complement rail has its own input and output ports. `signoff sim signoff/urmux.toml chain` at
+each corner at commit 5f0ee2b gave for `cpl2`:
+
+| Corner | Falling path (%) | Rising path (%) | Inverter into A, fall (%) | Second stage, falling output (%) |
+|---|---|---|---|---|
+| tt | -17.32 | -0.74 | +49.75 | -30.79 |
+| ss | -19.16 | -0.81 | +48.82 | -32.18 |
+| ss_cold | -22.41 | -1.83 | +37.14 | -35.60 |
+| sf_cold, slower slow file per arc | -4.05 | +20.95 | +50.39 | -18.40 |
+
+STA is 17% to 22% fast on the falling path at tt, ss and ss_cold, so `cpl2` now sets both chain
+rows (`chain_path_error` at -22.41% at ss_cold). The second stage's Y falls when X_N rises, which
+the pass device MAN starts from A_N and the PMOS MPXN finishes once X has fallen. X falls from A,
+the first stage's Y, and that rail falls late, through the first stage's own slow rise of X_N. The
+Liberty function reads only A_N for Y, as the circuit's logic does, so STA times the stage from A_N
+alone, where the characteriser moved A and A_N together. No arc from A to Y can be written that
+fits Y's function, so the miss stays open in `signoff/pending` with its figures. The inverter's
+fall into A is 37% to 50% slow in STA for the reason the pass-transistor chains are: A's fall
+capacitance (7.1 fF at tt) is charge that flows mostly after A's 50% point.
 
 The transmission-gate chain `tg2`, two `urmux_mux2tg_1` after the inverter, was run by
 `signoff sim signoff/urmux.toml chain` at each corner on the tree of commit 4da46b7. Its largest
