@@ -87,8 +87,20 @@ views: all kit-reference
 	mkdir -p doc/cells
 	cp $(DATASHEETS) doc/cells/
 
+# pytest runs as two processes, one per core: the BDD tool's tests, and the cells' tests, which
+# alone call signoff extract and so share build/extracted within one process. Each has its own
+# temporary folder; the BDD half prints its output when the cells' half ends.
+TESTS_BDD := $(wildcard tests/test_bdd.py tests/test_faults.py tests/test_testable.py tests/test_mux4.py \
+	tests/test_route.py tests/test_block.py tests/test_study.py tests/test_pending.py)
+TESTS_CELLS := $(filter-out $(TESTS_BDD),$(wildcard tests/test_*.py))
+
 test: all
-	@began=$$SECONDS; $(PYTHON) -m pytest -q tests; status=$$?; echo "pytest took $$((SECONDS - began)) s"; exit $$status
+	@began=$$SECONDS; mkdir -p build/pytest; \
+	$(PYTHON) -m pytest -q -p no:cacheprovider --basetemp=build/pytest/bdd $(TESTS_BDD) > build/pytest/bdd.out 2>&1 & \
+	bdd=$$!; $(PYTHON) -m pytest -q -p no:cacheprovider --basetemp=build/pytest/cells $(TESTS_CELLS); cells=$$?; \
+	wait $$bdd; status=$$?; echo "BDD tests:"; cat build/pytest/bdd.out; \
+	echo "pytest took $$((SECONDS - began)) s (cells: exit $$cells, BDD: exit $$status)"; \
+	test $$cells -eq 0 -a $$status -eq 0
 
 pinaccess: gds
 	$(PYTHON) -m urmux.pinaccess --pending signoff/pending $(CELLS)
