@@ -17,7 +17,7 @@ export UV_PYTHON_DOWNLOADS := never
 
 .PHONY: all tools venv gds lef liberty verilog datasheets views check test pinaccess restorer signoff pending clean \
 	block-netlists block block-check demo central central-pinaccess library-check study-routability study-ci \
-	route kit-reference signoff-kitref study-midpoints
+	route kit-reference signoff-kitref study-midpoints sweep-views signoff-sweep
 
 all: gds lef liberty verilog datasheets
 
@@ -100,6 +100,20 @@ signoff: all demo
 
 signoff-kitref: kit-reference
 	@began=$$SECONDS; signoff run signoff/kitref.toml; status=$$?; echo "signoff run kitref took $$((SECONDS - began)) s"; exit $$status
+
+# generator sweep: the variants of urmux/sweep.py with their LEF and schematics, beside the tap that
+# signoff/sweep.toml takes from the library
+SWEEP_STAMP := build/sweep/.drawn
+
+sweep-views: $(SWEEP_STAMP)
+
+$(SWEEP_STAMP): $(SOURCES) urmux/variant.py urmux/sweep.py urmux/lef.py urmux/pinaccess.py $(wildcard cells/templates/*.cdl) | $(PYTHON)
+	rm -rf build/sweep
+	$(PYTHON) -m urmux.sweep --out build/sweep
+	touch $@
+
+signoff-sweep: sweep-views build/gds/urmux_tap.gds
+	@began=$$SECONDS; signoff run signoff/sweep.toml; status=$$?; echo "signoff run sweep took $$((SECONDS - began)) s"; exit $$status
 
 # routed block: netlists from block.toml, ORFS on flow/platform, then the routed checks. The
 # central block bdd_central is the default; make demo routes bdd_demo, which uses every row cell.
@@ -193,7 +207,7 @@ study-ci: all
 check: central
 	@$(MAKE) --no-print-directory library-check
 
-library-check: pinaccess study-ci test restorer signoff signoff-kitref
+library-check: pinaccess study-ci test restorer signoff signoff-kitref signoff-sweep
 
 clean:
 	rm -rf build

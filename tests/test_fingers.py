@@ -108,7 +108,7 @@ def test_shape_listing_sees_a_moved_contact():
     assert shapes_text(drawing) != before
 
 
-@pytest.mark.parametrize("fingers, sites", [(1, 10), (2, 11), (3, 12), (4, 13)])
+@pytest.mark.parametrize("fingers, sites", [(1, 10), (2, 11), (3, 13), (4, 14)])
 def test_ptl_mux2_fingers_and_sites(fingers, sites):
     drawing = draw("mux2ptl", {"fingers": fingers})
     print(f"pass-transistor MUX2, {fingers} output fingers: {t.sites_of(drawing.width)} sites, "
@@ -125,10 +125,11 @@ def test_ptl_pins_stay_on_their_tracks_with_more_fingers():
 
 
 def test_ptl_slide_just_past_its_limit_takes_a_site():
-    # I1's PMOS lengthens the restorer strip by twice its half length; two fingers slide 30 nm
-    print("I1 PMOS 0.34 um keeps eleven sites, 0.36 um needs twelve")
-    fits = draw("mux2ptl", {"fingers": 2, "restorer": {"lp": 0.34}})
-    over = draw("mux2ptl", {"fingers": 2, "restorer": {"lp": 0.36}})
+    # I1's PMOS lengthens the restorer strip by twice its half length, rounded up to the 5 nm
+    # grid; two fingers slide 30 nm, and at most 55 nm
+    print("I1 PMOS 0.28 um keeps eleven sites (slide 50 nm), 0.285 um needs twelve (60 nm)")
+    fits = draw("mux2ptl", {"fingers": 2, "restorer": {"lp": 0.28}})
+    over = draw("mux2ptl", {"fingers": 2, "restorer": {"lp": 0.285}})
     assert t.sites_of(fits.width) == 11
     assert t.sites_of(over.width) == 12
     # the keeper's diffusion keeps 0.21 um to the select inverter's PMOS, which ends at 1.125 um
@@ -172,7 +173,7 @@ def test_tg_pass_width_just_past_its_limit():
 def test_tg_output_nmos_just_past_the_shared_contact():
     print("output NMOS 0.790 um shares a source contact with the first inverter, 0.785 um can't")
     draw("mux2tg", {"wn_out": 0.79})
-    with pytest.raises(t.TemplateError, match="too narrow to share a source contact"):
+    with pytest.raises(t.TemplateError, match="wn_out = 0.785 um is under 0.790 um: the output NMOS shares"):
         draw("mux2tg", {"wn_out": 0.785})
 
 
@@ -193,8 +194,8 @@ def test_tg_refuses_a_garbled_parameter(params, message):
 
 
 def test_second_nmos_finger_of_i1_takes_a_site_and_one_device():
-    one = draw("mux2ptl", {"fingers": 2})
-    two = draw("mux2ptl", {"fingers": 2, "restorer": {"nmos_fingers": 2}})
+    one = draw("mux2ptl", {"fingers": 2, "restorer": {"lp": 0.15}})
+    two = draw("mux2ptl", {"fingers": 2, "restorer": {"nmos_fingers": 2, "lp": 0.15}})
     print(f"I1 NMOS in one finger: {t.sites_of(one.width)} sites, in two: {t.sites_of(two.width)} sites")
     assert (t.sites_of(one.width), t.sites_of(two.width)) == (11, 12)
     assert gates(two) == gates(one) + 1
@@ -205,16 +206,16 @@ def test_second_nmos_finger_of_i1_takes_a_site_and_one_device():
 
 
 def test_second_nmos_finger_just_past_the_slide_limit():
-    # with the second NMOS finger, I1's PMOS of 0.31 um slides 110 nm into twelve sites
-    print("I1 PMOS 0.31 um keeps twelve sites, 0.32 um needs thirteen")
-    fits = draw("mux2ptl", {"fingers": 2, "restorer": {"nmos_fingers": 2, "lp": 0.31}})
-    over = draw("mux2ptl", {"fingers": 2, "restorer": {"nmos_fingers": 2, "lp": 0.32}})
+    # with the second NMOS finger, I1's PMOS of 0.25 um slides 50 nm into twelve sites
+    print("I1 PMOS 0.25 um keeps twelve sites, 0.255 um needs thirteen")
+    fits = draw("mux2ptl", {"fingers": 2, "restorer": {"nmos_fingers": 2, "lp": 0.25}})
+    over = draw("mux2ptl", {"fingers": 2, "restorer": {"nmos_fingers": 2, "lp": 0.255}})
     assert t.sites_of(fits.width) == 12
     assert t.sites_of(over.width) == 13
 
 
 def test_i1_nmos_in_three_fingers_is_refused():
-    with pytest.raises(t.TemplateError, match="one or two fingers"):
+    with pytest.raises(t.TemplateError, match="restorer.nmos_fingers = 3 is over 2: I1's NMOS is drawn in one or two fingers"):
         draw("mux2ptl", {"restorer": {"nmos_fingers": 3}})
 
 

@@ -86,7 +86,7 @@ def test_garbled_library_entries_refused():
         library.draw("x", {"x": ("nand", {})})
     with pytest.raises(t.TemplateError, match="output must be"):
         library.draw("x", {"x": ("tie", {"output": "MID"})})
-    with pytest.raises(t.TemplateError, match="leaves its region"):
+    with pytest.raises(t.TemplateError, match="wn = 1.500 um is over 1.490 um: the NMOS region"):
         library.draw("x", {"x": ("inv", {"wn": 1.50})})
 
 
@@ -108,5 +108,5 @@ def test_garbled_nested_parameter_refused():
 
 def test_pass_width_just_past_the_nmos_region():
     library.draw("x", {"x": ("mux2ptl", {"pass_width": 1.45})})
-    with pytest.raises(t.TemplateError, match="leaves its region"):
+    with pytest.raises(t.TemplateError, match="pass_width = 1.495 um is over 1.490 um: the NMOS region"):
         library.draw("x", {"x": ("mux2ptl", {"pass_width": 1.495})})

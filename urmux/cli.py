@@ -1,4 +1,4 @@
-"""The urmux command: bdd and map"""
+"""The urmux command: bdd, map and cell"""
 
 import argparse
 import os
@@ -178,6 +178,25 @@ def map_command(args):
     return 0
 
 
+def cell_command(args):
+    from urmux import variant
+
+    command = " ".join(["urmux cell", args.family] + [f"--set {pair}" for pair in args.settings])
+    try:
+        drawn = variant.Variant(args.family, variant.settings(args.settings))
+        written = variant.write(drawn, args.output, command)
+    except variant.VariantError as error:
+        print(f"urmux cell: {error}", file=sys.stderr)
+        return 2
+    except OSError as error:
+        print(f"urmux cell: {error.filename}: {error.strerror}", file=sys.stderr)
+        return 2
+    print(f"drew {drawn.name}: {drawn.family}, {drawn.drawing.width / 1000:.2f} um wide")
+    for path in written:
+        print(f"wrote {path}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="urmux", description="BDD-to-netlist tool of the Urmux library.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -215,6 +234,14 @@ def main(argv=None):
                      help="drive a select line of at least N MUX2 cells by the buffer, and one of at least 2N "
                           "by the stronger inverter with the children swapped (default: 0, none)")
     two.set_defaults(run=map_command)
+    three = commands.add_parser("cell", help="draw an unnamed variant of a circuit family with its LEF and schematic")
+    three.add_argument("family", help="inv, tie, tap, fill, buf, ebufn, mux2, mux2ptl or mux2tg")
+    three.add_argument("--set", action="append", default=[], dest="settings", metavar="KEY=VALUE",
+                       help="one parameter, lengths in um; restorer.wn or pin_column.S sets one entry of a table")
+    three.add_argument("-o", "--output", required=True, metavar="DIR",
+                       help="folder for NAME.gds, NAME.lef and NAME.cdl, where NAME states the family and a hash "
+                            "of the parameters")
+    three.set_defaults(run=cell_command)
     args = parser.parse_args(argv)
     limit = sys.getrecursionlimit()
     sys.setrecursionlimit(max(limit, RECURSION_LIMIT))
@@ -224,7 +251,7 @@ def main(argv=None):
         print(f"urmux {args.command}: {error}", file=sys.stderr)
         return 2
     except RecursionError:
-        source = args.equations if args.command == "bdd" else args.netlist
+        source = args.equations if args.command == "bdd" else getattr(args, "netlist", args.command)
         print(f"urmux {args.command}: {source}: nested too deeply for the reader", file=sys.stderr)
         return 2
     finally:

@@ -14,6 +14,10 @@ END = t.M1_ENDCAP_ON_CONT
 SPACE = t.M1_SPACE
 # a contact pad moved sideways off its column, clear of the neighbour column
 SHIFT = 85
+# Metal1 wider than this keeps M1.e to other Metal1 on a long parallel run
+WIDE_METAL = 300
+WIDE_SPACE = 220
+BETWEEN = "does not fit between the output gate and the rail strap with M1.b (0.18 um)"
 
 
 class CellDrawing:
@@ -29,6 +33,7 @@ class CellDrawing:
         self.cell = self.layout.create_cell(name)
         self.index = {key: self.layout.layer(*number) for key, number in self.layers.items()}
         self.pins = {}
+        self.leads = []
 
     def rect(self, layer, x0, y0, x1, y1):
         for value in (x0, y0, x1, y1):
@@ -187,7 +192,7 @@ class CellDrawing:
         strap_x, strap_top, strap_bottom = straps[0]
         gap = strap_x - HALF - (y_track + HALF)
         if gap <= 0:
-            raise t.TemplateError(f"{name}: pin Y does not fit between the output gate and the rail strap")
+            raise t.TemplateError(f"{name}: pin Y {BETWEEN}")
         clear = math.isqrt(max(SPACE * SPACE - gap * gap, 0) - 1) + 1 if gap < SPACE else 0
         clear = -(-clear // t.GRID) * t.GRID
         return strap_top + clear, strap_bottom - clear
@@ -202,10 +207,11 @@ class CellDrawing:
             self.metal1(x - HALF, bottom, x + HALF, upper)
             self.metal1(y_track - HALF, y - HALF, x + HALF, y + HALF)
 
-    def output_fingers(self, name, columns, x_gate, h_gate, out_n, out_p, y_n, y_p, y_track):
+    def output_fingers(self, name, columns, x_gate, h_gate, out_n, out_p, y_n, y_p, y_track, column=None):
         """Draw the output fingers after the first at the drain and rail columns `columns`, fed by
         the poly at height h_gate from the first finger's gate at x_gate, and pin Y on y_track
-        between the first finger's rail straps. y_n and y_p are the first drain's contact spans."""
+        between the first finger's rail straps, or lead it to the site `column`. y_n and y_p are
+        the first drain's contact spans."""
         gates = [x + t.CONTACTED_PITCH // 2 for x in columns[:-1]]
         for x in gates:
             self.gate(x, t.NMOS_BOTTOM - t.GATE_ENDCAP, t.PMOS_TOP + t.GATE_ENDCAP)
@@ -218,17 +224,130 @@ class CellDrawing:
         # column, 0.18 um clear of the pad's end, and widens to its pin between the rail straps.
         rise = x_gate + HALF + END + SPACE
         if rise + t.M1_MIN_WIDTH + SPACE > straps[0][0] - HALF or y_track + HALF < rise:
-            raise t.TemplateError(f"{name}: pin Y does not fit between the output gate and the rail strap")
+            raise t.TemplateError(f"{name}: pin Y on its own track, x = {t.um(y_track):.2f} um, {BETWEEN}; the "
+                                  "devices before the output stage set its place")
         pin_low, pin_high = self.pin_between_straps(name, straps, y_track)
         x_y = columns[0]
         self.metal1(x_y - HALF, y_n[0], rise + t.M1_MIN_WIDTH, y_n[1])
         self.metal1(x_y - HALF, y_p[0], rise + t.M1_MIN_WIDTH, y_p[1])
         self.metal1(rise, y_n[0], rise + t.M1_MIN_WIDTH, y_p[1])
         self.metal1(rise, pin_low, y_track + HALF, pin_high)
-        self.pin("Y", y_track - HALF, pin_low, y_track + HALF, pin_high)
+        bar = (pin_low + pin_high) // 2 // t.GRID * t.GRID
+        default = t.m2_track(y_track)
+        self.place_pin("Y", default if column is None else column, default,
+                       (y_track - HALF, pin_low, y_track + HALF, pin_high), [bar] + self.tracks())
 
         # join the drains of the further fingers between the diffusions
-        self.join_drains(columns[2::2], out_n, out_p, y_track, (pin_low + pin_high) // 2 // t.GRID * t.GRID)
+        self.join_drains(columns[2::2], out_n, out_p, y_track, bar)
+
+    def place_pin(self, name, column, default, box, heights=None):
+        """Pin a net on its own Metal1 `box` in the default column, or keep that Metal1 and lead
+        the pin from it to another column once the rest of the cell is drawn."""
+        if column == default:
+            self.pin(name, *box)
+            return
+        self.metal1(*box)
+        x0, y0, x1, y1 = box
+        centre = (y0 + y1) // 2
+        if heights is None:
+            tracks = t.m1_tracks_within(y0 + t.PIN_MIN_WIDTH // 2, y1 - t.PIN_MIN_WIDTH // 2)
+            heights = sorted(tracks, key=lambda y: abs(y - centre))
+        x = t.M2_OFFSET + column * t.M2_PITCH
+        refusal = (f"{self.name}: pin_column.{name} = {column}: no Metal1 lead from {name} reaches the track "
+                   f"at x = {t.um(x):.2f} um with M1.b (0.18 um) to the other nets and the pin on two Metal1 tracks")
+        self.leads.append((name, column, ((x0 + x1) // 2, centre), heights, refusal))
+
+    @staticmethod
+    def tracks():
+        """Every Metal1 track clear of the rails."""
+        return t.m1_tracks_within(t.SIGNAL_M1_BOTTOM, t.SIGNAL_M1_TOP)
+
+    def metal1_boxes(self):
+        """Return every Metal1 rectangle drawn so far as (x0, y0, x1, y1)."""
+        return [(box.left, box.bottom, box.right, box.top)
+                for box in (shape.box for shape in self.cell.shapes(self.index["metal1"]).each())]
+
+    def lead(self, name, column, anchor, heights, reach=2):
+        """Bring pin `name` out on the Metal2 track of site `column`. A Metal1 bar at the first of
+        `heights` that keeps the Metal1 rules joins the net whose Metal1 holds the point `anchor`
+        to a pin on the track, which spans up to `reach` Metal1 tracks either side of the bar.
+        Return the pin's extent in y, or None where no height fits."""
+        x = t.M2_OFFSET + column * t.M2_PITCH
+        boxes = self.metal1_boxes()
+        merged = db.Region([db.Box(*box) for box in boxes]).merged()
+        net_region = merged.interacting(db.Region(db.Box(anchor[0] - 1, anchor[1] - 1, anchor[0] + 1, anchor[1] + 1)))
+        if net_region.is_empty():
+            raise t.TemplateError(f"{self.name}: no Metal1 at {anchor} to bring pin {name} out from")
+        net = [box for box in boxes if not net_region.interacting(db.Region(db.Box(*box))).is_empty()]
+        others = [box for box in boxes if box not in net]
+        for y in heights:
+            covering = [box for box in net if box[1] <= y - HALF and box[3] >= y + HALF]
+            if not covering:
+                continue
+            start = min(covering, key=lambda box: max(box[0] - x, x - box[2], 0))
+            if start[2] < x:
+                bar = (max(start[0], start[2] - t.M1_MIN_WIDTH), y - HALF, x + HALF, y + HALF)
+            elif start[0] > x:
+                bar = (x - HALF, y - HALF, min(start[2], start[0] + t.M1_MIN_WIDTH), y + HALF)
+            else:
+                bar = (x - HALF, y - HALF, x + HALF, y + HALF)
+            if not lead_clear(bar, net, others, self.width):
+                continue
+
+            # grow the pin track by track from the bar
+            tracks = [track for track in t.m1_tracks_within(y - reach * t.M1_PITCH, y + reach * t.M1_PITCH)
+                      if t.SIGNAL_M1_BOTTOM + HALF <= track <= t.SIGNAL_M1_TOP - HALF]
+            low, high = y - HALF, y + HALF
+            for track in sorted((track for track in tracks if track < y), reverse=True):
+                if not lead_clear((x - HALF, track - HALF, x + HALF, high), net, others, self.width):
+                    break
+                low = track - HALF
+            for track in sorted(track for track in tracks if track > y):
+                if not lead_clear((x - HALF, low, x + HALF, track + HALF), net, others, self.width):
+                    break
+                high = track + HALF
+            if len(t.m1_tracks_within(low, high)) < t.PIN_MIN_TRACKS:
+                continue
+            self.metal1(*bar)
+            self.pin(name, x - HALF, low, x + HALF, high)
+            return low, high
+        return None
+
+    def draw_leads(self):
+        """Draw the leads of the pins moved off their own Metal1, refusing one that fits nowhere."""
+        for pin, column, anchor, heights, refusal in self.leads:
+            if self.lead(pin, column, anchor, heights) is None:
+                raise t.TemplateError(refusal)
+        self.leads = []
 
     def write(self, path):
         self.layout.write(str(path))
+
+
+def box_distance(a, b):
+    """Return the Euclidean distance between two rectangles, 0 where they touch or overlap."""
+    dx = max(b[0] - a[2], a[0] - b[2], 0)
+    dy = max(b[1] - a[3], a[1] - b[3], 0)
+    return math.hypot(dx, dy)
+
+
+def lead_clear(box, net, others, width):
+    """Tell whether a new Metal1 rectangle keeps M1.b to other nets (M1.e to wide Metal1 such as
+    the rails), and either overlaps or abuts each rectangle of its own net or keeps M1.b to it
+    too, so that it leaves no notch."""
+    if box[0] < t.M1_EDGE_KEEPOUT or box[2] > width - t.M1_EDGE_KEEPOUT:
+        return False
+    if box[1] < t.SIGNAL_M1_BOTTOM or box[3] > t.SIGNAL_M1_TOP:
+        return False
+    for other in others:
+        wide = min(other[2] - other[0], other[3] - other[1]) > WIDE_METAL
+        if box_distance(box, other) < (WIDE_SPACE if wide else t.M1_SPACE):
+            return False
+    for own in net:
+        overlap_x = min(box[2], own[2]) - max(box[0], own[0])
+        overlap_y = min(box[3], own[3]) - max(box[1], own[1])
+        if overlap_x >= 0 and overlap_y >= 0 and max(overlap_x, overlap_y) > 0:
+            continue
+        if box_distance(box, own) < t.M1_SPACE:
+            return False
+    return True

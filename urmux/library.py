@@ -7,8 +7,9 @@ import sys
 from urmux import template as t
 from urmux.cells import buf, ebufn, fill, inv, mux2, mux2ptl, mux2tg, tap, tie
 
-FAMILIES = {"inv": inv.draw, "tie": tie.draw, "tap": tap.draw, "mux2": mux2.draw, "mux2ptl": mux2ptl.draw,
-            "fill": fill.draw, "buf": buf.draw, "mux2tg": mux2tg.draw, "ebufn": ebufn.draw}
+MODULES = {"inv": inv, "tie": tie, "tap": tap, "mux2": mux2, "mux2ptl": mux2ptl, "fill": fill, "buf": buf,
+           "mux2tg": mux2tg, "ebufn": ebufn}
+FAMILIES = {family: module.draw for family, module in MODULES.items()}
 
 CELLS = {
     "urmux_inv_1": ("inv", {"wn": 0.80, "wp": 1.20}),
@@ -37,7 +38,9 @@ def draw(name, cells=None):
     family, params = cells[name]
     if family not in FAMILIES:
         raise t.TemplateError(f"{name}: unknown family {family!r}")
-    return FAMILIES[family](name, params)
+    drawing = FAMILIES[family](name, params)
+    drawing.draw_leads()
+    return drawing
 
 
 def main(argv=None):

@@ -1,5 +1,6 @@
 """Urmux row template"""
 
+import functools
 import importlib.util
 import pathlib
 
@@ -98,6 +99,11 @@ def nm(value_um):
 
 def layer_map():
     """Return the kit layer numbers from ihp-gdsfactory's layer table."""
+    return dict(read_layer_map())
+
+
+@functools.cache
+def read_layer_map():
     spec = importlib.util.find_spec("ihp")
     if spec is None or not spec.submodule_search_locations:
         raise TemplateError("ihp-gdsfactory is not installed")

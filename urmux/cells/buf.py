@@ -1,27 +1,36 @@
 """Buffer family"""
 
 from urmux import template as t
-from urmux.cells import parameters
-from urmux.cells.inv import (A_TRACK, GATE_BAR_Y, drain_column, gate_bar, input_pin, sites_for,
+from urmux.cells import (CONTACT_RULE, NMOS_ROOM, NMOS_ROOM_RULE, PMOS_ROOM, PMOS_ROOM_RULE, between_taps, bounded,
+                         parameters, pin_columns)
+from urmux.cells.inv import (A_TRACK, GATE_BAR_Y, LEAST_WIDTH, drain_column, gate_bar, input_pin, sites_for,
                              tie_sources)
 from urmux.draw import END, GATE_HALF, HALF, PAD, SHIFT, SPACE, CellDrawing
 
-DEFAULTS = {"fingers": 2, "footprint": "urmux_buf", "wn_in": 0.64, "wp_in": 0.96, "wn": 0.80, "wp": 1.20}
+DEFAULTS = {"fingers": 2, "footprint": "urmux_buf", "wn_in": 0.64, "wp_in": 0.96, "wn": 0.80, "wp": 1.20,
+            "pin_column": {"A": None, "Y": None}}
 # One strip, left to right: YB | A | V | YB | Y | YB | V ..., so the input inverter shares its
 # source with the first output finger. Y is pinned on the fourth Metal2 track.
-Y_X = t.M2_OFFSET + 3 * t.M2_PITCH
+PIN_COLUMN = {"A": 0, "Y": 3}
+Y_X = t.M2_OFFSET + PIN_COLUMN["Y"] * t.M2_PITCH
 YB_X = Y_X - 2 * t.CONTACTED_PITCH
 ACTIV_STEP = 70
 POLY_SPACE = 180
+STEP_RULE = "the strip steps down from the output fingers to the input inverter only"
+LIMITS = {"wn": (LEAST_WIDTH, NMOS_ROOM, CONTACT_RULE, NMOS_ROOM_RULE),
+          "wp": (LEAST_WIDTH, PMOS_ROOM, CONTACT_RULE, PMOS_ROOM_RULE),
+          "wn_in": (LEAST_WIDTH, "wn", CONTACT_RULE, STEP_RULE),
+          "wp_in": (LEAST_WIDTH, "wp", CONTACT_RULE, STEP_RULE)}
 
 
 def draw(name, params):
     p = parameters("buf", params, DEFAULTS)
-    if p["wn_in"] > p["wn"] or p["wp_in"] > p["wp"]:
-        raise t.TemplateError(f"{name}: the input inverter must not be wider than an output finger")
+    bounded(name, p, LIMITS)
     fingers = p["fingers"]
     columns = [YB_X + k * t.CONTACTED_PITCH for k in range(fingers + 2)]
+    between_taps(name, sites_for(columns[-1]), f"fingers = {fingers}")
     d = CellDrawing(name, sites_for(columns[-1]))
+    column = pin_columns(name, p["pin_column"], PIN_COLUMN, t.sites_of(d.width))
     d.frame()
     n0, top = t.NMOS_BOTTOM, t.PMOS_TOP
     wing = t.CONT_SIZE // 2 + t.ACTIV_ENCLOSES_CONT
@@ -59,8 +68,9 @@ def draw(name, params):
         d.metal1(x - HALF, low, x + HALF, high)
     if len(drains) > 1:
         d.metal1(drains[0] - HALF, GATE_BAR_Y - HALF, drains[-1] + HALF, GATE_BAR_Y + HALF)
-    d.pin("Y", Y_X - HALF, extents[0][0], Y_X + HALF, extents[0][1])
+    d.place_pin("Y", column["Y"], PIN_COLUMN["Y"], (Y_X - HALF, extents[0][0], Y_X + HALF, extents[0][1]),
+                [GATE_BAR_Y] + d.tracks())
 
     # bring A out on the left
-    input_pin(d, "A", A_TRACK, gate_a, GATE_BAR_Y)
+    input_pin(d, "A", A_TRACK, gate_a, GATE_BAR_Y, column["A"])
     return d

@@ -1,11 +1,12 @@
 """Tri-state buffer family"""
 
 from urmux import template as t
-from urmux.cells import parameters
+from urmux.cells import parameters, pin_columns
 from urmux.cells.inv import GATE_BAR_Y, input_pin, sites_for
 from urmux.draw import END, GATE_HALF, HALF, PAD, SPACE, CellDrawing
 
-DEFAULTS = {"fingers": 2, "footprint": "urmux_ebufn", "wn_in": 0.64, "wp_in": 1.00, "wn": 0.74, "wp": 1.12}
+DEFAULTS = {"fingers": 2, "footprint": "urmux_ebufn", "wn_in": 0.64, "wp_in": 1.00, "wn": 0.74, "wp": 1.12,
+            "pin_column": {"A": None, "TE_B": None, "Z": None}}
 FINGERS = 2
 
 # One strip, left to right: A_B | A | V | A_B | . | TE/TE_B | Z | TE/TE_B | . | A_B | V | TE_B | TE.
@@ -20,9 +21,10 @@ WING = t.CONT_SIZE // 2 + t.ACTIV_ENCLOSES_CONT
 HALF_PITCH = t.CONTACTED_PITCH // 2
 SERIES_PITCH = t.GATE_LENGTH + POLY_SPACE
 
-A_TRACK = t.M2_OFFSET
-Z_TRACK = t.M2_OFFSET + 3 * t.M2_PITCH
-TE_B_TRACK = t.M2_OFFSET + 6 * t.M2_PITCH
+PIN_COLUMN = {"A": 0, "Z": 3, "TE_B": 6}
+A_TRACK = t.M2_OFFSET + PIN_COLUMN["A"] * t.M2_PITCH
+Z_TRACK = t.M2_OFFSET + PIN_COLUMN["Z"] * t.M2_PITCH
+TE_B_TRACK = t.M2_OFFSET + PIN_COLUMN["TE_B"] * t.M2_PITCH
 # A_B's column keeps M1.b to the widest Via1 pad on A's track
 X_AB = A_TRACK + t.VIA1_PAD_HALF + SPACE + HALF
 X_A = X_AB + HALF_PITCH
@@ -90,6 +92,7 @@ def draw(name, params):
     check(name, p)
     metal_sites = -(-(X_TE_RUN + HALF + t.M1_EDGE_KEEPOUT) // t.SITE_WIDTH)
     d = CellDrawing(name, max(sites_for(X_TE), metal_sites))
+    column = pin_columns(name, p["pin_column"], PIN_COLUMN, t.sites_of(d.width))
     d.frame()
     n0, top = t.NMOS_BOTTOM, t.PMOS_TOP
     enc = t.ACTIV_ENCLOSES_CONT
@@ -164,15 +167,15 @@ def draw(name, params):
     # bring TE_B out over the enable gate and run it to its bar
     d.poly_pad(TE_B_TRACK, y_tb, column=X_TB)
     d.metal1(X_BAR_PAD - HALF, y_tb - HALF, TE_B_TRACK + HALF, y_tb + HALF)
-    d.pin("TE_B", TE_B_TRACK - HALF, pin_low, TE_B_TRACK + HALF, pin_high)
+    d.place_pin("TE_B", column["TE_B"], PIN_COLUMN["TE_B"], (TE_B_TRACK - HALF, pin_low, TE_B_TRACK + HALF, pin_high))
 
     # join Z round the bar contacts onto its track
     d.metal1(X_Z - HALF, z_n[0], X_Z + HALF, z_n[1])
     d.metal1(X_Z - HALF, z_p[0], X_Z + HALF, z_p[1])
     d.metal1(Z_TRACK - HALF, z_n[1] - t.M1_MIN_WIDTH, X_Z + HALF, z_n[1])
     d.metal1(Z_TRACK - HALF, z_p[0], X_Z + HALF, z_p[0] + t.M1_MIN_WIDTH)
-    d.pin("Z", Z_TRACK - HALF, z_n[1] - t.M1_MIN_WIDTH, Z_TRACK + HALF, z_p[0] + t.M1_MIN_WIDTH)
+    d.place_pin("Z", column["Z"], PIN_COLUMN["Z"], (Z_TRACK - HALF, z_n[1] - t.M1_MIN_WIDTH, Z_TRACK + HALF, z_p[0] + t.M1_MIN_WIDTH))
 
     # bring A out on the left
-    input_pin(d, "A", A_TRACK, X_A, GATE_BAR_Y)
+    input_pin(d, "A", A_TRACK, X_A, GATE_BAR_Y, column["A"])
     return d

@@ -1,10 +1,11 @@
 """Inverter family"""
 
 from urmux import template as t
-from urmux.cells import parameters
+from urmux.cells import (CONTACT_RULE, NMOS_ROOM, NMOS_ROOM_RULE, PMOS_ROOM, PMOS_ROOM_RULE, between_taps, bounded,
+                         parameters, pin_columns)
 from urmux.draw import CellDrawing
 
-DEFAULTS = {"wn": 0.80, "wp": 1.20, "fingers": 1, "footprint": "inv"}
+DEFAULTS = {"wn": 0.80, "wp": 1.20, "fingers": 1, "footprint": "inv", "pin_column": {"A": None, "Y": None}}
 SITES = 3
 GATE_X = 720
 SOURCE_X = GATE_X - t.CONTACTED_PITCH // 2
@@ -26,6 +27,10 @@ GATE_BAR_Y = GATE_CONTACT_Y
 # full-height pin coupled 0.63 fF to the inner node of the buffer, which counts twice in A's
 # capacitance.
 INPUT_PIN_LOW, INPUT_PIN_HIGH = 1235, 3015
+# the drain contacts start 0.05 um above the Metal1 keep-out of the rail
+LEAST_WIDTH = DRAIN_M1_LOW + t.M1_ENDCAP_ON_CONT + t.CONT_SIZE + t.ACTIV_ENCLOSES_CONT - t.NMOS_BOTTOM
+LIMITS = {"wn": (LEAST_WIDTH, NMOS_ROOM, CONTACT_RULE, NMOS_ROOM_RULE),
+          "wp": (LEAST_WIDTH, PMOS_ROOM, CONTACT_RULE, PMOS_ROOM_RULE)}
 
 
 def single_gate_pair(d, wn, wp):
@@ -42,9 +47,11 @@ def single_gate_pair(d, wn, wp):
 
 def draw(name, params):
     p = parameters("inv", params, DEFAULTS)
+    bounded(name, p, LIMITS)
     if p["fingers"] > 1:
         return draw_fingers(name, p)
     d = CellDrawing(name, SITES)
+    column = pin_columns(name, p["pin_column"], {"A": 1, "Y": 2}, SITES)
     d.frame()
     (n0, n1), (p0, p1) = single_gate_pair(d, p["wn"], p["wp"])
 
@@ -58,12 +65,12 @@ def draw(name, params):
     y_x0, y_x1 = 1120, 1280
     d.metal1(DRAIN_X - t.CONT_SIZE // 2, nb, y_x1, nt)
     d.metal1(DRAIN_X - t.CONT_SIZE // 2, pb, y_x1, pt)
-    d.pin("Y", y_x0, nb, y_x1, pt)
+    d.place_pin("Y", column["Y"], 2, (y_x0, nb, y_x1, pt))
 
     # bring A out over the gate contact
     a0 = max(n_source_top, nt) + CORNER_CLEAR
     a1 = min(p_source_bottom, pb) - CORNER_CLEAR
-    d.pin("A", GATE_X - t.CONT_SIZE // 2, a0, GATE_X + t.CONT_SIZE // 2, a1)
+    d.place_pin("A", column["A"], 1, (GATE_X - t.CONT_SIZE // 2, a0, GATE_X + t.CONT_SIZE // 2, a1))
     return d
 
 
@@ -112,18 +119,23 @@ def gate_bar(d, gates, y):
     d.poly(gates[0] - half, y - half, gates[-1] - half + t.GATE_LENGTH, y - half + t.GATE_LENGTH)
 
 
-def input_pin(d, name, x, bar_right, y):
-    """Bring a pin out on a Metal1 column, joined by poly to a gate bar."""
+def input_pin(d, name, x, bar_right, y, column=None):
+    """Bring a pin out on a Metal1 column, joined by poly to a gate bar, or led from that column
+    to another."""
     half = t.GATE_LENGTH // 2
     d.poly_pad(x, y)
     d.poly(x, y - half, bar_right, y - half + t.GATE_LENGTH)
-    d.pin(name, x - t.CONT_SIZE // 2, INPUT_PIN_LOW, x + t.CONT_SIZE // 2, INPUT_PIN_HIGH)
+    default = t.m2_track(x)
+    d.place_pin(name, default if column is None else column, default,
+              (x - t.CONT_SIZE // 2, INPUT_PIN_LOW, x + t.CONT_SIZE // 2, INPUT_PIN_HIGH))
 
 
 def draw_fingers(name, p):
     fingers = p["fingers"]
     columns = [FIRST_DRAIN_X - t.CONTACTED_PITCH + k * t.CONTACTED_PITCH for k in range(fingers + 1)]
+    between_taps(name, sites_for(columns[-1]), f"fingers = {fingers}")
     d = CellDrawing(name, sites_for(columns[-1]))
+    column = pin_columns(name, p["pin_column"], {"A": 0, "Y": 2}, t.sites_of(d.width))
     d.frame()
     wn, wp = p["wn"], p["wp"]
     gates = finger_strip(d, columns, wn, wp)
@@ -137,9 +149,15 @@ def draw_fingers(name, p):
         d.metal1(x - half, low, x + half, high)
     if len(drains) > 1:
         d.metal1(drains[0] - half, GATE_BAR_Y - half, drains[-1] + half, GATE_BAR_Y + half)
-    d.pin("Y", drains[0] - half, extents[0][0], drains[0] + half, extents[0][1])
+    d.place_pin("Y", column["Y"], 2, (drains[0] - half, extents[0][0], drains[0] + half, extents[0][1]),
+              heights=by_track(GATE_BAR_Y))
 
     # tie the gates together and bring A out on the left
     gate_bar(d, gates, GATE_BAR_Y)
-    input_pin(d, "A", A_TRACK, gates[0], GATE_BAR_Y)
+    input_pin(d, "A", A_TRACK, gates[0], GATE_BAR_Y, column["A"])
     return d
+
+
+def by_track(y):
+    """The height y, then every Metal1 track."""
+    return [y] + t.m1_tracks_within(t.SIGNAL_M1_BOTTOM, t.SIGNAL_M1_TOP)

@@ -3,7 +3,7 @@
 import math
 
 from urmux import template as t
-from urmux.cells import parameters
+from urmux.cells import CONTACT_RULE, between_taps, bounded, parameters, pin_columns
 from urmux.cells.inv import sites_for
 from urmux.draw import END, GATE_HALF, HALF, PAD, SHIFT, SPACE, CellDrawing
 
@@ -14,6 +14,7 @@ DEFAULTS = {
     "wp_select": 0.75,
     "wn": 0.74,
     "wp": 0.92,
+    "pin_column": {"S": None, "A": None, "B": None, "Y": None},
 }
 PIN_COLUMN = {"S": 1, "A": 2, "B": 5, "Y": 7}
 
@@ -25,9 +26,20 @@ X_SB, X_S, X_V1, X_A, X_C2, X_Z, X_C3, X_B, X_V2, X_ZG, X_Y = (
 ACTIV_X0 = X_SB - 150
 # a contact 95 nm in x from Metal1 of another net needs this much in y
 CORNER = 170
+POLY_SPACE = 180
+LEAST_WIDTH = t.SIGNAL_M1_BOTTOM + END + t.CONT_SIZE + t.ACTIV_ENCLOSES_CONT - t.NMOS_BOTTOM
+# The select inverter's diffusion ends 0.04 um from the A gate, which is legal only where the core
+# diffusion beside it is as wide, so that the edge lies inside diffusion.
+SELECT_RULE = "the select inverter's diffusion would end 0.04 um from the A gate, under Gat.d (0.07 um)"
+A_RULE = ("wn sets the heights of the SB and S routes between the diffusions, and A's gate contact fits between "
+          "them with M1.b (0.18 um) and keeps Gat.b (0.18 um) to S's gate contact only for wn from 0.715 to 0.750 um")
+LIMITS = {"wn": (715, 750, A_RULE, A_RULE),
+          "wp": (LEAST_WIDTH, None, CONTACT_RULE, None),
+          "wn_select": (LEAST_WIDTH, "wn", CONTACT_RULE, SELECT_RULE),
+          "wp_select": (LEAST_WIDTH, "wp", CONTACT_RULE, SELECT_RULE)}
 
 
-def levels(n_top, core_p_bottom, select_p_bottom, out_p_bottom):
+def levels(n_top, core_p_bottom, select_p_bottom, out_p_bottom, name="urmux_mux2"):
     """Return the heights of the routing levels in the band between the diffusions."""
     z_low = n_top + t.POLY_CONT_TO_ACTIV + HALF
     sb_low = z_low + HALF + SPACE + HALF
@@ -36,14 +48,15 @@ def levels(n_top, core_p_bottom, select_p_bottom, out_p_bottom):
     s_level = sb_high + HALF + CORNER + HALF + END
     z_high = s_level + HALF + END + 160 + HALF
     need = {
-        "output PMOS": (out_p_bottom, z_high + HALF + t.POLY_CONT_TO_ACTIV),
-        "core PMOS": (core_p_bottom, s_level + HALF + t.POLY_CONT_TO_ACTIV),
-        "select PMOS": (select_p_bottom, s_level + HALF + t.POLY_CONT_TO_ACTIV),
+        "wp": (out_p_bottom, z_high + HALF + t.POLY_CONT_TO_ACTIV),
+        "wp_select": (select_p_bottom, s_level + HALF + t.POLY_CONT_TO_ACTIV),
     }
-    for device, (bottom, least) in need.items():
+    for key, (bottom, least) in need.items():
         if bottom < least:
-            raise t.TemplateError(f"urmux_mux2: the {device} is too wide, its diffusion starts at "
-                                  f"{bottom} nm and the routing needs {least} nm")
+            raise t.TemplateError(f"{name}: {key} = {t.um(t.PMOS_TOP - bottom):.3f} um is over "
+                                  f"{t.um(t.PMOS_TOP - least):.3f} um: with wn = {t.um(n_top - t.NMOS_BOTTOM):.3f} um "
+                                  f"the Z, SB and S routes between the diffusions need the PMOS to start "
+                                  f"{t.um(least):.3f} um up, with their gate contacts 0.14 um from Activ (Cnt.e)")
     return z_low, sb_low, jog, sb_high, s_level, z_high
 
 
@@ -54,14 +67,17 @@ def output_columns(fingers):
 
 def draw(name, params):
     p = parameters("mux2", params, DEFAULTS)
+    bounded(name, p, LIMITS)
     columns = output_columns(p["fingers"])
+    between_taps(name, sites_for(columns[-1]), f"fingers = {p['fingers']}")
     d = CellDrawing(name, sites_for(columns[-1]))
+    column = pin_columns(name, p["pin_column"], PIN_COLUMN, t.sites_of(d.width))
     d.frame()
     n0, top = t.NMOS_BOTTOM, t.PMOS_TOP
     # the core and the output inverter share one width, so their strip has no step by Zg
     sel_n, core_n = n0 + p["wn_select"], n0 + p["wn"]
     sel_p, core_p = top - p["wp_select"], top - p["wp"]
-    z_low, sb_low, jog, sb_high, s_level, z_high = levels(core_n, core_p, sel_p, core_p)
+    z_low, sb_low, jog, sb_high, s_level, z_high = levels(core_n, core_p, sel_p, core_p, name)
     enc = t.ACTIV_ENCLOSES_CONT
 
     # draw the stepped diffusion strip
@@ -121,7 +137,7 @@ def draw(name, params):
     d.metal1(X_S - HALF, s_level - HALF, X_C2 + HALF, s_level + HALF)
     d.metal1(X_C2 - HALF, s_level - HALF - END, X_C2 + HALF, s_level + HALF + END)
     s_track = t.M2_OFFSET + PIN_COLUMN["S"] * t.M2_PITCH
-    d.pin("S", s_track - HALF, sb_low + HALF + SPACE, s_track + HALF, s_level + HALF + END)
+    d.place_pin("S", column["S"], PIN_COLUMN["S"], (s_track - HALF, sb_low + HALF + SPACE, s_track + HALF, s_level + HALF + END))
 
     # bring A out between the SB and S routes
     a_track = t.M2_OFFSET + PIN_COLUMN["A"] * t.M2_PITCH
@@ -130,10 +146,15 @@ def draw(name, params):
     a_y = a_first + t.VIA1_PAD_HALF + SPACE + HALF + END
     if a_y + HALF + END > s_level - HALF - SPACE:
         raise t.TemplateError(f"{name}: the A gate contact does not fit under the S route")
+    # A's gate contact stands 0.125 um right of S's, so the two keep Gat.b (0.18 um) by height
+    apart = X_A - SHIFT - PAD - (X_S + PAD)
+    rise = -(-(math.isqrt(POLY_SPACE * POLY_SPACE - apart * apart - 1) + 1) // t.GRID) * t.GRID
+    if s_level - PAD - (a_y + PAD) < rise:
+        raise t.TemplateError(f"{name}: wn = {t.um(p['wn']):.3f} um: A's gate contact comes within 0.18 um of S's (Gat.b)")
     d.poly_pad(X_A - SHIFT, a_y, column=X_A)
     d.metal1(X_A - SHIFT - HALF, a_y - HALF - END, X_A - SHIFT + HALF, a_y + HALF + END)
     d.metal1(X_A - SHIFT - HALF, a_y - HALF, a_track + HALF, a_y + HALF)
-    d.pin("A", a_track - HALF, sb_low + HALF + SPACE, a_track + HALF, s_level - HALF - SPACE)
+    d.place_pin("A", column["A"], PIN_COLUMN["A"], (a_track - HALF, sb_low + HALF + SPACE, a_track + HALF, s_level - HALF - SPACE))
 
     # bring B out between the two Z branches
     b_track = t.M2_OFFSET + PIN_COLUMN["B"] * t.M2_PITCH
@@ -141,7 +162,7 @@ def draw(name, params):
     d.poly_pad(X_B + SHIFT, b_y, column=X_B)
     d.metal1(X_B + SHIFT - HALF, b_y - HALF - END, X_B + SHIFT + HALF, b_y + HALF + END)
     d.metal1(X_B + SHIFT - HALF, b_y - HALF, b_track + HALF, b_y + HALF)
-    d.pin("B", b_track - HALF, z_low + HALF + SPACE, b_track + HALF, z_high - HALF - SPACE)
+    d.place_pin("B", column["B"], PIN_COLUMN["B"], (b_track - HALF, z_low + HALF + SPACE, b_track + HALF, z_high - HALF - SPACE))
 
     # join Z through the output gate, low and high
     # The low branch leaves the drain column at its contacts and climbs to the gate level only
@@ -166,13 +187,13 @@ def draw(name, params):
     if p["fingers"] == 1:
         d.metal1(X_Y - HALF, y_n[0], y_track + HALF, y_n[1])
         d.metal1(X_Y - HALF, y_p[0], y_track + HALF, y_p[1])
-        d.pin("Y", y_track - HALF, y_n[0], y_track + HALF, y_p[1])
+        d.place_pin("Y", column["Y"], PIN_COLUMN["Y"], (y_track - HALF, y_n[0], y_track + HALF, y_p[1]))
         return d
-    more_fingers(d, name, columns, core_n, core_p, y_n, y_p, z_low)
+    more_fingers(d, name, columns, core_n, core_p, y_n, y_p, z_low, column["Y"])
     return d
 
 
-def more_fingers(d, name, columns, core_n, core_p, y_n, y_p, z_low):
+def more_fingers(d, name, columns, core_n, core_p, y_n, y_p, z_low, y_column):
     """Draw the output fingers after the first and pin Y between the diffusions."""
     n0, top = t.NMOS_BOTTOM, t.PMOS_TOP
     gates = [x + t.CONTACTED_PITCH // 2 for x in [X_V2] + columns[:-1]]
@@ -196,7 +217,8 @@ def more_fingers(d, name, columns, core_n, core_p, y_n, y_p, z_low):
     d.metal1(X_Y - HALF, y_p[0], X_Y + HALF, y_p[1])
     d.metal1(rise, y_n[0], rise + t.M1_MIN_WIDTH, y_p[1])
     d.metal1(rise, pin_low, y_track + HALF, pin_high)
-    d.pin("Y", y_track - HALF, pin_low, y_track + HALF, pin_high)
+    bar = (pin_low + pin_high) // 2 // t.GRID * t.GRID
+    d.place_pin("Y", y_column, PIN_COLUMN["Y"], (y_track - HALF, pin_low, y_track + HALF, pin_high), [bar] + d.tracks())
 
     # join the drains of the further fingers between the diffusions
-    d.join_drains(columns[2::2], core_n, core_p, y_track, (pin_low + pin_high) // 2 // t.GRID * t.GRID)
+    d.join_drains(columns[2::2], core_n, core_p, y_track, bar)

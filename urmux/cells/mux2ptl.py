@@ -1,7 +1,10 @@
 """Restoring pass-transistor MUX2 family"""
 
+import math
+
 from urmux import template as t
-from urmux.cells import parameters
+from urmux.cells import (CONTACT_RULE, LEAST_LENGTH, LEAST_LENGTH_RULE, LEAST_WIDTH, LEAST_WIDTH_RULE, NMOS_ROOM,
+                         NMOS_ROOM_RULE, PMOS_ROOM, PMOS_ROOM_RULE, between_taps, bounded, parameters, pin_columns)
 from urmux.draw import END, GATE_HALF, HALF, PAD, SHIFT, SPACE, CellDrawing
 
 DEFAULTS = {
@@ -13,6 +16,7 @@ DEFAULTS = {
     "wp_select": 0.75,
     "wn_out": 1.20,
     "wp_out": 1.60,
+    "pin_column": {"S": None, "A": None, "B": None, "Y": None},
 }
 PIN_COLUMN = {"S": 1, "A": 3, "B": 5, "Y": 9}
 ACTIV_SPACE = 210
@@ -28,9 +32,33 @@ NARROW_P_TOP = t.SIGNAL_M1_TOP - END + t.ACTIV_ENCLOSES_CONT
 # runs on under XB to that gate.
 X_VS, X_S, X_NS = 465, 720, 975
 PASS_COLUMNS = (1600, 1855, 2110, 2365, 2620, 3130)
-# The pass pair and restorer may slide this far left before the keeper's diffusion comes within
-# 0.21 um of the select inverter's, so a cell that overruns its last site by less keeps the count.
-SLIDE_MAX = 115
+# The pass pair and restorer may slide left into the room beside the select inverter, so a cell
+# that overruns its last site by less keeps the count. The slide stops at 0.055 um: A's Metal1 runs
+# from its sliding contact column to its fixed track, and one 0.005 um wider it is 0.30 um wide and
+# would need M1.e (0.22 um) to X's column. The keeper's diffusion would allow 0.115 um.
+SLIDE_MAX = 55
+LEAST_DRAIN = t.SIGNAL_M1_BOTTOM + END + t.CONT_SIZE + t.ACTIV_ENCLOSES_CONT - t.NMOS_BOTTOM
+# A and B are pinned on their contact columns, which reach two Metal1 tracks from this width.
+LEAST_PASS = 820
+PASS_RULE = "pins A and B on the pass pair's contact columns span two Metal1 tracks only from 0.82 um"
+KEEPER_CONTACT_RULE = "the keeper's contacts and their Activ enclosure need this much (Cnt.a, Cnt.c)"
+KEEPER_LENGTH_RULE = "a longer keeper leaves its diffusion under 0.21 um from the restorer strip (Act.b)"
+STRIP_RULE = "I2 continues I1's NMOS strip, which steps down only"
+LIMITS = {"pass_width": (LEAST_PASS, NMOS_ROOM, PASS_RULE, NMOS_ROOM_RULE),
+          "wn_select": (LEAST_DRAIN, NMOS_ROOM, CONTACT_RULE, NMOS_ROOM_RULE),
+          "wp_select": (LEAST_DRAIN, PMOS_ROOM, CONTACT_RULE, PMOS_ROOM_RULE),
+          "wn_out": (LEAST_DRAIN, "restorer.wn", CONTACT_RULE, STRIP_RULE),
+          "wp_out": (LEAST_DRAIN, PMOS_ROOM, CONTACT_RULE, PMOS_ROOM_RULE),
+          "restorer.nmos_fingers": (1, 2, None, "I1's NMOS is drawn in one or two fingers"),
+          "restorer.wn": (LEAST_DRAIN, NMOS_ROOM, CONTACT_RULE, NMOS_ROOM_RULE),
+          "restorer.wp": (LEAST_WIDTH, None, LEAST_WIDTH_RULE, None),
+          "restorer.lp": (LEAST_LENGTH, None, LEAST_LENGTH_RULE, None),
+          "restorer.wk": (300, None, KEEPER_CONTACT_RULE, None),
+          "restorer.lk": (LEAST_LENGTH, 640, LEAST_LENGTH_RULE, KEEPER_LENGTH_RULE)}
+
+
+def s_track_x(column):
+    return t.M2_OFFSET + column * t.M2_PITCH
 
 
 def grid(value):
@@ -39,11 +67,8 @@ def grid(value):
 
 def draw(name, params):
     p = parameters("mux2ptl", params, DEFAULTS)
+    bounded(name, p, LIMITS)
     r = p["restorer"]
-    if r["wn"] < p["wn_out"]:
-        raise t.TemplateError(f"{name}: I1's NMOS must be at least as wide as I2's")
-    if r["nmos_fingers"] > 2:
-        raise t.TemplateError(f"{name}: I1's NMOS takes one or two fingers, not {r['nmos_fingers']}")
     n0, top = t.NMOS_BOTTOM, t.PMOS_TOP
     enc = t.ACTIV_ENCLOSES_CONT
     n_lo = t.SIGNAL_M1_BOTTOM + END
@@ -54,12 +79,16 @@ def draw(name, params):
     wing = t.CONT_SIZE + 2 * enc
     dogbone = r["wp"] < wing
     # A PMOS narrower than a contact gets wider diffusion at its contacts, which must stay
-    # clear of the gate poly, so its contacts sit farther from the gate.
-    to_gate = HALF + enc + GATE_TO_ACTIV if dogbone else HALF + t.CONT_TO_GATE
+    # clear of the gate poly, so its contacts sit farther from the gate. I2's PMOS starts 0.07 um
+    # from I1's gate, so the rail contacts they share sit that far too, or they would lack their
+    # Activ enclosure (Cnt.c) below a wide I1.
+    to_gate = HALF + enc + GATE_TO_ACTIV
     extra_nmos = (r["nmos_fingers"] - 1) * t.CONTACTED_PITCH
     strip_end = PASS_COLUMNS[-1] + extra_nmos + 2 * (to_gate + lp_half) + p["fingers"] * t.CONTACTED_PITCH
     need = strip_end + HALF + enc + t.PACTIV_SIDE_KEEPOUT
     sites = -(-(need - SLIDE_MAX) // t.SITE_WIDTH)
+    between_taps(name, sites, f"fingers = {p['fingers']} with restorer.lp = {t.um(r['lp']):.3f} um and "
+                              f"restorer.nmos_fingers = {r['nmos_fingers']}")
     slide = max(0, need - sites * t.SITE_WIDTH)
     X_A, X_MA, X_X, X_MB, X_B, x_first = (x - slide for x in PASS_COLUMNS)
     d = CellDrawing(name, sites)
@@ -73,19 +102,28 @@ def draw(name, params):
     x_i2 = x_vr + t.CONTACTED_PITCH // 2
     x_y = x_i2 + t.CONTACTED_PITCH // 2
     columns = [x_y + k * t.CONTACTED_PITCH for k in range(p["fingers"])]
+    # move Y right past a two-finger restorer, so that its Metal1 covers the drain contacts
+    y_default = PIN_COLUMN["Y"]
+    while t.M2_OFFSET + y_default * t.M2_PITCH < x_y:
+        y_default += 1
+    column = pin_columns(name, p["pin_column"], dict(PIN_COLUMN, Y=y_default), sites)
     x_mk_x = X_A
     x_mk = x_mk_x + HALF + t.CONT_TO_GATE + lk_half
     x_mk_v = x_mk + lk_half + t.CONT_TO_GATE + HALF
     strip_r0 = x_first - HALF - enc
     if x_mk_v + HALF + enc > strip_r0 - ACTIV_SPACE:
-        raise t.TemplateError(f"{name}: a keeper of {r['lk']} nm length does not fit over the pass pair")
+        raise t.TemplateError(f"{name}: restorer.lk = {t.um(r['lk']):.3f} um does not fit over the pass pair: "
+                              f"{KEEPER_LENGTH_RULE}")
 
     # draw the diffusions
     sel_n, pass_n, i1_n, out_n = n0 + p["wn_select"], n0 + p["pass_width"], n0 + r["wn"], n0 + p["wn_out"]
     sel_p, out_p = top - p["wp_select"], top - p["wp_out"]
     i1_p, mk_p = NARROW_P_TOP - r["wp"], NARROW_P_TOP - r["wk"]
     if out_p > i1_p:
-        raise t.TemplateError(f"{name}: I2's PMOS must reach below I1's")
+        raise t.TemplateError(f"{name}: restorer.wp = {t.um(r['wp']):.3f} um is over "
+                              f"{t.um(p['wp_out'] - (top - NARROW_P_TOP)):.3f} um with "
+                              f"wp_out = {t.um(p['wp_out']):.3f} um: I2's PMOS must reach below I1's, whose strip it "
+                              "continues")
     d.activ("n", X_VS - HALF - enc, n0, X_NS + HALF + enc, sel_n)
     d.activ("p", X_VS - HALF - enc, sel_p, X_NS + HALF + enc, top)
     d.activ("n", X_A - HALF - enc, n0, X_B + HALF + enc, pass_n)
@@ -107,10 +145,29 @@ def draw(name, params):
     h_x = h_ns + HALF + END + SPACE + HALF
     h_xb = max(h_x + HALF + END + SPACE + HALF, h_s + HALF + 180 + PAD)
     h_i2 = h_ns
+    heights = (f"pass_width = {t.um(p['pass_width']):.3f} um and restorer.wn = {t.um(r['wn']):.3f} um set the nS, "
+               "S, X and XB routes between the diffusions")
     if h_xb + HALF + t.POLY_CONT_TO_ACTIV > mk_p:
-        raise t.TemplateError(f"{name}: the keeper is too wide for the routing below it")
+        raise t.TemplateError(f"{name}: restorer.wk = {t.um(r['wk']):.3f} um is over "
+                              f"{t.um(NARROW_P_TOP - h_xb - HALF - t.POLY_CONT_TO_ACTIV):.3f} um: {heights}, and the "
+                              "XB gate contact keeps 0.14 um from the keeper's diffusion (Cnt.e)")
+    # the select PMOS stands above pin S, whose Metal1 passes 0.095 um beside its contact columns
+    s_top = [y for y in t.m1_tracks_within(h_s - 2 * t.M1_PITCH, h_s) if y <= h_s][-1] + t.M1_PITCH + HALF
+    beside = math.isqrt(SPACE * SPACE - (X_NS - HALF - s_track_x(1) - HALF) ** 2 - 1) + 1
+    select_least = max(s_top + grid(beside) - enc + END, h_s + HALF + t.POLY_CONT_TO_ACTIV)
+    if sel_p < select_least:
+        raise t.TemplateError(f"{name}: wp_select = {t.um(p['wp_select']):.3f} um is over {t.um(top - select_least):.3f} um: "
+                              f"{heights}, pin S and S's gate contact lie below the select PMOS, whose contacts keep "
+                              "M1.b (0.18 um) to the pin and whose diffusion keeps 0.14 um from the gate contact (Cnt.e)")
+    # I1's PMOS gate is wider than its NMOS gate, and X's poly jog meets the NMOS gate below it
+    if r["lp"] > t.GATE_LENGTH and 0 < i1_p - t.GATE_ENDCAP - (h_x + HALF) < 180:
+        raise t.TemplateError(f"{name}: restorer.wp = {t.um(r['wp']):.3f} um is over "
+                              f"{t.um(NARROW_P_TOP - t.GATE_ENDCAP - 180 - h_x - HALF):.3f} um: {heights}, and the "
+                              "end of I1's PMOS gate leaves a notch under 0.18 um above X's poly jog (Gat.b)")
     if h_i2 + HALF + t.POLY_CONT_TO_ACTIV > out_p:
-        raise t.TemplateError(f"{name}: I2's PMOS is too wide for the routing below it")
+        raise t.TemplateError(f"{name}: wp_out = {t.um(p['wp_out']):.3f} um is over "
+                              f"{t.um(top - h_i2 - HALF - t.POLY_CONT_TO_ACTIV):.3f} um: {heights}, and I2's gate "
+                              "contact keeps 0.14 um from I2's PMOS (Cnt.e)")
 
     # draw the gates
     low, high = n0 - t.GATE_ENDCAP, top + t.GATE_ENDCAP
@@ -164,7 +221,7 @@ def draw(name, params):
     d.poly(X_S, h_s - HALF, X_MB + GATE_HALF, h_s + HALF)
     s_tracks = t.m1_tracks_within(h_s - 2 * t.M1_PITCH, h_s + 2 * t.M1_PITCH)
     below = [y for y in s_tracks if y <= h_s][-1]
-    d.pin("S", s_track - HALF, below - HALF, s_track + HALF, below + t.M1_PITCH + HALF)
+    d.place_pin("S", column["S"], PIN_COLUMN["S"], (s_track - HALF, below - HALF, s_track + HALF, below + t.M1_PITCH + HALF))
 
     # join X from the pass pair to the keeper and, by a jog under XB, to I1
     x_jog = x_first - HALF - SPACE - HALF - 10
@@ -180,7 +237,8 @@ def draw(name, params):
     d.metal1(X_XB - HALF, xb_n[0], X_XB + HALF, xb_p[1])
     d.metal1(x_k - HALF - END, h_xb - HALF, X_XB + HALF, h_xb + HALF)
     d.poly_pad(x_k, h_xb)
-    d.poly(x_k - PAD, h_xb, x_k + PAD, mk_p - t.GATE_ENDCAP)
+    # a short keeper's gate meets the rise from the XB contact over at least a gate length (Gat.a)
+    d.poly(min(x_k - PAD, x_mk + lk_half - t.GATE_LENGTH), h_xb, x_k + PAD, mk_p - t.GATE_ENDCAP)
     d.metal1(X_XB - HALF, h_i2 - HALF, x_i2 + HALF + END, h_i2 + HALF)
     d.poly_pad(x_i2, h_i2, column=x_i2)
 
@@ -189,19 +247,16 @@ def draw(name, params):
     b_track = t.M2_OFFSET + PIN_COLUMN["B"] * t.M2_PITCH
     d.metal1(X_A - HALF, a_m1[0], a_track + HALF, a_m1[1])
     d.metal1(X_B - HALF, b_m1[0], b_track + HALF, b_m1[1])
-    d.pin("A", a_track - HALF, a_m1[0], a_track + HALF, a_m1[1])
-    d.pin("B", b_track - HALF, b_m1[0], b_track + HALF, b_m1[1])
+    d.place_pin("A", column["A"], PIN_COLUMN["A"], (a_track - HALF, a_m1[0], a_track + HALF, a_m1[1]))
+    d.place_pin("B", column["B"], PIN_COLUMN["B"], (b_track - HALF, b_m1[0], b_track + HALF, b_m1[1]))
 
     # join the output drains into Y
-    y_track = t.M2_OFFSET + PIN_COLUMN["Y"] * t.M2_PITCH
-    # move Y right past a two-finger restorer
-    while y_track < x_y - HALF:
-        y_track += t.M2_PITCH
+    y_track = t.M2_OFFSET + y_default * t.M2_PITCH
     if p["fingers"] == 1:
         d.metal1(x_y - HALF, y_n[0], y_track + HALF, y_n[1])
         d.metal1(x_y - HALF, y_p[0], y_track + HALF, y_p[1])
-        d.pin("Y", y_track - HALF, y_n[0], y_track + HALF, y_p[1])
+        d.place_pin("Y", column["Y"], y_default, (y_track - HALF, y_n[0], y_track + HALF, y_p[1]))
         return d
-    d.output_fingers(name, columns, x_i2, h_i2, out_n, out_p, y_n, y_p, y_track)
+    d.output_fingers(name, columns, x_i2, h_i2, out_n, out_p, y_n, y_p, y_track, column["Y"])
     return d
 

@@ -1,7 +1,8 @@
 """Transmission-gate MUX2 family"""
 
 from urmux import template as t
-from urmux.cells import parameters
+from urmux.cells import (CONTACT_RULE, NMOS_ROOM, NMOS_ROOM_RULE, PMOS_ROOM, PMOS_ROOM_RULE, between_taps, bounded,
+                         parameters, pin_columns)
 from urmux.cells.inv import sites_for
 from urmux.draw import END, GATE_HALF, HALF, PAD, SHIFT, SPACE, CellDrawing
 
@@ -15,6 +16,7 @@ DEFAULTS = {
     "wp_first": 0.75,
     "wn_out": 0.80,
     "wp_out": 1.20,
+    "pin_column": {"S": None, "A": None, "B": None, "Y": None},
 }
 PIN_COLUMN = {"S": 1, "A": 3, "B": 5, "Y": 9}
 GATE_TO_ACTIV = 70
@@ -41,6 +43,21 @@ X_RUN = RUN_LOW + HALF
 X_PAD = RUN_LOW + END + HALF
 NS_RUN = RUN_HIGH - HALF
 NS_PAD = RUN_HIGH - END - HALF
+LEAST_DRAIN = t.SIGNAL_M1_BOTTOM + END + t.CONT_SIZE + t.ACTIV_ENCLOSES_CONT - t.NMOS_BOTTOM
+GATE_CONTACT_RULE = "the contacts of the transmission gates and their Activ enclosure need this much (Cnt.a, Cnt.c)"
+FIRST_LOW_RULE = ("the first inverter's drain contact keeps M1.b to the cover of X's gate contact, below which its "
+                  "diffusion starts")
+FIRST_HIGH_RULE = ("the first inverter's diffusion starts 0.79 um up, above X's gate contact, and the NMOS region "
+                   "ends 0.31 um below the NWell (NW.d)")
+SHARED_RULE = ("the output NMOS shares its rail contacts with the first inverter, whose diffusion starts 0.79 um up "
+               "(Cnt.a, Cnt.c)")
+LIMITS = {"pass_width": (300, None, GATE_CONTACT_RULE, None),
+          "wn_select": (LEAST_DRAIN, NMOS_ROOM, CONTACT_RULE, NMOS_ROOM_RULE),
+          "wp_select": (LEAST_DRAIN, PMOS_ROOM, CONTACT_RULE, PMOS_ROOM_RULE),
+          "wn_first": (370, 1000, FIRST_LOW_RULE, FIRST_HIGH_RULE),
+          "wp_first": (LEAST_DRAIN, PMOS_ROOM, CONTACT_RULE, PMOS_ROOM_RULE),
+          "wn_out": (790, NMOS_ROOM, SHARED_RULE, NMOS_ROOM_RULE),
+          "wp_out": (LEAST_DRAIN, PMOS_ROOM, CONTACT_RULE, PMOS_ROOM_RULE)}
 
 
 def grid(value):
@@ -49,12 +66,15 @@ def grid(value):
 
 def draw(name, params):
     p = parameters("mux2tg", params, DEFAULTS)
+    bounded(name, p, LIMITS)
     n0, top = t.NMOS_BOTTOM, t.PMOS_TOP
     enc = t.ACTIV_ENCLOSES_CONT
     n_lo = t.SIGNAL_M1_BOTTOM + END
     p_hi = t.SIGNAL_M1_TOP - END
     columns = [X_Y + k * t.CONTACTED_PITCH for k in range(p["fingers"])]
+    between_taps(name, sites_for(columns[-1]), f"fingers = {p['fingers']}")
     d = CellDrawing(name, sites_for(columns[-1]))
+    column = pin_columns(name, p["pin_column"], PIN_COLUMN, t.sites_of(d.width))
     d.frame()
 
     # clear the X and nS runs
@@ -79,8 +99,9 @@ def draw(name, params):
     h_ns = grid(max(tg_n1 + GATE_TO_ACTIV + GATE_HALF, sel_n + t.POLY_CONT_TO_ACTIV + HALF))
     h_s = h_ns + PAD + 180 + GATE_HALF
     if tg_p0 - t.GATE_ENDCAP < h_s + GATE_HALF + 180:
-        raise t.TemplateError(f"{name}: a pass width of {t.um(p['pass_width']):.3f} um leaves no room "
-                              "for the select lines")
+        raise t.TemplateError(f"{name}: pass_width = {t.um(p['pass_width']):.3f} um leaves no room for the select "
+                              f"lines with wn_select = {t.um(p['wn_select']):.3f} um: the nS and S lines run between the "
+                              "pair's diffusions, 0.18 um apart (Gat.b) and 0.07 um from Activ (Gat.d)")
     h_xb = grid((out_n + out_p) // 2)
 
     # draw the diffusions
@@ -154,16 +175,16 @@ def draw(name, params):
     d.poly_pad(X_S - SHIFT, h_s, column=X_S)
     d.metal1(X_S - SHIFT - HALF, h_s - HALF - END, X_S + HALF, h_s + HALF + END)
     below = [y for y in t.m1_tracks_within(h_s - t.M1_PITCH, h_s) if y <= h_s][-1]
-    d.pin("S", s_track - HALF, below - HALF, s_track + HALF, below + t.M1_PITCH + HALF)
+    d.place_pin("S", column["S"], PIN_COLUMN["S"], (s_track - HALF, below - HALF, s_track + HALF, below + t.M1_PITCH + HALF))
 
     # bring out A and B
     a_track = t.M2_OFFSET + PIN_COLUMN["A"] * t.M2_PITCH
     b_track = t.M2_OFFSET + PIN_COLUMN["B"] * t.M2_PITCH
     if a_track != X_A or not X_B - HALF <= b_track + HALF <= X_B + HALF:
         raise t.TemplateError(f"{name}: the A and B columns left their tracks")
-    d.pin("A", a_track - HALF, a_n[0], a_track + HALF, a_p[1])
+    d.place_pin("A", column["A"], PIN_COLUMN["A"], (a_track - HALF, a_n[0], a_track + HALF, a_p[1]))
     d.metal1(b_track - HALF, b_n[0], X_B + HALF, b_p[1])
-    d.pin("B", b_track - HALF, b_n[0], b_track + HALF, b_p[1])
+    d.place_pin("B", column["B"], PIN_COLUMN["B"], (b_track - HALF, b_n[0], b_track + HALF, b_p[1]))
 
     # join X below the NMOS
     d.metal1(X_X - HALF, RUN_LOW, X_X + HALF, x_p[1])
@@ -181,7 +202,7 @@ def draw(name, params):
     if p["fingers"] == 1:
         d.metal1(columns[0] - HALF, y_n[0], y_track + HALF, y_n[1])
         d.metal1(columns[0] - HALF, y_p[0], y_track + HALF, y_p[1])
-        d.pin("Y", y_track - HALF, y_n[0], y_track + HALF, y_p[1])
+        d.place_pin("Y", column["Y"], PIN_COLUMN["Y"], (y_track - HALF, y_n[0], y_track + HALF, y_p[1]))
         return d
-    d.output_fingers(name, columns, X_XBG, h_xb, out_n, out_p, y_n, y_p, y_track)
+    d.output_fingers(name, columns, X_XBG, h_xb, out_n, out_p, y_n, y_p, y_track, column["Y"])
     return d

@@ -1,7 +1,7 @@
 """Tap and endcap family"""
 
 from urmux import template as t
-from urmux.cells import parameters
+from urmux.cells import MOST_SITES, TAP_RULE, bounded, parameters
 from urmux.draw import CellDrawing
 
 DEFAULTS = {"sites": 2, "footprint": "tap"}
@@ -15,10 +15,12 @@ NTIE_BOTTOM = NTIE_TOP - TIE_HEIGHT
 PTIE_BOTTOM = 190
 PTIE_TOP = PTIE_BOTTOM + TIE_HEIGHT
 PSD_OVER_TIE = 30
+LIMITS = {"sites": (2, MOST_SITES, "one site leaves no room for a tie 0.24 um from each side edge", TAP_RULE)}
 
 
 def draw(name, params):
     p = parameters("tap", params, DEFAULTS)
+    bounded(name, p, LIMITS)
     d = CellDrawing(name, p["sites"])
     # The upper half carries pSD only in a band along the VDD edge, so the NWell tie below it is
     # N+ while pSD still runs along the edge as in every row cell and meets no other at a corner.
