@@ -5,10 +5,10 @@ import pathlib
 import sys
 
 from urmux import template as t
-from urmux.cells import buf, ebufn, fill, inv, mux2, mux2ptl, mux2tg, tap, tie
+from urmux.cells import buf, ebufn, fill, inv, mux2, mux2cpl, mux2ptl, mux2tg, tap, tie
 
 MODULES = {"inv": inv, "tie": tie, "tap": tap, "mux2": mux2, "mux2ptl": mux2ptl, "fill": fill, "buf": buf,
-           "mux2tg": mux2tg, "ebufn": ebufn}
+           "mux2tg": mux2tg, "ebufn": ebufn, "mux2cpl": mux2cpl}
 FAMILIES = {family: module.draw for family, module in MODULES.items()}
 
 CELLS = {
@@ -28,6 +28,7 @@ CELLS = {
                                      "restorer": {"nmos_fingers": 2, "lp": 0.13, "wk": 0.45}}),
     "urmux_mux2tg_1": ("mux2tg", {}),
     "urmux_ebufn_2": ("ebufn", {"fingers": 2}),
+    "urmux_mux2cpl_1": ("mux2cpl", {}),
 }
 
 

@@ -2,7 +2,8 @@
 
 Every cell is drawn by the generator on the row template of `doc/template.md`. The schematics in
 `cells/` are written from the circuit and are what LVS compares the layout with. Pins of every MUX2
-are A (selected when S is low), B (selected when S is high), S and Y.
+are A (selected when S is low), B (selected when S is high), S and Y. The dual-rail MUX2 also has
+the complement of each, A_N, B_N, S_N and Y_N.
 
 Each cell also has a one-page datasheet, `doc/cells/CELL.md`: function, size, input capacitance,
 the delays and slews of every arc at 0.0966 ns and 23.4 fF at the three corners, leakage and devices,
@@ -29,19 +30,23 @@ datasheets`) writes them from the committed Liberty files, LEF and schematics, a
 | `urmux_mux2ptl_2` | Y = S ? B : A | as `urmux_mux2ptl_1`, NMOS of I1 and output inverter two fingers, 12 devices | 12 | 5.76 | 26.611 |
 | `urmux_mux2tg_1` | Y = S ? B : A | select inverter, two transmission gates, two-inverter output buffer, 10 devices | 10 | 4.80 | 22.176 |
 | `urmux_ebufn_2` | Z = A while TE_B is low, floating while TE_B is high | enable inverter, data inverter, output stack two fingers, 12 devices | 8 | 3.84 | 17.741 |
+| `urmux_mux2cpl_1` | Y = S ? B : A and Y_N = !Y on complementary inputs | four NMOS pass devices on two stacked gates, cross-coupled PMOS keepers, two output inverters, 10 devices | 11 | 5.28 | 24.394 |
 
 The areas are the figures `CELL.area_um2` of `signoff run signoff/urmux.toml` at commit 392352e,
 which also passed drc, abutment, lvs, pex, lef and original for all nine cells, at commit
 07304b7 for `urmux_mux2_2`, `urmux_inv_4` and `urmux_buf_2`, at commit 65fa095 for
 `urmux_mux2ptl_2`, at commit 5bde415 (`signoff run signoff/urmux.toml -j 2`) for
 `urmux_mux2tg_1`, and at commit bfdd0bf (`signoff run signoff/urmux.toml --only
-drc,lvs,lef,abutment,original,pex -j 2`, all fifteen cells) for `urmux_ebufn_2`. The kit's
+drc,lvs,lef,abutment,original,pex -j 2`, all fifteen cells) for `urmux_ebufn_2`, and at commit
+df991e5 (the same command, all sixteen cells) for `urmux_mux2cpl_1`. The kit's
 `sg13g2_mux2_1` is 4.80 um by 3.78 um (18.144 um2). `urmux_mux2_1` is 2% smaller than it and
 `urmux_mux2ptl_1` is 22% larger, so the pass-transistor cell misses its area goal (see below).
 `urmux_mux2ptl_2` is 33% larger than the kit's `sg13g2_mux2_2` (19.958 um2) and misses its goal
 too. `urmux_mux2tg_1` is 22% larger than `sg13g2_mux2_1`. The specification sets no area goal
 for it, and its ten sites are the width that the plan gives it. `urmux_ebufn_2` is 2% smaller
-than the kit's `sg13g2_ebufn_2` (4.80 um by 3.78 um, 18.144 um2) and meets its area goal.
+than the kit's `sg13g2_ebufn_2` (4.80 um by 3.78 um, 18.144 um2) and meets its area goal. The
+dual-rail `urmux_mux2cpl_1` is 34% larger than `sg13g2_mux2_1` and 10% larger than
+`urmux_mux2ptl_1`, and it drives both Y and Y_N. The specification sets no area goal for it.
 
 ## Devices
 
@@ -76,6 +81,11 @@ than the kit's `sg13g2_ebufn_2` (4.80 um by 3.78 um, 18.144 um2) and meets its a
 | `urmux_ebufn_2` | data inverter N, P | A | 0.64/0.13, 1.00/0.13 |
 | `urmux_ebufn_2` | stack N at VSS, P at VDD, two fingers | A_B | 2 x 0.74/0.13, 2 x 1.12/0.13 |
 | `urmux_ebufn_2` | stack N, P beside Z, two fingers | TE, TE_B | 2 x 0.74/0.13, 2 x 1.12/0.13 |
+| `urmux_mux2cpl_1` | pass devices MA, MB onto X | S_N, S | 0.50/0.13 |
+| `urmux_mux2cpl_1` | pass devices MAN, MBN onto X_N | S_N, S | 0.50/0.13 |
+| `urmux_mux2cpl_1` | keepers MPX on X, MPXN on X_N | X_N, X | 0.30/0.13 |
+| `urmux_mux2cpl_1` | output inverter of Y N, P | X_N | 0.60/0.13, 0.88/0.13 |
+| `urmux_mux2cpl_1` | output inverter of Y_N N, P | X | 0.60/0.13, 0.88/0.13 |
 
 ## Pins
 
@@ -90,6 +100,7 @@ than the kit's `sg13g2_ebufn_2` (4.80 um by 3.78 um, 18.144 um2) and meets its a
 | `urmux_mux2ptl_2` | S 0.72, A 1.68, B 2.64, Y 5.04 |
 | `urmux_mux2tg_1` | S 0.72, A 1.68, B 2.64, Y 4.56 |
 | `urmux_ebufn_2` | A 0.24, Z 1.68, TE_B 3.12 |
+| `urmux_mux2cpl_1` | A 0.24, A_N 0.72, S_N 1.20, B 1.68, S 2.16, B_N 2.64, Y_N 3.60, Y 4.56 |
 | `urmux_tiehi`, `urmux_tielo` | HI or LO 1.20 |
 
 VDD and VSS are the rails of every cell. Neither tie cell connects a gate to a rail. The tap and
@@ -178,7 +189,11 @@ passed with no access row in `signoff/pending`, and where `tests/test_pinaccess.
 and B, which are whole contact columns from the NMOS to the PMOS, have seven each. The three
 rows of `urmux_ebufn_2` are the output of the same command at commit bfdd0bf, where `make
 pinaccess` passed with no access row in `signoff/pending` and `tests/test_pinaccess.py` found the
-same points with OpenROAD. Its fewest are the three of TE_B.
+same points with OpenROAD. Its fewest are the three of TE_B. The eight rows of `urmux_mux2cpl_1`
+are the output of the same command at commit df991e5, where `make pinaccess` passed with no access
+row in `signoff/pending` and `tests/test_pinaccess.py` found the same points with OpenROAD. A_N, B,
+B_N, S and S_N have two points each. A also has a point on the track at x = 0.72 um, where its
+Metal1 covers its contact column.
 
 | Cell | Pin | Access points in N (x, y in um) | N | FN | FS | S |
 |---|---|---|---|---|---|---|
@@ -213,6 +228,14 @@ same points with OpenROAD. Its fewest are the three of TE_B.
 | `urmux_ebufn_2` | A | (0.24, 1.47), (0.24, 1.89), (0.24, 2.31), (0.24, 2.73) | 4 | 4 | 4 | 4 |
 | `urmux_ebufn_2` | TE_B | (3.12, 1.89), (3.12, 2.31), (3.12, 2.73) | 3 | 3 | 3 | 3 |
 | `urmux_ebufn_2` | Z | (1.68, 1.05), (1.68, 1.47), (1.68, 1.89), (1.68, 2.31), (1.68, 2.73), (1.68, 3.15) | 6 | 6 | 6 | 6 |
+| `urmux_mux2cpl_1` | A | (0.24, 1.47), (0.72, 1.47), (0.24, 1.89) | 3 | 3 | 3 | 3 |
+| `urmux_mux2cpl_1` | A_N | (0.72, 0.63), (0.72, 1.05) | 2 | 2 | 2 | 2 |
+| `urmux_mux2cpl_1` | B | (1.68, 1.47), (1.68, 1.89) | 2 | 2 | 2 | 2 |
+| `urmux_mux2cpl_1` | B_N | (2.64, 0.63), (2.64, 1.05) | 2 | 2 | 2 | 2 |
+| `urmux_mux2cpl_1` | S | (2.16, 2.73), (2.16, 3.15) | 2 | 2 | 2 | 2 |
+| `urmux_mux2cpl_1` | S_N | (1.20, 2.73), (1.20, 3.15) | 2 | 2 | 2 | 2 |
+| `urmux_mux2cpl_1` | Y | (4.56, 0.63), (4.56, 2.73), (4.56, 3.15), (4.56, 3.57) | 4 | 4 | 4 | 4 |
+| `urmux_mux2cpl_1` | Y_N | (3.60, 0.63), (3.60, 1.05), (3.60, 3.15), (3.60, 3.57) | 4 | 4 | 4 | 4 |
 
 ## Static CMOS MUX2
 
@@ -580,6 +603,268 @@ decks on its extracted layout, gives 0.158 / 0.143 ns from A, 0.121 / 0.132 ns o
 `doc/cells/urmux_ebufn_2.md`, committed views of the commit that adds this paragraph). The cause of
 the slower data path is the stack order described above.
 
+## Pass-transistor MUX4 tree, sizing
+
+A MUX4 tree puts two NMOS pass devices in series between each input and X: S0 picks one input of
+each pair (A0 or A1 onto N0, A2 or A3 onto N1) and S1 picks N0 or N1 onto X, behind one restorer
+I1 with its keeper MK and one output inverter I2. The tree is sized on its schematic before any
+drawing, in `benches/mux4_sizing.sp` run by `python -m urmux.mux4_sizing`. An `urmux_inv_1` drives
+A0 high with S0 and S1 low and 10 fF on Y, and the run measures the restore time (A0 crossing half
+VDD to X reaching 0.95 VDD), the restore margin (the pass level of X 1 ns after a step of A0, with
+the keeper off, less I1's switching point) and the fight margin (I1's switching point less the
+level to which an `urmux_inv_1` holds X low through both pass devices against the keeper on), at
+tt, ss and sf from -40 to 125 C, and the restore time in 30 mismatch samples at ss and -40 C. The
+select inverters, I1's PMOS (0.15/0.26 um) and I2 (1.20/1.60 um) are those of `urmux_mux2ptl_1`.
+Its run at commit 1d7f531 gave:
+
+| Pass devices (um) | I1 NMOS (um) | Keeper (um) | Least restore margin (mV) | Least fight margin (mV) | Longest restore, no mismatch (ns) | Longest restore, 30 samples at ss, -40 C (ns) | Holds |
+|---|---|---|---|---|---|---|---|
+| 1.45 | 1.45 | 0.30/0.25 | 31 | 337 | 3.153 | 4.745 | no |
+| 2.0 | 1.45 | 0.30/0.25 | 40 | 348 | 2.751 | 3.981 | no |
+| 2.9 | 1.45 | 0.30/0.25 | 51 | 357 | 2.404 | 3.349 | no |
+| 2.0 | 2.2 | 0.30/0.25 | 41 | 324 | 2.531 | 3.435 | no |
+| 2.9 | 2.2 | 0.30/0.25 | 52 | 332 | 2.191 | 2.872 | yes |
+| 2.0 | 2.9 | 0.30/0.25 | 41 | 307 | 2.480 | 3.241 | no |
+| 2.9 | 2.9 | 0.30/0.25 | 52 | 316 | 2.135 | 2.702 | yes |
+
+With the sizes of `urmux_mux2ptl_1` the tree restores X in 3.153 ns at ss and -40 C, as the design
+review found (3.19 ns), and misses the restore margin by 19 mV. Only 2.9 um pass devices bring the
+restore margin to 50 mV, and only with a stronger I1 does the worst mismatch sample restore within
+3.0 ns. Both holding sizings keep the restore margin at 52 mV, 2 mV above the limit. Six pass
+devices of 2.9 um, each in two fingers on the 2.0 um NMOS region of the row, and an I1 NMOS of 2.2
+to 2.9 um take about twenty gate columns, so the tree is not drawn yet, and the row
+`plan:cell:urmux_mux4ptl_1` gives the sizes tried.
+
+Beside the cells it would replace, the sized tree has 15 devices, against 26 in the kit's
+sg13g2_mux4_1 (38.102 um2) and 27 in three `urmux_mux2ptl_1` (66.528 um2, three times the drawn
+cell's 22.176 um2). Its area is not known until it is drawn. Until then `urmux map --mux4` maps
+onto a generic MUX4 model counted at these 15 devices (BDD tool, section MUX4 cover).
+
+## Dual-rail pass-transistor MUX2
+
+`urmux_mux2cpl_1` is the complementary pass-transistor MUX2 (CPL) of An Efficient Physical Design
+of Fully-testable BDD-based Circuits, Section III. It takes every input with its complement. NMOS
+MA (gate S_N) and MB (gate S) pass A and B onto X, and MAN and MBN pass A_N and B_N onto X_N in the
+same way. A cross-coupled PMOS pair restores the two nodes. MPX (gate X_N) pulls X up and MPXN
+(gate X) pulls X_N up, so the higher node reaches VDD once a pass device has pulled the other one
+low. Two inverters drive Y = !X_N and Y_N = !X. The select arrives with its complement, so the cell
+has no select inverter, and it has ten devices.
+
+| Pin | Direction | Function |
+|---|---|---|
+| A, A_N | input | data selected while S is low, and its complement |
+| B, B_N | input | data selected while S is high, and its complement |
+| S, S_N | input | select and its complement |
+| Y | output | !(S·B_N + S_N·A_N), which is S ? B : A on legal inputs |
+| Y_N | output | !(S·B + S_N·A), which is the complement of Y on legal inputs |
+
+Only complementary pairs are legal inputs. `signoff/urmux.toml` states this with `legal = "(A ^
+A_N) & (B ^ B_N) & (S ^ S_N)"` on the cell, so that the sign-off drives the cell with those vectors
+only. A netlist that wires a true rail where a complement belongs leaves X and X_N at the same level,
+and then Y equals Y_N.
+
+The cell is characterised, has its datasheet (`doc/cells/urmux_mux2cpl_1.md`), its own bench
+`cpl_swing` and the chain `cpl2` (section Timing and benches of the dual-rail MUX2 below). It is not
+yet placed in a routed block, because `urmux map --style cpl` is not built (`plan:bdd:style_cpl` in
+`signoff/pending`).
+
+### Sizing of the dual-rail MUX2
+
+The cell was sized on its schematic before it was drawn. Unlike `urmux_mux2ptl_1`, it does not wait
+for X to climb through a pass device to an inverter's switching point. When A rises, A_N falls, the
+pass device MAN pulls X_N low with its gate at VDD, and MPX then lifts X from the pass level to
+VDD. The restore is therefore short at every corner, and the keepers are sized by the fight. A
+driver that pulls a node low through a pass device must win against that node's keeper while the
+other node still holds the keeper fully on, which is the case for as long as a lagging complement
+has not switched.
+
+`python -m urmux.cpl_sizing` runs `benches/cpl_sizing.sp` on the schematic in `cells/`, or on the
+sizes given with `--set`. Every input is driven by an `urmux_inv_1`, Y and Y_N carry 10 fF each,
+and A, B and S toggle with their complements in the order of `ptl_swing`. One copy of the cell gets
+both rails of each pair from sources that switch together. A second copy gets each complement from
+its true rail through one more `urmux_inv_1`, as a primary input of a dual-rail netlist will, so the
+complement lags. The script runs four corners and, with `--samples N`, N mismatch samples with fixed
+seeds at the corners named by `--sampled`.
+
+| Figure | Definition | Limit |
+|---|---|---|
+| Levels of X | the lowest high level and the highest low level of X and X_N at the end of each 12 ns step, both copies, as fractions of VDD | at least 0.95 and at most 0.05 |
+| Levels of Y | the same for Y and Y_N | at least 0.95 and at most 0.05 |
+| Restore | from the selected input crossing VDD/2 upward to X or X_N reaching 0.95 VDD, over A and B rising (X) and A_N and B_N rising (X_N), in each copy | at most 3.0 ns |
+| Restore after S | the same from S_N crossing VDD/2 upward, with A or A_N high | at most 3.0 ns |
+| Fight margin | the switching point of the inverter that reads X, less the level of X while an `urmux_inv_1` pulls A low through MA and A_N = 0 holds X_N low, so that MPX is fully on | at least 50 mV |
+
+The corners are tt (1.20 V, 25 C), ss (1.08 V, 125 C), ss_cold (1.08 V, -40 C) and sf_cold (slow
+NMOS, fast PMOS, 1.08 V, -40 C). The table gives the sizes that were tried, each as the worst value
+over the four corners without mismatch. In every run, at every corner and in every sample, X, X_N, Y
+and Y_N settled within 0.0001 VDD of their rails. The figures come from `python -m urmux.cpl_sizing` with the
+sizes as `--set` options, at commit a5d2a8b.
+
+| Pass devices (um) | Keepers (um) | Output N, P (um) | Restore, pairs together (ns) | Restore, complement lagging (ns) | Restore after S (ns) | Least fight margin (mV) | Result |
+|---|---|---|---|---|---|---|---|
+| 0.74/0.13 | 0.22/0.13 | 0.80, 1.20 | 0.337 | 0.388 | 0.366 | 470 (ss) | holds, first choice |
+| 0.40/0.13 | 0.15/0.13 | 0.80, 1.20 | 0.366 | 0.405 | 0.386 | 442 (sf_cold) | holds |
+| 1.00/0.13 | 0.22/0.13 | 0.80, 1.20 | 0.340 | 0.397 | 0.375 | 480 (ss) | holds |
+| 0.50/0.13 | 0.15/0.13 | 0.60, 0.88 | 0.311 | 0.352 | 0.333 | 462 (ss) | holds |
+| 0.50/0.13 | 0.15/0.26 | 0.60, 0.88 | 0.540 | 0.579 | 0.562 | 501 (ss_cold) | holds |
+| 0.50/0.13 | 0.30/0.13 | 0.60, 0.88 | 0.259 | 0.302 | 0.281 | 416 (sf_cold) | holds, drawn |
+| 0.50/0.13 | 0.45/0.13 | 0.60, 0.88 | 0.197 | 0.241 | 0.221 | 120 (sf_cold) | holds |
+| 0.50/0.13 | 0.50/0.13 | 0.60, 0.88 | 0.188 | 0.231 | 0.212 | -28 (sf_cold) | keeper wins the fight |
+| 0.50/0.13 | 0.60/0.13 | 0.60, 0.88 | 0.178 | 0.221 | 0.203 | -165 (sf_cold) | keeper wins at ss, ss_cold and sf_cold |
+| 0.50/0.13 | 1.00/0.13 | 0.60, 0.88 | 0.184 | 0.222 | 0.212 | -319 (ss_cold) | keeper wins at tt, ss and ss_cold |
+| 0.38/0.13 | 0.30/0.13 | 0.38, 0.30 | 0.141 | 0.182 | 0.160 | 340 (sf_cold) | holds, the smallest the family draws |
+
+The restore time hardly depends on the pass devices (the first three rows, with pass devices from
+0.40 to 1.00 um, lie within 0.03 ns of each other), and it falls as the keeper widens or the output
+inverters shrink, since X then has less to charge.
+The pass devices and the output inverters were therefore sized by the layout, and the keepers by the
+fight. The keeper that wins against the driver is the PMOS that slow NMOS with fast PMOS favour, so
+sf_cold sets the fight margin, and keepers of 0.50 um lose there. With keepers of 1.00 um at
+sf_cold, MPXN lifted X_N to 0.33 V against A_N's pass device and so weakened MPX, which is not the
+fight that the bench means, and that corner is left out of the row. The drawn keepers of 0.30/0.13 um are the narrowest that need no widened
+diffusion at their contacts, and they keep 416 mV of fight margin.
+
+The drawn sizes at each corner, from `python -m urmux.cpl_sizing` at commit a5d2a8b:
+
+| Corner | Restore, pairs together (ns) | Restore, complement lagging (ns) | Restore after S (ns) | Switching point of the reader (V) | X in the fight (V) | Fight margin (mV) |
+|---|---|---|---|---|---|---|
+| tt | 0.165 | 0.193 | 0.181 | 0.605 | 0.145 | 460 |
+| ss | 0.259 | 0.302 | 0.281 | 0.545 | 0.126 | 419 |
+| ss_cold | 0.244 | 0.291 | 0.267 | 0.542 | 0.105 | 437 |
+| sf_cold | 0.183 | 0.214 | 0.196 | 0.579 | 0.163 | 416 |
+
+The cell is slowest at ss and 125 C, not at -40 C, because no node waits for a device near its
+threshold. With mismatch, `python -m urmux.cpl_sizing --samples 30 --sampled ss_cold` and `python
+-m urmux.cpl_sizing --samples 10 --sampled sf_cold` at commit a5d2a8b gave these worst samples.
+
+| Corner | Samples | Restore, pairs together (ns) | Restore, complement lagging (ns) | Restore after S (ns) | Least fight margin (mV) |
+|---|---|---|---|---|---|
+| ss_cold | 30 | 0.273 (sample 25) | 0.307 (sample 23) | 0.292 (sample 25) | 415 (sample 11) |
+| sf_cold | 10 | 0.198 (samples 1 and 7) | 0.225 (sample 10) | 0.207 (sample 9) | 392 (sample 8) |
+
+The worst restore of the 30 samples at ss_cold is 2.69 ns under the 3.0 ns limit. The sign-off's
+own bench will measure the extracted cell with its wiring, which these schematic runs lack.
+
+### Timing and benches of the dual-rail MUX2
+
+The characteriser drives each legal pair from two sources that switch together, one rising as the
+other falls, as the sign-off's `legal` condition has them switch: a table of A_N to Y ramps A_N and
+A at once, and every side state sets both pins of each other pair. Each output reads the select
+pair and one rail of each data pair, so Y has arcs from A_N, B_N, S and S_N and Y_N from A, B, S and
+S_N. S rising and S_N falling are one event, so the arc from S_N takes the tables of the arc from
+S with the same condition, whose rising and falling outputs are the same edges (the sign-off's
+`arcs` check simulates both). Pin capacitance is taken with the partner moving too, and leakage in
+the 8 legal states only.
+
+| Output | Arc | Side states tried | Liberty condition |
+|---|---|---|---|
+| Y | A_N to Y, negative unate | S low (S_N high), B low or high (B_N the other) | |
+| Y | B_N to Y, negative unate | S high (S_N low), A low or high (A_N the other) | |
+| Y | S to Y, positive unate; S_N to Y, negative unate | A low, B high (A_N high, B_N low) | `A_N&!B_N` |
+| Y | S to Y, negative unate; S_N to Y, positive unate | A high, B low (A_N low, B_N high) | `!A_N&B_N` |
+| Y_N | A to Y_N, B to Y_N, S and S_N to Y_N | the same, with the other rail of each data pair | `A&!B`, `!A&B` |
+
+`signoff run signoff/urmux.toml --only logic,liberty,arcs,rebuilt,lef -j 4` on the views of commit
+5f0ee2b passed every item, 1148 arcs items among them, with the note that logic ran with the
+configured `legal`. The datasheet sets the cell beside two `sg13g2_mux2_1`, one per rail, whose
+area, leakage and energy it doubles. At tt, 0.0966 ns and 23.4 fF from the committed views of that
+commit:
+
+| Figure | `urmux_mux2cpl_1` | two `sg13g2_mux2_1`, same method | two `sg13g2_mux2_1`, their Liberty |
+|---|---|---|---|
+| Area (um2) | 24.394 | 36.288 | 36.288 |
+| A_N to Y (A0 to X), rise / fall (ns) | 0.177 / 0.212 | 0.173 / 0.191 | 0.183 / 0.204 |
+| S to Y, `A_N&!B_N` (`!A0&A1`), rise / fall (ns) | 0.178 / 0.225 | 0.170 / 0.188 | 0.183 / 0.205 |
+| Capacitance of A, rise / fall (fF) | 3.30 / 7.11 | 3.12 / 3.12 (A0, one cell) | 2.82 / 2.74 |
+| Capacitance of S (fF) | 1.72 | 5.23 (one cell) | 5.10 |
+| Leakage (pW) | 117.2 | 372.0 | 492.7 |
+
+The cell has two thirds of the kit pair's area and a third of its leakage, and its delays are
+within 11% of one kit MUX2's, the falling output the slower because the output inverters
+(0.60/0.88 um) are narrower than `urmux_inv_1`'s. A data pin's fall capacitance is twice its rise
+capacitance: as A falls, A_N rises beside it and X_N pulls the PMOS of X off, so A's driver also
+discharges X through MA. The select pins drive gates only. Characterising the cell alone took
+115 s on two workers for its three corners (`python -m urmux.characterize --cells
+urmux_mux2cpl_1 --workers 2`, commit 5f0ee2b), against the plan's 30 s a cell: it has twelve arcs
+against a MUX2's four, and sharing the S_N tables saved 12 of 42 table runs. That miss is listed
+in the CI times.
+
+`benches/cpl_swing.sp` drives the six inputs from `urmux_inv_1` cells, each pair together, through
+the steps of `ptl_swing` with 10 fF on Y and on Y_N, and prints the least high and greatest low
+level of X, X_N, Y and Y_N as a share of VDD and the restore time of each rail, from the selected
+input (A or B for X, B_N or A_N for X_N) crossing half VDD to the rail reaching 0.95 VDD. Its rows
+in `signoff/urmux.toml` hold at every corner without mismatch and with 30 mismatch samples at
+ss_cold, under the limits of the pass-transistor rows (at least 0.95 VDD high, at most 0.05 VDD
+low, at most 3.0 ns). `signoff sim signoff/urmux.toml cpl_swing --corner C` at commit 5f0ee2b gave:
+
+| Corner | Least high, X, X_N, Y, Y_N (of VDD) | Greatest low, any (of VDD) | X restore (ns) | X_N restore (ns) |
+|---|---|---|---|---|
+| tt | 1.000 | 1.3e-07 | 0.195 | 0.195 |
+| ss | 1.000 | 1.2e-06 | 0.313 | 0.313 |
+| ss_cold | 1.000 | 8.9e-09 | 0.305 | 0.304 |
+| sf_cold | 1.000 | 4.6e-08 | 0.228 | 0.228 |
+| ss_cold, worst of 30 samples | 1.000 | 1.1e-08 | 0.320 | 0.325 |
+
+The cross-coupled pair takes both rails to the supplies, so the levels have no margin to lose, and
+the restore time is a tenth of the limit. The chain `cpl2` and its miss are in section Timing in a
+chain.
+
+### Layout of the dual-rail MUX2
+
+The cell is eleven sites wide (5.28 um, 24.394 um2). The four pass devices are stacked on two gate
+columns, S_N and S, with A | S_N | X | S | B (y = 1.29 to 1.79 um) above A_N | S_N | X_N | S | B_N
+(y = 0.30 to 0.80 um), so one gate serves MA and MAN and the other MB and MBN. X rises in Metal1
+from the upper pair at x = 1.23 um and turns right at y = 2.295 um. X_N is enclosed by
+the contacts of the lower pair, so it leaves by a run between the two pairs (y = 0.90 to 1.06 um)
+that passes over B_N's contact to a riser on the track at x = 2.16 um, and turns right at y = 1.47
+um. A_N is pinned on its contact column up to y = 1.13 um. A is brought out from the upper pair to
+the first track, B is pinned over its contact column, and B_N runs under the riser of X_N to the
+track at x = 2.64 um. The upper pair's contacts keep 0.18 um above the X_N run and above a Via1 pad
+at A_N's second point (y = 1.05 um), which bounds the pass width at 0.635 um. S_N and S are
+brought up in poly to pins above the turns of X and X_N, on the tracks at x = 1.20 and 2.16 um. A
+and B are 0.21 um wide, as wide as the narrow Via1 pad, because a 0.16 um pin left a notch between
+the pad at y = 1.89 um and the wider contact Metal1 below it.
+
+The output strip Y_N | X | V | X_N | Y carries the keepers above its PMOS on the same two gates, so
+MPXN drains X_N into the left column and MPX drains X into the right column (keepers at y = 3.94 to
+4.24 um, output PMOS at 2.85 to 3.73 um). X and X_N both reach the strip from the left in poly under
+Y_N. X joins the gate of the Y_N inverter at y = 1.60 um and runs on through a gap in the gate of
+the Y inverter and under Y to a Metal1 riser at x = 5.04 um, which reaches MPX. X_N runs at y = 2.08
+um through a gap in the X gate to its own gate, and reaches MPXN by its riser at x = 3.12 um. The
+halves of each output gate are joined by Metal1 between the gate and the middle column, 85 nm off
+the gate so that their contact covers keep M1.b to the drain columns. The pads of the two joins
+lie side by side, 40 nm apart, so they keep the GatPoly spacing only when they are 0.48 um apart in
+height. Four such steps between the output NMOS and PMOS limit the output inverters to 0.60 um and
+0.88 um beside 0.30 um keepers. Y's track lies 60 nm left of its drain column, so pin Y is drawn
+above the join of the X_N gate, from y = 2.39 um.
+
+No ten-site arrangement was found. The eight pins need eight Metal2 tracks of their own, and the
+middle column of the output strip can hold none, because its rail straps leave room only in the
+band. Three diffusion strips side by side (the two pass pairs and the output strip) need 4.81 um
+with the side keep-outs, 10 nm more than ten sites, and leave S_N no track. The stacked pairs save
+that width, but the drawn cell still spends the track left of Y_N on the riser of X_N and the track
+right of Y on the riser of X, because the keepers' drains lie on the outer columns of the output
+strip. Keepers in a strip of their own above the pass pairs would need X and X_N to cross both
+there and at the output gates, and each crossing takes a track that S_N or S needs.
+
+| Parameter | Default | Drawn from | Drawn to | Past the limit |
+|---|---|---|---|---|
+| `pass_width` | 0.50 um | 0.38 um | 0.635 um | Metal1 of a contact within 0.18 um of VSS (M1.b), or the upper pair's contacts within 0.18 um of the X_N run and of A_N's Via1 pad (M1.b) |
+| `keeper_width` | 0.30 um | 0.30 um | 0.37 um | narrower than a contact and its enclosure (Cnt.a, Cnt.c), or too little height for the gate gaps (Gat.b, Cnt.e, M1.b) |
+| `keeper_length` | 0.13 um | 0.13 um | 0.13 um | under the least gate length (Gat.a2), or a gate nearer than 0.11 um to the contacts at the contacted pitch (Cnt.f) |
+| `wn_out` | 0.60 um | 0.38 um | 0.67 um | as `pass_width` below, and as `keeper_width` above |
+| `wp_out` | 0.88 um | 0.30 um | 0.95 um | as `keeper_width` |
+| `fingers` | 1 | 1 | 1 | the family draws each output inverter in one finger |
+
+The upper limits of `keeper_width`, `wn_out` and `wp_out` are those with the other two at their
+defaults. Each end of each range, and all three least widths together, were drawn as cells of their
+own by the generator of commit df991e5. All eight passed drc, lvs and lef of `signoff run -j 2`, in
+a configuration of kind analog in `build/` that is not committed because the plan's sweep
+configuration is not built yet, and `python -m urmux.pinaccess` found at least two points on every
+pin. B_N's run from its contact to its track is over 1 um long beside VSS, so it keeps 0.22 um
+from the rail (M1.e), also at the least pass width, where the contact's own Metal1 comes to 0.18
+um from it.
+
 ## Timing views
 
 `python -m urmux.characterize` (run by `make`) characterises every cell on the netlist that
@@ -598,6 +883,7 @@ in a loop. The arcs and their side states are these.
 | every MUX2 | B to Y, positive unate | S high, A low or high | |
 | every MUX2 | S to Y, positive unate | A low, B high | `!A&B` |
 | every MUX2 | S to Y, negative unate | A high, B low | `A&!B` |
+| `urmux_mux2cpl_1` | twelve arcs to Y and Y_N, each pair switching together | section Timing and benches of the dual-rail MUX2 | |
 
 Where two side states are possible, both are run at the four corners of the grid, and the one
 whose delays add up longer is used for the whole table, separately for the rising and the falling
@@ -688,6 +974,30 @@ chains miss the arc row at every corner and the path row at tt only, and both ro
 worst arc is the inverter's fall into A, whose Liberty capacitance is charge that mostly flows
 after A's 50% point, and the circuit cannot bring it within 15% at any size that keeps the restore
 margin.
+
+The dual-rail chain `cpl2` drives A and A_N of an `urmux_mux2cpl_1` from two `urmux_inv_1`
+whose inputs switch together, one rising as the other falls, and joins the second cell's A_N to
+the first cell's Y_N and its A to the first cell's Y, so the path alternates the rails (A to Y_N,
+then A_N to Y) and every stage inverts. Both outputs of the last cell carry 10 fF, and in OpenSTA
+the complement rail has its own input and output ports. `signoff sim signoff/urmux.toml chain` at
+each corner at commit 5f0ee2b gave for `cpl2`:
+
+| Corner | Falling path (%) | Rising path (%) | Inverter into A, fall (%) | Second stage, falling output (%) |
+|---|---|---|---|---|
+| tt | -17.32 | -0.74 | +49.75 | -30.79 |
+| ss | -19.16 | -0.81 | +48.82 | -32.18 |
+| ss_cold | -22.41 | -1.83 | +37.14 | -35.60 |
+| sf_cold, slower slow file per arc | -4.05 | +20.95 | +50.39 | -18.40 |
+
+STA is 17% to 22% fast on the falling path at tt, ss and ss_cold, so `cpl2` now sets both chain
+rows (`chain_path_error` at -22.41% at ss_cold). The second stage's Y falls when X_N rises, which
+the pass device MAN starts from A_N and the PMOS MPXN finishes once X has fallen. X falls from A,
+the first stage's Y, and that rail falls late, through the first stage's own slow rise of X_N. The
+Liberty function reads only A_N for Y, as the circuit's logic does, so STA times the stage from A_N
+alone, where the characteriser moved A and A_N together. No arc from A to Y can be written that
+fits Y's function, so the miss stays open in `signoff/pending` with its figures. The inverter's
+fall into A is 37% to 50% slow in STA for the reason the pass-transistor chains are: A's fall
+capacitance (7.1 fF at tt) is charge that flows mostly after A's 50% point.
 
 The transmission-gate chain `tg2`, two `urmux_mux2tg_1` after the inverter, was run by
 `signoff sim signoff/urmux.toml chain` at each corner on the tree of commit 4da46b7. Its largest
