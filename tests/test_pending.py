@@ -6,10 +6,13 @@ import pathlib
 import re
 import tomllib
 
+import pytest
+
 from urmux import cli, library
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 PENDING = ROOT / "signoff/pending"
+SWEEP = ROOT / "signoff/sweep.toml"
 LIBERTY = ROOT / "lib/urmux_typ_1p20V_25C.lib"
 # the cells of the plan's Cells table
 PLAN_CELLS = ("urmux_mux2_1", "urmux_mux2ptl_1", "urmux_inv_1", "urmux_tiehi", "urmux_tielo", "urmux_tap",
@@ -64,7 +67,18 @@ def missing_rows(listed):
         built = bool(re.search(rf"(?<![\w-]){re.escape(option)}(?![\w-])", help_text(command)))
         if built == (row in listed):
             wrong.append(row)
+    if SWEEP.exists() == ("plan:sweep" in listed):
+        wrong.append("plan:sweep")
     return wrong
+
+
+def stray_sweep_rows(listed, config=None):
+    """The rows under sweep: that name no check item of signoff/sweep.toml."""
+    config = tomllib.loads(SWEEP.read_text()) if config is None else config
+    cells = set(config["library"]["cells"]) | {cell["name"] for cell in config.get("cell", [])}
+    items = {f"sweep:spec:{row['name']}" for row in config.get("spec", [])}
+    items |= {f"sweep:{check}:{cell}" for check in ("drc", "lvs", "pex", "lef") for cell in cells}
+    return [key for key in listed if key.startswith("sweep:") and key not in items]
 
 
 def test_every_row_has_a_key_and_a_reason():
@@ -95,3 +109,15 @@ def test_a_list_without_a_row_or_with_a_row_too_many_fails():
                 "plan:bdd:testable", "plan:bdd:mux4", "plan:cell:urmux_mux2cpl_1"):
         added = text + f"{row} built\n"
         assert missing_rows(rows(added)) == [row], row
+    added = text + "plan:sweep built\n"
+    assert missing_rows(rows(added)) == ["plan:sweep"]
+
+
+def test_every_sweep_row_names_an_item_of_the_sweep():
+    listed = rows()
+    print([key for key in listed if key.startswith("sweep:")])
+    assert stray_sweep_rows(listed) == []
+    for row in ("sweep:spec:pass_least_x_swing", "sweep:lvs:urmux_inv_1", "sweep:routed:urmux_tap"):
+        assert stray_sweep_rows(dict(listed, **{row: "garbled"})) == [row], row
+    with pytest.raises(KeyError):
+        stray_sweep_rows(listed, {"kind": "analog"})

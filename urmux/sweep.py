@@ -17,6 +17,7 @@ CORNERS = [
     ("tiehi_left", "tie", {"output": "HI", "pin_column": {"HI": 0}}),
     ("tielo_left", "tie", {"output": "LO", "wn": 0.80, "wp": 0.50, "pin_column": {"LO": 0}}),
     ("ebufn_least", "ebufn", {"wn_in": 0.38, "wp_in": 0.38, "wn": 0.38, "wp": 0.38}),
+    ("mux2cpl_least", "mux2cpl", {"pass_width": 0.38, "keeper_width": 0.30, "wn_out": 0.38, "wp_out": 0.30}),
     ("mux2_four_fingers", "mux2", {"fingers": 4, "pin_column": {"Y": 11}}),
     ("mux2tg_four_fingers", "mux2tg", {"fingers": 4, "pin_column": {"S": 0, "Y": 12}}),
     ("ptl_s_left", "mux2ptl", {"pin_column": {"S": 0}}),

@@ -59,7 +59,8 @@ def pin_columns(name, given, defaults, sites):
     refuse a column outside the cell or one that another pin takes."""
     resolved = {pin: default if given.get(pin) is None else given[pin] for pin, default in defaults.items()}
     taken = {}
-    for pin, column in resolved.items():
+    # a clash names the pin that was given a column
+    for pin, column in sorted(resolved.items(), key=lambda item: given.get(item[0]) is not None):
         if column >= sites:
             raise t.TemplateError(f"{name}: {COLUMNS}.{pin} = {column} lies outside the cell, whose {sites} sites "
                                   f"are the columns 0 to {sites - 1}")

@@ -1,7 +1,7 @@
 """Dual-rail pass-transistor MUX2 family"""
 
 from urmux import template as t
-from urmux.cells import parameters
+from urmux.cells import parameters, pin_columns
 from urmux.draw import END, GATE_HALF, HALF, PAD, SPACE, CellDrawing
 
 DEFAULTS = {
@@ -12,6 +12,7 @@ DEFAULTS = {
     "keeper_length": 0.13,
     "wn_out": 0.60,
     "wp_out": 0.88,
+    "pin_column": {"A": None, "A_N": None, "S_N": None, "B": None, "S": None, "B_N": None, "Y_N": None, "Y": None},
 }
 SITES = 11
 FINGERS = 1
@@ -154,6 +155,7 @@ def draw(name, params):
     p = parameters("mux2cpl", params, DEFAULTS)
     check(name, p)
     d = CellDrawing(name, SITES)
+    column = pin_columns(name, p["pin_column"], PIN_TRACK, SITES)
     passes = pass_plan(d, p)
     out = output_plan(d, p)
     d.frame()
@@ -172,19 +174,19 @@ def draw(name, params):
     # A and B are as wide as the narrow Via1 pad, which would otherwise leave a notch beside the
     # wider contact Metal1 below their upper point.
     a_n = TRACK[PIN_TRACK["A_N"]]
-    d.pin("A_N", a_n - HALF, low[0], a_n + HALF, LOW_PIN_TOP)
+    d.place_pin("A_N", column["A_N"], PIN_TRACK["A_N"], (a_n - HALF, low[0], a_n + HALF, LOW_PIN_TOP))
     a = TRACK[PIN_TRACK["A"]]
     d.metal1(a - HALF, high[0], X_C0 + HALF, high[1])
-    d.pin("A", a - VIA1_PAD_SHORT_HALF, high[0], a + VIA1_PAD_SHORT_HALF, HIGH_PIN_TOP)
+    d.place_pin("A", column["A"], PIN_TRACK["A"], (a - VIA1_PAD_SHORT_HALF, high[0], a + VIA1_PAD_SHORT_HALF, HIGH_PIN_TOP))
 
     # bring B out above its column and B_N out under the X_N riser
     b = TRACK[PIN_TRACK["B"]]
     d.metal1(X_C2 - HALF, high[0], X_C2 + HALF, high[1])
-    d.pin("B", b - VIA1_PAD_SHORT_HALF, high[0], b + VIA1_PAD_SHORT_HALF, HIGH_PIN_TOP)
+    d.place_pin("B", column["B"], PIN_TRACK["B"], (b - VIA1_PAD_SHORT_HALF, high[0], b + VIA1_PAD_SHORT_HALF, HIGH_PIN_TOP))
     b_n = TRACK[PIN_TRACK["B_N"]]
     d.metal1(X_C2 - HALF, low[0], X_C2 + HALF, low[1])
     d.metal1(X_C2 - HALF, max(low[0], LONG_RUN_LOW), b_n + HALF, low[1])
-    d.pin("B_N", b_n - HALF, low[0], b_n + HALF, LOW_PIN_TOP)
+    d.place_pin("B_N", column["B_N"], PIN_TRACK["B_N"], (b_n - HALF, low[0], b_n + HALF, LOW_PIN_TOP))
 
     # run X_N out between the pairs and up beside B
     run_low, run_high = passes["run"]
@@ -202,12 +204,12 @@ def draw(name, params):
     d.gate(X_G1, n0 - t.GATE_ENDCAP, SELECT_RUN + GATE_HALF)
     s_n = TRACK[PIN_TRACK["S_N"]]
     d.poly_pad(s_n, SELECT_PAD, column=X_G0)
-    d.pin("S_N", s_n - HALF, UPPER_PIN_LOW, s_n + HALF, UPPER_PIN_HIGH)
+    d.place_pin("S_N", column["S_N"], PIN_TRACK["S_N"], (s_n - HALF, UPPER_PIN_LOW, s_n + HALF, UPPER_PIN_HIGH))
     s = TRACK[PIN_TRACK["S"]]
     d.poly(X_G1 - GATE_HALF, SELECT_RUN - GATE_HALF, s + GATE_HALF, SELECT_RUN + GATE_HALF)
     d.poly(s - GATE_HALF, SELECT_RUN - GATE_HALF, s + GATE_HALF, SELECT_PAD)
     d.poly_pad(s, SELECT_PAD)
-    d.pin("S", s - HALF, UPPER_PIN_LOW, s + HALF, UPPER_PIN_HIGH)
+    d.place_pin("S", column["S"], PIN_TRACK["S"], (s - HALF, UPPER_PIN_LOW, s + HALF, UPPER_PIN_HIGH))
 
     # draw the output strip with the keepers above its PMOS
     o_n, o_p = out["n_top"], out["p_bottom"]
@@ -228,11 +230,11 @@ def draw(name, params):
     y_n = TRACK[PIN_TRACK["Y_N"]]
     y = TRACK[PIN_TRACK["Y"]]
     d.metal1(X_O0 - HALF, n_span[0], X_O0 + HALF, p_span[1])
-    d.pin("Y_N", y_n - HALF, n_span[0], y_n + HALF, p_span[1])
+    d.place_pin("Y_N", column["Y_N"], PIN_TRACK["Y_N"], (y_n - HALF, n_span[0], y_n + HALF, p_span[1]))
     d.metal1(X_O2 - HALF, n_span[0], X_O2 + HALF, p_span[1])
     # Y's track lies 60 nm left of its drain column, so the pin keeps to the PMOS half, clear
     # of the join of the X_N gate.
-    d.pin("Y", y - HALF, out["xn_line"] + HALF + END + SPACE, y + HALF, p_span[1])
+    d.place_pin("Y", column["Y"], PIN_TRACK["Y"], (y - HALF, out["xn_line"] + HALF + END + SPACE, y + HALF, p_span[1]))
 
     # draw the output gates in halves around the X and X_N lines
     x_line, xn_line = out["x_line"], out["xn_line"]

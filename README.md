@@ -16,7 +16,10 @@ buffered by two inverters, and the tri-state buffer `urmux_ebufn_2`, which drive
 TE_B is low and leaves Z floating while TE_B is high. The dual-rail MUX2 `urmux_mux2cpl_1` takes
 each input with its complement and drives Y and Y_N. It is drawn but not characterised yet, so it
 has no Liberty, Verilog model or datasheet, and no block uses it. The template is
-described in [doc/template.md](doc/template.md) and the cells in [doc/cells.md](doc/cells.md). Each
+described in [doc/template.md](doc/template.md) and the cells in [doc/cells.md](doc/cells.md). The
+command `urmux cell` draws a variant of any circuit family that the library lacks, with its LEF and
+a schematic from the family's template, and the sweep `signoff/sweep.toml` judges a fixed set of
+such variants at the corners of the parameter ranges ([doc/generator.md](doc/generator.md)). Each
 cell has a one-page datasheet beside the kit cell of the same function and drive in `doc/cells/`.
 The command `urmux bdd` turns logic equations, or combinational Verilog through Yosys and ABC, into
 a netlist of MUX2 cells, one per node of a reduced ordered BDD that all outputs share, and `urmux map` maps it onto a cell style ([doc/bdd.md](doc/bdd.md)).
@@ -36,7 +39,7 @@ You need the tools listed below on your PATH, `PDK_ROOT` pointing at the folder 
 
 ```
 make          # draws the cells, writes LEF, characterises Liberty, writes Verilog and datasheets, all into build/
-make check    # central cells and their routed block bdd_central first, then the other cells, four routability points, the tests, the restorer margins, bdd_demo, the sign-off and the kit reference's sign-off
+make check    # central cells and their routed block bdd_central first, then the other cells, four routability points, the tests, the restorer margins, bdd_demo, the sign-off, the kit reference's sign-off and the generator sweep's sign-off
 ```
 
 To place and route a netlist of your own, map it with `urmux map` and give it to `make route`

@@ -295,14 +295,19 @@ The pass-transistor MUX2 with two output fingers has a second finger of I2 and a
 column right of Y. A poly bar at the height of XB's route to I2 joins the second output gate to
 the first. XB ends 0.045 um left of Y's drain column, so the Y wiring rises 0.18 um right of that
 end and widens between the diffusions into pin Y on a Metal2 track, within the room that the rail
-straps of the new source column leave it. Pin Y takes the first track that is not left of the first
-output drain column, which is the track at x = 4.56 um unless I1 has a second NMOS finger. With
+straps of the new source column leave it. Pin Y takes the first track that does not lie left of
+the centre of the first output drain column, so that Y's Metal1 covers its contacts, which is the
+track at x = 4.56 um unless I1 has a second NMOS finger. With
 I1 as in `urmux_mux2ptl_1`, the diffusion of the second output finger would end 5.00 um from the
 left edge, and with the side keep-out of P+ diffusion (0.31 um) the cell would need 5.31 um, 0.03
 um more than eleven sites. The generator therefore slides the pass pair, the keeper and the
 restorer strip left by the amount that the last site lacks, into the room beside the select
-inverter. They can slide 0.115 um at most, because the keeper's diffusion must stay 0.21 um from
-the select inverter's PMOS, and a cell that needs more takes another site. In `urmux_mux2ptl_1`
+inverter. They can slide 0.055 um at most, and a cell that needs more takes another site. Pin A
+stays on its Metal2 track while its contact column slides, so its Metal1 widens by the slide, and
+at 0.30 um it would need the kit's wide-metal spacing (M1.e, 0.22 um) to X's column, which lies
+0.27 um minus the slide from it. The keeper's diffusion alone would allow 0.115 um, and the
+generator slid that far until the kit deck found M1.b and M1.e between A and X in variants that
+slid 0.06 to 0.11 um (the generator document gives the ranges that now hold). In `urmux_mux2ptl_1`
 and `urmux_mux2ptl_2` nothing slides. `urmux_mux2ptl_2` also has a second NMOS finger in I1,
 whose layout is described under Two output fingers below. `tests/test_fingers.py` compares every
 shape and label of `urmux_mux2ptl_1` with a listing written from the generator of commit 00842c5,
