@@ -50,7 +50,14 @@ library that it concerns, and that part has a row in ``signoff/pending``.
        variant.
      - high
      - The sweep is of kind "analog" with ``row = true``.
-     - Not yet covered (``plan:sweep``).
+     - ``signoff run signoff/sweep.toml``, of kind "analog" with ``row = true`` and
+       ``tap = "urmux_tap"``, judges seventeen generator variants at the corners of the parameter
+       ranges with lock, drc, lvs, pex, lef and spec, and demands no ``routed``, ``liberty`` or
+       ``arcs`` (``taskset -c 4,5 signoff run signoff/sweep.toml -j 2`` at commit f218b7f, 110 s
+       on two cores). Drc, pex and lef passed on every variant and the tap, and lvs on every
+       variant. Its open items are rows of ``signoff/pending``: lvs of the tap, which kind
+       "analog" refuses for a schematic without devices, and four swing rows at ss_cold missed by
+       the least pass width, the weakest restorer and the strongest restorer.
    * - 4
      - A fault patch to the generator leaves the copied GDS unchanged, so no fault is caught.
      - high
@@ -128,8 +135,13 @@ library that it concerns, and that part has a row in ``signoff/pending``.
      - The keep-out is 0.09 um, half the Metal1 spacing.
      - ``tests/test_template.py`` and ``tests/test_lef.py`` refuse a pin 0.085 um from either
        edge and accept one at 0.09 um. The ``abutment`` check of ``signoff run
-       signoff/urmux.toml`` passes on 36 junctions of the four cells in every flip. Sweep
-       variants with end-column pins are not yet covered (``plan:sweep``).
+       signoff/urmux.toml`` passes on 36 junctions of the four cells in every flip. In
+       ``signoff run signoff/sweep.toml`` at commit f218b7f, drc and lef passed on the ten sweep
+       variants with a pin moved to the first or the last column (A, HI, LO or S to column 0, and
+       Y to the last column of the four-finger inverter, both buffers and the four-finger mux2,
+       mux2tg and mux2ptl), each placed between taps. The sweep is of kind "analog", which abuts no cell, so these pins keep
+       0.09 um to the cell edge by the template, which ``drc`` and ``lef`` hold, and a variant
+       that becomes a named cell is abutted in ``signoff/urmux.toml``.
    * - 11
      - The contacted poly pitch of 0.51 um is wider than the 0.48 um site.
      - medium

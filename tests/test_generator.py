@@ -98,6 +98,11 @@ def test_slide_of_the_pass_pair_keeps_a_metal_to_x():
     assert t.sites_of(draw("mux2ptl", {"fingers": 2, "restorer": {"lp": 0.285}}).width) == 12
 
 
+def test_output_stage_too_far_left_for_pin_y_names_what_placed_it():
+    draw("mux2ptl", {"fingers": 2, "restorer": {"lp": 0.15}})
+    refused("mux2ptl", {"fingers": 2, "restorer": {"lp": 0.13}}, "restorer.lp = 0.130 um", "M1.b")
+
+
 def test_short_keeper_joins_its_contact_over_a_gate_length():
     drawing = draw("mux2ptl", {"restorer": {"lk": 0.13}})
     poly = db.Region(drawing.cell.begin_shapes_rec(drawing.index["gatpoly"])).merged()
@@ -111,9 +116,9 @@ def doc_tables(text):
     """Yield (family, cells of a row) for every parameter row of the document's family tables."""
     family = None
     for line in text.splitlines():
-        heading = re.match(r"### (.+)", line)
+        heading = re.match(r"(#+) (.+)", line)
         if heading:
-            family = heading.group(1)
+            family = heading.group(2) if heading.group(1) == "###" else None
             continue
         if family and line.startswith("| `"):
             yield family, [cell.strip() for cell in line.strip("|").split("|")]
@@ -189,7 +194,7 @@ def doc_columns(text=None):
     """{(family, pin, output): [columns]} from the document's table of pin columns."""
     table = {}
     text = DOC.read_text() if text is None else text
-    section = text.split("## Pin columns", 1)[1]
+    section = text.split("## Pin columns", 1)[1].split("\n## ", 1)[0]
     for line in section.splitlines():
         cells = [cell.strip() for cell in line.strip("|").split("|")]
         if len(cells) != 3 or not cells[1].isdigit():

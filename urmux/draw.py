@@ -186,13 +186,14 @@ class CellDrawing:
             straps.append((x, n_end, p_end))
         return straps
 
-    def pin_between_straps(self, name, straps, y_track):
+    def pin_between_straps(self, name, straps, y_track, cause="the devices before it"):
         """The lowest and highest y of a pin on the Metal2 track y_track that keeps the Metal1
         spacing to the ends of the first output finger's rail straps, which stand right of it."""
         strap_x, strap_top, strap_bottom = straps[0]
         gap = strap_x - HALF - (y_track + HALF)
         if gap <= 0:
-            raise t.TemplateError(f"{name}: pin Y {BETWEEN}")
+            raise t.TemplateError(f"{name}: pin Y on its own track, x = {t.um(y_track):.2f} um, {BETWEEN}, "
+                                  f"where {cause} place the output stage")
         clear = math.isqrt(max(SPACE * SPACE - gap * gap, 0) - 1) + 1 if gap < SPACE else 0
         clear = -(-clear // t.GRID) * t.GRID
         return strap_top + clear, strap_bottom - clear
@@ -207,11 +208,12 @@ class CellDrawing:
             self.metal1(x - HALF, bottom, x + HALF, upper)
             self.metal1(y_track - HALF, y - HALF, x + HALF, y + HALF)
 
-    def output_fingers(self, name, columns, x_gate, h_gate, out_n, out_p, y_n, y_p, y_track, column=None):
+    def output_fingers(self, name, columns, x_gate, h_gate, out_n, out_p, y_n, y_p, y_track, column=None,
+                       cause="the devices before it"):
         """Draw the output fingers after the first at the drain and rail columns `columns`, fed by
         the poly at height h_gate from the first finger's gate at x_gate, and pin Y on y_track
         between the first finger's rail straps, or lead it to the site `column`. y_n and y_p are
-        the first drain's contact spans."""
+        the first drain's contact spans, and `cause` names what sets the output stage's place."""
         gates = [x + t.CONTACTED_PITCH // 2 for x in columns[:-1]]
         for x in gates:
             self.gate(x, t.NMOS_BOTTOM - t.GATE_ENDCAP, t.PMOS_TOP + t.GATE_ENDCAP)
@@ -224,9 +226,9 @@ class CellDrawing:
         # column, 0.18 um clear of the pad's end, and widens to its pin between the rail straps.
         rise = x_gate + HALF + END + SPACE
         if rise + t.M1_MIN_WIDTH + SPACE > straps[0][0] - HALF or y_track + HALF < rise:
-            raise t.TemplateError(f"{name}: pin Y on its own track, x = {t.um(y_track):.2f} um, {BETWEEN}; the "
-                                  "devices before the output stage set its place")
-        pin_low, pin_high = self.pin_between_straps(name, straps, y_track)
+            raise t.TemplateError(f"{name}: pin Y on its own track, x = {t.um(y_track):.2f} um, {BETWEEN}, "
+                                  f"where {cause} place the output stage")
+        pin_low, pin_high = self.pin_between_straps(name, straps, y_track, cause)
         x_y = columns[0]
         self.metal1(x_y - HALF, y_n[0], rise + t.M1_MIN_WIDTH, y_n[1])
         self.metal1(x_y - HALF, y_p[0], rise + t.M1_MIN_WIDTH, y_p[1])

@@ -257,6 +257,7 @@ def draw(name, params):
         d.metal1(x_y - HALF, y_p[0], y_track + HALF, y_p[1])
         d.place_pin("Y", column["Y"], y_default, (y_track - HALF, y_n[0], y_track + HALF, y_p[1]))
         return d
-    d.output_fingers(name, columns, x_i2, h_i2, out_n, out_p, y_n, y_p, y_track, column["Y"])
+    d.output_fingers(name, columns, x_i2, h_i2, out_n, out_p, y_n, y_p, y_track, column["Y"],
+                     f"restorer.lp = {t.um(r['lp']):.3f} um and restorer.nmos_fingers = {r['nmos_fingers']}")
     return d
 

@@ -301,8 +301,31 @@ The eight-core figures come from `python -m urmux.characterize` at commit 42ae0c
 simulations ran on the same machine, took 232 s.
 
 The ORFS flow of `bdd_central` took 74 s of wall time on two cores in this run, of which 38 s were
-the steps themselves (Routed blocks, section Figures of `bdd_central`). The sweep configuration is
-not built yet, so its budget is not measured.
+the steps themselves (Routed blocks, section Figures of `bdd_central`).
+
+## Generator sweep
+
+`make check` runs `signoff run signoff/sweep.toml` after the library's sign-off, on the seventeen
+variants that `make sweep-views` draws (Generator, section Sweep). It was timed alone, not within a
+whole `.ci/run`, as `taskset -c 4,5 signoff run signoff/sweep.toml -j 2` at commit f218b7f, while
+other work loaded the machine's remaining cores. Drawing the variants with their LEF and
+schematics takes about 2 s.
+
+| Check | Time (s) |
+|---|---|
+| drc, seventeen variants and the tap | 31 |
+| lvs | 12 |
+| pex | 13 |
+| lef | 1 |
+| spec, `sweep_swing` at ss_cold with 30 mismatch samples | 109 |
+| whole run | 110 |
+
+The checks run side by side, so `spec` sets the run's time. Its bench holds four cells, each with
+three drivers, in one deck of six 12 ns steps, which is how the 30 samples that the library's rows
+take at ss_cold fit. The plan gives the sweep and the kit reference's sign-off 8 minutes together,
+and the kit reference's characterisation and sign-off take about 4.5 minutes of it, so the two
+should fit with about 1.7 minutes to spare. No whole `.ci/run` has timed them together yet, which
+`signoff/pending` keeps open (`plan:ci:budget`).
 
 ## Routability points
 

@@ -171,3 +171,63 @@ with more fingers is wider, and its output pin can then also take the columns to
 
 A pin left at its default takes the column of the Pins table of `doc/cells.md`. Two moved pins
 are led one after the other, so a pair that each fits alone can still be refused together.
+
+## Sweep
+
+`signoff/sweep.toml` judges a fixed set of variants at the corners of the parameter ranges, so
+that a parameter which breaks a rule is found by the same command that signs off the library.
+`make sweep-views` draws them into `build/sweep/` with their LEF and schematics from the corners
+in `urmux/sweep.py`, and `make check` runs `signoff run signoff/sweep.toml` after the library's
+sign-off. The configuration is of kind "analog" with `row = true`, because kind "cells" would
+demand Liberty, arcs and a routed block for every variant. Its row cells are placed between
+copies of the library's `urmux_tap`, which it lists as a cell of its own. Kind "analog" has no
+abutment check, so no variant is abutted, and the pins on the end columns are held by the
+template's 0.09 um keep-out, which `drc` and `lef` judge.
+
+| Corner | Variant | Sites | Parameters |
+|---|---|---|---|
+| `inv_one_finger` | `urmux_inv_11d44c3c` | 3 | the defaults, drawn as `urmux_inv_1`; drives the swing bench |
+| `inv_a_left` | `urmux_inv_301725ed` | 3 | A on column 0 |
+| `inv_four_fingers` | `urmux_inv_de27c259` | 7 | four fingers, Y on column 6, the last |
+| `buf_one_finger` | `urmux_buf_339d15eb` | 5 | one finger, Y on column 4, the last |
+| `buf_four_fingers` | `urmux_buf_181f240e` | 8 | four fingers, Y on column 7, the last |
+| `tiehi_left` | `urmux_tie_408b0b38` | 3 | HI on column 0 |
+| `tielo_left` | `urmux_tie_fa7e6a57` | 3 | as `urmux_tielo`, LO on column 0 |
+| `ebufn_least` | `urmux_ebufn_16025a61` | 8 | every width 0.38 um, the least |
+| `mux2cpl_least` | `urmux_mux2cpl_62e4746c` | 11 | every width at its least |
+| `mux2_four_fingers` | `urmux_mux2_9439cc54` | 12 | four fingers, Y on column 11, the last |
+| `mux2tg_four_fingers` | `urmux_mux2tg_156839ea` | 13 | four fingers, S on column 0, Y on column 12, the last |
+| `ptl_s_left` | `urmux_mux2ptl_11f49fff` | 10 | S on column 0 |
+| `ptl_four_fingers` | `urmux_mux2ptl_23868566` | 14 | four fingers, Y on column 13, the last |
+| `pass_least` | `urmux_mux2ptl_f4fa6ae8` | 10 | `pass_width` 0.82 um, the least |
+| `pass_most` | `urmux_mux2ptl_1c2d2bed` | 10 | `pass_width` 1.49 um, the most |
+| `restorer_weakest` | `urmux_mux2ptl_64d6d709` | 10 | keeper 0.30/0.64 um and I1's NMOS 1.20 um, the weakest beside the default I2 |
+| `restorer_strongest` | `urmux_mux2ptl_31981c51` | 11 | keeper 1.185/0.13 um and I1's NMOS in two fingers of 1.49 um, the strongest |
+
+The restorer corners move the devices that set how hard the restorer pulls X up, the keeper and
+I1's NMOS, and keep I1's PMOS (0.15/0.26 um) and I2 of `urmux_mux2ptl_1`. The own bench
+`benches/sweep_swing.sp` drives the four pass-width and restorer corners as `ptl_swing` drives
+`urmux_mux2ptl_1`: every input from the one-finger inverter and 10 fF on Y. Its stimulus is six
+steps of 12 ns, in which X rises and falls through each pass device once, where `ptl_swing` takes
+thirteen. Its rows are those of the library's swing rows with mismatch at ss_cold (levels at
+least 0.95 or at most 0.05 of VDD, restore at most 3.0 ns), with the same 30 samples, at ss_cold
+only.
+
+`taskset -c 4,5 signoff run signoff/sweep.toml -j 2` at commit f218b7f took 110 s on two cores.
+Drc, lvs, pex and lef passed on all seventeen variants and the tap, but for lvs of the tap, which
+kind "analog" refuses because its schematic holds no device (a `tool:` row of `signoff/pending`;
+the tap passes lvs in `signoff/urmux.toml`). The swing rows gave these worst figures of the 30
+samples.
+
+| Corner | X high | X low | Y high | Y low | X restore (ns) |
+|---|---|---|---|---|---|
+| `pass_least` | 1.000 | 0.000 | 1.000 | 0.000 | 3.611, over 3.0 in 11 samples |
+| `pass_most` | 1.000 | 0.000 | 1.000 | 0.000 | 2.976 |
+| `restorer_weakest` | 1.000 | 0.000 | 1.000 | 0.000 | 3.908, over 3.0 in 12 samples |
+| `restorer_strongest` | 1.000 | 0.682, over 0.05 in every sample | 1.000 | 1.000, over 0.05 in every sample | 1.717 |
+
+The family therefore draws more than the swing rows allow. At ss, 1.08 V and -40 C the least pass
+width and the weakest restorer restore X too slowly with mismatch, and the strongest keeper holds
+X high against a driving inverter, so that Y never falls. These misses are rows of
+`signoff/pending`. A pass-transistor variant for a block should therefore stay near the sizes of
+`urmux_mux2ptl_1` and `urmux_mux2ptl_2`, whose rows hold at every corner.
