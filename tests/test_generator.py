@@ -197,13 +197,12 @@ def doc_columns(text=None):
     section = text.split("## Pin columns", 1)[1].split("\n## ", 1)[0]
     for line in section.splitlines():
         cells = [cell.strip() for cell in line.strip("|").split("|")]
-        if len(cells) != 3 or not cells[1].isdigit():
+        if len(cells) != 4 or not cells[1].isdigit():
             continue
-        for part in cells[2].split(";"):
-            match = re.fullmatch(r"\s*(\w+): ([\d, ]+)(?: \(output (\w+)\))?\s*", part)
-            if not match:
-                raise ValueError(f"garbled pin columns {part!r}")
-            table[(cells[0], match.group(1), match.group(3))] = [int(c) for c in match.group(2).split(",")]
+        family, _, output = cells[0].partition(", output ")
+        if not re.fullmatch(r"\d+(, \d+)*", cells[3]):
+            raise ValueError(f"garbled pin columns {cells[3]!r}")
+        table[(family, cells[2], output or None)] = [int(column) for column in cells[3].split(",")]
     return table
 
 
@@ -229,7 +228,7 @@ def test_pin_takes_exactly_its_stated_columns(family, pin, output):
 
 def test_column_reader_refuses_a_garbled_table():
     with pytest.raises(ValueError):
-        doc_columns("## Pin columns\n| inv | 3 | A: zero |\n")
+        doc_columns("## Pin columns\n| inv | 3 | A | zero |\n")
 
 
 @pytest.mark.parametrize("params, message", [

@@ -305,11 +305,9 @@ restorer strip left by the amount that the last site lacks, into the room beside
 inverter. They can slide 0.055 um at most, and a cell that needs more takes another site. Pin A
 stays on its Metal2 track while its contact column slides, so its Metal1 widens by the slide, and
 at 0.30 um it would need the kit's wide-metal spacing (M1.e, 0.22 um) to X's column, which lies
-0.27 um minus the slide from it. The keeper's diffusion alone would allow 0.115 um, and the
-generator slid that far until the kit deck found M1.b and M1.e between A and X in variants that
-slid 0.06 to 0.11 um (the generator document gives the ranges that now hold). In `urmux_mux2ptl_1`
-and `urmux_mux2ptl_2` nothing slides. `urmux_mux2ptl_2` also has a second NMOS finger in I1,
-whose layout is described under Two output fingers below. `tests/test_fingers.py` compares every
+0.27 um minus the slide from it. The keeper's diffusion alone would allow 0.115 um. In
+`urmux_mux2ptl_1` and `urmux_mux2ptl_2` nothing slides. `urmux_mux2ptl_2` also has a second NMOS
+finger in I1, whose layout is described under Two output fingers below. `tests/test_fingers.py` compares every
 shape and label of `urmux_mux2ptl_1` with a listing written from the generator of commit 00842c5,
 before the fingers, and they are equal. The pins S, A and B are drawn as in `urmux_mux2ptl_1`.
 

@@ -37,108 +37,108 @@ Metal2 track (the rule of the Pin access section of `doc/cells.md`).
 ## Parameters
 
 The ranges below hold with the other parameters at their defaults. A bound written as a parameter
-moves with that parameter, and the last column names what sets each bound. Every cell must fit
+moves with that parameter, and the last two columns name what sets each bound. Every cell must fit
 between two taps of a row, which `tapcell -distance 15` places 30 um apart, so no cell is wider
 than 60 sites. That bound sets the most fingers of every family and the longest restorer PMOS.
 
 ### inv
 
-| Parameter | Unit | Default | Least | Most | Bound by |
-|---|---|---|---|---|---|
-| `fingers` | count | 1 | 1 | 54 | the room between taps |
-| `wn` | um | 0.80 | 0.43 | 1.49 | drain contact clear of the rail's keep-out (Cnt.c, M1.b); NMOS region (NW.d) |
-| `wp` | um | 1.20 | 0.43 | 1.74 | drain contact clear of the rail's keep-out; PMOS region (pSD.i) |
+| Parameter | Unit | Default | Least | Most | Least set by | Most set by |
+|---|---|---|---|---|---|---|
+| `fingers` | count | 1 | 1 | 54 | | the room between taps |
+| `wn` | um | 0.80 | 0.43 | 1.49 | a drain contact clear of the rail's keep-out (Cnt.c, M1.b) | the NMOS region (NW.d) |
+| `wp` | um | 1.20 | 0.43 | 1.74 | a drain contact clear of the rail's keep-out | the PMOS region (pSD.i) |
 
 ### tie
 
-| Parameter | Unit | Default | Least | Most | Bound by |
-|---|---|---|---|---|---|
-| `output` | | HI | | | HI or LO |
-| `wn` | um | 0.50 | 0.43 | 1.49 | as `wn` of inv |
-| `wp` | um | 1.00 | 0.43 | 1.74 | as `wp` of inv |
+| Parameter | Unit | Default | Least | Most | Least set by | Most set by |
+|---|---|---|---|---|---|---|
+| `output` | | HI | | | HI or LO | |
+| `wn` | um | 0.50 | 0.43 | 1.49 | as in inv | as in inv |
+| `wp` | um | 1.00 | 0.43 | 1.74 | as in inv | as in inv |
 
 ### tap
 
-| Parameter | Unit | Default | Least | Most | Bound by |
-|---|---|---|---|---|---|
-| `sites` | count | 2 | 2 | 60 | room for a tie 0.24 um from each side edge; the room between taps |
+| Parameter | Unit | Default | Least | Most | Least set by | Most set by |
+|---|---|---|---|---|---|---|
+| `sites` | count | 2 | 2 | 60 | a tie 0.24 um from each side edge | the room between taps |
 
 ### fill
 
-| Parameter | Unit | Default | Least | Most | Bound by |
-|---|---|---|---|---|---|
-| `sites` | count | 1 | 1 | 60 | the room between taps |
+| Parameter | Unit | Default | Least | Most | Least set by | Most set by |
+|---|---|---|---|---|---|---|
+| `sites` | count | 1 | 1 | 60 | | the room between taps |
 
 ### buf
 
-| Parameter | Unit | Default | Least | Most | Bound by |
-|---|---|---|---|---|---|
-| `fingers` | count | 2 | 1 | 53 | the room between taps |
-| `wn_in` | um | 0.64 | 0.43 | `wn` | drain contact; the strip steps down from the output fingers only |
-| `wp_in` | um | 0.96 | 0.43 | `wp` | drain contact; the strip steps down from the output fingers only |
-| `wn` | um | 0.80 | `wn_in` | 1.49 | the step of the strip; NMOS region |
-| `wp` | um | 1.20 | `wp_in` | 1.74 | the step of the strip; PMOS region |
+| Parameter | Unit | Default | Least | Most | Least set by | Most set by |
+|---|---|---|---|---|---|---|
+| `fingers` | count | 2 | 1 | 53 | | the room between taps |
+| `wn_in` | um | 0.64 | 0.43 | `wn` | a drain contact | the strip, which steps down from the output fingers only |
+| `wp_in` | um | 0.96 | 0.43 | `wp` | a drain contact | the strip, which steps down from the output fingers only |
+| `wn` | um | 0.80 | `wn_in` | 1.49 | the step of the strip | the NMOS region |
+| `wp` | um | 1.20 | `wp_in` | 1.74 | the step of the strip | the PMOS region |
 
 ### ebufn
 
-| Parameter | Unit | Default | Least | Most | Bound by |
-|---|---|---|---|---|---|
-| `fingers` | count | 2 | 2 | 2 | the output stack is drawn in two fingers only |
-| `wn_in` | um | 0.64 | 0.38 | `wn` | drain contact; the strip steps down to the inverters only |
-| `wp_in` | um | 1.00 | 0.38 | `wp` | drain contact; the strip steps down to the inverters only |
-| `wn` | um | 0.74 | `wn_in` | 1.49 | the step of the strip; NMOS region, and with `wp` the room for the TE, A_B and TE_B lines (Gat.b) |
-| `wp` | um | 1.12 | `wp_in` | 1.74 | the step of the strip; PMOS region, and with `wn` the room for the three gate lines |
+| Parameter | Unit | Default | Least | Most | Least set by | Most set by |
+|---|---|---|---|---|---|---|
+| `fingers` | count | 2 | 2 | 2 | the output stack in two fingers only | the output stack in two fingers only |
+| `wn_in` | um | 0.64 | 0.38 | `wn` | a drain contact | the strip, which steps down to the inverters only |
+| `wp_in` | um | 1.00 | 0.38 | `wp` | a drain contact | the strip, which steps down to the inverters only |
+| `wn` | um | 0.74 | `wn_in` | 1.49 | the step of the strip | the NMOS region, and with `wp` the room for the TE, A_B and TE_B lines (Gat.b) |
+| `wp` | um | 1.12 | `wp_in` | 1.74 | the step of the strip | the PMOS region, and with `wn` the room for the three gate lines |
 
 ### mux2
 
-| Parameter | Unit | Default | Least | Most | Bound by |
-|---|---|---|---|---|---|
-| `fingers` | count | 1 | 1 | 50 | the room between taps |
-| `wn` | um | 0.74 | 0.715 | 0.75 | the heights of the SB and S routes, between which A's gate contact keeps M1.b to both and Gat.b to S's gate contact |
-| `wp` | um | 0.92 | `wp_select` | 0.93 | the select diffusion (Gat.d); the Z, SB and S routes between the diffusions (Cnt.e, M1.b), so that `wn` and `wp` add up to 1.67 um at most |
-| `wn_select` | um | 0.50 | 0.38 | `wn` | drain contact; a wider select NMOS ends 0.04 um from the A gate (Gat.d) |
-| `wp_select` | um | 0.75 | 0.38 | `wp` | drain contact; a wider select PMOS ends 0.04 um from the A gate (Gat.d) |
+| Parameter | Unit | Default | Least | Most | Least set by | Most set by |
+|---|---|---|---|---|---|---|
+| `fingers` | count | 1 | 1 | 50 | | the room between taps |
+| `wn` | um | 0.74 | 0.715 | 0.75 | A's gate contact keeps Gat.b to S's gate contact | A's gate contact keeps M1.b to the SB and S routes, whose heights `wn` sets |
+| `wp` | um | 0.92 | `wp_select` | 0.93 | the select diffusion (Gat.d) | the Z, SB and S routes between the diffusions (Cnt.e, M1.b), so that `wn` and `wp` add up to 1.67 um at most |
+| `wn_select` | um | 0.50 | 0.38 | `wn` | a drain contact | a wider select NMOS ends 0.04 um from the A gate (Gat.d) |
+| `wp_select` | um | 0.75 | 0.38 | `wp` | a drain contact | a wider select PMOS ends 0.04 um from the A gate (Gat.d) |
 
 ### mux2ptl
 
-| Parameter | Unit | Default | Least | Most | Bound by |
-|---|---|---|---|---|---|
-| `fingers` | count | 1 | 1 | 48 | the room between taps |
-| `pass_width` | um | 1.45 | 0.82 | 1.49 | pins A and B span two Metal1 tracks on their contact columns; NMOS region |
-| `wn_select` | um | 0.50 | 0.38 | 1.49 | drain contact; NMOS region |
-| `wp_select` | um | 0.75 | 0.38 | 1.375 | drain contact; the select PMOS stands above pin S and S's gate contact, whose height `pass_width` and `restorer.wn` set (M1.b, Cnt.e) |
-| `wn_out` | um | 1.20 | 0.38 | `restorer.wn` | drain contact; I2 continues I1's NMOS strip, which steps down only |
-| `wp_out` | um | 1.60 | 0.38 | 1.74 | drain contact; PMOS region, and I2's gate contact 0.14 um below it (Cnt.e); it reaches 0.08 um below I1's PMOS |
-| `restorer.nmos_fingers` | count | 1 | 1 | 2 | I1's NMOS is drawn in one or two fingers |
-| `restorer.wn` | um | 1.45 | `wn_out` | 1.49 | the step to I2; NMOS region |
-| `restorer.wp` | um | 0.15 | 0.15 | 1.395 | the kit's least Activ width (Act.a); a notch between I1's wider PMOS gate and X's poly jog (Gat.b) |
-| `restorer.lp` | um | 0.26 | 0.13 | 24.31 | the kit's least gate length (Gat.a1, Gat.a2); the room between taps |
-| `restorer.wk` | um | 0.30 | 0.30 | 1.185 | the keeper's contacts (Cnt.a, Cnt.c); the XB gate contact below the keeper (Cnt.e) |
-| `restorer.lk` | um | 0.25 | 0.13 | 0.64 | the kit's least gate length; the keeper's diffusion keeps 0.21 um to the restorer strip (Act.b) |
+| Parameter | Unit | Default | Least | Most | Least set by | Most set by |
+|---|---|---|---|---|---|---|
+| `fingers` | count | 1 | 1 | 48 | | the room between taps |
+| `pass_width` | um | 1.45 | 0.82 | 1.49 | pins A and B span two Metal1 tracks on their contact columns | the NMOS region |
+| `wn_select` | um | 0.50 | 0.38 | 1.49 | a drain contact | the NMOS region |
+| `wp_select` | um | 0.75 | 0.38 | 1.375 | a drain contact | pin S and S's gate contact below the select PMOS, at a height that `pass_width` and `restorer.wn` set (M1.b, Cnt.e) |
+| `wn_out` | um | 1.20 | 0.38 | `restorer.wn` | a drain contact | I1's NMOS strip, which steps down to I2 only |
+| `wp_out` | um | 1.60 | 0.38 | 1.74 | a drain contact, and 0.08 um more than `restorer.wp` | the PMOS region, and I2's gate contact 0.14 um below it (Cnt.e) |
+| `restorer.nmos_fingers` | count | 1 | 1 | 2 | | I1's NMOS in one or two fingers only |
+| `restorer.wn` | um | 1.45 | `wn_out` | 1.49 | the step to I2 | the NMOS region |
+| `restorer.wp` | um | 0.15 | 0.15 | 1.395 | the kit's least Activ width (Act.a) | a notch between I1's wider PMOS gate and X's poly jog (Gat.b) |
+| `restorer.lp` | um | 0.26 | 0.13 | 24.31 | the kit's least gate length (Gat.a1, Gat.a2) | the room between taps |
+| `restorer.wk` | um | 0.30 | 0.30 | 1.185 | the keeper's contacts (Cnt.a, Cnt.c) | the XB gate contact below the keeper (Cnt.e) |
+| `restorer.lk` | um | 0.25 | 0.13 | 0.64 | the kit's least gate length | the keeper's diffusion 0.21 um from the restorer strip (Act.b) |
 
 ### mux2tg
 
-| Parameter | Unit | Default | Least | Most | Bound by |
-|---|---|---|---|---|---|
-| `fingers` | count | 1 | 1 | 48 | the room between taps |
-| `pass_width` | um | 0.80 | 0.30 | 1.02 | the gates' contacts (Cnt.a, Cnt.c); with `wn_select`, the nS and S lines between the pair's diffusions (Gat.b, Gat.d) |
-| `wn_select` | um | 0.50 | 0.38 | 1.49 | drain contact; NMOS region |
-| `wp_select` | um | 0.75 | 0.38 | 1.74 | drain contact; PMOS region |
-| `wn_first` | um | 0.50 | 0.37 | 1.00 | the drain contact keeps M1.b to the cover of X's gate contact; the diffusion starts 0.79 um up |
-| `wp_first` | um | 0.75 | 0.38 | 1.74 | drain contact; PMOS region |
-| `wn_out` | um | 0.80 | 0.79 | 1.49 | the rail contacts shared with the first inverter (Cnt.a, Cnt.c); NMOS region |
-| `wp_out` | um | 1.20 | 0.38 | 1.74 | drain contact; PMOS region |
+| Parameter | Unit | Default | Least | Most | Least set by | Most set by |
+|---|---|---|---|---|---|---|
+| `fingers` | count | 1 | 1 | 48 | | the room between taps |
+| `pass_width` | um | 0.80 | 0.30 | 1.02 | the gates' contacts (Cnt.a, Cnt.c) | with `wn_select`, the nS and S lines between the pair's diffusions (Gat.b, Gat.d) |
+| `wn_select` | um | 0.50 | 0.38 | 1.49 | a drain contact | the NMOS region |
+| `wp_select` | um | 0.75 | 0.38 | 1.74 | a drain contact | the PMOS region |
+| `wn_first` | um | 0.50 | 0.37 | 1.00 | the drain contact keeps M1.b to the cover of X's gate contact | the diffusion, which starts 0.79 um up |
+| `wp_first` | um | 0.75 | 0.38 | 1.74 | a drain contact | the PMOS region |
+| `wn_out` | um | 0.80 | 0.79 | 1.49 | the rail contacts shared with the first inverter (Cnt.a, Cnt.c) | the NMOS region |
+| `wp_out` | um | 1.20 | 0.38 | 1.74 | a drain contact | the PMOS region |
 
 ### mux2cpl
 
-| Parameter | Unit | Default | Least | Most | Bound by |
-|---|---|---|---|---|---|
-| `fingers` | count | 1 | 1 | 1 | each output inverter is drawn in one finger only |
-| `pass_width` | um | 0.50 | 0.38 | 0.635 | a contact whose Metal1 keeps M1.b to VSS; the upper pair's contacts keep M1.b to the run of X_N |
-| `keeper_width` | um | 0.30 | 0.30 | 0.37 | a contact and its enclosure (Cnt.a, Cnt.c); with `wn_out` and `wp_out` the gaps in the output gates (Gat.b, Cnt.e, M1.b) |
-| `keeper_length` | um | 0.13 | 0.13 | 0.13 | the kit's least gate length (Gat.a2); the keepers continue the output gates between contacts (Cnt.f) |
-| `wn_out` | um | 0.60 | 0.38 | 0.67 | a contact clear of VSS; the gaps in the output gates, so that `wn_out`, `wp_out` and `keeper_width` add up to 1.85 um at most |
-| `wp_out` | um | 0.88 | 0.30 | 0.95 | a contact and its enclosure; the gaps in the output gates |
+| Parameter | Unit | Default | Least | Most | Least set by | Most set by |
+|---|---|---|---|---|---|---|
+| `fingers` | count | 1 | 1 | 1 | each output inverter in one finger only | each output inverter in one finger only |
+| `pass_width` | um | 0.50 | 0.38 | 0.635 | a contact whose Metal1 keeps M1.b to VSS | the upper pair's contacts keep M1.b to the run of X_N |
+| `keeper_width` | um | 0.30 | 0.30 | 0.37 | a contact and its enclosure (Cnt.a, Cnt.c) | with `wn_out` and `wp_out`, the gaps in the output gates (Gat.b, Cnt.e, M1.b) |
+| `keeper_length` | um | 0.13 | 0.13 | 0.13 | the kit's least gate length (Gat.a2) | the keepers continue the output gates between contacts (Cnt.f) |
+| `wn_out` | um | 0.60 | 0.38 | 0.67 | a contact clear of VSS | the gaps in the output gates, so that `wn_out`, `wp_out` and `keeper_width` add up to 1.85 um at most |
+| `wp_out` | um | 0.88 | 0.30 | 0.95 | a contact and its enclosure | the gaps in the output gates |
 
 `footprint` is a parameter of every family too. It is any name, and only the Liberty file reads
 it.
@@ -158,16 +158,37 @@ tracks or without a Via1 access point.
 The columns that each pin can take with the other parameters at their defaults are these. A cell
 with more fingers is wider, and its output pin can then also take the columns to the right.
 
-| Family | Sites | Pin columns |
-|---|---|---|
-| inv | 3 | A: 0, 1; Y: 2 |
-| tie | 3 | HI: 0, 2 (output HI); LO: 0, 1, 2 (output LO) |
-| buf | 6 | A: 0; Y: 2, 3, 4, 5 |
-| ebufn | 8 | A: 0; Z: 3, 4, 5; TE_B: 4, 5, 6 |
-| mux2 | 8 | S: 1; A: 2; B: 5, 6; Y: 6, 7 |
-| mux2ptl | 10 | S: 0, 1; A: 3; B: 5; Y: 9 |
-| mux2tg | 10 | S: 0, 1; A: 3; B: 5; Y: 7, 8, 9 |
-| mux2cpl | 11 | A: 0; A_N: 1; S_N: 2; B: 3; S: 4; B_N: 5, 6; Y_N: 6, 7; Y: 9 |
+| Family | Sites | Pin | Columns |
+|---|---|---|---|
+| inv | 3 | A | 0, 1 |
+| inv | 3 | Y | 2 |
+| tie | 3 | HI | 0, 2 |
+| tie, output LO | 3 | LO | 0, 1, 2 |
+| buf | 6 | A | 0 |
+| buf | 6 | Y | 2, 3, 4, 5 |
+| ebufn | 8 | A | 0 |
+| ebufn | 8 | Z | 3, 4, 5 |
+| ebufn | 8 | TE_B | 4, 5, 6 |
+| mux2 | 8 | S | 1 |
+| mux2 | 8 | A | 2 |
+| mux2 | 8 | B | 5, 6 |
+| mux2 | 8 | Y | 6, 7 |
+| mux2ptl | 10 | S | 0, 1 |
+| mux2ptl | 10 | A | 3 |
+| mux2ptl | 10 | B | 5 |
+| mux2ptl | 10 | Y | 9 |
+| mux2tg | 10 | S | 0, 1 |
+| mux2tg | 10 | A | 3 |
+| mux2tg | 10 | B | 5 |
+| mux2tg | 10 | Y | 7, 8, 9 |
+| mux2cpl | 11 | A | 0 |
+| mux2cpl | 11 | A_N | 1 |
+| mux2cpl | 11 | S_N | 2 |
+| mux2cpl | 11 | B | 3 |
+| mux2cpl | 11 | S | 4 |
+| mux2cpl | 11 | B_N | 5, 6 |
+| mux2cpl | 11 | Y_N | 6, 7 |
+| mux2cpl | 11 | Y | 9 |
 
 A pin left at its default takes the column of the Pins table of `doc/cells.md`. Two moved pins
 are led one after the other, so a pair that each fits alone can still be refused together.
