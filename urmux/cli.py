@@ -1,4 +1,4 @@
-"""The urmux command: bdd, map and faults"""
+"""The urmux command: bdd, map, faults and cell"""
 
 import argparse
 import os
@@ -207,6 +207,25 @@ def faults_command(args):
     return 0
 
 
+def cell_command(args):
+    from urmux import variant
+
+    command = " ".join(["urmux cell", args.family] + [f"--set {pair}" for pair in args.settings])
+    try:
+        drawn = variant.Variant(args.family, variant.settings(args.settings))
+        written = variant.write(drawn, args.output, command)
+    except variant.VariantError as error:
+        print(f"urmux cell: {error}", file=sys.stderr)
+        return 2
+    except OSError as error:
+        print(f"urmux cell: {error.filename}: {error.strerror}", file=sys.stderr)
+        return 2
+    print(f"drew {drawn.name}: {drawn.family}, {drawn.drawing.width / 1000:.2f} um wide")
+    for path in written:
+        print(f"wrote {path}")
+    return 0
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="urmux", description="BDD-to-netlist tool of the Urmux library.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -259,6 +278,14 @@ def main(argv=None):
                                                 "urmux map wrote, and list the faults that no vector detects")
     three.add_argument("netlist")
     three.set_defaults(run=faults_command)
+    four = commands.add_parser("cell", help="draw an unnamed variant of a circuit family with its LEF and schematic")
+    four.add_argument("family", help="inv, tie, tap, fill, buf, ebufn, mux2, mux2ptl, mux2tg or mux2cpl")
+    four.add_argument("--set", action="append", default=[], dest="settings", metavar="KEY=VALUE",
+                       help="one parameter, lengths in um; restorer.wn or pin_column.S sets one entry of a table")
+    four.add_argument("-o", "--output", required=True, metavar="DIR",
+                       help="folder for NAME.gds, NAME.lef and NAME.cdl, where NAME states the family and a hash "
+                            "of the parameters")
+    four.set_defaults(run=cell_command)
     args = parser.parse_args(argv)
     limit = sys.getrecursionlimit()
     sys.setrecursionlimit(max(limit, RECURSION_LIMIT))
@@ -268,7 +295,7 @@ def main(argv=None):
         print(f"urmux {args.command}: {error}", file=sys.stderr)
         return 2
     except RecursionError:
-        source = args.equations if args.command == "bdd" else args.netlist
+        source = args.equations if args.command == "bdd" else getattr(args, "netlist", args.command)
         print(f"urmux {args.command}: {source}: nested too deeply for the reader", file=sys.stderr)
         return 2
     finally:
