@@ -87,11 +87,11 @@ views: all kit-reference
 	mkdir -p doc/cells
 	cp $(DATASHEETS) doc/cells/
 
-# pytest runs as two processes, one per core: the BDD tool's tests, and the cells' tests, which
-# alone call signoff extract and so share build/extracted within one process. Each has its own
-# temporary folder; the BDD half prints its output when the cells' half ends.
+# pytest runs as two processes, one per core: the BDD tool's tests with the pin-access probes, and
+# the cells' tests, which alone call signoff extract and so share build/extracted within one
+# process. Each has its own temporary folder; the first half prints its output when the second ends.
 TESTS_BDD := $(wildcard tests/test_bdd.py tests/test_faults.py tests/test_testable.py tests/test_mux4.py \
-	tests/test_route.py tests/test_block.py tests/test_study.py tests/test_pending.py)
+	tests/test_route.py tests/test_block.py tests/test_study.py tests/test_pending.py tests/test_pinaccess.py)
 TESTS_CELLS := $(filter-out $(TESTS_BDD),$(wildcard tests/test_*.py))
 
 test: all

@@ -14,15 +14,17 @@ stronger drives `urmux_mux2_2` (static CMOS, output two fingers), `urmux_mux2ptl
 and the buffer `urmux_buf_2`, the transmission-gate MUX2 `urmux_mux2tg_1`, whose output is
 buffered by two inverters, and the tri-state buffer `urmux_ebufn_2`, which drives Z = A while
 TE_B is low and leaves Z floating while TE_B is high. The dual-rail MUX2 `urmux_mux2cpl_1` takes
-each input with its complement and drives Y and Y_N. It is drawn but not characterised yet, so it
-has no Liberty, Verilog model or datasheet, and no block uses it. The template is
+each input with its complement and drives Y and Y_N; its inputs are legal only in complementary
+pairs. The template is
 described in [doc/template.md](doc/template.md) and the cells in [doc/cells.md](doc/cells.md). The
 command `urmux cell` draws a variant of any circuit family that the library lacks, with its LEF and
 a schematic from the family's template, and the sweep `signoff/sweep.toml` judges a fixed set of
 such variants at the corners of the parameter ranges ([doc/generator.md](doc/generator.md)). Each
 cell has a one-page datasheet beside the kit cell of the same function and drive in `doc/cells/`.
 The command `urmux bdd` turns logic equations, or combinational Verilog through Yosys and ABC, into
-a netlist of MUX2 cells, one per node of a reduced ordered BDD that all outputs share, and `urmux map` maps it onto a cell style ([doc/bdd.md](doc/bdd.md)).
+a netlist of MUX2 cells, one per node of a reduced ordered BDD that all outputs share, and `urmux
+map` maps it onto a cell style, with `--mux4` onto MUX4 cells where a node's children have no other
+reader ([doc/bdd.md](doc/bdd.md)).
 `urmux bdd --testable` adds a test input that makes the netlist testable for stuck-at faults, and
 `urmux faults` simulates every single stuck-at fault of a netlist ([doc/testability.md](doc/testability.md)). Mapped
 netlists are placed and routed by OpenROAD-flow-scripts on the platform in `flow/platform/`. The
