@@ -8,7 +8,7 @@ import sys
 import pytest
 
 from urmux import cli
-from urmux.bdd import eqn, mux4, netlist, simulate
+from urmux.bdd import eqn, faults, mux4, netlist, simulate
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests/cases/bdd"
@@ -242,3 +242,54 @@ def test_a_testable_netlist_with_mux4_inverts_at_t(case, tmp_path, capsys):
                                      test_input=netlist.TEST_INPUT)
         print(case, style, passes)
         assert passes == [(2 ** len(equations.inputs), 0)] * 2
+
+
+def test_fault_simulation_of_a_mux4_netlist_by_hand(tmp_path, capsys):
+    # and2 becomes one MUX4 (A0 = A1 = A2 = 0, A3 = 1, S0 = x1, S1 = x0) and two tie cells: stems x0,
+    # x1, tie_hi, tie_lo and the output, and six MUX4 pins, each stuck at 0 and at 1, 22 faults. A tie
+    # stuck at its own value and the four pins that read a tie stuck at its value change nothing.
+    path = mapped(generic_of("and2", tmp_path), "ptl", tmp_path, "--mux4")
+    assert cli.main(["faults", str(path)]) == 0
+    out = capsys.readouterr().out
+    assert "faults: 22 (5 stems and 6 input pins, each stuck at 0 and at 1)" in out
+    assert "detected: 16 of 22" in out
+    missed = sorted(line.strip() for line in out.splitlines() if line.startswith("  "))
+    assert missed == ["net tie_hi stuck-at-1", "net tie_lo stuck-at-0", "pin u0_1.A0 (tie_lo) stuck-at-0",
+                      "pin u0_1.A1 (tie_lo) stuck-at-0", "pin u0_1.A2 (tie_lo) stuck-at-0",
+                      "pin u0_1.A3 (tie_hi) stuck-at-1"]
+
+
+@pytest.mark.parametrize("case", ["f3_blocked", "adder4", "mux4_pick"])
+def test_the_fault_simulators_mux4_is_the_function(case, tmp_path):
+    # the gate-level MUX4 of urmux faults gives each output of the equations on every vector
+    equations = read(case)
+    for style in MUX4_STYLES:
+        path = mapped(generic_of(case, tmp_path), style, tmp_path, *DRIVEN[2:], "--mux4")
+        circuit = faults.read(path.read_text(), str(path))
+        assert any(gate.kind == "mux4" for gate in circuit.gates)
+        vector_set = faults.vectors(circuit.inputs)
+        got = faults.output_values(circuit, vector_set)
+        for k in range(vector_set.count):
+            state = signals(equations, vector_set.vector(k, circuit.inputs))
+            for name in equations.outputs:
+                assert (got[name] >> k) & 1 == state[name], (style, name, k)
+
+
+def signals(equations, state):
+    """Every defined signal's value on one input vector, each after the signals that it reads."""
+    state, waiting = dict(state), dict(equations.definitions)
+    while waiting:
+        ready = {name: expression for name, expression in waiting.items()
+                 if eqn.variables(expression) <= set(state)}
+        assert ready, "the definitions read each other in a loop"
+        for name, expression in ready.items():
+            state[name] = eqn.evaluate(expression, state)
+            del waiting[name]
+    return state
+
+
+def test_a_mux4_netlist_with_its_model_edited_is_refused(tmp_path, capsys):
+    path = mapped(generic_of("f3_blocked", tmp_path), "ptl", tmp_path, "--mux4")
+    path.write_text(path.read_text().replace("(S0 ? A3 : A2)", "(S0 ? A2 : A3)"))
+    assert cli.main(["faults", str(path)]) == 2
+    assert "text after endmodule" in capsys.readouterr().err

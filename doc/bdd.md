@@ -369,6 +369,11 @@ against the 24 of two `sg13g2_mux2_1`, so a `kit` mapping whose MUX4 cells mostl
 as in chains like `8bit-and.eqn` and `long_line.eqn`, has more devices with `--mux4` than without.
 The cover does not weigh that; it follows the plan's rule.
 
+`urmux faults` reads a MUX4 mapping too, with the MUX4 at gate level and its six input pins as
+fault sites. `and2.eqn` in `ptl` with `--mux4` is one MUX4 with A0 to A2 at 0 and A3 at 1 and two
+tie cells: 22 faults, of which the ties stuck at their own value and the four pins that read them
+stuck at that value, 6 in all, change no output (`tests/test_mux4.py`).
+
 `urmux map` prints the transistor count of the mapped netlist beside the relative ordering that
 An Efficient Physical Design of Fully-testable BDD-based Circuits reports in Table III (BCPL below
 CPL and EEPL, which are below the standard-cell MUX realisation). That ordering is printed for

@@ -75,7 +75,7 @@ is refused with a message and exit status 2.
 
 | Item | Model |
 |---|---|
-| Cells | a MUX2 is Y = S ? B : A (`sg13g2_mux2_1` is X = S ? A1 : A0), an inverter Y = !A, a buffer Y = A, a tie cell its constant |
+| Cells | a MUX2 is Y = S ? B : A (`sg13g2_mux2_1` is X = S ? A1 : A0), a MUX4 of `urmux map --mux4` (the generic `urmux_bdd_mux4` or `sg13g2_mux4_1`) Y = S1 ? (S0 ? A3 : A2) : (S0 ? A1 : A0), an inverter Y = !A, a buffer Y = A, a tie cell its constant |
 | Fault sites | the stem of every net (every input, every cell output, every tie net, and `1'b0` and `1'b1` of a generic netlist), and every cell input pin |
 | Values | stuck-at-0 and stuck-at-1 at each site, one fault at a time |
 | Vectors | every vector where the netlist has at most 16 inputs, the test input included, and otherwise 4096 vectors whose input bits are drawn from Python's `random.Random(1)` |
@@ -90,7 +90,7 @@ generic netlist. The report of `urmux faults` on the testable `and2.eqn` reads
 
 ```
 faults of and2.v: generic netlist, module and2, test input t
-model: single stuck-at faults at every net stem and every cell input pin, on the gate-level function of each cell: a MUX2 is S ? B : A, an inverter !A, a buffer A, and a tie cell its constant
+model: single stuck-at faults at every net stem and every cell input pin, on the gate-level function of each cell: a MUX2 is S ? B : A, a MUX4 S1 ? (S0 ? A3 : A2) : (S0 ? A1 : A0), an inverter !A, a buffer A, and a tie cell its constant
 vectors: every vector of 3 inputs: 8
 faults: 26 (6 stems and 7 input pins, each stuck at 0 and at 1)
 detected: 26 of 26 (100.0%)
