@@ -424,6 +424,15 @@ before its fix and passes after it.
        inverting assign and an ``always`` block; ``test_plain_assigns_and_escaped_keywords_are_no_logic``
        keeps assigns of one net and escaped names like ``\always``. Before the fix the first
        case counted no master and raised nothing.
+   * - ``urmux faults`` refused every netlist of ``urmux map --mux4`` (its first line and the
+       generic model after ``endmodule``), so a MUX4 mapping had no fault coverage.
+     - The reader takes ``--mux4`` and the generic model exactly as ``urmux map`` writes it, and
+       simulates the MUX4 at gate level with its six pins as fault sites.
+     - ``tests/test_mux4.py::test_fault_simulation_of_a_mux4_netlist_by_hand`` (22 faults of
+       ``and2.eqn``, the 6 undetected listed by name), ``test_the_fault_simulators_mux4_is_the_function``
+       (three cases on every vector in ``ptl`` and ``kit``), and
+       ``test_a_mux4_netlist_with_its_model_edited_is_refused``. Before the fix the first case
+       stopped with "no netlist of urmux bdd or urmux map".
 
 Review of the changed plan: tri-state buffer, variants, kit reference, next release, CI budget
 ----------------------------------------------------------------------------------------------
