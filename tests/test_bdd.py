@@ -5,6 +5,7 @@ import os
 import pathlib
 import re
 import shutil
+import subprocess
 import sys
 
 import pytest
@@ -17,9 +18,11 @@ CASES = ROOT / "tests/cases/bdd"
 # the hand counts of the plan's BDD table
 HAND_COUNTS = {"and2": 2, "f3_blocked": 14, "f3_interleaved": 6, "adder4": 32}
 VECTORS = {"and2": 4, "f3_blocked": 64, "f3_interleaved": 64, "adder4": 512}
-BUILT_STYLES = ("cmos", "ptl", "tg", "kit")
+BUILT_STYLES = ("cmos", "ptl", "tg", "kit", "cpl")
 # the styles with an X2 MUX2, a four-finger inverter and a buffer
 STRONG_STYLES = tuple(style for style in BUILT_STYLES if "strong_cell" in netlist.STYLES[style])
+# the styles of one rail, which take --simplify; the dual-rail style refuses it
+SINGLE_RAIL_STYLES = tuple(style for style in BUILT_STYLES if "complement_pins" not in netlist.STYLES[style])
 
 
 def build(case, tmp_path, *extra):
@@ -231,7 +234,7 @@ def test_simplify_counts_and_every_vector(case, tmp_path, capsys):
     status, generic = build(case, tmp_path)
     assert status == 0
     nodes, muxes, inverters, wires, ties = SIMPLIFIED[case]
-    for style in BUILT_STYLES:
+    for style in SINGLE_RAIL_STYLES:
         capsys.readouterr()
         mapped = tmp_path / f"{case}_{style}_simplified.v"
         assert cli.main(["map", "--simplify", "--style", style, str(generic), "-o", str(mapped)]) == 0
@@ -1197,13 +1200,17 @@ def test_equations_that_name_bits_get_buses(tmp_path):
     netlists = [("generic", generic, None)]
     for style in BUILT_STYLES:
         mapped = tmp_path / f"buses_{style}.v"
-        assert cli.main(["map", "--simplify", "--style", style, str(generic), "-o", str(mapped)]) == 0
+        simplify = ["--simplify"] if style in SINGLE_RAIL_STYLES else []
+        assert cli.main(["map", *simplify, "--style", style, str(generic), "-o", str(mapped)]) == 0
         netlists.append((style, mapped, style))
     for label, path, style in netlists:
         text = path.read_text()
         print(f"{label}: {re.search(r'^module .*$', text, re.M).group(0)}")
-        assert "module buses (a, \\x[1] , y);" in text
-        for line in ("  input [2:0] a;", "  input \\x[1] ;", "  output [1:0] y;", "  wire \\t[0] ;"):
+        # the dual-rail netlist has the complement bus y_n beside y
+        dual = style not in (None, *SINGLE_RAIL_STYLES)
+        assert ("module buses (a, \\x[1] , y, y_n);" if dual else "module buses (a, \\x[1] , y);") in text
+        lines = ["  input [2:0] a;", "  input \\x[1] ;", "  output [1:0] y;", "  wire \\t[0] ;"]
+        for line in lines + (["  output [1:0] y_n;"] if dual else []):
             assert f"\n{line}\n" in text, (label, line)
         checked, wrong = simulate.run(equations, path, tmp_path / label, style=style)
         print(f"buses {label}: {checked} vectors, {wrong} mismatches")
@@ -1232,7 +1239,8 @@ def test_a_bus_needs_every_bit_and_one_direction(names, found):
 def test_a_block_part_with_buses_keeps_its_function(tmp_path):
     description = tmp_path / "buses_block.toml"
     description.write_text('name = "buses_block"\n\n[[part]]\nname = "part_cmos"\n'
-                           f'equations = "{CASES / "buses.eqn"}"\nstyle = "cmos"\n')
+                           f'equations = "{CASES / "buses.eqn"}"\nstyle = "cmos"\n\n[[part]]\nname = "part_cpl"\n'
+                           f'equations = "{CASES / "buses.eqn"}"\nstyle = "cpl"\n')
     loaded = block.load(description, root=pathlib.Path("/"))
     files = block.write_netlists(loaded, tmp_path / "netlists")
     combined = tmp_path / "combined.v"
@@ -1240,5 +1248,173 @@ def test_a_block_part_with_buses_keeps_its_function(tmp_path):
     top = (tmp_path / "netlists/buses_block.v").read_text()
     print(top)
     assert r".a({\part_cmos_a[2] , \part_cmos_a[1] , \part_cmos_a[0] })" in top
+    # the complement bus of the dual-rail part is joined in the order of its bus
+    assert r".y({\part_cpl_y[1] , \part_cpl_y[0] }), .y_n({\part_cpl_y_n[1] , \part_cpl_y_n[0] })" in top
     results = block.simulate_parts(loaded, combined, tmp_path / "sim")
-    assert results == [("part_cmos", 16, 0)]
+    assert results == [("part_cmos", 16, 0), ("part_cpl", 16, 0)]
+
+
+# dual-rail netlists
+
+CPL_CASES = ROOT / "tests/cases/cpl"
+
+
+def cells_of(text):
+    """(cell, instance, {pin: net}) of every instance of a mapped module."""
+    return [(cell, name, dict(re.findall(r"\.(\w+)\(([^)]*?) ?\)", pins)))
+            for cell, name, pins in re.findall(r"^  (\w+) (\S+) \((.*)\);$", text, re.M)]
+
+
+# case: nodes, inverters and transistors of the dual-rail mapping; every case uses both terminals
+CPL_COUNTS = {"and2": (2, 2, 28), "f3_interleaved": (6, 6, 76), "adder4": (32, 9, 342)}
+
+
+@pytest.mark.parametrize("case", sorted(CPL_COUNTS))
+def test_every_rail_pair_is_a_net_and_its_complement(case, tmp_path, capsys):
+    status, generic = build(case, tmp_path)
+    mapped = tmp_path / f"{case}_cpl.v"
+    capsys.readouterr()
+    assert cli.main(["map", "--style", "cpl", str(generic), "-o", str(mapped)]) == 0
+    summary = capsys.readouterr().out.splitlines()[0]
+    print(summary)
+    nodes, inverters, transistors = CPL_COUNTS[case]
+    # 10 devices a cell, 2 an inverter and 2 a tie cell
+    assert transistors == 10 * nodes + 2 * inverters + 2 * 2
+    assert summary == (f"cpl: {nodes} nodes; {nodes + inverters + 2} cells ({nodes} x urmux_mux2cpl_1, "
+                       f"{inverters} x urmux_inv_1, 2 tie cells); {transistors} transistors")
+    text = mapped.read_text()
+    found = cells_of(text)
+    complement = {"tie_lo": "tie_hi", "tie_hi": "tie_lo"}
+    complement.update({pins["Y"]: pins["Y_N"] for cell, _, pins in found if cell == "urmux_mux2cpl_1"})
+    complement.update({pins["A"]: pins["Y"] for cell, _, pins in found if cell == "urmux_inv_1"})
+    # a read signal selects with the complement rail of its own node
+    assigned = dict(re.findall(r"^  assign (\S+) = (\S+);$", text, re.M))
+    read = {name: complement[net] for name, net in assigned.items() if not name.endswith("_n")}
+    for cell, name, pins in found:
+        if cell != "urmux_mux2cpl_1":
+            continue
+        for pin in ("A", "B"):
+            assert pins[f"{pin}_N"] == complement[pins[pin]], (name, pin)
+        assert pins["S_N"] == read.get(pins["S"], complement.get(pins["S"])), name
+    equations = eqn.read((CASES / f"{case}.eqn").read_text())
+    inverted = sorted(pins["A"] for cell, _, pins in found if cell == "urmux_inv_1")
+    assert inverted == sorted(equations.inputs)
+    for output in equations.outputs:
+        assert f"  assign {output}_n = {complement[assigned[output]]};" in text
+
+
+def test_the_carries_take_their_complement_from_their_node(tmp_path):
+    status, generic = build("adder4", tmp_path)
+    text = netlist.map_style(generic.read_text(), "cpl").text
+    for carry, node in (("c1", "n0_7"), ("c2", "n1_7"), ("c3", "n2_7")):
+        assert f"  assign {carry} = {node};" in text
+        selects = re.findall(rf"\.S\({carry}\), \.S_N\((\S+?)\)", text)
+        print(f"{carry}: S_N {selects}")
+        assert selects and set(selects) == {f"{node}_n"}
+        assert not re.search(rf"urmux_inv_1 \S+ \(\.A\({carry}\)", text)
+
+
+@pytest.mark.parametrize("options, message", [
+    ((), None),
+    (("--buffer-selects", "0"), None),
+    (("--buffer-selects", "1"), "the dual-rail style cpl takes no --buffer-selects"),
+    (("--simplify",), "the dual-rail style cpl takes no --simplify"),
+    (("--strong-roots",), "the dual-rail style cpl takes no --strong-roots"),
+    (("--mux4",), "the dual-rail style cpl takes no --mux4"),
+    (("--testable",), "takes no testable netlist, because its test input has no complement rail"),
+])
+def test_dual_rail_options_just_past_each(options, message, tmp_path, capsys):
+    status, generic = build("and2", tmp_path, *[option for option in options if option == "--testable"])
+    output = tmp_path / "mapped.v"
+    capsys.readouterr()
+    status = cli.main(["map", "--style", "cpl", *[option for option in options if option != "--testable"],
+                       str(generic), "-o", str(output)])
+    error = capsys.readouterr().err
+    print(f"{options}: status {status}, {error.strip()}")
+    if message is None:
+        assert status == 0 and output.exists()
+    else:
+        assert status == 2 and message in error and not output.exists()
+        assert len(error.strip().splitlines()) == 1
+
+
+def mapped_cpl(case, tmp_path, cases=CASES):
+    generic = tmp_path / f"{case}.v"
+    assert cli.main(["bdd", str(cases / f"{case}.eqn"), "-o", str(generic)]) == 0
+    mapped = tmp_path / f"{case}_cpl.v"
+    assert cli.main(["map", "--style", "cpl", str(generic), "-o", str(mapped)]) == 0
+    return mapped
+
+
+def test_a_rail_of_the_wrong_polarity_fails(tmp_path):
+    if shutil.which("patch") is None:
+        pytest.fail("patch is not on PATH")
+    equations = eqn.read((CASES / "f3_interleaved.eqn").read_text())
+    copy = tmp_path / "wrong.v"
+    shutil.copy(mapped_cpl("f3_interleaved", tmp_path), copy)
+    patch = CPL_CASES / "root_true_rail_inverted.patch"
+    assert patch.read_text().startswith("Deliberate test bug:")
+    subprocess.run(["patch", "-s", "--no-backup-if-mismatch", str(copy), str(patch)], check=True)
+    assert ".A(n0_3_n), .A_N(n0_3_n)" in copy.read_text()
+    # the true output alone is right, so only the check of both rails finds the bug
+    true_only = simulate.run(equations, copy, tmp_path / "true_rail", style="cmos")
+    both = simulate.run(equations, copy, tmp_path / "both_rails", style="cpl")
+    print(f"root true rail inverted: {true_only} on the true output alone, {both} on both rails")
+    assert true_only == (64, 0)
+    assert both[0] == 64 and both[1] > 0
+
+
+@pytest.mark.parametrize("label, old, new", [
+    ("unconnected", "  assign F_n = n0_5_n;\n", ""),
+    ("tied low", "  assign F_n = n0_5_n;", "  assign F_n = tie_lo;"),
+    ("tied high", "  assign F_n = n0_5_n;", "  assign F_n = tie_hi;"),
+    ("true output", "  assign F_n = n0_5_n;", "  assign F_n = n0_5;"),
+])
+def test_a_complement_output_left_open_or_tied_fails(label, old, new, tmp_path):
+    equations = eqn.read((CASES / "f3_interleaved.eqn").read_text())
+    path = mapped_cpl("f3_interleaved", tmp_path)
+    text = path.read_text()
+    assert text.count(old) == 1
+    path.write_text(text.replace(old, new))
+    checked, wrong = simulate.run(equations, path, tmp_path / "sim", style="cpl")
+    print(f"F_n {label}: {checked} vectors, {wrong} mismatches")
+    assert checked == 64 and wrong > 0
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("(a1, b1, a2, b2, a3, b3, F, F_n);", "(a1, b1, a2, b2, a3, b3, F);", "the output F has no complement port"),
+    ("(a1, b1, a2, b2, a3, b3, F, F_n);", "(a1, b1, a2, b2, a3, b3, F_n, F);", "the output F_n is followed by F"),
+])
+def test_a_complement_port_missing_or_out_of_place_fails(old, new, message, tmp_path):
+    equations = eqn.read((CASES / "f3_interleaved.eqn").read_text())
+    path = mapped_cpl("f3_interleaved", tmp_path)
+    text = path.read_text().replace(old, new)
+    if "F_n" not in new:
+        text = text.replace("  output F_n;\n", "").replace("  assign F_n = n0_5_n;\n", "")
+    else:
+        text = text.replace("  output F;\n  output F_n;\n", "  output F_n;\n  output F;\n")
+    path.write_text(text)
+    with pytest.raises(simulate.SimulationError, match=message):
+        simulate.run(equations, path, tmp_path / "sim", style="cpl")
+
+
+def test_complements_named_like_signals_move_aside(tmp_path, capsys):
+    equations = eqn.read((CPL_CASES / "clash_complements.eqn").read_text())
+    path = mapped_cpl("clash_complements", tmp_path, CPL_CASES)
+    text = path.read_text()
+    print(text.splitlines()[1])
+    assert "module clash_complements (a, b, y_n, F, F_n_, F_n, F_n_n, y, y_n_);" in text
+    assert "\n  output [1:0] y_n_;\n" in text and "urmux_inv_1 y_n_n_cell (.A(y_n), .Y(y_n_n));" in text
+    assert netlist.complement_outputs(equations, "clash_complements") == {
+        "F": "F_n_", "F_n": "F_n_n", "y[0]": "y_n_[0]", "y[1]": "y_n_[1]"}
+    assert declared_twice(text) == []
+    assert simulate.run(equations, path, tmp_path / "sim", style="cpl") == (8, 0)
+
+
+def test_faults_refuses_a_dual_rail_netlist(tmp_path, capsys):
+    path = mapped_cpl("and2", tmp_path)
+    capsys.readouterr()
+    assert cli.main(["faults", str(path)]) == 2
+    error = capsys.readouterr().err
+    print(error.strip())
+    assert "the dual-rail cells of the style cpl drive two outputs each" in error

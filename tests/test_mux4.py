@@ -1,4 +1,4 @@
-"""urmux map --mux4: the MUX4 cover, its counts, and every case simulated with and without it"""
+"""urmux map --mux4: the MUX4 cover, its counts, and every case simulated with and without it and in dual rail"""
 
 import os
 import pathlib
@@ -64,7 +64,8 @@ def test_every_case_with_and_without_mux4_on_every_vector(case, tmp_path, capsys
     equations = read(case)
     generic = generic_of(case, tmp_path)
     vectors = 2 ** len(equations.inputs)
-    runs = [("ptl", ()), ("ptl", ("--mux4",)), ("kit", ("--mux4",)), ("ptl", DRIVEN + ("--mux4",))]
+    # the dual-rail style checks the complement of every output too
+    runs = [("ptl", ()), ("ptl", ("--mux4",)), ("kit", ("--mux4",)), ("ptl", DRIVEN + ("--mux4",)), ("cpl", ())]
     for style, options in runs:
         path = mapped(generic, style, tmp_path, *options)
         checked, wrong = simulate.run(equations, path, tmp_path / path.stem, style=style)
@@ -81,9 +82,10 @@ def test_the_long_product_on_listed_vectors(tmp_path):
     names = equations.inputs
     rows = [dict.fromkeys(names, 1), dict.fromkeys(names, 0)]
     rows += [{**dict.fromkeys(names, 1), name: 0} for name in names[::97] + names[-1:]]
-    for style, options in (("ptl", ()), ("ptl", ("--mux4",))):
+    for style, options in (("ptl", ()), ("cpl", ()), ("ptl", ("--mux4",))):
         path = mapped(generic, style, tmp_path, *options)
         checked, wrong = simulate.run(equations, path, tmp_path / path.stem, style=style, vectors=rows)
+        print(f"long_line {style} {' '.join(options)}: {checked} vectors, {wrong} mismatches")
         assert (checked, wrong) == (len(rows), 0)
     # 3000 nodes in a chain, each the only reader of the next: 1500 MUX4 cells
     assert sum(cell == mux4.GENERIC_MUX4 for cell, _, _ in cells(path)) == 1500

@@ -98,6 +98,9 @@ def read(text, source="<netlist>"):
         style = mapped.group(1)
         if style not in netlist.STYLES:
             raise NetlistError(f"{source}: the style {style} of its first line is no style of urmux map")
+        if "complement_pins" in netlist.STYLES[style]:
+            raise NetlistError(f"{source}: the dual-rail cells of the style {style} drive two outputs each, which "
+                               "the fault model of one output per cell does not hold")
         lines = text.rstrip("\n").split("\n")
         test_input = None
     elif first.startswith(netlist.HEADER + " "):

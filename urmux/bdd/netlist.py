@@ -29,7 +29,8 @@ TEST_INPUT = "t"
 # A3, S0, S1, output), and the transistors of each cell (device lines of its schematic). The
 # transmission-gate style has no stronger cells yet. urmux_mux4ptl_1 is not drawn, so the
 # pass-transistor style maps onto the generic MUX4, counted as the 15 devices of the tree that
-# benches/mux4_sizing.sp sizes; cmos and tg have no MUX4.
+# benches/mux4_sizing.sp sizes; cmos and tg have no MUX4. The dual-rail style has the pins of
+# the complement rails as well, and its inverter makes the complement of each primary input.
 STYLES = {
     "cmos": {"cell": "urmux_mux2_1", "pins": ("A", "B", "S", "Y"), "tiehi": ("urmux_tiehi", "HI"),
              "tielo": ("urmux_tielo", "LO"), "inverter": ("urmux_inv_1", "A", "Y"),
@@ -56,7 +57,14 @@ STYLES = {
             "transistors": 12, "tie_transistors": 4, "inverter_transistors": 2,
             "strong_cell_transistors": 12, "strong_inverter_transistors": 2, "buffer_transistors": 4,
             "mux4_transistors": 26},
+    "cpl": {"cell": "urmux_mux2cpl_1", "pins": ("A", "B", "S", "Y"), "complement_pins": ("A_N", "B_N", "S_N", "Y_N"),
+            "tiehi": ("urmux_tiehi", "HI"), "tielo": ("urmux_tielo", "LO"), "inverter": ("urmux_inv_1", "A", "Y"),
+            "transistors": 10, "tie_transistors": 2, "inverter_transistors": 2},
 }
+# the options of urmux map that a dual-rail netlist can't take
+DUAL_RAIL_REFUSED = ("simplify", "strong_roots", "buffer_selects", "mux4")
+# the suffix of the complement of an output, a node's net or a primary input in a dual-rail netlist
+COMPLEMENT_SUFFIX = "_n"
 
 # relative transistor counts of the first reference paper (Table III): BCPL < CPL = EEPL < STD
 PAPER_ORDERING = "BCPL < CPL = EEPL < STD (An Efficient Physical Design of Fully-testable BDD-based Circuits, Table III)"
@@ -362,6 +370,7 @@ class Mapping:
     select_inverters: int = 0
     mux4s: int = 0
     restores: int = 0
+    complements: tuple = ()
 
     def summary(self, style):
         info = STYLES[style]
@@ -457,6 +466,13 @@ def map_style(text, style, source="<netlist>", simplify=False, strong_roots=Fals
     if style not in STYLES:
         raise EqnError(f"unknown style {style!r}; choose one of {', '.join(STYLES)}")
     info = STYLES[style]
+    if "complement_pins" in info:
+        given = {"simplify": simplify, "strong_roots": strong_roots, "buffer_selects": buffer_selects, "mux4": mux4}
+        for option in DUAL_RAIL_REFUSED:
+            if given[option]:
+                raise EqnError(f"the dual-rail style {style} takes no --{option.replace('_', '-')}; it maps every node "
+                               f"to one {info['cell']} and takes the complement of every primary input from one "
+                               f"{info['inverter'][0]}")
     if (strong_roots or buffer_selects) and "strong_cell" not in info:
         raise EqnError(f"the style {style} has no stronger cells to map roots or select lines to")
     if mux4 and "mux4" not in info:
@@ -471,21 +487,12 @@ def map_style(text, style, source="<netlist>", simplify=False, strong_roots=Fals
         raise EqnError(f"{source}: the test input {test_input} of its first line is no input")
 
     # read every line before writing, so that a wire can replace its net everywhere
-    parsed = []
-    for number, line in enumerate(top[1:], 2):
-        match = INSTANCE.match(line)
-        if match:
-            parsed.append(("instance", match.groups()))
-        elif INVERTER.match(line) and with_inverter:
-            parsed.append(("inverter", INVERTER.match(line).groups()))
-        elif DECLARATION.match(line):
-            parsed.append(("declaration", line))
-        elif ASSIGN.match(line):
-            parsed.append(("assign", ASSIGN.match(line).groups()))
-        elif line == "endmodule":
-            parsed.append(("end", line))
-        else:
-            raise EqnError(f"{source}:{number}: not a line that urmux bdd writes: {line.strip()[:60]!r}")
+    parsed = parse_lines(top, with_inverter, source)
+    if "complement_pins" in info:
+        if test_input is not None or with_inverter:
+            raise EqnError(f"{source}: the dual-rail style {style} takes no testable netlist, because its test "
+                           "input has no complement rail")
+        return dual_rail(parsed, style, source)
     replaced = {}
     if simplify:
         for kind, fields in parsed:
@@ -622,3 +629,163 @@ def map_style(text, style, source="<netlist>", simplify=False, strong_roots=Fals
     return Mapping("\n".join(declarations + body) + "\n" + models, nodes, muxes, inverters, len(replaced),
                    len(ties), transistors, strong_muxes, strong_inverters, buffers, select_inverters, mux4s,
                    restores)
+
+
+def parse_lines(top, with_inverter, source):
+    """The lines of a generic netlist's module after its first, each as (kind, fields)."""
+    parsed = []
+    for number, line in enumerate(top[1:], 2):
+        match = INSTANCE.match(line)
+        if match:
+            parsed.append(("instance", match.groups()))
+        elif INVERTER.match(line) and with_inverter:
+            parsed.append(("inverter", INVERTER.match(line).groups()))
+        elif DECLARATION.match(line):
+            parsed.append(("declaration", line))
+        elif ASSIGN.match(line):
+            parsed.append(("assign", ASSIGN.match(line).groups()))
+        elif line == "endmodule":
+            parsed.append(("end", line))
+        else:
+            raise EqnError(f"{source}:{number}: not a line that urmux bdd writes: {line.strip()[:60]!r}")
+    return parsed
+
+
+def bare(name):
+    """A name as a signal, without the escape of a Verilog identifier."""
+    return name.lstrip("\\").rstrip()
+
+
+def complement_taken(parsed):
+    """Every name of a parsed generic netlist, and the base of every name with a bit index, which
+    no complement may take."""
+    taken = {bare(name) for name in identifiers(parsed)}
+    return taken | {match.group(1) for match in map(BIT.fullmatch, list(taken)) if match}
+
+
+def complement_outputs(eq, module):
+    """{output: its complement signal} of the dual-rail netlist of the equations as a module of
+    that name: a bit of a bus is the bit of the complement bus, and a complement takes the name of
+    its output with COMPLEMENT_SUFFIX, with _ appended while a signal, bus or the module has it."""
+    found = buses(eq)
+    names = set(eq.inputs) | set(eq.outputs) | set(eq.definitions) | set(found) | {module}
+    taken = names | {match.group(1) for match in map(BIT.fullmatch, list(names)) if match}
+    complements, signals = {}, {}
+    for signal in eq.outputs:
+        bit = BIT.fullmatch(signal)
+        base = bit.group(1) if bit and bit.group(1) in found else None
+        port = base or signal
+        if port not in complements:
+            complements[port] = fresh_name(port + COMPLEMENT_SUFFIX, taken)
+        signals[signal] = f"{complements[base]}[{bit.group(2)}]" if base else complements[port]
+    return signals
+
+
+def dual_rail(parsed, style, source):
+    """Map a parsed generic netlist onto a dual-rail style.
+
+    Every node becomes one cell whose complement pins take the complement rails of its children
+    and of its select. A constant is a tie pair, 0 the tie-low cell on the true rail and the
+    tie-high cell on the complement rail. The complement of a primary input comes from one
+    inverter, that of a read signal from the complement rail of its node. Every output port is
+    followed by its complement port, named as the output with COMPLEMENT_SUFFIX, and a bus by a
+    bus of the same range."""
+    info = STYLES[style]
+    low, high, select, output = info["pins"]
+    low_n, high_n, select_n, output_n = info["complement_pins"]
+    inverter, inverter_in, inverter_out = info["inverter"]
+    declarations = [fields for kind, fields in parsed if kind == "declaration"]
+    if not declarations or not declarations[0].startswith("module ") or parsed[-1:] != [("end", "endmodule")]:
+        raise EqnError(f"{source}: the netlist's module is incomplete")
+
+    # read the ports, the assigned signals and the nodes
+    inputs, outputs, ranges = [], [], {}
+    for line in declarations[1:]:
+        match = re.fullmatch(r"  (input|output|wire) (?:\[(\d+):(\d+)\] )?(\S+ ?);", line)
+        direction, left, right, name = match.groups()
+        if left is not None:
+            ranges[name] = (int(left), int(right))
+        if direction == "input":
+            inputs += [f"{name}[{i}]" for i in span_of(*ranges[name])] if left is not None else [name]
+        elif direction == "output":
+            outputs.append(name)
+    aliases = {fields[0]: fields[1] for kind, fields in parsed if kind == "assign"}
+    nodes = [fields for kind, fields in parsed if kind == "instance"]
+
+    # name the complement outputs first, so that they depend on the signals' names alone
+    taken = complement_taken(parsed)
+    complements = {port: fresh_name(bare(port) + COMPLEMENT_SUFFIX, taken) for port in outputs}
+    tie_nets = {"1'b0": fresh_name("tie_lo", taken), "1'b1": fresh_name("tie_hi", taken)}
+    tie_cells = {net: fresh_name(f"{name}_cell", taken) for net, name in tie_nets.items()}
+    rails = {fields[4]: fresh_name(plain_base(bare(fields[4])) + COMPLEMENT_SUFFIX, taken) for fields in nodes}
+    selects = {fields[3] for fields in nodes}
+    inverted = {net: fresh_name(plain_base(bare(net)) + COMPLEMENT_SUFFIX, taken) for net in inputs if net in selects}
+    ties = set()
+
+    def true(net):
+        if net in tie_nets:
+            ties.update(tie_nets)
+            return tie_nets[net]
+        return net
+
+    def complement(net, seen=()):
+        if net in tie_nets:
+            ties.update(tie_nets)
+            return tie_nets["1'b1" if net == "1'b0" else "1'b0"]
+        if net in rails:
+            return rails[net]
+        if net in aliases and net not in seen:
+            return complement(aliases[net], seen + (net,))
+        if net in inverted:
+            return inverted[net]
+        raise EqnError(f"{source}: {bare(net)} is neither an input, a node nor an assigned signal")
+
+    def complement_port(target):
+        bit = BIT.fullmatch(target)
+        if bit and bit.group(1) in complements:
+            return f"{complements[bit.group(1)]}[{bit.group(2)}]"
+        return vname(complements[target])
+
+    # write the cells and the assigns of both rails
+    body = []
+    for kind, fields in parsed:
+        if kind == "instance":
+            name, a, b, s, y = fields
+            pins = [(low, true(a)), (low_n, complement(a)), (high, true(b)), (high_n, complement(b)),
+                    (select, s), (select_n, complement(s)), (output, y), (output_n, rails[y])]
+            body.append(f"  {info['cell']} {name} ({', '.join(f'.{pin}({net})' for pin, net in pins)});")
+        elif kind == "assign":
+            target, value = fields
+            body.append(f"  assign {target} = {true(value)};")
+            bit = BIT.fullmatch(target)
+            if target in complements or (bit and bit.group(1) in complements):
+                body.append(f"  assign {complement_port(target)} = {complement(value)};")
+
+    # declare both rails of every port, and the complement nets and their cells
+    ports = re.fullmatch(r"module (\S+) \((.*)\);", declarations[0])
+    listed = []
+    for port in ports.group(2).split(", "):
+        listed.append(port)
+        if port in complements:
+            listed.append(vname(complements[port]) if port not in ranges else complements[port])
+    lines = [f"module {ports.group(1)} ({', '.join(listed)});"]
+    for line in declarations[1:]:
+        lines.append(line)
+        match = re.fullmatch(r"  output (\[\d+:\d+\] )?(\S+ ?);", line)
+        if match:
+            name = complements[match.group(2)]
+            lines.append(f"  output {match.group(1)}{name};" if match.group(1) else f"  output {vname(name)};")
+    lines += [f"  wire {net};" for net in rails.values()]
+    lines += [f"  wire {net};" for net in inverted.values()]
+    for net, (cell, pin) in (("1'b1", info["tiehi"]), ("1'b0", info["tielo"])):
+        if net in ties:
+            lines.append(f"  wire {tie_nets[net]};")
+            lines.append(f"  {cell} {tie_cells[net]} (.{pin}({tie_nets[net]}));")
+    for net, name in inverted.items():
+        lines.append(f"  {inverter} {fresh_name(name + '_cell', taken)} (.{inverter_in}({net}), .{inverter_out}({name}));")
+    lines += body + ["endmodule"]
+    transistors = (len(nodes) * info["transistors"] + len(inverted) * info["inverter_transistors"]
+                   + len(ties) * info["tie_transistors"])
+    pairs = tuple((bare(port), complements[port]) for port in outputs)
+    return Mapping("\n".join(lines) + "\n", len(nodes), len(nodes), len(inverted), 0, len(ties), transistors,
+                   complements=pairs)

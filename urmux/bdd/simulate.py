@@ -7,7 +7,7 @@ import shutil
 import subprocess
 
 from urmux.bdd.eqn import verilog_expression
-from urmux.bdd.netlist import BIT, fresh_name, span_of, vname
+from urmux.bdd.netlist import BIT, COMPLEMENT_SUFFIX, STYLES, bare, fresh_name, span_of, vname
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 PERIOD_NS = 20
@@ -25,6 +25,62 @@ def models(style):
         base = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog"
         return [base / "sg13g2_udp.v", base / "sg13g2_stdcell.v"]
     return [ROOT / "verilog/urmux.v"]
+
+
+def dual_rail(style):
+    """Whether a netlist of the style drives the complement of every output beside it."""
+    return "complement_pins" in STYLES.get(style, {})
+
+
+def complement_of(name, other):
+    """Whether other is named as the complement of the output name: the name with the suffix, and
+    for a bit of a bus the bit of the bus with the suffix."""
+    suffix = re.escape(COMPLEMENT_SUFFIX) + "_*"
+    if re.fullmatch(re.escape(name) + suffix, other):
+        return True
+    bit = BIT.fullmatch(name)
+    return bool(bit and re.fullmatch(re.escape(bit.group(1)) + suffix + re.escape(f"[{bit.group(2)}]"), other))
+
+
+def rails(ports):
+    """(output port, complement port, width) of every output of a dual-rail netlist, in which each
+    output port is followed by its complement port of the same width."""
+    outputs = [(name, width) for direction, name, width in ports if direction == "output"]
+    pairs = []
+    for i in range(0, len(outputs), 2):
+        port, width = outputs[i]
+        if i + 1 == len(outputs):
+            raise SimulationError(f"the output {bare(port)} has no complement port after it")
+        complement, other = outputs[i + 1]
+        if other != width or not complement_of(bare(port), bare(complement)):
+            raise SimulationError(f"the output {bare(port)} is followed by {bare(complement)}, not by its complement "
+                                  f"port {bare(port)}{COMPLEMENT_SUFFIX} of the same width")
+        pairs.append((port, complement, width))
+    return pairs
+
+
+def complement_signals(eq, ports, declared):
+    """The complement signal of every output of the equations in a dual-rail netlist, in their order."""
+    pairs = {port: complement for port, complement, _ in rails(ports)}
+    signals, seen = [], set()
+    for signal in eq.outputs:
+        bit = BIT.fullmatch(signal)
+        port = bit.group(1) if bit and bit.group(1) in declared else vname(signal)
+        if port not in pairs:
+            raise SimulationError(f"the output {bare(port)} of the equations is no output of the netlist with a "
+                                  "complement port")
+        seen.add(port)
+        complement = bare(pairs[port])
+        if port in declared:
+            if declared.get(complement) != declared[port]:
+                raise SimulationError(f"the complement {complement} of the bus {port} is no bus of the same range")
+            signals.append(f"{complement}[{bit.group(2)}]")
+        else:
+            signals.append(complement)
+    extra = sorted(bare(port) for port in set(pairs) - seen)
+    if extra:
+        raise SimulationError(f"the netlist has outputs that the equations do not have: {', '.join(extra)}")
+    return signals
 
 
 def declared_buses(text, module):
@@ -54,14 +110,15 @@ def connections(signals, vector, declared):
     return found
 
 
-def testbench(eq, module, count=None, modules=(), declared=None, test_input=None):
+def testbench(eq, module, count=None, modules=(), declared=None, test_input=None, complements=None):
     """A bench that compares the outputs with the equations on every input vector.
 
     With a count, the bench reads that many vectors from vectors.mem beside it instead. The bench
     and the reference module take names that none of the netlist's modules has. Declared maps each
     bus port of the module to its range. With a test input, the bench runs every vector with the
     test input at 0 against the equations and then at 1 against their complement, and prints the
-    count of each pass.
+    count of each pass. With complements, the signals that carry the complement of each output of a
+    dual-rail netlist, a vector matches only where every one of them is the complement of its output.
     """
     n, m = len(eq.inputs), len(eq.outputs)
     declared = declared or {}
@@ -69,6 +126,10 @@ def testbench(eq, module, count=None, modules=(), declared=None, test_input=None
     golden = fresh_name(f"reference_{module}", taken)
     top = fresh_name("bench", taken)
     dut = connections(eq.inputs, "vector", declared) + connections(eq.outputs, "got", declared)
+    if complements is not None:
+        dut += connections(complements, "got_n", declared)
+    wanted = f"(want ^ {{{m}{{test}}}})"
+    wrong = f"got !== {wanted}" + (f" || got_n !== ~{wanted}" if complements is not None else "")
     if test_input is not None:
         dut.append(f".{vname(test_input)}(test)")
     passes = 2 if test_input is not None else 1
@@ -78,7 +139,7 @@ def testbench(eq, module, count=None, modules=(), declared=None, test_input=None
         f"module {top};",
         f"  reg [{n - 1}:0] vector;",
         "  reg test;",
-        f"  wire [{m - 1}:0] got, want;",
+        f"  wire [{m - 1}:0] got, want{', got_n' if complements is not None else ''};",
         "  integer mismatches, checked, pass, pass_mismatches, pass_checked;",
         f"  {module} dut ({', '.join(dut)});",
         f"  {golden} golden ({', '.join(f'.{vname(p)}(vector[{n - 1 - i}])' for i, p in enumerate(eq.inputs))}, "
@@ -95,11 +156,13 @@ def testbench(eq, module, count=None, modules=(), declared=None, test_input=None
         (f"      for (vector = listed[0]; pass_checked < {count}; vector = listed[pass_checked]) begin" if count else
          f"      for (vector = 0; pass_checked < {total}; vector = vector + 1) begin"),
         f"        #{PERIOD_NS - 1};",
-        f"        if (got !== (want ^ {{{m}{{test}}}})) begin",
+        f"        if ({wrong}) begin",
         "          pass_mismatches = pass_mismatches + 1;",
         "          if (mismatches + pass_mismatches <= 10)",
-        '            $display("mismatch at %b with test input %0d: got %b, want %b", vector, test, got, '
-        f"want ^ {{{m}{{test}}}});",
+        *([f'            $display("mismatch at %b with test input %0d: got %b, complement %b, want %b", vector, '
+           f"test, got, got_n, {wanted});"] if complements is not None else
+          ['            $display("mismatch at %b with test input %0d: got %b, want %b", vector, test, got, '
+           f"{wanted});"]),
         "        end",
         "        pass_checked = pass_checked + 1;",
         "        #1;",
@@ -152,7 +215,8 @@ def run(eq, netlist, workdir, style=None, module=None, vectors=None, test_input=
 
 def run_passes(eq, netlist, workdir, style=None, module=None, vectors=None, test_input=None):
     """Return (vectors checked, mismatches) of each pass: one without a test input, and with one
-    the pass at 0 and the pass at 1."""
+    the pass at 0 and the pass at 1. A netlist of a dual-rail style must also give the complement
+    of every output on the port that follows it."""
     text = pathlib.Path(netlist).read_text()
     module = module or re.search(r"^module (\w+)", text, re.M).group(1)
     modules = set(re.findall(r"^\s*module\s+([A-Za-z_][\w$]*)", text, re.M))
@@ -169,8 +233,9 @@ def run_passes(eq, netlist, workdir, style=None, module=None, vectors=None, test
             rows.append("".join(str(values[name]) for name in eq.inputs))
         (workdir / "vectors.mem").write_text("\n".join(rows) + "\n")
     declared = declared_buses(text, module)
+    complements = complement_signals(eq, declared_ports(text, module), declared) if dual_rail(style) else None
     (workdir / "bench.v").write_text(testbench(eq, module, len(vectors) if vectors else None, modules, declared,
-                                               test_input))
+                                               test_input, complements))
     result = execute([workdir / "bench.v", netlist, *models(style)], workdir)
     match = re.search(r"^checked (\d+) vectors, (\d+) mismatches$", result.stdout, re.M)
     if result.returncode or not match:
@@ -204,7 +269,8 @@ def run_source(source, top, netlist, workdir, style=None, module=None, test_inpu
     Icarus runs the source's module top beside the netlist on every input vector, each port joined
     by name to the same bits of one vector. A test input of the netlist is a bit of the vector that
     the source does not read, and the netlist must give the complement of the source's outputs
-    wherever it is 1."""
+    wherever it is 1. A netlist of a dual-rail style must also give the complement of every output
+    on the port that follows it."""
     text = pathlib.Path(netlist).read_text()
     module = module or re.search(r"^module (\w+)", text, re.M).group(1)
     source_text = pathlib.Path(source).read_text()
@@ -214,6 +280,8 @@ def run_source(source, top, netlist, workdir, style=None, module=None, test_inpu
     workdir = pathlib.Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     ports = declared_ports(text, module)
+    complements = {port: complement for port, complement, _ in rails(ports)} if dual_rail(style) else {}
+    ports = [port for port in ports if port[1] not in complements.values()]
     n = sum(width for direction, _, width in ports if direction == "input")
     m = sum(width for direction, _, width in ports if direction == "output")
     connections = {"input": [], "output": []}
@@ -229,16 +297,20 @@ def run_source(source, top, netlist, workdir, style=None, module=None, test_inpu
 
     def joined(outputs):
         inputs = [(name, bits) for name, bits in connections["input"] if outputs == "got" or name != test_input]
-        return ", ".join([f".{name}(vector[{bits}])" for name, bits in inputs] +
-                         [f".{name}({outputs}[{bits}])" for name, bits in connections["output"]])
+        joined = [f".{name}(vector[{bits}])" for name, bits in inputs]
+        joined += [f".{name}({outputs}[{bits}])" for name, bits in connections["output"]]
+        if outputs == "got":
+            joined += [f".{complements[name]}(got_n[{bits}])" for name, bits in connections["output"] if name in complements]
+        return ", ".join(joined)
 
     bench = fresh_name("bench", modules)
     expected = "want" if test is None else f"(want ^ {{{m}{{vector[{test.split(':')[0]}]}}}})"
+    wrong = f"got !== {expected}" + (f" || got_n !== ~{expected}" if complements else "")
     lines = [
         "`timescale 1ns/1ps",
         f"module {bench};",
         f"  reg [{n}:0] vector;",
-        f"  wire [{m - 1}:0] got, want;",
+        f"  wire [{m - 1}:0] got, want{', got_n' if complements else ''};",
         "  integer mismatches;",
         f"  {module} dut ({joined('got')});",
         f"  {top} source ({joined('want')});",
@@ -246,9 +318,11 @@ def run_source(source, top, netlist, workdir, style=None, module=None, test_inpu
         "    mismatches = 0;",
         f"    for (vector = 0; vector < {2 ** n}; vector = vector + 1) begin",
         f"      #{PERIOD_NS - 1};",
-        f"      if (got !== {expected}) begin",
+        f"      if ({wrong}) begin",
         "        mismatches = mismatches + 1;",
-        f'        if (mismatches <= 10) $display("mismatch at %b: got %b, want %b", vector, got, {expected});',
+        (f'        if (mismatches <= 10) $display("mismatch at %b: got %b, complement %b, want %b", vector, got, '
+         f'got_n, {expected});' if complements else
+         f'        if (mismatches <= 10) $display("mismatch at %b: got %b, want %b", vector, got, {expected});'),
         "      end",
         "      #1;",
         "    end",
