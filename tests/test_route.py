@@ -227,6 +227,33 @@ def test_a_netlist_with_buses_is_checked_through_its_bus_ports(inputs, what, tmp
     assert found == what and faults
 
 
+def test_a_dual_rail_netlist_is_checked_on_both_rails(tmp_path):
+    source, netlist = mapped("buses", "cpl", tmp_path)
+    text = netlist.read_text()
+    ports = route.design_ports([(netlist, text)], "buses")
+    print(ports)
+    route.check_ports(equations(source), ports, "buses", dual_rail=True)
+    with pytest.raises(route.RouteError, match="not signals: y_n"):
+        route.check_ports(equations(source), ports, "buses")
+    found, faults = route.simulate_design(equations(source), netlist, "buses", tmp_path / "right", "cpl", LIBERTY)
+    print(found, faults)
+    assert found == "Icarus, 16 vectors" and not faults
+
+    # the complement bus tied low
+    wrong = tmp_path / "buses_wrong.v"
+    wrong.write_text(text.replace("assign y_n[1] = n2_1_n;", "assign y_n[1] = tie_lo;"))
+    assert wrong.read_text() != text
+    found, faults = route.simulate_design(equations(source), wrong, "buses", tmp_path / "wrong", "cpl", LIBERTY)
+    print(found, faults)
+    assert faults and "of 16 vectors checked" in faults[0]
+
+    # more inputs than are simulated can't be proven on both rails, so the check fails
+    source, netlist = mapped(wide_equations(tmp_path, 17), "cpl", tmp_path)
+    found, faults = route.simulate_design(equations(source), netlist, "wide17", tmp_path / "w17", "cpl", LIBERTY)
+    print(found, faults)
+    assert faults == ["the complement outputs of a dual-rail netlist of more than 16 inputs are not proven"]
+
+
 def test_a_missing_netlist_or_equation_file_is_refused(tmp_path, capsys):
     source, netlist = mapped("and2", "cmos", tmp_path)
     assert route.main([str(tmp_path / "absent.v"), "--design", "and2"]) == 2

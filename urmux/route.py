@@ -163,14 +163,15 @@ def style_faults(mapped, routed):
     return faults
 
 
-def check_ports(equations, ports, design):
+def check_ports(equations, ports, design, dual_rail=False):
     """Refuse equations whose inputs and outputs are not exactly the ports of the design, where the
-    bits of a bus are one port."""
+    bits of a bus are one port. A dual-rail design has the complement of every output as well."""
     buses = netlist.buses(equations)
+    complements = list(netlist.complement_outputs(equations, design).values()) if dual_rail else []
     signals = set()
-    for signal in equations.inputs + equations.outputs:
+    for signal in equations.inputs + equations.outputs + complements:
         bit = netlist.BIT.fullmatch(signal)
-        signals.add(bit.group(1) if bit and bit.group(1) in buses else signal)
+        signals.add(bit.group(1) if bit and (bit.group(1) in buses or signal in complements) else signal)
     if set(ports) != signals:
         missing = sorted(signals - set(ports))
         extra = sorted(set(ports) - signals)
@@ -371,6 +372,9 @@ def judge(config, name, folder, cores):
 
 def simulate_design(equations, routed, design, workdir, style, liberty):
     """Compare the routed netlist with the equations; return (what was run, faults)."""
+    if simulate.dual_rail(style) and len(equations.inputs) > SIMULATED_INPUTS:
+        return "no proof", [f"the complement outputs of a dual-rail netlist of more than {SIMULATED_INPUTS} inputs "
+                            "are not proven"]
     if len(equations.inputs) <= SIMULATED_INPUTS:
         try:
             checked, wrong = simulate.run(equations, routed, workdir, style=style, module=design)
@@ -403,10 +407,12 @@ def route(options):
             raise RouteError(f"{source}: {error.strerror}") from None
         except eqn.EqnError as error:
             raise RouteError(str(error)) from None
-        check_ports(equations, ports, options.design)
     liberty = expand(PLATFORMS[options.platform][2])
     footprint = blocks.footprints(liberty)
     mapped_styles = style_counts(mapped, footprint)
+    dual_rail = [style for style in mapped_styles if simulate.dual_rail(style)]
+    if equations is not None:
+        check_ports(equations, ports, options.design, bool(dual_rail))
     listed = ", ".join(f"{number} x {style}" for style, number in sorted(mapped_styles.items())) or "none"
     print(f"route: {options.design} holds {sum(mapped.values())} cells, MUX2 per style: {listed}", flush=True)
 
@@ -456,7 +462,7 @@ def route(options):
     # simulate or prove the function
     if equations is not None:
         what, wrong = simulate_design(equations, folder / "6_final.v", options.design, folder / "function",
-                                      "kit" if options.platform == "kit" else "cmos", liberty)
+                                      "kit" if options.platform == "kit" else (dual_rail or ["cmos"])[0], liberty)
         print(f"route: {what}: {'; '.join(wrong) or 'no mismatch'}", flush=True)
         faults += wrong
         summary["function"] = what
