@@ -44,12 +44,69 @@ def test_demo_netlists_hold_every_row_cell_with_logic(tmp_path):
     print(", ".join(path.name for path in files))
     text = "".join(path.read_text() for path in files)
     for cell in ("urmux_inv_1", "urmux_tiehi", "urmux_tielo", "urmux_mux2_1", "urmux_mux2ptl_1", "urmux_mux2_2",
-                 "urmux_mux2ptl_2", "urmux_inv_4", "urmux_buf_2", "urmux_mux2tg_1", "urmux_ebufn_2"):
+                 "urmux_mux2ptl_2", "urmux_inv_4", "urmux_buf_2", "urmux_mux2tg_1", "urmux_ebufn_2", "urmux_mux2cpl_1"):
         assert re.search(rf"^  {cell} ", text, re.M), cell
     listed = set(re.search(r"cells = \[(.*?)\]", (ROOT / "signoff/urmux.toml").read_text(), re.S).group(1).replace('"', "").replace(",", " ").split())
     placed_by_flow = {"urmux_tap", "urmux_fill_1", "urmux_fill_2", "urmux_fill_4"}
     logic = set(re.findall(r"^  (urmux_\w+) ", text, re.M))
     assert listed - placed_by_flow <= logic, sorted(listed - placed_by_flow - logic)
+
+
+def test_the_demo_brings_out_the_dual_rail_f_and_its_complement(tmp_path):
+    demo = block.load(ROOT / "flow/bdd_demo/block.toml")
+    part = next(part for part in demo.parts if part.style == "cpl")
+    equations = part.read()
+    print(part.name, part.outputs(equations))
+    assert (part.name, part.equations.name, part.outputs(equations)) == ("f_cpl", "f3_interleaved.eqn", ["F", "F_n"])
+    top = block.top_verilog(demo)
+    assert "  output f_cpl_F;\n  output f_cpl_F_n;\n" in top
+    assert ".F(f_cpl_F), .F_n(f_cpl_F_n));" in top
+
+
+def dual_rail_block(tmp_path):
+    """A block of the dual-rail F alone, its mapped netlists joined into one file."""
+    description = tmp_path / "f_dual.toml"
+    description.write_text('name = "f_dual"\n[[part]]\nname = "f_cpl"\n'
+                           'equations = "tests/cases/bdd/f3_interleaved.eqn"\nstyle = "cpl"\n')
+    dual = block.load(description)
+    flat = tmp_path / "f_dual_flat.v"
+    flat.write_text("".join(path.read_text() for path in block.write_netlists(dual, tmp_path / "netlist")))
+    return dual, flat
+
+
+def test_a_dual_rail_part_simulates_on_both_rails_and_fails_with_its_complement_tied(tmp_path, capsys):
+    dual, flat = dual_rail_block(tmp_path)
+    capsys.readouterr()
+    assert block.simulate_parts(dual, flat, tmp_path / "right") == [("f_cpl", 64, 0)]
+    assert "f_cpl: 64 vectors, 0 mismatches, each output against the function and its complement against the " \
+           "complement (F and F_n)" in capsys.readouterr().out
+    text = flat.read_text()
+    tied = tmp_path / "tied.v"
+    tied.write_text(text.replace("  assign F_n = n0_5_n;", "  assign F_n = tie_hi;"))
+    assert tied.read_text() != text
+    results = block.simulate_parts(dual, tied, tmp_path / "tied")
+    print(results)
+    assert results[0][:2] == ("f_cpl", 64) and results[0][2] > 0
+
+
+def test_a_complement_port_named_like_another_part_s_port_is_refused(tmp_path):
+    # the dual-rail part f_x brings out F's complement as f_x_F_n, and the part f brings out x_F_n as f_x_F_n too
+    (tmp_path / "n.eqn").write_text("INORDER = a;\nOUTORDER = x_F_n;\nx_F_n = !a;\n")
+    (tmp_path / "b.toml").write_text('name = "b"\n[[part]]\nname = "f_x"\nequations = "f.eqn"\nstyle = "cpl"\n'
+                                     '[[part]]\nname = "f"\nequations = "n.eqn"\nstyle = "cmos"\n')
+    shutil.copy(ROOT / "tests/cases/bdd/f3_interleaved.eqn", tmp_path / "f.eqn")
+    clash = block.load(tmp_path / "b.toml", root=tmp_path)
+    with pytest.raises(block.BlockError, match="port f_x_F_n of the top would carry F_n of the part f_x and x_F_n of "
+                                               "the part f"):
+        block.write_netlists(clash, tmp_path / "out")
+    assert not (tmp_path / "out").exists()
+
+
+def test_a_dual_rail_part_whose_complements_differ_from_the_top_is_refused(tmp_path, monkeypatch):
+    dual, _ = dual_rail_block(tmp_path)
+    monkeypatch.setattr(block.netlist, "complement_outputs", lambda equations, module: {"F": "F_b"})
+    with pytest.raises(block.BlockError, match="the complement outputs F_n are not those of the top \\(F_b\\)"):
+        block.write_netlists(dual, tmp_path / "other")
 
 
 def test_the_routed_pair_passes(tmp_path):

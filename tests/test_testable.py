@@ -283,7 +283,7 @@ def test_the_block_runs_the_testable_part_both_ways(tmp_path, capsys):
     printed = capsys.readouterr().out
     print(printed)
     assert results == [("adder_cmos", 512, 0), ("adder_ptl", 512, 0), ("f_cmos", 64, 0), ("f_ptl", 64, 0),
-                       ("f_tg", 64, 0), ("f_testable", 128, 0)]
+                       ("f_tg", 64, 0), ("f_testable", 128, 0), ("f_cpl", 64, 0)]
     assert ("f_testable: 64 vectors at t = 0 against the function, 0 mismatches; 64 at t = 1 against its "
             "complement, 0 mismatches") in printed
     buses = block.simulate_buses(demo(), flat, tmp_path / "sim")

@@ -5,13 +5,13 @@ URMUX_ROOT ?= $(abspath $(DESIGN_DIR)/../..)
 
 # the mapped netlists of block.toml, written by python -m urmux.block netlists
 BLOCK_NETLISTS ?= $(URMUX_ROOT)/build/block/bdd_demo/netlist
-export SYNTH_NETLIST_FILES = $(addprefix $(BLOCK_NETLISTS)/,adder_cmos.v adder_ptl.v f_cmos.v f_ptl.v f_tg.v f_testable.v bdd_demo.v)
+export SYNTH_NETLIST_FILES = $(addprefix $(BLOCK_NETLISTS)/,adder_cmos.v adder_ptl.v f_cmos.v f_ptl.v f_tg.v f_testable.v f_cpl.v bdd_demo.v)
 export SDC_FILE = $(DESIGN_DIR)/constraint.sdc
 
-# 13 rows of 130 sites, the core's lower left corner a whole number of rows and sites from the
+# 14 rows of 136 sites, the core's lower left corner a whole number of rows and sites from the
 # die's as in bdd_central. The platform buffers every port with urmux_buf_2.
-export CORE_AREA = 20.16 23.10 82.56 83.16
-export DIE_AREA = 0 0 102.72 106.26
+export CORE_AREA = 20.16 23.10 85.44 87.78
+export DIE_AREA = 0 0 105.60 110.88
 export PLACE_DENSITY = 0.80
 
 # Timing-driven global placement first removes every buffer of the netlist, the select-line
