@@ -102,11 +102,11 @@ def test_every_part_of_the_plan_not_built_has_a_row():
 
 def test_a_list_without_a_row_or_with_a_row_too_many_fails():
     text = PENDING.read_text()
-    for row in ("plan:cell:urmux_mux4ptl_1", "urmux:goals:urmux_mux4ptl_1.area_um2", "plan:bdd:style_cpl"):
+    for row in ("plan:cell:urmux_mux4ptl_1", "urmux:goals:urmux_mux4ptl_1.area_um2"):
         cut = "\n".join(line for line in text.splitlines() if not line.startswith(row + " "))
         assert missing_rows(rows(cut)) == [row], row
     for row in ("plan:cell:urmux_mux2_1", "plan:bdd:collapse", "plan:bdd:order_sift", "plan:bdd:verilog_input",
-                "plan:bdd:testable", "plan:bdd:mux4", "plan:cell:urmux_mux2cpl_1"):
+                "plan:bdd:testable", "plan:bdd:mux4", "plan:cell:urmux_mux2cpl_1", "plan:bdd:style_cpl"):
         added = text + f"{row} built\n"
         assert missing_rows(rows(added)) == [row], row
     added = text + "plan:sweep built\n"
