@@ -13,6 +13,7 @@ urmux bdd sym7.eqn -o sym7.v --collapse                   # every output over th
 urmux bdd adder3.v --top adder3 -o adder3_bdd.v --module adder3_bdd   # combinational Verilog
 urmux map --style ptl build/bdd/adder.v -o adder_ptl.v   # onto urmux_mux2ptl_1
 urmux map --style cmos --simplify build/bdd/adder.v -o adder_cmos.v   # terminal-only nodes as inverters or wires
+urmux map --style cpl build/bdd/adder.v -o adder_cpl.v   # dual rail, each output with its complement
 urmux bdd f.eqn -o f_testable.v --testable                # the function while t is 0, its complement while t is 1
 urmux faults adder_ptl.v                                  # every single stuck-at fault of a netlist
 ```
@@ -261,6 +262,7 @@ that generic cell at the end of the file, and the report above.
 | `ptl` | `urmux_mux2ptl_1` | `urmux_tiehi`, `urmux_tielo` | 9 |
 | `tg` | `urmux_mux2tg_1` | `urmux_tiehi`, `urmux_tielo` | 10 |
 | `kit` | `sg13g2_mux2_1` | `sg13g2_tiehi`, `sg13g2_tielo` | 12 |
+| `cpl` | `urmux_mux2cpl_1`, dual rail | `urmux_tiehi`, `urmux_tielo` | 10 |
 
 `urmux map --simplify` maps a node whose children are the two terminals to something smaller
 than a MUX2. With A = 1 and B = 0 the node is Y = !S and becomes the style's inverter
@@ -291,6 +293,96 @@ maps `adder4.eqn` to `cmos: 32 nodes; 38 cells (16 x urmux_mux2_1, 8 x urmux_mux
 urmux_inv_1, 4 x urmux_inv_4, 4 x urmux_buf_2, 2 tie cells), 4 wires; 372 transistors`. Each a line
 selects four MUX2 cells and gets an inverter, and each carry line selects two and gets a buffer.
 The tests hold the driver counts for N from 1 to 5 and simulate every input vector of each mapping.
+
+### Dual-rail netlists
+
+`urmux map --style cpl` maps the diagram onto `urmux_mux2cpl_1`, the complementary pass-transistor
+MUX2, which takes every input with its complement and drives Y and its complement Y_N. Every node
+becomes one cell. Its A and A_N take the true and the complement rail of the low child, B and B_N
+those of the high child, and S and S_N the select and its complement. The complement of a primary
+input comes from one `urmux_inv_1`, placed for every input that selects a cell, and a read signal
+(a carry of `adder4.eqn`) takes its complement from the Y_N of its own node, so it needs no
+inverter. A terminal is a tie pair. The 0-terminal is `urmux_tielo` on the true rail and
+`urmux_tiehi` on the complement rail, and the 1-terminal the other way round, so a netlist that
+reaches either terminal holds both tie cells.
+
+```
+urmux map --style cpl build/bdd/f3_interleaved.v -o f_cpl.v
+```
+
+prints `cpl: 6 nodes; 14 cells (6 x urmux_mux2cpl_1, 6 x urmux_inv_1, 2 tie cells); 76 transistors`
+for `f3_interleaved.eqn`: six cells of 10 devices, six inverters of 2 and the two tie cells of 2.
+
+The module keeps its ports and gets one complement output beside each output, directly after it
+in the port list and in the declarations.
+
+| Output | Complement output | Example |
+|---|---|---|
+| a single signal | the signal's name with `_n` | `F_n` beside `F` |
+| a bus | a bus of the same range, named with `_n` | `output [1:0] y_n;` beside `output [1:0] y;` |
+| an escaped signal | the escaped name with `_n` | `\x[1]_n ` beside `\x[1] ` |
+
+Where a signal or a bus of the netlist, the base of a bit, or the module already has that name,
+`_` is appended until the name is free. In `tests/cases/cpl/clash_complements.eqn` the complement
+of F is `F_n_`, because an output is named `F_n`, whose own complement is `F_n_n`, and the input
+`y_n` moves the complement bus of y to `y_n_`. The complement nets take the same suffix, `n0_5_n`
+for the node `n0_5` and `a1_n` for the inverter of `a1`, whose instance is `a1_n_cell`.
+
+The library has no stronger, simplified or MUX4 dual-rail cell, and a test input has no complement
+rail, so `--simplify`, `--strong-roots`, `--buffer-selects` above 0, `--mux4` and a netlist of
+`urmux bdd --testable` are refused for this style with a message and exit status 2. `urmux faults`
+refuses a dual-rail netlist, because its fault model gives every cell one output.
+
+The Verilog model of `urmux_mux2cpl_1` is written from the circuit, Y = !(S·B_N + S_N·A_N) and
+Y_N = !(S·B + S_N·A), so each rail reaches only the output that it drives. The Icarus check of
+`urmux.bdd.simulate` runs a netlist of this style on every vector and wants each output to be the
+function and the port after it to be the complement. It refuses a netlist whose complement port
+is missing or out of its place. A rail of the wrong polarity therefore fails even where the
+outputs are right. `tests/test_bdd.py` applies `tests/cases/cpl/root_true_rail_inverted.patch`,
+a deliberate bug that feeds the complement net `n0_3_n` to A of the root of F. F stays right on
+all 64 vectors, and the check of F_n fails. A complement output left unconnected, tied to either
+constant or driven from the true rail fails as well.
+
+The counts of every case are these, from `urmux bdd` in the file's own order (ABC's for the
+Verilog cases) and `urmux map --style cpl` at commit 6d9f8ea, with the `ptl` count beside them.
+`tests/test_mux4.py` and `tests/test_bdd.py` simulate every one of them in `cpl` on every input
+vector, the Verilog cases also against their source and in the sifted order, and the shared cases
+with each set of options of the section Node counts (`long_line.eqn` on its 34 listed vectors).
+
+| Case (`tests/cases/bdd/`) | Nodes | Inverters | `cpl` transistors | `ptl` transistors |
+|---|---|---|---|---|
+| `8bit-and.eqn` | 8 | 8 | 100 | 76 |
+| `9sym.eqn` | 53 | 9 | 552 | 481 |
+| `adder4.eqn` | 32 | 9 | 342 | 292 |
+| `and2.eqn` | 2 | 2 | 28 | 22 |
+| `bom.eqn` | 2 | 2 | 28 | 22 |
+| `buses.eqn` | 7 | 4 | 82 | 67 |
+| `clash_instances.eqn` | 2 | 2 | 28 | 22 |
+| `clash_selects.eqn` | 4 | 3 | 50 | 40 |
+| `clash_ties.eqn` | 3 | 2 | 38 | 31 |
+| `clash_wires.eqn` | 2 | 2 | 28 | 22 |
+| `cmp4.eqn` | 119 | 8 | 1210 | 1075 |
+| `f3_blocked.eqn` | 14 | 6 | 156 | 130 |
+| `f3_interleaved.eqn` | 6 | 6 | 76 | 58 |
+| `keywords.eqn` | 2 | 2 | 28 | 22 |
+| `keywords_wide.eqn` | 7 | 4 | 82 | 67 |
+| `long_line.eqn` | 3000 | 3000 | 36004 | 27004 |
+| `mux4_pick.eqn` | 6 | 6 | 76 | 58 |
+| `mux4_shared.eqn` | 7 | 5 | 84 | 67 |
+| `nesting_500.eqn` | 1 | 1 | 16 | 13 |
+| `nots_4001.eqn` | 1 | 1 | 16 | 13 |
+| `shared_xor.eqn` | 5 | 4 | 62 | 49 |
+| `sift_passes.eqn` | 13 | 5 | 144 | 121 |
+| `simplify.eqn` | 3 | 2 | 38 | 31 |
+| `sym7.eqn` | 37 | 7 | 388 | 337 |
+| `adder3.v` | 64 | 7 | 658 | 580 |
+| `mux4.sv` | 29 | 6 | 306 | 265 |
+| `bus_ranges.v` | 9 | 5 | 104 | 85 |
+
+A dual-rail netlist has one more device per node than `ptl` and one inverter per input, and it
+drives every function with its complement. In `adder4.eqn` and `sym7.eqn` the read signals select
+without an inverter, and in `bus_ranges.v` the input `unused` gets none, because it selects no
+cell.
 
 ### MUX4 cover
 
@@ -326,8 +418,8 @@ MUX2 only, ptl: 14 nodes; 16 cells (14 x urmux_mux2ptl_1, 2 tie cells); 130 tran
 Five MUX2 cells of 9 devices, three MUX4 cells of 15 and two tie cells of 2 make 94. The counts of
 every case that the reader takes are these, from `urmux bdd` in the file's own order (ABC's for the
 Verilog cases) and `urmux map --mux4` without further options, at commit 25885b9.
-`tests/test_mux4.py` simulates every one of them with and without `--mux4`, in `ptl` and `kit`
-and in `ptl` with `--simplify --strong-roots --buffer-selects 1 --mux4`, on every input
+`tests/test_mux4.py` simulates every one of them with and without `--mux4`, in `ptl` and `kit`,
+in `ptl` with `--simplify --strong-roots --buffer-selects 1 --mux4` and in `cpl`, on every input
 vector against its equations, and the Verilog cases against their source; `long_line.eqn`, whose
 3000 inputs hold no truth table, runs on 34 listed vectors (all ones, all zeros, and one input
 low in each of 32 places).
@@ -398,8 +490,9 @@ The signals are numbered in groups that read the same variables, in the order of
 first definition. `urmux bdd` names the wire and the instance of the node K that group G reaches
 first `nG_K` and `uG_K`. A node that an earlier group reached keeps its name, so a netlist without
 shared nodes is named as if each group had a diagram of its own. `urmux map`
-adds the tie nets `tie_lo` and `tie_hi`, their cells `tie_lo_cell` and `tie_hi_cell`, and the
-select drivers of `--buffer-selects`. Nets and instances share one name space in a Verilog module,
+adds the tie nets `tie_lo` and `tie_hi`, their cells `tie_lo_cell` and `tie_hi_cell`, the
+select drivers of `--buffer-selects`, and in `cpl` the complement outputs, nets and inverters
+(section Dual-rail netlists). Nets and instances share one name space in a Verilog module,
 so a signal of the file with one of these names would be joined to another net. Where a name is
 taken, the tool appends `_` until it is free (an input named `n0_0` moves the first wire to
 `n0_0_`, and an input named `tie_lo` moves the tie net to `tie_lo_`). A file without such a clash
@@ -424,7 +517,8 @@ existing folder, names the path you gave.
 
 `tests/test_bdd.py` holds the node counts against the hand counts and simulates every case on all
 its input vectors with Icarus Verilog against the equations: the generic netlist and the `cmos`,
-`ptl`, `tg` and `kit` mappings, with `verilog/urmux.v` and the kit's Verilog. It also counts the
+`ptl`, `tg`, `kit` and `cpl` mappings, with `verilog/urmux.v` and the kit's Verilog, and in `cpl`
+each output's complement too. It also counts the
 nodes of every case a second way, by enumerating the distinct subfunctions that fixing the first
 variables of the order leaves, over truth tables, and holds the shared count, each signal's count
 alone and every sifted order to that. The transistor counts are those that `urmux map` printed for
