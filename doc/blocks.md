@@ -103,7 +103,9 @@ optionally the options of `urmux map` (`simplify = true`, `strong_roots = true`,
 ```
 
 maps every part and writes a top module that brings each part's ports out under the part's name
-(`adder_cmos_a0`, `f_ptl_F`). Give every file it wrote to `make route` as `NETLIST` and the block's
+(`adder_cmos_a0`, `f_ptl_F`). A part in the dual-rail style `cpl` brings out the complement of
+each output beside it (`f_cpl_F` and `f_cpl_F_n`), and the command stops when the mapped part's
+complement ports are not those that the top joins. Give every file it wrote to `make route` as `NETLIST` and the block's
 name as `DESIGN`, and leave out `EQN`, because the ports of the top are not those of one equation
 file. After routing,
 
@@ -246,10 +248,11 @@ The core is 10 rows of 96 sites (46.08 by 46.20 um) in a die of 86.40 by 92.40 u
 `bdd_demo` is the block that the `routed` check of `signoff/urmux.toml` judges, and it uses every
 row cell of the library. It holds the four parts of `bdd_central`, mapped with the options of
 `urmux map` that give a block its drives, a fifth part `f_tg`, the interleaved-order F in the
-transmission-gate style, and a sixth part `f_testable`, the interleaved-order F made testable
-(`testable = true`, which passes `--testable` to `urmux bdd`). Every node that drives an output is
-a stronger cell (`--strong-roots`), except in `f_tg`, because the transmission-gate style has no
-stronger cells yet, and in `f_testable`, which is kept as small as it can be. In the adders,
+transmission-gate style, a sixth part `f_testable`, the interleaved-order F made testable
+(`testable = true`, which passes `--testable` to `urmux bdd`), and a seventh part `f_cpl`, the
+interleaved-order F in the dual-rail style. Every node that drives an output is a stronger cell
+(`--strong-roots`), except in `f_tg` and `f_cpl`, because the transmission-gate and dual-rail
+styles have no stronger cells yet, and in `f_testable`, which is kept as small as it can be. In the adders,
 `--buffer-selects 2` drives each a line, which selects four MUX2 cells, through `urmux_inv_4` with
 the children of its MUX2 cells swapped, and each carry line (and in the pass-transistor adder each
 b line), which selects two, through `urmux_buf_2`. `make demo` builds the library, maps the
@@ -264,6 +267,7 @@ and the GDS of every cell, and runs the checks of `make block-check` on the resu
 | `f_ptl` | `f3_interleaved.eqn` | `ptl`, `--strong-roots` | 5 `urmux_mux2ptl_1`, 1 `urmux_mux2ptl_2`, 2 tie cells |
 | `f_tg` | `f3_interleaved.eqn` | `tg` | 6 `urmux_mux2tg_1`, 2 tie cells |
 | `f_testable` | `f3_interleaved.eqn` | `cmos`, `--testable` in `urmux bdd` | 6 `urmux_mux2_1`, 1 `urmux_inv_1` |
+| `f_cpl` | `f3_interleaved.eqn` | `cpl` | 6 `urmux_mux2cpl_1`, 6 `urmux_inv_1`, 2 tie cells |
 
 The testable part takes the extra input `f_testable_t`. Its 0-terminal is that input and its
 1-terminal the input's complement from `urmux_inv_1`, so it computes F while `f_testable_t` is 0 and
@@ -271,16 +275,27 @@ The testable part takes the extra input `f_testable_t`. Its 0-terminal is that i
 vectors each. The part computes the F of the three bus parts in their smallest mapping, with no
 stronger cell, and adds 7 cells and 8 ports, about 220 um2 with their port buffers. That would take
 the block from 82.1% to about 88% of the core, above the highest utilisation that routed clean in
-any style of the small netlist of the routability study (78.26% to 84.62%). The core therefore gained a thirteenth row, which keeps
-the utilisation near 82% by estimate. The block has not been routed with `f_testable` yet.
+any style of the small netlist of the routability study (78.26% to 84.62%). The core therefore gained a thirteenth row, which kept
+the utilisation near 82% by estimate, and the run below is the first that routes `f_testable`.
 
-The core is 13 rows of 130 sites (62.40 by 60.06 um) in a die of 102.72 by 106.26 um, and was 12
-rows (62.40 by 55.44 um in a die of 102.72 by 101.64 um) before `f_testable`. Port
+The dual-rail part takes the inputs `f_cpl_a1` to `f_cpl_b3` and drives the outputs `f_cpl_F` and
+`f_cpl_F_n`, its complement. Every node is one `urmux_mux2cpl_1`, every input gets its complement
+from one `urmux_inv_1`, and the constants are the tie pair (BDD tool, section Dual-rail netlists).
+The block's Icarus run checks `f_cpl_F` against F and `f_cpl_F_n` against !F on each of the 64
+vectors, so a rail of the wrong polarity inside the part fails it even where F is right. The part
+adds 14 cells and 8 ports, about 306 um2 with their port buffers. With `f_testable` and `f_cpl`,
+13 rows of 130 sites would hold the block at about 90%, estimated with the taps per row of the
+floorplan of `make route` and the 62 port buffers below. The core therefore grew to 14 rows of 136
+sites, 80.4% by the same estimate and 80.6% achieved.
+
+The core is 14 rows of 136 sites (65.28 by 64.68 um) in a die of 105.60 by 110.88 um. It was 13
+rows of 130 sites (62.40 by 60.06 um in a die of 102.72 by 106.26 um) with `f_testable` alone,
+and 12 rows (62.40 by 55.44 um in a die of 102.72 by 101.64 um) before it. Port
 buffering is on, so the platform puts a `urmux_buf_2` on every port that does not already drive a
 single buffer. The six inputs whose only load is a select-line buffer keep it as their port
 buffer, and the repair step leaves the bus output `f_bus` unbuffered, because its drivers are
-three-state. The block therefore had 46 port buffers for its 53 ports before `f_testable`, whose
-eight ports should each get one more. The core was not grown for `f_tg`.
+three-state. The block therefore has 62 port buffers for its 69 ports, where it had 46 for 53
+before `f_testable` and `f_cpl`, whose eight ports each got one. The core was not grown for `f_tg`.
 
 The three parts of F drive the shared output `f_bus` through three `urmux_ebufn_2` cells, which add
 the inputs `f_bus_te_b_f_cmos`, `f_bus_te_b_f_ptl` and `f_bus_te_b_f_tg` and the output `f_bus` to
@@ -301,50 +316,54 @@ unconnected in the database, and the `routed` LVS found 40 nets of the schematic
 The block has no clock and no timing constraint, so placement without timing loses nothing. Every
 other buffering and repair step runs as in `bdd_central`.
 
-The figures below are those that `make block-check BLOCK=bdd_demo NUM_CORES=2` printed on this
-eight-core machine at commit a3a59bb, before `f_testable` and the thirteenth row, with the committed views of that commit, restricted to four
-cores with `taskset` while other work shared the machine. Against the run at commit 519f263, before
-the bus, the block gained the three `urmux_ebufn_2`, three port buffers on the enables and its
-utilisation went from 79.4% to 82.1%.
+The figures below are those that `make demo` printed on this eight-core machine at commit
+b26ad30, the first run with `f_testable`, `f_cpl` and 14 rows of 136 sites, with the committed LEF
+and typical Liberty of that commit and the GDS that `make` drew there. The run was
+`taskset -c 6,7 make demo NUM_CORES=2`, restricted to two cores while other work shared the
+machine. Against the run at commit a3a59bb, with 12 rows and neither part, the block gained 21
+cells and 16 port buffers, its wire length went from 3273 to 4217 um and its utilisation from 82.1%
+to 80.6%.
 
 | Figure | Value |
 |---|---|
-| ORFS flow, wall time on 2 cores | 60 s |
-| sum of the step times | 24.5 s |
-| global route | 3.7 s |
-| detailed route | 7.2 s |
-| detailed-route iterations | 2 |
-| violations after each iteration | 4, 0 |
+| ORFS flow, wall time on 2 cores | 61 s |
+| sum of the step times | 25.8 s |
+| global route | 4.4 s |
+| detailed route | 8.2 s |
+| detailed-route iterations | 4 |
+| violations after each iteration | 18, 3, 2, 0 |
 | antenna violations (`check_antennas`) | 0 |
-| wire length | 3273 um |
-| core area | 3459.5 um2 (12 rows of 130 sites) |
-| instance area, taps included, fill excluded | 2840.8 um2 |
-| utilisation, taps included | 82.1% |
+| wire length | 4217 um |
+| core area | 4222.3 um2 (14 rows of 136 sites) |
+| instance area, taps included, fill excluded | 3401.8 um2 |
+| utilisation, taps included | 80.6% |
 | farthest point of a row from a tap in it | 14.40 um |
-| Icarus runs of the routed netlist | 512, 512, 64, 64 and 64 vectors for the parts, 64 for each of the four states of `f_bus`, no mismatch |
+| Icarus runs of the routed netlist | 512, 512, 64, 64 and 64 vectors for the parts of `bdd_central` and `f_tg`, 64 for `f_testable` at each value of its test input, 64 for `f_cpl` with F and F_n each checked, 64 for each of the four states of `f_bus`, no mismatch |
 
 | Master | Instances |
 |---|---|
-| `urmux_mux2_1` | 21 |
+| `urmux_mux2_1` | 27 |
 | `urmux_mux2_2` | 9 |
 | `urmux_mux2ptl_1` | 29 |
 | `urmux_mux2ptl_2` | 9 |
 | `urmux_mux2tg_1` | 6 |
-| `urmux_inv_1` | 4 |
+| `urmux_mux2cpl_1` | 6 |
+| `urmux_inv_1` | 11 |
 | `urmux_inv_4` | 8 |
-| `urmux_buf_2` | 58 (12 select-line drivers, 46 port buffers) |
+| `urmux_buf_2` | 74 (12 select-line drivers, 62 port buffers) |
 | `urmux_ebufn_2` | 3 |
-| `urmux_tiehi` | 5 |
-| `urmux_tielo` | 5 |
-| `urmux_tap` | 52 |
-| `urmux_fill_1` | 39 |
-| `urmux_fill_2` | 48 |
-| `urmux_fill_4` | 36 |
+| `urmux_tiehi` | 6 |
+| `urmux_tielo` | 6 |
+| `urmux_tap` | 60 |
+| `urmux_fill_1` | 52 |
+| `urmux_fill_2` | 41 |
+| `urmux_fill_4` | 59 |
 
-`signoff run signoff/urmux.toml --only routed,logic,liberty,arcs,lvs,drc,lef,abutment,original,pex,rebuilt -j 4`
-on the same build passed the `routed` check on this block with 17 of 17 items: every row cell of the
-library as drawn, `urmux_ebufn_2` included, the kit's KLayout deck with no marker, and LVS of the
-extracted GDS.
+`taskset -c 6,7 signoff run signoff/urmux.toml --only routed -j 2` on the same build passed the
+`routed` check on this block with 18 of 18 items in 20 s: every row cell of the library as drawn,
+`urmux_mux2cpl_1` and `urmux_ebufn_2` included, the kit's KLayout deck with no marker, and LVS of
+the extracted GDS with 1529 devices matched. The run at commit a3a59bb had passed 17 of 17
+items, because the configuration did not list `urmux_mux2cpl_1` then.
 
 ## Figures of `bdd_central`
 
