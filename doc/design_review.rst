@@ -447,7 +447,24 @@ marked *not yet covered* waits for the part of the library that it concerns, whi
      - high
      - The Liberty function and Verilog model come from the circuit, and the block's Icarus run
        checks Y_N against Y.
-     - Not yet covered (``plan:cell:urmux_mux2cpl_1``, ``plan:bdd:style_cpl``).
+     - The Liberty function and the Verilog model of ``urmux_mux2cpl_1`` are written from the
+       circuit, Y = !(S·B_N + S_N·A_N) and Y_N = !(S·B + S_N·A), and the ``arcs`` and ``logic``
+       checks of ``signoff run`` passed on the cell at commit 5f0ee2b. ``urmux map --style cpl``
+       puts each output's complement on the port after it, and the Icarus check wants every
+       output to be the function and its complement the complement on every vector.
+       ``tests/test_bdd.py::test_a_rail_of_the_wrong_polarity_fails`` applies
+       ``tests/cases/cpl/root_true_rail_inverted.patch`` to the ``cpl`` netlist of F, which feeds
+       the complement net to the true rail A of the root. A check of F alone passes all 64
+       vectors, and the check of both rails fails it.
+       ``test_a_complement_output_left_open_or_tied_fails`` fails F_n left unconnected, tied to
+       either constant or driven from the true rail, and
+       ``test_a_complement_port_missing_or_out_of_place_fails`` a netlist without F_n or with the
+       ports swapped. In a block,
+       ``tests/test_block.py::test_a_dual_rail_part_simulates_on_both_rails_and_fails_with_its_complement_tied``
+       fails the part with F_n tied high. ``make demo`` at commit b26ad30 routed ``bdd_demo``
+       with the part ``f_cpl``, checked ``f_cpl_F`` against F and ``f_cpl_F_n`` against !F on 64
+       vectors with no mismatch, and the ``routed`` check passed 18 of 18 items with
+       ``urmux_mux2cpl_1`` among the cells used (Routed blocks, section The block ``bdd_demo``).
    * - 18
      - Two pass devices in series with the sizes of ``urmux_mux2ptl_1`` restore X in 3.19 ns at
        ss, 1.08 V and -40 C, over the 3.0 ns limit.

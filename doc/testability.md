@@ -86,7 +86,8 @@ output port is observed at its net and has no branch fault of its own. Faults in
 pass devices, restorer and select inverter of `urmux_mux2ptl_1`, the transmission gates of
 `urmux_mux2tg_1`), stuck-open, bridging and delay faults are outside the model. At this level the
 four styles differ only in their cell names, so their figures below agree with those of the
-generic netlist. The report of `urmux faults` on the testable `and2.eqn` reads
+generic netlist. The dual-rail style `cpl` is not among them, because `urmux faults` refuses its
+netlists, whose cells drive two outputs each. The report of `urmux faults` on the testable `and2.eqn` reads
 
 ```
 faults of and2.v: generic netlist, module and2, test input t
