@@ -101,6 +101,9 @@ def read(text, source="<netlist>"):
         style = mapped.group(1)
         if style not in netlist.STYLES:
             raise NetlistError(f"{source}: the style {style} of its first line is no style of urmux map")
+        if "complement_pins" in netlist.STYLES[style]:
+            raise NetlistError(f"{source}: the dual-rail cells of the style {style} drive two outputs each, which "
+                               "the fault model of one output per cell does not hold")
         # a MUX4 mapping onto the generic model holds that model, exactly as urmux map writes it
         model = "\n" + mux4.GENERIC_MUX4_MODEL
         if mapped.group(5) and text.endswith(model):
