@@ -262,7 +262,7 @@ def top_verilog(block):
     for part in block.parts:
         equations = read[part.name]
         buses = netlist.buses(equations)
-        # a complement bus has the range of its bus
+        # a complement bus takes the range of the bus it complements
         for signal, complement in part.complements(equations).items():
             bit, other = netlist.BIT.fullmatch(signal), netlist.BIT.fullmatch(complement)
             if bit and other and bit.group(1) in buses:

@@ -105,7 +105,8 @@ single escaped signal (`\x[1] ` without an `x[0]`, or a bit of an internal signa
 with bus ports is joined to the top's single ports by a concatenation in the bus's order.
 
 `tests/test_bdd.py` simulates every netlist of the Verilog cases, generic and in every style,
-plain and with `--simplify --strong-roots --buffer-selects 1`, on every input vector against the
+plain and, in the styles with stronger cells (`cmos`, `ptl`, `kit`; `tg` and `cpl` take none),
+with `--simplify --strong-roots --buffer-selects 1`, on every input vector against the
 Verilog source itself (Icarus runs the source's module beside the netlist, each port joined by name
 to the same bits), and against ABC's equations. It does so in ABC's order and in the sifted
 one. The counts below are from `urmux bdd FILE --top NAME -o OUT` and `urmux map` at commit
