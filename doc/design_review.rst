@@ -433,6 +433,11 @@ before its fix and passes after it.
        (three cases on every vector in ``ptl`` and ``kit``), and
        ``test_a_mux4_netlist_with_its_model_edited_is_refused``. Before the fix the first case
        stopped with "no netlist of urmux bdd or urmux map".
+   * - ``urmux faults NETLIST 2>&1 | head -1`` ended in a Python traceback (BrokenPipeError)
+       once the reader had closed the pipe.
+     - Every ``urmux`` command ends with exit 1 and no traceback when its output pipe closes.
+     - ``tests/test_faults.py::test_a_reader_that_closes_the_pipe_ends_the_run_without_a_traceback``
+       closes the pipe before the report; without the fix it saw the traceback.
 
 Review of the changed plan: tri-state buffer, variants, kit reference, next release, CI budget
 ----------------------------------------------------------------------------------------------

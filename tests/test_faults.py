@@ -2,6 +2,8 @@
 
 import pathlib
 import re
+import subprocess
+import sys
 
 import pytest
 
@@ -327,3 +329,15 @@ def test_the_event_driven_simulation_agrees_with_a_full_one(case, options, style
     full = undetected_by_full_simulation(circuit, result.vector_set)
     print(f"{case} {' '.join(options)} {style}: {len(result.faults)} faults, {len(full)} undetected both ways")
     assert [fault.name for fault in result.undetected] == full
+
+
+def test_a_reader_that_closes_the_pipe_ends_the_run_without_a_traceback(tmp_path):
+    # urmux faults NETLIST | head -1: the report meets a closed pipe
+    source = write("adder4.eqn", tmp_path)
+    run = subprocess.Popen([sys.executable, "-m", "urmux", "faults", str(source)], cwd=ROOT,
+                           stdout=subprocess.PIPE, stderr=subprocess.PIPE)
+    run.stdout.close()
+    error = run.stderr.read().decode()
+    assert run.wait() == 1
+    assert "Traceback" not in error and "BrokenPipeError" not in error
+    assert error.startswith("simulating ")

@@ -298,6 +298,12 @@ def main(argv=None):
         source = args.equations if args.command == "bdd" else getattr(args, "netlist", args.command)
         print(f"urmux {args.command}: {source}: nested too deeply for the reader", file=sys.stderr)
         return 2
+    except BrokenPipeError:
+        # the reader of the report closed its end (urmux faults NETLIST | head): end without a
+        # traceback, and point stdout at the null device so that the flush at exit cannot fail again
+        devnull = os.open(os.devnull, os.O_WRONLY)
+        os.dup2(devnull, sys.stdout.fileno())
+        return 1
     finally:
         sys.setrecursionlimit(limit)
 
