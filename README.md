@@ -116,13 +116,15 @@ through pyenv and otherwise on PATH, and you can name it with `PYTHON312=/path/t
 | `flow/study/`, `urmux/study.py`, `urmux/equivalence.py` | routability study: points, kit platform overrides, measures, equivalence proof (`make study-routability`) |
 | `urmux/pinaccess.py`, `flow/pinaccess_probe.tcl` | Via1 access points of every pin, from the GDS and in OpenROAD (`make pinaccess`) |
 | `urmux/restorer.py`, `benches/ptl_restorer.sp` | restore and fight margins of the pass-transistor MUX2 |
-| `benches/ptl_swing.sp` | swing bench that `signoff` runs for the `ptl_swing` rows |
+| `benches/ptl_swing.sp`, `benches/cpl_swing.sp`, `benches/chain.sp` | benches that `signoff` runs for the `ptl_swing` and `cpl_swing` rows and the chain rows (Liberty timing against ngspice on chains of cells, `urmux/chain.py`) |
 | `cells/*.cdl` | schematics, written from the circuit |
 | `lef/urmux.lef` | committed LEF, generated |
 | `lib/*.lib` | committed Liberty at tt, ss and ss at -40 C, and the kit reference at tt and ss, generated |
 | `verilog/urmux.v` | committed Verilog models, generated |
 | `doc/cells/*.md` | committed datasheets, generated |
 | `benches/tap_supply.sp`, `benches/fill_supply.sp` | stated benches of the tap and fill cells |
-| `signoff/` | sign-off configurations (`urmux.toml` for the library, `central.toml` for the central stage, `study_cmos.toml`, `study_ptl.toml` and `study_tg.toml` for the study's points, `kitref.toml` for the kit reference), the locked limits copy and the pending list |
+| `benches/sweep_swing.sp` | swing bench of the generator sweep's variants |
+| `urmux/cpl_sizing.py`, `urmux/mux4_sizing.py`, `benches/cpl_sizing.sp`, `benches/mux4_sizing.sp` | schematic sizing runs of the dual-rail MUX2 and of the MUX4 tree |
+| `signoff/` | sign-off configurations (`urmux.toml` for the library, `central.toml` for the central stage, `study_cmos.toml`, `study_ptl.toml` and `study_tg.toml` for the study's points, `kitref.toml` for the kit reference, `sweep.toml` for the generator sweep), the locked limits copy and the pending list |
 | `tests/` | pytest tests, their inputs in `tests/cases/` and fault patches in `tests/faults/` |
 | `doc/` | template, cells, swing results, BDD tool, testable netlists, routed blocks, routability study, design review, CI times |
