@@ -346,3 +346,14 @@ def test_two_blocks_are_judged_into_folders_of_their_own(tmp_path, monkeypatch):
         assert all((folder / "signoff/report.json").is_file() for folder in folders.values())
     finally:
         shutil.rmtree(ROOT / "build/test_route_judge")
+
+
+def test_the_port_buffers_are_counted_per_bit_of_a_bus():
+    # the floorplan estimates one port buffer per bit; a bus counted as one port made the core of
+    # mux4.sv in cpl (8 port bits, 4 port names) 79.6% full where 70% was asked for
+    text = ("module m (d, \\s , y, y_n);\n  input [3:0] d;\n  input [0:1] \\s ;\n  output y;\n"
+            "  output y_n; // output [7:0] y_n;\nendmodule\n")
+    assert route.port_bits([("m.v", text)], "m") == 8
+    assert route.port_bits([("m.v", text.replace("[3:0]", "[4:2]"))], "m") == 7
+    with pytest.raises(route.RouteError, match="no module top"):
+        route.port_bits([("m.v", text)], "top")

@@ -141,6 +141,24 @@ def design_ports(texts, design):
     raise RouteError(f"no module {design} in {', '.join(str(s) for s, _ in texts)}")
 
 
+DECLARED = re.compile(r"\b(?:input|output|inout)\b\s*(?:wire\s+)?(?:\[\s*(\d+)\s*:\s*(\d+)\s*\]\s*)?([^;]*);")
+
+
+def port_bits(texts, design):
+    """The number of port bits of the design's module: a bus declared [m:n] counts |m - n| + 1."""
+    for source, text in texts:
+        found = modules(re.sub(r"//[^\n]*|/\*.*?\*/", " ", text, flags=re.S), source)
+        if design in found:
+            ports, body = found[design]
+            widths = {}
+            for match in DECLARED.finditer(body):
+                width = abs(int(match.group(1)) - int(match.group(2))) + 1 if match.group(1) else 1
+                for name in match.group(3).split(","):
+                    widths[name.strip().lstrip("\\")] = width
+            return sum(widths.get(port, 1) for port in ports)
+    raise RouteError(f"no module {design} in {', '.join(str(s) for s, _ in texts)}")
+
+
 def style_counts(masters, footprint):
     """{style: MUX2 instances} of a master count, each MUX2 placed by its Liberty footprint."""
     families = {footprint[info["cell"]]: style for style, info in netlist.STYLES.items()
@@ -421,7 +439,7 @@ def route(options):
         if options.platform != "urmux":
             raise RouteError("--util needs the urmux platform; give --core and --die on the kit's")
         buffered = ("DONT_BUFFER_PORTS", "1") not in options.settings
-        options.core, options.die = floorplan(mapped, len(ports), options.util, cell_areas(ROOT / "build/lef/urmux.lef"),
+        options.core, options.die = floorplan(mapped, port_bits(texts, options.design), options.util, cell_areas(ROOT / "build/lef/urmux.lef"),
                                               buffered)
         rows = round((options.core[3] - options.core[1]) / ROW_UM)
         sites = round((options.core[2] - options.core[0]) / SITE_UM)
