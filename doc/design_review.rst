@@ -438,6 +438,14 @@ before its fix and passes after it.
      - Every ``urmux`` command ends with exit 1 and no traceback when its output pipe closes.
      - ``tests/test_faults.py::test_a_reader_that_closes_the_pipe_ends_the_run_without_a_traceback``
        closes the pipe before the report; without the fix it saw the traceback.
+   * - ``make route`` estimated one port buffer per port name, so a netlist with bus ports got a
+       core too small: ``mux4.sv`` (``urmux bdd --order sift``, ``urmux map --style cpl``, 8 port
+       bits under 4 names) asked for 70% was routed at 79.55%.
+     - The floorplan counts the bits of every port from its declaration.
+     - ``tests/test_route.py::test_the_port_buffers_are_counted_per_bit_of_a_bus``. After the fix
+       the same ``make route ... UTIL=70`` at commit 554c2f4 took 5 rows of 51 sites in place of 44 and
+       achieved 68.63%, with 64 vectors and every complement output checked in Icarus and the
+       ``routed`` check passed.
 
 Review of the changed plan: tri-state buffer, variants, kit reference, next release, CI budget
 ----------------------------------------------------------------------------------------------
