@@ -443,9 +443,9 @@ before its fix and passes after it.
        bits under 4 names) asked for 70% was routed at 79.55%.
      - The floorplan counts the bits of every port from its declaration.
      - ``tests/test_route.py::test_the_port_buffers_are_counted_per_bit_of_a_bus``. After the fix
-       the same ``make route`` (its default UTIL of 70) at commit 554c2f4 took 5 rows of 51 sites in place of 44 and
-       achieved 68.63%, with 64 vectors and every complement output checked in Icarus and the
-       ``routed`` check passed.
+       the same ``make route`` (its default UTIL of 70) at commit 554c2f4 took 5 rows of 51
+       sites in place of 44 and achieved 68.63%, with 64 vectors and every complement output
+       checked in Icarus and the ``routed`` check passed.
 
 Review of the changed plan: tri-state buffer, variants, kit reference, next release, CI budget
 ----------------------------------------------------------------------------------------------
