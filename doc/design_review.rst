@@ -446,6 +446,14 @@ before its fix and passes after it.
        the same ``make route`` (its default UTIL of 70) at commit 554c2f4 took 5 rows of 51
        sites in place of 44 and achieved 68.63%, with 64 vectors and every complement output
        checked in Icarus and the ``routed`` check passed.
+   * - ``make route`` failed every dual-rail netlist of more than 16 inputs, because the
+       equivalence proof covered the true outputs alone.
+     - The proof's reference module has the complement of every output, named as ``urmux map
+       --style cpl`` names it, computed as the output inverted.
+     - ``tests/test_route.py::test_a_dual_rail_netlist_is_checked_on_both_rails``: 17 inputs in
+       ``cpl`` are proven, and a root whose true rail A reads the complement net (its output right,
+       its complement wrong) is disproven; ``test_the_gold_of_a_dual_rail_module_has_every_complement_beside_its_output``
+       on a bus.
 
 Review of the changed plan: tri-state buffer, variants, kit reference, next release, CI budget
 ----------------------------------------------------------------------------------------------

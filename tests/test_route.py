@@ -9,7 +9,7 @@ import subprocess
 
 import pytest
 
-from urmux import block, cli, route
+from urmux import block, cli, equivalence, route
 from urmux.bdd import eqn
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -247,11 +247,27 @@ def test_a_dual_rail_netlist_is_checked_on_both_rails(tmp_path):
     print(found, faults)
     assert faults and "of 16 vectors checked" in faults[0]
 
-    # more inputs than are simulated can't be proven on both rails, so the check fails
+    # more inputs than are simulated: both rails are proven, and a root whose true rail A takes the
+    # complement net leaves f right and f_n wrong, which the proof must find
     source, netlist = mapped(wide_equations(tmp_path, 17), "cpl", tmp_path)
-    found, faults = route.simulate_design(equations(source), netlist, "wide17", tmp_path / "w17", "cpl", LIBERTY)
+    found, faults = route.simulate_design(equations(source), netlist, "wide17", tmp_path / "r17", "cpl", LIBERTY)
     print(found, faults)
-    assert faults == ["the complement outputs of a dual-rail netlist of more than 16 inputs are not proven"]
+    assert found == "cec equivalence proof, not a simulation" and not faults
+    text = netlist.read_text()
+    wrong = tmp_path / "wide17_wrong.v"
+    wrong.write_text(text.replace("u0_32 (.A(n0_30), ", "u0_32 (.A(n0_30_n), "))
+    assert wrong.read_text() != text
+    found, faults = route.simulate_design(equations(source), wrong, "wide17", tmp_path / "w17", "cpl", LIBERTY)
+    print(found, faults)
+    assert faults == ["proof: the routed netlist differs from the equations"]
+
+
+def test_the_gold_of_a_dual_rail_module_has_every_complement_beside_its_output():
+    gold = equivalence.gold_module("buses", equations(CASES / "bdd/buses.eqn"), dual_rail=True)
+    print(gold)
+    assert "  output [1:0] y_n;\n" in gold and "  assign y_n[0] = ~y[0];\n" in gold
+    assert "  assign y_n[1] = ~y[1];\n" in gold
+    assert "y_n" not in equivalence.gold_module("buses", equations(CASES / "bdd/buses.eqn"))
 
 
 def test_a_missing_netlist_or_equation_file_is_refused(tmp_path, capsys):

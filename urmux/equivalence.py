@@ -83,9 +83,10 @@ def prove(block, routed, liberty, workdir, physical=()):
     return prove_gold(lambda: gold_verilog(block), block.name, routed, liberty, workdir, physical)
 
 
-def gold_module(module, equations):
+def gold_module(module, equations, dual_rail=False):
     """A module with the ports of urmux bdd's netlist of the equations, buses included, that
-    computes them."""
+    computes them. A dual-rail module also has the complement of every output, as urmux map
+    --style cpl names it, and computes it as the output inverted."""
     found = netlist.buses(equations)
     name = netlist.namer(equations, found)
     ports, declarations = netlist.port_lines(equations, found)
@@ -95,13 +96,30 @@ def gold_module(module, equations):
         if signal not in equations.outputs:
             declarations.append(f"  wire {names[signal]};")
         body.append(f"  assign {names[signal]} = {eqn.verilog_expression(renamed(expression, names))};")
+    if dual_rail:
+        bus_ranges = {base: (left, right) for base, (_, left, right) in found.items()}
+        for signal, complement in netlist.complement_outputs(equations, module).items():
+            bit = netlist.BIT.fullmatch(signal)
+            if bit and bit.group(1) in found:
+                base = netlist.BIT.fullmatch(complement).group(1)
+                if base not in ports:
+                    left, right = bus_ranges[bit.group(1)]
+                    ports.append(base)
+                    declarations.append(f"  output [{left}:{right}] {base};")
+                body.append(f"  assign {complement} = ~{names[signal]};")
+            else:
+                ports.append(netlist.vname(complement))
+                declarations.append(f"  output {netlist.vname(complement)};")
+                body.append(f"  assign {netlist.vname(complement)} = ~{names[signal]};")
     lines = [f"module {module} ({', '.join(ports)});"] + declarations + body + ["endmodule"]
     return "\n".join(lines) + "\n"
 
 
-def prove_equations(equations, module, routed, liberty, workdir, physical=()):
-    """Prove a routed module whose ports are the signals of the equations equal to them."""
-    return prove_gold(lambda: gold_module(module, equations), module, routed, liberty, workdir, physical)
+def prove_equations(equations, module, routed, liberty, workdir, physical=(), dual_rail=False):
+    """Prove a routed module whose ports are the signals of the equations equal to them, and for a
+    dual-rail module each complement output equal to its output inverted."""
+    return prove_gold(lambda: gold_module(module, equations, dual_rail), module, routed, liberty, workdir,
+                      physical)
 
 
 def prove_gold(gold_of, module, routed, liberty, workdir, physical):

@@ -390,9 +390,6 @@ def judge(config, name, folder, cores):
 
 def simulate_design(equations, routed, design, workdir, style, liberty):
     """Compare the routed netlist with the equations; return (what was run, faults)."""
-    if simulate.dual_rail(style) and len(equations.inputs) > SIMULATED_INPUTS:
-        return "no proof", [f"the complement outputs of a dual-rail netlist of more than {SIMULATED_INPUTS} inputs "
-                            "are not proven"]
     if len(equations.inputs) <= SIMULATED_INPUTS:
         try:
             checked, wrong = simulate.run(equations, routed, workdir, style=style, module=design)
@@ -403,7 +400,8 @@ def simulate_design(equations, routed, design, workdir, style, liberty):
             [f"{checked} of {expected} vectors checked, {wrong} mismatches"]
         return f"Icarus, {checked} vectors", faults
     try:
-        equal, _ = equivalence.prove_equations(equations, design, routed, liberty, workdir, PHYSICAL)
+        equal, _ = equivalence.prove_equations(equations, design, routed, liberty, workdir, PHYSICAL,
+                                               simulate.dual_rail(style))
     except equivalence.ProofError as error:
         return "cec proof", [f"proof: {error}"]
     return "cec equivalence proof, not a simulation", [] if equal else \

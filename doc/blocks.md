@@ -37,8 +37,8 @@ gave `--module`. The command runs these steps in `build/block/f3_blocked/` and p
    inputs is proven equal to the equations with ABC's `cec` instead, and the output says that it
    is a proof and not a simulation. A netlist that holds `urmux_mux2cpl_1` (`urmux map --style
    cpl`) has the complement of each output beside it, and every complement is checked against the
-   complement of its output too. Such a netlist of more than 16 inputs fails, because the proof
-   covers the outputs alone.
+   complement of its output too. For such a netlist of more than 16 inputs the proof covers each
+   complement as its output inverted.
 6. It measures the farthest point of every row from a tap in it, which must be at most 15 um.
 7. It writes `signoff.toml`, a sign-off configuration that lists the library's cells that the block
    holds, and judges the block with `signoff run ... --only routed --out
