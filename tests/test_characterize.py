@@ -268,3 +268,58 @@ def test_a_pair_moves_together_in_every_deck_and_leaks_in_legal_states_only():
     assert len(spice.leakage_deck("l", corner, "n.spice", ["A", "B", "S", "Y", "VDD", "VSS"],
                                   CELLS["urmux_mux2_1"])[1]) == 8
     assert not run.legal(cell, {"A": 1, "A_N": 1})
+
+
+# a table run takes the points that the side-state search ran at the same side state from it
+
+def test_a_table_read_puts_the_search_points_in_their_places():
+    arc = CELLS["urmux_mux2_1"].arcs[0]
+    points = [(0.0186, 0.001), (0.0186, 0.3), (2.5074, 0.001)]
+    known = {(0.0186, 0.3): {"cell_rise": 9.0}}
+    read = run.table_reader(arc, points, 1.2, known)
+    text = GOOD_POINT + "\n" + GOOD_POINT.replace("point 0", "point 1").replace("1.8E-11", "2.8E-11") + "\n"
+    figures = read(text)
+    assert [round(f["cell_rise" if arc.sense == "positive_unate" else "cell_fall"], 4) for f in
+            (figures[0], figures[2])] == [0.018, 0.028]
+    assert figures[1] == {"cell_rise": 9.0}
+    # the run must still hold every point that the search did not give
+    with pytest.raises(spice.SpiceError, match="no result for points \\[1\\]"):
+        read(GOOD_POINT)
+    with pytest.raises(spice.SpiceError, match="garbled"):
+        read(GOOD_POINT + "\npoint 1 1 2 3\n")
+
+
+def test_a_search_point_is_the_same_after_other_points_of_the_loop(tmp_path):
+    # the heaviest grid corner run alone, as the search runs it first of four, and after two other
+    # points, as a whole table would run it
+    name, netlist = "urmux_mux2_1", ROOT / "build/extracted/urmux_mux2_1.spice"
+    if not netlist.exists():
+        subprocess.run(["signoff", "extract", "signoff/urmux.toml", name], cwd=ROOT, check=True,
+                       capture_output=True)
+    corner, cell = run.corners()["tt"], CELLS[name]
+    arc = next(a for a in cell.arcs if len(a.sides) > 1)
+    ports = run.ports_of(netlist, name)
+    corner_point = (spice.SLEWS[-1], spice.LOADS[-1])
+    figures = []
+    for points in ([corner_point], [(spice.SLEWS[0], spice.LOADS[0]), (spice.SLEWS[2], spice.LOADS[2]), corner_point]):
+        deck = spice.table_deck(f"{name} loop", corner, netlist, ports, cell, arc, arc.sides[1], points)
+        read = run.table_reader(arc, points, corner["vdd"])
+        figures.append(read(spice.run(deck, tmp_path / f"run{len(points)}"))[-1])
+    print(figures)
+    assert spice.disagreements(figures[0], figures[1]) == []
+
+
+def test_a_table_job_simulates_only_the_points_that_the_search_lacks(tmp_path):
+    name = "urmux_mux2_1"
+    if not (ROOT / f"build/extracted/{name}.spice").exists():
+        subprocess.run(["signoff", "extract", "signoff/urmux.toml", name], cwd=ROOT, check=True,
+                       capture_output=True)
+    state = run.Corner(run.corners()["tt"], [name], tmp_path)
+    arc = next(a for a in CELLS[name].arcs if len(a.sides) > 1)
+    grid = state.grids[name]
+    known = {point: {"cell_rise": 1.0} for point in grid.corners}
+    full = state.table_job(name, arc, arc.sides[0])
+    fewer = state.table_job(name, arc, arc.sides[0], known)
+    assert full.deck.count('echo "point') == len(grid.points) == 25
+    assert fewer.deck.count('echo "point') == 21 and fewer.cost < full.cost
+    assert full.name == fewer.name

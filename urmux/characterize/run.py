@@ -111,10 +111,17 @@ def run_jobs(jobs, workers):
     return results
 
 
-def table_reader(arc, points, vdd):
+def table_reader(arc, points, vdd, known=None):
+    """Read a table run of the points that known lacks, and give the figures of every point in
+    order, those of known ({point: figures}, from the side-state search) where it has them."""
+    known = known or {}
+    simulated = [point for point in points if point not in known]
+
     def read(text):
-        raw = spice.parse_points(text, len(points))
-        return [spice.point_figures(v, s, c, vdd, arc.sense == "positive_unate") for v, (s, c) in zip(raw, points)]
+        raw = spice.parse_points(text, len(simulated))
+        found = {(s, c): spice.point_figures(v, s, c, vdd, arc.sense == "positive_unate")
+                 for v, (s, c) in zip(raw, simulated)}
+        return [known[point] if point in known else found[point] for point in points]
     return read
 
 
@@ -200,9 +207,27 @@ class Corner:
                         lambda text, n=len(sides): spice.parse_charges(text, self.vdd, n),
                         len(sides) * point_cost([(0.0966, 0.001)], self.devices[name])))
 
+    def fixed_table_jobs(self):
+        """The tables of the arcs with one side state, and of the enable and disable arcs, which
+        need no search and so run beside it."""
+        jobs = []
+        for name in self.names:
+            for arc in self.specs[name].arcs:
+                if arc.same_as:
+                    continue
+                if arc.three_state:
+                    self.chosen[(name, arc.key)] = {"cell_rise": arc.sides[0], "cell_fall": arc.sides[1]}
+                    for rising, side in ((True, arc.sides[0]), (False, arc.sides[1])):
+                        jobs.append(self.three_state_job(name, arc, side, rising))
+                elif len(arc.sides) < 2:
+                    self.chosen[(name, arc.key)] = {"cell_rise": arc.sides[0], "cell_fall": arc.sides[0]}
+                    jobs.append(self.table_job(name, arc, arc.sides[0]))
+        return jobs
+
     def table_jobs(self, first):
-        """Each arc's whole table at its slowest side state."""
-        corner, jobs = self.corner, []
+        """Each arc's whole table at its slowest side state. The points that the search ran at that
+        side state are taken from it, since the table's deck runs every point the same way."""
+        jobs = []
         for name in self.names:
             cell = self.specs[name]
             for pin in list(cell.inputs) + list(cell.three_state):
@@ -211,28 +236,29 @@ class Corner:
             if self.key(name, "leak") in first:
                 self.results[name]["leakage"] = list(zip(self.results[name]["vectors"], first[self.key(name, "leak")]))
             for arc in cell.arcs:
-                if arc.same_as:
+                if arc.same_as or arc.three_state or len(arc.sides) < 2:
                     continue
-                if arc.three_state:
-                    self.chosen[(name, arc.key)] = {"cell_rise": arc.sides[0], "cell_fall": arc.sides[1]}
-                    for rising, side in ((True, arc.sides[0]), (False, arc.sides[1])):
-                        jobs.append(self.three_state_job(name, arc, side, rising))
-                    continue
-                if len(arc.sides) < 2:
-                    picks = {"cell_rise": arc.sides[0], "cell_fall": arc.sides[0]}
-                else:
-                    probes = [(side, first[self.key(name, "side", arc.key, k)]) for k, side in enumerate(arc.sides)]
-                    picks = {edge: slowest(probes, edge) for edge in ("cell_rise", "cell_fall")}
+                probes = [(side, first[self.key(name, "side", arc.key, k)]) for k, side in enumerate(arc.sides)]
+                picks = {edge: slowest(probes, edge) for edge in ("cell_rise", "cell_fall")}
                 self.chosen[(name, arc.key)] = picks
                 for side in {tuple(sorted(s.items())) for s in picks.values()}:
-                    label = "_".join(f"{p}{v}" for p, v in side) or "none"
-                    points = self.grids[name].points
-                    deck = spice.table_deck(f"{name} {arc.key} table, side {label}, {corner['name']}", corner,
-                                            self.netlists[name], self.ports[name], cell, arc, dict(side), points)
-                    jobs.append(Job(self.key(name, "table", arc.key, side), deck,
-                                    self.base / name / f"table_{arc.key}_{label}", table_reader(arc, points, self.vdd),
-                                    point_cost(points, self.devices[name])))
+                    k = arc.sides.index(dict(side))
+                    known = dict(zip(self.grids[name].corners, first[self.key(name, "side", arc.key, k)]))
+                    jobs.append(self.table_job(name, arc, dict(side), known))
         return jobs
+
+    def table_job(self, name, arc, side, known=None):
+        """The run of one arc's table at one side state, less the points that known gives."""
+        cell, corner = self.specs[name], self.corner
+        label = "_".join(f"{p}{v}" for p, v in sorted(side.items())) or "none"
+        points = self.grids[name].points
+        known = {point: figures for point, figures in (known or {}).items() if point in points}
+        simulated = [point for point in points if point not in known]
+        deck = spice.table_deck(f"{name} {arc.key} table, side {label}, {corner['name']}", corner,
+                                self.netlists[name], self.ports[name], cell, arc, side, simulated)
+        return Job(self.key(name, "table", arc.key, tuple(sorted(side.items()))), deck,
+                   self.base / name / f"table_{arc.key}_{label}", table_reader(arc, points, self.vdd, known),
+                   point_cost(simulated, self.devices[name]))
 
     def three_state_tables(self, name, arc, tables):
         out = {"sides": self.chosen[(name, arc.key)]}
@@ -285,14 +311,17 @@ class Corner:
 
 def characterize(corners_, cell_names, workdir, workers, cells=None):
     """Characterise the cells at every corner: the side states, capacitance and leakage of every
-    corner first, then every table, each stage on one pool."""
+    corner and the tables that need no side state first, then the other tables, each stage on one
+    pool."""
     states = [Corner(corner, cell_names, workdir, cells) for corner in corners_]
     jobs = [job for state in states for job in state.first_jobs()]
-    print(f"{len(jobs)} side-state, capacitance and leakage runs at {len(states)} corners", flush=True)
-    first = run_jobs(jobs, workers)
+    fixed = [job for state in states for job in state.fixed_table_jobs()]
+    print(f"{len(jobs)} side-state, capacitance and leakage runs and {len(fixed)} table runs of a fixed side "
+          f"state at {len(states)} corners", flush=True)
+    first = run_jobs(jobs + fixed, workers)
     jobs = [job for state in states for job in state.table_jobs(first)]
-    print(f"{len(jobs)} table runs at {len(states)} corners", flush=True)
-    tables = run_jobs(jobs, workers)
+    print(f"{len(jobs)} table runs at {len(states)} corners, less the points of the search", flush=True)
+    tables = {**first, **run_jobs(jobs, workers)}
     return [state.collect(tables) for state in states]
 
 
