@@ -121,8 +121,8 @@ SWEEP_STAMP := build/sweep/.drawn
 sweep-views: $(SWEEP_STAMP)
 
 $(SWEEP_STAMP): $(SOURCES) urmux/variant.py urmux/sweep.py urmux/lef.py urmux/pinaccess.py $(wildcard cells/templates/*.cdl) | $(PYTHON)
-	rm -rf build/sweep
-	$(PYTHON) -m urmux.sweep --out build/sweep
+	@began=$$SECONDS; rm -rf build/sweep && $(PYTHON) -m urmux.sweep --out build/sweep; status=$$?; \
+	echo "sweep views took $$((SECONDS - began)) s"; exit $$status
 	touch $@
 
 signoff-sweep: sweep-views build/gds/urmux_tap.gds

@@ -533,8 +533,10 @@ marked *not yet covered* waits for the part of the library that it concerns, whi
        1% or 1 ps of a quarter-step reference). In ``.ci/run`` at commit 07aeee1 on two cores the
        sign-off took 521 s, its ``spec`` check 449 s, against the 20 minutes of the plan's row and
        1048 s of ``spec`` before, and the characterisation 369 s against 10 minutes (CI times,
-       section Run at commit 07aeee1). The bench rows of the dual-rail MUX2 and the MUX4 tree are
-       not built yet.
+       section Run at commit 07aeee1). With the 20 rows of ``cpl_swing`` (mismatch at ss_cold
+       only) and the chain ``cpl2``, ``.ci/run`` at commit ca6a719 took 674 s for ``spec`` and
+       819 s for the sign-off (CI times, section Run at commit ca6a719). The MUX4 tree is not
+       drawn, so its ``mux4_swing`` rows are not built (``plan:cell:urmux_mux4ptl_1``).
    * - 21
      - The kit's own tables miss the models check's between-point test by up to 5.6%.
      - medium

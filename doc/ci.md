@@ -4,6 +4,41 @@
 first, whose central stage must pass before any other cell is built, and then `make`, which
 finds nothing left to build. CI must end within 60 minutes on two cores.
 
+## Run at commit ca6a719
+
+`.ci/run` was run on a clean clone of commit ca6a719, which holds sixteen cells (the tri-state
+buffer and the dual-rail MUX2 since the run below), routes `bdd_demo` with its dual-rail part
+`f_cpl`, and runs the kit reference and the generator sweep in `make check`, with a copy of the
+shared folder beside it and an empty HOME, restricted to two cores with `taskset -c 0,1` while
+other work (two characterisations of two workers each, and two `make route` runs) loaded four of
+the other six cores. The run was green, took 2484 s (41 minutes) and ended `SIGNOFF OPEN` on the
+rows of `signoff/pending` only. The budget column is the plan's, for two cores.
+
+| Step | Time (s) | Budget of the plan |
+|---|---|---|
+| system packages (present, none installed) | 0 | |
+| tool check | 2 | |
+| central stage: ORFS flow of `bdd_central` (`NUM_CORES=2`) | 67 | 4 min for the stage |
+| central stage: `signoff run signoff/central.toml --only drc,abutment,lvs,lef,original,routed` | 51 | |
+| characterisation, three corners, sixteen cells, extraction included | 602 | 10 min |
+| routability points, one per style, small netlist (`make study-ci`) | 208 | 4 min |
+| pytest, two processes (375 and 667 tests) | 128 | 4 min |
+| restorer margins, both pass-transistor cells | 19 | 2 min with `bdd_demo` |
+| ORFS flow of `bdd_demo` (`NUM_CORES=2`) | 76 | |
+| `signoff run signoff/urmux.toml`, its `spec` check 674 s | 819 | 20 min |
+| kit reference: characterisation of six kit cells at two corners, extraction included | 297 | 8 min with the sweep |
+| `signoff run signoff/kitref.toml` | 29 | |
+| `signoff run signoff/sweep.toml` | 131 | |
+| the rest of `make check` by difference: uv and venv, drawing the cells and the sweep's variants, LEF, datasheets, pin-access probes, the block netlists and checks | 55 | 2 min for the venv, cells, LEF and datasheets |
+| `make` after `make check` | 0 | |
+| whole run | 2484 | 54 min |
+
+The characterisation ran 2 s over its 10 minutes; the change of section Search points reused
+followed it. The kit reference and the sweep took 457 s of their 8 minutes, not counting the
+drawing of the sweep's 17 variants, which this run did not time (it is within the 55 s of the
+rest). The `spec` check with the 20 rows of `cpl_swing` and the chain `cpl2` took 674 s, and the
+whole sign-off 819 s of its 20 minutes.
+
 ## Run at commit 07aeee1
 
 `.ci/run` was run on a clean clone of commit 07aeee1, the first with the faster characteriser and
@@ -113,6 +148,47 @@ Every figure of the four benches stayed within 0.5% of the old run (1256 values)
 times moved by at most 0.32% (`ptl1_x_restore`, 0.45489 ns to 0.45632 ns at tt and -40 C), the
 chain figures by at most 0.015 points (`chain_path_error` at ss_cold, -3.082% to -3.067%), the
 settled levels by less than 0.001% of VDD, and the tap and fill currents not at all.
+
+### Search points reused
+
+The side-state search runs each arc's table deck at the four grid corners for every side state,
+and the table at the chosen side state ran those four points again. Each point of a deck is its
+own `alter` and `tran`, and a point's figures do not depend on the points before it in the loop
+(`tests/test_characterize.py::test_a_search_point_is_the_same_after_other_points_of_the_loop`
+runs the heaviest grid corner of `urmux_mux2_1` alone and after two other points and gets the
+same six figures). Since commit df0d203 a table run simulates only the 21 points that the search
+lacks and takes the other four from it, and the tables of arcs with one side state, and of the
+enable and disable arcs, run in the pool of the search instead of after it.
+
+Both versions ran at the same time on two cores each, the old one (commit 9df8847) with
+`taskset -c 2,3` and the new one with `taskset -c 4,5`, from the same extracted netlists, while
+`.ci/run` used cores 0 and 1.
+
+| Step | Old (s) | New (s) | Ratio |
+|---|---|---|---|
+| characterisation, three corners, sixteen cells, extraction excluded | 558 | 521 | 1.07 |
+| kit reference, two corners, six kit cells, extraction excluded | 323 | 313 | 1.03 |
+
+The three Urmux Liberty files and the two kit reference files of both runs were byte-identical to
+each other and to the committed files. By the run times of the new version's ngspice processes
+(1037 s of processor time on two cores), each cell's share of the 521 s was:
+
+| Cell | Share (s) |
+|---|---|
+| `urmux_mux2cpl_1` | 117 |
+| `urmux_mux2_2` | 80 |
+| `urmux_mux2ptl_2` | 76 |
+| `urmux_mux2_1` | 73 |
+| `urmux_mux2tg_1` | 62 |
+| `urmux_mux2ptl_1` | 54 |
+| `urmux_ebufn_2` | 40 |
+| `urmux_inv_4`, `urmux_buf_2`, `urmux_inv_1` | 8, 7 and 3 |
+| `urmux_tiehi`, `urmux_tielo` | under 1 each |
+| `urmux_tap`, the three fill cells | none (no arcs) |
+
+That is 32.6 s a cell on average against the plan's 30 s, and every MUX2 cell is over 30 s on its
+own; the row `plan:ci:characterisation` of `signoff/pending` holds it. The step as a whole stays
+inside its 10 minutes.
 
 ## Run at commit 7b3f681
 
