@@ -4,6 +4,42 @@
 first, whose central stage must pass before any other cell is built, and then `make`, which
 finds nothing left to build. CI must end within 60 minutes on two cores.
 
+## Run at commit 2b0199a
+
+`.ci/run` was run on a clean clone of commit 2b0199a, which adds the reuse of the search points
+(section Search points reused), the proof of both rails in `make route` and the timing of the
+sweep's drawing to the run below, with a copy of the shared folder beside it and an empty HOME,
+restricted to two cores with `taskset -c 0,1`. The other six cores were idle but for short runs: a
+comparison of two ngspice decks under four tolerances on six cores for about 20 s during the
+routability points, and `git` and editing. The run was green, took 2552 s (43 minutes) and ended
+`SIGNOFF OPEN` on the rows of `signoff/pending` only. The budget column is the plan's, for two
+cores.
+
+| Step | Time (s) | Budget of the plan |
+|---|---|---|
+| system packages (present, none installed) | 0 | |
+| tool check | 2 | |
+| central stage: ORFS flow of `bdd_central` (`NUM_CORES=2`) | 70 | 4 min for the stage |
+| central stage: `signoff run signoff/central.toml --only drc,abutment,lvs,lef,original,routed` | 58 | |
+| characterisation, three corners, sixteen cells, extraction included | 632 | 10 min |
+| routability points, one per style, small netlist (`make study-ci`) | 250 | 4 min |
+| pytest, two processes (378 and 670 tests) | 153 | 4 min |
+| restorer margins, both pass-transistor cells | 21 | 2 min with `bdd_demo` |
+| ORFS flow of `bdd_demo` (`NUM_CORES=2`) | 66 | |
+| `signoff run signoff/urmux.toml`, its `spec` check 666 s | 790 | 20 min |
+| kit reference: characterisation of six kit cells at two corners, extraction included | 305 | 8 min with the sweep |
+| `signoff run signoff/kitref.toml` | 26 | |
+| drawing the sweep's 17 variants with their LEF and schematics | 2 | |
+| `signoff run signoff/sweep.toml` | 120 | |
+| the rest of `make check` by difference: uv and venv, drawing the cells, LEF, datasheets, pin-access probes, the block netlists and checks | 57 | 2 min for the venv, cells, LEF and datasheets |
+| `make` after `make check` | 0 | |
+| whole run | 2552 | 54 min |
+
+Two steps ran over their rows: the characterisation by 32 s and the routability points by 10 s
+(208 s in the run below), and each has its row in `signoff/pending`. The kit reference and the
+sweep took 453 s of their 8 minutes together, drawing included, which closes the row
+`plan:ci:budget` that had held them by estimate.
+
 ## Run at commit ca6a719
 
 `.ci/run` was run on a clean clone of commit ca6a719, which holds sixteen cells (the tri-state
@@ -187,8 +223,12 @@ each other and to the committed files. By the run times of the new version's ngs
 | `urmux_tap`, the three fill cells | none (no arcs) |
 
 That is 32.6 s a cell on average against the plan's 30 s, and every MUX2 cell is over 30 s on its
-own; the row `plan:ci:characterisation` of `signoff/pending` holds it. The step as a whole stays
-inside its 10 minutes.
+own. In `.ci/run` the same step took 632 s at commit 2b0199a, with this change, against 602 s at
+commit ca6a719 without it (sections Run at commit 2b0199a and Run at commit ca6a719). The same code
+took 521 s above and 625 s of characterisation in that run, 20% more, which is more than the change
+saves; this machine's cores do not run at one speed from run to run. The step is over its 10
+minutes in both runs, and the row `plan:ci:characterisation` of `signoff/pending` holds both
+misses.
 
 ## Run at commit 7b3f681
 
@@ -400,8 +440,8 @@ The checks run side by side, so `spec` sets the run's time. Its bench holds four
 three drivers, in one deck of six 12 ns steps, which is how the 30 samples that the library's rows
 take at ss_cold fit. The plan gives the sweep and the kit reference's sign-off 8 minutes together,
 and the kit reference's characterisation and sign-off take about 4.5 minutes of it, so the two
-should fit with about 1.7 minutes to spare. No whole `.ci/run` has timed them together yet, which
-`signoff/pending` keeps open (`plan:ci:budget`).
+should fit with about 1.7 minutes to spare. The run at commit 2b0199a timed them together at 453 s,
+drawing included (section Run at commit 2b0199a).
 
 ## Routability points
 
