@@ -454,6 +454,13 @@ before its fix and passes after it.
        ``cpl`` are proven, and a root whose true rail A reads the complement net (its output right,
        its complement wrong) is disproven; ``test_the_gold_of_a_dual_rail_module_has_every_complement_beside_its_output``
        on a bus.
+   * - ``urmux bdd`` and ``urmux map`` wrote their files all or none, but a file that could not
+       be written made the tool delete the files it had written before it, so an earlier run's
+       netlist of the same name was lost.
+     - Every text goes to a temporary file beside its path first, and only then do the temporary
+       files replace the paths.
+     - ``tests/test_bdd.py::test_a_file_that_cant_be_written_leaves_the_earlier_files_as_they_were``
+       (a report whose folder is a file); before the fix the earlier netlist was gone.
 
 Review of the changed plan: tri-state buffer, variants, kit reference, next release, CI budget
 ----------------------------------------------------------------------------------------------

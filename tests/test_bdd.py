@@ -665,6 +665,21 @@ def test_written_files_follow_the_umask(mask, mode, tmp_path):
         assert path.stat().st_mode & 0o777 == mode
 
 
+def test_a_file_that_cant_be_written_leaves_the_earlier_files_as_they_were(tmp_path):
+    # urmux bdd writes the netlist and then the report: a report whose folder can't be made must
+    # leave the netlist of an earlier run in place, not delete it
+    netlist, blocker = tmp_path / "f.v", tmp_path / "blocker"
+    netlist.write_text("the earlier netlist\n")
+    blocker.write_text("a file where a folder should be\n")
+    with pytest.raises(eqn.EqnError, match="blocker"):
+        cli.write_atomic([(netlist, "new netlist\n"), (blocker / "f.txt", "report\n")])
+    assert netlist.read_text() == "the earlier netlist\n"
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["blocker", "f.v"]
+    # and with both writable, both are replaced
+    cli.write_atomic([(netlist, "new netlist\n"), (tmp_path / "f.txt", "report\n")])
+    assert netlist.read_text() == "new netlist\n" and (tmp_path / "f.txt").read_text() == "report\n"
+
+
 def test_map_into_a_folder_names_the_folder(tmp_path, capsys):
     status, generic = build("and2", tmp_path)
     folder = tmp_path / "folder"

@@ -26,8 +26,10 @@ def umask():
 
 
 def write_atomic(files):
-    """Write every (path, text) pair or none of them, with the modes that the umask gives."""
-    written, temporary = [], None
+    """Write every (path, text) pair or none of them, with the modes that the umask gives. Every
+    text goes to a temporary file beside its path first, and only then do the temporary files
+    replace the paths, so a file that can't be written leaves every earlier file as it was."""
+    temporaries = []
     # mkstemp makes its file 0600, and the mode would survive the rename
     mode = 0o666 & ~umask()
     given = None
@@ -36,15 +38,16 @@ def write_atomic(files):
             path = pathlib.Path(given)
             path.parent.mkdir(parents=True, exist_ok=True)
             handle, temporary = tempfile.mkstemp(dir=path.parent, prefix=f".{path.name}.")
+            temporaries.append((pathlib.Path(temporary), path))
             os.fchmod(handle, mode)
             with os.fdopen(handle, "w") as stream:
                 stream.write(text)
+        for temporary, path in temporaries:
+            given = path
             os.replace(temporary, path)
-            temporary = None
-            written.append(path)
     except OSError as error:
-        for path in written + ([pathlib.Path(temporary)] if temporary else []):
-            path.unlink(missing_ok=True)
+        for temporary, _ in temporaries:
+            temporary.unlink(missing_ok=True)
         raise eqn.EqnError(f"{given}: {error.strerror}") from None
 
 

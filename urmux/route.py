@@ -437,8 +437,8 @@ def route(options):
         if options.platform != "urmux":
             raise RouteError("--util needs the urmux platform; give --core and --die on the kit's")
         buffered = ("DONT_BUFFER_PORTS", "1") not in options.settings
-        options.core, options.die = floorplan(mapped, port_bits(texts, options.design), options.util, cell_areas(ROOT / "build/lef/urmux.lef"),
-                                              buffered)
+        options.core, options.die = floorplan(mapped, port_bits(texts, options.design), options.util,
+                                              cell_areas(ROOT / "build/lef/urmux.lef"), buffered)
         rows = round((options.core[3] - options.core[1]) / ROW_UM)
         sites = round((options.core[2] - options.core[0]) / SITE_UM)
         print(f"route: core of {rows} rows of {sites} sites for at most {options.util:g}% with taps"
