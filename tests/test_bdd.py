@@ -1426,10 +1426,20 @@ def test_complements_named_like_signals_move_aside(tmp_path, capsys):
     assert simulate.run(equations, path, tmp_path / "sim", style="cpl") == (8, 0)
 
 
-def test_faults_refuses_a_dual_rail_netlist(tmp_path, capsys):
+def test_faults_of_a_dual_rail_netlist_by_hand(tmp_path, capsys):
+    # and2 in cpl: stems x0, x1, their complements, the two ties and both rails of the two nodes
+    # (10); pins A of the two inverters and the six of each MUX2 (14). Undetected: each tie stuck at
+    # its own value, and each pin that a tie drives stuck at the tie's value (u0_0: A, A_N, B,
+    # B_N; u0_1: A, A_N), 8 of 48
     path = mapped_cpl("and2", tmp_path)
     capsys.readouterr()
-    assert cli.main(["faults", str(path)]) == 2
-    error = capsys.readouterr().err
-    print(error.strip())
-    assert "the dual-rail cells of the style cpl drive two outputs each" in error
+    assert cli.main(["faults", str(path)]) == 0
+    report = capsys.readouterr().out
+    print(report)
+    assert "faults: 48 (10 stems and 14 input pins, each stuck at 0 and at 1)" in report
+    assert "detected: 40 of 48 (83.3%)" in report
+    assert sorted(report.split("undetected: 8\n")[1].splitlines()) == sorted([
+        "  net tie_hi stuck-at-1", "  net tie_lo stuck-at-0",
+        "  pin u0_0.A_N (tie_hi) stuck-at-1", "  pin u0_0.B_N (tie_lo) stuck-at-0",
+        "  pin u0_0.A (tie_lo) stuck-at-0", "  pin u0_0.B (tie_hi) stuck-at-1",
+        "  pin u0_1.A_N (tie_hi) stuck-at-1", "  pin u0_1.A (tie_lo) stuck-at-0"])

@@ -301,8 +301,9 @@ def undetected_by_full_simulation(circuit, vector_set):
             values[fault.net] = forced
         for i, gate in enumerate(circuit.gates):
             inputs = [values[net] for net in gate.inputs]
-            if fault.gate == i:
-                inputs[fault.pin] = forced
+            for target, pin in fault.targets:
+                if target == i:
+                    inputs[pin] = forced
             values[gate.output] = faults.evaluate(gate.kind, inputs, mask)
             if fault.gate is None and gate.output == fault.net:
                 values[gate.output] = forced
@@ -315,6 +316,7 @@ def undetected_by_full_simulation(circuit, vector_set):
     ("and2.eqn", (), "generic"), ("f3_interleaved.eqn", (), "cmos"), ("adder4.eqn", ("--testable",), "kit"),
     ("9sym.eqn", (), "generic"), ("9sym.eqn", ("--testable",), "tg"), ("cmp4.eqn", ("--testable",), "ptl"),
     ("simplify.eqn", (), "cmos driven"), ("adder4.eqn", ("--testable",), "cmos driven"),
+    ("f3_interleaved.eqn", (), "cpl"), ("9sym.eqn", (), "cpl"),
 ])
 def test_the_event_driven_simulation_agrees_with_a_full_one(case, options, style, tmp_path):
     generic = write(case, tmp_path, *options)
@@ -341,3 +343,33 @@ def test_a_reader_that_closes_the_pipe_ends_the_run_without_a_traceback(tmp_path
     assert run.wait() == 1
     assert "Traceback" not in error and "BrokenPipeError" not in error
     assert error.startswith("simulating ")
+
+
+def test_the_cross_check_catches_dual_rail_pins_read_from_the_wrong_rail(tmp_path, monkeypatch):
+    # each output of a dual-rail MUX2 read from the other output's rails, which the cells'
+    # Verilog model does not do
+    generic = write("f3_interleaved.eqn", tmp_path)
+    path = mapped(generic, "cpl", tmp_path)
+    circuit = faults.read(path.read_text(), path.name)
+    vector_set = faults.vectors(circuit.inputs)
+    got = icarus_outputs(path, circuit, vector_set, vector_set.count, tmp_path / "icarus")
+    assert got == faults.output_values(circuit, vector_set)
+    assert set(got) == {"F", "F_n"} and got["F"] == ~got["F_n"] & ((1 << vector_set.count) - 1)
+    evaluate = faults.evaluate
+    monkeypatch.setattr(faults, "evaluate", lambda kind, values, mask: evaluate(
+        kind, values, mask) ^ (mask if kind == "dual" else 0))
+    wrong = faults.output_values(circuit, vector_set)
+    print(f"f3_interleaved cpl: Icarus {got}, rails swapped {wrong}")
+    assert got != wrong
+
+
+def test_a_pin_that_both_gates_of_a_dual_rail_cell_read_is_one_fault_on_both(tmp_path):
+    generic = write("and2.eqn", tmp_path)
+    circuit = faults.read(mapped(generic, "cpl", tmp_path).read_text(), "and2_cpl.v")
+    listed = faults.fault_list(circuit)
+    select = [fault for fault in listed if fault.name.startswith("pin u0_1.S ")]
+    rail = [fault for fault in listed if fault.name.startswith("pin u0_1.A_N ")]
+    assert len(select) == 2 and all(len(fault.targets) == 2 for fault in select)
+    assert {circuit.gates[i].output for i, _ in select[0].targets} == {"n0_1", "n0_1_n"}
+    assert len(rail) == 2 and all(len(fault.targets) == 1 for fault in rail)
+    assert circuit.gates[rail[0].targets[0][0]].output == "n0_1"
