@@ -461,6 +461,17 @@ before its fix and passes after it.
        files replace the paths.
      - ``tests/test_bdd.py::test_a_file_that_cant_be_written_leaves_the_earlier_files_as_they_were``
        (a report whose folder is a file); before the fix the earlier netlist was gone.
+   * - ``urmux faults`` refused every netlist of ``urmux map --style cpl``, though the plan has it
+       run on the mapped netlists of every style.
+     - Each ``urmux_mux2cpl_1`` is read as two gates, Y from the complement rails and Y_N from the
+       true ones, as its Liberty function and Verilog model give them; a fault on S or S_N is one
+       fault on both gates. The coverage study has a plain ``cpl`` column.
+     - ``tests/test_bdd.py::test_faults_of_a_dual_rail_netlist_by_hand`` (``and2.eqn``: 48 faults,
+       the 8 on its ties undetected); in ``tests/test_faults.py`` the event-driven simulation against
+       a full one on two ``cpl`` netlists, the gate-level outputs against Icarus on every case of
+       the coverage study, a model with swapped rails that Icarus tells apart, and
+       ``test_a_pin_that_both_gates_of_a_dual_rail_cell_read_is_one_fault_on_both``. Before the
+       change the first case stopped with exit status 2.
 
 Review of the changed plan: tri-state buffer, variants, kit reference, next release, CI budget
 ----------------------------------------------------------------------------------------------

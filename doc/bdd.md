@@ -332,7 +332,8 @@ for the node `n0_5` and `a1_n` for the inverter of `a1`, whose instance is `a1_n
 The library has no stronger, simplified or MUX4 dual-rail cell, and a test input has no complement
 rail, so `--simplify`, `--strong-roots`, `--buffer-selects` above 0, `--mux4` and a netlist of
 `urmux bdd --testable` are refused for this style with a message and exit status 2. `urmux faults`
-refuses a dual-rail netlist, because its fault model gives every cell one output.
+reads a dual-rail netlist as two gates per cell, one for each output, with the function below
+(Testable netlists, section Fault simulation).
 
 The Verilog model of `urmux_mux2cpl_1` is written from the circuit, Y = !(S·B_N + S_N·A_N) and
 Y_N = !(S·B + S_N·A), so each rail reaches only the output that it drives. The Icarus check of

@@ -86,12 +86,16 @@ output port is observed at its net and has no branch fault of its own. Faults in
 pass devices, restorer and select inverter of `urmux_mux2ptl_1`, the transmission gates of
 `urmux_mux2tg_1`), stuck-open, bridging and delay faults are outside the model. At this level the
 four styles differ only in their cell names, so their figures below agree with those of the
-generic netlist. The dual-rail style `cpl` is not among them, because `urmux faults` refuses its
-netlists, whose cells drive two outputs each. The report of `urmux faults` on the testable `and2.eqn` reads
+generic netlist. In the dual-rail style `cpl` each `urmux_mux2cpl_1` is two gates, Y = !(S·B_N +
+S_N·A_N) from the complement rails and Y_N = !(S·B + S_N·A) from the true rails, as its Liberty
+function and Verilog model give them. Its six input pins are fault sites, and a fault on S or S_N
+reaches both gates. Every output and its complement are observed. `urmux map` writes no testable
+netlist in `cpl`, because the test input has no complement rail, so the study holds the plain
+`cpl` netlists only. The report of `urmux faults` on the testable `and2.eqn` reads
 
 ```
 faults of and2.v: generic netlist, module and2, test input t
-model: single stuck-at faults at every net stem and every cell input pin, on the gate-level function of each cell: a MUX2 is S ? B : A, a MUX4 S1 ? (S0 ? A3 : A2) : (S0 ? A1 : A0), an inverter !A, a buffer A, and a tie cell its constant
+model: single stuck-at faults at every net stem and every cell input pin, on the gate-level function of each cell: a MUX2 is S ? B : A, a MUX4 S1 ? (S0 ? A3 : A2) : (S0 ? A1 : A0), a dual-rail MUX2 Y = !(S & B_N | S_N & A_N) and Y_N = !(S & B | S_N & A), an inverter !A, a buffer A, and a tie cell its constant
 vectors: every vector of 3 inputs: 8
 faults: 26 (6 stems and 7 input pins, each stuck at 0 and at 1)
 detected: 26 of 26 (100.0%)
@@ -104,56 +108,61 @@ reported undetected in every style, 16 inputs simulated on every vector and 17 o
 and every refused netlist in `tests/cases/faults/`. It compares the fault-free outputs of the Python
 model with Icarus and the cells' Verilog models for every netlist of the table below (on the first
 256 vectors of the random set for `long_line.eqn`), and the event-driven propagation with a full
-simulation of every fault on eight netlists.
+simulation of every fault on ten netlists, two of them in `cpl`. The fault list of `and2.eqn` in
+`cpl` is held against a hand count (48 faults, of which the 8 on its ties are undetected), and a
+gate-level model with the rails of the two outputs swapped is shown to differ from Icarus.
 
 ## Coverage
 
-`taskset -c 2,3 .venv/bin/python -m urmux.bdd.coverage --out build/testability/coverage.md` wrote the
-table at commit 0b2dab8 in 12 s. It builds every case of `tests/cases/bdd/` that `urmux bdd` reads,
+`taskset -c 4,5 .venv/bin/python -m urmux.bdd.coverage --out build/testability/coverage.md` wrote the
+table at commit 0bcc4f2 in 18 s. It builds every case of `tests/cases/bdd/` that `urmux bdd` reads,
 plain and with `--testable`, and again with `--collapse` where the equations read a signal, maps
 each netlist onto every style, and runs the fault simulation on each. Each cell gives the detected
 faults over all faults. The last column is the mapping of the blocks' drives, `urmux map --style
 cmos --simplify --strong-roots --buffer-selects 1`, which adds select drivers and so has more
-faults. `long_line.eqn` (3000 inputs) runs on the random set, so its figures are a score only.
+faults, and after it the dual-rail style, plain only. `long_line.eqn` (3000 inputs) runs on the random set, so its figures are a score only.
 
-| Case | Inputs | Vectors, plain / testable | generic plain | generic testable | cmos plain, testable | ptl plain, testable | tg plain, testable | kit plain, testable | cmos driven plain, testable |
-|---|---|---|---|---|---|---|---|---|---|
-| `8bit-and.eqn` | 8 | all 256 / all 512 | 73/84 (86.9%) | 86/86 (100.0%) | 73/84, 86/86 | 73/84, 86/86 | 73/84, 86/86 | 73/84, 86/86 | 94/102, 118/118 |
-| `9sym.eqn` | 9 | all 512 / all 1024 | 388/446 (86.9%) | 604/616 (98.0%) | 388/446, 604/616 | 388/446, 604/616 | 388/446, 604/616 | 388/446, 604/616 | 392/418, 698/712 |
-| `9sym.eqn --collapse` | 9 | all 512 / all 1024 | 270/286 (94.4%) | 288/288 (100.0%) | 270/286, 288/288 | 270/286, 288/288 | 270/286, 288/288 | 270/286, 288/288 | 294/306, 324/324 |
-| `adder4.eqn` | 9 | all 512 / all 1024 | 252/278 (90.6%) | 316/316 (100.0%) | 252/278, 316/316 | 252/278, 316/316 | 252/278, 316/316 | 252/278, 316/316 | 252/262, 368/368 |
-| `adder4.eqn --collapse` | 9 | all 512 / all 1024 | 402/422 (95.2%) | 424/424 (100.0%) | 402/422, 424/424 | 402/422, 424/424 | 402/422, 424/424 | 402/422, 424/424 | 402/406, 460/460 |
-| `and2.eqn` | 2 | all 4 / all 8 | 19/24 (79.1%) | 26/26 (100.0%) | 19/24, 26/26 | 19/24, 26/26 | 19/24, 26/26 | 19/24, 26/26 | 16/18, 34/34 |
-| `bom.eqn` | 2 | all 4 / all 8 | 19/24 (79.1%) | 26/26 (100.0%) | 19/24, 26/26 | 19/24, 26/26 | 19/24, 26/26 | 19/24, 26/26 | 16/18, 34/34 |
-| `buses.eqn` | 4 | all 16 / all 32 | 56/68 (82.3%) | 82/82 (100.0%) | 56/68, 82/82 | 56/68, 82/82 | 56/68, 82/82 | 56/68, 82/82 | 44/48, 106/106 |
-| `buses.eqn --collapse` | 4 | all 16 / all 32 | 66/76 (86.8%) | 78/78 (100.0%) | 66/76, 78/78 | 66/76, 78/78 | 66/76, 78/78 | 66/76, 78/78 | 62/68, 94/94 |
-| `clash_instances.eqn` | 2 | all 4 / all 8 | 19/24 (79.1%) | 26/26 (100.0%) | 19/24, 26/26 | 19/24, 26/26 | 19/24, 26/26 | 19/24, 26/26 | 20/22, 34/34 |
-| `clash_selects.eqn` | 3 | all 8 / all 16 | 35/42 (83.3%) | 44/44 (100.0%) | 35/42, 44/44 | 35/42, 44/44 | 35/42, 44/44 | 35/42, 44/44 | 26/28, 56/56 |
-| `clash_ties.eqn` | 2 | all 4 / all 8 | 25/32 (78.1%) | 46/46 (100.0%) | 25/32, 46/46 | 25/32, 46/46 | 25/32, 46/46 | 25/32, 46/46 | 24/26, 62/62 |
-| `clash_ties.eqn --collapse` | 2 | all 4 / all 8 | 19/24 (79.1%) | 26/26 (100.0%) | 19/24, 26/26 | 19/24, 26/26 | 19/24, 26/26 | 19/24, 26/26 | 16/18, 34/34 |
-| `clash_wires.eqn` | 2 | all 4 / all 8 | 19/24 (79.1%) | 26/26 (100.0%) | 19/24, 26/26 | 19/24, 26/26 | 19/24, 26/26 | 19/24, 26/26 | 20/22, 34/34 |
-| `cmp4.eqn` | 8 | all 256 / all 512 | 886/972 (91.1%) | 974/974 (100.0%) | 886/972, 974/974 | 886/972, 974/974 | 886/972, 974/974 | 886/972, 974/974 | 882/952, 1006/1006 |
-| `f3_blocked.eqn` | 6 | all 64 / all 128 | 115/128 (89.8%) | 130/130 (100.0%) | 115/128, 130/130 | 115/128, 130/130 | 115/128, 130/130 | 115/128, 130/130 | 117/124, 154/154 |
-| `f3_interleaved.eqn` | 6 | all 64 / all 128 | 57/64 (89.0%) | 66/66 (100.0%) | 57/64, 66/66 | 57/64, 66/66 | 57/64, 66/66 | 57/64, 66/66 | 71/76, 90/90 |
-| `keywords.eqn` | 2 | all 4 / all 8 | 19/24 (79.1%) | 26/26 (100.0%) | 19/24, 26/26 | 19/24, 26/26 | 19/24, 26/26 | 19/24, 26/26 | 20/22, 34/34 |
-| `keywords_wide.eqn` | 4 | all 16 / all 32 | 57/68 (83.8%) | 82/82 (100.0%) | 57/68, 82/82 | 57/68, 82/82 | 57/68, 82/82 | 57/68, 82/82 | 48/50, 106/106 |
-| `keywords_wide.eqn --collapse` | 4 | all 16 / all 32 | 53/60 (88.3%) | 62/62 (100.0%) | 53/60, 62/62 | 53/60, 62/62 | 53/60, 62/62 | 53/60, 62/62 | 52/54, 78/78 |
-| `long_line.eqn` | 3000 | random 4096 / random 4096 | 38/30004 (0.1%) | 67/30006 (0.2%) | 38/30004, 67/30006 | 38/30004, 67/30006 | 38/30004, 67/30006 | 38/30004, 67/30006 | 38/41990, 67/42006 |
-| `nesting_500.eqn` | 1 | all 2 / all 4 | 10/14 (71.4%) | 16/16 (100.0%) | 10/14, 16/16 | 10/14, 16/16 | 10/14, 16/16 | 10/14, 16/16 | 2/2, 20/20 |
-| `nots_4001.eqn` | 1 | all 2 / all 4 | 10/14 (71.4%) | 16/16 (100.0%) | 10/14, 16/16 | 10/14, 16/16 | 10/14, 16/16 | 10/14, 16/16 | 6/6, 20/20 |
-| `shared_xor.eqn` | 4 | all 16 / all 32 | 44/52 (84.6%) | 54/54 (100.0%) | 44/52, 54/54 | 44/52, 54/54 | 44/52, 54/54 | 44/52, 54/54 | 48/52, 70/70 |
-| `sift_passes.eqn` | 5 | all 32 / all 64 | 103/118 (87.2%) | 120/120 (100.0%) | 103/118, 120/120 | 103/118, 120/120 | 103/118, 120/120 | 103/118, 120/120 | 103/110, 140/140 |
-| `simplify.eqn` | 2 | all 4 / all 8 | 25/32 (78.1%) | 34/34 (100.0%) | 25/32, 34/34 | 25/32, 34/34 | 25/32, 34/34 | 25/32, 34/34 | 20/22, 42/42 |
-| `sym7.eqn` | 7 | all 128 / all 256 | 283/314 (90.1%) | 412/412 (100.0%) | 283/314, 412/412 | 283/314, 412/412 | 283/314, 412/412 | 283/314, 412/412 | 283/294, 476/476 |
-| `sym7.eqn --collapse` | 7 | all 128 / all 256 | 173/186 (93.0%) | 188/188 (100.0%) | 173/186, 188/188 | 173/186, 188/188 | 173/186, 188/188 | 173/186, 188/188 | 189/198, 216/216 |
+| Case | Inputs | Vectors, plain / testable | generic plain | generic testable | cmos plain, testable | ptl plain, testable | tg plain, testable | kit plain, testable | cmos driven plain, testable | cpl plain, testable |
+|---|---|---|---|---|---|---|---|---|---|---|
+| `8bit-and.eqn` | 8 | all 256 / all 512 | 73/84 (86.9%) | 86/86 (100.0%) | 73/84, 86/86 | 73/84, 86/86 | 73/84, 86/86 | 73/84, 86/86 | 94/102, 118/118 | 160/180, not mapped |
+| `9sym.eqn` | 9 | all 512 / all 1024 | 388/446 (86.9%) | 604/616 (98.0%) | 388/446, 604/616 | 388/446, 604/616 | 388/446, 604/616 | 388/446, 604/616 | 392/418, 698/712 | 797/906, not mapped |
+| `9sym.eqn --collapse` | 9 | all 512 / all 1024 | 270/286 (94.4%) | 288/288 (100.0%) | 270/286, 288/288 | 270/286, 288/288 | 270/286, 288/288 | 270/286, 288/288 | 294/306, 324/324 | 556/586, not mapped |
+| `adder4.eqn` | 9 | all 512 / all 1024 | 252/278 (90.6%) | 316/316 (100.0%) | 252/278, 316/316 | 252/278, 316/316 | 252/278, 316/316 | 252/278, 316/316 | 252/262, 368/368 | 520/570, not mapped |
+| `adder4.eqn --collapse` | 9 | all 512 / all 1024 | 402/422 (95.2%) | 424/424 (100.0%) | 402/422, 424/424 | 402/422, 424/424 | 402/422, 424/424 | 402/422, 424/424 | 402/406, 460/460 | 820/858, not mapped |
+| `and2.eqn` | 2 | all 4 / all 8 | 19/24 (79.1%) | 26/26 (100.0%) | 19/24, 26/26 | 19/24, 26/26 | 19/24, 26/26 | 19/24, 26/26 | 16/18, 34/34 | 40/48, not mapped |
+| `bom.eqn` | 2 | all 4 / all 8 | 19/24 (79.1%) | 26/26 (100.0%) | 19/24, 26/26 | 19/24, 26/26 | 19/24, 26/26 | 19/24, 26/26 | 16/18, 34/34 | 40/48, not mapped |
+| `buses.eqn` | 4 | all 16 / all 32 | 56/68 (82.3%) | 82/82 (100.0%) | 56/68, 82/82 | 56/68, 82/82 | 56/68, 82/82 | 56/68, 82/82 | 44/48, 106/106 | 118/140, not mapped |
+| `buses.eqn --collapse` | 4 | all 16 / all 32 | 66/76 (86.8%) | 78/78 (100.0%) | 66/76, 78/78 | 66/76, 78/78 | 66/76, 78/78 | 66/76, 78/78 | 62/68, 94/94 | 138/156, not mapped |
+| `clash_instances.eqn` | 2 | all 4 / all 8 | 19/24 (79.1%) | 26/26 (100.0%) | 19/24, 26/26 | 19/24, 26/26 | 19/24, 26/26 | 19/24, 26/26 | 20/22, 34/34 | 40/48, not mapped |
+| `clash_selects.eqn` | 3 | all 8 / all 16 | 35/42 (83.3%) | 44/44 (100.0%) | 35/42, 44/44 | 35/42, 44/44 | 35/42, 44/44 | 35/42, 44/44 | 26/28, 56/56 | 74/86, not mapped |
+| `clash_ties.eqn` | 2 | all 4 / all 8 | 25/32 (78.1%) | 46/46 (100.0%) | 25/32, 46/46 | 25/32, 46/46 | 25/32, 46/46 | 25/32, 46/46 | 24/26, 62/62 | 52/64, not mapped |
+| `clash_ties.eqn --collapse` | 2 | all 4 / all 8 | 19/24 (79.1%) | 26/26 (100.0%) | 19/24, 26/26 | 19/24, 26/26 | 19/24, 26/26 | 19/24, 26/26 | 16/18, 34/34 | 40/48, not mapped |
+| `clash_wires.eqn` | 2 | all 4 / all 8 | 19/24 (79.1%) | 26/26 (100.0%) | 19/24, 26/26 | 19/24, 26/26 | 19/24, 26/26 | 19/24, 26/26 | 20/22, 34/34 | 40/48, not mapped |
+| `cmp4.eqn` | 8 | all 256 / all 512 | 886/972 (91.1%) | 974/974 (100.0%) | 886/972, 974/974 | 886/972, 974/974 | 886/972, 974/974 | 886/972, 974/974 | 882/952, 1006/1006 | 1786/1956, not mapped |
+| `f3_blocked.eqn` | 6 | all 64 / all 128 | 115/128 (89.8%) | 130/130 (100.0%) | 115/128, 130/130 | 115/128, 130/130 | 115/128, 130/130 | 115/128, 130/130 | 117/124, 154/154 | 240/264, not mapped |
+| `f3_interleaved.eqn` | 6 | all 64 / all 128 | 57/64 (89.0%) | 66/66 (100.0%) | 57/64, 66/66 | 57/64, 66/66 | 57/64, 66/66 | 57/64, 66/66 | 71/76, 90/90 | 124/136, not mapped |
+| `keywords.eqn` | 2 | all 4 / all 8 | 19/24 (79.1%) | 26/26 (100.0%) | 19/24, 26/26 | 19/24, 26/26 | 19/24, 26/26 | 19/24, 26/26 | 20/22, 34/34 | 40/48, not mapped |
+| `keywords_wide.eqn` | 4 | all 16 / all 32 | 57/68 (83.8%) | 82/82 (100.0%) | 57/68, 82/82 | 57/68, 82/82 | 57/68, 82/82 | 57/68, 82/82 | 48/50, 106/106 | 120/140, not mapped |
+| `keywords_wide.eqn --collapse` | 4 | all 16 / all 32 | 53/60 (88.3%) | 62/62 (100.0%) | 53/60, 62/62 | 53/60, 62/62 | 53/60, 62/62 | 53/60, 62/62 | 52/54, 78/78 | 112/124, not mapped |
+| `long_line.eqn` | 3000 | random 4096 / random 4096 | 38/30004 (0.1%) | 67/30006 (0.2%) | 38/30004, 67/30006 | 38/30004, 67/30006 | 38/30004, 67/30006 | 38/30004, 67/30006 | 38/41990, 67/42006 | 124/66004, not mapped |
+| `mux4_pick.eqn` | 6 | all 64 / all 128 | 54/64 (84.3%) | 66/66 (100.0%) | 54/64, 66/66 | 54/64, 66/66 | 54/64, 66/66 | 54/64, 66/66 | 36/36, 90/90 | 118/136, not mapped |
+| `mux4_shared.eqn` | 5 | all 32 / all 64 | 60/70 (85.7%) | 72/72 (100.0%) | 60/70, 72/72 | 60/70, 72/72 | 60/70, 72/72 | 60/70, 72/72 | 60/66, 92/92 | 128/146, not mapped |
+| `nesting_500.eqn` | 1 | all 2 / all 4 | 10/14 (71.4%) | 16/16 (100.0%) | 10/14, 16/16 | 10/14, 16/16 | 10/14, 16/16 | 10/14, 16/16 | 2/2, 20/20 | 20/26, not mapped |
+| `nots_4001.eqn` | 1 | all 2 / all 4 | 10/14 (71.4%) | 16/16 (100.0%) | 10/14, 16/16 | 10/14, 16/16 | 10/14, 16/16 | 10/14, 16/16 | 6/6, 20/20 | 20/26, not mapped |
+| `shared_xor.eqn` | 4 | all 16 / all 32 | 44/52 (84.6%) | 54/54 (100.0%) | 44/52, 54/54 | 44/52, 54/54 | 44/52, 54/54 | 44/52, 54/54 | 48/52, 70/70 | 94/108, not mapped |
+| `sift_passes.eqn` | 5 | all 32 / all 64 | 103/118 (87.2%) | 120/120 (100.0%) | 103/118, 120/120 | 103/118, 120/120 | 103/118, 120/120 | 103/118, 120/120 | 103/110, 140/140 | 214/242, not mapped |
+| `simplify.eqn` | 2 | all 4 / all 8 | 25/32 (78.1%) | 34/34 (100.0%) | 25/32, 34/34 | 25/32, 34/34 | 25/32, 34/34 | 25/32, 34/34 | 20/22, 42/42 | 52/64, not mapped |
+| `sym7.eqn` | 7 | all 128 / all 256 | 283/314 (90.1%) | 412/412 (100.0%) | 283/314, 412/412 | 283/314, 412/412 | 283/314, 412/412 | 283/314, 412/412 | 283/294, 476/476 | 578/638, not mapped |
+| `sym7.eqn --collapse` | 7 | all 128 / all 256 | 173/186 (93.0%) | 188/188 (100.0%) | 173/186, 188/188 | 173/186, 188/188 | 173/186, 188/188 | 173/186, 188/188 | 189/198, 216/216 | 358/382, not mapped |
 
 The cases `empty_outorder.eqn`, `nesting_3000.eqn`, `nesting_501.eqn`, `not_ascii_name.eqn`,
 `not_utf8.eqn` and `output_twice.eqn` are refused by `urmux bdd`, as they must be, and have no row.
 
-In every plain netlist but that of `9sym.eqn`, the faults left undetected are exactly the ties
-stuck at their own value: the stem of `1'b0` (or `tie_lo`) stuck at 0, that of `1'b1` (or `tie_hi`)
-stuck at 1, and every pin on a tie stuck at the tie's value. No vector can tell those apart from
-the fault-free netlist. The testable netlists have no tie, and every one of them that is simulated
+In every plain netlist but that of `9sym.eqn`, in every style, the faults left undetected are
+exactly the ties stuck at their own value: the stem of `1'b0` (or `tie_lo`) stuck at 0, that of
+`1'b1` (or `tie_hi`) stuck at 1, and every pin on a tie stuck at the tie's value. No vector can
+tell those apart from the fault-free netlist. The plain `9sym.eqn` leaves 16 other faults
+undetected in `cpl`, where the generic netlist leaves 10. The testable netlists have no tie, and every one of them that is simulated
 on every vector detects every fault, except the testable `9sym.eqn`.
 
 ## Undetected faults of the testable netlists
