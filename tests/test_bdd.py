@@ -1336,7 +1336,7 @@ def test_the_carries_take_their_complement_from_their_node(tmp_path):
     (("--simplify",), "the dual-rail style cpl takes no --simplify"),
     (("--strong-roots",), "the dual-rail style cpl takes no --strong-roots"),
     (("--mux4",), "the dual-rail style cpl takes no --mux4"),
-    (("--testable",), "takes no testable netlist, because its test input has no complement rail"),
+    (("--testable",), None),
 ])
 def test_dual_rail_options_just_past_each(options, message, tmp_path, capsys):
     status, generic = build("and2", tmp_path, *[option for option in options if option == "--testable"])

@@ -25,6 +25,13 @@ MISSES = {"9sym.eqn": [
     ("net b3_n", 0), ("net b3_select", 0), ("pin u6_1.B", 0), ("pin u6_1.B", 1), ("pin u6_1.S", 0),
     ("pin u6_3.S", 0), ("pin b3_inverter.A", 1), ("pin b3_restore.A", 0), ("pin b3_restore.B", 0),
     ("pin u7_0.B", 0), ("pin u7_0.B", 1), ("pin u7_0.S", 0)]}
+# The same in the dual-rail style, where each node has both rails: the redundant faults of the
+# generic netlist, on the rail that carries them, and b3's inverter is no cell but swapped rails.
+MISSES_CPL = {"9sym.eqn": [
+    ("net b3_select", 0), ("net b3_select_n", 1), ("pin u6_1.B_N", 0), ("pin u6_1.S", 0), ("pin u6_1.B", 0),
+    ("pin u6_3.S_N", 1), ("pin b3_restore.A_N", 1), ("pin b3_restore.B_N", 1), ("pin b3_restore.A", 0),
+    ("pin b3_restore.B", 0), ("pin u7_0.B_N", 0), ("pin u7_0.B_N", 1), ("pin u7_0.S", 0), ("pin u7_0.S_N", 1),
+    ("pin u7_0.B", 0), ("pin u7_0.B", 1)]}
 
 
 def write(case, tmp_path, *options, folder=CASES):
@@ -222,7 +229,7 @@ def test_the_python_function_of_every_netlist_agrees_with_icarus(label, tmp_path
 def test_every_testable_netlist_detects_every_fault_but_the_listed_misses(label, tmp_path):
     _, case, options = next(entry for entry in coverage.entries([CASES / label.split()[0]]) if entry[0] == label)
     written = coverage.netlists(case, options, tmp_path)
-    for column in coverage.STYLES:
+    for column in coverage.STYLES + (coverage.DUAL,):
         circuit = faults.read(written["testable", column].read_text(), written["testable", column].name)
         if len(circuit.inputs) > faults.MAX_EXHAUSTIVE_INPUTS:
             # a random set gives a score, which doc/testability.md reports, and no verdict
@@ -233,7 +240,7 @@ def test_every_testable_netlist_detects_every_fault_but_the_listed_misses(label,
         missed = [(fault.site, fault.value) for fault in result.undetected]
         print(f"{label} {column}: plain {plain.detected}/{len(plain.faults)}, testable "
               f"{result.detected}/{len(result.faults)} on every vector")
-        assert missed == MISSES.get(label, []), (label, column)
+        assert missed == (MISSES_CPL if column == coverage.DUAL else MISSES).get(label, []), (label, column)
 
 
 def test_every_miss_is_a_pending_row():
@@ -243,6 +250,8 @@ def test_every_miss_is_a_pending_row():
         assert row, case
         print(f"{case}: {row.group(1)[:120]}")
         assert f"{len(missed)} of " in row.group(1)
+        if case in MISSES_CPL:
+            assert f"{len(MISSES_CPL[case])} of " in row.group(1)
 
 
 def test_a_stem_and_a_branch_are_apart(tmp_path):

@@ -84,6 +84,8 @@ def test_every_case_is_its_function_at_0_and_its_complement_at_1_in_every_style(
     netlists = [("generic", generic, None)]
     netlists += [(style, mapped(generic, style, tmp_path), style) for style in BUILT_STYLES]
     netlists += [(f"{style} driven", mapped(generic, style, tmp_path, *DRIVES), style) for style in STRONG_STYLES]
+    # the dual-rail netlist, with the complement of every output checked beside it
+    netlists += [("cpl", mapped(generic, "cpl", tmp_path), "cpl")]
     vectors = 2 ** len(equations.inputs)
     for label, path, style in netlists:
         passes = both_passes(equations, path, tmp_path / label.replace(" ", "_"), style)
@@ -128,6 +130,41 @@ def test_the_generic_inverter_becomes_the_inverter_of_the_style(style, tmp_path)
     assert f"  {cell} t_inverter (.{pin_in}(t), .{pin_out}(t_n));" in text
     assert netlist.GENERIC_INVERTER not in text and "tie" not in text
     assert len(re.findall(rf"^  {netlist.STYLES[style]['cell']} ", text, re.M)) == 6
+
+
+def test_a_dual_rail_testable_netlist_swaps_the_rails_of_its_inverters(tmp_path, capsys):
+    # the test input's inverter is a cell, whose output is the complement rail of t; the inverter
+    # of a read signal is no cell, because its output's rails are the signal's, swapped
+    status, generic = build("adder4.eqn", tmp_path, "--testable")
+    capsys.readouterr()
+    text = mapped(generic, "cpl", tmp_path).read_text()
+    summary = capsys.readouterr().out.splitlines()[0]
+    print(summary)
+    assert summary == ("cpl: 32 nodes, 3 restoring MUX2; 45 cells (35 x urmux_mux2cpl_1, 10 x urmux_inv_1, "
+                       "0 tie cells); 370 transistors")
+    assert "  urmux_inv_1 t_inverter (.A(t), .Y(t_n));" in text
+    for carry in ("c1", "c2", "c3"):
+        assert f"{carry}_inverter" not in text and f"wire {carry}_n;" not in text
+        restore = re.search(rf"^  urmux_mux2cpl_1 {carry}_restore \(\.A\((\S+)\), \.A_N\((\S+)\), \.B\((\S+)\), "
+                            rf"\.B_N\((\S+)\), \.S\(t\), \.S_N\(t_n\)", text, re.M)
+        a, a_n, b, b_n = restore.groups()
+        print(carry, a, a_n, b, b_n)
+        assert a == carry and (b, b_n) == (a_n, a)
+
+
+def test_a_dual_rail_rail_that_is_wrong_is_caught(tmp_path):
+    # the complement rail B_N of and2's first node takes t_n, the net of its true rail
+    equations = equations_of("and2.eqn")
+    status, generic = build("and2.eqn", tmp_path, "--testable")
+    path = mapped(generic, "cpl", tmp_path)
+    text = path.read_text()
+    assert both_passes(equations, path, tmp_path / "right", "cpl") == [(4, 0), (4, 0)]
+    wrong = tmp_path / "wrong.v"
+    wrong.write_text(text.replace(".B(t_n), .B_N(t),", ".B(t_n), .B_N(t_n),", 1))
+    assert wrong.read_text() != text
+    passes = both_passes(equations, wrong, tmp_path / "wrong", "cpl")
+    print(f"and2 cpl with B_N on the true rail: t = 0 {passes[0]}, t = 1 {passes[1]}")
+    assert passes[0][1] + passes[1][1] > 0
 
 
 def test_a_broken_complement_is_caught(tmp_path):

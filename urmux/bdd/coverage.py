@@ -17,7 +17,7 @@ CASES = ROOT / "tests/cases/bdd"
 STYLES = ("generic", "cmos", "ptl", "tg", "kit")
 # the mapping of the blocks' drives, beside the plain mapping of every style
 DRIVEN = ("cmos driven", "cmos", ["--simplify", "--strong-roots", "--buffer-selects", "1"])
-# the dual-rail style, whose plain netlists alone urmux map writes
+# the dual-rail style
 DUAL = "cpl"
 COLUMNS = STYLES + (DRIVEN[0], DUAL)
 KINDS = ("plain", "testable")
@@ -57,8 +57,8 @@ def entries(cases):
 
 
 def netlists(case, options, folder):
-    """Write the plain and the testable netlist of a case in every style, and the plain one in the
-    dual-rail style; return {(kind, style): path}, or the message of urmux bdd where it refuses the case."""
+    """Write the plain and the testable netlist of a case in every style; return {(kind, style): path},
+    or the message of urmux bdd where it refuses the case."""
     found = {}
     stem = case.stem + "".join(option.replace("-", "_") for option in options)
     for kind in KINDS:
@@ -68,8 +68,7 @@ def netlists(case, options, folder):
         if status:
             return error.replace(str(ROOT) + "/", "")
         found[kind, "generic"] = generic
-        dual = [(DUAL, DUAL, [])] if kind == "plain" else []
-        for column, style, flags in [(style, style, []) for style in STYLES[1:]] + [DRIVEN] + dual:
+        for column, style, flags in [(style, style, []) for style in STYLES[1:]] + [DRIVEN, (DUAL, DUAL, [])]:
             mapped = folder / f"{stem}_{kind}_{column.replace(' ', '_')}.v"
             status, error = quiet(["map", "--style", style, *flags, str(generic), "-o", str(mapped)])
             if status:
@@ -117,8 +116,7 @@ def table(results, refused):
         row = [f"`{label}`", str(len(plain.circuit.inputs)), f"{vector_note(plain)} / {vector_note(testable)}",
                cell(plain), cell(testable)]
         row += [f"{by_key['plain', style].detected}/{len(by_key['plain', style].faults)}, "
-                + (f"{by_key['testable', style].detected}/{len(by_key['testable', style].faults)}"
-                   if ("testable", style) in by_key else "not mapped")
+                f"{by_key['testable', style].detected}/{len(by_key['testable', style].faults)}"
                 for style in COLUMNS[1:]]
         lines.append("| " + " | ".join(row) + " |")
     lines += ["", "Undetected faults of the testable netlists:", ""]
@@ -126,8 +124,7 @@ def table(results, refused):
     for label, by_key in results.items():
         # list the faults once for every group of columns that miss the same sites
         groups = {}
-        testable_columns = [column for column in COLUMNS if ("testable", column) in by_key]
-        for column in testable_columns:
+        for column in COLUMNS:
             sites = tuple((fault.site, fault.value) for fault in by_key["testable", column].undetected)
             groups.setdefault(sites, []).append(column)
         for columns in groups.values():
@@ -135,7 +132,7 @@ def table(results, refused):
             if not result.undetected:
                 continue
             missed = True
-            where = "every column" if len(columns) == len(testable_columns) else ", ".join(columns)
+            where = "every column" if len(columns) == len(COLUMNS) else ", ".join(columns)
             if result.vector_set.exhaustive or result.detected > 100:
                 listed = ", ".join(fault.name for fault in result.undetected)
                 lines.append(f"- `{label}`, {where}, {vector_note(result)} vectors, {len(result.undetected)} "

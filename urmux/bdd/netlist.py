@@ -489,10 +489,7 @@ def map_style(text, style, source="<netlist>", simplify=False, strong_roots=Fals
     # read every line before writing, so that a wire can replace its net everywhere
     parsed = parse_lines(top, with_inverter, source)
     if "complement_pins" in info:
-        if test_input is not None or with_inverter:
-            raise EqnError(f"{source}: the dual-rail style {style} takes no testable netlist, because its test "
-                           "input has no complement rail")
-        return dual_rail(parsed, style, source)
+        return dual_rail(parsed, style, source, test_input)
     replaced = {}
     if simplify:
         for kind, fields in parsed:
@@ -681,15 +678,17 @@ def complement_outputs(eq, module):
     return signals
 
 
-def dual_rail(parsed, style, source):
+def dual_rail(parsed, style, source, test_input=None):
     """Map a parsed generic netlist onto a dual-rail style.
 
     Every node becomes one cell whose complement pins take the complement rails of its children
     and of its select. A constant is a tie pair, 0 the tie-low cell on the true rail and the
     tie-high cell on the complement rail. The complement of a primary input comes from one
-    inverter, that of a read signal from the complement rail of its node. Every output port is
-    followed by its complement port, named as the output with COMPLEMENT_SUFFIX, and a bus by a
-    bus of the same range."""
+    inverter, that of a read signal from the complement rail of its node. An inverter of a testable
+    netlist swaps the two rails of its input, so it needs no cell, but one whose input is a primary
+    input (the test input's) becomes the style's inverter, whose output is that input's complement
+    rail. Every output port is followed by its complement port, named as the output with
+    COMPLEMENT_SUFFIX, and a bus by a bus of the same range."""
     info = STYLES[style]
     low, high, select, output = info["pins"]
     low_n, high_n, select_n, output_n = info["complement_pins"]
@@ -711,6 +710,9 @@ def dual_rail(parsed, style, source):
             outputs.append(name)
     aliases = {fields[0]: fields[1] for kind, fields in parsed if kind == "assign"}
     nodes = [fields for kind, fields in parsed if kind == "instance"]
+    # the inverters of a testable netlist: {output: (instance, input)}, and those of a primary input
+    swapped = {fields[2]: (fields[0], fields[1]) for kind, fields in parsed if kind == "inverter"}
+    input_inverters = {a: (name, y) for y, (name, a) in swapped.items() if a in inputs}
 
     # name the complement outputs first, so that they depend on the signals' names alone
     taken = complement_taken(parsed)
@@ -718,14 +720,18 @@ def dual_rail(parsed, style, source):
     tie_nets = {"1'b0": fresh_name("tie_lo", taken), "1'b1": fresh_name("tie_hi", taken)}
     tie_cells = {net: fresh_name(f"{name}_cell", taken) for net, name in tie_nets.items()}
     rails = {fields[4]: fresh_name(plain_base(bare(fields[4])) + COMPLEMENT_SUFFIX, taken) for fields in nodes}
-    selects = {fields[3] for fields in nodes}
-    inverted = {net: fresh_name(plain_base(bare(net)) + COMPLEMENT_SUFFIX, taken) for net in inputs if net in selects}
+    # every primary input whose complement rail is read gets one inverter, unless it has its own
+    read = {net for fields in nodes for net in fields[1:4]} | {a for _, a in swapped.values()}
+    inverted = {net: fresh_name(plain_base(bare(net)) + COMPLEMENT_SUFFIX, taken) for net in inputs
+                if net in read and net not in input_inverters}
     ties = set()
 
-    def true(net):
+    def true(net, seen=()):
         if net in tie_nets:
             ties.update(tie_nets)
             return tie_nets[net]
+        if net in swapped and swapped[net][1] not in inputs and net not in seen:
+            return complement(swapped[net][1], seen + (net,))
         return net
 
     def complement(net, seen=()):
@@ -736,6 +742,10 @@ def dual_rail(parsed, style, source):
             return rails[net]
         if net in aliases and net not in seen:
             return complement(aliases[net], seen + (net,))
+        if net in input_inverters:
+            return input_inverters[net][1]
+        if net in swapped and net not in seen:
+            return true(swapped[net][1], seen + (net,))
         if net in inverted:
             return inverted[net]
         raise EqnError(f"{source}: {bare(net)} is neither an input, a node nor an assigned signal")
@@ -769,7 +779,11 @@ def dual_rail(parsed, style, source):
         if port in complements:
             listed.append(vname(complements[port]) if port not in ranges else complements[port])
     lines = [f"module {ports.group(1)} ({', '.join(listed)});"]
+    # an inverter that swaps rails drives no net of its own
+    gone = {f"  wire {y};" for y, (_, a) in swapped.items() if a not in inputs}
     for line in declarations[1:]:
+        if line in gone:
+            continue
         lines.append(line)
         match = re.fullmatch(r"  output (\[\d+:\d+\] )?(\S+ ?);", line)
         if match:
@@ -783,9 +797,14 @@ def dual_rail(parsed, style, source):
             lines.append(f"  {cell} {tie_cells[net]} (.{pin}({tie_nets[net]}));")
     for net, name in inverted.items():
         lines.append(f"  {inverter} {fresh_name(name + '_cell', taken)} (.{inverter_in}({net}), .{inverter_out}({name}));")
+    for net, (name, output_net) in input_inverters.items():
+        lines.append(f"  {inverter} {name} (.{inverter_in}({net}), .{inverter_out}({output_net}));")
     lines += body + ["endmodule"]
-    transistors = (len(nodes) * info["transistors"] + len(inverted) * info["inverter_transistors"]
+    inverters = len(inverted) + len(input_inverters)
+    transistors = (len(nodes) * info["transistors"] + inverters * info["inverter_transistors"]
                    + len(ties) * info["tie_transistors"])
     pairs = tuple((bare(port), complements[port]) for port in outputs)
-    return Mapping("\n".join(lines) + "\n", len(nodes), len(nodes), len(inverted), 0, len(ties), transistors,
-                   complements=pairs)
+    # the MUX2 of a testable netlist that restore a read signal select on the test input
+    restores = sum(1 for fields in nodes if test_input is not None and fields[3] == test_input)
+    return Mapping("\n".join(lines) + "\n", len(nodes) - restores, len(nodes), inverters, 0, len(ties),
+                   transistors, restores=restores, complements=pairs)
