@@ -382,3 +382,18 @@ def test_a_pin_that_both_gates_of_a_dual_rail_cell_read_is_one_fault_on_both(tmp
     assert {circuit.gates[i].output for i, _ in select[0].targets} == {"n0_1", "n0_1_n"}
     assert len(rail) == 2 and all(len(fault.targets) == 1 for fault in rail)
     assert circuit.gates[rail[0].targets[0][0]].output == "n0_1"
+
+
+def test_the_study_lists_the_shorter_of_the_detected_and_the_undetected_faults():
+    listed = [faults.Fault(f"net n{i} stuck-at-0", f"n{i}", 0) for i in range(5)]
+    random_set = faults.VectorSet({}, 4096, False, 1)
+
+    def result(undetected, vector_set=random_set):
+        return faults.Result(None, vector_set, listed, [listed[i] for i in undetected], 5, 0)
+    # two undetected of five: the two by name; three of five: the two detected
+    assert coverage.listing(result([1, 3])) == "net n1 stuck-at-0, net n3 stuck-at-0"
+    assert coverage.listing(result([0, 1, 3])) == ("every fault of the 5 but the 2 detected ones, which are "
+                                                  "net n2 stuck-at-0, net n4 stuck-at-0")
+    # on every vector the undetected ones are named, however many
+    every = faults.VectorSet({}, 8, True)
+    assert coverage.listing(result([0, 1, 3], every)) == "net n0 stuck-at-0, net n1 stuck-at-0, net n3 stuck-at-0"

@@ -106,6 +106,17 @@ def vector_note(result):
     return f"all {result.vector_set.count}" if result.vector_set.exhaustive else f"random {result.vector_set.count}"
 
 
+def listing(result):
+    """The undetected faults by name, or on a random set where fewer are detected than not, the
+    detected ones, so that the shorter list is written."""
+    if result.vector_set.exhaustive or len(result.undetected) <= result.detected:
+        return ", ".join(fault.name for fault in result.undetected)
+    found = {fault.name for fault in result.undetected}
+    detected = ", ".join(fault.name for fault in result.faults if fault.name not in found)
+    return (f"every fault of the {len(result.faults)} but the {result.detected} detected ones, which are "
+            f"{detected}")
+
+
 def table(results, refused):
     """The study as Markdown: coverage per case and style, then every undetected fault of a testable netlist."""
     lines = ["| Case | Inputs | Vectors, plain / testable | generic plain | generic testable | "
@@ -133,16 +144,8 @@ def table(results, refused):
                 continue
             missed = True
             where = "every column" if len(columns) == len(COLUMNS) else ", ".join(columns)
-            if result.vector_set.exhaustive or result.detected > 100:
-                listed = ", ".join(fault.name for fault in result.undetected)
-                lines.append(f"- `{label}`, {where}, {vector_note(result)} vectors, {len(result.undetected)} "
-                             f"undetected: {listed}")
-            else:
-                found = {fault.name for fault in result.undetected}
-                detected = ", ".join(fault.name for fault in result.faults if fault.name not in found)
-                lines.append(f"- `{label}`, {where}, {vector_note(result)} vectors, {len(result.undetected)} "
-                             f"undetected: every fault of the {len(result.faults)} but the {result.detected} "
-                             f"detected ones, which are {detected}")
+            lines.append(f"- `{label}`, {where}, {vector_note(result)} vectors, {len(result.undetected)} "
+                         f"undetected: {listing(result)}")
     if not missed:
         lines.append("- none")
     if refused:
