@@ -472,6 +472,18 @@ before its fix and passes after it.
        the coverage study, a model with swapped rails that Icarus tells apart, and
        ``test_a_pin_that_both_gates_of_a_dual_rail_cell_read_is_one_fault_on_both``. Before the
        change the first case stopped with exit status 2.
+   * - ``urmux map --style cpl`` refused every netlist of ``urmux bdd --testable``, so the
+       fully testable circuit of the paper, whose physical design is the dual-rail one, had no
+       dual-rail netlist.
+     - The test input's inverter becomes ``urmux_inv_1``, whose output is the complement rail of
+       ``t``, and the inverter of a read signal becomes no cell, its output's rails being the
+       signal's, swapped. The restoring MUX2 are counted apart.
+     - ``tests/test_testable.py``: both passes (``t`` at 0 and at 1) with both rails checked on every
+       case, ``test_a_dual_rail_testable_netlist_swaps_the_rails_of_its_inverters`` and
+       ``test_a_dual_rail_rail_that_is_wrong_is_caught``; ``tests/test_faults.py`` holds the 16
+       undetected faults of the testable ``9sym.eqn`` in ``cpl`` and none elsewhere (Testable
+       netlists, section Coverage, at commit 8156557). Before the change the option case of
+       ``tests/test_bdd.py`` stopped with exit status 2.
 
 Review of the changed plan: tri-state buffer, variants, kit reference, next release, CI budget
 ----------------------------------------------------------------------------------------------

@@ -329,11 +329,12 @@ of F is `F_n_`, because an output is named `F_n`, whose own complement is `F_n_n
 `y_n` moves the complement bus of y to `y_n_`. The complement nets take the same suffix, `n0_5_n`
 for the node `n0_5` and `a1_n` for the inverter of `a1`, whose instance is `a1_n_cell`.
 
-The library has no stronger, simplified or MUX4 dual-rail cell, and a test input has no complement
-rail, so `--simplify`, `--strong-roots`, `--buffer-selects` above 0, `--mux4` and a netlist of
-`urmux bdd --testable` are refused for this style with a message and exit status 2. `urmux faults`
-reads a dual-rail netlist as two gates per cell, one for each output, with the function below
-(Testable netlists, section Fault simulation).
+The library has no stronger, simplified or MUX4 dual-rail cell, so `--simplify`, `--strong-roots`,
+`--buffer-selects` above 0 and `--mux4` are refused for this style with a message and exit status
+2. A netlist of `urmux bdd --testable` maps with its test input's inverter as `urmux_inv_1`, whose
+output is the complement rail of `t`; the inverter of a read signal becomes no cell, because its
+output's rails are the signal's, swapped. `urmux faults` reads a dual-rail netlist as two gates per
+cell, one for each output, with the function below (Testable netlists, section Fault simulation).
 
 The Verilog model of `urmux_mux2cpl_1` is written from the circuit, Y = !(S·B_N + S_N·A_N) and
 Y_N = !(S·B + S_N·A), so each rail reaches only the output that it drives. The Icarus check of

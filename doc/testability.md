@@ -89,9 +89,10 @@ four styles differ only in their cell names, so their figures below agree with t
 generic netlist. In the dual-rail style `cpl` each `urmux_mux2cpl_1` is two gates, Y = !(S·B_N +
 S_N·A_N) from the complement rails and Y_N = !(S·B + S_N·A) from the true rails, as its Liberty
 function and Verilog model give them. Its six input pins are fault sites, and a fault on S or S_N
-reaches both gates. Every output and its complement are observed. `urmux map` writes no testable
-netlist in `cpl`, because the test input has no complement rail, so the study holds the plain
-`cpl` netlists only. The report of `urmux faults` on the testable `and2.eqn` reads
+reaches both gates. Every output and its complement are observed. In a testable netlist mapped
+onto `cpl`, the test input's inverter is the style's inverter, whose output is the complement rail
+of `t`, and the inverter of a read signal is no cell, because its output's two rails are the
+signal's, swapped. The report of `urmux faults` on the testable `and2.eqn` reads
 
 ```
 faults of and2.v: generic netlist, module and2, test input t
@@ -115,45 +116,46 @@ gate-level model with the rails of the two outputs swapped is shown to differ fr
 ## Coverage
 
 `taskset -c 4,5 .venv/bin/python -m urmux.bdd.coverage --out build/testability/coverage.md` wrote the
-table at commit 0bcc4f2 in 18 s. It builds every case of `tests/cases/bdd/` that `urmux bdd` reads,
+table at commit 8156557 in 33 s. It builds every case of `tests/cases/bdd/` that `urmux bdd` reads,
 plain and with `--testable`, and again with `--collapse` where the equations read a signal, maps
 each netlist onto every style, and runs the fault simulation on each. Each cell gives the detected
 faults over all faults. The last column is the mapping of the blocks' drives, `urmux map --style
 cmos --simplify --strong-roots --buffer-selects 1`, which adds select drivers and so has more
-faults, and after it the dual-rail style, plain only. `long_line.eqn` (3000 inputs) runs on the random set, so its figures are a score only.
+faults, and after it the dual-rail style `cpl`, which has both rails of every net and so about
+twice the faults. `long_line.eqn` (3000 inputs) runs on the random set, so its figures are a score only.
 
 | Case | Inputs | Vectors, plain / testable | generic plain | generic testable | cmos plain, testable | ptl plain, testable | tg plain, testable | kit plain, testable | cmos driven plain, testable | cpl plain, testable |
 |---|---|---|---|---|---|---|---|---|---|---|
-| `8bit-and.eqn` | 8 | all 256 / all 512 | 73/84 (86.9%) | 86/86 (100.0%) | 73/84, 86/86 | 73/84, 86/86 | 73/84, 86/86 | 73/84, 86/86 | 94/102, 118/118 | 160/180, not mapped |
-| `9sym.eqn` | 9 | all 512 / all 1024 | 388/446 (86.9%) | 604/616 (98.0%) | 388/446, 604/616 | 388/446, 604/616 | 388/446, 604/616 | 388/446, 604/616 | 392/418, 698/712 | 797/906, not mapped |
-| `9sym.eqn --collapse` | 9 | all 512 / all 1024 | 270/286 (94.4%) | 288/288 (100.0%) | 270/286, 288/288 | 270/286, 288/288 | 270/286, 288/288 | 270/286, 288/288 | 294/306, 324/324 | 556/586, not mapped |
-| `adder4.eqn` | 9 | all 512 / all 1024 | 252/278 (90.6%) | 316/316 (100.0%) | 252/278, 316/316 | 252/278, 316/316 | 252/278, 316/316 | 252/278, 316/316 | 252/262, 368/368 | 520/570, not mapped |
-| `adder4.eqn --collapse` | 9 | all 512 / all 1024 | 402/422 (95.2%) | 424/424 (100.0%) | 402/422, 424/424 | 402/422, 424/424 | 402/422, 424/424 | 402/422, 424/424 | 402/406, 460/460 | 820/858, not mapped |
-| `and2.eqn` | 2 | all 4 / all 8 | 19/24 (79.1%) | 26/26 (100.0%) | 19/24, 26/26 | 19/24, 26/26 | 19/24, 26/26 | 19/24, 26/26 | 16/18, 34/34 | 40/48, not mapped |
-| `bom.eqn` | 2 | all 4 / all 8 | 19/24 (79.1%) | 26/26 (100.0%) | 19/24, 26/26 | 19/24, 26/26 | 19/24, 26/26 | 19/24, 26/26 | 16/18, 34/34 | 40/48, not mapped |
-| `buses.eqn` | 4 | all 16 / all 32 | 56/68 (82.3%) | 82/82 (100.0%) | 56/68, 82/82 | 56/68, 82/82 | 56/68, 82/82 | 56/68, 82/82 | 44/48, 106/106 | 118/140, not mapped |
-| `buses.eqn --collapse` | 4 | all 16 / all 32 | 66/76 (86.8%) | 78/78 (100.0%) | 66/76, 78/78 | 66/76, 78/78 | 66/76, 78/78 | 66/76, 78/78 | 62/68, 94/94 | 138/156, not mapped |
-| `clash_instances.eqn` | 2 | all 4 / all 8 | 19/24 (79.1%) | 26/26 (100.0%) | 19/24, 26/26 | 19/24, 26/26 | 19/24, 26/26 | 19/24, 26/26 | 20/22, 34/34 | 40/48, not mapped |
-| `clash_selects.eqn` | 3 | all 8 / all 16 | 35/42 (83.3%) | 44/44 (100.0%) | 35/42, 44/44 | 35/42, 44/44 | 35/42, 44/44 | 35/42, 44/44 | 26/28, 56/56 | 74/86, not mapped |
-| `clash_ties.eqn` | 2 | all 4 / all 8 | 25/32 (78.1%) | 46/46 (100.0%) | 25/32, 46/46 | 25/32, 46/46 | 25/32, 46/46 | 25/32, 46/46 | 24/26, 62/62 | 52/64, not mapped |
-| `clash_ties.eqn --collapse` | 2 | all 4 / all 8 | 19/24 (79.1%) | 26/26 (100.0%) | 19/24, 26/26 | 19/24, 26/26 | 19/24, 26/26 | 19/24, 26/26 | 16/18, 34/34 | 40/48, not mapped |
-| `clash_wires.eqn` | 2 | all 4 / all 8 | 19/24 (79.1%) | 26/26 (100.0%) | 19/24, 26/26 | 19/24, 26/26 | 19/24, 26/26 | 19/24, 26/26 | 20/22, 34/34 | 40/48, not mapped |
-| `cmp4.eqn` | 8 | all 256 / all 512 | 886/972 (91.1%) | 974/974 (100.0%) | 886/972, 974/974 | 886/972, 974/974 | 886/972, 974/974 | 886/972, 974/974 | 882/952, 1006/1006 | 1786/1956, not mapped |
-| `f3_blocked.eqn` | 6 | all 64 / all 128 | 115/128 (89.8%) | 130/130 (100.0%) | 115/128, 130/130 | 115/128, 130/130 | 115/128, 130/130 | 115/128, 130/130 | 117/124, 154/154 | 240/264, not mapped |
-| `f3_interleaved.eqn` | 6 | all 64 / all 128 | 57/64 (89.0%) | 66/66 (100.0%) | 57/64, 66/66 | 57/64, 66/66 | 57/64, 66/66 | 57/64, 66/66 | 71/76, 90/90 | 124/136, not mapped |
-| `keywords.eqn` | 2 | all 4 / all 8 | 19/24 (79.1%) | 26/26 (100.0%) | 19/24, 26/26 | 19/24, 26/26 | 19/24, 26/26 | 19/24, 26/26 | 20/22, 34/34 | 40/48, not mapped |
-| `keywords_wide.eqn` | 4 | all 16 / all 32 | 57/68 (83.8%) | 82/82 (100.0%) | 57/68, 82/82 | 57/68, 82/82 | 57/68, 82/82 | 57/68, 82/82 | 48/50, 106/106 | 120/140, not mapped |
-| `keywords_wide.eqn --collapse` | 4 | all 16 / all 32 | 53/60 (88.3%) | 62/62 (100.0%) | 53/60, 62/62 | 53/60, 62/62 | 53/60, 62/62 | 53/60, 62/62 | 52/54, 78/78 | 112/124, not mapped |
-| `long_line.eqn` | 3000 | random 4096 / random 4096 | 38/30004 (0.1%) | 67/30006 (0.2%) | 38/30004, 67/30006 | 38/30004, 67/30006 | 38/30004, 67/30006 | 38/30004, 67/30006 | 38/41990, 67/42006 | 124/66004, not mapped |
-| `mux4_pick.eqn` | 6 | all 64 / all 128 | 54/64 (84.3%) | 66/66 (100.0%) | 54/64, 66/66 | 54/64, 66/66 | 54/64, 66/66 | 54/64, 66/66 | 36/36, 90/90 | 118/136, not mapped |
-| `mux4_shared.eqn` | 5 | all 32 / all 64 | 60/70 (85.7%) | 72/72 (100.0%) | 60/70, 72/72 | 60/70, 72/72 | 60/70, 72/72 | 60/70, 72/72 | 60/66, 92/92 | 128/146, not mapped |
-| `nesting_500.eqn` | 1 | all 2 / all 4 | 10/14 (71.4%) | 16/16 (100.0%) | 10/14, 16/16 | 10/14, 16/16 | 10/14, 16/16 | 10/14, 16/16 | 2/2, 20/20 | 20/26, not mapped |
-| `nots_4001.eqn` | 1 | all 2 / all 4 | 10/14 (71.4%) | 16/16 (100.0%) | 10/14, 16/16 | 10/14, 16/16 | 10/14, 16/16 | 10/14, 16/16 | 6/6, 20/20 | 20/26, not mapped |
-| `shared_xor.eqn` | 4 | all 16 / all 32 | 44/52 (84.6%) | 54/54 (100.0%) | 44/52, 54/54 | 44/52, 54/54 | 44/52, 54/54 | 44/52, 54/54 | 48/52, 70/70 | 94/108, not mapped |
-| `sift_passes.eqn` | 5 | all 32 / all 64 | 103/118 (87.2%) | 120/120 (100.0%) | 103/118, 120/120 | 103/118, 120/120 | 103/118, 120/120 | 103/118, 120/120 | 103/110, 140/140 | 214/242, not mapped |
-| `simplify.eqn` | 2 | all 4 / all 8 | 25/32 (78.1%) | 34/34 (100.0%) | 25/32, 34/34 | 25/32, 34/34 | 25/32, 34/34 | 25/32, 34/34 | 20/22, 42/42 | 52/64, not mapped |
-| `sym7.eqn` | 7 | all 128 / all 256 | 283/314 (90.1%) | 412/412 (100.0%) | 283/314, 412/412 | 283/314, 412/412 | 283/314, 412/412 | 283/314, 412/412 | 283/294, 476/476 | 578/638, not mapped |
-| `sym7.eqn --collapse` | 7 | all 128 / all 256 | 173/186 (93.0%) | 188/188 (100.0%) | 173/186, 188/188 | 173/186, 188/188 | 173/186, 188/188 | 173/186, 188/188 | 189/198, 216/216 | 358/382, not mapped |
+| `8bit-and.eqn` | 8 | all 256 / all 512 | 73/84 (86.9%) | 86/86 (100.0%) | 73/84, 86/86 | 73/84, 86/86 | 73/84, 86/86 | 73/84, 86/86 | 94/102, 118/118 | 160/180, 182/182 |
+| `9sym.eqn` | 9 | all 512 / all 1024 | 388/446 (86.9%) | 604/616 (98.0%) | 388/446, 604/616 | 388/446, 604/616 | 388/446, 604/616 | 388/446, 604/616 | 392/418, 698/712 | 797/906, 1116/1132 |
+| `9sym.eqn --collapse` | 9 | all 512 / all 1024 | 270/286 (94.4%) | 288/288 (100.0%) | 270/286, 288/288 | 270/286, 288/288 | 270/286, 288/288 | 270/286, 288/288 | 294/306, 324/324 | 556/586, 588/588 |
+| `adder4.eqn` | 9 | all 512 / all 1024 | 252/278 (90.6%) | 316/316 (100.0%) | 252/278, 316/316 | 252/278, 316/316 | 252/278, 316/316 | 252/278, 316/316 | 252/262, 368/368 | 520/570, 620/620 |
+| `adder4.eqn --collapse` | 9 | all 512 / all 1024 | 402/422 (95.2%) | 424/424 (100.0%) | 402/422, 424/424 | 402/422, 424/424 | 402/422, 424/424 | 402/422, 424/424 | 402/406, 460/460 | 820/858, 860/860 |
+| `and2.eqn` | 2 | all 4 / all 8 | 19/24 (79.1%) | 26/26 (100.0%) | 19/24, 26/26 | 19/24, 26/26 | 19/24, 26/26 | 19/24, 26/26 | 16/18, 34/34 | 40/48, 50/50 |
+| `bom.eqn` | 2 | all 4 / all 8 | 19/24 (79.1%) | 26/26 (100.0%) | 19/24, 26/26 | 19/24, 26/26 | 19/24, 26/26 | 19/24, 26/26 | 16/18, 34/34 | 40/48, 50/50 |
+| `buses.eqn` | 4 | all 16 / all 32 | 56/68 (82.3%) | 82/82 (100.0%) | 56/68, 82/82 | 56/68, 82/82 | 56/68, 82/82 | 56/68, 82/82 | 44/48, 106/106 | 118/140, 158/158 |
+| `buses.eqn --collapse` | 4 | all 16 / all 32 | 66/76 (86.8%) | 78/78 (100.0%) | 66/76, 78/78 | 66/76, 78/78 | 66/76, 78/78 | 66/76, 78/78 | 62/68, 94/94 | 138/156, 158/158 |
+| `clash_instances.eqn` | 2 | all 4 / all 8 | 19/24 (79.1%) | 26/26 (100.0%) | 19/24, 26/26 | 19/24, 26/26 | 19/24, 26/26 | 19/24, 26/26 | 20/22, 34/34 | 40/48, 50/50 |
+| `clash_selects.eqn` | 3 | all 8 / all 16 | 35/42 (83.3%) | 44/44 (100.0%) | 35/42, 44/44 | 35/42, 44/44 | 35/42, 44/44 | 35/42, 44/44 | 26/28, 56/56 | 74/86, 88/88 |
+| `clash_ties.eqn` | 2 | all 4 / all 8 | 25/32 (78.1%) | 46/46 (100.0%) | 25/32, 46/46 | 25/32, 46/46 | 25/32, 46/46 | 25/32, 46/46 | 24/26, 62/62 | 52/64, 82/82 |
+| `clash_ties.eqn --collapse` | 2 | all 4 / all 8 | 19/24 (79.1%) | 26/26 (100.0%) | 19/24, 26/26 | 19/24, 26/26 | 19/24, 26/26 | 19/24, 26/26 | 16/18, 34/34 | 40/48, 50/50 |
+| `clash_wires.eqn` | 2 | all 4 / all 8 | 19/24 (79.1%) | 26/26 (100.0%) | 19/24, 26/26 | 19/24, 26/26 | 19/24, 26/26 | 19/24, 26/26 | 20/22, 34/34 | 40/48, 50/50 |
+| `cmp4.eqn` | 8 | all 256 / all 512 | 886/972 (91.1%) | 974/974 (100.0%) | 886/972, 974/974 | 886/972, 974/974 | 886/972, 974/974 | 886/972, 974/974 | 882/952, 1006/1006 | 1786/1956, 1958/1958 |
+| `f3_blocked.eqn` | 6 | all 64 / all 128 | 115/128 (89.8%) | 130/130 (100.0%) | 115/128, 130/130 | 115/128, 130/130 | 115/128, 130/130 | 115/128, 130/130 | 117/124, 154/154 | 240/264, 266/266 |
+| `f3_interleaved.eqn` | 6 | all 64 / all 128 | 57/64 (89.0%) | 66/66 (100.0%) | 57/64, 66/66 | 57/64, 66/66 | 57/64, 66/66 | 57/64, 66/66 | 71/76, 90/90 | 124/136, 138/138 |
+| `keywords.eqn` | 2 | all 4 / all 8 | 19/24 (79.1%) | 26/26 (100.0%) | 19/24, 26/26 | 19/24, 26/26 | 19/24, 26/26 | 19/24, 26/26 | 20/22, 34/34 | 40/48, 50/50 |
+| `keywords_wide.eqn` | 4 | all 16 / all 32 | 57/68 (83.8%) | 82/82 (100.0%) | 57/68, 82/82 | 57/68, 82/82 | 57/68, 82/82 | 57/68, 82/82 | 48/50, 106/106 | 120/140, 158/158 |
+| `keywords_wide.eqn --collapse` | 4 | all 16 / all 32 | 53/60 (88.3%) | 62/62 (100.0%) | 53/60, 62/62 | 53/60, 62/62 | 53/60, 62/62 | 53/60, 62/62 | 52/54, 78/78 | 112/124, 126/126 |
+| `long_line.eqn` | 3000 | random 4096 / random 4096 | 38/30004 (0.1%) | 67/30006 (0.2%) | 38/30004, 67/30006 | 38/30004, 67/30006 | 38/30004, 67/30006 | 38/30004, 67/30006 | 38/41990, 67/42006 | 124/66004, 184/66006 |
+| `mux4_pick.eqn` | 6 | all 64 / all 128 | 54/64 (84.3%) | 66/66 (100.0%) | 54/64, 66/66 | 54/64, 66/66 | 54/64, 66/66 | 54/64, 66/66 | 36/36, 90/90 | 118/136, 138/138 |
+| `mux4_shared.eqn` | 5 | all 32 / all 64 | 60/70 (85.7%) | 72/72 (100.0%) | 60/70, 72/72 | 60/70, 72/72 | 60/70, 72/72 | 60/70, 72/72 | 60/66, 92/92 | 128/146, 148/148 |
+| `nesting_500.eqn` | 1 | all 2 / all 4 | 10/14 (71.4%) | 16/16 (100.0%) | 10/14, 16/16 | 10/14, 16/16 | 10/14, 16/16 | 10/14, 16/16 | 2/2, 20/20 | 20/26, 28/28 |
+| `nots_4001.eqn` | 1 | all 2 / all 4 | 10/14 (71.4%) | 16/16 (100.0%) | 10/14, 16/16 | 10/14, 16/16 | 10/14, 16/16 | 10/14, 16/16 | 6/6, 20/20 | 20/26, 28/28 |
+| `shared_xor.eqn` | 4 | all 16 / all 32 | 44/52 (84.6%) | 54/54 (100.0%) | 44/52, 54/54 | 44/52, 54/54 | 44/52, 54/54 | 44/52, 54/54 | 48/52, 70/70 | 94/108, 110/110 |
+| `sift_passes.eqn` | 5 | all 32 / all 64 | 103/118 (87.2%) | 120/120 (100.0%) | 103/118, 120/120 | 103/118, 120/120 | 103/118, 120/120 | 103/118, 120/120 | 103/110, 140/140 | 214/242, 244/244 |
+| `simplify.eqn` | 2 | all 4 / all 8 | 25/32 (78.1%) | 34/34 (100.0%) | 25/32, 34/34 | 25/32, 34/34 | 25/32, 34/34 | 25/32, 34/34 | 20/22, 42/42 | 52/64, 66/66 |
+| `sym7.eqn` | 7 | all 128 / all 256 | 283/314 (90.1%) | 412/412 (100.0%) | 283/314, 412/412 | 283/314, 412/412 | 283/314, 412/412 | 283/314, 412/412 | 283/294, 476/476 | 578/638, 768/768 |
+| `sym7.eqn --collapse` | 7 | all 128 / all 256 | 173/186 (93.0%) | 188/188 (100.0%) | 173/186, 188/188 | 173/186, 188/188 | 173/186, 188/188 | 173/186, 188/188 | 189/198, 216/216 | 358/382, 384/384 |
 
 The cases `empty_outorder.eqn`, `nesting_3000.eqn`, `nesting_501.eqn`, `not_ascii_name.eqn`,
 `not_utf8.eqn` and `output_twice.eqn` are refused by `urmux bdd`, as they must be, and have no row.
@@ -168,8 +170,8 @@ on every vector detects every fault, except the testable `9sym.eqn`.
 ## Undetected faults of the testable netlists
 
 The paper claims that no undetected fault remains. The run above leaves these in the testable
-netlists, which are the same in the generic netlist and in every style (with A0 and A1 for A and B
-in `kit`).
+netlists, which are the same in the generic netlist and in every single-rail style (with A0 and A1
+for A and B in `kit`); the dual-rail netlist of `9sym.eqn` leaves them on the rails that carry them.
 
 `9sym.eqn` counts the ones of its nine inputs with full adders and reads the sums and carries as
 variables, so `f` is a diagram over b3, b2, b1 and b0, and `b2` and `b3` one over m2 and k2. Its
@@ -202,10 +204,20 @@ stuck-at-0 and stuck-at-1, `pin u6_1.S (select8_n)` and `pin u6_3.S (select10_n)
 `pin select3_b_cell.A (b3_select)` stuck-at-0, `pin u7_0.B (t)` stuck-at-0 and stuck-at-1, and
 `pin u7_0.S (select3_b)` stuck-at-0, 14 in all. An inverted select line swaps the children, so
 `u6_1.A` and a select stuck at 1 there are `u6_1.B` and a select stuck at 0 of the generic netlist.
-The miss is listed in `signoff/pending` as `plan:bdd:testable_9sym`.
+In `cpl` the testable `9sym.eqn` leaves 16 of its 1132 faults undetected: `net b3_select`
+stuck-at-0 and `net b3_select_n` stuck-at-1, `pin u6_1.B (t)`, `pin u6_1.B_N (t_n)` and `pin u6_1.S
+(k2_select)` stuck-at-0, `pin u6_3.S_N (m2_select_n)` stuck-at-1, `pin b3_restore.A (n6_3)` and
+`pin b3_restore.B (n6_3_n)` stuck-at-0 with `pin b3_restore.A_N (n6_3_n)` and `pin b3_restore.B_N
+(n6_3)` stuck-at-1, `pin u7_0.B (t)` and `pin u7_0.B_N (t_n)` stuck-at-0 and stuck-at-1, `pin
+u7_0.S (b3_select)` stuck-at-0 and `pin u7_0.S_N (b3_select_n)` stuck-at-1. They are the faults of
+the generic netlist on both rails, less b3's inverter, which is no cell in `cpl`. Its
+`--collapse` netlist detects all 588. The miss is listed in `signoff/pending` as
+`plan:bdd:testable_9sym`.
 
 The testable `long_line.eqn`, an AND of 3000 inputs, leaves 29939 of its 30006 faults undetected on
 the random set (41939 of 42006 with select drivers), which is every fault but the 67 listed here.
+In `cpl` it leaves 65822 of 66006, where the complement stems of the inputs and the complement rails
+near the output add to the detected ones.
 
 | Detected fault sites | Values |
 |---|---|
