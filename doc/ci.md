@@ -4,6 +4,42 @@
 first, whose central stage must pass before any other cell is built, and then `make`, which
 finds nothing left to build. CI must end within 60 minutes on two cores.
 
+## Run at commit c55cfc9
+
+`.ci/run` was run on a clean clone of commit c55cfc9, which adds `urmux faults` on dual-rail
+netlists, testable netlists in `cpl` and their cases to the run below, with a copy of the shared
+folder beside it and an empty HOME, restricted to two cores with `taskset -c 0,1`. For its first
+seven minutes, until the characterisation had begun, an earlier `.ci/run` that had not been stopped
+shared the same two cores, so the central stage and the start of the characterisation are slower
+than they would be alone; nothing else ran after that. The run was green, took 2849 s (47 minutes)
+and ended `SIGNOFF OPEN` on the rows of `signoff/pending` only.
+
+| Step | Time (s) | Budget of the plan |
+|---|---|---|
+| system packages (present, none installed) | 0 | |
+| tool check | 2 | |
+| central stage: ORFS flow of `bdd_central`, shared for the whole step | 110 | 4 min for the stage |
+| central stage: `signoff run signoff/central.toml --only drc,abutment,lvs,lef,original,routed`, shared | 105 | |
+| characterisation, three corners, sixteen cells, extraction included, shared for about 2 minutes | 650 | 10 min |
+| routability points, one per style, small netlist (`make study-ci`) | 245 | 4 min |
+| pytest, two processes (378 and 679 tests) | 207 | 4 min |
+| restorer margins, both pass-transistor cells | 21 | 2 min with `bdd_demo` |
+| ORFS flow of `bdd_demo` (`NUM_CORES=2`) | 78 | |
+| `signoff run signoff/urmux.toml`, its `spec` check 717 s | 846 | 20 min |
+| kit reference: characterisation of six kit cells at two corners, extraction included | 337 | 8 min with the sweep |
+| `signoff run signoff/kitref.toml` | 30 | |
+| drawing the sweep's 17 variants with their LEF and schematics | 3 | |
+| `signoff run signoff/sweep.toml` | 137 | |
+| the rest of `make check` by difference | 76 | 2 min for the venv, cells, LEF and datasheets |
+| `make` after `make check` | 0 | |
+| whole run | 2849 | 54 min |
+
+The kit reference and the sweep took 507 s together, 27 s over their 8 minutes, although they ran
+alone; they had taken 453 s at commit 2b0199a. The row `plan:ci:kitref_sweep` holds it, beside the
+rows of the characterisation and the routability points, which ran over again. Pytest took 54 s
+more than at commit 2b0199a; among the new cases are Icarus runs of the two `cpl` netlists of every
+case of the coverage study, which this run did not time apart.
+
 ## Run at commit 2b0199a
 
 `.ci/run` was run on a clean clone of commit 2b0199a, which adds the reuse of the search points
@@ -37,8 +73,8 @@ cores.
 
 Two steps ran over their rows: the characterisation by 32 s and the routability points by 10 s
 (208 s in the run below), and each has its row in `signoff/pending`. The kit reference and the
-sweep took 453 s of their 8 minutes together, drawing included, which closes the row
-`plan:ci:budget` that had held them by estimate.
+sweep took 453 s of their 8 minutes together, drawing included, which closed the row
+`plan:ci:budget` that had held them by estimate (but see the run at commit c55cfc9).
 
 ## Run at commit ca6a719
 
