@@ -63,11 +63,12 @@ def test_the_demo_brings_out_the_dual_rail_f_and_its_complement(tmp_path):
     assert ".F(f_cpl_F), .F_n(f_cpl_F_n));" in top
 
 
-def dual_rail_block(tmp_path):
-    """A block of the dual-rail F alone, its mapped netlists joined into one file."""
+def dual_rail_block(tmp_path, testable=False):
+    """A block of the dual-rail F alone, plain or testable, its mapped netlists joined into one file."""
     description = tmp_path / "f_dual.toml"
     description.write_text('name = "f_dual"\n[[part]]\nname = "f_cpl"\n'
-                           'equations = "tests/cases/bdd/f3_interleaved.eqn"\nstyle = "cpl"\n')
+                           'equations = "tests/cases/bdd/f3_interleaved.eqn"\nstyle = "cpl"\n'
+                           + ("testable = true\n" if testable else ""))
     dual = block.load(description)
     flat = tmp_path / "f_dual_flat.v"
     flat.write_text("".join(path.read_text() for path in block.write_netlists(dual, tmp_path / "netlist")))
@@ -87,6 +88,14 @@ def test_a_dual_rail_part_simulates_on_both_rails_and_fails_with_its_complement_
     results = block.simulate_parts(dual, tied, tmp_path / "tied")
     print(results)
     assert results[0][:2] == ("f_cpl", 64) and results[0][2] > 0
+
+
+def test_a_testable_dual_rail_part_is_its_function_and_its_complement(tmp_path):
+    dual, flat = dual_rail_block(tmp_path, testable=True)
+    top = (tmp_path / "netlist/f_dual.v").read_text()
+    print(top)
+    assert ".t(f_cpl_t)" in top and ".F_n(f_cpl_F_n)" in top
+    assert block.simulate_parts(dual, flat, tmp_path / "sim") == [("f_cpl", 128, 0)]
 
 
 def test_a_complement_port_named_like_another_part_s_port_is_refused(tmp_path):

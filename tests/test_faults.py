@@ -260,7 +260,7 @@ def test_a_stem_and_a_branch_are_apart(tmp_path):
     circuit = faults.read(generic.read_text(), generic.name)
     listed = faults.fault_list(circuit)
     stems = [fault for fault in listed if fault.site == "net t"]
-    branches = [fault for fault in listed if fault.gate is not None and fault.net == "t"]
+    branches = [fault for fault in listed if fault.targets and fault.net == "t"]
     print(f"t: {len(stems)} stem faults, {len(branches)} branch faults")
     assert len(stems) == 2 and len(branches) == 2 * sum(gate.inputs.count("t") for gate in circuit.gates)
     assert len(branches) > 2
@@ -306,7 +306,7 @@ def undetected_by_full_simulation(circuit, vector_set):
         forced = mask if fault.value else 0
         values = {name: vector_set.patterns[name] for name in circuit.inputs}
         values.update({"1'b0": 0, "1'b1": mask})
-        if fault.gate is None:
+        if not fault.targets:
             values[fault.net] = forced
         for i, gate in enumerate(circuit.gates):
             inputs = [values[net] for net in gate.inputs]
@@ -314,7 +314,7 @@ def undetected_by_full_simulation(circuit, vector_set):
                 if target == i:
                     inputs[pin] = forced
             values[gate.output] = faults.evaluate(gate.kind, inputs, mask)
-            if fault.gate is None and gate.output == fault.net:
+            if not fault.targets and gate.output == fault.net:
                 values[gate.output] = forced
         if all(values[circuit.net(name)] == pattern for name, pattern in good.items()):
             missed.append(fault.name)

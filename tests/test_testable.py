@@ -426,16 +426,3 @@ def test_the_source_bench_needs_the_test_input_it_is_given(tmp_path):
     with pytest.raises(simulate.SimulationError, match="iverilog failed"):
         simulate.run_source(CASES / "mux4.sv", "mux4", generic, tmp_path / "plain")
 
-
-def test_a_testable_dual_rail_block_part_is_its_function_and_its_complement(tmp_path):
-    description = tmp_path / "testable_block.toml"
-    description.write_text('name = "testable_block"\n\n[[part]]\nname = "p_cpl"\n'
-                           f'equations = "{CASES / "f3_interleaved.eqn"}"\nstyle = "cpl"\ntestable = true\n')
-    loaded = block.load(description, root=pathlib.Path("/"))
-    files = block.write_netlists(loaded, tmp_path / "netlists")
-    combined = tmp_path / "combined.v"
-    combined.write_text("\n".join(path.read_text() for path in files))
-    top = (tmp_path / "netlists/testable_block.v").read_text()
-    print(top)
-    assert ".t(p_cpl_t)" in top and ".F_n(p_cpl_F_n)" in top
-    assert block.simulate_parts(loaded, combined, tmp_path / "sim") == [("p_cpl", 128, 0)]

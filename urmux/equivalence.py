@@ -97,20 +97,19 @@ def gold_module(module, equations, dual_rail=False):
             declarations.append(f"  wire {names[signal]};")
         body.append(f"  assign {names[signal]} = {eqn.verilog_expression(renamed(expression, names))};")
     if dual_rail:
-        bus_ranges = {base: (left, right) for base, (_, left, right) in found.items()}
         for signal, complement in netlist.complement_outputs(equations, module).items():
             bit = netlist.BIT.fullmatch(signal)
             if bit and bit.group(1) in found:
-                base = netlist.BIT.fullmatch(complement).group(1)
-                if base not in ports:
-                    left, right = bus_ranges[bit.group(1)]
-                    ports.append(base)
-                    declarations.append(f"  output [{left}:{right}] {base};")
-                body.append(f"  assign {complement} = ~{names[signal]};")
+                _, left, right = found[bit.group(1)]
+                port, target = netlist.BIT.fullmatch(complement).group(1), complement
+                declaration = f"  output [{left}:{right}] {port};"
             else:
-                ports.append(netlist.vname(complement))
-                declarations.append(f"  output {netlist.vname(complement)};")
-                body.append(f"  assign {netlist.vname(complement)} = ~{names[signal]};")
+                port = target = netlist.vname(complement)
+                declaration = f"  output {port};"
+            if port not in ports:
+                ports.append(port)
+                declarations.append(declaration)
+            body.append(f"  assign {target} = ~{names[signal]};")
     lines = [f"module {module} ({', '.join(ports)});"] + declarations + body + ["endmodule"]
     return "\n".join(lines) + "\n"
 

@@ -132,13 +132,18 @@ def flat_masters(texts, top):
     return count(top, frozenset())
 
 
-def design_ports(texts, design):
-    """The ports of the design's module, in order."""
+def design_module(texts, design):
+    """(ports in order, statements text) of the design's module."""
     for source, text in texts:
         found = modules(text, source)
         if design in found:
-            return found[design][0]
+            return found[design]
     raise RouteError(f"no module {design} in {', '.join(str(s) for s, _ in texts)}")
+
+
+def design_ports(texts, design):
+    """The ports of the design's module, in order."""
+    return design_module(texts, design)[0]
 
 
 DECLARED = re.compile(r"\b(?:input|output|inout)\b\s*(?:wire\s+)?(?:\[\s*(\d+)\s*:\s*(\d+)\s*\]\s*)?([^;]*);")
@@ -146,17 +151,13 @@ DECLARED = re.compile(r"\b(?:input|output|inout)\b\s*(?:wire\s+)?(?:\[\s*(\d+)\s
 
 def port_bits(texts, design):
     """The number of port bits of the design's module: a bus declared [m:n] counts |m - n| + 1."""
-    for source, text in texts:
-        found = modules(re.sub(r"//[^\n]*|/\*.*?\*/", " ", text, flags=re.S), source)
-        if design in found:
-            ports, body = found[design]
-            widths = {}
-            for match in DECLARED.finditer(body):
-                width = abs(int(match.group(1)) - int(match.group(2))) + 1 if match.group(1) else 1
-                for name in match.group(3).split(","):
-                    widths[name.strip().lstrip("\\")] = width
-            return sum(widths.get(port, 1) for port in ports)
-    raise RouteError(f"no module {design} in {', '.join(str(s) for s, _ in texts)}")
+    ports, body = design_module(texts, design)
+    widths = {}
+    for match in DECLARED.finditer(body):
+        width = abs(int(match.group(1)) - int(match.group(2))) + 1 if match.group(1) else 1
+        for name in match.group(3).split(","):
+            widths[name.strip().lstrip("\\")] = width
+    return sum(widths.get(port, 1) for port in ports)
 
 
 def style_counts(masters, footprint):

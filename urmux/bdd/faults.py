@@ -336,15 +336,14 @@ def output_values(circuit, vector_set):
 @dataclass
 class Fault:
     """One fault: its name, the net it sits on, the value it is stuck at, and for a pin fault the
-    gate and the input's place in it. Site names the place as in a generic netlist, with A, B and S
-    for the inputs of a MUX2 and A for those of an inverter or buffer, whatever the style's pins."""
+    gate inputs that the pin is. Site names the place as in a generic netlist, with A, B and S for
+    the inputs of a MUX2 and A for those of an inverter or buffer, whatever the style's pins."""
     name: str
     net: str
     value: int
-    gate: int = None
-    pin: int = None
     site: str = None
-    # every (gate, input) that the pin reaches: the two gates of a dual-rail cell share S and S_N
+    # for a pin fault, every (gate, input) that the pin reaches: the two gates of a dual-rail cell
+    # share S and S_N; none for a stem fault
     targets: tuple = ()
 
 
@@ -366,6 +365,10 @@ class Result:
         return math.floor(1000 * self.detected / len(self.faults)) / 10 if self.faults else 100.0
 
 
+# the pins of each cell as in a generic netlist; a dual-rail cell's sites keep its own pin names
+ROLES = {"mux": ("A", "B", "S"), "mux4": ("A0", "A1", "A2", "A3", "S0", "S1")}
+
+
 def fault_list(circuit):
     """Every stem fault and then every input pin fault, each stuck at 0 and at 1."""
     names = {}
@@ -379,15 +382,14 @@ def fault_list(circuit):
     # the pins of each cell in the order of its gates, each with every gate input that it is
     pins = {}
     for i, gate in enumerate(circuit.gates):
-        roles = {"mux": ("A", "B", "S"), "mux4": ("A0", "A1", "A2", "A3", "S0", "S1")}.get(
-            gate.kind, gate.pins if gate.kind == "dual" else ("A",))
+        roles = gate.pins if gate.kind == "dual" else ROLES.get(gate.kind, ("A",))
         for k, (pin, net) in enumerate(zip(gate.pins, gate.inputs)):
             entry = pins.setdefault((gate.name, pin), [net, roles[k], []])
             entry[2].append((i, k))
     for (name, pin), (net, role, targets) in pins.items():
         for value in (0, 1):
-            faults.append(Fault(f"pin {name}.{pin} ({net}) stuck-at-{value}", net, value, targets[0][0],
-                                targets[0][1], f"pin {name}.{role}", tuple(targets)))
+            faults.append(Fault(f"pin {name}.{pin} ({net}) stuck-at-{value}", net, value, f"pin {name}.{role}",
+                                tuple(targets)))
     return faults
 
 
@@ -429,7 +431,7 @@ def simulate(circuit, vector_set=None):
     undetected = []
     for fault in faults:
         forced = mask if fault.value else 0
-        if fault.gate is None:
+        if not fault.targets:
             if good[fault.net] == forced:
                 undetected.append(fault)
                 continue
