@@ -325,8 +325,8 @@ Defects found by trying the library as a user
 ---------------------------------------------
 
 The library was tried as a new user would, with equations and netlists that no test of the project
-used, and the plan was read against ``signoff/pending``. Each defect below has a case that failed
-before its fix and passes after it.
+used, and the plan was read against ``signoff/pending``. Each defect below but the last, a gap in
+the documents, has a case that failed before its fix and passes after it.
 
 .. list-table::
    :header-rows: 1
@@ -484,6 +484,10 @@ before its fix and passes after it.
        undetected faults of the testable ``9sym.eqn`` in ``cpl`` and none elsewhere (Testable
        netlists, section Coverage, at commit 8156557). Before the change the option case of
        ``tests/test_bdd.py`` stopped with exit status 2.
+   * - No document said that ``urmux_mux2cpl_1`` is characterised with its other output unloaded,
+       so tables slower than a re-simulation loading both outputs went unexplained.
+     - Cells, sections Timing views and Timing and benches of the dual-rail MUX2, say so.
+     - Documents only.
 
 Review of the changed plan: tri-state buffer, variants, kit reference, next release, CI budget
 ----------------------------------------------------------------------------------------------

@@ -757,7 +757,8 @@ pair and one rail of each data pair, so Y has arcs from A_N, B_N, S and S_N and 
 S_N. S rising and S_N falling are one event, so the arc from S_N takes the tables of the arc from
 S with the same condition, whose rising and falling outputs are the same edges (the sign-off's
 `arcs` check simulates both). Pin capacitance is taken with the partner moving too, and leakage in
-the 8 legal states only.
+the 8 legal states only. Only the timed output carries the table load, and the other output has only
+its own wiring, so the tables do not describe a load on the other output.
 
 | Output | Arc | Side states tried | Liberty condition |
 |---|---|---|---|
@@ -875,8 +876,9 @@ um from it.
 ss_cold (1.08 V, -40 C). Its tables use a 5 by 5 grid of input slews (0.0186, 0.0966, 0.3294,
 1.263 and 2.5074 ns) and loads (0.001, 0.0234, 0.0648, 0.18 and 0.3 pF), all of them index points
 of the kit's own tables. Delays are taken at 50% and slews from 20% to 80%, and the input is a
-straight ramp whose 20% to 80% time is the table slew. One ngspice process runs each whole table
-in a loop. The arcs and their side states are these.
+straight ramp whose 20% to 80% time is the table slew. A cell with two outputs has the table load on
+the timed output only. One ngspice process runs each whole table in a loop. The arcs and their side
+states are these.
 
 | Cell | Arc | Side states tried | Liberty condition |
 |---|---|---|---|
