@@ -484,8 +484,8 @@ the documents, has a case that failed before its fix and passes after it.
        undetected faults of the testable ``9sym.eqn`` in ``cpl`` and none elsewhere (Testable
        netlists, section Coverage, at commit 8156557). Before the change the option case of
        ``tests/test_bdd.py`` stopped with exit status 2.
-   * - No document said that ``urmux_mux2cpl_1`` is characterised with its other output unloaded,
-       so tables slower than a re-simulation loading both outputs went unexplained.
+   * - No document said that the tables of ``urmux_mux2cpl_1`` load only its timed output, so
+       tables slower than a re-simulation loading both outputs went unexplained.
      - Cells, sections Timing views and Timing and benches of the dual-rail MUX2, say so.
      - Documents only.
 
